@@ -1,0 +1,1 @@
+"""munodt: benches and behavioural model of the read-data receiver slice."""

@@ -1,0 +1,34 @@
+"""Every command bench of the project: python -m munodt.bench NAME."""
+
+import importlib
+import sys
+
+from .corner import BenchError
+
+# bench name: the module whose measure() makes its figures
+BENCHES = {
+    "channel": "munodt.channel",
+    "odt": "munodt.odt",
+    "slicer": "munodt.slicer",
+    "strobe": "munodt.strobe",
+    "demux": "munodt.demux",
+    "lane": "munodt.lane",
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python -m munodt.bench NAME, NAME one of: {', '.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        figures = importlib.import_module(BENCHES[argv[1]]).measure()
+    except BenchError as error:
+        print(f"bench {argv[1]} failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

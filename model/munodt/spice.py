@@ -1,0 +1,102 @@
+"""ngspice runs for the command benches: one thread a run, every error fatal."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from .corner import ROOT, BenchError
+
+# ngspice goes on after these, so the log is read for them.
+FATAL = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                   r"no such command|is not a valid .* line, ignored|^undefined parameter|unable to open input file|"
+                   r"too (few|many) parameters for subcircuit|unknown subckt|could not find a valid modelname|"
+                   r"unknown parameter|singular matrix|gmin stepping failed|source stepping failed", re.I | re.M)
+FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I | re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", re.M)
+
+LEVELS = ["spice/slicer.spice", "spice/strobe.spice", "spice/demux.spice", "spice/munodt_rx.spice"]
+
+
+def include(path):
+    return f'.include "{Path(path).resolve()}"'
+
+
+def deck(title, corner, body, levels=()):
+    """A whole deck: the corner's header and cells, the levels above them that the bench names, then its body."""
+    lines = [f"* {title}", include(corner.header), include(corner.netlist)]
+    lines += [include(ROOT / level) for level in levels]
+    return "\n".join(lines) + "\n" + body.rstrip() + "\n.end\n"
+
+
+def run(folder, name, text, minutes=30):
+    """Run one deck in folder; return the log's text. Any ngspice error or failed measure raises BenchError."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran past {minutes} minutes; see {log}") from None
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    check(name, output, done.returncode, log)
+    return output
+
+
+def check(name, output, returncode, log="its log"):
+    if found := FATAL.search(output):
+        raise BenchError(f"{name}: ngspice: {found.string[found.start():].splitlines()[0].strip()}; see {log}")
+    if returncode:
+        raise BenchError(f"{name}: ngspice exited with code {returncode}; see {log}")
+    if failed := [match[1] or match[2] for match in FAILED_MEASURE.finditer(output)]:
+        raise BenchError(f"{name}: the measure {failed[0]} failed; see {log}")
+    if "No. of Data Rows" not in output and "measure" not in output.lower():
+        raise BenchError(f"{name}: ngspice ran no analysis; see {log}")
+
+
+def measures(output):
+    """{name: value} of the lines 'name = number' in a log; the last one wins."""
+    return {match[1].lower(): float(match[2]) for match in VALUE.finditer(output)}
+
+
+def need(values, *names):
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        raise BenchError(f"the run printed no {', '.join(missing)}")
+    return [values[name.lower()] for name in names]
+
+
+def read_table(path, columns):
+    """A wrdata file as {column: array}. wrdata repeats the scale before every vector, so odd columns are dropped."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(columns):
+        raise BenchError(f"{path} has {data.shape[1]} columns, not {2 * len(columns)}")
+    table = {"time": data[:, 0]}
+    table.update({column: data[:, 2 * index + 1] for index, column in enumerate(columns)})
+    return table
+
+
+def foreign_elements(text):
+    """Every element of an IP netlist that is not a FinFET (N), resistor, capacitor or subcircuit instance, as
+    'subcircuit: line'. Sources, switches, B-sources, controlled sources and XSPICE models all land here."""
+    found, where = [], "top level"
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*$;":
+            continue
+        first = words[0].lower()
+        if first == ".subckt" and len(words) > 1:
+            where = words[1]
+        elif first == ".ends":
+            where = "top level"
+        elif first[0] == "." and first not in (".param", ".global"):
+            found.append(f"{where}: {line.strip()[:80]}")
+        elif first[0] not in ".nrcx":
+            found.append(f"{where}: {line.strip()[:80]}")
+    return found
