@@ -3,8 +3,9 @@
 PYTHON ?= build/venv/bin/python
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
+SIGNOFF := signoff/munodt.toml
 
-.PHONY: all netlists lane test pytest clean
+.PHONY: all netlists lane test pytest signoff venv clean
 
 all: netlists
 
@@ -20,5 +21,24 @@ build/netlists/%.spice: cells/%.sch cells/%.sym cells/xschemrc $(wildcard cells/
 	  sed -i "s/^\.subckt $* .*/&$$params/" $@
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* to $@"; rm -f $@; exit 1; }
 
+venv: $(PYTHON)
+
+$(PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet numpy scipy matplotlib pytest cocotb
+
+# the typical-corner lane on transistors; its eye plot goes to docs/plots
+lane: netlists venv
+	signoff sim $(SIGNOFF) lane --corner tt
+	cp build/signoff/munodt.sim.lane/spec/lane/tt/eye.png docs/plots/eye_tt.png
+
+pytest: venv
+	PYTHONPATH=model $(PYTHON) -m pytest model/tests -q
+
+# the whole sign-off, then the list of what is still open
+test: netlists pytest
+	@echo "== signoff/pending"; grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'
+	signoff run $(SIGNOFF)
+
 clean:
-	rm -rf build/netlists build/signoff build/runs
+	rm -rf build/netlists build/signoff

@@ -17,11 +17,11 @@ BENCHES = {
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python -m munodt.bench NAME, NAME one of: {', '.join(BENCHES)}", file=sys.stderr)
+    if len(argv) < 2 or argv[1] not in BENCHES:
+        print(f"usage: python -m munodt.bench NAME [ARGUMENT...], NAME one of: {', '.join(BENCHES)}", file=sys.stderr)
         return 2
     try:
-        figures = importlib.import_module(BENCHES[argv[1]]).measure()
+        figures = importlib.import_module(BENCHES[argv[1]]).measure(*argv[2:])
     except BenchError as error:
         print(f"bench {argv[1]} failed: {error}", file=sys.stderr)
         return 1

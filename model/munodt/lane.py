@@ -1,17 +1,155 @@
-import os
-from . import spice
-from .corner import Corner
+"""The lane on transistors: PRBS7 from the DRAM driver through channel and pads to the demux word."""
 
-def measure():
+import numpy as np
+
+from . import eye, prbs, spice
+from .corner import ROOT, BenchError, Corner
+
+UNIT = 1 / 12e9
+EDGE = 20e-12
+RX_PERIOD = 8 * UNIT
+RESET = 1.0e-9
+FIRST_WORD = RESET + 2.5e-9       # 42 UI of preamble before the first word compared
+WORDS = 33                        # 264 bits compared: two whole PRBS7 periods
+PROBES = ["xrx.outp", "xrx.outn", "xrx.clk_e", "xrx.clk_o", "rx_clk"] + [f"d{index}" for index in range(8)]
+BLOCKS = ["odt_array", "ctle", "slicer", "strobe", "demux"]
+
+
+def measure(standins="none"):
     corner = Corner.from_environment()
-    print({k: v for k, v in os.environ.items() if k.startswith("SIGNOFF") or k.startswith("SPICE")}, file=__import__("sys").stderr)
-    body = """
-vdd vdd 0 {vdd}
-vs sb 0 pulse(0.7 0 20p 5p 5p 50p 200p)
-vr rb 0 pulse(0.7 0 120p 5p 5p 50p 200p)
-x1 sb rb q qb vdd 0 sr_latch
-.tran 0.5p 300p
-.meas tran tq trig v(sb) val=0.35 fall=1 targ v(q) val=0.35 rise=1
-"""
-    out = spice.run(corner.folder, "t", spice.deck("t", corner, body))
-    return {"tq_ps": spice.need(spice.measures(out), "tq")[0] * 1e12}
+    chosen = [] if standins == "none" else standins.split(",")
+    if unknown := sorted(set(chosen) - set(BLOCKS)):
+        raise BenchError(f"no stand-in for {', '.join(unknown)}; there are: {', '.join(BLOCKS)}")
+    if not chosen:
+        refuse_behavioural(corner)
+    return simulate(corner, chosen)
+
+
+def ip_text(corner):
+    if missing := [level for level in spice.LEVELS if not (ROOT / level).is_file()]:
+        raise BenchError(f"the receiver's level {missing[0]} is missing")
+    return "\n".join([corner.netlist.read_text()] + [(ROOT / level).read_text() for level in spice.LEVELS])
+
+
+def refuse_behavioural(corner):
+    """The lane that is signed off holds nothing but transistors, resistors and capacitors inside the IP."""
+    if found := spice.foreign_elements(ip_text(corner)):
+        raise BenchError(f"the receiver holds {len(found)} element(s) that are not transistors, R or C: {found[0]}")
+
+
+def stimulus(count, vddq):
+    """PWL sources for DQ (PRBS7) and the edge-aligned DQS pair, 0 to vddq with 20 ps edges."""
+    bits = prbs.prbs7(count)
+    strobe = np.arange(count) % 2 == 0
+
+    def pwl(levels):
+        points = [(0.0, levels[0])]
+        for index in range(1, count):
+            if levels[index] != levels[index - 1]:
+                middle = index * UNIT
+                points += [(middle - EDGE / 2, levels[index - 1]), (middle + EDGE / 2, levels[index])]
+        return " ".join(f"{time:.4e} {vddq * level:.4f}" for time, level in points)
+
+    lines = [f"vdq dq_drive 0 pwl({pwl(bits)})", f"vdqs_t dqs_t_drive 0 pwl({pwl(strobe)})",
+             f"vdqs_c dqs_c_drive 0 pwl({pwl(~strobe)})"]
+    return bits, "\n".join(lines) + "\n"
+
+
+def simulate(corner, standins):
+    from . import odt
+    code, _ = odt.held_code(corner, corner.folder)
+    if "slicer" in standins:
+        aperture = 0.0
+    else:
+        from . import slicer
+        aperture = slicer.aperture_ps(corner, corner.folder) * 1e-12
+
+    stop = FIRST_WORD + (WORDS + 0.5) * RX_PERIOD
+    count = int(np.ceil(stop / UNIT)) + 2
+    sent, sources = stimulus(count, corner.vddq)
+    (corner.folder / "stimulus.spice").write_text(sources)
+    bits = {f"e{index}": (code >> index) & 1 for index in range(7)}
+    body = [spice.include(ROOT / "benches" / "standins" / f"{name}.spice") for name in standins]
+    body += [spice.include(corner.netlist), *(spice.include(ROOT / level) for level in spice.LEVELS),
+             spice.include(ROOT / "benches/channel.spice"), spice.include(ROOT / "benches/lane.sp"),
+             spice.include(corner.folder / "stimulus.spice"),
+             ".param " + " ".join(f"{name}={value}" for name, value in bits.items()),
+             f".param t_reset={RESET:.4e} wl_lane=0.15f",
+             ".save " + " ".join(f"v({probe})" for probe in PROBES) + " i(vvdd)",
+             f".tran 0.5p {stop:.4e} 0 1p",
+             ".control", "run",
+             "wrdata lane.txt " + " ".join(f"v({probe})" for probe in PROBES) + " i(vvdd)",
+             ".endc"]
+    text = "\n".join([f"* munodt lane at {corner.name}", spice.include(corner.header), *body, ".end", ""])
+    spice.run(corner.folder, "lane", text, minutes=40)
+    table = spice.read_table(corner.folder / "lane.txt", PROBES + ["ivdd"])
+    figures = judge(table, sent, corner, aperture, code)
+    plot_eyes(table, sent, corner, aperture, corner.folder / "eye.png")
+    return figures
+
+
+def received_words(table, vdd):
+    """D0..D7 sampled at each rising RX_CLK from FIRST_WORD on, as one serial stream."""
+    edges = eye.crossings(table["time"], table["rx_clk"], vdd / 2)
+    edges = edges[edges >= FIRST_WORD][:WORDS]
+    if edges.size < WORDS:
+        raise BenchError(f"RX_CLK rose {edges.size} times in the compared window, not {WORDS}")
+    words = np.array([np.interp(edges, table["time"], table[f"d{index}"]) > vdd / 2 for index in range(8)])
+    return edges, words.T.reshape(-1).astype(np.int8)
+
+
+def data_delay(table, sent):
+    """Delay from the driver's bit edges to the slicer input, by correlating its sign with the sent NRZ."""
+    time = table["time"]
+    difference = table["xrx.outp"] - table["xrx.outn"]
+    grid = np.arange(FIRST_WORD - 1e-9, time[-1] - 1e-9, 1e-12)
+    sign = np.sign(np.interp(grid, time, difference))
+    trials = np.arange(0, 2e-9, 1e-12)
+    score = [np.mean(sign * (2 * sent[((grid - trial) // UNIT).astype(int)] - 1)) for trial in trials]
+    return trials[int(np.argmax(score))]
+
+
+def slicer_eyes(table, sent, corner, aperture):
+    delay = data_delay(table, sent)
+    eyes = {}
+    for name in ("clk_e", "clk_o"):
+        instants = eye.crossings(table["time"], table[f"xrx.{name}"], corner.vdd / 2) + aperture
+        instants = instants[(instants > FIRST_WORD) & (instants < table["time"][-1] - 2 * UNIT)]
+        index = np.floor((instants - delay) / UNIT).astype(int)
+        eyes[name] = eye.measure(table["time"], table["xrx.outp"] - table["xrx.outn"], instants, sent[index], UNIT)
+    return eyes
+
+
+def judge(table, sent, corner, aperture, code):
+    edges, received = received_words(table, corner.vdd)
+    _, errors = prbs.align(received, prbs.prbs7(received.size + prbs.PERIOD))
+    eyes = slicer_eyes(table, sent, corner, aperture)
+    energy = eye.energy_per_bit(table["time"], -table["ivdd"], corner.vdd, edges[0] - RX_PERIOD, edges[-1], received.size)
+    return {
+        "prbs_bits": received.size,
+        "prbs_errors": errors,
+        "eye_height_mv": min(one.height for one in eyes.values()) * 1e3,
+        "eye_width_ui": min(one.width for one in eyes.values()) / UNIT,
+        "sample_offset_ps": max(one.sample_offset for one in eyes.values()) * 1e12,
+        "energy_pj_per_bit": energy * 1e12,
+        "lane_code": code,
+        "aperture_ps": aperture * 1e12,
+    }
+
+
+def plot_eyes(table, sent, corner, aperture, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    eyes = slicer_eyes(table, sent, corner, aperture)
+    figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.2), dpi=100, sharey=True)
+    for axis, (name, one) in zip(axes, eyes.items()):
+        axis.plot(one.offsets * 1e12, (one.traces * one.signs[:, None]).T * 1e3, color="tab:blue", linewidth=0.4, alpha=0.3)
+        axis.axvline(0, color="k", linewidth=0.6)
+        axis.set_title(f"slicer {name[-1]}: {one.height * 1e3:.0f} mV, {one.width / UNIT:.2f} UI", fontsize=9)
+        axis.set_xlabel("time from sampling instant (ps)")
+    axes[0].set_ylabel("slicer input (mV)")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
