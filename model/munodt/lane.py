@@ -1,5 +1,7 @@
 """The lane on transistors: PRBS7 from the DRAM driver through channel and pads to the demux word."""
 
+from pathlib import Path
+
 import numpy as np
 
 from . import eye, prbs, spice
@@ -10,7 +12,8 @@ EDGE = 20e-12
 RX_PERIOD = 8 * UNIT
 RESET = 1.0e-9
 FIRST_WORD = RESET + 2.5e-9       # 42 UI of preamble before the first word compared
-WORDS = 33                        # 264 bits compared: two whole PRBS7 periods
+WORDS = 33                        # 264 bits compared
+LEAST_BITS = 254                  # two whole PRBS7 periods, so each slicer sees every pattern
 PROBES = ["xrx.outp", "xrx.outn", "xrx.clk_e", "xrx.clk_o", "rx_clk"] + [f"d{index}" for index in range(8)]
 BLOCKS = ["odt_array", "ctle", "slicer", "strobe", "demux"]
 
@@ -57,7 +60,10 @@ def stimulus(count, vddq):
 
 def simulate(corner, standins):
     from . import odt
-    code, _ = odt.held_code(corner, corner.folder)
+    if "odt_array" in standins:
+        code = 90    # development only: the stand-in array takes no code, and the code cells get a mid-range one
+    else:
+        code, _ = odt.held_code(corner, corner.folder)
     if "slicer" in standins:
         aperture = 0.0
     else:
@@ -70,7 +76,8 @@ def simulate(corner, standins):
     (corner.folder / "stimulus.spice").write_text(sources)
     bits = {f"e{index}": (code >> index) & 1 for index in range(7)}
     body = [spice.include(ROOT / "benches" / "standins" / f"{name}.spice") for name in standins]
-    body += [spice.include(corner.netlist), *(spice.include(ROOT / level) for level in spice.LEVELS),
+    levels = [level for level in spice.LEVELS if Path(level).stem not in standins]
+    body += [spice.include(corner.netlist), *(spice.include(ROOT / level) for level in levels),
              spice.include(ROOT / "benches/channel.spice"), spice.include(ROOT / "benches/lane.sp"),
              spice.include(corner.folder / "stimulus.spice"),
              ".param " + " ".join(f"{name}={value}" for name, value in bits.items()),
@@ -95,7 +102,10 @@ def received_words(table, vdd):
     if edges.size < WORDS:
         raise BenchError(f"RX_CLK rose {edges.size} times in the compared window, not {WORDS}")
     words = np.array([np.interp(edges, table["time"], table[f"d{index}"]) > vdd / 2 for index in range(8)])
-    return edges, words.T.reshape(-1).astype(np.int8)
+    stream = words.T.reshape(-1).astype(np.int8)
+    if stream.size < LEAST_BITS:
+        raise BenchError(f"only {stream.size} bits were compared, fewer than {LEAST_BITS}")
+    return edges, stream
 
 
 def data_delay(table, sent):
