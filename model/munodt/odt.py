@@ -1,0 +1,231 @@
+"""Termination bench: replica sweep, calibration on the model, the pin arrays at the held code."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import calibration, spice
+from .corner import BenchError, Corner
+
+RCAL_OHM = 200.0  # external precision part, the same at every corner
+CODES = 128
+PIN_UNITS = 4
+SOURCE_OHM = 100.0  # code and enable drivers of the bench
+LOW_LEVEL = 0.30  # lowest pad level of the read swing
+SWEEP_START = 0.25
+SWEEP_STEP = 0.005
+SWEEP_TOP_MARGIN = 0.005  # (VDD - V)/I is 0/0 at VDD itself
+PINS = ("dq", "dqs_t", "dqs_c")
+STEP_PS = 250  # one code of the replica staircase
+EDGE_PS = 10
+SETTLE_POINT = 0.8
+SETTLE_VOLTS = 50e-6  # a fin moves the replica node by about 2 mV
+
+PIN_LINE = re.compile(r"^pin\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
+
+
+def bits(code):
+    return [(code >> bit) & 1 for bit in range(7)]
+
+
+def code_sources(prefix, code, vdd):
+    """Bench drivers of EN and C0..C6 at a fixed code, each through SOURCE_OHM."""
+    lines = [f"v{prefix}_en {prefix}_en_source 0 {vdd}", f"r{prefix}_en {prefix}_en_source {prefix}_en {SOURCE_OHM}"]
+    for bit, level in enumerate(bits(code)):
+        lines.append(f"v{prefix}_c{bit} {prefix}_c{bit}_source 0 {vdd * level}")
+        lines.append(f"r{prefix}_c{bit} {prefix}_c{bit}_source {prefix}_c{bit} {SOURCE_OHM}")
+    return lines
+
+
+def pins(prefix):
+    return " ".join([f"{prefix}_en"] + [f"{prefix}_c{bit}" for bit in range(7)])
+
+
+# ------------------------------------------------------------------ replica
+
+def replica_deck(vdd):
+    """The replica (u = 1) against RCAL with its code stepped through E = 0..127, one code every STEP_PS.
+    A slow staircase rather than an op a code: every op after a code change needs gmin stepping, and at some
+    corners ngspice then warns of a singular matrix."""
+    body = [f"vsupply vdd 0 {vdd}", f"vreplica_en replica_en_source 0 {vdd}",
+            f"rreplica_en replica_en_source replica_en {SOURCE_OHM}"]
+    for bit in range(7):
+        points = ["0 0"]
+        for code in range(CODES):
+            level = vdd * bits(code)[bit]
+            points.append(f"{code * STEP_PS + EDGE_PS}p {level:.6g} {(code + 1) * STEP_PS}p {level:.6g}")
+        body += [f"vreplica_c{bit} replica_c{bit}_source 0 pwl({' '.join(points)})",
+                 f"rreplica_c{bit} replica_c{bit}_source replica_c{bit} {SOURCE_OHM}"]
+    body += [
+        f"xreplica rcal vdd 0 {pins('replica')} odt_array u=1",
+        f"rcal rcal 0 {RCAL_OHM}",
+        ".control",
+        f"tran 2p {CODES * STEP_PS}p",
+        "wrdata odt_replica.txt v(rcal)",
+        ".endc",
+    ]
+    return "\n".join(body) + "\n"
+
+
+def staircase(time, node, codes=CODES, step=STEP_PS * 1e-12):
+    """The settled level of every step of the staircase: the value just before the next code, checked against
+    the value at SETTLE_POINT of the step."""
+    time, node = np.asarray(time, dtype=float), np.asarray(node, dtype=float)
+    if time.shape != node.shape or time.size < 2:
+        raise BenchError("the replica staircase is empty or its columns differ in length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(node))):
+        raise BenchError("the replica staircase has a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise BenchError("the replica staircase's time is not ascending")
+    if time[0] > 0 or time[-1] < codes * step * (1 - 1e-9):
+        raise BenchError(f"the replica staircase ends at {time[-1] * 1e9:.3f} ns, before its last code")
+    ends = np.interp((np.arange(codes) + 1) * step - 1e-12, time, node)
+    middles = np.interp((np.arange(codes) + SETTLE_POINT) * step, time, node)
+    unsettled = np.flatnonzero(np.abs(ends - middles) > SETTLE_VOLTS)
+    if unsettled.size:
+        code = int(unsettled[0])
+        raise BenchError(f"the replica node moved {abs(ends[code] - middles[code]) * 1e3:.3f} mV late in code {code}")
+    return ends
+
+
+def replica_sweep(folder):
+    table = spice.read_table(Path(folder) / "odt_replica.txt", ["node"])
+    return staircase(table["time"], table["node"])
+
+
+def replica_ohm(node, vdd, rcal=RCAL_OHM):
+    """Large-signal R of the replica from its node voltage against RCAL."""
+    node = np.asarray(node, dtype=float)
+    if np.any(node <= 0) or np.any(node >= vdd):
+        raise BenchError("a replica node voltage lies outside 0..VDD")
+    return (vdd - node) / (node / rcal)
+
+
+def noiseless_comparator(node, vdd):
+    """The comparator on the swept replica: above VDD/2 means the replica is too strong."""
+    def above(fins):
+        return node[fins] > vdd / 2
+    return above
+
+
+def held_code(corner, folder):
+    """Held word E at this corner: the replica sweep on transistors, then the calibration model on it. The
+    comparator is ideal at VDD/2, because its own block is not in this bench, so its offset is not included."""
+    spice.run(folder, "odt_replica", spice.deck("odt replica sweep", corner, replica_deck(corner.vdd)))
+    node = replica_sweep(folder)
+    result = calibration.calibrate(noiseless_comparator(node, corner.vdd))
+    if result.timed_out:
+        last = result.trace[-1]
+        raise BenchError(f"calibration timed out at count {last.count}: RCAL is out of the replica's reach")
+    return result.word, {"node": node, "calibration": result}
+
+
+# ------------------------------------------------------------------ pin arrays
+
+def pin_deck(vdd, code):
+    """The three pin arrays at code E, each pad held at VDD/2, then the DQ pad swept from 0.25 V to VDD."""
+    top = vdd - SWEEP_TOP_MARGIN
+    body = [f"vsupply vdd 0 {vdd}", *code_sources("pin", code, vdd)]
+    for pin in PINS:
+        body += [f"x{pin} pad_{pin} vdd 0 {pins('pin')} odt_array u={PIN_UNITS}", f"v{pin} pad_{pin} 0 {vdd / 2}"]
+    # Newton from all-zero nodes fails on the NAND stacks, and the gmin stepping that follows can end in a
+    # singular-matrix warning, so every driver starts at its logic level.
+    starts = []
+    for pin in PINS:
+        for bit, on in enumerate(bits(code)):
+            starts += [f"v(x{pin}.gate{bit})={0.001 if on else vdd - 0.001:.4f}", f"v(x{pin}.stack{bit})=0.001"]
+    body += [
+        ".nodeset " + " ".join(starts),
+        ".control",
+        "op",
+        "let supply = v(vdd)",
+        *[f"let current = i(v{pin})\nlet pad = v(pad_{pin})\necho pin {pin} $&supply $&pad $&current" for pin in PINS],
+        f"dc vdq {SWEEP_START} {top:.4f} {SWEEP_STEP}",
+        "wrdata odt_pad_sweep.txt i(vdq)",
+        ".endc",
+    ]
+    return "\n".join(body) + "\n"
+
+
+def parse_pins(output, vdd):
+    """{pin: (pad volts, current into the pad)} from the lines 'pin NAME VDD PAD CURRENT'."""
+    found = {}
+    for name, supply, pad, current in PIN_LINE.findall(output):
+        try:
+            supply, pad, current = float(supply), float(pad), float(current)
+        except ValueError:
+            raise BenchError(f"pin {name}: the run printed a value that is not a number") from None
+        if not np.all(np.isfinite([supply, pad, current])):
+            raise BenchError(f"pin {name}: the run printed a value that is not a number")
+        if abs(supply - vdd) > 1e-6:
+            raise BenchError(f"pin {name}: the deck ran at VDD = {supply} V, not the corner's {vdd} V")
+        found[name] = (pad, current)
+    missing = [pin for pin in PINS if pin not in found]
+    if missing:
+        raise BenchError(f"the run printed no operating point for {', '.join(missing)}")
+    return found
+
+
+def large_signal_ohm(pad, current, vdd):
+    """(VDD - Vpad)/I of a termination to VDD, I flowing out of the array into the pad."""
+    pad, current = np.asarray(pad, dtype=float), np.asarray(current, dtype=float)
+    if pad.shape != current.shape or pad.size == 0:
+        raise BenchError("pad voltages and currents differ in length or are empty")
+    if not (np.all(np.isfinite(pad)) and np.all(np.isfinite(current))):
+        raise BenchError("a pad voltage or current is not a number")
+    if np.any(vdd - pad < 1e-3):
+        raise BenchError("a pad point lies within 1 mV of VDD, where (VDD - V)/I does not resolve")
+    if np.any(current <= 0):
+        raise BenchError("the array sinks current at a pad point below VDD: the sign or the data is wrong")
+    return (vdd - pad) / current
+
+
+def worst_deviation_pct(pad, resistance, reference, low, high):
+    """The deviation of R from the reference with the largest magnitude, in percent, over low <= V <= high.
+    The sweep must be ascending and cover the whole range."""
+    pad, resistance = np.asarray(pad, dtype=float), np.asarray(resistance, dtype=float)
+    if pad.shape != resistance.shape or pad.size < 2:
+        raise BenchError("the pad sweep is empty or its columns differ in length")
+    if not (np.all(np.isfinite(pad)) and np.all(np.isfinite(resistance))):
+        raise BenchError("the pad sweep has a value that is not a number")
+    if np.any(np.diff(pad) <= 0):
+        raise BenchError("the pad sweep is not ascending")
+    if pad[0] > low + 1e-9 or pad[-1] < high - 1e-9:
+        raise BenchError(f"the pad sweep {pad[0]:.3f}..{pad[-1]:.3f} V does not cover {low:.3f}..{high:.3f} V")
+    inside = (pad >= low - 1e-9) & (pad <= high + 1e-9)
+    deviation = 100.0 * (resistance[inside] / reference - 1.0)
+    return float(deviation[np.argmax(np.abs(deviation))])
+
+
+def pad_sweep(folder, vdd):
+    table = spice.read_table(folder / "odt_pad_sweep.txt", ["current"])
+    pad = table["time"]
+    return pad, large_signal_ohm(pad, table["current"], vdd)
+
+
+# ------------------------------------------------------------------ bench
+
+def measure():
+    corner = Corner.from_environment()
+    # comparator ideal at VDD/2: its block is not in this bench, so its offset is not in these figures
+    code, details = held_code(corner, corner.folder)
+    result = details["calibration"]
+    count = (code - 1) // 2
+
+    output = spice.run(corner.folder, "odt_pins", spice.deck("odt pin arrays", corner, pin_deck(corner.vdd, code)))
+    operating = parse_pins(output, corner.vdd)
+    ohms = {pin: float(large_signal_ohm([pad], [current], corner.vdd)[0]) for pin, (pad, current) in operating.items()}
+
+    pad, resistance = pad_sweep(corner.folder, corner.vdd)
+    linearity = worst_deviation_pct(pad, resistance, ohms["dq"], LOW_LEVEL, corner.vdd - SWEEP_TOP_MARGIN)
+
+    return {
+        "odt_dq_ohm": ohms["dq"],
+        "odt_dqs_t_ohm": ohms["dqs_t"],
+        "odt_dqs_c_ohm": ohms["dqs_c"],
+        "cal_code": code,
+        "cal_time_ns": result.time_ns,
+        "odt_linearity_pct": linearity,
+        "replica_ohm": float(replica_ohm(details["node"][2 * count], corner.vdd)),
+    }
