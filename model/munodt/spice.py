@@ -8,11 +8,12 @@ import numpy as np
 
 from .corner import ROOT, BenchError
 
-# ngspice goes on after these, so the log is read for them.
+# ngspice goes on after these, so the log is read for them. A singular matrix met during gmin stepping is not
+# among them: ngspice recovers from it, and a run that does not recover ends in one of these.
 FATAL = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                    r"no such command|is not a valid .* line, ignored|^undefined parameter|unable to open input file|"
                    r"too (few|many) parameters for subcircuit|unknown subckt|could not find a valid modelname|"
-                   r"unknown parameter|singular matrix|gmin stepping failed|source stepping failed", re.I | re.M)
+                   r"unknown parameter|analysis .* failed|doanalyses: .*failed", re.I | re.M)
 FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I | re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", re.M)
 
