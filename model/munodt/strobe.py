@@ -1,0 +1,236 @@
+"""Strobe bench: DQS pads to the slicer clock pins on transistors, at the code that the replica loop holds."""
+
+import numpy as np
+
+from . import odt, slicer, spice
+from .corner import BenchError, Corner
+
+UNIT_INTERVAL = 1 / 12e9
+PERIOD = 2 * UNIT_INTERVAL  # DQS at 6 GHz, both edges sample
+EDGE = 20e-12
+START = 50e-12
+GATE_OPEN = 10e-12
+
+# bench DRAM driver and pad, fixed at every corner
+DRIVER_OHM = 40.0
+PAD_FARAD = 200e-15
+
+# slicer inputs at the CTLE's common mode, held apart so that every cycle resolves the same way
+SLICER_DIFFERENCE = 0.05
+
+# the demux's first clock buffer, as its level draws it: 2 fins a side, then 6 fins a side
+DEMUX_INPUT_FINS = 2
+DEMUX_NEXT_FINS = 6
+
+CYCLES = 8
+SETTLE_CYCLES = 3
+MAX_STEP = 0.25e-12
+GATED_SPAN = 600e-12
+
+LEVELS = ["spice/slicer.spice", "spice/strobe.spice"]
+CLOCK_COLUMNS = ["pad_t", "pad_c", "clock_true", "clock_complement", "even_middle", "clk_e", "clk_o"]
+GATED_COLUMNS = ["clk_e", "clk_o"]
+
+
+# ------------------------------------------------------------------ measurement
+
+def waveform(time, values, name="waveform"):
+    """time and values as equal, finite 1-D arrays, time rising strictly."""
+    try:
+        time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise BenchError(f"{name} is not an array of numbers") from None
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise BenchError(f"{name}: time and values must be 1-D, of equal length, two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise BenchError(f"{name} holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise BenchError(f"{name}: time does not rise strictly")
+    return time, values
+
+
+def crossings(time, values, level, rising, name="waveform"):
+    """Times at which values cross level upward (rising) or downward, interpolated linearly."""
+    time, values = waveform(time, values, name)
+    above = values > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    before, after = values[index], values[index + 1]
+    return time[index] + (level - before) / (after - before) * (time[index + 1] - time[index])
+
+
+def delays(references, targets, longest, name="delay"):
+    """For every reference time, the time to the first target after it. Each must lie within longest, so a
+    missed or extra edge fails instead of pairing with the wrong cycle."""
+    references, targets = np.asarray(references, dtype=float), np.asarray(targets, dtype=float)
+    if references.size == 0:
+        raise BenchError(f"{name}: no reference edge")
+    found = np.searchsorted(targets, references, side="right")
+    if np.any(found >= targets.size):
+        raise BenchError(f"{name}: a reference edge at {references[found >= targets.size][0] * 1e12:.1f} ps has no edge after it")
+    result = targets[found] - references
+    if np.any(result > longest):
+        raise BenchError(f"{name}: {result.max() * 1e12:.1f} ps exceeds {longest * 1e12:.1f} ps, an edge is missing")
+    if np.unique(found).size != found.size:
+        raise BenchError(f"{name}: two reference edges pair with one target edge")
+    return result
+
+
+def spacing_error(first, second, name="spacing"):
+    """How far each second edge lies from half way between one first edge and the next: the duty-cycle
+    error of the two sampling clocks, signed, positive when the second is late."""
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    if first.size < 2:
+        raise BenchError(f"{name}: two first edges or more are needed")
+    errors = []
+    for start, stop in zip(first[:-1], first[1:]):
+        inside = second[(second > start) & (second < stop)]
+        if inside.size != 1:
+            raise BenchError(f"{name}: {inside.size} second edges between {start * 1e12:.1f} and {stop * 1e12:.1f} ps, not 1")
+        errors.append(inside[0] - (start + stop) / 2)
+    return np.array(errors)
+
+
+def sampling_error(clock_delay, aperture, ctle_delay, unit_interval=UNIT_INTERVAL):
+    """Sampling instant from the eye centre: t_CLK + t_ap - t_CTLE - UI/2."""
+    return clock_delay + aperture - ctle_delay - unit_interval / 2
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise BenchError("no finite values to pick the worst from")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def window(times, start, stop):
+    return times[(times > start) & (times < stop)]
+
+
+# ------------------------------------------------------------------ decks
+
+def supplies(vdd, code, enable):
+    """The strobe block has a supply of its own, so that its current is not the terminations' or the slicers'."""
+    lines = [f"vsupply vdd 0 {vdd}", f"vstrobe_supply vdd_strobe 0 {vdd}", *odt.code_sources("code", code, vdd)]
+    # The read gate opens after the operating point: with a clock high at t = 0 the slicer latches have no
+    # operating point that Newton finds.
+    level = f"pulse(0 {vdd} {GATE_OPEN} {EDGE} {EDGE} 1 2)" if enable else "0"
+    lines += [f"vstrobe_en strobe_en_source 0 {level}", f"rstrobe_en strobe_en_source strobe_en {odt.SOURCE_OHM}"]
+    return lines
+
+
+def pads(high, low, vddq):
+    """Both DQS drivers, pads and pin terminations. DQS_T's driver goes from low to high, DQS_C's the other way,
+    both as fractions of VDDQ."""
+    lines = []
+    for pin, (first, second) in (("t", (low, high)), ("c", (high, low))):
+        lines += [
+            f"vdrive_{pin} drive_{pin} 0 pulse({first * vddq} {second * vddq} {START} {EDGE} {EDGE} "
+            f"{PERIOD / 2 - EDGE} {PERIOD})",
+            f"rdrive_{pin} drive_{pin} pad_{pin} {DRIVER_OHM}",
+            f"cpad_{pin} pad_{pin} 0 {PAD_FARAD}",
+            f"xodt_{pin} pad_{pin} vdd 0 {odt.pins('code')} odt_array u={odt.PIN_UNITS}",
+        ]
+    return lines
+
+
+def loads():
+    common = slicer.SLICER_COMMON_MODE
+    lines = [f"vslicer_p slicer_p 0 {common + SLICER_DIFFERENCE / 2}",
+             f"vslicer_n slicer_n 0 {common - SLICER_DIFFERENCE / 2}"]
+    for side in ("e", "o"):
+        lines += [f"xslicer_{side} slicer_p slicer_n clk_{side} q_{side} qb_{side} vdd 0 slicer",
+                  f"ndemux_{side}_p demux_{side} clk_{side} vdd vdd pmos_lvt nfin={DEMUX_INPUT_FINS} l=20n",
+                  f"ndemux_{side}_n demux_{side} clk_{side} 0 0 nmos_lvt nfin={DEMUX_INPUT_FINS} l=20n",
+                  f"ndemux_{side}_next_p demux_{side}_next demux_{side} vdd vdd pmos_lvt nfin={DEMUX_NEXT_FINS} l=20n",
+                  f"ndemux_{side}_next_n demux_{side}_next demux_{side} 0 0 nmos_lvt nfin={DEMUX_NEXT_FINS} l=20n"]
+    return lines
+
+
+def strobe_line():
+    code = " ".join(f"code_c{bit}" for bit in range(7))
+    return f"xstrobe pad_t pad_c strobe_en {code} clk_e clk_o vdd_strobe 0 strobe"
+
+
+def clock_deck(vdd, vddq, code):
+    stop = START + CYCLES * PERIOD
+    body = [*supplies(vdd, code, True), *pads(1, 0, vddq), strobe_line(), *loads(),
+            f".tran {MAX_STEP} {stop} 0 {MAX_STEP}",
+            f".meas tran strobe_current avg i(vstrobe_supply) from={START + SETTLE_CYCLES * PERIOD} to={stop}",
+            ".control", "run",
+            "wrdata strobe_clock.txt v(pad_t) v(pad_c) v(xstrobe.clock_true) v(xstrobe.clock_complement) "
+            "v(xstrobe.even_middle) v(clk_e) v(clk_o)",
+            ".endc"]
+    return "\n".join(body) + "\n"
+
+
+def gated_deck(vdd, vddq, code):
+    """Read gate low with both DQS pads parked at VDD, as in the idle window."""
+    body = [*supplies(vdd, code, False), *pads(1, 1, vddq), strobe_line(), *loads(),
+            f".tran {MAX_STEP} {GATED_SPAN} 0 {MAX_STEP}",
+            ".control", "run", "wrdata strobe_gated.txt v(clk_e) v(clk_o)", ".endc"]
+    return "\n".join(body) + "\n"
+
+
+# ------------------------------------------------------------------ bench
+
+def clock_figures(table, vdd):
+    time = table["time"]
+    half = vdd / 2
+    difference = table["pad_t"] - table["pad_c"]
+    # the first cycles settle; the last pad edges get half a period to reach the pins
+    after, before = START + SETTLE_CYCLES * PERIOD, time[-1] - PERIOD / 2
+    true_rise = window(crossings(time, difference, 0.0, True, "DQS pads"), after, before)
+    complement_rise = window(crossings(time, difference, 0.0, False, "DQS pads"), after, before)
+    edges = {name: crossings(time, table[name], half, True, name)
+             for name in ("clock_true", "clock_complement", "clk_e", "clk_o")}
+
+    even = delays(true_rise, edges["clk_e"], PERIOD / 2, "DQS_T to CLK_E")
+    odd = delays(complement_rise, edges["clk_o"], PERIOD / 2, "DQS_C to CLK_O")
+    receiver = delays(true_rise, edges["clock_true"], PERIOD / 2, "DQS_T to CKT")
+    chain = delays(true_rise + receiver, edges["clk_e"], PERIOD / 2, "CKT to CLK_E")
+    middle = crossings(time, table["even_middle"], half, False, "even_middle")
+    first = delays(true_rise + receiver, middle, PERIOD / 2, "CKT to the even middle node")
+    duty = spacing_error(window(edges["clk_e"], after, time[-1]), window(edges["clk_o"], after, time[-1]),
+                         "CLK_E to CLK_O")
+    return {
+        "strobe_delay_ps": float(even.mean() * 1e12),
+        "strobe_delay_odd_ps": float(odd.mean() * 1e12),
+        "dqs_amp_share_ps": float(receiver.mean() * 1e12),
+        "code_chain_share_ps": float(chain.mean() * 1e12),
+        "code_first_stage_ps": float(first.mean() * 1e12),
+        "clk_duty_error_ps": worst(duty) * 1e12,
+        "strobe_cycle_spread_ps": float((np.ptp(even) if even.size > 1 else 0.0) * 1e12),
+        "dqs_pad_low_mv": float(table["pad_t"][time > after].min() * 1e3),
+    }
+
+
+def measure():
+    corner = Corner.from_environment()
+    folder = corner.folder
+    code, _ = odt.held_code(corner, folder)
+
+    output = spice.run(folder, "strobe_clock", spice.deck("strobe clock", corner,
+                                                          clock_deck(corner.vdd, corner.vddq, code), levels=LEVELS))
+    figures = {"strobe_code": code}
+    figures.update(clock_figures(spice.read_table(folder / "strobe_clock.txt", CLOCK_COLUMNS), corner.vdd))
+    current, = spice.need(spice.measures(output), "strobe_current")
+    figures["strobe_power_uw"] = -current * corner.vdd * 1e6
+
+    spice.run(folder, "strobe_gated", spice.deck("strobe gated", corner, gated_deck(corner.vdd, corner.vddq, code),
+                                                  levels=LEVELS))
+    gated = spice.read_table(folder / "strobe_gated.txt", GATED_COLUMNS)
+    figures["gated_clk_mv"] = float(max(gated["clk_e"].max(), gated["clk_o"].max()) * 1e3)
+
+    # aperture and CTLE delay from the slicer bench's own runs at this corner
+    aperture = slicer.aperture_ps(corner, folder)
+    ctle_delay = slicer.ctle_delay(corner, folder)["ctle_delay_ps"]
+    figures["slicer_aperture_ps"] = aperture
+    figures["ctle_delay_ps"] = ctle_delay
+    figures["strobe_error_ps"] = worst([
+        sampling_error(figures[name], aperture, ctle_delay, UNIT_INTERVAL * 1e12)
+        for name in ("strobe_delay_ps", "strobe_delay_odd_ps")])
+    return figures
