@@ -1,0 +1,264 @@
+"""Demux bench: PRBS7 through the transistor 1:4 demux and its dividers, and the D window at RX_CLK."""
+
+import numpy as np
+
+from . import prbs, spice
+from .corner import ROOT, BenchError, Corner
+from .eye import crossings
+
+PERIOD = 1 / 6e9             # CLK_E and CLK_O
+WORD = 4 * PERIOD            # RX_CLK
+RAMP = 100e-12               # supplies from 0 V, so the run needs no operating point
+FIRST_EDGE = 200e-12         # first CLK_E rising edge of the bench sources
+CLOCK_EDGE = 15e-12          # bench clock source ramps
+RELEASE = FIRST_EDGE + 3.25 * PERIOD    # RST falls a quarter period after a CLK_E edge
+FIRST_WORD = RELEASE + 3 * WORD         # reset synchroniser, then one word of reset zeros
+WORDS = 32
+STOP = FIRST_WORD + (WORDS + 0.5) * WORD
+MAXIMUM_STEP = 2e-12         # 4 ps stops with "timestep too small" at ff_cold; crossings within 1 ps of a 0.5 ps run
+SLICER_DELAY = 20e-12        # slicer clock to Q that the stimulus copies
+DRIVER_SKEW = 10.7e-12       # clock drivers' extra delay into their pin load, measured at tt
+SETUP_NEED = 250e-12         # D valid before the rising RX_CLK
+HOLD_NEED = 100e-12          # and after it
+CLOCK_PIN_LOAD = 3e-15       # StrongARM CLK pins that share the clock in the receiver
+DATA_LOAD = 1e-15            # word logic's flop and wire on each D
+RX_CLK_LOAD = 2e-15          # word logic's clock tree input
+LEAST_BITS = 254
+PROBES = ["clk_e", "clk_o", "qe", "qo"] + [f"d{index}" for index in range(8)] + ["rx_clk"]
+SHIFT = [f"even{index}" for index in range(4)] + [f"odd{index}" for index in range(4)]
+INSIDE = ["quarter", "clock_late", "load"] + SHIFT
+CURRENTS = ["isense_e", "isense_o", "ivdd"]
+DIVIDER_GHZ = [6, 9, 12, 15, 18, 21]
+DIVIDER_STOP = 2.2e-9
+DIVIDER_START = 0.5e-9       # reset released at 0.3 ns
+DRIVER = """
+.subckt driver a y vdd vss
+Np1 m a vdd vdd pmos_lvt nfin=2 l=20n
+Nn1 m a vss vss nmos_lvt nfin=2 l=20n
+Np2 y m vdd vdd pmos_lvt nfin=4 l=20n
+Nn2 y m vss vss nmos_lvt nfin=4 l=20n
+.ends driver
+"""
+
+
+def measure():
+    corner = Corner.from_environment()
+    level = (ROOT / "spice" / "demux.spice").read_text()
+    if foreign := spice.foreign_elements(level):
+        raise BenchError("spice/demux.spice holds elements other than FinFETs, R, C and X: " + "; ".join(foreign))
+    count = int(np.ceil(STOP / PERIOD)) * 2 + 2
+    # one period more than the run sends, so that every latency can be tried
+    sent = prbs.prbs7(count + prbs.PERIOD)
+    spice.run(corner.folder, "demux", spice.deck("demux", corner, bench(corner, sent[:count]), levels=["spice/demux.spice"]))
+    table = spice.read_table(corner.folder / "demux.txt", PROBES + INSIDE + CURRENTS)
+    figures = judge(table, sent, corner.vdd)
+    spice.run(corner.folder, "divider", spice.deck("divider", corner, divider_bench()))
+    table = spice.read_table(corner.folder / "divider.txt", [f"{kind}{ghz}" for ghz in DIVIDER_GHZ for kind in ("clock", "out")])
+    figures["div2_fmax_ghz"] = divider_limit(table, corner.vdd)
+    return figures
+
+
+def pwl(instants, levels, edge):
+    """A PWL source that ramps to levels[k] over edge, centred on instants[k]."""
+    points, last = [(0.0, levels[0])], levels[0]
+    for instant, value in zip(instants, levels):
+        if value != last:
+            points += [(instant - edge / 2, last), (instant + edge / 2, value)]
+            last = value
+    return " ".join(f"{time * 1e12:.3f}p {value:.4g}" for time, value in points)
+
+
+def bench(corner, sent):
+    """Clocks and slicer outputs through inverters, as the strobe path and the SR latches drive them."""
+    vdd = corner.vdd
+    edges = FIRST_EDGE + PERIOD * np.arange(sent.size // 2)
+    even = vdd * sent[0::2][:edges.size]
+    odd = vdd * sent[1::2][:edges.size]
+    lag = CLOCK_EDGE / 2 + DRIVER_SKEW + SLICER_DELAY
+    data_even = pwl(edges + lag, even, 10e-12)
+    data_odd = pwl(edges + PERIOD / 2 + lag, odd, 10e-12)
+    ramp, high = f"{CLOCK_EDGE * 1e12:.3f}p", f"{(PERIOD / 2 - CLOCK_EDGE) * 1e12:.3f}p"
+    return DRIVER + f"""
+.subckt latch_output a y vdd vss
+Np1 m a vdd vdd pmos_lvt nfin=3 l=20n
+Nn1 m a vss vss nmos_lvt nfin=4 l=20n
+Np2 y m vdd vdd pmos_lvt nfin=3 l=20n
+Nn2 y m vss vss nmos_lvt nfin=4 l=20n
+.ends latch_output
+
+* supplies ramp from 0 V; the demux has its own, to measure its power
+vdd vdd 0 pwl(0 0 {RAMP * 1e12}p {{vdd}})
+vdd_demux vdd_demux 0 pwl(0 0 {RAMP * 1e12}p {{vdd}})
+
+* clocks, complementary
+vclock_e clock_e_source 0 pulse(0 {{vdd}} {FIRST_EDGE * 1e12}p {ramp} {ramp} {high} {PERIOD * 1e12:.3f}p)
+vclock_o clock_o_source 0 pulse(0 {{vdd}} {(FIRST_EDGE + PERIOD / 2) * 1e12:.3f}p {ramp} {ramp} {high} {PERIOD * 1e12:.3f}p)
+xdrive_e clock_e_source drive_e vdd 0 driver
+xdrive_o clock_o_source drive_o vdd 0 driver
+cslicer_e drive_e 0 {CLOCK_PIN_LOAD}
+cslicer_o drive_o 0 {CLOCK_PIN_LOAD}
+vsense_e drive_e clk_e 0
+vsense_o drive_o clk_o 0
+
+* slicer outputs
+vqe qe_source 0 pwl({data_even})
+vqo qo_source 0 pwl({data_odd})
+xlatch_e qe_source qe vdd 0 latch_output
+xlatch_o qo_source qo vdd 0 latch_output
+
+* reset, released between clock edges
+vrst rst_source 0 pwl(0 0 {RAMP * 1e12}p {{vdd}} {RELEASE * 1e12 - 10:.3f}p {{vdd}} {RELEASE * 1e12 + 10:.3f}p 0)
+xdrive_r rst_source rst vdd 0 driver
+
+xdemux qe qo clk_e clk_o rst d0 d1 d2 d3 d4 d5 d6 d7 rx_clk vdd_demux 0 demux wl=0.15f
+{chr(10).join(f"cload{index} d{index} 0 {DATA_LOAD}" for index in range(8))}
+cload_rx rx_clk 0 {RX_CLK_LOAD}
+
+.control
+tran 0.5p {STOP * 1e12:.1f}p 0 {MAXIMUM_STEP * 1e12}p uic
+wrdata demux.txt {" ".join(f"v({name})" for name in PROBES)} {" ".join(f"v(xdemux.{name})" for name in INSIDE)} i(vsense_e) i(vsense_o) i(vdd_demux)
+.endc
+"""
+
+
+def divider_bench():
+    """div2 at several clock frequencies side by side, each from its own driver."""
+    lines = [f"vdd vdd 0 pwl(0 0 {RAMP * 1e12}p {{vdd}})",
+             f"vrst rst_source 0 pwl(0 0 {RAMP * 1e12}p {{vdd}} 290p {{vdd}} 310p 0)", "xdrive_r rst_source rst vdd 0 driver"]
+    for ghz in DIVIDER_GHZ:
+        period = 1e3 / ghz
+        lines += [f"vclock{ghz} source{ghz} 0 pulse(0 {{vdd}} 200p 8p 8p {period / 2 - 8:.3f}p {period:.3f}p)",
+                  f"xdrive{ghz} source{ghz} clock{ghz} vdd 0 driver",
+                  f"xdivide{ghz} clock{ghz} rst out{ghz} outb{ghz} vdd 0 div2 wl=0.15f",
+                  f"cload{ghz} out{ghz} 0 1f"]
+    probes = " ".join(f"v(clock{ghz}) v(out{ghz})" for ghz in DIVIDER_GHZ)
+    lines += [".control", f"tran 0.5p {DIVIDER_STOP * 1e12:.0f}p 0 {MAXIMUM_STEP * 1e12}p uic", f"wrdata divider.txt {probes}", ".endc"]
+    return DRIVER + "\n".join(lines) + "\n"
+
+
+def divides(times, clock, out, threshold, start):
+    """Whether out rises once for every two rising clock edges after start, at an even pace."""
+    edges = crossings(times, clock, threshold)
+    edges = edges[edges >= start]
+    rises = crossings(times, out, threshold)
+    rises = rises[rises >= start]
+    if edges.size < 8:
+        raise ValueError(f"{edges.size} rising clock edges after the start, too few to judge a divider")
+    if abs(rises.size - edges.size / 2) > 1 or rises.size < 3:
+        return False
+    period = 2 * float(np.median(np.diff(edges)))
+    return bool(np.all(np.abs(np.diff(rises) - period) < 0.15 * period))
+
+
+def divider_limit(table, vdd):
+    """The highest tried clock frequency up to which div2 divides at every tried frequency."""
+    passed = 0
+    for ghz in DIVIDER_GHZ:
+        try:
+            if not divides(table["time"], table[f"clock{ghz}"], table[f"out{ghz}"], vdd / 2, start=DIVIDER_START):
+                break
+        except ValueError as error:
+            raise BenchError(f"divider: {error}") from None
+        passed = ghz
+    return passed
+
+
+def recover_bits(times, clock, data_columns, threshold, start=0.0):
+    """The data columns sampled at each rising clock edge after start, in column order, as one serial stream."""
+    columns = np.asarray(data_columns, float)
+    times = np.asarray(times, float)
+    if columns.ndim != 2 or columns.shape[1] != times.size or not np.all(np.isfinite(columns)):
+        raise ValueError("data columns must be finite and as long as the time axis")
+    if not np.all(np.isfinite(np.asarray(clock, float))):
+        raise ValueError("the clock is not finite")
+    edges = crossings(times, clock, threshold)
+    edges = edges[edges >= start]
+    if edges.size == 0:
+        raise ValueError("the clock has no rising edge after the start")
+    samples = np.array([np.interp(edges, times, column) for column in columns])
+    return (samples > threshold).T.reshape(-1).astype(np.int8)
+
+
+def count_errors(received, sent):
+    """Latency and mismatches of received against sent, the latency being the shift of best correlation."""
+    received, sent = np.asarray(received), np.asarray(sent)
+    if received.ndim != 1 or sent.ndim != 1 or not set(np.unique(received)) | set(np.unique(sent)) <= {0, 1}:
+        raise ValueError("received and sent must be one-dimensional streams of 0 and 1")
+    if received.size < prbs.PERIOD:
+        raise ValueError(f"{received.size} bits are fewer than one PRBS7 period")
+    offset, errors = prbs.align(received, sent)
+    return errors, offset
+
+
+def data_window(times, clock, data_columns, threshold, start=0.0):
+    """Shortest spans from the last data change to a rising clock edge, and from it to the next data change.
+    Only edges with a full clock period of waveform on both sides count; a change a period or more away bounds
+    nothing."""
+    times = np.asarray(times, float)
+    edges = crossings(times, clock, threshold)
+    edges = edges[edges >= start]
+    if edges.size < 3:
+        raise ValueError(f"{edges.size} rising clock edges after the start, too few for a window")
+    period = float(np.median(np.diff(edges)))
+    edges = edges[(edges - period >= start) & (edges + period <= times[-1])]
+    changes = np.sort(np.concatenate([np.concatenate([crossings(times, column, threshold),
+                                                      crossings(times, column, threshold, rising=False)])
+                                      for column in np.asarray(data_columns, float)]))
+    if edges.size == 0 or changes.size == 0:
+        raise ValueError("no clock edge with data changes around it")
+    before = [edge - changes[changes < edge][-1] for edge in edges if np.any(changes < edge)]
+    after = [changes[changes > edge][0] - edge for edge in edges if np.any(changes > edge)]
+    before = [span for span in before if span < period]
+    after = [span for span in after if span < period]
+    if len(before) < edges.size / 4 or len(after) < edges.size / 4:
+        raise ValueError("the data changed in fewer than a quarter of the clock periods")
+    return min(before), min(after)
+
+
+def clock_load(times, current, supply, start, stop, period):
+    """Effective capacitance of a clock pin: the charge moved in and out over [start, stop], per cycle and volt."""
+    times, current = np.asarray(times, float), np.asarray(current, float)
+    inside = (times >= start) & (times <= stop)
+    cycles = (stop - start) / period
+    if cycles < 1 or np.count_nonzero(inside) < 10 or not np.all(np.isfinite(current[inside])):
+        raise ValueError("the clock load needs a whole cycle of finite current")
+    return np.trapezoid(np.abs(current[inside]), times[inside]) / (2 * supply * cycles)
+
+
+def input_delay(times, clock, data, threshold):
+    """Mean delay from each rising clock edge to the data changes that follow it within half a period."""
+    edges = crossings(times, clock, threshold)
+    changes = np.sort(np.concatenate([crossings(times, data, threshold), crossings(times, data, threshold, False)]))
+    delays = [change - edges[edges < change][-1] for change in changes if np.any(edges < change)]
+    delays = [delay for delay in delays if delay < PERIOD / 2]
+    if not delays:
+        raise ValueError("the data never changed after a clock edge")
+    return float(np.mean(delays))
+
+
+def judge(table, sent, vdd):
+    time = table["time"]
+    words = [table[f"d{index}"] for index in range(8)]
+    try:
+        received = recover_bits(time, table["rx_clk"], words, vdd / 2, start=FIRST_WORD)[:WORDS * 8]
+        if received.size < LEAST_BITS:
+            raise BenchError(f"only {received.size} bits were recovered, fewer than {LEAST_BITS}")
+        errors, _ = count_errors(received, sent)
+        setup, hold = data_window(time, table["rx_clk"], words, vdd / 2, start=FIRST_WORD)
+        window = (FIRST_WORD, FIRST_WORD + 24 * PERIOD)
+        loads = [clock_load(time, table[name], vdd, *window, PERIOD) for name in ("isense_e", "isense_o")]
+        delays = [input_delay(time, table[clock], table[data], vdd / 2) for clock, data in (("clk_e", "qe"), ("clk_o", "qo"))]
+        retime = data_window(time, table["clock_late"], [table["quarter"]], vdd / 2, start=FIRST_WORD)
+        load = data_window(time, table["load"], [table[name] for name in SHIFT], vdd / 2, start=FIRST_WORD)
+    except ValueError as error:
+        raise BenchError(f"demux: {error}") from None
+    if not 15e-12 <= min(delays) <= max(delays) <= 25e-12:
+        raise BenchError(f"demux: the slicer outputs change {min(delays) * 1e12:.1f} to {max(delays) * 1e12:.1f} ps "
+                         "after their clocks, outside the 15 to 25 ps of the slicers")
+    inside = time >= FIRST_WORD
+    power = -np.trapezoid(table["ivdd"][inside], time[inside]) * vdd / (time[-1] - FIRST_WORD)
+    return {"demux_bits": received.size, "demux_errors": errors,
+            "setup_margin_ps": (setup - SETUP_NEED) * 1e12, "hold_margin_ps": (hold - HOLD_NEED) * 1e12,
+            "clk_e_load_ff": loads[0] * 1e15, "clk_o_load_ff": loads[1] * 1e15,
+            "slicer_delay_ps": max(delays) * 1e12, "demux_power_uw": power * 1e6,
+            "retime_setup_ps": retime[0] * 1e12, "load_setup_ps": load[0] * 1e12, "load_hold_ps": load[1] * 1e12}
