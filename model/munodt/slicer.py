@@ -1,0 +1,481 @@
+"""Block bench of the data path front end: CTLE, slicer (StrongARM and SR latch) and the DQS receiver."""
+
+import math
+
+import numpy as np
+
+from . import spice
+from .corner import ROOT, BenchError, Corner
+
+UNIT = 1 / 12e9
+STROBE_PERIOD = 2 * UNIT
+VREF = 0.50
+PAD_OHM = 25.0                 # 50 ohm ODT in parallel with the 50 ohm channel
+PAD_EDGE = 25e-12              # 0 to 100 % ramp of a data or strobe edge at the pad
+CTLE_LOAD_OHM = 450.0          # the CTLE's load resistor, which drives the slicer inputs
+SLICER_COMMON_MODE = 0.49      # the CTLE's output common mode
+APERTURE_STEP = 0.010          # differential step of the aperture search
+APERTURE_RESOLUTION = 0.5e-12
+DECISION_INPUT = 0.030         # half the least eye height, differential
+STROBE_LOAD = 3e-15            # one code-cell inverter input on each of CKT and CKC
+PEAKING_FREQUENCY = 6e9
+LEVELS = ["spice/slicer.spice"]
+
+# Bench clock driver: a source through a resistor into two inverters, so CLK has real edges.
+CLOCK_DRIVER = """
+rclock_{name} clock_source_{name} clock_in_{name} 500
+Nclock_{name}_1p clock_mid_{name} clock_in_{name} vdd vdd pmos_lvt nfin=4 l=20n
+Nclock_{name}_1n clock_mid_{name} clock_in_{name} 0 0 nmos_lvt nfin=4 l=20n
+Nclock_{name}_2p {node} clock_mid_{name} vdd vdd pmos_lvt nfin=16 l=20n
+Nclock_{name}_2n {node} clock_mid_{name} 0 0 nmos_lvt nfin=16 l=20n
+"""
+
+# With the OSDI BSIM-CMG models, Newton can settle on an operating point of 1e14 V and report
+# success, or end in NaN; a 1 Tohm shunt on every node and an operating point found by a short
+# transient keep it away, and every waveform is range-checked too.
+OPTIONS = ".option rshunt=1e12\n"
+OPERATING_POINT = "optran 0 0 0 1p 500p 0\n"
+
+
+# ---------------------------------------------------------------- measurement helpers
+
+def crossings(time, value, level, edge):
+    """Times at which value crosses level, linearly interpolated; edge is 'rise', 'fall' or 'both'."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
+        raise BenchError(f"a waveform needs equal time and value vectors of two points or more, not {time.shape} and {value.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise BenchError("a waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise BenchError("a waveform's time does not increase")
+    if edge not in ("rise", "fall", "both"):
+        raise BenchError(f"edge must be rise, fall or both, not {edge!r}")
+    above = value >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if edge == "rise":
+        index = index[above[index + 1]]
+    elif edge == "fall":
+        index = index[~above[index + 1]]
+    share = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def first_after(times, start, what):
+    later = np.asarray(times)[np.asarray(times) > start]
+    if not len(later):
+        raise BenchError(f"{what}: no crossing after {start * 1e12:.1f} ps")
+    return float(later[0])
+
+
+def check_range(table, vdd, name):
+    """Every node of a transient within the rails, else the operating point or the run went astray."""
+    for column, values in table.items():
+        if column == "time":
+            continue
+        if np.min(values) < -0.25 * vdd or np.max(values) > 1.25 * vdd:
+            raise BenchError(f"{name}: {column} leaves the rails ({np.min(values):.3g} to {np.max(values):.3g} V)")
+
+
+def gain_at(frequency, gain_db, at):
+    """Gain in dB at frequency at, interpolated on a log frequency axis."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    if frequency.shape != gain_db.shape or len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise BenchError("a response needs increasing frequencies and one gain for each")
+    if not np.all(np.isfinite(gain_db)):
+        raise BenchError("a response holds a gain that is not finite")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise BenchError(f"{at:.3g} Hz lies outside the response, {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
+    return float(np.interp(math.log10(at), np.log10(frequency), gain_db))
+
+
+def peaking(frequency, gain_db, at=PEAKING_FREQUENCY):
+    """(DC gain, gain at at, peaking) in dB; the lowest frequency stands for DC."""
+    dc = gain_at(frequency, gain_db, frequency[0])
+    high = gain_at(frequency, gain_db, at)
+    return dc, high, high - dc
+
+
+def find_flip(decide, early, late, resolution):
+    """Step time at which decide(step) turns from the new value (True, step early) to the old one.
+
+    Both ends are known answers and are checked first; the flip is bisected to within resolution
+    and the middle of the last bracket is returned."""
+    if not late > early:
+        raise BenchError(f"the search needs late > early, not {early} and {late}")
+    if decide(early) is not True:
+        raise BenchError(f"a step at {early * 1e12:.1f} ps did not give the new value")
+    if decide(late) is not False:
+        raise BenchError(f"a step at {late * 1e12:.1f} ps did not keep the old value")
+    while late - early > resolution:
+        middle = 0.5 * (early + late)
+        if decide(middle):
+            early = middle
+        else:
+            late = middle
+    return 0.5 * (early + late)
+
+
+def worst_clock_to_q(clock, q_edges, qb_edges):
+    """Longest delay from a CLK edge to the next crossing of Q or of QB, over every CLK edge given."""
+    if not len(clock):
+        raise BenchError("no CLK edge to time Q from")
+    return max(max(first_after(q_edges, edge, "Q") - edge, first_after(qb_edges, edge, "QB") - edge) for edge in clock)
+
+
+def strobe_delay(up, down, rise_t, rise_c):
+    """Mean delay from an upward DQS crossing to CKT rising and from a downward one to CKC rising; the larger."""
+    if len(up) < 3 or len(down) < 3:
+        raise BenchError(f"too few strobe edges to time ({len(up)} up, {len(down)} down)")
+    delay_t = np.mean([first_after(rise_t, edge, "CKT") - edge for edge in up])
+    delay_c = np.mean([first_after(rise_c, edge, "CKC") - edge for edge in down])
+    return float(max(delay_t, delay_c))
+
+
+def duty_error(rise_t, fall_t, rise_c, fall_c, period):
+    """Worst of the CKT and CKC high times and of the CKT-to-CKC rising spacing, each against half a period.
+
+    Every edge list is in time order over the same stretch of whole periods."""
+    errors = []
+    for rises, falls in ((rise_t, fall_t), (rise_c, fall_c)):
+        for rise in rises:
+            later = falls[falls > rise]
+            if len(later) and later[0] - rise < period:
+                errors.append(abs(later[0] - rise - period / 2))
+    for rise in rise_t:
+        later = rise_c[rise_c > rise]
+        if len(later) and later[0] - rise < period:
+            errors.append(abs(later[0] - rise - period / 2))
+    if len(errors) < 3:
+        raise BenchError(f"too few whole strobe periods to judge the duty cycle ({len(errors)} edges)")
+    return max(errors)
+
+
+# ---------------------------------------------------------------- decks
+
+def run_table(corner, folder, name, body, columns):
+    text = spice.deck(name, corner, OPTIONS + body + f"""
+.control
+{OPERATING_POINT}run
+wrdata {name}.dat {' '.join(f'v({column})' for column in columns)}
+.endc
+""", levels=LEVELS)
+    output = spice.run(folder, name, text)
+    table = spice.read_table(folder / f"{name}.dat", columns)
+    check_range(table, corner.vdd, name)
+    return table, output
+
+
+def data_source(name, node, levels_and_times, resistance):
+    points = " ".join(f"{time:.5e} {level:.5f}" for time, level in levels_and_times)
+    return f"v{name} {node}_source 0 pwl({points})\nr{name} {node}_source {node} {resistance}\n"
+
+
+def edges(first_level, toggles, low, high):
+    """PWL points: starts at first_level, and toggles between low and high at each time, PAD_EDGE wide."""
+    level = first_level
+    points = [(0.0, level)]
+    for time in toggles:
+        other = high if level == low else low
+        points += [(time - PAD_EDGE / 2, level), (time + PAD_EDGE / 2, other)]
+        level = other
+    return points
+
+
+def ctle_ac(corner, folder):
+    """DC gain, gain at 6 GHz and peaking from IN (REF at AC ground) to OUTP - OUTN, the output's
+    single-ended resistance, common mode and power. The CTLE drives two slicers, one evaluating
+    (latched either way) and one in precharge, as in the lane at any instant."""
+    body = f"""
+vdd vdd 0 {{vdd}}
+vctle ctle_vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vin in_source 0 dc {VREF + 0.010} ac 1
+rin in_source in {PAD_OHM}
+vref ref_source 0 dc {VREF}
+rref ref_source ref {PAD_OHM}
+xctle in ref outp outn en ctle_vdd 0 ctle
+xslicer_e outp outn vdd q_e qb_e vdd 0 slicer
+xslicer_o outp outn 0 q_o qb_o vdd 0 slicer
+cq_e q_e 0 1f
+cqb_e qb_e 0 1f
+cq_o q_o 0 1f
+cqb_o qb_o 0 1f
+iprobe 0 outp dc 0 ac 0
+.control
+* a plain operating point can also land on the latch's metastable point
+{OPERATING_POINT}op
+let outp_v = v(outp)
+let outn_v = v(outn)
+let q_v = v(q_e)
+let qb_v = v(qb_e)
+let ctle_current = i(vctle)
+print outp_v outn_v q_v qb_v ctle_current
+ac dec 40 1e6 1e11
+let gain = vdb(outp, outn)
+wrdata ctle_ac.dat gain
+alter @iprobe[acmag] = 1
+alter @vin[acmag] = 0
+ac lin 1 1e6 1e6
+let output_ohm = mag(v(outp))
+print output_ohm
+.endc
+"""
+    text = spice.deck("ctle_ac", corner, OPTIONS + body, levels=LEVELS)
+    output = spice.run(folder, "ctle_ac", text)
+    values = spice.measures(output)
+    outp, outn, q_e, qb_e, current, output_ohm = spice.need(values, "outp_v", "outn_v", "q_v", "qb_v", "ctle_current",
+                                                           "output_ohm")
+    for node, voltage in (("outp", outp), ("outn", outn)):
+        if not 0.2 * corner.vdd < voltage < corner.vdd:
+            raise BenchError(f"ctle_ac: {node} sits at {voltage:.3g} V, outside the working range")
+    if abs(q_e - qb_e) < 0.8 * corner.vdd:
+        raise BenchError(f"ctle_ac: the evaluating slicer sits undecided (Q {q_e:.3g} V, QB {qb_e:.3g} V)")
+    if not 10 < output_ohm < 1e5:
+        raise BenchError(f"ctle_ac: the output resistance reads {output_ohm}")
+    data = np.loadtxt(folder / "ctle_ac.dat", ndmin=2)
+    if data.shape[1] != 2:
+        raise BenchError(f"ctle_ac.dat has {data.shape[1]} columns, not 2")
+    dc, high, peak = peaking(data[:, 0], data[:, 1])
+    return {"ctle_dc_gain_db": dc, "ctle_gain_6ghz_db": high, "ctle_peaking_db": peak,
+            "ctle_common_mode_v": 0.5 * (outp + outn), "ctle_output_ohm": output_ohm,
+            "ctle_power_mw": -current * corner.vdd * 1e3}
+
+
+def ctle_delay(corner, folder):
+    """Mean 50 % crossing delay from IN crossing REF to OUTP - OUTN crossing zero, for 25 ps pad ramps
+    after long runs at the pad levels, and the swing range of each output over the run. The peaking
+    makes the output cross before the input does, so the delay is negative."""
+    low, high = corner.vddq * 40 / 90, corner.vddq
+    toggles = [0.4e-9, 0.8e-9, 1.2e-9, 1.6e-9]
+    body = f"""
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+{data_source("in", "in", edges(low, toggles, low, high), PAD_OHM)}
+vref ref_source 0 dc {VREF}
+rref ref_source ref {PAD_OHM}
+xctle in ref outp outn en vdd 0 ctle
+xslicer_e outp outn vdd q_e qb_e vdd 0 slicer
+xslicer_o outp outn 0 q_o qb_o vdd 0 slicer
+cq_e q_e 0 1f
+cqb_e qb_e 0 1f
+cq_o q_o 0 1f
+cqb_o qb_o 0 1f
+.tran 0.25p 2n
+"""
+    table, _ = run_table(corner, folder, "ctle_delay", body, ["in", "ref", "outp", "outn"])
+    time = table["time"]
+    source = crossings(time, table["in"] - table["ref"], 0.0, "both")
+    output = crossings(time, table["outp"] - table["outn"], 0.0, "both")
+    delays = []
+    for toggle in toggles:
+        start = first_after(source, toggle - PAD_EDGE, "ctle_delay input")
+        delays.append(first_after(output, start - 20e-12, "ctle_delay output") - start)
+    settled = time > 0.3e-9
+    return {"ctle_delay_ps": float(np.mean(delays)) * 1e12,
+            "ctle_output_low_v": float(min(table["outp"][settled].min(), table["outn"][settled].min())),
+            "ctle_output_high_v": float(max(table["outp"][settled].max(), table["outn"][settled].max()))}
+
+
+def slicer_inputs(step_time, before, after):
+    """INP and INN through the CTLE's load resistance, differential before -> after at step_time."""
+    resistance = f"{{{CTLE_LOAD_OHM}*res_scale}}"
+    cm = SLICER_COMMON_MODE
+    edge = 1e-12
+    p = [(0.0, cm + before / 2), (step_time - edge / 2, cm + before / 2), (step_time + edge / 2, cm + after / 2)]
+    n = [(0.0, cm - before / 2), (step_time - edge / 2, cm - before / 2), (step_time + edge / 2, cm - after / 2)]
+    return data_source("inp", "inp", p, resistance) + data_source("inn", "inn", n, resistance)
+
+
+def aperture_run(corner, folder, name, step_time, before, after, first_edge, test_edge):
+    clock = f"vclock clock_source_s 0 pwl(0 0 {first_edge - 5e-12:.5e} 0 {first_edge + 5e-12:.5e} {{vdd}} " \
+            f"{first_edge + UNIT - 5e-12:.5e} {{vdd}} {first_edge + UNIT + 5e-12:.5e} 0 " \
+            f"{test_edge - 5e-12:.5e} 0 {test_edge + 5e-12:.5e} {{vdd}})\n"
+    body = f"""
+vdd vdd 0 {{vdd}}
+{clock}{CLOCK_DRIVER.format(name="s", node="clk")}
+{slicer_inputs(step_time, before, after)}
+xslicer inp inn clk q qb vdd 0 slicer
+cq q 0 1f
+cqb qb 0 1f
+.tran 0.1p {test_edge + 2 * UNIT:.5e}
+"""
+    table, _ = run_table(corner, folder, name, body, ["clk", "inp", "inn", "q", "qb"])
+    return table
+
+
+def decision(table, vdd, at, name):
+    """Q at time at: True high, False low; a latch that has not resolved fails the bench."""
+    q = float(np.interp(at, table["time"], table["q"]))
+    qb = float(np.interp(at, table["time"], table["qb"]))
+    if q > 0.8 * vdd and qb < 0.2 * vdd:
+        return True
+    if q < 0.2 * vdd and qb > 0.8 * vdd:
+        return False
+    raise BenchError(f"{name}: no decision at {at * 1e12:.1f} ps (Q {q:.3g} V, QB {qb:.3g} V)")
+
+
+def aperture_ps(corner, folder):
+    """Aperture time t_ap: the time from the CLK 50 % crossing to the differential zero crossing of a
+    10 mV step at the slicer pins at which the step stops reaching the decision. Positive: the
+    slicer samples after the CLK crossing. Mean of a rising and a falling step."""
+    first_edge, test_edge = 100e-12, 100e-12 + STROBE_PERIOD
+    results = []
+    for sign in (1, -1):
+        before, after = -sign * APERTURE_STEP, sign * APERTURE_STEP
+        direction = "rise" if sign > 0 else "fall"
+        count = [0]
+
+        def simulate(step_time):
+            name = f"aperture_{direction}_{count[0]}"
+            count[0] += 1
+            table = aperture_run(corner, folder, name, step_time, before, after, first_edge, test_edge)
+            clock = crossings(table["time"], table["clk"], corner.vdd / 2, "rise")
+            if len(clock) != 2:
+                raise BenchError(f"{name}: CLK rose {len(clock)} times, not twice")
+            if decision(table, corner.vdd, clock[1] - 0.2 * UNIT, name) != (sign < 0):
+                raise BenchError(f"{name}: the first CLK edge did not take the old value")
+            pins = crossings(table["time"], table["inp"] - table["inn"], 0.0, "both")
+            pins = pins[pins > clock[0] + 0.5 * UNIT]
+            if len(pins) != 1:
+                raise BenchError(f"{name}: the step crossed zero {len(pins)} times at the pins, not once")
+            new = decision(table, corner.vdd, clock[1] + 1.5 * UNIT, name) == (sign > 0)
+            return new, clock[1], pins[0] - step_time
+
+        # a first run finds the CLK crossing and the lag of the pins behind the source
+        _, clock_time, pin_lag = simulate(test_edge - UNIT)
+
+        def decide(offset):
+            return simulate(clock_time + offset - pin_lag)[0]
+
+        results.append(find_flip(decide, -UNIT, UNIT, APERTURE_RESOLUTION))
+    return float(np.mean(results)) * 1e12
+
+
+def clock_to_q_ps(corner, folder):
+    """Worst CLK 50 % to Q or QB 50 % delay, with the input changing sign each cycle at +-30 mV differential."""
+    cycles = 6
+    first = 100e-12
+    clock = f"vclock clock_source_s 0 pulse(0 {{vdd}} {first - 5e-12:.5e} 10p 10p {UNIT - 10e-12:.5e} {STROBE_PERIOD:.5e})\n"
+    cm, half = SLICER_COMMON_MODE, DECISION_INPUT / 2
+    resistance = f"{{{CTLE_LOAD_OHM}*res_scale}}"
+    p, n = [(0.0, cm - half)], [(0.0, cm + half)]
+    sign = -1
+    for cycle in range(cycles):
+        change = first - 0.5 * UNIT + cycle * STROBE_PERIOD
+        p += [(change - 1e-12, cm + sign * half), (change + 1e-12, cm - sign * half)]
+        n += [(change - 1e-12, cm - sign * half), (change + 1e-12, cm + sign * half)]
+        sign = -sign
+    body = f"""
+vdd vdd 0 {{vdd}}
+{clock}{CLOCK_DRIVER.format(name="s", node="clk")}
+{data_source("inp", "inp", p, resistance)}{data_source("inn", "inn", n, resistance)}
+xslicer inp inn clk q qb vdd 0 slicer
+cq q 0 1f
+cqb qb 0 1f
+.tran 0.1p {first + cycles * STROBE_PERIOD:.5e}
+"""
+    table, _ = run_table(corner, folder, "clock_to_q", body, ["clk", "inp", "inn", "q", "qb"])
+    time, level = table["time"], corner.vdd / 2
+    clock = crossings(time, table["clk"], level, "rise")
+    if len(clock) != cycles:
+        raise BenchError(f"clock_to_q: CLK rose {len(clock)} times, not {cycles}")
+    for index, edge in enumerate(clock[1:], start=1):
+        expected = np.interp(edge - 2e-12, time, table["inp"] - table["inn"]) > 0
+        if decision(table, corner.vdd, edge + 0.9 * UNIT, "clock_to_q") != expected:
+            raise BenchError(f"clock_to_q: wrong decision at CLK edge {index}")
+    # the first edge finds the latch in whatever state the operating point left it
+    worst = worst_clock_to_q(clock[1:], crossings(time, table["q"], level, "both"),
+                             crossings(time, table["qb"], level, "both"))
+    if worst > UNIT:
+        raise BenchError(f"clock_to_q: Q took {worst * 1e12:.1f} ps, longer than the CLK high time")
+    return worst * 1e12
+
+
+def dqs_amp_figures(corner, folder):
+    """Delay from the DQS differential crossing to CKT (and CKC) 50 %, duty-cycle error at 6 GHz,
+    power, with 3 fF on each output and the pads at the signal levels."""
+    low, high = corner.vddq * 40 / 90, corner.vddq
+    cycles = 12
+    toggles = [200e-12 + index * UNIT for index in range(2 * cycles)]
+    body = f"""
+vdd vdd 0 {{vdd}}
+vamp amp_vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+{data_source("dqs_t", "dqs_t", edges(low, toggles, low, high), PAD_OHM)}
+{data_source("dqs_c", "dqs_c", edges(high, toggles, low, high), PAD_OHM)}
+xamp dqs_t dqs_c en ckt ckc amp_vdd 0 dqs_amp
+cckt ckt 0 {STROBE_LOAD}
+cckc ckc 0 {STROBE_LOAD}
+.tran 0.1p {toggles[-1] + UNIT:.5e}
+.meas tran amp_current avg i(vamp) from={toggles[4]:.5e} to={toggles[-4]:.5e}
+"""
+    table, output = run_table(corner, folder, "dqs_amp", body, ["dqs_t", "dqs_c", "ckt", "ckc"])
+    time, level = table["time"], corner.vdd / 2
+    start = toggles[4] - UNIT / 2           # the first two periods settle
+    stop = toggles[-4] + UNIT / 2
+
+    def window(times):
+        return times[(times > start) & (times < stop)]
+
+    difference = table["dqs_t"] - table["dqs_c"]
+    up = window(crossings(time, difference, 0.0, "rise"))
+    down = window(crossings(time, difference, 0.0, "fall"))
+    rise_t, fall_t = crossings(time, table["ckt"], level, "rise"), crossings(time, table["ckt"], level, "fall")
+    rise_c, fall_c = crossings(time, table["ckc"], level, "rise"), crossings(time, table["ckc"], level, "fall")
+    delay = strobe_delay(up, down, rise_t, rise_c)
+    if delay > UNIT / 2:
+        raise BenchError(f"dqs_amp: the outputs lag the strobe by {delay * 1e12:.1f} ps, too far to pair the edges")
+    error = duty_error(window(rise_t), fall_t, window(rise_c), fall_c, STROBE_PERIOD)
+    current, = spice.need(spice.measures(output), "amp_current")
+    return {"dqs_amp_delay_ps": delay * 1e12,
+            "dqs_amp_duty_error_ps": error * 1e12, "dqs_amp_power_mw": -current * corner.vdd * 1e3}
+
+
+def dqs_amp_gated_mv(corner, folder):
+    """Highest CKT or CKC voltage with EN low: the pads toggle at first, then both sit at VDD."""
+    low, high = corner.vddq * 40 / 90, corner.vddq
+    toggles = [100e-12 + index * UNIT for index in range(8)]
+    idle = toggles[-1] + UNIT
+    t_points = edges(low, toggles, low, high) + [(idle, low), (idle + PAD_EDGE, high)]
+    c_points = edges(high, toggles, low, high) + [(idle + PAD_EDGE, high)]
+    body = f"""
+vdd vdd 0 {{vdd}}
+ven en 0 0
+{data_source("dqs_t", "dqs_t", t_points, PAD_OHM)}
+{data_source("dqs_c", "dqs_c", c_points, PAD_OHM)}
+xamp dqs_t dqs_c en ckt ckc vdd 0 dqs_amp
+cckt ckt 0 {STROBE_LOAD}
+cckc ckc 0 {STROBE_LOAD}
+.tran 0.2p {idle + 1e-9:.5e}
+"""
+    table, _ = run_table(corner, folder, "dqs_amp_gated", body, ["dqs_t", "dqs_c", "ckt", "ckc"])
+    late = table["time"] > idle + PAD_EDGE
+    if not (np.min(table["dqs_t"][late]) > 0.95 * high and np.min(table["dqs_c"][late]) > 0.95 * high):
+        raise BenchError("dqs_amp_gated: the pads did not both reach VDD")
+    return 1e3 * float(max(table["ckt"].max(), table["ckc"].max()))
+
+
+def require_cells(corner, names):
+    """Every block on transistors: each cell in the netlist, and nothing but N, R, C and X inside."""
+    text = corner.netlist.read_text()
+    missing = [name for name in names if f".subckt {name} " not in text.lower()]
+    if missing:
+        raise BenchError(f"the bench's netlist holds no {', '.join(missing)}: list it among the bench's cells")
+    levels = "\n".join((ROOT / level).read_text() for level in LEVELS)
+    if found := spice.foreign_elements(text + "\n" + levels):
+        raise BenchError(f"the blocks hold {len(found)} element(s) that are not transistors, R or C: {found[0]}")
+
+
+def measure():
+    corner = Corner.from_environment()
+    require_cells(corner, ["ctle", "strongarm", "sr_latch", "dqs_amp"])
+    folder = corner.folder
+    figures = {"t_ap_ps": aperture_ps(corner, folder)}
+    figures.update(ctle_ac(corner, folder))
+    figures.update(ctle_delay(corner, folder))
+    figures["clk_to_q_ps"] = clock_to_q_ps(corner, folder)
+    figures.update(dqs_amp_figures(corner, folder))
+    figures["dqs_amp_gated_high_mv"] = dqs_amp_gated_mv(corner, folder)
+    return figures
