@@ -1,24 +1,22 @@
-* Strobe path: gated DQS receiver, then two matched code-cell chains to the slicer clocks
+* Strobe path: gated DQS receiver, then one code cell a clock to the slicers
 .subckt strobe DQS_T DQS_C EN C0 C1 C2 C3 C4 C5 C6 CLK_E CLK_O VDD VSS wl=0.15f delay_load=0
 
 * receiver, EN low rests both outputs low
 xreceiver DQS_T DQS_C EN clock_true clock_complement VDD VSS dqs_amp wl={wl}
 
-* Two inversions a chain, so each clock rises on its own DQS rising edge and rests low with EN.
-* The held code keeps each stage's drive at about 440 ohm up and 380 ohm down at every corner, so
-* the delay is that drive on the next stage's gates: about 11 ps for the first stage and 8 ps for
-* the last, which sees only the slicer and the demux (tt). The gate capacitance of the kit is about 10 %
-* lower at ss and 15 % higher at ff, and the chain follows it.
-* Knob: delay_load on the middle node adds about 0.43 ps per fF at tt; more delay comes in pairs of
-* stages. The strobe target is met with none, so it is 0.
+* One inversion a clock: CLK_E is the inverse of the receiver's complement output, so it rises on the
+* DQS_T rising edge, and CLK_O likewise on DQS_C. With the read gate low both clocks rest high, the
+* StrongARMs sit resolved and the demux flops hold.
+* The held code keeps each cell's drive at about 440 ohm up and 380 ohm down at every corner, so its
+* delay is that drive on the slicer and demux clock pins, about 8 ps at tt.
+* A two-cell chain put the sampling instant 8.8 ps after the data eye centre in the transistor lane at
+* tt, which is why there is one cell. Knob: delay_load on each clock adds about 0.4 ps per fF at tt.
 
-* even chain
-xeven_first clock_true even_middle C0 C1 C2 C3 C4 C5 C6 VDD VSS code_cell u=1 wl={wl}
-ceven_middle even_middle VSS {delay_load*cap_scale}
-xeven_last even_middle CLK_E C0 C1 C2 C3 C4 C5 C6 VDD VSS code_cell u=1 wl={wl}
+* even clock
+xeven clock_complement CLK_E C0 C1 C2 C3 C4 C5 C6 VDD VSS code_cell u=1 wl={wl}
+ceven_load CLK_E VSS {delay_load*cap_scale}
 
-* odd chain, same as even
-xodd_first clock_complement odd_middle C0 C1 C2 C3 C4 C5 C6 VDD VSS code_cell u=1 wl={wl}
-codd_middle odd_middle VSS {delay_load*cap_scale}
-xodd_last odd_middle CLK_O C0 C1 C2 C3 C4 C5 C6 VDD VSS code_cell u=1 wl={wl}
+* odd clock, same as even
+xodd clock_true CLK_O C0 C1 C2 C3 C4 C5 C6 VDD VSS code_cell u=1 wl={wl}
+codd_load CLK_O VSS {delay_load*cap_scale}
 .ends

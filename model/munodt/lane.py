@@ -83,7 +83,7 @@ def simulate(corner, standins):
              ".param " + " ".join(f"{name}={value}" for name, value in bits.items()),
              f".param t_reset={RESET:.4e} wl_lane=0.15f",
              ".save " + " ".join(f"v({probe})" for probe in PROBES) + " i(vvdd)",
-             f".tran 0.5p {stop:.4e} 0 1p",
+             f".tran 1p {stop:.4e} 0 2p uic", ".options method=trap",
              ".control", "run",
              "wrdata lane.txt " + " ".join(f"v({probe})" for probe in PROBES) + " i(vvdd)",
              ".endc"]
@@ -96,13 +96,14 @@ def simulate(corner, standins):
 
 
 def received_words(table, vdd):
-    """D0..D7 sampled at each rising RX_CLK from FIRST_WORD on, as one serial stream."""
+    """D0..D7 sampled at each rising RX_CLK from FIRST_WORD on, as one serial stream, with those RX_CLK edges."""
+    from .demux import recover_bits
     edges = eye.crossings(table["time"], table["rx_clk"], vdd / 2)
     edges = edges[edges >= FIRST_WORD][:WORDS]
     if edges.size < WORDS:
         raise BenchError(f"RX_CLK rose {edges.size} times in the compared window, not {WORDS}")
-    words = np.array([np.interp(edges, table["time"], table[f"d{index}"]) > vdd / 2 for index in range(8)])
-    stream = words.T.reshape(-1).astype(np.int8)
+    stream = recover_bits(table["time"], table["rx_clk"], [table[f"d{index}"] for index in range(8)], vdd / 2,
+                          FIRST_WORD)[:8 * WORDS]
     if stream.size < LEAST_BITS:
         raise BenchError(f"only {stream.size} bits were compared, fewer than {LEAST_BITS}")
     return edges, stream

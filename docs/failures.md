@@ -1,0 +1,76 @@
+# Design failures
+
+One note a failure: what went wrong, why, and what fixed it. Figures are from schematic simulations in ngspice.
+
+## Lane assembly
+
+**Stand-in demux ignored its reset.** In the behavioural development lane the divider ran straight through reset.
+The digital nodes of the XSPICE stand-in were named `rst`, `qe` and `qo`, which ngspice, being case-blind, joined to
+the analog ports `RST`, `QE` and `QO`. The digital nodes now carry their own names.
+
+**Transistor demux gave the lane no operating point.** With the transistor flops in the lane, ngspice stopped with
+"Transient op failed, timestep too small": the latches and master-slave flops have no clean DC solution. The lane
+now starts from zero with `uic` and ramps every supply and bench reference over 100 ps, and the reset is held until
+1 ns, so nothing is compared before the circuit has settled.
+
+## Termination
+
+**12 kohm per fin ran out of code.** With 12 kohm in series with each lvt PMOS fin the replica needed 124 to 133
+fins at ss_hot, beyond the 123 that the calibration loop can hold (no window touching count 63 may settle). The leg
+is now an slvt PMOS with 10 kohm per fin, and the held code runs from 71 (ff_cold) to 115 (ss_hot).
+
+**Replica sweep stopped on a recovered singular matrix.** A `.control` loop of `alter` and `op` over the code
+starts each operating point from the last, and the NAND stacks fell back to gmin stepping, which printed
+"singular matrix" on the way to a correct answer. The sweep now steps the code as a slow transient with a settling
+check, the pin deck sets `.nodeset`s on the gate drivers, and the log check no longer treats a recovered singular
+matrix as fatal.
+
+## Data path
+
+**Latch repeated its last decision.** With the first NAND SR latch, the StrongARM's SB and RB saw a load that
+depended on the held Q, so at plus or minus 10 mV the slicer repeated its previous decision. The devices gated by SB
+and RB were moved to the bottom of the stacks.
+
+**Clock to Q too slow at ss.** The NAND latch gave 33 to 36 ps clock to Q at ss_cold against 25 ps. The latch now
+pulls Q up directly from SB and QB down from an inverted copy, giving 22 ps.
+
+**CTLE pair in triode.** With an slvt input pair, IN at VDD left the pair with 50 mV across it. The pair is lvt.
+
+**Tail mismatch dominated the CTLE offset.** Undegenerated tails put 2.85 mV of output offset per mV of tail
+threshold mismatch. A 200 ohm resistor under each tail and 3.2 kohm under the reference brought it to 0.9 mV/mV.
+
+**Slicer offset over budget.** A 48-fin pair with an 8-fin latch gave 5.4 to 6.3 mV sigma, mostly from the latch
+NMOS. The StrongARM is now 80 fins a side with 40-fin latch NMOS and 12-fin PMOS (4.4 mV over 20 seeds at tt).
+
+**AC-coupled DQS amplifier drifted.** After a static DQS the AC-coupled converter came back with 9 and 16 ps
+delays on its two outputs. The converter is DC-coupled skewed inverters with a cross-coupled pair.
+
+**Duty error at ss_cold.** With a 1-fin cross-coupled pair the duty error was 2.0 ps, because the inverter trip
+moves against the common mode with temperature. The pair is 6 fins and the stages were resized (1.0 ps at most).
+
+**False operating points.** The OSDI BSIM-CMG operating point at times converged to 1e14 V or NaN, and a plain
+`.op` left an evaluating slicer on its metastable point. The slicer benches use a transient operating point
+(`optran`), a large shunt resistance and a rail check on every waveform.
+
+## Strobe
+
+**Strobe sized for the planned CTLE delay.** The first chain carried 40 fF on each middle node for a CTLE delay of
+about +10 ps, but the slicer bench measures the CTLE's zero crossing 6 to 7 ps *ahead* of its input (the peaking
+makes the output cross first), so the strobe came out 19 ps late at tt. The load was removed.
+
+**Strobe bench had no operating point with a clock high at t = 0.** Newton found no solution for a StrongARM latch
+clocked high from the start. The bench opens the read gate 10 ps into the run, as a real read gate would.
+
+## Demux
+
+**Demux bench past its time limit.** Device evaluation took 90 % of the first tt run, which ran past 15 minutes.
+The flop lost its QB, the maximum step went to 2 ps (crossings agree within 0.8 ps with a 0.5 ps run), and the run
+was cut to 32 words. A 4 ps step stopped with "timestep too small" at ff_cold.
+
+**Slicer-like stimulus arrived early.** The bench's data changed 9.3 ps after its clock, not about 20 ps, because
+the clock drivers carry the slicer pin load. The data sources start 10.7 ps later and the bench checks the delay.
+
+## Channel
+
+**Fixed Foster corners missed the loss law.** Skin and dielectric branches placed a decade apart gave R 25 % and G
+33 % off their square-root and linear laws. Fitting the corners too brought them within 4 % and 5 %.
