@@ -161,6 +161,7 @@ def plot_eyes(table, sent, corner, aperture, path):
         axis.set_title(f"slicer {name[-1]}: {one.height * 1e3:.0f} mV, {one.width / UNIT:.2f} UI", fontsize=9)
         axis.set_xlabel("time from sampling instant (ps)")
     axes[0].set_ylabel("slicer input (mV)")
+    figure.suptitle(f"CTLE output at {corner.name}, transistor lane, {len(one.signs)} decisions a slicer", fontsize=9)
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, dpi=90)
     plt.close(figure)

@@ -1,0 +1,26 @@
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def elements(path):
+    text = path.read_text().replace("\n+", " ")
+    return [line for line in text.splitlines() if line.strip() and line.strip()[0] not in "*."]
+
+
+def test_channel_pads_and_driver_follow_no_corner():
+    for path in (ROOT / "benches/channel.spice", ROOT / "benches/lane.sp"):
+        text = path.read_text()
+        assert not re.search(r"res_scale|cap_scale", text), f"{path.name} scales a bench part with the corner"
+
+
+def test_reference_resistor_is_a_fixed_200_ohm():
+    rcal = [line.split() for line in elements(ROOT / "benches/lane.sp") if line.lower().startswith("rcal ")]
+    assert rcal == [["Rcal", "rcal", "0", "200"]]
+
+
+def test_driver_is_40_ohm_on_every_pin():
+    drivers = {line.split()[0]: line.split()[3] for line in elements(ROOT / "benches/lane.sp")
+               if re.match(r"(?i)rdq", line)}
+    assert drivers == {"Rdq": "40", "Rdqs_t": "40", "Rdqs_c": "40"}

@@ -13,6 +13,17 @@ the analog ports `RST`, `QE` and `QO`. The digital nodes now carry their own nam
 now starts from zero with `uic` and ramps every supply and bench reference over 100 ps, and the reset is held until
 1 ns, so nothing is compared before the circuit has settled.
 
+**Sampling point 8.8 ps late with a two-cell strobe.** Sized on the slicer bench's CTLE delay, the two-cell
+chain put the sampling instant 8.8 ps after the data eye centre in the transistor lane at tt, and 17 fF more of
+middle-node load (added on a misread of the eye's sign) made it 15.6 ps. The CTLE delay of a single edge does not
+tell where the eye of a lossy channel is centred, so the lane's own eye is the reference. Each clock is now one code
+cell after the DQS amplifier, taken from the amplifier's other output, and the lane samples within 7.4 ps of the
+centre at every corner. With the read gate low the clocks now rest high.
+
+**Gear stalled on the channel at ff_cold.** With gear integration and a 2 ps largest step the lane stopped at
+291 ps with "timestep too small" on a node of the DQ line. The lane runs with trapezoidal integration and a 2 ps
+largest step; its crossings agree with a 1 ps gear run within 0.5 ps at tt.
+
 ## Termination
 
 **12 kohm per fin ran out of code.** With 12 kohm in series with each lvt PMOS fin the replica needed 124 to 133

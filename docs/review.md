@@ -6,15 +6,15 @@ would show it again. Status says where that test stands today.
 
 | Tag | Failing case | Severity | Fix | Test or run | Status |
 |---|---|---|---|---|---|
-| R1 | The 200 ohm reference and the bench channel took `res_scale`, so calibration copied 230 ohm at ss and 170 ohm at ff and the pins missed 50 ohm by 15 % | high | RCAL, the channel, the pads and the 40 ohm driver are fixed bench parts; only on-die resistors take `res_scale` | `odt` rows at all five corners; the lane testbench and the channel models carry no corner scaling | `odt` bench runs at every corner; no automated check of the bench netlist yet |
+| R1 | The 200 ohm reference and the bench channel took `res_scale`, so calibration copied 230 ohm at ss and 170 ohm at ff and the pins missed 50 ohm by 15 % | high | RCAL, the channel, the pads and the 40 ohm driver are fixed bench parts; only on-die resistors take `res_scale` | `odt` rows at all five corners; a unit test that the channel, pads, driver and RCAL carry no corner scaling | `odt` 49.7 to 50.4 ohm at every corner; unit test in place |
 | R2 | The dithered code on the replica made the comparator repeat its decision, "left" fired and the count limit-cycled 2 to 3 fins off | high | The replica takes the undithered count, the dither bit goes only into the held word (2n+1), settled means the count stayed within {n, n+1} (or {n-1, n, n+1}) over four decisions, and "left" fires in the decision that leaves that window | pytest of the calibration model at targets 2n+0.3, 2n+1.7 and 2n with a noisy comparator, and a target step that raises "left" at once | model tests in place; the logic's cocotb cases come with the RTL |
 | R3 | A 52-fin comparator input pair gives 3 sigma = 8.8 mV, over the 8 mV budget, and input swapping leaves a dead band | medium | Input pair of at least 128 fins, latch of at least 32, equal source impedance, no swapping | row `cal_offset_3sigma` at every corner | pending: `cal_cmp` and the offset bench are not built |
 | R4 | CTLE and slicer offset budget had no margin: 3 sigma near 19 mV against 20 mV | medium | Total sigma at most 5 mV: slicer pair at least 40 fins a side, CTLE pair at least 40 fins, tails at least 64 fins, IN and REF halves loaded alike | row `offset_3sigma` at every corner | pending: the offset bench is not built |
-| R5 | Most of the strobe delay came from fixed devices that do not follow the code, so the sample point moved +8 to +18 ps at ss | high | Every inverting stage from the DQS amplifier to the StrongARM clock pin is a code cell with PMOS and NMOS arrays on the held code, legs copying the ODT leg, and the DQS amplifier's input stage is a scaled CTLE | `strobe` bench at all five corners; rows `sample_offset` | `strobe` bench in place; `sample_offset` measured by the lane |
-| R6 | A PMOS-only leg is a current source over most of the swing: about 25 ohm near VDD and hundreds of ohm below 0.45 V | high | A series resistor in every leg, in replica and pins alike, so the PMOS stays in triode at the low level | pad DC sweep from 0.25 V to VDD in the `odt` bench (`odt_linearity_pct`); rows `energy` and `model_agreement` | sweep in place; the model comes later |
-| R7 | CI would take 32 to 46 minutes on 8 cores | medium | Each bench computes only what it uses, circuit faults aim at short benches | `.ci/run` prints each stage's time | in place |
+| R5 | Most of the strobe delay came from fixed devices that do not follow the code, so the sample point moved +8 to +18 ps at ss | high | Every inverting stage from the DQS amplifier to the StrongARM clock pin is a code cell with PMOS and NMOS arrays on the held code, legs copying the ODT leg, and the DQS amplifier's input stage is a scaled CTLE | `strobe` bench at all five corners; rows `sample_offset` | `sample_offset` met in the lane at every corner (2.7 to 7.4 ps); the stretch of 4 ps is missed at four corners |
+| R6 | A PMOS-only leg is a current source over most of the swing: about 25 ohm near VDD and hundreds of ohm below 0.45 V | high | A series resistor in every leg, in replica and pins alike, so the PMOS stays in triode at the low level | pad DC sweep from 0.25 V to VDD in the `odt` bench (`odt_linearity_pct`); rows `energy` and `model_agreement` | worst -8.2 % at ss_hot; `energy` 0.80 pJ/bit at tt; the model comes later |
+| R7 | CI would take 32 to 46 minutes on 8 cores | medium | Each bench computes only what it uses, circuit faults aim at short benches | `.ci/run` prints each stage's time | in place; the transistor lane alone takes about 15 minutes a corner, so the later benches need their own budget |
 | R8 | A code load or an undriven DQS pair glitches the arrays and the strobe, and slips the dividers and FIFO | high | A read gate on the DQS amplifier rests its outputs low, and a code load drops the gate, holds the dividers and the receive-clock logic in reset, writes the arrays, waits at least 4 clocks, releases, realigns and checks | strobe bench gate-low case with both DQS pins at VDD; a cocotb case that loads a code while the receive clock runs | gate-low case in the strobe bench; the cocotb case comes with the RTL |
-| R9 | The sampling point was taken at the clock pin, not where the StrongARM samples, which is 3 to 6 ps later at ss | medium | An aperture bench gives t_ap at each corner, sample offset = t_CLK50 + t_ap - eye centre, and the strobe target is 0.5 UI + t_CTLE - t_ap | aperture measurement with known answers at plus and minus one UI, used by the lane | in place |
+| R9 | The sampling point was taken at the clock pin, not where the StrongARM samples, which is 3 to 6 ps later at ss | medium | An aperture bench gives t_ap at each corner, sample offset = t_CLK50 + t_ap - eye centre, and the strobe target is 0.5 UI + t_CTLE - t_ap | aperture measurement with known answers at plus and minus one UI, used by the lane | in place: t_ap 2.8 to 4.4 ps over corners |
 | S1 | After a realign the eight-bit group can start at any of eight offsets, and a self-seeding PRBS7 checker counts no error at every one of them, so the sequencer reaches DONE with rotated words | high | Align on a fixed 16-bit training word whose rotations all differ, then run PRBS7; the cocotb bench starts from all eight offsets and compares whole word values | cocotb case from every offset | pending: the RTL is not built |
 | S2 | The settled rule accepts an unreachable resistor: too low, the counter saturates at 63 (within {62, 63}); too high, it alternates 0 and 1, and a rail code is held | high | Never settled while the window holds count 0 or 63, so CAL runs to its time-out | calibration model tests with one resistor too low and one too high, both timing out; later the cocotb case | model tests in place; cocotb case comes with the RTL |
 | S3 | 127 bits give each slicer only half the patterns, so the doubled-wire eye reads 0.41 UI where all patterns give 0.36 UI | medium | Compare at least 254 bits in every lane run and fail a run that compares fewer | the lane bench refuses fewer than 254 compared bits | in place for `lane`; `lane_wire2x` is not built |
