@@ -22,7 +22,8 @@ centre at every corner. With the read gate low the clocks now rest high.
 
 **Gear stalled on the channel at ff_cold.** With gear integration and a 2 ps largest step the lane stopped at
 291 ps with "timestep too small" on a node of the DQ line. The lane runs with trapezoidal integration and a 2 ps
-largest step; its crossings agree with a 1 ps gear run within 0.5 ps at tt.
+largest step; over the first 3.5 ns at tt its clock and data crossings agree with a 1 ps gear run within
+0.05 ps.
 
 ## Termination
 
