@@ -8,8 +8,8 @@ from .corner import BenchError, Corner
 UNIT_INTERVAL = 1 / 12e9
 PERIOD = 2 * UNIT_INTERVAL  # DQS at 6 GHz, both edges sample
 EDGE = 20e-12
-START = 50e-12
-GATE_OPEN = 10e-12
+RAMP = 100e-12  # supplies and sources from 0 V
+START = 200e-12  # first DQS edge
 
 # bench DRAM driver and pad, fixed at every corner
 DRIVER_OHM = 40.0
@@ -26,9 +26,10 @@ CYCLES = 8
 SETTLE_CYCLES = 3
 MAX_STEP = 0.25e-12
 GATED_SPAN = 600e-12
+GATED_FROM = RAMP + 100e-12  # clocks still rising 80 mV short of VDD at the ramp's end, tt
 
 LEVELS = ["spice/slicer.spice", "spice/strobe.spice"]
-CLOCK_COLUMNS = ["pad_t", "pad_c", "clock_true", "clock_complement", "even_middle", "clk_e", "clk_o"]
+CLOCK_COLUMNS = ["pad_t", "pad_c", "clock_true", "clock_complement", "clk_e", "clk_o"]
 GATED_COLUMNS = ["clk_e", "clk_o"]
 
 
@@ -112,14 +113,32 @@ def window(times, start, stop):
 
 # ------------------------------------------------------------------ decks
 
+def ramped(level):
+    return f"pwl(0 0 {RAMP} {level})"
+
+
 def supplies(vdd, code, enable):
-    """The strobe block has a supply of its own, so that its current is not the terminations' or the slicers'."""
-    lines = [f"vsupply vdd 0 {vdd}", f"vstrobe_supply vdd_strobe 0 {vdd}", *odt.code_sources("code", code, vdd)]
-    # The read gate opens after the operating point: with a clock high at t = 0 the slicer latches have no
-    # operating point that Newton finds.
-    level = f"pulse(0 {vdd} {GATE_OPEN} {EDGE} {EDGE} 1 2)" if enable else "0"
+    """The strobe block has a supply of its own, so that its current is not the terminations' or the slicers'.
+    The read gate rises with the supplies, or stays low."""
+    lines = [f"vsupply vdd 0 {ramped(vdd)}", f"vstrobe_supply vdd_strobe 0 {ramped(vdd)}",
+             f"vcode_en code_en_source 0 {ramped(vdd)}", f"rcode_en code_en_source code_en {odt.SOURCE_OHM}"]
+    for bit, level in enumerate(odt.bits(code)):
+        lines += [f"vcode_c{bit} code_c{bit}_source 0 {ramped(vdd * level)}",
+                  f"rcode_c{bit} code_c{bit}_source code_c{bit} {odt.SOURCE_OHM}"]
+    level = ramped(vdd) if enable else "0"
     lines += [f"vstrobe_en strobe_en_source 0 {level}", f"rstrobe_en strobe_en_source strobe_en {odt.SOURCE_OHM}"]
     return lines
+
+
+def driver(first, second, vddq, cycles):
+    """A DQS driver: ramps to first with the supplies, then toggles between first and second from START,
+    one EDGE-long ramp every half period."""
+    points = [(0.0, 0.0), (RAMP, first * vddq)]
+    levels = (first, second)
+    for index in range(2 * cycles):
+        begin = START + index * PERIOD / 2
+        points += [(begin, levels[index % 2] * vddq), (begin + EDGE, levels[(index + 1) % 2] * vddq)]
+    return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
 
 
 def pads(high, low, vddq):
@@ -128,8 +147,7 @@ def pads(high, low, vddq):
     lines = []
     for pin, (first, second) in (("t", (low, high)), ("c", (high, low))):
         lines += [
-            f"vdrive_{pin} drive_{pin} 0 pulse({first * vddq} {second * vddq} {START} {EDGE} {EDGE} "
-            f"{PERIOD / 2 - EDGE} {PERIOD})",
+            f"vdrive_{pin} drive_{pin} 0 {driver(first, second, vddq, CYCLES)}",
             f"rdrive_{pin} drive_{pin} pad_{pin} {DRIVER_OHM}",
             f"cpad_{pin} pad_{pin} 0 {PAD_FARAD}",
             f"xodt_{pin} pad_{pin} vdd 0 {odt.pins('code')} odt_array u={odt.PIN_UNITS}",
@@ -139,8 +157,8 @@ def pads(high, low, vddq):
 
 def loads():
     common = slicer.SLICER_COMMON_MODE
-    lines = [f"vslicer_p slicer_p 0 {common + SLICER_DIFFERENCE / 2}",
-             f"vslicer_n slicer_n 0 {common - SLICER_DIFFERENCE / 2}"]
+    lines = [f"vslicer_p slicer_p 0 {ramped(common + SLICER_DIFFERENCE / 2)}",
+             f"vslicer_n slicer_n 0 {ramped(common - SLICER_DIFFERENCE / 2)}"]
     for side in ("e", "o"):
         lines += [f"xslicer_{side} slicer_p slicer_n clk_{side} q_{side} qb_{side} vdd 0 slicer",
                   f"ndemux_{side}_p demux_{side} clk_{side} vdd vdd pmos_lvt nfin={DEMUX_INPUT_FINS} l=20n",
@@ -155,14 +173,19 @@ def strobe_line():
     return f"xstrobe pad_t pad_c strobe_en {code} clk_e clk_o vdd_strobe 0 strobe"
 
 
+def transient(stop):
+    # from uic with everything ramped: with a slicer clock high at t = 0, as the one-cell strobe rests with
+    # the read gate low, Newton finds no operating point for the StrongARMs
+    return f".tran {MAX_STEP} {stop} 0 {MAX_STEP} uic"
+
+
 def clock_deck(vdd, vddq, code):
     stop = START + CYCLES * PERIOD
-    body = [*supplies(vdd, code, True), *pads(1, 0, vddq), strobe_line(), *loads(),
-            f".tran {MAX_STEP} {stop} 0 {MAX_STEP}",
+    body = [*supplies(vdd, code, True), *pads(1, 0, vddq), strobe_line(), *loads(), transient(stop),
             f".meas tran strobe_current avg i(vstrobe_supply) from={START + SETTLE_CYCLES * PERIOD} to={stop}",
             ".control", "run",
             "wrdata strobe_clock.txt v(pad_t) v(pad_c) v(xstrobe.clock_true) v(xstrobe.clock_complement) "
-            "v(xstrobe.even_middle) v(clk_e) v(clk_o)",
+            "v(clk_e) v(clk_o)",
             ".endc"]
     return "\n".join(body) + "\n"
 
@@ -170,7 +193,7 @@ def clock_deck(vdd, vddq, code):
 def gated_deck(vdd, vddq, code):
     """Read gate low with both DQS pads parked at VDD, as in the idle window."""
     body = [*supplies(vdd, code, False), *pads(1, 1, vddq), strobe_line(), *loads(),
-            f".tran {MAX_STEP} {GATED_SPAN} 0 {MAX_STEP}",
+            transient(GATED_SPAN),
             ".control", "run", "wrdata strobe_gated.txt v(clk_e) v(clk_o)", ".endc"]
     return "\n".join(body) + "\n"
 
@@ -185,15 +208,14 @@ def clock_figures(table, vdd):
     after, before = START + SETTLE_CYCLES * PERIOD, time[-1] - PERIOD / 2
     true_rise = window(crossings(time, difference, 0.0, True, "DQS pads"), after, before)
     complement_rise = window(crossings(time, difference, 0.0, False, "DQS pads"), after, before)
-    edges = {name: crossings(time, table[name], half, True, name)
-             for name in ("clock_true", "clock_complement", "clk_e", "clk_o")}
+    edges = {name: crossings(time, table[name], half, True, name) for name in ("clk_e", "clk_o")}
+    # CLK_E is the code cell's inverse of the receiver's complement output
+    complement_fall = crossings(time, table["clock_complement"], half, False, "clock_complement")
 
     even = delays(true_rise, edges["clk_e"], PERIOD / 2, "DQS_T to CLK_E")
     odd = delays(complement_rise, edges["clk_o"], PERIOD / 2, "DQS_C to CLK_O")
-    receiver = delays(true_rise, edges["clock_true"], PERIOD / 2, "DQS_T to CKT")
-    chain = delays(true_rise + receiver, edges["clk_e"], PERIOD / 2, "CKT to CLK_E")
-    middle = crossings(time, table["even_middle"], half, False, "even_middle")
-    first = delays(true_rise + receiver, middle, PERIOD / 2, "CKT to the even middle node")
+    receiver = delays(true_rise, complement_fall, PERIOD / 2, "DQS_T to CKC falling")
+    chain = delays(true_rise + receiver, edges["clk_e"], PERIOD / 2, "CKC falling to CLK_E")
     duty = spacing_error(window(edges["clk_e"], after, time[-1]), window(edges["clk_o"], after, time[-1]),
                          "CLK_E to CLK_O")
     return {
@@ -201,11 +223,22 @@ def clock_figures(table, vdd):
         "strobe_delay_odd_ps": float(odd.mean() * 1e12),
         "dqs_amp_share_ps": float(receiver.mean() * 1e12),
         "code_chain_share_ps": float(chain.mean() * 1e12),
-        "code_first_stage_ps": float(first.mean() * 1e12),
         "clk_duty_error_ps": worst(duty) * 1e12,
         "strobe_cycle_spread_ps": float((np.ptp(even) if even.size > 1 else 0.0) * 1e12),
         "dqs_pad_low_mv": float(table["pad_t"][time > after].min() * 1e3),
     }
+
+
+def gated_droop(table, vdd):
+    """The most that CLK_E or CLK_O falls below VDD from GATED_FROM on (negative if both stay above)."""
+    droops = []
+    for name in GATED_COLUMNS:
+        time, values = waveform(table["time"], table[name], name)
+        settled = values[time >= GATED_FROM]
+        if settled.size < 2:
+            raise BenchError(f"{name}: the gated run holds no samples after {GATED_FROM * 1e12:.0f} ps")
+        droops.append(vdd - settled.min())
+    return float(max(droops))
 
 
 def measure():
@@ -223,13 +256,14 @@ def measure():
     spice.run(folder, "strobe_gated", spice.deck("strobe gated", corner, gated_deck(corner.vdd, corner.vddq, code),
                                                   levels=LEVELS))
     gated = spice.read_table(folder / "strobe_gated.txt", GATED_COLUMNS)
-    figures["gated_clk_mv"] = float(max(gated["clk_e"].max(), gated["clk_o"].max()) * 1e3)
+    figures["gated_clk_droop_mv"] = gated_droop(gated, corner.vdd) * 1e3
 
     # aperture and CTLE delay from the slicer bench's own runs at this corner
     aperture = slicer.aperture_ps(corner, folder)
     ctle_delay = slicer.ctle_delay(corner, folder)["ctle_delay_ps"]
     figures["slicer_aperture_ps"] = aperture
     figures["ctle_delay_ps"] = ctle_delay
+    # single edges without the channel, so an estimate: the lane's own eye is the reference
     figures["strobe_error_ps"] = worst([
         sampling_error(figures[name], aperture, ctle_delay, UNIT_INTERVAL * 1e12)
         for name in ("strobe_delay_ps", "strobe_delay_odd_ps")])

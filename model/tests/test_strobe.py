@@ -116,31 +116,50 @@ def test_worst_refuses_empty_or_non_finite(values):
 
 # whole clock measurement on synthetic waveforms
 
-def test_clock_figures_on_synthetic_waveforms():
-    period, edge, vdd = strobe.PERIOD, 20 * PS, 0.7
+def synthetic_clocks(vdd=0.7):
+    """Pads crossing at START + 10 ps; CKT rising 12 ps and CKC falling 10 ps after DQS_T crosses; CLK_E rising
+    18 ps after DQS_T, CLK_O 19 ps after DQS_C."""
+    period, edge = strobe.PERIOD, 20 * PS
     cycles = strobe.CYCLES + 1
     time, pad_t = ramp_clock(period, period / 2, edge, cycles, delay=strobe.START)
     low = vdd * 40 / 90
     pad_t = low + pad_t * (vdd - low) / vdd
     pad_c = vdd + low - pad_t
-    crossing = edge / 2
-    _, clock_true = ramp_clock(period, period / 2, 8 * PS, cycles, delay=strobe.START + crossing + 10 * PS - 4 * PS)
-    _, clock_complement = ramp_clock(period, period / 2, 8 * PS, cycles,
-                                     delay=strobe.START + period / 2 + crossing + 10 * PS - 4 * PS)
-    _, middle = ramp_clock(period, period / 2, 8 * PS, cycles, delay=strobe.START + crossing + 30 * PS - 4 * PS)
-    middle = vdd - middle
-    _, clk_e = ramp_clock(period, period / 2, 8 * PS, cycles, delay=strobe.START + crossing + 48 * PS - 4 * PS)
-    _, clk_o = ramp_clock(period, period / 2, 8 * PS, cycles, delay=strobe.START + period / 2 + crossing + 49 * PS - 4 * PS)
-    table = {"time": time, "pad_t": pad_t, "pad_c": pad_c, "clock_true": clock_true,
-             "clock_complement": clock_complement, "even_middle": middle, "clk_e": clk_e, "clk_o": clk_o}
-    figures = strobe.clock_figures(table, vdd)
-    assert figures["strobe_delay_ps"] == pytest.approx(48.0, abs=0.05)
-    assert figures["strobe_delay_odd_ps"] == pytest.approx(49.0, abs=0.05)
+    crossing = strobe.START + edge / 2
+
+    def clock(after):
+        return ramp_clock(period, period / 2, 8 * PS, cycles, delay=crossing + after - 4 * PS, vdd=vdd)[1]
+
+    return {"time": time, "pad_t": pad_t, "pad_c": pad_c, "clock_true": clock(12 * PS),
+            "clock_complement": vdd - clock(10 * PS), "clk_e": clock(18 * PS), "clk_o": clock(period / 2 + 19 * PS)}
+
+
+def test_clock_figures_on_synthetic_waveforms():
+    table = synthetic_clocks()
+    figures = strobe.clock_figures(table, 0.7)
+    assert figures["strobe_delay_ps"] == pytest.approx(18.0, abs=0.05)
+    assert figures["strobe_delay_odd_ps"] == pytest.approx(19.0, abs=0.05)
+    # the even share is read on CKC falling, not on CKT rising (12 ps)
     assert figures["dqs_amp_share_ps"] == pytest.approx(10.0, abs=0.05)
-    assert figures["code_chain_share_ps"] == pytest.approx(38.0, abs=0.05)
-    assert figures["code_first_stage_ps"] == pytest.approx(20.0, abs=0.05)
+    assert figures["code_chain_share_ps"] == pytest.approx(8.0, abs=0.05)
     assert figures["clk_duty_error_ps"] == pytest.approx(1.0, abs=0.05)
-    assert figures["dqs_pad_low_mv"] == pytest.approx(low * 1e3, abs=0.5)
+    assert figures["strobe_cycle_spread_ps"] == pytest.approx(0.0, abs=0.05)
+    assert figures["dqs_pad_low_mv"] == pytest.approx(0.7 * 40 / 90 * 1e3, abs=0.5)
+    assert "code_first_stage_ps" not in figures
+
+
+@pytest.mark.parametrize("name, replacement", [
+    ("clock_complement", lambda table: table["clock_true"]),     # CKC of the wrong sense
+    ("clk_e", lambda table: table["clk_o"]),                      # CLK_E on the DQS_C edge
+    ("clk_o", lambda table: table["clk_e"]),                      # CLK_O on the DQS_T edge
+    ("clk_e", lambda table: 0.7 - table["clk_e"]),                # CLK_E inverted
+    ("clk_o", lambda table: np.where(table["time"] > 700 * PS, 0.7, table["clk_o"])),  # CLK_O stops
+])
+def test_clock_figures_fail_on_a_swapped_or_missing_edge(name, replacement):
+    table = synthetic_clocks()
+    table[name] = replacement(table)
+    with pytest.raises(BenchError):
+        strobe.clock_figures(table, 0.7)
 
 
 def test_clock_figures_fail_on_a_dead_clock():
@@ -150,30 +169,128 @@ def test_clock_figures_fail_on_a_dead_clock():
     pad_t = pad_t[:time.size]
     flat = np.zeros_like(time)
     table = {"time": time, "pad_t": pad_t, "pad_c": 0.7 - pad_t, "clock_true": flat, "clock_complement": flat,
-             "even_middle": flat, "clk_e": flat, "clk_o": flat}
+             "clk_e": flat, "clk_o": flat}
     with pytest.raises(BenchError):
         strobe.clock_figures(table, 0.7)
 
 
+def test_clock_figures_fail_on_garbled_input():
+    table = synthetic_clocks()
+    table["clk_e"] = table["clk_e"].copy()
+    table["clk_e"][5000] = np.nan
+    with pytest.raises(BenchError):
+        strobe.clock_figures(table, 0.7)
+    table = synthetic_clocks()
+    table["clk_o"] = table["clk_o"][:-1]
+    with pytest.raises(BenchError):
+        strobe.clock_figures(table, 0.7)
+
+
+# gated clocks
+
+def gated_table(vdd=0.7, dips=()):
+    """Both clocks rising with the supply ramp, then at VDD, with (clock, time, depth) dips of 10 ps."""
+    time = np.arange(0.0, strobe.GATED_SPAN, 0.25 * PS)
+    table = {"time": time}
+    for name in strobe.GATED_COLUMNS:
+        values = vdd * np.clip(time / strobe.RAMP, 0, 1)
+        for clock, at, depth in dips:
+            if clock == name:
+                values = values - depth * ((time >= at) & (time < at + 10 * PS))
+        table[name] = values
+    return table
+
+
+def test_gated_droop_of_known_dips():
+    assert strobe.gated_droop(gated_table(), 0.7) == pytest.approx(0.0, abs=1e-12)
+    assert strobe.gated_droop(gated_table(dips=[("clk_o", 300 * PS, 0.030)]), 0.7) == pytest.approx(0.030)
+    assert strobe.gated_droop(gated_table(dips=[("clk_e", 450 * PS, 0.012), ("clk_o", 300 * PS, 0.005)]),
+                              0.7) == pytest.approx(0.012)
+    # the power-up ramp itself is not a droop
+    assert strobe.gated_droop(gated_table(dips=[("clk_e", 20 * PS, 0.010)]), 0.7) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_gated_droop_of_a_clock_resting_low_is_the_whole_supply():
+    table = gated_table()
+    table["clk_e"] = np.zeros_like(table["time"])
+    assert strobe.gated_droop(table, 0.7) == pytest.approx(0.7)
+
+
+def test_gated_droop_refuses_garbled_or_short_input():
+    table = gated_table()
+    table["clk_o"] = table["clk_o"].copy()
+    table["clk_o"][-10] = np.inf
+    with pytest.raises(BenchError):
+        strobe.gated_droop(table, 0.7)
+    table = gated_table()
+    table["time"] = table["time"][::-1].copy()
+    with pytest.raises(BenchError):
+        strobe.gated_droop(table, 0.7)
+    table = gated_table()
+    short = table["time"] < strobe.GATED_FROM
+    with pytest.raises(BenchError):
+        strobe.gated_droop({name: values[short] for name, values in table.items()}, 0.7)
+
+
 # decks
+
+def pwl_points(deck, source):
+    """The (time, value) points of a source's pwl in a deck."""
+    line = next(line for line in deck.splitlines() if line.split()[:1] == [source])
+    numbers = [float(word) for word in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
 
 def test_clock_deck_holds_no_source_inside_the_strobe_and_drives_both_pads():
     deck = strobe.clock_deck(0.7, 0.7, 87)
     assert "xstrobe pad_t pad_c strobe_en" in deck
     assert "rdrive_t drive_t pad_t 40.0" in deck and "rdrive_c drive_c pad_c 40.0" in deck
     assert "odt_array u=4" in deck
+    assert "even_middle" not in deck
     # code 87 = 1010111: C0 C1 C2 C4 C6 high
     for bit, level in enumerate([1, 1, 1, 0, 1, 0, 1]):
-        assert f"vcode_c{bit} code_c{bit}_source 0 {0.7 * level}" in deck
+        assert f"vcode_c{bit} code_c{bit}_source 0 pwl(0 0 {strobe.RAMP} {0.7 * level})" in deck
+
+
+def test_clock_deck_pads_toggle_at_known_instants():
+    deck = strobe.clock_deck(0.7, 0.6, 87)
+    stop = strobe.START + strobe.CYCLES * strobe.PERIOD
+    time = np.arange(0.0, stop, 0.1 * PS)
+    true = np.interp(time, *pwl_points(deck, "vdrive_t"))
+    complement = np.interp(time, *pwl_points(deck, "vdrive_c"))
+    first = strobe.START + strobe.EDGE / 2
+    expected = first + np.arange(strobe.CYCLES) * strobe.PERIOD
+    assert strobe.crossings(time, true, 0.3, True) == pytest.approx(expected, abs=0.05 * PS)
+    assert strobe.crossings(time, true, 0.3, False) == pytest.approx(expected + strobe.PERIOD / 2, abs=0.05 * PS)
+    assert strobe.crossings(time, complement, 0.3, False) == pytest.approx(expected, abs=0.05 * PS)
+    # before START: DQS_T low, DQS_C ramped to VDDQ with the supplies
+    assert true[time < strobe.START].max() == pytest.approx(0.0)
+    assert complement[(time >= strobe.RAMP) & (time < strobe.START)] == pytest.approx(0.6)
 
 
 def test_gated_deck_holds_the_read_gate_low_and_both_pads_high():
     deck = strobe.gated_deck(0.7, 0.7, 87)
     assert "vstrobe_en strobe_en_source 0 0\n" in deck
-    assert "pulse(0.7 0.7" in deck and "pulse(0 " not in deck
+    for source in ("vdrive_t", "vdrive_c"):
+        time, values = pwl_points(deck, source)
+        assert values[0] == 0 and np.all(values[time >= strobe.RAMP] == pytest.approx(0.7))
 
 
-def test_clock_deck_opens_the_read_gate_after_the_operating_point():
+@pytest.mark.parametrize("make", [strobe.clock_deck, strobe.gated_deck])
+def test_decks_start_from_zero_with_every_source_ramped(make):
+    deck = make(0.7, 0.7, 87)
+    tran = [line for line in deck.splitlines() if line.startswith(".tran")]
+    assert len(tran) == 1 and tran[0].split()[-1] == "uic"
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0].startswith("v"):
+            source = " ".join(words[3:])
+            assert source == "0" or source.startswith("pwl(0 0 "), line
+    assert f"vsupply vdd 0 pwl(0 0 {strobe.RAMP} 0.7)" in deck
+    assert strobe.RAMP < strobe.START < strobe.START + strobe.SETTLE_CYCLES * strobe.PERIOD
+    assert strobe.RAMP < strobe.GATED_FROM < strobe.GATED_SPAN
+
+
+def test_clock_deck_opens_the_read_gate_with_the_supplies():
     deck = strobe.clock_deck(0.7, 0.7, 87)
-    assert f"vstrobe_en strobe_en_source 0 pulse(0 0.7 {strobe.GATE_OPEN}" in deck
-    assert strobe.GATE_OPEN < strobe.START
+    assert f"vstrobe_en strobe_en_source 0 pwl(0 0 {strobe.RAMP} 0.7)" in deck
