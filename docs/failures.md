@@ -86,3 +86,7 @@ the clock drivers carry the slicer pin load. The data sources start 10.7 ps late
 
 **Fixed Foster corners missed the loss law.** Skin and dielectric branches placed a decade apart gave R 25 % and G
 33 % off their square-root and linear laws. Fitting the corners too brought them within 4 % and 5 %.
+
+**Gated clocks read low after power-up.** The strobe bench's gate-low case first read the resting clocks 81 mV below
+VDD at 100 ps, because the code cells settle with about a 20 ps time constant at the end of the supply ramp. The
+droop is read from 200 ps, after which it is about 1 mV at most.
