@@ -73,6 +73,10 @@ makes the output cross first), so the strobe came out 19 ps late at tt. The load
 **Strobe bench had no operating point with a clock high at t = 0.** Newton found no solution for a StrongARM latch
 clocked high from the start. The bench opens the read gate 10 ps into the run, as a real read gate would.
 
+**Gated clocks read low after power-up.** The strobe bench's gate-low case first read the resting clocks 81 mV below
+VDD at 100 ps, because the code cells settle with about a 20 ps time constant at the end of the supply ramp. The
+droop is read from 200 ps, after which it is about 1 mV at most.
+
 ## Demux
 
 **Demux bench past its time limit.** Device evaluation took 90 % of the first tt run, which ran past 15 minutes.
@@ -86,7 +90,3 @@ the clock drivers carry the slicer pin load. The data sources start 10.7 ps late
 
 **Fixed Foster corners missed the loss law.** Skin and dielectric branches placed a decade apart gave R 25 % and G
 33 % off their square-root and linear laws. Fitting the corners too brought them within 4 % and 5 %.
-
-**Gated clocks read low after power-up.** The strobe bench's gate-low case first read the resting clocks 81 mV below
-VDD at 100 ps, because the code cells settle with about a 20 ps time constant at the end of the supply ramp. The
-droop is read from 200 ps, after which it is about 1 mV at most.
