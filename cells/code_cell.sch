@@ -23,6 +23,7 @@ C {devices/lab_pin.sym} -20 -660 0 0 {name=l2 lab=C0}
 C {devices/lab_pin.sym} 20 -630 0 0 {name=l3 lab=code_bar0}
 C {devices/lab_pin.sym} 20 -660 0 0 {name=l4 lab=VDD}
 C {asap7/nfet.sym} 0 -560 0 0 {name=Ncode_down0 model=nmos_lvt nfin=1}
+T {1 fin: pull-down of the code inverter, static} 60 -570 0 0 0.12 0.12 {}
 C {devices/lab_pin.sym} 20 -590 0 0 {name=l5 lab=code_bar0}
 C {devices/lab_pin.sym} -20 -560 0 0 {name=l6 lab=C0}
 C {devices/lab_pin.sym} 20 -530 0 0 {name=l7 lab=VSS}
@@ -67,6 +68,7 @@ C {devices/lab_pin.sym} 680 -660 0 0 {name=l30 lab=C1}
 C {devices/lab_pin.sym} 720 -630 0 0 {name=l31 lab=code_bar1}
 C {devices/lab_pin.sym} 720 -660 0 0 {name=l32 lab=VDD}
 C {asap7/nfet.sym} 700 -560 0 0 {name=Ncode_down1 model=nmos_lvt nfin=1}
+T {1 fin: pull-down of the code inverter, static} 760 -570 0 0 0.12 0.12 {}
 C {devices/lab_pin.sym} 720 -590 0 0 {name=l33 lab=code_bar1}
 C {devices/lab_pin.sym} 680 -560 0 0 {name=l34 lab=C1}
 C {devices/lab_pin.sym} 720 -530 0 0 {name=l35 lab=VSS}
@@ -111,6 +113,7 @@ C {devices/lab_pin.sym} 1380 -660 0 0 {name=l58 lab=C2}
 C {devices/lab_pin.sym} 1420 -630 0 0 {name=l59 lab=code_bar2}
 C {devices/lab_pin.sym} 1420 -660 0 0 {name=l60 lab=VDD}
 C {asap7/nfet.sym} 1400 -560 0 0 {name=Ncode_down2 model=nmos_lvt nfin=1}
+T {1 fin: pull-down of the code inverter, static} 1460 -570 0 0 0.12 0.12 {}
 C {devices/lab_pin.sym} 1420 -590 0 0 {name=l61 lab=code_bar2}
 C {devices/lab_pin.sym} 1380 -560 0 0 {name=l62 lab=C2}
 C {devices/lab_pin.sym} 1420 -530 0 0 {name=l63 lab=VSS}
@@ -155,6 +158,7 @@ C {devices/lab_pin.sym} 2080 -660 0 0 {name=l86 lab=C3}
 C {devices/lab_pin.sym} 2120 -630 0 0 {name=l87 lab=code_bar3}
 C {devices/lab_pin.sym} 2120 -660 0 0 {name=l88 lab=VDD}
 C {asap7/nfet.sym} 2100 -560 0 0 {name=Ncode_down3 model=nmos_lvt nfin=1}
+T {1 fin: pull-down of the code inverter, static} 2160 -570 0 0 0.12 0.12 {}
 C {devices/lab_pin.sym} 2120 -590 0 0 {name=l89 lab=code_bar3}
 C {devices/lab_pin.sym} 2080 -560 0 0 {name=l90 lab=C3}
 C {devices/lab_pin.sym} 2120 -530 0 0 {name=l91 lab=VSS}
@@ -199,6 +203,7 @@ C {devices/lab_pin.sym} 2780 -660 0 0 {name=l114 lab=C4}
 C {devices/lab_pin.sym} 2820 -630 0 0 {name=l115 lab=code_bar4}
 C {devices/lab_pin.sym} 2820 -660 0 0 {name=l116 lab=VDD}
 C {asap7/nfet.sym} 2800 -560 0 0 {name=Ncode_down4 model=nmos_lvt nfin=1}
+T {1 fin: pull-down of the code inverter, static} 2860 -570 0 0 0.12 0.12 {}
 C {devices/lab_pin.sym} 2820 -590 0 0 {name=l117 lab=code_bar4}
 C {devices/lab_pin.sym} 2780 -560 0 0 {name=l118 lab=C4}
 C {devices/lab_pin.sym} 2820 -530 0 0 {name=l119 lab=VSS}
@@ -243,6 +248,7 @@ C {devices/lab_pin.sym} 3480 -660 0 0 {name=l142 lab=C5}
 C {devices/lab_pin.sym} 3520 -630 0 0 {name=l143 lab=code_bar5}
 C {devices/lab_pin.sym} 3520 -660 0 0 {name=l144 lab=VDD}
 C {asap7/nfet.sym} 3500 -560 0 0 {name=Ncode_down5 model=nmos_lvt nfin=1}
+T {1 fin: pull-down of the code inverter, static} 3560 -570 0 0 0.12 0.12 {}
 C {devices/lab_pin.sym} 3520 -590 0 0 {name=l145 lab=code_bar5}
 C {devices/lab_pin.sym} 3480 -560 0 0 {name=l146 lab=C5}
 C {devices/lab_pin.sym} 3520 -530 0 0 {name=l147 lab=VSS}
@@ -287,6 +293,7 @@ C {devices/lab_pin.sym} 4180 -660 0 0 {name=l170 lab=C6}
 C {devices/lab_pin.sym} 4220 -630 0 0 {name=l171 lab=code_bar6}
 C {devices/lab_pin.sym} 4220 -660 0 0 {name=l172 lab=VDD}
 C {asap7/nfet.sym} 4200 -560 0 0 {name=Ncode_down6 model=nmos_lvt nfin=1}
+T {1 fin: pull-down of the code inverter, static} 4260 -570 0 0 0.12 0.12 {}
 C {devices/lab_pin.sym} 4220 -590 0 0 {name=l173 lab=code_bar6}
 C {devices/lab_pin.sym} 4180 -560 0 0 {name=l174 lab=C6}
 C {devices/lab_pin.sym} 4220 -530 0 0 {name=l175 lab=VSS}

@@ -8,9 +8,10 @@ xreceiver DQS_T DQS_C EN clock_true clock_complement VDD VSS dqs_amp wl={wl}
 * DQS_T rising edge, and CLK_O likewise on DQS_C. With the read gate low both clocks rest high, the
 * StrongARMs sit resolved and the demux flops hold.
 * The held code keeps each cell's drive at about 440 ohm up and 380 ohm down at every corner, so its
-* delay is that drive on the slicer and demux clock pins, about 8 ps at tt.
+* delay is that drive on the slicer and demux clock pins, 7.4 ps at tt in the strobe bench.
 * A two-cell chain put the sampling instant 8.8 ps after the data eye centre in the transistor lane at
-* tt, which is why there is one cell. Knob: delay_load on each clock adds about 0.4 ps per fF at tt.
+* tt, which is why there is one cell. Knob: delay_load, a load on each clock output; its delay per fF
+* was measured only on the middle node of the two-cell chain (0.43 ps at tt).
 
 * even clock
 xeven clock_complement CLK_E C0 C1 C2 C3 C4 C5 C6 VDD VSS code_cell u=1 wl={wl}

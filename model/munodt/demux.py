@@ -165,16 +165,21 @@ def divider_limit(table, vdd):
 
 def recover_bits(times, clock, data_columns, threshold, start=0.0):
     """The data columns sampled at each rising clock edge after start, in column order, as one serial stream."""
-    columns = np.asarray(data_columns, float)
-    times = np.asarray(times, float)
-    if columns.ndim != 2 or columns.shape[1] != times.size or not np.all(np.isfinite(columns)):
-        raise ValueError("data columns must be finite and as long as the time axis")
     if not np.all(np.isfinite(np.asarray(clock, float))):
         raise ValueError("the clock is not finite")
     edges = crossings(times, clock, threshold)
     edges = edges[edges >= start]
     if edges.size == 0:
         raise ValueError("the clock has no rising edge after the start")
+    return sample_words(times, edges, data_columns, threshold)
+
+
+def sample_words(times, edges, data_columns, threshold):
+    """The data columns sampled at the given clock edges, in column order, as one serial stream."""
+    columns = np.asarray(data_columns, float)
+    times = np.asarray(times, float)
+    if columns.ndim != 2 or columns.shape[1] != times.size or not np.all(np.isfinite(columns)):
+        raise ValueError("data columns must be finite and as long as the time axis")
     samples = np.array([np.interp(edges, times, column) for column in columns])
     return (samples > threshold).T.reshape(-1).astype(np.int8)
 
@@ -202,7 +207,7 @@ def data_window(times, clock, data_columns, threshold, start=0.0):
     period = float(np.median(np.diff(edges)))
     edges = edges[(edges - period >= start) & (edges + period <= times[-1])]
     changes = np.sort(np.concatenate([np.concatenate([crossings(times, column, threshold),
-                                                      crossings(times, column, threshold, rising=False)])
+                                                      crossings(times, column, threshold, "fall")])
                                       for column in np.asarray(data_columns, float)]))
     if edges.size == 0 or changes.size == 0:
         raise ValueError("no clock edge with data changes around it")
@@ -228,7 +233,7 @@ def clock_load(times, current, supply, start, stop, period):
 def input_delay(times, clock, data, threshold):
     """Mean delay from each rising clock edge to the data changes that follow it within half a period."""
     edges = crossings(times, clock, threshold)
-    changes = np.sort(np.concatenate([crossings(times, data, threshold), crossings(times, data, threshold, False)]))
+    changes = np.sort(np.concatenate([crossings(times, data, threshold), crossings(times, data, threshold, "fall")]))
     delays = [change - edges[edges < change][-1] for change in changes if np.any(edges < change)]
     delays = [delay for delay in delays if delay < PERIOD / 2]
     if not delays:

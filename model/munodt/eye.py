@@ -10,8 +10,10 @@ import dataclasses
 
 import numpy as np
 
+from .corner import BenchError
 
-class EyeError(ValueError):
+
+class EyeError(BenchError, ValueError):
     pass
 
 
@@ -29,13 +31,23 @@ class Eye:
         return abs(self.centre)
 
 
-def crossings(time, voltage, level, rising=True):
-    """Times at which voltage crosses level upward (or downward), by linear interpolation."""
-    time, voltage = np.asarray(time, float), np.asarray(voltage, float)
-    if time.ndim != 1 or time.shape != voltage.shape or time.size < 2 or not np.all(np.diff(time) > 0):
-        raise EyeError("crossings need two equal, one-dimensional arrays with time rising")
+def crossings(time, voltage, level, edge="rise", name="waveform"):
+    """Times at which voltage crosses level, by linear interpolation; edge is 'rise', 'fall' or 'both'."""
+    try:
+        time, voltage = np.asarray(time, float), np.asarray(voltage, float)
+    except (TypeError, ValueError):
+        raise EyeError(f"{name} is not an array of numbers") from None
+    if time.ndim != 1 or time.shape != voltage.shape or time.size < 2:
+        raise EyeError(f"{name}: time and values must be one-dimensional, of equal length, two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
+        raise EyeError(f"{name} holds a value that is not finite")
+    if not np.all(np.diff(time) > 0):
+        raise EyeError(f"{name}: time does not rise strictly")
+    if edge not in ("rise", "fall", "both"):
+        raise EyeError(f"edge is rise, fall or both, not {edge!r}")
     above = voltage > level
-    index = np.flatnonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])
+    rising, falling = ~above[:-1] & above[1:], above[:-1] & ~above[1:]
+    index = np.flatnonzero({"rise": rising, "fall": falling, "both": rising | falling}[edge])
     share = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
     return time[index] + share * (time[index + 1] - time[index])
 

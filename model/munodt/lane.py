@@ -4,8 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import eye, prbs, spice
+from . import eye, odt, prbs, slicer, spice
 from .corner import ROOT, BenchError, Corner
+from .demux import sample_words
 
 UNIT = 1 / 12e9
 EDGE = 20e-12
@@ -59,7 +60,6 @@ def stimulus(count, vddq):
 
 
 def simulate(corner, standins):
-    from . import odt
     if "odt_array" in standins:
         code = 90    # development only: the stand-in array takes no code, and the code cells get a mid-range one
     else:
@@ -67,7 +67,6 @@ def simulate(corner, standins):
     if "slicer" in standins:
         aperture = 0.0
     else:
-        from . import slicer
         aperture = slicer.aperture_ps(corner, corner.folder) * 1e-12
 
     stop = FIRST_WORD + (WORDS + 0.5) * RX_PERIOD
@@ -97,13 +96,11 @@ def simulate(corner, standins):
 
 def received_words(table, vdd):
     """D0..D7 sampled at each rising RX_CLK from FIRST_WORD on, as one serial stream, with those RX_CLK edges."""
-    from .demux import recover_bits
     edges = eye.crossings(table["time"], table["rx_clk"], vdd / 2)
     edges = edges[edges >= FIRST_WORD][:WORDS]
     if edges.size < WORDS:
         raise BenchError(f"RX_CLK rose {edges.size} times in the compared window, not {WORDS}")
-    stream = recover_bits(table["time"], table["rx_clk"], [table[f"d{index}"] for index in range(8)], vdd / 2,
-                          FIRST_WORD)[:8 * WORDS]
+    stream = sample_words(table["time"], edges, [table[f"d{index}"] for index in range(8)], vdd / 2)
     if stream.size < LEAST_BITS:
         raise BenchError(f"only {stream.size} bits were compared, fewer than {LEAST_BITS}")
     return edges, stream

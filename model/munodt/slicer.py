@@ -5,6 +5,7 @@ import math
 import numpy as np
 
 from . import spice
+from .eye import crossings
 from .corner import ROOT, BenchError, Corner
 
 UNIT = 1 / 12e9
@@ -38,28 +39,6 @@ OPERATING_POINT = "optran 0 0 0 1p 500p 0\n"
 
 
 # ---------------------------------------------------------------- measurement helpers
-
-def crossings(time, value, level, edge):
-    """Times at which value crosses level, linearly interpolated; edge is 'rise', 'fall' or 'both'."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
-        raise BenchError(f"a waveform needs equal time and value vectors of two points or more, not {time.shape} and {value.shape}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise BenchError("a waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise BenchError("a waveform's time does not increase")
-    if edge not in ("rise", "fall", "both"):
-        raise BenchError(f"edge must be rise, fall or both, not {edge!r}")
-    above = value >= level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    if edge == "rise":
-        index = index[above[index + 1]]
-    elif edge == "fall":
-        index = index[~above[index + 1]]
-    share = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + share * (time[index + 1] - time[index])
-
 
 def first_after(times, start, what):
     later = np.asarray(times)[np.asarray(times) > start]
@@ -183,6 +162,19 @@ def edges(first_level, toggles, low, high):
     return points
 
 
+def loaded_ctle(supply):
+    """The CTLE against the bench VREF, loaded by two slicers (one evaluating, one in precharge) as in the lane."""
+    return f"""vref ref_source 0 dc {VREF}
+rref ref_source ref {PAD_OHM}
+xctle in ref outp outn en {supply} 0 ctle
+xslicer_e outp outn vdd q_e qb_e vdd 0 slicer
+xslicer_o outp outn 0 q_o qb_o vdd 0 slicer
+cq_e q_e 0 1f
+cqb_e qb_e 0 1f
+cq_o q_o 0 1f
+cqb_o qb_o 0 1f"""
+
+
 def ctle_ac(corner, folder):
     """DC gain, gain at 6 GHz and peaking from IN (REF at AC ground) to OUTP - OUTN, the output's
     single-ended resistance, common mode and power. The CTLE drives two slicers, one evaluating
@@ -193,15 +185,7 @@ vctle ctle_vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vin in_source 0 dc {VREF + 0.010} ac 1
 rin in_source in {PAD_OHM}
-vref ref_source 0 dc {VREF}
-rref ref_source ref {PAD_OHM}
-xctle in ref outp outn en ctle_vdd 0 ctle
-xslicer_e outp outn vdd q_e qb_e vdd 0 slicer
-xslicer_o outp outn 0 q_o qb_o vdd 0 slicer
-cq_e q_e 0 1f
-cqb_e qb_e 0 1f
-cq_o q_o 0 1f
-cqb_o qb_o 0 1f
+{loaded_ctle("ctle_vdd")}
 iprobe 0 outp dc 0 ac 0
 .control
 * a plain operating point can also land on the latch's metastable point
@@ -253,15 +237,7 @@ def ctle_delay(corner, folder):
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 {data_source("in", "in", edges(low, toggles, low, high), PAD_OHM)}
-vref ref_source 0 dc {VREF}
-rref ref_source ref {PAD_OHM}
-xctle in ref outp outn en vdd 0 ctle
-xslicer_e outp outn vdd q_e qb_e vdd 0 slicer
-xslicer_o outp outn 0 q_o qb_o vdd 0 slicer
-cq_e q_e 0 1f
-cqb_e qb_e 0 1f
-cq_o q_o 0 1f
-cqb_o qb_o 0 1f
+{loaded_ctle("vdd")}
 .tran 0.25p 2n
 """
     table, _ = run_table(corner, folder, "ctle_delay", body, ["in", "ref", "outp", "outn"])

@@ -3,6 +3,7 @@
 import numpy as np
 
 from . import odt, slicer, spice
+from .eye import crossings
 from .corner import BenchError, Corner
 
 UNIT_INTERVAL = 1 / 12e9
@@ -48,18 +49,6 @@ def waveform(time, values, name="waveform"):
     if np.any(np.diff(time) <= 0):
         raise BenchError(f"{name}: time does not rise strictly")
     return time, values
-
-
-def crossings(time, values, level, rising, name="waveform"):
-    """Times at which values cross level upward (rising) or downward, interpolated linearly."""
-    time, values = waveform(time, values, name)
-    above = values > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    before, after = values[index], values[index + 1]
-    return time[index] + (level - before) / (after - before) * (time[index + 1] - time[index])
 
 
 def delays(references, targets, longest, name="delay"):
@@ -206,11 +195,11 @@ def clock_figures(table, vdd):
     difference = table["pad_t"] - table["pad_c"]
     # the first cycles settle; the last pad edges get half a period to reach the pins
     after, before = START + SETTLE_CYCLES * PERIOD, time[-1] - PERIOD / 2
-    true_rise = window(crossings(time, difference, 0.0, True, "DQS pads"), after, before)
-    complement_rise = window(crossings(time, difference, 0.0, False, "DQS pads"), after, before)
-    edges = {name: crossings(time, table[name], half, True, name) for name in ("clk_e", "clk_o")}
+    true_rise = window(crossings(time, difference, 0.0, "rise", "DQS pads"), after, before)
+    complement_rise = window(crossings(time, difference, 0.0, "fall", "DQS pads"), after, before)
+    edges = {name: crossings(time, table[name], half, "rise", name) for name in ("clk_e", "clk_o")}
     # CLK_E is the code cell's inverse of the receiver's complement output
-    complement_fall = crossings(time, table["clock_complement"], half, False, "clock_complement")
+    complement_fall = crossings(time, table["clock_complement"], half, "fall", "clock_complement")
 
     even = delays(true_rise, edges["clk_e"], PERIOD / 2, "DQS_T to CLK_E")
     odd = delays(complement_rise, edges["clk_o"], PERIOD / 2, "DQS_C to CLK_O")

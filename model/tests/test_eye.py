@@ -22,9 +22,9 @@ def nrz(bits, amplitude=0.1, rise=20e-12, step=0.25e-12, shifts=None):
 def test_crossings_rising_and_falling():
     time = np.linspace(0, 1e-9, 10001)
     voltage = -np.cos(2 * np.pi * 2e9 * time)
-    assert np.allclose(eye.crossings(time, voltage, 0.0, rising=True), [1.25e-10, 6.25e-10], atol=1e-13)
-    assert np.allclose(eye.crossings(time, voltage, 0.0, rising=False), [3.75e-10, 8.75e-10], atol=1e-13)
-    assert np.allclose(eye.crossings(time, voltage, 0.5, rising=True), [1.25e-10 + 1 / 24e9, 6.25e-10 + 1 / 24e9], atol=1e-13)
+    assert np.allclose(eye.crossings(time, voltage, 0.0, edge="rise"), [1.25e-10, 6.25e-10], atol=1e-13)
+    assert np.allclose(eye.crossings(time, voltage, 0.0, edge="fall"), [3.75e-10, 8.75e-10], atol=1e-13)
+    assert np.allclose(eye.crossings(time, voltage, 0.5, edge="rise"), [1.25e-10 + 1 / 24e9, 6.25e-10 + 1 / 24e9], atol=1e-13)
 
 
 def test_open_eye_known_answer():

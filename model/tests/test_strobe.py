@@ -20,16 +20,16 @@ def ramp_clock(period, high_time, edge, cycles, delay=0.0, step=0.1 * PS, vdd=0.
 
 def test_crossings_rising_and_falling_of_a_known_clock():
     time, clock = ramp_clock(100 * PS, 50 * PS, 10 * PS, 4, delay=7 * PS)
-    rises = strobe.crossings(time, clock, 0.35, True)
-    falls = strobe.crossings(time, clock, 0.35, False)
+    rises = strobe.crossings(time, clock, 0.35, "rise")
+    falls = strobe.crossings(time, clock, 0.35, "fall")
     assert rises == pytest.approx(7 * PS + 5 * PS + np.arange(4) * 100 * PS, abs=0.01 * PS)
     assert falls == pytest.approx(7 * PS + 55 * PS + np.arange(4) * 100 * PS, abs=0.01 * PS)
 
 
 def test_crossings_interpolate_between_points():
-    rises = strobe.crossings([0.0, 10 * PS], [0.0, 1.0], 0.25, True)
+    rises = strobe.crossings([0.0, 10 * PS], [0.0, 1.0], 0.25, "rise")
     assert rises == pytest.approx([2.5 * PS])
-    assert strobe.crossings([0.0, 10 * PS], [0.0, 1.0], 0.25, False).size == 0
+    assert strobe.crossings([0.0, 10 * PS], [0.0, 1.0], 0.25, "fall").size == 0
 
 
 @pytest.mark.parametrize("time, values", [
@@ -42,7 +42,7 @@ def test_crossings_interpolate_between_points():
 ])
 def test_crossings_refuse_garbled_input(time, values):
     with pytest.raises(BenchError):
-        strobe.crossings(time, values, 0.5, True)
+        strobe.crossings(time, values, 0.5, "rise")
 
 
 # delays
@@ -56,7 +56,7 @@ def test_delays_pair_each_reference_with_the_next_target():
 def test_delays_of_two_known_clocks_are_not_doubled_or_negated():
     time, reference = ramp_clock(166.67 * PS, 83.33 * PS, 20 * PS, 5)
     _, late = ramp_clock(166.67 * PS, 83.33 * PS, 10 * PS, 5, delay=45 * PS)
-    result = strobe.delays(strobe.crossings(time, reference, 0.35, True), strobe.crossings(time, late, 0.35, True), 83 * PS)
+    result = strobe.delays(strobe.crossings(time, reference, 0.35, "rise"), strobe.crossings(time, late, 0.35, "rise"), 83 * PS)
     assert result == pytest.approx(45 * PS + 5 * PS - 10 * PS, abs=0.02 * PS)
 
 
@@ -260,9 +260,9 @@ def test_clock_deck_pads_toggle_at_known_instants():
     complement = np.interp(time, *pwl_points(deck, "vdrive_c"))
     first = strobe.START + strobe.EDGE / 2
     expected = first + np.arange(strobe.CYCLES) * strobe.PERIOD
-    assert strobe.crossings(time, true, 0.3, True) == pytest.approx(expected, abs=0.05 * PS)
-    assert strobe.crossings(time, true, 0.3, False) == pytest.approx(expected + strobe.PERIOD / 2, abs=0.05 * PS)
-    assert strobe.crossings(time, complement, 0.3, False) == pytest.approx(expected, abs=0.05 * PS)
+    assert strobe.crossings(time, true, 0.3, "rise") == pytest.approx(expected, abs=0.05 * PS)
+    assert strobe.crossings(time, true, 0.3, "fall") == pytest.approx(expected + strobe.PERIOD / 2, abs=0.05 * PS)
+    assert strobe.crossings(time, complement, 0.3, "fall") == pytest.approx(expected, abs=0.05 * PS)
     # before START: DQS_T low, DQS_C ramped to VDDQ with the supplies
     assert true[time < strobe.START].max() == pytest.approx(0.0)
     assert complement[(time >= strobe.RAMP) & (time < strobe.START)] == pytest.approx(0.6)
