@@ -9,7 +9,7 @@ The digital nodes of the XSPICE stand-in were named `rst`, `qe` and `qo`, which 
 the analog ports `RST`, `QE` and `QO`. The digital nodes now carry their own names.
 
 **Stand-in bridges ignored their delays.** The XSPICE bridges of the stand-ins were given 0.1 ps delays, below the
-1 ps that ngspice accepts, so it warned and fell back to its defaults. The delays are 1 ps.
+1 ps that ngspice accepts, and it warned on each of them. The delays are 1 ps.
 
 **Transistor demux gave the lane no operating point.** With the transistor flops in the lane, ngspice stopped with
 "Transient op failed, timestep too small": the latches and master-slave flops have no clean DC solution. The lane
