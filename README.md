@@ -24,7 +24,7 @@ delay line, so the strobe delay stays put over corners.
 Figures come from the schematic netlists with 0.15 fF of wire load on every net, simulated in ngspice.
 
 Lane figures are from `signoff sim signoff/munodt.toml lane --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` at commit
-`ee990da`, and `make test` on a clean clone at commit `f509a53` gave the same values; ODT figures are from the `odt`
+`ee990da`, and `make test` on clean clones at commits `f509a53` and `5d8187a` gave the same values; ODT figures are from the `odt`
 bench at each corner in that same `make test`. The model rows, the offset and the logic are not built
 yet (see `signoff/pending`).
 
