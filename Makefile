@@ -27,18 +27,25 @@ $(PYTHON):
 	python3 -m venv build/venv
 	build/venv/bin/pip install --quiet numpy scipy matplotlib pytest cocotb
 
-# the typical-corner lane on transistors; its eye plot goes to docs/plots
+# The typical-corner lane on transistors: its table, and its eye plot in docs/plots. A row that is not met
+# yet is reported by signoff sim and listed in signoff/pending; the target fails only if the lane did not run.
+LANE_RUN := build/signoff/lane_tt
 lane: netlists venv
-	signoff sim $(SIGNOFF) lane --corner tt
-	cp build/signoff/munodt.sim.lane/spec/lane/tt/eye.png docs/plots/eye_tt.png
+	@rm -rf $(LANE_RUN)
+	@signoff sim $(SIGNOFF) lane --corner tt --out $(LANE_RUN) || echo "== signoff sim: a row above is not met at tt"
+	@grep -q '^prbs_errors = ' $(LANE_RUN)/spec/lane/tt/command.log 2>/dev/null && test -s $(LANE_RUN)/spec/lane/tt/eye.png \
+	  || { echo "the lane did not run to its figures: see $(LANE_RUN)/spec/lane/tt/command.log"; exit 1; }
+	@cat $(LANE_RUN)/spec/table.md
+	cp $(LANE_RUN)/spec/lane/tt/eye.png docs/plots/eye_tt.png
 
 pytest: venv
 	PYTHONPATH=model $(PYTHON) -m pytest model/tests -q
 
-# the whole sign-off, then the list of what is still open
+# the whole sign-off on every configuration, then the list of what is still open
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: netlists pytest
 	@echo "== signoff/pending"; grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'
-	signoff run $(SIGNOFF)
+	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build/netlists build/signoff

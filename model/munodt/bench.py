@@ -13,6 +13,8 @@ BENCHES = {
     "strobe": "munodt.strobe",
     "demux": "munodt.demux",
     "lane": "munodt.lane",
+    "model": "munodt.model",
+    "logic": "munodt.logic",
 }
 
 

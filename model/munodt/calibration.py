@@ -3,13 +3,16 @@
 A 6-bit up/down counter starts at 32 and drives the replica with 2*count fins (never the dither leg). Every
 four clocks the comparator says whether the replica node (replica to VDD, the reference resistor to ground) is
 above VDD/2, and the count steps down if it is, up if not. The loop is settled once the last four counts
-alternate between two codes n and n+1, and stays settled while the last four counts span at most three codes;
-its word is then 2n+1, the half-LSB leg filling the gap between the two codes. "Left" fires in the decision
-whose new count would widen that span past three codes, and no window that touches count 0 or 63 is ever
-settled, so a reference that the array can't reach runs into the time-out.
+alternate between two codes n and n+1; its word is then 2n+1, the half-LSB leg filling the gap between the two
+codes. While settled, the first decision that repeats the previous direction is "left": it re-opens settling,
+and the loop settles again on the next four alternating counts. No window that touches count 0 or 63 is ever
+settled, so a reference that the array can't reach runs into the time-out. The RTL (rtl/cal.sv) holds the code
+in the lane; this is the model's own copy of the loop.
 """
 
 import dataclasses
+
+import numpy as np
 
 COUNT_BITS = 6
 COUNT_START = 32
@@ -18,6 +21,12 @@ CLOCK_NS = 1 / 0.75
 CLOCKS_PER_DECISION = 4
 WINDOW = 4
 TIMEOUT_CLOCKS = 2048
+REFERENCE_OHM = 200.0
+FINS = 128
+
+# held word E of the transistor replica per corner (odt bench, README results): each replica fin is then
+# about REFERENCE_OHM * E ohms
+HELD_CODES = {"tt": 87, "ss_cold": 105, "ss_hot": 115, "ff_cold": 71, "ff_hot": 75}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -55,14 +64,63 @@ def touches_rail(counts):
     return min(counts) == 0 or max(counts) == COUNT_TOP
 
 
-def calibrate(comparator, idle_window=lambda clock: True, timeout_clocks=TIMEOUT_CLOCKS, decisions_after_hold=0):
+def replica_node(fins, fin_ohm, vdd, reference_ohm=REFERENCE_OHM):
+    """Replica node of fins parallel fins of fin_ohm each to VDD against the reference resistor to ground."""
+    fins = np.asarray(fins, dtype=float)
+    return vdd * fins / (fins + fin_ohm / reference_ohm)
+
+
+def replica_curve(target_fins, vdd, reference_ohm=REFERENCE_OHM):
+    """Replica node for 0..127 fins, with the fin resistance that puts the node at VDD/2 at target_fins."""
+    return replica_node(np.arange(FINS), target_fins * reference_ohm, vdd, reference_ohm)
+
+
+def process_curve(corner, vdd, reference_ohm=REFERENCE_OHM):
+    """The replica curve of a corner, from its held word with a 200 ohm reference; a reference of another
+    value moves the target to HELD_CODES * 200 / reference_ohm fins."""
+    return replica_curve(HELD_CODES[corner] * REFERENCE_OHM / reference_ohm, vdd, reference_ohm)
+
+
+class SettleRule:
+    """The settle window and the left rule, one decision at a time."""
+
+    def __init__(self):
+        self.history = []
+        self.previous_above = None
+        self.settled = False
+        self.word = None
+
+    def decide(self, count, above):
+        """The count after a decision and that decision; returns (settled, left)."""
+        repeated = self.previous_above is not None and above == self.previous_above
+        self.previous_above = above
+        self.history = (self.history + [count])[-WINDOW:]
+        left = False
+        if self.settled and repeated:
+            left, self.settled = True, False
+        elif (not self.settled and len(self.history) == WINDOW and span(self.history) == 1
+              and not touches_rail(self.history)):
+            self.settled, self.word = True, 2 * min(self.history) + 1
+        return self.settled, left
+
+
+def replay(decisions, start_count=COUNT_START):
+    """Settled, left and word after each of a list of comparator decisions (True: above), from start_count."""
+    rule, count, out = SettleRule(), start_count, []
+    for above in decisions:
+        count = step(count, above)
+        settled, left = rule.decide(count, above)
+        out.append((count, settled, left, rule.word if settled else None))
+    return out
+
+
+def calibrate(comparator, idle_window=lambda clock: True, timeout_clocks=TIMEOUT_CLOCKS, decisions_after_hold=0,
+              start_count=COUNT_START):
     """Run the loop from reset. comparator(fins) -> True when the replica node is above VDD/2.
     idle_window(clock) -> True while the hold register may load. The trace goes on for decisions_after_hold
     decisions past the load, so that a test can watch the settled loop."""
-    count = COUNT_START
-    history = []
-    settled = False
-    word = None
+    count = start_count
+    rule = SettleRule()
     held_word = held_clock = None
     trace = []
     index = 0
@@ -73,18 +131,8 @@ def calibrate(comparator, idle_window=lambda clock: True, timeout_clocks=TIMEOUT
         fins = 2 * count
         above = bool(comparator(fins))
         count = step(count, above)
-        history = (history + [count])[-WINDOW:]
-
-        # settle window
-        left = False
-        if len(history) == WINDOW and touches_rail(history):
-            left = settled
-            settled, word = False, None
-        elif len(history) == WINDOW and span(history) == 1:
-            settled, word = True, 2 * min(history) + 1
-        elif settled and span(history) > 2:
-            left = True
-            settled, word = False, None
+        settled, left = rule.decide(count, above)
+        word = rule.word if settled else None
         trace.append(Decision(index, clock, fins, above, count, settled, left, word))
 
         # hold register: loads at the first clock in the idle window once settled
@@ -98,3 +146,10 @@ def calibrate(comparator, idle_window=lambda clock: True, timeout_clocks=TIMEOUT
     if held_word is None:
         return Result(None, trace, None, True)
     return Result(held_word, trace, held_clock * CLOCK_NS, False)
+
+
+def noiseless_above(node, vdd, offset=0.0):
+    """The comparator on a replica curve: above VDD/2 + offset means the replica is too strong."""
+    def above(fins):
+        return bool(node[fins] > vdd / 2 + offset)
+    return above

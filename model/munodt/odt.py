@@ -1,11 +1,11 @@
-"""Termination bench: replica sweep, calibration on the model, the pin arrays at the held code."""
+"""Termination bench: replica sweep, the calibration RTL on it, the pin arrays at the held code."""
 
 import re
 from pathlib import Path
 
 import numpy as np
 
-from . import calibration, spice
+from . import logic, spice
 from .corner import BenchError, Corner
 
 RCAL_OHM = 200.0  # external precision part, the same at every corner
@@ -110,15 +110,13 @@ def noiseless_comparator(node, vdd):
 
 
 def held_code(corner, folder):
-    """Held word E at this corner: the replica sweep on transistors, then the calibration model on it. The
-    comparator is ideal at VDD/2, because its own block is not in this bench, so its offset is not included."""
+    """Held word E at this corner: the replica sweep on transistors, then the RTL of the calibration loop on it in
+    Icarus. The comparator is ideal at VDD/2, because its own block is not in this bench, so its offset is not
+    included."""
     spice.run(folder, "odt_replica", spice.deck("odt replica sweep", corner, replica_deck(corner.vdd)))
     node = replica_sweep(folder)
-    result = calibration.calibrate(noiseless_comparator(node, corner.vdd))
-    if result.timed_out:
-        last = result.trace[-1]
-        raise BenchError(f"calibration timed out at count {last.count}: RCAL is out of the replica's reach")
-    return result.word, {"node": node, "calibration": result}
+    held = logic.held_code(node, corner.vdd, Path(folder) / "logic")
+    return held.word, {"node": node, "time_ns": held.time_ns, "trace": held.trace}
 
 
 # ------------------------------------------------------------------ pin arrays
@@ -210,7 +208,6 @@ def measure():
     corner = Corner.from_environment()
     # comparator ideal at VDD/2: its block is not in this bench, so its offset is not in these figures
     code, details = held_code(corner, corner.folder)
-    result = details["calibration"]
     count = (code - 1) // 2
 
     output = spice.run(corner.folder, "odt_pins", spice.deck("odt pin arrays", corner, pin_deck(corner.vdd, code)))
@@ -225,7 +222,7 @@ def measure():
         "odt_dqs_t_ohm": ohms["dqs_t"],
         "odt_dqs_c_ohm": ohms["dqs_c"],
         "cal_code": code,
-        "cal_time_ns": result.time_ns,
+        "cal_time_ns": details["time_ns"],
         "odt_linearity_pct": linearity,
         "replica_ohm": float(replica_ohm(details["node"][2 * count], corner.vdd)),
     }

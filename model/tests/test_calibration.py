@@ -44,10 +44,22 @@ def test_replica_never_gets_the_dither():
     assert all(decision.fins % 2 == 0 for decision in result.trace)
 
 
+def flipped(decision, target):
+    """The noisy comparator decided against the noiseless one."""
+    return decision.above != (VDD * decision.fins / (decision.fins + target) > VDD / 2)
+
+
 @pytest.mark.parametrize("fraction", [0.3, 1.7, 0.0])
 @pytest.mark.parametrize("n", [20, 38, 55])
 @pytest.mark.parametrize("opens", [0, 37, 101, 333])
-def test_held_within_one_fin_and_never_left(n, fraction, opens):
+def test_held_within_one_fin_and_left_only_on_noise(n, fraction, opens):
+    # R2 of the design review asked for no "left" in 200 decisions here. V1's rule (left on the first repeated
+    # direction while settled) supersedes it: a decision that the noise flips is a real departure from the
+    # alternation and must raise left. Between two codes left can only fire within the window of four
+    # decisions after a flipped one (two flips can settle the loop on a neighbouring pair, which the next
+    # correct decision then leaves). On a code the comparator is a coin toss at count n: the loop is settled
+    # half the time, and from there every other decision is a toss that repeats with probability 1/2, so
+    # left fires on about one decision in eight.
     target = 2 * n + fraction
     result = calibrate(replica(target, NOISE_VOLTS, seed=n + opens), idle_window=lambda clock: clock >= opens,
                        decisions_after_hold=200)
@@ -58,8 +70,23 @@ def test_held_within_one_fin_and_never_left(n, fraction, opens):
     assert held_clock >= opens
     after = [decision for decision in result.trace if decision.clock > held_clock]
     assert len(after) >= 200
-    assert not any(decision.left for decision in result.trace)
-    assert all(decision.settled for decision in after)
+    lefts = [decision for decision in result.trace if decision.left]
+    if fraction:
+        for decision in lefts:
+            window = result.trace[max(decision.index - 3, 0):decision.index + 1]
+            assert any(flipped(earlier, target) for earlier in window)
+    else:
+        share = sum(decision.left for decision in after) / len(after)
+        assert 0.05 < share < 0.25
+        assert {decision.word for decision in result.trace} <= {2 * n - 1, 2 * n + 1, None}
+
+
+def test_no_left_between_codes_without_noise():
+    for target in (2 * 38 + 0.3, 2 * 38 + 1.7):
+        result = calibrate(replica(target), decisions_after_hold=200)
+        assert not any(decision.left for decision in result.trace)
+        first = next(decision.index for decision in result.trace if decision.settled)
+        assert all(decision.settled for decision in result.trace[first:])
 
 
 @pytest.mark.parametrize("phase", [0, 1, 2, 3, 5, 11])
@@ -79,17 +106,49 @@ def test_settles_well_inside_a_microsecond_from_either_end():
 
 @pytest.mark.parametrize("after", [2 * 47 + 0.5, 2 * 25 + 0.5])
 def test_step_raises_left_in_the_decision_that_leaves(after):
+    # the first decision that repeats the previous direction is the one whose count leaves {n, n+1}
     before = 2 * 36 + 1.3
     first = calibrate(replica(before, NOISE_VOLTS, seed=3), decisions_after_hold=40)
     n = (first.word - 1) // 2
     at = len(first.trace)
 
     result = calibrate(stepped(before, after, at), decisions_after_hold=40 + 30)
-    window = {n - 1, n, n + 1, n + 2}
-    leaving = next(decision for decision in result.trace[at:] if decision.count not in window)
+    leaving = next(decision for decision in result.trace[at:] if decision.count not in {n, n + 1})
     assert [decision.index for decision in result.trace if decision.left] == [leaving.index]
+    previous = result.trace[leaving.index - 1]
+    assert previous.above == leaving.above and previous.settled
     assert not leaving.settled and leaving.word is None
     assert all(decision.settled for decision in result.trace[at - 10:leaving.index])
+
+
+def test_left_once_then_settles_again_at_the_new_code():
+    before, after = 2 * 36 + 1.3, 2 * 40 + 0.5
+    first = calibrate(replica(before), decisions_after_hold=20)
+    result = calibrate(stepped(before, after, len(first.trace), noise=0.0), decisions_after_hold=60)
+    assert sum(decision.left for decision in result.trace) == 1
+    assert result.trace[-1].settled and result.trace[-1].word == 81
+
+
+def test_replay_matches_the_loop():
+    result = calibrate(replica(2 * 45, NOISE_VOLTS, seed=7), decisions_after_hold=100)
+    replayed = calibration.replay([decision.above for decision in result.trace])
+    assert replayed == [(d.count, d.settled, d.left, d.word) for d in result.trace]
+
+
+def test_start_count_of_a_recalibration():
+    result = calibrate(replica(2 * 52 + 1.0), start_count=52)
+    assert result.trace[0].fins == 104
+    assert result.word == 105
+    assert len(result.trace) == 4
+
+
+def test_process_curves_cross_half_vdd_at_their_held_codes():
+    for corner, code in calibration.HELD_CODES.items():
+        node = calibration.process_curve(corner, VDD)
+        assert node[code - 1] < VDD / 2 < node[code + 1]
+        assert calibrate(calibration.noiseless_above(node, VDD)).word == code
+    # a 100 ohm reference needs twice the fins: out of reach at tt
+    assert calibration.process_curve("tt", VDD, 100.0)[127] < VDD / 2
 
 
 @pytest.mark.parametrize("target", [130.0, 126.5, 0.6])

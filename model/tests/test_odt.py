@@ -160,3 +160,21 @@ def test_parse_pins_known_answer():
 def test_parse_pins_refuses(log):
     with pytest.raises(BenchError):
         odt.parse_pins(log, VDD)
+
+
+# ------------------------------------------------------------------ held code from the RTL
+
+def test_held_code_comes_from_the_rtl(monkeypatch, tmp_path):
+    from munodt import calibration
+    from munodt.corner import Corner
+    node = calibration.replica_curve(105.0, 0.665)
+    monkeypatch.setattr(odt.spice, "run", lambda *arguments, **keywords: "")
+    monkeypatch.setattr(odt.spice, "deck", lambda *arguments, **keywords: "")
+    monkeypatch.setattr(odt, "replica_sweep", lambda folder: node)
+    corner = Corner("ss_cold", "ss", 0.665, 0.0, 1.15, 1.1, 0.665, tmp_path, tmp_path, tmp_path)
+    word, details = odt.held_code(corner, tmp_path)
+    assert word == 105
+    assert details["node"] is node
+    assert 100 < details["time_ns"] < 140
+    assert details["trace"][-1].settled and details["trace"][-1].word == 105
+    assert (tmp_path / "logic" / "held_code_trace.txt").is_file()

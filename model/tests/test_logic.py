@@ -1,0 +1,157 @@
+import re
+
+import numpy as np
+import pytest
+
+from munodt import calibration, logic, prbs, training_trace
+from munodt.corner import ROOT, BenchError
+
+VDD = 0.7
+
+
+# ------------------------------------------------------------------ held code of the RTL
+
+def test_held_code_known_curve(tmp_path):
+    held = logic.held_code(calibration.replica_curve(87.0, VDD), VDD, tmp_path)
+    assert held.word == 87
+    # 32 -> 44 in twelve decisions, then 43, 44: settled on the fourteenth
+    assert [step.count for step in held.trace] == list(range(33, 45)) + [43, 44]
+    assert [step.clock for step in held.trace[:3]] == [6, 10, 14]
+    assert held.trace[-1].settled and not held.trace[-2].settled and held.trace[-1].word == 87
+    # reset synchroniser, 14 decisions of four clocks, settle rule, load
+    assert held.time_ns == pytest.approx(60 * logic.CLOCK_NS, abs=logic.CLOCK_NS)
+
+
+@pytest.mark.parametrize("target", [2 * 20 + 0.3, 2 * 37 + 1.7, 2 * 52 + 1.0, 2 * 60 + 0.5, 71.0, 115.0])
+def test_rtl_matches_the_model(tmp_path, target):
+    node = calibration.replica_curve(target, VDD)
+    held = logic.held_code(node, VDD, tmp_path)
+    model = calibration.calibrate(calibration.noiseless_above(node, VDD))
+    assert held.word == model.word
+    assert len(held.trace) == len(model.trace)
+    assert [step.count for step in held.trace] == [decision.count for decision in model.trace]
+    assert [step.settled for step in held.trace] == [decision.settled for decision in model.trace]
+
+
+@pytest.mark.parametrize("offset, word", [(4e-3, 89), (-4e-3, 85), (0.0, 87)])
+def test_comparator_offset_moves_the_code_its_way(tmp_path, offset, word):
+    # about 2 mV a fin at E = 87: a threshold 4 mV up needs two fins more, 4 mV down two fewer
+    held = logic.held_code(calibration.replica_curve(87.0, VDD), VDD, tmp_path, offset=offset)
+    assert held.word == word
+
+
+@pytest.mark.parametrize("target", [140.0, 0.5])
+def test_out_of_reach_names_the_cal_timeout(tmp_path, target):
+    with pytest.raises(BenchError, match="CAL time-out"):
+        logic.held_code(calibration.replica_curve(target, VDD), VDD, tmp_path, timeout_cal=300)
+
+
+@pytest.mark.parametrize("node", [np.full(127, 0.3), np.append(np.linspace(0, 0.6, 127), np.nan)])
+def test_held_code_refuses_a_bad_curve(tmp_path, node):
+    with pytest.raises(BenchError):
+        logic.held_code(node, VDD, tmp_path)
+
+
+def test_parse_held_refuses_garbled_output():
+    good = "decision 6 33 0 0 0 65\n"
+    assert logic.parse_held("code 87\ncount 44\ntime_ps 1000.0\n", good).word == 87
+    with pytest.raises(BenchError, match="HOLD time-out"):
+        logic.parse_held("fail 2\n", good)
+    with pytest.raises(BenchError):
+        logic.parse_held("count 44\ntime_ps 1000.0\n", good)
+    with pytest.raises(BenchError):
+        logic.parse_held("code 87\ntime_ps 1000.0\n", "decision 6 33 x 0 0 65\n")
+    with pytest.raises(BenchError):
+        logic.parse_held("code 87\ntime_ps 1000.0\n", "")
+    with pytest.raises(BenchError):
+        logic.parse_held("stuck 70000\n", good)
+
+
+# ------------------------------------------------------------------ tools and runs
+
+def test_missing_tool_fails(monkeypatch):
+    monkeypatch.setattr(logic.shutil, "which", lambda name: None if name == "yosys" else "/usr/bin/" + name)
+    with pytest.raises(BenchError, match="yosys"):
+        logic.need_tools()
+
+
+def test_crashed_run_fails(tmp_path):
+    with pytest.raises(BenchError, match="exited with 3"):
+        logic.run(["sh", "-c", "echo partial; exit 3"], tmp_path, "crash")
+    assert (tmp_path / "crash.log").read_text() == "partial\n"
+
+
+# ------------------------------------------------------------------ printed figures
+
+BENCH_OUTPUT = """held code at tt: 87 after 79.3 ns
+failed case: test_left_latency
+failures = 1
+tests = 35
+"""
+
+
+def test_parse_figures_known_answer():
+    assert logic.parse_figures(BENCH_OUTPUT, logic.BENCH_FIGURES) == {"failures": 1, "tests": 35}
+    assert logic.parse_figures("reset_unknown_outputs = 0\n", logic.RESET_FIGURES) == {"reset_unknown_outputs": 0}
+
+
+@pytest.mark.parametrize("output", [
+    BENCH_OUTPUT.replace("tests = 35\n", ""),
+    BENCH_OUTPUT.replace("failures = 1", "failures = one"),
+    BENCH_OUTPUT.replace("failures = 1", "failures = -1"),
+    BENCH_OUTPUT.replace("failures = 1", "failures = 1.5"),
+    BENCH_OUTPUT + "failures = 0\n",
+    "",
+])
+def test_parse_figures_refuses(output):
+    with pytest.raises(BenchError):
+        logic.parse_figures(output, logic.BENCH_FIGURES)
+
+
+# ------------------------------------------------------------------ training word
+
+def training_word():
+    text = (ROOT / "rtl" / "munodt_logic.sv").read_text()
+    return int(re.search(r"parameter logic \[15:0\] TRAINING = 16'h([0-9A-Fa-f]{4})", text)[1], 16)
+
+
+def test_training_word_differs_from_every_rotation():
+    word = training_word()
+    rotations = [((word >> shift) | (word << (16 - shift))) & 0xFFFF for shift in range(16)]
+    assert len(set(rotations)) == 16
+    assert min(bin(word ^ other).count("1") for other in rotations[1:]) >= 8
+
+
+def test_training_stream_never_passes_for_prbs7():
+    # a repeated training word breaks x^7 + x^6 + 1 somewhere in every word, so the checker can't lock on it
+    word = training_word()
+    stream = [(word >> (index % 16)) & 1 for index in range(64)]
+    broken = [index for index in range(7, 64) if stream[index] != stream[index - 7] ^ stream[index - 6]]
+    assert all(any(start <= index < start + 16 for index in broken) for start in range(16, 48, 16))
+    sequence = prbs.prbs7(64)
+    assert all(sequence[index] == sequence[index - 7] ^ sequence[index - 6] for index in range(7, 64))
+
+
+# ------------------------------------------------------------------ training trace
+
+def test_training_trace_read(tmp_path):
+    path = tmp_path / "trace.csv"
+    path.write_text("# run\ntime_ns,state,count,code\n0.0,0,32,65\n5.3,0,33,65\n80.0,2,44,87\n")
+    trace = training_trace.read(path)
+    assert list(trace["code"]) == [65, 65, 87]
+    training_trace.plot(path, tmp_path / "trace.png")
+    assert (tmp_path / "trace.png").stat().st_size > 1000
+
+
+@pytest.mark.parametrize("text", [
+    "time_ns,state,count\n0.0,0,32\n1.0,0,33\n",
+    "time_ns,state,count,code\n0.0,0,32,65\n0.0,0,33,65\n",
+    "time_ns,state,count,code\n0.0,0,32,65\n1.0,9,33,65\n",
+    "time_ns,state,count,code\n0.0,0,32,65\n1.0,0,x,65\n",
+    "time_ns,state,count,code\n0.0,0,32,65\n",
+])
+def test_training_trace_refuses(tmp_path, text):
+    path = tmp_path / "trace.csv"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        training_trace.read(path)

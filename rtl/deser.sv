@@ -1,0 +1,109 @@
+// Receiver words: two 8-bit groups of the receive clock make a 16-bit word, which crosses into clk through
+// the FIFO. A 32-bit window of the last two words and a slip of 0 to 15 bits give the aligned word. While
+// align is asserted, every word that differs from the training word moves the slip on by one bit; four
+// matching words in a row lock it. The training word differs from each of its 15 rotations, so only the
+// true word boundary can lock.
+module deser #(
+  parameter logic [15:0] TRAINING = 16'h0000
+) (
+  input  logic        rx_clk,
+  input  logic        rx_rst_n,
+  input  logic [7:0]  d,
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        clear,
+  input  logic        align,
+  output logic        running,
+  output logic        fifo_error,
+  output logic        aligned,
+  output logic [3:0]  slip,
+  output logic [15:0] word,
+  output logic        word_valid
+);
+
+  localparam logic [2:0] LOCK_STREAK = 3'd4;
+
+  // receive side: d[i] is bit i in time order
+  logic [7:0] group;
+  logic [7:0] earlier;
+  logic       second;
+
+  always_ff @(posedge rx_clk or negedge rx_rst_n)
+    if (!rx_rst_n) begin
+      group   <= 8'd0;
+      earlier <= 8'd0;
+      second  <= 1'b0;
+    end else begin
+      group  <= d;
+      second <= !second;
+      if (!second)
+        earlier <= group;
+    end
+
+  logic        fifo_valid;
+  logic [15:0] fifo_word;
+
+  rx_fifo fifo (
+    .rx_clk    (rx_clk),
+    .rx_rst_n  (rx_rst_n),
+    .write     (second),
+    .write_data({group, earlier}),
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .clear     (clear),
+    .running   (running),
+    .valid     (fifo_valid),
+    .read_data (fifo_word),
+    .error     (fifo_error)
+  );
+
+  // bit slip
+  logic [15:0] previous;
+  logic        previous_valid;
+  wire  [31:0] window = {fifo_word, previous} >> slip;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      previous       <= 16'd0;
+      previous_valid <= 1'b0;
+      word           <= 16'd0;
+      word_valid     <= 1'b0;
+    end else if (clear) begin
+      previous_valid <= 1'b0;
+      word_valid     <= 1'b0;
+    end else if (fifo_valid) begin
+      previous       <= fifo_word;
+      previous_valid <= 1'b1;
+      word           <= window[15:0];
+      word_valid     <= previous_valid;
+    end
+
+  // training-word search
+  logic [2:0] streak;
+  logic       settling;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      slip     <= 4'd0;
+      streak  <= 3'd0;
+      settling <= 1'b0;
+      aligned  <= 1'b0;
+    end else if (clear) begin
+      slip     <= 4'd0;
+      streak  <= 3'd0;
+      settling <= 1'b0;
+      aligned  <= 1'b0;
+    end else if (align && !aligned && word_valid) begin
+      if (settling)
+        settling <= 1'b0;
+      else if (word == TRAINING) begin
+        streak <= streak + 3'd1;
+        aligned <= streak == LOCK_STREAK - 3'd1;
+      end else begin
+        slip     <= slip + 4'd1;
+        streak  <= 3'd0;
+        settling <= 1'b1;
+      end
+    end
+
+endmodule

@@ -1,0 +1,186 @@
+// Logic of the munodt receiver slice: calibration loop, hold register, bring-up sequencer, receiver words,
+// PRBS7 checker and the register port. clk (750 MHz) runs all but the receive side of deser, which runs on
+// rx_clk (1.5 GHz) from the demux. Each clock domain has its own reset synchroniser.
+module munodt_logic #(
+  // differs from each of its rotations in at least 8 bits; bit 0 is sent first
+  parameter logic [15:0] TRAINING = 16'hED14
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        rx_clk,
+  input  logic [7:0]  d,
+  input  logic        cmp_out,
+  output logic        cmp_clk,
+  output logic        cal_en,
+  output logic [5:0]  rep_count,
+  output logic [6:0]  code,
+  output logic        read_gate,
+  output logic        rx_rst,
+  output logic        pattern,
+  output logic [15:0] word,
+  output logic        word_valid,
+  output logic        settled,
+  output logic        left,
+  input  logic [3:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  input  logic        reg_we,
+  output logic [15:0] reg_rdata,
+  output logic        done,
+  output logic        fail
+);
+
+  // resets
+  logic reset_n;
+  logic rx_reset_n;
+  wire  rx_reset_request_n = rst_n && !rx_rst;
+
+  reset_sync clk_reset (.clk(clk), .reset_in_n(rst_n), .reset_out_n(reset_n));
+  reset_sync rx_reset (.clk(rx_clk), .reset_in_n(rx_reset_request_n), .reset_out_n(rx_reset_n));
+
+  // registers
+  logic        idle, recal_command, restart_command;
+  logic [15:0] timeout_cal, timeout_hold, timeout_load, timeout_align, timeout_check;
+  logic [15:0] recal_interval, check_bits;
+
+  // internal
+  logic       cal_start, cal_stop, decided, above;
+  logic [5:0] start_count;
+  logic [6:0] cal_word;
+  logic       hold_load, loaded;
+  logic       running, fifo_error, aligned, align;
+  logic [3:0] slip;
+  logic       check_clear, check_enable, locked, finished;
+  logic [15:0] errors, bits;
+  logic [2:0] state, cause;
+
+  cal loop (
+    .clk        (clk),
+    .rst_n      (reset_n),
+    .enable     (cal_en && !cal_stop),
+    .start      (cal_start),
+    .start_count(start_count),
+    .cmp_out    (cmp_out),
+    .cmp_clk    (cmp_clk),
+    .count      (rep_count),
+    .decided    (decided),
+    .above      (above),
+    .settled    (settled),
+    .left       (left),
+    .word       (cal_word)
+  );
+
+  hold hold_register (
+    .clk   (clk),
+    .rst_n (reset_n),
+    .load  (hold_load),
+    .idle  (idle),
+    .word  (cal_word),
+    .code  (code),
+    .loaded(loaded)
+  );
+
+  seq sequencer (
+    .clk            (clk),
+    .rst_n          (reset_n),
+    .idle           (idle),
+    .recal_command  (recal_command),
+    .restart_command(restart_command),
+    .timeout_cal    (timeout_cal),
+    .timeout_hold   (timeout_hold),
+    .timeout_load   (timeout_load),
+    .timeout_align  (timeout_align),
+    .timeout_check  (timeout_check),
+    .recal_interval (recal_interval),
+    .settled        (settled),
+    .evaluating     (decided),
+    .code           (code),
+    .cal_en         (cal_en),
+    .cal_stop       (cal_stop),
+    .cal_start      (cal_start),
+    .start_count    (start_count),
+    .hold_load      (hold_load),
+    .running        (running),
+    .fifo_error     (fifo_error),
+    .aligned        (aligned),
+    .check_finished (finished),
+    .check_errors   (errors != 16'd0),
+    .rx_rst         (rx_rst),
+    .read_gate      (read_gate),
+    .pattern        (pattern),
+    .align          (align),
+    .check_clear    (check_clear),
+    .check_enable   (check_enable),
+    .state          (state),
+    .cause          (cause),
+    .done           (done),
+    .fail           (fail)
+  );
+
+  deser #(.TRAINING(TRAINING)) receiver (
+    .rx_clk    (rx_clk),
+    .rx_rst_n  (rx_reset_n),
+    .d         (d),
+    .clk       (clk),
+    .rst_n     (reset_n),
+    .clear     (rx_rst),
+    .align     (align),
+    .running   (running),
+    .fifo_error(fifo_error),
+    .aligned   (aligned),
+    .slip      (slip),
+    .word      (word),
+    .word_valid(word_valid)
+  );
+
+  prbs pattern_checker (
+    .clk        (clk),
+    .rst_n      (reset_n),
+    .clear      (check_clear),
+    .enable     (check_enable),
+    .word       (word),
+    .word_valid (word_valid),
+    .bits_wanted(check_bits),
+    .locked     (locked),
+    .finished   (finished),
+    .errors     (errors),
+    .bits       (bits)
+  );
+
+  regs registers (
+    .clk            (clk),
+    .rst_n          (reset_n),
+    .reg_addr       (reg_addr),
+    .reg_wdata      (reg_wdata),
+    .reg_we         (reg_we),
+    .reg_rdata      (reg_rdata),
+    .idle           (idle),
+    .recal_command  (recal_command),
+    .restart_command(restart_command),
+    .timeout_cal    (timeout_cal),
+    .timeout_hold   (timeout_hold),
+    .timeout_load   (timeout_load),
+    .timeout_align  (timeout_align),
+    .timeout_check  (timeout_check),
+    .recal_interval (recal_interval),
+    .check_bits     (check_bits),
+    .state          (state),
+    .cause          (cause),
+    .settled        (settled),
+    .left           (left),
+    .done           (done),
+    .fail           (fail),
+    .aligned        (aligned),
+    .locked         (locked),
+    .read_gate      (read_gate),
+    .cal_en         (cal_en),
+    .loaded         (loaded),
+    .fifo_error     (fifo_error),
+    .code           (code),
+    .count          (rep_count),
+    .errors         (errors),
+    .bits           (bits),
+    .slip           (slip),
+    .word           (word)
+  );
+
+endmodule

@@ -1,0 +1,85 @@
+// PRBS7 checker (x^7 + x^6 + 1) on the aligned words. Unlocked, it seeds its generator from the last seven
+// bits of each word and predicts the next word; three correct predictions in a row lock it. Locked, the
+// generator runs free and every bit that differs from it counts as one error, until the bit count reaches
+// the number asked for. An all-zero seed is refused, so a dead input never locks.
+module prbs (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        clear,
+  input  logic        enable,
+  input  logic [15:0] word,
+  input  logic        word_valid,
+  input  logic [15:0] bits_wanted,
+  output logic        locked,
+  output logic        finished,
+  output logic [15:0] errors,
+  output logic [15:0] bits
+);
+
+  localparam logic [1:0] LOCK_WORDS = 2'd3;
+
+  logic [6:0]  state;
+  logic        seeded;
+  logic [1:0]  good;
+
+  // next 16 bits from a state whose bit 0 is the newest bit
+  function automatic logic [22:0] run16(input logic [6:0] from);
+    logic [6:0]  generator;
+    logic [15:0] out;
+    generator = from;
+    for (int index = 0; index < 16; index++) begin
+      out[index] = generator[6] ^ generator[5];
+      generator  = {generator[5:0], out[index]};
+    end
+    return {generator, out};
+  endfunction
+
+  function automatic logic [4:0] ones(input logic [15:0] value);
+    logic [4:0] total;
+    total = 5'd0;
+    for (int index = 0; index < 16; index++)
+      total = total + {4'd0, value[index]};
+    return total;
+  endfunction
+
+  wire [22:0] predicted  = run16(state);
+  wire [15:0] difference = word ^ predicted[15:0];
+  // seed: word[15] is the newest bit
+  wire [6:0]  seed       = {word[9], word[10], word[11], word[12], word[13], word[14], word[15]};
+  wire [16:0] bits_next  = {1'b0, bits} + 17'd16;
+  wire [16:0] errors_next = {1'b0, errors} + {12'd0, ones(difference)};
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state    <= 7'd0;
+      seeded   <= 1'b0;
+      good     <= 2'd0;
+      locked   <= 1'b0;
+      finished <= 1'b0;
+      errors   <= 16'd0;
+      bits     <= 16'd0;
+    end else if (clear) begin
+      seeded   <= 1'b0;
+      good     <= 2'd0;
+      locked   <= 1'b0;
+      finished <= 1'b0;
+      errors   <= 16'd0;
+      bits     <= 16'd0;
+    end else if (enable && word_valid && !finished) begin
+      if (locked) begin
+        state    <= predicted[22:16];
+        errors   <= errors_next[16] ? 16'hFFFF : errors_next[15:0];
+        bits     <= bits_next[16] ? 16'hFFFF : bits_next[15:0];
+        finished <= bits_next >= {1'b0, bits_wanted};
+      end else if (seeded && difference == 16'd0) begin
+        state  <= predicted[22:16];
+        good   <= good + 2'd1;
+        locked <= good == LOCK_WORDS - 2'd1;
+      end else begin
+        state  <= seed;
+        seeded <= seed != 7'd0;
+        good   <= 2'd0;
+      end
+    end
+
+endmodule

@@ -1,0 +1,220 @@
+// Bring-up sequencer, CAL -> HOLD -> LOAD -> ALIGN -> CHECK -> DONE, with a time-out on every state into FAIL
+// and a cause code. The loop runs in CAL and HOLD until it is settled inside the idle window; the hold register
+// then takes its word on the same edge that drops the read gate and puts the receiver in reset, and LOAD
+// releases the receiver LOAD_WAIT clocks later, so that the arrays and the strobe settle while everything they
+// clock is held. ALIGN and CHECK run on the training word and PRBS7, and from DONE a RECAL command or the
+// recalibration interval re-enters CAL from the held count.
+module seq (
+  input  logic        clk,
+  input  logic        rst_n,
+  // commands and registers
+  input  logic        idle,
+  input  logic        recal_command,
+  input  logic        restart_command,
+  input  logic [15:0] timeout_cal,
+  input  logic [15:0] timeout_hold,
+  input  logic [15:0] timeout_load,
+  input  logic [15:0] timeout_align,
+  input  logic [15:0] timeout_check,
+  input  logic [15:0] recal_interval,
+  // loop and hold register
+  input  logic        settled,
+  input  logic        evaluating,
+  input  logic [6:0]  code,
+  output logic        cal_en,
+  output logic        cal_stop,
+  output logic        cal_start,
+  output logic [5:0]  start_count,
+  output logic        hold_load,
+  // receiver
+  input  logic        running,
+  input  logic        fifo_error,
+  input  logic        aligned,
+  input  logic        check_finished,
+  input  logic        check_errors,
+  output logic        rx_rst,
+  output logic        read_gate,
+  output logic        pattern,
+  output logic        align,
+  output logic        check_clear,
+  output logic        check_enable,
+  // state
+  output logic [2:0]  state,
+  output logic [2:0]  cause,
+  output logic        done,
+  output logic        fail
+);
+
+  localparam logic [2:0] CAL = 3'd0, HOLD = 3'd1, LOAD = 3'd2, ALIGN = 3'd3, CHECK = 3'd4, DONE = 3'd5,
+                         FAIL = 3'd6;
+  localparam logic [2:0] NONE = 3'd0, CAL_TIMEOUT = 3'd1, HOLD_TIMEOUT = 3'd2, LOAD_TIMEOUT = 3'd3,
+                         ALIGN_TIMEOUT = 3'd4, CHECK_TIMEOUT = 3'd5, CHECK_ERRORS = 3'd6, FIFO_SLIP = 3'd7;
+  localparam logic [5:0]  COUNT_START = 6'd32;
+  localparam logic [15:0] LOAD_WAIT = 16'd8;      // E settles in the arrays with the receiver in reset
+  localparam int          INTERVAL_UNIT = 1024;   // clocks per step of the recalibration interval
+
+  logic [15:0] timer;
+  logic [15:0] interval_count;
+  logic [9:0]  interval_prescale;
+
+  // The load happens on the very edge that samples the idle bit. It waits while the settle rule runs on a
+  // fresh decision, which may be the one that leaves.
+  assign hold_load = (state == CAL || state == HOLD) && settled && !evaluating && idle && !cal_start
+                   && !restart_command;
+
+  // CAL or HOLD ends in FAIL on this edge
+  wire cal_timeout = (state == CAL && !settled && timer >= timeout_cal) || (state == HOLD && timer >= timeout_hold);
+
+  // cal_en falls on the edge that leaves CAL or HOLD; the loop stops on that same edge, so that the
+  // comparator is never clocked with its supply off
+  assign cal_stop = !restart_command && (hold_load || cal_timeout);
+
+  wire timer_top = timer == 16'hFFFF;
+  wire interval_due = (recal_interval != 16'd0) && (interval_count >= recal_interval);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state        <= CAL;
+      cause        <= NONE;
+      timer        <= 16'd0;
+      cal_en       <= 1'b1;
+      cal_start    <= 1'b0;
+      start_count  <= COUNT_START;
+      rx_rst       <= 1'b1;
+      read_gate    <= 1'b0;
+      pattern      <= 1'b0;
+      align        <= 1'b0;
+      check_clear  <= 1'b0;
+      check_enable <= 1'b0;
+      done         <= 1'b0;
+      fail         <= 1'b0;
+    end else begin
+      timer       <= timer_top ? timer : timer + 16'd1;
+      cal_start   <= 1'b0;
+      check_clear <= 1'b0;
+
+      if (restart_command) begin
+        state        <= CAL;
+        cause        <= NONE;
+        timer        <= 16'd0;
+        cal_en       <= 1'b1;
+        cal_start    <= 1'b1;
+        start_count  <= COUNT_START;
+        rx_rst       <= 1'b1;
+        read_gate    <= 1'b0;
+        pattern      <= 1'b0;
+        align        <= 1'b0;
+        check_enable <= 1'b0;
+        done         <= 1'b0;
+        fail         <= 1'b0;
+      end else begin
+        case (state)
+          CAL, HOLD: begin
+            if (hold_load) begin
+              state     <= LOAD;
+              timer     <= 16'd0;
+              cal_en    <= 1'b0;
+              rx_rst    <= 1'b1;
+              read_gate <= 1'b0;
+              pattern   <= 1'b0;
+              align     <= 1'b0;
+            end else if (state == CAL && settled) begin
+              state <= HOLD;
+              timer <= 16'd0;
+            end else if (cal_timeout) begin
+              state  <= FAIL;
+              cause  <= state == CAL ? CAL_TIMEOUT : HOLD_TIMEOUT;
+              cal_en <= 1'b0;
+              fail   <= 1'b1;
+            end
+          end
+
+          LOAD: begin
+            if (timer == LOAD_WAIT)
+              rx_rst <= 1'b0;
+            if (timer == LOAD_WAIT + 16'd1)
+              read_gate <= 1'b1;
+            if (timer > LOAD_WAIT + 16'd1 && running) begin
+              state <= ALIGN;
+              timer <= 16'd0;
+              align <= 1'b1;
+            end else if (timer >= timeout_load) begin
+              state <= FAIL;
+              cause <= LOAD_TIMEOUT;
+              fail  <= 1'b1;
+            end
+          end
+
+          ALIGN: begin
+            if (fifo_error) begin
+              state <= FAIL;
+              cause <= FIFO_SLIP;
+              fail  <= 1'b1;
+              align <= 1'b0;
+            end else if (aligned) begin
+              state        <= CHECK;
+              timer        <= 16'd0;
+              align        <= 1'b0;
+              pattern      <= 1'b1;
+              check_clear  <= 1'b1;
+              check_enable <= 1'b1;
+            end else if (timer >= timeout_align) begin
+              state <= FAIL;
+              cause <= ALIGN_TIMEOUT;
+              fail  <= 1'b1;
+              align <= 1'b0;
+            end
+          end
+
+          CHECK: begin
+            if (fifo_error) begin
+              state        <= FAIL;
+              cause        <= FIFO_SLIP;
+              fail         <= 1'b1;
+              check_enable <= 1'b0;
+            end else if (check_finished && !check_clear) begin
+              state        <= check_errors ? FAIL : DONE;
+              cause        <= check_errors ? CHECK_ERRORS : NONE;
+              fail         <= check_errors;
+              done         <= !check_errors;
+              timer        <= 16'd0;
+              check_enable <= 1'b0;
+            end else if (timer >= timeout_check) begin
+              state        <= FAIL;
+              cause        <= CHECK_TIMEOUT;
+              fail         <= 1'b1;
+              check_enable <= 1'b0;
+            end
+          end
+
+          DONE: begin
+            if (recal_command || interval_due) begin
+              state       <= CAL;
+              timer       <= 16'd0;
+              cal_en      <= 1'b1;
+              cal_start   <= 1'b1;
+              start_count <= code[6:1];
+              done        <= 1'b0;
+            end
+          end
+
+          default: ;
+        endcase
+      end
+    end
+
+  // recalibration interval, counted in DONE only
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      interval_count    <= 16'd0;
+      interval_prescale <= 10'd0;
+    end else if (state != DONE || recal_command || restart_command) begin
+      interval_count    <= 16'd0;
+      interval_prescale <= 10'd0;
+    end else begin
+      interval_prescale <= interval_prescale + 10'd1;
+      if (interval_prescale == 10'(INTERVAL_UNIT - 1) && interval_count != 16'hFFFF)
+        interval_count <= interval_count + 16'd1;
+    end
+
+endmodule

@@ -1,0 +1,62 @@
+// Reset test: every input driven, reset asserted and released, then every output bit checked for X or Z
+`timescale 1ps / 1fs
+module reset_tb;
+
+  logic        clk = 1'b0;
+  logic        rx_clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic [7:0]  d = 8'hA5;
+  logic        cmp_out = 1'b1;
+  logic [3:0]  reg_addr = 4'h1;
+  logic [15:0] reg_wdata = 16'h0000;
+  logic        reg_we = 1'b0;
+  logic        cmp_clk, cal_en, read_gate, rx_rst, pattern, word_valid, settled, left, done, fail;
+  logic [5:0]  rep_count;
+  logic [6:0]  code;
+  logic [15:0] word, reg_rdata;
+
+  munodt_logic dut (
+    .clk(clk), .rst_n(rst_n), .rx_clk(rx_clk), .d(d), .cmp_out(cmp_out), .cmp_clk(cmp_clk), .cal_en(cal_en),
+    .rep_count(rep_count), .code(code), .read_gate(read_gate), .rx_rst(rx_rst), .pattern(pattern), .word(word),
+    .word_valid(word_valid), .settled(settled), .left(left), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
+    .reg_we(reg_we), .reg_rdata(reg_rdata), .done(done), .fail(fail)
+  );
+
+  // clk and rx_clk at exactly 2:1
+  always #666.666 clk = !clk;
+  always #333.333 rx_clk = !rx_clk;
+
+  function automatic int unknown_bits(input logic [15:0] value, input int width);
+    int total = 0;
+    for (int index = 0; index < width; index++)
+      if ($isunknown(value[index]))
+        total++;
+    return total;
+  endfunction
+
+  int unknown;
+
+  task automatic check(input string when);
+    int found;
+    found = unknown_bits(cmp_clk, 1) + unknown_bits(cal_en, 1) + unknown_bits(rep_count, 6) + unknown_bits(code, 7)
+          + unknown_bits(read_gate, 1) + unknown_bits(rx_rst, 1) + unknown_bits(pattern, 1)
+          + unknown_bits(word, 16) + unknown_bits(word_valid, 1) + unknown_bits(settled, 1) + unknown_bits(left, 1)
+          + unknown_bits(reg_rdata, 16) + unknown_bits(done, 1) + unknown_bits(fail, 1);
+    if (found)
+      $display("%0d unknown output bits %s", found, when);
+    unknown += found;
+  endtask
+
+  initial begin
+    unknown = 0;
+    #(5 * 1333.332);
+    check("with reset asserted");
+    #(0.3 * 1333.332);
+    rst_n = 1'b1;
+    #(20 * 1333.332);
+    check("after reset");
+    $display("reset_unknown_outputs = %0d", unknown);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,661 @@
+"""Self-checking bench of munodt_logic, closed around the model: replica, comparator and the lane's bits."""
+
+import collections
+import dataclasses
+import os
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import Edge, Event, FallingEdge, First, ReadOnly, RisingEdge, Timer
+
+from munodt import calibration, prbs
+
+# clk 750 MHz and rx_clk 1.5 GHz at exactly 2:1 in a 1 fs precision
+CLOCK_FS = 1_333_332
+RX_HALF_FS = CLOCK_FS // 4
+TRAINING = 0xED14
+VDD = {"tt": 0.70, "ss_cold": 0.665, "ss_hot": 0.665, "ff_cold": 0.735, "ff_hot": 0.735}
+PRBS_BITS = prbs.prbs7(prbs.PERIOD)
+
+REGISTERS = {"CTRL": 0x0, "STATUS": 0x1, "CODE": 0x2, "TIMEOUT_CAL": 0x3, "TIMEOUT_HOLD": 0x4, "TIMEOUT_LOAD": 0x5,
+             "TIMEOUT_ALIGN": 0x6, "TIMEOUT_CHECK": 0x7, "RECAL_INTERVAL": 0x8, "CHECK_BITS": 0x9, "ERRCNT": 0xA,
+             "BITCNT": 0xB, "LEFTCNT": 0xC, "ALIGN": 0xD, "WORD": 0xE}
+IDLE, RECAL, RESTART, CLEAR = 1, 2, 4, 8
+CAL, HOLD, LOAD, ALIGN, CHECK, DONE, FAIL = range(7)
+STATE_NAMES = ["CAL", "HOLD", "LOAD", "ALIGN", "CHECK", "DONE", "FAIL"]
+CAL_TIMEOUT, HOLD_TIMEOUT, LOAD_TIMEOUT, ALIGN_TIMEOUT, CHECK_TIMEOUT, CHECK_ERRORS = range(1, 7)
+CODE_RESET = 65
+
+
+@dataclasses.dataclass(frozen=True)
+class Decision:
+    time: int      # fs, the clk edge that sampled the comparator
+    fins: int
+    above: bool
+
+
+@dataclasses.dataclass(frozen=True)
+class Load:
+    time: int
+    word: int
+
+
+def clocks(femtoseconds):
+    return femtoseconds / CLOCK_FS
+
+
+class Bench:
+    """The logic's surroundings: replica curve and comparator, DRAM, channel and demux as a bit stream."""
+
+    def __init__(self, dut, node, vdd=0.7, offset=0.0, noise=0.0, seed=1, free_rx=False, offsets=None,
+                 errors=(), source="sequencer", lane=True, rx_phase=150_000):
+        self.dut = dut
+        self.node = node
+        self.vdd = vdd
+        self.offset = offset
+        self.noise = noise
+        self.rng = np.random.default_rng(seed)
+        self.free_rx = free_rx
+        self.offsets = list(offsets) if offsets else []
+        self.error_bits = set(errors)
+        self.source = source
+        self.lane_on = lane
+        self.rx_phase = rx_phase
+
+        self.decisions = []
+        self.lefts = []
+        self.loads = []
+        self.states = []
+        self.words = []
+        self.sent = []
+        self.violations = []
+        self.trace = []
+        self.record_trace = False
+        self.state = CAL
+        self.settled = False
+        self.ever_settled = False
+        self.changed = Event()
+        self.queue = collections.deque()
+        self.prbs_index = 0
+        self.prbs_sessions = 0
+        self.session_bit = 0
+        self.in_prbs = False
+        self.release = 0
+
+    # ------------------------------------------------------------ start-up
+
+    async def start(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.rx_clk.value = 0
+        dut.d.value = 0
+        dut.cmp_out.value = 0
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        dut.reg_we.value = 0
+        Clock(dut.clk, CLOCK_FS, unit="fs").start()
+        cocotb.start_soon(self.comparator())
+        cocotb.start_soon(self.left_monitor())
+        if self.lane_on:
+            cocotb.start_soon(self.lane())
+        for _ in range(8):
+            await FallingEdge(dut.clk)
+        dut.rst_n.value = 1
+        self.release = now()
+        cocotb.start_soon(self.monitor())
+        # the register port is out of reset from the second clock edge on
+        for _ in range(3):
+            await FallingEdge(dut.clk)
+
+    def clock(self):
+        return clocks(now() - self.release)
+
+    # ------------------------------------------------------------ register port
+
+    async def write(self, name, value):
+        dut = self.dut
+        await FallingEdge(dut.clk)
+        dut.reg_addr.value = REGISTERS[name]
+        dut.reg_wdata.value = value
+        dut.reg_we.value = 1
+        await FallingEdge(dut.clk)
+        dut.reg_we.value = 0
+
+    async def read(self, name):
+        dut = self.dut
+        await FallingEdge(dut.clk)
+        dut.reg_addr.value = REGISTERS[name]
+        await FallingEdge(dut.clk)
+        return int(dut.reg_rdata.value)
+
+    async def status(self):
+        value = await self.read("STATUS")
+        return {"state": value & 7, "cause": (value >> 3) & 7, "settled": (value >> 6) & 1, "left": (value >> 7) & 1,
+                "done": (value >> 8) & 1, "fail": (value >> 9) & 1, "fifo_error": (value >> 15) & 1}
+
+    # ------------------------------------------------------------ models around the logic
+
+    async def comparator(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.cmp_clk)
+            if not int(dut.cal_en.value):
+                self.violations.append(f"comparator clocked with cal_en low at clock {self.clock():.1f}")
+            fins = 2 * int(dut.rep_count.value)
+            threshold = self.vdd / 2 + self.offset
+            node = float(self.node[fins])
+            noise = self.rng.normal(0.0, self.noise) if self.noise else 0.0
+            above = node + noise > threshold
+            dut.cmp_out.value = int(above)
+            await FallingEdge(dut.cmp_clk)
+            # a load or a time-out on this edge stops the loop and drops the comparison
+            await ReadOnly()
+            if int(dut.loop.decided.value):
+                self.decisions.append(Decision(now(), fins, above))
+
+    async def left_monitor(self):
+        while True:
+            await RisingEdge(self.dut.left)
+            self.lefts.append(now())
+
+    def take_bit(self):
+        if not self.queue:
+            self.refill()
+        return self.queue.popleft()
+
+    def refill(self):
+        if self.source == "sequencer":
+            send_prbs = bool(int(self.dut.pattern.value))
+        else:
+            send_prbs = self.source == "prbs"
+        if send_prbs:
+            if not self.in_prbs:
+                self.in_prbs, self.session_bit = True, 0
+                self.prbs_sessions += 1
+            bits = [int(PRBS_BITS[(self.prbs_index + index) % prbs.PERIOD]) for index in range(16)]
+            self.prbs_index += 16
+            if self.prbs_sessions == 1:
+                bits = [bit ^ ((self.session_bit + index) in self.error_bits) for index, bit in enumerate(bits)]
+            self.session_bit += 16
+        else:
+            self.in_prbs = False
+            bits = [(TRAINING >> index) & 1 for index in range(16)]
+        self.queue.extend(bits)
+        self.sent.append(sum(bit << index for index, bit in enumerate(bits)))
+
+    def restart_demux(self):
+        # the demux leaves reset on another bit of the stream
+        skip = self.offsets.pop(0) if self.offsets else int(self.rng.integers(8))
+        for _ in range(skip):
+            self.take_bit()
+
+    async def lane(self):
+        dut = self.dut
+        period = 2 * RX_HALF_FS
+        await Timer(self.rx_phase, "fs")
+        stopped = True
+        reset_before = 1
+        while True:
+            reset = int(dut.rx_rst.value)
+            running = self.free_rx or (int(dut.read_gate.value) and not reset)
+            if not running:
+                dut.rx_clk.value = 0
+                stopped = True
+                await First(Edge(dut.read_gate), Edge(dut.rx_rst))
+                wait = (self.rx_phase - now()) % period
+                if wait:
+                    await Timer(wait, "fs")
+                continue
+            if stopped or (self.free_rx and reset_before and not reset):
+                self.restart_demux()
+                stopped = False
+            reset_before = reset
+            dut.rx_clk.value = 1
+            await Timer(RX_HALF_FS, "fs")
+            dut.rx_clk.value = 0
+            dut.d.value = sum(self.take_bit() << index for index in range(8))
+            await Timer(RX_HALF_FS, "fs")
+
+    async def monitor(self):
+        """Once a clock, between edges: state, loads of the hold register and the words."""
+        dut = self.dut
+        code_before = int(dut.code.value)
+        load_next = False
+        reset_before = int(dut.rx_rst.value)
+        last_load = None
+        row_before = None
+        while True:
+            await FallingEdge(dut.clk)
+            state = int(dut.sequencer.state.value)
+            code = int(dut.code.value)
+            edge = now() - CLOCK_FS // 2
+
+            if load_next:
+                self.loads.append(Load(edge, code))
+                last_load = edge
+                if int(dut.read_gate.value) or not int(dut.rx_rst.value):
+                    self.violations.append(f"code loaded at clock {self.clock():.1f} with the receiver running")
+                self.changed.set()
+            elif code != code_before:
+                self.violations.append(f"code changed at clock {self.clock():.1f} outside a load in the idle window")
+            code_before = code
+            load_next = bool(int(dut.hold_load.value)) and bool(int(dut.idle.value))
+
+            reset = int(dut.rx_rst.value)
+            if reset_before and not reset and last_load is not None:
+                if clocks(edge - last_load) < 4:
+                    self.violations.append(f"receiver released {clocks(edge - last_load):.0f} clocks after the load")
+                last_load = None
+            reset_before = reset
+
+            settled = bool(int(dut.settled.value))
+            if settled != self.settled:
+                self.settled = settled
+                self.ever_settled |= settled
+                self.changed.set()
+            if state != self.state:
+                self.state = state
+                self.states.append((edge, state))
+                self.changed.set()
+            if state in (ALIGN, CHECK) and int(dut.word_valid.value):
+                self.words.append((state, int(dut.word.value)))
+            if self.record_trace:
+                row = (state, int(dut.rep_count.value), code)
+                if row != row_before:
+                    self.trace.append(((edge - self.release) * 1e-6, *row))
+                    row_before = row
+
+    # ------------------------------------------------------------ waiting
+
+    async def wait_for(self, condition, limit, what):
+        """Wait until condition() holds, at most limit clocks."""
+        deadline = now() + limit * CLOCK_FS
+        while not condition():
+            remaining = deadline - now()
+            if remaining <= 0:
+                raise AssertionError(f"{what}: not within {limit} clocks, state {STATE_NAMES[self.state]}")
+            self.changed.clear()
+            await First(self.changed.wait(), Timer(remaining, "fs"))
+
+    async def until_clock(self, clock):
+        while self.clock() < clock:
+            await FallingEdge(self.dut.clk)
+
+    async def finished(self, limit=8000):
+        await self.wait_for(lambda: self.state in (DONE, FAIL), limit, "DONE or FAIL")
+        return self.state
+
+    def entered(self, state, after=0):
+        return [time for time, entered in self.states if entered == state and time >= after]
+
+    # ------------------------------------------------------------ checks
+
+    def sessions(self):
+        """Decisions split where the loop stopped between them."""
+        groups = []
+        for decision in self.decisions:
+            if groups and decision.time - groups[-1][-1].time <= 4 * CLOCK_FS + CLOCK_FS // 2:
+                groups[-1].append(decision)
+            else:
+                groups.append([decision])
+        return groups
+
+    def model_lefts(self):
+        """The model's settle rule on the same decisions: the clock edge at which each left must rise, and the
+        model's (settled, word) after each decision."""
+        lefts, after = [], {}
+        for group in self.sessions():
+            replayed = calibration.replay([decision.above for decision in group], start_count=group[0].fins // 2)
+            for index, (count, settled, left, word) in enumerate(replayed):
+                if index + 1 < len(group):
+                    assert group[index + 1].fins == 2 * count, "the RTL counter stepped unlike the model"
+                if left:
+                    lefts.append(group[index].time + CLOCK_FS)
+                after[group[index].time] = (settled, word)
+        return lefts, after
+
+    def check_loop(self):
+        """Left events and held words against the model's settle rule on the same decisions."""
+        lefts, after = self.model_lefts()
+        extra = sorted(set(self.lefts) - set(lefts))
+        missing = sorted(set(lefts) - set(self.lefts))
+        assert not extra and not missing, f"left at clocks {self.lefts_in_clocks(extra)} that the model has not, " \
+                                          f"and not at {self.lefts_in_clocks(missing)}"
+        for load in self.loads:
+            last = max(time for time in after if time < load.time)
+            settled, word = after[last]
+            assert settled and word == load.word, f"held {load.word}; the model {word} (settled {settled})"
+
+    def lefts_in_clocks(self, times):
+        return [round(clocks(time - self.release)) for time in times[:8]]
+
+    def check_words(self):
+        """Every word of ALIGN's lock and of CHECK, by value, is one of the words sent at a word boundary."""
+        sessions, current = [], []
+        for state, word in self.words:
+            if state == ALIGN and current and current[-1][0] == CHECK:
+                sessions.append(current)
+                current = []
+            current.append((state, word))
+        if current:
+            sessions.append(current)
+        assert sessions, "no word was received"
+        for session in sessions:
+            checked = [word for state, word in session if state == CHECK]
+            locked = [word for state, word in session if state == ALIGN][-4:]
+            assert locked == [TRAINING] * 4, f"ALIGN locked on {[hex(word) for word in locked]}"
+            assert checked, "CHECK received no word"
+            assert contains(self.sent, checked), \
+                f"CHECK words are not a run of the sent words: {[hex(word) for word in checked[:6]]}"
+
+    def check_clean(self):
+        assert not self.violations, "; ".join(self.violations[:4])
+
+
+def now():
+    return round(get_sim_time("fs"))
+
+
+def contains(sent, received):
+    size = len(received)
+    return any(sent[start:start + size] == received for start in range(len(sent) - size + 1))
+
+
+def log_figure(name, text):
+    folder = os.environ.get("LOGIC_FIGURES")
+    if folder:
+        with open(Path(folder) / "figures.txt", "a") as out:
+            out.write(f"{name}: {text}\n")
+
+
+def tt_curve(target=None):
+    return calibration.replica_curve(target, VDD["tt"]) if target else calibration.process_curve("tt", VDD["tt"])
+
+
+# ================================================================ cases
+
+@cocotb.test()
+@cocotb.parametrize(corner=list(calibration.HELD_CODES))
+async def test_process(dut, corner):
+    """Bring-up to DONE on each corner's replica curve, with comparator offset and noise."""
+    vdd = VDD[corner]
+    bench = Bench(dut, calibration.process_curve(corner, vdd), vdd, offset=0.4e-3, noise=0.2e-3,
+                  seed=len(corner) * 7 + ord(corner[1]))
+    bench.record_trace = corner == "tt"
+    await bench.start()
+    assert await bench.finished() == DONE, f"ended in {STATE_NAMES[bench.state]}"
+
+    word = bench.loads[0].word
+    assert abs(word - calibration.HELD_CODES[corner]) <= 1, f"held {word}"
+    assert await bench.read("ERRCNT") == 0
+    assert await bench.read("BITCNT") == 1024
+    code = await bench.read("CODE")
+    assert (code & 0x7F) == word
+    assert int(dut.cal_en.value) == 0 and int(dut.read_gate.value) == 1 and int(dut.done.value) == 1
+    bench.check_loop()
+    bench.check_words()
+    bench.check_clean()
+    held_ns = (bench.loads[0].time - bench.release) * 1e-6
+    log_figure(f"held code at {corner}", f"{word} after {held_ns:.1f} ns")
+
+    if bench.record_trace and os.environ.get("LOGIC_FIGURES"):
+        with open(Path(os.environ["LOGIC_FIGURES"]) / "training_trace.csv", "w") as out:
+            out.write("# munodt_logic from reset to DONE on the tt replica curve (cocotb bench, model around RTL)\n")
+            out.write("time_ns,state,count,code\n")
+            for time, state, count, code in bench.trace:
+                out.write(f"{time:.3f},{state},{count},{code}\n")
+
+
+@cocotb.test()
+@cocotb.parametrize(fraction=[0.3, 1.7, 0.0], opens=[0, 101, 900])
+async def test_noisy_target(dut, fraction, opens):
+    """Targets between two codes and on a code, noisy comparator, the idle window opened at several clocks."""
+    n = 48
+    target = 2 * n + fraction
+    bench = Bench(dut, tt_curve(target), noise=0.3e-3, seed=int(fraction * 10) + opens)
+    await bench.start()
+    if opens:
+        await bench.write("CTRL", 0)
+        await bench.until_clock(opens)
+        await bench.write("CTRL", IDLE)
+    await bench.wait_for(lambda: bench.loads, 3000, "load")
+
+    load = bench.loads[0]
+    assert abs(load.word - target) <= 1.0, f"held {load.word} for a target of {target} fins"
+    assert clocks(load.time - bench.release) >= opens
+    bench.check_loop()
+    bench.check_clean()
+    if fraction == 0.0:
+        decisions = [decision for decision in bench.decisions if decision.time < load.time]
+        share = len(bench.lefts) / len(decisions)
+        log_figure(f"left on a code, window at {opens}", f"{len(bench.lefts)} of {len(decisions)} decisions")
+        # A fair coin at count n leaves the settled loop on one decision in eight: the loop is settled half
+        # the time, and from there every other decision is a toss at n that repeats with probability 1/2.
+        if len(decisions) >= 100:
+            assert 0.03 < share < 0.3, f"left on {share:.2f} of the decisions"
+
+
+@cocotb.test()
+@cocotb.parametrize(reference_ohm=[120.0, 139.2, 30000.0])
+async def test_unreachable_reference(dut, reference_ohm):
+    """References too low (count stuck at 63, or alternating 62/63 at 125 fins) and one too high (alternating
+    0/1): CAL times out with its cause."""
+    bench = Bench(dut, calibration.process_curve("tt", VDD["tt"], reference_ohm), noise=0.2e-3, seed=5)
+    await bench.start()
+    assert await bench.finished(3000) == FAIL
+    status = await bench.status()
+    assert status["state"] == FAIL and status["cause"] == CAL_TIMEOUT, status
+    failed = bench.entered(FAIL)[0]
+    assert 2048 <= clocks(failed - bench.release) <= 2048 + 3
+    assert not bench.loads and not bench.ever_settled
+    assert int(dut.code.value) == CODE_RESET and int(dut.read_gate.value) == 0 and int(dut.cal_en.value) == 0
+    rail = {decision.fins // 2 for decision in bench.decisions[-8:]}
+    assert rail <= ({62, 63} if reference_ohm < 200 else {0, 1}), rail
+    bench.check_clean()
+
+
+@cocotb.test()
+async def test_left_latency(dut):
+    """A replica step while settled: left rises one clock after the first repeated decision, raises no FAIL."""
+    bench = Bench(dut, tt_curve(2 * 40 + 1), noise=0.1e-3, seed=11)
+    await bench.start()
+    await bench.write("CTRL", 0)
+    await bench.wait_for(lambda: bench.settled, 1000, "settled")
+    settled_at = len(bench.decisions)
+    await bench.wait_for(lambda: len(bench.decisions) >= settled_at + 10, 200, "ten more decisions")
+    stepped = now()
+    bench.node = tt_curve(2 * 44 + 1)
+    await bench.wait_for(lambda: bench.lefts, 200, "left")
+
+    first = next(index for index, decision in enumerate(bench.decisions)
+                 if decision.time > stepped and decision.above == bench.decisions[index - 1].above)
+    latency = clocks(bench.lefts[0] - bench.decisions[first].time)
+    log_figure("left latency", f"{latency:.3f} clock ({latency * CLOCK_FS * 1e-6:.3f} ns) after the first repeated "
+               "decision")
+    assert latency == 1.0, f"left {latency} clocks after the decision"
+    assert bench.state == HOLD and not int(dut.fail.value)
+    assert int(dut.code.value) == CODE_RESET
+
+    await bench.wait_for(lambda: bench.settled, 400, "settled again")
+    await bench.write("CTRL", IDLE)
+    await bench.wait_for(lambda: bench.loads, 100, "load")
+    assert bench.loads[0].word == 89
+    assert await bench.read("LEFTCNT") == len(bench.lefts)
+    assert (await bench.status())["left"] == 1
+    await bench.write("CTRL", IDLE | CLEAR)
+    assert await bench.read("LEFTCNT") == 0 and (await bench.status())["left"] == 0
+    bench.check_loop()
+    bench.check_clean()
+
+
+@cocotb.test()
+async def test_code_load_with_rx_clk_running(dut):
+    """A recalibrated code is loaded while rx_clk keeps running: gated load, realign, no slipped word."""
+    bench = Bench(dut, tt_curve(), noise=0.2e-3, seed=13, free_rx=True)
+    await bench.start()
+    assert await bench.finished() == DONE
+    bench.node = calibration.process_curve("ss_cold", VDD["tt"])
+    done_before = len(bench.entered(DONE))
+    await bench.write("CTRL", IDLE | RECAL)
+    await bench.wait_for(lambda: len(bench.entered(DONE)) > done_before or bench.state == FAIL, 8000, "DONE again")
+    assert bench.state == DONE
+    assert [load.word for load in bench.loads] == [87, 105]
+    assert await bench.read("ERRCNT") == 0
+    assert (await bench.status())["fifo_error"] == 0
+    bench.check_words()
+    bench.check_loop()
+    bench.check_clean()
+
+
+@cocotb.test()
+@cocotb.parametrize(offset=list(range(8)))
+async def test_align_from_offset(dut, offset):
+    """ALIGN from each of the eight group offsets; the words are compared by value."""
+    bench = Bench(dut, tt_curve(), seed=17 + offset, offsets=[offset], rx_phase=90_000 + 29_000 * offset)
+    await bench.start()
+    assert await bench.finished() == DONE
+    bench.check_words()
+    bench.check_clean()
+    assert await bench.read("WORD") in bench.sent
+
+
+@cocotb.test()
+async def test_hold_only_in_idle_window(dut):
+    """Short idle windows at odd clocks: the hold register changes only in one, during bring-up and RECAL."""
+    bench = Bench(dut, tt_curve(), noise=0.2e-3, seed=19)
+    await bench.start()
+    await bench.write("CTRL", 0)
+    for clock in (37, 150, 397):
+        await bench.until_clock(clock)
+        await bench.write("CTRL", IDLE)
+        await bench.write("CTRL", 0)
+    assert await bench.finished() == DONE
+    assert len(bench.loads) == 1
+    assert 150 < clocks(bench.loads[0].time - bench.release) < 150 + 3
+
+    bench.node = calibration.process_curve("ss_cold", VDD["tt"])
+    await bench.write("CTRL", RECAL)
+    await bench.wait_for(lambda: bench.settled and bench.state == HOLD, 400, "settled in HOLD")
+    quiet = bench.clock()
+    await bench.until_clock(quiet + 301)
+    assert len(bench.loads) == 1, "loaded with the window closed"
+    await bench.write("CTRL", IDLE)
+    await bench.write("CTRL", 0)
+    await bench.wait_for(lambda: bench.state in (DONE, FAIL) and len(bench.loads) == 2, 4000, "DONE after RECAL")
+    assert bench.state == DONE
+    assert abs(bench.loads[1].word - 105) <= 1
+    bench.check_loop()
+    bench.check_clean()
+
+
+@cocotb.test()
+async def test_recal_by_command(dut):
+    """RECAL by command tracks from the held count, not from 32."""
+    bench = Bench(dut, tt_curve(), noise=0.2e-3, seed=23)
+    await bench.start()
+    assert await bench.finished() == DONE
+    held = bench.loads[0].word
+    decided = len(bench.decisions)
+    bench.node = tt_curve(2 * 45 + 1)
+    await bench.write("CTRL", IDLE | RECAL)
+    await bench.wait_for(lambda: len(bench.loads) == 2 and bench.state in (DONE, FAIL), 4000, "DONE after RECAL")
+    assert bench.state == DONE
+    recal = bench.decisions[decided:]
+    assert recal[0].fins == held - 1, f"RECAL began at {recal[0].fins} fins"
+    assert len(recal) <= 10
+    assert bench.loads[1].word == 91
+    bench.check_loop()
+    bench.check_words()
+    bench.check_clean()
+
+
+@cocotb.test()
+async def test_recal_interval_follows_temperature(dut):
+    """The replica moves from the ss_cold to the ss_hot curve after hold; the interval register recalibrates."""
+    vdd = VDD["ss_cold"]
+    bench = Bench(dut, calibration.process_curve("ss_cold", vdd), vdd, offset=0.4e-3, noise=0.2e-3, seed=29)
+    await bench.start()
+    await bench.write("RECAL_INTERVAL", 1)
+    assert await bench.finished() == DONE
+    assert abs(bench.loads[0].word - 105) <= 1
+    done = bench.entered(DONE)[0]
+    bench.node = calibration.process_curve("ss_hot", vdd)
+    decided = len(bench.decisions)
+
+    await bench.wait_for(lambda: bench.state == CAL, 1100, "RECAL from the interval")
+    waited = clocks(bench.entered(CAL, done)[0] - done)
+    assert 1024 <= waited <= 1024 + 2, f"RECAL {waited} clocks after DONE"
+    await bench.write("RECAL_INTERVAL", 0)
+    await bench.wait_for(lambda: len(bench.loads) == 2 and bench.state in (DONE, FAIL), 4000, "DONE after RECAL")
+    assert bench.state == DONE
+    assert bench.decisions[decided].fins == bench.loads[0].word - 1
+    assert abs(bench.loads[1].word - 115) <= 1, f"held {bench.loads[1].word} on the hot curve"
+    bench.check_loop()
+    bench.check_words()
+    bench.check_clean()
+
+
+@cocotb.test()
+async def test_planted_bit_errors(dut):
+    """Five bit errors planted in the PRBS7 (two in one word) are counted exactly; CHECK fails with its cause,
+    and RESTART brings the link up again on clean data."""
+    planted = (400, 555, 556, 800, 1000)
+    bench = Bench(dut, tt_curve(), seed=31, errors=planted)
+    await bench.start()
+    assert await bench.finished() == FAIL
+    status = await bench.status()
+    assert status["cause"] == CHECK_ERRORS, status
+    assert await bench.read("ERRCNT") == len(planted)
+    assert await bench.read("BITCNT") == 1024
+
+    await bench.write("CTRL", IDLE | RESTART)
+    await bench.wait_for(lambda: bench.state == DONE, 4000, "DONE after RESTART")
+    assert bench.decisions[-1].time > bench.entered(FAIL)[0]
+    assert await bench.read("ERRCNT") == 0
+    bench.check_loop()
+    bench.check_clean()
+
+
+@cocotb.test()
+@cocotb.parametrize(stuck=["HOLD", "LOAD", "ALIGN", "CHECK"])
+async def test_state_timeout(dut, stuck):
+    """Each later state runs into its own time-out and cause: no idle window, no rx_clk, no training word,
+    no PRBS7."""
+    limits = {"HOLD": ("TIMEOUT_HOLD", 300), "LOAD": ("TIMEOUT_LOAD", 256), "ALIGN": ("TIMEOUT_ALIGN", 1024),
+              "CHECK": ("TIMEOUT_CHECK", 600)}
+    source = {"ALIGN": "prbs", "CHECK": "training"}.get(stuck, "sequencer")
+    bench = Bench(dut, tt_curve(), seed=37, source=source, lane=stuck != "LOAD")
+    await bench.start()
+    register, limit = limits[stuck]
+    if stuck == "HOLD":
+        await bench.write("CTRL", 0)
+    await bench.write(register, limit)
+    assert await bench.finished() == FAIL
+    status = await bench.status()
+    cause = {"HOLD": HOLD_TIMEOUT, "LOAD": LOAD_TIMEOUT, "ALIGN": ALIGN_TIMEOUT, "CHECK": CHECK_TIMEOUT}[stuck]
+    assert status["cause"] == cause, status
+    spent = clocks(bench.entered(FAIL)[0] - bench.entered(STATE_NAMES.index(stuck))[0])
+    assert limit <= spent <= limit + 2, f"{spent} clocks in {stuck}"
+    bench.check_clean()
+
+
+@cocotb.test()
+async def test_register_reset_values(dut):
+    """Every register's reset value, and each writable register written and read back."""
+    bench = Bench(dut, tt_curve(), lane=False)
+    await bench.start()
+    expected = {"CTRL": 0x0001, "TIMEOUT_CAL": 2048, "TIMEOUT_HOLD": 0xFFFF, "TIMEOUT_LOAD": 256,
+                "TIMEOUT_ALIGN": 1024, "TIMEOUT_CHECK": 4096, "RECAL_INTERVAL": 0, "CHECK_BITS": 1024, "ERRCNT": 0,
+                "BITCNT": 0, "LEFTCNT": 0, "ALIGN": 0, "WORD": 0}
+    for name, value in expected.items():
+        assert await bench.read(name) == value, f"{name} = {await bench.read(name):#x} after reset"
+    assert (await bench.read("CODE") & 0x7F) == CODE_RESET
+    status = await bench.status()
+    assert status["state"] == CAL and status["cause"] == 0 and not status["done"] and not status["fail"]
+    for name in ("TIMEOUT_CAL", "TIMEOUT_HOLD", "TIMEOUT_LOAD", "TIMEOUT_ALIGN", "TIMEOUT_CHECK", "RECAL_INTERVAL",
+                 "CHECK_BITS"):
+        await bench.write(name, 0xA5C3)
+        assert await bench.read(name) == 0xA5C3, name
