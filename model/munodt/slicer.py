@@ -21,6 +21,7 @@ DECISION_INPUT = 0.030         # half the least eye height, differential
 STROBE_LOAD = 3e-15            # one code-cell inverter input on each of CKT and CKC
 PEAKING_FREQUENCY = 6e9
 LEVELS = ["spice/slicer.spice"]
+PARTS = ("aperture", "ctle", "clock_to_q", "dqs_amp")   # python -m munodt.bench slicer [PART...]
 
 # Bench clock driver: a source through a resistor into two inverters, so CLK has real edges.
 CLOCK_DRIVER = """
@@ -34,7 +35,13 @@ Nclock_{name}_2n {node} clock_mid_{name} 0 0 nmos_lvt nfin=16 l=20n
 # With the OSDI BSIM-CMG models, Newton can settle on an operating point of 1e14 V and report
 # success, or end in NaN; a 1 Tohm shunt on every node and an operating point found by a short
 # transient keep it away, and every waveform is range-checked too.
-OPTIONS = ".option rshunt=1e12\n"
+# ngspice built with XSPICE keeps a source corner as a breakpoint down to 10 delmin ahead of a time
+# point (1e-23 s at a 0.1 ps largest step) and then steps onto it, and Newton fails on so short a step:
+# the run stops with "timestep too small", with gear and with trapezoidal integration. The aperture step's
+# corners share the 1 fs grid of the time points that follow a clock corner at the 0.1 ps step, so one
+# run in about a hundred lands a corner a few ulps after a time point. A corner within minbreak of a
+# time point is dropped instead, and the next step crosses it.
+OPTIONS = ".option rshunt=1e12 minbreak=1e-17\n"
 OPERATING_POINT = "optran 0 0 0 1p 500p 0\n"
 
 
@@ -281,6 +288,25 @@ cqb qb 0 1f
     return table
 
 
+def pin_crossings(time, difference, after, name):
+    """Zero crossings of the differential pin voltage after a time; a step that never crossed fails."""
+    found = crossings(time, difference, 0.0, "both", name)
+    found = found[found > after]
+    if not len(found):
+        raise BenchError(f"{name}: the step never crossed zero at the pins")
+    return found
+
+
+def single_lag(pins, step_time, name):
+    """Lag of the pins' one zero crossing behind the source step."""
+    if len(pins) != 1:
+        raise BenchError(f"{name}: the step crossed zero {len(pins)} times at the pins, not once")
+    lag = float(pins[0] - step_time)
+    if not 0 <= lag < UNIT:
+        raise BenchError(f"{name}: the pins crossed zero {lag * 1e12:.2f} ps after the source step")
+    return lag
+
+
 def decision(table, vdd, at, name):
     """Q at time at: True high, False low; a latch that has not resolved fails the bench."""
     q = float(np.interp(at, table["time"], table["q"]))
@@ -312,15 +338,17 @@ def aperture_ps(corner, folder):
                 raise BenchError(f"{name}: CLK rose {len(clock)} times, not twice")
             if decision(table, corner.vdd, clock[1] - 0.2 * UNIT, name) != (sign < 0):
                 raise BenchError(f"{name}: the first CLK edge did not take the old value")
-            pins = crossings(table["time"], table["inp"] - table["inn"], 0.0, "both")
-            pins = pins[pins > clock[0] + 0.5 * UNIT]
-            if len(pins) != 1:
-                raise BenchError(f"{name}: the step crossed zero {len(pins)} times at the pins, not once")
+            pins = pin_crossings(table["time"], table["inp"] - table["inn"], clock[0] + 0.5 * UNIT, name)
             new = decision(table, corner.vdd, clock[1] + 1.5 * UNIT, name) == (sign > 0)
-            return new, clock[1], pins[0] - step_time
+            return new, clock[1], pins
 
-        # a first run finds the CLK crossing and the lag of the pins behind the source
-        _, clock_time, pin_lag = simulate(test_edge - UNIT)
+        # A first run, a UI before the CLK edge, finds the CLK crossing and the lag of the pins behind
+        # the source. Only this run must cross once: a step within a few ps of the edge can be crossed
+        # back by the StrongARM's kickback through the source resistance (ff, 0 C, R x1.15: twice more,
+        # 4 and 5 ps after the step's own crossing).
+        first_step = test_edge - UNIT
+        _, clock_time, pins = simulate(first_step)
+        pin_lag = single_lag(pins, first_step, f"aperture_{direction}_0")
 
         def decide(offset):
             return simulate(clock_time + offset - pin_lag)[0]
@@ -444,14 +472,27 @@ def require_cells(corner, names):
         raise BenchError(f"the blocks hold {len(found)} element(s) that are not transistors, R or C: {found[0]}")
 
 
-def measure():
+def chosen_parts(parts):
+    """The parts of the bench to run, in bench order; none named means all."""
+    if unknown := [part for part in parts if part not in PARTS]:
+        raise BenchError(f"the slicer bench has no part {unknown[0]!r}; there are: {', '.join(PARTS)}")
+    return [part for part in PARTS if part in parts or not parts]
+
+
+def measure(*parts):
+    chosen = chosen_parts(parts)
     corner = Corner.from_environment()
     require_cells(corner, ["ctle", "strongarm", "sr_latch", "dqs_amp"])
     folder = corner.folder
-    figures = {"t_ap_ps": aperture_ps(corner, folder)}
-    figures.update(ctle_ac(corner, folder))
-    figures.update(ctle_delay(corner, folder))
-    figures["clk_to_q_ps"] = clock_to_q_ps(corner, folder)
-    figures.update(dqs_amp_figures(corner, folder))
-    figures["dqs_amp_gated_high_mv"] = dqs_amp_gated_mv(corner, folder)
+    figures = {}
+    if "aperture" in chosen:
+        figures["t_ap_ps"] = aperture_ps(corner, folder)
+    if "ctle" in chosen:
+        figures.update(ctle_ac(corner, folder))
+        figures.update(ctle_delay(corner, folder))
+    if "clock_to_q" in chosen:
+        figures["clk_to_q_ps"] = clock_to_q_ps(corner, folder)
+    if "dqs_amp" in chosen:
+        figures.update(dqs_amp_figures(corner, folder))
+        figures["dqs_amp_gated_high_mv"] = dqs_amp_gated_mv(corner, folder)
     return figures

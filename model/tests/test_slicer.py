@@ -1,12 +1,14 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from munodt import slicer
-from munodt.corner import BenchError
+from munodt.corner import BenchError, Corner
 
 PERIOD = slicer.STROBE_PERIOD
+CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
 
 
 # crossings
@@ -224,3 +226,90 @@ def test_edges_toggle_between_the_levels_centred_on_each_time():
     half = slicer.PAD_EDGE / 2
     assert points == [(0.0, 0.3), (100e-12 - half, 0.3), (100e-12 + half, 0.7),
                       (200e-12 - half, 0.7), (200e-12 + half, 0.3)]
+
+
+# bench parts and deck options
+
+def test_chosen_parts_keep_the_bench_order_and_default_to_all():
+    assert slicer.chosen_parts(()) == list(slicer.PARTS)
+    assert slicer.chosen_parts(("dqs_amp", "aperture")) == ["aperture", "dqs_amp"]
+    assert slicer.chosen_parts(("aperture",)) == ["aperture"]
+
+
+@pytest.mark.parametrize("parts", [("apertur",), ("aperture", "offset"), ("",), ("Aperture",)])
+def test_an_unknown_part_fails_before_any_run(parts, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(BenchError, match="no part"):
+        slicer.measure(*parts)
+
+
+def test_a_known_part_goes_on_to_ask_for_the_corner(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(BenchError, match="SIGNOFF_CORNER"):
+        slicer.measure("aperture")
+
+
+class Stop(Exception):
+    pass
+
+
+def test_the_aperture_deck_drops_breakpoints_closer_than_minbreak(tmp_path, monkeypatch):
+    decks = []
+
+    def capture(folder, name, text, minutes=30):
+        decks.append(text)
+        raise Stop
+
+    monkeypatch.setattr(slicer.spice, "run", capture)
+    corner = Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 0.7, CASES / "header_tt.spice", tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(Stop):
+        slicer.aperture_run(corner, tmp_path, "aperture_rise_2", 357.417e-12, -0.01, 0.01, 100e-12,
+                            100e-12 + slicer.STROBE_PERIOD)
+    options = [line for line in decks[0].splitlines() if line.lower().startswith(".option")]
+    minbreak = [float(word.split("=")[1]) for line in options for word in line.split() if word.startswith("minbreak=")]
+    # above ngspice's own 10 delmin at the 0.1 ps step (1e-23 s), far below the 1 ps edge of the step
+    assert len(minbreak) == 1 and 1e-21 <= minbreak[0] <= 1e-15
+    # the run that stopped at ff, 0 C, 0.735 V, R x1.15, C x1.10: step corner at 356.917 ps, 0.1 ps step
+    assert "3.56917e-10" in decks[0] and ".tran 0.1p" in decks[0]
+
+
+# pins of the aperture search
+
+def rc_step(step_time, tau, kick=0.0, kick_at=0.0, kick_width=2e-12):
+    """-10 mV to +10 mV through an RC of tau from step_time, with an optional negative bump of kick volts."""
+    time = np.arange(0.0, 400e-12, 0.05e-12)
+    late = np.clip(time - step_time, 0.0, None)
+    value = -0.010 + 0.020 * (1 - np.exp(-late / tau))
+    value -= kick * np.exp(-(((time - kick_at) / kick_width) ** 2))
+    return time, value
+
+
+def test_single_lag_of_an_rc_step_is_tau_ln2():
+    time, value = rc_step(200e-12, 1.5e-12)
+    pins = slicer.pin_crossings(time, value, 100e-12, "run")
+    assert slicer.single_lag(pins, 200e-12, "run") == pytest.approx(1.5e-12 * math.log(2), abs=0.02e-12)
+
+
+def test_a_kickback_that_crosses_back_passes_the_search_but_not_the_lag_run():
+    time, value = rc_step(200e-12, 1.5e-12, kick=0.015, kick_at=206e-12)
+    pins = slicer.pin_crossings(time, value, 100e-12, "run")
+    assert len(pins) == 3 and pins[0] == pytest.approx(200e-12 + 1.5e-12 * math.log(2), abs=0.05e-12)
+    with pytest.raises(BenchError, match="3 times"):
+        slicer.single_lag(pins, 200e-12, "run")
+
+
+def test_pins_that_never_cross_or_cross_early_fail():
+    time, value = rc_step(200e-12, 1.5e-12)
+    with pytest.raises(BenchError, match="never crossed"):
+        slicer.pin_crossings(time, np.full_like(time, -0.010), 100e-12, "run")
+    with pytest.raises(BenchError, match="never crossed"):
+        slicer.pin_crossings(time, value, 250e-12, "run")
+    with pytest.raises(BenchError, match="after the source step"):
+        slicer.single_lag(slicer.pin_crossings(time, value, 100e-12, "run"), 210e-12, "run")
+
+
+def test_pins_refuse_a_garbled_waveform():
+    time, value = rc_step(200e-12, 1.5e-12)
+    time[4000] = time[3999]
+    with pytest.raises(BenchError):
+        slicer.pin_crossings(time, value, 100e-12, "run")
