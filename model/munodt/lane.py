@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import eye, odt, prbs, slicer, spice
+from . import eye, model, odt, prbs, slicer, spice
 from .corner import ROOT, BenchError, Corner
 from .demux import sample_words
 
@@ -69,6 +69,13 @@ def simulate(corner, standins):
     else:
         aperture = slicer.aperture_ps(corner, corner.folder) * 1e-12
 
+    # the model's blocks first, so that a failure there costs no transistor run
+    blocks = None
+    if not standins:
+        begin = model.cpu_seconds()
+        blocks = model.blocks(corner, corner.folder, code, aperture)
+        block_seconds = model.cpu_seconds() - begin
+
     stop = FIRST_WORD + (WORDS + 0.5) * RX_PERIOD
     count = int(np.ceil(stop / UNIT)) + 2
     sent, sources = stimulus(count, corner.vddq)
@@ -91,6 +98,10 @@ def simulate(corner, standins):
     table = spice.read_table(corner.folder / "lane.txt", PROBES + ["ivdd"])
     figures = judge(table, sent, corner, aperture, code)
     plot_eyes(table, sent, corner, aperture, corner.folder / "eye.png")
+    if blocks is not None:
+        begin = model.cpu_seconds()
+        figures.update(model_agreement(table, sent, corner, aperture, *blocks))
+        figures["model_cpu_s"] = block_seconds + model.cpu_seconds() - begin
     return figures
 
 
@@ -117,15 +128,48 @@ def data_delay(table, sent):
     return trials[int(np.argmax(score))]
 
 
-def slicer_eyes(table, sent, corner, aperture):
-    delay = data_delay(table, sent)
-    eyes = {}
+def sampling_instants(table, corner, aperture):
+    """Each slicer's CLK 50 % crossings plus the aperture, over the compared bits."""
+    instants = {}
     for name in ("clk_e", "clk_o"):
-        instants = eye.crossings(table["time"], table[f"xrx.{name}"], corner.vdd / 2) + aperture
-        instants = instants[(instants > FIRST_WORD) & (instants < table["time"][-1] - 2 * UNIT)]
+        edges = eye.crossings(table["time"], table[f"xrx.{name}"], corner.vdd / 2) + aperture
+        instants[name] = edges[(edges > FIRST_WORD) & (edges < table["time"][-1] - 2 * UNIT)]
+    return instants
+
+
+def slicer_eyes(table, sent, corner, aperture, time=None, difference=None):
+    """Eye of each slicer over the compared bits: of the lane's slicer input, or of difference on time (the
+    model's) at the lane's own sampling instants and bits."""
+    delay = data_delay(table, sent)
+    if time is None:
+        time, difference = table["time"], table["xrx.outp"] - table["xrx.outn"]
+    eyes = {}
+    for name, instants in sampling_instants(table, corner, aperture).items():
         index = np.floor((instants - delay) / UNIT).astype(int)
-        eyes[name] = eye.measure(table["time"], table["xrx.outp"] - table["xrx.outn"], instants, sent[index], UNIT)
+        eyes[name] = eye.measure(time, difference, instants, sent[index], UNIT)
     return eyes
+
+
+def model_agreement(table, sent, corner, aperture, front, kickback):
+    """The model's eye height over the lane's own pattern, clock edges and sampling instants, against the
+    transistors', and the kickback dip of both."""
+    time = model.model_grid(table["time"][-1])
+    clocks = {name: eye.crossings(table["time"], table[f"xrx.clk_{name}"], corner.vdd / 2) for name in ("e", "o")}
+    clocks = {name: edges[edges > model.MODEL_FROM] for name, edges in clocks.items()}
+    difference, _ = model.waveform(front, kickback, time, sent, clocks, aperture)
+    transistor = slicer_eyes(table, sent, corner, aperture)
+    modelled = slicer_eyes(table, sent, corner, aperture, time, difference)
+    height = min(one.height for one in transistor.values())
+    model_height = min(one.height for one in modelled.values())
+    if not height > 0:
+        raise BenchError(f"the transistor eye is closed ({height * 1e3:.1f} mV), so the model has nothing to agree with")
+    return {
+        "eye_height_model_mv": model_height * 1e3,
+        "eye_height_model_error_pct": 100 * abs(model_height - height) / height,
+        "kickback_dip_mv": max(model.kickback_dip(one) for one in transistor.values()) * 1e3,
+        "kickback_dip_model_mv": max(model.kickback_dip(one) for one in modelled.values()) * 1e3,
+        "eye_width_model_ui": min(one.width for one in modelled.values()) / UNIT,
+    }
 
 
 def judge(table, sent, corner, aperture, code):
