@@ -726,12 +726,6 @@ def lane_stop():
     return lane.FIRST_WORD + (lane.WORDS + 0.5) * lane.RX_PERIOD
 
 
-def calibration_time(details):
-    if "time_ns" in details:
-        return float(details["time_ns"])
-    return float(details["calibration"].time_ns)
-
-
 def measure():
     corner = Corner.from_environment()
     folder = corner.folder
@@ -769,7 +763,7 @@ def measure():
 
     figures = {
         "h_open_1e12_ui": min(widths.values()) / UNIT,
-        "cal_time_ns": calibration_time(details),
+        "cal_time_ns": float(details["time_ns"]),
         "eye_height_mv": min(one.height for one in eyes.values()) * 1e3,
         "eye_width_ui": min(one.width for one in eyes.values()) / UNIT,
         "kickback_dip_mv": max(kickback_dip(one) for one in eyes.values()) * 1e3,

@@ -21,30 +21,123 @@ delay line, so the strobe delay stays put over corners.
 
 ## Results
 
-Figures come from the schematic netlists with 0.15 fF of wire load on every net, simulated in ngspice.
+Figures come from the schematic netlists with 0.15 fF of wire load on every net, simulated in ngspice, or from the
+model where a row says so. Every figure below is from one run: `.ci/run` (`make test`) on a clean clone of commit
+`86b7ddc` with an empty HOME, which ended in SIGNOFF OPEN with 19 of 27 items met and took 1249 s on 8 cores. The
+held codes are the ones that the logic held in Icarus on each corner's transistor replica sweep. What is not met or
+not built yet is in `signoff/pending`.
 
-Lane figures are from `signoff sim signoff/munodt.toml lane --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` at commit
-`ee990da`, and `make test` on clean clones at commits `f509a53` and `5d8187a` gave the same values; ODT figures are from the `odt`
-bench at each corner in that same `make test`. The model rows, the offset and the logic are not built
-yet (see `signoff/pending`).
+| Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| PRBS7 bits compared, errors | schematic | at least 254, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 |
+| Eye height at the slicer input (mV) | schematic | at least 60 at ss | 126.5 | 129.8 | 122.9 | 176.4 | 156.4 |
+| Eye height over the same bits and instants (mV) | model | | 123.5 | 127.2 | 118.9 | 188.3 | 154.8 |
+| Model against transistors, eye height (%) | model against schematic | at most 20 | 2.4 | 2.0 | 3.3 | 6.7 | 1.0 |
+| Kickback dip at the sampling instant (mV) | schematic | | 27.7 | 20.4 | 20.8 | 28.5 | 30.5 |
+| Eye width at the slicer input (UI) | schematic | at least 0.40 at ss | 0.902 | 0.820 | 0.832 | 0.926 | 0.897 |
+| Sampling point from the eye centre (ps) | schematic | at most 8 (stretch 4) | 2.7 | 5.0 | 4.5 | 7.4 | 6.3 |
+| Horizontal opening at 1e-12, estimate (UI) | model | at least 0.14 at ss (stretch 0.24) | 0.673 | 0.596 | 0.604 | 0.693 | 0.676 |
+| PRBS7 long run, bits and errors | model | | 10^6, 0 | 10^6, 0 | 10^6, 0 | 10^6, 0 | 10^6, 0 |
+| CTLE output noise assumed (mV rms) | schematic (.noise) | | 1.68 | 1.65 | 1.85 | 1.59 | 1.77 |
+| Calibration, reset to held code (ns) | logic on the model | at most 1000 | 79.2 | 127.2 | 153.9 | 36.6 | 47.2 |
+| Energy (pJ/bit) | schematic | at most 1.2 at tt | 0.795 | 0.704 | 0.713 | 0.907 | 0.917 |
+| Held code E (replica fins) | logic on the schematic replica | | 87 | 105 | 115 | 71 | 75 |
+| Slicer aperture t_ap (ps) | schematic | | 3.4 | 4.4 | 4.1 | 3.1 | 2.8 |
+| ODT on DQ, DQS_T, DQS_C (ohm) | schematic | 45 to 55 | 50.4 | 49.8 | 49.7 | 49.7 | 49.9 |
+| ODT large-signal R, 0.30 V to VDD, worst from R(VDD/2) | schematic | within 15 % | -5.8 % | -7.1 % | -8.2 % | -4.3 % | -5.4 % |
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| PRBS7 bits compared, errors | at least 254, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 |
-| Eye height at the slicer input (mV) | at least 60 at ss | 126.5 | 129.8 | 122.9 | 176.4 | 156.4 |
-| Eye width at the slicer input (UI) | at least 0.40 at ss | 0.902 | 0.820 | 0.832 | 0.926 | 0.897 |
-| Sampling point from the eye centre (ps) | at most 8 (stretch 4) | 2.7 | 5.0 | 4.5 | 7.4 | 6.3 |
-| Energy (pJ/bit) | at most 1.2 at tt | 0.795 | 0.704 | 0.713 | 0.907 | 0.917 |
-| Held code E (replica fins) | | 87 | 105 | 115 | 71 | 75 |
-| Slicer aperture t_ap (ps) | | 3.4 | 4.4 | 4.1 | 3.1 | 2.8 |
-| ODT on DQ, DQS_T, DQS_C (ohm) | 45 to 55 | 50.4 | 49.8 | 49.7 | 49.7 | 49.9 |
-| ODT large-signal R, 0.30 V to VDD, worst from R(VDD/2) | within 15 % | -5.8 % | -7.1 % | -8.2 % | -4.3 % | -5.4 % |
+The horizontal opening is an estimate: it assumes 1 ps rms of random jitter on data and on strobe, Gaussian, and the
+CTLE's output noise from `.noise` in the table, over the bit-by-bit eye of the compared bits; it does not include
+the slicers' offset. The long run makes 10^6 decisions on those bits with seeded jitter and noise. A short
+transistor run proves no low error rate: the lane's 264 bits show only that the eye is open.
 
 The channel is the bench's own 50 ohm stripline ladder: 9.01 dB of insertion loss at 6 GHz, and its transient pulse
 agrees with the inverse FFT of its S21 within 0.29 % of the peak (`channel` bench).
 
+The logic's bench (`logic`) ran 36 cocotb cases with no failure, and the reset test found no unknown output bit.
+
 ![Eye at the slicer input, tt](docs/plots/eye_tt.png)
 
+![Bathtub at ss_cold, model](docs/plots/bathtub_ss.png)
+
+The eye plot was written by the `lane` bench at tt, and the bathtub by the `model` bench at ss_cold (the worse slow
+corner for the opening), both in the CI run above.
+
+### Crossed corners
+
+Beyond the five locked corners, every block's shortest bench (odt, slicer, strobe, demux) was run once at the
+crossings that the specification's ranges allow, with `signoff sim signoff/munodt-crossed.toml BENCH --corner NAME`.
+The cases that carry a row are kept in `signoff/munodt-crossed.toml`, which CI runs whole. ODT, held code, linearity,
+aperture and duty error below are from the CI run above; the other figures are from those `signoff sim` runs.
+
+| Figure | ss_cold_fast_rc | ss_hot_fast_rc | ff_hot_low_vdd | ff_cold_slow_rc | ff_hot_slow_rc |
+|---|---|---|---|---|---|
+| Process, supply, temperature, R, C | ss 0.665 V 0 C x0.85 x0.90 | ss 0.665 V 100 C x0.85 x0.90 | ff 0.665 V 100 C x0.85 x0.90 | ff 0.735 V 0 C x1.15 x1.10 | ff 0.735 V 100 C x1.15 x1.10 |
+| ODT on each pin (ohm) | 50.5 | 50.4 | 50.3 | 49.8 | 50.0 |
+| Held code E | 91 | 101 | 77 | 85 | 89 |
+| ODT large-signal R, worst from R(VDD/2) | -10.7 % | -11.6 % | -5.9 % | -2.6 % | -3.4 % |
+| Slicer aperture t_ap (ps) | 4.07 | 3.74 | 3.09 | 3.74 | 3.42 |
+| Clock to Q (ps) | 20.9 | 21.6 | 15.6 | 13.5 | 14.2 |
+| CTLE peaking at 6 GHz (dB) | 10.2 | 9.8 | 11.0 | 14.2 | 13.4 |
+| DQS receiver duty error, 3 fF loads (ps) | 2.18 | 1.49 | 0.13 | 1.02 | 1.51 |
+| Demux PRBS7 bits, errors | 256, 0 | 256, 0 | 256, 0 | 256, 0 | 256, 0 |
+
+Two things failed. At ff_cold_slow_rc the slicer's aperture search stopped on a numerical breakpoint; it was mended
+at its cause and is kept as the row `crossed_aperture`. At ss_cold_fast_rc the DQS receiver's duty error is 2.18 ps
+against the plan's 2 ps; both clock outputs stretch alike, so the spacing of CLK_E and CLK_O stays within 0.005 ps,
+and the row `crossed_dqs_amp_duty` stays in `signoff/pending` until the amplifier's converter is changed.
+
+## The logic
+
+The logic in `rtl/` (top `munodt_logic`) calibrates the terminations, holds and loads the code, aligns the word and
+checks the lane. At reset release it runs CAL, HOLD, LOAD, ALIGN, CHECK and DONE by itself, with the idle window
+open. In CAL a 6-bit counter starts at 32 and drives the replica's six legs with its plain count, taking one
+comparator decision every four `clk` (750 MHz). The loop is settled while the last four counts alternate between
+n and n+1, never with 0 or 63 among them, and then offers 2n+1 to the hold register, the half-LSB leg filling the
+step. While settled, the first decision that repeats the previous direction raises `left` in the next clock.
+`left` is a status: it re-opens settling, and the held word keeps its value.
+
+HOLD loads the word only while the idle window bit is set; the replica, its divider and the comparator are then
+switched off. LOAD drops the read gate, holds the receiver's dividers and the receive-clock logic in reset, writes
+E, waits 9 clocks and releases. ALIGN slips the 16-bit word until it finds the training word 0xED14 (bit 0 first),
+whose 16 rotations differ in at least 8 bits, so the word boundary is unique. CHECK then runs a self-seeding PRBS7
+checker over CHECK_BITS bits and ends in DONE if it counted no error. Every state has a time-out register, and a
+time-out or a checker error ends in FAIL with a cause. The hold register resets to 65, a mid-range word, and the
+read gate stays off until the first load.
+
+The receiver's eight bits cross from RX_CLK (1.5 GHz) into `clk` through a 4-deep FIFO with Gray pointers. Both
+clocks run at exactly 2:1, so the FIFO is an elastic buffer: reading starts once the synchronised write pointer is
+two words ahead, and a distance of 0 or 4 or more sets the slip flag.
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0x0 | CTRL | [0] IDLE, idle window open; [1] RECAL, write 1, acts in DONE; [2] RESTART, write 1, from count 32; [3] CLEAR, write 1, clears the left flag and LEFTCNT; only [0] reads back | 0x0001 |
+| 0x1 | STATUS | [2:0] state (0 CAL, 1 HOLD, 2 LOAD, 3 ALIGN, 4 CHECK, 5 DONE, 6 FAIL); [5:3] cause; [6] settled; [7] left seen; [8] done; [9] fail; [10] aligned; [11] checker locked; [12] read gate; [13] calibration on; [14] hold loaded; [15] FIFO slip | 0x2000 |
+| 0x2 | CODE | [6:0] held word E; [13:8] live count | 0x2041 |
+| 0x3 to 0x7 | TIMEOUT_CAL, _HOLD, _LOAD, _ALIGN, _CHECK | `clk` cycles | 2048, 0xFFFF, 256, 1024, 4096 |
+| 0x8 | RECAL_INTERVAL | units of 1024 `clk` in DONE; 0 is off | 0 |
+| 0x9 | CHECK_BITS | bits that CHECK counts after lock | 1024 |
+| 0xA, 0xB | ERRCNT, BITCNT | saturating counts of CHECK | 0 |
+| 0xC | LEFTCNT | `left` events since CLEAR | 0 |
+| 0xD, 0xE | ALIGN, WORD | [3:0] slip; the last aligned word | 0 |
+
+Writes land on the rising `clk` edge with `reg_we`; `reg_rdata` follows `reg_addr` one clock later, and the port
+works from the third `clk` edge after `rst_n` rises. FAIL causes: 1 CAL time-out (the reference is out of the
+array's reach), 2 HOLD time-out (no idle window), 3 LOAD time-out (no receive clock), 4 ALIGN time-out (no training
+word), 5 CHECK time-out (no PRBS7 lock), 6 CHECK bit errors, 7 FIFO slip.
+
+**Recalibration.** After hold the replica is off, and the termination drifts with temperature: the held code at
+the slow corner moves from 105 cold to 115 hot, about 0.1 % of the termination per degree. Of the 10 % that the ODT
+may deviate, calibration takes up to about 6 % (a fin of quantisation, the comparator's allowed offset and the
+replica's matching), which leaves about 4 %, or 40 C of drift. Set RECAL_INTERVAL so that the die moves less than
+40 C between recalibrations: even the longest interval, 65535 x 1024 clocks (89 ms), covers any drift slower than
+about 450 C/s. A recalibration starts from the held count, holds the new word inside the idle window with the same
+gated load, then realigns and checks, so the controller must send the training word and PRBS7 again.
+
+![Training trace, logic on the tt replica model](docs/plots/training_trace.png)
+
+The training trace is from the `logic` bench's case `test_process` on the tt replica curve of the model (RTL in
+Icarus) in the CI run above; the bench plots it with `munodt.training_trace`.
 
 ## Using it
 
@@ -55,10 +148,10 @@ specification's limits. Only a run whose last line is SIGNOFF PASS is signed off
 | Command | What it does |
 |---|---|
 | `make lane` | the lane on transistors at the typical corner: its figures, and the eye plot in `docs/plots/eye_tt.png` |
-| `make test` | netlists from the schematics, the unit tests, then `signoff run signoff/munodt.toml` over every corner |
+| `make test` | netlists from the schematics, the unit tests, then `signoff run` on every configuration in `signoff/` (the locked corners, then the crossed ones) |
 
-The tools are xschem, ngspice with the kit's BSIM-CMG model, Python 3 with numpy, scipy, matplotlib, pytest and
-cocotb, and the sign-off command. `.ci/run` installs the Python packages into `build/venv` and calls `make test`.
+The tools are xschem, ngspice with the kit's BSIM-CMG model, Icarus Verilog, Yosys (with `read_slang`), Python 3
+with numpy, scipy, matplotlib, pytest and cocotb, and the sign-off command. `.ci/run` installs the Python packages into `build/venv` and calls `make test`.
 
 ## Layout of the project
 
@@ -67,8 +160,11 @@ cocotb, and the sign-off command. `.ci/run` installs the Python packages into `b
 | `cells/` | leaf cells as xschem schematics and symbols |
 | `spice/` | the levels above them, written by hand |
 | `benches/` | ngspice testbench decks, the bench channel and the behavioural stand-ins |
+| `rtl/` | the logic, SystemVerilog |
+| `tb/` | the logic's cocotb bench, its reset test and the Icarus harness that holds a code on a replica sweep |
 | `model/munodt/` | the bench script (`python -m munodt.bench NAME`) and the models |
 | `model/tests/` | unit tests |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (locked corners, crossed corners), the locked limits and the pending list |
 | `tests/cases/` | test inputs written for this project |
+| `tests/faults/` | deliberate test bugs, as patches that the sign-off's fault runs apply to a copy |
 | `docs/` | datasheet, review table, failure notes, plots |

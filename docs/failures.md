@@ -28,6 +28,21 @@ centre at every corner. With the read gate low the clocks now rest high.
 largest step; over the first 3.5 ns at tt its clock and data crossings agree with a 1 ps gear run within
 0.05 ps.
 
+**Aperture search stopped on a breakpoint.** At ff devices, 0 C, 0.735 V with on-die R x1.15 and C x1.10 the
+slicer's aperture search stopped with "timestep too small" at 356.917 ps, under gear and under trapezoidal
+integration alike. A source corner lay on the same 1 fs grid as the time points after a clock corner, and ngspice
+kept a breakpoint 1e-23 s ahead and stepped onto it. The slicer decks set `minbreak=1e-17`; the aperture at tt and
+ff_cold did not move.
+
+**Kickback failed the aperture search's crossing check.** With that mended, a later run of the same search failed
+"the step crossed zero 3 times at the pins": the StrongARM's kickback through the 450 ohm x1.15 source re-crossed
+zero 4 and 5 ps after the step. Only the run that measures the pins' lag must now cross once.
+
+**DQS receiver duty error at a crossing.** At ss devices, 0 C with on-die R x0.85 the receiver's outputs stay high
+2.18 ps longer than half a period, over the plan's 2 ps: the input stage's crossing rises 27 mV and the converter's
+trip does not follow. Both outputs stretch alike, so CLK_E to CLK_O stays within 0.005 ps. Open in the pending list;
+it needs a change of the amplifier's converter.
+
 ## Termination
 
 **12 kohm per fin ran out of code.** With 12 kohm in series with each lvt PMOS fin the replica needed 124 to 133
@@ -93,3 +108,52 @@ the clock drivers carry the slicer pin load. The data sources start 10.7 ps late
 
 **Fixed Foster corners missed the loss law.** Skin and dielectric branches placed a decade apart gave R 25 % and G
 33 % off their square-root and linear laws. Fitting the corners too brought them within 4 % and 5 %.
+
+## Logic
+
+**Comparator clocked after power-down.** The calibration enable fell on the load edge while the loop raised the
+comparator clock on that same edge. The sequencer now stops the loop on that edge.
+
+**Held word taken before the leaving check.** A load could land while the settle rule was still judging the
+decision that leaves the alternation; the on-code cocotb case with the idle window opening at clock 900 caught it.
+The load waits while a judgement is pending.
+
+**Register writes lost after reset.** The reset synchroniser holds the registers for two edges after `rst_n`
+rises, and the bench wrote earlier. The port is usable from the third edge, and the bench waits for it.
+
+**Rail fault went unseen.** The 120 ohm "too low" case sticks at count 63 and never alternates, so a settle rule
+that forgot count 63 still passed. A 139.2 ohm case (125 fins, alternating 62/63) was added; the 120 ohm case stays.
+
+**Icarus refused the first compile.** `matches` and `checker` are SystemVerilog keywords. Renamed.
+
+## Model
+
+**Superposed CTLE edges drifted.** Adding up rising and falling edge responses at the CTLE output drifted about
+100 mV over the lane (127 mV rms error at tt): the rise overshoots to +152 mV and settles at +84 mV, the fall stops
+at its DC level, and the even part accumulates edge by edge. Edges are now superposed only at the DQ pin, and the
+CTLE is modelled by the state of its degeneration.
+
+**Termination curvature at mid-swing.** The pin's odd part alone left about 3 mV of error at mid-swing. The sum now
+passes through the termination's static curve from a DC sweep of the driver, leaving at most 1.3 mV on the fitting
+pattern.
+
+**The front end had no DC start.** The channel's skin-effect tail settles in about 4.4 ns, so a 500 ps `optran` start
+left DQ 44 mV off its level, and a plain `.op` left the evaluating slicer on its metastable point. The front-end
+bench starts from 0 V like the lane, and each tail is extended by an exponential fit.
+
+**Model without kickback read 156 mV against 126.5 mV at tt.** The kickback is a dip about 5 ps wide just after
+each clock crossing that grows with the input level (25 mV at 72 mV input, 11 mV at 38 mV). Templates are kept per
+slicer, decision sign and level.
+
+**A free cubic for the degeneration ran away.** Fitted to 2.9 mV, it diverged on a CTLE with a hundred-fold smaller
+capacitor. The relaxation form with an exact step and a ridge on the output fit replaced it, at some cost in
+accuracy (fit 2.9 to 3.6 mV rms).
+
+**Blocks over the lane's budget.** The first block runs cost about 56 CPU-s at tt against one minute for the lane's
+model part. An 11 ns front end, a 2.5 ns kickback run and a CTLE-only rest run cost 29 to 44 s.
+
+**The CTLE capacitor slip does not move the horizontal opening.** With the degeneration capacitor off by a unit
+prefix either way, or the degeneration resistor by a thousand, the model bench still gave 0.25 to 0.30 UI at
+ss_cold: the unequalised eye stays about 0.5 UI wide. On transistors the 100 pF slip failed `sample_offset`
+instead (18.6 ps). The planted model fault is therefore the tail degeneration resistor typed 200k for 200, which
+closes the eye.
