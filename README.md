@@ -67,8 +67,9 @@ corner for the opening), both in the CI run above.
 
 Beyond the five locked corners, every block's shortest bench (odt, slicer, strobe, demux) was run once at the
 crossings that the specification's ranges allow, with `signoff sim signoff/munodt-crossed.toml BENCH --corner NAME`.
-The cases that carry a row are kept in `signoff/munodt-crossed.toml`, which CI runs whole. ODT, held code, linearity,
-aperture and duty error below are from the CI run above; the other figures are from those `signoff sim` runs.
+The cases that carry a row are kept in `signoff/munodt-crossed.toml`, which CI runs whole. ODT, held code, linearity
+and duty error below, and the aperture at ff_cold_slow_rc, are from the CI run above; the other figures are from
+those `signoff sim` runs.
 
 | Figure | ss_cold_fast_rc | ss_hot_fast_rc | ff_hot_low_vdd | ff_cold_slow_rc | ff_hot_slow_rc |
 |---|---|---|---|---|---|

@@ -145,7 +145,7 @@ bench starts from 0 V like the lane, and each tail is extended by an exponential
 each clock crossing that grows with the input level (25 mV at 72 mV input, 11 mV at 38 mV). Templates are kept per
 slicer, decision sign and level.
 
-**A free cubic for the degeneration ran away.** Fitted to 2.9 mV, it diverged on a CTLE with a hundred-fold smaller
+**A free cubic for the degeneration ran away.** Fitted to 2.9 mV, it diverged on a CTLE with a thousand-fold smaller
 capacitor. The relaxation form with an exact step and a ridge on the output fit replaced it, at some cost in
 accuracy (fit 2.9 to 3.6 mV rms).
 
