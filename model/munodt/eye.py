@@ -88,6 +88,25 @@ def measure(time, voltage, instants, bits, unit):
     return Eye(float(right - left), float(centre), height, offsets, traces, signs)
 
 
+def data_delay(time, difference, sent, first, unit):
+    """Delay from the driver's bit edges to the slicer input, by correlating its sign with the sent NRZ from first
+    on; tried in 1 ps steps up to 2 ns."""
+    grid = np.arange(first, time[-1] - 1e-9, 1e-12)
+    sign = np.sign(np.interp(grid, time, difference))
+    trials = np.arange(0, 2e-9, 1e-12)
+    score = [np.mean(sign * (2 * sent[((grid - trial) // unit).astype(int)] - 1)) for trial in trials]
+    return float(trials[int(np.argmax(score))])
+
+
+def slicer_eyes(time, voltage, sent, instants, delay, unit):
+    """measure() for each slicer over its instants ({name: instants}), each bit found by the data delay."""
+    eyes = {}
+    for name, chosen in instants.items():
+        index = np.floor((chosen - delay) / unit).astype(int)
+        eyes[name] = measure(time, voltage, chosen, sent[index], unit)
+    return eyes
+
+
 def energy_per_bit(time, current, supply, start, stop, bits):
     """Energy drawn from a supply of supply volts between start and stop, per bit. current flows out of the supply."""
     time, current = np.asarray(time, float), np.asarray(current, float)

@@ -80,13 +80,12 @@ def simulate(corner, standins):
     count = int(np.ceil(stop / UNIT)) + 2
     sent, sources = stimulus(count, corner.vddq)
     (corner.folder / "stimulus.spice").write_text(sources)
-    bits = {f"e{index}": (code >> index) & 1 for index in range(7)}
     body = [spice.include(ROOT / "benches" / "standins" / f"{name}.spice") for name in standins]
     levels = [level for level in spice.LEVELS if Path(level).stem not in standins]
     body += [spice.include(corner.netlist), *(spice.include(ROOT / level) for level in levels),
              spice.include(ROOT / "benches/channel.spice"), spice.include(ROOT / "benches/lane.sp"),
              spice.include(corner.folder / "stimulus.spice"),
-             ".param " + " ".join(f"{name}={value}" for name, value in bits.items()),
+             model.code_parameters(code),
              f".param t_reset={RESET:.4e} wl_lane=0.15f",
              ".save " + " ".join(f"v({probe})" for probe in PROBES) + " i(vvdd)",
              f".tran 1p {stop:.4e} 0 2p uic", ".options method=trap",
@@ -118,14 +117,8 @@ def received_words(table, vdd):
 
 
 def data_delay(table, sent):
-    """Delay from the driver's bit edges to the slicer input, by correlating its sign with the sent NRZ."""
-    time = table["time"]
-    difference = table["xrx.outp"] - table["xrx.outn"]
-    grid = np.arange(FIRST_WORD - 1e-9, time[-1] - 1e-9, 1e-12)
-    sign = np.sign(np.interp(grid, time, difference))
-    trials = np.arange(0, 2e-9, 1e-12)
-    score = [np.mean(sign * (2 * sent[((grid - trial) // UNIT).astype(int)] - 1)) for trial in trials]
-    return trials[int(np.argmax(score))]
+    """Delay from the driver's bit edges to the lane's slicer input."""
+    return eye.data_delay(table["time"], table["xrx.outp"] - table["xrx.outn"], sent, FIRST_WORD - 1e-9, UNIT)
 
 
 def sampling_instants(table, corner, aperture):
@@ -140,14 +133,10 @@ def sampling_instants(table, corner, aperture):
 def slicer_eyes(table, sent, corner, aperture, time=None, difference=None):
     """Eye of each slicer over the compared bits: of the lane's slicer input, or of difference on time (the
     model's) at the lane's own sampling instants and bits."""
-    delay = data_delay(table, sent)
     if time is None:
         time, difference = table["time"], table["xrx.outp"] - table["xrx.outn"]
-    eyes = {}
-    for name, instants in sampling_instants(table, corner, aperture).items():
-        index = np.floor((instants - delay) / UNIT).astype(int)
-        eyes[name] = eye.measure(time, difference, instants, sent[index], UNIT)
-    return eyes
+    return eye.slicer_eyes(time, difference, sent, sampling_instants(table, corner, aperture), data_delay(table, sent),
+                           UNIT)
 
 
 def model_agreement(table, sent, corner, aperture, front, kickback):

@@ -10,14 +10,13 @@ from pathlib import Path
 
 import numpy as np
 
+from .calibration import CLOCK_NS, FINS
 from .corner import ROOT, BenchError, run_folder
 
 TOP = "munodt_logic"
 RTL = ROOT / "rtl"
 TB = ROOT / "tb"
 TOOLS = ("iverilog", "vvp", "yosys")
-CLOCK_NS = 1 / 0.75
-FINS = 128
 
 # FAIL cause codes of the sequencer (STATUS[5:3])
 CAUSES = {1: "CAL time-out", 2: "HOLD time-out (no idle window)", 3: "LOAD time-out (no receive clock)",

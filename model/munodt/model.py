@@ -557,28 +557,10 @@ def waveform(front, kickback, time, bits, clocks, aperture):
     return quiet + kickback.disturbance(time, quiet, clocks, aperture), quiet
 
 
-def data_delay(time, difference, sent, first):
-    """Delay from the driver's bit edges to the slicer input, by correlating its sign with the sent NRZ."""
-    grid = np.arange(first, time[-1] - 1e-9, 1e-12)
-    sign = np.sign(np.interp(grid, time, difference))
-    trials = np.arange(0, 2e-9, 1e-12)
-    score = [np.mean(sign * (2 * sent[((grid - trial) // UNIT).astype(int)] - 1)) for trial in trials]
-    return float(trials[int(np.argmax(score))])
-
-
 def compared(instants, stop, start=None):
     start = lane.FIRST_WORD if start is None else start
     instants = np.asarray(instants, float)
     return instants[(instants > start) & (instants < stop - 2 * UNIT)]
-
-
-def slicer_eyes(time, difference, sent, instants, delay):
-    """eye.measure for each slicer, over its compared instants, each bit by the data delay."""
-    eyes = {}
-    for name, chosen in instants.items():
-        index = np.floor((chosen - delay) / UNIT).astype(int)
-        eyes[name] = eye.measure(time, difference, chosen, sent[index], UNIT)
-    return eyes
 
 
 def kickback_dip(one, spacing=5e-12):
@@ -742,9 +724,9 @@ def measure():
     time = model_grid(stop)
     clocks = clock_edges(kickback.phases, stop)
     difference, quiet = waveform(front, kickback, time, sent, clocks, aperture)
-    delay = data_delay(time, difference, sent, lane.FIRST_WORD - 1e-9)
+    delay = eye.data_delay(time, difference, sent, lane.FIRST_WORD - 1e-9, UNIT)
     instants = {name: compared(edges + aperture, stop) for name, edges in clocks.items()}
-    eyes = slicer_eyes(time, difference, sent, instants, delay)
+    eyes = eye.slicer_eyes(time, difference, sent, instants, delay, UNIT)
 
     # statistical eye and long run over the compared bits, both slicers
     jitter = math.hypot(RJ_DATA, RJ_STROBE)

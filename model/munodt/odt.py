@@ -102,13 +102,6 @@ def replica_ohm(node, vdd, rcal=RCAL_OHM):
     return (vdd - node) / (node / rcal)
 
 
-def noiseless_comparator(node, vdd):
-    """The comparator on the swept replica: above VDD/2 means the replica is too strong."""
-    def above(fins):
-        return node[fins] > vdd / 2
-    return above
-
-
 def held_code(corner, folder):
     """Held word E at this corner: the replica sweep on transistors, then the RTL of the calibration loop on it in
     Icarus. The comparator is ideal at VDD/2, because its own block is not in this bench, so its offset is not

@@ -369,7 +369,7 @@ def test_data_delay_of_a_known_waveform():
     time = np.arange(0, 200 * UNIT, PS)
     delay = 137 * PS
     difference = np.where(bits[np.clip(((time - delay) // UNIT).astype(int), 0, None)] == 1, 0.1, -0.1)
-    assert model.data_delay(time, difference, bits, 2e-9) == pytest.approx(delay, abs=1.5 * PS)
+    assert eye.data_delay(time, difference, bits, 2e-9, model.UNIT) == pytest.approx(delay, abs=1.5 * PS)
 
 
 def test_kickback_of_one_sign_only_is_mirrored():

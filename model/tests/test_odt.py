@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from munodt import odt
+from munodt import calibration, odt
 from munodt.corner import BenchError
 
 VDD = 0.7
@@ -132,8 +132,9 @@ def test_replica_ohm_refuses(node):
 
 def test_noiseless_comparator_says_too_strong_above_half():
     node = VDD * np.arange(128) / (np.arange(128) + 90.4)
-    above = odt.noiseless_comparator(node, VDD)
+    above = calibration.noiseless_above(node, VDD)
     assert not above(90) and above(92)
+    assert calibration.noiseless_above(node, VDD, offset=0.01)(92) is False
 
 
 # ------------------------------------------------------------------ pin operating points
