@@ -24,6 +24,8 @@ delay line, so the strobe delay stays put over corners.
 Figures come from the schematic netlists with 0.15 fF of wire load on every net, simulated in ngspice, or from the
 model where a row says so. Every figure below is from one run: `.ci/run` (`make test`) on a clean clone of commit
 `86b7ddc` with an empty HOME, which ended in SIGNOFF OPEN with 19 of 27 items met and took 1249 s on 8 cores. The
+same run on a clean clone of `7e9baa3`, after the lane and the model came to share their eye functions, gave the
+same figures in 1298 s. The
 held codes are the ones that the logic held in Icarus on each corner's transistor replica sweep. What is not met or
 not built yet is in `signoff/pending`.
 
