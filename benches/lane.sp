@@ -49,8 +49,8 @@ Rreplica replica_source replica_off 1k
 Vreset reset_source 0 pwl(0 0 100p {vdd} {t_reset} {vdd} {t_reset + 20p} 0)
 Rreset reset_source reset 1k
 
-* the receiver: replica powered down, as after hold
+* the receiver: replica and calibration comparator powered down, as after hold
 Xrx dq dqs_t dqs_c vref rcal vdd 0
 + c0 c1 c2 c3 c4 c5 c6 replica_off replica_off replica_off replica_off replica_off replica_off
-+ enable replica_off enable enable reset
-+ d0 d1 d2 d3 d4 d5 d6 d7 rx_clk munodt_rx wl={wl_lane}
++ enable replica_off enable enable reset replica_off
++ d0 d1 d2 d3 d4 d5 d6 d7 rx_clk cmp_out munodt_rx wl={wl_lane}

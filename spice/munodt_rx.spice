@@ -1,8 +1,8 @@
 * munodt_rx: one DQ pin and its DQS pair, from the pads to the 1:8 word at RX_CLK
 .subckt munodt_rx DQ DQS_T DQS_C VREF RCAL VDD VSS
 + C0 C1 C2 C3 C4 C5 C6 R1 R2 R3 R4 R5 R6
-+ ODT_EN REP_EN CTLE_EN GATE RST
-+ D0 D1 D2 D3 D4 D5 D6 D7 RX_CLK wl=0.15f
++ ODT_EN REP_EN CTLE_EN GATE RST CMP_CLK
++ D0 D1 D2 D3 D4 D5 D6 D7 RX_CLK CMP_OUT wl=0.15f
 
 * terminations on the held code
 Xodt_dq DQ VDD VSS ODT_EN C0 C1 C2 C3 C4 C5 C6 odt_array u=4 wl={wl}
@@ -11,6 +11,10 @@ Xodt_c DQS_C VDD VSS ODT_EN C0 C1 C2 C3 C4 C5 C6 odt_array u=4 wl={wl}
 
 * replica against RCAL, on the undithered count
 Xreplica RCAL VDD VSS REP_EN VSS R1 R2 R3 R4 R5 R6 odt_array u=1 wl={wl}
+
+* calibration comparator: the replica node against its switched VDD/2, one decision per CMP_CLK high;
+* off with the replica after hold
+Xcal_cmp RCAL CMP_CLK REP_EN CMP_OUT VDD VSS cal_cmp wl={wl}
 
 * data path
 Xctle DQ VREF outp outn CTLE_EN VDD VSS ctle wl={wl}

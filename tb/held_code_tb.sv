@@ -16,8 +16,12 @@ module held_code_tb;
   logic [6:0]  code;
   logic [15:0] word, reg_rdata;
 
-  // comparator answers for 0..127 replica fins, 1: replica node above VDD/2
-  logic        above [0:127];
+  // comparator answers for 0..127 replica fins, 1: replica node above the threshold; one row of 128 for each
+  // decision in turn (+rows=N, the last row standing for every later decision), or one row for all (no noise)
+  localparam int ROWS_MAX = 1024;
+  logic        above [0:ROWS_MAX * 128 - 1];
+  int          rows = 1;
+  int          decision = 0;
 
   munodt_logic dut (
     .clk(clk), .rst_n(rst_n), .rx_clk(1'b0), .d(8'd0), .cmp_out(cmp_out), .cmp_clk(cmp_clk), .cal_en(cal_en),
@@ -28,8 +32,10 @@ module held_code_tb;
 
   always #(HALF_PERIOD) clk = !clk;
 
-  always @(posedge cmp_clk)
-    cmp_out <= above[{rep_count, 1'b0}];
+  always @(posedge cmp_clk) begin
+    cmp_out  <= above[(decision < rows ? decision : rows - 1) * 128 + {rep_count, 1'b0}];
+    decision <= decision + 1;
+  end
 
   // trace: one line a decision, after the settle rule has run on it
   int     trace;
@@ -80,7 +86,13 @@ module held_code_tb;
     end
     if (!$value$plusargs("timeout_cal=%d", timeout_cal))
       timeout_cal = 2048;
-    $readmemb(above_file, above);
+    if (!$value$plusargs("rows=%d", rows))
+      rows = 1;
+    if (rows < 1 || rows > ROWS_MAX) begin
+      $display("error: +rows=%0d outside 1..%0d", rows, ROWS_MAX);
+      $finish;
+    end
+    $readmemb(above_file, above, 0, rows * 128 - 1);
     trace = $fopen(trace_file, "w");
 
     #(10 * HALF_PERIOD + 100.0);

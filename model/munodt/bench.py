@@ -9,6 +9,7 @@ from .corner import BenchError
 BENCHES = {
     "channel": "munodt.channel",
     "odt": "munodt.odt",
+    "offset": "munodt.offset",
     "slicer": "munodt.slicer",
     "strobe": "munodt.strobe",
     "demux": "munodt.demux",

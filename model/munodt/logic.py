@@ -112,27 +112,45 @@ def parse_held(output, trace_text):
     return HeldCode(int(code[0]), float(time[0]) * 1e-3, trace)
 
 
-def above_table(node, vdd, offset=0.0):
-    """Comparator answers for 0..127 replica fins: node > VDD/2 + offset, the replica too strong."""
+NOISE_SEED = 1          # the comparator's noise in the loop's decisions: one fixed draw
+NOISE_ROWS = 1024       # decisions drawn; CAL's default time-out of 2048 clocks holds 512
+
+
+def above_table(node, vdd, offset=0.0, noise=None):
+    """Comparator answers for 0..127 replica fins: node > VDD/2 + offset, the replica too strong. With noise
+    (one value in V for each decision in turn), one row for each decision: node > VDD/2 + offset + noise."""
     node = np.asarray(node, dtype=float)
     if node.shape != (FINS,) or not np.all(np.isfinite(node)):
         raise BenchError(f"a replica curve has {FINS} finite node voltages, not {node.shape}")
-    return node > vdd / 2 + offset
+    if noise is None:
+        return node > vdd / 2 + offset
+    noise = np.asarray(noise, dtype=float)
+    if noise.ndim != 1 or not 1 <= noise.size <= NOISE_ROWS or not np.all(np.isfinite(noise)):
+        raise BenchError(f"the comparator noise needs 1 to {NOISE_ROWS} finite values, one a decision")
+    return node[None, :] > vdd / 2 + offset + noise[:, None]
 
 
-def held_code(node, vdd, folder, offset=0.0, timeout_cal=2048):
-    """The word that the RTL holds on a replica curve (node voltage for 0..127 fins), in Icarus."""
+def decision_noise(sigma, rows=NOISE_ROWS, seed=NOISE_SEED):
+    """Input-referred comparator noise of each decision in turn: normal, sigma V rms, from a fixed seed."""
+    if not sigma > 0:
+        raise BenchError(f"the comparator noise sigma reads {sigma}")
+    return np.random.default_rng(seed).normal(0.0, sigma, rows)
+
+
+def held_code(node, vdd, folder, offset=0.0, timeout_cal=2048, noise=None):
+    """The word that the RTL holds on a replica curve (node voltage for 0..127 fins), in Icarus, with the
+    comparator's threshold at VDD/2 + offset, and with noise (V, one value a decision) added to it if given."""
     need_tools(("iverilog", "vvp"))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    table = above_table(node, vdd, offset)
-    (folder / "replica_above.txt").write_text("".join(f"{int(bit)}\n" for bit in table))
+    table = np.atleast_2d(above_table(node, vdd, offset, noise))
+    (folder / "replica_above.txt").write_text("".join(f"{int(bit)}\n" for bit in table.ravel()))
     trace = folder / "held_code_trace.txt"
     trace.unlink(missing_ok=True)
     run(["iverilog", "-g2012", "-o", "held_code.vvp", *sources(), TB / "held_code_tb.sv"], folder,
         "held_code_compile")
     output = run(["vvp", "-n", "held_code.vvp", "+above=replica_above.txt", f"+trace={trace.name}",
-                  f"+timeout_cal={timeout_cal}"], folder, "held_code")
+                  f"+timeout_cal={timeout_cal}", f"+rows={table.shape[0]}"], folder, "held_code")
     return parse_held(output, trace.read_text() if trace.is_file() else "")
 
 

@@ -21,6 +21,7 @@ STEP_PS = 250  # one code of the replica staircase
 EDGE_PS = 10
 SETTLE_POINT = 0.8
 SETTLE_VOLTS = 50e-6  # a fin moves the replica node by about 2 mV
+NOISE_MARGIN = 6.0  # noise sigmas from the threshold to every visited replica level beyond which decisions are static
 
 PIN_LINE = re.compile(r"^pin\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 
@@ -102,14 +103,31 @@ def replica_ohm(node, vdd, rcal=RCAL_OHM):
     return (vdd - node) / (node / rcal)
 
 
+def noise_margin(node, vdd, offset, noise):
+    """Distance from the comparator's threshold VDD/2 + offset to the nearest replica-node level that the loop
+    visits (even fin counts: the replica never gets the dither leg), in units of the comparator's noise sigma."""
+    levels = np.asarray(node, dtype=float)[::2]
+    if not noise > 0:
+        raise BenchError(f"the comparator's noise reads {noise} V")
+    return float(np.min(np.abs(levels - (vdd / 2 + offset))) / noise)
+
+
 def held_code(corner, folder):
     """Held word E at this corner: the replica sweep on transistors, then the RTL of the calibration loop on it in
-    Icarus. The comparator is ideal at VDD/2, because its own block is not in this bench, so its offset is not
-    included."""
+    Icarus, with the comparator's systematic offset and input-referred noise from a block simulation of the
+    cal_cmp cell at the corner (nominal devices; offset.cal_cmp_block states the methods). Its mismatch is not
+    in the held code: the offset bench gives the ODT at its spread."""
+    from . import offset as comparator_bench
     spice.run(folder, "odt_replica", spice.deck("odt replica sweep", corner, replica_deck(corner.vdd)))
     node = replica_sweep(folder)
-    held = logic.held_code(node, corner.vdd, Path(folder) / "logic")
-    return held.word, {"node": node, "time_ns": held.time_ns, "trace": held.trace}
+    comparator = comparator_bench.cal_cmp_block(corner, Path(folder) / "cal_cmp")
+    margin = noise_margin(node, corner.vdd, comparator.offset, comparator.noise)
+    # Beyond NOISE_MARGIN sigma from every visited level the static table is exact; nearer, each decision gets
+    # its own noise, drawn from a fixed seed.
+    noise = None if margin >= NOISE_MARGIN else logic.decision_noise(comparator.noise)
+    held = logic.held_code(node, corner.vdd, Path(folder) / "logic", offset=comparator.offset, noise=noise)
+    return held.word, {"node": node, "time_ns": held.time_ns, "trace": held.trace, "comparator": comparator,
+                       "noise_margin_sigma": margin}
 
 
 # ------------------------------------------------------------------ pin arrays
@@ -199,8 +217,9 @@ def pad_sweep(folder, vdd):
 
 def measure():
     corner = Corner.from_environment()
-    # comparator ideal at VDD/2: its block is not in this bench, so its offset is not in these figures
+    # the comparator's systematic offset and noise at this corner are in the code; its mismatch is in the offset bench
     code, details = held_code(corner, corner.folder)
+    comparator = details["comparator"]
     count = (code - 1) // 2
 
     output = spice.run(corner.folder, "odt_pins", spice.deck("odt pin arrays", corner, pin_deck(corner.vdd, code)))
@@ -218,4 +237,8 @@ def measure():
         "cal_time_ns": details["time_ns"],
         "odt_linearity_pct": linearity,
         "replica_ohm": float(replica_ohm(details["node"][2 * count], corner.vdd)),
+        "cal_cmp_offset_mv": comparator.offset * 1e3,
+        "cal_cmp_noise_mv": comparator.noise * 1e3,
+        "cal_cmp_noise_margin_sigma": details["noise_margin_sigma"],
+        "cal_cmp_integration_ps": comparator.integration_s * 1e12,
     }

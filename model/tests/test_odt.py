@@ -172,10 +172,36 @@ def test_held_code_comes_from_the_rtl(monkeypatch, tmp_path):
     monkeypatch.setattr(odt.spice, "run", lambda *arguments, **keywords: "")
     monkeypatch.setattr(odt.spice, "deck", lambda *arguments, **keywords: "")
     monkeypatch.setattr(odt, "replica_sweep", lambda folder: node)
+    from munodt import offset
+    # a quiet comparator with no offset: the static table, as the model's loop
+    monkeypatch.setattr(offset, "cal_cmp_block", lambda corner, folder: offset.Comparator(0.0, 1e-6, 20e-12, 25e9))
     corner = Corner("ss_cold", "ss", 0.665, 0.0, 1.15, 1.1, 0.665, tmp_path, tmp_path, tmp_path)
     word, details = odt.held_code(corner, tmp_path)
+    assert details["noise_margin_sigma"] > odt.NOISE_MARGIN
     assert word == 105
     assert details["node"] is node
     assert 100 < details["time_ns"] < 140
     assert details["trace"][-1].settled and details["trace"][-1].word == 105
     assert (tmp_path / "logic" / "held_code_trace.txt").is_file()
+
+
+def test_a_comparator_offset_moves_the_held_code(monkeypatch, tmp_path):
+    """A threshold two replica steps higher holds a stronger replica: two counts more, four fins."""
+    from munodt import calibration, offset
+    from munodt.corner import Corner
+    node = calibration.replica_curve(105.0, 0.665)
+    step = node[106] - node[104]
+    monkeypatch.setattr(odt.spice, "run", lambda *arguments, **keywords: "")
+    monkeypatch.setattr(odt.spice, "deck", lambda *arguments, **keywords: "")
+    monkeypatch.setattr(odt, "replica_sweep", lambda folder: node)
+    monkeypatch.setattr(offset, "cal_cmp_block", lambda corner, folder: offset.Comparator(2 * step, 1e-6, 20e-12, 25e9))
+    corner = Corner("ss_cold", "ss", 0.665, 0.0, 1.15, 1.1, 0.665, tmp_path, tmp_path, tmp_path)
+    word, _ = odt.held_code(corner, tmp_path)
+    assert word == 109
+
+
+def test_noise_margin_counts_only_the_visited_levels():
+    node = np.linspace(0.0, 0.7, 128)
+    threshold = (node[64] + node[65]) / 2           # between an even and an odd level
+    margin = odt.noise_margin(node, 0.7, threshold - 0.35, 1e-4)
+    assert margin == pytest.approx(abs(node[64] - threshold) / 1e-4)

@@ -1,0 +1,220 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Calibration comparator: OUT high when IN (the replica node) is above the VDD/2 reference} 0 -520 0 0 0.25 0.25 {}
+T {One decision per CLK high; OUT holds while CLK is low. EN low switches the divider off.} 0 -480 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -200 -400 0 0 {name=p1 lab=IN}
+C {devices/ipin.sym} -200 -360 0 0 {name=p2 lab=CLK}
+C {devices/ipin.sym} -200 -320 0 0 {name=p3 lab=EN}
+C {devices/opin.sym} -140 -280 0 0 {name=p4 lab=OUT}
+C {devices/iopin.sym} -200 -240 0 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} -200 -200 0 0 {name=p6 lab=VSS}
+T {Switched VDD/2 divider: 100 ohm seen from the comparator, as the replica node with RCAL} 0 -200 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 0 -100 0 0 {name=Nen_p model=pmos_lvt nfin=8}
+T {8 fins: the switch gates follow EN within 0.2 ns, and the} 60 -110 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 -130 0 0 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 lab=EN}
+C {devices/lab_pin.sym} 20 -70 0 0 {name=l3 lab=en_b}
+C {devices/lab_pin.sym} 20 -100 0 0 {name=l4 lab=VDD}
+T {comparator's kickback through the switches' overlap moves them by a few mV only, whatever drives EN} 60 -90 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 420 -100 0 0 {name=Nen_n model=nmos_lvt nfin=4}
+T {4 fins: as Nen_p} 480 -110 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 440 -130 0 0 {name=l5 lab=en_b}
+C {devices/lab_pin.sym} 400 -100 0 0 {name=l6 lab=EN}
+C {devices/lab_pin.sym} 440 -70 0 0 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 440 -100 0 0 {name=l8 lab=VSS}
+C {asap7/pfet.sym} 840 -100 0 0 {name=Nbuf_p model=pmos_lvt nfin=8}
+T {8 fins: drives the bottom switch, as Nen_p the top} 900 -110 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 860 -130 0 0 {name=l9 lab=VDD}
+C {devices/lab_pin.sym} 820 -100 0 0 {name=l10 lab=en_b}
+C {devices/lab_pin.sym} 860 -70 0 0 {name=l11 lab=en_buf}
+C {devices/lab_pin.sym} 860 -100 0 0 {name=l12 lab=VDD}
+C {asap7/nfet.sym} 1260 -100 0 0 {name=Nbuf_n model=nmos_lvt nfin=4}
+T {4 fins: as Nen_n} 1320 -110 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1280 -130 0 0 {name=l13 lab=en_buf}
+C {devices/lab_pin.sym} 1240 -100 0 0 {name=l14 lab=en_b}
+C {devices/lab_pin.sym} 1280 -70 0 0 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 1280 -100 0 0 {name=l16 lab=VSS}
+C {asap7/pfet.sym} 0 0 0 0 {name=Nsw_top model=pmos_lvt nfin=1408}
+T {1408 fins: 5 ohm on, as Nsw_bottom, so the divider centres on VDD/2} 60 -10 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l17 lab=VDD}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l18 lab=en_b}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l19 lab=div_top}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l20 lab=VDD}
+C {devices/res.sym} 420 0 0 0 {name=Rtop value='200*res_scale' m=1}
+T {200: with Rbottom, 100 ohm like RCAL with the replica} 440 -10 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l21 lab=div_top}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l22 lab=ref}
+C {devices/res.sym} 720 0 0 0 {name=Rbottom value='200*res_scale' m=1}
+T {200: matches Rtop} 740 -10 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 720 -30 0 0 {name=l23 lab=ref}
+C {devices/lab_pin.sym} 720 30 0 0 {name=l24 lab=div_bottom}
+C {asap7/nfet.sym} 1020 0 0 0 {name=Nsw_bottom model=nmos_lvt nfin=1024}
+T {1024 fins: 5 ohm on, as Nsw_top} 1080 -10 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1040 -30 0 0 {name=l25 lab=div_bottom}
+C {devices/lab_pin.sym} 1000 0 0 0 {name=l26 lab=en_buf}
+C {devices/lab_pin.sym} 1040 30 0 0 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 1040 0 0 0 {name=l28 lab=VSS}
+T {StrongARM: sb falls when IN > ref} 0 120 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 0 200 0 0 {name=Ntail model=nmos_lvt nfin=16}
+T {16 fins: a slow discharge, so the input pair integrates long before the latch takes over} 60 190 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l29 lab=tail}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l30 lab=CLK}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l32 lab=VSS}
+C {asap7/nfet.sym} 420 200 0 0 {name=Ninput_p model=nmos_lvt nfin=256}
+T {256 fins: 1.3 mV sigma for the pair (at least 128, review R3)} 480 190 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 440 170 0 0 {name=l33 lab=drain_p}
+C {devices/lab_pin.sym} 400 200 0 0 {name=l34 lab=IN}
+C {devices/lab_pin.sym} 440 230 0 0 {name=l35 lab=tail}
+C {devices/lab_pin.sym} 440 200 0 0 {name=l36 lab=VSS}
+C {asap7/nfet.sym} 840 200 0 0 {name=Ninput_n model=nmos_lvt nfin=256}
+T {256 fins: matches Ninput_p} 900 190 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 860 170 0 0 {name=l37 lab=drain_n}
+C {devices/lab_pin.sym} 820 200 0 0 {name=l38 lab=ref}
+C {devices/lab_pin.sym} 860 230 0 0 {name=l39 lab=tail}
+C {devices/lab_pin.sym} 860 200 0 0 {name=l40 lab=VSS}
+C {asap7/nfet.sym} 0 500 0 0 {name=Nlatch_p model=nmos_lvt nfin=64}
+T {64 fins: latch offset reaches the input divided by the pair's gain (at least 32, R3)} 60 490 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 470 0 0 {name=l41 lab=sb}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l42 lab=rb}
+C {devices/lab_pin.sym} 20 530 0 0 {name=l43 lab=drain_p}
+C {devices/lab_pin.sym} 20 500 0 0 {name=l44 lab=VSS}
+C {asap7/nfet.sym} 420 500 0 0 {name=Nlatch_n model=nmos_lvt nfin=64}
+T {64 fins: matches Nlatch_p} 480 490 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 440 470 0 0 {name=l45 lab=rb}
+C {devices/lab_pin.sym} 400 500 0 0 {name=l46 lab=sb}
+C {devices/lab_pin.sym} 440 530 0 0 {name=l47 lab=drain_n}
+C {devices/lab_pin.sym} 440 500 0 0 {name=l48 lab=VSS}
+C {asap7/pfet.sym} 840 500 0 0 {name=Npull_p model=pmos_lvt nfin=32}
+T {32 fins: restores the losing side} 900 490 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 860 470 0 0 {name=l49 lab=VDD}
+C {devices/lab_pin.sym} 820 500 0 0 {name=l50 lab=rb}
+C {devices/lab_pin.sym} 860 530 0 0 {name=l51 lab=sb}
+C {devices/lab_pin.sym} 860 500 0 0 {name=l52 lab=VDD}
+C {asap7/pfet.sym} 1260 500 0 0 {name=Npull_n model=pmos_lvt nfin=32}
+T {32 fins: matches Npull_p} 1320 490 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1280 470 0 0 {name=l53 lab=VDD}
+C {devices/lab_pin.sym} 1240 500 0 0 {name=l54 lab=sb}
+C {devices/lab_pin.sym} 1280 530 0 0 {name=l55 lab=rb}
+C {devices/lab_pin.sym} 1280 500 0 0 {name=l56 lab=VDD}
+T {Precharge while CLK is low} 0 700 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 0 800 0 0 {name=Npre_sb model=pmos_lvt nfin=8}
+T {8 fins: sb, rb and the drains back at VDD well within the 2.7 ns that CLK is low} 60 790 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 770 0 0 {name=l57 lab=VDD}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l58 lab=CLK}
+C {devices/lab_pin.sym} 20 830 0 0 {name=l59 lab=sb}
+C {devices/lab_pin.sym} 20 800 0 0 {name=l60 lab=VDD}
+C {asap7/pfet.sym} 420 800 0 0 {name=Npre_rb model=pmos_lvt nfin=8}
+T {8 fins: matches Npre_sb} 480 790 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 440 770 0 0 {name=l61 lab=VDD}
+C {devices/lab_pin.sym} 400 800 0 0 {name=l62 lab=CLK}
+C {devices/lab_pin.sym} 440 830 0 0 {name=l63 lab=rb}
+C {devices/lab_pin.sym} 440 800 0 0 {name=l64 lab=VDD}
+C {asap7/pfet.sym} 840 800 0 0 {name=Npre_dp model=pmos_lvt nfin=8}
+T {8 fins: matches Npre_sb} 900 790 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 860 770 0 0 {name=l65 lab=VDD}
+C {devices/lab_pin.sym} 820 800 0 0 {name=l66 lab=CLK}
+C {devices/lab_pin.sym} 860 830 0 0 {name=l67 lab=drain_p}
+C {devices/lab_pin.sym} 860 800 0 0 {name=l68 lab=VDD}
+C {asap7/pfet.sym} 1260 800 0 0 {name=Npre_dn model=pmos_lvt nfin=8}
+T {8 fins: matches Npre_sb} 1320 790 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1280 770 0 0 {name=l69 lab=VDD}
+C {devices/lab_pin.sym} 1240 800 0 0 {name=l70 lab=CLK}
+C {devices/lab_pin.sym} 1280 830 0 0 {name=l71 lab=drain_n}
+C {devices/lab_pin.sym} 1280 800 0 0 {name=l72 lab=VDD}
+T {Output latch: two cross-coupled NAND gates on sb and rb, holding OUT while both are precharged high} 0 1000 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 0 1100 0 0 {name=Nq_set model=pmos_lvt nfin=2}
+T {2 fins: sb and rb see equal loads} 60 1090 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 1070 0 0 {name=l73 lab=VDD}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l74 lab=sb}
+C {devices/lab_pin.sym} 20 1130 0 0 {name=l75 lab=OUT}
+C {devices/lab_pin.sym} 20 1100 0 0 {name=l76 lab=VDD}
+C {asap7/pfet.sym} 420 1100 0 0 {name=Nq_hold_p model=pmos_lvt nfin=2}
+T {2 fins} 480 1090 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 440 1070 0 0 {name=l77 lab=VDD}
+C {devices/lab_pin.sym} 400 1100 0 0 {name=l78 lab=outb}
+C {devices/lab_pin.sym} 440 1130 0 0 {name=l79 lab=OUT}
+C {devices/lab_pin.sym} 440 1100 0 0 {name=l80 lab=VDD}
+C {asap7/nfet.sym} 840 1100 0 0 {name=Nq_set_n model=nmos_lvt nfin=2}
+T {2 fins} 900 1090 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 860 1070 0 0 {name=l81 lab=OUT}
+C {devices/lab_pin.sym} 820 1100 0 0 {name=l82 lab=sb}
+C {devices/lab_pin.sym} 860 1130 0 0 {name=l83 lab=q_mid}
+C {devices/lab_pin.sym} 860 1100 0 0 {name=l84 lab=VSS}
+C {asap7/nfet.sym} 1260 1100 0 0 {name=Nq_hold_n model=nmos_lvt nfin=2}
+T {2 fins} 1320 1090 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1280 1070 0 0 {name=l85 lab=q_mid}
+C {devices/lab_pin.sym} 1240 1100 0 0 {name=l86 lab=outb}
+C {devices/lab_pin.sym} 1280 1130 0 0 {name=l87 lab=VSS}
+C {devices/lab_pin.sym} 1280 1100 0 0 {name=l88 lab=VSS}
+C {asap7/pfet.sym} 0 1300 0 0 {name=Nqb_reset model=pmos_lvt nfin=2}
+T {2 fins: as Nq_set} 60 1290 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 1270 0 0 {name=l89 lab=VDD}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l90 lab=rb}
+C {devices/lab_pin.sym} 20 1330 0 0 {name=l91 lab=outb}
+C {devices/lab_pin.sym} 20 1300 0 0 {name=l92 lab=VDD}
+C {asap7/pfet.sym} 420 1300 0 0 {name=Nqb_hold_p model=pmos_lvt nfin=2}
+T {2 fins} 480 1290 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 440 1270 0 0 {name=l93 lab=VDD}
+C {devices/lab_pin.sym} 400 1300 0 0 {name=l94 lab=OUT}
+C {devices/lab_pin.sym} 440 1330 0 0 {name=l95 lab=outb}
+C {devices/lab_pin.sym} 440 1300 0 0 {name=l96 lab=VDD}
+C {asap7/nfet.sym} 840 1300 0 0 {name=Nqb_reset_n model=nmos_lvt nfin=2}
+T {2 fins} 900 1290 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 860 1270 0 0 {name=l97 lab=outb}
+C {devices/lab_pin.sym} 820 1300 0 0 {name=l98 lab=rb}
+C {devices/lab_pin.sym} 860 1330 0 0 {name=l99 lab=qb_mid}
+C {devices/lab_pin.sym} 860 1300 0 0 {name=l100 lab=VSS}
+C {asap7/nfet.sym} 1260 1300 0 0 {name=Nqb_hold_n model=nmos_lvt nfin=2}
+T {2 fins} 1320 1290 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1280 1270 0 0 {name=l101 lab=qb_mid}
+C {devices/lab_pin.sym} 1240 1300 0 0 {name=l102 lab=OUT}
+C {devices/lab_pin.sym} 1280 1330 0 0 {name=l103 lab=VSS}
+C {devices/lab_pin.sym} 1280 1300 0 0 {name=l104 lab=VSS}
+T {Wire loads} 0 1500 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1600 0 0 {name=Cw1 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 0 1570 0 0 {name=l105 lab=en_b}
+C {devices/lab_pin.sym} 0 1630 0 0 {name=l106 lab=VSS}
+C {devices/capa.sym} 100 1600 0 0 {name=Cw2 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 100 1570 0 0 {name=l107 lab=en_buf}
+C {devices/lab_pin.sym} 100 1630 0 0 {name=l108 lab=VSS}
+C {devices/capa.sym} 200 1600 0 0 {name=Cw3 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 200 1570 0 0 {name=l109 lab=div_top}
+C {devices/lab_pin.sym} 200 1630 0 0 {name=l110 lab=VSS}
+C {devices/capa.sym} 300 1600 0 0 {name=Cw4 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 300 1570 0 0 {name=l111 lab=ref}
+C {devices/lab_pin.sym} 300 1630 0 0 {name=l112 lab=VSS}
+C {devices/capa.sym} 400 1600 0 0 {name=Cw5 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 400 1570 0 0 {name=l113 lab=div_bottom}
+C {devices/lab_pin.sym} 400 1630 0 0 {name=l114 lab=VSS}
+C {devices/capa.sym} 500 1600 0 0 {name=Cw6 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 500 1570 0 0 {name=l115 lab=tail}
+C {devices/lab_pin.sym} 500 1630 0 0 {name=l116 lab=VSS}
+C {devices/capa.sym} 600 1600 0 0 {name=Cw7 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 600 1570 0 0 {name=l117 lab=drain_p}
+C {devices/lab_pin.sym} 600 1630 0 0 {name=l118 lab=VSS}
+C {devices/capa.sym} 700 1600 0 0 {name=Cw8 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 700 1570 0 0 {name=l119 lab=drain_n}
+C {devices/lab_pin.sym} 700 1630 0 0 {name=l120 lab=VSS}
+C {devices/capa.sym} 800 1600 0 0 {name=Cw9 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 800 1570 0 0 {name=l121 lab=sb}
+C {devices/lab_pin.sym} 800 1630 0 0 {name=l122 lab=VSS}
+C {devices/capa.sym} 900 1600 0 0 {name=Cw10 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 900 1570 0 0 {name=l123 lab=rb}
+C {devices/lab_pin.sym} 900 1630 0 0 {name=l124 lab=VSS}
+C {devices/capa.sym} 1000 1600 0 0 {name=Cw11 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 1000 1570 0 0 {name=l125 lab=OUT}
+C {devices/lab_pin.sym} 1000 1630 0 0 {name=l126 lab=VSS}
+C {devices/capa.sym} 1100 1600 0 0 {name=Cw12 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 1100 1570 0 0 {name=l127 lab=outb}
+C {devices/lab_pin.sym} 1100 1630 0 0 {name=l128 lab=VSS}
+C {devices/capa.sym} 1200 1600 0 0 {name=Cw13 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 1200 1570 0 0 {name=l129 lab=q_mid}
+C {devices/lab_pin.sym} 1200 1630 0 0 {name=l130 lab=VSS}
+C {devices/capa.sym} 1300 1600 0 0 {name=Cw14 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 1300 1570 0 0 {name=l131 lab=qb_mid}
+C {devices/lab_pin.sym} 1300 1630 0 0 {name=l132 lab=VSS}

@@ -1,0 +1,557 @@
+"""Offset bench: threshold mismatch on every device, seeds 1..40 at the corner.
+
+Mismatch. Each seed draws a threshold offset for every FinFET of the blocks under test, the BSIM-CMG instance
+parameter delvtrand, normal with sigma = 15 mV / sqrt(nfin) (SIGMA_ONE_FIN), from numpy's generator seeded with
+the seed number. With these models delvtrand = +x lowers an NMOS's threshold by x: the device carries the same
+current as with its gate x higher (test_offset plants one and checks the flip moves by that much).
+
+CTLE and slicer. Every seed is one instance in a single deck: the CTLE against VREF 0.50 V, both inputs through
+the pad's 25 ohm, driving the slicer level (StrongARM and SR latch, clocked through the bench's two inverters) and
+the second slicer in precharge, as in the receiver at any instant. The CTLE input differential IN - REF at which
+the clocked slicer's decision flips is bisected, all seeds at once, one run a step. The offset referred to the
+slicer input is that differential times the CTLE's DC gain at the corner (nominal devices, slicers as load):
+offset = G_dc * (V_IN - V_REF) at the flip, positive when IN must sit above REF for Q to go high.
+
+cal_cmp. Every seed is one instance: IN through 100 ohm (RCAL 200 ohm in parallel with the replica at balance,
+so both comparator inputs see the same source resistance), EN high, CLK through the bench's two inverters. The
+offset is V_IN - VDD/2 at the flip, so the reference divider's own error is in it.
+
+Each figure is |mean| + 3 sigma over the seeds (sigma with n - 1). The bench also prints the model's ODT with the
+comparator at its mean -3 sigma and +3 sigma offsets: the replica sweep on transistors, the RTL of the loop in
+Icarus at that offset, and the pin array at the held code, pad at VDD/2, as the odt bench computes them.
+"""
+
+import dataclasses
+import os
+import re
+
+import numpy as np
+
+from . import odt, slicer, spice
+from .corner import ROOT, BenchError, Corner
+
+SIGMA_ONE_FIN = 0.015          # V, threshold sigma of one fin; sigma = SIGMA_ONE_FIN / sqrt(nfin)
+SEEDS = tuple(range(1, 41))
+VREF = slicer.VREF
+PAD_OHM = slicer.PAD_OHM
+REPLICA_NODE_OHM = 100.0       # RCAL 200 ohm in parallel with the replica at balance
+ENABLE_OHM = 1000.0            # the logic's enable driver, one for each instance, as the lane drives its enables
+OUT_LOAD = 1e-15               # a flip-flop input of the logic on OUT, or the demux on Q and QB
+CTLE_BRACKET = 0.060           # V at the CTLE input, either side of zero: far beyond 6 sigma
+CTLE_RESOLUTION = 0.5e-3       # V at the CTLE input: about 0.3 mV at the slicer, 0.08 mV rms of quantisation
+CAL_BRACKET = 0.025            # V at the comparator input: beyond 15 sigma
+CAL_RESOLUTION = 0.1e-3        # 0.03 mV rms of quantisation
+CLOCK_AT = 5e-12               # the bench clock source starts to rise
+STOP = {"ctle": 100e-12, "cal_cmp": 150e-12}   # decisions are read here, once the latches have settled
+STEP = {"ctle": "2p", "cal_cmp": "2p"}         # largest time step: ASAP7 runs stop on longer ones
+CELLS = ["ctle", "strongarm", "sr_latch", "cal_cmp", "odt_array"]
+LEVELS = ["spice/slicer.spice"]
+
+NODE_VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+INSTANCE_NODE = re.compile(r"^(.*?)_0(\..*|)$")
+DEVICE = re.compile(r"^(N\S*)\s(.*\bnfin\s*=\s*)(\S+)(.*)$", re.I)
+
+
+# ---------------------------------------------------------------- mismatch
+
+def subcircuits(text):
+    """{name: lines} of every .subckt in a netlist, continuation lines joined."""
+    found, name = {}, None
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        first = words[0].lower()
+        if first == ".subckt":
+            name = words[1].lower()
+            found[name] = [line]
+        elif first == ".ends":
+            if name is not None:
+                found[name].append(".ends")
+            name = None
+        elif name is not None:
+            found[name].append(line)
+    return found
+
+
+def instance_cell(line):
+    """The subcircuit that an X line instantiates: its last word that is not a parameter."""
+    words = [word for word in line.split()[1:] if "=" not in word]
+    if not words:
+        raise BenchError(f"an instance names no subcircuit: {line.strip()}")
+    return words[-1].lower()
+
+
+def fin_count(text, where):
+    try:
+        value = float(text.strip("'{}"))
+    except ValueError:
+        raise BenchError(f"{where}: nfin={text} is not a number, so its mismatch sigma is unknown") from None
+    if not value >= 1:
+        raise BenchError(f"{where}: nfin={text}")
+    return value
+
+
+@dataclasses.dataclass
+class Copy:
+    """One instance's own copy of a block and its children, each device with its threshold offset."""
+    name: str
+    text: str
+    shifts: dict  # device path -> (nfin, delvtrand)
+
+
+def mismatched_copy(cells, top, suffix, draw):
+    """Renamed copies of cell top and every cell below it, suffix appended to each name; draw(path, nfin) gives
+    each device's delvtrand in V. Paths read as in the netlist: xlatch.Ninput_p."""
+    texts, shifts = [], {}
+
+    def copy(name, path):
+        if name not in cells:
+            raise BenchError(f"no .subckt {name} in the bench's netlist and levels")
+        lines = []
+        for line in cells[name]:
+            words = line.split()
+            first = words[0]
+            if first.lower() == ".subckt":
+                lines.append(" ".join([first, f"{words[1]}_{suffix}", *words[2:]]))
+            elif first[0] in "Nn":
+                found = DEVICE.match(line.strip())
+                if not found:
+                    raise BenchError(f"{name}: a device with no nfin: {line.strip()}")
+                device = path + found[1]
+                nfin = fin_count(found[3], device)
+                shift = float(draw(device, nfin))
+                shifts[device] = (nfin, shift)
+                lines.append(f"{line.rstrip()} delvtrand={shift:.6e}")
+            elif first[0] in "Xx":
+                child = instance_cell(line)
+                copy(child, f"{path}{first}.")
+                lines.append(re.sub(rf"(?i)(\s){re.escape(child)}(\s|$)", rf"\g<1>{child}_{suffix}\2", line, count=1))
+            else:
+                lines.append(line)
+        texts.append("\n".join(lines))
+
+    copy(top.lower(), "")
+    return Copy(f"{top}_{suffix}", "\n".join(reversed(texts)) + "\n", shifts)
+
+
+def seeded_draw(seed, sigma_one_fin=SIGMA_ONE_FIN):
+    """delvtrand of each device in turn: normal, sigma_one_fin / sqrt(nfin), from a generator seeded by seed."""
+    generator = np.random.default_rng(seed)
+    return lambda device, nfin: generator.normal(0.0, sigma_one_fin / np.sqrt(nfin))
+
+
+def planted_draw(planted):
+    """No mismatch but the offsets planted by device path (for the known-answer tests)."""
+    return lambda device, nfin: planted.get(device, 0.0)
+
+
+def block_cells(corner):
+    text = corner.netlist.read_text() + "\n" + "\n".join((ROOT / level).read_text() for level in LEVELS)
+    return subcircuits(text)
+
+
+# ---------------------------------------------------------------- parallel flip search
+
+def bisect(decide, count, bracket, resolution):
+    """The input of each of count instances at which its decision turns from False (below) to True (above).
+
+    decide(values) -> one bool an instance; all instances run together, one call a step. Each starts at
+    [-bracket, +bracket]. An instance whose search never met one of the two answers has that end of its
+    bracket checked by one more call; a flip outside the bracket fails the bench. Returns the middle of each
+    last bracket."""
+    low, high = np.full(count, -bracket), np.full(count, bracket)
+    saw_low, saw_high = np.zeros(count, bool), np.zeros(count, bool)
+
+    def step(values):
+        above = np.asarray(decide(values), bool)
+        if above.shape != (count,):
+            raise BenchError(f"a search step gave {above.shape} decisions, not {count}")
+        return above
+
+    while np.max(high - low) > resolution:
+        middle = 0.5 * (low + high)
+        above = step(middle)
+        high, low = np.where(above, middle, high), np.where(above, low, middle)
+        saw_high |= above
+        saw_low |= ~above
+    if not (saw_low.all() and saw_high.all()):
+        # only the unconfirmed end matters; an instance that saw both answers is checked at its own middle
+        values = np.where(~saw_high, bracket, np.where(~saw_low, -bracket, 0.5 * (low + high)))
+        above = step(values)
+        if bad := np.flatnonzero((~saw_high & ~above) | (~saw_low & above)):
+            raise BenchError(f"instance {int(bad[0])} does not flip within +-{bracket * 1e3:g} mV")
+    return 0.5 * (low + high)
+
+
+def decisions(values, vdd, count, what):
+    """True where Q - QB (or OUT - its complement) is high, False where low, from the lines decision_K and
+    complement_K; a latch left less than 0.6 VDD apart fails the bench."""
+    out = []
+    for k in range(count):
+        if f"decision_{k}" not in values or f"complement_{k}" not in values:
+            raise BenchError(f"{what}: the run printed no decision_{k} or complement_{k}")
+        difference = values[f"decision_{k}"] - values[f"complement_{k}"]
+        if abs(difference) < 0.6 * vdd:
+            raise BenchError(f"{what}: instance {k} has not decided ({difference:.3g} V apart)")
+        out.append(difference > 0)
+    return np.array(out)
+
+
+def nodesets(pairs, vdd):
+    """The precharged state as a starting point for the operating point, each node at a fraction of VDD: with
+    it Newton needs a few iterations, without it hundreds (the latches have no clean DC solution)."""
+    words = [f"v({node})={share * vdd:.4f}" for node, share in pairs]
+    return "".join(".nodeset " + " ".join(words[start:start + 8]) + "\n" for start in range(0, len(words), 8))
+
+
+def precharged(outputs, inner):
+    """Nodes of a StrongARM precharged by CLK low, as fractions of VDD: its outputs (named at the level that
+    holds them) and its inner nodes."""
+    return [(f"{outputs}.{node}", 1) for node in ("sb", "rb")] + [(f"{inner}.{node}", 1) for node in ("drain_p", "drain_n")]
+
+
+def clock_source(stop):
+    return f"vclock clock_source 0 pwl(0 0 {CLOCK_AT:.4e} 0 {CLOCK_AT + 10e-12:.4e} {{vdd}} {stop:.4e} {{vdd}})\n"
+
+
+def clock_driver(k, node):
+    """The bench's clock driver (the source through 500 ohm into two inverters), one for each instance."""
+    return slicer.CLOCK_DRIVER.format(name=k, node=node).replace(f"clock_source_{k} ", "clock_source ")
+
+
+class Search:
+    """One deck a step: every instance with its own input; each decision read at the end of a short transient."""
+
+    def __init__(self, corner, folder, kind, cells, body, outputs, nodeset):
+        """cells and body: {instance count: deck text} for all instances and for instance 0 alone."""
+        self.corner, self.folder, self.kind = corner, folder, kind
+        self.cells, self.body, self.outputs, self.nodeset = cells, body, outputs, nodeset
+        self.per_instance = len(nodeset) // len(outputs)
+        self.runs, self.state = 0, None
+
+    def deck(self, name, inputs, count, analysis, state):
+        stop = STOP[self.kind]
+        params = "".join(f".param input_{k}={value:.9f}\n" for k, value in enumerate(inputs))
+        measures = "".join(f".meas tran decision_{k} find v({node}) at={stop - 1e-12:.4e}\n"
+                           f".meas tran complement_{k} find v({other}) at={stop - 1e-12:.4e}\n"
+                           for k, (node, other) in enumerate(self.outputs[:count]))
+        body = (slicer.OPTIONS + self.cells[count] + params + self.body[count] + clock_source(stop)
+                + (measures if analysis == "tran" else "") + nodesets(state, self.corner.vdd)
+                # with .meas lines a batch run does the .tran by itself: a control "run" would do it twice
+                + (f".tran {STEP[self.kind]} {stop:.4e}\n" if analysis == "tran"
+                   else ".control\nop\nprint all\n.endc\n"))
+        return spice.deck(name, self.corner, body, levels=LEVELS)
+
+    def start(self):
+        """Every node of instance 0 at its operating point, copied to every instance as a starting point."""
+        name = f"{self.kind}_start"
+        output = spice.run(self.folder, name, self.deck(name, [0.0], 1, "op", self.nodeset[:self.per_instance]))
+        state = []
+        for node, value in NODE_VALUE.findall(output):
+            if (found := INSTANCE_NODE.match(node.lower())) and np.isfinite(float(value)):
+                share = float(value) / self.corner.vdd
+                if not -0.2 < share < 1.2:
+                    raise BenchError(f"{name}: {node} sits at {float(value):.3g} V, outside the rails")
+                state += [(f"{found[1]}_{k}{found[2]}", share) for k in range(len(self.outputs))]
+        if not state:
+            raise BenchError(f"{name}: the run printed no node voltages")
+        return state
+
+    def __call__(self, inputs):
+        if self.state is None:
+            self.state = self.start()
+        name = f"{self.kind}_{self.runs}"
+        self.runs += 1
+        count = len(self.outputs)
+        output = spice.run(self.folder, name, self.deck(name, inputs, count, "tran", self.state))
+        return decisions(spice.measures(output), self.corner.vdd, count, name)
+
+
+def ctle_search(corner, folder, instances):
+    """CTLE and two slicers an instance, each its own copies; input_k is IN - REF at the CTLE."""
+    lines = ["vdd vdd 0 {vdd}", "ven en 0 {vdd}", f"vref ref_source 0 dc {VREF}"]
+    for k, (ctle, evaluating, resting) in enumerate(instances):
+        lines += [
+            f"rref_{k} ref_source ref_{k} {PAD_OHM}",
+            f"vin_{k} in_source_{k} 0 dc {{{VREF} + input_{k}}}",
+            f"rin_{k} in_source_{k} in_{k} {PAD_OHM}",
+            f"xctle_{k} in_{k} ref_{k} outp_{k} outn_{k} en vdd 0 {ctle.name}",
+            f"xslicer_{k} outp_{k} outn_{k} clk_{k} q_{k} qb_{k} vdd 0 {evaluating.name}",
+            f"xrest_{k} outp_{k} outn_{k} 0 qr_{k} qbr_{k} vdd 0 {resting.name}",
+            f"cq_{k} q_{k} 0 {OUT_LOAD}", f"cqb_{k} qb_{k} 0 {OUT_LOAD}",
+            f"cqr_{k} qr_{k} 0 {OUT_LOAD}", f"cqbr_{k} qbr_{k} 0 {OUT_LOAD}",
+            clock_driver(k, f"clk_{k}"),
+        ]
+    cells = {count: "".join(copy.text for instance in instances[:count] for copy in instance)
+             for count in (1, len(instances))}
+    body = {count: "\n".join(lines[:3 + 11 * count]) + "\n" for count in (1, len(instances))}
+    start = []
+    for k in range(len(instances)):
+        start += precharged(f"xslicer_{k}", f"xslicer_{k}.xlatch") + precharged(f"xrest_{k}", f"xrest_{k}.xlatch")
+        start += [(f"q_{k}", 0), (f"qb_{k}", 1), (f"qr_{k}", 0), (f"qbr_{k}", 1), (f"clk_{k}", 0),
+                  (f"clock_mid_{k}", 1)]
+    return Search(corner, folder, "ctle", cells, body, [(f"q_{k}", f"qb_{k}") for k in range(len(instances))],
+                  start)
+
+
+def cal_search(corner, folder, instances):
+    """cal_cmp an instance, IN through the replica node's resistance; input_k is V_IN - VDD/2."""
+    lines = ["vdd vdd 0 {vdd}", "ven en_source 0 {vdd}"]
+    for k, copy in enumerate(instances):
+        lines += [
+            f"ren_{k} en_source en_{k} {ENABLE_OHM}",
+            f"vin_{k} in_source_{k} 0 dc {{vdd/2 + input_{k}}}",
+            f"rin_{k} in_source_{k} in_{k} {REPLICA_NODE_OHM}",
+            f"xcmp_{k} in_{k} clk_{k} en_{k} out_{k} vdd 0 {copy.name}",
+            f"cout_{k} out_{k} 0 {OUT_LOAD}",
+            clock_driver(k, f"clk_{k}"),
+        ]
+    cells = {count: "".join(copy.text for copy in instances[:count]) for count in (1, len(instances))}
+    body = {count: "\n".join(lines[:2 + 6 * count]) + "\n" for count in (1, len(instances))}
+    start = []
+    for k in range(len(instances)):
+        start += precharged(f"xcmp_{k}", f"xcmp_{k}") + [(f"xcmp_{k}.ref", 0.5), (f"xcmp_{k}.en_b", 0), (f"xcmp_{k}.en_buf", 1), (f"out_{k}", 0),
+                                            (f"xcmp_{k}.outb", 1), (f"clk_{k}", 0), (f"clock_mid_{k}", 1)]
+    return Search(corner, folder, "cal_cmp", cells, body, [(f"out_{k}", f"xcmp_{k}.outb") for k in range(len(instances))],
+                  start)
+
+
+# ---------------------------------------------------------------- the CTLE's DC gain
+
+DC_STEP = 0.005   # V either side of VREF at IN
+
+
+def ctle_dc_gain(corner, folder):
+    """DC gain (OUTP - OUTN)/(IN - REF) of the nominal CTLE, from IN at VREF -+ DC_STEP, both slicers in
+    precharge as its load."""
+    cells = block_cells(corner)
+    ctle = mismatched_copy(cells, "ctle", "nominal", planted_draw({}))
+    body = f"""{ctle.text}vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vref ref_source 0 dc {VREF}
+rref ref_source ref {PAD_OHM}
+vin in_source 0 dc {VREF}
+rin in_source in {PAD_OHM}
+xctle in ref outp outn en vdd 0 {ctle.name}
+xslicer_e outp outn 0 qe qbe vdd 0 slicer
+xslicer_o outp outn 0 qo qbo vdd 0 slicer
+{nodesets(precharged("xslicer_e", "xslicer_e.xlatch") + precharged("xslicer_o", "xslicer_o.xlatch"), corner.vdd)}
+.control
+dc vin {VREF - DC_STEP} {VREF + DC_STEP} {DC_STEP}
+let difference = v(outp) - v(outn)
+let dc_gain = (difference[2] - difference[0]) / {2 * DC_STEP}
+let output_offset = difference[1]
+let common_mode = (v(outp)[1] + v(outn)[1]) / 2
+print dc_gain output_offset common_mode
+.endc
+"""
+    output = spice.run(folder, "ctle_dc_gain", spice.deck("ctle dc gain", corner, body, levels=LEVELS))
+    gain, output_offset, common_mode = spice.need(spice.measures(output), "dc_gain", "output_offset", "common_mode")
+    if not 0.05 < gain < 20:
+        raise BenchError(f"ctle_dc_gain: the CTLE's DC gain reads {gain:.4g}")
+    if not 0.2 * corner.vdd < common_mode < corner.vdd:
+        raise BenchError(f"ctle_dc_gain: the output common mode sits at {common_mode:.3g} V")
+    return gain, output_offset
+
+
+# ---------------------------------------------------------------- statistics
+
+def three_sigma(values):
+    """(|mean| + 3 sigma, mean, sigma) of a sample, sigma with n - 1."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise BenchError("the offsets hold fewer than two values or one that is not a number")
+    mean, sigma = float(values.mean()), float(values.std(ddof=1))
+    return abs(mean) + 3 * sigma, mean, sigma
+
+
+def ctle_slicer_offsets(corner, folder, seeds=SEEDS):
+    """Offset at the slicer input of the nominal instance and of each seed, and the DC gain that refers them."""
+    cells = block_cells(corner)
+    instances = []
+    for seed in (0, *seeds):
+        draw = planted_draw({}) if seed == 0 else seeded_draw(seed)
+        # one generator a seed, drawn in this order: the CTLE, the clocked slicer, the resting slicer
+        instances.append((mismatched_copy(cells, "ctle", f"s{seed}", draw),
+                          mismatched_copy(cells, "slicer", f"s{seed}", draw),
+                          mismatched_copy(cells, "slicer", f"r{seed}", draw)))
+    flips = bisect(ctle_search(corner, folder, instances), len(instances), CTLE_BRACKET, CTLE_RESOLUTION)
+    gain, _ = ctle_dc_gain(corner, folder)
+    return gain * flips[0], gain * flips[1:], gain, instances
+
+
+def cal_cmp_offsets(corner, folder, seeds=SEEDS, planted=None):
+    """Input-referred offset of the nominal cal_cmp and of each seed (or, with planted, of instances with no
+    mismatch but those offsets, one dict an instance)."""
+    cells = block_cells(corner)
+    if planted is None:
+        draws = [planted_draw({})] + [seeded_draw(seed) for seed in seeds]
+    else:
+        draws = [planted_draw(one) for one in planted]
+    instances = [mismatched_copy(cells, "cal_cmp", f"s{k}", draw) for k, draw in enumerate(draws)]
+    flips = bisect(cal_search(corner, folder, instances), len(instances), CAL_BRACKET, CAL_RESOLUTION)
+    return flips, instances
+
+
+# ---------------------------------------------------------------- the model's ODT at the comparator's spread
+
+def odt_at_offsets(corner, folder, offsets):
+    """The DQ pin's ODT (pad at VDD/2) at the code that the RTL holds with the comparator at each offset."""
+    spice.run(folder, "odt_replica", spice.deck("odt replica sweep", corner, odt.replica_deck(corner.vdd)))
+    node = odt.replica_sweep(folder)
+    from . import logic
+    ohms = []
+    for index, offset in enumerate(offsets):
+        held = logic.held_code(node, corner.vdd, folder / f"logic_{index}", offset=offset)
+        name = f"odt_pins_{index}"
+        output = spice.run(folder, name, spice.deck("odt pin arrays", corner, odt.pin_deck(corner.vdd, held.word)))
+        pad, current = odt.parse_pins(output, corner.vdd)["dq"]
+        ohms.append(float(odt.large_signal_ohm([pad], [current], corner.vdd)[0]))
+    return ohms
+
+
+# ---------------------------------------------------------------- bench
+
+def require_cells(corner):
+    text = corner.netlist.read_text().lower()
+    if missing := [name for name in CELLS if f".subckt {name} " not in text]:
+        raise BenchError(f"the bench's netlist holds no {', '.join(missing)}: list it among the bench's cells")
+    if found := spice.foreign_elements(corner.netlist.read_text() + "\n" + (ROOT / LEVELS[0]).read_text()):
+        raise BenchError(f"the blocks hold {len(found)} element(s) that are not transistors, R or C: {found[0]}")
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def measure():
+    corner = Corner.from_environment()
+    folder = corner.folder
+    begin = cpu_seconds()
+    require_cells(corner)
+    print(f"mismatch: delvtrand on every FinFET, normal, sigma = {SIGMA_ONE_FIN * 1e3:g} mV / sqrt(nfin), "
+          f"seeds {SEEDS[0]}..{SEEDS[-1]}")
+
+    nominal, offsets, gain, _ = ctle_slicer_offsets(corner, folder)
+    ctle_3sigma, ctle_mean, ctle_sigma = three_sigma(offsets)
+    print(f"CTLE DC gain {gain:.4f}; offset referred to the slicer input = gain x (IN - REF) at the flip")
+    print("slicer-input offsets (mV): " + " ".join(f"{1e3 * value:.2f}" for value in offsets))
+    ctle_cpu = cpu_seconds() - begin
+
+    cal_flips, _ = cal_cmp_offsets(corner, folder)
+    cal_3sigma, cal_mean, cal_sigma = three_sigma(cal_flips[1:])
+    print("cal_cmp offsets (mV): " + " ".join(f"{1e3 * value:.3f}" for value in cal_flips[1:]))
+    cal_cpu = cpu_seconds() - begin - ctle_cpu
+
+    low, high = odt_at_offsets(corner, folder, [cal_mean - 3 * cal_sigma, cal_mean + 3 * cal_sigma])
+    return {
+        "offset_3sigma_mv": 1e3 * ctle_3sigma,
+        "offset_mean_mv": 1e3 * ctle_mean,
+        "offset_sigma_mv": 1e3 * ctle_sigma,
+        "offset_nominal_mv": 1e3 * nominal,
+        "ctle_dc_gain": gain,
+        "cal_offset_3sigma_mv": 1e3 * cal_3sigma,
+        "cal_offset_mean_mv": 1e3 * cal_mean,
+        "cal_offset_sigma_mv": 1e3 * cal_sigma,
+        "cal_offset_nominal_mv": 1e3 * cal_flips[0],
+        "samples": len(offsets),
+        "odt_at_cal_offset_min_ohm": low,
+        "odt_at_cal_offset_max_ohm": high,
+        "ctle_slicer_cpu_s": ctle_cpu,
+        "cal_cmp_cpu_s": cal_cpu,
+        "offset_cpu_s": cpu_seconds() - begin,
+    }
+
+
+# ---------------------------------------------------------------- cal_cmp at the corner, for the calibration
+
+NOISE_LOW = 1e6      # Hz: slower noise is a drift that a calibration of about 1 us sees as offset
+HOLD_HENRY = 1.0     # holds the integration-phase bias at DC, open at every frequency of the noise run
+
+
+@dataclasses.dataclass(frozen=True)
+class Comparator:
+    offset: float          # V, systematic, input-referred: the flip of V_IN - VDD/2, nominal devices
+    noise: float           # V rms, input-referred, over NOISE_LOW .. bandwidth
+    integration_s: float   # CLK 50 % to the drains' mean at VDD/2
+    bandwidth: float       # Hz, 1 / (2 integration_s)
+
+
+def integration_time(corner, folder, offset):
+    """Time from CLK's 50 % rise to the mean of the StrongARM's drain nodes at VDD/2, nominal devices, IN at
+    the flip: how long the input pair integrates before the latch takes over."""
+    cells = block_cells(corner)
+    search = cal_search(corner, folder, [mismatched_copy(cells, "cal_cmp", "timing", planted_draw({}))])
+    search.kind = "cal_cmp"
+    name = "cal_cmp_timing"
+    stop = STOP["cal_cmp"]
+    state = search.start()
+    body = search.deck(name, [offset], 1, "tran", state).replace(".end\n", "")
+    body += (f".control\nrun\nwrdata {name}.dat v(clk_0) v(xcmp_0.drain_p) v(xcmp_0.drain_n)\n.endc\n.end\n")
+    body = "\n".join(line for line in body.splitlines() if not line.startswith(".meas")) + "\n"
+    spice.run(folder, name, body)
+    table = spice.read_table(folder / f"{name}.dat", ["clk", "drain_p", "drain_n"])
+    slicer.check_range(table, corner.vdd, name)
+    from .eye import crossings
+    clock = crossings(table["time"], table["clk"], corner.vdd / 2, "rise")
+    drains = crossings(table["time"], 0.5 * (table["drain_p"] + table["drain_n"]), corner.vdd / 2, "fall")
+    if len(clock) != 1 or not len(drains):
+        raise BenchError(f"{name}: CLK rose {len(clock)} times and the drains fell {len(drains)} times")
+    later = drains[drains > clock[0]]
+    if not len(later):
+        raise BenchError(f"{name}: the drains did not fall after CLK rose")
+    return float(later[0] - clock[0])
+
+
+def noise_deck(vdd, offset, bandwidth):
+    """cal_cmp at the start of its integration phase, CLK high, drains and latch nodes held at VDD through
+    HOLD_HENRY (so they are free at every frequency of the run); the input-referred density at IN is integrated
+    from NOISE_LOW to the bandwidth."""
+    holds = "\n".join(f"lhold_{node} xcmp.{node} hold {HOLD_HENRY}" for node in ("drain_p", "drain_n", "sb", "rb"))
+    return f"""vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vclk clk 0 {vdd}
+vin in_source 0 dc {vdd / 2 + offset:.6f} ac 1
+rin in_source in {REPLICA_NODE_OHM}
+xcmp in clk en out vdd 0 cal_cmp
+vhold hold 0 {vdd}
+{holds}
+.control
+op
+let tail_v = v(xcmp.tail)
+let ref_v = v(xcmp.ref)
+print tail_v ref_v
+noise v(xcmp.drain_p, xcmp.drain_n) vin dec 20 {NOISE_LOW:.4e} {bandwidth:.4e}
+setplot noise2
+let input_noise = inoise_total
+print input_noise
+.endc
+"""
+
+
+def cal_cmp_block(corner, folder):
+    """Systematic offset and input-referred noise of the cal_cmp cell at the corner, nominal devices.
+
+    Offset: the same flip search as the offset bench, one instance. Noise: ngspice's devices are silent in
+    transient, so a .noise run gives the input-referred density at the start of the integration phase (CLK
+    high, the drains and latch nodes held at VDD at DC only), with the 100 ohm source and the divider's
+    resistors; it is integrated from NOISE_LOW to 1 / (2 t_int), the noise bandwidth of an integration over
+    t_int, the time from CLK's 50 % rise to the drains' mean at VDD/2 in a nominal transient at the flip."""
+    folder.mkdir(parents=True, exist_ok=True)
+    flips, _ = cal_cmp_offsets(corner, folder, planted=[{}])
+    offset = float(flips[0])
+    t_int = integration_time(corner, folder, offset)
+    if not 1e-12 < t_int < STOP["cal_cmp"]:
+        raise BenchError(f"cal_cmp integration time {t_int * 1e12:.3g} ps")
+    bandwidth = 1 / (2 * t_int)
+    output = spice.run(folder, "cal_cmp_noise", spice.deck("cal_cmp noise", corner, noise_deck(corner.vdd, offset,
+                                                                                               bandwidth)))
+    values = spice.measures(output)
+    noise, tail, ref = spice.need(values, "input_noise", "tail_v", "ref_v")
+    if not 0 < tail < corner.vdd / 2:
+        raise BenchError(f"cal_cmp_noise: the tail sits at {tail:.3g} V, not in the integration phase")
+    if not (np.isfinite(noise) and 1e-7 < noise < 0.01):
+        raise BenchError(f"cal_cmp_noise: input noise {noise} V rms")
+    return Comparator(offset, float(noise), t_int, bandwidth)
