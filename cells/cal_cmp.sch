@@ -58,163 +58,203 @@ C {devices/lab_pin.sym} 1040 -30 0 0 {name=l25 lab=div_bottom}
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l26 lab=en_buf}
 C {devices/lab_pin.sym} 1040 30 0 0 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 1040 0 0 0 {name=l28 lab=VSS}
+C {devices/capa.sym} 1440 0 0 0 {name=Cdecouple_in value='1p*cap_scale' m=1}
+T {1p: the StrongARM's kickback charge lands on equal capacitors,} 1460 -10 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1440 -30 0 0 {name=l29 lab=IN}
+C {devices/lab_pin.sym} 1440 30 0 0 {name=l30 lab=VSS}
+T {so both inputs dip alike whatever the resistance behind them (RCAL with the replica: 100 ohm; the divider: 100 ohm x res_scale)} 1460 10 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1740 0 0 0 {name=Cdecouple_ref value='1p*cap_scale' m=1}
+T {1p: matches Cdecouple_in; 0.1 ns with 100 ohm, settled 25 times over between decisions} 1760 -10 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1740 -30 0 0 {name=l31 lab=ref}
+C {devices/lab_pin.sym} 1740 30 0 0 {name=l32 lab=VSS}
 T {StrongARM: sb falls when IN > ref} 0 120 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 0 200 0 0 {name=Ntail model=nmos_lvt nfin=16}
 T {16 fins: a slow discharge, so the input pair integrates long before the latch takes over} 60 190 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 20 170 0 0 {name=l29 lab=tail}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l30 lab=CLK}
-C {devices/lab_pin.sym} 20 230 0 0 {name=l31 lab=VSS}
-C {devices/lab_pin.sym} 20 200 0 0 {name=l32 lab=VSS}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l33 lab=tail}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l34 lab=CLK}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l35 lab=VSS}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l36 lab=VSS}
 C {asap7/nfet.sym} 420 200 0 0 {name=Ninput_p model=nmos_lvt nfin=256}
 T {256 fins: 1.3 mV sigma for the pair (at least 128, review R3)} 480 190 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 440 170 0 0 {name=l33 lab=drain_p}
-C {devices/lab_pin.sym} 400 200 0 0 {name=l34 lab=IN}
-C {devices/lab_pin.sym} 440 230 0 0 {name=l35 lab=tail}
-C {devices/lab_pin.sym} 440 200 0 0 {name=l36 lab=VSS}
+C {devices/lab_pin.sym} 440 170 0 0 {name=l37 lab=drain_p}
+C {devices/lab_pin.sym} 400 200 0 0 {name=l38 lab=IN}
+C {devices/lab_pin.sym} 440 230 0 0 {name=l39 lab=tail}
+C {devices/lab_pin.sym} 440 200 0 0 {name=l40 lab=VSS}
 C {asap7/nfet.sym} 840 200 0 0 {name=Ninput_n model=nmos_lvt nfin=256}
 T {256 fins: matches Ninput_p} 900 190 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 860 170 0 0 {name=l37 lab=drain_n}
-C {devices/lab_pin.sym} 820 200 0 0 {name=l38 lab=ref}
-C {devices/lab_pin.sym} 860 230 0 0 {name=l39 lab=tail}
-C {devices/lab_pin.sym} 860 200 0 0 {name=l40 lab=VSS}
+C {devices/lab_pin.sym} 860 170 0 0 {name=l41 lab=drain_n}
+C {devices/lab_pin.sym} 820 200 0 0 {name=l42 lab=ref}
+C {devices/lab_pin.sym} 860 230 0 0 {name=l43 lab=tail}
+C {devices/lab_pin.sym} 860 200 0 0 {name=l44 lab=VSS}
 C {asap7/nfet.sym} 0 500 0 0 {name=Nlatch_p model=nmos_lvt nfin=64}
 T {64 fins: latch offset reaches the input divided by the pair's gain (at least 32, R3)} 60 490 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 20 470 0 0 {name=l41 lab=sb}
-C {devices/lab_pin.sym} -20 500 0 0 {name=l42 lab=rb}
-C {devices/lab_pin.sym} 20 530 0 0 {name=l43 lab=drain_p}
-C {devices/lab_pin.sym} 20 500 0 0 {name=l44 lab=VSS}
+C {devices/lab_pin.sym} 20 470 0 0 {name=l45 lab=sb}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l46 lab=rb}
+C {devices/lab_pin.sym} 20 530 0 0 {name=l47 lab=drain_p}
+C {devices/lab_pin.sym} 20 500 0 0 {name=l48 lab=VSS}
 C {asap7/nfet.sym} 420 500 0 0 {name=Nlatch_n model=nmos_lvt nfin=64}
 T {64 fins: matches Nlatch_p} 480 490 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 440 470 0 0 {name=l45 lab=rb}
-C {devices/lab_pin.sym} 400 500 0 0 {name=l46 lab=sb}
-C {devices/lab_pin.sym} 440 530 0 0 {name=l47 lab=drain_n}
-C {devices/lab_pin.sym} 440 500 0 0 {name=l48 lab=VSS}
+C {devices/lab_pin.sym} 440 470 0 0 {name=l49 lab=rb}
+C {devices/lab_pin.sym} 400 500 0 0 {name=l50 lab=sb}
+C {devices/lab_pin.sym} 440 530 0 0 {name=l51 lab=drain_n}
+C {devices/lab_pin.sym} 440 500 0 0 {name=l52 lab=VSS}
 C {asap7/pfet.sym} 840 500 0 0 {name=Npull_p model=pmos_lvt nfin=32}
 T {32 fins: restores the losing side} 900 490 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 860 470 0 0 {name=l49 lab=VDD}
-C {devices/lab_pin.sym} 820 500 0 0 {name=l50 lab=rb}
-C {devices/lab_pin.sym} 860 530 0 0 {name=l51 lab=sb}
-C {devices/lab_pin.sym} 860 500 0 0 {name=l52 lab=VDD}
+C {devices/lab_pin.sym} 860 470 0 0 {name=l53 lab=VDD}
+C {devices/lab_pin.sym} 820 500 0 0 {name=l54 lab=rb}
+C {devices/lab_pin.sym} 860 530 0 0 {name=l55 lab=sb}
+C {devices/lab_pin.sym} 860 500 0 0 {name=l56 lab=VDD}
 C {asap7/pfet.sym} 1260 500 0 0 {name=Npull_n model=pmos_lvt nfin=32}
 T {32 fins: matches Npull_p} 1320 490 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1280 470 0 0 {name=l53 lab=VDD}
-C {devices/lab_pin.sym} 1240 500 0 0 {name=l54 lab=sb}
-C {devices/lab_pin.sym} 1280 530 0 0 {name=l55 lab=rb}
-C {devices/lab_pin.sym} 1280 500 0 0 {name=l56 lab=VDD}
+C {devices/lab_pin.sym} 1280 470 0 0 {name=l57 lab=VDD}
+C {devices/lab_pin.sym} 1240 500 0 0 {name=l58 lab=sb}
+C {devices/lab_pin.sym} 1280 530 0 0 {name=l59 lab=rb}
+C {devices/lab_pin.sym} 1280 500 0 0 {name=l60 lab=VDD}
 T {Precharge while CLK is low} 0 700 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 0 800 0 0 {name=Npre_sb model=pmos_lvt nfin=8}
 T {8 fins: sb, rb and the drains back at VDD well within the 2.7 ns that CLK is low} 60 790 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 20 770 0 0 {name=l57 lab=VDD}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l58 lab=CLK}
-C {devices/lab_pin.sym} 20 830 0 0 {name=l59 lab=sb}
-C {devices/lab_pin.sym} 20 800 0 0 {name=l60 lab=VDD}
+C {devices/lab_pin.sym} 20 770 0 0 {name=l61 lab=VDD}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l62 lab=CLK}
+C {devices/lab_pin.sym} 20 830 0 0 {name=l63 lab=sb}
+C {devices/lab_pin.sym} 20 800 0 0 {name=l64 lab=VDD}
 C {asap7/pfet.sym} 420 800 0 0 {name=Npre_rb model=pmos_lvt nfin=8}
 T {8 fins: matches Npre_sb} 480 790 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 440 770 0 0 {name=l61 lab=VDD}
-C {devices/lab_pin.sym} 400 800 0 0 {name=l62 lab=CLK}
-C {devices/lab_pin.sym} 440 830 0 0 {name=l63 lab=rb}
-C {devices/lab_pin.sym} 440 800 0 0 {name=l64 lab=VDD}
+C {devices/lab_pin.sym} 440 770 0 0 {name=l65 lab=VDD}
+C {devices/lab_pin.sym} 400 800 0 0 {name=l66 lab=CLK}
+C {devices/lab_pin.sym} 440 830 0 0 {name=l67 lab=rb}
+C {devices/lab_pin.sym} 440 800 0 0 {name=l68 lab=VDD}
 C {asap7/pfet.sym} 840 800 0 0 {name=Npre_dp model=pmos_lvt nfin=8}
 T {8 fins: matches Npre_sb} 900 790 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 860 770 0 0 {name=l65 lab=VDD}
-C {devices/lab_pin.sym} 820 800 0 0 {name=l66 lab=CLK}
-C {devices/lab_pin.sym} 860 830 0 0 {name=l67 lab=drain_p}
-C {devices/lab_pin.sym} 860 800 0 0 {name=l68 lab=VDD}
+C {devices/lab_pin.sym} 860 770 0 0 {name=l69 lab=VDD}
+C {devices/lab_pin.sym} 820 800 0 0 {name=l70 lab=CLK}
+C {devices/lab_pin.sym} 860 830 0 0 {name=l71 lab=drain_p}
+C {devices/lab_pin.sym} 860 800 0 0 {name=l72 lab=VDD}
 C {asap7/pfet.sym} 1260 800 0 0 {name=Npre_dn model=pmos_lvt nfin=8}
 T {8 fins: matches Npre_sb} 1320 790 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1280 770 0 0 {name=l69 lab=VDD}
-C {devices/lab_pin.sym} 1240 800 0 0 {name=l70 lab=CLK}
-C {devices/lab_pin.sym} 1280 830 0 0 {name=l71 lab=drain_n}
-C {devices/lab_pin.sym} 1280 800 0 0 {name=l72 lab=VDD}
-T {Output latch: two cross-coupled NAND gates on sb and rb, holding OUT while both are precharged high} 0 1000 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 1100 0 0 {name=Nq_set model=pmos_lvt nfin=2}
-T {2 fins: sb and rb see equal loads} 60 1090 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 20 1070 0 0 {name=l73 lab=VDD}
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l74 lab=sb}
-C {devices/lab_pin.sym} 20 1130 0 0 {name=l75 lab=OUT}
-C {devices/lab_pin.sym} 20 1100 0 0 {name=l76 lab=VDD}
-C {asap7/pfet.sym} 420 1100 0 0 {name=Nq_hold_p model=pmos_lvt nfin=2}
+C {devices/lab_pin.sym} 1280 770 0 0 {name=l73 lab=VDD}
+C {devices/lab_pin.sym} 1240 800 0 0 {name=l74 lab=CLK}
+C {devices/lab_pin.sym} 1280 830 0 0 {name=l75 lab=drain_n}
+C {devices/lab_pin.sym} 1280 800 0 0 {name=l76 lab=VDD}
+T {Output: sb and rb each drive one inverter, alike in both states, so the held decision loads neither side;} 0 1000 0 0 0.2 0.2 {}
+T {then two cross-coupled NOR gates hold OUT while both inverters rest low} 0 1030 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 0 1100 0 0 {name=Nset_p model=pmos_lvt nfin=2}
+T {2 fins: sb and rb see the same load whatever OUT holds} 60 1090 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 1070 0 0 {name=l77 lab=VDD}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l78 lab=sb}
+C {devices/lab_pin.sym} 20 1130 0 0 {name=l79 lab=set}
+C {devices/lab_pin.sym} 20 1100 0 0 {name=l80 lab=VDD}
+C {asap7/nfet.sym} 420 1100 0 0 {name=Nset_n model=nmos_lvt nfin=2}
 T {2 fins} 480 1090 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 440 1070 0 0 {name=l77 lab=VDD}
-C {devices/lab_pin.sym} 400 1100 0 0 {name=l78 lab=outb}
-C {devices/lab_pin.sym} 440 1130 0 0 {name=l79 lab=OUT}
-C {devices/lab_pin.sym} 440 1100 0 0 {name=l80 lab=VDD}
-C {asap7/nfet.sym} 840 1100 0 0 {name=Nq_set_n model=nmos_lvt nfin=2}
-T {2 fins} 900 1090 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 860 1070 0 0 {name=l81 lab=OUT}
-C {devices/lab_pin.sym} 820 1100 0 0 {name=l82 lab=sb}
-C {devices/lab_pin.sym} 860 1130 0 0 {name=l83 lab=q_mid}
-C {devices/lab_pin.sym} 860 1100 0 0 {name=l84 lab=VSS}
-C {asap7/nfet.sym} 1260 1100 0 0 {name=Nq_hold_n model=nmos_lvt nfin=2}
+C {devices/lab_pin.sym} 440 1070 0 0 {name=l81 lab=set}
+C {devices/lab_pin.sym} 400 1100 0 0 {name=l82 lab=sb}
+C {devices/lab_pin.sym} 440 1130 0 0 {name=l83 lab=VSS}
+C {devices/lab_pin.sym} 440 1100 0 0 {name=l84 lab=VSS}
+C {asap7/pfet.sym} 840 1100 0 0 {name=Nreset_p model=pmos_lvt nfin=2}
+T {2 fins: as Nset_p} 900 1090 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 860 1070 0 0 {name=l85 lab=VDD}
+C {devices/lab_pin.sym} 820 1100 0 0 {name=l86 lab=rb}
+C {devices/lab_pin.sym} 860 1130 0 0 {name=l87 lab=reset}
+C {devices/lab_pin.sym} 860 1100 0 0 {name=l88 lab=VDD}
+C {asap7/nfet.sym} 1260 1100 0 0 {name=Nreset_n model=nmos_lvt nfin=2}
 T {2 fins} 1320 1090 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1280 1070 0 0 {name=l85 lab=q_mid}
-C {devices/lab_pin.sym} 1240 1100 0 0 {name=l86 lab=outb}
-C {devices/lab_pin.sym} 1280 1130 0 0 {name=l87 lab=VSS}
-C {devices/lab_pin.sym} 1280 1100 0 0 {name=l88 lab=VSS}
-C {asap7/pfet.sym} 0 1300 0 0 {name=Nqb_reset model=pmos_lvt nfin=2}
-T {2 fins: as Nq_set} 60 1290 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 20 1270 0 0 {name=l89 lab=VDD}
-C {devices/lab_pin.sym} -20 1300 0 0 {name=l90 lab=rb}
-C {devices/lab_pin.sym} 20 1330 0 0 {name=l91 lab=outb}
-C {devices/lab_pin.sym} 20 1300 0 0 {name=l92 lab=VDD}
-C {asap7/pfet.sym} 420 1300 0 0 {name=Nqb_hold_p model=pmos_lvt nfin=2}
-T {2 fins} 480 1290 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 440 1270 0 0 {name=l93 lab=VDD}
-C {devices/lab_pin.sym} 400 1300 0 0 {name=l94 lab=OUT}
-C {devices/lab_pin.sym} 440 1330 0 0 {name=l95 lab=outb}
-C {devices/lab_pin.sym} 440 1300 0 0 {name=l96 lab=VDD}
-C {asap7/nfet.sym} 840 1300 0 0 {name=Nqb_reset_n model=nmos_lvt nfin=2}
+C {devices/lab_pin.sym} 1280 1070 0 0 {name=l89 lab=reset}
+C {devices/lab_pin.sym} 1240 1100 0 0 {name=l90 lab=rb}
+C {devices/lab_pin.sym} 1280 1130 0 0 {name=l91 lab=VSS}
+C {devices/lab_pin.sym} 1280 1100 0 0 {name=l92 lab=VSS}
+C {asap7/pfet.sym} 0 1300 0 0 {name=Nq_up_r model=pmos_lvt nfin=4}
+T {4 fins: two in series pull OUT up} 60 1290 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 1270 0 0 {name=l93 lab=VDD}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l94 lab=reset}
+C {devices/lab_pin.sym} 20 1330 0 0 {name=l95 lab=q_up}
+C {devices/lab_pin.sym} 20 1300 0 0 {name=l96 lab=VDD}
+C {asap7/pfet.sym} 420 1300 0 0 {name=Nq_up_h model=pmos_lvt nfin=4}
+T {4 fins} 480 1290 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 440 1270 0 0 {name=l97 lab=q_up}
+C {devices/lab_pin.sym} 400 1300 0 0 {name=l98 lab=outb}
+C {devices/lab_pin.sym} 440 1330 0 0 {name=l99 lab=OUT}
+C {devices/lab_pin.sym} 440 1300 0 0 {name=l100 lab=VDD}
+C {asap7/nfet.sym} 840 1300 0 0 {name=Nq_down_r model=nmos_lvt nfin=2}
 T {2 fins} 900 1290 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 860 1270 0 0 {name=l97 lab=outb}
-C {devices/lab_pin.sym} 820 1300 0 0 {name=l98 lab=rb}
-C {devices/lab_pin.sym} 860 1330 0 0 {name=l99 lab=qb_mid}
-C {devices/lab_pin.sym} 860 1300 0 0 {name=l100 lab=VSS}
-C {asap7/nfet.sym} 1260 1300 0 0 {name=Nqb_hold_n model=nmos_lvt nfin=2}
+C {devices/lab_pin.sym} 860 1270 0 0 {name=l101 lab=OUT}
+C {devices/lab_pin.sym} 820 1300 0 0 {name=l102 lab=reset}
+C {devices/lab_pin.sym} 860 1330 0 0 {name=l103 lab=VSS}
+C {devices/lab_pin.sym} 860 1300 0 0 {name=l104 lab=VSS}
+C {asap7/nfet.sym} 1260 1300 0 0 {name=Nq_down_h model=nmos_lvt nfin=2}
 T {2 fins} 1320 1290 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1280 1270 0 0 {name=l101 lab=qb_mid}
-C {devices/lab_pin.sym} 1240 1300 0 0 {name=l102 lab=OUT}
-C {devices/lab_pin.sym} 1280 1330 0 0 {name=l103 lab=VSS}
-C {devices/lab_pin.sym} 1280 1300 0 0 {name=l104 lab=VSS}
-T {Wire loads} 0 1500 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1600 0 0 {name=Cw1 value='wl*cap_scale' m=1}
-C {devices/lab_pin.sym} 0 1570 0 0 {name=l105 lab=en_b}
-C {devices/lab_pin.sym} 0 1630 0 0 {name=l106 lab=VSS}
-C {devices/capa.sym} 100 1600 0 0 {name=Cw2 value='wl*cap_scale' m=1}
-C {devices/lab_pin.sym} 100 1570 0 0 {name=l107 lab=en_buf}
-C {devices/lab_pin.sym} 100 1630 0 0 {name=l108 lab=VSS}
-C {devices/capa.sym} 200 1600 0 0 {name=Cw3 value='wl*cap_scale' m=1}
-C {devices/lab_pin.sym} 200 1570 0 0 {name=l109 lab=div_top}
-C {devices/lab_pin.sym} 200 1630 0 0 {name=l110 lab=VSS}
-C {devices/capa.sym} 300 1600 0 0 {name=Cw4 value='wl*cap_scale' m=1}
-C {devices/lab_pin.sym} 300 1570 0 0 {name=l111 lab=ref}
-C {devices/lab_pin.sym} 300 1630 0 0 {name=l112 lab=VSS}
-C {devices/capa.sym} 400 1600 0 0 {name=Cw5 value='wl*cap_scale' m=1}
-C {devices/lab_pin.sym} 400 1570 0 0 {name=l113 lab=div_bottom}
-C {devices/lab_pin.sym} 400 1630 0 0 {name=l114 lab=VSS}
-C {devices/capa.sym} 500 1600 0 0 {name=Cw6 value='wl*cap_scale' m=1}
-C {devices/lab_pin.sym} 500 1570 0 0 {name=l115 lab=tail}
-C {devices/lab_pin.sym} 500 1630 0 0 {name=l116 lab=VSS}
-C {devices/capa.sym} 600 1600 0 0 {name=Cw7 value='wl*cap_scale' m=1}
-C {devices/lab_pin.sym} 600 1570 0 0 {name=l117 lab=drain_p}
-C {devices/lab_pin.sym} 600 1630 0 0 {name=l118 lab=VSS}
-C {devices/capa.sym} 700 1600 0 0 {name=Cw8 value='wl*cap_scale' m=1}
-C {devices/lab_pin.sym} 700 1570 0 0 {name=l119 lab=drain_n}
-C {devices/lab_pin.sym} 700 1630 0 0 {name=l120 lab=VSS}
-C {devices/capa.sym} 800 1600 0 0 {name=Cw9 value='wl*cap_scale' m=1}
-C {devices/lab_pin.sym} 800 1570 0 0 {name=l121 lab=sb}
-C {devices/lab_pin.sym} 800 1630 0 0 {name=l122 lab=VSS}
-C {devices/capa.sym} 900 1600 0 0 {name=Cw10 value='wl*cap_scale' m=1}
-C {devices/lab_pin.sym} 900 1570 0 0 {name=l123 lab=rb}
-C {devices/lab_pin.sym} 900 1630 0 0 {name=l124 lab=VSS}
-C {devices/capa.sym} 1000 1600 0 0 {name=Cw11 value='wl*cap_scale' m=1}
-C {devices/lab_pin.sym} 1000 1570 0 0 {name=l125 lab=OUT}
-C {devices/lab_pin.sym} 1000 1630 0 0 {name=l126 lab=VSS}
-C {devices/capa.sym} 1100 1600 0 0 {name=Cw12 value='wl*cap_scale' m=1}
-C {devices/lab_pin.sym} 1100 1570 0 0 {name=l127 lab=outb}
-C {devices/lab_pin.sym} 1100 1630 0 0 {name=l128 lab=VSS}
-C {devices/capa.sym} 1200 1600 0 0 {name=Cw13 value='wl*cap_scale' m=1}
-C {devices/lab_pin.sym} 1200 1570 0 0 {name=l129 lab=q_mid}
-C {devices/lab_pin.sym} 1200 1630 0 0 {name=l130 lab=VSS}
-C {devices/capa.sym} 1300 1600 0 0 {name=Cw14 value='wl*cap_scale' m=1}
-C {devices/lab_pin.sym} 1300 1570 0 0 {name=l131 lab=qb_mid}
-C {devices/lab_pin.sym} 1300 1630 0 0 {name=l132 lab=VSS}
+C {devices/lab_pin.sym} 1280 1270 0 0 {name=l105 lab=OUT}
+C {devices/lab_pin.sym} 1240 1300 0 0 {name=l106 lab=outb}
+C {devices/lab_pin.sym} 1280 1330 0 0 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 1280 1300 0 0 {name=l108 lab=VSS}
+C {asap7/pfet.sym} 0 1500 0 0 {name=Nqb_up_s model=pmos_lvt nfin=4}
+T {4 fins: as Nq_up_r} 60 1490 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 1470 0 0 {name=l109 lab=VDD}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l110 lab=set}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l111 lab=qb_up}
+C {devices/lab_pin.sym} 20 1500 0 0 {name=l112 lab=VDD}
+C {asap7/pfet.sym} 420 1500 0 0 {name=Nqb_up_h model=pmos_lvt nfin=4}
+T {4 fins} 480 1490 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 440 1470 0 0 {name=l113 lab=qb_up}
+C {devices/lab_pin.sym} 400 1500 0 0 {name=l114 lab=OUT}
+C {devices/lab_pin.sym} 440 1530 0 0 {name=l115 lab=outb}
+C {devices/lab_pin.sym} 440 1500 0 0 {name=l116 lab=VDD}
+C {asap7/nfet.sym} 840 1500 0 0 {name=Nqb_down_s model=nmos_lvt nfin=2}
+T {2 fins} 900 1490 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 860 1470 0 0 {name=l117 lab=outb}
+C {devices/lab_pin.sym} 820 1500 0 0 {name=l118 lab=set}
+C {devices/lab_pin.sym} 860 1530 0 0 {name=l119 lab=VSS}
+C {devices/lab_pin.sym} 860 1500 0 0 {name=l120 lab=VSS}
+C {asap7/nfet.sym} 1260 1500 0 0 {name=Nqb_down_h model=nmos_lvt nfin=2}
+T {2 fins} 1320 1490 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1280 1470 0 0 {name=l121 lab=outb}
+C {devices/lab_pin.sym} 1240 1500 0 0 {name=l122 lab=OUT}
+C {devices/lab_pin.sym} 1280 1530 0 0 {name=l123 lab=VSS}
+C {devices/lab_pin.sym} 1280 1500 0 0 {name=l124 lab=VSS}
+T {Wire loads} 0 1700 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1800 0 0 {name=Cw1 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 0 1770 0 0 {name=l125 lab=en_b}
+C {devices/lab_pin.sym} 0 1830 0 0 {name=l126 lab=VSS}
+C {devices/capa.sym} 100 1800 0 0 {name=Cw2 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 100 1770 0 0 {name=l127 lab=en_buf}
+C {devices/lab_pin.sym} 100 1830 0 0 {name=l128 lab=VSS}
+C {devices/capa.sym} 200 1800 0 0 {name=Cw3 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 200 1770 0 0 {name=l129 lab=div_top}
+C {devices/lab_pin.sym} 200 1830 0 0 {name=l130 lab=VSS}
+C {devices/capa.sym} 300 1800 0 0 {name=Cw4 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 300 1770 0 0 {name=l131 lab=ref}
+C {devices/lab_pin.sym} 300 1830 0 0 {name=l132 lab=VSS}
+C {devices/capa.sym} 400 1800 0 0 {name=Cw5 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 400 1770 0 0 {name=l133 lab=div_bottom}
+C {devices/lab_pin.sym} 400 1830 0 0 {name=l134 lab=VSS}
+C {devices/capa.sym} 500 1800 0 0 {name=Cw6 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 500 1770 0 0 {name=l135 lab=tail}
+C {devices/lab_pin.sym} 500 1830 0 0 {name=l136 lab=VSS}
+C {devices/capa.sym} 600 1800 0 0 {name=Cw7 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 600 1770 0 0 {name=l137 lab=drain_p}
+C {devices/lab_pin.sym} 600 1830 0 0 {name=l138 lab=VSS}
+C {devices/capa.sym} 700 1800 0 0 {name=Cw8 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 700 1770 0 0 {name=l139 lab=drain_n}
+C {devices/lab_pin.sym} 700 1830 0 0 {name=l140 lab=VSS}
+C {devices/capa.sym} 800 1800 0 0 {name=Cw9 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 800 1770 0 0 {name=l141 lab=sb}
+C {devices/lab_pin.sym} 800 1830 0 0 {name=l142 lab=VSS}
+C {devices/capa.sym} 900 1800 0 0 {name=Cw10 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 900 1770 0 0 {name=l143 lab=rb}
+C {devices/lab_pin.sym} 900 1830 0 0 {name=l144 lab=VSS}
+C {devices/capa.sym} 1000 1800 0 0 {name=Cw11 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 1000 1770 0 0 {name=l145 lab=set}
+C {devices/lab_pin.sym} 1000 1830 0 0 {name=l146 lab=VSS}
+C {devices/capa.sym} 1100 1800 0 0 {name=Cw12 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 1100 1770 0 0 {name=l147 lab=reset}
+C {devices/lab_pin.sym} 1100 1830 0 0 {name=l148 lab=VSS}
+C {devices/capa.sym} 1200 1800 0 0 {name=Cw13 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 1200 1770 0 0 {name=l149 lab=OUT}
+C {devices/lab_pin.sym} 1200 1830 0 0 {name=l150 lab=VSS}
+C {devices/capa.sym} 1300 1800 0 0 {name=Cw14 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 1300 1770 0 0 {name=l151 lab=outb}
+C {devices/lab_pin.sym} 1300 1830 0 0 {name=l152 lab=VSS}
+C {devices/capa.sym} 1400 1800 0 0 {name=Cw15 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 1400 1770 0 0 {name=l153 lab=q_up}
+C {devices/lab_pin.sym} 1400 1830 0 0 {name=l154 lab=VSS}
+C {devices/capa.sym} 1500 1800 0 0 {name=Cw16 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 1500 1770 0 0 {name=l155 lab=qb_up}
+C {devices/lab_pin.sym} 1500 1830 0 0 {name=l156 lab=VSS}

@@ -577,12 +577,18 @@ def q_function(x):
     return ndtr(-np.asarray(x, float))
 
 
-def ber_curve(offsets, traces, noise, jitter):
+def ber_curve(offsets, traces, noise, jitter, threshold=0.0, signs=None):
     """BER against sampling phase: every signed trace with Gaussian noise of noise V rms, then Gaussian timing
-    jitter of jitter s rms, averaged over the traces. offsets must be a uniform grid."""
+    jitter of jitter s rms, averaged over the traces. offsets must be a uniform grid. threshold is the slicer's
+    decision threshold in V at its input (an input-referred offset); a trace of bit sign s then keeps the margin
+    trace - s * threshold, so signs (one +1 or -1 a trace) are needed with a threshold other than 0."""
     offsets, traces = np.asarray(offsets, float), np.atleast_2d(np.asarray(traces, float))
     if traces.shape[1] != offsets.size or offsets.size < 3:
         raise BenchError("each trace needs one value per offset, three offsets or more")
+    if threshold != 0.0:
+        if signs is None or np.shape(signs) != (traces.shape[0],) or not np.all(np.abs(signs) == 1):
+            raise BenchError("a decision threshold other than 0 needs the sign (+1 or -1) of every trace")
+        traces = traces - np.asarray(signs, float)[:, None] * threshold
     step = offsets[1] - offsets[0]
     if not step > 0 or np.any(np.abs(np.diff(offsets) - step) > 1e-6 * step):
         raise BenchError("the offsets must be a uniform rising grid")

@@ -103,11 +103,14 @@ class Copy:
 def mismatched_copy(cells, top, suffix, draw):
     """Renamed copies of cell top and every cell below it, suffix appended to each name; draw(path, nfin) gives
     each device's delvtrand in V. Paths read as in the netlist: xlatch.Ninput_p."""
-    texts, shifts = [], {}
+    texts, shifts, copied = [], {}, set()
 
     def copy(name, path):
         if name not in cells:
             raise BenchError(f"no .subckt {name} in the bench's netlist and levels")
+        if name in copied:
+            raise BenchError(f"{top} holds {name} twice: one copy a cell can't carry two instances' mismatch")
+        copied.add(name)
         lines = []
         for line in cells[name]:
             words = line.split()
@@ -132,7 +135,7 @@ def mismatched_copy(cells, top, suffix, draw):
         texts.append("\n".join(lines))
 
     copy(top.lower(), "")
-    return Copy(f"{top}_{suffix}", "\n".join(reversed(texts)) + "\n", shifts)
+    return Copy(f"{top}_{suffix}", "\n".join(texts) + "\n", shifts)
 
 
 def seeded_draw(seed, sigma_one_fin=SIGMA_ONE_FIN):
@@ -179,7 +182,7 @@ def bisect(decide, count, bracket, resolution):
         # only the unconfirmed end matters; an instance that saw both answers is checked at its own middle
         values = np.where(~saw_high, bracket, np.where(~saw_low, -bracket, 0.5 * (low + high)))
         above = step(values)
-        if bad := np.flatnonzero((~saw_high & ~above) | (~saw_low & above)):
+        if (bad := np.flatnonzero((~saw_high & ~above) | (~saw_low & above))).size:
             raise BenchError(f"instance {int(bad[0])} does not flip within +-{bracket * 1e3:g} mV")
     return 0.5 * (low + high)
 
@@ -311,7 +314,7 @@ def cal_search(corner, folder, instances):
     body = {count: "\n".join(lines[:2 + 6 * count]) + "\n" for count in (1, len(instances))}
     start = []
     for k in range(len(instances)):
-        start += precharged(f"xcmp_{k}", f"xcmp_{k}") + [(f"xcmp_{k}.ref", 0.5), (f"xcmp_{k}.en_b", 0), (f"xcmp_{k}.en_buf", 1), (f"out_{k}", 0),
+        start += precharged(f"xcmp_{k}", f"xcmp_{k}") + [(f"xcmp_{k}.ref", 0.5), (f"xcmp_{k}.en_b", 0), (f"xcmp_{k}.en_buf", 1), (f"xcmp_{k}.set", 0), (f"xcmp_{k}.reset", 0), (f"out_{k}", 0),
                                             (f"xcmp_{k}.outb", 1), (f"clk_{k}", 0), (f"clock_mid_{k}", 1)]
     return Search(corner, folder, "cal_cmp", cells, body, [(f"out_{k}", f"xcmp_{k}.outb") for k in range(len(instances))],
                   start)

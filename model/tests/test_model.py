@@ -378,3 +378,26 @@ def test_kickback_of_one_sign_only_is_mirrored():
     kickback = model.kickback_templates(table, rest, 0.7, 3 * PS, len(levels))
     assert kickback.template("e", -0.06) == pytest.approx(-kickback.template("e", 0.06))
     assert np.min(kickback.template("e", 0.08)) == pytest.approx(-0.025, abs=1.5e-3)
+
+
+def test_a_threshold_offset_takes_its_margin_from_one_bit_and_gives_it_to_the_other():
+    """Flat traces: ones at +20 mV, zeros at -20 mV (signed: both +20 mV). A threshold of +5 mV leaves the ones
+    15 mV and the zeros 25 mV, so the BER is the mean of Q(15 mV / noise) and Q(25 mV / noise)."""
+    offsets = np.arange(-4, 5) * PS
+    traces = np.full((2, offsets.size), 0.020)
+    signs = np.array([1.0, -1.0])
+    noise = 0.004
+    expected = 0.5 * (model.q_function(0.015 / noise) + model.q_function(0.025 / noise))
+    ber = model.ber_curve(offsets, traces, noise, 0.0, threshold=0.005, signs=signs)
+    assert ber == pytest.approx(np.full(offsets.size, expected), rel=1e-9)
+    assert model.ber_curve(offsets, traces, noise, 0.0, threshold=0.0, signs=signs) == pytest.approx(
+        model.ber_curve(offsets, traces, noise, 0.0))
+
+
+def test_a_threshold_offset_needs_the_signs():
+    offsets = np.arange(-4, 5) * PS
+    traces = np.full((2, offsets.size), 0.020)
+    with pytest.raises(BenchError, match="sign"):
+        model.ber_curve(offsets, traces, 0.004, 0.0, threshold=0.005)
+    with pytest.raises(BenchError, match="sign"):
+        model.ber_curve(offsets, traces, 0.004, 0.0, threshold=0.005, signs=np.array([1.0, 0.5]))
