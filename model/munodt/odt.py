@@ -1,4 +1,5 @@
-"""Termination bench: replica sweep, the calibration RTL on it, the pin arrays at the held code."""
+"""Termination bench: replica sweep, the calibration RTL on it with the cal_cmp cell's offset and noise at the
+corner, the pin arrays at the held code."""
 
 import re
 from pathlib import Path
@@ -220,6 +221,12 @@ def measure():
     # the comparator's systematic offset and noise at this corner are in the code; its mismatch is in the offset bench
     code, details = held_code(corner, corner.folder)
     comparator = details["comparator"]
+    if details["noise_margin_sigma"] >= NOISE_MARGIN:
+        print(f"cal_cmp: every visited replica level lies {details['noise_margin_sigma']:.1f} noise sigma or more from "
+              f"the threshold: the static comparator table is exact")
+    else:
+        print(f"cal_cmp: a visited replica level lies {details['noise_margin_sigma']:.2f} noise sigma from the "
+              f"threshold: each decision carries its own noise, seed {logic.NOISE_SEED}")
     count = (code - 1) // 2
 
     output = spice.run(corner.folder, "odt_pins", spice.deck("odt pin arrays", corner, pin_deck(corner.vdd, code)))

@@ -2,23 +2,28 @@
 
 Mismatch. Each seed draws a threshold offset for every FinFET of the blocks under test, the BSIM-CMG instance
 parameter delvtrand, normal with sigma = 15 mV / sqrt(nfin) (SIGMA_ONE_FIN), from numpy's generator seeded with
-the seed number. With these models delvtrand = +x lowers an NMOS's threshold by x: the device carries the same
-current as with its gate x higher (test_offset plants one and checks the flip moves by that much).
+the seed number, device by device in netlist order. With these models delvtrand = +x lowers an NMOS's threshold
+by x: the device carries the current it would carry with its gate x higher (the unit tests plant one on an input
+device and check that the flip moves by x).
 
 CTLE and slicer. Every seed is one instance in a single deck: the CTLE against VREF 0.50 V, both inputs through
-the pad's 25 ohm, driving the slicer level (StrongARM and SR latch, clocked through the bench's two inverters) and
-the second slicer in precharge, as in the receiver at any instant. The CTLE input differential IN - REF at which
-the clocked slicer's decision flips is bisected, all seeds at once, one run a step. The offset referred to the
-slicer input is that differential times the CTLE's DC gain at the corner (nominal devices, slicers as load):
+the pad's 25 ohm, driving the slicer level (StrongARM and SR latch, clocked through its own copy of the bench's
+two-inverter clock driver) and the second slicer in precharge, as in the receiver at any instant. The CTLE input
+differential IN - REF at which the clocked slicer's decision flips is bisected, all seeds at once, one run a
+step; a decision is Q - QB at 100 ps, which must be 0.6 VDD or more either way. The offset referred to the slicer
+input is that differential times the CTLE's DC gain at the corner (nominal devices, slicers as load):
 offset = G_dc * (V_IN - V_REF) at the flip, positive when IN must sit above REF for Q to go high.
 
-cal_cmp. Every seed is one instance: IN through 100 ohm (RCAL 200 ohm in parallel with the replica at balance,
-so both comparator inputs see the same source resistance), EN high, CLK through the bench's two inverters. The
+cal_cmp. Every seed is one instance: IN through 100 ohm (RCAL 200 ohm in parallel with the replica at balance),
+EN high through 1 kohm, CLK through its own clock driver; a decision is OUT less its complement at 150 ps. The
 offset is V_IN - VDD/2 at the flip, so the reference divider's own error is in it.
 
-Each figure is |mean| + 3 sigma over the seeds (sigma with n - 1). The bench also prints the model's ODT with the
-comparator at its mean -3 sigma and +3 sigma offsets: the replica sweep on transistors, the RTL of the loop in
-Icarus at that offset, and the pin array at the held code, pad at VDD/2, as the odt bench computes them.
+Each figure is |mean| + 3 sigma over the seeds (sigma with n - 1); the nominal instance (no mismatch) is printed
+apart. A least-squares fit of the seeds' offsets on the threshold differences of the matched pairs shows which
+pairs dominate. The bench also prints the model's ODT with the comparator at its mean - 3 sigma offset
+(odt_at_cal_offset_min_ohm) and at its mean + 3 sigma offset (odt_at_cal_offset_max_ohm): the replica sweep on
+transistors, the RTL of the loop in Icarus at that offset (no noise), and the DQ pin array at the held code with
+its pad at VDD/2, as the odt bench computes them. It prints the CPU time of each part.
 """
 
 import dataclasses
@@ -397,6 +402,41 @@ def cal_cmp_offsets(corner, folder, seeds=SEEDS, planted=None):
     return flips, instances
 
 
+# ---------------------------------------------------------------- which devices dominate
+
+CTLE_PAIRS = [("ctle", "Nin", "Nref"), ("ctle", "Ntail_in", "Ntail_ref"),
+              ("slicer", "xlatch.Ninput_p", "xlatch.Ninput_n"), ("slicer", "xlatch.Nlatch_p", "xlatch.Nlatch_n"),
+              ("slicer", "xlatch.Npull_p", "xlatch.Npull_n"), ("slicer", "xlatch.Npre_sb", "xlatch.Npre_rb"),
+              ("slicer", "xlatch.Npre_dp", "xlatch.Npre_dn")]
+CAL_PAIRS = [("cal_cmp", "Ninput_p", "Ninput_n"), ("cal_cmp", "Nlatch_p", "Nlatch_n"), ("cal_cmp", "Npull_p", "Npull_n"),
+             ("cal_cmp", "Npre_sb", "Npre_rb"), ("cal_cmp", "Npre_dp", "Npre_dn"), ("cal_cmp", "Nsw_top", "Nsw_bottom")]
+
+
+def shares(offsets, copies, pairs):
+    """Least-squares fit of the seeds' offsets on each pair's threshold difference (a - b): per pair, the
+    sensitivity and the sigma it brings (sensitivity x the difference's sample sigma), and the fit's R^2.
+    copies: {block: [Copy for each seed]}. An estimate over the seeds, printed to show what dominates."""
+    offsets = np.asarray(offsets, dtype=float)
+    columns = []
+    for block, first, second in pairs:
+        columns.append([copy.shifts[first][1] - copy.shifts[second][1] for copy in copies[block]])
+    regressors = np.column_stack([np.ones(offsets.size)] + [np.asarray(column) for column in columns])
+    if regressors.shape[1] >= offsets.size:
+        raise BenchError("more pairs than seeds: the fit is not determined")
+    fit, *_ = np.linalg.lstsq(regressors, offsets, rcond=None)
+    residual = offsets - regressors @ fit
+    r2 = 1 - float(residual.var() / offsets.var())
+    rows = [(f"{block} {first}/{second}", float(slope), float(abs(slope) * np.std(column, ddof=1)))
+            for (block, first, second), slope, column in zip(pairs, fit[1:], columns)]
+    return sorted(rows, key=lambda row: -row[2]), r2
+
+
+def print_shares(title, rows, r2):
+    print(f"{title} (fit over the seeds, R^2 = {r2:.3f}):")
+    for name, slope, sigma in rows:
+        print(f"  {name:40s} {slope:+.3f} V/V  {1e3 * sigma:.2f} mV sigma")
+
+
 # ---------------------------------------------------------------- the model's ODT at the comparator's spread
 
 def odt_at_offsets(corner, folder, offsets):
@@ -437,15 +477,18 @@ def measure():
     print(f"mismatch: delvtrand on every FinFET, normal, sigma = {SIGMA_ONE_FIN * 1e3:g} mV / sqrt(nfin), "
           f"seeds {SEEDS[0]}..{SEEDS[-1]}")
 
-    nominal, offsets, gain, _ = ctle_slicer_offsets(corner, folder)
+    nominal, offsets, gain, instances = ctle_slicer_offsets(corner, folder)
     ctle_3sigma, ctle_mean, ctle_sigma = three_sigma(offsets)
     print(f"CTLE DC gain {gain:.4f}; offset referred to the slicer input = gain x (IN - REF) at the flip")
     print("slicer-input offsets (mV): " + " ".join(f"{1e3 * value:.2f}" for value in offsets))
+    print_shares("CTLE and slicer, at the slicer input", *shares(
+        offsets, {"ctle": [one[0] for one in instances[1:]], "slicer": [one[1] for one in instances[1:]]}, CTLE_PAIRS))
     ctle_cpu = cpu_seconds() - begin
 
-    cal_flips, _ = cal_cmp_offsets(corner, folder)
+    cal_flips, cal_instances = cal_cmp_offsets(corner, folder)
     cal_3sigma, cal_mean, cal_sigma = three_sigma(cal_flips[1:])
     print("cal_cmp offsets (mV): " + " ".join(f"{1e3 * value:.3f}" for value in cal_flips[1:]))
+    print_shares("cal_cmp, at its input", *shares(cal_flips[1:], {"cal_cmp": cal_instances[1:]}, CAL_PAIRS))
     cal_cpu = cpu_seconds() - begin - ctle_cpu
 
     low, high = odt_at_offsets(corner, folder, [cal_mean - 3 * cal_sigma, cal_mean + 3 * cal_sigma])
@@ -487,7 +530,6 @@ def integration_time(corner, folder, offset):
     the flip: how long the input pair integrates before the latch takes over."""
     cells = block_cells(corner)
     search = cal_search(corner, folder, [mismatched_copy(cells, "cal_cmp", "timing", planted_draw({}))])
-    search.kind = "cal_cmp"
     name = "cal_cmp_timing"
     stop = STOP["cal_cmp"]
     state = search.start()

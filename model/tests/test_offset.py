@@ -163,3 +163,17 @@ def test_a_planted_threshold_on_the_slicer_input_moves_the_ctle_search_by_itself
                           offset.CTLE_RESOLUTION)
     gain, _ = offset.ctle_dc_gain(corner, tmp_path)
     assert gain * (flips[1] - flips[0]) == pytest.approx(-0.010, abs=gain * 1.5 * offset.CTLE_RESOLUTION)
+
+
+def test_shares_recover_known_sensitivities():
+    generator = np.random.default_rng(3)
+    copies = []
+    for _ in range(40):
+        a, b, c, d = generator.normal(0, 0.003, 4)
+        copies.append(offset.Copy("x", "", {"Na": (1, a), "Nb": (1, b), "Nc": (1, c), "Nd": (1, d)}))
+    offsets = [-1.0 * (cp.shifts["Na"][1] - cp.shifts["Nb"][1]) + 0.3 * (cp.shifts["Nc"][1] - cp.shifts["Nd"][1])
+               + 0.001 for cp in copies]
+    rows, r2 = offset.shares(offsets, {"x": copies}, [("x", "Nc", "Nd"), ("x", "Na", "Nb")])
+    assert r2 == pytest.approx(1.0)
+    assert rows[0][0] == "x Na/Nb" and rows[0][1] == pytest.approx(-1.0)
+    assert rows[1][1] == pytest.approx(0.3)
