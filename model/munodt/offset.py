@@ -29,6 +29,7 @@ its pad at VDD/2, as the odt bench computes them. It prints the CPU time of each
 import dataclasses
 import os
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -515,6 +516,7 @@ def measure():
 
 NOISE_LOW = 1e6      # Hz: slower noise is a drift that a calibration of about 1 us sees as offset
 HOLD_HENRY = 1.0     # holds the integration-phase bias at DC, open at every frequency of the noise run
+NOISE_POINTS = 40    # a decade
 
 
 @dataclasses.dataclass(frozen=True)
@@ -552,8 +554,8 @@ def integration_time(corner, folder, offset):
 
 def noise_deck(vdd, offset, bandwidth):
     """cal_cmp at the start of its integration phase, CLK high, drains and latch nodes held at VDD through
-    HOLD_HENRY (so they are free at every frequency of the run); the input-referred density at IN is integrated
-    from NOISE_LOW to the bandwidth."""
+    HOLD_HENRY (so they are free at every frequency of the run), IN through the replica node's 100 ohm. The noise
+    at the drains referred to the source, and the source-to-IN transfer, from NOISE_LOW to the bandwidth."""
     holds = "\n".join(f"lhold_{node} xcmp.{node} hold {HOLD_HENRY}" for node in ("drain_p", "drain_n", "sb", "rb"))
     return f"""vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -568,22 +570,45 @@ op
 let tail_v = v(xcmp.tail)
 let ref_v = v(xcmp.ref)
 print tail_v ref_v
-noise v(xcmp.drain_p, xcmp.drain_n) vin dec 20 {NOISE_LOW:.4e} {bandwidth:.4e}
-setplot noise2
-let input_noise = inoise_total
-print input_noise
+noise v(xcmp.drain_p, xcmp.drain_n) vin dec {NOISE_POINTS} {NOISE_LOW:.4e} {bandwidth:.4e}
+setplot noise1
+wrdata cal_cmp_noise.dat inoise_spectrum
+ac dec {NOISE_POINTS} {NOISE_LOW:.4e} {bandwidth:.4e}
+let transfer = mag(v(in))
+wrdata cal_cmp_transfer.dat transfer
 .endc
 """
+
+
+def pin_noise(folder):
+    """rms noise referred to the IN pin: the density referred to the source times |source to IN| (interpolated on
+    a log frequency axis), integrated over the noise run's frequencies (trapezoids on its log-spaced points)."""
+    noise = np.loadtxt(Path(folder) / "cal_cmp_noise.dat", ndmin=2)
+    transfer = np.loadtxt(Path(folder) / "cal_cmp_transfer.dat", ndmin=2)
+    if noise.shape[1] != 2 or transfer.shape[1] != 2 or min(noise.shape[0], transfer.shape[0]) < 3:
+        raise BenchError(f"the noise run wrote {noise.shape} and {transfer.shape} tables, not frequency and value")
+    frequency = noise[:, 0]
+    if np.any(np.diff(frequency) <= 0) or np.any(np.diff(transfer[:, 0]) <= 0):
+        raise BenchError("the noise or transfer run has unordered frequencies")
+    if frequency[0] < transfer[0, 0] * (1 - 1e-9) or frequency[-1] > transfer[-1, 0] * (1 + 1e-9):
+        raise BenchError("the transfer run does not cover the noise run's frequencies")
+    gain = np.interp(np.log(frequency), np.log(transfer[:, 0]), transfer[:, 1])
+    density = (noise[:, 1] * gain) ** 2
+    if not np.all(np.isfinite(density)):
+        raise BenchError("the noise density holds a value that is not a number")
+    return float(np.sqrt(np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(frequency))))
 
 
 def cal_cmp_block(corner, folder):
     """Systematic offset and input-referred noise of the cal_cmp cell at the corner, nominal devices.
 
     Offset: the same flip search as the offset bench, one instance. Noise: ngspice's devices are silent in
-    transient, so a .noise run gives the input-referred density at the start of the integration phase (CLK
-    high, the drains and latch nodes held at VDD at DC only), with the 100 ohm source and the divider's
-    resistors; it is integrated from NOISE_LOW to 1 / (2 t_int), the noise bandwidth of an integration over
-    t_int, the time from CLK's 50 % rise to the drains' mean at VDD/2 in a nominal transient at the flip."""
+    transient, so a .noise run gives the noise at the drains at the start of the integration phase (CLK high, the
+    drains and latch nodes held at VDD at DC only), from the devices, the 100 ohm source and the divider's
+    resistors. It is referred to the IN pin (behind its 1 pF: the density referred to the source times the
+    source-to-pin transfer from an .ac run) and integrated from NOISE_LOW to 1 / (2 t_int), the noise
+    bandwidth of an integration over t_int, the time from CLK's 50 % rise to the drains' mean at VDD/2 in a
+    nominal transient at the flip."""
     folder.mkdir(parents=True, exist_ok=True)
     flips, _ = cal_cmp_offsets(corner, folder, planted=[{}])
     offset = float(flips[0])
@@ -593,8 +618,8 @@ def cal_cmp_block(corner, folder):
     bandwidth = 1 / (2 * t_int)
     output = spice.run(folder, "cal_cmp_noise", spice.deck("cal_cmp noise", corner, noise_deck(corner.vdd, offset,
                                                                                                bandwidth)))
-    values = spice.measures(output)
-    noise, tail, ref = spice.need(values, "input_noise", "tail_v", "ref_v")
+    tail, ref = spice.need(spice.measures(output), "tail_v", "ref_v")
+    noise = pin_noise(folder)
     if not 0 < tail < corner.vdd / 2:
         raise BenchError(f"cal_cmp_noise: the tail sits at {tail:.3g} V, not in the integration phase")
     if not (np.isfinite(noise) and 1e-7 < noise < 0.01):

@@ -177,3 +177,16 @@ def test_shares_recover_known_sensitivities():
     assert r2 == pytest.approx(1.0)
     assert rows[0][0] == "x Na/Nb" and rows[0][1] == pytest.approx(-1.0)
     assert rows[1][1] == pytest.approx(0.3)
+
+
+def test_pin_noise_integrates_the_density_times_the_transfer(tmp_path):
+    """A flat 10 nV/rtHz at the source through a flat transfer of one half, 1 MHz to 10 GHz: 5 nV/rtHz over
+    10 GHz less 1 MHz."""
+    frequency = np.logspace(6, 10, 161)
+    np.savetxt(tmp_path / "cal_cmp_noise.dat", np.column_stack([frequency, np.full(161, 10e-9)]))
+    ac = np.logspace(6, 10.02, 170)
+    np.savetxt(tmp_path / "cal_cmp_transfer.dat", np.column_stack([ac, np.full(170, 0.5)]))
+    assert offset.pin_noise(tmp_path) == pytest.approx(5e-9 * np.sqrt(1e10 - 1e6), rel=1e-9)
+    np.savetxt(tmp_path / "cal_cmp_transfer.dat", np.column_stack([ac[10:], np.full(160, 0.5)]))
+    with pytest.raises(BenchError, match="cover"):
+        offset.pin_noise(tmp_path)
