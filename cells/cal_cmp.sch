@@ -14,12 +14,12 @@ C {devices/iopin.sym} -200 -240 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -200 -200 0 0 {name=p6 lab=VSS}
 T {Switched VDD/2 divider: 100 ohm seen from the comparator, as the replica node with RCAL} 0 -200 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 0 -100 0 0 {name=Nen_p model=pmos_lvt nfin=8}
-T {8 fins: the switch gates follow EN within 0.2 ns, and the} 60 -110 0 0 0.15 0.15 {}
+T {8 fins: the switch gates follow EN within 0.4 ns, and the} 60 -110 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 lab=EN}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l3 lab=en_b}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l4 lab=VDD}
-T {comparator's kickback through the switches' overlap moves them by a few mV only, whatever drives EN} 60 -90 0 0 0.15 0.15 {}
+T {comparator's kickback through the switches' overlap moves them by under 0.1 mV, whatever drives EN} 60 -90 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 420 -100 0 0 {name=Nen_n model=nmos_lvt nfin=4}
 T {4 fins: as Nen_p} 480 -110 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 440 -130 0 0 {name=l5 lab=en_b}
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 1240 -100 0 0 {name=l14 lab=en_b}
 C {devices/lab_pin.sym} 1280 -70 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 1280 -100 0 0 {name=l16 lab=VSS}
 C {asap7/pfet.sym} 0 0 0 0 {name=Nsw_top model=pmos_lvt nfin=1408}
-T {1408 fins: 5 ohm on, as Nsw_bottom, so the divider centres on VDD/2} 60 -10 0 0 0.15 0.15 {}
+T {1408 fins: 5 ohm on, as Nsw_bottom, so the divider centres on VDD/2 (0.07 mV off at tt, 0.11 at ss_cold, 0.33 at ff_cold)} 60 -10 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l18 lab=en_b}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l19 lab=div_top}
@@ -62,14 +62,14 @@ C {devices/capa.sym} 1440 0 0 0 {name=Cdecouple_in value='1p*cap_scale' m=1}
 T {1p: the StrongARM's kickback charge lands on equal capacitors,} 1460 -10 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1440 -30 0 0 {name=l29 lab=IN}
 C {devices/lab_pin.sym} 1440 30 0 0 {name=l30 lab=VSS}
-T {so both inputs dip alike whatever the resistance behind them (RCAL with the replica: 100 ohm; the divider: 100 ohm x res_scale)} 1460 10 0 0 0.15 0.15 {}
+T {so both inputs dip alike (2.6 mV at tt) whatever the resistance behind them (RCAL with the replica: 100 ohm; the divider: 100 ohm x res_scale)} 1460 10 0 0 0.15 0.15 {}
 C {devices/capa.sym} 1740 0 0 0 {name=Cdecouple_ref value='1p*cap_scale' m=1}
-T {1p: matches Cdecouple_in; 0.1 ns with 100 ohm, settled 25 times over between decisions} 1760 -10 0 0 0.15 0.15 {}
+T {1p: matches Cdecouple_in; 0.1 ns with 100 ohm, 26 of them from a count change to the next CLK rise} 1760 -10 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1740 -30 0 0 {name=l31 lab=ref}
 C {devices/lab_pin.sym} 1740 30 0 0 {name=l32 lab=VSS}
 T {StrongARM: sb falls when IN > ref} 0 120 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 0 200 0 0 {name=Ntail model=nmos_lvt nfin=16}
-T {16 fins: a slow discharge, so the input pair integrates long before the latch takes over} 60 190 0 0 0.15 0.15 {}
+T {16 fins: the drains take 15 ps to reach VDD/2 (tt); the pair's gain over that time holds the latch pairs to 0.13 and 0.08 V/V at the input} 60 190 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l33 lab=tail}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l34 lab=CLK}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l35 lab=VSS}
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 820 200 0 0 {name=l42 lab=ref}
 C {devices/lab_pin.sym} 860 230 0 0 {name=l43 lab=tail}
 C {devices/lab_pin.sym} 860 200 0 0 {name=l44 lab=VSS}
 C {asap7/nfet.sym} 0 500 0 0 {name=Nlatch_p model=nmos_lvt nfin=64}
-T {64 fins: latch offset reaches the input divided by the pair's gain (at least 32, R3)} 60 490 0 0 0.15 0.15 {}
+T {64 fins: reaches the input at 0.13 V/V, 0.4 mV sigma (at least 32, R3)} 60 490 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l45 lab=sb}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l46 lab=rb}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l47 lab=drain_p}
@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} 400 500 0 0 {name=l50 lab=sb}
 C {devices/lab_pin.sym} 440 530 0 0 {name=l51 lab=drain_n}
 C {devices/lab_pin.sym} 440 500 0 0 {name=l52 lab=VSS}
 C {asap7/pfet.sym} 840 500 0 0 {name=Npull_p model=pmos_lvt nfin=32}
-T {32 fins: restores the losing side} 900 490 0 0 0.15 0.15 {}
+T {32 fins: restores the losing side; 0.08 V/V at the input, 0.3 mV sigma} 900 490 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 860 470 0 0 {name=l53 lab=VDD}
 C {devices/lab_pin.sym} 820 500 0 0 {name=l54 lab=rb}
 C {devices/lab_pin.sym} 860 530 0 0 {name=l55 lab=sb}
