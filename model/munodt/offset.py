@@ -457,6 +457,31 @@ def odt_at_offsets(corner, folder, offsets):
 
 # ---------------------------------------------------------------- bench
 
+def histogram_plot(path, corner, ctle, cal):
+    """The two offset distributions over the seeds, each with its |mean| + 3 sigma and limit."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3))
+    for axis, values, limit, title in ((axes[0], ctle, 20.0, "CTLE and slicer, at the slicer input"),
+                                       (axes[1], cal, 8.0, "cal_cmp, at its input")):
+        values = 1e3 * np.asarray(values)
+        total, mean, sigma = three_sigma(values)
+        axis.hist(values, bins=16, color="0.6")
+        for edge in (mean - 3 * sigma, mean + 3 * sigma):
+            axis.axvline(edge, color="k", linestyle="--", linewidth=0.8)
+        axis.axvline(limit, color="r", linewidth=0.8)
+        axis.axvline(-limit, color="r", linewidth=0.8)
+        axis.set_title(f"{title}\n|mean| + 3 sigma = {total:.2f} mV (limit {limit:g})", fontsize=8)
+        axis.set_xlabel("offset (mV)", fontsize=8)
+        axis.tick_params(labelsize=7)
+    axes[0].set_ylabel(f"seeds of {len(ctle)}", fontsize=8)
+    figure.suptitle(f"Offset bench at {corner}, schematic, seeds {SEEDS[0]}..{SEEDS[-1]}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
 def require_cells(corner):
     text = corner.netlist.read_text().lower()
     if missing := [name for name in CELLS if f".subckt {name} " not in text]:
@@ -492,6 +517,7 @@ def measure():
     print_shares("cal_cmp, at its input", *shares(cal_flips[1:], {"cal_cmp": cal_instances[1:]}, CAL_PAIRS))
     cal_cpu = cpu_seconds() - begin - ctle_cpu
 
+    histogram_plot(folder / "offset.png", corner.name, offsets, cal_flips[1:])
     low, high = odt_at_offsets(corner, folder, [cal_mean - 3 * cal_sigma, cal_mean + 3 * cal_sigma])
     return {
         "offset_3sigma_mv": 1e3 * ctle_3sigma,
