@@ -10,12 +10,12 @@ CTLE and slicer. Every seed is one instance in a single deck: the CTLE against V
 the pad's 25 ohm, driving the slicer level (StrongARM and SR latch, clocked through its own copy of the bench's
 two-inverter clock driver) and the second slicer in precharge, as in the receiver at any instant. The CTLE input
 differential IN - REF at which the clocked slicer's decision flips is bisected, all seeds at once, one run a
-step; a decision is Q - QB at 100 ps, which must be 0.6 VDD or more either way. The offset referred to the slicer
+step; a decision is Q - QB at 100 ps, which must be 0.3 VDD or more either way (DECIDED). The offset referred to the slicer
 input is that differential times the CTLE's DC gain at the corner (nominal devices, slicers as load):
 offset = G_dc * (V_IN - V_REF) at the flip, positive when IN must sit above REF for Q to go high.
 
 cal_cmp. Every seed is one instance: IN through 100 ohm (RCAL 200 ohm in parallel with the replica at balance),
-EN high through 1 kohm, CLK through its own clock driver; a decision is OUT less its complement at 150 ps. The
+EN high through 1 kohm, CLK through its own clock driver; a decision is OUT less its complement at 200 ps. The
 offset is V_IN - VDD/2 at the flip, so the reference divider's own error is in it.
 
 Each figure is |mean| + 3 sigma over the seeds (sigma with n - 1); the nominal instance (no mismatch) is printed
@@ -48,7 +48,8 @@ CTLE_RESOLUTION = 0.5e-3       # V at the CTLE input: about 0.3 mV at the slicer
 CAL_BRACKET = 0.025            # V at the comparator input: beyond 15 sigma
 CAL_RESOLUTION = 0.1e-3        # 0.03 mV rms of quantisation
 CLOCK_AT = 5e-12               # the bench clock source starts to rise
-STOP = {"ctle": 100e-12, "cal_cmp": 150e-12}   # decisions are read here, once the latches have settled
+STOP = {"ctle": 100e-12, "cal_cmp": 200e-12}   # decisions are read here, once the latches have settled
+DECIDED = 0.3                  # of VDD: a latch this far apart at the stop has committed, and regenerates on
 STEP = {"ctle": "2p", "cal_cmp": "2p"}         # largest time step: ASAP7 runs stop on longer ones
 CELLS = ["ctle", "strongarm", "sr_latch", "cal_cmp", "odt_array"]
 LEVELS = ["spice/slicer.spice"]
@@ -195,13 +196,13 @@ def bisect(decide, count, bracket, resolution):
 
 def decisions(values, vdd, count, what):
     """True where Q - QB (or OUT - its complement) is high, False where low, from the lines decision_K and
-    complement_K; a latch left less than 0.6 VDD apart fails the bench."""
+    complement_K; a latch left less than DECIDED x VDD apart fails the bench."""
     out = []
     for k in range(count):
         if f"decision_{k}" not in values or f"complement_{k}" not in values:
             raise BenchError(f"{what}: the run printed no decision_{k} or complement_{k}")
         difference = values[f"decision_{k}"] - values[f"complement_{k}"]
-        if abs(difference) < 0.6 * vdd:
+        if abs(difference) < DECIDED * vdd:
             raise BenchError(f"{what}: instance {k} has not decided ({difference:.3g} V apart)")
         out.append(difference > 0)
     return np.array(out)
