@@ -136,9 +136,10 @@ def kit_corner(folder):
     return Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 0.7, header, netlist, folder)
 
 
-def test_a_planted_threshold_on_an_input_device_moves_the_cal_cmp_flip_by_itself(tmp_path):
+def test_a_planted_threshold_on_an_input_device_moves_the_cal_cmp_flip_by_itself(tmp_path, monkeypatch):
     """delvtrand = +5 mV on Ninput_p acts as IN raised by 5 mV, so IN flips 5 mV lower; on Ninput_n, 5 mV
-    higher. No other device is shifted."""
+    higher. No other device is shifted. A finer search than the bench's, to hold the answer tighter."""
+    monkeypatch.setattr(offset, "CAL_RESOLUTION", 0.05e-3)
     corner = kit_corner(tmp_path)
     flips, instances = offset.cal_cmp_offsets(corner, tmp_path, planted=[{}, {"Ninput_p": 0.005},
                                                                           {"Ninput_n": 0.005}])
@@ -148,9 +149,10 @@ def test_a_planted_threshold_on_an_input_device_moves_the_cal_cmp_flip_by_itself
     assert flips[2] - flips[0] == pytest.approx(0.005, abs=1.5 * resolution)
 
 
-def test_a_planted_threshold_on_the_slicer_input_moves_the_ctle_search_by_itself(tmp_path):
+def test_a_planted_threshold_on_the_slicer_input_moves_the_ctle_search_by_itself(tmp_path, monkeypatch):
     """delvtrand = +10 mV on the clocked slicer's Ninput_p: the slicer flips 10 mV lower at its input, which the
-    search finds at the CTLE input and the DC gain refers back."""
+    search finds at the CTLE input and the DC gain refers back. A finer search than the bench's."""
+    monkeypatch.setattr(offset, "CTLE_RESOLUTION", 0.25e-3)
     corner = kit_corner(tmp_path)
     cells = offset.block_cells(corner)
     instances = []
