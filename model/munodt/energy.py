@@ -1,0 +1,144 @@
+"""Energy per bit by block: the current that each block draws from the IP's VDD, from its own devices.
+
+Every DC path from VDD runs through a device or resistor with a terminal on VDD, and over a run the capacitors'
+currents average out, so a block's supply current is the sum, over its devices that touch VDD, of the current
+into that terminal: the channel current `ids` of a transistor (into the drain; minus it at the source) and the
+current `i` of a resistor (from its first node to its second). The blocks are the receiver level's instances;
+the sum of all of them is checked against the supply's own current.
+"""
+
+import re
+
+import numpy as np
+
+from .corner import BenchError
+
+# the receiver level's instances, grouped as the datasheet reports them
+BLOCKS = {
+    "xodt_dq": "ODT, DQ", "xodt_t": "ODT, DQS_T", "xodt_c": "ODT, DQS_C",
+    "xctle": "CTLE", "xslicer_e": "slicers", "xslicer_o": "slicers",
+    "xstrobe": "strobe path", "xdemux": "demux",
+    "xreplica": "replica and comparator", "xcal": "replica and comparator",
+}
+TOP_BLOCK = "receiver level"
+
+
+def statements(text):
+    """The deck's lines, lower case, continuation lines joined, comments and blank lines dropped."""
+    joined = []
+    for line in text.lower().splitlines():
+        line = line.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and joined:
+            joined[-1] += " " + line.lstrip()[1:]
+        else:
+            joined.append(line.strip())
+    return joined
+
+
+def subcircuits(text):
+    """{name: (ports, body lines)} of every .subckt in text."""
+    found, current = {}, None
+    for line in statements(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word]
+            current = found.setdefault(words[1], (ports, []))
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            current[1].append(line)
+    return found
+
+
+def nodes_and_name(words):
+    """An X line's nodes and subcircuit name: the last word before the parameters is the name."""
+    plain = [word for word in words[1:] if "=" not in word]
+    return plain[:-1], plain[-1]
+
+
+def supply_branches(text, top="munodt_rx", path="xrx", supply="vdd"):
+    """(vector, sign, block) for each device of the top instance with a terminal on its supply port."""
+    cells = subcircuits(text)
+    if top not in cells:
+        raise BenchError(f"no .subckt {top} in the receiver's netlist")
+    ports, _ = cells[top]
+    if supply not in ports:
+        raise BenchError(f"{top} has no port {supply}")
+    branches = []
+
+    def walk(name, where, nets, block):
+        _, body = cells[name]
+        for line in body:
+            words = line.split()
+            kind = words[0][0]
+            if kind == "n":
+                drain, source = nets.get(words[1]), nets.get(words[3])
+                vector = f"@n.{where}.{words[0]}[ids]"
+                if drain == "SUPPLY":
+                    branches.append((vector, 1.0, block or TOP_BLOCK))
+                elif source == "SUPPLY":
+                    branches.append((vector, -1.0, block or TOP_BLOCK))
+            elif kind == "r":
+                first, second = nets.get(words[1]), nets.get(words[2])
+                vector = f"@r.{where}.{words[0]}[i]"
+                if first == "SUPPLY" and second != "SUPPLY":
+                    branches.append((vector, 1.0, block or TOP_BLOCK))
+                elif second == "SUPPLY" and first != "SUPPLY":
+                    branches.append((vector, -1.0, block or TOP_BLOCK))
+            elif kind == "x":
+                nodes, child = nodes_and_name(words)
+                if child not in cells:
+                    raise BenchError(f"{where}.{words[0]} instantiates {child}, which has no .subckt")
+                child_ports, _ = cells[child]
+                if len(child_ports) != len(nodes):
+                    raise BenchError(f"{where}.{words[0]} gives {len(nodes)} nodes to {child}'s {len(child_ports)}")
+                inner = {port: nets.get(node, f"{where}.{node}") for port, node in zip(child_ports, nodes)}
+                walk(child, f"{where}.{words[0]}", inner, block or BLOCKS.get(words[0], words[0]))
+
+    walk(top, path, {port: ("SUPPLY" if port == supply else f"{path}.{port}") for port in ports}, None)
+    if not branches:
+        raise BenchError(f"no device of {top} touches {supply}")
+    return branches
+
+
+def split(time, columns, branches, supply, start, stop, bits):
+    """Energy per bit (J) by block between start and stop, and the supply's own, from the saved currents.
+
+    columns maps each branch's vector to its samples; the supply's current is drawn current (positive)."""
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 2:
+        raise BenchError("the energy window holds fewer than two time points")
+
+    def energy(current):
+        return supply * np.trapezoid(current[window], time[window]) / bits
+
+    by_block = {}
+    for vector, sign, block in branches:
+        if vector not in columns:
+            raise BenchError(f"the run saved no {vector}")
+        by_block[block] = by_block.get(block, 0.0) + energy(sign * columns[vector])
+    return by_block
+
+
+def save_names(branches):
+    """The .save vectors for the branches."""
+    return sorted({vector for vector, _, _ in branches})
+
+
+def table_names(branches):
+    """Column names for the saved vectors as the lane's table reads them."""
+    return [re.sub(r"\W+", "_", vector).strip("_") for vector in save_names(branches)]
+
+
+def control_lines(branches, file="blocks.txt"):
+    """ngspice .control lines that sum each block's drawn current into one vector and write them to file, and
+    the blocks in the order of its columns. The branches' vectors must be saved."""
+    blocks = sorted({block for _, _, block in branches})
+    names = {block: "blk_" + re.sub(r"\W+", "_", block.lower()).strip("_") for block in blocks}
+    lines = [f"let {name} = 0 * time" for name in names.values()]
+    for vector, sign, block in branches:
+        lines.append(f"let {names[block]} = {names[block]} {'+' if sign > 0 else '-'} {vector}")
+    lines.append(f"wrdata {file} " + " ".join(names.values()))
+    return blocks, lines
