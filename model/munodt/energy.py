@@ -18,7 +18,7 @@ BLOCKS = {
     "xodt_dq": "ODT, DQ", "xodt_t": "ODT, DQS_T", "xodt_c": "ODT, DQS_C",
     "xctle": "CTLE", "xslicer_e": "slicers", "xslicer_o": "slicers",
     "xstrobe": "strobe path", "xdemux": "demux",
-    "xreplica": "replica and comparator", "xcal": "replica and comparator",
+    "xreplica": "replica and comparator", "xcal_cmp": "replica and comparator",
 }
 TOP_BLOCK = "receiver level"
 
