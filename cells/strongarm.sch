@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 860 -70 0 0 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 860 -100 0 0 {name=l12 lab=VSS}
 T {Cross-coupled latch} 0 100 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 0 200 0 0 {name=Nlatch_p model=nmos_lvt nfin=40}
-T {40 fins: its Vt error reaches the input at 0.7 mV/mV, so 1.7 mV sigma} 60 190 0 0 0.15 0.15 {}
+T {40 fins: its Vt error reaches the input at 0.8 to 1.0 mV/mV (offset bench fit), 3.1 mV sigma a pair at tt, the largest part of the slicer offset} 60 190 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l13 lab=SB}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l14 lab=RB}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l15 lab=drain_p}
