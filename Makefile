@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 SIGNOFF := signoff/munodt.toml
 
-.PHONY: all netlists lane test pytest signoff venv clean
+.PHONY: all netlists lane lane-cost test pytest signoff venv clean
 
 all: netlists
 
@@ -37,6 +37,11 @@ lane: netlists venv
 	  || { echo "the lane did not run to its figures: see $(LANE_RUN)/spec/lane/tt/command.log"; exit 1; }
 	@cat $(LANE_RUN)/spec/table.md
 	cp $(LANE_RUN)/spec/lane/tt/eye.png docs/plots/eye_tt.png
+
+# The lane's cost at its reference and chosen settings side by side at tt and ff_cold (design review V5),
+# with the comparison of their answers; results in build/lane_cost. Fails when a criterion is missed.
+lane-cost: netlists venv
+	PYTHONPATH=model $(PYTHON) -m munodt.lane_cost
 
 pytest: venv
 	PYTHONPATH=model $(PYTHON) -m pytest model/tests -q

@@ -53,4 +53,4 @@ Rreset reset_source reset 1k
 Xrx dq dqs_t dqs_c vref rcal vdd 0
 + c0 c1 c2 c3 c4 c5 c6 replica_off replica_off replica_off replica_off replica_off replica_off
 + enable replica_off enable enable reset
-+ d0 d1 d2 d3 d4 d5 d6 d7 rx_clk munodt_rx wl={wl_lane}
++ d0 d1 d2 d3 d4 d5 d6 d7 rx_clk munodt_rx wl={wl_lane} wl_path={wl_path_lane}

@@ -2,7 +2,9 @@
 .subckt munodt_rx DQ DQS_T DQS_C VREF RCAL VDD VSS
 + C0 C1 C2 C3 C4 C5 C6 R1 R2 R3 R4 R5 R6
 + ODT_EN REP_EN CTLE_EN GATE RST
-+ D0 D1 D2 D3 D4 D5 D6 D7 RX_CLK wl=0.15f
++ D0 D1 D2 D3 D4 D5 D6 D7 RX_CLK wl=0.15f wl_path={wl}
+* wl: the wire load on every net of every block. wl_path: the wire load on the CTLE, the two slicers and
+* the strobe path alone, the nets that set the sampling instant and the eye; the lane_wire2x bench doubles it.
 
 * terminations on the held code
 Xodt_dq DQ VDD VSS ODT_EN C0 C1 C2 C3 C4 C5 C6 odt_array u=4 wl={wl}
@@ -13,12 +15,12 @@ Xodt_c DQS_C VDD VSS ODT_EN C0 C1 C2 C3 C4 C5 C6 odt_array u=4 wl={wl}
 Xreplica RCAL VDD VSS REP_EN VSS R1 R2 R3 R4 R5 R6 odt_array u=1 wl={wl}
 
 * data path
-Xctle DQ VREF outp outn CTLE_EN VDD VSS ctle wl={wl}
-Xslicer_e outp outn clk_e qe qe_b VDD VSS slicer wl={wl}
-Xslicer_o outp outn clk_o qo qo_b VDD VSS slicer wl={wl}
+Xctle DQ VREF outp outn CTLE_EN VDD VSS ctle wl={wl_path}
+Xslicer_e outp outn clk_e qe qe_b VDD VSS slicer wl={wl_path}
+Xslicer_o outp outn clk_o qo qo_b VDD VSS slicer wl={wl_path}
 
 * strobe path
-Xstrobe DQS_T DQS_C GATE C0 C1 C2 C3 C4 C5 C6 clk_e clk_o VDD VSS strobe wl={wl}
+Xstrobe DQS_T DQS_C GATE C0 C1 C2 C3 C4 C5 C6 clk_e clk_o VDD VSS strobe wl={wl_path}
 
 * 1:4 per slicer
 Xdemux qe qo clk_e clk_o RST D0 D1 D2 D3 D4 D5 D6 D7 RX_CLK VDD VSS demux wl={wl}

@@ -13,6 +13,7 @@ BENCHES = {
     "strobe": "munodt.strobe",
     "demux": "munodt.demux",
     "lane": "munodt.lane",
+    "lane_wire2x": "munodt.lane_wire2x",
     "model": "munodt.model",
     "logic": "munodt.logic",
 }

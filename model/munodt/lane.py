@@ -1,5 +1,6 @@
 """The lane on transistors: PRBS7 from the DRAM driver through channel and pads to the demux word."""
 
+import dataclasses
 from pathlib import Path
 
 import numpy as np
@@ -15,18 +16,62 @@ RESET = 1.0e-9
 FIRST_WORD = RESET + 2.5e-9       # 42 UI of preamble before the first word compared
 WORDS = 33                        # 264 bits compared
 LEAST_BITS = 254                  # two whole PRBS7 periods, so each slicer sees every pattern
-PROBES = ["xrx.outp", "xrx.outn", "xrx.clk_e", "xrx.clk_o", "rx_clk"] + [f"d{index}" for index in range(8)]
+PADS = ["dq", "vref", "dqs_t", "dqs_c"]
+PROBES = ["xrx.outp", "xrx.outn", "xrx.clk_e", "xrx.clk_o", "rx_clk"] + [f"d{index}" for index in range(8)] + PADS
 BLOCKS = ["odt_array", "ctle", "slicer", "strobe", "demux"]
+RESAMPLE = 0.25e-12               # s, the grid that the waveforms are judged on
+WIRE = 0.15e-15                   # wire load on every net of every block
+WIRE_2X = 0.30e-15                # lane_wire2x: on the CTLE, the slicers and the strobe path
 
 
-def measure(standins="none"):
+@dataclasses.dataclass(frozen=True)
+class Settings:
+    """How the lane's transient is stepped and its aperture searched for; the answers must not depend on them.
+    lane_cost.py holds the settings that the lane ran with before as its reference, runs both and compares
+    crossings, decisions and eyes. breakpoints: the driver sources as independent PWL sources, whose every
+    corner (three to four a UI) ngspice steps onto and then restarts from a tenth of a step, or as B-sources of
+    the same waveforms, whose corners the step control meets like any other change. aperture_bracket: the span
+    either side of the CLK crossing in which the slicer's aperture is searched for."""
+    name: str
+    max_step: float                # s, the transient's largest step
+    method: str = "trap"
+    breakpoints: bool = False
+    aperture_bracket: float = slicer.APERTURE_BRACKET
+
+    def lines(self, stop):
+        return [f".tran 1p {stop:.4e} 0 {self.max_step * 1e12:.4g}p uic", f".options method={self.method}"]
+
+
+# Chosen by the transistor lane at tt over its first 3 ns (2 ps, PWL sources: 6584 Newton iterations): B-sources
+# 6001 with crossings within 0.07 ps; 2.5 ps as well 5272, within 0.28 ps; 3 ps 4904 but 0.49 ps off on the
+# clocks; 4 ps fails with "timestep too small" at the first decisions unless steps are held to 2 ps until 1.6 ns,
+# and was then dearer. Newton takes 3.5 iterations a time point at reltol 1e-2 as at 1e-3, KLU and bypass save
+# nothing: the time is in the BSIM-CMG evaluations, about 930 devices at each iteration.
+CHOSEN = Settings("chosen", max_step=2.5e-12)
+
+
+def measure(standins="none", settings=CHOSEN):
+    begin = model.cpu_seconds()
     corner = Corner.from_environment()
     chosen = [] if standins == "none" else standins.split(",")
     if unknown := sorted(set(chosen) - set(BLOCKS)):
         raise BenchError(f"no stand-in for {', '.join(unknown)}; there are: {', '.join(BLOCKS)}")
     if not chosen:
         refuse_behavioural(corner)
-    return simulate(corner, chosen)
+    figures = simulate(corner, chosen, settings)
+    figures["lane_cpu_s"] = model.cpu_seconds() - begin
+    return figures
+
+
+def measure_wire2x():
+    """The lane with WIRE_2X on every net of the CTLE, the two slicers and the strobe path, the slicer's aperture
+    measured again with that load, and no model part (the model's agreement is the lane's)."""
+    begin = model.cpu_seconds()
+    corner = Corner.from_environment()
+    refuse_behavioural(corner)
+    figures = simulate(corner, [], CHOSEN, wl_path=WIRE_2X, with_model=False)
+    figures["lane_cpu_s"] = model.cpu_seconds() - begin
+    return figures
 
 
 def ip_text(corner):
@@ -41,8 +86,10 @@ def refuse_behavioural(corner):
         raise BenchError(f"the receiver holds {len(found)} element(s) that are not transistors, R or C: {found[0]}")
 
 
-def stimulus(count, vddq):
-    """PWL sources for DQ (PRBS7) and the edge-aligned DQS pair, 0 to vddq with 20 ps edges."""
+def stimulus(count, vddq, breakpoints=True):
+    """PWL sources for DQ (PRBS7) and the edge-aligned DQS pair, 0 to vddq with 20 ps edges. With breakpoints, as
+    independent sources, whose every corner ngspice steps onto and then restarts from a tenth of a step; without,
+    the same waveforms as B-sources of time, whose corners the step control meets like any other change."""
     bits = prbs.prbs7(count)
     strobe = np.arange(count) % 2 == 0
 
@@ -54,12 +101,15 @@ def stimulus(count, vddq):
                 points += [(middle - EDGE / 2, levels[index - 1]), (middle + EDGE / 2, levels[index])]
         return " ".join(f"{time:.4e} {vddq * level:.4f}" for time, level in points)
 
-    lines = [f"vdq dq_drive 0 pwl({pwl(bits)})", f"vdqs_t dqs_t_drive 0 pwl({pwl(strobe)})",
-             f"vdqs_c dqs_c_drive 0 pwl({pwl(~strobe)})"]
+    waveforms = {"dq": pwl(bits), "dqs_t": pwl(strobe), "dqs_c": pwl(~strobe)}
+    if breakpoints:
+        lines = [f"v{name} {name}_drive 0 pwl({points})" for name, points in waveforms.items()]
+    else:
+        lines = [f"b{name} {name}_drive 0 v = pwl(time, {points.replace(' ', ', ')})" for name, points in waveforms.items()]
     return bits, "\n".join(lines) + "\n"
 
 
-def simulate(corner, standins):
+def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True):
     if "odt_array" in standins:
         code = 90    # development only: the stand-in array takes no code, and the code cells get a mid-range one
     else:
@@ -67,18 +117,19 @@ def simulate(corner, standins):
     if "slicer" in standins:
         aperture = 0.0
     else:
-        aperture = slicer.aperture_ps(corner, corner.folder) * 1e-12
+        wire = None if wl_path == WIRE else wl_path
+        aperture = slicer.aperture_ps(corner, corner.folder, wire, settings.aperture_bracket) * 1e-12
 
     # the model's blocks first, so that a failure there costs no transistor run
     blocks = None
-    if not standins:
+    if not standins and with_model:
         begin = model.cpu_seconds()
         blocks = model.blocks(corner, corner.folder, code, aperture)
         block_seconds = model.cpu_seconds() - begin
 
     stop = FIRST_WORD + (WORDS + 0.5) * RX_PERIOD
     count = int(np.ceil(stop / UNIT)) + 2
-    sent, sources = stimulus(count, corner.vddq)
+    sent, sources = stimulus(count, corner.vddq, settings.breakpoints)
     (corner.folder / "stimulus.spice").write_text(sources)
     body = [spice.include(ROOT / "benches" / "standins" / f"{name}.spice") for name in standins]
     levels = [level for level in spice.LEVELS if Path(level).stem not in standins]
@@ -86,15 +137,15 @@ def simulate(corner, standins):
              spice.include(ROOT / "benches/channel.spice"), spice.include(ROOT / "benches/lane.sp"),
              spice.include(corner.folder / "stimulus.spice"),
              model.code_parameters(code),
-             f".param t_reset={RESET:.4e} wl_lane=0.15f",
+             f".param t_reset={RESET:.4e} wl_lane={WIRE:.4g} wl_path_lane={wl_path:.4g}",
              ".save " + " ".join(f"v({probe})" for probe in PROBES) + " i(vvdd)",
-             f".tran 1p {stop:.4e} 0 2p uic", ".options method=trap",
+             *settings.lines(stop),
              ".control", "run",
              "wrdata lane.txt " + " ".join(f"v({probe})" for probe in PROBES) + " i(vvdd)",
              ".endc"]
     text = "\n".join([f"* munodt lane at {corner.name}", spice.include(corner.header), *body, ".end", ""])
     spice.run(corner.folder, "lane", text, minutes=40)
-    table = spice.read_table(corner.folder / "lane.txt", PROBES + ["ivdd"])
+    table = read_lane(corner.folder)
     figures = judge(table, sent, corner, aperture, code)
     plot_eyes(table, sent, corner, aperture, corner.folder / "eye.png")
     if blocks is not None:
@@ -102,6 +153,26 @@ def simulate(corner, standins):
         figures.update(model_agreement(table, sent, corner, aperture, *blocks))
         figures["model_cpu_s"] = block_seconds + model.cpu_seconds() - begin
     return figures
+
+
+def read_lane(folder):
+    """The lane's waveforms on a uniform RESAMPLE grid, through a cubic spline on the transient's own time points.
+    Crossings and eye traces are then found on that grid, so that they do not depend on how far apart the time
+    points are: a clock edge's crossing, interpolated linearly between points 3 ps apart, lands up to 0.5 ps off
+    the same edge's crossing between points 2 ps apart, and through the spline within 0.1 ps."""
+    from scipy.interpolate import CubicSpline
+
+    raw = spice.read_table(Path(folder) / "lane.txt", PROBES + ["ivdd"])
+    time = raw["time"]
+    if time.size < 4 or not np.all(np.diff(time) > 0):
+        raise BenchError(f"{folder}/lane.txt: the time points do not rise strictly")
+    for name, values in raw.items():
+        if not np.all(np.isfinite(values)):
+            raise BenchError(f"{folder}/lane.txt: {name} holds a value that is not finite")
+    grid = np.arange(time[0], time[-1], RESAMPLE)
+    table = {"time": grid}
+    table.update({name: CubicSpline(time, values)(grid) for name, values in raw.items() if name != "time"})
+    return table
 
 
 def received_words(table, vdd):
@@ -161,6 +232,56 @@ def model_agreement(table, sent, corner, aperture, front, kickback):
     }
 
 
+def compared_window(table):
+    return FIRST_WORD, table["time"][-1] - UNIT
+
+
+def strobe_delay(table, vdd):
+    """Mean delay from the DQS pad crossing (DQS_T - DQS_C through zero: rising for CLK_E, falling for CLK_O) to
+    the CLK 50 % rising crossing that it makes, over the compared window. Each CLK edge is paired with the last
+    pad crossing of its direction before it."""
+    time, start, stop = table["time"], *compared_window(table)
+    pad = table["dqs_t"] - table["dqs_c"]
+    delays = []
+    for name, edge in (("clk_e", "rise"), ("clk_o", "fall")):
+        pads = eye.crossings(time, pad, 0.0, edge, "DQS pad")
+        clocks = eye.crossings(time, table[f"xrx.{name}"], vdd / 2, "rise", name)
+        for clock in clocks[(clocks > start) & (clocks < stop)]:
+            before = pads[pads < clock]
+            if not before.size:
+                raise BenchError(f"{name} rose at {clock * 1e12:.1f} ps with no DQS pad crossing before it")
+            delays.append(clock - before[-1])
+    if len(delays) < 2 * WORDS:
+        raise BenchError(f"only {len(delays)} CLK edges in the compared window to time the strobe path by")
+    return float(np.mean(delays))
+
+
+def pad_to_slicer_delay(table):
+    """Mean delay from each DQ pad crossing of VREF to the slicer input's zero crossing of the same direction
+    nearest to it (the CTLE's peaking can put it before the pad's), over the compared window."""
+    time, start, stop = table["time"], *compared_window(table)
+    pad, inputs = table["dq"] - table["vref"], table["xrx.outp"] - table["xrx.outn"]
+    delays = []
+    for edge in ("rise", "fall"):
+        pads = eye.crossings(time, pad, 0.0, edge, "DQ pad")
+        slicer_input = eye.crossings(time, inputs, 0.0, edge, "slicer input")
+        for crossing in pads[(pads > start) & (pads < stop)]:
+            nearest = slicer_input[np.argmin(np.abs(slicer_input - crossing))] if slicer_input.size else np.inf
+            if abs(nearest - crossing) > UNIT / 2:
+                raise BenchError(f"the DQ pad crossed VREF at {crossing * 1e12:.1f} ps and the slicer input did not "
+                                 "follow within half a UI")
+            delays.append(nearest - crossing)
+    if len(delays) < WORDS:
+        raise BenchError(f"only {len(delays)} DQ pad crossings in the compared window to time the data path by")
+    return float(np.mean(delays))
+
+
+def signed_offset(eyes):
+    """The eye centre from the sampling instant of the slicer whose offset is larger, with its sign: positive when
+    the eye centre comes after the sampling instant, that is when the slicer samples early."""
+    return max(eyes.values(), key=lambda one: abs(one.centre)).centre
+
+
 def judge(table, sent, corner, aperture, code):
     edges, received = received_words(table, corner.vdd)
     _, errors = prbs.align(received, prbs.prbs7(received.size + prbs.PERIOD))
@@ -172,6 +293,9 @@ def judge(table, sent, corner, aperture, code):
         "eye_height_mv": min(one.height for one in eyes.values()) * 1e3,
         "eye_width_ui": min(one.width for one in eyes.values()) / UNIT,
         "sample_offset_ps": max(one.sample_offset for one in eyes.values()) * 1e12,
+        "sample_offset_signed_ps": signed_offset(eyes) * 1e12,
+        "strobe_delay_ps": strobe_delay(table, corner.vdd) * 1e12,
+        "data_delay_ps": pad_to_slicer_delay(table) * 1e12,
         "energy_pj_per_bit": energy * 1e12,
         "lane_code": code,
         "aperture_ps": aperture * 1e12,

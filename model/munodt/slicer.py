@@ -17,6 +17,7 @@ CTLE_LOAD_OHM = 450.0          # the CTLE's load resistor, which drives the slic
 SLICER_COMMON_MODE = 0.49      # the CTLE's output common mode
 APERTURE_STEP = 0.010          # differential step of the aperture search
 APERTURE_RESOLUTION = 0.5e-12
+APERTURE_BRACKET = UNIT / 4    # the flip is searched for within this of the CLK crossing
 DECISION_INPUT = 0.030         # half the least eye height, differential
 STROBE_LOAD = 3e-15            # one code-cell inverter input on each of CKT and CKC
 PEAKING_FREQUENCY = 6e9
@@ -271,7 +272,9 @@ def slicer_inputs(step_time, before, after):
     return data_source("inp", "inp", p, resistance) + data_source("inn", "inn", n, resistance)
 
 
-def aperture_run(corner, folder, name, step_time, before, after, first_edge, test_edge):
+def aperture_run(corner, folder, name, step_time, before, after, first_edge, test_edge, wl=None):
+    """One aperture step. wl: the slicer's wire load (F); None keeps the cell's own default."""
+    load = "" if wl is None else f" wl={wl:.4g}"
     clock = f"vclock clock_source_s 0 pwl(0 0 {first_edge - 5e-12:.5e} 0 {first_edge + 5e-12:.5e} {{vdd}} " \
             f"{first_edge + UNIT - 5e-12:.5e} {{vdd}} {first_edge + UNIT + 5e-12:.5e} 0 " \
             f"{test_edge - 5e-12:.5e} 0 {test_edge + 5e-12:.5e} {{vdd}})\n"
@@ -279,7 +282,7 @@ def aperture_run(corner, folder, name, step_time, before, after, first_edge, tes
 vdd vdd 0 {{vdd}}
 {clock}{CLOCK_DRIVER.format(name="s", node="clk")}
 {slicer_inputs(step_time, before, after)}
-xslicer inp inn clk q qb vdd 0 slicer
+xslicer inp inn clk q qb vdd 0 slicer{load}
 cq q 0 1f
 cqb qb 0 1f
 .tran 0.1p {test_edge + 2 * UNIT:.5e}
@@ -318,10 +321,16 @@ def decision(table, vdd, at, name):
     raise BenchError(f"{name}: no decision at {at * 1e12:.1f} ps (Q {q:.3g} V, QB {qb:.3g} V)")
 
 
-def aperture_ps(corner, folder):
+def aperture_ps(corner, folder, wl=None, bracket=APERTURE_BRACKET):
     """Aperture time t_ap: the time from the CLK 50 % crossing to the differential zero crossing of a
     10 mV step at the slicer pins at which the step stops reaching the decision. Positive: the
-    slicer samples after the CLK crossing. Mean of a rising and a falling step."""
+    slicer samples after the CLK crossing. Mean of a rising and a falling step. wl: the slicer's wire
+    load (F), as the lane_wire2x bench doubles it; None keeps the cell's default.
+
+    The search brackets the flip within bracket of the CLK crossing, a quarter UI. Both ends are checked, so a
+    flip outside fails the bench, and for a bracket of a whole UI over a power of two the bisection's points are
+    those that the search from a whole UI either side (the bracket before) reaches, so the answer is the same
+    with two runs fewer for each halving."""
     first_edge, test_edge = 100e-12, 100e-12 + STROBE_PERIOD
     results = []
     for sign in (1, -1):
@@ -332,7 +341,7 @@ def aperture_ps(corner, folder):
         def simulate(step_time):
             name = f"aperture_{direction}_{count[0]}"
             count[0] += 1
-            table = aperture_run(corner, folder, name, step_time, before, after, first_edge, test_edge)
+            table = aperture_run(corner, folder, name, step_time, before, after, first_edge, test_edge, wl)
             clock = crossings(table["time"], table["clk"], corner.vdd / 2, "rise")
             if len(clock) != 2:
                 raise BenchError(f"{name}: CLK rose {len(clock)} times, not twice")
@@ -353,7 +362,7 @@ def aperture_ps(corner, folder):
         def decide(offset):
             return simulate(clock_time + offset - pin_lag)[0]
 
-        results.append(find_flip(decide, -UNIT, UNIT, APERTURE_RESOLUTION))
+        results.append(find_flip(decide, -bracket, bracket, APERTURE_RESOLUTION))
     return float(np.mean(results)) * 1e12
 
 

@@ -1,0 +1,216 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from munodt import lane, model, odt, prbs, slicer, spice
+from munodt.corner import BenchError
+
+ROOT = Path(__file__).resolve().parents[2]
+VDD = 0.7
+
+
+def instances(text):
+    """{instance: its parameters} of the munodt_rx subcircuit."""
+    found = {}
+    for line in text.replace("\n+", " ").splitlines():
+        if line[:1] in ("X", "x"):
+            found[line.split()[0]] = dict(re.findall(r"(\w+)=\{?(\w+)\}?", line))
+    return found
+
+
+def test_wl_path_sits_on_exactly_the_ctle_slicers_and_strobe():
+    found = instances((ROOT / "spice/munodt_rx.spice").read_text())
+    path = {name for name, params in found.items() if params.get("wl") == "wl_path"}
+    assert path == {"Xctle", "Xslicer_e", "Xslicer_o", "Xstrobe"}
+    assert all(params.get("wl") == "wl" for name, params in found.items() if name not in path)
+
+
+def test_wl_path_defaults_to_wl():
+    header = (ROOT / "spice/munodt_rx.spice").read_text().split(".subckt munodt_rx", 1)[1].split("\n*", 1)[0]
+    assert "wl=0.15f" in header and "wl_path={wl}" in header
+
+
+class Stop(Exception):
+    pass
+
+
+class Typical:
+    name = "tt"
+    vdd = VDD
+    vddq = VDD
+    header = ROOT / "tests/cases/header_tt.spice"
+    netlist = ROOT / "tests/cases/header_tt.spice"
+
+
+def captured_deck(monkeypatch, tmp_path, call):
+    """The lane deck that call() writes, with the held code, aperture and ngspice run stood in for."""
+    seen = {}
+    monkeypatch.setattr(odt, "held_code", lambda corner, folder: (87, None))
+
+    def aperture(corner, folder, wl=None, bracket=None):
+        seen["aperture_wl"], seen["bracket"] = wl, bracket
+        return 3.0
+
+    def run(folder, name, text, minutes=30):
+        seen["deck"] = text
+        raise Stop
+
+    def no_model(*arguments):
+        raise AssertionError("the model part ran")
+
+    monkeypatch.setattr(slicer, "aperture_ps", aperture)
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(lane, "refuse_behavioural", lambda corner: None)
+    if call == "wire2x":
+        monkeypatch.setattr(model, "blocks", no_model)
+    else:
+        monkeypatch.setattr(model, "blocks", lambda *arguments: ("front", "kickback"))
+    corner = Typical()
+    corner.folder = tmp_path
+    with pytest.raises(Stop):
+        if call == "wire2x":
+            lane.simulate(corner, [], lane.CHOSEN, wl_path=lane.WIRE_2X, with_model=False)
+        else:
+            lane.simulate(corner, [], lane.CHOSEN)
+    return seen
+
+
+def test_wire2x_doubles_the_path_load_and_measures_the_aperture_with_it(monkeypatch, tmp_path):
+    seen = captured_deck(monkeypatch, tmp_path, "wire2x")
+    assert re.search(r"^\.param t_reset=\S+ wl_lane=1\.5e-16 wl_path_lane=3e-16$", seen["deck"], re.M)
+    assert seen["aperture_wl"] == pytest.approx(0.30e-15)
+
+
+def test_the_lane_keeps_its_loads(monkeypatch, tmp_path):
+    seen = captured_deck(monkeypatch, tmp_path, "lane")
+    assert re.search(r"^\.param t_reset=\S+ wl_lane=1\.5e-16 wl_path_lane=1\.5e-16$", seen["deck"], re.M)
+    assert seen["aperture_wl"] is None and seen["bracket"] == slicer.APERTURE_BRACKET
+
+
+def test_the_bench_passes_wl_path_to_the_receiver():
+    text = (ROOT / "benches/lane.sp").read_text()
+    assert "munodt_rx wl={wl_lane} wl_path={wl_path_lane}" in text
+
+
+def test_wire2x_is_a_bench():
+    from munodt import bench
+    assert bench.BENCHES["lane_wire2x"] == "munodt.lane_wire2x"
+    from munodt import lane_wire2x
+    assert lane_wire2x.measure is lane.measure_wire2x
+
+
+def test_wire2x_still_refuses_fewer_than_254_bits(monkeypatch):
+    from test_lane import demux_table
+    monkeypatch.setattr(lane, "WORDS", 31)
+    with pytest.raises(BenchError, match="fewer than 254"):
+        lane.received_words(demux_table(31, prbs.prbs7(127 * 4)), VDD)
+    assert lane.LEAST_BITS == 254
+
+
+# ---------------------------------------------------------------- step settings
+
+def test_reference_settings_are_the_lane_before():
+    from munodt import lane_cost
+    lines = lane_cost.REFERENCE.lines(25.8e-9)
+    assert lines == [".tran 1p 2.5800e-08 0 2p uic", ".options method=trap"]
+    assert lane_cost.REFERENCE.aperture_bracket == lane.UNIT and lane_cost.REFERENCE.breakpoints
+
+
+def test_chosen_settings():
+    assert lane.CHOSEN.lines(25.8e-9) == [".tran 1p 2.5800e-08 0 2.5p uic", ".options method=trap"]
+    assert not lane.CHOSEN.breakpoints
+
+
+def test_b_sources_carry_the_same_waveforms():
+    _, independent = lane.stimulus(40, 0.7, breakpoints=True)
+    _, behavioural = lane.stimulus(40, 0.7, breakpoints=False)
+    for one, other in zip(independent.splitlines(), behavioural.splitlines()):
+        name = one.split()[0][1:]
+        assert other.startswith(f"b{name} {name}_drive 0 v = pwl(time, ")
+        points = one.split("pwl(")[1].rstrip(")").split()
+        assert other.split("pwl(time, ")[1].rstrip(")").split(", ") == points
+
+
+@pytest.mark.parametrize("flip", [-20e-12, -3.3e-12, 0.0, 0.4e-12, 3.41e-12, 7.7e-12, 19.9e-12])
+def test_the_quarter_ui_bracket_gives_the_whole_ui_answer(flip):
+    def decide(offset):
+        return offset < flip
+    whole = slicer.find_flip(decide, -lane.UNIT, lane.UNIT, slicer.APERTURE_RESOLUTION)
+    quarter = slicer.find_flip(decide, -slicer.APERTURE_BRACKET, slicer.APERTURE_BRACKET, slicer.APERTURE_RESOLUTION)
+    assert quarter == whole
+
+
+def test_a_flip_outside_the_bracket_fails():
+    with pytest.raises(BenchError):
+        slicer.find_flip(lambda offset: offset < 30e-12, -slicer.APERTURE_BRACKET, slicer.APERTURE_BRACKET, 0.5e-12)
+
+
+# ---------------------------------------------------------------- pad-to-clock delays and the signed offset
+
+def pads_table(strobe_delay=35e-12, data_delay=-4e-12, step=0.5e-12):
+    """DQS pads toggling every UI, CLK_E/CLK_O rising strobe_delay after them, a DQ pad and a slicer input
+    data_delay behind it."""
+    stop = lane.FIRST_WORD + (lane.WORDS + 0.5) * lane.RX_PERIOD
+    time = np.arange(0, stop, step)
+    strobe = np.sin(np.pi * time / lane.UNIT)
+    sent = prbs.prbs7(int(np.ceil(stop / lane.UNIT)) + 2)
+    level = np.where(sent == 1, 1.0, -1.0)
+
+    def nrz(delay):
+        shifted = np.clip((time - delay) / lane.UNIT, 0, None)
+        index = np.floor(shifted).astype(int)
+        fraction = shifted - index
+        ramp = np.clip((fraction - 0.5) / 0.2 + 0.5, 0, 1)    # an edge 0.2 UI wide at each bit boundary
+        return level[index - 1] + (level[index] - level[index - 1]) * ramp * (index > 0)
+
+    table = {"time": time, "dqs_t": 0.5 + 0.2 * strobe, "dqs_c": 0.5 - 0.2 * strobe,
+             "xrx.clk_e": VDD / 2 + VDD * np.sin(np.pi * (time - strobe_delay) / lane.UNIT),
+             "xrx.clk_o": VDD / 2 - VDD * np.sin(np.pi * (time - strobe_delay) / lane.UNIT),
+             "dq": 0.55 + 0.1 * nrz(0.0), "vref": np.full_like(time, 0.55)}
+    table["xrx.outp"], table["xrx.outn"] = 0.05 * nrz(data_delay), -0.05 * nrz(data_delay)
+    return table
+
+
+def test_strobe_delay_pairs_each_clock_with_its_pad_crossing():
+    assert lane.strobe_delay(pads_table(strobe_delay=35e-12), VDD) == pytest.approx(35e-12, abs=0.3e-12)
+
+
+@pytest.mark.parametrize("delay", [-4e-12, 12e-12])
+def test_data_delay_may_be_negative(delay):
+    assert lane.pad_to_slicer_delay(pads_table(data_delay=delay)) == pytest.approx(delay, abs=0.3e-12)
+
+
+def test_a_slicer_input_that_does_not_follow_fails():
+    table = pads_table()
+    table["xrx.outp"], table["xrx.outn"] = table["xrx.outp"] * 0 + 0.01, table["xrx.outn"] * 0
+    with pytest.raises(BenchError, match="did not follow"):
+        lane.pad_to_slicer_delay(table)
+
+
+def test_signed_offset_keeps_the_sign_of_the_larger():
+    from munodt.eye import Eye
+    empty = np.zeros(1)
+    eyes = {"clk_e": Eye(1e-12, 2e-12, 0.1, empty, empty, empty), "clk_o": Eye(1e-12, -3e-12, 0.1, empty, empty, empty)}
+    assert lane.signed_offset(eyes) == -3e-12
+    assert max(one.sample_offset for one in eyes.values()) == 3e-12
+
+
+# ---------------------------------------------------------------- the comparison
+
+def test_matched_difference():
+    from munodt import lane_cost
+    first = np.array([1e-9, 2e-9, 3e-9])
+    worst, unmatched, count = lane_cost.matched_difference(first, first + 0.3e-12, 0.5e-9, 4e-9, "x")
+    assert worst == pytest.approx(0.3e-12) and unmatched == 0 and count == 3
+    worst, unmatched, _ = lane_cost.matched_difference(first, np.array([1e-9, 3e-9]), 0.5e-9, 4e-9, "x")
+    assert unmatched == 1
+
+
+def test_corner_environment_reads_the_corner_table():
+    from munodt import lane_cost
+    environment = lane_cost.corner_environment("ff_cold")
+    assert environment["SIGNOFF_PROCESS"] == "ff" and float(environment["SIGNOFF_TEMP"]) == 0
+    with pytest.raises(BenchError):
+        lane_cost.corner_environment("nokit")
