@@ -42,12 +42,13 @@ class Settings:
         return [f".tran 1p {stop:.4e} 0 {self.max_step * 1e12:.4g}p uic", f".options method={self.method}"]
 
 
-# Chosen by the transistor lane at tt over its first 3 ns (2 ps, PWL sources: 6584 Newton iterations): B-sources
-# 6001 with crossings within 0.07 ps; 2.5 ps as well 5272, within 0.28 ps; 3 ps 4904 but 0.49 ps off on the
-# clocks; 4 ps fails with "timestep too small" at the first decisions unless steps are held to 2 ps until 1.6 ns,
-# and was then dearer. Newton takes 3.5 iterations a time point at reltol 1e-2 as at 1e-3, KLU and bypass save
-# nothing: the time is in the BSIM-CMG evaluations, about 930 devices at each iteration.
-CHOSEN = Settings("chosen", max_step=2.5e-12)
+# Chosen on the transistor lane over its first 3 ns at tt (2 ps step, PWL sources: 6584 Newton iterations):
+# B-sources 6001, crossings within 0.07 ps of it; a 2.5 ps step as well 5272, within 0.28 ps, but at ff_cold it
+# stops with "timestep too small" at 0.27 ns, at the first slicer decisions, as 3 and 4 ps do at tt; 4 ps runs on
+# only with the step held to 2 ps until 1.6 ns, and is then dearer. Newton takes 3.5 iterations a time point at
+# reltol 1e-2 as at 1e-3; KLU, bypass, gear and trtol save nothing: the time is in the BSIM-CMG evaluations,
+# some 930 devices at every iteration.
+CHOSEN = Settings("chosen", max_step=2e-12)
 
 
 def measure(standins="none", settings=CHOSEN):

@@ -119,7 +119,7 @@ def test_reference_settings_are_the_lane_before():
 
 
 def test_chosen_settings():
-    assert lane.CHOSEN.lines(25.8e-9) == [".tran 1p 2.5800e-08 0 2.5p uic", ".options method=trap"]
+    assert lane.CHOSEN.lines(25.8e-9) == [".tran 1p 2.5800e-08 0 2p uic", ".options method=trap"]
     assert not lane.CHOSEN.breakpoints
 
 
