@@ -40,8 +40,9 @@ lane: netlists venv
 
 # The lane's cost at its reference and chosen settings side by side at tt and ff_cold (design review V5),
 # with the comparison of their answers; results in build/lane_cost. Fails when a criterion is missed.
+LANE_COST_JOBS ?= 3
 lane-cost: netlists venv
-	PYTHONPATH=model $(PYTHON) -m munodt.lane_cost
+	PYTHONPATH=model $(PYTHON) -m munodt.lane_cost --jobs $(LANE_COST_JOBS)
 
 pytest: venv
 	PYTHONPATH=model $(PYTHON) -m pytest model/tests -q

@@ -90,20 +90,19 @@ def jobs_for(corner):
     return chosen, reference
 
 
-def run_all(jobs):
-    """Every job, at most JOBS at once, each when it is ready; fails if one fails."""
+def run_all(jobs, most=JOBS):
+    """Every job in order, at most most at once, each when it is ready."""
     waiting, running = list(jobs), []
     while waiting or running:
         for job in [one for one in running if one.done()]:
             running.remove(job)
             print(f"  {job.name}: ended with code {job.process.returncode}", flush=True)
-        for job in list(waiting):
-            if len(running) < JOBS and job.ready():
-                job.start()
-                waiting.remove(job)
-                running.append(job)
-                print(f"  {job.name}: started", flush=True)
-        if waiting and not running and not any(job.ready() for job in waiting):
+        while waiting and len(running) < most and waiting[0].ready():
+            job = waiting.pop(0)
+            job.start()
+            running.append(job)
+            print(f"  {job.name}: started", flush=True)
+        if waiting and not running:
             raise BenchError(f"{waiting[0].name} can't start: the chosen run wrote no header, cells or .spiceinit")
         time.sleep(2)
 
@@ -203,8 +202,11 @@ def describe(settings):
 def main(argv):
     if argv[1:] == ["reference"]:
         return run_reference()
-    if argv[1:]:
-        print("usage: python -m munodt.lane_cost [reference]", file=sys.stderr)
+    most = JOBS
+    if len(argv) == 3 and argv[1] == "--jobs" and argv[2] in ("1", "2", "3"):
+        most = int(argv[2])
+    elif argv[1:]:
+        print("usage: python -m munodt.lane_cost [--jobs 1|2|3] | reference", file=sys.stderr)
         return 2
     print("lane cost, side by side on this machine (transistor lane, both settings)")
     print("  " + describe(REFERENCE))
@@ -213,10 +215,13 @@ def main(argv):
         jobs = [job for corner in CORNERS for job in jobs_for(corner)]
         for corner in CORNERS:
             subprocess.run(["rm", "-rf", str(OUT / corner)], check=True)
-        run_all(jobs)
+        run_all(jobs, most)
         lines, failures = [], []
         for corner in CORNERS:
-            more, missed = compare(corner)
+            try:
+                more, missed = compare(corner)
+            except BenchError as error:
+                more, missed = [f"== {corner}", f"  no comparison: {error}"], [f"{corner}: {error}"]
             lines += more
             failures += missed
     except BenchError as error:
