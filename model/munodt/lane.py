@@ -148,7 +148,8 @@ def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True):
     spice.run(corner.folder, "lane", text, minutes=40)
     table = read_lane(corner.folder)
     figures = judge(table, sent, corner, aperture, code)
-    plot_eyes(table, sent, corner, aperture, corner.folder / "eye.png")
+    loads = "" if wl_path == WIRE else f", {wl_path * 1e15:.2f} fF on the CTLE, slicers and strobe path"
+    plot_eyes(table, sent, corner, aperture, corner.folder / "eye.png", loads)
     if blocks is not None:
         begin = model.cpu_seconds()
         figures.update(model_agreement(table, sent, corner, aperture, *blocks))
@@ -303,7 +304,7 @@ def judge(table, sent, corner, aperture, code):
     }
 
 
-def plot_eyes(table, sent, corner, aperture, path):
+def plot_eyes(table, sent, corner, aperture, path, loads=""):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -316,7 +317,7 @@ def plot_eyes(table, sent, corner, aperture, path):
         axis.set_title(f"slicer {name[-1]}: {one.height * 1e3:.0f} mV, {one.width / UNIT:.2f} UI", fontsize=9)
         axis.set_xlabel("time from sampling instant (ps)")
     axes[0].set_ylabel("slicer input (mV)")
-    figure.suptitle(f"CTLE output at {corner.name}, transistor lane, {len(one.signs)} decisions a slicer", fontsize=9)
+    figure.suptitle(f"CTLE output at {corner.name}, transistor lane{loads}, {len(one.signs)} decisions a slicer", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
