@@ -258,24 +258,24 @@ def strobe_delay(table, vdd):
     return float(np.mean(delays))
 
 
-def pad_to_slicer_delay(table):
-    """Mean delay from each DQ pad crossing of VREF to the slicer input's zero crossing of the same direction
-    nearest to it (the CTLE's peaking can put it before the pad's), over the compared window."""
-    time, start, stop = table["time"], *compared_window(table)
-    pad, inputs = table["dq"] - table["vref"], table["xrx.outp"] - table["xrx.outn"]
-    delays = []
-    for edge in ("rise", "fall"):
-        pads = eye.crossings(time, pad, 0.0, edge, "DQ pad")
-        slicer_input = eye.crossings(time, inputs, 0.0, edge, "slicer input")
-        for crossing in pads[(pads > start) & (pads < stop)]:
-            nearest = slicer_input[np.argmin(np.abs(slicer_input - crossing))] if slicer_input.size else np.inf
-            if abs(nearest - crossing) > UNIT / 2:
-                raise BenchError(f"the DQ pad crossed VREF at {crossing * 1e12:.1f} ps and the slicer input did not "
-                                 "follow within half a UI")
-            delays.append(nearest - crossing)
-    if len(delays) < WORDS:
-        raise BenchError(f"only {len(delays)} DQ pad crossings in the compared window to time the data path by")
-    return float(np.mean(delays))
+def correlation_delay(time, values, sent, first):
+    """Delay of values' sign behind the sent NRZ from first on: eye.data_delay's best 1 ps trial, then the middle of
+    the best agreement over trials 0.05 ps apart within 1.5 ps of it."""
+    coarse = eye.data_delay(time, values, sent, first, UNIT)
+    chosen = (time >= first) & (time < time[-1] - 1e-9)
+    sign = np.sign(values[chosen])
+    trials = coarse + np.arange(-1.5e-12, 1.5e-12 + 1e-16, 0.05e-12)
+    score = np.array([np.mean(sign * (2 * sent[((time[chosen] - trial) // UNIT).astype(int)] - 1)) for trial in trials])
+    return float(np.mean(trials[score == score.max()]))
+
+
+def pad_to_slicer_delay(table, sent):
+    """Delay of the slicer input behind the DQ pad (against VREF), each timed by the agreement of its sign with the
+    sent bits over the compared window. Crossing by crossing fails: at ff_cold the CTLE's peaking puts the slicer
+    input's crossing 42 ps before the pad's, beyond half a UI, and a lone bit's pad pulse dips only 26 mV past VREF."""
+    time, first = table["time"], FIRST_WORD - 1e-9
+    pad = correlation_delay(time, table["dq"] - table["vref"], sent, first)
+    return correlation_delay(time, table["xrx.outp"] - table["xrx.outn"], sent, first) - pad
 
 
 def signed_offset(eyes):
@@ -297,7 +297,7 @@ def judge(table, sent, corner, aperture, code):
         "sample_offset_ps": max(one.sample_offset for one in eyes.values()) * 1e12,
         "sample_offset_signed_ps": signed_offset(eyes) * 1e12,
         "strobe_delay_ps": strobe_delay(table, corner.vdd) * 1e12,
-        "data_delay_ps": pad_to_slicer_delay(table) * 1e12,
+        "data_delay_ps": pad_to_slicer_delay(table, sent) * 1e12,
         "energy_pj_per_bit": energy * 1e12,
         "lane_code": code,
         "aperture_ps": aperture * 1e12,

@@ -149,9 +149,9 @@ def test_a_flip_outside_the_bracket_fails():
 
 # ---------------------------------------------------------------- pad-to-clock delays and the signed offset
 
-def pads_table(strobe_delay=35e-12, data_delay=-4e-12, step=0.5e-12):
-    """DQS pads toggling every UI, CLK_E/CLK_O rising strobe_delay after them, a DQ pad and a slicer input
-    data_delay behind it."""
+def pads_table(strobe_delay=35e-12, data_delay=-4e-12, pad_delay=160e-12, step=0.25e-12):
+    """DQS pads toggling every UI, CLK_E/CLK_O rising strobe_delay after them, a DQ pad pad_delay behind the sent
+    bits and a slicer input data_delay behind the pad; and the sent bits."""
     stop = lane.FIRST_WORD + (lane.WORDS + 0.5) * lane.RX_PERIOD
     time = np.arange(0, stop, step)
     strobe = np.sin(np.pi * time / lane.UNIT)
@@ -162,31 +162,26 @@ def pads_table(strobe_delay=35e-12, data_delay=-4e-12, step=0.5e-12):
         shifted = np.clip((time - delay) / lane.UNIT, 0, None)
         index = np.floor(shifted).astype(int)
         fraction = shifted - index
-        ramp = np.clip((fraction - 0.5) / 0.2 + 0.5, 0, 1)    # an edge 0.2 UI wide at each bit boundary
+        ramp = np.clip(fraction / 0.2, 0, 1)    # an edge 0.2 UI wide, its middle 0.1 UI after the bit boundary
         return level[index - 1] + (level[index] - level[index - 1]) * ramp * (index > 0)
 
     table = {"time": time, "dqs_t": 0.5 + 0.2 * strobe, "dqs_c": 0.5 - 0.2 * strobe,
              "xrx.clk_e": VDD / 2 + VDD * np.sin(np.pi * (time - strobe_delay) / lane.UNIT),
              "xrx.clk_o": VDD / 2 - VDD * np.sin(np.pi * (time - strobe_delay) / lane.UNIT),
-             "dq": 0.55 + 0.1 * nrz(0.0), "vref": np.full_like(time, 0.55)}
-    table["xrx.outp"], table["xrx.outn"] = 0.05 * nrz(data_delay), -0.05 * nrz(data_delay)
-    return table
+             "dq": 0.55 + 0.1 * nrz(pad_delay), "vref": np.full_like(time, 0.55)}
+    table["xrx.outp"], table["xrx.outn"] = 0.05 * nrz(pad_delay + data_delay), -0.05 * nrz(pad_delay + data_delay)
+    return table, sent
 
 
 def test_strobe_delay_pairs_each_clock_with_its_pad_crossing():
-    assert lane.strobe_delay(pads_table(strobe_delay=35e-12), VDD) == pytest.approx(35e-12, abs=0.3e-12)
+    table, _ = pads_table(strobe_delay=35e-12)
+    assert lane.strobe_delay(table, VDD) == pytest.approx(35e-12, abs=0.3e-12)
 
 
-@pytest.mark.parametrize("delay", [-4e-12, 12e-12])
-def test_data_delay_may_be_negative(delay):
-    assert lane.pad_to_slicer_delay(pads_table(data_delay=delay)) == pytest.approx(delay, abs=0.3e-12)
-
-
-def test_a_slicer_input_that_does_not_follow_fails():
-    table = pads_table()
-    table["xrx.outp"], table["xrx.outn"] = table["xrx.outp"] * 0 + 0.01, table["xrx.outn"] * 0
-    with pytest.raises(BenchError, match="did not follow"):
-        lane.pad_to_slicer_delay(table)
+@pytest.mark.parametrize("delay", [-42.3e-12, -4e-12, 12.6e-12])
+def test_data_delay_by_correlation_may_be_negative_and_past_half_a_ui(delay):
+    table, sent = pads_table(data_delay=delay)
+    assert lane.pad_to_slicer_delay(table, sent) == pytest.approx(delay, abs=0.3e-12)
 
 
 def test_signed_offset_keeps_the_sign_of_the_larger():
