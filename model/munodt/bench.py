@@ -14,6 +14,7 @@ BENCHES = {
     "strobe": "munodt.strobe",
     "demux": "munodt.demux",
     "lane": "munodt.lane",
+    "lane_wire2x": "munodt.lane_wire2x",
     "model": "munodt.model",
     "logic": "munodt.logic",
 }
