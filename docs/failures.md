@@ -2,6 +2,31 @@
 
 One note a failure: what went wrong, why, and what fixed it. Figures are from schematic simulations in ngspice.
 
+## Calibration comparator and offset bench
+
+**Comparator offset 3.4 mV from its own latch and its sources.** The first `cal_cmp` had a systematic offset of
++3.37 mV at ff_cold (7.22 mV at |mean| + 3 sigma against 8). A NAND latch straight on SB and RB loaded them
+differently with the decision it held; matched inverters ahead of a NOR latch brought it to 2.3 mV. The rest was
+kickback recovering through unequal source resistances (the divider against the replica node); an equal 1 pF on
+both inputs brought it to 0.34 mV, the divider's own DC error.
+
+**Shared enable coupled the instances.** The offset bench's first cal search drove the enables of its 41 parallel
+comparators from one 1 kohm net and read -0.9 mV with no mismatch: kickback reached the shared net through the
+divider switch's overlap capacitance. Each instance has its own enable source, and the cell buffers EN inside.
+
+**Slow operating points of the parallel decks.** The decks of 40 instances took 300 to 480 Newton iterations with
+gmin stepping. The nominal instance is solved alone first and its node voltages set every instance's `.nodeset`:
+7 to 14 iterations.
+
+**Noise referred behind the input capacitor.** The first comparator noise read 4.2 mV: it was referred to the source
+behind the 1 pF, so the RC roll-off inflated it up to 33 GHz. Referred to the IN pin it is 0.33 mV at tt.
+
+**Undecided latch under the fault.** With the input pair at a tenth of its fins, one latch at ss_cold was only
+0.27 V apart 150 ps after the clock, and the run gave no figure. Decisions are read at 200 ps, where 0.3 VDD apart
+counts as committed.
+
+**A measure at the stop time.** `.meas ... find at=` the stop time failed as out of interval; it reads 1 ps before.
+
 ## Lane assembly
 
 **Stand-in demux ignored its reset.** In the behavioural development lane the divider ran straight through reset.
