@@ -9,8 +9,6 @@ the sum of all of them is checked against the supply's own current.
 
 import re
 
-import numpy as np
-
 from .corner import BenchError
 
 # the receiver level's instances, grouped as the datasheet reports them
@@ -103,40 +101,22 @@ def supply_branches(text, top="munodt_rx", path="xrx", supply="vdd"):
     return branches
 
 
-def split(time, columns, branches, supply, start, stop, bits):
-    """Energy per bit (J) by block between start and stop, and the supply's own, from the saved currents.
-
-    columns maps each branch's vector to its samples; the supply's current is drawn current (positive)."""
-    window = (time >= start) & (time <= stop)
-    if window.sum() < 2:
-        raise BenchError("the energy window holds fewer than two time points")
-
-    def energy(current):
-        return supply * np.trapezoid(current[window], time[window]) / bits
-
-    by_block = {}
-    for vector, sign, block in branches:
-        if vector not in columns:
-            raise BenchError(f"the run saved no {vector}")
-        by_block[block] = by_block.get(block, 0.0) + energy(sign * columns[vector])
-    return by_block
+def save_lines(branches, per_line=16):
+    """.save lines for the branches' vectors, a few a line."""
+    names = sorted({vector for vector, _, _ in branches})
+    return [".save " + " ".join(names[start:start + per_line]) for start in range(0, len(names), per_line)]
 
 
-def save_names(branches):
-    """The .save vectors for the branches."""
-    return sorted({vector for vector, _, _ in branches})
-
-
-def table_names(branches):
-    """Column names for the saved vectors as the lane's table reads them."""
-    return [re.sub(r"\W+", "_", vector).strip("_") for vector in save_names(branches)]
+def figure_name(block):
+    """A block's name as a figure's: lower case, words joined by underscores."""
+    return re.sub(r"\W+", "_", block.lower()).strip("_")
 
 
 def control_lines(branches, file="blocks.txt"):
     """ngspice .control lines that sum each block's drawn current into one vector and write them to file, and
     the blocks in the order of its columns. The branches' vectors must be saved."""
     blocks = sorted({block for _, _, block in branches})
-    names = {block: "blk_" + re.sub(r"\W+", "_", block.lower()).strip("_") for block in blocks}
+    names = {block: "blk_" + figure_name(block) for block in blocks}
     lines = [f"let {name} = 0 * time" for name in names.values()]
     for vector, sign, block in branches:
         lines.append(f"let {names[block]} = {names[block]} {'+' if sign > 0 else '-'} {vector}")

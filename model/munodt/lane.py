@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import eye, model, odt, prbs, slicer, spice
+from . import energy, eye, model, odt, prbs, slicer, spice
 from .corner import ROOT, BenchError, Corner
 from .demux import sample_words
 
@@ -144,10 +144,20 @@ def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True):
              ".control", "run",
              "wrdata lane.txt " + " ".join(f"v({probe})" for probe in PROBES) + " i(vvdd)",
              ".endc"]
+    # the energy by block, in the lane with its own loads: each block's devices on VDD (see energy.py)
+    split = None
+    if not standins and with_model:
+        branches = energy.supply_branches(ip_text(corner))
+        split, control = energy.control_lines(branches, "blocks.txt")
+        body[-1:-1] = control                      # before .endc, after the run
+        at = body.index(".control")
+        body[at:at] = energy.save_lines(branches)
     text = "\n".join([f"* munodt lane at {corner.name}", spice.include(corner.header), *body, ".end", ""])
     spice.run(corner.folder, "lane", text, minutes=40)
     table = read_lane(corner.folder)
     figures = judge(table, sent, corner, aperture, code)
+    if split is not None:
+        figures.update(energy_by_block(corner, table, split))
     loads = "" if wl_path == WIRE else f", {wl_path * 1e15:.2f} fF on the CTLE, slicers and strobe path"
     plot_eyes(table, sent, corner, aperture, corner.folder / "eye.png", loads)
     if blocks is not None:
@@ -302,6 +312,20 @@ def judge(table, sent, corner, aperture, code):
         "lane_code": code,
         "aperture_ps": aperture * 1e12,
     }
+
+
+def energy_by_block(corner, table, blocks):
+    """Energy per bit of each block over the window of the lane's energy figure, and the blocks' sum against the
+    supply's own current (closure, %)."""
+    edges, received = received_words(table, corner.vdd)
+    start, stop = edges[0] - RX_PERIOD, edges[-1]
+    currents = spice.read_table(corner.folder / "blocks.txt", blocks)
+    by_block = {block: eye.energy_per_bit(currents["time"], currents[block], corner.vdd, start, stop, received.size)
+                for block in blocks}
+    total = eye.energy_per_bit(table["time"], -table["ivdd"], corner.vdd, start, stop, received.size)
+    figures = {f"energy_{energy.figure_name(block)}_pj_per_bit": value * 1e12 for block, value in by_block.items()}
+    figures["energy_blocks_closure_pct"] = 100 * (sum(by_block.values()) - total) / total
+    return figures
 
 
 def plot_eyes(table, sent, corner, aperture, path, loads=""):

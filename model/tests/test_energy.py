@@ -1,6 +1,5 @@
 """The energy split finds each block's devices on VDD, with the sign of the current that they draw."""
 
-import numpy as np
 import pytest
 
 from munodt import energy
@@ -30,17 +29,18 @@ def test_branches_carry_block_and_sign():
     assert not any("nn[" in vector for vector, _, _ in branches)
 
 
-def test_split_integrates_per_bit():
-    branches = [("@n.a[ids]", -1.0, "CTLE"), ("@r.b[i]", 1.0, "CTLE"), ("@n.c[ids]", -1.0, "demux")]
-    time = np.linspace(0, 1e-9, 101)
-    columns = {"@n.a[ids]": np.full(101, -1e-3), "@r.b[i]": np.full(101, 1e-3), "@n.c[ids]": np.full(101, -2e-3)}
-    by_block = energy.split(time, columns, branches, 0.7, 0, 1e-9, 10)
-    assert by_block["CTLE"] == pytest.approx(0.7 * 2e-3 * 1e-9 / 10)
-    assert by_block["demux"] == pytest.approx(0.7 * 2e-3 * 1e-9 / 10)
+def test_control_lines_sum_each_block_with_its_sign():
+    branches = [("@n.a[ids]", -1.0, "ODT, DQ"), ("@r.b[i]", 1.0, "ODT, DQ"), ("@n.c[ids]", -1.0, "demux")]
+    blocks, lines = energy.control_lines(branches, "blocks.txt")
+    assert blocks == ["ODT, DQ", "demux"]
+    assert "let blk_odt_dq = blk_odt_dq - @n.a[ids]" in lines
+    assert "let blk_odt_dq = blk_odt_dq + @r.b[i]" in lines
+    assert lines[-1] == "wrdata blocks.txt blk_odt_dq blk_demux"
+    assert all(len(line.split()) <= 17 for line in energy.save_lines(branches * 10))
 
 
 def test_missing_top_or_vector_fails():
     with pytest.raises(BenchError):
         energy.supply_branches(NETLIST, top="nothing")
     with pytest.raises(BenchError):
-        energy.split(np.linspace(0, 1, 3), {}, [("@n.a[ids]", 1.0, "CTLE")], 0.7, 0, 1, 1)
+        energy.supply_branches(NETLIST.replace("Xdemux mid OUT", "Xdemux mid"))

@@ -27,6 +27,42 @@ counts as committed.
 
 **A measure at the stop time.** `.meas ... find at=` the stop time failed as out of interval; it reads 1 ps before.
 
+## Lane cost (design review V5, not met)
+
+The lane must cost half its CPU time with the same answers. Where the time goes, measured at tt: 872 CPU-s in all,
+of which the held code 16 s, the slicer's aperture search 81 s, the model's part 42 s, Python about 10 s, and the
+transient 650 to 720 s. Profiled, the transient is 46 % BSIM-CMG evaluation, 15 % maths library and 7 % Jacobian:
+some 930 devices a Newton iteration, 620 of them in the demux, 3.5 to 3.8 iterations a time point, and 87 % of the
+steps at the 2 ps ceiling. Three attempts, each with `make lane-cost` or a 3 ns window at tt:
+
+1. **A longer step.** 3 ps (PWL sources) and 4 ps stopped with "timestep too small" at the first slicer decisions
+   (0.28 and 0.18 ns at tt), with and without `minbreak`, `rshunt`, `itl4=50`, `xmu=0.4`, and with gear at 4 ps and
+   at 3 ps with `maxord=3`; 2.5 ps with B-source drivers ran at tt with a ratio of 0.845 but eye height 3.0 % off,
+   and stopped at ff_cold (0.27 ns). Holding the step to 2 ps with a bench source until 1.6 ns let 4 ps run, but
+   an 8 ns test cost 279 s against 196 s, and the clocks moved 0.41 ps.
+2. **Tolerances and solvers.** reltol 2e-3 and 1e-2, abstol and vntol, KLU, bypass, gear, trtol 3 and 20: no
+   change in the iterations a time point or the cost.
+3. **Fewer source corners and aperture runs (kept).** The driver waveforms as B-sources of time, so that the PWL
+   corners (three to four a UI) no longer cut the step: 9 % fewer Newton iterations, clocks within 0.07 ps. The
+   aperture searched within a quarter UI of the clock edge: the same answer with 4 of 24 runs fewer. Side by side
+   (`make lane-cost`): 784.6 against 869.0 CPU-s at tt (0.903) and 821.5 against 802.6 at ff_cold (1.024, the
+   reference running last on a lighter machine), every bit decision the same, crossings within 0.18 ps, eye width
+   within 0.1 % and height within 0.9 %.
+
+The ratio of 0.5 stays out of reach with these settings: the time points are set by the circuit's edges at a 2 ps
+step, and each costs the same evaluations. What would halve it is fewer devices a time point (the demux's
+flip-flops are two thirds of them), not a setting. It stays in `signoff/pending` as `lane_cost`.
+
+**Crossings moved with the step.** Read by straight-line interpolation between time points, a clock crossing moved
+up to 0.49 ps between 2 and 3 ps spacing. The lane's waveforms are resampled to 0.25 ps through a cubic spline
+before they are judged; the same reference settings then read 127.03 mV and 2.82 ps at tt (126.52 mV and 2.71 ps
+before).
+
+**Pad-to-slicer delay stopped the lane at ff_cold.** Pairing each pad crossing with the nearest slicer-input
+crossing failed at ff_cold, where the CTLE's peaking puts the slicer input's crossing 42 ps ahead of the pad's,
+more than half a UI, and a one-bit pad pulse dips only 26 mV past VREF. Each signal is now timed by the agreement
+of its sign with the sent bits.
+
 ## Lane assembly
 
 **Stand-in demux ignored its reset.** In the behavioural development lane the divider ran straight through reset.
