@@ -1,5 +1,5 @@
 * Strobe path: gated DQS receiver, then one code cell a clock to the slicers
-.subckt strobe DQS_T DQS_C EN C0 C1 C2 C3 C4 C5 C6 CLK_E CLK_O VDD VSS wl=0.15f delay_load=0
+.subckt strobe DQS_T DQS_C EN C0 C1 C2 C3 C4 C5 C6 CLK_E CLK_O VDD VSS wl=0.15f delay_load=7f
 
 * receiver, EN low rests both outputs low
 xreceiver DQS_T DQS_C EN clock_true clock_complement VDD VSS dqs_amp wl={wl}
@@ -8,10 +8,12 @@ xreceiver DQS_T DQS_C EN clock_true clock_complement VDD VSS dqs_amp wl={wl}
 * DQS_T rising edge, and CLK_O likewise on DQS_C. With the read gate low both clocks rest high, the
 * StrongARMs sit resolved and the demux flops hold.
 * The held code keeps each cell's drive at about 440 ohm up and 380 ohm down at every corner, so its
-* delay is that drive on the slicer and demux clock pins, 7.4 ps at tt in the strobe bench.
+* delay is that drive on the slicer and demux clock pins and on delay_load, with the capacitors' spread.
 * A two-cell chain put the sampling instant 8.8 ps after the data eye centre in the transistor lane at
-* tt, which is why there is one cell. Knob: delay_load, a load on each clock output; its delay per fF
-* was measured only on the middle node of the two-cell chain (0.43 ps at tt).
+* tt, which is why there is one cell.
+* delay_load centres the sampling point: 7 fF each, 0.40, 0.45 and 0.50 ps a fF at ff_cold, tt and ss_cold
+* (strobe bench). The receiver's sampling edge moves 6.8 ps from ff_cold to ss_cold and the data eye about
+* 4.4 ps the other way, so 7 fF puts ss_cold and ff_cold about as far either side of the eye centre.
 
 * even clock
 xeven clock_complement CLK_E C0 C1 C2 C3 C4 C5 C6 VDD VSS code_cell u=1 wl={wl}

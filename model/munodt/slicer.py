@@ -18,7 +18,8 @@ SLICER_COMMON_MODE = 0.49      # the CTLE's output common mode
 APERTURE_STEP = 0.010          # differential step of the aperture search
 APERTURE_RESOLUTION = 0.5e-12
 DECISION_INPUT = 0.030         # half the least eye height, differential
-STROBE_LOAD = 3e-15            # one code-cell inverter input on each of CKT and CKC
+CODE_CELL_LOAD = 12e-15        # on each load code cell's output: about the slicer's clock pin and the demux's
+                               # first buffer, from the strobe bench (7.4 ps at tt over 0.45 ps a fF of delay_load)
 PEAKING_FREQUENCY = 6e9
 LEVELS = ["spice/slicer.spice"]
 PARTS = ("aperture", "ctle", "clock_to_q", "dqs_amp")   # python -m munodt.bench slicer [PART...]
@@ -397,9 +398,23 @@ cqb qb 0 1f
     return worst * 1e12
 
 
-def dqs_amp_figures(corner, folder):
+from . import odt  # noqa: E402  (the held code for the DQS receiver's load)
+
+
+def code_cell_load(code, vdd):
+    """CKT and CKC each drive the input of a code cell at the held code, as in the strobe path, the code cells
+    on the bench supply so that the amplifier's current is its own."""
+    lines = [f"vcode_c{bit} code_c{bit} 0 {vdd * level}" for bit, level in enumerate(odt.bits(code))]
+    pins = " ".join(f"code_c{bit}" for bit in range(7))
+    for side in ("ckt", "ckc"):
+        lines += [f"xload_{side} {side} load_{side} {pins} vdd 0 code_cell u=1",
+                  f"cload_{side} load_{side} 0 {CODE_CELL_LOAD}"]
+    return "\n".join(lines)
+
+
+def dqs_amp_figures(corner, folder, code):
     """Delay from the DQS differential crossing to CKT (and CKC) 50 %, duty-cycle error at 6 GHz,
-    power, with 3 fF on each output and the pads at the signal levels."""
+    power, with a code cell at the held code on each output and the pads at the signal levels."""
     low, high = corner.vddq * 40 / 90, corner.vddq
     cycles = 12
     toggles = [200e-12 + index * UNIT for index in range(2 * cycles)]
@@ -410,8 +425,7 @@ ven en 0 {{vdd}}
 {data_source("dqs_t", "dqs_t", edges(low, toggles, low, high), PAD_OHM)}
 {data_source("dqs_c", "dqs_c", edges(high, toggles, low, high), PAD_OHM)}
 xamp dqs_t dqs_c en ckt ckc amp_vdd 0 dqs_amp
-cckt ckt 0 {STROBE_LOAD}
-cckc ckc 0 {STROBE_LOAD}
+{code_cell_load(code, corner.vdd)}
 .tran 0.1p {toggles[-1] + UNIT:.5e}
 .meas tran amp_current avg i(vamp) from={toggles[4]:.5e} to={toggles[-4]:.5e}
 """
@@ -431,13 +445,16 @@ cckc ckc 0 {STROBE_LOAD}
     delay = strobe_delay(up, down, rise_t, rise_c)
     if delay > UNIT / 2:
         raise BenchError(f"dqs_amp: the outputs lag the strobe by {delay * 1e12:.1f} ps, too far to pair the edges")
+    # the sampling edge: CKC falls on DQS_T's upward crossing, CKT on DQS_C's, each into its code cell
+    sampling = float(max(np.mean([first_after(fall_c, edge, "CKC") - edge for edge in up]),
+                         np.mean([first_after(fall_t, edge, "CKT") - edge for edge in down])))
     error = duty_error(window(rise_t), fall_t, window(rise_c), fall_c, STROBE_PERIOD)
     current, = spice.need(spice.measures(output), "amp_current")
-    return {"dqs_amp_delay_ps": delay * 1e12,
+    return {"dqs_amp_delay_ps": delay * 1e12, "dqs_amp_sampling_delay_ps": sampling * 1e12,
             "dqs_amp_duty_error_ps": error * 1e12, "dqs_amp_power_mw": -current * corner.vdd * 1e3}
 
 
-def dqs_amp_gated_mv(corner, folder):
+def dqs_amp_gated_mv(corner, folder, code):
     """Highest CKT or CKC voltage with EN low: the pads toggle at first, then both sit at VDD."""
     low, high = corner.vddq * 40 / 90, corner.vddq
     toggles = [100e-12 + index * UNIT for index in range(8)]
@@ -450,8 +467,7 @@ ven en 0 0
 {data_source("dqs_t", "dqs_t", t_points, PAD_OHM)}
 {data_source("dqs_c", "dqs_c", c_points, PAD_OHM)}
 xamp dqs_t dqs_c en ckt ckc vdd 0 dqs_amp
-cckt ckt 0 {STROBE_LOAD}
-cckc ckc 0 {STROBE_LOAD}
+{code_cell_load(code, corner.vdd)}
 .tran 0.2p {idle + 1e-9:.5e}
 """
     table, _ = run_table(corner, folder, "dqs_amp_gated", body, ["dqs_t", "dqs_c", "ckt", "ckc"])
@@ -493,6 +509,10 @@ def measure(*parts):
     if "clock_to_q" in chosen:
         figures["clk_to_q_ps"] = clock_to_q_ps(corner, folder)
     if "dqs_amp" in chosen:
-        figures.update(dqs_amp_figures(corner, folder))
-        figures["dqs_amp_gated_high_mv"] = dqs_amp_gated_mv(corner, folder)
+        # its load is a code cell at the held code, which the replica gives
+        require_cells(corner, ["odt_array", "code_cell"])
+        code, _ = odt.held_code(corner, folder)
+        figures["dqs_amp_code"] = code
+        figures.update(dqs_amp_figures(corner, folder, code))
+        figures["dqs_amp_gated_high_mv"] = dqs_amp_gated_mv(corner, folder, code)
     return figures

@@ -29,9 +29,18 @@ MAX_STEP = 0.25e-12
 GATED_SPAN = 600e-12
 GATED_FROM = RAMP + 100e-12  # clocks still rising 80 mV short of VDD at the ramp's end, tt
 
+# read gate opening from rest: the gate low since power-up (the receiver's bias off), the DRAM driving DQS from
+# START, the gate's 50 % a quarter period after a DQS_T edge so that no pad edge meets it
+GATE_OPEN = START + EDGE / 2 + 2 * PERIOD + PERIOD / 4
+OPENING_CYCLES = 30            # DQS cycles simulated in all
+STEADY_CYCLES = 4              # the last whole cycles give the steady-state timing
+STEADY_SPREAD = 0.2e-12        # ... which must agree within this
+SETTLED = 1e-12                # an edge is settled within this of the steady-state timing
+
 LEVELS = ["spice/slicer.spice", "spice/strobe.spice"]
 CLOCK_COLUMNS = ["pad_t", "pad_c", "clock_true", "clock_complement", "clk_e", "clk_o"]
 GATED_COLUMNS = ["clk_e", "clk_o"]
+OPENING_COLUMNS = ["pad_t", "pad_c", "strobe_en", "clk_e", "clk_o"]
 
 
 # ------------------------------------------------------------------ measurement
@@ -108,13 +117,17 @@ def ramped(level):
 
 def supplies(vdd, code, enable):
     """The strobe block has a supply of its own, so that its current is not the terminations' or the slicers'.
-    The read gate rises with the supplies, or stays low."""
+    The read gate rises with the supplies (enable True), stays low (False), or rises in one EDGE from the time
+    enable gives as its 50 % point."""
     lines = [f"vsupply vdd 0 {ramped(vdd)}", f"vstrobe_supply vdd_strobe 0 {ramped(vdd)}",
              f"vcode_en code_en_source 0 {ramped(vdd)}", f"rcode_en code_en_source code_en {odt.SOURCE_OHM}"]
     for bit, level in enumerate(odt.bits(code)):
         lines += [f"vcode_c{bit} code_c{bit}_source 0 {ramped(vdd * level)}",
                   f"rcode_c{bit} code_c{bit}_source code_c{bit} {odt.SOURCE_OHM}"]
-    level = ramped(vdd) if enable else "0"
+    if enable is True or enable is False:
+        level = ramped(vdd) if enable else "0"
+    else:
+        level = f"pwl(0 0 {enable - EDGE / 2:.6g} 0 {enable + EDGE / 2:.6g} {vdd})"
     lines += [f"vstrobe_en strobe_en_source 0 {level}", f"rstrobe_en strobe_en_source strobe_en {odt.SOURCE_OHM}"]
     return lines
 
@@ -130,13 +143,13 @@ def driver(first, second, vddq, cycles):
     return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
 
 
-def pads(high, low, vddq):
+def pads(high, low, vddq, cycles=CYCLES):
     """Both DQS drivers, pads and pin terminations. DQS_T's driver goes from low to high, DQS_C's the other way,
     both as fractions of VDDQ."""
     lines = []
     for pin, (first, second) in (("t", (low, high)), ("c", (high, low))):
         lines += [
-            f"vdrive_{pin} drive_{pin} 0 {driver(first, second, vddq, CYCLES)}",
+            f"vdrive_{pin} drive_{pin} 0 {driver(first, second, vddq, cycles)}",
             f"rdrive_{pin} drive_{pin} pad_{pin} {DRIVER_OHM}",
             f"cpad_{pin} pad_{pin} 0 {PAD_FARAD}",
             f"xodt_{pin} pad_{pin} vdd 0 {odt.pins('code')} odt_array u={odt.PIN_UNITS}",
@@ -187,6 +200,15 @@ def gated_deck(vdd, vddq, code):
     return "\n".join(body) + "\n"
 
 
+def opening_deck(vdd, vddq, code):
+    """The read gate opens at GATE_OPEN from rest while the DRAM drives DQS; OPENING_CYCLES cycles in all."""
+    stop = START + OPENING_CYCLES * PERIOD
+    body = [*supplies(vdd, code, GATE_OPEN), *pads(1, 0, vddq, OPENING_CYCLES), strobe_line(), *loads(),
+            transient(stop),
+            ".control", "run", "wrdata strobe_opening.txt v(pad_t) v(pad_c) v(strobe_en) v(clk_e) v(clk_o)", ".endc"]
+    return "\n".join(body) + "\n"
+
+
 # ------------------------------------------------------------------ bench
 
 def clock_figures(table, vdd):
@@ -230,6 +252,54 @@ def gated_droop(table, vdd):
     return float(max(droops))
 
 
+def edge_timing(references, clock, stop, period=PERIOD):
+    """For each reference edge, the delay to the one clock rising edge before the next reference of its kind
+    (one period on), or None where there is none or more than one. References less than a period before stop
+    are left out, since their clock edge may fall outside the run."""
+    references = np.asarray(references, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    result = []
+    for reference in references[references < stop - period]:
+        inside = clock[(clock > reference) & (clock < reference + period)]
+        result.append((float(reference), float(inside[0] - reference) if inside.size == 1 else None))
+    return result
+
+
+def gate_settling(table, vdd, opened):
+    """DQS edges from the read gate's opening until CLK_E and CLK_O keep within SETTLED of their steady-state
+    timing, and the time from the gate's 50 % to that edge. Each DQS_T rise times CLK_E, each DQS_C rise CLK_O;
+    an edge with no clock edge, or two, is unsettled. The steady state is the mean of the last STEADY_CYCLES
+    edges of each clock, which must agree within STEADY_SPREAD, else the run is too short to tell."""
+    time = table["time"]
+    difference = table["pad_t"] - table["pad_c"]
+    stop = time[-1]
+    edges = []
+    steady = {}
+    for name, sense in (("clk_e", "rise"), ("clk_o", "fall")):
+        references = crossings(time, difference, 0.0, sense, "DQS pads")
+        timed = [(at, delay) for at, delay in edge_timing(references, crossings(time, table[name], vdd / 2, "rise",
+                                                                                name), stop) if at > opened]
+        if len(timed) < STEADY_CYCLES + 1:
+            raise BenchError(f"{name}: {len(timed)} DQS edges after the gate opened, too few to judge settling")
+        last = [delay for _, delay in timed[-STEADY_CYCLES:]]
+        if any(delay is None for delay in last):
+            raise BenchError(f"{name}: the last {STEADY_CYCLES} DQS edges do not each give one clock edge")
+        if np.ptp(last) > STEADY_SPREAD:
+            raise BenchError(f"{name}: still moving {np.ptp(last) * 1e12:.2f} ps over the last {STEADY_CYCLES} "
+                             "cycles, the run is too short for a steady state")
+        steady[name] = float(np.mean(last))
+        edges += [(at, delay is not None and abs(delay - steady[name]) <= SETTLED) for at, delay in timed]
+    edges.sort()
+    settled = [good for _, good in edges]
+    first = len(settled)
+    while first > 0 and settled[first - 1]:
+        first -= 1
+    if first == len(settled):
+        raise BenchError("the clocks never settled after the read gate opened")
+    return {"gate_settle_edges": first + 1, "gate_settle_ps": (edges[first][0] - opened) * 1e12,
+            "gate_first_edge_ps": (edges[0][0] - opened) * 1e12}
+
+
 def measure():
     corner = Corner.from_environment()
     folder = corner.folder
@@ -246,6 +316,14 @@ def measure():
                                                   levels=LEVELS))
     gated = spice.read_table(folder / "strobe_gated.txt", GATED_COLUMNS)
     figures["gated_clk_droop_mv"] = gated_droop(gated, corner.vdd) * 1e3
+
+    spice.run(folder, "strobe_opening", spice.deck("strobe opening", corner,
+                                                    opening_deck(corner.vdd, corner.vddq, code), levels=LEVELS))
+    opening = spice.read_table(folder / "strobe_opening.txt", OPENING_COLUMNS)
+    enable = crossings(opening["time"], opening["strobe_en"], corner.vdd / 2, "rise", "read gate")
+    if enable.size != 1:
+        raise BenchError(f"the read gate crossed VDD/2 upward {enable.size} times, not once")
+    figures.update(gate_settling(opening, corner.vdd, float(enable[0])))
 
     # aperture and CTLE delay from the slicer bench's own runs at this corner
     aperture = slicer.aperture_ps(corner, folder)

@@ -313,3 +313,16 @@ def test_pins_refuse_a_garbled_waveform():
     time[4000] = time[3999]
     with pytest.raises(BenchError):
         slicer.pin_crossings(time, value, 100e-12, "run")
+
+
+def test_dqs_amp_load_is_a_code_cell_at_the_held_code_on_each_output():
+    text = slicer.code_cell_load(87, 0.7)
+    # 87 = 1010111: C0 C1 C2 C4 C6 high
+    for bit, level in enumerate([1, 1, 1, 0, 1, 0, 1]):
+        assert f"vcode_c{bit} code_c{bit} 0 {0.7 * level}" in text
+    pins = " ".join(f"code_c{bit}" for bit in range(7))
+    for side in ("ckt", "ckc"):
+        assert f"xload_{side} {side} load_{side} {pins} vdd 0 code_cell u=1" in text
+        assert f"cload_{side} load_{side} 0 {slicer.CODE_CELL_LOAD}" in text
+    # on the bench supply, not the amplifier's
+    assert "amp_vdd" not in text

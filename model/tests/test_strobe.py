@@ -294,3 +294,94 @@ def test_decks_start_from_zero_with_every_source_ramped(make):
 def test_clock_deck_opens_the_read_gate_with_the_supplies():
     deck = strobe.clock_deck(0.7, 0.7, 87)
     assert f"vstrobe_en strobe_en_source 0 pwl(0 0 {strobe.RAMP} 0.7)" in deck
+
+
+# read gate opening from rest
+
+def pulse_train(time, rises, width, edge=8 * PS, vdd=0.7):
+    """Trapezoidal pulses rising (50 %) at each of rises, width long at 50 %."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd), (rise + width - edge / 2, vdd),
+                   (rise + width + edge / 2, 0.0)]
+    at, level = zip(*points)
+    return np.interp(time, at, level)
+
+
+def opening_table(late_e=(), late_o=(), missing_o=(), drift=0.0, vdd=0.7):
+    """Pads as in the opening run; CLK_E 18 ps after each DQS_T rise, CLK_O 19 ps after each DQS_C rise, from the
+    gate on. late_x: {edge index: extra delay}; missing_o: CLK_O edges left out; drift moves each later edge."""
+    period, edge = strobe.PERIOD, 20 * PS
+    cycles = strobe.OPENING_CYCLES
+    time, pad_t = ramp_clock(period, period / 2, edge, cycles + 1, delay=strobe.START)
+    low = vdd * 40 / 90
+    pad_t = low + pad_t * (vdd - low) / vdd
+    crossing = strobe.START + edge / 2
+    opened = strobe.GATE_OPEN
+    true = crossing + np.arange(cycles) * period
+    true = true[true > opened]
+    complement = crossing + period / 2 + np.arange(cycles) * period
+    complement = complement[complement > opened]
+    rises_e = [at + 18 * PS + dict(late_e).get(index, 0.0) + drift * index for index, at in enumerate(true)]
+    rises_o = [at + 19 * PS + dict(late_o).get(index, 0.0) + drift * index for index, at in enumerate(complement)
+               if index not in missing_o]
+    return {"time": time, "pad_t": pad_t, "pad_c": vdd + low - pad_t,
+            "clk_e": pulse_train(time, rises_e, period / 2), "clk_o": pulse_train(time, rises_o, period / 2)}, opened
+
+
+def test_edge_timing_pairs_one_clock_edge_a_reference():
+    references = np.array([10.0, 176.0, 343.0, 510.0]) * PS
+    clock = np.array([30.0, 196.0, 200.0, 363.0]) * PS
+    timed = strobe.edge_timing(references, clock, 600 * PS, 166.67 * PS)
+    assert [at for at, _ in timed] == pytest.approx(references[:3])
+    assert timed[0][1] == pytest.approx(20 * PS)
+    assert timed[1][1] is None            # two clock edges in its period
+    assert timed[2][1] == pytest.approx(20 * PS)
+    # 510 ps lies less than a period before the end and is left out; a reference with no clock edge is None
+    assert strobe.edge_timing(np.array([10.0]) * PS, np.array([]), 600 * PS)[0][1] is None
+
+
+def test_gate_settling_of_clocks_steady_from_the_first_edge():
+    table, opened = opening_table()
+    figures = strobe.gate_settling(table, 0.7, opened)
+    assert figures["gate_settle_edges"] == 1
+    # the first DQS edge after the gate is DQS_C's, a quarter period after it
+    assert figures["gate_settle_ps"] == pytest.approx(strobe.PERIOD / 4 / PS, abs=0.05)
+    assert figures["gate_first_edge_ps"] == pytest.approx(strobe.PERIOD / 4 / PS, abs=0.05)
+
+
+def test_gate_settling_counts_late_and_missing_edges():
+    # CLK_O: edge 0 missing, edge 1 late by 3 ps; CLK_E: edge 1 late by 1.5 ps, edge 2 by 0.5 ps (settled)
+    table, opened = opening_table(late_e={1: 1.5 * PS, 2: 0.5 * PS}, late_o={1: 3 * PS}, missing_o=(0,))
+    figures = strobe.gate_settling(table, 0.7, opened)
+    # DQS edges in order: C0 E0 C1 E1 C2 ...; the last unsettled one is E1, the fourth, so the fifth settles
+    assert figures["gate_settle_edges"] == 5
+    assert figures["gate_settle_ps"] == pytest.approx((strobe.PERIOD / 4 + 4 * strobe.PERIOD / 2) / PS, abs=0.05)
+
+
+def test_gate_settling_fails_when_the_clocks_still_move():
+    table, opened = opening_table(drift=0.1 * PS)
+    with pytest.raises(BenchError):
+        strobe.gate_settling(table, 0.7, opened)
+
+
+def test_gate_settling_fails_on_a_dead_clock():
+    table, opened = opening_table()
+    table["clk_o"] = np.zeros_like(table["time"])
+    with pytest.raises(BenchError):
+        strobe.gate_settling(table, 0.7, opened)
+
+
+def test_opening_deck_opens_the_gate_once_at_its_time_and_drives_dqs_throughout():
+    deck = strobe.opening_deck(0.7, 0.7, 87)
+    time, level = pwl_points(deck, "vstrobe_en")
+    fine = np.arange(0.0, strobe.START + strobe.OPENING_CYCLES * strobe.PERIOD, 0.1 * PS)
+    gate = np.interp(fine, time, level)
+    assert strobe.crossings(fine, gate, 0.35, "rise") == pytest.approx([strobe.GATE_OPEN], abs=0.05 * PS)
+    assert strobe.crossings(fine, gate, 0.35, "fall").size == 0
+    true = np.interp(fine, *pwl_points(deck, "vdrive_t"))
+    assert strobe.crossings(fine, true, 0.35, "rise").size == strobe.OPENING_CYCLES
+    # no pad edge within a quarter period of the gate's 50 %
+    pads = strobe.crossings(fine, true, 0.35, "both")
+    assert np.min(np.abs(pads - strobe.GATE_OPEN)) >= strobe.PERIOD / 4 - 0.1 * PS
+    assert f".tran {strobe.MAX_STEP} {strobe.START + strobe.OPENING_CYCLES * strobe.PERIOD}" in deck
