@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 1420 200 0 0 {name=l42 lab=disable}
 C {devices/lab_pin.sym} 1460 230 0 0 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 1460 200 0 0 {name=l44 lab=VSS}
 C {asap7/pfet.sym} 1860 200 0 0 {name=Nenable_p model=pmos_lvt nfin=4}
-T {4 fins: drives 94 fins of gate; its delay is in the gate opening, not in the strobe} 1920 190 0 0 0.15 0.15 {}
+T {4 fins: drives 106 fins of gate; its delay is in the gate opening, not in the strobe} 1920 190 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1880 170 0 0 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 1840 200 0 0 {name=l46 lab=EN}
 C {devices/lab_pin.sym} 1880 230 0 0 {name=l47 lab=disable}
@@ -101,70 +101,70 @@ C {devices/lab_pin.sym} 2260 200 0 0 {name=l50 lab=EN}
 C {devices/lab_pin.sym} 2300 230 0 0 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 2300 200 0 0 {name=l52 lab=VSS}
 T {To CMOS: skewed inverters trip a little below the common mode of the input stage; the rising output is the sampling edge} 0 400 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 500 0 0 {name=Nconvert_tp model=pmos_slvt nfin=52}
-T {52 fins SLVT: the sampling edge, pulled up from a 0.28 V low; with the RVT pull-down, trip near 0.43 V} 60 490 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 0 500 0 0 {name=Nconvert_tp model=pmos_slvt nfin=64}
+T {64 fins SLVT: the sampling edge, pulled up from a 0.28 V low against the keepers; with the RVT pull-down, trip near 0.43 V} 60 490 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l53 lab=VDD}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l54 lab=drain_c}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l55 lab=ckt_b}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l56 lab=VDD}
-C {asap7/nfet.sym} 420 500 0 0 {name=Nconvert_tn model=nmos_rvt nfin=26}
-T {26 fins RVT: half the pull-up, keeps the trip} 480 490 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 420 500 0 0 {name=Nconvert_tn model=nmos_rvt nfin=32}
+T {32 fins RVT: half the pull-up, keeps the trip} 480 490 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 440 470 0 0 {name=l57 lab=ckt_b}
 C {devices/lab_pin.sym} 400 500 0 0 {name=l58 lab=drain_c}
 C {devices/lab_pin.sym} 440 530 0 0 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 440 500 0 0 {name=l60 lab=VSS}
-C {asap7/pfet.sym} 840 500 0 0 {name=Nconvert_cp model=pmos_slvt nfin=52}
-T {52 fins: matches the T side} 900 490 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 840 500 0 0 {name=Nconvert_cp model=pmos_slvt nfin=64}
+T {64 fins: matches the T side} 900 490 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 860 470 0 0 {name=l61 lab=VDD}
 C {devices/lab_pin.sym} 820 500 0 0 {name=l62 lab=drain_t}
 C {devices/lab_pin.sym} 860 530 0 0 {name=l63 lab=ckc_b}
 C {devices/lab_pin.sym} 860 500 0 0 {name=l64 lab=VDD}
-C {asap7/nfet.sym} 1260 500 0 0 {name=Nconvert_cn model=nmos_rvt nfin=26}
-T {26 fins RVT} 1320 490 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1260 500 0 0 {name=Nconvert_cn model=nmos_rvt nfin=32}
+T {32 fins RVT} 1320 490 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1280 470 0 0 {name=l65 lab=ckc_b}
 C {devices/lab_pin.sym} 1240 500 0 0 {name=l66 lab=drain_t}
 C {devices/lab_pin.sym} 1280 530 0 0 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} 1280 500 0 0 {name=l68 lab=VSS}
 T {Cross-coupled pair: ckt_b and ckc_b cross near mid-rail} 0 700 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 800 0 0 {name=Nkeep_tp model=pmos_lvt nfin=4}
-T {4 fins: pulls a common trip error of the two inverters out of the duty cycle; 16 fins loaded the converters, 1.2 ps later at tt} 60 790 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 0 800 0 0 {name=Nkeep_tp model=pmos_lvt nfin=20}
+T {20 fins: pulls a common trip error of the two inverters out of the duty cycle. The input common mode rises 18 mV with R x0.85 at ss: with 4 fins the duty error was 5.1 ps there, 2.1 ps with 20; each fin costs delay} 60 790 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l70 lab=ckt_b}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l71 lab=ckc_b}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l72 lab=VDD}
-C {asap7/nfet.sym} 420 800 0 0 {name=Nkeep_tn model=nmos_lvt nfin=4}
-T {4 fins} 480 790 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 420 800 0 0 {name=Nkeep_tn model=nmos_lvt nfin=20}
+T {20 fins} 480 790 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 440 770 0 0 {name=l73 lab=ckc_b}
 C {devices/lab_pin.sym} 400 800 0 0 {name=l74 lab=ckt_b}
 C {devices/lab_pin.sym} 440 830 0 0 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 440 800 0 0 {name=l76 lab=VSS}
-C {asap7/pfet.sym} 840 800 0 0 {name=Nkeep_cp model=pmos_lvt nfin=4}
-T {4 fins} 900 790 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 840 800 0 0 {name=Nkeep_cp model=pmos_lvt nfin=20}
+T {20 fins} 900 790 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 860 770 0 0 {name=l77 lab=VDD}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l78 lab=ckc_b}
 C {devices/lab_pin.sym} 860 830 0 0 {name=l79 lab=ckt_b}
 C {devices/lab_pin.sym} 860 800 0 0 {name=l80 lab=VDD}
-C {asap7/nfet.sym} 1260 800 0 0 {name=Nkeep_cn model=nmos_lvt nfin=4}
-T {4 fins} 1320 790 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1260 800 0 0 {name=Nkeep_cn model=nmos_lvt nfin=20}
+T {20 fins} 1320 790 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1280 770 0 0 {name=l81 lab=ckt_b}
 C {devices/lab_pin.sym} 1240 800 0 0 {name=l82 lab=ckc_b}
 C {devices/lab_pin.sym} 1280 830 0 0 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 1280 800 0 0 {name=l84 lab=VSS}
 T {Read gate: CKT = NOR(disable, ckt_b), CKC = NOR(disable, ckc_b)} 0 1000 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 1100 0 0 {name=Ngate_tp model=pmos_lvt nfin=40}
-T {40 fins: top of the stack, on while enabled} 60 1090 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 0 1100 0 0 {name=Ngate_tp model=pmos_lvt nfin=46}
+T {46 fins: top of the stack, on while enabled} 60 1090 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 1070 0 0 {name=l85 lab=VDD}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l86 lab=disable}
 C {devices/lab_pin.sym} 20 1130 0 0 {name=l87 lab=stack_t}
 C {devices/lab_pin.sym} 20 1100 0 0 {name=l88 lab=VDD}
-C {asap7/pfet.sym} 420 1100 0 0 {name=Nout_tp model=pmos_lvt nfin=40}
-T {40 fins: the stacked rise, CKT's clock-low edge, within 0.3 ps of the 32-fin fall at tt} 480 1090 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 420 1100 0 0 {name=Nout_tp model=pmos_lvt nfin=46}
+T {46 fins: the stacked rise is CKT's clock-low edge and sets the high time; 52 fins left 2.06 ps of duty error at ss, 0.665 V, 0 C, R x0.85} 480 1090 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 440 1070 0 0 {name=l89 lab=stack_t}
 C {devices/lab_pin.sym} 400 1100 0 0 {name=l90 lab=ckt_b}
 C {devices/lab_pin.sym} 440 1130 0 0 {name=l91 lab=CKT}
 C {devices/lab_pin.sym} 440 1100 0 0 {name=l92 lab=VDD}
 C {asap7/nfet.sym} 840 1100 0 0 {name=Nout_tn model=nmos_lvt nfin=32}
-T {32 fins: the sampling edge into the code cell's 127+127 input fins, 4.4 ps at tt} 900 1090 0 0 0.15 0.15 {}
+T {32 fins: the sampling edge, into the code cell's 127+127 input fins} 900 1090 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 860 1070 0 0 {name=l93 lab=CKT}
 C {devices/lab_pin.sym} 820 1100 0 0 {name=l94 lab=ckt_b}
 C {devices/lab_pin.sym} 860 1130 0 0 {name=l95 lab=VSS}
@@ -175,14 +175,14 @@ C {devices/lab_pin.sym} 1280 1070 0 0 {name=l97 lab=CKT}
 C {devices/lab_pin.sym} 1240 1100 0 0 {name=l98 lab=disable}
 C {devices/lab_pin.sym} 1280 1130 0 0 {name=l99 lab=VSS}
 C {devices/lab_pin.sym} 1280 1100 0 0 {name=l100 lab=VSS}
-C {asap7/pfet.sym} 1680 1100 0 0 {name=Ngate_cp model=pmos_lvt nfin=40}
-T {40 fins: as on the T side} 1740 1090 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 1680 1100 0 0 {name=Ngate_cp model=pmos_lvt nfin=46}
+T {46 fins: as on the T side} 1740 1090 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1700 1070 0 0 {name=l101 lab=VDD}
 C {devices/lab_pin.sym} 1660 1100 0 0 {name=l102 lab=disable}
 C {devices/lab_pin.sym} 1700 1130 0 0 {name=l103 lab=stack_c}
 C {devices/lab_pin.sym} 1700 1100 0 0 {name=l104 lab=VDD}
-C {asap7/pfet.sym} 2100 1100 0 0 {name=Nout_cp model=pmos_lvt nfin=40}
-T {40 fins} 2160 1090 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 2100 1100 0 0 {name=Nout_cp model=pmos_lvt nfin=46}
+T {46 fins} 2160 1090 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2120 1070 0 0 {name=l105 lab=stack_c}
 C {devices/lab_pin.sym} 2080 1100 0 0 {name=l106 lab=ckc_b}
 C {devices/lab_pin.sym} 2120 1130 0 0 {name=l107 lab=CKC}

@@ -1,5 +1,5 @@
 * Strobe path: gated DQS receiver, then one code cell a clock to the slicers
-.subckt strobe DQS_T DQS_C EN C0 C1 C2 C3 C4 C5 C6 CLK_E CLK_O VDD VSS wl=0.15f delay_load=7f
+.subckt strobe DQS_T DQS_C EN C0 C1 C2 C3 C4 C5 C6 CLK_E CLK_O VDD VSS wl=0.15f delay_load=3f
 
 * receiver, EN low rests both outputs low
 xreceiver DQS_T DQS_C EN clock_true clock_complement VDD VSS dqs_amp wl={wl}
@@ -11,9 +11,10 @@ xreceiver DQS_T DQS_C EN clock_true clock_complement VDD VSS dqs_amp wl={wl}
 * delay is that drive on the slicer and demux clock pins and on delay_load, with the capacitors' spread.
 * A two-cell chain put the sampling instant 8.8 ps after the data eye centre in the transistor lane at
 * tt, which is why there is one cell.
-* delay_load centres the sampling point: 7 fF each, 0.40, 0.45 and 0.50 ps a fF at ff_cold, tt and ss_cold
-* (strobe bench). The receiver's sampling edge moves 6.8 ps from ff_cold to ss_cold and the data eye about
-* 4.4 ps the other way, so 7 fF puts ss_cold and ff_cold about as far either side of the eye centre.
+* delay_load centres the sampling point between the slow and the fast corners: 0.40, 0.45 and 0.50 ps a fF at
+* ff_cold, tt and ss_cold (strobe bench). The receiver's sampling edge moves about 8 ps from ff_cold to
+* ss_cold, and the data eye's centre about 4.4 ps the other way, which no load on this node can take out;
+* 3 fF puts ss_cold and ff_cold about as far either side of the eye centre in the transistor lane.
 
 * even clock
 xeven clock_complement CLK_E C0 C1 C2 C3 C4 C5 C6 VDD VSS code_cell u=1 wl={wl}
