@@ -142,11 +142,14 @@ def duty_error(rise_t, fall_t, rise_c, fall_c, period):
 
 # ---------------------------------------------------------------- decks
 
-def run_table(corner, folder, name, body, columns):
+def run_table(corner, folder, name, body, columns, after=()):
+    """One transient and its table. after: control lines (meas) that read the run: a .meas line in a batch deck
+    would make ngspice run the transient once by itself and again for the control section's run."""
+    after = "".join(f"{line}\n" for line in after)
     text = spice.deck(name, corner, OPTIONS + body + f"""
 .control
 {OPERATING_POINT}run
-wrdata {name}.dat {' '.join(f'v({column})' for column in columns)}
+{after}wrdata {name}.dat {' '.join(f'v({column})' for column in columns)}
 .endc
 """, levels=LEVELS)
     output = spice.run(folder, name, text)
@@ -436,9 +439,9 @@ ven en 0 {{vdd}}
 xamp dqs_t dqs_c en ckt ckc amp_vdd 0 dqs_amp
 {code_cell_load(code, corner.vdd)}
 .tran 0.1p {toggles[-1] + UNIT:.5e}
-.meas tran amp_current avg i(vamp) from={toggles[4]:.5e} to={toggles[-4]:.5e}
 """
-    table, output = run_table(corner, folder, "dqs_amp", body, ["dqs_t", "dqs_c", "ckt", "ckc"])
+    table, output = run_table(corner, folder, "dqs_amp", body, ["dqs_t", "dqs_c", "ckt", "ckc"],
+                              [f"meas tran amp_current avg i(vamp) from={toggles[4]:.5e} to={toggles[-4]:.5e}"])
     time, level = table["time"], corner.vdd / 2
     start = toggles[4] - UNIT / 2           # the first two periods settle
     stop = toggles[-4] + UNIT / 2

@@ -184,8 +184,9 @@ def transient(stop):
 def clock_deck(vdd, vddq, code):
     stop = START + CYCLES * PERIOD
     body = [*supplies(vdd, code, True), *pads(1, 0, vddq), strobe_line(), *loads(), transient(stop),
-            f".meas tran strobe_current avg i(vstrobe_supply) from={START + SETTLE_CYCLES * PERIOD} to={stop}",
+            # the measure reads the control section's run: a .meas line would make a batch run do the transient twice
             ".control", "run",
+            f"meas tran strobe_current avg i(vstrobe_supply) from={START + SETTLE_CYCLES * PERIOD} to={stop}",
             "wrdata strobe_clock.txt v(pad_t) v(pad_c) v(xstrobe.clock_true) v(xstrobe.clock_complement) "
             "v(clk_e) v(clk_o)",
             ".endc"]

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from munodt import lane, model, odt, prbs, slicer, spice
+from munodt import energy, lane, model, odt, prbs, slicer, spice
 from munodt.corner import BenchError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -63,6 +63,7 @@ def captured_deck(monkeypatch, tmp_path, call):
     monkeypatch.setattr(slicer, "aperture_ps", aperture)
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(lane, "refuse_behavioural", lambda corner: None)
+    monkeypatch.setattr(energy, "supply_branches", lambda text: [("@n.xrx.xctle.nbias_switch[ids]", -1.0, "CTLE")])
     if call == "wire2x":
         monkeypatch.setattr(model, "blocks", no_model)
     else:
@@ -209,3 +210,10 @@ def test_corner_environment_reads_the_corner_table():
     assert environment["SIGNOFF_PROCESS"] == "ff" and float(environment["SIGNOFF_TEMP"]) == 0
     with pytest.raises(BenchError):
         lane_cost.corner_environment("nokit")
+
+
+def test_the_lane_splits_its_energy_and_wire2x_does_not(monkeypatch, tmp_path):
+    plain = captured_deck(monkeypatch, tmp_path, "lane")["deck"]
+    doubled = captured_deck(monkeypatch, tmp_path, "wire2x")["deck"]
+    assert ".save @n.xrx.xctle.nbias_switch[ids]" in plain and "wrdata blocks.txt blk_ctle" in plain
+    assert "blocks.txt" not in doubled

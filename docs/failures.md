@@ -156,6 +156,42 @@ clocked high from the start. The bench opens the read gate 10 ps into the run, a
 VDD at 100 ps, because the code cells settle with about a 20 ps time constant at the end of the supply ramp. The
 droop is read from 200 ps, after which it is about 1 mV at most.
 
+**DQS amplifier benched at 3 fF (V4).** The amplifier's output stage was sized and benched for 3 fF, but it drives
+a code cell's input, 127 PMOS and 127 NMOS fins at every code. With that load its sampling edge took 11.6 ps at tt
+and the CKC high time came about 3 ps short, because the stacked-PMOS rise took 10 ps against 5.6 ps for the fall.
+The slicer bench now loads the amplifier with a code cell at the held code on each output, and the output stage was
+resized (NOR PMOS stack 28 to 46 fins, NMOS 24 to 32).
+
+**Resizing for speed broke the crossed duty row.** The first sizing that met the plan's 10 ps at tt (converter 52/26
+fins, keepers 4, NOR 40/32: 9.85 ps) gave a duty error of 5.09, 3.08 and 2.70 ps at ss_cold_fast_rc,
+ss_hot_fast_rc and ff_hot_slow_rc against 2 ps: the input common mode moves about 20 mV with on-die R, and 4-fin
+keepers could not pull out the two converters' shared trip error. 20-fin keepers and a 64/32 converter hold it
+(1.29 ps at worst of the crossings, then 0.58 to 1.61 ps); a 52-fin NOR PMOS gave 2.06 ps at ss_cold_fast_rc and
+46 fins centred it. The cost is 12.3 ps for the amplifier at tt against the plan's 10 ps, which stays open as
+`dqs_amp_delay` in `signoff/pending`.
+
+**Stretch of 4 ps out of reach by sizing (three attempts).** Pad to CLK_E in ps at tt / ss_cold / ff_cold, from the
+strobe bench's clock deck at the held codes; the stretch needs the ss_cold to ff_cold spread near 3 ps:
+
+| Attempt | tt | ss_cold | ff_cold | Spread | Lane offset, signed, tt / ss_cold / ff_cold |
+|---|---|---|---|---|---|
+| before (output stage for 3 fF) | 19.00 | 23.62 | 15.58 | 8.04 | +2.7 / -5.0 / +7.4 |
+| 1. converter x2 | 17.50 | 21.47 | 14.57 | 6.90 | not run |
+| 2. converter 52/26, keepers 4, NOR 40/32, 7 fF on the code cell | 16.88 | 20.89 | 14.08 | 6.81 | +2.29 / -5.63 / +7.06 |
+| 3. converter 64/32, keepers 20, NOR 46/32, 3 fF on the code cell (kept) | 20.72 | 25.05 | 17.45 | 7.60 | +0.84 / -6.22 / +5.07 |
+
+Other sizings (NOR x2 alone, the converter's trip raised, keepers of 16, converter x3) fell between these. The
+converter's pull-up, which makes the sampling edge, is driven from a drain low of about 0.28 V, and its speed alone
+moves about 6 ps from ff to ss, while the data eye centre moves about 4.4 ps the other way; the code cell's load
+cannot correct that, since its delay scales with the capacitance (0.40, 0.45 and 0.50 ps per fF at ff_cold, tt and
+ss_cold). A load switched by the complement of the code (127 - E, 56 fins at ff and 22 at ss) would add delay at ff
+and take it away at ss; it is a new cell and was not built. The lane offsets above are from `signoff sim` lanes of
+each sizing (schematic); the kept design's figures in CI are in the datasheet.
+
+**Strobe bench's estimate far from the lane.** The strobe bench's single-edge `strobe_error_ps` reads -11.3 ps at tt
+where the lane reads +0.84 ps; the lane stays the reference for the sampling point, and the strobe bench's change
+in pad-to-clock delay predicted the lane's change in offset within 0.14, 0.21 and 0.46 ps at tt, ss_cold and ff_cold.
+
 ## Demux
 
 **Demux bench past its time limit.** Device evaluation took 90 % of the first tt run, which ran past 15 minutes.
