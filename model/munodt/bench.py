@@ -24,13 +24,18 @@ def main(argv):
     if len(argv) < 2 or argv[1] not in BENCHES:
         print(f"usage: python -m munodt.bench NAME [ARGUMENT...], NAME one of: {', '.join(BENCHES)}", file=sys.stderr)
         return 2
+    return report(argv[1], lambda: importlib.import_module(BENCHES[argv[1]]).measure(*argv[2:]))
+
+
+def report(name, measure):
+    """Run measure() and print its figures as 'name = value'; 0, or 1 with the reason when the bench failed."""
     try:
-        figures = importlib.import_module(BENCHES[argv[1]]).measure(*argv[2:])
+        figures = measure()
     except BenchError as error:
-        print(f"bench {argv[1]} failed: {error}", file=sys.stderr)
+        print(f"bench {name} failed: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
     return 0
 
 

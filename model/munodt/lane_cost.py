@@ -19,7 +19,7 @@ import tomllib
 
 import numpy as np
 
-from . import eye, lane, spice
+from . import bench, eye, lane, spice
 from .corner import ROOT, BenchError
 
 # The lane as it ran before design review V5: .tran 1p STOP 0 2p uic with method=trap from power-up on, and
@@ -109,14 +109,7 @@ def run_all(jobs, most=JOBS):
 
 def run_reference():
     """The lane with REFERENCE, at the corner that the environment names; prints its figures as the bench does."""
-    try:
-        figures = lane.measure("none", REFERENCE)
-    except BenchError as error:
-        print(f"bench lane (reference settings) failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench.report("lane (reference settings)", lambda: lane.measure("none", REFERENCE))
 
 
 # ---------------------------------------------------------------- comparison
