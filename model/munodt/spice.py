@@ -71,13 +71,18 @@ def need(values, *names):
 
 
 def read_table(path, columns):
-    """A wrdata file as {column: array}. wrdata repeats the scale before every vector, so odd columns are dropped."""
+    """A wrdata file as {column: array}. wrdata repeats the scale before every vector, so odd columns are dropped.
+
+    A row whose time equals the one before it is dropped, keeping the later: with minbreak=1e-17 ngspice may write
+    the last time point twice (a breakpoint within minbreak of the stop time), or two points closer than wrdata's
+    eleven digits, and a time that does not rise strictly would stop every crossing search."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path} was not written")
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 2 * len(columns):
         raise BenchError(f"{path} has {data.shape[1]} columns, not {2 * len(columns)}")
+    data = data[np.r_[np.diff(data[:, 0]) != 0, True]]
     table = {"time": data[:, 0]}
     table.update({column: data[:, 2 * index + 1] for index, column in enumerate(columns)})
     return table

@@ -45,3 +45,13 @@ def test_read_table_takes_every_other_column(tmp_path):
         spice.read_table(path, ["a"])
     with pytest.raises(BenchError):
         spice.read_table(tmp_path / "missing.txt", ["a"])
+
+
+def test_read_table_drops_a_repeated_time_point(tmp_path):
+    # as ngspice wrote the last point of an aperture run twice at ff_hot with doubled wire loads
+    path = tmp_path / "run.dat"
+    path.write_text(" 1.0e-10 0.1 1.0e-10 0.5\n 2.0e-10 0.2 2.0e-10 0.6\n 4.3333300000e-10 0.7 4.3333300000e-10 0.8\n"
+                    " 4.3333300000e-10 0.7 4.3333300000e-10 0.8\n")
+    table = spice.read_table(path, ["a", "b"])
+    assert list(table["time"]) == [1.0e-10, 2.0e-10, 4.333330e-10]
+    assert list(table["b"]) == [0.5, 0.6, 0.8]
