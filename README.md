@@ -11,7 +11,7 @@ a time on a 1.5 GHz receive clock.
                                      +--> slicer_o (CLK_O) --+--> demux 1:8 --> D[7:0], RX_CLK
  DQS_T/DQS_C pads -- odt_array (u=4) each
            +-- dqs_amp (read gate) --> code cells on the held code --> CLK_E, CLK_O
- RCAL pin -- replica odt_array (u=1) -- 200 ohm off chip
+ RCAL pin -- replica odt_array (u=1) -- 200 ohm off chip;  cal_cmp (replica node against VDD/2) --> logic
 ```
 
 The terminations are binary-weighted PMOS arrays with a series resistor in every leg, after the digitally
@@ -23,34 +23,43 @@ delay line, so the strobe delay stays put over corners.
 
 Figures come from the schematic netlists with 0.15 fF of wire load on every net, simulated in ngspice, or from the
 model where a row says so. Every figure below is from one run: `.ci/run` (`make test`) on a clean clone of commit
-`86b7ddc` with an empty HOME, which ended in SIGNOFF OPEN with 19 of 27 items met and took 1249 s on 8 cores. The
-same run on a clean clone of `7e9baa3`, after the lane and the model came to share their eye functions, gave the
-same figures in 1298 s. The
-held codes are the ones that the logic held in Icarus on each corner's transistor replica sweep. What is not met or
-not built yet is in `signoff/pending`.
+`8317474` with an empty HOME, on 8 cores (2475 s). The held codes are the ones that the logic held in Icarus on
+each corner's transistor replica sweep, with the calibration comparator's offset and noise from its own block. The
+datasheet has the pins, the operating conditions, the energy by block, the offset
+distribution, the wire-load report and the design note on what changed from 1992. What is not met or not built yet
+is in `signoff/pending`.
 
 | Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | PRBS7 bits compared, errors | schematic | at least 254, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 |
-| Eye height at the slicer input (mV) | schematic | at least 60 at ss | 126.5 | 129.8 | 122.9 | 176.4 | 156.4 |
-| Eye height over the same bits and instants (mV) | model | | 123.5 | 127.2 | 118.9 | 188.3 | 154.8 |
-| Model against transistors, eye height (%) | model against schematic | at most 20 | 2.4 | 2.0 | 3.3 | 6.7 | 1.0 |
-| Kickback dip at the sampling instant (mV) | schematic | | 27.7 | 20.4 | 20.8 | 28.5 | 30.5 |
-| Eye width at the slicer input (UI) | schematic | at least 0.40 at ss | 0.902 | 0.820 | 0.832 | 0.926 | 0.897 |
-| Sampling point from the eye centre (ps) | schematic | at most 8 (stretch 4) | 2.7 | 5.0 | 4.5 | 7.4 | 6.3 |
-| Horizontal opening at 1e-12, estimate (UI) | model | at least 0.14 at ss (stretch 0.24) | 0.673 | 0.596 | 0.604 | 0.693 | 0.676 |
+| Eye height at the slicer input (mV) | schematic | at least 60 at ss | 109.3 | 130.3 | 124.0 | 176.6 | 152.4 |
+| Eye height over the same bits and instants (mV) | model | | 108.0 | 128.7 | 121.6 | 181.6 | 150.8 |
+| Model against transistors, eye height (%) | model against schematic | at most 20 | 1.1 | 1.2 | 1.9 | 2.8 | 1.1 |
+| Kickback dip at the sampling instant (mV) | schematic | | 25.2 | 21.4 | 19.2 | 24.8 | 28.7 |
+| Eye width at the slicer input (UI) | schematic | at least 0.40 at ss | 0.901 | 0.820 | 0.829 | 0.925 | 0.897 |
+| Sampling point from the eye centre (ps) | schematic | at most 8 (stretch 4) | 0.9 | 6.1 | 5.4 | 5.1 | 4.2 |
+| Same, signed (+: the eye centre after the sampling instant) | schematic | | +0.9 | -6.1 | -5.4 | +5.1 | +4.2 |
+| Pad to slicer clock, strobe path (ps) | schematic | | 22.8 | 29.3 | 30.9 | 18.2 | 21.1 |
+| Pad to slicer input, data path (ps) | schematic | | -17.2 | -14.9 | -13.8 | -20.6 | -18.2 |
+| Slicer aperture t_ap (ps) | schematic | | 3.4 | 4.4 | 4.1 | 3.1 | 2.8 |
+| Horizontal opening at 1e-12, estimate (UI) | model | at least 0.14 at ss (stretch 0.24) | 0.673 | 0.595 | 0.598 | 0.693 | 0.676 |
 | PRBS7 long run, bits and errors | model | | 10^6, 0 | 10^6, 0 | 10^6, 0 | 10^6, 0 | 10^6, 0 |
 | CTLE output noise assumed (mV rms) | schematic (.noise) | | 1.68 | 1.65 | 1.85 | 1.59 | 1.77 |
-| Calibration, reset to held code (ns) | logic on the model | at most 1000 | 79.2 | 127.2 | 153.9 | 36.6 | 47.2 |
-| Energy (pJ/bit) | schematic | at most 1.2 at tt | 0.795 | 0.704 | 0.713 | 0.907 | 0.917 |
-| Held code E (replica fins) | logic on the schematic replica | | 87 | 105 | 115 | 71 | 75 |
-| Slicer aperture t_ap (ps) | schematic | | 3.4 | 4.4 | 4.1 | 3.1 | 2.8 |
-| ODT on DQ, DQS_T, DQS_C (ohm) | schematic | 45 to 55 | 50.4 | 49.8 | 49.7 | 49.7 | 49.9 |
+| Calibration, reset to held code (ns) | logic on the model | at most 1000 | 79.2 | 127.2 | 148.6 | 36.6 | 47.2 |
+| Held code E (replica fins) | logic on the schematic replica | | 87 | 105 | 113 | 71 | 75 |
+| ODT on DQ, DQS_T, DQS_C (ohm) | schematic | 45 to 55 | 50.4 | 49.8 | 50.6 | 49.7 | 49.9 |
 | ODT large-signal R, 0.30 V to VDD, worst from R(VDD/2) | schematic | within 15 % | -5.8 % | -7.1 % | -8.2 % | -4.3 % | -5.4 % |
+| Calibration comparator offset at the corner, nominal devices (mV) | schematic | | +0.10 | -0.10 | -0.49 | +0.29 | +0.29 |
+| Calibration comparator noise (mV rms) | schematic (.noise) | | 0.33 | 0.31 | 0.42 | 0.30 | 0.41 |
+| CTLE and slicer offset, abs(mean) + 3 sigma (mV) | schematic, 40 seeds | at most 20 | 14.9 | 13.9 | 14.5 | 15.8 | 13.7 |
+| Calibration comparator offset, abs(mean) + 3 sigma (mV) | schematic, 40 seeds | at most 8 | 3.79 | 3.95 | 4.44 | 4.07 | 4.13 |
+| Energy (pJ/bit) | schematic | at most 1.2 at tt | 0.808 | 0.713 | 0.717 | 0.928 | 0.943 |
 
 The horizontal opening is an estimate: it assumes 1 ps rms of random jitter on data and on strobe, Gaussian, and the
 CTLE's output noise from `.noise` in the table, over the bit-by-bit eye of the compared bits; it does not include
-the slicers' offset. The long run makes 10^6 decisions on those bits with seeded jitter and noise. A short
+the slicers' offset, which the offset rows give (at most 15.8 mV at abs(mean) + 3 sigma, against eye heights of 109
+mV and more). Since the strobe was resized (design review V4) the slicers sample near the eye centre at tt, where
+their own kickback dips the eye most: hence 109 mV at tt against 126 mV before. The long run makes 10^6 decisions on those bits with seeded jitter and noise. A short
 transistor run proves no low error rate: the lane's 264 bits show only that the eye is open.
 
 The channel is the bench's own 50 ohm stripline ladder: 9.01 dB of insertion loss at 6 GHz, and its transient pulse
@@ -82,13 +91,14 @@ those `signoff sim` runs.
 | Slicer aperture t_ap (ps) | 4.07 | 3.74 | 3.09 | 3.74 | 3.42 |
 | Clock to Q (ps) | 20.9 | 21.6 | 15.6 | 13.5 | 14.2 |
 | CTLE peaking at 6 GHz (dB) | 10.2 | 9.8 | 11.0 | 14.2 | 13.4 |
-| DQS receiver duty error, 3 fF loads (ps) | 2.18 | 1.49 | 0.13 | 1.02 | 1.51 |
+| DQS receiver duty error, code-cell loads (ps) | 1.29 | 0.58 | 0.59 | 1.05 | 1.61 |
 | Demux PRBS7 bits, errors | 256, 0 | 256, 0 | 256, 0 | 256, 0 | 256, 0 |
 
 Two things failed. At ff_cold_slow_rc the slicer's aperture search stopped on a numerical breakpoint; it was mended
-at its cause and is kept as the row `crossed_aperture`. At ss_cold_fast_rc the DQS receiver's duty error is 2.18 ps
-against the plan's 2 ps; both clock outputs stretch alike, so the spacing of CLK_E and CLK_O stays within 0.005 ps,
-and the row `crossed_dqs_amp_duty` stays in `signoff/pending` until the amplifier's converter is changed.
+at its cause and is kept as the row `crossed_aperture`. At ss_cold_fast_rc the DQS receiver's duty error was 2.18 ps
+against the plan's 2 ps with 3 fF loads; with the receiver resized for its real load, a code cell at the held code on
+each output, and 20-fin keepers in its converter, it is 1.29 ps there, and 0.58 to 1.61 ps at the other crossings
+(row `crossed_dqs_amp_duty`, met at every crossing in the CI run above).
 
 ## The logic
 
@@ -151,7 +161,8 @@ specification's limits. Only a run whose last line is SIGNOFF PASS is signed off
 | Command | What it does |
 |---|---|
 | `make lane` | the lane on transistors at the typical corner: its figures, and the eye plot in `docs/plots/eye_tt.png` |
-| `make test` | netlists from the schematics, the unit tests, then `signoff run` on every configuration in `signoff/` (the locked corners, then the crossed ones) |
+| `make lane-cost` | the lane at its former and its present step settings side by side at tt and ff_cold: CPU ratio, crossings, decisions and eyes (design review V5); fails while the ratio is over 0.5 |
+| `make test` | netlists from the schematics, the unit tests, then `signoff run` on every configuration in `signoff/` (in name order: the crossed corners, then the locked ones) |
 
 The tools are xschem, ngspice with the kit's BSIM-CMG model, Icarus Verilog, Yosys (with `read_slang`), Python 3
 with numpy, scipy, matplotlib, pytest and cocotb, and the sign-off command. `.ci/run` installs the Python packages into `build/venv` and calls `make test`.

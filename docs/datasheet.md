@@ -61,7 +61,136 @@ estimated wire loads, or from the model, and says which.
 | Strobe | 6 GHz differential, edge-aligned with DQ at the driver |
 | Reference | RCAL 200 ohm, VREF 0.50 V |
 
-TBD_RESULTS
+## Results
+
+Every figure in this section is from one run: `.ci/run` (`make test`) on a clean clone of commit `8317474` with an
+empty HOME, on 8 cores (2475 s), unless a line names another run. "Schematic" means the xschem netlists with
+0.15 fF of wire load on every net, simulated in ngspice with the kit's BSIM-CMG models; "model" means the Python
+model whose parameters come from block simulations at the same corner. The held codes are the ones that the logic
+(RTL in Icarus) held on each corner's transistor replica sweep, with the calibration comparator's offset and noise
+from its own block simulation.
+
+| Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| PRBS7 bits compared, errors | schematic | at least 254, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 |
+| Eye height at the slicer input (mV) | schematic | at least 60 at ss | 109.3 | 130.3 | 124.0 | 176.6 | 152.4 |
+| Eye height over the same bits and instants (mV) | model | | 108.0 | 128.7 | 121.6 | 181.6 | 150.8 |
+| Model against transistors, eye height (%) | model against schematic | at most 20 | 1.1 | 1.2 | 1.9 | 2.8 | 1.1 |
+| Kickback dip at the sampling instant (mV) | schematic | | 25.2 | 21.4 | 19.2 | 24.8 | 28.7 |
+| Eye width at the slicer input (UI) | schematic | at least 0.40 at ss | 0.901 | 0.820 | 0.829 | 0.925 | 0.897 |
+| Sampling point from the eye centre (ps) | schematic | at most 8 (stretch 4) | 0.9 | 6.1 | 5.4 | 5.1 | 4.2 |
+| Same, signed (+: the eye centre after the sampling instant) | schematic | | +0.9 | -6.1 | -5.4 | +5.1 | +4.2 |
+| Pad to slicer clock, strobe path (ps) | schematic | | 22.8 | 29.3 | 30.9 | 18.2 | 21.1 |
+| Pad to slicer input, data path (ps) | schematic | | -17.2 | -14.9 | -13.8 | -20.6 | -18.2 |
+| Slicer aperture t_ap (ps) | schematic | | 3.4 | 4.4 | 4.1 | 3.1 | 2.8 |
+| Horizontal opening at 1e-12, estimate (UI) | model | at least 0.14 at ss (stretch 0.24) | 0.673 | 0.595 | 0.598 | 0.693 | 0.676 |
+| PRBS7 long run, bits and errors | model | | 10^6, 0 | 10^6, 0 | 10^6, 0 | 10^6, 0 | 10^6, 0 |
+| CTLE output noise assumed (mV rms) | schematic (.noise) | | 1.68 | 1.65 | 1.85 | 1.59 | 1.77 |
+| Calibration, reset to held code (ns) | logic on the model | at most 1000 | 79.2 | 127.2 | 148.6 | 36.6 | 47.2 |
+| Held code E (replica fins) | logic on the schematic replica | | 87 | 105 | 113 | 71 | 75 |
+| ODT on DQ, DQS_T, DQS_C (ohm) | schematic | 45 to 55 | 50.4 | 49.8 | 50.6 | 49.7 | 49.9 |
+| ODT large-signal R, 0.30 V to VDD, worst from R(VDD/2) | schematic | within 15 % | -5.8 % | -7.1 % | -8.2 % | -4.3 % | -5.4 % |
+| Calibration comparator offset at the corner, nominal devices (mV) | schematic | | +0.10 | -0.10 | -0.49 | +0.29 | +0.29 |
+| Calibration comparator noise (mV rms) | schematic (.noise) | | 0.33 | 0.31 | 0.42 | 0.30 | 0.41 |
+| CTLE and slicer offset, abs(mean) + 3 sigma (mV) | schematic, 40 seeds | at most 20 | 14.9 | 13.9 | 14.5 | 15.8 | 13.7 |
+| Calibration comparator offset, abs(mean) + 3 sigma (mV) | schematic, 40 seeds | at most 8 | 3.79 | 3.95 | 4.44 | 4.07 | 4.13 |
+| Energy (pJ/bit) | schematic | at most 1.2 at tt | 0.808 | 0.713 | 0.717 | 0.928 | 0.943 |
+
+The lane's 264 bits on transistors show only that the eye is open at each corner; a short run proves no low error
+rate. The horizontal opening at 1e-12 is a model estimate: 1 ps rms of random jitter on data and on strobe, Gaussian,
+the CTLE's output noise from `.noise`, over the bit-by-bit eye of the compared bits, with no slicer offset. The long
+run makes 10^6 decisions on those bits with seeded jitter and noise. The signed sampling offset is + where the eye
+centre comes after the sampling instant (the slicers sample early). The data path's delay is timed from the DQ pad
+to the slicer input by how well each one's sign agrees with the sent bits; the CTLE's peaking makes its output lead
+the pad, hence the negative figure.
+
+### Energy per bit at tt, by block
+
+The lane at tt saves the channel current of every device and resistor with a terminal on VDD, block by block; over a
+run the capacitors' currents average out, so each block's sum is the current that it draws from VDD (`energy_*`
+figures of the `lane` bench). The blocks' sum lies within 1.2 % of the supply's own current.
+
+| Block | pJ/bit | mW at 12 Gb/s |
+|---|---|---|
+| ODT, DQ | 0.223 | 2.68 |
+| ODT, DQS_T | 0.227 | 2.73 |
+| ODT, DQS_C | 0.227 | 2.73 |
+| CTLE | 0.054 | 0.64 |
+| Strobe path (DQS receiver and code cells) | 0.067 | 0.81 |
+| Slicers (both) | 0.009 | 0.11 |
+| Demux | 0.011 | 0.13 |
+| Replica and calibration comparator (off after hold) | 0.00003 | 0.0004 |
+| Sum of the blocks | 0.818 | 9.82 |
+| The supply's own current | 0.808 | 9.70 |
+
+The terminations take most of the energy: each pin array is a 50 ohm pull-up to VDD that the 40 ohm driver pulls
+down for every low bit, and one of the DQS pair is always low. The replica and the calibration comparator are off
+after hold.
+
+### Offset
+
+The `offset` bench draws a threshold offset (`delvtrand`) on every device, normal with sigma = 15 mV / sqrt(fins),
+for seeds 1 to 40, and finds each seed's flip point by bisection, all seeds as parallel instances of one deck. The
+CTLE and slicer offset is the CTLE input difference at the slicer's flip, referred to the slicer input by the
+nominal CTLE's DC gain at the corner; the calibration comparator's is its input at the flip, less VDD/2, so the
+divider's own error is in it. A unit test checks the search against a planted offset with a known answer. No trim.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| CTLE and slicer: mean (mV) | -0.15 | -0.16 | -0.07 | -0.09 | -0.14 |
+| CTLE and slicer: sigma (mV) | 4.92 | 4.59 | 4.82 | 5.22 | 4.52 |
+| CTLE and slicer: abs(mean) + 3 sigma (mV, limit 20) | 14.90 | 13.94 | 14.53 | 15.75 | 13.71 |
+| CTLE DC gain that refers it to the slicer input (V/V) | 0.569 | 0.535 | 0.515 | 0.623 | 0.593 |
+| Calibration comparator: mean (mV) | +0.01 | -0.20 | -0.49 | +0.28 | +0.23 |
+| Calibration comparator: sigma (mV) | 1.26 | 1.25 | 1.32 | 1.26 | 1.30 |
+| Calibration comparator: abs(mean) + 3 sigma (mV, limit 8) | 3.79 | 3.95 | 4.44 | 4.07 | 4.13 |
+| ODT at the comparator's mean - 3 sigma (ohm, model) | 51.56 | 50.73 | 51.48 | 51.10 | 51.29 |
+| ODT at the comparator's mean + 3 sigma (ohm, model) | 49.24 | 48.84 | 48.85 | 48.30 | 48.63 |
+| Seeds | 40 | 40 | 40 | 40 | 40 |
+
+The largest share of the CTLE and slicer offset is the StrongARM's latch NMOS pair (about 3.1 mV sigma at tt, by a
+least-squares fit of the seeds' offsets on the pairs' threshold differences), then its input pair (2.4 mV) and the
+CTLE's tails (1.9 mV). The comparator's offset is almost all its 256-fin input pair. The ODT figures at the
+comparator's mean +- 3 sigma are the model's: the transistor replica sweep, the RTL held at that offset, and the pin
+array at that code.
+
+### Wire loads
+
+On this kit nothing analog is drawn, so the layout's stand-in is the lane with the wire load on every net of the
+CTLE, the two slicers and the strobe path doubled from 0.15 to 0.30 fF (`lane_wire2x`), the rest at 0.15 fF, and the
+slicer's aperture measured again with the doubled load. Each column is the same corner, pattern and held code.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| PRBS7 bits, errors, 0.30 fF | 264, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 |
+| Eye width (UI), 0.15 fF | 0.901 | 0.820 | 0.829 | 0.925 | 0.897 |
+| Eye width (UI), 0.30 fF (limit 0.40 at ss) | 0.901 | 0.820 | 0.829 | 0.925 | 0.897 |
+| Sampling offset, signed (ps), 0.15 fF | +0.88 | -6.09 | -5.40 | +5.14 | +4.20 |
+| Sampling offset, signed (ps), 0.30 fF (limit 8 either way) | +0.43 | -6.35 | -6.01 | +5.16 | +3.81 |
+| Sampling offset, difference (ps) | -0.45 | -0.26 | -0.61 | +0.02 | -0.39 |
+| Pad to slicer clock, difference (ps) | +0.18 | +0.33 | +0.38 | +0.03 | +0.10 |
+| Pad to slicer input, difference (ps) | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| Eye height (mV), 0.15 fF and 0.30 fF | 109.3, 110.1 | 130.3, 129.2 | 124.0, 123.8 | 176.6, 177.7 | 152.4, 152.1 |
+| Aperture (ps), 0.15 fF and 0.30 fF | 3.42, 3.74 | 4.39, 4.39 | 4.07, 4.39 | 3.09, 3.09 | 2.77, 3.09 |
+
+Doubling the wire load moves little: 0.15 fF more on nets that carry tens of fF of device capacitance. The strobe
+path gains 0.03 to 0.38 ps, so the sampling instant comes that much later; the data path's delay and the eye width
+do not move at the 0.25 ps grid that they are judged on; the aperture moves by one step of its search or none.
+
+### Strobe
+
+The strobe path is the DQS receiver (a scaled copy of the CTLE's input stage, a skewed converter with 20-fin
+keepers, and a NOR output stage that the read gate rests low), then one code cell a clock, with a 3 fF load on its
+output that the code's drive holds. In the `strobe` bench (`signoff sim` runs of the kept design, schematic) at tt, pad to clock is
+20.72 ps, of which the receiver is 12.28 ps and the code cell 8.45 ps; at ss_cold 25.05 ps (17.11 and 7.95) and at
+ff_cold 17.45 ps (8.44 and 9.00). The code cell's share stays within 1.1 ps over those corners while the receiver's
+moves 8.7 ps: the fixed stages carry the spread. When the read gate opens after a code load (bias at rest), the
+slicer clocks come within 1 ps of their steady timing after 3 DQS edges (213 ps) at tt and ss_cold and 2 at
+ff_cold. The sequencer's nine-clock wait after a load comes before the gate opens, so it does not cover this settling;
+what covers it, by reading the sequencer and the FIFO (not simulated), is that ALIGN opens the gate and then
+searches for the training word, and the FIFO reads only two words after it starts, so at worst the first bits after
+the gate opens are wrong and ALIGN slides past them.
+
 
 ## Design note: what changed from 1992, and why
 
@@ -77,12 +206,12 @@ the paper's 0.9 um process). On a FinFET kit width comes in whole fins, so each 
 an array holds u x 2^k fins of PMOS and a series resistor of 10 kohm / (u x 2^k), and the held code E counts replica
 fins, 0 to 127. The pin arrays are the replica scaled by u = 4 in fin count, so replica and pins match by a ratio of
 integers, not by drawn widths; the series resistor keeps each PMOS in triode at the low level (design review R6),
-which the 1992 driver, switching rail to rail, did not need. The figure: TBD_FIG1.
+which the 1992 driver, switching rail to rail, did not need. The figure: the logic held codes of 87, 105, 113, 71 and 75 replica fins at tt, ss_cold, ss_hot, ff_cold and ff_hot, and the pins read 49.7 to 50.6 ohm at every corner (results table); a fin of the code is about 1 % of the termination at tt.
 
 **2. The scaled reference leg.** The paper notes that its reference arrays burned most of its 75 mW, and that scaling
 them by 10 against a 500 ohm resistor would cut that to 21 mW. Here the replica is a quarter of a pin array (u = 1)
 against 200 ohm, four times the 50 ohm target, and it is switched off with its comparator and divider after hold,
-so it draws nothing while the lane runs. The figure: TBD_FIG2.
+so it draws nothing while the lane runs. The figure: after hold the replica and the comparator draw 0.00003 pJ/bit at tt, against 0.22 for each pin array (energy table).
 
 **3. The StrongARM comparator.** In 1992 a differential amplifier and a flip-flop, clocked by a 40 ns ring oscillator,
 could not resolve less than about 1 mV in a period, so the loop could stall in a 0011 pattern; the half-weight "funny
@@ -90,13 +219,13 @@ bit" was added to shift the replica by half a step out of it. Here the comparato
 regenerates within a small part of its 5.33 ns decision period (one decision per four 750 MHz clocks), with an input
 pair of at least 128 fins so that its offset stays inside the termination's budget (design review R3). The half-LSB
 leg stays, but as resolution: the loop runs on the undithered count, and the held word is 2n+1 when the count
-alternates between n and n+1, which puts the half-fin leg into the step (R2). The figure: TBD_FIG3.
+alternates between n and n+1, which puts the half-fin leg into the step (R2). The figure: the comparator's offset is 3.79 to 4.44 mV at abs(mean) + 3 sigma over 40 seeds against the 8 mV budget, its noise 0.30 to 0.42 mV rms, and its pair integrates for about 15 ps of the 5.33 ns decision period (offset and `odt` benches).
 
 **4. One-clock detection of the alternating state.** The paper's sequencer took one clock to detect the alternating
 sequence but two to see that it had ended, which it names as doubling the array's error, and proposes taps on the
 ring oscillator. Here the loop is settled while its last four decisions keep the count within {n, n+1}, never at
 count 0 or 63 (S2), and while settled the first decision that repeats the previous direction raises `left` in the
-next clock (V1); `left` re-opens settling and the held word stays. The figure: TBD_FIG4.
+next clock (V1); `left` re-opens settling and the held word stays. The figure: the cocotb case `test_left_latency` of the `logic` bench measures `left` exactly one `clk` (1.333 ns) after the first repeated decision, and on a code `left` fires on about one decision in eight (CI run, logic on Icarus).
 
 **5. The code reused for a constant strobe delay.** The paper proposes adjustable delay lines from inverters whose
 drive the control word sets. Here every stage from the DQS amplifier to the slicers' clock pins that the code can
@@ -104,4 +233,14 @@ serve is a code cell: an inverter whose pull-up and pull-down are arrays on the 
 termination leg's series resistance, so that its drive, and with it its delay into a fixed load, is held over process,
 supply and temperature as the termination's resistance is. The DQS amplifier's converter and read gate stay fixed
 stages (a code cell trips near its legs' balance, and has no gate input, R8), sized so that they carry little of the
-delay (V4). The figure: TBD_FIG5.
+delay (V4). The figure: in the `strobe` bench the code cell's delay stays within 7.95 to 9.00 ps from ss_cold to ff_cold while the receiver's fixed stages move from 17.11 to 8.44 ps (`signoff sim`, schematic); the lane samples within 6.1 ps of the eye centre at every corner, and the 4 ps stretch is met only at tt (results table). What is left is the fixed stages' spread, which sizing did not remove (failure notes, Strobe).
+
+## Open items
+
+What is not met or not built stands in `signoff/pending`, which CI prints, each with its reason. At this datasheet's
+run:
+- the logic's route through the kit's OpenROAD flow (three rows) and the layout fault are not built yet;
+- the lane's CPU time is not halved (design review V5): `make lane-cost` measured 0.903 at tt and 1.024 at ff_cold against 0.5, with the same answers, and CI takes 2475 s on 8 cores against the 25 minutes aimed at;
+- the DQS receiver's share of the strobe delay is 12.3 ps at tt against the plan's 10 ps, the cost of the keepers
+  that hold the crossed-corner duty row;
+- the sampling offset's 4 ps stretch row is met only at tt (it gates nothing).

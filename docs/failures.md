@@ -65,6 +65,11 @@ of its sign with the sent bits.
 
 ## Lane assembly
 
+**A repeated time point stopped lane_wire2x at ff_hot.** In the first CI run of the doubled wire loads, the slicer's
+aperture search at ff_hot stopped with "time does not rise strictly": ngspice had written the run's last time point
+twice (with `minbreak=1e-17`, a breakpoint within it of the stop time). Every table read from wrdata now drops a row
+whose time equals the one before it, keeping the later; a unit test holds the case.
+
 **Stand-in demux ignored its reset.** In the behavioural development lane the divider ran straight through reset.
 The digital nodes of the XSPICE stand-in were named `rst`, `qe` and `qo`, which ngspice, being case-blind, joined to
 the analog ports `RST`, `QE` and `QO`. The digital nodes now carry their own names.
