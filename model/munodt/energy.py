@@ -9,6 +9,7 @@ the sum of all of them is checked against the supply's own current.
 
 import re
 
+from . import spice
 from .corner import BenchError
 
 # the receiver level's instances, grouped as the datasheet reports them
@@ -21,44 +22,19 @@ BLOCKS = {
 TOP_BLOCK = "receiver level"
 
 
-def statements(text):
-    """The deck's lines, lower case, continuation lines joined, comments and blank lines dropped."""
-    joined = []
-    for line in text.lower().splitlines():
-        line = line.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and joined:
-            joined[-1] += " " + line.lstrip()[1:]
-        else:
-            joined.append(line.strip())
-    return joined
-
-
-def subcircuits(text):
-    """{name: (ports, body lines)} of every .subckt in text."""
-    found, current = {}, None
-    for line in statements(text):
-        words = line.split()
-        if words[0] == ".subckt":
-            ports = [word for word in words[2:] if "=" not in word]
-            current = found.setdefault(words[1], (ports, []))
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None:
-            current[1].append(line)
+def cells_of(text):
+    """{name: (ports, body lines)} of every .subckt in text, lower case."""
+    found = {}
+    for name, lines in spice.subcircuits(text.lower()).items():
+        ports = [word for word in lines[0].split()[2:] if "=" not in word]
+        found[name] = (ports, [line.split(";")[0].strip() for line in lines[1:]
+                               if line.strip() and not line.lstrip().startswith(("*", ".ends"))])
     return found
-
-
-def nodes_and_name(words):
-    """An X line's nodes and subcircuit name: the last word before the parameters is the name."""
-    plain = [word for word in words[1:] if "=" not in word]
-    return plain[:-1], plain[-1]
 
 
 def supply_branches(text, top="munodt_rx", path="xrx", supply="vdd"):
     """(vector, sign, block) for each device of the top instance with a terminal on its supply port."""
-    cells = subcircuits(text)
+    cells = cells_of(text)
     if top not in cells:
         raise BenchError(f"no .subckt {top} in the receiver's netlist")
     ports, _ = cells[top]
@@ -86,7 +62,8 @@ def supply_branches(text, top="munodt_rx", path="xrx", supply="vdd"):
                 elif second == "SUPPLY" and first != "SUPPLY":
                     branches.append((vector, -1.0, block or TOP_BLOCK))
             elif kind == "x":
-                nodes, child = nodes_and_name(words)
+                child = spice.instance_cell(line)
+                nodes = [word for word in words[1:] if "=" not in word][:-1]
                 if child not in cells:
                     raise BenchError(f"{where}.{words[0]} instantiates {child}, which has no .subckt")
                 child_ports, _ = cells[child]

@@ -15,13 +15,13 @@ and the CTLE's output noise.
 
 import dataclasses
 import math
-import os
 
 import numpy as np
 from scipy.special import ndtr
 
 from . import eye, lane, odt, prbs, slicer, spice
 from .corner import ROOT, BenchError, Corner
+from .spice import cpu_seconds
 
 UNIT = 1 / 12e9
 EDGE = 20e-12
@@ -696,11 +696,6 @@ def refuse_behavioural(corner):
     levels = "\n".join((ROOT / level).read_text() for level in LEVELS)
     if found := spice.foreign_elements(text + "\n" + levels):
         raise BenchError(f"the blocks hold {len(found)} element(s) that are not transistors, R or C: {found[0]}")
-
-
-def cpu_seconds():
-    times = os.times()
-    return times.user + times.system + times.children_user + times.children_system
 
 
 def blocks(corner, folder, code, aperture):

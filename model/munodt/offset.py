@@ -27,13 +27,13 @@ its pad at VDD/2, as the odt bench computes them. It prints the CPU time of each
 """
 
 import dataclasses
-import os
 import re
 from pathlib import Path
 
 import numpy as np
 
 from . import odt, slicer, spice
+from .spice import cpu_seconds, instance_cell, subcircuits
 from .corner import ROOT, BenchError, Corner
 
 SIGMA_ONE_FIN = 0.015          # V, threshold sigma of one fin; sigma = SIGMA_ONE_FIN / sqrt(nfin)
@@ -60,34 +60,6 @@ DEVICE = re.compile(r"^(N\S*)\s(.*\bnfin\s*=\s*)(\S+)(.*)$", re.I)
 
 
 # ---------------------------------------------------------------- mismatch
-
-def subcircuits(text):
-    """{name: lines} of every .subckt in a netlist, continuation lines joined."""
-    found, name = {}, None
-    for line in text.replace("\n+", " ").splitlines():
-        words = line.split()
-        if not words:
-            continue
-        first = words[0].lower()
-        if first == ".subckt":
-            name = words[1].lower()
-            found[name] = [line]
-        elif first == ".ends":
-            if name is not None:
-                found[name].append(".ends")
-            name = None
-        elif name is not None:
-            found[name].append(line)
-    return found
-
-
-def instance_cell(line):
-    """The subcircuit that an X line instantiates: its last word that is not a parameter."""
-    words = [word for word in line.split()[1:] if "=" not in word]
-    if not words:
-        raise BenchError(f"an instance names no subcircuit: {line.strip()}")
-    return words[-1].lower()
-
 
 def fin_count(text, where):
     try:
@@ -489,11 +461,6 @@ def require_cells(corner):
         raise BenchError(f"the bench's netlist holds no {', '.join(missing)}: list it among the bench's cells")
     if found := spice.foreign_elements(corner.netlist.read_text() + "\n" + (ROOT / LEVELS[0]).read_text()):
         raise BenchError(f"the blocks hold {len(found)} element(s) that are not transistors, R or C: {found[0]}")
-
-
-def cpu_seconds():
-    times = os.times()
-    return times.user + times.system + times.children_user + times.children_system
 
 
 def measure():

@@ -1,5 +1,6 @@
 """ngspice runs for the command benches: one thread a run, every error fatal."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -18,6 +19,40 @@ FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", re.M)
 
 LEVELS = ["spice/slicer.spice", "spice/strobe.spice", "spice/demux.spice", "spice/munodt_rx.spice"]
+
+
+def subcircuits(text):
+    """{name: lines} of every .subckt in a netlist, continuation lines joined; names in lower case."""
+    found, name = {}, None
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        first = words[0].lower()
+        if first == ".subckt":
+            name = words[1].lower()
+            found[name] = [line]
+        elif first == ".ends":
+            if name is not None:
+                found[name].append(".ends")
+            name = None
+        elif name is not None:
+            found[name].append(line)
+    return found
+
+
+def instance_cell(line):
+    """The subcircuit that an X line instantiates: its last word that is not a parameter."""
+    words = [word for word in line.split()[1:] if "=" not in word]
+    if not words:
+        raise BenchError(f"an instance names no subcircuit: {line.strip()}")
+    return words[-1].lower()
+
+
+def cpu_seconds():
+    """CPU time of this process and of the simulations that it has waited for."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
 
 
 def include(path):
