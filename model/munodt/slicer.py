@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from . import spice
+from . import odt, spice
 from .eye import crossings
 from .corner import ROOT, BenchError, Corner
 
@@ -408,9 +408,6 @@ cqb qb 0 1f
     if worst > UNIT:
         raise BenchError(f"clock_to_q: Q took {worst * 1e12:.1f} ps, longer than the CLK high time")
     return worst * 1e12
-
-
-from . import odt  # noqa: E402  (the held code for the DQS receiver's load)
 
 
 def code_cell_load(code, vdd):
