@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 1840 200 0 0 {name=l46 lab=EN}
 C {devices/lab_pin.sym} 1880 230 0 0 {name=l47 lab=disable}
 C {devices/lab_pin.sym} 1880 200 0 0 {name=l48 lab=VDD}
 C {asap7/nfet.sym} 2280 200 0 0 {name=Nenable_n model=nmos_lvt nfin=4}
-T {4 fins} 2340 190 0 0 0.15 0.15 {}
+T {4 fins: the enable inverter's pull-down, as strong as its pull-up} 2340 190 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2300 170 0 0 {name=l49 lab=disable}
 C {devices/lab_pin.sym} 2260 200 0 0 {name=l50 lab=EN}
 C {devices/lab_pin.sym} 2300 230 0 0 {name=l51 lab=VSS}
@@ -120,7 +120,7 @@ C {devices/lab_pin.sym} 820 500 0 0 {name=l62 lab=drain_t}
 C {devices/lab_pin.sym} 860 530 0 0 {name=l63 lab=ckc_b}
 C {devices/lab_pin.sym} 860 500 0 0 {name=l64 lab=VDD}
 C {asap7/nfet.sym} 1260 500 0 0 {name=Nconvert_cn model=nmos_rvt nfin=32}
-T {32 fins RVT} 1320 490 0 0 0.15 0.15 {}
+T {32 fins RVT: matches the T side's pull-down} 1320 490 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1280 470 0 0 {name=l65 lab=ckc_b}
 C {devices/lab_pin.sym} 1240 500 0 0 {name=l66 lab=drain_t}
 C {devices/lab_pin.sym} 1280 530 0 0 {name=l67 lab=VSS}
@@ -133,19 +133,19 @@ C {devices/lab_pin.sym} -20 800 0 0 {name=l70 lab=ckt_b}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l71 lab=ckc_b}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l72 lab=VDD}
 C {asap7/nfet.sym} 420 800 0 0 {name=Nkeep_tn model=nmos_lvt nfin=20}
-T {20 fins} 480 790 0 0 0.15 0.15 {}
+T {20 fins: the keeper pair's other half, as strong as its PMOS} 480 790 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 440 770 0 0 {name=l73 lab=ckc_b}
 C {devices/lab_pin.sym} 400 800 0 0 {name=l74 lab=ckt_b}
 C {devices/lab_pin.sym} 440 830 0 0 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 440 800 0 0 {name=l76 lab=VSS}
 C {asap7/pfet.sym} 840 800 0 0 {name=Nkeep_cp model=pmos_lvt nfin=20}
-T {20 fins} 900 790 0 0 0.15 0.15 {}
+T {20 fins: the C-side keeper, matches the T side} 900 790 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 860 770 0 0 {name=l77 lab=VDD}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l78 lab=ckc_b}
 C {devices/lab_pin.sym} 860 830 0 0 {name=l79 lab=ckt_b}
 C {devices/lab_pin.sym} 860 800 0 0 {name=l80 lab=VDD}
 C {asap7/nfet.sym} 1260 800 0 0 {name=Nkeep_cn model=nmos_lvt nfin=20}
-T {20 fins} 1320 790 0 0 0.15 0.15 {}
+T {20 fins: the C-side keeper, matches the T side} 1320 790 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1280 770 0 0 {name=l81 lab=ckt_b}
 C {devices/lab_pin.sym} 1240 800 0 0 {name=l82 lab=ckc_b}
 C {devices/lab_pin.sym} 1280 830 0 0 {name=l83 lab=VSS}
@@ -182,13 +182,13 @@ C {devices/lab_pin.sym} 1660 1100 0 0 {name=l102 lab=disable}
 C {devices/lab_pin.sym} 1700 1130 0 0 {name=l103 lab=stack_c}
 C {devices/lab_pin.sym} 1700 1100 0 0 {name=l104 lab=VDD}
 C {asap7/pfet.sym} 2100 1100 0 0 {name=Nout_cp model=pmos_lvt nfin=46}
-T {46 fins} 2160 1090 0 0 0.15 0.15 {}
+T {46 fins: as Nout_tp on the T side} 2160 1090 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2120 1070 0 0 {name=l105 lab=stack_c}
 C {devices/lab_pin.sym} 2080 1100 0 0 {name=l106 lab=ckc_b}
 C {devices/lab_pin.sym} 2120 1130 0 0 {name=l107 lab=CKC}
 C {devices/lab_pin.sym} 2120 1100 0 0 {name=l108 lab=VDD}
 C {asap7/nfet.sym} 2520 1100 0 0 {name=Nout_cn model=nmos_lvt nfin=32}
-T {32 fins} 2580 1090 0 0 0.15 0.15 {}
+T {32 fins: as Nout_tn on the T side} 2580 1090 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2540 1070 0 0 {name=l109 lab=CKC}
 C {devices/lab_pin.sym} 2500 1100 0 0 {name=l110 lab=ckc_b}
 C {devices/lab_pin.sym} 2540 1130 0 0 {name=l111 lab=VSS}
