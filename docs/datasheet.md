@@ -206,7 +206,7 @@ the paper's 0.9 um process). On a FinFET kit width comes in whole fins, so each 
 an array holds u x 2^k fins of PMOS and a series resistor of 10 kohm / (u x 2^k), and the held code E counts replica
 fins, 0 to 127. The pin arrays are the replica scaled by u = 4 in fin count, so replica and pins match by a ratio of
 integers, not by drawn widths; the series resistor keeps each PMOS in triode at the low level (design review R6),
-which the 1992 driver, switching rail to rail, did not need. The figure: the logic held codes of 87, 105, 113, 71 and 75 replica fins at tt, ss_cold, ss_hot, ff_cold and ff_hot, and the pins read 49.7 to 50.6 ohm at every corner (results table); a fin of the code is about 1 % of the termination at tt.
+which the 1992 driver, switching rail to rail, did not need. The figure: the logic held codes of 87, 105, 113, 71 and 75 replica fins at tt, ss_cold, ss_hot, ff_cold and ff_hot, and the pins read 49.7 to 50.6 ohm at every corner (results table); a fin of the code is about 1/87, or 1.1 %, of the termination at tt's held code.
 
 **2. The scaled reference leg.** The paper notes that its reference arrays burned most of its 75 mW, and that scaling
 them by 10 against a 500 ohm resistor would cut that to 21 mW. Here the replica is a quarter of a pin array (u = 1)

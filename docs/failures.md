@@ -197,6 +197,11 @@ each sizing (schematic); the kept design's figures in CI are in the datasheet.
 where the lane reads +0.84 ps; the lane stays the reference for the sampling point, and the strobe bench's change
 in pad-to-clock delay predicted the lane's change in offset within 0.14, 0.21 and 0.46 ps at tt, ss_cold and ff_cold.
 
+**Two benches ran each transient twice.** The slicer bench's DQS receiver run and the strobe bench's clock run
+held a `.meas` line and a control section with `run`; in batch mode ngspice then runs the transient once for the
+`.meas` and again for the `run` (a test deck took 350 against 162 CPU-s). Their measures now read the control
+section's run.
+
 ## Demux
 
 **Demux bench past its time limit.** Device evaluation took 90 % of the first tt run, which ran past 15 minutes.
