@@ -1,4 +1,8 @@
-"""Block bench of the data path front end: CTLE, slicer (StrongARM and SR latch) and the DQS receiver."""
+"""Block bench of the data path front end: CTLE, slicer (StrongARM and SR latch) and the DQS receiver.
+
+The decks are plain ngspice decks under benches/: slicer_timing.sp (aperture and clock-to-Q), ctle_ac.sp,
+ctle_delay.sp, dqs_amp.sp and dqs_amp_gated.sp. This bench writes each run's stimulus and parameters, runs it
+and reads the results."""
 
 import math
 
@@ -10,22 +14,23 @@ from .corner import ROOT, BenchError, Corner
 
 UNIT = 1 / 12e9
 STROBE_PERIOD = 2 * UNIT
-VREF = 0.50
+VREF = 0.50                    # the bench VREF and the pad's source resistance, as the decks hold them too
 PAD_OHM = 25.0                 # 50 ohm ODT in parallel with the 50 ohm channel
 PAD_EDGE = 25e-12              # 0 to 100 % ramp of a data or strobe edge at the pad
-CTLE_LOAD_OHM = 450.0          # the CTLE's load resistor, which drives the slicer inputs
 SLICER_COMMON_MODE = 0.49      # the CTLE's output common mode
 APERTURE_STEP = 0.010          # differential step of the aperture search
 APERTURE_RESOLUTION = 0.5e-12
 APERTURE_BRACKET = UNIT / 4    # the flip is searched for within this of the CLK crossing
 DECISION_INPUT = 0.030         # half the least eye height, differential
-CODE_CELL_LOAD = 12e-15        # on each load code cell's output: about the slicer's clock pin and the demux's
-                               # first buffer, from the strobe bench (7.4 ps at tt over 0.45 ps a fF of delay_load)
 PEAKING_FREQUENCY = 6e9
 LEVELS = ["spice/slicer.spice"]
 PARTS = ("aperture", "ctle", "clock_to_q", "dqs_amp")   # python -m munodt.bench slicer [PART...]
+TIMING_COLUMNS = ["clk", "inp", "inn", "q", "qb"]
+PAD_COLUMNS = ["dqs_t", "dqs_c", "ckt", "ckc"]
 
-# Bench clock driver: a source through a resistor into two inverters, so CLK has real edges.
+# The offset bench builds its deck from these two; the slicer's own decks hold the same driver and options
+# (benches/slicer_timing.sp). Bench clock driver: a source through a resistor into two inverters, so CLK has
+# real edges.
 CLOCK_DRIVER = """
 rclock_{name} clock_source_{name} clock_in_{name} 500
 Nclock_{name}_1p clock_mid_{name} clock_in_{name} vdd vdd pmos_lvt nfin=4 l=20n
@@ -34,17 +39,8 @@ Nclock_{name}_2p {node} clock_mid_{name} vdd vdd pmos_lvt nfin=16 l=20n
 Nclock_{name}_2n {node} clock_mid_{name} 0 0 nmos_lvt nfin=16 l=20n
 """
 
-# With the OSDI BSIM-CMG models, Newton can settle on an operating point of 1e14 V and report
-# success, or end in NaN; a 1 Tohm shunt on every node and an operating point found by a short
-# transient keep it away, and every waveform is range-checked too.
-# ngspice built with XSPICE keeps a source corner as a breakpoint down to 10 delmin ahead of a time
-# point (1e-23 s at a 0.1 ps largest step) and then steps onto it, and Newton fails on so short a step:
-# the run stops with "timestep too small", with gear and with trapezoidal integration. The aperture step's
-# corners share the 1 fs grid of the time points that follow a clock corner at the 0.1 ps step, so one
-# run in about a hundred lands a corner a few ulps after a time point. A corner within minbreak of a
-# time point is dropped instead, and the next step crosses it.
+# the 1 Tohm shunt and the dropped breakpoints: see benches/slicer_timing.sp
 OPTIONS = ".option rshunt=1e12 minbreak=1e-17\n"
-OPERATING_POINT = "optran 0 0 0 1p 500p 0\n"
 
 
 # ---------------------------------------------------------------- measurement helpers
@@ -140,27 +136,22 @@ def duty_error(rise_t, fall_t, rise_c, fall_c, period):
     return max(errors)
 
 
-# ---------------------------------------------------------------- decks
+# ---------------------------------------------------------------- runs
 
-def run_table(corner, folder, name, body, columns, after=()):
-    """One transient and its table. after: control lines (meas) that read the run: a .meas line in a batch deck
-    would make ngspice run the transient once by itself and again for the control section's run."""
-    after = "".join(f"{line}\n" for line in after)
-    text = spice.deck(name, corner, OPTIONS + body + f"""
-.control
-{OPERATING_POINT}run
-{after}wrdata {name}.dat {' '.join(f'v({column})' for column in columns)}
-.endc
-""", levels=LEVELS)
-    output = spice.run(folder, name, text)
-    table = spice.read_table(folder / f"{name}.dat", columns)
+def run_table(corner, folder, name, bench, columns, stimulus=(), params=None, levels=LEVELS):
+    """One transient of the deck benches/BENCH, which writes its columns to BENCH's stem .dat, and its table,
+    every node range-checked. Returns the table and the log."""
+    output = bench.removesuffix(".sp") + ".dat"
+    log = spice.run_bench(folder, name, bench, corner, output, levels, stimulus, params)
+    table = spice.read_table(folder / output, columns)
     check_range(table, corner.vdd, name)
-    return table, output
+    return table, log
 
 
-def data_source(name, node, levels_and_times, resistance):
+def source(name, node, levels_and_times):
+    """A PWL source into the deck's node_source, where the deck's resistor takes it to node."""
     points = " ".join(f"{time:.5e} {level:.5f}" for time, level in levels_and_times)
-    return f"v{name} {node}_source 0 pwl({points})\nr{name} {node}_source {node} {resistance}\n"
+    return f"v{name} {node}_source 0 pwl({points})"
 
 
 def edges(first_level, toggles, low, high):
@@ -174,52 +165,11 @@ def edges(first_level, toggles, low, high):
     return points
 
 
-def loaded_ctle(supply):
-    """The CTLE against the bench VREF, loaded by two slicers (one evaluating, one in precharge) as in the lane."""
-    return f"""vref ref_source 0 dc {VREF}
-rref ref_source ref {PAD_OHM}
-xctle in ref outp outn en {supply} 0 ctle
-xslicer_e outp outn vdd q_e qb_e vdd 0 slicer
-xslicer_o outp outn 0 q_o qb_o vdd 0 slicer
-cq_e q_e 0 1f
-cqb_e qb_e 0 1f
-cq_o q_o 0 1f
-cqb_o qb_o 0 1f"""
-
-
 def ctle_ac(corner, folder):
     """DC gain, gain at 6 GHz and peaking from IN (REF at AC ground) to OUTP - OUTN, the output's
-    single-ended resistance, common mode and power. The CTLE drives two slicers, one evaluating
-    (latched either way) and one in precharge, as in the lane at any instant."""
-    body = f"""
-vdd vdd 0 {{vdd}}
-vctle ctle_vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vin in_source 0 dc {VREF + 0.010} ac 1
-rin in_source in {PAD_OHM}
-{loaded_ctle("ctle_vdd")}
-iprobe 0 outp dc 0 ac 0
-.control
-* a plain operating point can also land on the latch's metastable point
-{OPERATING_POINT}op
-let outp_v = v(outp)
-let outn_v = v(outn)
-let q_v = v(q_e)
-let qb_v = v(qb_e)
-let ctle_current = i(vctle)
-print outp_v outn_v q_v qb_v ctle_current
-ac dec 40 1e6 1e11
-let gain = vdb(outp, outn)
-wrdata ctle_ac.dat gain
-alter @iprobe[acmag] = 1
-alter @vin[acmag] = 0
-ac lin 1 1e6 1e6
-let output_ohm = mag(v(outp))
-print output_ohm
-.endc
-"""
-    text = spice.deck("ctle_ac", corner, OPTIONS + body, levels=LEVELS)
-    output = spice.run(folder, "ctle_ac", text)
+    single-ended resistance, common mode and power (benches/ctle_ac.sp). The CTLE drives two slicers, one
+    evaluating (latched either way) and one in precharge, as in the lane at any instant."""
+    output = spice.run_bench(folder, "ctle_ac", "ctle_ac.sp", corner, "ctle_ac.dat", LEVELS)
     values = spice.measures(output)
     outp, outn, q_e, qb_e, current, output_ohm = spice.need(values, "outp_v", "outn_v", "q_v", "qb_v", "ctle_current",
                                                            "output_ohm")
@@ -239,26 +189,23 @@ print output_ohm
             "ctle_power_mw": -current * corner.vdd * 1e3}
 
 
+CTLE_TOGGLES = [0.4e-9, 0.8e-9, 1.2e-9, 1.6e-9]    # within benches/ctle_delay.sp's 2 ns
+
+
 def ctle_delay(corner, folder):
     """Mean 50 % crossing delay from IN crossing REF to OUTP - OUTN crossing zero, for 25 ps pad ramps
-    after long runs at the pad levels, and the swing range of each output over the run. The peaking
-    makes the output cross before the input does, so the delay is negative."""
+    after long runs at the pad levels, and the swing range of each output over the run
+    (benches/ctle_delay.sp). The peaking makes the output cross before the input does, so the delay is
+    negative."""
     low, high = corner.vddq * 40 / 90, corner.vddq
-    toggles = [0.4e-9, 0.8e-9, 1.2e-9, 1.6e-9]
-    body = f"""
-vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-{data_source("in", "in", edges(low, toggles, low, high), PAD_OHM)}
-{loaded_ctle("vdd")}
-.tran 0.25p 2n
-"""
-    table, _ = run_table(corner, folder, "ctle_delay", body, ["in", "ref", "outp", "outn"])
+    stimulus = [source("in", "in", edges(low, CTLE_TOGGLES, low, high))]
+    table, _ = run_table(corner, folder, "ctle_delay", "ctle_delay.sp", ["in", "ref", "outp", "outn"], stimulus)
     time = table["time"]
-    source = crossings(time, table["in"] - table["ref"], 0.0, "both")
+    found = crossings(time, table["in"] - table["ref"], 0.0, "both")
     output = crossings(time, table["outp"] - table["outn"], 0.0, "both")
     delays = []
-    for toggle in toggles:
-        start = first_after(source, toggle - PAD_EDGE, "ctle_delay input")
+    for toggle in CTLE_TOGGLES:
+        start = first_after(found, toggle - PAD_EDGE, "ctle_delay input")
         delays.append(first_after(output, start - 20e-12, "ctle_delay output") - start)
     settled = time > 0.3e-9
     return {"ctle_delay_ps": float(np.mean(delays)) * 1e12,
@@ -267,31 +214,31 @@ ven en 0 {{vdd}}
 
 
 def slicer_inputs(step_time, before, after):
-    """INP and INN through the CTLE's load resistance, differential before -> after at step_time."""
-    resistance = f"{{{CTLE_LOAD_OHM}*res_scale}}"
+    """INP and INN at the source, differential before -> after at step_time; the deck's resistors stand for the
+    CTLE's load."""
     cm = SLICER_COMMON_MODE
     edge = 1e-12
     p = [(0.0, cm + before / 2), (step_time - edge / 2, cm + before / 2), (step_time + edge / 2, cm + after / 2)]
     n = [(0.0, cm - before / 2), (step_time - edge / 2, cm - before / 2), (step_time + edge / 2, cm - after / 2)]
-    return data_source("inp", "inp", p, resistance) + data_source("inn", "inn", n, resistance)
+    return [source("inp", "inp", p), source("inn", "inn", n)]
+
+
+def timing_params(stop, wl=None):
+    """The slicer timing deck's parameters: its stop time, and the slicer's wire load (F) where one is given."""
+    params = {"t_stop": f"{stop:.5e}"}
+    if wl is not None:
+        params["slicer_wl"] = f"{wl:.4g}"
+    return params
 
 
 def aperture_run(corner, folder, name, step_time, before, after, first_edge, test_edge, wl=None):
-    """One aperture step. wl: the slicer's wire load (F); None keeps the cell's own default."""
-    load = "" if wl is None else f" wl={wl:.4g}"
-    clock = f"vclock clock_source_s 0 pwl(0 0 {first_edge - 5e-12:.5e} 0 {first_edge + 5e-12:.5e} {{vdd}} " \
+    """One aperture step (benches/slicer_timing.sp). wl: the slicer's wire load (F); None keeps the cell's own
+    default."""
+    clock = f"vclock clock_source 0 pwl(0 0 {first_edge - 5e-12:.5e} 0 {first_edge + 5e-12:.5e} {{vdd}} " \
             f"{first_edge + UNIT - 5e-12:.5e} {{vdd}} {first_edge + UNIT + 5e-12:.5e} 0 " \
-            f"{test_edge - 5e-12:.5e} 0 {test_edge + 5e-12:.5e} {{vdd}})\n"
-    body = f"""
-vdd vdd 0 {{vdd}}
-{clock}{CLOCK_DRIVER.format(name="s", node="clk")}
-{slicer_inputs(step_time, before, after)}
-xslicer inp inn clk q qb vdd 0 slicer{load}
-cq q 0 1f
-cqb qb 0 1f
-.tran 0.1p {test_edge + 2 * UNIT:.5e}
-"""
-    table, _ = run_table(corner, folder, name, body, ["clk", "inp", "inn", "q", "qb"])
+            f"{test_edge - 5e-12:.5e} 0 {test_edge + 5e-12:.5e} {{vdd}})"
+    table, _ = run_table(corner, folder, name, "slicer_timing.sp", TIMING_COLUMNS,
+                         [clock, *slicer_inputs(step_time, before, after)], timing_params(test_edge + 2 * UNIT, wl))
     return table
 
 
@@ -371,12 +318,12 @@ def aperture_ps(corner, folder, wl=None, bracket=APERTURE_BRACKET):
 
 
 def clock_to_q_ps(corner, folder):
-    """Worst CLK 50 % to Q or QB 50 % delay, with the input changing sign each cycle at +-30 mV differential."""
+    """Worst CLK 50 % to Q or QB 50 % delay, with the input changing sign each cycle at +-30 mV differential
+    (benches/slicer_timing.sp)."""
     cycles = 6
     first = 100e-12
-    clock = f"vclock clock_source_s 0 pulse(0 {{vdd}} {first - 5e-12:.5e} 10p 10p {UNIT - 10e-12:.5e} {STROBE_PERIOD:.5e})\n"
+    clock = f"vclock clock_source 0 pulse(0 {{vdd}} {first - 5e-12:.5e} 10p 10p {UNIT - 10e-12:.5e} {STROBE_PERIOD:.5e})"
     cm, half = SLICER_COMMON_MODE, DECISION_INPUT / 2
-    resistance = f"{{{CTLE_LOAD_OHM}*res_scale}}"
     p, n = [(0.0, cm - half)], [(0.0, cm + half)]
     sign = -1
     for cycle in range(cycles):
@@ -384,16 +331,9 @@ def clock_to_q_ps(corner, folder):
         p += [(change - 1e-12, cm + sign * half), (change + 1e-12, cm - sign * half)]
         n += [(change - 1e-12, cm - sign * half), (change + 1e-12, cm + sign * half)]
         sign = -sign
-    body = f"""
-vdd vdd 0 {{vdd}}
-{clock}{CLOCK_DRIVER.format(name="s", node="clk")}
-{data_source("inp", "inp", p, resistance)}{data_source("inn", "inn", n, resistance)}
-xslicer inp inn clk q qb vdd 0 slicer
-cq q 0 1f
-cqb qb 0 1f
-.tran 0.1p {first + cycles * STROBE_PERIOD:.5e}
-"""
-    table, _ = run_table(corner, folder, "clock_to_q", body, ["clk", "inp", "inn", "q", "qb"])
+    table, _ = run_table(corner, folder, "clock_to_q", "slicer_timing.sp", TIMING_COLUMNS,
+                         [clock, source("inp", "inp", p), source("inn", "inn", n)],
+                         timing_params(first + cycles * STROBE_PERIOD))
     time, level = table["time"], corner.vdd / 2
     clock = crossings(time, table["clk"], level, "rise")
     if len(clock) != cycles:
@@ -410,35 +350,27 @@ cqb qb 0 1f
     return worst * 1e12
 
 
-def code_cell_load(code, vdd):
-    """CKT and CKC each drive the input of a code cell at the held code, as in the strobe path, the code cells
-    on the bench supply so that the amplifier's current is its own."""
-    lines = [f"vcode_c{bit} code_c{bit} 0 {vdd * level}" for bit, level in enumerate(odt.bits(code))]
-    pins = " ".join(f"code_c{bit}" for bit in range(7))
-    for side in ("ckt", "ckc"):
-        lines += [f"xload_{side} {side} load_{side} {pins} vdd 0 code_cell u=1",
-                  f"cload_{side} load_{side} 0 {CODE_CELL_LOAD}"]
-    return "\n".join(lines)
+def code_params(code):
+    """The held code's bits as the DQS receiver decks' parameters e0..e6, bit 0 first."""
+    return {f"e{bit}": level for bit, level in enumerate(odt.bits(code))}
+
+
+DQS_CYCLES = 12
+DQS_TOGGLES = [200e-12 + index * UNIT for index in range(2 * DQS_CYCLES)]
 
 
 def dqs_amp_figures(corner, folder, code):
     """Delay from the DQS differential crossing to CKT (and CKC) 50 %, duty-cycle error at 6 GHz,
-    power, with a code cell at the held code on each output and the pads at the signal levels."""
+    power, with a code cell at the held code on each output and the pads at the signal levels
+    (benches/dqs_amp.sp)."""
     low, high = corner.vddq * 40 / 90, corner.vddq
-    cycles = 12
-    toggles = [200e-12 + index * UNIT for index in range(2 * cycles)]
-    body = f"""
-vdd vdd 0 {{vdd}}
-vamp amp_vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-{data_source("dqs_t", "dqs_t", edges(low, toggles, low, high), PAD_OHM)}
-{data_source("dqs_c", "dqs_c", edges(high, toggles, low, high), PAD_OHM)}
-xamp dqs_t dqs_c en ckt ckc amp_vdd 0 dqs_amp
-{code_cell_load(code, corner.vdd)}
-.tran 0.1p {toggles[-1] + UNIT:.5e}
-"""
-    table, output = run_table(corner, folder, "dqs_amp", body, ["dqs_t", "dqs_c", "ckt", "ckc"],
-                              [f"meas tran amp_current avg i(vamp) from={toggles[4]:.5e} to={toggles[-4]:.5e}"])
+    toggles = DQS_TOGGLES
+    stimulus = [source("dqs_t", "dqs_t", edges(low, toggles, low, high)),
+                source("dqs_c", "dqs_c", edges(high, toggles, low, high))]
+    # the current's average leaves out the first two periods, which settle, and the last two
+    params = {**code_params(code), "t_stop": f"{toggles[-1] + UNIT:.5e}", "t_from": f"{toggles[4]:.5e}",
+              "t_to": f"{toggles[-4]:.5e}"}
+    table, output = run_table(corner, folder, "dqs_amp", "dqs_amp.sp", PAD_COLUMNS, stimulus, params, levels=())
     time, level = table["time"], corner.vdd / 2
     start = toggles[4] - UNIT / 2           # the first two periods settle
     stop = toggles[-4] + UNIT / 2
@@ -463,24 +395,27 @@ xamp dqs_t dqs_c en ckt ckc amp_vdd 0 dqs_amp
             "dqs_amp_duty_error_ps": error * 1e12, "dqs_amp_power_mw": -current * corner.vdd * 1e3}
 
 
-def dqs_amp_gated_mv(corner, folder, code):
-    """Highest CKT or CKC voltage with EN low: the pads toggle at first, then both sit at VDD."""
-    low, high = corner.vddq * 40 / 90, corner.vddq
+def gated_pads(vddq):
+    """The DQS pads of the gated run: toggling at first, then both at VDDQ; (DQS_T, DQS_C) PWL points and the
+    time from which both sit at VDDQ."""
+    low, high = vddq * 40 / 90, vddq
     toggles = [100e-12 + index * UNIT for index in range(8)]
     idle = toggles[-1] + UNIT
     t_points = edges(low, toggles, low, high) + [(idle, low), (idle + PAD_EDGE, high)]
     c_points = edges(high, toggles, low, high) + [(idle + PAD_EDGE, high)]
-    body = f"""
-vdd vdd 0 {{vdd}}
-ven en 0 0
-{data_source("dqs_t", "dqs_t", t_points, PAD_OHM)}
-{data_source("dqs_c", "dqs_c", c_points, PAD_OHM)}
-xamp dqs_t dqs_c en ckt ckc vdd 0 dqs_amp
-{code_cell_load(code, corner.vdd)}
-.tran 0.2p {idle + 1e-9:.5e}
-"""
-    table, _ = run_table(corner, folder, "dqs_amp_gated", body, ["dqs_t", "dqs_c", "ckt", "ckc"])
+    return t_points, c_points, idle
+
+
+def dqs_amp_gated_mv(corner, folder, code):
+    """Highest CKT or CKC voltage with EN low: the pads toggle at first, then both sit at VDD
+    (benches/dqs_amp_gated.sp)."""
+    t_points, c_points, idle = gated_pads(corner.vddq)
+    stimulus = [source("dqs_t", "dqs_t", t_points), source("dqs_c", "dqs_c", c_points)]
+    params = {**code_params(code), "t_stop": f"{idle + 1e-9:.5e}"}
+    table, _ = run_table(corner, folder, "dqs_amp_gated", "dqs_amp_gated.sp", PAD_COLUMNS, stimulus, params,
+                         levels=())
     late = table["time"] > idle + PAD_EDGE
+    high = corner.vddq
     if not (np.min(table["dqs_t"][late]) > 0.95 * high and np.min(table["dqs_c"][late]) > 0.95 * high):
         raise BenchError("dqs_amp_gated: the pads did not both reach VDD")
     return 1e3 * float(max(table["ckt"].max(), table["ckc"].max()))

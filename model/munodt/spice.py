@@ -141,3 +141,39 @@ def foreign_elements(text):
         elif first[0] not in ".nrcx":
             found.append(f"{where}: {line.strip()[:80]}")
     return found
+
+
+# ---------------------------------------------------------------- runs of a plain deck under benches/
+
+def run_bench(folder, name, bench, corner, output, levels=(), stimulus=(), params=None, minutes=30):
+    """One run of the plain deck benches/BENCH under the name NAME, as a designer would run it by hand. The
+    stimulus lines go into NAME_stimulus.spice; the top file NAME.sp includes the corner's header and cells, the
+    levels above them, the deck (with its .param defaults), the stimulus file, then this run's .param values,
+    which win over the deck's since they come later. The deck writes output under a fixed name, so the last
+    run's is removed first: a run that writes none can't leave another's to be read. Returns the log's text."""
+    folder = Path(folder)
+    path = ROOT / "benches" / bench
+    if not path.is_file():
+        raise BenchError(f"the bench's deck benches/{bench} is missing")
+    # ngspice takes a .param that nothing reads without a word, so a misspelt name would leave the default
+    if unknown := sorted({key.lower() for key in params or ()} - deck_parameters(path.read_text())):
+        raise BenchError(f"benches/{bench} has no .param {unknown[0]} for the run {name} to set")
+    lines = [include(path)]
+    if stimulus:
+        stimulus_path = folder / f"{name}_stimulus.spice"
+        stimulus_path.write_text("".join(f"{line}\n" for line in stimulus))
+        lines.append(include(stimulus_path))
+    if params:
+        lines.append(".param " + " ".join(f"{key}={value}" for key, value in params.items()))
+    (folder / output).unlink(missing_ok=True)
+    return run(folder, name, deck(name, corner, "\n".join(lines), levels), minutes)
+
+
+def deck_parameters(text):
+    """The names that a deck's .param lines define, in lower case, continuation lines joined."""
+    names = set()
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split(None, 1)
+        if len(words) == 2 and words[0].lower() == ".param":
+            names.update(name.lower() for name in re.findall(r"(\w+)\s*=", re.sub(r"\{[^}]*\}", "", words[1])))
+    return names

@@ -1,4 +1,7 @@
-"""Strobe bench: DQS pads to the slicer clock pins on transistors, at the code that the replica loop holds."""
+"""Strobe bench: DQS pads to the slicer clock pins on transistors, at the code that the replica loop holds.
+
+The deck is benches/strobe.sp, a plain ngspice deck; this bench writes the stimulus (the read gate and the DQS
+drivers) and the parameters of each of its three runs, runs them and reads the results."""
 
 import numpy as np
 
@@ -12,20 +15,8 @@ EDGE = 20e-12
 RAMP = 100e-12  # supplies and sources from 0 V
 START = 200e-12  # first DQS edge
 
-# bench DRAM driver and pad, fixed at every corner
-DRIVER_OHM = 40.0
-PAD_FARAD = 200e-15
-
-# slicer inputs at the CTLE's common mode, held apart so that every cycle resolves the same way
-SLICER_DIFFERENCE = 0.05
-
-# the demux's first clock buffer, as its level draws it: 2 fins a side, then 6 fins a side
-DEMUX_INPUT_FINS = 2
-DEMUX_NEXT_FINS = 6
-
 CYCLES = 8
 SETTLE_CYCLES = 3
-MAX_STEP = 0.25e-12
 GATED_SPAN = 600e-12
 GATED_FROM = RAMP + 100e-12  # clocks still rising 80 mV short of VDD at the ramp's end, tt
 
@@ -38,9 +29,9 @@ STEADY_SPREAD = 0.2e-12        # ... which must agree within this
 SETTLED = 1e-12                # an edge is settled within this of the steady-state timing
 
 LEVELS = ["spice/slicer.spice", "spice/strobe.spice"]
-CLOCK_COLUMNS = ["pad_t", "pad_c", "clock_true", "clock_complement", "clk_e", "clk_o"]
+# the columns of strobe.txt, as benches/strobe.sp writes them
+COLUMNS = ["pad_t", "pad_c", "strobe_en", "clock_true", "clock_complement", "clk_e", "clk_o"]
 GATED_COLUMNS = ["clk_e", "clk_o"]
-OPENING_COLUMNS = ["pad_t", "pad_c", "strobe_en", "clk_e", "clk_o"]
 
 
 # ------------------------------------------------------------------ measurement
@@ -109,27 +100,20 @@ def window(times, start, stop):
     return times[(times > start) & (times < stop)]
 
 
-# ------------------------------------------------------------------ decks
+# ------------------------------------------------------------------ stimulus
 
 def ramped(level):
     return f"pwl(0 0 {RAMP} {level})"
 
 
-def supplies(vdd, code, enable):
-    """The strobe block has a supply of its own, so that its current is not the terminations' or the slicers'.
-    The read gate rises with the supplies (enable True), stays low (False), or rises in one EDGE from the time
-    enable gives as its 50 % point."""
-    lines = [f"vsupply vdd 0 {ramped(vdd)}", f"vstrobe_supply vdd_strobe 0 {ramped(vdd)}",
-             f"vcode_en code_en_source 0 {ramped(vdd)}", f"rcode_en code_en_source code_en {odt.SOURCE_OHM}"]
-    for bit, level in enumerate(odt.bits(code)):
-        lines += [f"vcode_c{bit} code_c{bit}_source 0 {ramped(vdd * level)}",
-                  f"rcode_c{bit} code_c{bit}_source code_c{bit} {odt.SOURCE_OHM}"]
+def read_gate(vdd, enable):
+    """The read gate's source: rising with the supplies (enable True), low (False), or rising in one EDGE from
+    the time that enable gives as its 50 % point. The deck takes it through the bench's 100 ohm."""
     if enable is True or enable is False:
         level = ramped(vdd) if enable else "0"
     else:
         level = f"pwl(0 0 {enable - EDGE / 2:.6g} 0 {enable + EDGE / 2:.6g} {vdd})"
-    lines += [f"vstrobe_en strobe_en_source 0 {level}", f"rstrobe_en strobe_en_source strobe_en {odt.SOURCE_OHM}"]
-    return lines
+    return f"vstrobe_en strobe_en_source 0 {level}"
 
 
 def driver(first, second, vddq, cycles):
@@ -143,71 +127,48 @@ def driver(first, second, vddq, cycles):
     return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
 
 
-def pads(high, low, vddq, cycles=CYCLES):
-    """Both DQS drivers, pads and pin terminations. DQS_T's driver goes from low to high, DQS_C's the other way,
-    both as fractions of VDDQ."""
-    lines = []
-    for pin, (first, second) in (("t", (low, high)), ("c", (high, low))):
-        lines += [
-            f"vdrive_{pin} drive_{pin} 0 {driver(first, second, vddq, cycles)}",
-            f"rdrive_{pin} drive_{pin} pad_{pin} {DRIVER_OHM}",
-            f"cpad_{pin} pad_{pin} 0 {PAD_FARAD}",
-            f"xodt_{pin} pad_{pin} vdd 0 {odt.pins('code')} odt_array u={odt.PIN_UNITS}",
-        ]
-    return lines
+def drivers(high, low, vddq, cycles=CYCLES):
+    """Both DQS drivers, into the deck's 40 ohm and pads. DQS_T's driver goes from low to high, DQS_C's the other
+    way, both as fractions of VDDQ."""
+    return [f"vdrive_{pin} drive_{pin} 0 {driver(first, second, vddq, cycles)}"
+            for pin, (first, second) in (("t", (low, high)), ("c", (high, low)))]
 
 
-def loads():
-    common = slicer.SLICER_COMMON_MODE
-    lines = [f"vslicer_p slicer_p 0 {ramped(common + SLICER_DIFFERENCE / 2)}",
-             f"vslicer_n slicer_n 0 {ramped(common - SLICER_DIFFERENCE / 2)}"]
-    for side in ("e", "o"):
-        lines += [f"xslicer_{side} slicer_p slicer_n clk_{side} q_{side} qb_{side} vdd 0 slicer",
-                  f"ndemux_{side}_p demux_{side} clk_{side} vdd vdd pmos_lvt nfin={DEMUX_INPUT_FINS} l=20n",
-                  f"ndemux_{side}_n demux_{side} clk_{side} 0 0 nmos_lvt nfin={DEMUX_INPUT_FINS} l=20n",
-                  f"ndemux_{side}_next_p demux_{side}_next demux_{side} vdd vdd pmos_lvt nfin={DEMUX_NEXT_FINS} l=20n",
-                  f"ndemux_{side}_next_n demux_{side}_next demux_{side} 0 0 nmos_lvt nfin={DEMUX_NEXT_FINS} l=20n"]
-    return lines
+def code_params(code):
+    """The held code's bits as the deck's parameters e0..e6, bit 0 first."""
+    return {f"e{bit}": level for bit, level in enumerate(odt.bits(code))}
 
 
-def strobe_line():
-    code = " ".join(f"code_c{bit}" for bit in range(7))
-    return f"xstrobe pad_t pad_c strobe_en {code} clk_e clk_o vdd_strobe 0 strobe"
+def clock_stimulus(vdd, vddq):
+    """The read gate open with the supplies, DQS toggling for CYCLES cycles from START."""
+    return [read_gate(vdd, True), *drivers(1, 0, vddq)]
 
 
-def transient(stop):
-    # from uic with everything ramped: with a slicer clock high at t = 0, as the one-cell strobe rests with
-    # the read gate low, Newton finds no operating point for the StrongARMs
-    return f".tran {MAX_STEP} {stop} 0 {MAX_STEP} uic"
+def gated_stimulus(vdd, vddq):
+    """Read gate low with both DQS pads parked at VDDQ, as in the idle window."""
+    return [read_gate(vdd, False), *drivers(1, 1, vddq)]
 
 
-def clock_deck(vdd, vddq, code):
-    stop = START + CYCLES * PERIOD
-    body = [*supplies(vdd, code, True), *pads(1, 0, vddq), strobe_line(), *loads(), transient(stop),
-            # the measure reads the control section's run: a .meas line would make a batch run do the transient twice
-            ".control", "run",
-            f"meas tran strobe_current avg i(vstrobe_supply) from={START + SETTLE_CYCLES * PERIOD} to={stop}",
-            "wrdata strobe_clock.txt v(pad_t) v(pad_c) v(xstrobe.clock_true) v(xstrobe.clock_complement) "
-            "v(clk_e) v(clk_o)",
-            ".endc"]
-    return "\n".join(body) + "\n"
-
-
-def gated_deck(vdd, vddq, code):
-    """Read gate low with both DQS pads parked at VDD, as in the idle window."""
-    body = [*supplies(vdd, code, False), *pads(1, 1, vddq), strobe_line(), *loads(),
-            transient(GATED_SPAN),
-            ".control", "run", "wrdata strobe_gated.txt v(clk_e) v(clk_o)", ".endc"]
-    return "\n".join(body) + "\n"
-
-
-def opening_deck(vdd, vddq, code):
+def opening_stimulus(vdd, vddq):
     """The read gate opens at GATE_OPEN from rest while the DRAM drives DQS; OPENING_CYCLES cycles in all."""
-    stop = START + OPENING_CYCLES * PERIOD
-    body = [*supplies(vdd, code, GATE_OPEN), *pads(1, 0, vddq, OPENING_CYCLES), strobe_line(), *loads(),
-            transient(stop),
-            ".control", "run", "wrdata strobe_opening.txt v(pad_t) v(pad_c) v(strobe_en) v(clk_e) v(clk_o)", ".endc"]
-    return "\n".join(body) + "\n"
+    return [read_gate(vdd, GATE_OPEN), *drivers(1, 0, vddq, OPENING_CYCLES)]
+
+
+# each run: its stimulus, its stop time, and the start of the strobe current's average
+RUNS = {
+    "strobe_clock": (clock_stimulus, START + CYCLES * PERIOD, START + SETTLE_CYCLES * PERIOD),
+    "strobe_gated": (gated_stimulus, GATED_SPAN, GATED_FROM),
+    "strobe_opening": (opening_stimulus, START + OPENING_CYCLES * PERIOD, GATE_OPEN),
+}
+
+
+def run(corner, folder, name, code):
+    """One run of benches/strobe.sp: its table (every column of strobe.txt) and its log."""
+    stimulus, stop, settled = RUNS[name]
+    params = {**code_params(code), "t_stop": repr(stop), "t_settled": repr(settled)}
+    output = spice.run_bench(folder, name, "strobe.sp", corner, "strobe.txt", LEVELS,
+                             stimulus(corner.vdd, corner.vddq), params)
+    return spice.read_table(folder / "strobe.txt", COLUMNS), output
 
 
 # ------------------------------------------------------------------ bench
@@ -306,21 +267,16 @@ def measure():
     folder = corner.folder
     code, _ = odt.held_code(corner, folder)
 
-    output = spice.run(folder, "strobe_clock", spice.deck("strobe clock", corner,
-                                                          clock_deck(corner.vdd, corner.vddq, code), levels=LEVELS))
+    table, output = run(corner, folder, "strobe_clock", code)
     figures = {"strobe_code": code}
-    figures.update(clock_figures(spice.read_table(folder / "strobe_clock.txt", CLOCK_COLUMNS), corner.vdd))
+    figures.update(clock_figures(table, corner.vdd))
     current, = spice.need(spice.measures(output), "strobe_current")
     figures["strobe_power_uw"] = -current * corner.vdd * 1e6
 
-    spice.run(folder, "strobe_gated", spice.deck("strobe gated", corner, gated_deck(corner.vdd, corner.vddq, code),
-                                                  levels=LEVELS))
-    gated = spice.read_table(folder / "strobe_gated.txt", GATED_COLUMNS)
+    gated, _ = run(corner, folder, "strobe_gated", code)
     figures["gated_clk_droop_mv"] = gated_droop(gated, corner.vdd) * 1e3
 
-    spice.run(folder, "strobe_opening", spice.deck("strobe opening", corner,
-                                                    opening_deck(corner.vdd, corner.vddq, code), levels=LEVELS))
-    opening = spice.read_table(folder / "strobe_opening.txt", OPENING_COLUMNS)
+    opening, _ = run(corner, folder, "strobe_opening", code)
     enable = crossings(opening["time"], opening["strobe_en"], corner.vdd / 2, "rise", "read gate")
     if enable.size != 1:
         raise BenchError(f"the read gate crossed VDD/2 upward {enable.size} times, not once")

@@ -9,6 +9,7 @@ from munodt.corner import BenchError, Corner
 
 PERIOD = slicer.STROBE_PERIOD
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
+BENCHES = Path(__file__).resolve().parents[2] / "benches"
 
 
 # crossings
@@ -265,12 +266,108 @@ def test_the_aperture_deck_drops_breakpoints_closer_than_minbreak(tmp_path, monk
     with pytest.raises(Stop):
         slicer.aperture_run(corner, tmp_path, "aperture_rise_2", 357.417e-12, -0.01, 0.01, 100e-12,
                             100e-12 + slicer.STROBE_PERIOD)
-    options = [line for line in decks[0].splitlines() if line.lower().startswith(".option")]
+    # the top file includes the timing deck, then this run's stimulus
+    assert f'.include "{BENCHES / "slicer_timing.sp"}"' in decks[0]
+    assert f'.include "{tmp_path / "aperture_rise_2_stimulus.spice"}"' in decks[0]
+    deck = (BENCHES / "slicer_timing.sp").read_text()
+    options = [line for line in deck.splitlines() if line.lower().startswith(".option")]
     minbreak = [float(word.split("=")[1]) for line in options for word in line.split() if word.startswith("minbreak=")]
     # above ngspice's own 10 delmin at the 0.1 ps step (1e-23 s), far below the 1 ps edge of the step
     assert len(minbreak) == 1 and 1e-21 <= minbreak[0] <= 1e-15
-    # the run that stopped at ff, 0 C, 0.735 V, R x1.15, C x1.10: step corner at 356.917 ps, 0.1 ps step
-    assert "3.56917e-10" in decks[0] and ".tran 0.1p" in decks[0]
+    assert ".tran 0.1p {t_stop}" in deck
+    # the run that stopped at ff, 0 C, 0.735 V, R x1.15, C x1.10: step corner at 356.917 ps
+    assert "3.56917e-10" in (tmp_path / "aperture_rise_2_stimulus.spice").read_text()
+    assert ".param t_stop=4.33333e-10" in decks[0]
+
+
+def test_a_wire_load_reaches_the_slicer_and_none_keeps_the_cell_default(tmp_path, monkeypatch):
+    decks = []
+
+    def capture(folder, name, text, minutes=30):
+        decks.append(text)
+        raise Stop
+
+    monkeypatch.setattr(slicer.spice, "run", capture)
+    corner = Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 0.7, CASES / "header_tt.spice", tmp_path / "cells.spice", tmp_path)
+    for wl in (None, 0.30e-15):
+        with pytest.raises(Stop):
+            slicer.aperture_run(corner, tmp_path, "aperture_rise_0", 180e-12, -0.01, 0.01, 100e-12, 266.67e-12, wl)
+    assert "slicer_wl" not in decks[0]
+    assert ".param t_stop=4.33337e-10 slicer_wl=3e-16" in decks[1]
+    # the deck's default is the cell's own
+    deck = (BENCHES / "slicer_timing.sp").read_text()
+    cell = (BENCHES.parent / "spice" / "slicer.spice").read_text()
+    assert ".param slicer_wl=0.15f" in deck and "slicer wl={slicer_wl}" in deck
+    assert ".subckt slicer INP INN CLK Q QB VDD VSS wl=0.15f" in cell
+
+
+# the plain decks
+
+@pytest.mark.parametrize("bench, columns", [
+    ("slicer_timing.sp", slicer.TIMING_COLUMNS),
+    ("ctle_delay.sp", ["in", "ref", "outp", "outn"]),
+    ("dqs_amp.sp", slicer.PAD_COLUMNS),
+    ("dqs_amp_gated.sp", slicer.PAD_COLUMNS),
+])
+def test_each_deck_writes_the_columns_that_the_bench_reads(bench, columns):
+    deck = (BENCHES / bench).read_text()
+    output = bench.removesuffix(".sp") + ".dat"
+    lines = [line for line in deck.splitlines() if line.startswith("wrdata ")]
+    assert lines == [f"wrdata {output} " + " ".join(f"v({column})" for column in columns)]
+
+
+@pytest.mark.parametrize("bench", ["slicer_timing.sp", "ctle_ac.sp", "ctle_delay.sp", "dqs_amp.sp",
+                                   "dqs_amp_gated.sp"])
+def test_each_deck_is_a_plain_deck_with_its_own_analysis_and_no_corner(bench):
+    deck = (BENCHES / bench).read_text()
+    lines = deck.splitlines()
+    assert lines[0].startswith("* munodt ")
+    assert sum(line.startswith((".tran", "ac ")) for line in lines) >= 1
+    assert lines.count(".control") == 1 and lines.count(".endc") == 1
+    # the corner comes from the header: no deck sets the supply, the temperature or a model
+    defined = slicer.spice.deck_parameters(deck)
+    assert not defined & {"vdd", "vddq", "res_scale", "cap_scale"}
+    assert not any(line.lower().startswith((".temp", ".lib", ".model", ".end ")) or line.lower() == ".end"
+                   for line in lines)
+    # every node that a stimulus source feeds is taken on by the deck's own resistor
+    for node in {"slicer_timing.sp": ["clock_source", "inp_source", "inn_source"], "ctle_delay.sp": ["in_source"],
+                 "dqs_amp.sp": ["dqs_t_source", "dqs_c_source"],
+                 "dqs_amp_gated.sp": ["dqs_t_source", "dqs_c_source"]}.get(bench, []):
+        assert any(line.startswith("r") and line.split()[1] == node for line in lines), node
+
+
+def test_every_parameter_that_a_run_sets_has_a_default_in_its_deck(tmp_path, monkeypatch):
+    ran = []
+
+    def capture(folder, name, text, minutes=30):
+        ran.append(name)
+        raise Stop
+
+    monkeypatch.setattr(slicer.spice, "run", capture)
+    corner = Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 0.7, CASES / "header_tt.spice", tmp_path / "cells.spice", tmp_path)
+    for run in (lambda: slicer.clock_to_q_ps(corner, tmp_path), lambda: slicer.dqs_amp_figures(corner, tmp_path, 87),
+                lambda: slicer.dqs_amp_gated_mv(corner, tmp_path, 87), lambda: slicer.ctle_delay(corner, tmp_path),
+                lambda: slicer.ctle_ac(corner, tmp_path)):
+        with pytest.raises(Stop):
+            run()
+    assert ran == ["clock_to_q", "dqs_amp", "dqs_amp_gated", "ctle_delay", "ctle_ac"]
+
+
+def test_a_misspelt_parameter_fails_before_the_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(slicer.spice, "run", lambda *args, **kwargs: pytest.fail("ran"))
+    corner = Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 0.7, CASES / "header_tt.spice", tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(BenchError, match="no .param t_stpo"):
+        slicer.spice.run_bench(tmp_path, "x", "slicer_timing.sp", corner, "slicer_timing.dat", params={"t_stpo": 1})
+    with pytest.raises(BenchError, match="missing"):
+        slicer.spice.run_bench(tmp_path, "x", "no_such_deck.sp", corner, "x.dat")
+
+
+def test_a_stale_output_is_removed_before_the_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(slicer.spice, "run", lambda *args, **kwargs: "")
+    (tmp_path / "slicer_timing.dat").write_text("0 0 0 0 0 0 0 0 0 0\n")
+    corner = Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 0.7, CASES / "header_tt.spice", tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(BenchError, match="was not written"):
+        slicer.aperture_run(corner, tmp_path, "aperture_rise_0", 180e-12, -0.01, 0.01, 100e-12, 266.67e-12)
 
 
 # pins of the aperture search
@@ -316,13 +413,15 @@ def test_pins_refuse_a_garbled_waveform():
 
 
 def test_dqs_amp_load_is_a_code_cell_at_the_held_code_on_each_output():
-    text = slicer.code_cell_load(87, 0.7)
     # 87 = 1010111: C0 C1 C2 C4 C6 high
-    for bit, level in enumerate([1, 1, 1, 0, 1, 0, 1]):
-        assert f"vcode_c{bit} code_c{bit} 0 {0.7 * level}" in text
+    assert slicer.code_params(87) == {f"e{bit}": level for bit, level in enumerate([1, 1, 1, 0, 1, 0, 1])}
     pins = " ".join(f"code_c{bit}" for bit in range(7))
-    for side in ("ckt", "ckc"):
-        assert f"xload_{side} {side} load_{side} {pins} vdd 0 code_cell u=1" in text
-        assert f"cload_{side} load_{side} 0 {slicer.CODE_CELL_LOAD}" in text
-    # on the bench supply, not the amplifier's
-    assert "amp_vdd" not in text
+    for bench in ("dqs_amp.sp", "dqs_amp_gated.sp"):
+        deck = (BENCHES / bench).read_text()
+        for bit in range(7):
+            assert f"vcode_c{bit} code_c{bit} 0 {{e{bit}*vdd}}" in deck
+        for side in ("ckt", "ckc"):
+            # on the bench supply, not the amplifier's
+            assert f"xload_{side} {side} load_{side} {pins} vdd 0 code_cell u=1" in deck
+            assert f"cload_{side} load_{side} 0 12f" in deck
+    assert "xamp dqs_t dqs_c en ckt ckc amp_vdd 0 dqs_amp" in (BENCHES / "dqs_amp.sp").read_text()

@@ -1,8 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from munodt import strobe
-from munodt.corner import BenchError
+from munodt.corner import BenchError, Corner
+
+CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
 
 PS = 1e-12
 
@@ -232,32 +236,37 @@ def test_gated_droop_refuses_garbled_or_short_input():
         strobe.gated_droop({name: values[short] for name, values in table.items()}, 0.7)
 
 
-# decks
+# deck and stimulus
 
-def pwl_points(deck, source):
-    """The (time, value) points of a source's pwl in a deck."""
-    line = next(line for line in deck.splitlines() if line.split()[:1] == [source])
+DECK = (Path(__file__).resolve().parents[2] / "benches" / "strobe.sp").read_text()
+
+
+def pwl_points(lines, source):
+    """The (time, value) points of a source's pwl in deck or stimulus lines."""
+    if isinstance(lines, str):
+        lines = lines.splitlines()
+    line = next(line for line in lines if line.split()[:1] == [source])
     numbers = [float(word) for word in line[line.index("pwl(") + 4:line.rindex(")")].split()]
     return np.array(numbers[0::2]), np.array(numbers[1::2])
 
 
-def test_clock_deck_holds_no_source_inside_the_strobe_and_drives_both_pads():
-    deck = strobe.clock_deck(0.7, 0.7, 87)
-    assert "xstrobe pad_t pad_c strobe_en" in deck
-    assert "rdrive_t drive_t pad_t 40.0" in deck and "rdrive_c drive_c pad_c 40.0" in deck
-    assert "odt_array u=4" in deck
-    assert "even_middle" not in deck
+def test_deck_holds_no_source_inside_the_strobe_and_drives_both_pads():
+    assert "xstrobe pad_t pad_c strobe_en" in DECK
+    assert "rdrive_t drive_t pad_t 40.0" in DECK and "rdrive_c drive_c pad_c 40.0" in DECK
+    assert "odt_array u=4" in DECK
+    assert "even_middle" not in DECK
+    for bit in range(7):
+        assert f"vcode_c{bit} code_c{bit}_source 0 pwl(0 0 100p {{e{bit}*vdd}})" in DECK
     # code 87 = 1010111: C0 C1 C2 C4 C6 high
-    for bit, level in enumerate([1, 1, 1, 0, 1, 0, 1]):
-        assert f"vcode_c{bit} code_c{bit}_source 0 pwl(0 0 {strobe.RAMP} {0.7 * level})" in deck
+    assert strobe.code_params(87) == {f"e{bit}": level for bit, level in enumerate([1, 1, 1, 0, 1, 0, 1])}
 
 
-def test_clock_deck_pads_toggle_at_known_instants():
-    deck = strobe.clock_deck(0.7, 0.6, 87)
+def test_clock_stimulus_pads_toggle_at_known_instants():
+    lines = strobe.clock_stimulus(0.7, 0.6)
     stop = strobe.START + strobe.CYCLES * strobe.PERIOD
     time = np.arange(0.0, stop, 0.1 * PS)
-    true = np.interp(time, *pwl_points(deck, "vdrive_t"))
-    complement = np.interp(time, *pwl_points(deck, "vdrive_c"))
+    true = np.interp(time, *pwl_points(lines, "vdrive_t"))
+    complement = np.interp(time, *pwl_points(lines, "vdrive_c"))
     first = strobe.START + strobe.EDGE / 2
     expected = first + np.arange(strobe.CYCLES) * strobe.PERIOD
     assert strobe.crossings(time, true, 0.3, "rise") == pytest.approx(expected, abs=0.05 * PS)
@@ -268,32 +277,63 @@ def test_clock_deck_pads_toggle_at_known_instants():
     assert complement[(time >= strobe.RAMP) & (time < strobe.START)] == pytest.approx(0.6)
 
 
-def test_gated_deck_holds_the_read_gate_low_and_both_pads_high():
-    deck = strobe.gated_deck(0.7, 0.7, 87)
-    assert "vstrobe_en strobe_en_source 0 0\n" in deck
+def test_gated_stimulus_holds_the_read_gate_low_and_both_pads_high():
+    lines = strobe.gated_stimulus(0.7, 0.7)
+    assert "vstrobe_en strobe_en_source 0 0" in lines
     for source in ("vdrive_t", "vdrive_c"):
-        time, values = pwl_points(deck, source)
+        time, values = pwl_points(lines, source)
         assert values[0] == 0 and np.all(values[time >= strobe.RAMP] == pytest.approx(0.7))
 
 
-@pytest.mark.parametrize("make", [strobe.clock_deck, strobe.gated_deck])
-def test_decks_start_from_zero_with_every_source_ramped(make):
-    deck = make(0.7, 0.7, 87)
-    tran = [line for line in deck.splitlines() if line.startswith(".tran")]
+@pytest.mark.parametrize("make", [strobe.clock_stimulus, strobe.gated_stimulus, strobe.opening_stimulus])
+def test_runs_start_from_zero_with_every_source_ramped(make):
+    tran = [line for line in DECK.splitlines() if line.startswith(".tran")]
     assert len(tran) == 1 and tran[0].split()[-1] == "uic"
-    for line in deck.splitlines():
+    for line in DECK.splitlines() + make(0.7, 0.7):
         words = line.split()
         if words and words[0].startswith("v"):
             source = " ".join(words[3:])
             assert source == "0" or source.startswith("pwl(0 0 "), line
-    assert f"vsupply vdd 0 pwl(0 0 {strobe.RAMP} 0.7)" in deck
+    # the deck's ramp is the bench's RAMP
+    assert "vsupply vdd 0 pwl(0 0 100p {vdd})" in DECK and strobe.RAMP == 100e-12
     assert strobe.RAMP < strobe.START < strobe.START + strobe.SETTLE_CYCLES * strobe.PERIOD
     assert strobe.RAMP < strobe.GATED_FROM < strobe.GATED_SPAN
 
 
-def test_clock_deck_opens_the_read_gate_with_the_supplies():
-    deck = strobe.clock_deck(0.7, 0.7, 87)
-    assert f"vstrobe_en strobe_en_source 0 pwl(0 0 {strobe.RAMP} 0.7)" in deck
+def test_clock_stimulus_opens_the_read_gate_with_the_supplies():
+    assert f"vstrobe_en strobe_en_source 0 pwl(0 0 {strobe.RAMP} 0.7)" in strobe.clock_stimulus(0.7, 0.7)
+
+
+def test_deck_writes_the_columns_that_the_bench_reads_and_measures_the_strobe_supply():
+    lines = DECK.splitlines()
+    assert [line for line in lines if line.startswith("wrdata ")] == [
+        "wrdata strobe.txt " + " ".join(f"v(xstrobe.{name})" if name.startswith("clock_") else f"v({name})"
+                                        for name in strobe.COLUMNS)]
+    assert "meas tran strobe_current avg i(vstrobe_supply) from=t_settled to=t_stop" in lines
+    assert {"t_stop", "t_settled"} <= strobe.spice.deck_parameters(DECK)
+    assert set(strobe.GATED_COLUMNS) <= set(strobe.COLUMNS)
+
+
+class Stop(Exception):
+    pass
+
+
+def test_each_run_sets_its_stop_time_and_parameters_that_the_deck_defines(tmp_path, monkeypatch):
+    decks = {}
+
+    def capture(folder, name, text, minutes=30):
+        decks[name] = text
+        raise Stop
+
+    monkeypatch.setattr(strobe.spice, "run", capture)
+    corner = Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 0.7, CASES / "header_tt.spice", tmp_path / "cells.spice", tmp_path)
+    for name, (_, stop, settled) in strobe.RUNS.items():
+        with pytest.raises(Stop):
+            strobe.run(corner, tmp_path, name, 87)
+        assert f"t_stop={stop!r} t_settled={settled!r}" in decks[name]
+        assert (tmp_path / f"{name}_stimulus.spice").read_text().startswith("vstrobe_en strobe_en_source 0 ")
+    assert strobe.RUNS["strobe_opening"][1] == strobe.START + strobe.OPENING_CYCLES * strobe.PERIOD
+    assert strobe.RUNS["strobe_gated"][1] == strobe.GATED_SPAN
 
 
 # read gate opening from rest
@@ -372,16 +412,15 @@ def test_gate_settling_fails_on_a_dead_clock():
         strobe.gate_settling(table, 0.7, opened)
 
 
-def test_opening_deck_opens_the_gate_once_at_its_time_and_drives_dqs_throughout():
-    deck = strobe.opening_deck(0.7, 0.7, 87)
-    time, level = pwl_points(deck, "vstrobe_en")
+def test_opening_stimulus_opens_the_gate_once_at_its_time_and_drives_dqs_throughout():
+    lines = strobe.opening_stimulus(0.7, 0.7)
+    time, level = pwl_points(lines, "vstrobe_en")
     fine = np.arange(0.0, strobe.START + strobe.OPENING_CYCLES * strobe.PERIOD, 0.1 * PS)
     gate = np.interp(fine, time, level)
     assert strobe.crossings(fine, gate, 0.35, "rise") == pytest.approx([strobe.GATE_OPEN], abs=0.05 * PS)
     assert strobe.crossings(fine, gate, 0.35, "fall").size == 0
-    true = np.interp(fine, *pwl_points(deck, "vdrive_t"))
+    true = np.interp(fine, *pwl_points(lines, "vdrive_t"))
     assert strobe.crossings(fine, true, 0.35, "rise").size == strobe.OPENING_CYCLES
     # no pad edge within a quarter period of the gate's 50 %
     pads = strobe.crossings(fine, true, 0.35, "both")
     assert np.min(np.abs(pads - strobe.GATE_OPEN)) >= strobe.PERIOD / 4 - 0.1 * PS
-    assert f".tran {strobe.MAX_STEP} {strobe.START + strobe.OPENING_CYCLES * strobe.PERIOD}" in deck

@@ -1,0 +1,57 @@
+* munodt DQS receiver bench: the delay from the DQS differential crossing to CKT and CKC, the sampling edges'
+* delay, the duty-cycle error at 6 GHz and the receiver's supply current, with a code cell at the held code on
+* each output, as in the strobe path, and the pads swinging between the read levels.
+*
+* To run it by hand, write a top file that includes, in this order: the corner's header (the kit's models and
+* .param vdd res_scale cap_scale vddq), the cells' netlist, this deck, a stimulus file, and a .param line for
+* e0..e6 (the held code's bits), t_stop, and t_from and t_to (the current's averaging window). The stimulus
+* file gives
+*   vdqs_t dqs_t_source 0 pwl(...)   vdqs_c dqs_c_source 0 pwl(...)   the DQS pads' open-circuit voltages,
+*                                    between the read levels (40/90 of vddq and vddq), in antiphase
+* The slicer bench writes them beside its run (dqs_amp.sp, dqs_amp_stimulus.spice).
+* Prints amp_current; writes dqs_amp.dat, time and v(dqs_t) v(dqs_c) v(ckt) v(ckc).
+
+* e0..e6: the held code, bit 0 first (the defaults are code 87); t_stop: the transient's end; t_from, t_to:
+* the window of the current's average, after the first two periods have settled
+.param e0=1 e1=1 e2=1 e3=0 e4=1 e5=0 e6=1
+.param t_stop=2.2e-9 t_from=5.33333e-10 t_to=1.86667e-09
+.csparam t_from=t_from
+.csparam t_to=t_to
+
+* operating point kept from 1e14 V and NaN; breakpoints closer than minbreak dropped (see slicer_timing.sp)
+.option rshunt=1e12 minbreak=1e-17
+
+vdd vdd 0 {vdd}
+* the receiver on a supply of its own, so that its current is its own
+vamp amp_vdd 0 {vdd}
+ven en 0 {vdd}
+* the pads through 25 ohm: the 50 ohm termination in parallel with the 50 ohm channel
+rdqs_t dqs_t_source dqs_t 25.0
+rdqs_c dqs_c_source dqs_c 25.0
+
+xamp dqs_t dqs_c en ckt ckc amp_vdd 0 dqs_amp
+
+* the load: CKT and CKC each drive the input of a code cell at the held code, as in the strobe path, the code
+* cells on the bench supply so that the receiver's current is its own. 12 fF on each code cell's output: about
+* the slicer's clock pin and the demux's first buffer, from the strobe bench (7.4 ps at tt over 0.45 ps a fF
+* of delay_load)
+vcode_c0 code_c0 0 {e0*vdd}
+vcode_c1 code_c1 0 {e1*vdd}
+vcode_c2 code_c2 0 {e2*vdd}
+vcode_c3 code_c3 0 {e3*vdd}
+vcode_c4 code_c4 0 {e4*vdd}
+vcode_c5 code_c5 0 {e5*vdd}
+vcode_c6 code_c6 0 {e6*vdd}
+xload_ckt ckt load_ckt code_c0 code_c1 code_c2 code_c3 code_c4 code_c5 code_c6 vdd 0 code_cell u=1
+cload_ckt load_ckt 0 12f
+xload_ckc ckc load_ckc code_c0 code_c1 code_c2 code_c3 code_c4 code_c5 code_c6 vdd 0 code_cell u=1
+cload_ckc load_ckc 0 12f
+
+.tran 0.1p {t_stop}
+
+.control
+optran 0 0 0 1p 500p 0
+run
+meas tran amp_current avg i(vamp) from=t_from to=t_to
+wrdata dqs_amp.dat v(dqs_t) v(dqs_c) v(ckt) v(ckc)
+.endc
