@@ -2,10 +2,10 @@
 * the output's single-ended resistance, the output common mode and the CTLE's supply current, with the CTLE
 * loaded by two slicers as in the lane.
 *
-* To run it by hand, write a top file that includes, in this order: the corner's header (the kit's models and
-* .param vdd res_scale cap_scale), the cells' netlist, spice/slicer.spice and this deck. It needs no stimulus
-* file and no parameters. Prints outp_v outn_v q_v qb_v ctle_current output_ohm; writes ctle_ac.dat, frequency
-* and the gain in dB.
+* To run it by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit), write a top file that
+* includes, in this order: the corner's header (the kit's models and .param vdd res_scale cap_scale), the cells'
+* netlist, spice/slicer.spice and this deck. It needs no stimulus file and no parameters. Prints outp_v outn_v q_v
+* qb_v ctle_current output_ohm; writes ctle_ac.dat, frequency and the gain in dB.
 
 * operating point kept from 1e14 V and NaN (see slicer_timing.sp)
 .option rshunt=1e12 minbreak=1e-17

@@ -2,9 +2,9 @@
 * after long runs at the pad levels, and the swing of each output, with the CTLE loaded by two slicers as in
 * the lane.
 *
-* To run it by hand, write a top file that includes, in this order: the corner's header (the kit's models and
-* .param vdd res_scale cap_scale vddq), the cells' netlist, spice/slicer.spice, this deck and a stimulus file
-* that gives
+* To run it by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit), write a top file that
+* includes, in this order: the corner's header (the kit's models and .param vdd res_scale cap_scale vddq), the
+* cells' netlist, spice/slicer.spice, this deck and a stimulus file that gives
 *   vin in_source 0 pwl(...)   the DQ pad's open-circuit voltage, between the read levels (40/90 of vddq and vddq)
 * The slicer bench writes them beside its run (ctle_delay.sp, ctle_delay_stimulus.spice).
 * Output: ctle_delay.dat, time and v(in) v(ref) v(outp) v(outn).

@@ -2,10 +2,10 @@
 * delay, the duty-cycle error at 6 GHz and the receiver's supply current, with a code cell at the held code on
 * each output, as in the strobe path, and the pads swinging between the read levels.
 *
-* To run it by hand, write a top file that includes, in this order: the corner's header (the kit's models and
-* .param vdd res_scale cap_scale vddq), the cells' netlist, this deck, a stimulus file, and a .param line for
-* e0..e6 (the held code's bits), t_stop, and t_from and t_to (the current's averaging window). The stimulus
-* file gives
+* To run it by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit), write a top file that
+* includes, in this order: the corner's header (the kit's models and .param vdd res_scale cap_scale vddq), the
+* cells' netlist, this deck, a stimulus file, and a .param line for e0..e6 (the held code's bits), t_stop, and
+* t_from and t_to (the current's averaging window). The stimulus file gives
 *   vdqs_t dqs_t_source 0 pwl(...)   vdqs_c dqs_c_source 0 pwl(...)   the DQS pads' open-circuit voltages,
 *                                    between the read levels (40/90 of vddq and vddq), in antiphase
 * The slicer bench writes them beside its run (dqs_amp.sp, dqs_amp_stimulus.spice).

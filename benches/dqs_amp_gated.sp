@@ -2,9 +2,10 @@
 * then both sit at VDDQ, as in the idle window. A code cell at the held code on each output, as in the strobe
 * path.
 *
-* To run it by hand, write a top file that includes, in this order: the corner's header (the kit's models and
-* .param vdd res_scale cap_scale vddq), the cells' netlist, this deck, a stimulus file, and a .param line for
-* e0..e6 (the held code's bits) and t_stop. The stimulus file gives
+* To run it by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit), write a top file that
+* includes, in this order: the corner's header (the kit's models and .param vdd res_scale cap_scale vddq), the
+* cells' netlist, this deck, a stimulus file, and a .param line for e0..e6 (the held code's bits) and t_stop. The
+* stimulus file gives
 *   vdqs_t dqs_t_source 0 pwl(...)   vdqs_c dqs_c_source 0 pwl(...)   the DQS pads' open-circuit voltages:
 *                                    toggling between the read levels, then both at vddq
 * The slicer bench writes them beside its run (dqs_amp_gated.sp, dqs_amp_gated_stimulus.spice).

@@ -2,9 +2,10 @@
 * load resistance. Two kinds of run use it: the aperture search (a 10 mV differential step near the second CLK
 * edge, one run for each step time) and clock-to-Q (+-15 mV that changes sign every cycle).
 *
-* To run it by hand, write a top file that includes, in this order: the corner's header (the kit's models and
-* .param vdd res_scale cap_scale), the cells' netlist, spice/slicer.spice, this deck, a stimulus file, and a
-* .param line for t_stop (and slicer_wl, if not the cell's own). The stimulus file gives
+* To run it by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit), write a top file that
+* includes, in this order: the corner's header (the kit's models and .param vdd res_scale cap_scale), the cells'
+* netlist, spice/slicer.spice, this deck, a stimulus file, and a .param line for t_stop (and slicer_wl, if not the
+* cell's own). The stimulus file gives
 *   vclock clock_source 0 pwl(...)   the clock ahead of the bench driver, 0 to {vdd}
 *   vinp inp_source 0 pwl(...)       vinn inn_source 0 pwl(...)   the slicer inputs at the source
 * The slicer bench writes such a top file and its stimulus beside every run (RUN.sp, RUN_stimulus.spice).

@@ -4,10 +4,10 @@
 * gate low with both pads parked at VDDQ (how far the clocks droop), and the read gate opening from rest while
 * the DRAM drives DQS (how many edges the clocks take to settle).
 *
-* To run it by hand, write a top file that includes, in this order: the corner's header (the kit's models and
-* .param vdd res_scale cap_scale vddq), the cells' netlist, spice/slicer.spice, spice/strobe.spice, this deck,
-* a stimulus file, and a .param line for e0..e6 (the held code's bits), t_stop and t_settled. The stimulus file
-* gives
+* To run it by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit), write a top file that
+* includes, in this order: the corner's header (the kit's models and .param vdd res_scale cap_scale vddq), the
+* cells' netlist, spice/slicer.spice, spice/strobe.spice, this deck, a stimulus file, and a .param line for e0..e6
+* (the held code's bits), t_stop and t_settled. The stimulus file gives
 *   vstrobe_en strobe_en_source 0 ...   the read gate, 0 to {vdd}
 *   vdrive_t drive_t 0 pwl(...)         vdrive_c drive_c 0 pwl(...)   the DRAM's DQS drivers, 0 to vddq
 * The strobe bench writes them beside each run (strobe_clock.sp and strobe_clock_stimulus.spice, and likewise
