@@ -31,43 +31,32 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(7)]
 
 
-def code_sources(prefix, code, vdd):
-    """Bench drivers of EN and C0..C6 at a fixed code, each through SOURCE_OHM."""
-    lines = [f"v{prefix}_en {prefix}_en_source 0 {vdd}", f"r{prefix}_en {prefix}_en_source {prefix}_en {SOURCE_OHM}"]
-    for bit, level in enumerate(bits(code)):
-        lines.append(f"v{prefix}_c{bit} {prefix}_c{bit}_source 0 {vdd * level}")
-        lines.append(f"r{prefix}_c{bit} {prefix}_c{bit}_source {prefix}_c{bit} {SOURCE_OHM}")
-    return lines
-
-
 def pins(prefix):
     return " ".join([f"{prefix}_en"] + [f"{prefix}_c{bit}" for bit in range(7)])
 
 
 # ------------------------------------------------------------------ replica
 
-def replica_deck(vdd):
-    """The replica (u = 1) against RCAL with its code stepped through E = 0..127, one code every STEP_PS.
-    A slow staircase rather than an op a code: every op after a code change needs gmin stepping, and at some
-    corners ngspice then warns of a singular matrix."""
-    body = [f"vsupply vdd 0 {vdd}", f"vreplica_en replica_en_source 0 {vdd}",
-            f"rreplica_en replica_en_source replica_en {SOURCE_OHM}"]
+def replica_codes(vdd):
+    """The stimulus of benches/odt_replica.sp: the code sources vreplica_c0..6, stepping E through 0..127, one code
+    every STEP_PS with EDGE_PS edges."""
+    lines = []
     for bit in range(7):
         points = ["0 0"]
         for code in range(CODES):
             level = vdd * bits(code)[bit]
             points.append(f"{code * STEP_PS + EDGE_PS}p {level:.6g} {(code + 1) * STEP_PS}p {level:.6g}")
-        body += [f"vreplica_c{bit} replica_c{bit}_source 0 pwl({' '.join(points)})",
-                 f"rreplica_c{bit} replica_c{bit}_source replica_c{bit} {SOURCE_OHM}"]
-    body += [
-        f"xreplica rcal vdd 0 {pins('replica')} odt_array u=1",
-        f"rcal rcal 0 {RCAL_OHM}",
-        ".control",
-        f"tran 2p {CODES * STEP_PS}p",
-        "wrdata odt_replica.txt v(rcal)",
-        ".endc",
-    ]
-    return "\n".join(body) + "\n"
+        lines.append(f"vreplica_c{bit} replica_c{bit}_source 0 pwl({' '.join(points)})")
+    return "\n".join(lines) + "\n"
+
+
+def run_replica(corner, folder):
+    """The replica sweep of benches/odt_replica.sp at the corner; its settled node at every code."""
+    spice.need_deck_params("odt_replica", {"rcal_ohm": RCAL_OHM, "driver_ohm": SOURCE_OHM, "code_time": STEP_PS * 1e-12,
+                                           "codes": CODES})
+    (Path(folder) / "odt_replica_codes.spice").write_text(replica_codes(corner.vdd))
+    spice.run(folder, "odt_replica", spice.bench_top("odt replica sweep", corner, "odt_replica"))
+    return replica_sweep(folder)
 
 
 def staircase(time, node, codes=CODES, step=STEP_PS * 1e-12):
@@ -119,8 +108,7 @@ def held_code(corner, folder):
     cal_cmp cell at the corner (nominal devices; offset.cal_cmp_block states the methods). Its mismatch is not
     in the held code: the offset bench gives the ODT at its spread."""
     from . import offset as comparator_bench
-    spice.run(folder, "odt_replica", spice.deck("odt replica sweep", corner, replica_deck(corner.vdd)))
-    node = replica_sweep(folder)
+    node = run_replica(corner, folder)
     comparator = comparator_bench.cal_cmp_block(corner, Path(folder) / "cal_cmp")
     margin = noise_margin(node, corner.vdd, comparator.offset, comparator.noise)
     # Beyond NOISE_MARGIN sigma from every visited level the static table is exact; nearer, each decision gets
@@ -133,29 +121,14 @@ def held_code(corner, folder):
 
 # ------------------------------------------------------------------ pin arrays
 
-def pin_deck(vdd, code):
-    """The three pin arrays at code E, each pad held at VDD/2, then the DQ pad swept from 0.25 V to VDD."""
-    top = vdd - SWEEP_TOP_MARGIN
-    body = [f"vsupply vdd 0 {vdd}", *code_sources("pin", code, vdd)]
-    for pin in PINS:
-        body += [f"x{pin} pad_{pin} vdd 0 {pins('pin')} odt_array u={PIN_UNITS}", f"v{pin} pad_{pin} 0 {vdd / 2}"]
-    # Newton from all-zero nodes fails on the NAND stacks, and the gmin stepping that follows can end in a
-    # singular-matrix warning, so every driver starts at its logic level.
-    starts = []
-    for pin in PINS:
-        for bit, on in enumerate(bits(code)):
-            starts += [f"v(x{pin}.gate{bit})={0.001 if on else vdd - 0.001:.4f}", f"v(x{pin}.stack{bit})=0.001"]
-    body += [
-        ".nodeset " + " ".join(starts),
-        ".control",
-        "op",
-        "let supply = v(vdd)",
-        *[f"let current = i(v{pin})\nlet pad = v(pad_{pin})\necho pin {pin} $&supply $&pad $&current" for pin in PINS],
-        f"dc vdq {SWEEP_START} {top:.4f} {SWEEP_STEP}",
-        "wrdata odt_pad_sweep.txt i(vdq)",
-        ".endc",
-    ]
-    return "\n".join(body) + "\n"
+def run_pins(corner, folder, code, name="odt_pins"):
+    """The pin arrays of benches/odt_pins.sp at code E: {pin: (pad volts, current into the pad)} with the pad at
+    VDD/2, and the DQ pad sweep written to odt_pad_sweep.txt."""
+    spice.need_deck_params("odt_pins", {"driver_ohm": SOURCE_OHM, "sweep_start": SWEEP_START, "sweep_step": SWEEP_STEP,
+                                        "sweep_margin": SWEEP_TOP_MARGIN})
+    params = {f"e{bit}": level for bit, level in enumerate(bits(code))}
+    output = spice.run(folder, name, spice.bench_top("odt pin arrays", corner, "odt_pins", params))
+    return parse_pins(output, corner.vdd)
 
 
 def parse_pins(output, vdd):
@@ -229,8 +202,7 @@ def measure():
               f"threshold: each decision carries its own noise, seed {logic.NOISE_SEED}")
     count = (code - 1) // 2
 
-    output = spice.run(corner.folder, "odt_pins", spice.deck("odt pin arrays", corner, pin_deck(corner.vdd, code)))
-    operating = parse_pins(output, corner.vdd)
+    operating = run_pins(corner, corner.folder, code)
     ohms = {pin: float(large_signal_ohm([pad], [current], corner.vdd)[0]) for pin, (pad, current) in operating.items()}
 
     pad, resistance = pad_sweep(corner.folder, corner.vdd)

@@ -415,15 +415,12 @@ def print_shares(title, rows, r2):
 
 def odt_at_offsets(corner, folder, offsets):
     """The DQ pin's ODT (pad at VDD/2) at the code that the RTL holds with the comparator at each offset."""
-    spice.run(folder, "odt_replica", spice.deck("odt replica sweep", corner, odt.replica_deck(corner.vdd)))
-    node = odt.replica_sweep(folder)
+    node = odt.run_replica(corner, folder)
     from . import logic
     ohms = []
     for index, offset in enumerate(offsets):
         held = logic.held_code(node, corner.vdd, folder / f"logic_{index}", offset=offset)
-        name = f"odt_pins_{index}"
-        output = spice.run(folder, name, spice.deck("odt pin arrays", corner, odt.pin_deck(corner.vdd, held.word)))
-        pad, current = odt.parse_pins(output, corner.vdd)["dq"]
+        pad, current = odt.run_pins(corner, folder, held.word, f"odt_pins_{index}")["dq"]
         ohms.append(float(odt.large_signal_ohm([pad], [current], corner.vdd)[0]))
     return ohms
 

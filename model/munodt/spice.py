@@ -141,3 +141,65 @@ def foreign_elements(text):
         elif first[0] not in ".nrcx":
             found.append(f"{where}: {line.strip()[:80]}")
     return found
+
+
+# ---------------------------------------------------------------- plain decks in benches/
+
+BENCHES = ROOT / "benches"
+DECK_PARAM = re.compile(r"^\.(cs)?param\s+([^;\n]*)", re.I | re.M)
+
+
+def bench_top(title, corner, name, params=None, levels=(), includes=()):
+    """A run's top file, as a designer writes it by hand: the corner's header and cells, the levels above them,
+    any further includes (the channel), the bench's plain deck benches/NAME.sp, then the values that this run
+    gives the deck's parameters (the later .param wins). The deck reads its stimulus file, if it has one, from the
+    folder that it runs in."""
+    lines = [f"* {title}", include(corner.header), include(corner.netlist)]
+    lines += [include(ROOT / level) for level in levels]
+    lines += [include(path) for path in includes]
+    deck_path = BENCHES / f"{name}.sp"
+    if not deck_path.is_file():
+        raise BenchError(f"the bench's deck benches/{name}.sp is missing")
+    lines.append(include(deck_path))
+    if params:
+        lines.append(".param " + " ".join(f"{key}={value}" for key, value in params.items()))
+    return "\n".join(lines) + "\n.end\n"
+
+
+def deck_params(name):
+    """{name: text} of the .param and .csparam defaults of benches/NAME.sp (continuation lines joined, comments
+    after ';' dropped), for a bench to check that its own constants agree with the deck's."""
+    text = (BENCHES / f"{name}.sp").read_text().replace("\n+", " ")
+    found = {}
+    # a .csparam that hands a .param to the control section does not replace it
+    for match in sorted(DECK_PARAM.finditer(text), key=lambda match: bool(match[1])):
+        for key, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", match[2]):
+            found.setdefault(key.lower(), value)
+    return found
+
+
+def need_deck_params(name, expected, rtol=1e-12):
+    """Fail unless each .param default of benches/NAME.sp reads as the bench's own value (numbers compared to
+    rtol, relative), so that a deck edited by hand and its reader can't part ways."""
+    found = deck_params(name)
+    for key, value in expected.items():
+        if key.lower() not in found:
+            raise BenchError(f"benches/{name}.sp sets no .param {key}")
+        text = found[key.lower()]
+        number = spice_number(text)
+        if number is None:
+            raise BenchError(f"benches/{name}.sp: .param {key}={text} is not a plain number")
+        if not np.isclose(number, value, rtol=rtol, atol=0):
+            raise BenchError(f"benches/{name}.sp: .param {key}={text}, but the bench reads it as {value:g}")
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
+
+
+def spice_number(text):
+    """A SPICE number with its scale letter (2p, 1.5meg, 100) as a float; None if the text is not one."""
+    found = NUMBER.match(text.strip())
+    if not found:
+        return None
+    return float(found[1]) * SCALE.get((found[2] or "").lower(), 1.0)

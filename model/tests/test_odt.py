@@ -110,8 +110,8 @@ def pwl_level(deck, bit, seconds):
 
 
 @pytest.mark.parametrize("code", [1, 2, 5, 64, 87, 127])
-def test_replica_deck_steps_through_the_codes_in_binary(code):
-    deck = odt.replica_deck(VDD)
+def test_replica_stimulus_steps_through_the_codes_in_binary(code):
+    deck = odt.replica_codes(VDD)
     when = (code + 0.9) * odt.STEP_PS * 1e-12
     levels = [pwl_level(deck, bit, when) for bit in range(7)]
     assert sum(2 ** bit for bit, level in enumerate(levels) if level > VDD / 2) == code
