@@ -50,7 +50,6 @@ CAL_RESOLUTION = 0.2e-3        # 0.06 mV rms of quantisation
 CLOCK_AT = 5e-12               # the bench clock source starts to rise
 STOP = {"ctle": 100e-12, "cal_cmp": 200e-12}   # decisions are read here, once the latches have settled
 DECIDED = 0.3                  # of VDD: a latch this far apart at the stop has committed, and regenerates on
-STEP = {"ctle": "2p", "cal_cmp": "2p"}         # largest time step: ASAP7 runs stop on longer ones
 CELLS = ["ctle", "strongarm", "sr_latch", "cal_cmp", "odt_array"]
 LEVELS = ["spice/slicer.spice"]
 
@@ -193,17 +192,10 @@ def precharged(outputs, inner):
     return [(f"{outputs}.{node}", 1) for node in ("sb", "rb")] + [(f"{inner}.{node}", 1) for node in ("drain_p", "drain_n")]
 
 
-def clock_source(stop):
-    return f"vclock clock_source 0 pwl(0 0 {CLOCK_AT:.4e} 0 {CLOCK_AT + 10e-12:.4e} {{vdd}} {stop:.4e} {{vdd}})\n"
-
-
-def clock_driver(k, node):
-    """The bench's clock driver (the source through 500 ohm into two inverters), one for each instance."""
-    return slicer.CLOCK_DRIVER.format(name=k, node=node).replace(f"clock_source_{k} ", "clock_source ")
-
-
 class Search:
-    """One deck a step: every instance with its own input; each decision read at the end of a short transient."""
+    """One run a step of benches/offset_KIND_step.sp: every instance with its own input; each decision read at the
+    end of a short transient. The instances (their copies of the blocks, fixtures, measures and starting point)
+    go into a file that the deck includes; the inputs are the deck's parameters input_k."""
 
     def __init__(self, corner, folder, kind, cells, body, outputs, nodeset):
         """cells and body: {instance count: deck text} for all instances and for instance 0 alone."""
@@ -211,24 +203,27 @@ class Search:
         self.cells, self.body, self.outputs, self.nodeset = cells, body, outputs, nodeset
         self.per_instance = len(nodeset) // len(outputs)
         self.runs, self.state = 0, None
+        spice.need_deck_params(f"offset_{kind}", {"stop": STOP[kind], "clock_at": CLOCK_AT}, rtol=1e-9)
 
-    def deck(self, name, inputs, count, analysis, state):
-        stop = STOP[self.kind]
-        params = "".join(f".param input_{k}={value:.9f}\n" for k, value in enumerate(inputs))
-        measures = "".join(f".meas tran decision_{k} find v({node}) at={stop - 1e-12:.4e}\n"
-                           f".meas tran complement_{k} find v({other}) at={stop - 1e-12:.4e}\n"
-                           for k, (node, other) in enumerate(self.outputs[:count]))
-        body = (slicer.OPTIONS + self.cells[count] + params + self.body[count] + clock_source(stop)
-                + (measures if analysis == "tran" else "") + nodesets(state, self.corner.vdd)
-                # with .meas lines a batch run does the .tran by itself: a control "run" would do it twice
-                + (f".tran {STEP[self.kind]} {stop:.4e}\n" if analysis == "tran"
-                   else ".control\nop\nprint all\n.endc\n"))
-        return spice.deck(name, self.corner, body, levels=LEVELS)
+    def instances(self, file, count, state, measured):
+        """Write the instances file: the copies, the instances, the measures if measured, the starting point."""
+        at = STOP[self.kind] - 1e-12
+        measures = "".join(f".meas tran decision_{k} find v({node}) at={at:.4e}\n"
+                           f".meas tran complement_{k} find v({other}) at={at:.4e}\n"
+                           for k, (node, other) in enumerate(self.outputs[:count])) if measured else ""
+        defaults = "".join(f".param input_{k}=0\n" for k in range(count))
+        text = self.cells[count] + defaults + self.body[count] + measures + nodesets(state, self.corner.vdd)
+        (Path(self.folder) / file).write_text(text)
+
+    def top(self, name, deck, inputs):
+        params = {f"input_{k}": f"{value:.9f}" for k, value in enumerate(inputs)}
+        return spice.bench_top(name, self.corner, deck, params, levels=LEVELS)
 
     def start(self):
         """Every node of instance 0 at its operating point, copied to every instance as a starting point."""
         name = f"{self.kind}_start"
-        output = spice.run(self.folder, name, self.deck(name, [0.0], 1, "op", self.nodeset[:self.per_instance]))
+        self.instances(f"offset_{self.kind}_start_instances.spice", 1, self.nodeset[:self.per_instance], False)
+        output = spice.run(self.folder, name, self.top(name, f"offset_{self.kind}_start", [0.0]))
         state = []
         for node, value in NODE_VALUE.findall(output):
             if (found := INSTANCE_NODE.match(node.lower())) and np.isfinite(float(value)):
@@ -243,58 +238,57 @@ class Search:
     def __call__(self, inputs):
         if self.state is None:
             self.state = self.start()
+            self.instances(f"offset_{self.kind}_instances.spice", len(self.outputs), self.state, True)
         name = f"{self.kind}_{self.runs}"
         self.runs += 1
         count = len(self.outputs)
-        output = spice.run(self.folder, name, self.deck(name, inputs, count, "tran", self.state))
+        output = spice.run(self.folder, name, self.top(name, f"offset_{self.kind}_step", inputs))
         return decisions(spice.measures(output), self.corner.vdd, count, name)
 
 
 def ctle_search(corner, folder, instances):
-    """CTLE and two slicers an instance, each its own copies; input_k is IN - REF at the CTLE."""
-    lines = ["vdd vdd 0 {vdd}", "ven en 0 {vdd}", f"vref ref_source 0 dc {VREF}"]
+    """CTLE and two slicers an instance, each its own copies, in the fixture of benches/offset_ctle.sp; input_k
+    is IN - REF at the CTLE."""
+    spice.need_deck_params("offset_ctle", {"vref": VREF, "pad_ohm": PAD_OHM, "out_load": OUT_LOAD})
+    lines = []
     for k, (ctle, evaluating, resting) in enumerate(instances):
         lines += [
-            f"rref_{k} ref_source ref_{k} {PAD_OHM}",
-            f"vin_{k} in_source_{k} 0 dc {{{VREF} + input_{k}}}",
-            f"rin_{k} in_source_{k} in_{k} {PAD_OHM}",
+            f"xfixture_{k} ref_source clock_source in_{k} ref_{k} clk_{k} q_{k} qb_{k} qr_{k} qbr_{k} vdd "
+            f"offset_ctle_fixture input={{input_{k}}}",
             f"xctle_{k} in_{k} ref_{k} outp_{k} outn_{k} en vdd 0 {ctle.name}",
             f"xslicer_{k} outp_{k} outn_{k} clk_{k} q_{k} qb_{k} vdd 0 {evaluating.name}",
             f"xrest_{k} outp_{k} outn_{k} 0 qr_{k} qbr_{k} vdd 0 {resting.name}",
-            f"cq_{k} q_{k} 0 {OUT_LOAD}", f"cqb_{k} qb_{k} 0 {OUT_LOAD}",
-            f"cqr_{k} qr_{k} 0 {OUT_LOAD}", f"cqbr_{k} qbr_{k} 0 {OUT_LOAD}",
-            clock_driver(k, f"clk_{k}"),
         ]
     cells = {count: "".join(copy.text for instance in instances[:count] for copy in instance)
              for count in (1, len(instances))}
-    body = {count: "\n".join(lines[:3 + 11 * count]) + "\n" for count in (1, len(instances))}
+    body = {count: "\n".join(lines[:4 * count]) + "\n" for count in (1, len(instances))}
     start = []
     for k in range(len(instances)):
         start += precharged(f"xslicer_{k}", f"xslicer_{k}.xlatch") + precharged(f"xrest_{k}", f"xrest_{k}.xlatch")
         start += [(f"q_{k}", 0), (f"qb_{k}", 1), (f"qr_{k}", 0), (f"qbr_{k}", 1), (f"clk_{k}", 0),
-                  (f"clock_mid_{k}", 1)]
+                  (f"xfixture_{k}.xclock.mid", 1)]
     return Search(corner, folder, "ctle", cells, body, [(f"q_{k}", f"qb_{k}") for k in range(len(instances))],
                   start)
 
 
 def cal_search(corner, folder, instances):
-    """cal_cmp an instance, IN through the replica node's resistance; input_k is V_IN - VDD/2."""
-    lines = ["vdd vdd 0 {vdd}", "ven en_source 0 {vdd}"]
+    """cal_cmp an instance in the fixture of benches/offset_cal_cmp.sp, IN through the replica node's
+    resistance; input_k is V_IN - VDD/2."""
+    spice.need_deck_params("offset_cal_cmp", {"replica_node_ohm": REPLICA_NODE_OHM, "enable_ohm": ENABLE_OHM,
+                                              "out_load": OUT_LOAD})
+    lines = []
     for k, copy in enumerate(instances):
         lines += [
-            f"ren_{k} en_source en_{k} {ENABLE_OHM}",
-            f"vin_{k} in_source_{k} 0 dc {{vdd/2 + input_{k}}}",
-            f"rin_{k} in_source_{k} in_{k} {REPLICA_NODE_OHM}",
+            f"xfixture_{k} en_source clock_source in_{k} en_{k} clk_{k} out_{k} vdd offset_cal_cmp_fixture "
+            f"input={{input_{k}}}",
             f"xcmp_{k} in_{k} clk_{k} en_{k} out_{k} vdd 0 {copy.name}",
-            f"cout_{k} out_{k} 0 {OUT_LOAD}",
-            clock_driver(k, f"clk_{k}"),
         ]
     cells = {count: "".join(copy.text for copy in instances[:count]) for count in (1, len(instances))}
-    body = {count: "\n".join(lines[:2 + 6 * count]) + "\n" for count in (1, len(instances))}
+    body = {count: "\n".join(lines[:2 * count]) + "\n" for count in (1, len(instances))}
     start = []
     for k in range(len(instances)):
         start += precharged(f"xcmp_{k}", f"xcmp_{k}") + [(f"xcmp_{k}.ref", 0.5), (f"xcmp_{k}.en_b", 0), (f"xcmp_{k}.en_buf", 1), (f"xcmp_{k}.set", 0), (f"xcmp_{k}.reset", 0), (f"out_{k}", 0),
-                                            (f"xcmp_{k}.outb", 1), (f"clk_{k}", 0), (f"clock_mid_{k}", 1)]
+                                            (f"xcmp_{k}.outb", 1), (f"clk_{k}", 0), (f"xfixture_{k}.xclock.mid", 1)]
     return Search(corner, folder, "cal_cmp", cells, body, [(f"out_{k}", f"xcmp_{k}.outb") for k in range(len(instances))],
                   start)
 
@@ -306,29 +300,10 @@ DC_STEP = 0.005   # V either side of VREF at IN
 
 def ctle_dc_gain(corner, folder):
     """DC gain (OUTP - OUTN)/(IN - REF) of the nominal CTLE, from IN at VREF -+ DC_STEP, both slicers in
-    precharge as its load."""
-    cells = block_cells(corner)
-    ctle = mismatched_copy(cells, "ctle", "nominal", planted_draw({}))
-    body = f"""{ctle.text}vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vref ref_source 0 dc {VREF}
-rref ref_source ref {PAD_OHM}
-vin in_source 0 dc {VREF}
-rin in_source in {PAD_OHM}
-xctle in ref outp outn en vdd 0 {ctle.name}
-xslicer_e outp outn 0 qe qbe vdd 0 slicer
-xslicer_o outp outn 0 qo qbo vdd 0 slicer
-{nodesets(precharged("xslicer_e", "xslicer_e.xlatch") + precharged("xslicer_o", "xslicer_o.xlatch"), corner.vdd)}
-.control
-dc vin {VREF - DC_STEP} {VREF + DC_STEP} {DC_STEP}
-let difference = v(outp) - v(outn)
-let dc_gain = (difference[2] - difference[0]) / {2 * DC_STEP}
-let output_offset = difference[1]
-let common_mode = (v(outp)[1] + v(outn)[1]) / 2
-print dc_gain output_offset common_mode
-.endc
-"""
-    output = spice.run(folder, "ctle_dc_gain", spice.deck("ctle dc gain", corner, body, levels=LEVELS))
+    precharge as its load (benches/offset_ctle_gain.sp)."""
+    spice.need_deck_params("offset_ctle_gain", {"vref": VREF, "pad_ohm": PAD_OHM, "dc_step": DC_STEP})
+    output = spice.run(folder, "ctle_dc_gain", spice.bench_top("ctle dc gain", corner, "offset_ctle_gain",
+                                                               levels=LEVELS))
     gain, output_offset, common_mode = spice.need(spice.measures(output), "dc_gain", "output_offset", "common_mode")
     if not 0.05 < gain < 20:
         raise BenchError(f"ctle_dc_gain: the CTLE's DC gain reads {gain:.4g}")
@@ -524,12 +499,9 @@ def integration_time(corner, folder, offset):
     cells = block_cells(corner)
     search = cal_search(corner, folder, [mismatched_copy(cells, "cal_cmp", "timing", planted_draw({}))])
     name = "cal_cmp_timing"
-    stop = STOP["cal_cmp"]
     state = search.start()
-    body = search.deck(name, [offset], 1, "tran", state).replace(".end\n", "")
-    body += (f".control\nrun\nwrdata {name}.dat v(clk_0) v(xcmp_0.drain_p) v(xcmp_0.drain_n)\n.endc\n.end\n")
-    body = "\n".join(line for line in body.splitlines() if not line.startswith(".meas")) + "\n"
-    spice.run(folder, name, body)
+    search.instances("offset_cal_cmp_timing_instances.spice", 1, state, False)
+    spice.run(folder, name, search.top(name, "offset_cal_cmp_timing", [offset]))
     table = spice.read_table(folder / f"{name}.dat", ["clk", "drain_p", "drain_n"])
     slicer.check_range(table, corner.vdd, name)
     from .eye import crossings
@@ -541,34 +513,6 @@ def integration_time(corner, folder, offset):
     if not len(later):
         raise BenchError(f"{name}: the drains did not fall after CLK rose")
     return float(later[0] - clock[0])
-
-
-def noise_deck(vdd, offset, bandwidth):
-    """cal_cmp at the start of its integration phase, CLK high, drains and latch nodes held at VDD through
-    HOLD_HENRY (so they are free at every frequency of the run), IN through the replica node's 100 ohm. The noise
-    at the drains referred to the source, and the source-to-IN transfer, from NOISE_LOW to the bandwidth."""
-    holds = "\n".join(f"lhold_{node} xcmp.{node} hold {HOLD_HENRY}" for node in ("drain_p", "drain_n", "sb", "rb"))
-    return f"""vdd vdd 0 {vdd}
-ven en 0 {vdd}
-vclk clk 0 {vdd}
-vin in_source 0 dc {vdd / 2 + offset:.6f} ac 1
-rin in_source in {REPLICA_NODE_OHM}
-xcmp in clk en out vdd 0 cal_cmp
-vhold hold 0 {vdd}
-{holds}
-.control
-op
-let tail_v = v(xcmp.tail)
-let ref_v = v(xcmp.ref)
-print tail_v ref_v
-noise v(xcmp.drain_p, xcmp.drain_n) vin dec {NOISE_POINTS} {NOISE_LOW:.4e} {bandwidth:.4e}
-setplot noise1
-wrdata cal_cmp_noise.dat inoise_spectrum
-ac dec {NOISE_POINTS} {NOISE_LOW:.4e} {bandwidth:.4e}
-let transfer = mag(v(in))
-wrdata cal_cmp_transfer.dat transfer
-.endc
-"""
 
 
 def pin_noise(folder):
@@ -607,8 +551,10 @@ def cal_cmp_block(corner, folder):
     if not 1e-12 < t_int < STOP["cal_cmp"]:
         raise BenchError(f"cal_cmp integration time {t_int * 1e12:.3g} ps")
     bandwidth = 1 / (2 * t_int)
-    output = spice.run(folder, "cal_cmp_noise", spice.deck("cal_cmp noise", corner, noise_deck(corner.vdd, offset,
-                                                                                               bandwidth)))
+    spice.need_deck_params("offset_cal_cmp_noise", {"replica_node_ohm": REPLICA_NODE_OHM, "hold_henry": HOLD_HENRY,
+                                                    "noise_bottom": NOISE_LOW, "noise_points": NOISE_POINTS})
+    params = {"input_level": f"{corner.vdd / 2 + offset:.6f}", "noise_top": f"{bandwidth:.4e}"}
+    output = spice.run(folder, "cal_cmp_noise", spice.bench_top("cal_cmp noise", corner, "offset_cal_cmp_noise", params))
     tail, ref = spice.need(spice.measures(output), "tail_v", "ref_v")
     noise = pin_noise(folder)
     if not 0 < tail < corner.vdd / 2:
