@@ -313,22 +313,23 @@ class FrontEnd:
 FRONT_COLUMNS = ["dq", "vref", "outp", "outn", "source_in", "source_ref"]
 
 
-def front_text(corner, code, settled, clock_e, clock_o, stimulus, control):
-    body = [spice.include(ROOT / "benches/channel.spice"), spice.include(ROOT / "benches/model_front.sp"),
-            code_parameters(code),
-            f".param wl_model=0.15f settled={settled} clock_e={clock_e} clock_o={clock_o}", stimulus, control]
-    return spice.deck("munodt model bench, front end", corner, "\n".join(body), levels=["spice/slicer.spice"])
+FRONT_LEVELS = ["spice/slicer.spice"]
+
+
+def front_run(corner, folder, code, kind, name, params=None):
+    """One run of the front end bench: benches/model_front_KIND.sp at the held code."""
+    values = {f"e{bit}": level for bit, level in enumerate(odt.bits(code))}
+    values.update(params or {})
+    text = spice.bench_top(f"munodt model bench, front end, {kind}", corner, f"model_front_{kind}", values,
+                           levels=FRONT_LEVELS)
+    return spice.run(folder, name, text)
 
 
 def front_levels(corner, folder, code, points=201):
     """DC sweep of the driver from 0 to VDDQ: the pin, VREF and the CTLE output. Both slicers precharge, since an
     evaluating one has no clean DC solution."""
-    control = f""".options sparse
-.control
-dc vdq 0 {corner.vddq} {corner.vddq / (points - 1):.6g}
-wrdata model_front_dc.txt v(dq) v(vref) v(outp) v(outn) v(xctle.source_in) v(xctle.source_ref)
-.endc"""
-    spice.run(folder, "model_front_dc", front_text(corner, code, 1, 0, 0, "vdq dq_drive 0 dc 0", control))
+    spice.need_deck_params("model_front_dc", {"sweep_points": points})
+    front_run(corner, folder, code, "dc", "model_front_dc")
     table = spice.read_table(folder / "model_front_dc.txt", FRONT_COLUMNS)
     if table["time"].size != points:
         raise BenchError(f"the driver sweep gave {table['time'].size} points, not {points}")
@@ -343,17 +344,9 @@ wrdata model_front_dc.txt v(dq) v(vref) v(outp) v(outn) v(xctle.source_in) v(xct
 
 
 def front_noise(corner, folder, code, level):
-    """Output noise of the CTLE, differential, 1 MHz to 100 GHz, with the driver at level. Sparse solver: KLU
-    breaks .noise."""
-    control = """.options sparse
-.control
-op
-noise v(outp,outn) vdq dec 20 1meg 100g
-setplot noise2
-print onoise_total
-.endc"""
-    output = spice.run(folder, "model_front_noise",
-                       front_text(corner, code, 1, 0, 0, f"vdq dq_drive 0 dc {level:.6f} ac 1", control))
+    """Output noise of the CTLE, differential, 1 MHz to 100 GHz, with the driver at level (benches/
+    model_front_noise.sp)."""
+    output = front_run(corner, folder, code, "noise", "model_front_noise", {"dq_level": f"{level:.6f}"})
     noise, = spice.need(spice.measures(output), "onoise_total")
     if not 0 < noise < 0.1:
         raise BenchError(f"the CTLE output noise reads {noise} V rms")
@@ -361,15 +354,12 @@ print onoise_total
 
 
 def front_transient(corner, folder, code):
-    stop = TRAIN_AT + TRAIN_BITS * UNIT + 0.3e-9
-    stimulus = f"vdq dq_drive 0 pwl({pwl(front_edges(), corner.vddq)})"
-    control = f""".tran 1p {stop:.5e} 0 2p uic
-.options method=trap
-.control
-run
-wrdata model_front.txt v(dq) v(vref) v(outp) v(outn) v(xctle.source_in) v(xctle.source_ref)
-.endc"""
-    spice.run(folder, "model_front", front_text(corner, code, 0, 1, 0, stimulus, control))
+    """Power-up, one rise, one fall and the training pattern (benches/model_front_tran.sp), the driver written as
+    its stimulus. The run is not named model_front: the deck includes benches/model_front.sp by that name, and
+    ngspice looks for an include in the folder it runs in first."""
+    spice.need_deck_params("model_front_tran", {"stop": TRAIN_AT + TRAIN_BITS * UNIT + 0.3e-9}, rtol=1e-9)
+    (folder / "model_front_dq.spice").write_text(f"vdq dq_drive 0 pwl({pwl(front_edges(), corner.vddq)})\n")
+    front_run(corner, folder, code, "tran", "model_front_tran")
     table = spice.read_table(folder / "model_front.txt", FRONT_COLUMNS)
     slicer.check_range(table, corner.vdd, "model_front")
     return table
@@ -458,36 +448,35 @@ def kickback_levels(front):
     return targets, [float(np.interp(target, output, pin)) for target in targets]
 
 
-def kickback_text(corner, code, inputs, clocked, stop):
+def kickback_input(inputs):
+    """The CTLE input source of both kickback runs: a level a segment, 25 ps changes between them."""
     points = [(0.0, inputs[0])]
     for index in range(1, len(inputs)):
         change = KICK_START + index * KICK_SEGMENT
         points += [(change - 12.5e-12, inputs[index - 1]), (change + 12.5e-12, inputs[index])]
-    body = [spice.include(ROOT / "benches/channel.spice"), spice.include(ROOT / "benches/model_kickback.sp")]
-    if clocked:
-        body += [spice.include(ROOT / "benches/model_strobe.sp"),
-                 strobe_stimulus(int(np.ceil(stop / UNIT)) + 2, corner.vddq)]
-    else:
-        # at rest as in the front end bench: even slicer evaluating, odd precharging
-        body += ["vclock_e clock_e_source 0 pwl(0 0 100p {vdd})", "rclock_e clock_e_source clk_e 100",
-                 "vclock_o clk_o 0 0"]
-    name = "model_kickback" if clocked else "model_kickback_rest"
-    body += [code_parameters(code), ".param wl_model=0.15f",
-             "vin in_drive 0 pwl(" + " ".join(f"{time:.5e} {level:.5f}" for time, level in points) + ")",
-             f".tran 1p {stop:.5e} 0 2p uic", ".options method=trap", ".control", "run",
-             f"wrdata {name}.txt v(outp) v(outn) v(clk_e) v(clk_o) v(qe) v(qo)", ".endc"]
-    return name, spice.deck("munodt model bench, kickback", corner, "\n".join(body), levels=LEVELS)
+    return "vin in_drive 0 pwl(" + " ".join(f"{time:.5e} {level:.5f}" for time, level in points) + ")\n"
 
 
 def kickback_bench(corner, folder, code, front, aperture):
+    """The clocked run (benches/model_kickback_clocked.sp) and the run at rest (benches/model_kickback_rest.sp),
+    with the input levels and the DQS pair written as their stimulus."""
     _, inputs = kickback_levels(front)
     stop = KICK_START + len(inputs) * KICK_SEGMENT
+    for deck in ("model_kickback_clocked", "model_kickback_rest"):
+        spice.need_deck_params(deck, {"stop": stop}, rtol=1e-9)
+    (folder / "model_kickback_input.spice").write_text(kickback_input(inputs))
+    (folder / "model_kickback_strobe.spice").write_text(strobe_stimulus(int(np.ceil(stop / UNIT)) + 2, corner.vddq) + "\n")
+    code_values = {f"e{bit}": level for bit, level in enumerate(odt.bits(code))}
     tables = {}
-    for clocked in (True, False):
-        name, text = kickback_text(corner, code, inputs, clocked, stop)
+    # the clocked run is not named model_kickback: its deck includes benches/model_kickback.sp by that name, and
+    # ngspice looks for an include in the folder it runs in first
+    for clocked, deck, name, data in ((True, "model_kickback_clocked", "model_kickback_clocked", "model_kickback"),
+                                      (False, "model_kickback_rest", "model_kickback_rest", "model_kickback_rest")):
+        text = spice.bench_top("munodt model bench, kickback", corner, deck, code_values if clocked else None,
+                               levels=LEVELS)
         spice.run(folder, name, text)
-        tables[clocked] = spice.read_table(folder / f"{name}.txt", ["outp", "outn", "clk_e", "clk_o", "qe", "qo"])
-        slicer.check_range(tables[clocked], corner.vdd, name)
+        tables[clocked] = spice.read_table(folder / f"{data}.txt", ["outp", "outn", "clk_e", "clk_o", "qe", "qo"])
+        slicer.check_range(tables[clocked], corner.vdd, data)
     return kickback_templates(tables[True], tables[False], corner.vdd, aperture, len(inputs))
 
 

@@ -401,3 +401,15 @@ def test_a_threshold_offset_needs_the_signs():
         model.ber_curve(offsets, traces, 0.004, 0.0, threshold=0.005)
     with pytest.raises(BenchError, match="sign"):
         model.ber_curve(offsets, traces, 0.004, 0.0, threshold=0.005, signs=np.array([1.0, 0.5]))
+
+
+def test_the_kickback_input_holds_each_level_for_its_segment():
+    """The stimulus of both kickback decks: vin at each input level from KICK_START + k KICK_SEGMENT on."""
+    inputs = [0.42, 0.58, 0.46, 0.54]
+    line = model.kickback_input(inputs).strip()
+    assert line.startswith("vin in_drive 0 pwl(") and line.endswith(")")
+    words = line[line.index("(") + 1:-1].split()
+    times, levels = np.array(words[0::2], float), np.array(words[1::2], float)
+    middles = model.KICK_START + (np.arange(4) + 0.5) * model.KICK_SEGMENT
+    middles[0] = model.KICK_START / 2
+    assert np.allclose(np.interp(middles, times, levels), inputs)
