@@ -15,30 +15,20 @@ RELEASE = FIRST_EDGE + 3.25 * PERIOD    # RST falls a quarter period after a CLK
 FIRST_WORD = RELEASE + 3 * WORD         # reset synchroniser, then one word of reset zeros
 WORDS = 32
 STOP = FIRST_WORD + (WORDS + 0.5) * WORD
-MAXIMUM_STEP = 2e-12         # 4 ps stops with "timestep too small" at ff_cold; crossings within 1 ps of a 0.5 ps run
 SLICER_DELAY = 20e-12        # slicer clock to Q that the stimulus copies
 DRIVER_SKEW = 10.7e-12       # clock drivers' extra delay into their pin load, measured at tt
 SETUP_NEED = 250e-12         # D valid before the rising RX_CLK
 HOLD_NEED = 100e-12          # and after it
-CLOCK_PIN_LOAD = 3e-15       # StrongARM CLK pins that share the clock in the receiver
-DATA_LOAD = 1e-15            # word logic's flop and wire on each D
-RX_CLK_LOAD = 2e-15          # word logic's clock tree input
 LEAST_BITS = 254
 PROBES = ["clk_e", "clk_o", "qe", "qo"] + [f"d{index}" for index in range(8)] + ["rx_clk"]
 SHIFT = [f"even{index}" for index in range(4)] + [f"odd{index}" for index in range(4)]
 INSIDE = ["quarter", "clock_late", "load"] + SHIFT
 CURRENTS = ["isense_e", "isense_o", "ivdd"]
-DIVIDER_GHZ = [6, 9, 12, 15, 18, 21]
-DIVIDER_STOP = 2.2e-9
+DIVIDER_GHZ = [6, 9, 12, 15, 18, 21]  # the clocks of benches/demux_divider.sp, in the order of its wrdata line
 DIVIDER_START = 0.5e-9       # reset released at 0.3 ns
-DRIVER = """
-.subckt driver a y vdd vss
-Np1 m a vdd vdd pmos_lvt nfin=2 l=20n
-Nn1 m a vss vss nmos_lvt nfin=2 l=20n
-Np2 y m vdd vdd pmos_lvt nfin=4 l=20n
-Nn2 y m vss vss nmos_lvt nfin=4 l=20n
-.ends driver
-"""
+DECK = {"ramp": RAMP, "period": PERIOD, "first_edge": FIRST_EDGE, "first_edge_o": FIRST_EDGE + PERIOD / 2,
+        "clock_edge": CLOCK_EDGE, "clock_high": PERIOD / 2 - CLOCK_EDGE, "release": RELEASE, "stop": STOP}
+DECK_TOLERANCE = 1e-5        # the deck gives its times to 1 fs
 
 
 def measure():
@@ -46,13 +36,15 @@ def measure():
     level = (ROOT / "spice" / "demux.spice").read_text()
     if foreign := spice.foreign_elements(level):
         raise BenchError("spice/demux.spice holds elements other than FinFETs, R, C and X: " + "; ".join(foreign))
+    spice.need_deck_params("demux", DECK, rtol=DECK_TOLERANCE)
     count = int(np.ceil(STOP / PERIOD)) * 2 + 2
     # one period more than the run sends, so that every latency can be tried
     sent = prbs.prbs7(count + prbs.PERIOD)
-    spice.run(corner.folder, "demux", spice.deck("demux", corner, bench(corner, sent[:count]), levels=["spice/demux.spice"]))
+    (corner.folder / "demux_slicer_outputs.spice").write_text(slicer_outputs(corner.vdd, sent[:count]))
+    spice.run(corner.folder, "demux", spice.bench_top("demux", corner, "demux", levels=["spice/demux.spice"]))
     table = spice.read_table(corner.folder / "demux.txt", PROBES + INSIDE + CURRENTS)
     figures = judge(table, sent, corner.vdd)
-    spice.run(corner.folder, "divider", spice.deck("divider", corner, divider_bench()))
+    spice.run(corner.folder, "divider", spice.bench_top("divider", corner, "demux_divider"))
     table = spice.read_table(corner.folder / "divider.txt", [f"{kind}{ghz}" for ghz in DIVIDER_GHZ for kind in ("clock", "out")])
     figures["div2_fmax_ghz"] = divider_limit(table, corner.vdd)
     return figures
@@ -68,72 +60,15 @@ def pwl(instants, levels, edge):
     return " ".join(f"{time * 1e12:.3f}p {value:.4g}" for time, value in points)
 
 
-def bench(corner, sent):
-    """Clocks and slicer outputs through inverters, as the strobe path and the SR latches drive them."""
-    vdd = corner.vdd
+def slicer_outputs(vdd, sent):
+    """The stimulus of benches/demux.sp: the even and odd slicer decisions vqe and vqo, each changing a slicer's
+    clock-to-Q after its clock edge (as the bench's clock driver delays it), with 10 ps edges."""
     edges = FIRST_EDGE + PERIOD * np.arange(sent.size // 2)
     even = vdd * sent[0::2][:edges.size]
     odd = vdd * sent[1::2][:edges.size]
     lag = CLOCK_EDGE / 2 + DRIVER_SKEW + SLICER_DELAY
-    data_even = pwl(edges + lag, even, 10e-12)
-    data_odd = pwl(edges + PERIOD / 2 + lag, odd, 10e-12)
-    ramp, high = f"{CLOCK_EDGE * 1e12:.3f}p", f"{(PERIOD / 2 - CLOCK_EDGE) * 1e12:.3f}p"
-    return DRIVER + f"""
-.subckt latch_output a y vdd vss
-Np1 m a vdd vdd pmos_lvt nfin=3 l=20n
-Nn1 m a vss vss nmos_lvt nfin=4 l=20n
-Np2 y m vdd vdd pmos_lvt nfin=3 l=20n
-Nn2 y m vss vss nmos_lvt nfin=4 l=20n
-.ends latch_output
-
-* supplies ramp from 0 V; the demux has its own, to measure its power
-vdd vdd 0 pwl(0 0 {RAMP * 1e12}p {{vdd}})
-vdd_demux vdd_demux 0 pwl(0 0 {RAMP * 1e12}p {{vdd}})
-
-* clocks, complementary
-vclock_e clock_e_source 0 pulse(0 {{vdd}} {FIRST_EDGE * 1e12}p {ramp} {ramp} {high} {PERIOD * 1e12:.3f}p)
-vclock_o clock_o_source 0 pulse(0 {{vdd}} {(FIRST_EDGE + PERIOD / 2) * 1e12:.3f}p {ramp} {ramp} {high} {PERIOD * 1e12:.3f}p)
-xdrive_e clock_e_source drive_e vdd 0 driver
-xdrive_o clock_o_source drive_o vdd 0 driver
-cslicer_e drive_e 0 {CLOCK_PIN_LOAD}
-cslicer_o drive_o 0 {CLOCK_PIN_LOAD}
-vsense_e drive_e clk_e 0
-vsense_o drive_o clk_o 0
-
-* slicer outputs
-vqe qe_source 0 pwl({data_even})
-vqo qo_source 0 pwl({data_odd})
-xlatch_e qe_source qe vdd 0 latch_output
-xlatch_o qo_source qo vdd 0 latch_output
-
-* reset, released between clock edges
-vrst rst_source 0 pwl(0 0 {RAMP * 1e12}p {{vdd}} {RELEASE * 1e12 - 10:.3f}p {{vdd}} {RELEASE * 1e12 + 10:.3f}p 0)
-xdrive_r rst_source rst vdd 0 driver
-
-xdemux qe qo clk_e clk_o rst d0 d1 d2 d3 d4 d5 d6 d7 rx_clk vdd_demux 0 demux wl=0.15f
-{chr(10).join(f"cload{index} d{index} 0 {DATA_LOAD}" for index in range(8))}
-cload_rx rx_clk 0 {RX_CLK_LOAD}
-
-.control
-tran 0.5p {STOP * 1e12:.1f}p 0 {MAXIMUM_STEP * 1e12}p uic
-wrdata demux.txt {" ".join(f"v({name})" for name in PROBES)} {" ".join(f"v(xdemux.{name})" for name in INSIDE)} i(vsense_e) i(vsense_o) i(vdd_demux)
-.endc
-"""
-
-
-def divider_bench():
-    """div2 at several clock frequencies side by side, each from its own driver."""
-    lines = [f"vdd vdd 0 pwl(0 0 {RAMP * 1e12}p {{vdd}})",
-             f"vrst rst_source 0 pwl(0 0 {RAMP * 1e12}p {{vdd}} 290p {{vdd}} 310p 0)", "xdrive_r rst_source rst vdd 0 driver"]
-    for ghz in DIVIDER_GHZ:
-        period = 1e3 / ghz
-        lines += [f"vclock{ghz} source{ghz} 0 pulse(0 {{vdd}} 200p 8p 8p {period / 2 - 8:.3f}p {period:.3f}p)",
-                  f"xdrive{ghz} source{ghz} clock{ghz} vdd 0 driver",
-                  f"xdivide{ghz} clock{ghz} rst out{ghz} outb{ghz} vdd 0 div2 wl=0.15f",
-                  f"cload{ghz} out{ghz} 0 1f"]
-    probes = " ".join(f"v(clock{ghz}) v(out{ghz})" for ghz in DIVIDER_GHZ)
-    lines += [".control", f"tran 0.5p {DIVIDER_STOP * 1e12:.0f}p 0 {MAXIMUM_STEP * 1e12}p uic", f"wrdata divider.txt {probes}", ".endc"]
-    return DRIVER + "\n".join(lines) + "\n"
+    return (f"vqe qe_source 0 pwl({pwl(edges + lag, even, 10e-12)})\n"
+            f"vqo qo_source 0 pwl({pwl(edges + PERIOD / 2 + lag, odd, 10e-12)})\n")
 
 
 def divides(times, clock, out, threshold, start):

@@ -161,3 +161,22 @@ def test_divider_limit_stops_at_the_first_failure(monkeypatch, failing):
         times, table[f"clock{ghz}"], table[f"out{ghz}"] = divider_waves(6, divide=4 if ghz in failing else 2)
         table["time"] = times
     assert demux.divider_limit(table, 1.0) == {9: 6, 12: 9}[failing[0]]
+
+
+def pwl_points(line):
+    words = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return np.array([float(word.rstrip("p")) * 1e-12 for word in words[0::2]]), np.array([float(w) for w in words[1::2]])
+
+
+def test_the_slicer_outputs_carry_the_bits_a_clock_to_q_after_each_clock_edge():
+    """The stimulus of the demux deck: even bits on vqe, odd bits on vqo, each settled by the time of the next
+    edge of its own clock plus the slicer's delay, at VDD or 0."""
+    sent = prbs.prbs7(64)
+    lines = demux.slicer_outputs(0.7, sent).splitlines()
+    assert [line.split()[0] for line in lines] == ["vqe", "vqo"]
+    lag = demux.CLOCK_EDGE / 2 + demux.DRIVER_SKEW + demux.SLICER_DELAY
+    for line, first, bits in ((lines[0], demux.FIRST_EDGE, sent[0::2]), (lines[1], demux.FIRST_EDGE + demux.PERIOD / 2,
+                                                                           sent[1::2])):
+        times, levels = pwl_points(line)
+        settled = first + demux.PERIOD * np.arange(bits.size) + lag + 6e-12
+        assert np.array_equal(np.interp(settled, times, levels), 0.7 * bits)
