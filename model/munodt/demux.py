@@ -1,4 +1,5 @@
-"""Demux bench: PRBS7 through the transistor 1:4 demux and its dividers, and the D window at RX_CLK."""
+"""Demux bench: PRBS7 through the transistor 1:4 demux and its dividers, and the D window at RX_CLK. The decks are
+benches/demux.sp and benches/demux_divider.sp; this module writes the slicer outputs and reads the results."""
 
 import numpy as np
 

@@ -11,6 +11,9 @@ where V is the DC relation of the CTLE and K, m, Q, tau and c are fitted to its 
 slicer decision adds its kickback template at the slicer's clock edge, signed by the decision and sized by the level
 it decided on. The statistical eye folds that waveform about each sampling instant and adds Gaussian timing jitter
 and the CTLE's output noise.
+
+The block runs are plain decks, benches/model_front_*.sp and benches/model_kickback_*.sp; this module writes their
+driver and input sources and reads what they write.
 """
 
 import dataclasses
@@ -470,11 +473,11 @@ def kickback_bench(corner, folder, code, front, aperture):
     tables = {}
     # the clocked run is not named model_kickback: its deck includes benches/model_kickback.sp by that name, and
     # ngspice looks for an include in the folder it runs in first
-    for clocked, deck, name, data in ((True, "model_kickback_clocked", "model_kickback_clocked", "model_kickback"),
-                                      (False, "model_kickback_rest", "model_kickback_rest", "model_kickback_rest")):
+    for clocked, deck, data in ((True, "model_kickback_clocked", "model_kickback"),
+                                (False, "model_kickback_rest", "model_kickback_rest")):
         text = spice.bench_top("munodt model bench, kickback", corner, deck, code_values if clocked else None,
                                levels=LEVELS)
-        spice.run(folder, name, text)
+        spice.run(folder, deck, text)
         tables[clocked] = spice.read_table(folder / f"{data}.txt", ["outp", "outn", "clk_e", "clk_o", "qe", "qo"])
         slicer.check_range(tables[clocked], corner.vdd, data)
     return kickback_templates(tables[True], tables[False], corner.vdd, aperture, len(inputs))

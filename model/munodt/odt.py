@@ -1,5 +1,5 @@
 """Termination bench: replica sweep, the calibration RTL on it with the cal_cmp cell's offset and noise at the
-corner, the pin arrays at the held code."""
+corner, the pin arrays at the held code. The decks are benches/odt_replica.sp and benches/odt_pins.sp."""
 
 import re
 from pathlib import Path

@@ -24,6 +24,10 @@ pairs dominate. The bench also prints the model's ODT with the comparator at its
 (odt_at_cal_offset_min_ohm) and at its mean + 3 sigma offset (odt_at_cal_offset_max_ohm): the replica sweep on
 transistors, the RTL of the loop in Icarus at that offset (no noise), and the DQ pin array at the held code with
 its pad at VDD/2, as the odt bench computes them. It prints the CPU time of each part.
+
+The decks are benches/offset_*.sp: the fixtures around an instance, the sources and the analyses. This module
+writes what varies: each run's instances (the mismatched copies of the blocks, their measures and starting
+point) into a file that the deck includes, and the inputs as the deck's parameters.
 """
 
 import dataclasses
