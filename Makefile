@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 SIGNOFF := signoff/munodt.toml
 
-.PHONY: all netlists lane lane-cost test pytest signoff venv clean
+.PHONY: all netlists lane lane-cost flow test pytest signoff venv clean
 
 all: netlists
 
@@ -43,6 +43,13 @@ lane: netlists venv
 LANE_COST_JOBS ?= 3
 lane-cost: netlists venv
 	PYTHONPATH=model $(PYTHON) -m munodt.lane_cost --jobs $(LANE_COST_JOBS)
+
+# The logic through the kit's stock OpenROAD flow (slow and fast corners, 5 % derate), its slacks and route
+# violations, and the routed block drawn into docs/plots/layout.png by the kit's klayout module.
+FLOW_RUN := build/flow
+flow:
+	flow/run $(FLOW_RUN)
+	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_RUN)/results/asap7/munodt_logic/base/6_final.gds docs/plots/layout.png
 
 pytest: venv
 	PYTHONPATH=model $(PYTHON) -m pytest model/tests -q

@@ -1,4 +1,4 @@
-"""Draws the routed munodt_logic into docs/plots/layout.png (generator of that plot; run by `make layout-plot`
+"""Draws the routed munodt_logic into docs/plots/layout.png (generator of that plot; run by `make flow`
 with the kit's klayout module after flow/run):
 
     $PYTHON_EXE flow/plot_layout.py build/flow/results/asap7/munodt_logic/base/6_final.gds docs/plots/layout.png
@@ -21,8 +21,24 @@ def main(gds, png, size=640):
     view.load_layout(str(gds), True)
     view.load_layer_props(str(layers))
     view.max_hier()
+    # routing only: the drawn metals M2 to M5 (datatype 0), everything else hidden, so the wires show
+    shown = {"20/0": 0x3060d0, "30/0": 0xd03030, "40/0": 0x30a040, "50/0": 0xe09020}
+    layer = view.begin_layers()
+    while not layer.at_end():
+        properties = layer.current()
+        source = properties.source.split("@")[0]
+        properties.visible = source in shown
+        if source in shown:
+            properties.fill_color = properties.frame_color = shown[source]
+            properties.dither_pattern = 0          # solid
+            properties.transparent = False
+        view.set_layer_properties(layer, properties)
+        layer.next()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("text-visible", "false")
+    view.set_config("grid-visible", "false")
     view.zoom_fit()
-    view.save_image_with_options(str(png), size, size, 0, 0, 0, None, True)
+    view.save_image(str(png), size, size)
 
 
 if __name__ == "__main__":

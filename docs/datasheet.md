@@ -192,6 +192,36 @@ searches for the training word, and the FIFO reads only two words after it start
 the gate opens are wrong and ALIGN slides past them.
 
 
+### Logic through the flow
+
+`munodt_logic` goes through the kit's stock OpenROAD flow (asap7 platform) by one script, `flow/run` (the `flow`
+bench, and `make flow`, which also draws the plot below). Synthesis maps to the slow library; placement, clock
+trees, repair and the final timing use both corners, the kit's slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 25 C)
+libraries, with a 5 % derate on late and early paths and 20 ps of clock uncertainty. The constraint file, in ps and
+fF, sets `clk` at 750 MHz and RX_CLK at 1.5 GHz; the data from the demux is held to its window at the rising RX_CLK
+(valid from 250 ps before to 100 ps after); the FIFO's Gray pointer, the words it guards and the realign reset are
+held to one receive-clock period of data path across the two clocks, whose phase nobody controls, and their hold
+check is cut. Figures from the `flow` bench in the CI run that the results above name (the routed layout, with the
+flow's parasitics from its extraction rules):
+
+| Figure | slow | fast | Limit |
+|---|---|---|---|
+| Setup slack (ps) | 195.4 | 227.2 | at least 0, worst of both |
+| Hold slack (ps) | 27.3 | 10.4 | at least 0, worst of both |
+| Detailed-route violations | 0 | | 0 |
+
+The block is 36.6 um square, 468 um^2 of cells at 44 % utilisation: 492 registers, 1,921 gates, 434 inverters and
+161 repair buffers, with a clock tree of 44 buffers and 21 inverters. The flow takes about 10 minutes on 8 cores, 5
+of them in the detailed router (23 CPU-minutes). The flow's own `make lvs` fails as installed, so the layout is not
+compared with the netlist here. The PRBS checker first missed the slow corner by 330 ps; its error count now runs
+two clocks behind its comparison (failure notes, Logic through the flow).
+
+![Routed munodt_logic, metals M2 to M5](plots/layout.png)
+
+The plot shows the routed block's M2 (blue), M3 (red), M4 (green) and M5 (orange), drawn by `flow/plot_layout.py`
+with the kit's klayout module, from the flow of `signoff sim signoff/munodt.toml flow` on the commit that added it
+(the CI run's flow gave the same figures).
+
 ## Design note: what changed from 1992, and why
 
 The termination follows the digitally adjustable resistor of Gabara and Knauer ("Digitally Adjustable Resistors in
@@ -239,7 +269,6 @@ delay (V4). The figure: in the `strobe` bench the code cell's delay stays within
 
 What is not met or not built stands in `signoff/pending`, which CI prints, each with its reason. At this datasheet's
 run:
-- the logic's route through the kit's OpenROAD flow (three rows) and the layout fault are not built yet;
 - the lane's CPU time is not halved (design review V5): `make lane-cost` measured 0.903 at tt and 1.024 at ff_cold against 0.5, with the same answers, and CI takes 2475 s on 8 cores against the 25 minutes aimed at;
 - the DQS receiver's share of the strobe delay is 12.3 ps at tt against the plan's 10 ps, the cost of the keepers
   that hold the crossed-corner duty row;

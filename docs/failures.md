@@ -264,3 +264,24 @@ prefix either way, or the degeneration resistor by a thousand, the model bench s
 ss_cold: the unequalised eye stays about 0.5 UI wide. On transistors the 100 pF slip failed `sample_offset`
 instead (18.6 ps). The planted model fault is therefore the tail degeneration resistor typed 200k for 200, which
 closes the eye.
+
+## Logic through the flow
+
+**The PRBS checker missed the slow corner by 330 ps.** The first run of the stock flow (asap7, slow and fast
+corners, 5 % derate) ended clock tree synthesis at -326 ps of setup slack and global routing at -423 ps, and the
+flow's repair did not close it: one 750 MHz clock held the next-word prediction, a ones count of its 16 differing
+bits and the 16-bit saturating add of the error counter, some 1,600 ps at the slow corner. The count now runs two
+clocks behind the comparison (the differing bits are registered, then their number, then the add), and `finished`
+follows the last word's count, so the sequencer still reads the whole count when the check ends. The cocotb bench
+passed all 36 cases on it unchanged, and the flow's next run ended routing with 195.4 ps of setup slack at the slow
+corner.
+
+**The slack reader stopped on its first line.** OpenSTA's end-point report puts the cell after the pin, so a line
+has six words, not five; the reader failed (as it should on a line it can't read) on the first run. It now takes the
+slack as the number before `(MET)` or `(VIOLATED)`, and still fails on a line where that is not a number, or when a
+corner's section has no path.
+
+**Detailed routing is most of the flow's cost.** The router took 20 of the flow's 28 CPU-minutes, with 942
+violations after its first pass, 65 after the second and none after the fourth. Spreading the cells (core
+utilisation 30 %, placement density 0.45) or packing them (55 %, 0.65) routed clean too, at the same or higher CPU
+time (28 and 40 CPU-minutes), so the first floorplan (40 %, 0.55) stays, and the flow runs a thread a core.
