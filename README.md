@@ -152,6 +152,19 @@ gated load, then realigns and checks, so the controller must send the training w
 The training trace is from the `logic` bench's case `test_process` on the tt replica curve of the model (RTL in
 Icarus) in the CI run above; the bench plots it with `munodt.training_trace`.
 
+### Through the flow
+
+`flow/run` takes `rtl/` through the kit's stock OpenROAD flow (asap7 platform under `$FLOW_HOME`): synthesis on the
+slow library, then placement, clock trees, repair, routing and the final timing at the slow and fast corners with a
+5 % derate, from `flow/config.mk` and the constraint file `flow/constraint.sdc` (ps and fF: `clk` 750 MHz, RX_CLK
+1.5 GHz, the FIFO's Gray pointer and words held to one receive-clock period across the two clocks). It prints the
+worst setup and hold slack over both corners, read from the flow's report of each corner's worst paths, and the
+detailed router's last count of violations; a missing report or a line it can't read fails it. In the CI run above
+(the `flow` bench): setup slack 195.4 ps (slow corner), hold slack 10.4 ps (fast corner), 0 route violations, on a
+block 36.6 um square. The flow's own `make lvs` fails as installed, so the layout is not compared with the netlist.
+
+![Routed munodt_logic, M2 to M5](docs/plots/layout.png)
+
 ## Using it
 
 The project needs the sign-off command `signoff`, installed on the machine, which judges every figure against the
@@ -162,9 +175,21 @@ specification's limits. Only a run whose last line is SIGNOFF PASS is signed off
 |---|---|
 | `make lane` | the lane on transistors at the typical corner: its figures, and the eye plot in `docs/plots/eye_tt.png` |
 | `make lane-cost` | the lane at its former and its present step settings side by side at tt and ff_cold: CPU ratio, crossings, decisions and eyes (design review V5); fails while the ratio is over 0.5 |
+| `make flow` | the logic through the kit's OpenROAD flow into `build/flow`: its slacks and route violations, and the layout plot `docs/plots/layout.png` |
 | `make test` | netlists from the schematics, the unit tests, then `signoff run` on every configuration in `signoff/` (in name order: the crossed corners, then the locked ones) |
 
-The tools are xschem, ngspice with the kit's BSIM-CMG model, Icarus Verilog, Yosys (with `read_slang`), Python 3
+`make test` also plants four slips in copies of the project (the sign-off's fault runs, patches in `tests/faults/`),
+each of which must fail a row that passes without it:
+
+| Slip | Where | Caught by |
+|---|---|---|
+| the CTLE's tail degeneration resistor typed 200k for 200 | circuit (schematic) | `h_open_1e12` (model bench) |
+| the calibration comparator's input pair at a tenth of its fins | circuit (schematic) | `cal_offset_3sigma` (offset bench) |
+| the settle rule forgets count 63 | logic | `logic_failures` (cocotb bench) |
+| the constraint file's clock periods in ns on a kit whose SDC is in ps | layout (flow) | `flow_setup_slack` |
+
+The tools are xschem, ngspice with the kit's BSIM-CMG model, Icarus Verilog, Yosys (with `read_slang`), the stock
+OpenROAD flow with its asap7 platform (`$FLOW_HOME`), KLayout (and its Python module, `$PYTHON_EXE`), Python 3
 with numpy, scipy, matplotlib, pytest and cocotb, and the sign-off command. `.ci/run` installs the Python packages into `build/venv` and calls `make test`.
 
 ## Layout of the project
@@ -173,7 +198,8 @@ with numpy, scipy, matplotlib, pytest and cocotb, and the sign-off command. `.ci
 |---|---|
 | `cells/` | leaf cells as xschem schematics and symbols |
 | `spice/` | the levels above them, written by hand |
-| `benches/` | ngspice testbench decks, the bench channel and the behavioural stand-ins |
+| `benches/` | every bench's plain ngspice deck (each says how to run it by hand), the bench channel and the behavioural stand-ins |
+| `flow/` | the logic's flow: configuration, constraint file, run script, the per-corner report and the layout plot's generator |
 | `rtl/` | the logic, SystemVerilog |
 | `tb/` | the logic's cocotb bench, its reset test and the Icarus harness that holds a code on a replica sweep |
 | `model/munodt/` | the bench script (`python -m munodt.bench NAME`) and the models |
