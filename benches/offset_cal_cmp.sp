@@ -2,9 +2,9 @@
 * with IN through 100 ohm (RCAL 200 ohm in parallel with the replica at balance), EN high through 1 kohm, CLK
 * through its own clock driver, and carries its own mismatch in its own copy of the cell. A decision is OUT less
 * its complement at 199 ps. The search decks (offset_cal_cmp_start.sp, offset_cal_cmp_step.sp,
-* offset_cal_cmp_timing.sp) include this one, then the instances that the offset bench writes.
+* offset_cal_cmp_timing.sp) include this one; each run's stimulus file gives the instances.
 
-.include offset_clock_driver.spice
+.include clock_driver.spice
 
 * With the OSDI BSIM-CMG models Newton can settle on an operating point of 1e14 V: a 1 Tohm shunt on every
 * node keeps it away. ngspice steps onto a source corner kept as a breakpoint down to 1e-23 s ahead of a time
@@ -28,5 +28,5 @@ ren en_source en {enable_ohm}
 vin in_source 0 dc {vdd/2 + input}                    ; V_IN - VDD/2 = input: the divider's own error counts
 rin in_source in {replica_node_ohm}
 cout out 0 {out_load}
-xclock clock_source clk vdd offset_clock_driver
+xclock clock_source clk vdd clock_driver
 .ends offset_cal_cmp_fixture

@@ -2,9 +2,9 @@
 * VREF, both inputs through the pad's 25 ohm, driving a clocked slicer (StrongARM and SR latch) and a second
 * slicer in precharge, as in the receiver at any instant; each instance carries its own mismatch in its own
 * copies of the blocks. A decision is Q - QB at 99 ps. The search decks (offset_ctle_start.sp,
-* offset_ctle_step.sp) include this one, then the instances that the offset bench writes.
+* offset_ctle_step.sp) include this one; each run's stimulus file gives the instances.
 
-.include offset_clock_driver.spice
+.include clock_driver.spice
 
 * With the OSDI BSIM-CMG models Newton can settle on an operating point of 1e14 V: a 1 Tohm shunt on every
 * node keeps it away. ngspice steps onto a source corner kept as a breakpoint down to 1e-23 s ahead of a time
@@ -32,5 +32,5 @@ cq q 0 {out_load}
 cqb qb 0 {out_load}
 cqr qr 0 {out_load}
 cqbr qbr 0 {out_load}
-xclock clock_source clk vdd offset_clock_driver
+xclock clock_source clk vdd clock_driver
 .ends offset_ctle_fixture

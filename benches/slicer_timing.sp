@@ -29,13 +29,10 @@
 
 vdd vdd 0 {vdd}
 
-* bench clock driver: the source through 500 ohm into two inverters (4 fins, then 16 fins a side), so that CLK
-* has the edges of a real buffer, not a source's
-rclock clock_source clock_in 500
-Nclock_1p clock_mid clock_in vdd vdd pmos_lvt nfin=4 l=20n
-Nclock_1n clock_mid clock_in 0 0 nmos_lvt nfin=4 l=20n
-Nclock_2p clk clock_mid vdd vdd pmos_lvt nfin=16 l=20n
-Nclock_2n clk clock_mid 0 0 nmos_lvt nfin=16 l=20n
+* the bench clock driver (clock_driver.spice): the source through 500 ohm into two inverters (4 fins, then 16
+* fins a side), so that CLK has the edges of a real buffer, not a source's
+.include clock_driver.spice
+xclock clock_source clk vdd clock_driver
 
 * the slicer inputs through the CTLE's 450 ohm load resistors, which drive them in the lane, so that the
 * StrongARM's kickback meets the same source resistance

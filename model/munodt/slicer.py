@@ -28,21 +28,6 @@ PARTS = ("aperture", "ctle", "clock_to_q", "dqs_amp")   # python -m munodt.bench
 TIMING_COLUMNS = ["clk", "inp", "inn", "q", "qb"]
 PAD_COLUMNS = ["dqs_t", "dqs_c", "ckt", "ckc"]
 
-# The offset bench builds its deck from these two; the slicer's own decks hold the same driver and options
-# (benches/slicer_timing.sp). Bench clock driver: a source through a resistor into two inverters, so CLK has
-# real edges.
-CLOCK_DRIVER = """
-rclock_{name} clock_source_{name} clock_in_{name} 500
-Nclock_{name}_1p clock_mid_{name} clock_in_{name} vdd vdd pmos_lvt nfin=4 l=20n
-Nclock_{name}_1n clock_mid_{name} clock_in_{name} 0 0 nmos_lvt nfin=4 l=20n
-Nclock_{name}_2p {node} clock_mid_{name} vdd vdd pmos_lvt nfin=16 l=20n
-Nclock_{name}_2n {node} clock_mid_{name} 0 0 nmos_lvt nfin=16 l=20n
-"""
-
-# the 1 Tohm shunt and the dropped breakpoints: see benches/slicer_timing.sp
-OPTIONS = ".option rshunt=1e12 minbreak=1e-17\n"
-
-
 # ---------------------------------------------------------------- measurement helpers
 
 def first_after(times, start, what):
