@@ -2,10 +2,11 @@
 * clocked by CLK_E and CLK_O at 6 GHz as the strobe path drives them; the D word at RX_CLK, the retiming and
 * load windows inside, the clock pins' load and the demux's own supply current.
 *
-* Run by hand: a top file that includes a corner header (models, .param vdd), the cells' netlist (dff, div2),
-* spice/demux.spice, then this deck; it reads demux_slicer_outputs.spice from the folder it runs in, which gives
-* vqe and vqo, the even and odd slicer decisions of PRBS7 (PWL, 0 or VDD, 10 ps edges, each change a slicer's
-* clock-to-Q after its clock edge; the demux bench writes it).
+* Run by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit): a top file that includes,
+* in this order, a corner header (models, .param vdd), the cells' netlist (dff, div2), spice/demux.spice, this
+* deck, then a stimulus file that gives vqe and vqo into qe_source and qo_source, the even and odd slicer
+* decisions of PRBS7 (PWL, 0 or VDD, 10 ps edges, each change a slicer's clock-to-Q after its clock edge). The
+* demux bench writes both beside its run (demux.sp and demux_stimulus.spice).
 * Writes demux.txt: time and each probe, in the order of the wrdata line.
 
 .param ramp=100p                                      ; supplies from 0 V, so the run needs no operating point
@@ -39,8 +40,7 @@ cslicer_o drive_o 0 3f
 vsense_e drive_e clk_e 0
 vsense_o drive_o clk_o 0
 
-* slicer outputs, through the SR latches' output stages
-.include demux_slicer_outputs.spice
+* the stimulus's slicer outputs, through the SR latches' output stages
 xlatch_e qe_source qe vdd 0 latch_output
 xlatch_o qo_source qo vdd 0 latch_output
 

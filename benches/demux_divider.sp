@@ -1,8 +1,10 @@
 * munodt demux bench, divider: div2 at 6, 9, 12, 15, 18 and 21 GHz side by side, each clock from its own
 * driver, reset released at 0.3 ns; the bench reads the highest clock up to which div2 divides at every one.
 *
-* Run by hand: a top file that includes a corner header (models, .param vdd), the cells' netlist (div2), then
-* this deck. No stimulus file. Writes divider.txt: time and, for each frequency in turn, its clock and output.
+* Run by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit): a top file that includes,
+* in this order, a corner header (models, .param vdd), the cells' netlist (div2) and this deck. No stimulus
+* file and no parameters. The demux bench writes such a top file beside its run (divider.sp). Writes
+* divider.txt: time and, for each frequency in turn, its clock and output.
 
 .include demux_driver.spice
 

@@ -2,9 +2,11 @@
 * the driver at the level where the CTLE's DC output crosses zero (the model's decision level), both slicers
 * precharging as their load. The sparse solver: KLU breaks .noise.
 *
-* Run by hand: a top file that includes a corner header (models, .param vdd, vddq, cap_scale), the cells'
-* netlist (odt_array, ctle, strongarm, sr_latch), spice/slicer.spice, then this deck, then .param e0=.. e6=..
-* for the held code and dq_level for the driver. No stimulus file. Prints onoise_total (V rms).
+* Run by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit): a top file that includes,
+* in this order, a corner header (models, .param vdd, vddq, cap_scale), the cells' netlist (odt_array, ctle,
+* strongarm, sr_latch), spice/slicer.spice and this deck, then gives .param e0=.. e6=.. for the held code and
+* dq_level for the driver. No stimulus file. The model bench writes such a top file beside its run
+* (model_front_noise.sp). Prints onoise_total (V rms).
 
 .include channel.spice
 .include model_front.sp

@@ -3,11 +3,12 @@
 * odd one precharging, as at any instant in the lane. The model takes the termination's edge response and fits
 * the CTLE's degeneration state and output to this run.
 *
-* Run by hand: a top file that includes a corner header (models, .param vdd, vddq, cap_scale), the cells'
-* netlist (odt_array, ctle, strongarm, sr_latch), spice/slicer.spice, then this deck, then .param e0=.. e6=..
-* for the held code. It reads model_front_dq.spice from the folder it runs in, which gives vdq, the DRAM
-* driver (PWL, 0 to VDDQ, 20 ps edges; the model bench writes it). Writes model_front.txt: time and, in the
-* order of the wrdata line, each probe.
+* Run by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit): a top file that includes,
+* in this order, a corner header (models, .param vdd, vddq, cap_scale), the cells' netlist (odt_array, ctle,
+* strongarm, sr_latch), spice/slicer.spice, this deck and a stimulus file that gives vdq into dq_drive, the DRAM
+* driver (PWL, 0 to VDDQ, 20 ps edges), then gives .param e0=.. e6=.. for the held code. The model bench writes
+* both beside its run (model_front_tran.sp and model_front_tran_stimulus.spice). Writes model_front.txt: time
+* and, in the order of the wrdata line, each probe.
 
 .include channel.spice
 .include model_front.sp
@@ -17,8 +18,6 @@
 .param settled=0                                      ; everything ramps from 0 V, as in the lane
 .param clock_e=1 clock_o=0                            ; even slicer evaluating, odd precharging
 .param stop=10.9n                                     ; 0.3 ns past the last training bit
-
-.include model_front_dq.spice
 
 * 2 ps largest step, trapezoidal, from the ramped supplies (no operating point: the latches have no clean one)
 .tran 1p {stop} 0 2p uic

@@ -2,12 +2,14 @@
 * slicers clocked by the strobe path from the lane's DQS pair; less the run at rest, this gives each slicer's
 * kickback on the CTLE output after its clock edge, by decision and level.
 *
-* Run by hand: a top file that includes a corner header (models, .param vdd, vddq, cap_scale), the cells'
-* netlist (odt_array, ctle, strongarm, sr_latch, dqs_amp, code_cell), spice/slicer.spice and spice/strobe.spice,
-* then this deck, then .param e0=.. e6=.. for the held code. It reads from the folder it runs in
-* model_kickback_strobe.spice, which gives vdqs_t and vdqs_c (PWL, 0 to VDDQ, edge-aligned, DQS_T high in even
-* bits, 20 ps edges), and model_kickback_input.spice, which gives vin, the CTLE input source (PWL through the four
-* levels, 25 ps changes); the model bench writes both. Writes model_kickback.txt: time and each probe.
+* Run by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit): a top file that includes,
+* in this order, a corner header (models, .param vdd, vddq, cap_scale), the cells' netlist (odt_array, ctle,
+* strongarm, sr_latch, dqs_amp, code_cell), spice/slicer.spice, spice/strobe.spice, this deck and a stimulus file,
+* then gives .param e0=.. e6=.. for the held code. The stimulus file gives vdqs_t and vdqs_c into dqs_t_drive and
+* dqs_c_drive (PWL, 0 to VDDQ, edge-aligned, DQS_T high in even bits, 20 ps edges), then vin into in_drive, the
+* CTLE input source (PWL through the four levels, 25 ps changes). The model bench writes both beside its run
+* (model_kickback_clocked.sp and model_kickback_clocked_stimulus.spice). Writes model_kickback.txt: time and
+* each probe.
 
 .include channel.spice
 .include model_kickback.sp
@@ -16,9 +18,6 @@
 .param e0=1 e1=1 e2=1 e3=0 e4=1 e5=0 e6=1             ; held code E = 87, as at tt
 .param wl_model=0.15f                                 ; wire load on every net, as in the lane
 .param stop=2.5n                                      ; four levels of 0.5 ns from 0.5 ns
-
-.include model_kickback_strobe.spice
-.include model_kickback_input.spice
 
 * 2 ps largest step, trapezoidal, from the ramped supplies
 .tran 1p {stop} 0 2p uic

@@ -2,10 +2,11 @@
 * clocks held as in the front end bench (even slicer evaluating, odd precharging); the clocked run less this one
 * is the kickback.
 *
-* Run by hand: a top file that includes a corner header (models, .param vdd, cap_scale), the cells' netlist
-* (ctle, strongarm, sr_latch), spice/slicer.spice, then this deck. It reads model_kickback_input.spice from the
-* folder it runs in, which gives vin, the CTLE input source (the model bench writes it).
-* Writes model_kickback_rest.txt: time and each probe.
+* Run by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit): a top file that includes,
+* in this order, a corner header (models, .param vdd, cap_scale), the cells' netlist (ctle, strongarm,
+* sr_latch), spice/slicer.spice, this deck and a stimulus file that gives vin into in_drive, the CTLE input
+* source, as in the clocked run. The model bench writes both beside its run (model_kickback_rest.sp and
+* model_kickback_rest_stimulus.spice). Writes model_kickback_rest.txt: time and each probe.
 
 .include channel.spice
 .include model_kickback.sp
@@ -17,8 +18,6 @@
 vclock_e clock_e_source 0 pwl(0 0 100p {vdd})         ; even slicer evaluating, from a source ramped with VDD
 rclock_e clock_e_source clk_e 100
 vclock_o clk_o 0 0                                    ; odd slicer precharging
-
-.include model_kickback_input.spice
 
 * 2 ps largest step, trapezoidal, from the ramped supplies
 .tran 1p {stop} 0 2p uic

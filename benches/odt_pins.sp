@@ -1,8 +1,10 @@
 * munodt termination bench, pin arrays: the DQ, DQS_T and DQS_C arrays (u = 4) at the held code E, each pad held
 * at VDD/2; then the DQ pad swept from 0.25 V to VDD - 5 mV, for the large-signal R = (VDD - V)/I against V.
 *
-* Run by hand: a top file that includes a corner header (models, .param vdd), the cells' netlist (odt_array),
-* then this deck, then .param e0=.. e6=.. for the code (the bits of E, LSB first). No stimulus file.
+* Run by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit): a top file that includes,
+* in this order, a corner header (models, .param vdd), the cells' netlist (odt_array) and this deck, then gives
+* .param e0=.. e6=.. for the code (the bits of E, LSB first). No stimulus file. The odt bench writes such a top
+* file beside its run (odt_pins.sp).
 * Prints 'pin NAME VDD PAD CURRENT' for each pin at the operating point; writes odt_pad_sweep.txt: the DQ pad
 * voltage and the current of its source.
 

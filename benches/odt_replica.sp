@@ -4,10 +4,11 @@
 * A slow staircase rather than one operating point a code: every op after a code change needs gmin stepping,
 * and at some corners ngspice then warns of a singular matrix.
 *
-* Run by hand: a top file that includes a corner header (models, .param vdd), the cells' netlist (odt_array),
-* then this deck; it reads odt_replica_codes.spice from the folder it runs in, which gives the code sources
-* vreplica_c0..vreplica_c6 (PWL, 0 or VDD, each bit held for 250 ps, 10 ps edges; the odt bench writes it).
-* Writes odt_replica.txt: time and the replica node.
+* Run by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit): a top file that includes,
+* in this order, a corner header (models, .param vdd), the cells' netlist (odt_array), this deck, then a stimulus
+* file that gives the code sources vreplica_c0..vreplica_c6 into replica_c0_source..replica_c6_source (PWL, 0 or
+* VDD, each bit held for 250 ps, 10 ps edges). The odt bench writes both beside its run (odt_replica.sp and
+* odt_replica_stimulus.spice). Writes odt_replica.txt: time and the replica node.
 
 .param rcal_ohm=200                                   ; RCAL, the external precision part, the same at every corner
 .param driver_ohm=100                                 ; the logic's code and enable drivers
@@ -18,8 +19,7 @@ vsupply vdd 0 {vdd}
 vreplica_en replica_en_source 0 {vdd}                 ; replica enabled throughout
 rreplica_en replica_en_source replica_en {driver_ohm}
 
-* code drivers: the staircase sources, each through the logic's output resistance
-.include odt_replica_codes.spice
+* code drivers: the stimulus's staircase sources, each through the logic's output resistance
 rreplica_c0 replica_c0_source replica_c0 {driver_ohm}
 rreplica_c1 replica_c1_source replica_c1 {driver_ohm}
 rreplica_c2 replica_c2_source replica_c2 {driver_ohm}

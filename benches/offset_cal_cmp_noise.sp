@@ -4,10 +4,11 @@
 * source-to-IN transfer, from 1 MHz (slower noise is a drift that a calibration of about 1 us sees as offset) to
 * the integration's noise bandwidth 1 / (2 t_int), which the bench gives.
 *
-* Run by hand: a top file that includes a corner header (models, .param vdd), the cells' netlist (cal_cmp),
-* then this deck, then .param input_level (V_IN at the flip) and noise_top (Hz). No stimulus file. Prints
-* tail_v and ref_v at the operating point; writes cal_cmp_noise.dat (frequency, input-referred density) and
-* cal_cmp_transfer.dat (frequency, |source to IN|).
+* Run by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit): a top file that includes,
+* in this order, a corner header (models, .param vdd), the cells' netlist (cal_cmp) and this deck, then
+* gives .param input_level (V_IN at the flip) and noise_top (Hz). No stimulus file. The offset bench writes such
+* a top file beside its run (cal_cmp_noise.sp). Prints tail_v and ref_v at the operating point; writes
+* cal_cmp_noise.dat (frequency, input-referred density) and cal_cmp_transfer.dat (frequency, |source to IN|).
 
 .param replica_node_ohm=100                           ; RCAL 200 ohm in parallel with the replica at balance
 .param hold_henry=1                                   ; holds the integration-phase bias at DC, open at 1 MHz and up

@@ -1,9 +1,10 @@
 * munodt offset bench, CTLE DC gain: (OUTP - OUTN)/(IN - REF) of the nominal CTLE from IN at VREF -+ 5 mV, both
 * slicers in precharge as its load; the gain refers the flip of IN - REF in the search to the slicer input.
 *
-* Run by hand: a top file that includes a corner header (models, .param vdd), the cells' netlist (ctle,
-* strongarm, sr_latch), spice/slicer.spice, then this deck. No stimulus file. Prints dc_gain, output_offset
-* (OUTP - OUTN at IN = REF) and common_mode.
+* Run by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit): a top file that includes,
+* in this order, a corner header (models, .param vdd), the cells' netlist (ctle, strongarm, sr_latch),
+* spice/slicer.spice and this deck. No stimulus file and no parameters. The offset bench writes such a top file
+* beside its run (ctle_dc_gain.sp). Prints dc_gain, output_offset (OUTP - OUTN at IN = REF) and common_mode.
 
 .param vref=0.50                                      ; the receiver's reference
 .param pad_ohm=25                                     ; 50 ohm ODT in parallel with the 50 ohm channel

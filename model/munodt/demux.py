@@ -37,15 +37,14 @@ def measure():
     level = (ROOT / "spice" / "demux.spice").read_text()
     if foreign := spice.foreign_elements(level):
         raise BenchError("spice/demux.spice holds elements other than FinFETs, R, C and X: " + "; ".join(foreign))
-    spice.need_deck_params("demux", DECK, rtol=DECK_TOLERANCE)
     count = int(np.ceil(STOP / PERIOD)) * 2 + 2
     # one period more than the run sends, so that every latency can be tried
     sent = prbs.prbs7(count + prbs.PERIOD)
-    (corner.folder / "demux_slicer_outputs.spice").write_text(slicer_outputs(corner.vdd, sent[:count]))
-    spice.run(corner.folder, "demux", spice.bench_top("demux", corner, "demux", levels=["spice/demux.spice"]))
+    spice.run_deck(corner, corner.folder, "demux", "demux", stimulus=slicer_outputs(corner.vdd, sent[:count]),
+                   levels=["spice/demux.spice"], constants=DECK, rtol=DECK_TOLERANCE)
     table = spice.read_table(corner.folder / "demux.txt", PROBES + INSIDE + CURRENTS)
     figures = judge(table, sent, corner.vdd)
-    spice.run(corner.folder, "divider", spice.bench_top("divider", corner, "demux_divider"))
+    spice.run_deck(corner, corner.folder, "divider", "demux_divider")
     table = spice.read_table(corner.folder / "divider.txt", [f"{kind}{ghz}" for ghz in DIVIDER_GHZ for kind in ("clock", "out")])
     figures["div2_fmax_ghz"] = divider_limit(table, corner.vdd)
     return figures

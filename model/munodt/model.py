@@ -319,20 +319,18 @@ FRONT_COLUMNS = ["dq", "vref", "outp", "outn", "source_in", "source_ref"]
 FRONT_LEVELS = ["spice/slicer.spice"]
 
 
-def front_run(corner, folder, code, kind, name, params=None):
-    """One run of the front end bench: benches/model_front_KIND.sp at the held code."""
+def front_run(corner, folder, code, kind, params=None, stimulus=None, constants=None, rtol=1e-12):
+    """One run of the front end bench, benches/model_front_KIND.sp at the held code, named as its deck."""
     values = {f"e{bit}": level for bit, level in enumerate(odt.bits(code))}
     values.update(params or {})
-    text = spice.bench_top(f"munodt model bench, front end, {kind}", corner, f"model_front_{kind}", values,
-                           levels=FRONT_LEVELS)
-    return spice.run(folder, name, text)
+    return spice.run_deck(corner, folder, f"model_front_{kind}", f"model_front_{kind}", values, stimulus,
+                          FRONT_LEVELS, constants, rtol)
 
 
 def front_levels(corner, folder, code, points=201):
     """DC sweep of the driver from 0 to VDDQ: the pin, VREF and the CTLE output. Both slicers precharge, since an
     evaluating one has no clean DC solution."""
-    spice.need_deck_params("model_front_dc", {"sweep_points": points})
-    front_run(corner, folder, code, "dc", "model_front_dc")
+    front_run(corner, folder, code, "dc", constants={"sweep_points": points})
     table = spice.read_table(folder / "model_front_dc.txt", FRONT_COLUMNS)
     if table["time"].size != points:
         raise BenchError(f"the driver sweep gave {table['time'].size} points, not {points}")
@@ -349,7 +347,7 @@ def front_levels(corner, folder, code, points=201):
 def front_noise(corner, folder, code, level):
     """Output noise of the CTLE, differential, 1 MHz to 100 GHz, with the driver at level (benches/
     model_front_noise.sp)."""
-    output = front_run(corner, folder, code, "noise", "model_front_noise", {"dq_level": f"{level:.6f}"})
+    output = front_run(corner, folder, code, "noise", {"dq_level": f"{level:.6f}"})
     noise, = spice.need(spice.measures(output), "onoise_total")
     if not 0 < noise < 0.1:
         raise BenchError(f"the CTLE output noise reads {noise} V rms")
@@ -357,12 +355,10 @@ def front_noise(corner, folder, code, level):
 
 
 def front_transient(corner, folder, code):
-    """Power-up, one rise, one fall and the training pattern (benches/model_front_tran.sp), the driver written as
-    its stimulus. The run is not named model_front: the deck includes benches/model_front.sp by that name, and
-    ngspice looks for an include in the folder it runs in first."""
-    spice.need_deck_params("model_front_tran", {"stop": TRAIN_AT + TRAIN_BITS * UNIT + 0.3e-9}, rtol=1e-9)
-    (folder / "model_front_dq.spice").write_text(f"vdq dq_drive 0 pwl({pwl(front_edges(), corner.vddq)})\n")
-    front_run(corner, folder, code, "tran", "model_front_tran")
+    """Power-up, one rise, one fall and the training pattern (benches/model_front_tran.sp), the driver its
+    stimulus."""
+    front_run(corner, folder, code, "tran", stimulus=f"vdq dq_drive 0 pwl({pwl(front_edges(), corner.vddq)})\n",
+              constants={"stop": TRAIN_AT + TRAIN_BITS * UNIT + 0.3e-9}, rtol=1e-9)
     table = spice.read_table(folder / "model_front.txt", FRONT_COLUMNS)
     slicer.check_range(table, corner.vdd, "model_front")
     return table
@@ -462,22 +458,17 @@ def kickback_input(inputs):
 
 def kickback_bench(corner, folder, code, front, aperture):
     """The clocked run (benches/model_kickback_clocked.sp) and the run at rest (benches/model_kickback_rest.sp),
-    with the input levels and the DQS pair written as their stimulus."""
+    each named as its deck: the input levels the stimulus of both, the DQS pair the clocked run's too."""
     _, inputs = kickback_levels(front)
     stop = KICK_START + len(inputs) * KICK_SEGMENT
-    for deck in ("model_kickback_clocked", "model_kickback_rest"):
-        spice.need_deck_params(deck, {"stop": stop}, rtol=1e-9)
-    (folder / "model_kickback_input.spice").write_text(kickback_input(inputs))
-    (folder / "model_kickback_strobe.spice").write_text(strobe_stimulus(int(np.ceil(stop / UNIT)) + 2, corner.vddq) + "\n")
+    strobe = strobe_stimulus(int(np.ceil(stop / UNIT)) + 2, corner.vddq) + "\n"
     code_values = {f"e{bit}": level for bit, level in enumerate(odt.bits(code))}
     tables = {}
-    # the clocked run is not named model_kickback: its deck includes benches/model_kickback.sp by that name, and
-    # ngspice looks for an include in the folder it runs in first
     for clocked, deck, data in ((True, "model_kickback_clocked", "model_kickback"),
                                 (False, "model_kickback_rest", "model_kickback_rest")):
-        text = spice.bench_top("munodt model bench, kickback", corner, deck, code_values if clocked else None,
-                               levels=LEVELS)
-        spice.run(folder, deck, text)
+        stimulus = (strobe if clocked else "") + kickback_input(inputs)
+        spice.run_deck(corner, folder, deck, deck, code_values if clocked else None, stimulus, LEVELS,
+                       {"stop": stop}, rtol=1e-9)
         tables[clocked] = spice.read_table(folder / f"{data}.txt", ["outp", "outn", "clk_e", "clk_o", "qe", "qo"])
         slicer.check_range(tables[clocked], corner.vdd, data)
     return kickback_templates(tables[True], tables[False], corner.vdd, aperture, len(inputs))

@@ -50,12 +50,17 @@ def replica_codes(vdd):
     return "\n".join(lines) + "\n"
 
 
+# the bench's constants as the decks' defaults hold them
+REPLICA_DECK = {"rcal_ohm": RCAL_OHM, "driver_ohm": SOURCE_OHM, "code_time": STEP_PS * 1e-12, "codes": CODES}
+PINS_DECK = {"driver_ohm": SOURCE_OHM, "sweep_start": SWEEP_START, "sweep_step": SWEEP_STEP,
+             "sweep_margin": SWEEP_TOP_MARGIN}
+
+
 def run_replica(corner, folder):
-    """The replica sweep of benches/odt_replica.sp at the corner; its settled node at every code."""
-    spice.need_deck_params("odt_replica", {"rcal_ohm": RCAL_OHM, "driver_ohm": SOURCE_OHM, "code_time": STEP_PS * 1e-12,
-                                           "codes": CODES})
-    (Path(folder) / "odt_replica_codes.spice").write_text(replica_codes(corner.vdd))
-    spice.run(folder, "odt_replica", spice.bench_top("odt replica sweep", corner, "odt_replica"))
+    """The replica sweep of benches/odt_replica.sp at the corner, the code staircase its stimulus; its settled
+    node at every code."""
+    spice.run_deck(corner, folder, "odt_replica", "odt_replica", stimulus=replica_codes(corner.vdd),
+                   constants=REPLICA_DECK)
     return replica_sweep(folder)
 
 
@@ -124,10 +129,8 @@ def held_code(corner, folder):
 def run_pins(corner, folder, code, name="odt_pins"):
     """The pin arrays of benches/odt_pins.sp at code E: {pin: (pad volts, current into the pad)} with the pad at
     VDD/2, and the DQ pad sweep written to odt_pad_sweep.txt."""
-    spice.need_deck_params("odt_pins", {"driver_ohm": SOURCE_OHM, "sweep_start": SWEEP_START, "sweep_step": SWEEP_STEP,
-                                        "sweep_margin": SWEEP_TOP_MARGIN})
     params = {f"e{bit}": level for bit, level in enumerate(bits(code))}
-    output = spice.run(folder, name, spice.bench_top("odt pin arrays", corner, "odt_pins", params))
+    output = spice.run_deck(corner, folder, name, "odt_pins", params, constants=PINS_DECK)
     return parse_pins(output, corner.vdd)
 
 

@@ -27,7 +27,7 @@ its pad at VDD/2, as the odt bench computes them. It prints the CPU time of each
 
 The decks are benches/offset_*.sp: the fixtures around an instance, the sources and the analyses. This module
 writes what varies: each run's instances (the mismatched copies of the blocks, their measures and starting
-point) into a file that the deck includes, and the inputs as the deck's parameters.
+point) as its stimulus file, and the inputs as its parameters.
 """
 
 import dataclasses
@@ -55,6 +55,9 @@ CLOCK_AT = 5e-12               # the bench clock source starts to rise
 STOP = {"ctle": 100e-12, "cal_cmp": 200e-12}   # decisions are read here, once the latches have settled
 DECIDED = 0.3                  # of VDD: a latch this far apart at the stop has committed, and regenerates on
 CELLS = ["ctle", "strongarm", "sr_latch", "cal_cmp", "odt_array"]
+# the bench's constants as the fixtures' defaults hold them (benches/offset_ctle.sp, offset_cal_cmp.sp)
+CTLE_FIXTURE = {"vref": VREF, "pad_ohm": PAD_OHM, "out_load": OUT_LOAD}
+CAL_FIXTURE = {"replica_node_ohm": REPLICA_NODE_OHM, "enable_ohm": ENABLE_OHM, "out_load": OUT_LOAD}
 LEVELS = ["spice/slicer.spice"]
 
 NODE_VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
@@ -199,35 +202,37 @@ def precharged(outputs, inner):
 class Search:
     """One run a step of benches/offset_KIND_step.sp: every instance with its own input; each decision read at the
     end of a short transient. The instances (their copies of the blocks, fixtures, measures and starting point)
-    go into a file that the deck includes; the inputs are the deck's parameters input_k."""
+    are each run's stimulus; the inputs are the deck's parameters input_k. Runs are named NAME_start, NAME_0,
+    NAME_1 and so on, NAME the kind unless given."""
 
-    def __init__(self, corner, folder, kind, cells, body, outputs, nodeset):
-        """cells and body: {instance count: deck text} for all instances and for instance 0 alone."""
-        self.corner, self.folder, self.kind = corner, folder, kind
+    def __init__(self, corner, folder, kind, cells, body, outputs, nodeset, constants, name=None):
+        """cells and body: {instance count: deck text} for all instances and for instance 0 alone; constants: the
+        bench's values of the fixture's parameters, which the deck's defaults must read as."""
+        self.corner, self.folder, self.kind, self.name = corner, folder, kind, name or kind
         self.cells, self.body, self.outputs, self.nodeset = cells, body, outputs, nodeset
+        self.constants = {"stop": STOP[kind], "clock_at": CLOCK_AT, **constants}
         self.per_instance = len(nodeset) // len(outputs)
-        self.runs, self.state = 0, None
-        spice.need_deck_params(f"offset_{kind}", {"stop": STOP[kind], "clock_at": CLOCK_AT}, rtol=1e-9)
+        self.runs, self.state, self.stimulus = 0, None, None
 
-    def instances(self, file, count, state, measured):
-        """Write the instances file: the copies, the instances, the measures if measured, the starting point."""
+    def instances(self, count, state, measured):
+        """The instances as a stimulus: the copies, the instances, the measures if measured, the starting point."""
         at = STOP[self.kind] - 1e-12
         measures = "".join(f".meas tran decision_{k} find v({node}) at={at:.4e}\n"
                            f".meas tran complement_{k} find v({other}) at={at:.4e}\n"
                            for k, (node, other) in enumerate(self.outputs[:count])) if measured else ""
         defaults = "".join(f".param input_{k}=0\n" for k in range(count))
-        text = self.cells[count] + defaults + self.body[count] + measures + nodesets(state, self.corner.vdd)
-        (Path(self.folder) / file).write_text(text)
+        return self.cells[count] + defaults + self.body[count] + measures + nodesets(state, self.corner.vdd)
 
-    def top(self, name, deck, inputs):
+    def run(self, name, deck, inputs, stimulus):
+        """One run of benches/DECK.sp with the instances of stimulus at inputs; the log's text."""
         params = {f"input_{k}": f"{value:.9f}" for k, value in enumerate(inputs)}
-        return spice.bench_top(name, self.corner, deck, params, levels=LEVELS)
+        return spice.run_deck(self.corner, self.folder, name, deck, params, stimulus, LEVELS, self.constants)
 
     def start(self):
         """Every node of instance 0 at its operating point, copied to every instance as a starting point."""
-        name = f"{self.kind}_start"
-        self.instances(f"offset_{self.kind}_start_instances.spice", 1, self.nodeset[:self.per_instance], False)
-        output = spice.run(self.folder, name, self.top(name, f"offset_{self.kind}_start", [0.0]))
+        name = f"{self.name}_start"
+        output = self.run(name, f"offset_{self.kind}_start", [0.0],
+                          self.instances(1, self.nodeset[:self.per_instance], False))
         state = []
         for node, value in NODE_VALUE.findall(output):
             if (found := INSTANCE_NODE.match(node.lower())) and np.isfinite(float(value)):
@@ -242,18 +247,17 @@ class Search:
     def __call__(self, inputs):
         if self.state is None:
             self.state = self.start()
-            self.instances(f"offset_{self.kind}_instances.spice", len(self.outputs), self.state, True)
-        name = f"{self.kind}_{self.runs}"
+            self.stimulus = self.instances(len(self.outputs), self.state, True)
+        name = f"{self.name}_{self.runs}"
         self.runs += 1
         count = len(self.outputs)
-        output = spice.run(self.folder, name, self.top(name, f"offset_{self.kind}_step", inputs))
+        output = self.run(name, f"offset_{self.kind}_step", inputs, self.stimulus)
         return decisions(spice.measures(output), self.corner.vdd, count, name)
 
 
 def ctle_search(corner, folder, instances):
     """CTLE and two slicers an instance, each its own copies, in the fixture of benches/offset_ctle.sp; input_k
     is IN - REF at the CTLE."""
-    spice.need_deck_params("offset_ctle", {"vref": VREF, "pad_ohm": PAD_OHM, "out_load": OUT_LOAD})
     lines = []
     for k, (ctle, evaluating, resting) in enumerate(instances):
         lines += [
@@ -272,14 +276,12 @@ def ctle_search(corner, folder, instances):
         start += [(f"q_{k}", 0), (f"qb_{k}", 1), (f"qr_{k}", 0), (f"qbr_{k}", 1), (f"clk_{k}", 0),
                   (f"xfixture_{k}.xclock.mid", 1)]
     return Search(corner, folder, "ctle", cells, body, [(f"q_{k}", f"qb_{k}") for k in range(len(instances))],
-                  start)
+                  start, CTLE_FIXTURE)
 
 
-def cal_search(corner, folder, instances):
+def cal_search(corner, folder, instances, name=None):
     """cal_cmp an instance in the fixture of benches/offset_cal_cmp.sp, IN through the replica node's
-    resistance; input_k is V_IN - VDD/2."""
-    spice.need_deck_params("offset_cal_cmp", {"replica_node_ohm": REPLICA_NODE_OHM, "enable_ohm": ENABLE_OHM,
-                                              "out_load": OUT_LOAD})
+    resistance; input_k is V_IN - VDD/2. Its runs are named as the Search's (name, else cal_cmp)."""
     lines = []
     for k, copy in enumerate(instances):
         lines += [
@@ -294,20 +296,19 @@ def cal_search(corner, folder, instances):
         start += precharged(f"xcmp_{k}", f"xcmp_{k}") + [(f"xcmp_{k}.ref", 0.5), (f"xcmp_{k}.en_b", 0), (f"xcmp_{k}.en_buf", 1), (f"xcmp_{k}.set", 0), (f"xcmp_{k}.reset", 0), (f"out_{k}", 0),
                                             (f"xcmp_{k}.outb", 1), (f"clk_{k}", 0), (f"xfixture_{k}.xclock.mid", 1)]
     return Search(corner, folder, "cal_cmp", cells, body, [(f"out_{k}", f"xcmp_{k}.outb") for k in range(len(instances))],
-                  start)
+                  start, CAL_FIXTURE, name)
 
 
 # ---------------------------------------------------------------- the CTLE's DC gain
 
 DC_STEP = 0.005   # V either side of VREF at IN
+GAIN_DECK = {"vref": VREF, "pad_ohm": PAD_OHM, "dc_step": DC_STEP}
 
 
 def ctle_dc_gain(corner, folder):
     """DC gain (OUTP - OUTN)/(IN - REF) of the nominal CTLE, from IN at VREF -+ DC_STEP, both slicers in
     precharge as its load (benches/offset_ctle_gain.sp)."""
-    spice.need_deck_params("offset_ctle_gain", {"vref": VREF, "pad_ohm": PAD_OHM, "dc_step": DC_STEP})
-    output = spice.run(folder, "ctle_dc_gain", spice.bench_top("ctle dc gain", corner, "offset_ctle_gain",
-                                                               levels=LEVELS))
+    output = spice.run_deck(corner, folder, "ctle_dc_gain", "offset_ctle_gain", levels=LEVELS, constants=GAIN_DECK)
     gain, output_offset, common_mode = spice.need(spice.measures(output), "dc_gain", "output_offset", "common_mode")
     if not 0.05 < gain < 20:
         raise BenchError(f"ctle_dc_gain: the CTLE's DC gain reads {gain:.4g}")
@@ -487,6 +488,8 @@ def measure():
 NOISE_LOW = 1e6      # Hz: slower noise is a drift that a calibration of about 1 us sees as offset
 HOLD_HENRY = 1.0     # holds the integration-phase bias at DC, open at every frequency of the noise run
 NOISE_POINTS = 40    # a decade
+NOISE_DECK = {"replica_node_ohm": REPLICA_NODE_OHM, "hold_henry": HOLD_HENRY, "noise_bottom": NOISE_LOW,
+              "noise_points": NOISE_POINTS}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -501,11 +504,10 @@ def integration_time(corner, folder, offset):
     """Time from CLK's 50 % rise to the mean of the StrongARM's drain nodes at VDD/2, nominal devices, IN at
     the flip: how long the input pair integrates before the latch takes over."""
     cells = block_cells(corner)
-    search = cal_search(corner, folder, [mismatched_copy(cells, "cal_cmp", "timing", planted_draw({}))])
     name = "cal_cmp_timing"
+    search = cal_search(corner, folder, [mismatched_copy(cells, "cal_cmp", "timing", planted_draw({}))], name)
     state = search.start()
-    search.instances("offset_cal_cmp_timing_instances.spice", 1, state, False)
-    spice.run(folder, name, search.top(name, "offset_cal_cmp_timing", [offset]))
+    search.run(name, "offset_cal_cmp_timing", [offset], search.instances(1, state, False))
     table = spice.read_table(folder / f"{name}.dat", ["clk", "drain_p", "drain_n"])
     slicer.check_range(table, corner.vdd, name)
     from .eye import crossings
@@ -555,10 +557,8 @@ def cal_cmp_block(corner, folder):
     if not 1e-12 < t_int < STOP["cal_cmp"]:
         raise BenchError(f"cal_cmp integration time {t_int * 1e12:.3g} ps")
     bandwidth = 1 / (2 * t_int)
-    spice.need_deck_params("offset_cal_cmp_noise", {"replica_node_ohm": REPLICA_NODE_OHM, "hold_henry": HOLD_HENRY,
-                                                    "noise_bottom": NOISE_LOW, "noise_points": NOISE_POINTS})
     params = {"input_level": f"{corner.vdd / 2 + offset:.6f}", "noise_top": f"{bandwidth:.4e}"}
-    output = spice.run(folder, "cal_cmp_noise", spice.bench_top("cal_cmp noise", corner, "offset_cal_cmp_noise", params))
+    output = spice.run_deck(corner, folder, "cal_cmp_noise", "offset_cal_cmp_noise", params, constants=NOISE_DECK)
     tail, ref = spice.need(spice.measures(output), "tail_v", "ref_v")
     noise = pin_noise(folder)
     if not 0 < tail < corner.vdd / 2:

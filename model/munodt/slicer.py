@@ -123,12 +123,11 @@ def duty_error(rise_t, fall_t, rise_c, fall_c, period):
 
 # ---------------------------------------------------------------- runs
 
-def run_table(corner, folder, name, bench, columns, stimulus=(), params=None, levels=LEVELS):
-    """One transient of the deck benches/BENCH, which writes its columns to BENCH's stem .dat, and its table,
-    every node range-checked. Returns the table and the log."""
-    output = bench.removesuffix(".sp") + ".dat"
-    log = spice.run_bench(folder, name, bench, corner, output, levels, stimulus, params)
-    table = spice.read_table(folder / output, columns)
+def run_table(corner, folder, name, deck, columns, stimulus=None, params=None, levels=LEVELS):
+    """One transient of benches/DECK.sp, which writes its columns to DECK.dat, and its table, every node
+    range-checked. Returns the table and the log."""
+    log = spice.run_deck(corner, folder, name, deck, params, stimulus, levels)
+    table = spice.read_table(folder / f"{deck}.dat", columns)
     check_range(table, corner.vdd, name)
     return table, log
 
@@ -154,7 +153,7 @@ def ctle_ac(corner, folder):
     """DC gain, gain at 6 GHz and peaking from IN (REF at AC ground) to OUTP - OUTN, the output's
     single-ended resistance, common mode and power (benches/ctle_ac.sp). The CTLE drives two slicers, one
     evaluating (latched either way) and one in precharge, as in the lane at any instant."""
-    output = spice.run_bench(folder, "ctle_ac", "ctle_ac.sp", corner, "ctle_ac.dat", LEVELS)
+    output = spice.run_deck(corner, folder, "ctle_ac", "ctle_ac", levels=LEVELS)
     values = spice.measures(output)
     outp, outn, q_e, qb_e, current, output_ohm = spice.need(values, "outp_v", "outn_v", "q_v", "qb_v", "ctle_current",
                                                            "output_ohm")
@@ -184,7 +183,7 @@ def ctle_delay(corner, folder):
     negative."""
     low, high = corner.vddq * 40 / 90, corner.vddq
     stimulus = [source("in", "in", edges(low, CTLE_TOGGLES, low, high))]
-    table, _ = run_table(corner, folder, "ctle_delay", "ctle_delay.sp", ["in", "ref", "outp", "outn"], stimulus)
+    table, _ = run_table(corner, folder, "ctle_delay", "ctle_delay", ["in", "ref", "outp", "outn"], stimulus)
     time = table["time"]
     found = crossings(time, table["in"] - table["ref"], 0.0, "both")
     output = crossings(time, table["outp"] - table["outn"], 0.0, "both")
@@ -222,7 +221,7 @@ def aperture_run(corner, folder, name, step_time, before, after, first_edge, tes
     clock = f"vclock clock_source 0 pwl(0 0 {first_edge - 5e-12:.5e} 0 {first_edge + 5e-12:.5e} {{vdd}} " \
             f"{first_edge + UNIT - 5e-12:.5e} {{vdd}} {first_edge + UNIT + 5e-12:.5e} 0 " \
             f"{test_edge - 5e-12:.5e} 0 {test_edge + 5e-12:.5e} {{vdd}})"
-    table, _ = run_table(corner, folder, name, "slicer_timing.sp", TIMING_COLUMNS,
+    table, _ = run_table(corner, folder, name, "slicer_timing", TIMING_COLUMNS,
                          [clock, *slicer_inputs(step_time, before, after)], timing_params(test_edge + 2 * UNIT, wl))
     return table
 
@@ -316,7 +315,7 @@ def clock_to_q_ps(corner, folder):
         p += [(change - 1e-12, cm + sign * half), (change + 1e-12, cm - sign * half)]
         n += [(change - 1e-12, cm - sign * half), (change + 1e-12, cm + sign * half)]
         sign = -sign
-    table, _ = run_table(corner, folder, "clock_to_q", "slicer_timing.sp", TIMING_COLUMNS,
+    table, _ = run_table(corner, folder, "clock_to_q", "slicer_timing", TIMING_COLUMNS,
                          [clock, source("inp", "inp", p), source("inn", "inn", n)],
                          timing_params(first + cycles * STROBE_PERIOD))
     time, level = table["time"], corner.vdd / 2
@@ -355,7 +354,7 @@ def dqs_amp_figures(corner, folder, code):
     # the current's average leaves out the first two periods, which settle, and the last two
     params = {**code_params(code), "t_stop": f"{toggles[-1] + UNIT:.5e}", "t_from": f"{toggles[4]:.5e}",
               "t_to": f"{toggles[-4]:.5e}"}
-    table, output = run_table(corner, folder, "dqs_amp", "dqs_amp.sp", PAD_COLUMNS, stimulus, params, levels=())
+    table, output = run_table(corner, folder, "dqs_amp", "dqs_amp", PAD_COLUMNS, stimulus, params, levels=())
     time, level = table["time"], corner.vdd / 2
     start = toggles[4] - UNIT / 2           # the first two periods settle
     stop = toggles[-4] + UNIT / 2
@@ -397,7 +396,7 @@ def dqs_amp_gated_mv(corner, folder, code):
     t_points, c_points, idle = gated_pads(corner.vddq)
     stimulus = [source("dqs_t", "dqs_t", t_points), source("dqs_c", "dqs_c", c_points)]
     params = {**code_params(code), "t_stop": f"{idle + 1e-9:.5e}"}
-    table, _ = run_table(corner, folder, "dqs_amp_gated", "dqs_amp_gated.sp", PAD_COLUMNS, stimulus, params,
+    table, _ = run_table(corner, folder, "dqs_amp_gated", "dqs_amp_gated", PAD_COLUMNS, stimulus, params,
                          levels=())
     late = table["time"] > idle + PAD_EDGE
     high = corner.vddq

@@ -59,13 +59,6 @@ def include(path):
     return f'.include "{Path(path).resolve()}"'
 
 
-def deck(title, corner, body, levels=()):
-    """A whole deck: the corner's header and cells, the levels above them that the bench names, then its body."""
-    lines = [f"* {title}", include(corner.header), include(corner.netlist)]
-    lines += [include(ROOT / level) for level in levels]
-    return "\n".join(lines) + "\n" + body.rstrip() + "\n.end\n"
-
-
 def run(folder, name, text, minutes=30):
     """Run one deck in folder; return the log's text. Any ngspice error or failed measure raises BenchError."""
     folder = Path(folder)
@@ -145,87 +138,124 @@ def foreign_elements(text):
 
 # ---------------------------------------------------------------- runs of a plain deck under benches/
 
-def run_bench(folder, name, bench, corner, output, levels=(), stimulus=(), params=None, minutes=30):
-    """One run of the plain deck benches/BENCH under the name NAME, as a designer would run it by hand. The
-    stimulus lines go into NAME_stimulus.spice; the top file NAME.sp includes the corner's header and cells, the
-    levels above them, the deck (with its .param defaults), the stimulus file, then this run's .param values,
-    which win over the deck's since they come later. The deck writes output under a fixed name, so the last
-    run's is removed first: a run that writes none can't leave another's to be read. Returns the log's text."""
-    folder = Path(folder)
-    path = ROOT / "benches" / bench
-    if not path.is_file():
-        raise BenchError(f"the bench's deck benches/{bench} is missing")
-    # ngspice takes a .param that nothing reads without a word, so a misspelt name would leave the default
-    if unknown := sorted({key.lower() for key in params or ()} - deck_parameters(path.read_text())):
-        raise BenchError(f"benches/{bench} has no .param {unknown[0]} for the run {name} to set")
-    lines = [include(path)]
-    if stimulus:
-        stimulus_path = folder / f"{name}_stimulus.spice"
-        stimulus_path.write_text("".join(f"{line}\n" for line in stimulus))
-        lines.append(include(stimulus_path))
-    if params:
-        lines.append(".param " + " ".join(f"{key}={value}" for key, value in params.items()))
-    (folder / output).unlink(missing_ok=True)
-    return run(folder, name, deck(name, corner, "\n".join(lines), levels), minutes)
-
-
-def deck_parameters(text):
-    """The names that a deck's .param lines define, in lower case, continuation lines joined."""
-    names = set()
-    for line in text.replace("\n+", " ").splitlines():
-        words = line.split(None, 1)
-        if len(words) == 2 and words[0].lower() == ".param":
-            names.update(name.lower() for name in re.findall(r"(\w+)\s*=", re.sub(r"\{[^}]*\}", "", words[1])))
-    return names
-
-# ---------------------------------------------------------------- plain decks in benches/
-
 BENCHES = ROOT / "benches"
-DECK_PARAM = re.compile(r"^\.(cs)?param\s+([^;\n]*)", re.I | re.M)
+PARAM_LINE = re.compile(r"^\.(cs)?param\s+([^;\n]*)", re.I | re.M)
+INCLUDE_LINE = re.compile(r"^\.include\s+\"?([^\"\s]+)\"?[^\n]*$", re.I | re.M)
+WRDATA_LINE = re.compile(r"^\s*wrdata\s+(\S+)", re.I | re.M)
 
 
-def bench_top(title, corner, name, params=None, levels=(), includes=()):
-    """A run's top file, as a designer writes it by hand: the corner's header and cells, the levels above them,
-    any further includes (the channel), the bench's plain deck benches/NAME.sp, then the values that this run
-    gives the deck's parameters (the later .param wins). The deck reads its stimulus file, if it has one, from the
-    folder that it runs in."""
-    lines = [f"* {title}", include(corner.header), include(corner.netlist)]
+def deck_path(deck):
+    path = BENCHES / f"{deck}.sp"
+    if not path.is_file():
+        raise BenchError(f"the bench's deck benches/{deck}.sp is missing")
+    return path
+
+
+def deck_text(deck):
+    """What ngspice reads of benches/DECK.sp: its text with the files of benches/ that it includes in their places,
+    continuation lines joined. A deck includes only files of benches/: a run's stimulus comes from its top file."""
+
+    def expand(path, inside):
+        def inline(match):
+            included = path.parent / match[1]
+            if not included.is_file():
+                raise BenchError(f"benches/{path.name} includes {match[1]}, which is not in benches/")
+            if included in inside:
+                raise BenchError(f"benches/{path.name} includes {match[1]} within itself")
+            return expand(included, inside | {included})
+        return INCLUDE_LINE.sub(inline, path.read_text().replace("\n+", " "))
+
+    path = deck_path(deck)
+    return expand(path, {path})
+
+
+def included_names(deck):
+    """The names of the files of benches/ that benches/DECK.sp includes, itself or through another."""
+    found, pending = set(), [deck_path(deck)]
+    while pending:
+        for name in INCLUDE_LINE.findall(pending.pop().read_text()):
+            if name not in found and (BENCHES / name).is_file():
+                found.add(name)
+                pending.append(BENCHES / name)
+    return found
+
+
+def parameters(text, csparams=True):
+    """{name: default text} of the .param lines of a deck's text, a later one winning as in ngspice, then (with
+    csparams) of the .csparam lines for the names that no .param gives; names in lower case, comments after ';'
+    dropped."""
+    found = {False: {}, True: {}}
+    for match in PARAM_LINE.finditer(text):
+        for key, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", match[2]):
+            found[bool(match[1])][key.lower()] = value
+    return {**found[True], **found[False]} if csparams else found[False]
+
+
+def deck_params(deck):
+    """{name: text} of the .param and .csparam defaults of benches/DECK.sp and the decks that it includes."""
+    return parameters(deck_text(deck))
+
+
+def need_deck_params(deck, expected, rtol=1e-12):
+    """Fail unless each .param default of benches/DECK.sp reads as the bench's own value (numbers compared to
+    rtol, relative), so that a deck edited by hand and its reader can't part ways."""
+    found = deck_params(deck)
+    for key, value in expected.items():
+        if key.lower() not in found:
+            raise BenchError(f"benches/{deck}.sp sets no .param {key}")
+        text = found[key.lower()]
+        number = spice_number(text)
+        if number is None:
+            raise BenchError(f"benches/{deck}.sp: .param {key}={text} is not a plain number")
+        if not np.isclose(number, value, rtol=rtol, atol=0):
+            raise BenchError(f"benches/{deck}.sp: .param {key}={text}, but the bench reads it as {value:g}")
+
+
+def top_file(corner, name, deck, levels=(), stimulus=None, params=None):
+    """The text of a run's top file NAME.sp: the corner's header and cells, the levels above them, the deck, the
+    run's stimulus file (if it has one) and the run's .param line, which wins over the deck's defaults since it
+    comes later."""
+    lines = [f"* {name}: benches/{deck}.sp at {corner.name}", include(corner.header), include(corner.netlist)]
     lines += [include(ROOT / level) for level in levels]
-    lines += [include(path) for path in includes]
-    deck_path = BENCHES / f"{name}.sp"
-    if not deck_path.is_file():
-        raise BenchError(f"the bench's deck benches/{name}.sp is missing")
-    lines.append(include(deck_path))
+    lines.append(include(deck_path(deck)))
+    if stimulus is not None:
+        lines.append(include(stimulus))
     if params:
         lines.append(".param " + " ".join(f"{key}={value}" for key, value in params.items()))
     return "\n".join(lines) + "\n.end\n"
 
 
-def deck_params(name):
-    """{name: text} of the .param and .csparam defaults of benches/NAME.sp (continuation lines joined, comments
-    after ';' dropped), for a bench to check that its own constants agree with the deck's."""
-    text = (BENCHES / f"{name}.sp").read_text().replace("\n+", " ")
-    found = {}
-    # a .csparam that hands a .param to the control section does not replace it
-    for match in sorted(DECK_PARAM.finditer(text), key=lambda match: bool(match[1])):
-        for key, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", match[2]):
-            found.setdefault(key.lower(), value)
-    return found
+def run_deck(corner, folder, name, deck, params=None, stimulus=None, levels=(), constants=None, rtol=1e-12,
+             minutes=30):
+    """One run of the plain deck benches/DECK.sp under the name NAME, as a designer runs it by hand.
 
-
-def need_deck_params(name, expected, rtol=1e-12):
-    """Fail unless each .param default of benches/NAME.sp reads as the bench's own value (numbers compared to
-    rtol, relative), so that a deck edited by hand and its reader can't part ways."""
-    found = deck_params(name)
-    for key, value in expected.items():
-        if key.lower() not in found:
-            raise BenchError(f"benches/{name}.sp sets no .param {key}")
-        text = found[key.lower()]
-        number = spice_number(text)
-        if number is None:
-            raise BenchError(f"benches/{name}.sp: .param {key}={text} is not a plain number")
-        if not np.isclose(number, value, rtol=rtol, atol=0):
-            raise BenchError(f"benches/{name}.sp: .param {key}={text}, but the bench reads it as {value:g}")
+    In folder go the run's stimulus file NAME_stimulus.spice (stimulus: its text or lines; none if None) and its
+    top file NAME.sp (top_file), so that every run can be repeated by hand there with ngspice -b NAME.sp. Before
+    the run, each constant (the bench's own values of deck parameters) must read as the deck's default (to rtol);
+    a .param that neither the deck nor the stimulus defines is refused, since ngspice takes one that nothing reads
+    without a word; and the files that the deck writes (its wrdata lines) are removed, so that a run that writes
+    none can't leave another's to be read. Returns the log's text; any ngspice error or failed measure raises."""
+    folder = Path(folder)
+    text = deck_text(deck)
+    if f"{name}.sp" in included_names(deck):
+        # ngspice looks for an include in the folder that it runs in first
+        raise BenchError(f"a run of benches/{deck}.sp can't be named {name}: its top file would stand for the deck "
+                         f"{name}.sp that it includes")
+    if constants:
+        need_deck_params(deck, constants, rtol)
+    stimulus_path = folder / f"{name}_stimulus.spice"
+    stimulus_path.unlink(missing_ok=True)
+    if stimulus is not None:
+        if not isinstance(stimulus, str):
+            stimulus = "".join(f"{line}\n" for line in stimulus)
+        stimulus_path.write_text(stimulus)
+        text += "\n" + stimulus.replace("\n+", " ")
+    if unknown := sorted({key.lower() for key in params or ()} - set(parameters(text, csparams=False))):
+        raise BenchError(f"benches/{deck}.sp has no .param {unknown[0]} for the run {name} to set")
+    for output in WRDATA_LINE.findall(text):
+        (folder / output).unlink(missing_ok=True)
+    top = top_file(corner, name, deck, levels, stimulus_path if stimulus is not None else None, params)
+    return run(folder, name, top, minutes)
 
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}

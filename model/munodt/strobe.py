@@ -166,8 +166,7 @@ def run(corner, folder, name, code):
     """One run of benches/strobe.sp: its table (every column of strobe.txt) and its log."""
     stimulus, stop, settled = RUNS[name]
     params = {**code_params(code), "t_stop": repr(stop), "t_settled": repr(settled)}
-    output = spice.run_bench(folder, name, "strobe.sp", corner, "strobe.txt", LEVELS,
-                             stimulus(corner.vdd, corner.vddq), params)
+    output = spice.run_deck(corner, folder, name, "strobe", params, stimulus(corner.vdd, corner.vddq), LEVELS)
     return spice.read_table(folder / "strobe.txt", COLUMNS), output
 
 

@@ -170,7 +170,6 @@ def test_held_code_comes_from_the_rtl(monkeypatch, tmp_path):
     from munodt.corner import Corner
     node = calibration.replica_curve(105.0, 0.665)
     monkeypatch.setattr(odt.spice, "run", lambda *arguments, **keywords: "")
-    monkeypatch.setattr(odt.spice, "deck", lambda *arguments, **keywords: "")
     monkeypatch.setattr(odt, "replica_sweep", lambda folder: node)
     from munodt import offset
     # a quiet comparator with no offset: the static table, as the model's loop
@@ -192,7 +191,6 @@ def test_a_comparator_offset_moves_the_held_code(monkeypatch, tmp_path):
     node = calibration.replica_curve(105.0, 0.665)
     step = node[106] - node[104]
     monkeypatch.setattr(odt.spice, "run", lambda *arguments, **keywords: "")
-    monkeypatch.setattr(odt.spice, "deck", lambda *arguments, **keywords: "")
     monkeypatch.setattr(odt, "replica_sweep", lambda folder: node)
     monkeypatch.setattr(offset, "cal_cmp_block", lambda corner, folder: offset.Comparator(2 * step, 1e-6, 20e-12, 25e9))
     corner = Corner("ss_cold", "ss", 0.665, 0.0, 1.15, 1.1, 0.665, tmp_path, tmp_path, tmp_path)

@@ -325,15 +325,30 @@ def test_each_deck_is_a_plain_deck_with_its_own_analysis_and_no_corner(bench):
     assert sum(line.startswith((".tran", "ac ")) for line in lines) >= 1
     assert lines.count(".control") == 1 and lines.count(".endc") == 1
     # the corner comes from the header: no deck sets the supply, the temperature or a model
-    defined = slicer.spice.deck_parameters(deck)
+    defined = set(slicer.spice.deck_params(bench.removesuffix(".sp")))
     assert not defined & {"vdd", "vddq", "res_scale", "cap_scale"}
     assert not any(line.lower().startswith((".temp", ".lib", ".model", ".end ")) or line.lower() == ".end"
                    for line in lines)
-    # every node that a stimulus source feeds is taken on by the deck's own resistor
-    for node in {"slicer_timing.sp": ["clock_source", "inp_source", "inn_source"], "ctle_delay.sp": ["in_source"],
+    # every node that a stimulus source feeds is taken on by the deck's own resistor, or by the bench clock
+    # driver, whose first element is a resistor from its source pin
+    for node in {"slicer_timing.sp": ["inp_source", "inn_source"], "ctle_delay.sp": ["in_source"],
                  "dqs_amp.sp": ["dqs_t_source", "dqs_c_source"],
                  "dqs_amp_gated.sp": ["dqs_t_source", "dqs_c_source"]}.get(bench, []):
         assert any(line.startswith("r") and line.split()[1] == node for line in lines), node
+    if bench == "slicer_timing.sp":
+        assert "xclock clock_source clk vdd clock_driver" in lines
+
+
+def test_the_bench_clock_driver_is_one_file_that_the_slicer_and_offset_benches_share():
+    driver = (BENCHES / "clock_driver.spice").read_text().splitlines()
+    body = [line for line in driver if line and not line.startswith("*")]
+    assert body[0] == ".subckt clock_driver source clk vdd" and body[-1] == ".ends clock_driver"
+    assert body[1].startswith("rclock source clock_in 500 ")
+    for deck in ("slicer_timing", "offset_ctle", "offset_cal_cmp"):
+        text = (BENCHES / f"{deck}.sp").read_text()
+        assert ".include clock_driver.spice" in text.splitlines(), deck
+        assert " clock_driver\n" in text and "Nclock" not in text, deck
+    assert not hasattr(slicer, "CLOCK_DRIVER") and not hasattr(slicer, "OPTIONS")
 
 
 def test_every_parameter_that_a_run_sets_has_a_default_in_its_deck(tmp_path, monkeypatch):
@@ -357,9 +372,9 @@ def test_a_misspelt_parameter_fails_before_the_run(tmp_path, monkeypatch):
     monkeypatch.setattr(slicer.spice, "run", lambda *args, **kwargs: pytest.fail("ran"))
     corner = Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 0.7, CASES / "header_tt.spice", tmp_path / "cells.spice", tmp_path)
     with pytest.raises(BenchError, match="no .param t_stpo"):
-        slicer.spice.run_bench(tmp_path, "x", "slicer_timing.sp", corner, "slicer_timing.dat", params={"t_stpo": 1})
+        slicer.spice.run_deck(corner, tmp_path, "x", "slicer_timing", params={"t_stpo": 1})
     with pytest.raises(BenchError, match="missing"):
-        slicer.spice.run_bench(tmp_path, "x", "no_such_deck.sp", corner, "x.dat")
+        slicer.spice.run_deck(corner, tmp_path, "x", "no_such_deck")
 
 
 def test_a_stale_output_is_removed_before_the_run(tmp_path, monkeypatch):

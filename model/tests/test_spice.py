@@ -93,41 +93,108 @@ def test_a_deck_that_disagrees_with_its_bench_fails(tmp_path, monkeypatch, expec
         spice.need_deck_params("bench", expected)
 
 
-def test_the_top_file_includes_the_deck_then_gives_its_parameters(tmp_path, monkeypatch):
+def bench_folder(tmp_path, monkeypatch):
+    """benches/ in tmp_path/benches holding bench.sp (DECK, writing out.dat and including part.spice), and a run
+    folder tmp_path/run."""
     from munodt.corner import Corner
-    monkeypatch.setattr(spice, "BENCHES", tmp_path)
-    (tmp_path / "bench.sp").write_text(DECK)
-    corner = Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 0.7, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    lines = spice.bench_top("a run", corner, "bench", {"stop": "200p"}, levels=["spice/slicer.spice"]).splitlines()
-    assert lines[0] == "* a run" and lines[-1] == ".end"
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    monkeypatch.setattr(spice, "BENCHES", benches)
+    (benches / "part.spice").write_text(".param part_ohm=50\n")
+    (benches / "bench.sp").write_text(DECK + ".include part.spice\n.control\nrun\nwrdata out.dat v(a)\n.endc\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 0.7, tmp_path / "header.spice", tmp_path / "cells.spice", folder)
+
+
+def test_a_run_writes_its_top_file_and_stimulus_in_order(tmp_path, monkeypatch):
+    corner = bench_folder(tmp_path, monkeypatch)
+    ran = {}
+
+    def capture(folder, name, text, minutes=30):
+        ran[name] = text
+        return ""
+
+    monkeypatch.setattr(spice, "run", capture)
+    spice.run_deck(corner, corner.folder, "one", "bench", {"stop": "200p", "input_0": "0.1"},
+                   ["vin a 0 1", ".param input_0=0"], levels=["spice/slicer.spice"])
+    lines = ran["one"].splitlines()
+    assert lines[0] == "* one: benches/bench.sp at tt" and lines[-1] == ".end"
     assert lines[1].endswith('header.spice"') and lines[2].endswith('cells.spice"') and "slicer.spice" in lines[3]
-    assert lines[4].endswith('bench.sp"') and lines[5] == ".param stop=200p"
-    with pytest.raises(BenchError):
-        spice.bench_top("a run", corner, "absent", {})
+    assert lines[4].endswith('benches/bench.sp"')
+    assert lines[5] == f'.include "{corner.folder / "one_stimulus.spice"}"'
+    assert lines[6] == ".param stop=200p input_0=0.1" and len(lines) == 8
+    assert (corner.folder / "one_stimulus.spice").read_text() == "vin a 0 1\n.param input_0=0\n"
+    # a run with no stimulus includes none, and leaves no other run's file under its name
+    (corner.folder / "two_stimulus.spice").write_text("vin a 0 2\n")
+    spice.run_deck(corner, corner.folder, "two", "bench")
+    assert "stimulus" not in ran["two"] and not (corner.folder / "two_stimulus.spice").exists()
+    assert ".param" not in ran["two"]
 
 
-def test_the_block_decks_agree_with_their_benches():
-    """Each deck that the termination, demux, model and offset benches run is there and reads as their constants."""
+def test_a_run_removes_the_decks_outputs_and_checks_its_constants_first(tmp_path, monkeypatch):
+    corner = bench_folder(tmp_path, monkeypatch)
+    monkeypatch.setattr(spice, "run", lambda *arguments, **keywords: "")
+    (corner.folder / "out.dat").write_text("0 0\n")
+    spice.run_deck(corner, corner.folder, "one", "bench", constants={"stop": 100e-12, "part_ohm": 50.0})
+    assert not (corner.folder / "out.dat").exists()
+    with pytest.raises(BenchError, match="part_ohm"):
+        spice.run_deck(corner, corner.folder, "one", "bench", constants={"part_ohm": 51.0})
+
+
+@pytest.mark.parametrize("params, match", [({"stpo": "1"}, "no .param stpo"),
+                                           ({"top": "1"}, "no .param top"),       # a .csparam is no .param
+                                           ({"input_1": "1"}, "no .param input_1")])
+def test_a_run_refuses_a_parameter_that_neither_deck_nor_stimulus_defines(tmp_path, monkeypatch, params, match):
+    corner = bench_folder(tmp_path, monkeypatch)
+    monkeypatch.setattr(spice, "run", lambda *arguments, **keywords: pytest.fail("ran"))
+    with pytest.raises(BenchError, match=match):
+        spice.run_deck(corner, corner.folder, "one", "bench", params, ".param input_0=0\n")
+
+
+def test_a_run_is_refused_a_missing_deck_a_name_that_shadows_an_include_or_a_deck_that_includes_a_run_file(
+        tmp_path, monkeypatch):
+    corner = bench_folder(tmp_path, monkeypatch)
+    monkeypatch.setattr(spice, "run", lambda *arguments, **keywords: pytest.fail("ran"))
+    with pytest.raises(BenchError, match="missing"):
+        spice.run_deck(corner, corner.folder, "one", "absent")
+    (spice.BENCHES / "outer.sp").write_text(".include bench.sp\n")
+    with pytest.raises(BenchError, match="can't be named bench"):
+        spice.run_deck(corner, corner.folder, "bench", "outer")
+    (spice.BENCHES / "old.sp").write_text(".include old_stimulus.spice\n")
+    with pytest.raises(BenchError, match="not in benches"):
+        spice.run_deck(corner, corner.folder, "one", "old")
+
+
+def test_deck_params_follow_the_decks_includes(tmp_path, monkeypatch):
+    bench_folder(tmp_path, monkeypatch)
+    (spice.BENCHES / "outer.sp").write_text(".include bench.sp\n.param outer=2\n")
+    assert spice.deck_params("outer") == {"stop": "100p", "pad_ohm": "25", "out_load": "1f", "top": "{vdd - 0.005}",
+                                          "part_ohm": "50", "outer": "2"}
+    assert spice.included_names("outer") == {"bench.sp", "part.spice"}
+
+
+def test_every_deck_reads_whole_from_benches_and_the_block_decks_agree_with_their_benches():
+    """Each deck under benches/ includes only files of benches/ (a run's stimulus comes from its top file), and
+    each deck that the termination, demux, model and offset benches run reads as their constants."""
     from munodt import demux, model, odt, offset
-    spice.need_deck_params("odt_replica", {"rcal_ohm": odt.RCAL_OHM, "driver_ohm": odt.SOURCE_OHM,
-                                           "code_time": odt.STEP_PS * 1e-12, "codes": odt.CODES})
-    spice.need_deck_params("odt_pins", {"driver_ohm": odt.SOURCE_OHM, "sweep_start": odt.SWEEP_START,
-                                        "sweep_step": odt.SWEEP_STEP, "sweep_margin": odt.SWEEP_TOP_MARGIN})
+    decks = sorted(path.stem for path in spice.BENCHES.glob("*.sp"))
+    for deck in decks:
+        spice.deck_text(deck)
+    spice.need_deck_params("odt_replica", odt.REPLICA_DECK)
+    spice.need_deck_params("odt_pins", odt.PINS_DECK)
     spice.need_deck_params("demux", demux.DECK, rtol=demux.DECK_TOLERANCE)
     spice.need_deck_params("model_front_dc", {"sweep_points": 201})
     spice.need_deck_params("model_front_tran", {"stop": model.TRAIN_AT + model.TRAIN_BITS * model.UNIT + 0.3e-9},
                            rtol=1e-9)
     for deck in ("model_kickback_clocked", "model_kickback_rest"):
         spice.need_deck_params(deck, {"stop": model.KICK_START + len(model.KICK_LEVELS) * model.KICK_SEGMENT}, rtol=1e-9)
-    for kind in ("ctle", "cal_cmp"):
-        spice.need_deck_params(f"offset_{kind}", {"stop": offset.STOP[kind], "clock_at": offset.CLOCK_AT}, rtol=1e-9)
-    spice.need_deck_params("offset_ctle", {"vref": offset.VREF, "pad_ohm": offset.PAD_OHM, "out_load": offset.OUT_LOAD})
-    spice.need_deck_params("offset_cal_cmp", {"replica_node_ohm": offset.REPLICA_NODE_OHM,
-                                              "enable_ohm": offset.ENABLE_OHM, "out_load": offset.OUT_LOAD})
-    spice.need_deck_params("offset_ctle_gain", {"vref": offset.VREF, "pad_ohm": offset.PAD_OHM, "dc_step": offset.DC_STEP})
-    spice.need_deck_params("offset_cal_cmp_noise", {"replica_node_ohm": offset.REPLICA_NODE_OHM,
-                                                    "hold_henry": offset.HOLD_HENRY, "noise_bottom": offset.NOISE_LOW,
-                                                    "noise_points": offset.NOISE_POINTS})
-    for deck in ("model_front_noise", "offset_ctle_start", "offset_ctle_step", "offset_cal_cmp_start",
-                 "offset_cal_cmp_step", "offset_cal_cmp_timing", "demux_divider"):
-        assert (spice.BENCHES / f"{deck}.sp").is_file()
+    for kind, fixture in (("ctle", offset.CTLE_FIXTURE), ("cal_cmp", offset.CAL_FIXTURE)):
+        for deck in (f"offset_{kind}_start", f"offset_{kind}_step"):
+            spice.need_deck_params(deck, {"stop": offset.STOP[kind], "clock_at": offset.CLOCK_AT, **fixture})
+    spice.need_deck_params("offset_cal_cmp_timing", {"stop": offset.STOP["cal_cmp"], "clock_at": offset.CLOCK_AT,
+                                                     **offset.CAL_FIXTURE})
+    spice.need_deck_params("offset_ctle_gain", offset.GAIN_DECK)
+    spice.need_deck_params("offset_cal_cmp_noise", offset.NOISE_DECK)
+    for deck in ("model_front_noise", "demux_divider"):
+        assert deck in decks

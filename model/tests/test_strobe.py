@@ -310,7 +310,7 @@ def test_deck_writes_the_columns_that_the_bench_reads_and_measures_the_strobe_su
         "wrdata strobe.txt " + " ".join(f"v(xstrobe.{name})" if name.startswith("clock_") else f"v({name})"
                                         for name in strobe.COLUMNS)]
     assert "meas tran strobe_current avg i(vstrobe_supply) from=t_settled to=t_stop" in lines
-    assert {"t_stop", "t_settled"} <= strobe.spice.deck_parameters(DECK)
+    assert {"t_stop", "t_settled"} <= set(strobe.spice.parameters(DECK, csparams=False))
     assert set(strobe.GATED_COLUMNS) <= set(strobe.COLUMNS)
 
 
