@@ -115,24 +115,6 @@ def table(path, columns):
         raise BenchError(f"{path} is unreadable: {error}") from None
 
 
-def deck(title, analysis, output, vectors, source):
-    return f"""* {title}
-.include "{LINE}"
-vsource src 0 {source}
-rsource src in {TERMINATION:g}
-xline in out stripline
-rload out 0 {TERMINATION:g}
-.options method=gear
-{analysis}
-.control
-set num_threads=1
-run
-wrdata {output} {vectors}
-.endc
-.end
-"""
-
-
 def loss_plot(path, frequency, s21, at, loss):
     import matplotlib
     matplotlib.use("Agg")
@@ -162,8 +144,8 @@ def measure():
     points = int(round(TOP * SPAN)) + 1
 
     # S21 from DC on the FFT grid
-    spice.run(folder, "channel_ac", deck("stripline S21", f".ac lin {points} 0 {TOP:g}", "s21.txt",
-                                         "real(v(out)) imag(v(out))", "dc 0 ac 1"))
+    spice.run_deck(None, folder, "channel_ac", "channel_s21",
+                   constants={"points": points, "top": TOP, "termination": TERMINATION})
     ac = table(folder / "s21.txt", ["real", "imaginary"])
     frequency = ac["time"]
     s21 = 2 * (ac["real"] + 1j * ac["imaginary"])
@@ -177,9 +159,9 @@ def measure():
 
     # the same pulse in time, from the 50 ohm source
     width = UNIT_INTERVAL - EDGE
-    source = f"pulse(0 1 {START - EDGE / 2:.6g} {EDGE:.6g} {EDGE:.6g} {width:.6g} 1)"
-    spice.run(folder, "channel_pulse", deck("stripline pulse", f".tran {STEP:g} {SPAN:g} 0 {MAX_STEP:g}", "pulse.txt",
-                                            "v(out)", source))
+    spice.run_deck(None, folder, "channel_pulse", "channel_pulse", rtol=1e-4,
+                   constants={"t_start": START - EDGE / 2, "edge": EDGE, "width": width, "step": STEP, "span": SPAN,
+                              "max_step": MAX_STEP, "termination": TERMINATION})
     transient = table(folder / "pulse.txt", ["out"])
     simulated_time, simulated = vector("time", transient["time"]), vector("v(out)", transient["out"])
     if simulated_time[-1] < SPAN * (1 - 1e-9) or np.any(np.diff(simulated_time) < 0):

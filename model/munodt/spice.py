@@ -212,10 +212,14 @@ def need_deck_params(deck, expected, rtol=1e-12):
 
 
 def top_file(corner, name, deck, levels=(), stimulus=None, params=None):
-    """The text of a run's top file NAME.sp: the corner's header and cells, the levels above them, the deck, the
-    run's stimulus file (if it has one) and the run's .param line, which wins over the deck's defaults since it
-    comes later."""
-    lines = [f"* {name}: benches/{deck}.sp at {corner.name}", include(corner.header), include(corner.netlist)]
+    """The text of a run's top file NAME.sp: the corner's header and cells (none if corner is None), the levels
+    above them, the deck, the run's stimulus file (if it has one) and the run's .param line, which wins over the
+    deck's defaults since it comes later."""
+    if corner is None:
+        # a bench of the project's own fixed models (the channel) follows no corner and has no cells
+        lines = [f"* {name}: benches/{deck}.sp, no corner"]
+    else:
+        lines = [f"* {name}: benches/{deck}.sp at {corner.name}", include(corner.header), include(corner.netlist)]
     lines += [include(ROOT / level) for level in levels]
     lines.append(include(deck_path(deck)))
     if stimulus is not None:
