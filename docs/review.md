@@ -24,7 +24,7 @@ today.
 | V3 | At ff devices, 0 C, 0.735 V, R x1.15, C x1.10 the aperture search stopped with "timestep too small" at 356.917 ps: a source corner fell on a time point of the 0.1 ps step, and ngspice stepped onto a breakpoint 1e-23 s ahead. With that mended, the StrongARM's kickback re-crossed the pins and failed the search's single-crossing check | high | `minbreak=1e-17` in the slicer decks; only the search's lag run must cross zero once | row `crossed_aperture` in the crossed configuration at that corner; pytest of the deck option and the pin crossings | met, 3.74 ps; the aperture at tt and ff_cold is unchanged to 0.001 ps |
 | V4 | Most of the strobe delay did not follow the code: the DQS amplifier's output stage was sized and benched for 3 fF but drives a code cell's 127 + 127 fins, so the eye centre came 6.3 to 7.4 ps after the sampling instant at ff and 4.4 to 5.0 ps before it at ss | high | Bench the amplifier with a code cell at the held code on each output, size its output stage for it, and centre with a load on the code cell's output, whose delay the code holds | the `slicer` bench's DQS receiver part on its code-cell load; the `strobe` bench's pad-to-clock delay and its read gate opening from rest; the lane's `strobe_delay_ps`, `data_delay_ps` and `sample_offset_signed_ps` at every corner; rows `sample_offset` and `sample_offset_wire2x` | in the CI run of `8317474` the signed offset is +0.9, -6.1, -5.4, +5.1 and +4.2 ps at tt, ss_cold, ss_hot, ff_cold and ff_hot (was +2.7, -5.0, -4.5, +7.4, +6.3), and with doubled wire loads -0.45 to +0.02 ps from those; the strobe path's pad-to-clock delay is 18.2 to 30.9 ps and the data path's -20.6 to -13.8 ps; the read gate's clocks settle within 1 ps in 3 DQS edges at tt (`strobe` bench, `signoff sim`); the 4 ps stretch stays out of reach after three recorded attempts (failure notes) |
 | V5 | The lane cost about 13 CPU-minutes a corner (2.5 CPU-s a simulated bit), so with `lane_wire2x` and 40 mismatch seeds at five corners CI would pass 30 minutes | medium | Halve the lane's work with the same answers | `make lane-cost`: both settings side by side at tt and ff_cold, the ratio of their CPU times (at most 0.5), clock and data crossings within 0.5 ps, every bit decision the same, eye width within 1 % and height within 3 % | not met: 0.903 at tt (784.6 against 869.0 CPU-s) and 1.024 at ff_cold, with every decision the same, crossings within 0.18 ps, width within 0.1 % and height within 0.9 %; three attempts in the failure notes, open as `lane_cost` |
-| V6 | The block benches built their decks as Python strings (the slicer bench held 457 lines, most of them deck text), so a designer could neither read nor run a block bench as a deck | medium | Each deck is a plain ngspice file under `benches/` with its `.param` defaults and a header that says how to run it by hand; the Python writes only the stimulus and the values that a run varies, and reads the results | every block bench (`slicer`, `strobe`, `odt`, `demux`, `offset`, `model`) at tt before and after, with `signoff sim`, schematic | done: every printed figure of the six benches the same to its last digit before and after (CPU times aside), and the lane at tt the same in all 26 figures that are not CPU times; waveform files the same or apart by rounding (at most 8.75 uV, in the demux); a run that sets a parameter its deck lacks fails before ngspice starts |
+| V6 | The block benches built their decks as Python strings (the slicer bench held 457 lines, most of them deck text), so a designer could neither read nor run a block bench as a deck | medium | Each deck is a plain ngspice file under `benches/` with its `.param` defaults and a header that says how to run it by hand; one runner (`spice.run_deck`) writes each run's top file and stimulus file beside the run, so that any run can be repeated with `ngspice -b`, checks the bench's constants against the deck's defaults, refuses a parameter that the deck lacks, and removes the deck's output files first | every block bench at tt before and after, with `signoff sim` (schematic): `slicer`, `strobe`, `odt`, `demux`, `offset`, `model`, and `channel` (its own fixed models) | done: every printed figure of the seven benches the same to its last digit before and after (CPU times aside), and the lane at tt the same in all 26 figures that are not CPU times; data files the same or apart by rounding (at most 8.75 uV, in the demux); two top files rerun by hand from another folder gave the bench's measures. The lane keeps its circuit in `benches/lane.sp` and writes its analysis, saves and energy lines, which its settings and the netlist's branches choose |
 | V7 | The lane read its eye height inside the slicers' own kickback: about 30 mV of the 126.5 mV at tt, so a model of channel, ODT and CTLE alone read 155 mV, over 20 % off | high | The kickback is measured on a block bench (the CTLE driving both slicers, clocked through the strobe path at the held code) and added to the model as a template per slicer, decision and level at each clock edge | the lane prints `kickback_dip_mv` beside the eye height, and `eye_height_model_error_pct` at every corner (row `model_agreement`) | met at every corner in the CI run of `86b7ddc`: model within 1.0 to 6.7 % of the transistors; the dip reads 20.4 to 30.5 mV on transistors and 19.6 to 31.0 mV in the model |
 | V8 | After hold the replica is off, so a swing from cold to hot moves the ODT unseen: a code held at ss_cold reads about 54.8 ohm at ss_hot | medium | A recalibration interval register: the sequencer wakes the replica and comparator, tracks from the held count and loads the new word inside the idle window with the gated load | cocotb `test_recal_interval_follows_temperature`: the ss_cold curve moves to the ss_hot one after hold | passes: the recalibration starts 1024 clocks after DONE from the held count and holds 115 within 1 fin; the interval needed is in the README |
 | V9 | `make lane` on a fresh clone ended in `Error 1` before the eye plot was copied, because a row printed nothing | medium | The target reports unmet rows and fails only when the lane did not run to its figures | `make lane` on a fresh clone with an empty HOME: exit code and the plot's time stamp | on a fresh clone of `86b7ddc` with an empty HOME it exited 0, printed its table with every row met, and wrote `docs/plots/eye_tt.png` as its last step |
