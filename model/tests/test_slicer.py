@@ -254,7 +254,9 @@ class Stop(Exception):
     pass
 
 
-def test_the_aperture_deck_drops_breakpoints_closer_than_minbreak(tmp_path, monkeypatch):
+@pytest.fixture
+def stopped_runs(tmp_path, monkeypatch):
+    """(decks, corner): each run's top file is kept in decks, and the run stops before ngspice."""
     decks = []
 
     def capture(folder, name, text, minutes=30):
@@ -263,6 +265,11 @@ def test_the_aperture_deck_drops_breakpoints_closer_than_minbreak(tmp_path, monk
 
     monkeypatch.setattr(slicer.spice, "run", capture)
     corner = Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 0.7, CASES / "header_tt.spice", tmp_path / "cells.spice", tmp_path)
+    return decks, corner
+
+
+def test_the_aperture_deck_drops_breakpoints_closer_than_minbreak(tmp_path, stopped_runs):
+    decks, corner = stopped_runs
     with pytest.raises(Stop):
         slicer.aperture_run(corner, tmp_path, "aperture_rise_2", 357.417e-12, -0.01, 0.01, 100e-12,
                             100e-12 + slicer.STROBE_PERIOD)
@@ -280,15 +287,8 @@ def test_the_aperture_deck_drops_breakpoints_closer_than_minbreak(tmp_path, monk
     assert ".param t_stop=4.33333e-10" in decks[0]
 
 
-def test_a_wire_load_reaches_the_slicer_and_none_keeps_the_cell_default(tmp_path, monkeypatch):
-    decks = []
-
-    def capture(folder, name, text, minutes=30):
-        decks.append(text)
-        raise Stop
-
-    monkeypatch.setattr(slicer.spice, "run", capture)
-    corner = Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 0.7, CASES / "header_tt.spice", tmp_path / "cells.spice", tmp_path)
+def test_a_wire_load_reaches_the_slicer_and_none_keeps_the_cell_default(tmp_path, stopped_runs):
+    decks, corner = stopped_runs
     for wl in (None, 0.30e-15):
         with pytest.raises(Stop):
             slicer.aperture_run(corner, tmp_path, "aperture_rise_0", 180e-12, -0.01, 0.01, 100e-12, 266.67e-12, wl)
@@ -351,20 +351,15 @@ def test_the_bench_clock_driver_is_one_file_that_the_slicer_and_offset_benches_s
     assert not hasattr(slicer, "CLOCK_DRIVER") and not hasattr(slicer, "OPTIONS")
 
 
-def test_every_parameter_that_a_run_sets_has_a_default_in_its_deck(tmp_path, monkeypatch):
-    ran = []
-
-    def capture(folder, name, text, minutes=30):
-        ran.append(name)
-        raise Stop
-
-    monkeypatch.setattr(slicer.spice, "run", capture)
-    corner = Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 0.7, CASES / "header_tt.spice", tmp_path / "cells.spice", tmp_path)
+def test_every_parameter_that_a_run_sets_has_a_default_in_its_deck(tmp_path, stopped_runs):
+    decks, corner = stopped_runs
     for run in (lambda: slicer.clock_to_q_ps(corner, tmp_path), lambda: slicer.dqs_amp_figures(corner, tmp_path, 87),
                 lambda: slicer.dqs_amp_gated_mv(corner, tmp_path, 87), lambda: slicer.ctle_delay(corner, tmp_path),
                 lambda: slicer.ctle_ac(corner, tmp_path)):
         with pytest.raises(Stop):
             run()
+    # a top file's first line names its run: "* NAME: benches/DECK.sp at CORNER"
+    ran = [deck.splitlines()[0][2:].split(":")[0] for deck in decks]
     assert ran == ["clock_to_q", "dqs_amp", "dqs_amp_gated", "ctle_delay", "ctle_ac"]
 
 
