@@ -23,7 +23,7 @@ delay line, so the strobe delay stays put over corners.
 
 Figures come from the schematic netlists with 0.15 fF of wire load on every net, simulated in ngspice, or from the
 model where a row says so. Every figure below is from one run: `.ci/run` (`make test`) on a clean clone of commit
-`8317474` with an empty HOME, on 8 cores (2475 s). The held codes are the ones that the logic held in Icarus on
+`cecc499` with an empty HOME, on 8 cores (3151 s). The held codes are the ones that the logic held in Icarus on
 each corner's transistor replica sweep, with the calibration comparator's offset and noise from its own block. The
 datasheet has the pins, the operating conditions, the energy by block, the offset
 distribution, the wire-load report and the design note on what changed from 1992. What is not met or not built yet

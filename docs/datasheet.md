@@ -63,8 +63,8 @@ estimated wire loads, or from the model, and says which.
 
 ## Results
 
-Every figure in this section is from one run: `.ci/run` (`make test`) on a clean clone of commit `8317474` with an
-empty HOME, on 8 cores (2475 s), unless a line names another run. "Schematic" means the xschem netlists with
+Every figure in this section is from one run: `.ci/run` (`make test`) on a clean clone of commit `cecc499` with an
+empty HOME, on 8 cores (3151 s), unless a line names another run. "Schematic" means the xschem netlists with
 0.15 fF of wire load on every net, simulated in ngspice with the kit's BSIM-CMG models; "model" means the Python
 model whose parameters come from block simulations at the same corner. The held codes are the ones that the logic
 (RTL in Icarus) held on each corner's transistor replica sweep, with the calibration comparator's offset and noise
@@ -219,8 +219,7 @@ two clocks behind its comparison (failure notes, Logic through the flow).
 ![Routed munodt_logic, metals M2 to M5](plots/layout.png)
 
 The plot shows the routed block's M2 (blue), M3 (red), M4 (green) and M5 (orange), drawn by `flow/plot_layout.py`
-with the kit's klayout module, from the flow of `signoff sim signoff/munodt.toml flow` on the commit that added it
-(the CI run's flow gave the same figures).
+with the kit's klayout module, from the routed layout of the `flow` bench in the CI run above.
 
 ## Design note: what changed from 1992, and why
 
@@ -269,7 +268,7 @@ delay (V4). The figure: in the `strobe` bench the code cell's delay stays within
 
 What is not met or not built stands in `signoff/pending`, which CI prints, each with its reason. At this datasheet's
 run:
-- the lane's CPU time is not halved (design review V5): `make lane-cost` measured 0.903 at tt and 1.024 at ff_cold against 0.5, with the same answers, and CI takes 2475 s on 8 cores against the 25 minutes aimed at;
+- the lane's CPU time is not halved (design review V5): `make lane-cost` measured 0.903 at tt and 1.024 at ff_cold against 0.5, with the same answers, and CI takes 3151 s on 8 cores against the 25 minutes aimed at: the locked configuration's benches 1732 s (two rounds of the ten lane runs, with the flow beside them), the four planted slips 1216 s (the flow's, a whole flow on the slipped constraints, takes 1153 s of it);
 - the DQS receiver's share of the strobe delay is 12.3 ps at tt against the plan's 10 ps, the cost of the keepers
   that hold the crossed-corner duty row;
 - the sampling offset's 4 ps stretch row is met only at tt (it gates nothing).

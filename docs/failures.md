@@ -285,3 +285,20 @@ corner's section has no path.
 violations after its first pass, 65 after the second and none after the fourth. Spreading the cells (core
 utilisation 30 %, placement density 0.45) or packing them (55 %, 0.65) routed clean too, at the same or higher CPU
 time (28 and 40 CPU-minutes), so the first floorplan (40 %, 0.55) stays, and the flow runs a thread a core.
+
+## Plain-deck benches (design review V6)
+
+**A hand-off parameter replaced its own default.** The first run of the termination bench on its plain deck failed
+on `.param sweep_start={sweep_start} is not a plain number`: the reader of a deck's defaults let the `.csparam` that
+hands a parameter to the control section replace the `.param` that sets it. A `.param` now wins over a `.csparam` of
+the same name (unit test), and the next run gave the same figures as before.
+
+**A deck's parameter line read past its end.** The pattern for `.param` lines took the next line too; it was caught
+by reading, before a run, and now stops at the line's end.
+
+**What ngspice does with a deck's values.** Found while moving the decks, each checked on this machine: a value in
+braces is rounded to 15 significant digits (`{0.49-0.05/2}` is 0.465), and `$&vector` in a control section to 6, so
+values that need more are passed through `.csparam` and measures read vectors by name; a later `.param` wins, which
+lets a run's values follow the deck's defaults; ngspice looks for a relative `.include` in the folder it runs in
+first, so a run's top file must not be named like a deck that another deck includes (the runner refuses it); and a
+misspelt `.param` is taken without a word, so the runner refuses a parameter that the deck does not define.
