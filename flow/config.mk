@@ -14,7 +14,7 @@ export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES    = $(BC_NLDM_LIB_FILES)
 
-# a small block: some 1,000 cells on about 40 x 40 um
+# a small block: some 3,000 cells (492 registers) on a 37 um square, 44 % of its core in cells
 export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
