@@ -302,3 +302,16 @@ values that need more are passed through `.csparam` and measures read vectors by
 lets a run's values follow the deck's defaults; ngspice looks for a relative `.include` in the folder it runs in
 first, so a run's top file must not be named like a deck that another deck includes (the runner refuses it); and a
 misspelt `.param` is taken without a word, so the runner refuses a parameter that the deck does not define.
+
+## CI time (not met)
+
+**CI takes over twice the 25 minutes aimed at.** The clean-clone runs of cecc499 and 998b17f took 3151 s and 3347 s
+on 8 cores. Their locked configuration's benches need about 11,700 CPU-seconds: ten lane runs (lane and
+lane_wire2x at five corners) of about 800 each, the flow's 1,680, the offset and model benches about 150 each at
+five corners, and the rest. Even packed perfectly on 8 cores that is some 1,460 s before the crossed corners and
+the faults, and ten 800 s runs on 8 cores take two rounds, 1,732 to 1,959 s as run. The faults run side by side and
+are bound by the layout fault's whole flow (1,119 to 1,216 s). Attempts: the lane at half its cost (three, under
+Lane cost: none halved it); the flow's floorplan spread and packed (Logic through the flow: the router was no
+faster); the flow on a thread a core beside the lane's second round, which kept the flow out of the stage's time
+(1,732 s with it against 1,774 s without it in the run of 9e4df78). What is left is the lane's CPU time, so the
+item waits on lane_cost.
