@@ -95,7 +95,7 @@ def front_edges():
 
 
 def code_parameters(code):
-    return ".param " + " ".join(f"e{bit}={level}" for bit, level in enumerate(odt.bits(code)))
+    return ".param " + " ".join(f"{key}={level}" for key, level in odt.code_params(code).items())
 
 
 # ---------------------------------------------------------------- exponential settling
@@ -321,8 +321,7 @@ FRONT_LEVELS = ["spice/slicer.spice"]
 
 def front_run(corner, folder, code, kind, params=None, stimulus=None, constants=None, rtol=1e-12):
     """One run of the front end bench, benches/model_front_KIND.sp at the held code, named as its deck."""
-    values = {f"e{bit}": level for bit, level in enumerate(odt.bits(code))}
-    values.update(params or {})
+    values = {**odt.code_params(code), **(params or {})}
     return spice.run_deck(corner, folder, f"model_front_{kind}", f"model_front_{kind}", values, stimulus,
                           FRONT_LEVELS, constants, rtol)
 
@@ -462,7 +461,7 @@ def kickback_bench(corner, folder, code, front, aperture):
     _, inputs = kickback_levels(front)
     stop = KICK_START + len(inputs) * KICK_SEGMENT
     strobe = strobe_stimulus(int(np.ceil(stop / UNIT)) + 2, corner.vddq) + "\n"
-    code_values = {f"e{bit}": level for bit, level in enumerate(odt.bits(code))}
+    code_values = odt.code_params(code)
     tables = {}
     for clocked, deck, data in ((True, "model_kickback_clocked", "model_kickback"),
                                 (False, "model_kickback_rest", "model_kickback_rest")):

@@ -31,6 +31,11 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(7)]
 
 
+def code_params(code):
+    """The code's bits as the decks' parameters e0..e6, bit 0 first."""
+    return {f"e{bit}": level for bit, level in enumerate(bits(code))}
+
+
 def pins(prefix):
     return " ".join([f"{prefix}_en"] + [f"{prefix}_c{bit}" for bit in range(7)])
 
@@ -129,8 +134,7 @@ def held_code(corner, folder):
 def run_pins(corner, folder, code, name="odt_pins"):
     """The pin arrays of benches/odt_pins.sp at code E: {pin: (pad volts, current into the pad)} with the pad at
     VDD/2, and the DQ pad sweep written to odt_pad_sweep.txt."""
-    params = {f"e{bit}": level for bit, level in enumerate(bits(code))}
-    output = spice.run_deck(corner, folder, name, "odt_pins", params, constants=PINS_DECK)
+    output = spice.run_deck(corner, folder, name, "odt_pins", code_params(code), constants=PINS_DECK)
     return parse_pins(output, corner.vdd)
 
 

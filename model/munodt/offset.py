@@ -42,8 +42,8 @@ from .corner import ROOT, BenchError, Corner
 
 SIGMA_ONE_FIN = 0.015          # V, threshold sigma of one fin; sigma = SIGMA_ONE_FIN / sqrt(nfin)
 SEEDS = tuple(range(1, 41))
-VREF = slicer.VREF
-PAD_OHM = slicer.PAD_OHM
+VREF = 0.50                    # the bench VREF, as the slicer bench's CTLE decks hold it
+PAD_OHM = 25.0                 # 50 ohm ODT in parallel with the 50 ohm channel, the source of IN and REF
 REPLICA_NODE_OHM = 100.0       # RCAL 200 ohm in parallel with the replica at balance
 ENABLE_OHM = 1000.0            # the logic's enable driver, one for each instance, as the lane drives its enables
 OUT_LOAD = 1e-15               # a flip-flop input of the logic on OUT, or the demux on Q and QB

@@ -14,8 +14,6 @@ from .corner import ROOT, BenchError, Corner
 
 UNIT = 1 / 12e9
 STROBE_PERIOD = 2 * UNIT
-VREF = 0.50                    # the bench VREF and the pad's source resistance, as the decks hold them too
-PAD_OHM = 25.0                 # 50 ohm ODT in parallel with the 50 ohm channel
 PAD_EDGE = 25e-12              # 0 to 100 % ramp of a data or strobe edge at the pad
 SLICER_COMMON_MODE = 0.49      # the CTLE's output common mode
 APERTURE_STEP = 0.010          # differential step of the aperture search
@@ -334,10 +332,6 @@ def clock_to_q_ps(corner, folder):
     return worst * 1e12
 
 
-def code_params(code):
-    """The held code's bits as the DQS receiver decks' parameters e0..e6, bit 0 first."""
-    return {f"e{bit}": level for bit, level in enumerate(odt.bits(code))}
-
 
 DQS_CYCLES = 12
 DQS_TOGGLES = [200e-12 + index * UNIT for index in range(2 * DQS_CYCLES)]
@@ -352,7 +346,7 @@ def dqs_amp_figures(corner, folder, code):
     stimulus = [source("dqs_t", "dqs_t", edges(low, toggles, low, high)),
                 source("dqs_c", "dqs_c", edges(high, toggles, low, high))]
     # the current's average leaves out the first two periods, which settle, and the last two
-    params = {**code_params(code), "t_stop": f"{toggles[-1] + UNIT:.5e}", "t_from": f"{toggles[4]:.5e}",
+    params = {**odt.code_params(code), "t_stop": f"{toggles[-1] + UNIT:.5e}", "t_from": f"{toggles[4]:.5e}",
               "t_to": f"{toggles[-4]:.5e}"}
     table, output = run_table(corner, folder, "dqs_amp", "dqs_amp", PAD_COLUMNS, stimulus, params, levels=())
     time, level = table["time"], corner.vdd / 2
@@ -395,7 +389,7 @@ def dqs_amp_gated_mv(corner, folder, code):
     (benches/dqs_amp_gated.sp)."""
     t_points, c_points, idle = gated_pads(corner.vddq)
     stimulus = [source("dqs_t", "dqs_t", t_points), source("dqs_c", "dqs_c", c_points)]
-    params = {**code_params(code), "t_stop": f"{idle + 1e-9:.5e}"}
+    params = {**odt.code_params(code), "t_stop": f"{idle + 1e-9:.5e}"}
     table, _ = run_table(corner, folder, "dqs_amp_gated", "dqs_amp_gated", PAD_COLUMNS, stimulus, params,
                          levels=())
     late = table["time"] > idle + PAD_EDGE

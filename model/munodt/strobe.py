@@ -134,10 +134,6 @@ def drivers(high, low, vddq, cycles=CYCLES):
             for pin, (first, second) in (("t", (low, high)), ("c", (high, low)))]
 
 
-def code_params(code):
-    """The held code's bits as the deck's parameters e0..e6, bit 0 first."""
-    return {f"e{bit}": level for bit, level in enumerate(odt.bits(code))}
-
 
 def clock_stimulus(vdd, vddq):
     """The read gate open with the supplies, DQS toggling for CYCLES cycles from START."""
@@ -165,7 +161,7 @@ RUNS = {
 def run(corner, folder, name, code):
     """One run of benches/strobe.sp: its table (every column of strobe.txt) and its log."""
     stimulus, stop, settled = RUNS[name]
-    params = {**code_params(code), "t_stop": repr(stop), "t_settled": repr(settled)}
+    params = {**odt.code_params(code), "t_stop": repr(stop), "t_settled": repr(settled)}
     output = spice.run_deck(corner, folder, name, "strobe", params, stimulus(corner.vdd, corner.vddq), LEVELS)
     return spice.read_table(folder / "strobe.txt", COLUMNS), output
 

@@ -424,7 +424,7 @@ def test_pins_refuse_a_garbled_waveform():
 
 def test_dqs_amp_load_is_a_code_cell_at_the_held_code_on_each_output():
     # 87 = 1010111: C0 C1 C2 C4 C6 high
-    assert slicer.code_params(87) == {f"e{bit}": level for bit, level in enumerate([1, 1, 1, 0, 1, 0, 1])}
+    assert slicer.odt.code_params(87) == {f"e{bit}": level for bit, level in enumerate([1, 1, 1, 0, 1, 0, 1])}
     pins = " ".join(f"code_c{bit}" for bit in range(7))
     for bench in ("dqs_amp.sp", "dqs_amp_gated.sp"):
         deck = (BENCHES / bench).read_text()

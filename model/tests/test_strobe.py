@@ -258,7 +258,7 @@ def test_deck_holds_no_source_inside_the_strobe_and_drives_both_pads():
     for bit in range(7):
         assert f"vcode_c{bit} code_c{bit}_source 0 pwl(0 0 100p {{e{bit}*vdd}})" in DECK
     # code 87 = 1010111: C0 C1 C2 C4 C6 high
-    assert strobe.code_params(87) == {f"e{bit}": level for bit, level in enumerate([1, 1, 1, 0, 1, 0, 1])}
+    assert strobe.odt.code_params(87) == {f"e{bit}": level for bit, level in enumerate([1, 1, 1, 0, 1, 0, 1])}
 
 
 def test_clock_stimulus_pads_toggle_at_known_instants():
