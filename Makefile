@@ -27,7 +27,7 @@ $(PYTHON):
 	python3 -m venv build/venv
 	build/venv/bin/pip install --quiet numpy scipy matplotlib pytest cocotb
 
-# The typical-corner lane on transistors: its table, and its eye plot in docs/plots. A row that is not met
+# The typical-corner lane on transistors: its table, and its eye plot in doc/plots. A row that is not met
 # yet is reported by signoff sim and listed in signoff/pending; the target fails only if the lane did not run.
 LANE_RUN := build/signoff/lane_tt
 lane: netlists venv
@@ -36,7 +36,7 @@ lane: netlists venv
 	@grep -q '^prbs_errors = ' $(LANE_RUN)/spec/lane/tt/command.log 2>/dev/null && test -s $(LANE_RUN)/spec/lane/tt/eye.png \
 	  || { echo "the lane did not run to its figures: see $(LANE_RUN)/spec/lane/tt/command.log"; exit 1; }
 	@cat $(LANE_RUN)/spec/table.md
-	cp $(LANE_RUN)/spec/lane/tt/eye.png docs/plots/eye_tt.png
+	cp $(LANE_RUN)/spec/lane/tt/eye.png doc/plots/eye_tt.png
 
 # The lane's cost at its reference and chosen settings side by side at tt and ff_cold (design review V5),
 # with the comparison of their answers; results in build/lane_cost. Fails when a criterion is missed.
@@ -45,11 +45,11 @@ lane-cost: netlists venv
 	PYTHONPATH=model $(PYTHON) -m munodt.lane_cost --jobs $(LANE_COST_JOBS)
 
 # The logic through the kit's stock OpenROAD flow (slow and fast corners, 5 % derate), its slacks and route
-# violations, and the routed block drawn into docs/plots/layout.png by the kit's klayout module.
+# violations, and the routed block drawn into doc/plots/layout.png by the kit's klayout module.
 FLOW_RUN := build/flow
 flow:
 	flow/run $(FLOW_RUN)
-	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_RUN)/results/asap7/munodt_logic/base/6_final.gds docs/plots/layout.png
+	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_RUN)/results/asap7/munodt_logic/base/6_final.gds doc/plots/layout.png
 
 pytest: venv
 	PYTHONPATH=model $(PYTHON) -m pytest model/tests -q

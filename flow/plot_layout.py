@@ -1,7 +1,7 @@
-"""Draws the routed munodt_logic into docs/plots/layout.png (generator of that plot; run by `make flow`
+"""Draws the routed munodt_logic into doc/plots/layout.png (generator of that plot; run by `make flow`
 with the kit's klayout module after flow/run):
 
-    $PYTHON_EXE flow/plot_layout.py build/flow/results/asap7/munodt_logic/base/6_final.gds docs/plots/layout.png
+    $PYTHON_EXE flow/plot_layout.py build/flow/results/asap7/munodt_logic/base/6_final.gds doc/plots/layout.png
 """
 
 import os

@@ -67,9 +67,9 @@ agrees with the inverse FFT of its S21 within 0.29 % of the peak (`channel` benc
 
 The logic's bench (`logic`) ran 36 cocotb cases with no failure, and the reset test found no unknown output bit.
 
-![Eye at the slicer input, tt](docs/plots/eye_tt.png)
+![Eye at the slicer input, tt](doc/plots/eye_tt.png)
 
-![Bathtub at ss_cold, model](docs/plots/bathtub_ss.png)
+![Bathtub at ss_cold, model](doc/plots/bathtub_ss.png)
 
 The eye plot was written by the `lane` bench at tt, and the bathtub by the `model` bench at ss_cold (the worse slow
 corner for the opening), both in the CI run above.
@@ -147,7 +147,7 @@ replica's matching), which leaves about 4 %, or 40 C of drift. Set RECAL_INTERVA
 about 450 C/s. A recalibration starts from the held count, holds the new word inside the idle window with the same
 gated load, then realigns and checks, so the controller must send the training word and PRBS7 again.
 
-![Training trace, logic on the tt replica model](docs/plots/training_trace.png)
+![Training trace, logic on the tt replica model](doc/plots/training_trace.png)
 
 The training trace is from the `logic` bench's case `test_process` on the tt replica curve of the model (RTL in
 Icarus) in the CI run above; the bench plots it with `munodt.training_trace`.
@@ -163,7 +163,7 @@ detailed router's last count of violations; a missing report or a line it can't 
 (the `flow` bench): setup slack 195.4 ps (slow corner), hold slack 10.4 ps (fast corner), 0 route violations, on a
 block 36.6 um square. The flow's own `make lvs` fails as installed, so the layout is not compared with the netlist.
 
-![Routed munodt_logic, M2 to M5](docs/plots/layout.png)
+![Routed munodt_logic, M2 to M5](doc/plots/layout.png)
 
 ## Using it
 
@@ -173,9 +173,9 @@ specification's limits. Only a run whose last line is SIGNOFF PASS is signed off
 
 | Command | What it does |
 |---|---|
-| `make lane` | the lane on transistors at the typical corner: its figures, and the eye plot in `docs/plots/eye_tt.png` |
+| `make lane` | the lane on transistors at the typical corner: its figures, and the eye plot in `doc/plots/eye_tt.png` |
 | `make lane-cost` | the lane at its former and its present step settings side by side at tt and ff_cold: CPU ratio, crossings, decisions and eyes (design review V5); fails while the ratio is over 0.5 |
-| `make flow` | the logic through the kit's OpenROAD flow into `build/flow`: its slacks and route violations, and the layout plot `docs/plots/layout.png` |
+| `make flow` | the logic through the kit's OpenROAD flow into `build/flow`: its slacks and route violations, and the layout plot `doc/plots/layout.png` |
 | `make test` | netlists from the schematics, the unit tests, then `signoff run` on every configuration in `signoff/` (in name order: the crossed corners, then the locked ones) |
 
 `make test` also plants four slips in copies of the project (the sign-off's fault runs, patches in `tests/faults/`),
@@ -207,4 +207,4 @@ with numpy, scipy, matplotlib, pytest and cocotb, and the sign-off command. `.ci
 | `signoff/` | the sign-off configurations (locked corners, crossed corners), the locked limits and the pending list |
 | `tests/cases/` | test inputs written for this project |
 | `tests/faults/` | deliberate test bugs, as patches that the sign-off's fault runs apply to a copy |
-| `docs/` | datasheet, review table, failure notes, plots |
+| `doc/` | datasheet, design review table (reStructuredText), failure notes, plots |
