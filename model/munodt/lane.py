@@ -8,14 +8,8 @@ import numpy as np
 from . import energy, eye, model, odt, prbs, slicer, spice
 from .corner import ROOT, BenchError, Corner
 from .demux import sample_words
+from .pattern import EDGE, FIRST_WORD, LEAST_BITS, RESET, RX_PERIOD, UNIT, WORDS, stimulus, stop_time
 
-UNIT = 1 / 12e9
-EDGE = 20e-12
-RX_PERIOD = 8 * UNIT
-RESET = 1.0e-9
-FIRST_WORD = RESET + 2.5e-9       # 42 UI of preamble before the first word compared
-WORDS = 33                        # 264 bits compared
-LEAST_BITS = 254                  # two whole PRBS7 periods, so each slicer sees every pattern
 PADS = ["dq", "vref", "dqs_t", "dqs_c"]
 PROBES = ["xrx.outp", "xrx.outn", "xrx.clk_e", "xrx.clk_o", "rx_clk"] + [f"d{index}" for index in range(8)] + PADS
 BLOCKS = ["odt_array", "ctle", "slicer", "strobe", "demux"]
@@ -87,29 +81,6 @@ def refuse_behavioural(corner):
         raise BenchError(f"the receiver holds {len(found)} element(s) that are not transistors, R or C: {found[0]}")
 
 
-def stimulus(count, vddq, breakpoints=True):
-    """PWL sources for DQ (PRBS7) and the edge-aligned DQS pair, 0 to vddq with 20 ps edges. With breakpoints, as
-    independent sources, whose every corner ngspice steps onto and then restarts from a tenth of a step; without,
-    the same waveforms as B-sources of time, whose corners the step control meets like any other change."""
-    bits = prbs.prbs7(count)
-    strobe = np.arange(count) % 2 == 0
-
-    def pwl(levels):
-        points = [(0.0, levels[0])]
-        for index in range(1, count):
-            if levels[index] != levels[index - 1]:
-                middle = index * UNIT
-                points += [(middle - EDGE / 2, levels[index - 1]), (middle + EDGE / 2, levels[index])]
-        return " ".join(f"{time:.4e} {vddq * level:.4f}" for time, level in points)
-
-    waveforms = {"dq": pwl(bits), "dqs_t": pwl(strobe), "dqs_c": pwl(~strobe)}
-    if breakpoints:
-        lines = [f"v{name} {name}_drive 0 pwl({points})" for name, points in waveforms.items()]
-    else:
-        lines = [f"b{name} {name}_drive 0 v = pwl(time, {points.replace(' ', ', ')})" for name, points in waveforms.items()]
-    return bits, "\n".join(lines) + "\n"
-
-
 def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True):
     if "odt_array" in standins:
         code = 90    # development only: the stand-in array takes no code, and the code cells get a mid-range one
@@ -128,7 +99,7 @@ def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True):
         blocks = model.blocks(corner, corner.folder, code, aperture)
         block_seconds = model.cpu_seconds() - begin
 
-    stop = FIRST_WORD + (WORDS + 0.5) * RX_PERIOD
+    stop = stop_time()
     count = int(np.ceil(stop / UNIT)) + 2
     sent, sources = stimulus(count, corner.vddq, settings.breakpoints)
     (corner.folder / "stimulus.spice").write_text(sources)

@@ -22,7 +22,7 @@ import math
 import numpy as np
 from scipy.special import ndtr
 
-from . import eye, lane, odt, prbs, slicer, spice
+from . import eye, odt, pattern, prbs, slicer, spice
 from .corner import ROOT, BenchError, Corner
 from .spice import cpu_seconds
 
@@ -359,7 +359,7 @@ def front_transient(corner, folder, code):
     front_run(corner, folder, code, "tran", stimulus=f"vdq dq_drive 0 pwl({pwl(front_edges(), corner.vddq)})\n",
               constants={"stop": TRAIN_AT + TRAIN_BITS * UNIT + 0.3e-9}, rtol=1e-9)
     table = spice.read_table(folder / "model_front.txt", FRONT_COLUMNS)
-    slicer.check_range(table, corner.vdd, "model_front")
+    spice.check_range(table, corner.vdd, "model_front")
     return table
 
 
@@ -469,7 +469,7 @@ def kickback_bench(corner, folder, code, front, aperture):
         spice.run_deck(corner, folder, deck, deck, code_values if clocked else None, stimulus, LEVELS,
                        {"stop": stop}, rtol=1e-9)
         tables[clocked] = spice.read_table(folder / f"{data}.txt", ["outp", "outn", "clk_e", "clk_o", "qe", "qo"])
-        slicer.check_range(tables[clocked], corner.vdd, data)
+        spice.check_range(tables[clocked], corner.vdd, data)
     return kickback_templates(tables[True], tables[False], corner.vdd, aperture, len(inputs))
 
 
@@ -540,7 +540,7 @@ def waveform(front, kickback, time, bits, clocks, aperture):
 
 
 def compared(instants, stop, start=None):
-    start = lane.FIRST_WORD if start is None else start
+    start = pattern.FIRST_WORD if start is None else start
     instants = np.asarray(instants, float)
     return instants[(instants > start) & (instants < stop - 2 * UNIT)]
 
@@ -688,7 +688,7 @@ def blocks(corner, folder, code, aperture):
 
 
 def lane_stop():
-    return lane.FIRST_WORD + (lane.WORDS + 0.5) * lane.RX_PERIOD
+    return pattern.stop_time()
 
 
 def measure():
@@ -707,7 +707,7 @@ def measure():
     time = model_grid(stop)
     clocks = clock_edges(kickback.phases, stop)
     difference, quiet = waveform(front, kickback, time, sent, clocks, aperture)
-    delay = eye.data_delay(time, difference, sent, lane.FIRST_WORD - 1e-9, UNIT)
+    delay = eye.data_delay(time, difference, sent, pattern.FIRST_WORD - 1e-9, UNIT)
     instants = {name: compared(edges + aperture, stop) for name, edges in clocks.items()}
     eyes = eye.slicer_eyes(time, difference, sent, instants, delay, UNIT)
 

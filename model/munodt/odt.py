@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import logic, spice
+from . import comparator, logic, spice
 from .corner import BenchError, Corner
 
 RCAL_OHM = 200.0  # external precision part, the same at every corner
@@ -115,17 +115,16 @@ def noise_margin(node, vdd, offset, noise):
 def held_code(corner, folder):
     """Held word E at this corner: the replica sweep on transistors, then the RTL of the calibration loop on it in
     Icarus, with the comparator's systematic offset and input-referred noise from a block simulation of the
-    cal_cmp cell at the corner (nominal devices; offset.cal_cmp_block states the methods). Its mismatch is not
+    cal_cmp cell at the corner (nominal devices; comparator.cal_cmp_block states the methods). Its mismatch is not
     in the held code: the offset bench gives the ODT at its spread."""
-    from . import offset as comparator_bench
     node = run_replica(corner, folder)
-    comparator = comparator_bench.cal_cmp_block(corner, Path(folder) / "cal_cmp")
-    margin = noise_margin(node, corner.vdd, comparator.offset, comparator.noise)
+    block = comparator.cal_cmp_block(corner, Path(folder) / "cal_cmp")
+    margin = noise_margin(node, corner.vdd, block.offset, block.noise)
     # Beyond NOISE_MARGIN sigma from every visited level the static table is exact; nearer, each decision gets
     # its own noise, drawn from a fixed seed.
-    noise = None if margin >= NOISE_MARGIN else logic.decision_noise(comparator.noise)
-    held = logic.held_code(node, corner.vdd, Path(folder) / "logic", offset=comparator.offset, noise=noise)
-    return held.word, {"node": node, "time_ns": held.time_ns, "trace": held.trace, "comparator": comparator,
+    noise = None if margin >= NOISE_MARGIN else logic.decision_noise(block.noise)
+    held = logic.held_code(node, corner.vdd, Path(folder) / "logic", offset=block.offset, noise=noise)
+    return held.word, {"node": node, "time_ns": held.time_ns, "trace": held.trace, "comparator": block,
                        "noise_margin_sigma": margin}
 
 

@@ -10,6 +10,7 @@ import numpy as np
 
 from . import odt, spice
 from .eye import crossings
+from .spice import check_range
 from .corner import ROOT, BenchError, Corner
 
 UNIT = 1 / 12e9
@@ -33,15 +34,6 @@ def first_after(times, start, what):
     if not len(later):
         raise BenchError(f"{what}: no crossing after {start * 1e12:.1f} ps")
     return float(later[0])
-
-
-def check_range(table, vdd, name):
-    """Every node of a transient within the rails, else the operating point or the run went astray."""
-    for column, values in table.items():
-        if column == "time":
-            continue
-        if np.min(values) < -0.25 * vdd or np.max(values) > 1.25 * vdd:
-            raise BenchError(f"{name}: {column} leaves the rails ({np.min(values):.3g} to {np.max(values):.3g} V)")
 
 
 def gain_at(frequency, gain_db, at):

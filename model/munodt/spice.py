@@ -116,6 +116,15 @@ def read_table(path, columns):
     return table
 
 
+def check_range(table, vdd, name):
+    """Every node of a transient within the rails, else the operating point or the run went astray."""
+    for column, values in table.items():
+        if column == "time":
+            continue
+        if np.min(values) < -0.25 * vdd or np.max(values) > 1.25 * vdd:
+            raise BenchError(f"{name}: {column} leaves the rails ({np.min(values):.3g} to {np.max(values):.3g} V)")
+
+
 def foreign_elements(text):
     """Every element of an IP netlist that is not a FinFET (N), resistor, capacitor or subcircuit instance, as
     'subcircuit: line'. Sources, switches, B-sources, controlled sources and XSPICE models all land here."""

@@ -171,9 +171,9 @@ def test_held_code_comes_from_the_rtl(monkeypatch, tmp_path):
     node = calibration.replica_curve(105.0, 0.665)
     monkeypatch.setattr(odt.spice, "run", lambda *arguments, **keywords: "")
     monkeypatch.setattr(odt, "replica_sweep", lambda folder: node)
-    from munodt import offset
+    from munodt import comparator
     # a quiet comparator with no offset: the static table, as the model's loop
-    monkeypatch.setattr(offset, "cal_cmp_block", lambda corner, folder: offset.Comparator(0.0, 1e-6, 20e-12, 25e9))
+    monkeypatch.setattr(comparator, "cal_cmp_block", lambda corner, folder: comparator.Comparator(0.0, 1e-6, 20e-12, 25e9))
     corner = Corner("ss_cold", "ss", 0.665, 0.0, 1.15, 1.1, 0.665, tmp_path, tmp_path, tmp_path)
     word, details = odt.held_code(corner, tmp_path)
     assert details["noise_margin_sigma"] > odt.NOISE_MARGIN
@@ -186,13 +186,13 @@ def test_held_code_comes_from_the_rtl(monkeypatch, tmp_path):
 
 def test_a_comparator_offset_moves_the_held_code(monkeypatch, tmp_path):
     """A threshold two replica steps higher holds a stronger replica: two counts more, four fins."""
-    from munodt import calibration, offset
+    from munodt import calibration, comparator
     from munodt.corner import Corner
     node = calibration.replica_curve(105.0, 0.665)
     step = node[106] - node[104]
     monkeypatch.setattr(odt.spice, "run", lambda *arguments, **keywords: "")
     monkeypatch.setattr(odt, "replica_sweep", lambda folder: node)
-    monkeypatch.setattr(offset, "cal_cmp_block", lambda corner, folder: offset.Comparator(2 * step, 1e-6, 20e-12, 25e9))
+    monkeypatch.setattr(comparator, "cal_cmp_block", lambda corner, folder: comparator.Comparator(2 * step, 1e-6, 20e-12, 25e9))
     corner = Corner("ss_cold", "ss", 0.665, 0.0, 1.15, 1.1, 0.665, tmp_path, tmp_path, tmp_path)
     word, _ = odt.held_code(corner, tmp_path)
     assert word == 109

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from munodt import logic, offset
+from munodt import comparator, logic, offset
 from munodt.corner import ROOT, BenchError, Corner
 
 CELLS = """.subckt pair INP INN OUT VDD VSS wl=0.15f
@@ -24,8 +24,8 @@ Np A A B B pmos_lvt nfin=1 l=20n
 # ---------------------------------------------------------------- copies and draws
 
 def test_a_copy_renames_the_cell_and_its_children_and_shifts_every_device():
-    cells = offset.subcircuits(CELLS)
-    copy = offset.mismatched_copy(cells, "pair", "s3", lambda device, nfin: 0.001 * nfin)
+    cells = comparator.subcircuits(CELLS)
+    copy = comparator.mismatched_copy(cells, "pair", "s3", lambda device, nfin: 0.001 * nfin)
     assert copy.name == "pair_s3"
     assert ".subckt pair_s3 INP INN OUT VDD VSS" in copy.text
     assert ".subckt load_s3 A B" in copy.text
@@ -38,24 +38,24 @@ def test_a_copy_renames_the_cell_and_its_children_and_shifts_every_device():
 
 
 def test_seeded_draws_repeat_and_scale_with_fins():
-    first, again = offset.seeded_draw(7), offset.seeded_draw(7)
+    first, again = comparator.seeded_draw(7), comparator.seeded_draw(7)
     assert [first("a", 4), first("b", 100)] == [again("a", 4), again("b", 100)]
-    draw = offset.seeded_draw(11)
+    draw = comparator.seeded_draw(11)
     many = np.array([draw("n", 25) for _ in range(20000)])
     assert many.std() == pytest.approx(0.015 / 5, rel=0.03)
     assert abs(many.mean()) < 0.0001
 
 
 def test_a_device_without_a_numeric_fin_count_is_refused():
-    cells = offset.subcircuits(".subckt odd A B u=4\nNx A B B B pmos_lvt nfin='u*2' l=20n\n.ends\n")
+    cells = comparator.subcircuits(".subckt odd A B u=4\nNx A B B B pmos_lvt nfin='u*2' l=20n\n.ends\n")
     with pytest.raises(BenchError, match="nfin"):
-        offset.mismatched_copy(cells, "odd", "s1", offset.seeded_draw(1))
+        comparator.mismatched_copy(cells, "odd", "s1", comparator.seeded_draw(1))
 
 
 def test_an_unknown_child_is_refused():
-    cells = offset.subcircuits(".subckt top A\nxa A missing\n.ends\n")
+    cells = comparator.subcircuits(".subckt top A\nxa A missing\n.ends\n")
     with pytest.raises(BenchError, match="missing"):
-        offset.mismatched_copy(cells, "top", "s1", offset.seeded_draw(1))
+        comparator.mismatched_copy(cells, "top", "s1", comparator.seeded_draw(1))
 
 
 # ---------------------------------------------------------------- the search
@@ -68,27 +68,27 @@ def test_bisect_finds_every_threshold_within_the_resolution():
         calls.append(values.copy())
         return values > thresholds
 
-    found = offset.bisect(decide, 4, 0.060, 0.1e-3)
+    found = comparator.bisect(decide, 4, 0.060, 0.1e-3)
     assert np.all(np.abs(found - thresholds) <= 0.05e-3)
     assert len(calls) == 11      # 120 mV down to 0.1 mV, every instance saw both answers
 
 
 def test_bisect_checks_an_end_that_no_decision_confirmed_and_refuses_a_flip_beyond_it():
-    found = offset.bisect(lambda values: values > 0.0599, 1, 0.060, 1e-3)
+    found = comparator.bisect(lambda values: values > 0.0599, 1, 0.060, 1e-3)
     assert found[0] == pytest.approx(0.0599, abs=1e-3)
     with pytest.raises(BenchError, match="does not flip"):
-        offset.bisect(lambda values: values > 0.07, 1, 0.060, 1e-3)
+        comparator.bisect(lambda values: values > 0.07, 1, 0.060, 1e-3)
     with pytest.raises(BenchError, match="does not flip"):
-        offset.bisect(lambda values: np.ones(values.shape, bool), 1, 0.060, 1e-3)
+        comparator.bisect(lambda values: np.ones(values.shape, bool), 1, 0.060, 1e-3)
 
 
 def test_decisions_read_the_difference_and_refuse_an_undecided_latch():
     values = {"decision_0": 0.69, "complement_0": 0.01, "decision_1": 0.0, "complement_1": 0.7}
-    assert list(offset.decisions(values, 0.7, 2, "run")) == [True, False]
+    assert list(comparator.decisions(values, 0.7, 2, "run")) == [True, False]
     with pytest.raises(BenchError, match="not decided"):
-        offset.decisions({"decision_0": 0.5, "complement_0": 0.3}, 0.7, 1, "run")
+        comparator.decisions({"decision_0": 0.5, "complement_0": 0.3}, 0.7, 1, "run")
     with pytest.raises(BenchError, match="printed no"):
-        offset.decisions({"decision_0": 0.5}, 0.7, 1, "run")
+        comparator.decisions({"decision_0": 0.5}, 0.7, 1, "run")
 
 
 def test_three_sigma_is_mean_magnitude_plus_three_sample_sigmas():
@@ -102,9 +102,9 @@ def test_three_sigma_is_mean_magnitude_plus_three_sample_sigmas():
 
 
 def test_the_node_pattern_copies_instance_zero_to_every_instance():
-    assert offset.INSTANCE_NODE.match("xslicer_0.xlatch.drain_p").groups() == ("xslicer", ".xlatch.drain_p")
-    assert offset.INSTANCE_NODE.match("clock_in_0").groups() == ("clock_in", "")
-    assert offset.INSTANCE_NODE.match("en_source") is None
+    assert comparator.INSTANCE_NODE.match("xslicer_0.xlatch.drain_p").groups() == ("xslicer", ".xlatch.drain_p")
+    assert comparator.INSTANCE_NODE.match("clock_in_0").groups() == ("clock_in", "")
+    assert comparator.INSTANCE_NODE.match("en_source") is None
 
 
 # ---------------------------------------------------------------- the calibration comparator in the loop
@@ -139,12 +139,12 @@ def kit_corner(folder):
 def test_a_planted_threshold_on_an_input_device_moves_the_cal_cmp_flip_by_itself(tmp_path, monkeypatch):
     """delvtrand = +5 mV on Ninput_p acts as IN raised by 5 mV, so IN flips 5 mV lower; on Ninput_n, 5 mV
     higher. No other device is shifted. A finer search than the bench's, to hold the answer tighter."""
-    monkeypatch.setattr(offset, "CAL_RESOLUTION", 0.05e-3)
+    monkeypatch.setattr(comparator, "CAL_RESOLUTION", 0.05e-3)
     corner = kit_corner(tmp_path)
-    flips, instances = offset.cal_cmp_offsets(corner, tmp_path, planted=[{}, {"Ninput_p": 0.005},
+    flips, instances = comparator.cal_cmp_offsets(corner, tmp_path, planted=[{}, {"Ninput_p": 0.005},
                                                                           {"Ninput_n": 0.005}])
     assert instances[1].shifts["Ninput_p"][1] == 0.005 and instances[1].shifts["Ninput_n"][1] == 0.0
-    resolution = offset.CAL_RESOLUTION
+    resolution = comparator.CAL_RESOLUTION
     assert flips[1] - flips[0] == pytest.approx(-0.005, abs=1.5 * resolution)
     assert flips[2] - flips[0] == pytest.approx(0.005, abs=1.5 * resolution)
 
@@ -154,14 +154,14 @@ def test_a_planted_threshold_on_the_slicer_input_moves_the_ctle_search_by_itself
     search finds at the CTLE input and the DC gain refers back. A finer search than the bench's."""
     monkeypatch.setattr(offset, "CTLE_RESOLUTION", 0.25e-3)
     corner = kit_corner(tmp_path)
-    cells = offset.block_cells(corner)
+    cells = comparator.block_cells(corner)
     instances = []
     for k, planted in enumerate(({}, {"xlatch.Ninput_p": 0.010})):
-        draw = offset.planted_draw(planted)
-        instances.append((offset.mismatched_copy(cells, "ctle", f"s{k}", draw),
-                          offset.mismatched_copy(cells, "slicer", f"s{k}", draw),
-                          offset.mismatched_copy(cells, "slicer", f"r{k}", offset.planted_draw({}))))
-    flips = offset.bisect(offset.ctle_search(corner, tmp_path, instances), 2, offset.CTLE_BRACKET,
+        draw = comparator.planted_draw(planted)
+        instances.append((comparator.mismatched_copy(cells, "ctle", f"s{k}", draw),
+                          comparator.mismatched_copy(cells, "slicer", f"s{k}", draw),
+                          comparator.mismatched_copy(cells, "slicer", f"r{k}", comparator.planted_draw({}))))
+    flips = comparator.bisect(offset.ctle_search(corner, tmp_path, instances), 2, offset.CTLE_BRACKET,
                           offset.CTLE_RESOLUTION)
     gain, _ = offset.ctle_dc_gain(corner, tmp_path)
     assert gain * (flips[1] - flips[0]) == pytest.approx(-0.010, abs=gain * 1.5 * offset.CTLE_RESOLUTION)
@@ -172,7 +172,7 @@ def test_shares_recover_known_sensitivities():
     copies = []
     for _ in range(40):
         a, b, c, d = generator.normal(0, 0.003, 4)
-        copies.append(offset.Copy("x", "", {"Na": (1, a), "Nb": (1, b), "Nc": (1, c), "Nd": (1, d)}))
+        copies.append(comparator.Copy("x", "", {"Na": (1, a), "Nb": (1, b), "Nc": (1, c), "Nd": (1, d)}))
     offsets = [-1.0 * (cp.shifts["Na"][1] - cp.shifts["Nb"][1]) + 0.3 * (cp.shifts["Nc"][1] - cp.shifts["Nd"][1])
                + 0.001 for cp in copies]
     rows, r2 = offset.shares(offsets, {"x": copies}, [("x", "Nc", "Nd"), ("x", "Na", "Nb")])
@@ -188,7 +188,7 @@ def test_pin_noise_integrates_the_density_times_the_transfer(tmp_path):
     np.savetxt(tmp_path / "cal_cmp_noise.dat", np.column_stack([frequency, np.full(161, 10e-9)]))
     ac = np.logspace(6, 10.02, 170)
     np.savetxt(tmp_path / "cal_cmp_transfer.dat", np.column_stack([ac, np.full(170, 0.5)]))
-    assert offset.pin_noise(tmp_path) == pytest.approx(5e-9 * np.sqrt(1e10 - 1e6), rel=1e-9)
+    assert comparator.pin_noise(tmp_path) == pytest.approx(5e-9 * np.sqrt(1e10 - 1e6), rel=1e-9)
     np.savetxt(tmp_path / "cal_cmp_transfer.dat", np.column_stack([ac[10:], np.full(160, 0.5)]))
     with pytest.raises(BenchError, match="cover"):
-        offset.pin_noise(tmp_path)
+        comparator.pin_noise(tmp_path)

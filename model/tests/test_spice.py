@@ -177,7 +177,7 @@ def test_deck_params_follow_the_decks_includes(tmp_path, monkeypatch):
 def test_every_deck_reads_whole_from_benches_and_the_block_decks_agree_with_their_benches():
     """Each deck under benches/ includes only files of benches/ (a run's stimulus comes from its top file), and
     each deck that the termination, demux, model and offset benches run reads as their constants."""
-    from munodt import demux, model, odt, offset
+    from munodt import comparator, demux, model, odt, offset
     decks = sorted(path.stem for path in spice.BENCHES.glob("*.sp"))
     for deck in decks:
         spice.deck_text(deck)
@@ -189,12 +189,12 @@ def test_every_deck_reads_whole_from_benches_and_the_block_decks_agree_with_thei
                            rtol=1e-9)
     for deck in ("model_kickback_clocked", "model_kickback_rest"):
         spice.need_deck_params(deck, {"stop": model.KICK_START + len(model.KICK_LEVELS) * model.KICK_SEGMENT}, rtol=1e-9)
-    for kind, fixture in (("ctle", offset.CTLE_FIXTURE), ("cal_cmp", offset.CAL_FIXTURE)):
+    for kind, fixture in (("ctle", offset.CTLE_FIXTURE), ("cal_cmp", comparator.CAL_FIXTURE)):
         for deck in (f"offset_{kind}_start", f"offset_{kind}_step"):
-            spice.need_deck_params(deck, {"stop": offset.STOP[kind], "clock_at": offset.CLOCK_AT, **fixture})
-    spice.need_deck_params("offset_cal_cmp_timing", {"stop": offset.STOP["cal_cmp"], "clock_at": offset.CLOCK_AT,
-                                                     **offset.CAL_FIXTURE})
+            spice.need_deck_params(deck, {"stop": comparator.STOP[kind], "clock_at": comparator.CLOCK_AT, **fixture})
+    spice.need_deck_params("offset_cal_cmp_timing", {"stop": comparator.STOP["cal_cmp"], "clock_at": comparator.CLOCK_AT,
+                                                     **comparator.CAL_FIXTURE})
     spice.need_deck_params("offset_ctle_gain", offset.GAIN_DECK)
-    spice.need_deck_params("offset_cal_cmp_noise", offset.NOISE_DECK)
+    spice.need_deck_params("offset_cal_cmp_noise", comparator.NOISE_DECK)
     for deck in ("model_front_noise", "demux_divider"):
         assert deck in decks
