@@ -25,9 +25,8 @@ Xpad_c_rx dqs_c pad
 Vvref vref_source 0 pwl(0 0 100p 0.50)
 Rvref vref_source vref 100
 Cvref vref 0 2p
-Rcal rcal 0 200
 
-* held code, replica code and controls through 1 kohm
+* held code and controls through 1 kohm
 Vc0 c0_source 0 pwl(0 0 100p {e0*vdd})
 Vc1 c1_source 0 pwl(0 0 100p {e1*vdd})
 Vc2 c2_source 0 pwl(0 0 100p {e2*vdd})
@@ -44,13 +43,10 @@ Rc5 c5_source c5 1k
 Rc6 c6_source c6 1k
 Venable enable_source 0 pwl(0 0 100p {vdd})
 Renable enable_source enable 1k
-Vreplica replica_source 0 0
-Rreplica replica_source replica_off 1k
 Vreset reset_source 0 pwl(0 0 100p {vdd} {t_reset} {vdd} {t_reset + 20p} 0)
 Rreset reset_source reset 1k
 
-* the receiver: replica and calibration comparator powered down, as after hold
-Xrx dq dqs_t dqs_c vref rcal vdd 0
-+ c0 c1 c2 c3 c4 c5 c6 replica_off replica_off replica_off replica_off replica_off replica_off
-+ enable replica_off enable enable reset replica_off
-+ d0 d1 d2 d3 d4 d5 d6 d7 rx_clk cmp_out munodt_rx wl={wl_lane} wl_path={wl_path_lane}
+* the receiver's read path (munodt_rx less its replica and calibration comparator, which are off after hold
+* and would add 64 devices to every Newton iteration)
+Xrx dq dqs_t dqs_c vref vdd 0 c0 c1 c2 c3 c4 c5 c6 enable enable enable reset
++ d0 d1 d2 d3 d4 d5 d6 d7 rx_clk rx_path wl={wl_lane} wl_path={wl_path_lane}

@@ -6,10 +6,9 @@
 * wl: the wire load on every net of every block. wl_path: the wire load on the CTLE, the two slicers and
 * the strobe path alone, the nets that set the sampling instant and the eye; the lane_wire2x bench doubles it.
 
-* terminations on the held code
-Xodt_dq DQ VDD VSS ODT_EN C0 C1 C2 C3 C4 C5 C6 odt_array u=4 wl={wl}
-Xodt_t DQS_T VDD VSS ODT_EN C0 C1 C2 C3 C4 C5 C6 odt_array u=4 wl={wl}
-Xodt_c DQS_C VDD VSS ODT_EN C0 C1 C2 C3 C4 C5 C6 odt_array u=4 wl={wl}
+* the read path: pin terminations, data path, strobe path and demux on the held code
+Xpath DQ DQS_T DQS_C VREF VDD VSS C0 C1 C2 C3 C4 C5 C6 ODT_EN CTLE_EN GATE RST
++ D0 D1 D2 D3 D4 D5 D6 D7 RX_CLK rx_path wl={wl} wl_path={wl_path}
 
 * replica against RCAL, on the undithered count
 Xreplica RCAL VDD VSS REP_EN VSS R1 R2 R3 R4 R5 R6 odt_array u=1 wl={wl}
@@ -17,6 +16,17 @@ Xreplica RCAL VDD VSS REP_EN VSS R1 R2 R3 R4 R5 R6 odt_array u=1 wl={wl}
 * calibration comparator: the replica node against its switched VDD/2, one decision per CMP_CLK high;
 * off with the replica after hold
 Xcal_cmp RCAL CMP_CLK REP_EN CMP_OUT VDD VSS cal_cmp wl={wl}
+.ends
+
+* rx_path: all that runs after hold. The lane bench takes it alone, since the replica and the comparator
+* are off by then.
+.subckt rx_path DQ DQS_T DQS_C VREF VDD VSS C0 C1 C2 C3 C4 C5 C6 ODT_EN CTLE_EN GATE RST
++ D0 D1 D2 D3 D4 D5 D6 D7 RX_CLK wl=0.15f wl_path={wl}
+
+* terminations on the held code
+Xodt_dq DQ VDD VSS ODT_EN C0 C1 C2 C3 C4 C5 C6 odt_array u=4 wl={wl}
+Xodt_t DQS_T VDD VSS ODT_EN C0 C1 C2 C3 C4 C5 C6 odt_array u=4 wl={wl}
+Xodt_c DQS_C VDD VSS ODT_EN C0 C1 C2 C3 C4 C5 C6 odt_array u=4 wl={wl}
 
 * data path
 Xctle DQ VREF outp outn CTLE_EN VDD VSS ctle wl={wl_path}

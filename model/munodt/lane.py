@@ -13,6 +13,7 @@ from .pattern import EDGE, FIRST_WORD, LEAST_BITS, RESET, RX_PERIOD, UNIT, WORDS
 PADS = ["dq", "vref", "dqs_t", "dqs_c"]
 PROBES = ["xrx.outp", "xrx.outn", "xrx.clk_e", "xrx.clk_o", "rx_clk"] + [f"d{index}" for index in range(8)] + PADS
 BLOCKS = ["odt_array", "ctle", "slicer", "strobe", "demux"]
+TOP = "rx_path"                   # the receiver less its replica and comparator, off after hold (benches/lane.sp)
 RESAMPLE = 0.25e-12               # s, the grid that the waveforms are judged on
 WIRE = 0.15e-15                   # wire load on every net of every block
 WIRE_2X = 0.30e-15                # lane_wire2x: on the CTLE, the slicers and the strobe path
@@ -20,17 +21,15 @@ WIRE_2X = 0.30e-15                # lane_wire2x: on the CTLE, the slicers and th
 
 @dataclasses.dataclass(frozen=True)
 class Settings:
-    """How the lane's transient is stepped and its aperture searched for; the answers must not depend on them.
-    lane_cost.py holds the settings that the lane ran with before as its reference, runs both and compares
-    crossings, decisions and eyes. breakpoints: the driver sources as independent PWL sources, whose every
-    corner (three to four a UI) ngspice steps onto and then restarts from a tenth of a step, or as B-sources of
-    the same waveforms, whose corners the step control meets like any other change. aperture_bracket: the span
-    either side of the CLK crossing in which the slicer's aperture is searched for."""
+    """How the lane's transient is stepped; the answers must not depend on it (lane_cost.py runs the lane of an
+    earlier commit beside this one and compares crossings, decisions and eyes). breakpoints: the driver sources
+    as independent PWL sources, whose every corner (three to four a UI) ngspice steps onto and then restarts
+    from a tenth of a step, or as B-sources of the same waveforms, whose corners the step control meets like any
+    other change."""
     name: str
     max_step: float                # s, the transient's largest step
     method: str = "trap"
     breakpoints: bool = False
-    aperture_bracket: float = slicer.APERTURE_BRACKET
 
     def lines(self, stop):
         return [f".tran 1p {stop:.4e} 0 {self.max_step * 1e12:.4g}p uic", f".options method={self.method}"]
@@ -90,7 +89,7 @@ def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True):
         aperture = 0.0
     else:
         wire = None if wl_path == WIRE else wl_path
-        aperture = slicer.aperture_ps(corner, corner.folder, wire, settings.aperture_bracket) * 1e-12
+        aperture = slicer.aperture_ps(corner, corner.folder, wire) * 1e-12
 
     # the model's blocks first, so that a failure there costs no transistor run
     blocks = None
@@ -118,7 +117,7 @@ def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True):
     # the energy by block, in the lane with its own loads: each block's devices on VDD (see energy.py)
     split = None
     if not standins and with_model:
-        branches = energy.supply_branches(ip_text(corner))
+        branches = energy.supply_branches(ip_text(corner), top=TOP)
         split, control = energy.control_lines(branches, "blocks.txt")
         body[-1:-1] = control                      # before .endc, after the run
         at = body.index(".control")
@@ -239,6 +238,35 @@ def strobe_delay(table, vdd):
     return float(np.mean(delays))
 
 
+def clock_extremes(table):
+    """Lowest and highest voltage of CLK_E and CLK_O over the compared window (V), on the resampled grid."""
+    time, (start, stop) = table["time"], compared_window(table)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise BenchError("the compared window holds no clock samples")
+    clocks = [table[f"xrx.{name}"][inside] for name in ("clk_e", "clk_o")]
+    return float(min(one.min() for one in clocks)), float(max(one.max() for one in clocks))
+
+
+def word_margins(table, edges, vdd):
+    """Setup and hold of D[7:0] at the rising RX_CLK crossings edges: for each bit and edge, the time from the
+    bit's last crossing of VDD/2 before the edge to the edge, and from the edge to its next crossing; the worst of
+    each over bits and edges (s). A bit with no crossing on one side of an edge within the run gives that edge
+    no figure on that side; a bit that never crosses fails."""
+    setup, hold = [], []
+    for index in range(8):
+        changes = eye.crossings(table["time"], table[f"d{index}"], vdd / 2, "both", f"D{index}")
+        if not changes.size:
+            raise BenchError(f"D{index} never crosses VDD/2: no setup or hold to measure")
+        after = np.searchsorted(changes, edges, side="right")
+        before = after - 1
+        setup += list(edges[before >= 0] - changes[before[before >= 0]])
+        hold += list(changes[after[after < changes.size]] - edges[after < changes.size])
+    if not setup or not hold:
+        raise BenchError("no D transition on one side of every compared RX_CLK edge")
+    return float(min(setup)), float(min(hold))
+
+
 def correlation_delay(time, values, sent, first):
     """Delay of values' sign behind the sent NRZ from first on: eye.data_delay's best 1 ps trial, then the middle of
     the best agreement over trials 0.05 ps apart within 1.5 ps of it."""
@@ -269,6 +297,8 @@ def judge(table, sent, corner, aperture, code):
     edges, received = received_words(table, corner.vdd)
     _, errors = prbs.align(received, prbs.prbs7(received.size + prbs.PERIOD))
     eyes = slicer_eyes(table, sent, corner, aperture)
+    clock_low, clock_high = clock_extremes(table)
+    setup, hold = word_margins(table, edges, corner.vdd)
     energy = eye.energy_per_bit(table["time"], -table["ivdd"], corner.vdd, edges[0] - RX_PERIOD, edges[-1], received.size)
     return {
         "prbs_bits": received.size,
@@ -282,6 +312,10 @@ def judge(table, sent, corner, aperture, code):
         "energy_pj_per_bit": energy * 1e12,
         "lane_code": code,
         "aperture_ps": aperture * 1e12,
+        "clock_min_v": clock_low,
+        "clock_max_v": clock_high,
+        "d_setup_margin_ps": setup * 1e12,
+        "d_hold_margin_ps": hold * 1e12,
     }
 
 

@@ -1,14 +1,16 @@
-"""The lane's cost, side by side (design review V5): the lane at the settings it ran with before (REFERENCE) and at
-the chosen ones (lane.CHOSEN), on the same machine at tt and at ff_cold, and whether the answers are the same.
+"""The lane's cost, side by side (design review V5): the lane of an earlier commit (REFERENCE_COMMIT: its netlists,
+code and settings, run from its own tree) and the lane of this tree, on the same machine at tt and at ff_cold, and
+whether the answers are the same.
 
-    make lane-cost        (python -m munodt.lane_cost; results in build/lane_cost)
+    make lane-cost        (python -m munodt.lane_cost [--jobs 1|2|3]; results in build/lane_cost)
 
-Each corner's chosen lane is the lane bench itself, run by the sign-off command (signoff sim); its reference runs
-the same lane code with REFERENCE, at the same corner, on the header and cells of that run. Both print lane_cpu_s,
-the CPU time of the whole lane (held code, aperture, model part, transient) with every child process. The script
-prints the ratio of the CPU times, the largest difference of the clock (CLK_E, CLK_O at VDD/2) and data (slicer
-input through zero) crossings, whether every bit decision is the same, and the eye width and height agreement,
-and exits non-zero when a criterion is missed or a run fails.
+The reference tree is a git worktree of REFERENCE_COMMIT in build/lane_cost/reference, with its own make netlists;
+each lane is that tree's lane bench, run by the sign-off command (signoff sim) from its own tree. The CPU time of
+a run is that of the whole sign-off command with every child process (wait4); each lane's own lane_cpu_s is
+printed beside it. The script prints the ratio of the CPU times (present / reference), the largest difference of
+the clock (CLK_E, CLK_O at VDD/2) and data (slicer input through zero) crossings, whether every bit decision is
+the same, and the eye width and height agreement, and exits non-zero when a criterion is missed or a run fails.
+It needs the project's git history.
 """
 
 import os
@@ -19,22 +21,21 @@ import tomllib
 
 import numpy as np
 
-from . import bench, eye, lane, spice
+from . import eye, lane, spice
 from .corner import ROOT, BenchError
 
-# The lane as it ran before design review V5: .tran 1p STOP 0 2p uic with method=trap from power-up on, and
-# the slicer's aperture searched for within a whole UI either side of the CLK crossing. 2.5 CPU s a bit.
-REFERENCE = lane.Settings("reference", max_step=2e-12, method="trap", breakpoints=True, aperture_bracket=lane.UNIT)
-
+REFERENCE_COMMIT = "50e190d"  # the lane before design review V5's cuts: 2 ps trap, B-source drivers
 CORNERS = ("tt", "ff_cold")
 OUT = ROOT / "build" / "lane_cost"
+TREE = OUT / "reference"
 JOBS = 3                      # simulations at once
-CPU_RATIO_MAX = 0.5           # chosen / reference
+CPU_RATIO_MAX = 0.5           # present / reference
 CROSSING_MAX = 0.5e-12        # s, clock and data crossings
 EYE_WIDTH_PCT = 1.0
 EYE_HEIGHT_PCT = 3.0          # it sits on the slope of the slicers' kickback (design review V7)
 CONFIG = "signoff/munodt.toml"
 LIMITS = ROOT / "signoff" / "munodt.limits.toml"
+SIDES = ("reference", "present")
 
 
 # ---------------------------------------------------------------- runs
@@ -50,66 +51,76 @@ def corner_environment(name):
             "SIGNOFF_CAP_SCALE": str(params["cap_scale"]), "SIGNOFF_VDDQ": str(params["vddq"])}
 
 
-def chosen_folder(corner):
-    return OUT / corner / "chosen" / "spec" / "lane" / corner
+def git(*arguments, where=ROOT):
+    done = subprocess.run(["git", "-C", str(where), *arguments], capture_output=True, text=True)
+    if done.returncode:
+        raise BenchError(f"git {' '.join(arguments)}: {done.stderr.strip()}")
+    return done.stdout.strip()
 
 
-def reference_folder(corner):
-    return OUT / corner / "reference"
+def reference_tree(commit=REFERENCE_COMMIT, tree=TREE):
+    """The worktree of commit at tree, made or reset to it, with the venv of this tree and its own netlists."""
+    full = git("rev-parse", "--verify", f"{commit}^{{commit}}")
+    if tree.exists() and (not (tree / ".git").exists() or git("rev-parse", "HEAD", where=tree) != full
+                          or git("status", "--porcelain", "--untracked-files=no", where=tree)):
+        git("worktree", "remove", "--force", str(tree))
+    git("worktree", "prune")
+    if not tree.exists():
+        git("worktree", "add", "--detach", str(tree), full)
+    venv = tree / "build" / "venv"
+    if not venv.exists():
+        venv.parent.mkdir(parents=True, exist_ok=True)
+        venv.symlink_to((ROOT / "build" / "venv").resolve())
+    done = subprocess.run(["make", "netlists"], cwd=tree, capture_output=True, text=True)
+    if done.returncode:
+        raise BenchError(f"make netlists in the reference tree failed: {done.stdout[-500:]}{done.stderr[-500:]}")
+    return tree
+
+
+def run_folder(corner, side):
+    return OUT / corner / side / "spec" / "lane" / corner
 
 
 class Job:
-    """One lane run in the background: its command, its environment, when it may start, and its log."""
+    """One lane run in the background, from its own tree; its CPU time with every child process when it ends."""
 
-    def __init__(self, name, command, log, ready=lambda: True, environment=None):
-        self.name, self.command, self.log, self.ready, self.environment = name, command, log, ready, environment
-        self.process = None
+    def __init__(self, corner, side, tree):
+        self.corner, self.side, self.tree = corner, side, tree
+        self.name = f"{side} at {corner}"
+        self.log = OUT / corner / f"{side}.log"
+        self.command = ["signoff", "sim", CONFIG, "lane", "--corner", corner, "--out", str(OUT / corner / side)]
+        self.pid = self.returncode = self.cpu_seconds = None
 
     def start(self):
         self.log.parent.mkdir(parents=True, exist_ok=True)
         with open(self.log, "w") as log:
-            self.process = subprocess.Popen(self.command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
-                                            env=self.environment)
+            self.pid = subprocess.Popen(self.command, cwd=self.tree, stdout=log, stderr=subprocess.STDOUT).pid
 
     def done(self):
-        return self.process is not None and self.process.poll() is not None
-
-
-def jobs_for(corner):
-    folder = OUT / corner
-    chosen = Job(f"chosen at {corner}", ["signoff", "sim", CONFIG, "lane", "--corner", corner, "--out",
-                                         str(folder / "chosen")], folder / "chosen.log")
-    header, cells = chosen_folder(corner) / "header.spice", chosen_folder(corner) / "cells.spice"
-    init = folder / "chosen" / "spice" / ".spiceinit"
-    environment = dict(os.environ, PYTHONPATH=str(ROOT / "model"), SIGNOFF_HEADER=str(header),
-                       SIGNOFF_NETLIST=str(cells), SPICE_USERINIT_DIR=str(init.parent),
-                       SIGNOFF_DIR=str(reference_folder(corner)), **corner_environment(corner))
-    reference = Job(f"reference at {corner}", [sys.executable, "-m", "munodt.lane_cost", "reference"],
-                    folder / "reference.log", lambda: header.is_file() and cells.is_file() and init.is_file(),
-                    environment)
-    return chosen, reference
+        """True once ended; wait4 reaps it, and its rusage holds the CPU time of its whole tree of processes."""
+        if self.returncode is not None:
+            return True
+        pid, status, usage = os.wait4(self.pid, os.WNOHANG)
+        if pid == 0:
+            return False
+        self.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu_seconds = usage.ru_utime + usage.ru_stime
+        return True
 
 
 def run_all(jobs, most=JOBS):
-    """Every job in order, at most most at once, each when it is ready."""
+    """Every job in order, at most most at once."""
     waiting, running = list(jobs), []
     while waiting or running:
         for job in [one for one in running if one.done()]:
             running.remove(job)
-            print(f"  {job.name}: ended with code {job.process.returncode}", flush=True)
-        while waiting and len(running) < most and waiting[0].ready():
+            print(f"  {job.name}: ended with code {job.returncode}, {job.cpu_seconds:.1f} CPU-s", flush=True)
+        while waiting and len(running) < most:
             job = waiting.pop(0)
             job.start()
             running.append(job)
             print(f"  {job.name}: started", flush=True)
-        if waiting and not running:
-            raise BenchError(f"{waiting[0].name} can't start: the chosen run wrote no header, cells or .spiceinit")
         time.sleep(2)
-
-
-def run_reference():
-    """The lane with REFERENCE, at the corner that the environment names; prints its figures as the bench does."""
-    return bench.report("lane (reference settings)", lambda: lane.measure("none", REFERENCE))
 
 
 # ---------------------------------------------------------------- comparison
@@ -139,12 +150,12 @@ def matched_difference(first, second, start, stop, name):
     return worst, unmatched, count
 
 
-def compare(corner):
-    """The figures and the criteria of one corner, as (lines, failures)."""
-    reference = figures_of(OUT / corner / "reference.log")
-    chosen = figures_of(chosen_folder(corner) / "command.log")
+def compare(corner, cpu):
+    """The figures and the criteria of one corner, as (lines, failures); cpu: {side: CPU seconds of its run}."""
+    figures = {side: figures_of(run_folder(corner, side) / "command.log") for side in SIDES}
+    reference, present = figures["reference"], figures["present"]
     columns = lane.PROBES + ["ivdd"]
-    tables = [spice.read_table(folder / "lane.txt", columns) for folder in (reference_folder(corner), chosen_folder(corner))]
+    tables = [spice.read_table(run_folder(corner, side) / "lane.txt", columns) for side in SIDES]
     vdd = float(corner_environment(corner)["SIGNOFF_VDD"])
     stop = min(table["time"][-1] for table in tables) - lane.UNIT
     lines, failures = [f"== {corner}"], []
@@ -154,8 +165,12 @@ def compare(corner):
         if not ok:
             failures.append(f"{corner}: {text}")
 
-    ratio = chosen["lane_cpu_s"] / reference["lane_cpu_s"]
-    judge(f"CPU {chosen['lane_cpu_s']:.1f} s chosen against {reference['lane_cpu_s']:.1f} s reference, ratio "
+    if any(cpu.get(side) is None or not cpu[side] > 0 for side in SIDES):
+        raise BenchError(f"no CPU time for a run at {corner}")
+    lines.append(f"  lane_cpu_s as each lane printed it: {present['lane_cpu_s']:.1f} s present, "
+                 f"{reference['lane_cpu_s']:.1f} s reference")
+    ratio = cpu["present"] / cpu["reference"]
+    judge(f"CPU of the whole run {cpu['present']:.1f} s present against {cpu['reference']:.1f} s reference, ratio "
           f"{ratio:.3f} (at most {CPU_RATIO_MAX})", ratio <= CPU_RATIO_MAX)
     for label, waveform, level in (("clk_e", lambda t: t["xrx.clk_e"], vdd / 2), ("clk_o", lambda t: t["xrx.clk_o"], vdd / 2),
                                    ("data", lambda t: t["xrx.outp"] - t["xrx.outn"], 0.0)):
@@ -171,55 +186,54 @@ def compare(corner):
     streams = [lane.received_words(table, vdd)[1] for table in tables]
     same = streams[0].size == streams[1].size and bool(np.array_equal(streams[0], streams[1]))
     differ = int(np.count_nonzero(streams[0] != streams[1])) if streams[0].size == streams[1].size else -1
-    judge(f"bit decisions: {streams[1].size} chosen, {streams[0].size} reference, {differ} differ; "
+    judge(f"bit decisions: {streams[1].size} present, {streams[0].size} reference, {differ} differ; "
           f"every one the same: {'yes' if same else 'no'}", same)
-    width = 100 * abs(chosen["eye_width_ui"] - reference["eye_width_ui"]) / reference["eye_width_ui"]
-    judge(f"eye width {chosen['eye_width_ui']:.4f} UI against {reference['eye_width_ui']:.4f} UI, {width:.2f} % "
+    width = 100 * abs(present["eye_width_ui"] - reference["eye_width_ui"]) / reference["eye_width_ui"]
+    judge(f"eye width {present['eye_width_ui']:.4f} UI against {reference['eye_width_ui']:.4f} UI, {width:.2f} % "
           f"(at most {EYE_WIDTH_PCT:g} %)", width <= EYE_WIDTH_PCT)
-    height = 100 * abs(chosen["eye_height_mv"] - reference["eye_height_mv"]) / reference["eye_height_mv"]
-    judge(f"eye height {chosen['eye_height_mv']:.2f} mV against {reference['eye_height_mv']:.2f} mV, {height:.2f} % "
+    height = 100 * abs(present["eye_height_mv"] - reference["eye_height_mv"]) / reference["eye_height_mv"]
+    judge(f"eye height {present['eye_height_mv']:.2f} mV against {reference['eye_height_mv']:.2f} mV, {height:.2f} % "
           f"(at most {EYE_HEIGHT_PCT:g} %)", height <= EYE_HEIGHT_PCT)
-    lines.append(f"  {'figure':28s} {'reference':>12s} {'chosen':>12s}")
+    lines.append(f"  {'figure':28s} {'reference':>12s} {'present':>12s}")
     for name in reference:
-        if name in chosen:
-            lines.append(f"  {name:28s} {reference[name]:12.6g} {chosen[name]:12.6g}")
+        if name in present:
+            lines.append(f"  {name:28s} {reference[name]:12.6g} {present[name]:12.6g}")
     return lines, failures
 
 
-def describe(settings):
-    sources = "PWL sources" if settings.breakpoints else "B-source PWL of time"
-    return (f"{settings.name}: .tran 1p STOP 0 {settings.max_step * 1e12:g}p uic, method={settings.method}, "
-            f"drivers as {sources}, aperture searched within {settings.aperture_bracket * 1e12:.2f} ps of CLK")
-
-
 def main(argv):
-    if argv[1:] == ["reference"]:
-        return run_reference()
     most = JOBS
     if len(argv) == 3 and argv[1] == "--jobs" and argv[2] in ("1", "2", "3"):
         most = int(argv[2])
     elif argv[1:]:
-        print("usage: python -m munodt.lane_cost [--jobs 1|2|3] | reference", file=sys.stderr)
+        print("usage: python -m munodt.lane_cost [--jobs 1|2|3]", file=sys.stderr)
         return 2
-    print("lane cost, side by side on this machine (transistor lane, both settings)")
-    print("  " + describe(REFERENCE))
-    print("  " + describe(lane.CHOSEN))
     try:
-        jobs = [job for corner in CORNERS for job in jobs_for(corner)]
+        tree = reference_tree()
+        print("lane cost, side by side on this machine (transistor lane)")
+        print(f"  reference: commit {git('rev-parse', '--short', 'HEAD', where=tree)}, from {tree}")
+        print(f"  present: commit {git('rev-parse', '--short', 'HEAD')}"
+              f"{' with uncommitted changes' if git('status', '--porcelain', '--untracked-files=no') else ''}, from {ROOT}")
         for corner in CORNERS:
             subprocess.run(["rm", "-rf", str(OUT / corner)], check=True)
+        jobs = [Job(corner, side, tree if side == "reference" else ROOT) for corner in CORNERS for side in SIDES]
+        # the references first: they are the longer runs
+        jobs.sort(key=lambda job: job.side != "reference")
         run_all(jobs, most)
-        lines, failures = [], []
-        for corner in CORNERS:
-            try:
-                more, missed = compare(corner)
-            except BenchError as error:
-                more, missed = [f"== {corner}", f"  no comparison: {error}"], [f"{corner}: {error}"]
-            lines += more
-            failures += missed
     except BenchError as error:
         print(f"lane cost failed: {error}", file=sys.stderr)
         return 1
+    lines, failures = [], []
+    for corner in CORNERS:
+        cpu = {job.side: job.cpu_seconds for job in jobs if job.corner == corner}
+        ended = [f"{job.name} ended with code {job.returncode}; see {job.log}" for job in jobs
+                 if job.corner == corner and job.returncode]
+        try:
+            more, missed = compare(corner, cpu)
+        except BenchError as error:
+            more, missed = [f"== {corner}", f"  no comparison: {error}"], [f"{corner}: {error}"]
+        lines += more + [f"  {one}" for one in ended]
+        failures += missed
     report = "\n".join(lines)
     print(report)
     (OUT / "report.txt").write_text(report + "\n")

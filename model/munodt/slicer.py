@@ -19,7 +19,7 @@ PAD_EDGE = 25e-12              # 0 to 100 % ramp of a data or strobe edge at the
 SLICER_COMMON_MODE = 0.49      # the CTLE's output common mode
 APERTURE_STEP = 0.010          # differential step of the aperture search
 APERTURE_RESOLUTION = 0.5e-12
-APERTURE_BRACKET = UNIT / 4    # the flip is searched for within this of the CLK crossing
+APERTURE_SPAN = (0.0, UNIT / 8)    # the flip is searched for this long after the CLK crossing
 DECISION_INPUT = 0.030         # half the least eye height, differential
 PEAKING_FREQUENCY = 6e9
 LEVELS = ["spice/slicer.spice"]
@@ -246,16 +246,17 @@ def decision(table, vdd, at, name):
     raise BenchError(f"{name}: no decision at {at * 1e12:.1f} ps (Q {q:.3g} V, QB {qb:.3g} V)")
 
 
-def aperture_ps(corner, folder, wl=None, bracket=APERTURE_BRACKET):
+def aperture_ps(corner, folder, wl=None, span=APERTURE_SPAN):
     """Aperture time t_ap: the time from the CLK 50 % crossing to the differential zero crossing of a
     10 mV step at the slicer pins at which the step stops reaching the decision. Positive: the
     slicer samples after the CLK crossing. Mean of a rising and a falling step. wl: the slicer's wire
     load (F), as the lane_wire2x bench doubles it; None keeps the cell's default.
 
-    The search brackets the flip within bracket of the CLK crossing, a quarter UI. Both ends are checked, so a
-    flip outside fails the bench, and for a bracket of a whole UI over a power of two the bisection's points are
-    those that the search from a whole UI either side (the bracket before) reaches, so the answer is the same
-    with two runs fewer for each halving."""
+    The flip is searched for from the CLK crossing to an eighth of a UI after it (APERTURE_SPAN); every corner's
+    mean lies between 2.8 and 4.4 ps at the five corners. Both ends are checked, so a flip outside fails the bench. The span's ends are points
+    that the bisection from a whole UI either side of the crossing reaches, so its later points and its answer
+    are the same as that search's, with four runs fewer a step direction than from a whole UI and two fewer than
+    from a quarter UI either side."""
     first_edge, test_edge = 100e-12, 100e-12 + STROBE_PERIOD
     results = []
     for sign in (1, -1):
@@ -287,7 +288,7 @@ def aperture_ps(corner, folder, wl=None, bracket=APERTURE_BRACKET):
         def decide(offset):
             return simulate(clock_time + offset - pin_lag)[0]
 
-        results.append(find_flip(decide, -bracket, bracket, APERTURE_RESOLUTION))
+        results.append(find_flip(decide, *span, APERTURE_RESOLUTION))
     return float(np.mean(results)) * 1e12
 
 

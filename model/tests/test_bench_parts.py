@@ -15,9 +15,11 @@ def test_channel_pads_and_driver_follow_no_corner():
         assert not re.search(r"res_scale|cap_scale", text), f"{path.name} scales a bench part with the corner"
 
 
-def test_reference_resistor_is_a_fixed_200_ohm():
-    rcal = [line.split() for line in elements(ROOT / "benches/lane.sp") if line.lower().startswith("rcal ")]
-    assert rcal == [["Rcal", "rcal", "0", "200"]]
+def test_the_lane_holds_no_calibration_part():
+    """The replica, its RCAL and the comparator are off after hold and stay out of the lane (the odt bench holds
+    the 200 ohm RCAL)."""
+    text = " ".join(elements(ROOT / "benches/lane.sp")).lower()
+    assert "rcal" not in text and "replica" not in text and "cmp" not in text
 
 
 def test_driver_is_40_ohm_on_every_pin():

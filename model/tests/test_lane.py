@@ -104,3 +104,77 @@ def test_model_agreement_refuses_a_closed_transistor_eye():
     table["xrx.outn"] = table["xrx.outn"] * 0
     with pytest.raises(BenchError):
         lane.model_agreement(table, sent, Typical, 3e-12, ScaledFront(table, 1.0), zero_kickback())
+
+
+# word setup and hold, clock extremes (design review B3)
+
+def shifted_words(words, sent, shift):
+    """demux_table with every D transition shift later than the falling RX_CLK, and edges ramped over 10 ps."""
+    table = demux_table(words, sent)
+    time = table["time"]
+    for index in range(8):
+        level = np.interp(time - shift, time, table[f"d{index}"])
+        table[f"d{index}"] = np.convolve(level, np.ones(10) / 10, mode="same")
+    return table
+
+
+@pytest.mark.parametrize("shift", [50e-12, -30e-12])
+def test_word_margins_of_a_known_word_timing(shift):
+    """D changes shift after the falling RX_CLK, half a word after the rising one: setup is half a word less shift,
+    hold half a word plus it; a swapped pair or a factor of 2 is caught."""
+    sent = prbs.prbs7(127 * 4)
+    table = shifted_words(lane.WORDS + 2, sent, shift)
+    edges, _ = lane.received_words(table, VDD)
+    setup, hold = lane.word_margins(table, edges, VDD)
+    half = lane.RX_PERIOD / 2
+    assert setup == pytest.approx(half - shift, abs=1.5e-12)
+    assert hold == pytest.approx(half + shift, abs=1.5e-12)
+
+
+def test_word_margins_take_the_worst_bit():
+    sent = prbs.prbs7(127 * 4)
+    table = shifted_words(lane.WORDS + 2, sent, 0.0)
+    edges, _ = lane.received_words(table, VDD)
+    table["d5"] = np.interp(table["time"] - 120e-12, table["time"], table["d5"])
+    setup, hold = lane.word_margins(table, edges, VDD)
+    assert setup == pytest.approx(lane.RX_PERIOD / 2 - 120e-12, abs=1.5e-12)
+    assert hold == pytest.approx(lane.RX_PERIOD / 2, abs=1.5e-12)
+
+
+def test_word_margins_refuse_a_bit_that_never_changes():
+    sent = prbs.prbs7(127 * 4)
+    table = demux_table(lane.WORDS + 2, sent)
+    table["d3"] = np.zeros_like(table["time"])
+    edges, _ = lane.received_words(table, VDD)
+    with pytest.raises(BenchError, match="D3 never crosses"):
+        lane.word_margins(table, edges, VDD)
+
+
+def test_word_margins_refuse_a_missing_bit():
+    sent = prbs.prbs7(127 * 4)
+    table = demux_table(lane.WORDS + 2, sent)
+    edges, _ = lane.received_words(table, VDD)
+    del table["d7"]
+    with pytest.raises(KeyError):
+        lane.word_margins(table, edges, VDD)
+
+
+def test_clock_extremes_over_the_compared_window():
+    """Clocks that dip to -0.13 V and reach 0.79 V inside the window, and go further outside it, which is not
+    counted; the low and high are not swapped."""
+    time = np.arange(0, lane.stop_time(), 0.25e-12)
+    clock = np.where((time % (2 * lane.UNIT)) < lane.UNIT, VDD, 0.0)
+    clock_e = clock.copy()
+    clock_e[np.argmin(np.abs(time - (lane.FIRST_WORD + 1e-9)))] = -0.13
+    clock_e[np.argmin(np.abs(time - 0.5e-9))] = -0.5            # before the compared window
+    clock_o = VDD - clock
+    clock_o[np.argmin(np.abs(time - (lane.FIRST_WORD + 2e-9)))] = 0.79
+    table = {"time": time, "xrx.clk_e": clock_e, "xrx.clk_o": clock_o}
+    assert lane.clock_extremes(table) == pytest.approx((-0.13, 0.79))
+
+
+def test_clock_extremes_refuse_a_run_that_ends_before_the_window():
+    time = np.arange(0, lane.FIRST_WORD - 1e-10, 0.25e-12)
+    table = {"time": time, "xrx.clk_e": time * 0, "xrx.clk_o": time * 0}
+    with pytest.raises(BenchError):
+        lane.clock_extremes(table)

@@ -21,15 +21,17 @@ def instances(text):
 
 
 def test_wl_path_sits_on_exactly_the_ctle_slicers_and_strobe():
-    found = instances((ROOT / "spice/munodt_rx.spice").read_text())
+    text = (ROOT / "spice/munodt_rx.spice").read_text()
+    found = instances(text.split(".subckt rx_path", 1)[1])
     path = {name for name, params in found.items() if params.get("wl") == "wl_path"}
     assert path == {"Xctle", "Xslicer_e", "Xslicer_o", "Xstrobe"}
     assert all(params.get("wl") == "wl" for name, params in found.items() if name not in path)
 
 
 def test_wl_path_defaults_to_wl():
-    header = (ROOT / "spice/munodt_rx.spice").read_text().split(".subckt munodt_rx", 1)[1].split("\n*", 1)[0]
-    assert "wl=0.15f" in header and "wl_path={wl}" in header
+    for top in ("munodt_rx", "rx_path"):
+        header = (ROOT / "spice/munodt_rx.spice").read_text().split(f".subckt {top}", 1)[1].split("\n*", 1)[0]
+        assert "wl=0.15f" in header and "wl_path={wl}" in header
 
 
 class Stop(Exception):
@@ -49,8 +51,8 @@ def captured_deck(monkeypatch, tmp_path, call):
     seen = {}
     monkeypatch.setattr(odt, "held_code", lambda corner, folder: (87, None))
 
-    def aperture(corner, folder, wl=None, bracket=None):
-        seen["aperture_wl"], seen["bracket"] = wl, bracket
+    def aperture(corner, folder, wl=None, span=None):
+        seen["aperture_wl"], seen["span"] = wl, span
         return 3.0
 
     def run(folder, name, text, minutes=30):
@@ -63,7 +65,7 @@ def captured_deck(monkeypatch, tmp_path, call):
     monkeypatch.setattr(slicer, "aperture_ps", aperture)
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(lane, "refuse_behavioural", lambda corner: None)
-    monkeypatch.setattr(energy, "supply_branches", lambda text: [("@n.xrx.xctle.nbias_switch[ids]", -1.0, "CTLE")])
+    monkeypatch.setattr(energy, "supply_branches", lambda text, top: [("@n.xrx.xctle.nbias_switch[ids]", -1.0, "CTLE")])
     if call == "wire2x":
         monkeypatch.setattr(model, "blocks", no_model)
     else:
@@ -87,12 +89,30 @@ def test_wire2x_doubles_the_path_load_and_measures_the_aperture_with_it(monkeypa
 def test_the_lane_keeps_its_loads(monkeypatch, tmp_path):
     seen = captured_deck(monkeypatch, tmp_path, "lane")
     assert re.search(r"^\.param t_reset=\S+ wl_lane=1\.5e-16 wl_path_lane=1\.5e-16$", seen["deck"], re.M)
-    assert seen["aperture_wl"] is None and seen["bracket"] == slicer.APERTURE_BRACKET
+    assert seen["aperture_wl"] is None and seen["span"] is None
 
 
-def test_the_bench_passes_wl_path_to_the_receiver():
+def test_the_bench_passes_wl_path_to_the_read_path():
     text = (ROOT / "benches/lane.sp").read_text()
-    assert "munodt_rx wl={wl_lane} wl_path={wl_path_lane}" in text
+    found = instances(text)
+    assert set(found) == {"Xpad_dq_tx", "Xline_dq", "Xpad_dq_rx", "Xpad_t_tx", "Xline_t", "Xpad_t_rx", "Xpad_c_tx",
+                          "Xline_c", "Xpad_c_rx", "Xrx"}
+    assert "rx_path wl={wl_lane} wl_path={wl_path_lane}" in text
+
+
+def test_the_top_passes_its_loads_to_the_read_path_and_holds_the_replica_and_comparator():
+    text = (ROOT / "spice/munodt_rx.spice").read_text()
+    top = text.split(".subckt munodt_rx", 1)[1].split(".ends", 1)[0]
+    assert set(instances(top)) == {"Xpath", "Xreplica", "Xcal_cmp"}
+    assert instances(top)["Xpath"] == {"wl": "wl", "wl_path": "wl_path"}
+    assert "rx_path wl={wl} wl_path={wl_path}" in top
+
+
+def test_the_read_path_holds_every_block_that_is_on_after_hold():
+    text = (ROOT / "spice/munodt_rx.spice").read_text()
+    path = text.split(".subckt rx_path", 1)[1].split(".ends", 1)[0]
+    assert set(instances(path)) == {"Xodt_dq", "Xodt_t", "Xodt_c", "Xctle", "Xslicer_e", "Xslicer_o", "Xstrobe",
+                                    "Xdemux"}
 
 
 def test_wire2x_is_a_bench():
@@ -112,13 +132,6 @@ def test_wire2x_still_refuses_fewer_than_254_bits(monkeypatch):
 
 # ---------------------------------------------------------------- step settings
 
-def test_reference_settings_are_the_lane_before():
-    from munodt import lane_cost
-    lines = lane_cost.REFERENCE.lines(25.8e-9)
-    assert lines == [".tran 1p 2.5800e-08 0 2p uic", ".options method=trap"]
-    assert lane_cost.REFERENCE.aperture_bracket == lane.UNIT and lane_cost.REFERENCE.breakpoints
-
-
 def test_chosen_settings():
     assert lane.CHOSEN.lines(25.8e-9) == [".tran 1p 2.5800e-08 0 2p uic", ".options method=trap"]
     assert not lane.CHOSEN.breakpoints
@@ -134,18 +147,32 @@ def test_b_sources_carry_the_same_waveforms():
         assert other.split("pwl(time, ")[1].rstrip(")").split(", ") == points
 
 
-@pytest.mark.parametrize("flip", [-20e-12, -3.3e-12, 0.0, 0.4e-12, 3.41e-12, 7.7e-12, 19.9e-12])
-def test_the_quarter_ui_bracket_gives_the_whole_ui_answer(flip):
+@pytest.mark.parametrize("flip", [0.1e-12, 0.4e-12, 2.05e-12, 2.8e-12, 3.41e-12, 4.4e-12, 5.3e-12, 7.7e-12, 10.3e-12])
+def test_the_span_gives_the_answer_of_the_whole_and_the_quarter_ui_brackets(flip):
     def decide(offset):
         return offset < flip
     whole = slicer.find_flip(decide, -lane.UNIT, lane.UNIT, slicer.APERTURE_RESOLUTION)
-    quarter = slicer.find_flip(decide, -slicer.APERTURE_BRACKET, slicer.APERTURE_BRACKET, slicer.APERTURE_RESOLUTION)
-    assert quarter == whole
+    quarter = slicer.find_flip(decide, -lane.UNIT / 4, lane.UNIT / 4, slicer.APERTURE_RESOLUTION)
+    span = slicer.find_flip(decide, *slicer.APERTURE_SPAN, slicer.APERTURE_RESOLUTION)
+    assert span == whole == quarter
+    assert abs(span - flip) < slicer.APERTURE_RESOLUTION
 
 
-def test_a_flip_outside_the_bracket_fails():
+def test_the_span_takes_seven_runs_where_the_quarter_ui_took_nine():
+    def runs(early, late):
+        seen = []
+        slicer.find_flip(lambda offset: seen.append(offset) or offset < 3.41e-12, early, late,
+                         slicer.APERTURE_RESOLUTION)
+        return seen
+    span, quarter = runs(*slicer.APERTURE_SPAN), runs(-lane.UNIT / 4, lane.UNIT / 4)
+    assert len(span) == 7 and len(quarter) == 9
+    assert set(span) <= set(quarter)
+
+
+@pytest.mark.parametrize("flip", [-1e-12, 30e-12])
+def test_a_flip_outside_the_span_fails(flip):
     with pytest.raises(BenchError):
-        slicer.find_flip(lambda offset: offset < 30e-12, -slicer.APERTURE_BRACKET, slicer.APERTURE_BRACKET, 0.5e-12)
+        slicer.find_flip(lambda offset: offset < flip, *slicer.APERTURE_SPAN, slicer.APERTURE_RESOLUTION)
 
 
 # ---------------------------------------------------------------- pad-to-clock delays and the signed offset
@@ -202,6 +229,29 @@ def test_matched_difference():
     assert worst == pytest.approx(0.3e-12) and unmatched == 0 and count == 3
     worst, unmatched, _ = lane_cost.matched_difference(first, np.array([1e-9, 3e-9]), 0.5e-9, 4e-9, "x")
     assert unmatched == 1
+
+
+def test_a_job_counts_the_cpu_of_its_children(tmp_path):
+    """A run whose grandchild burns about 0.4 CPU-s: the job's CPU time holds it, and its exit code is kept."""
+    import sys
+    import time
+    from munodt import lane_cost
+    job = lane_cost.Job("tt", "present", tmp_path)
+    job.log = tmp_path / "job.log"
+    burn = "import time; t = time.process_time(); [0 for _ in iter(lambda: time.process_time() - t > 0.4, True)]"
+    job.command = ["sh", "-c", f"{sys.executable} -c '{burn}'; exit 3"]
+    job.start()
+    while not job.done():
+        time.sleep(0.05)
+    assert job.returncode == 3 and 0.35 < job.cpu_seconds < 2.0
+
+
+def test_a_missing_cpu_time_fails_the_comparison(monkeypatch):
+    from munodt import lane_cost
+    monkeypatch.setattr(lane_cost, "figures_of", lambda log: {"lane_cpu_s": 1.0})
+    monkeypatch.setattr(lane_cost.spice, "read_table", lambda path, columns: {"time": np.arange(3.0)})
+    with pytest.raises(BenchError, match="no CPU time"):
+        lane_cost.compare("tt", {"reference": 10.0, "present": None})
 
 
 def test_corner_environment_reads_the_corner_table():
