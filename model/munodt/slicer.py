@@ -19,7 +19,7 @@ PAD_EDGE = 25e-12              # 0 to 100 % ramp of a data or strobe edge at the
 SLICER_COMMON_MODE = 0.49      # the CTLE's output common mode
 APERTURE_STEP = 0.010          # differential step of the aperture search
 APERTURE_RESOLUTION = 0.5e-12
-APERTURE_SPAN = (0.0, UNIT / 8)    # the flip is searched for this long after the CLK crossing
+APERTURE_SPANS = ((0.0, UNIT / 16), (UNIT / 16, UNIT / 8))   # the flip is searched for in the first, then the next
 DECISION_INPUT = 0.030         # half the least eye height, differential
 PEAKING_FREQUENCY = 6e9
 LEVELS = ["spice/slicer.spice"]
@@ -56,24 +56,41 @@ def peaking(frequency, gain_db, at=PEAKING_FREQUENCY):
     return dc, high, high - dc
 
 
-def find_flip(decide, early, late, resolution):
-    """Step time at which decide(step) turns from the new value (True, step early) to the old one.
+class FlipOutside(BenchError):
+    """The flip lies outside the bracket searched: side is "early" or "late"."""
 
-    Both ends are known answers and are checked first; the flip is bisected to within resolution
-    and the middle of the last bracket is returned."""
+    def __init__(self, side, message):
+        super().__init__(message)
+        self.side = side
+
+
+def find_flip(decide, early, late, resolution):
+    """Step time at which decide(step) turns from the new value (True, step early) to the old one (False).
+
+    The flip is bisected within [early, late] to within resolution, and the middle of the last bracket is
+    returned. An end of the bracket that no bisection step confirmed is checked afterwards, so a flip outside
+    the bracket fails (FlipOutside) at the cost of one more run, and a flip inside costs none."""
     if not late > early:
         raise BenchError(f"the search needs late > early, not {early} and {late}")
-    if decide(early) is not True:
-        raise BenchError(f"a step at {early * 1e12:.1f} ps did not give the new value")
-    if decide(late) is not False:
-        raise BenchError(f"a step at {late * 1e12:.1f} ps did not keep the old value")
-    while late - early > resolution:
-        middle = 0.5 * (early + late)
-        if decide(middle):
-            early = middle
+
+    def answer(step):
+        found = decide(step)
+        if not isinstance(found, (bool, np.bool_)):
+            raise BenchError(f"a step at {step * 1e12:.2f} ps gave {found!r}, not a decision")
+        return bool(found)
+
+    low, high = early, late
+    while high - low > resolution:
+        middle = 0.5 * (low + high)
+        if answer(middle):
+            low = middle
         else:
-            late = middle
-    return 0.5 * (early + late)
+            high = middle
+    if low == early and answer(early) is not True:
+        raise FlipOutside("early", f"a step at {early * 1e12:.1f} ps did not give the new value")
+    if high == late and answer(late) is not False:
+        raise FlipOutside("late", f"a step at {late * 1e12:.1f} ps did not keep the old value")
+    return 0.5 * (low + high)
 
 
 def worst_clock_to_q(clock, q_edges, qb_edges):
@@ -246,17 +263,19 @@ def decision(table, vdd, at, name):
     raise BenchError(f"{name}: no decision at {at * 1e12:.1f} ps (Q {q:.3g} V, QB {qb:.3g} V)")
 
 
-def aperture_ps(corner, folder, wl=None, span=APERTURE_SPAN):
+def aperture_ps(corner, folder, wl=None, spans=APERTURE_SPANS):
     """Aperture time t_ap: the time from the CLK 50 % crossing to the differential zero crossing of a
     10 mV step at the slicer pins at which the step stops reaching the decision. Positive: the
     slicer samples after the CLK crossing. Mean of a rising and a falling step. wl: the slicer's wire
     load (F), as the lane_wire2x bench doubles it; None keeps the cell's default.
 
-    The flip is searched for from the CLK crossing to an eighth of a UI after it (APERTURE_SPAN); every corner's
-    mean lies between 2.8 and 4.4 ps at the five corners. Both ends are checked, so a flip outside fails the bench. The span's ends are points
-    that the bisection from a whole UI either side of the crossing reaches, so its later points and its answer
-    are the same as that search's, with four runs fewer a step direction than from a whole UI and two fewer than
-    from a quarter UI either side."""
+    The flip is searched for from the CLK crossing to a sixteenth of a UI after it (5.2 ps), and if it lies
+    later, in the next sixteenth; at the five corners the mean lies between 2.8 and 4.4 ps. An end that the
+    bisection did not confirm is checked, so a flip before the CLK crossing or beyond an eighth of a UI fails the
+    bench. Each span's ends are points that the bisection from a whole UI either side of the crossing reaches,
+    so its later points and its answer are the same as that search's: 4 runs a step direction where the search
+    from a quarter UI either side took 9. Every step time is simulated once.
+    spans: the brackets, searched in turn while the flip lies beyond the last one."""
     first_edge, test_edge = 100e-12, 100e-12 + STROBE_PERIOD
     results = []
     for sign in (1, -1):
@@ -285,10 +304,20 @@ def aperture_ps(corner, folder, wl=None, span=APERTURE_SPAN):
         _, clock_time, pins = simulate(first_step)
         pin_lag = single_lag(pins, first_step, f"aperture_{direction}_0")
 
-        def decide(offset):
-            return simulate(clock_time + offset - pin_lag)[0]
+        known = {}
 
-        results.append(find_flip(decide, *span, APERTURE_RESOLUTION))
+        def decide(offset):
+            if offset not in known:
+                known[offset] = simulate(clock_time + offset - pin_lag)[0]
+            return known[offset]
+
+        for index, span in enumerate(spans):
+            try:
+                results.append(find_flip(decide, *span, APERTURE_RESOLUTION))
+                break
+            except FlipOutside as outside:
+                if outside.side != "late" or index == len(spans) - 1:
+                    raise
     return float(np.mean(results)) * 1e12
 
 

@@ -51,8 +51,8 @@ def captured_deck(monkeypatch, tmp_path, call):
     seen = {}
     monkeypatch.setattr(odt, "held_code", lambda corner, folder: (87, None))
 
-    def aperture(corner, folder, wl=None, span=None):
-        seen["aperture_wl"], seen["span"] = wl, span
+    def aperture(corner, folder, wl=None, spans=None):
+        seen["aperture_wl"], seen["spans"] = wl, spans
         return 3.0
 
     def run(folder, name, text, minutes=30):
@@ -89,7 +89,7 @@ def test_wire2x_doubles_the_path_load_and_measures_the_aperture_with_it(monkeypa
 def test_the_lane_keeps_its_loads(monkeypatch, tmp_path):
     seen = captured_deck(monkeypatch, tmp_path, "lane")
     assert re.search(r"^\.param t_reset=\S+ wl_lane=1\.5e-16 wl_path_lane=1\.5e-16$", seen["deck"], re.M)
-    assert seen["aperture_wl"] is None and seen["span"] is None
+    assert seen["aperture_wl"] is None and seen["spans"] is None
 
 
 def test_the_bench_passes_wl_path_to_the_read_path():
@@ -147,32 +147,69 @@ def test_b_sources_carry_the_same_waveforms():
         assert other.split("pwl(time, ")[1].rstrip(")").split(", ") == points
 
 
+def aperture_search(flip, monkeypatch, tmp_path):
+    """aperture_ps on a slicer whose rising and falling steps both flip at flip after the CLK crossing: its answer
+    and the step times it simulated, first runs left out."""
+    steps = []
+
+    def run(corner, folder, name, step_time, before, after, first_edge, test_edge, wl):
+        steps.append((name, step_time))
+        return {"step": step_time, "sign": 1 if after > 0 else -1, "test_edge": test_edge}
+
+    monkeypatch.setattr(slicer, "crossings", lambda time, values, level, edge="rise", name="": values)
+    monkeypatch.setattr(slicer, "pin_crossings", lambda time, difference, after, name: difference)
+
+    class Table(dict):
+        def __getitem__(self, key):
+            if key == "time":
+                return None
+            if key == "clk":
+                return np.array([self["test_edge"] - 2 * lane.UNIT, self["test_edge"]])
+            if key == "inp":
+                return np.array([self["step"] + 1e-12])
+            if key == "inn":
+                return np.array([0.0])
+            return dict.__getitem__(self, key)
+
+    monkeypatch.setattr(slicer, "aperture_run", lambda *arguments: Table(run(*arguments)))
+
+    def decision(table, vdd, at, name):
+        if at < table["test_edge"]:
+            return table["sign"] < 0
+        new = table["step"] + 1e-12 < table["test_edge"] + flip
+        return (table["sign"] > 0) == new
+
+    monkeypatch.setattr(slicer, "decision", decision)
+
+    class Corner:
+        vdd = VDD
+
+    found = slicer.aperture_ps(Corner, tmp_path) * 1e-12
+    return found, [(name.split("_")[1], step) for name, step in steps if not name.endswith("_0")]
+
+
 @pytest.mark.parametrize("flip", [0.1e-12, 0.4e-12, 2.05e-12, 2.8e-12, 3.41e-12, 4.4e-12, 5.3e-12, 7.7e-12, 10.3e-12])
-def test_the_span_gives_the_answer_of_the_whole_and_the_quarter_ui_brackets(flip):
+def test_the_spans_give_the_answer_of_the_whole_and_the_quarter_ui_brackets(flip, monkeypatch, tmp_path):
     def decide(offset):
         return offset < flip
     whole = slicer.find_flip(decide, -lane.UNIT, lane.UNIT, slicer.APERTURE_RESOLUTION)
     quarter = slicer.find_flip(decide, -lane.UNIT / 4, lane.UNIT / 4, slicer.APERTURE_RESOLUTION)
-    span = slicer.find_flip(decide, *slicer.APERTURE_SPAN, slicer.APERTURE_RESOLUTION)
-    assert span == whole == quarter
-    assert abs(span - flip) < slicer.APERTURE_RESOLUTION
+    found, steps = aperture_search(flip, monkeypatch, tmp_path)
+    assert found == pytest.approx(whole, abs=1e-18) and whole == quarter
+    assert abs(found - flip) < slicer.APERTURE_RESOLUTION
+    assert len(steps) == len(set(steps))                 # no step time twice in a direction
 
 
-def test_the_span_takes_seven_runs_where_the_quarter_ui_took_nine():
-    def runs(early, late):
-        seen = []
-        slicer.find_flip(lambda offset: seen.append(offset) or offset < 3.41e-12, early, late,
-                         slicer.APERTURE_RESOLUTION)
-        return seen
-    span, quarter = runs(*slicer.APERTURE_SPAN), runs(-lane.UNIT / 4, lane.UNIT / 4)
-    assert len(span) == 7 and len(quarter) == 9
-    assert set(span) <= set(quarter)
+@pytest.mark.parametrize("flip, runs", [(3.41e-12, 4), (4.4e-12, 4), (0.1e-12, 5), (7.7e-12, 9)])
+def test_the_spans_take_four_runs_a_direction_for_a_flip_inside_the_first(flip, runs, monkeypatch, tmp_path):
+    _, steps = aperture_search(flip, monkeypatch, tmp_path)
+    assert len(steps) == 2 * runs
 
 
-@pytest.mark.parametrize("flip", [-1e-12, 30e-12])
-def test_a_flip_outside_the_span_fails(flip):
+@pytest.mark.parametrize("flip", [-1e-12, 11e-12])
+def test_a_flip_outside_the_spans_fails(flip, monkeypatch, tmp_path):
     with pytest.raises(BenchError):
-        slicer.find_flip(lambda offset: offset < flip, *slicer.APERTURE_SPAN, slicer.APERTURE_RESOLUTION)
+        aperture_search(flip, monkeypatch, tmp_path)
 
 
 # ---------------------------------------------------------------- pad-to-clock delays and the signed offset

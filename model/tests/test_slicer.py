@@ -114,8 +114,24 @@ def test_find_flip_lands_within_the_resolution(flip):
     decide, calls = counting(flip)
     found = slicer.find_flip(decide, -slicer.UNIT, slicer.UNIT, 0.5e-12)
     assert abs(found - flip) <= 0.25e-12
-    assert calls[:2] == [-slicer.UNIT, slicer.UNIT]
-    assert len(calls) == 2 + math.ceil(math.log2(2 * slicer.UNIT / 0.5e-12))
+    assert calls[0] == 0.0 and -slicer.UNIT not in calls and slicer.UNIT not in calls
+    assert len(calls) == math.ceil(math.log2(2 * slicer.UNIT / 0.5e-12))
+
+
+@pytest.mark.parametrize("flip, end", [(-83.2e-12, -slicer.UNIT), (83.2e-12, slicer.UNIT)])
+def test_find_flip_checks_an_end_that_no_step_confirmed(flip, end):
+    decide, calls = counting(flip)
+    found = slicer.find_flip(decide, -slicer.UNIT, slicer.UNIT, 0.5e-12)
+    assert abs(found - flip) <= 0.25e-12
+    assert calls[-1] == end and len(calls) == 1 + math.ceil(math.log2(2 * slicer.UNIT / 0.5e-12))
+
+
+@pytest.mark.parametrize("flip, side", [(-200e-12, "early"), (200e-12, "late")])
+def test_find_flip_names_the_side_of_a_flip_outside(flip, side):
+    decide, _ = counting(flip)
+    with pytest.raises(slicer.FlipOutside) as outside:
+        slicer.find_flip(decide, -slicer.UNIT, slicer.UNIT, 0.5e-12)
+    assert outside.value.side == side
 
 
 def test_find_flip_fails_when_an_early_step_is_missed():
