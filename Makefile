@@ -38,8 +38,9 @@ lane: netlists venv
 	@cat $(LANE_RUN)/spec/table.md
 	cp $(LANE_RUN)/spec/lane/tt/eye.png doc/plots/eye_tt.png
 
-# The lane's cost at its reference and chosen settings side by side at tt and ff_cold (design review V5),
-# with the comparison of their answers; results in build/lane_cost. Fails when a criterion is missed.
+# The lane's cost against the lane of an earlier commit, run from its own worktree in build/lane_cost/reference,
+# side by side at tt and ff_cold (design review V5), with the comparison of their answers; results in
+# build/lane_cost. Needs the git history; fails when a criterion is missed or a run fails.
 LANE_COST_JOBS ?= 3
 lane-cost: netlists venv
 	PYTHONPATH=model $(PYTHON) -m munodt.lane_cost --jobs $(LANE_COST_JOBS)

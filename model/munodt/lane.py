@@ -125,14 +125,16 @@ def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True):
     text = "\n".join([f"* munodt lane at {corner.name}", spice.include(corner.header), *body, ".end", ""])
     spice.run(corner.folder, "lane", text, minutes=40)
     table = read_lane(corner.folder)
-    figures = judge(table, sent, corner, aperture, code)
+    # the slicer input's delay behind the sent bits, which every eye below needs (1 CPU-s a search)
+    delay = data_delay(table, sent)
+    figures = judge(table, sent, corner, aperture, code, delay)
     if split is not None:
         figures.update(energy_by_block(corner, table, split))
     loads = "" if wl_path == WIRE else f", {wl_path * 1e15:.2f} fF on the CTLE, slicers and strobe path"
-    plot_eyes(table, sent, corner, aperture, corner.folder / "eye.png", loads)
+    plot_eyes(table, sent, corner, aperture, corner.folder / "eye.png", loads, delay)
     if blocks is not None:
         begin = model.cpu_seconds()
-        figures.update(model_agreement(table, sent, corner, aperture, *blocks))
+        figures.update(model_agreement(table, sent, corner, aperture, *blocks, delay))
         figures["model_cpu_s"] = block_seconds + model.cpu_seconds() - begin
     return figures
 
@@ -183,24 +185,26 @@ def sampling_instants(table, corner, aperture):
     return instants
 
 
-def slicer_eyes(table, sent, corner, aperture, time=None, difference=None):
+def slicer_eyes(table, sent, corner, aperture, time=None, difference=None, delay=None):
     """Eye of each slicer over the compared bits: of the lane's slicer input, or of difference on time (the
-    model's) at the lane's own sampling instants and bits."""
+    model's) at the lane's own sampling instants and bits. delay: data_delay(table, sent), if known."""
     if time is None:
         time, difference = table["time"], table["xrx.outp"] - table["xrx.outn"]
-    return eye.slicer_eyes(time, difference, sent, sampling_instants(table, corner, aperture), data_delay(table, sent),
+    delay = data_delay(table, sent) if delay is None else delay
+    return eye.slicer_eyes(time, difference, sent, sampling_instants(table, corner, aperture), delay,
                            UNIT)
 
 
-def model_agreement(table, sent, corner, aperture, front, kickback):
+def model_agreement(table, sent, corner, aperture, front, kickback, delay=None):
     """The model's eye height over the lane's own pattern, clock edges and sampling instants, against the
     transistors', and the kickback dip of both."""
     time = model.model_grid(table["time"][-1])
     clocks = {name: eye.crossings(table["time"], table[f"xrx.clk_{name}"], corner.vdd / 2) for name in ("e", "o")}
     clocks = {name: edges[edges > model.MODEL_FROM] for name, edges in clocks.items()}
     difference, _ = model.waveform(front, kickback, time, sent, clocks, aperture)
-    transistor = slicer_eyes(table, sent, corner, aperture)
-    modelled = slicer_eyes(table, sent, corner, aperture, time, difference)
+    delay = data_delay(table, sent) if delay is None else delay
+    transistor = slicer_eyes(table, sent, corner, aperture, delay=delay)
+    modelled = slicer_eyes(table, sent, corner, aperture, time, difference, delay)
     height = min(one.height for one in transistor.values())
     model_height = min(one.height for one in modelled.values())
     if not height > 0:
@@ -267,10 +271,10 @@ def word_margins(table, edges, vdd):
     return float(min(setup)), float(min(hold))
 
 
-def correlation_delay(time, values, sent, first):
-    """Delay of values' sign behind the sent NRZ from first on: eye.data_delay's best 1 ps trial, then the middle of
-    the best agreement over trials 0.05 ps apart within 1.5 ps of it."""
-    coarse = eye.data_delay(time, values, sent, first, UNIT)
+def correlation_delay(time, values, sent, first, coarse=None):
+    """Delay of values' sign behind the sent NRZ from first on: eye.data_delay's best 1 ps trial (coarse, if
+    known), then the middle of the best agreement over trials 0.05 ps apart within 1.5 ps of it."""
+    coarse = eye.data_delay(time, values, sent, first, UNIT) if coarse is None else coarse
     chosen = (time >= first) & (time < time[-1] - 1e-9)
     sign = np.sign(values[chosen])
     trials = coarse + np.arange(-1.5e-12, 1.5e-12 + 1e-16, 0.05e-12)
@@ -278,13 +282,13 @@ def correlation_delay(time, values, sent, first):
     return float(np.mean(trials[score == score.max()]))
 
 
-def pad_to_slicer_delay(table, sent):
+def pad_to_slicer_delay(table, sent, delay=None):
     """Delay of the slicer input behind the DQ pad (against VREF), each timed by the agreement of its sign with the
     sent bits over the compared window. Crossing by crossing fails: at ff_cold the CTLE's peaking puts the slicer
     input's crossing 42 ps before the pad's, beyond half a UI, and a lone bit's pad pulse dips only 26 mV past VREF."""
     time, first = table["time"], FIRST_WORD - 1e-9
     pad = correlation_delay(time, table["dq"] - table["vref"], sent, first)
-    return correlation_delay(time, table["xrx.outp"] - table["xrx.outn"], sent, first) - pad
+    return correlation_delay(time, table["xrx.outp"] - table["xrx.outn"], sent, first, delay) - pad
 
 
 def signed_offset(eyes):
@@ -293,10 +297,12 @@ def signed_offset(eyes):
     return max(eyes.values(), key=lambda one: abs(one.centre)).centre
 
 
-def judge(table, sent, corner, aperture, code):
+def judge(table, sent, corner, aperture, code, delay=None):
+    """The lane's figures; delay: data_delay(table, sent), if known."""
+    delay = data_delay(table, sent) if delay is None else delay
     edges, received = received_words(table, corner.vdd)
     _, errors = prbs.align(received, prbs.prbs7(received.size + prbs.PERIOD))
-    eyes = slicer_eyes(table, sent, corner, aperture)
+    eyes = slicer_eyes(table, sent, corner, aperture, delay=delay)
     clock_low, clock_high = clock_extremes(table)
     setup, hold = word_margins(table, edges, corner.vdd)
     energy = eye.energy_per_bit(table["time"], -table["ivdd"], corner.vdd, edges[0] - RX_PERIOD, edges[-1], received.size)
@@ -308,7 +314,7 @@ def judge(table, sent, corner, aperture, code):
         "sample_offset_ps": max(one.sample_offset for one in eyes.values()) * 1e12,
         "sample_offset_signed_ps": signed_offset(eyes) * 1e12,
         "strobe_delay_ps": strobe_delay(table, corner.vdd) * 1e12,
-        "data_delay_ps": pad_to_slicer_delay(table, sent) * 1e12,
+        "data_delay_ps": pad_to_slicer_delay(table, sent, delay) * 1e12,
         "energy_pj_per_bit": energy * 1e12,
         "lane_code": code,
         "aperture_ps": aperture * 1e12,
@@ -333,12 +339,12 @@ def energy_by_block(corner, table, blocks):
     return figures
 
 
-def plot_eyes(table, sent, corner, aperture, path, loads=""):
+def plot_eyes(table, sent, corner, aperture, path, loads="", delay=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    eyes = slicer_eyes(table, sent, corner, aperture)
+    eyes = slicer_eyes(table, sent, corner, aperture, delay=delay)
     figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.2), dpi=100, sharey=True)
     for axis, (name, one) in zip(axes, eyes.items()):
         axis.plot(one.offsets * 1e12, (one.traces * one.signs[:, None]).T * 1e3, color="tab:blue", linewidth=0.4, alpha=0.3)
