@@ -51,7 +51,33 @@ steps at the 2 ps ceiling. Three attempts, each with `make lane-cost` or a 3 ns 
 
 The ratio of 0.5 stays out of reach with these settings: the time points are set by the circuit's edges at a 2 ps
 step, and each costs the same evaluations. What would halve it is fewer devices a time point (the demux's
-flip-flops are two thirds of them), not a setting. It stays in `signoff/pending` as `lane_cost`.
+flip-flops are two thirds of them), not a setting.
+
+4. **Fixed costs and the replica out of the lane (kept).** Timed from each run's files at tt in the run of
+   `make lane-cost` below (8a7e99f against 50e190d, side by side): the transient 545 s, the aperture search 37 s in
+   20 runs, the model's block runs 20 s, the held code 8 s, Python 9 s of the reference's 620 CPU-s. Three cuts,
+   none of which moves an answer:
+   - The replica and the calibration comparator, off after hold, left the lane's deck: the lane takes the read
+     path alone (`rx_path`, which `munodt_rx` now holds beside them), 866 devices in place of 930. The transient
+     took 483 s against 545 s (-11 %; 7 % fewer devices, the rest the machine's load). Every crossing at tt is
+     the same to 0.001 ps; the energy loses their leakage (0.80835 against 0.80838 pJ/bit).
+   - The aperture is bisected over a sixteenth of a UI after the CLK crossing, then the next sixteenth if the
+     flip lies beyond, and an end is checked only when no step confirmed it. The spans' ends are points of the
+     search from a quarter UI either side, so the answer is the same (3.41797 ps at tt, 3.09245 ps at ff_cold in
+     both runs) in 10 runs in place of 20: 16.8 s against 36.9 s. A shorter run was tried and dropped: stopping
+     at 400 ps in place of 433 ps gives the same waveform point for point, but the decision is read at 402 ps.
+   - The slicer input's delay behind the sent bits, a search of 2000 trials over the whole run, is found once
+     a lane run in place of six times: 7.4 against 11.8 s of Python, profiled on the same table of the run of
+     16a6747 at tt.
+
+   Side by side (`make lane-cost`, 8a7e99f against the tree of 50e190d with its own netlists, three runs at once
+   on a machine shared with other jobs, CPU of each whole sign-off command): 535.7 against 620.7 CPU-s at tt
+   (0.863) and 503.0 against 627.3 at ff_cold (0.802), every bit decision the same, clocks within 0.12 ps and
+   data within 0.01 ps, eye width the same and height within 0.84 % (ff_cold; identical at tt). The same lane
+   printed 502.5 CPU-s at tt when it ran with two others, and 519.0 s when the machine carried a router on 8
+   threads besides: a figure of CPU time carries some 10 % of load.
+
+It stays in `signoff/pending` as `lane_cost` until the demux's flip-flops are fewer.
 
 **Crossings moved with the step.** Read by straight-line interpolation between time points, a clock crossing moved
 up to 0.49 ps between 2 and 3 ps spacing. The lane's waveforms are resampled to 0.25 ps through a cubic spline
