@@ -73,9 +73,9 @@ flip-flops are two thirds of them), not a setting.
    Side by side (`make lane-cost`, 8a7e99f against the tree of 50e190d with its own netlists, three runs at once
    on a machine shared with other jobs, CPU of each whole sign-off command): 535.7 against 620.7 CPU-s at tt
    (0.863) and 503.0 against 627.3 at ff_cold (0.802), every bit decision the same, clocks within 0.12 ps and
-   data within 0.01 ps, eye width the same and height within 0.84 % (ff_cold; identical at tt). The same lane
-   printed 502.5 CPU-s at tt when it ran with two others, and 519.0 s when the machine carried a router on 8
-   threads besides: a figure of CPU time carries some 10 % of load.
+   data within 0.01 ps, eye width the same and height within 0.84 % (ff_cold; identical at tt). A CPU figure
+   carries the machine's load: alone at tt, the lane of 16a6747 printed 502.5 CPU-s beside two other lanes, and
+   that of 8a7e99f 519.0 CPU-s beside a router on 8 threads.
 
 It stays in `signoff/pending` as `lane_cost` until the demux's flip-flops are fewer.
 
