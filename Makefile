@@ -54,11 +54,15 @@ flow:
 pytest: venv
 	PYTHONPATH=model $(PYTHON) -m pytest model/tests -q
 
-# the whole sign-off on every configuration, then the list of what is still open
+# The netlists, the unit tests, then the whole sign-off on every configuration, and the list of what is still
+# open; each part prints its wall time and its children's CPU time (.ci/timed).
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: netlists pytest
+test:
+	@.ci/timed netlists $(MAKE) --no-print-directory netlists
+	@.ci/timed "unit tests" $(MAKE) --no-print-directory pytest
 	@echo "== signoff/pending"; grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'
-	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; \
+	  .ci/timed "signoff run $$config" signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build/netlists build/signoff
