@@ -163,6 +163,20 @@ detailed router's last count of violations; a missing report or a line it can't 
 (the `flow` bench): setup slack 195.4 ps (slow corner), hold slack 10.4 ps (fast corner), 0 route violations, on a
 block 36.6 um square. The flow's own `make lvs` fails as installed, so the layout is not compared with the netlist.
 
+The flow runs a stage at a time and stops at the first stage whose setup slack nothing after it can recover. After
+synthesis (the flow's timing report of the mapped netlist), floorplan, placement, clock tree and global route,
+`flow/run` reads each path group's worst setup path from the stage's report (register to register from placement
+on) and its window, the time from the launching clock to the capturing clock before the setup time. Resizing,
+buffering and routing only shorten what lies in between, so a window shorter than the corner's shortest clock-to-Q
+plus shortest setup over the kit's flip-flops (-1.1 ps slow, -11.4 ps fast: the setup tables go negative at slow
+clock edges) can't be met; before the clock tree the window is the period less uncertainty. Such a stage ends the
+run with `setup_slack_stage` naming it and its worst setup slack as `setup_slack_ps`, and the script exits 0, so
+the row fails on its figure (the hold and route rows get none); a report it can't read still fails the script.
+With the periods in ns (the planted slip) the flow stopped after synthesis at -2711.3 ps, in 29 s and 30
+CPU-seconds (`signoff sim` of the flow bench on two threads); the product's windows are 228 ps and more at every
+stage, and its flow routes to the end. `NUM_CORES` sets the flow's threads; without it, as in CI, it takes one a
+core.
+
 ![Routed munodt_logic, M2 to M5](doc/plots/layout.png)
 
 ## Using it

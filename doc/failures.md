@@ -286,6 +286,33 @@ violations after its first pass, 65 after the second and none after the fourth. 
 utilisation 30 %, placement density 0.45) or packing them (55 %, 0.65) routed clean too, at the same or higher CPU
 time (28 and 40 CPU-minutes), so the first floorplan (40 %, 0.55) stays, and the flow runs a thread a core.
 
+## The flow's early stop
+
+**The slipped constraints ran the whole flow.** With the clock periods in ns (the planted slip) the flow went to
+the end in CI's fault runs (1,119 to 1,216 s, CI time below), to report a slack that synthesis had already settled. `flow/run` now runs the
+flow a stage at a time and, after synthesis, floorplan, placement, clock tree and global route, reads each path
+group's worst setup path in the stage's report (register to register where the stage reports it). Its window, from
+the launching clock at the start to the capturing clock before the setup or recovery time, must hold the corner's
+shortest clock-to-Q plus shortest setup; resizing, buffering and routing only shorten what lies between, so a
+window below that stops the flow with the stage's slack as its figure. Before the clock tree the window is the
+period less uncertainty; the stock tree is built for zero skew, and round a loop of registers the skews add to zero,
+so no tree lengthens every path. A tighter bound from what repair gains was not used: there is no measure of it
+here, and the first run of this block lost slack from clock tree to global route. In the `signoff sim` run of the
+flow bench on the slip (two threads), the flow stopped after synthesis: the reset synchroniser's path into a set pin
+had -18.7 ps from clock to clock against a floor of -1.1 ps (clock-to-Q 65.3 ps, setup -66.4 ps), and the stage's
+setup slack was -2711.3 ps; the run took 29 s and 30 CPU-seconds.
+
+**The register floor is not clock-to-Q plus setup of one table entry.** The setup tables of the kit's flip-flops go
+negative at slow clock edges (-66.4 ps at the slow corner, -43.6 ps at the fast), where clock-to-Q is longest, and
+the two registers of a path need not share a slew, so the floor takes each minimum separately: -1.1 ps at the slow
+corner, -11.4 ps at the fast. It still stops the slip, whose windows are near -19 ps, but not a crossing held to its
+0.667 ps `set_max_delay` alone.
+
+**The first early stop could not read synthesis.** The first run on the slip failed on its synthesis report: a long
+register name puts the path's start kind on the next line, and the reader wanted both on one. It now takes them
+across the line break, and reads a recovery check (an asynchronous set or reset) like setup: the worst synthesis
+path was the reset net, unbuffered at 402 loads until placement repairs it.
+
 ## Plain-deck benches (design review V6)
 
 **A hand-off parameter replaced its own default.** The first run of the termination bench on its plain deck failed
