@@ -48,7 +48,10 @@ lane-cost: netlists venv
 # violations, and the routed block drawn into doc/plots/layout.png by the kit's klayout module.
 FLOW_RUN := build/flow
 flow:
-	flow/run $(FLOW_RUN)
+	@mkdir -p $(FLOW_RUN)
+	flow/run $(FLOW_RUN) > $(FLOW_RUN)/figures.txt || { cat $(FLOW_RUN)/figures.txt; exit 1; }
+	@cat $(FLOW_RUN)/figures.txt
+	@! grep -q '^setup_slack_stage' $(FLOW_RUN)/figures.txt || { echo "the flow stopped before routing: no layout"; exit 1; }
 	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_RUN)/results/asap7/munodt_logic/base/6_final.gds doc/plots/layout.png
 
 pytest: venv
