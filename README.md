@@ -173,9 +173,9 @@ clock edges) can't be met; before the clock tree the window is the period less u
 run with `setup_slack_stage` naming it and its worst setup slack as `setup_slack_ps`, and the script exits 0, so
 the row fails on its figure (the hold and route rows get none); a report it can't read still fails the script.
 With the periods in ns (the planted slip) the flow stopped after synthesis at -2711.3 ps, in 29 s and 30
-CPU-seconds (`signoff sim` of the flow bench on two threads); the product's windows are 228 ps and more at every
-stage, and its flow routes to the end. `NUM_CORES` sets the flow's threads; without it, as in CI, it takes one a
-core.
+CPU-seconds (`signoff sim` of the flow bench on two threads). The same kind of run on the product passed every
+stage (its tightest bound 294 ps, after synthesis and floorplan) and routed to the end with the figures above, in
+702 s and 19.5 CPU-minutes. `NUM_CORES` sets the flow's threads; without it, as in CI, it takes one a core.
 
 ![Routed munodt_logic, M2 to M5](doc/plots/layout.png)
 

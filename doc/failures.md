@@ -300,7 +300,10 @@ so no tree lengthens every path. A tighter bound from what repair gains was not 
 here, and the first run of this block lost slack from clock tree to global route. In the `signoff sim` run of the
 flow bench on the slip (two threads), the flow stopped after synthesis: the reset synchroniser's path into a set pin
 had -18.7 ps from clock to clock against a floor of -1.1 ps (clock-to-Q 65.3 ps, setup -66.4 ps), and the stage's
-setup slack was -2711.3 ps; the run took 29 s and 30 CPU-seconds.
+setup slack was -2711.3 ps; the run took 29 s and 30 CPU-seconds. The same run on the product went on at every
+stage and routed with the figures of CI (setup 195.4 ps, hold 10.4 ps, no violations), in 702 s and 19.5
+CPU-minutes. Both runs read only the first path of each report section; the reader that takes every path group
+came after them and was tried on their reports, where it gives the same stops and the same printed slacks.
 
 **The register floor is not clock-to-Q plus setup of one table entry.** The setup tables of the kit's flip-flops go
 negative at slow clock edges (-66.4 ps at the slow corner, -43.6 ps at the fast), where clock-to-Q is longest, and
