@@ -1,4 +1,21 @@
-* 1:4 demux of each slicer and the 1.5 GHz word clock
+* 1:4 demux of each slicer and the 1.5 GHz word clock, on dynamic transmission-gate flops.
+*
+* A two-bit Johnson counter on CLK_O (phase_a, phase_b) and its copy half a period later through latches on
+* CLK_E (late_a, late_b) give eight capture edges a word, one a bit: b0 on phase_a rising, b1 late_a rising,
+* b2 phase_b rising, b3 late_b rising, b4 phase_a falling, b5 late_a falling, b6 phase_b falling, b7 late_b
+* falling. Each edge comes about 30 ps after its slicer's opposite clock, mid-way in the slicer's decision. On
+* late_b falling, b0..b5 are retimed beside b7's capture, so D holds a word for 7 bit times; RX_CLK rises on
+* late_b rising, 4 bit times later: 333 ps after the word, 250 ps before the next.
+*
+* Reset: RST high holds every flop, the latches and the counter at 0 by a static device on the node that its
+* resting clock leaves floating; the clocks may run or rest low meanwhile. The counter and the data path are
+* released on the third CLK_O rising edge after RST falls (three flops of rst_n), so that the strobe's first
+* three preamble toggles, which may not have settled, only clock the synchroniser. The counter then first
+* counts on the fourth edge: b0 of the first word is the even bit taken on the CLK_E edge after the third
+* CLK_O edge, and RX_CLK first rises on the CLK_E edge after the fifth, over a word of zeros.
+*
+* Depth: the last bit of a word (b7, taken on a CLK_O edge) is captured on the next CLK_E edge and registered
+* by the RX_CLK edge that follows two more CLK_O edges and then one CLK_E edge.
 .subckt demux QE QO CLK_E CLK_O RST D0 D1 D2 D3 D4 D5 D6 D7 RX_CLK VDD VSS wl=0.15f
 
 * Nets driven by a leaf carry their wire load inside it; the nets driven
@@ -7,83 +24,90 @@
 * slicer clock buffers, 4 fins of gate on each of CLK_E and CLK_O
 Npe1 clock_even_n CLK_E VDD VDD pmos_lvt nfin=2 l=20n  $ 2 fins: light load on the strobe path
 Nne1 clock_even_n CLK_E VSS VSS nmos_lvt nfin=2 l=20n
-Npe2 clock_even clock_even_n VDD VDD pmos_lvt nfin=6 l=20n  $ 6 fins: 9 flops, about 2.5 fF
-Nne2 clock_even clock_even_n VSS VSS nmos_lvt nfin=6 l=20n
+Npe2 clock_even clock_even_n VDD VDD pmos_lvt nfin=2 l=20n  $ 2 fins: two latch gates
+Nne2 clock_even clock_even_n VSS VSS nmos_lvt nfin=2 l=20n
 Npo1 clock_odd_n CLK_O VDD VDD pmos_lvt nfin=2 l=20n  $ same input as the even side
 Nno1 clock_odd_n CLK_O VSS VSS nmos_lvt nfin=2 l=20n
-Npo2 clock_odd clock_odd_n VDD VDD pmos_lvt nfin=3 l=20n  $ 3 fins: 4 flops, delay close to the even side
+Npo2 clock_odd clock_odd_n VDD VDD pmos_lvt nfin=3 l=20n  $ 3 fins: five flops, about 1 fF
 Nno2 clock_odd clock_odd_n VSS VSS nmos_lvt nfin=3 l=20n
 
-* Word clock retime. The quarter-rate divider output toggles about 70 ps
-* after CLK_O at ss, only 83 ps before the next CLK_E edge, so the retime
-* flop takes CLK_E through two more small stages to gain setup time.
-Npl1 clock_late_n clock_even VDD VDD pmos_lvt nfin=1 l=20n  $ 1 fin: delay stage
-Nnl1 clock_late_n clock_even VSS VSS nmos_lvt nfin=1 l=20n
-Npl2 clock_late clock_late_n VDD VDD pmos_lvt nfin=1 l=20n  $ 1 fin: delay stage
-Nnl2 clock_late clock_late_n VSS VSS nmos_lvt nfin=1 l=20n
+* Slicer outputs, buffered: a transmission gate opening on QE would share its
+* charge with the SR latch just as another capture flop closes.
+Npd1 data_even_n QE VDD VDD pmos_lvt nfin=1 l=20n  $ 1 fin: light load on the SR latch
+Nnd1 data_even_n QE VSS VSS nmos_lvt nfin=1 l=20n
+Npd2 data_even data_even_n VDD VDD pmos_lvt nfin=2 l=20n  $ 2 fins: four capture gates
+Nnd2 data_even data_even_n VSS VSS nmos_lvt nfin=2 l=20n
+Npd3 data_odd_n QO VDD VDD pmos_lvt nfin=1 l=20n  $ as the even side
+Nnd3 data_odd_n QO VSS VSS nmos_lvt nfin=1 l=20n
+Npd4 data_odd data_odd_n VDD VDD pmos_lvt nfin=2 l=20n
+Nnd4 data_odd data_odd_n VSS VSS nmos_lvt nfin=2 l=20n
 
-* Reset: asserted at once, released two CLK_O edges after RST falls, so that
-* the dividers start clear of a clock edge even when RST comes from another
-* clock domain or while the strobe is gated.
-Npr1 reset_n RST VDD VDD pmos_lvt nfin=1 l=20n  $ 1 fin: light load on the reset line
-Nnr1 reset_n RST VSS VSS nmos_lvt nfin=1 l=20n
-Npr2 reset_input reset_n VDD VDD pmos_lvt nfin=1 l=20n  $ 1 fin: two flops
-Nnr2 reset_input reset_n VSS VSS nmos_lvt nfin=1 l=20n
-Xsync1 VDD clock_odd reset_input sync1 VDD VSS dff wl={wl}
-Xsync2 sync1 clock_odd reset_input sync2 VDD VSS dff wl={wl}
-Npr3 reset sync2 VDD VDD pmos_lvt nfin=4 l=20n  $ 4 fins: 18 flops and both dividers, static
-Nnr3 reset sync2 VSS VSS nmos_lvt nfin=4 l=20n
+* Reset synchroniser: rst_n shifted through three flops on CLK_O. Its D is
+* rst_n itself, so the static clear never fights a running clock.
+Npr1 rst_n RST VDD VDD pmos_lvt nfin=1 l=20n  $ 1 fin: light load on the reset line
+Nnr1 rst_n RST VSS VSS nmos_lvt nfin=1 l=20n
+Xsync1 rst_n clock_odd clock_odd_n rst_n sync1 VDD VSS flop_slave_clear wl={wl}
+Xsync2 sync1 clock_odd clock_odd_n rst_n sync2 VDD VSS flop_slave_clear wl={wl}
+Xsync3 sync2 clock_odd clock_odd_n rst_n run VDD VSS flop_slave_clear wl={wl}
+Npr2 reset run VDD VDD pmos_lvt nfin=2 l=20n  $ 2 fins: twelve reset gates and the counter's NOR
+Nnr2 reset run VSS VSS nmos_lvt nfin=2 l=20n
 
-* dividers: half at 3 GHz, quarter at 1.5 GHz, both from CLK_O
-Xhalf clock_odd reset half half_n VDD VSS div2 wl={wl}
-Xquarter half reset quarter quarter_n VDD VSS div2 wl={wl}
+* Johnson counter on CLK_O: phase_a takes NOR(phase_b, reset), phase_b takes
+* phase_a, so reset shifts in the zeros that the clears hold.
+Npn1 nor_stack phase_b VDD VDD pmos_lvt nfin=2 l=20n  $ 2 fins: stack of two against one NMOS
+Npn2 count_next reset nor_stack VDD pmos_lvt nfin=2 l=20n  $ 2 fins: lower device of the stack
+Nnn1 count_next phase_b VSS VSS nmos_lvt nfin=1 l=20n  $ 1 fin: one flop input
+Nnn2 count_next reset VSS VSS nmos_lvt nfin=1 l=20n  $ 1 fin: reset only
+Xcount_a count_next clock_odd clock_odd_n run phase_a VDD VSS flop_slave_clear wl={wl}
+Xcount_b phase_a clock_odd clock_odd_n run phase_b VDD VSS flop_slave_clear wl={wl}
+Npa phase_a_n phase_a VDD VDD pmos_lvt nfin=2 l=20n  $ 2 fins: two capture clocks
+Nna phase_a_n phase_a VSS VSS nmos_lvt nfin=2 l=20n
+Npb phase_b_n phase_b VDD VDD pmos_lvt nfin=2 l=20n  $ as phase_a_n
+Nnb phase_b_n phase_b VSS VSS nmos_lvt nfin=2 l=20n
 
-* even bits: QE retimed on CLK_O, mid-way in its window, then shifted on CLK_E
-Xeven_retime QE clock_odd reset even_retimed VDD VSS dff wl={wl}
-Xeven0 even_retimed clock_even reset even0 VDD VSS dff wl={wl}
-Xeven1 even0 clock_even reset even1 VDD VSS dff wl={wl}
-Xeven2 even1 clock_even reset even2 VDD VSS dff wl={wl}
-Xeven3 even2 clock_even reset even3 VDD VSS dff wl={wl}
+* The counter half a period later for the odd slicer: each latch opens on
+* CLK_E, after phase_a and phase_b have settled.
+Xlate_a phase_a clock_even clock_even_n reset late_a_n late_a VDD VSS latch wl={wl}
+Xlate_b phase_b clock_even clock_even_n reset late_b_n late_b VDD VSS latch wl={wl}
 
-* odd bits: QO sampled on CLK_E, mid-way in its window
-Xodd0 QO clock_even reset odd0 VDD VSS dff wl={wl}
-Xodd1 odd0 clock_even reset odd1 VDD VSS dff wl={wl}
-Xodd2 odd1 clock_even reset odd2 VDD VSS dff wl={wl}
-Xodd3 odd2 clock_even reset odd3 VDD VSS dff wl={wl}
+* Captures. A flop whose clock rests low in reset clears its slave (RST_N
+* = run); one whose clock rests high clears its master (RST = reset).
+Xcapture0 data_even phase_a phase_a_n run bit0 VDD VSS flop_slave_clear wl={wl}
+Xcapture1 data_odd late_a late_a_n run bit1 VDD VSS flop_slave_clear wl={wl}
+Xcapture2 data_even phase_b phase_b_n run bit2 VDD VSS flop_slave_clear wl={wl}
+Xcapture3 data_odd late_b late_b_n run bit3 VDD VSS flop_slave_clear wl={wl}
+Xcapture4 data_even phase_a_n phase_a reset bit4 VDD VSS flop_master_clear wl={wl}
+Xcapture5 data_odd late_a_n late_a reset bit5 VDD VSS flop_master_clear wl={wl}
+Xcapture6 data_even phase_b_n phase_b reset D6 VDD VSS flop_master_clear wl={wl}
+Xcapture7 data_odd late_b_n late_b reset D7 VDD VSS flop_master_clear wl={wl}
 
-* Word load on the quarter clock. It rises on a CLK_O edge, so the shift
-* registers (CLK_E) are half a period away on both sides. After a CLK_E
-* edge even0 holds the latest even bit and odd0 the odd bit after it.
-Npw1 load_n quarter VDD VDD pmos_lvt nfin=2 l=20n  $ 2 fins: light load on the divider
-Nnw1 load_n quarter VSS VSS nmos_lvt nfin=2 l=20n
-Npw2 load load_n VDD VDD pmos_lvt nfin=6 l=20n  $ 6 fins: 8 flops, about 2.5 fF
-Nnw2 load load_n VSS VSS nmos_lvt nfin=6 l=20n
-Xword0 even3 load reset D0 VDD VSS dff wl={wl}
-Xword1 odd3 load reset D1 VDD VSS dff wl={wl}
-Xword2 even2 load reset D2 VDD VSS dff wl={wl}
-Xword3 odd2 load reset D3 VDD VSS dff wl={wl}
-Xword4 even1 load reset D4 VDD VSS dff wl={wl}
-Xword5 odd1 load reset D5 VDD VSS dff wl={wl}
-Xword6 even0 load reset D6 VDD VSS dff wl={wl}
-Xword7 odd0 load reset D7 VDD VSS dff wl={wl}
+* Retime of b0..b5 on b7's capture edge, so that the word changes within a
+* bit time: 2 bit times after b5, 1 before b0 changes.
+Xretime0 bit0 late_b_n late_b reset D0 VDD VSS flop_master_clear wl={wl}
+Xretime1 bit1 late_b_n late_b reset D1 VDD VSS flop_master_clear wl={wl}
+Xretime2 bit2 late_b_n late_b reset D2 VDD VSS flop_master_clear wl={wl}
+Xretime3 bit3 late_b_n late_b reset D3 VDD VSS flop_master_clear wl={wl}
+Xretime4 bit4 late_b_n late_b reset D4 VDD VSS flop_master_clear wl={wl}
+Xretime5 bit5 late_b_n late_b reset D5 VDD VSS flop_master_clear wl={wl}
 
-* RX_CLK rises on the first CLK_E edge after the quarter clock falls, 2.5
-* periods after the word load, so D0..D7 are centred on its rising edge.
-Xrx quarter clock_late reset rx_phase VDD VSS dff wl={wl}
-Npx RX_CLK rx_phase VDD VDD pmos_lvt nfin=4 l=20n  $ 4 fins: the word logic's clock tree input
-Nnx RX_CLK rx_phase VSS VSS nmos_lvt nfin=4 l=20n
+* RX_CLK rises with late_b, mid-way between word changes
+Npx RX_CLK late_b_n VDD VDD pmos_lvt nfin=4 l=20n  $ 4 fins: the word logic's clock tree input
+Nnx RX_CLK late_b_n VSS VSS nmos_lvt nfin=4 l=20n
 
 * wire loads
 Cw1 clock_even_n VSS 'wl*cap_scale'
 Cw2 clock_even VSS 'wl*cap_scale'
 Cw3 clock_odd_n VSS 'wl*cap_scale'
 Cw4 clock_odd VSS 'wl*cap_scale'
-Cw5 clock_late_n VSS 'wl*cap_scale'
-Cw6 clock_late VSS 'wl*cap_scale'
-Cw7 reset_n VSS 'wl*cap_scale'
-Cw8 reset_input VSS 'wl*cap_scale'
-Cw9 reset VSS 'wl*cap_scale'
-Cw10 load_n VSS 'wl*cap_scale'
-Cw11 load VSS 'wl*cap_scale'
-Cw12 RX_CLK VSS 'wl*cap_scale'
+Cw5 data_even_n VSS 'wl*cap_scale'
+Cw6 data_even VSS 'wl*cap_scale'
+Cw7 data_odd_n VSS 'wl*cap_scale'
+Cw8 data_odd VSS 'wl*cap_scale'
+Cw9 rst_n VSS 'wl*cap_scale'
+Cw10 reset VSS 'wl*cap_scale'
+Cw11 nor_stack VSS 'wl*cap_scale'
+Cw12 count_next VSS 'wl*cap_scale'
+Cw13 phase_a_n VSS 'wl*cap_scale'
+Cw14 phase_b_n VSS 'wl*cap_scale'
+Cw15 RX_CLK VSS 'wl*cap_scale'
 .ends demux
