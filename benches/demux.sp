@@ -7,8 +7,8 @@
 * The release, the first RX_CLK edge and the first word are counted in CLK_O edges after RST falls.
 *
 * Run by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit): a top file that includes,
-* in this order, a corner header (models, .param vdd), the cells' netlist (flop_master_clear, flop_slave_clear,
-* latch), spice/demux.spice, this deck, then a stimulus file that gives vqe and vqo into qe_source and qo_source,
+* in this order, a corner header (models, .param vdd), the cells' netlist (flop_clear, flop_master_clear,
+* flop_slave_clear, latch), spice/demux.spice, this deck, then a stimulus file that gives vqe and vqo into qe_source and qo_source,
 * the even and odd slicer decisions of PRBS7 (PWL, 0 or VDD, 10 ps edges, each change a slicer's clock-to-Q
 * after one of its clock edges). The demux bench writes both beside its run (demux.sp and demux_stimulus.spice).
 * Writes demux.txt: time and each probe, in the order of the wrdata line.

@@ -8,7 +8,9 @@
 * late_b rising, 4 bit times later: 333 ps after the word, 250 ps before the next.
 *
 * Reset: RST high holds every flop, the latches and the counter at 0 by a static device on the node that its
-* resting clock leaves floating; the clocks may run or rest low meanwhile. The counter and the data path are
+* resting clock leaves floating; the clocks may run or rest meanwhile. The synchroniser and the counter, whose
+* D is low in reset, clear both master and slave, so that they hold with CLK_O resting high or low; the data
+* path's clocks come from the counter and rest as it holds them. The counter and the data path are
 * released on the third CLK_O rising edge after RST falls (three flops of rst_n), so that the strobe's first
 * three preamble toggles, which may not have settled, only clock the synchroniser. The counter then first
 * counts on the fourth edge: b0 of the first word is the even bit taken on the CLK_E edge after the third
@@ -43,13 +45,13 @@ Npd4 data_odd data_odd_n VDD VDD pmos_lvt nfin=2 l=20n
 Nnd4 data_odd data_odd_n VSS VSS nmos_lvt nfin=2 l=20n
 
 * Reset synchroniser: rst_n shifted through three flops on CLK_O. Its D is
-* rst_n itself, so the static clear never fights a running clock.
+* rst_n itself, so the static clears never fight a running clock.
 Npr1 rst_n RST VDD VDD pmos_lvt nfin=1 l=20n  $ 1 fin: light load on the reset line
 Nnr1 rst_n RST VSS VSS nmos_lvt nfin=1 l=20n
-Xsync1 rst_n clock_odd clock_odd_n rst_n sync1 VDD VSS flop_slave_clear wl={wl}
-Xsync2 sync1 clock_odd clock_odd_n rst_n sync2 VDD VSS flop_slave_clear wl={wl}
-Xsync3 sync2 clock_odd clock_odd_n rst_n run VDD VSS flop_slave_clear wl={wl}
-Npr2 reset run VDD VDD pmos_lvt nfin=2 l=20n  $ 2 fins: twelve reset gates and the counter's NOR
+Xsync1 rst_n clock_odd clock_odd_n RST rst_n sync1 VDD VSS flop_clear wl={wl}
+Xsync2 sync1 clock_odd clock_odd_n RST rst_n sync2 VDD VSS flop_clear wl={wl}
+Xsync3 sync2 clock_odd clock_odd_n RST rst_n run VDD VSS flop_clear wl={wl}
+Npr2 reset run VDD VDD pmos_lvt nfin=2 l=20n  $ 2 fins: fourteen reset gates and the counter's NOR
 Nnr2 reset run VSS VSS nmos_lvt nfin=2 l=20n
 
 * Johnson counter on CLK_O: phase_a takes NOR(phase_b, reset), phase_b takes
@@ -58,8 +60,8 @@ Npn1 nor_stack phase_b VDD VDD pmos_lvt nfin=2 l=20n  $ 2 fins: stack of two aga
 Npn2 count_next reset nor_stack VDD pmos_lvt nfin=2 l=20n  $ 2 fins: lower device of the stack
 Nnn1 count_next phase_b VSS VSS nmos_lvt nfin=1 l=20n  $ 1 fin: one flop input
 Nnn2 count_next reset VSS VSS nmos_lvt nfin=1 l=20n  $ 1 fin: reset only
-Xcount_a count_next clock_odd clock_odd_n run phase_a VDD VSS flop_slave_clear wl={wl}
-Xcount_b phase_a clock_odd clock_odd_n run phase_b VDD VSS flop_slave_clear wl={wl}
+Xcount_a count_next clock_odd clock_odd_n reset run phase_a VDD VSS flop_clear wl={wl}
+Xcount_b phase_a clock_odd clock_odd_n reset run phase_b VDD VSS flop_clear wl={wl}
 Npa phase_a_n phase_a VDD VDD pmos_lvt nfin=2 l=20n  $ 2 fins: two capture clocks
 Nna phase_a_n phase_a VSS VSS nmos_lvt nfin=2 l=20n
 Npb phase_b_n phase_b VDD VDD pmos_lvt nfin=2 l=20n  $ as phase_a_n

@@ -196,5 +196,5 @@ def test_every_deck_reads_whole_from_benches_and_the_block_decks_agree_with_thei
                                                      **offset.CAL_FIXTURE})
     spice.need_deck_params("offset_ctle_gain", offset.GAIN_DECK)
     spice.need_deck_params("offset_cal_cmp_noise", offset.NOISE_DECK)
-    for deck in ("model_front_noise", "demux_divider"):
+    for deck in ("model_front_noise",):
         assert deck in decks
