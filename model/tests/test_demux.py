@@ -129,6 +129,8 @@ def test_input_delay_of_a_known_stimulus():
     clock = ramps(times, np.sort(np.concatenate([rises, rises + period / 2])), np.arange(40) % 2 == 0)
     data = ramps(times, rises + 20e-12, np.arange(20) % 2 == 0)
     assert demux.input_delay(times, clock, data, 0.5) == pytest.approx(20e-12, abs=0.5e-12)
+    with pytest.raises(ValueError):
+        demux.input_delay(times, clock, np.zeros_like(data), 0.5)
 
 
 def pwl_points(line):
@@ -242,10 +244,10 @@ def test_reset_counts_see_a_late_word_and_a_late_clock():
 
 
 def test_edges_before_the_fall_do_not_count():
-    table, sent = reset_bench(restart=1.1e-9, fall=1.0e-9)
-    early, _ = reset_bench(restart=1.1e-9, fall=0.15e-9, early=0)
+    """Four CLK_O edges come while RST is high, the last 0.2 ns before it falls; none counts."""
+    table, sent = reset_bench(restart=1.1e-9, fall=0.9e-9)
+    assert demux.edges_between(table["time"], table["clk_o"], 0.5, 0.0, 0.9e-9) == 4
     assert demux.reset_counts(table["time"], table, sent, 0.5)["release_edges"] == 3
-    assert demux.edges_between(table["time"], table["clk_o"], 0.5, 0.0, 1.0e-9) == 4
 
 
 def test_reset_counts_refuse_garbled_input():

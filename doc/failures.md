@@ -208,6 +208,15 @@ section's run.
 The flop lost its QB, the maximum step went to 2 ps (crossings agree within 0.8 ps with a 0.5 ps run), and the run
 was cut to 32 words. A 4 ps step stopped with "timestep too small" at ff_cold.
 
+**Reset floated with the clock resting high.** The first dynamic demux (215 devices) cleared each flop only on the
+node that its resting clock leaves floating, taking CLK_O as resting low; for the synchroniser and the counter that
+was the slave. The strobe path rests CLK_E and CLK_O high while the read gate is low, and those five masters would
+then float for as long as the strobe is parked. Their D is low in reset, so they now clear master and slave
+(`flop_clear`) and hold with CLK_O resting either way.
+
+**First-word search met the PRBS7 repeat.** The bench's search for the first word matched the same eight bits one
+PRBS7 period later when started past them. It now searches one period from the first bit taken after RST falls.
+
 **Slicer-like stimulus arrived early.** The bench's data changed 9.3 ps after its clock, not about 20 ps, because
 the clock drivers carry the slicer pin load. The data sources start 10.7 ps later and the bench checks the delay.
 
