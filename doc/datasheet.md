@@ -191,6 +191,54 @@ what covers it, by reading the sequencer and the FIFO (not simulated), is that A
 searches for the training word, and the FIFO reads only two words after it starts, so at worst the first bits after
 the gate opens are wrong and ALIGN slides past them.
 
+### Demux
+
+The demux is 220 transistors of dynamic transmission-gate flops and latches. A two-bit Johnson counter on CLK_O,
+and its copy half a period later through two latches on CLK_E, give eight capture edges a word, each about 30 ps
+after the opposite slicer clock, mid-way in the slicer's decision. The first six bits are retimed on the seventh's
+capture edge, so the word changes within one bit time, and RX_CLK rises four bit times later. RST high holds every
+flop, latch and the counter at 0 by a static device on the node that its resting clock leaves floating, so D and
+RX_CLK stay low however long the strobe is parked; the synchroniser and counter hold with CLK_O resting high or
+low. After RST falls, the first three CLK_O edges (the preamble toggles that the strobe has not yet settled) only
+clock the synchroniser: the counter first counts on the fourth, the first word's b0 is the even bit taken on the
+CLK_E edge after the third, and RX_CLK first rises after the fifth, over a word of zeros, and next over that word.
+The last bit of a burst (b7, on a CLK_O edge) is registered by RX_CLK after two more CLK_O edges and the CLK_E edge
+after them, 2.5 strobe periods.
+
+The `demux` bench runs PRBS7 through it with the slicers' output stages and the word logic's loads, after holding
+RST high with the clocks running four periods and then resting low for 2 ns, releasing RST while they rest, and
+starting them again. Figures from `signoff sim` runs of the `demux` bench on commit `0e254bf` (schematic), the
+locked corners with `signoff/munodt.toml` and the crossed ones with `signoff/munodt-crossed.toml`:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| PRBS7 bits, errors | 256, 0 | 256, 0 | 256, 0 | 256, 0 | 256, 0 |
+| Setup margin at RX_CLK (ps, need 250) | 72.1 | 69.0 | 68.5 | 74.3 | 73.9 |
+| Hold margin at RX_CLK (ps, need 100) | 161.4 | 165.1 | 165.7 | 158.5 | 158.8 |
+| Release, first RX_CLK, first word (CLK_O edges after RST falls) | 3, 5, 3 | 3, 5, 3 | 3, 5, 3 | 3, 5, 3 | 3, 5, 3 |
+| D and RX_CLK while held in reset (mV) | 0.04 | 0.03 | 0.04 | 0.06 | 0.08 |
+| Capture setup, hold (ps) | 74.7, 85.6 | 81.4, 78.1 | 82.6, 75.6 | 70.1, 91.7 | 71.1, 90.1 |
+| Retime setup, hold (ps) | 161.1, 91.1 | 158.7, 93.9 | 158.4, 93.8 | 162.7, 89.3 | 162.6, 89.0 |
+| Power (uW) | 23.7 | 20.2 | 21.2 | 27.9 | 29.7 |
+| Bench CPU (s) | 81 | 97 | 93 | 120 | 115 |
+
+| Figure | ss_cold_fast_rc | ss_hot_fast_rc | ff_hot_low_vdd | ff_cold_slow_rc | ff_hot_slow_rc |
+|---|---|---|---|---|---|
+| PRBS7 bits, errors | 256, 0 | 256, 0 | 256, 0 | 256, 0 | 256, 0 |
+| Setup margin at RX_CLK (ps, need 250) | 70.1 | 69.6 | 73.0 | 73.8 | 73.3 |
+| Hold margin at RX_CLK (ps, need 100) | 163.9 | 164.4 | 160.1 | 159.1 | 159.5 |
+| Release, first RX_CLK, first word (CLK_O edges after RST falls) | 3, 5, 3 | 3, 5, 3 | 3, 5, 3 | 3, 5, 3 | 3, 5, 3 |
+| D and RX_CLK while held in reset (mV) | 0.03 | 0.05 | 0.07 | 0.05 | 0.07 |
+| Capture setup, hold (ps) | 80.7, 78.7 | 82.0, 76.3 | 73.0, 87.3 | 70.5, 91.5 | 71.5, 89.8 |
+| Retime setup, hold (ps) | 159.8, 92.9 | 159.6, 92.8 | 162.0, 90.0 | 162.1, 89.8 | 162.0, 89.7 |
+| Power (uW) | 19.0 | 20.0 | 23.3 | 29.4 | 31.2 |
+| Bench CPU (s) | 120 | 117 | 94 | 84 | 95 |
+
+The capture figures are the slicer outputs' spans, after the demux's input buffers, about the capture edges; the
+retime figures those of b0..b5 about their retime edge. The bench's run at tt took 81 CPU-s (its own count, the
+simulation included) for 25.6 ns; the bench of the 644-transistor demux that this one replaced took 347 CPU-s at tt
+by the shell's `time` for 24.4 ns and its divider deck, and read 111 uW against 24 uW here.
+
 
 ### Logic through the flow
 
