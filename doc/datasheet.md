@@ -234,6 +234,10 @@ locked corners with `signoff/munodt.toml` and the crossed ones with `signoff/mun
 | Power (uW) | 19.0 | 20.0 | 23.3 | 29.4 | 31.2 |
 | Bench CPU (s) | 120 | 117 | 94 | 84 | 95 |
 
+In a hand run of the same deck with the clocks resting high through the rest instead (at ss_cold and ff_hot, not a
+bench case), D, RX_CLK and the release node stayed within 1.3 mV of 0, the first word was the same bits and the
+256 compared bits had no error.
+
 The capture figures are the slicer outputs' spans, after the demux's input buffers, about the capture edges; the
 retime figures those of b0..b5 about their retime edge. The bench's run at tt took 81 CPU-s (its own count, the
 simulation included) for 25.6 ns; the bench of the 644-transistor demux that this one replaced took 347 CPU-s at tt
