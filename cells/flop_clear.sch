@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 680 100 0 0 {name=l30 lab=RST_N}
 C {devices/lab_pin.sym} 720 130 0 0 {name=l31 lab=slave}
 C {devices/lab_pin.sym} 720 100 0 0 {name=l32 lab=VDD}
 C {asap7/pfet.sym} 700 200 0 0 {name=Npq model=pmos_lvt nfin=2}
-T {2 fins: a D pin, about 1.2 fF} 760 190 0 0 0.15 0.15 {}
+T {2 fins: a counter phase or the release, about 1 fF} 760 190 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 720 170 0 0 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l34 lab=slave}
 C {devices/lab_pin.sym} 720 230 0 0 {name=l35 lab=Q}

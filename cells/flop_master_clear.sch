@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 680 0 0 0 {name=l26 lab=CLKB}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l27 lab=master_n}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l28 lab=VDD}
 C {asap7/pfet.sym} 700 100 0 0 {name=Npq model=pmos_lvt nfin=2}
-T {2 fins: a D pin, about 1.2 fF} 760 90 0 0 0.15 0.15 {}
+T {2 fins: a D pin and its 1 fF load} 760 90 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 720 70 0 0 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 680 100 0 0 {name=l30 lab=slave}
 C {devices/lab_pin.sym} 720 130 0 0 {name=l31 lab=Q}

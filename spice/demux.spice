@@ -37,7 +37,7 @@ Nno2 clock_odd clock_odd_n VSS VSS nmos_lvt nfin=3 l=20n
 * charge with the SR latch just as another capture flop closes.
 Npd1 data_even_n QE VDD VDD pmos_lvt nfin=1 l=20n  $ 1 fin: light load on the SR latch
 Nnd1 data_even_n QE VSS VSS nmos_lvt nfin=1 l=20n
-Npd2 data_even data_even_n VDD VDD pmos_lvt nfin=2 l=20n  $ 2 fins: four capture gates
+Npd2 data_even data_even_n VDD VDD pmos_lvt nfin=2 l=20n  $ 2 fins: four capture inputs
 Nnd2 data_even data_even_n VSS VSS nmos_lvt nfin=2 l=20n
 Npd3 data_odd_n QO VDD VDD pmos_lvt nfin=1 l=20n  $ as the even side
 Nnd3 data_odd_n QO VSS VSS nmos_lvt nfin=1 l=20n
