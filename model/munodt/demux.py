@@ -193,7 +193,9 @@ def first_word_bit(words, sent, first_bit, span=4):
 def reset_counts(times, table, sent, threshold):
     """CLK_O rising edges after RST falls up to the demux's release (run rising), up to the first rising RX_CLK,
     and up to the CLK_E edge that took the first word's b0 (the bits having gone out one a slicer edge, bit 2k
-    on the k-th rising CLK_E), and the first word's index among the RX_CLK edges after RST falls."""
+    on the k-th rising CLK_E and bit 2k+1 on the k-th CLK_O); the first word's index among the RX_CLK edges
+    after RST falls; and the depth, the CLK_O edges after the one that took the first word's b7 and before the
+    RX_CLK edge that registers that word."""
     fall = release_fall(times, table["rst"], threshold)
     release = first_rise(times, table["run"], threshold, fall, "the release")
     first_rx = first_rise(times, table["rx_clk"], threshold, fall, "RX_CLK")
@@ -206,9 +208,11 @@ def reset_counts(times, table, sent, threshold):
     if bit % 2:
         raise ValueError(f"the first word starts on odd bit {bit}")
     first_word = edges_between(times, table["clk_o"], threshold, fall, even_edges[bit // 2])
+    last_bit = crossings(times, table["clk_o"], threshold)[(bit + 7) // 2]
     return {"release_edges": edges_between(times, table["clk_o"], threshold, fall, release),
             "first_rx_clk_edges": edges_between(times, table["clk_o"], threshold, fall, first_rx),
-            "first_word_edges": first_word, "first_word_rx_clk": word + 1}
+            "first_word_edges": first_word, "first_word_rx_clk": word + 1,
+            "depth_edges": edges_between(times, table["clk_o"], threshold, last_bit, rx_edges[word])}
 
 
 def held_level(times, columns, begin, end):

@@ -224,7 +224,8 @@ def reset_bench(release_edges=3, word_delay=0, fall=1.0e-9, restart=1.5e-9, earl
 def test_reset_counts_of_a_known_release():
     table, sent = reset_bench()
     counts = demux.reset_counts(table["time"], table, sent, 0.5)
-    assert counts == {"release_edges": 3, "first_rx_clk_edges": 5, "first_word_edges": 3, "first_word_rx_clk": 2}
+    assert counts == {"release_edges": 3, "first_rx_clk_edges": 5, "first_word_edges": 3, "first_word_rx_clk": 2,
+                      "depth_edges": 2}
 
 
 @pytest.mark.parametrize("release_edges", [2, 4])
@@ -240,7 +241,9 @@ def test_reset_counts_see_a_late_word_and_a_late_clock():
     table, sent = reset_bench(word_delay=1)
     assert demux.reset_counts(table["time"], table, sent, 0.5)["first_word_edges"] == 7
     table, sent = reset_bench(rx_lag=1)
-    assert demux.reset_counts(table["time"], table, sent, 0.5)["first_rx_clk_edges"] == 6
+    counts = demux.reset_counts(table["time"], table, sent, 0.5)
+    assert counts["first_rx_clk_edges"] == 6
+    assert counts["depth_edges"] == 3
 
 
 def test_edges_before_the_fall_do_not_count():
