@@ -1,4 +1,5 @@
-* 1:4 demux of each slicer and the 1.5 GHz word clock, on dynamic transmission-gate flops.
+* 1:4 demux of each slicer and the 1.5 GHz word clock, on dynamic transmission-gate flops: 220 FinFETs with
+* its leaves.
 *
 * A two-bit Johnson counter on CLK_O (phase_a, phase_b) and its copy half a period later through latches on
 * CLK_E (late_a, late_b) give eight capture edges a word, one a bit: b0 on phase_a rising, b1 late_a rising,
@@ -11,8 +12,9 @@
 * resting clock leaves floating; the clocks may run or rest meanwhile. The synchroniser and the counter, whose
 * D is low in reset, clear both master and slave, so that they hold with CLK_O resting high or low; the data
 * path's clocks come from the counter and rest as it holds them. The counter and the data path are
-* released on the third CLK_O rising edge after RST falls (three flops of rst_n), so that the strobe's first
-* three preamble toggles, which may not have settled, only clock the synchroniser. The counter then first
+* released on the third CLK_O rising edge after RST falls (three flops of rst_n; an edge before it falls
+* shifts in the reset's own zero), so that the strobe's first three preamble toggles, which may not have
+* settled, only clock the synchroniser. The counter then first
 * counts on the fourth edge: b0 of the first word is the even bit taken on the CLK_E edge after the third
 * CLK_O edge, and RX_CLK first rises on the CLK_E edge after the fifth, over a word of zeros.
 *
