@@ -207,7 +207,7 @@ after them, 2.5 strobe periods.
 
 The `demux` bench runs PRBS7 through it with the slicers' output stages and the word logic's loads, after holding
 RST high with the clocks running four periods and then resting low for 2 ns, releasing RST while they rest, and
-starting them again. Figures from `signoff sim` runs of the `demux` bench on commit `0e254bf` (schematic), the
+starting them again. Figures from `signoff sim` runs of the `demux` bench on commit `4026948` (schematic), the
 locked corners with `signoff/munodt.toml` and the crossed ones with `signoff/munodt-crossed.toml`:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
@@ -216,11 +216,12 @@ locked corners with `signoff/munodt.toml` and the crossed ones with `signoff/mun
 | Setup margin at RX_CLK (ps, need 250) | 72.1 | 69.0 | 68.5 | 74.3 | 73.9 |
 | Hold margin at RX_CLK (ps, need 100) | 161.4 | 165.1 | 165.7 | 158.5 | 158.8 |
 | Release, first RX_CLK, first word (CLK_O edges after RST falls) | 3, 5, 3 | 3, 5, 3 | 3, 5, 3 | 3, 5, 3 | 3, 5, 3 |
+| Depth: CLK_O edges from b7's to its RX_CLK edge | 2 | 2 | 2 | 2 | 2 |
 | D and RX_CLK while held in reset (mV) | 0.04 | 0.03 | 0.04 | 0.06 | 0.08 |
 | Capture setup, hold (ps) | 74.7, 85.6 | 81.4, 78.1 | 82.6, 75.6 | 70.1, 91.7 | 71.1, 90.1 |
 | Retime setup, hold (ps) | 161.1, 91.1 | 158.7, 93.9 | 158.4, 93.8 | 162.7, 89.3 | 162.6, 89.0 |
 | Power (uW) | 23.7 | 20.2 | 21.2 | 27.9 | 29.7 |
-| Bench CPU (s) | 81 | 97 | 93 | 120 | 115 |
+| Bench CPU (s) | 127 | 126 | 125 | 122 | 90 |
 
 | Figure | ss_cold_fast_rc | ss_hot_fast_rc | ff_hot_low_vdd | ff_cold_slow_rc | ff_hot_slow_rc |
 |---|---|---|---|---|---|
@@ -228,20 +229,22 @@ locked corners with `signoff/munodt.toml` and the crossed ones with `signoff/mun
 | Setup margin at RX_CLK (ps, need 250) | 70.1 | 69.6 | 73.0 | 73.8 | 73.3 |
 | Hold margin at RX_CLK (ps, need 100) | 163.9 | 164.4 | 160.1 | 159.1 | 159.5 |
 | Release, first RX_CLK, first word (CLK_O edges after RST falls) | 3, 5, 3 | 3, 5, 3 | 3, 5, 3 | 3, 5, 3 | 3, 5, 3 |
+| Depth: CLK_O edges from b7's to its RX_CLK edge | 2 | 2 | 2 | 2 | 2 |
 | D and RX_CLK while held in reset (mV) | 0.03 | 0.05 | 0.07 | 0.05 | 0.07 |
 | Capture setup, hold (ps) | 80.7, 78.7 | 82.0, 76.3 | 73.0, 87.3 | 70.5, 91.5 | 71.5, 89.8 |
 | Retime setup, hold (ps) | 159.8, 92.9 | 159.6, 92.8 | 162.0, 90.0 | 162.1, 89.8 | 162.0, 89.7 |
 | Power (uW) | 19.0 | 20.0 | 23.3 | 29.4 | 31.2 |
-| Bench CPU (s) | 120 | 117 | 94 | 84 | 95 |
+| Bench CPU (s) | 93 | 84 | 106 | 80 | 104 |
 
 In a hand run of the same deck with the clocks resting high through the rest instead (at ss_cold and ff_hot, not a
 bench case), D, RX_CLK and the release node stayed within 1.3 mV of 0, the first word was the same bits and the
 256 compared bits had no error.
 
 The capture figures are the slicer outputs' spans, after the demux's input buffers, about the capture edges; the
-retime figures those of b0..b5 about their retime edge. The bench's run at tt took 81 CPU-s (its own count, the
-simulation included) for 25.6 ns; the bench of the 644-transistor demux that this one replaced took 347 CPU-s at tt
-by the shell's `time` for 24.4 ns and its divider deck, and read 111 uW against 24 uW here.
+retime figures those of b0..b5 about their retime edge. CPU seconds are the bench's own count, the simulation
+included, and follow the machine's load: an earlier run of the same circuit at tt took 81 s, for 25.6 ns simulated.
+The bench of the 644-transistor demux that this one replaced took 347 CPU-s at tt by the shell's `time`, for 24.4
+ns and its divider deck, and read 111 uW against 24 uW here.
 
 
 ### Logic through the flow
