@@ -105,7 +105,22 @@ class Job:
             return False
         self.returncode = os.waitstatus_to_exitcode(status)
         self.cpu_seconds = usage.ru_utime + usage.ru_stime
+        self.record.write_text(f"{self.cpu_seconds:.3f} {self.returncode}\n")
         return True
+
+    @property
+    def record(self):
+        """The run's CPU seconds and exit code, kept for a later --compare."""
+        return OUT / self.corner / f"{self.side}.cpu"
+
+    def read(self):
+        if not self.record.is_file():
+            raise BenchError(f"{self.name}: no {self.record.name}; run make lane-cost first")
+        try:
+            cpu, code = self.record.read_text().split()
+            self.cpu_seconds, self.returncode = float(cpu), int(code)
+        except ValueError:
+            raise BenchError(f"{self.record} holds no CPU time and exit code") from None
 
 
 def run_all(jobs, most=JOBS):
@@ -150,6 +165,25 @@ def matched_difference(first, second, start, stop, name):
     return worst, unmatched, count
 
 
+def lined_up(reference, present, most=8):
+    """The shift within +-most bits (present's bit k is reference's bit k + shift) at which the two streams of
+    decisions differ least, as (shift, bits compared, bits that differ). A demux that frames its words otherwise
+    hands the same decisions over some bits earlier or later; the smallest shift wins a tie."""
+    reference, present = np.asarray(reference), np.asarray(present)
+    best = None
+    for shift in sorted(range(-most, most + 1), key=abs):
+        first, second = (reference[shift:], present) if shift >= 0 else (reference, present[-shift:])
+        count = min(first.size, second.size)
+        if count == 0:
+            continue
+        differ = int(np.count_nonzero(first[:count] != second[:count]))
+        if best is None or differ < best[2]:
+            best = (shift, count, differ)
+    if best is None:
+        raise BenchError("no decisions to compare")
+    return best
+
+
 def compare(corner, cpu):
     """The figures and the criteria of one corner, as (lines, failures); cpu: {side: CPU seconds of its run}."""
     figures = {side: figures_of(run_folder(corner, side) / "command.log") for side in SIDES}
@@ -184,10 +218,11 @@ def compare(corner, cpu):
               f"(at most {CROSSING_MAX * 1e12:g}), {unmatched} without a partner within 20 ps",
               worst <= CROSSING_MAX and unmatched == 0)
     streams = [lane.received_words(table, vdd)[1] for table in tables]
-    same = streams[0].size == streams[1].size and bool(np.array_equal(streams[0], streams[1]))
-    differ = int(np.count_nonzero(streams[0] != streams[1])) if streams[0].size == streams[1].size else -1
-    judge(f"bit decisions: {streams[1].size} present, {streams[0].size} reference, {differ} differ; "
-          f"every one the same: {'yes' if same else 'no'}", same)
+    shift, count, differ = lined_up(*streams)
+    same = differ == 0 and count >= lane.LEAST_BITS
+    judge(f"bit decisions: {streams[1].size} present, {streams[0].size} reference, {count} compared with the present "
+          f"words {shift:+d} bits on the reference's, {differ} differ; every one the same: {'yes' if same else 'no'}",
+          same)
     width = 100 * abs(present["eye_width_ui"] - reference["eye_width_ui"]) / reference["eye_width_ui"]
     judge(f"eye width {present['eye_width_ui']:.4f} UI against {reference['eye_width_ui']:.4f} UI, {width:.2f} % "
           f"(at most {EYE_WIDTH_PCT:g} %)", width <= EYE_WIDTH_PCT)
@@ -202,12 +237,22 @@ def compare(corner, cpu):
 
 
 def main(argv):
-    most = JOBS
+    """--jobs N: N runs at once; --compare: no runs, the comparison of the last ones again."""
+    most, again = JOBS, argv[1:] == ["--compare"]
     if len(argv) == 3 and argv[1] == "--jobs" and argv[2] in ("1", "2", "3"):
         most = int(argv[2])
-    elif argv[1:]:
-        print("usage: python -m munodt.lane_cost [--jobs 1|2|3]", file=sys.stderr)
+    elif argv[1:] and not again:
+        print("usage: python -m munodt.lane_cost [--jobs 1|2|3 | --compare]", file=sys.stderr)
         return 2
+    if again:
+        jobs = [Job(corner, side, TREE if side == "reference" else ROOT) for corner in CORNERS for side in SIDES]
+        try:
+            for job in jobs:
+                job.read()
+        except BenchError as error:
+            print(f"lane cost failed: {error}", file=sys.stderr)
+            return 1
+        return report(jobs)
     try:
         tree = reference_tree()
         print("lane cost, side by side on this machine (transistor lane)")
@@ -223,6 +268,11 @@ def main(argv):
     except BenchError as error:
         print(f"lane cost failed: {error}", file=sys.stderr)
         return 1
+    return report(jobs)
+
+
+def report(jobs):
+    """The comparison at every corner, printed and written to report.txt; 1 if a criterion is missed."""
     lines, failures = [], []
     for corner in CORNERS:
         cpu = {job.side: job.cpu_seconds for job in jobs if job.corner == corner}
@@ -234,9 +284,9 @@ def main(argv):
             more, missed = [f"== {corner}", f"  no comparison: {error}"], [f"{corner}: {error}"]
         lines += more + [f"  {one}" for one in ended]
         failures += missed
-    report = "\n".join(lines)
-    print(report)
-    (OUT / "report.txt").write_text(report + "\n")
+    text = "\n".join(lines)
+    print(text)
+    (OUT / "report.txt").write_text(text + "\n")
     if failures:
         print(f"lane cost: {len(failures)} criteria missed", file=sys.stderr)
         return 1

@@ -363,7 +363,9 @@ def front_transient(corner, folder, code):
     return table
 
 
-def front_end(corner, folder, code):
+def front_end(corner, folder, code, fit_check=True):
+    """The front end's model from its block runs. fit_check: run the CTLE model on its own training run for
+    fit_rms (a second pass of the model, 1.2 CPU-s), which the model bench prints and the lane does not."""
     drive, pin, vref_dc, output_dc, state_dc = front_levels(corner, folder, code)
     low, high = pin[0], pin[-1]
     linear = low + drive / drive[-1] * (high - low)
@@ -378,8 +380,7 @@ def front_end(corner, folder, code):
     v = np.interp(grid, time, table["source_in"] - table["source_ref"])
     y = np.interp(grid, time, table["outp"] - table["outn"])
     ctle = Ctle.fit(u, v, y, pin - vref_dc, state_dc)
-    fit = ctle.run(u, v[0], y[0])
-    fit_rms = float(np.sqrt(np.mean((fit - y) ** 2)))
+    fit_rms = float(np.sqrt(np.mean((ctle.run(u, v[0], y[0]) - y) ** 2))) if fit_check else float("nan")
 
     crossing = float(np.interp(0.0, output_dc, drive))
     noise = front_noise(corner, folder, code, crossing)
@@ -683,7 +684,7 @@ def refuse_behavioural(corner):
 def blocks(corner, folder, code, aperture):
     """Front end and kickback at the held code, as the lane needs them."""
     refuse_behavioural(corner)
-    front = front_end(corner, folder, code)
+    front = front_end(corner, folder, code, fit_check=False)
     return front, kickback_bench(corner, folder, code, front, aperture)
 
 

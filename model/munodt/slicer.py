@@ -20,6 +20,10 @@ SLICER_COMMON_MODE = 0.49      # the CTLE's output common mode
 APERTURE_STEP = 0.010          # differential step of the aperture search
 APERTURE_RESOLUTION = 0.5e-12
 APERTURE_SPANS = ((0.0, UNIT / 16), (UNIT / 16, UNIT / 8))   # the flip is searched for in the first, then the next
+# The run starts at its operating point and nothing moves before the first CLK edge, so the edge comes early; the
+# decision is read 1.5 UI after the CLK crossing, which lags the source's edge by 11 ps at tt.
+APERTURE_FIRST_EDGE = 30e-12
+APERTURE_TAIL = 1.75 * UNIT    # the run's stop after the test edge
 DECISION_INPUT = 0.030         # half the least eye height, differential
 PEAKING_FREQUENCY = 6e9
 LEVELS = ["spice/slicer.spice"]
@@ -229,7 +233,8 @@ def aperture_run(corner, folder, name, step_time, before, after, first_edge, tes
             f"{first_edge + UNIT - 5e-12:.5e} {{vdd}} {first_edge + UNIT + 5e-12:.5e} 0 " \
             f"{test_edge - 5e-12:.5e} 0 {test_edge + 5e-12:.5e} {{vdd}})"
     table, _ = run_table(corner, folder, name, "slicer_timing", TIMING_COLUMNS,
-                         [clock, *slicer_inputs(step_time, before, after)], timing_params(test_edge + 2 * UNIT, wl))
+                         [clock, *slicer_inputs(step_time, before, after)],
+                         timing_params(test_edge + APERTURE_TAIL, wl))
     return table
 
 
@@ -254,6 +259,8 @@ def single_lag(pins, step_time, name):
 
 def decision(table, vdd, at, name):
     """Q at time at: True high, False low; a latch that has not resolved fails the bench."""
+    if not table["time"][0] <= at <= table["time"][-1]:
+        raise BenchError(f"{name}: the decision at {at * 1e12:.1f} ps lies outside the run")
     q = float(np.interp(at, table["time"], table["q"]))
     qb = float(np.interp(at, table["time"], table["qb"]))
     if q > 0.8 * vdd and qb < 0.2 * vdd:
@@ -276,7 +283,7 @@ def aperture_ps(corner, folder, wl=None, spans=APERTURE_SPANS):
     so its later points and its answer are the same as that search's: 4 runs a step direction where the search
     from a quarter UI either side took 9. Every step time is simulated once.
     spans: the brackets, searched in turn while the flip lies beyond the last one."""
-    first_edge, test_edge = 100e-12, 100e-12 + STROBE_PERIOD
+    first_edge, test_edge = APERTURE_FIRST_EDGE, APERTURE_FIRST_EDGE + STROBE_PERIOD
     results = []
     for sign in (1, -1):
         before, after = -sign * APERTURE_STEP, sign * APERTURE_STEP

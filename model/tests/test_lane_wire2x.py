@@ -268,6 +268,30 @@ def test_matched_difference():
     assert unmatched == 1
 
 
+@pytest.mark.parametrize("shift", [0, 2, -3, 8])
+def test_streams_line_up_by_their_shift(shift):
+    from munodt import lane_cost
+    bits = prbs.prbs7(300)
+    reference = bits[20:284]
+    present = bits[20 + shift:284 + shift]
+    assert lane_cost.lined_up(reference, present) == (shift, 264 - abs(shift), 0)
+
+
+def test_a_wrong_decision_shows_after_lining_up():
+    from munodt import lane_cost
+    bits = prbs.prbs7(300)
+    reference, present = bits[20:284], bits[22:286].copy()
+    present[100] ^= 1
+    assert lane_cost.lined_up(reference, present) == (2, 262, 1)
+
+
+def test_streams_beyond_the_shift_do_not_line_up():
+    from munodt import lane_cost
+    bits = prbs.prbs7(300)
+    shift, _, differ = lane_cost.lined_up(bits[20:284], bits[40:304])
+    assert differ > 50
+
+
 def test_a_job_counts_the_cpu_of_its_children(tmp_path):
     """A run whose grandchild burns about 0.4 CPU-s: the job's CPU time holds it, and its exit code is kept."""
     import sys
@@ -289,6 +313,21 @@ def test_a_missing_cpu_time_fails_the_comparison(monkeypatch):
     monkeypatch.setattr(lane_cost.spice, "read_table", lambda path, columns: {"time": np.arange(3.0)})
     with pytest.raises(BenchError, match="no CPU time"):
         lane_cost.compare("tt", {"reference": 10.0, "present": None})
+
+
+def test_compare_refuses_a_garbled_cpu_record(tmp_path, monkeypatch):
+    from munodt import lane_cost
+    monkeypatch.setattr(lane_cost, "OUT", tmp_path)
+    job = lane_cost.Job("tt", "present", tmp_path)
+    with pytest.raises(BenchError, match="no present.cpu"):
+        job.read()
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "present.cpu").write_text("none\n")
+    with pytest.raises(BenchError, match="holds no CPU time"):
+        job.read()
+    (tmp_path / "tt" / "present.cpu").write_text("286.7 0\n")
+    job.read()
+    assert job.cpu_seconds == 286.7 and job.returncode == 0
 
 
 def test_corner_environment_reads_the_corner_table():

@@ -300,7 +300,7 @@ def test_the_aperture_deck_drops_breakpoints_closer_than_minbreak(tmp_path, stop
     assert ".tran 0.1p {t_stop}" in deck
     # the run that stopped at ff, 0 C, 0.735 V, R x1.15, C x1.10: step corner at 356.917 ps
     assert "3.56917e-10" in (tmp_path / "aperture_rise_2_stimulus.spice").read_text()
-    assert ".param t_stop=4.33333e-10" in decks[0]
+    assert ".param t_stop=4.12500e-10" in decks[0]          # 1.75 UI after the test edge
 
 
 def test_a_wire_load_reaches_the_slicer_and_none_keeps_the_cell_default(tmp_path, stopped_runs):
@@ -309,7 +309,7 @@ def test_a_wire_load_reaches_the_slicer_and_none_keeps_the_cell_default(tmp_path
         with pytest.raises(Stop):
             slicer.aperture_run(corner, tmp_path, "aperture_rise_0", 180e-12, -0.01, 0.01, 100e-12, 266.67e-12, wl)
     assert "slicer_wl" not in decks[0]
-    assert ".param t_stop=4.33337e-10 slicer_wl=3e-16" in decks[1]
+    assert ".param t_stop=4.12503e-10 slicer_wl=3e-16" in decks[1]
     # the deck's default is the cell's own
     deck = (BENCHES / "slicer_timing.sp").read_text()
     cell = (BENCHES.parent / "spice" / "slicer.spice").read_text()
