@@ -53,31 +53,48 @@ The ratio of 0.5 stays out of reach with these settings: the time points are set
 step, and each costs the same evaluations. What would halve it is fewer devices a time point (the demux's
 flip-flops are two thirds of them), not a setting.
 
-4. **Fixed costs and the replica out of the lane (kept).** Timed from each run's files at tt in the run of
-   `make lane-cost` below (8a7e99f against 50e190d, side by side): the transient 545 s, the aperture search 37 s in
-   20 runs, the model's block runs 20 s, the held code 8 s, Python 9 s of the reference's 620 CPU-s. Three cuts,
-   none of which moves an answer:
+4. **Fixed costs and the replica out of the lane (kept).** From here `make lane-cost` runs the lane of 50e190d
+   from its own worktree, with its own netlists, code and settings, beside the present one. Timed from each
+   run's files at tt in its run against 8a7e99f: the transient 545 s, the aperture search 37 s in 20 runs, the
+   model's block runs 20 s, the held code 8 s and Python 9 s of the reference's 620 CPU-s. Five cuts, none of
+   which moves a transistor answer:
    - The replica and the calibration comparator, off after hold, left the lane's deck: the lane takes the read
      path alone (`rx_path`, which `munodt_rx` now holds beside them), 866 devices in place of 930. The transient
      took 483 s against 545 s (-11 %; 7 % fewer devices, the rest the machine's load). Every crossing at tt is
      the same to 0.001 ps; the energy loses their leakage (0.80835 against 0.80838 pJ/bit).
    - The aperture is bisected over a sixteenth of a UI after the CLK crossing, then the next sixteenth if the
      flip lies beyond, and an end is checked only when no step confirmed it. The spans' ends are points of the
-     search from a quarter UI either side, so the answer is the same (3.41797 ps at tt, 3.09245 ps at ff_cold in
-     both runs) in 10 runs in place of 20: 16.8 s against 36.9 s. A shorter run was tried and dropped: stopping
-     at 400 ps in place of 433 ps gives the same waveform point for point, but the decision is read at 402 ps.
+     search from a quarter UI either side, so the answer is the same (3.41797 ps at tt, 3.09245 ps at ff_cold,
+     3.74349 ps with doubled wire loads at tt) in 10 runs in place of 20: 16.8 s against 36.9 s.
+   - Each aperture run starts its first CLK edge at 30 ps in place of 100 ps, since nothing moves before it, and
+     stops 1.75 UI after the test edge in place of 2 UI: 342 ps in place of 433 ps. Stopped at 400 ps, a run gave
+     the same waveform point for point (runs rise_9 and fall_9 of 16a6747 at tt), but the decision is read at
+     402 ps, 1.5 UI after the CLK crossing, which lags the source's edge by 11 ps; the decision now fails when it
+     lies outside the run. The three apertures above came out the same with it.
    - The slicer input's delay behind the sent bits, a search of 2000 trials over the whole run, is found once
-     a lane run in place of six times: 7.4 against 11.8 s of Python, profiled on the same table of the run of
-     16a6747 at tt.
+     a lane run in place of six times, and the lane's model no longer checks the CTLE fit on its training run
+     (the model bench still prints it): 6.2 against 11.8 s of Python, profiled on the tables of the lane-cost
+     runs at tt. Vectorising the search itself saved nothing (0.92 against 0.89 s).
+   - Tried and not kept: cutting the model's block runs (7 s for the front end's 10.9 ns, 9 s for the kickback's
+     2.5 ns with the whole strobe path) would change the model's figures for a few seconds a corner, and the
+     held code's replica sweep (8 s) is the termination bench's deck.
 
-   Side by side (`make lane-cost`, 8a7e99f against the tree of 50e190d with its own netlists, three runs at once
-   on a machine shared with other jobs, CPU of each whole sign-off command): 535.7 against 620.7 CPU-s at tt
-   (0.863) and 503.0 against 627.3 at ff_cold (0.802), every bit decision the same, clocks within 0.12 ps and
-   data within 0.01 ps, eye width the same and height within 0.84 % (ff_cold; identical at tt). A CPU figure
-   carries the machine's load: alone at tt, the lane of 16a6747 printed 502.5 CPU-s beside two other lanes, and
-   that of 8a7e99f 519.0 CPU-s beside a router on 8 threads.
+   Side by side (8a7e99f against 50e190d, three runs at once on a machine shared with other jobs, CPU of each
+   whole sign-off command): 535.7 against 620.7 CPU-s at tt (0.863) and 503.0 against 627.3 at ff_cold (0.802),
+   every bit decision the same, clocks within 0.12 ps and data within 0.01 ps, eye width the same and height
+   within 0.84 % (ff_cold; identical at tt).
+5. **The lean demux (220 devices in place of 644).** With it the lane holds 442 devices. Side by side, e978705
+   against 50e190d: 286.7 against 560.6 CPU-s at tt (0.511) and 261.7 against 587.1 at ff_cold (0.446); with the
+   shorter aperture runs and no fit check, 7b3723f: 308.9 against 661.4 at tt (0.467) and 333.9 against 663.9 at ff_cold (0.503).
+   The slicers' decisions are the same: the new demux frames its words two bits later, so its stream is the
+   reference's shifted by two bits, the same over the 262 bits that both hold; crossings within 0.002 ps at tt
+   and 0.16 ps at ff_cold, eye width within 0.02 % and height within 0.8 %. At tt the transient took 255 s, the
+   model's runs 21 s, the aperture 18 s, the held code 9 s and Python 6 s, against 575, 21, 45, 9 and 11 s.
 
-It stays in `signoff/pending` as `lane_cost` until the demux's flip-flops are fewer.
+A CPU figure carries the machine's load: alone at tt, the lane of 16a6747 printed 502.5 CPU-s beside two other
+lanes, and that of 8a7e99f 519.0 CPU-s beside a router on 8 threads; e978705 and 7b3723f, some 6 CPU-s apart,
+gave 0.511 and 0.467 at tt, and the reference itself 560.6 and 661.4 CPU-s. The ratio now sits at 0.45 to 0.51,
+within the load's spread of 0.5.
 
 **Crossings moved with the step.** Read by straight-line interpolation between time points, a clock crossing moved
 up to 0.49 ps between 2 and 3 ps spacing. The lane's waveforms are resampled to 0.25 ps through a cubic spline
