@@ -30,7 +30,6 @@ writes what varies: each run's instances (the mismatched copies of the blocks, t
 point) as its stimulus file, and the inputs as its parameters.
 """
 
-
 import numpy as np
 
 from . import logic, odt, spice
