@@ -3,16 +3,26 @@
 // align is asserted, every word that differs from the training word moves the slip on by one bit; four
 // matching words in a row lock it. The training word differs from each of its 15 rotations, so only the
 // true word boundary can lock.
+// In burst mode the receive clock restarts a fixed number of DQS edges into each burst's preamble, so group
+// positions count from that restart; a position held at zero while the demux is in reset (the receive clock
+// stands still then) marks groups FIRST to FIRST + 2 WORDS + 1 as data. Those are paired straight from d,
+// so the last group reaches the FIFO on the very edge that brings it, and each burst's first word is tagged.
+// The slip window then never spans a tag, so no word mixes two bursts, and the checker sees only data.
 module deser #(
   parameter logic [15:0] TRAINING = 16'h0000
 ) (
   input  logic        rx_clk,
   input  logic        rx_rst_n,
+  input  logic        rx_hold_n,
   input  logic [7:0]  d,
   input  logic        clk,
   input  logic        rst_n,
   input  logic        clear,
   input  logic        align,
+  input  logic        burst,
+  input  logic        gate,
+  input  logic [6:0]  words,
+  input  logic [3:0]  first,
   output logic        running,
   output logic        fifo_error,
   output logic        aligned,
@@ -27,6 +37,14 @@ module deser #(
   logic [7:0] group;
   logic [7:0] earlier;
   logic       second;
+  logic [8:0] position;    // groups since the receive clock restarted
+
+  // burst mode: data groups and their pairs
+  wire [8:0] index    = position - {5'd0, first};
+  wire       taking   = burst && position >= {5'd0, first} && index < {1'b0, words, 1'b0} + 9'd2;
+  wire [7:0] incoming = burst ? d : group;
+  wire       pair_end = burst ? taking && index[0] : second;
+  wire       pair_new = burst ? taking && !index[0] : !second;
 
   always_ff @(posedge rx_clk or negedge rx_rst_n)
     if (!rx_rst_n) begin
@@ -36,24 +54,35 @@ module deser #(
     end else begin
       group  <= d;
       second <= !second;
-      if (!second)
-        earlier <= group;
+      if (pair_new)
+        earlier <= incoming;
     end
 
+  always_ff @(posedge rx_clk or negedge rx_hold_n)
+    if (!rx_hold_n)
+      position <= 9'd0;
+    else if (position != 9'h1FF)
+      position <= position + 9'd1;
+
   logic        fifo_valid;
+  logic        fifo_first;
   logic [15:0] fifo_word;
 
   rx_fifo fifo (
     .rx_clk    (rx_clk),
     .rx_rst_n  (rx_rst_n),
-    .write     (second),
-    .write_data({group, earlier}),
+    .write     (pair_end),
+    .write_data({burst && index == 9'd1, incoming, earlier}),
     .clk       (clk),
     .rst_n     (rst_n),
     .clear     (clear),
+    .burst     (burst),
+    .gate      (gate),
+    .words     (words),
     .running   (running),
     .valid     (fifo_valid),
     .read_data (fifo_word),
+    .read_first(fifo_first),
     .error     (fifo_error)
   );
 
@@ -75,8 +104,9 @@ module deser #(
       previous       <= fifo_word;
       previous_valid <= 1'b1;
       word           <= window[15:0];
-      word_valid     <= previous_valid;
-    end
+      word_valid     <= previous_valid && !fifo_first;
+    end else
+      word_valid <= 1'b0;
 
   // training-word search
   logic [2:0] streak;

@@ -1,6 +1,7 @@
 // Logic of the munodt receiver slice: calibration loop, hold register, bring-up sequencer, receiver words,
 // PRBS7 checker and the register port. clk (750 MHz) runs all but the receive side of deser, which runs on
-// rx_clk (1.5 GHz) from the demux. Each clock domain has its own reset synchroniser.
+// rx_clk (1.5 GHz) from the demux. Each clock domain has its own reset synchroniser. In burst mode the read
+// gate opens only in the windows of the controller's read commands (read_command, one clk pulse each).
 module munodt_logic #(
   // differs from each of its rotations in at least 8 bits; bit 0 is sent first
   parameter logic [15:0] TRAINING = 16'hED14
@@ -10,6 +11,7 @@ module munodt_logic #(
   input  logic        rx_clk,
   input  logic [7:0]  d,
   input  logic        cmp_out,
+  input  logic        read_command,
   output logic        cmp_clk,
   output logic        cal_en,
   output logic [5:0]  rep_count,
@@ -21,7 +23,7 @@ module munodt_logic #(
   output logic        word_valid,
   output logic        settled,
   output logic        left,
-  input  logic [3:0]  reg_addr,
+  input  logic [4:0]  reg_addr,
   input  logic [15:0] reg_wdata,
   input  logic        reg_we,
   output logic [15:0] reg_rdata,
@@ -29,18 +31,29 @@ module munodt_logic #(
   output logic        fail
 );
 
-  // resets
-  logic reset_n;
-  logic rx_reset_n;
-  wire  rx_reset_request_n = rst_n && !rx_rst;
-
-  reset_sync clk_reset (.clk(clk), .reset_in_n(rst_n), .reset_out_n(reset_n));
-  reset_sync rx_reset (.clk(rx_clk), .reset_in_n(rx_reset_request_n), .reset_out_n(rx_reset_n));
-
   // registers
   logic        idle, recal_command, restart_command;
   logic [15:0] timeout_cal, timeout_hold, timeout_load, timeout_align, timeout_check;
   logic [15:0] recal_interval, check_bits;
+  logic        burst;
+  logic [6:0]  burst_words;
+  logic [3:0]  burst_first;
+  logic [5:0]  gate_delay;
+  logic [7:0]  gate_length;
+
+  // resets
+  logic reset_n;
+  logic receiver_reset;
+  logic rx_synchronised_n;
+  wire  rx_reset_request_n = rst_n && !receiver_reset;
+
+  reset_sync clk_reset (.clk(clk), .reset_in_n(rst_n), .reset_out_n(reset_n));
+  reset_sync rx_reset (.clk(rx_clk), .reset_in_n(rx_reset_request_n), .reset_out_n(rx_synchronised_n));
+
+  // In burst mode the receive clock stands still whenever the demux is in reset, so the receive side takes
+  // the load's reset and the gate's hold at once; free-running, the load's reset is synchronised.
+  wire rx_reset_n = rx_synchronised_n || (burst && rx_reset_request_n);
+  wire rx_hold_n  = rst_n && !rx_rst;
 
   // internal
   logic       cal_start, cal_stop, decided, above;
@@ -52,6 +65,17 @@ module munodt_logic #(
   logic       check_clear, check_enable, locked, finished;
   logic [15:0] errors, bits;
   logic [2:0] state, cause;
+  logic       opening, holding;
+
+  gate read_window (
+    .clk         (clk),
+    .rst_n       (reset_n),
+    .read_command(read_command),
+    .delay       (gate_delay),
+    .length      (gate_length),
+    .opening     (opening),
+    .holding     (holding)
+  );
 
   cal loop (
     .clk        (clk),
@@ -91,6 +115,9 @@ module munodt_logic #(
     .timeout_align  (timeout_align),
     .timeout_check  (timeout_check),
     .recal_interval (recal_interval),
+    .burst          (burst),
+    .opening        (opening),
+    .holding        (holding),
     .settled        (settled),
     .evaluating     (decided),
     .code           (code),
@@ -104,6 +131,7 @@ module munodt_logic #(
     .aligned        (aligned),
     .check_finished (finished),
     .check_errors   (errors != 16'd0),
+    .receiver_reset (receiver_reset),
     .rx_rst         (rx_rst),
     .read_gate      (read_gate),
     .pattern        (pattern),
@@ -119,11 +147,16 @@ module munodt_logic #(
   deser #(.TRAINING(TRAINING)) receiver (
     .rx_clk    (rx_clk),
     .rx_rst_n  (rx_reset_n),
+    .rx_hold_n (rx_hold_n),
     .d         (d),
     .clk       (clk),
     .rst_n     (reset_n),
-    .clear     (rx_rst),
+    .clear     (receiver_reset),
     .align     (align),
+    .burst     (burst),
+    .gate      (read_gate),
+    .words     (burst_words),
+    .first     (burst_first),
     .running   (running),
     .fifo_error(fifo_error),
     .aligned   (aligned),
@@ -163,6 +196,11 @@ module munodt_logic #(
     .timeout_check  (timeout_check),
     .recal_interval (recal_interval),
     .check_bits     (check_bits),
+    .burst          (burst),
+    .burst_words    (burst_words),
+    .burst_first    (burst_first),
+    .gate_delay     (gate_delay),
+    .gate_length    (gate_length),
     .state          (state),
     .cause          (cause),
     .settled        (settled),

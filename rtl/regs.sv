@@ -2,7 +2,7 @@
 module regs (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic [3:0]  reg_addr,
+  input  logic [4:0]  reg_addr,
   input  logic [15:0] reg_wdata,
   input  logic        reg_we,
   output logic [15:0] reg_rdata,
@@ -17,6 +17,11 @@ module regs (
   output logic [15:0] timeout_check,
   output logic [15:0] recal_interval,
   output logic [15:0] check_bits,
+  output logic        burst,
+  output logic [6:0]  burst_words,
+  output logic [3:0]  burst_first,
+  output logic [5:0]  gate_delay,
+  output logic [7:0]  gate_length,
   // status
   input  logic [2:0]  state,
   input  logic [2:0]  cause,
@@ -38,10 +43,10 @@ module regs (
   input  logic [15:0] word
 );
 
-  localparam logic [3:0] CTRL = 4'h0, STATUS = 4'h1, CODE = 4'h2, TIMEOUT_CAL = 4'h3, TIMEOUT_HOLD = 4'h4,
-                         TIMEOUT_LOAD = 4'h5, TIMEOUT_ALIGN = 4'h6, TIMEOUT_CHECK = 4'h7, RECAL_INTERVAL = 4'h8,
-                         CHECK_BITS = 4'h9, ERRCNT = 4'hA, BITCNT = 4'hB, LEFTCNT = 4'hC, ALIGNMENT = 4'hD,
-                         WORD = 4'hE;
+  localparam logic [4:0] CTRL = 5'h00, STATUS = 5'h01, CODE = 5'h02, TIMEOUT_CAL = 5'h03, TIMEOUT_HOLD = 5'h04,
+                         TIMEOUT_LOAD = 5'h05, TIMEOUT_ALIGN = 5'h06, TIMEOUT_CHECK = 5'h07, RECAL_INTERVAL = 5'h08,
+                         CHECK_BITS = 5'h09, ERRCNT = 5'h0A, BITCNT = 5'h0B, LEFTCNT = 5'h0C, ALIGNMENT = 5'h0D,
+                         WORD = 5'h0E, BURST = 5'h0F, GATE = 5'h10;
 
   logic        left_seen;
   logic [15:0] left_count;
@@ -61,6 +66,11 @@ module regs (
       timeout_check   <= 16'd4096;
       recal_interval  <= 16'd0;
       check_bits      <= 16'd1024;
+      burst           <= 1'b0;
+      burst_words     <= 7'd1;
+      burst_first     <= 4'd2;
+      gate_delay      <= 6'd8;
+      gate_length     <= 8'd16;
     end else begin
       recal_command   <= write_ctrl && reg_wdata[1];
       restart_command <= write_ctrl && reg_wdata[2];
@@ -74,6 +84,8 @@ module regs (
           TIMEOUT_CHECK:  timeout_check  <= reg_wdata;
           RECAL_INTERVAL: recal_interval <= reg_wdata;
           CHECK_BITS:     check_bits     <= reg_wdata;
+          BURST:          {burst, burst_first, burst_words} <= {reg_wdata[15], reg_wdata[11:8], reg_wdata[6:0]};
+          GATE:           {gate_length, gate_delay}         <= {reg_wdata[15:8], reg_wdata[5:0]};
           default: ;
         endcase
     end
@@ -112,6 +124,8 @@ module regs (
         LEFTCNT:        reg_rdata <= left_count;
         ALIGNMENT:      reg_rdata <= {12'd0, slip};
         WORD:           reg_rdata <= word;
+        BURST:          reg_rdata <= {burst, 3'd0, burst_first, 1'b0, burst_words};
+        GATE:           reg_rdata <= {gate_length, 2'd0, gate_delay};
         default:        reg_rdata <= 16'd0;
       endcase
 

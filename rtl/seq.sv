@@ -4,6 +4,9 @@
 // releases the receiver LOAD_WAIT clocks later, so that the arrays and the strobe settle while everything they
 // clock is held. ALIGN and CHECK run on the training word and PRBS7, and from DONE a RECAL command or the
 // recalibration interval re-enters CAL from the held count.
+// In burst mode the read gate opens only in the read windows of the controller's commands, and the demux's
+// reset (rx_rst) is high whenever the gate is low; receiver_reset, the load's reset of the receive-clock
+// logic, then stays apart from it. Free-running, the gate is receiver_on and rx_rst is receiver_reset.
 module seq (
   input  logic        clk,
   input  logic        rst_n,
@@ -17,6 +20,9 @@ module seq (
   input  logic [15:0] timeout_align,
   input  logic [15:0] timeout_check,
   input  logic [15:0] recal_interval,
+  input  logic        burst,
+  input  logic        opening,
+  input  logic        holding,
   // loop and hold register
   input  logic        settled,
   input  logic        evaluating,
@@ -32,6 +38,7 @@ module seq (
   input  logic        aligned,
   input  logic        check_finished,
   input  logic        check_errors,
+  output logic        receiver_reset,
   output logic        rx_rst,
   output logic        read_gate,
   output logic        pattern,
@@ -69,6 +76,30 @@ module seq (
   // comparator is never clocked with its supply off
   assign cal_stop = !restart_command && (hold_load || cal_timeout);
 
+  // Receiver on and its load reset, with their next values, so that the read gate and the demux reset change
+  // on the same edge as they do
+  logic receiver_on;
+  wire  receiver_stop    = restart_command || ((state == CAL || state == HOLD) && hold_load);
+  wire  receiver_release = state == LOAD && timer == LOAD_WAIT;
+  wire  receiver_start   = state == LOAD && timer == LOAD_WAIT + 16'd1;
+  wire  on_next          = receiver_stop ? 1'b0 : (receiver_start ? 1'b1 : receiver_on);
+  wire  reset_next       = receiver_stop ? 1'b1 : (receiver_release ? 1'b0 : receiver_reset);
+  // a burst's gate opens only at the start of its window
+  wire  gate_next        = burst ? on_next && (opening || (read_gate && holding)) : on_next;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      receiver_on    <= 1'b0;
+      receiver_reset <= 1'b1;
+      read_gate      <= 1'b0;
+      rx_rst         <= 1'b1;
+    end else begin
+      receiver_on    <= on_next;
+      receiver_reset <= reset_next;
+      read_gate      <= gate_next;
+      rx_rst         <= burst ? !gate_next : reset_next;
+    end
+
   wire timer_top = timer == 16'hFFFF;
   wire interval_due = (recal_interval != 16'd0) && (interval_count >= recal_interval);
 
@@ -80,8 +111,6 @@ module seq (
       cal_en       <= 1'b1;
       cal_start    <= 1'b0;
       start_count  <= COUNT_START;
-      rx_rst       <= 1'b1;
-      read_gate    <= 1'b0;
       pattern      <= 1'b0;
       align        <= 1'b0;
       check_clear  <= 1'b0;
@@ -100,8 +129,6 @@ module seq (
         cal_en       <= 1'b1;
         cal_start    <= 1'b1;
         start_count  <= COUNT_START;
-        rx_rst       <= 1'b1;
-        read_gate    <= 1'b0;
         pattern      <= 1'b0;
         align        <= 1'b0;
         check_enable <= 1'b0;
@@ -114,8 +141,6 @@ module seq (
               state     <= LOAD;
               timer     <= 16'd0;
               cal_en    <= 1'b0;
-              rx_rst    <= 1'b1;
-              read_gate <= 1'b0;
               pattern   <= 1'b0;
               align     <= 1'b0;
             end else if (state == CAL && settled) begin
@@ -130,10 +155,6 @@ module seq (
           end
 
           LOAD: begin
-            if (timer == LOAD_WAIT)
-              rx_rst <= 1'b0;
-            if (timer == LOAD_WAIT + 16'd1)
-              read_gate <= 1'b1;
             if (timer > LOAD_WAIT + 16'd1 && running) begin
               state <= ALIGN;
               timer <= 16'd0;

@@ -8,7 +8,7 @@ module held_code_tb;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        cmp_out = 1'b0;
-  logic [3:0]  reg_addr = 4'd0;
+  logic [4:0]  reg_addr = 5'd0;
   logic [15:0] reg_wdata = 16'd0;
   logic        reg_we = 1'b0;
   logic        cmp_clk, cal_en, read_gate, rx_rst, pattern, word_valid, settled, left, done, fail;
@@ -24,7 +24,8 @@ module held_code_tb;
   int          decision = 0;
 
   munodt_logic dut (
-    .clk(clk), .rst_n(rst_n), .rx_clk(1'b0), .d(8'd0), .cmp_out(cmp_out), .cmp_clk(cmp_clk), .cal_en(cal_en),
+    .clk(clk), .rst_n(rst_n), .rx_clk(1'b0), .d(8'd0), .cmp_out(cmp_out), .read_command(1'b0), .cmp_clk(cmp_clk),
+    .cal_en(cal_en),
     .rep_count(rep_count), .code(code), .read_gate(read_gate), .rx_rst(rx_rst), .pattern(pattern), .word(word),
     .word_valid(word_valid), .settled(settled), .left(left), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
     .reg_we(reg_we), .reg_rdata(reg_rdata), .done(done), .fail(fail)
@@ -59,7 +60,7 @@ module held_code_tb;
       $fdisplay(trace, "decision %0d %0d %0d %0d %0d %0d", clocks - 1, rep_count, dut.loop.above, settled, left,
                 dut.loop.word);
 
-  task automatic write_register(input logic [3:0] address, input logic [15:0] value);
+  task automatic write_register(input logic [4:0] address, input logic [15:0] value);
     @(negedge clk);
     reg_addr  = address;
     reg_wdata = value;
@@ -68,7 +69,7 @@ module held_code_tb;
     reg_we    = 1'b0;
   endtask
 
-  task automatic read_register(input logic [3:0] address, output logic [15:0] value);
+  task automatic read_register(input logic [4:0] address, output logic [15:0] value);
     @(negedge clk);
     reg_addr = address;
     @(negedge clk);

@@ -7,7 +7,8 @@ module reset_tb;
   logic        rst_n = 1'b0;
   logic [7:0]  d = 8'hA5;
   logic        cmp_out = 1'b1;
-  logic [3:0]  reg_addr = 4'h1;
+  logic        read_command = 1'b0;
+  logic [4:0]  reg_addr = 5'h01;
   logic [15:0] reg_wdata = 16'h0000;
   logic        reg_we = 1'b0;
   logic        cmp_clk, cal_en, read_gate, rx_rst, pattern, word_valid, settled, left, done, fail;
@@ -16,7 +17,8 @@ module reset_tb;
   logic [15:0] word, reg_rdata;
 
   munodt_logic dut (
-    .clk(clk), .rst_n(rst_n), .rx_clk(rx_clk), .d(d), .cmp_out(cmp_out), .cmp_clk(cmp_clk), .cal_en(cal_en),
+    .clk(clk), .rst_n(rst_n), .rx_clk(rx_clk), .d(d), .cmp_out(cmp_out), .read_command(read_command),
+    .cmp_clk(cmp_clk), .cal_en(cal_en),
     .rep_count(rep_count), .code(code), .read_gate(read_gate), .rx_rst(rx_rst), .pattern(pattern), .word(word),
     .word_valid(word_valid), .settled(settled), .left(left), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
     .reg_we(reg_we), .reg_rdata(reg_rdata), .done(done), .fail(fail)

@@ -22,7 +22,7 @@ PRBS_BITS = prbs.prbs7(prbs.PERIOD)
 
 REGISTERS = {"CTRL": 0x0, "STATUS": 0x1, "CODE": 0x2, "TIMEOUT_CAL": 0x3, "TIMEOUT_HOLD": 0x4, "TIMEOUT_LOAD": 0x5,
              "TIMEOUT_ALIGN": 0x6, "TIMEOUT_CHECK": 0x7, "RECAL_INTERVAL": 0x8, "CHECK_BITS": 0x9, "ERRCNT": 0xA,
-             "BITCNT": 0xB, "LEFTCNT": 0xC, "ALIGN": 0xD, "WORD": 0xE}
+             "BITCNT": 0xB, "LEFTCNT": 0xC, "ALIGN": 0xD, "WORD": 0xE, "BURST": 0xF, "GATE": 0x10}
 IDLE, RECAL, RESTART, CLEAR = 1, 2, 4, 8
 CAL, HOLD, LOAD, ALIGN, CHECK, DONE, FAIL = range(7)
 STATE_NAMES = ["CAL", "HOLD", "LOAD", "ALIGN", "CHECK", "DONE", "FAIL"]
@@ -93,6 +93,7 @@ class Bench:
         dut.rx_clk.value = 0
         dut.d.value = 0
         dut.cmp_out.value = 0
+        dut.read_command.value = 0
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
         dut.reg_we.value = 0
