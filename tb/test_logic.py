@@ -16,6 +16,8 @@ from munodt import calibration, prbs
 # clk 750 MHz and rx_clk 1.5 GHz at exactly 2:1 in a 1 fs precision
 CLOCK_FS = 1_333_332
 RX_HALF_FS = CLOCK_FS // 4
+RX_FS = 2 * RX_HALF_FS
+UI_FS = RX_FS / 8
 TRAINING = 0xED14
 VDD = {"tt": 0.70, "ss_cold": 0.665, "ss_hot": 0.665, "ff_cold": 0.735, "ff_hot": 0.735}
 PRBS_BITS = prbs.prbs7(prbs.PERIOD)
@@ -43,6 +45,51 @@ class Load:
     word: int
 
 
+@dataclasses.dataclass(frozen=True)
+class Plan:
+    """Read bursts of the bench's controller and DRAM, and the demux's restart in each."""
+    words: int = 40              # BURST WORDS: 16-bit data words a burst
+    junk: int = 3                # groups of preamble decisions after the restart, before the first data bit's
+    offset: int = 0              # bit of that group where the data begin, fixed for the run
+    first: int = 3               # BURST FIRST; junk - first is 0 or 1, so the slip is offset or offset + 8
+    delay: int = 6               # GATE DELAY
+    lead: int = 400_000          # fs from the gate opening to the first toggling DQS edge, DQS parked
+    restart_edges: int = 12      # DQS edges from the first toggling edge to the first RX_CLK edge
+    tail_groups: int = 0         # groups the postamble delivers after the last one the logic takes
+    postamble: int = 0           # DQS edges after the one that drops RX_CLK for the last time
+    close_margin: int = 150_000  # fs from the last DQS edge to the gate's closing, at least
+    extra: tuple = (0, 1, 19)    # clocks added to the shortest command spacing, in turn
+    check_bits: int = 2048
+    limit: int = 12              # bursts at most
+    prbs_first: bool = False     # the first burst carries PRBS7 in place of the training word
+
+    @property
+    def slip(self):
+        return 8 * (self.junk - self.first) + self.offset
+
+    @property
+    def groups(self):
+        """Groups that RX_CLK delivers in a burst."""
+        return self.first + 2 * self.words + 2 + self.tail_groups
+
+    @property
+    def length(self):
+        """GATE LENGTH: the gate open from lead before the preamble to close_margin after the last edge."""
+        last_edge = self.restart_edges * UI_FS + (self.groups - 1) * RX_FS + RX_HALF_FS + self.postamble * UI_FS
+        return int(np.ceil((self.lead + last_edge + self.close_margin) / CLOCK_FS))
+
+    def registers(self):
+        return {"BURST": 0x8000 | (self.first << 8) | self.words, "GATE": (self.length << 8) | self.delay,
+                "CHECK_BITS": self.check_bits}
+
+
+@dataclasses.dataclass
+class Burst:
+    opened: int          # fs, the edge on which the gate should open
+    start: int = 0       # first toggling DQS edge
+    end: int = 0         # last DQS edge
+
+
 def clocks(femtoseconds):
     return femtoseconds / CLOCK_FS
 
@@ -51,7 +98,7 @@ class Bench:
     """The logic's surroundings: replica curve and comparator, DRAM, channel and demux as a bit stream."""
 
     def __init__(self, dut, node, vdd=0.7, offset=0.0, noise=0.0, seed=1, free_rx=False, offsets=None,
-                 errors=(), source="sequencer", lane=True, rx_phase=150_000):
+                 errors=(), source="sequencer", lane=True, rx_phase=150_000, plan=None):
         self.dut = dut
         self.node = node
         self.vdd = vdd
@@ -64,6 +111,10 @@ class Bench:
         self.source = source
         self.lane_on = lane
         self.rx_phase = rx_phase
+        self.plan = plan
+        self.bursts = []
+        self.in_flight = []
+        self.closed = []
 
         self.decisions = []
         self.lefts = []
@@ -100,7 +151,7 @@ class Bench:
         Clock(dut.clk, CLOCK_FS, unit="fs").start()
         cocotb.start_soon(self.comparator())
         cocotb.start_soon(self.left_monitor())
-        if self.lane_on:
+        if self.lane_on and not self.plan:
             cocotb.start_soon(self.lane())
         for _ in range(8):
             await FallingEdge(dut.clk)
@@ -110,6 +161,12 @@ class Bench:
         # the register port is out of reset from the second clock edge on
         for _ in range(3):
             await FallingEdge(dut.clk)
+        if self.plan:
+            for name, value in self.plan.registers().items():
+                await self.write(name, value)
+            cocotb.start_soon(self.gate_monitor())
+            if self.lane_on:
+                cocotb.start_soon(self.controller())
 
     def clock(self):
         return clocks(now() - self.release)
@@ -219,6 +276,89 @@ class Bench:
             dut.rx_clk.value = 0
             dut.d.value = sum(self.take_bit() << index for index in range(8))
             await Timer(RX_HALF_FS, "fs")
+
+    # ------------------------------------------------------------ read bursts
+
+    def burst_bits(self, first_burst):
+        """The data of one burst: the training word in the first burst, PRBS7 continuing in the others."""
+        plan = self.plan
+        if first_burst and not plan.prbs_first:
+            words = [TRAINING] * plan.words
+        else:
+            words = []
+            for _ in range(plan.words):
+                bits = [int(PRBS_BITS[(self.prbs_index + index) % prbs.PERIOD]) for index in range(16)]
+                self.prbs_index += 16
+                words.append(sum(bit << index for index, bit in enumerate(bits)))
+        self.sent.extend(words)
+        return [(word >> index) & 1 for word in words for index in range(16)]
+
+    async def controller(self):
+        """Read commands, spaced by the gate's length plus one clock plus the plan's extra clocks in turn."""
+        dut, plan = self.dut, self.plan
+        while not int(dut.sequencer.receiver_on.value):
+            await FallingEdge(dut.clk)
+        for index in range(plan.limit):
+            if self.state in (DONE, FAIL):
+                break
+            dut.read_command.value = 1
+            await RisingEdge(dut.clk)
+            burst = Burst(opened=now() + plan.delay * CLOCK_FS)
+            self.bursts.append(burst)
+            cocotb.start_soon(self.dram(burst, self.burst_bits(index == 0)))
+            await FallingEdge(dut.clk)
+            dut.read_command.value = 0
+            for _ in range(plan.length + plan.extra[index % len(plan.extra)]):
+                await FallingEdge(dut.clk)
+
+    async def dram(self, burst, data):
+        """The DRAM and the receiver: DQS parked until lead after the gate opens, then the toggling preamble;
+        the demux restarts RX_CLK restart_edges into it, and delivers junk groups, the data at the plan's bit
+        offset, and the junk of the postamble. RX_CLK stands still outside a burst."""
+        dut, plan = self.dut, self.plan
+        burst.start = burst.opened + plan.lead
+        first_edge = burst.start + round(plan.restart_edges * UI_FS)
+        ahead = 8 * plan.junk + plan.offset
+        total = 8 * plan.groups
+        bits = [int(bit) for bit in self.rng.integers(0, 2, ahead)] + data
+        bits += [int(bit) for bit in self.rng.integers(0, 2, max(0, total - len(bits)))]
+        # RX_CLK falls after the last group, and the postamble may run on a few edges more
+        burst.end = first_edge + (plan.groups - 1) * RX_FS + RX_HALF_FS + round(plan.postamble * UI_FS)
+        await Timer(burst.start - now(), "fs")
+        if not int(dut.read_gate.value) or int(dut.rx_rst.value):
+            self.violations.append(f"preamble at clock {self.clock():.1f} with the gate closed or the demux in reset")
+        await Timer(first_edge - RX_HALF_FS - now(), "fs")
+        for group in range(plan.groups):
+            dut.d.value = sum(bits[8 * group + index] << index for index in range(8))
+            await Timer(RX_HALF_FS, "fs")
+            if not int(dut.read_gate.value) or int(dut.rx_rst.value):
+                self.violations.append(f"RX_CLK edge at clock {self.clock():.1f} with the gate closed")
+            dut.rx_clk.value = 1
+            await Timer(RX_HALF_FS, "fs")
+            dut.rx_clk.value = 0
+        await Timer(burst.end - now() + 1, "fs")
+        if not int(dut.read_gate.value):
+            self.violations.append(f"gate closed at clock {self.clock():.1f} before the last DQS edge")
+
+    async def gate_monitor(self):
+        """Words written and not yet read on each closing of the gate; rx_rst the inverse of the gate."""
+        dut = self.dut
+        while True:
+            await Edge(dut.read_gate)
+            await ReadOnly()
+            gate = int(dut.read_gate.value)
+            if int(dut.rx_rst.value) == gate:
+                self.violations.append(f"rx_rst {int(dut.rx_rst.value)} with the gate {gate}")
+            if not gate:
+                fifo = dut.receiver.fifo
+                written = int(fifo.write_binary.value) - int(fifo.read_binary.value)
+                self.in_flight.append(written % 8)
+                self.closed.append(now())
+
+    def gaps(self):
+        """Parked DQS between bursts, in clk periods."""
+        return [(after.start - before.end) / CLOCK_FS for before, after in zip(self.bursts, self.bursts[1:])
+                if after.start]
 
     async def monitor(self):
         """Once a clock, between edges: state, loads of the hold register and the words."""
@@ -660,3 +800,123 @@ async def test_register_reset_values(dut):
                  "CHECK_BITS"):
         await bench.write(name, 0xA5C3)
         assert await bench.read(name) == 0xA5C3, name
+
+
+# ================================================================ read bursts
+
+async def run_bursts(dut, plan, seed):
+    bench = Bench(dut, tt_curve(), seed=seed, plan=plan)
+    await bench.start()
+    assert await bench.finished(4000) == DONE, f"ended in {STATE_NAMES[bench.state]}, cause " \
+                                               f"{(await bench.status())['cause']}"
+    return bench
+
+
+def check_bursts(bench, status, errors, bits, slip):
+    plan = bench.plan
+    assert status["fifo_error"] == 0 and errors == 0 and bits == plan.check_bits, (status, errors, bits)
+    assert slip == plan.slip, f"slip {slip}, the data begin at bit {plan.slip}"
+    # ALIGN locked on the first burst, before the second one's preamble
+    assert bench.entered(CHECK)[0] < bench.bursts[1].start, "ALIGN needed more than the first burst"
+    bench.check_words()
+    bench.check_clean()
+
+
+@cocotb.test()
+@cocotb.parametrize(slip=[0, 5, 7, 10, 15])
+async def test_read_bursts(dut, slip):
+    """Read bursts with gaps of the shortest command spacing and of 1 and 19 clocks more: the training word in
+    the first burst only, PRBS7 continuing across the others; no error, no FIFO slip, and the first burst's slip
+    holds. The bit offset of the data in the groups, the phase of RX_CLK against clk and the gaps' fraction of a
+    clock change from case to case."""
+    postamble, lead = {0: (6, 200_000), 5: (2, 500_000), 7: (4, 300_000), 10: (3, 200_000), 15: (0, 400_000)}[slip]
+    plan = Plan(offset=slip % 8, first=3 - slip // 8, postamble=postamble, lead=lead)
+    bench = await run_bursts(dut, plan, seed=41 + slip)
+    check_bursts(bench, await bench.status(), await bench.read("ERRCNT"), await bench.read("BITCNT"),
+                 await bench.read("ALIGN"))
+    gaps = bench.gaps()
+    assert len(gaps) >= 4 and min(gaps) < 2.0 and any(2.0 < gap < 3.0 for gap in gaps) and max(gaps) > 20.0, gaps
+    log_figure(f"bursts at slip {slip}", f"{len(bench.bursts)} bursts, gaps {', '.join(f'{gap:.2f}' for gap in gaps)} "
+               f"clk, gate {plan.length} clk, 0 errors")
+
+
+@cocotb.test()
+@cocotb.parametrize(tail_groups=[0, 1])
+async def test_bursts_close_with_words_in_flight(dut, tail_groups):
+    """The gate closes just after the last DQS edge, with words of the burst still in the FIFO or on their way
+    through its pointer's synchroniser; they leave, in order, when the next burst opens the gate. With no
+    postamble group the last data group reaches the logic on the last RX_CLK edge."""
+    plan = Plan(offset=6, first=2, junk=2, close_margin=20_000, tail_groups=tail_groups, extra=(0, 5),
+                check_bits=3072)
+    bench = await run_bursts(dut, plan, seed=53 + tail_groups)
+    check_bursts(bench, await bench.status(), await bench.read("ERRCNT"), await bench.read("BITCNT"),
+                 await bench.read("ALIGN"))
+    held = bench.in_flight[:len(bench.bursts) - 1]
+    assert held and min(held) >= 1, f"words written and unread at each closing: {bench.in_flight}"
+    log_figure(f"words in flight at the gate's closing, {tail_groups} postamble groups",
+               f"{', '.join(str(count) for count in held)}")
+
+
+@cocotb.test()
+@cocotb.parametrize(stops=["LOAD", "ALIGN", "CHECK"])
+async def test_bursts_stop(dut, stops):
+    """Bursts that never arrive end in the existing time-outs: none at all (LOAD), only PRBS7 and no training
+    word (ALIGN), and none after the training burst (CHECK)."""
+    plan = Plan(limit=1, prbs_first=stops == "ALIGN")
+    bench = Bench(dut, tt_curve(), seed=59, plan=plan, lane=stops != "LOAD")
+    await bench.start()
+    assert await bench.finished(12000) == FAIL
+    cause = {"LOAD": LOAD_TIMEOUT, "ALIGN": ALIGN_TIMEOUT, "CHECK": CHECK_TIMEOUT}[stops]
+    status = await bench.status()
+    assert status["cause"] == cause, status
+    limit = {"LOAD": 256, "ALIGN": 1024, "CHECK": 4096}[stops]
+    spent = clocks(bench.entered(FAIL)[0] - bench.entered(STATE_NAMES.index(stops))[0])
+    assert limit <= spent <= limit + 2, f"{spent} clocks in {stops}"
+    assert int(dut.rx_rst.value) == 1 - int(dut.read_gate.value)
+    bench.check_clean()
+
+
+@cocotb.test()
+async def test_burst_registers_and_gate(dut):
+    """BURST and GATE after reset and written back; in burst mode a read command opens the gate DELAY clocks
+    later for LENGTH clocks, rx_rst is its inverse, and a command before the receiver is on opens nothing."""
+    bench = Bench(dut, tt_curve(), lane=False, plan=Plan(), seed=61)
+    bench.plan = None
+    await bench.start()
+    assert await bench.read("BURST") == 0x0201
+    assert await bench.read("GATE") == 0x1008
+    for name, value in (("BURST", 0x8B7F), ("GATE", 0xFF3F), ("BURST", 0x0A05), ("GATE", 0x2305)):
+        await bench.write(name, value)
+        assert await bench.read(name) == value, name
+    await bench.write("BURST", 0x8305)
+    await FallingEdge(dut.clk)
+    assert int(dut.read_gate.value) == 0 and int(dut.rx_rst.value) == 1
+
+    async def command():
+        dut.read_command.value = 1
+        await RisingEdge(dut.clk)
+        sampled = now()
+        await FallingEdge(dut.clk)
+        dut.read_command.value = 0
+        return sampled
+
+    sampled = await command()
+    for _ in range(12):
+        await FallingEdge(dut.clk)
+        assert int(dut.read_gate.value) == 0, "gate opened with the receiver off"
+    while not int(dut.sequencer.receiver_on.value):
+        await FallingEdge(dut.clk)
+    sampled = await command()
+    opened = closed = None
+    for _ in range(60):
+        await FallingEdge(dut.clk)
+        gate = int(dut.read_gate.value)
+        assert int(dut.rx_rst.value) == 1 - gate
+        if gate and opened is None:
+            opened = now()
+        if opened is not None and not gate and closed is None:
+            closed = now()
+    assert opened is not None and closed is not None, "the gate did not open and close"
+    # seen half a clock after the edge
+    assert clocks(opened - sampled) == 5.5 and clocks(closed - opened) == 0x23, \
+        (clocks(opened - sampled), clocks(closed - opened))
