@@ -341,19 +341,24 @@ class Bench:
             self.violations.append(f"gate closed at clock {self.clock():.1f} before the last DQS edge")
 
     async def gate_monitor(self):
-        """Words written and not yet read on each closing of the gate; rx_rst the inverse of the gate."""
+        """Words written and not yet read on each closing of the gate; both FIFO pointers held until it opens
+        again; rx_rst the inverse of the gate."""
         dut = self.dut
+        fifo = dut.receiver.fifo
+        pointers = None
         while True:
-            await Edge(dut.read_gate)
+            await dut.read_gate.value_change
             await ReadOnly()
             gate = int(dut.read_gate.value)
             if int(dut.rx_rst.value) == gate:
                 self.violations.append(f"rx_rst {int(dut.rx_rst.value)} with the gate {gate}")
+            held = (int(fifo.write_binary.value), int(fifo.read_binary.value))
             if not gate:
-                fifo = dut.receiver.fifo
-                written = int(fifo.write_binary.value) - int(fifo.read_binary.value)
-                self.in_flight.append(written % 8)
+                self.in_flight.append((held[0] - held[1]) % 8)
                 self.closed.append(now())
+                pointers = held
+            elif pointers is not None and held != pointers:
+                self.violations.append(f"FIFO pointers moved from {pointers} to {held} with the gate closed")
 
     def gaps(self):
         """Parked DQS between bursts, in clk periods."""
