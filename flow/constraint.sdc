@@ -20,16 +20,17 @@ set_input_delay -clock RX_CLK -max [expr $rx_clk_period - 250] [get_ports {d[*]}
 set_input_delay -clock RX_CLK -min 100 [get_ports {d[*]}]
 
 # the controller's side in clk: register port, reset and the comparator's output a fifth of a period away
-set clk_inputs [list [get_ports rst_n] [get_ports cmp_out] [get_ports {reg_addr[*]}] [get_ports {reg_wdata[*]}] \
-                    [get_ports reg_we]]
+set clk_inputs [list [get_ports rst_n] [get_ports cmp_out] [get_ports read_command] [get_ports {reg_addr[*]}] \
+                    [get_ports {reg_wdata[*]}] [get_ports reg_we]]
 set_input_delay  -clock clk [expr 0.2 * $clk_period] $clk_inputs
 set_output_delay -clock clk [expr 0.2 * $clk_period] [all_outputs]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
 set_load 2.0 [all_outputs]
 
 # The crossing. Receive-clock words reach clk only through the FIFO: its 3-bit Gray write pointer, taken by
-# two clk registers, and the four words that the pointer guards. The only clk path into the receive side is
-# the realign reset (rx_rst) into the receive clock's reset synchroniser. Each is held to one receive-clock
+# two clk registers, and the four words that the pointer guards. The clk paths into the receive side are
+# the realign reset into the receive clock's reset synchroniser, the burst mode's resets of the receive side
+# (taken while RX_CLK stands still) and the BURST register's static fields. Each is held to one receive-clock
 # period of data path, so that no Gray bit arrives a clock after another; a hold check across a phase that
 # nobody controls means nothing, and is cut.
 set_max_delay -ignore_clock_latency -from [get_clocks RX_CLK] -to [get_clocks clk]    $rx_clk_period
