@@ -3,11 +3,11 @@
 // align is asserted, every word that differs from the training word moves the slip on by one bit; four
 // matching words in a row lock it. The training word differs from each of its 15 rotations, so only the
 // true word boundary can lock.
-// In burst mode the receive clock restarts a fixed number of DQS edges into each burst's preamble, so group
-// positions count from that restart; a position held at zero while the demux is in reset (the receive clock
-// stands still then) marks groups FIRST to FIRST + 2 WORDS + 1 as data. Those are paired straight from d,
-// so the last group reaches the FIFO on the very edge that brings it, and each burst's first word is tagged.
-// The slip window then never spans a tag, so no word mixes two bursts, and the checker sees only data.
+// In burst mode the receive clock restarts a fixed number of DQS edges into each burst's preamble, so the
+// groups are counted from that restart by counters held at zero while the demux is in reset, when the receive
+// clock stands still. Groups FIRST to FIRST + 2 WORDS + 1 are data, paired straight from d so that the last
+// one reaches the FIFO on the edge that brings it, and each burst's first word is tagged; the slip window
+// never spans a tag, so no word mixes two bursts and the checker sees the bursts' data as one stream.
 module deser #(
   parameter logic [15:0] TRAINING = 16'h0000
 ) (
@@ -37,14 +37,17 @@ module deser #(
   logic [7:0] group;
   logic [7:0] earlier;
   logic       second;
-  logic [8:0] position;    // groups since the receive clock restarted
 
-  // burst mode: data groups and their pairs
-  wire [8:0] index    = position - {5'd0, first};
-  wire       taking   = burst && position >= {5'd0, first} && index < {1'b0, words, 1'b0} + 9'd2;
+  // burst mode: groups since the restart, up to 16, and data groups taken
+  logic [4:0] position;
+  logic [7:0] taken;
+  logic       in_data;
+
+  wire       taking   = burst && (in_data || position == {1'b0, first});
   wire [7:0] incoming = burst ? d : group;
-  wire       pair_end = burst ? taking && index[0] : second;
-  wire       pair_new = burst ? taking && !index[0] : !second;
+  wire       pair_end = burst ? taking && taken[0] : second;
+  wire       pair_new = burst ? taking && !taken[0] : !second;
+  wire       leading  = burst && taken == 8'd1;
 
   always_ff @(posedge rx_clk or negedge rx_rst_n)
     if (!rx_rst_n) begin
@@ -59,10 +62,18 @@ module deser #(
     end
 
   always_ff @(posedge rx_clk or negedge rx_hold_n)
-    if (!rx_hold_n)
-      position <= 9'd0;
-    else if (position != 9'h1FF)
-      position <= position + 9'd1;
+    if (!rx_hold_n) begin
+      position <= 5'd0;
+      taken    <= 8'd0;
+      in_data  <= 1'b0;
+    end else begin
+      if (position != 5'd16)
+        position <= position + 5'd1;
+      if (taking) begin
+        taken   <= taken + 8'd1;
+        in_data <= taken != {words, 1'b1};
+      end
+    end
 
   logic        fifo_valid;
   logic        fifo_first;
@@ -72,7 +83,7 @@ module deser #(
     .rx_clk    (rx_clk),
     .rx_rst_n  (rx_rst_n),
     .write     (pair_end),
-    .write_data({burst && index == 9'd1, incoming, earlier}),
+    .write_data({leading, incoming, earlier}),
     .clk       (clk),
     .rst_n     (rst_n),
     .clear     (clear),

@@ -5,7 +5,7 @@
 // In burst mode a burst writes its words + 1 at one a clock, the first one tagged. The read side starts a
 // run at a distance of two and reads exactly that many, one a clock while the read gate is open; with the
 // gate low it stops, and the write side stops with the receive clock, so both pointers hold over any gap.
-// A word read at a distance of zero or four or more, or a tag out of place, sets the error flag.
+// A word read at a distance of zero or four or more sets the error flag, so does a burst that ends short.
 module rx_fifo (
   input  logic        rx_clk,
   input  logic        rx_rst_n,
@@ -69,7 +69,6 @@ module rx_fifo (
   wire [16:0] head       = memory[read_binary[1:0]];
   wire        burst_read = gate && (in_run || distance >= 3'd2);
   wire        read       = burst ? burst_read : (running || distance >= 3'd2);
-  wire        misplaced  = burst && (head[16] != !in_run);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -97,8 +96,6 @@ module rx_fifo (
         read_first  <= burst && !in_run;
         read_binary <= read_binary + 3'd1;
         if ((running || burst) && (distance == 3'd0 || distance >= 3'd4))
-          error <= 1'b1;
-        if (misplaced)
           error <= 1'b1;
         if (in_run) begin
           run_left <= run_left - 7'd1;

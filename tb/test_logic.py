@@ -62,6 +62,7 @@ class Plan:
     check_bits: int = 2048
     limit: int = 12              # bursts at most
     prbs_first: bool = False     # the first burst carries PRBS7 in place of the training word
+    short: int = 0               # groups that the second burst's postamble fails to deliver
 
     @property
     def slip(self):
@@ -305,13 +306,13 @@ class Bench:
             await RisingEdge(dut.clk)
             burst = Burst(opened=now() + plan.delay * CLOCK_FS)
             self.bursts.append(burst)
-            cocotb.start_soon(self.dram(burst, self.burst_bits(index == 0)))
+            cocotb.start_soon(self.dram(burst, self.burst_bits(index == 0), plan.short if index == 1 else 0))
             await FallingEdge(dut.clk)
             dut.read_command.value = 0
             for _ in range(plan.length + plan.extra[index % len(plan.extra)]):
                 await FallingEdge(dut.clk)
 
-    async def dram(self, burst, data):
+    async def dram(self, burst, data, short=0):
         """The DRAM and the receiver: DQS parked until lead after the gate opens, then the toggling preamble;
         the demux restarts RX_CLK restart_edges into it, and delivers junk groups, the data at the plan's bit
         offset, and the junk of the postamble. RX_CLK stands still outside a burst."""
@@ -323,12 +324,12 @@ class Bench:
         bits = [int(bit) for bit in self.rng.integers(0, 2, ahead)] + data
         bits += [int(bit) for bit in self.rng.integers(0, 2, max(0, total - len(bits)))]
         # RX_CLK falls after the last group, and the postamble may run on a few edges more
-        burst.end = first_edge + (plan.groups - 1) * RX_FS + RX_HALF_FS + round(plan.postamble * UI_FS)
+        burst.end = first_edge + (plan.groups - short - 1) * RX_FS + RX_HALF_FS + round(plan.postamble * UI_FS)
         await Timer(burst.start - now(), "fs")
         if not int(dut.read_gate.value) or int(dut.rx_rst.value):
             self.violations.append(f"preamble at clock {self.clock():.1f} with the gate closed or the demux in reset")
         await Timer(first_edge - RX_HALF_FS - now(), "fs")
-        for group in range(plan.groups):
+        for group in range(plan.groups - short):
             dut.d.value = sum(bits[8 * group + index] << index for index in range(8))
             await Timer(RX_HALF_FS, "fs")
             if not int(dut.read_gate.value) or int(dut.rx_rst.value):
@@ -860,6 +861,24 @@ async def test_bursts_close_with_words_in_flight(dut, tail_groups):
     assert held and min(held) >= 1, f"words written and unread at each closing: {bench.in_flight}"
     log_figure(f"words in flight at the gate's closing, {tail_groups} postamble groups",
                f"{', '.join(str(count) for count in held)}")
+
+
+@cocotb.test()
+@cocotb.parametrize(short=[1, 2])
+async def test_burst_postamble_too_short(dut, short):
+    """A postamble that stops DQS one or two groups before the last one the logic takes: the burst's last word
+    is missing, the read side meets an empty FIFO inside the burst's run, and the lane ends in FAIL with the
+    slip's cause, while the next burst is read."""
+    plan = Plan(short=short, close_margin=700_000)
+    bench = Bench(dut, tt_curve(), seed=67 + short, plan=plan)
+    await bench.start()
+    assert await bench.finished(4000) == FAIL
+    status = await bench.status()
+    assert status["cause"] == 7 and status["fifo_error"] == 1, status
+    failed = bench.entered(FAIL)[0]
+    # the words still in flight at the gate's closing leave when the next burst opens it, then the FIFO is empty
+    assert bench.bursts[1].end < failed < bench.bursts[2].end, "FAIL not in the window after the short burst"
+    bench.check_clean()
 
 
 @cocotb.test()
