@@ -5,7 +5,7 @@
 // In burst mode a burst writes its words + 1 at one a clock, the first one tagged. The read side starts a
 // run at a distance of two and reads exactly that many, one a clock while the read gate is open; with the
 // gate low it stops, and the write side stops with the receive clock, so both pointers hold over any gap.
-// A word read at a distance of zero or four or more sets the error flag, so does a burst that ends short.
+// A word read at a distance of zero or four or more sets the error flag, as a burst that ends short does.
 module rx_fifo (
   input  logic        rx_clk,
   input  logic        rx_rst_n,
@@ -93,7 +93,7 @@ module rx_fifo (
       if (read) begin
         running     <= 1'b1;
         read_data   <= head[15:0];
-        read_first  <= burst && !in_run;
+        read_first  <= head[16];
         read_binary <= read_binary + 3'd1;
         if ((running || burst) && (distance == 3'd0 || distance >= 3'd4))
           error <= 1'b1;
