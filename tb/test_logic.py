@@ -280,10 +280,10 @@ class Bench:
 
     # ------------------------------------------------------------ read bursts
 
-    def burst_bits(self, first_burst):
-        """The data of one burst: the training word in the first burst, PRBS7 continuing in the others."""
+    def burst_bits(self, training):
+        """The data of one burst: the training word, or PRBS7 continuing from the last burst that carried it."""
         plan = self.plan
-        if first_burst and not plan.prbs_first:
+        if training:
             words = [TRAINING] * plan.words
         else:
             words = []
@@ -295,22 +295,27 @@ class Bench:
         return [(word >> index) & 1 for word in words for index in range(16)]
 
     async def controller(self):
-        """Read commands, spaced by the gate's length plus one clock plus the plan's extra clocks in turn."""
+        """Read commands from the end of LOAD until DONE or FAIL, spaced by the gate's length plus one clock plus
+        the plan's extra clocks in turn; the first burst after each LOAD carries the training word."""
         dut, plan = self.dut, self.plan
-        while not int(dut.sequencer.receiver_on.value):
-            await FallingEdge(dut.clk)
-        for index in range(plan.limit):
-            if self.state in (DONE, FAIL):
-                break
-            dut.read_command.value = 1
-            await RisingEdge(dut.clk)
-            burst = Burst(opened=now() + plan.delay * CLOCK_FS)
-            self.bursts.append(burst)
-            cocotb.start_soon(self.dram(burst, self.burst_bits(index == 0), plan.short if index == 1 else 0))
-            await FallingEdge(dut.clk)
-            dut.read_command.value = 0
-            for _ in range(plan.length + plan.extra[index % len(plan.extra)]):
+        index = 0
+        training = not plan.prbs_first
+        while index < plan.limit:
+            while not (int(dut.sequencer.receiver_on.value) and self.state in (LOAD, ALIGN, CHECK)):
                 await FallingEdge(dut.clk)
+            while index < plan.limit and self.state in (LOAD, ALIGN, CHECK):
+                dut.read_command.value = 1
+                await RisingEdge(dut.clk)
+                burst = Burst(opened=now() + plan.delay * CLOCK_FS)
+                self.bursts.append(burst)
+                cocotb.start_soon(self.dram(burst, self.burst_bits(training), plan.short if index == 1 else 0))
+                await FallingEdge(dut.clk)
+                dut.read_command.value = 0
+                for _ in range(plan.length + plan.extra[index % len(plan.extra)]):
+                    await FallingEdge(dut.clk)
+                index += 1
+                training = False
+            training = True
 
     async def dram(self, burst, data, short=0):
         """The DRAM and the receiver: DQS parked until lead after the gate opens, then the toggling preamble;
@@ -343,7 +348,7 @@ class Bench:
 
     async def gate_monitor(self):
         """Words written and not yet read on each closing of the gate; both FIFO pointers held until it opens
-        again; rx_rst the inverse of the gate."""
+        again, unless a load reset them; rx_rst the inverse of the gate."""
         dut = self.dut
         fifo = dut.receiver.fifo
         pointers = None
@@ -358,7 +363,7 @@ class Bench:
                 self.in_flight.append((held[0] - held[1]) % 8)
                 self.closed.append(now())
                 pointers = held
-            elif pointers is not None and held != pointers:
+            elif pointers is not None and held != pointers and not self.entered(LOAD, self.closed[-1]):
                 self.violations.append(f"FIFO pointers moved from {pointers} to {held} with the gate closed")
 
     def gaps(self):
@@ -861,6 +866,27 @@ async def test_bursts_close_with_words_in_flight(dut, tail_groups):
     assert held and min(held) >= 1, f"words written and unread at each closing: {bench.in_flight}"
     log_figure(f"words in flight at the gate's closing, {tail_groups} postamble groups",
                f"{', '.join(str(count) for count in held)}")
+
+
+@cocotb.test()
+async def test_bursts_recal(dut):
+    """RECAL in burst mode once the last burst has ended: a new code, the first burst after LOAD carries the
+    training word again, and the lane is back in DONE with the same slip and no error."""
+    plan = Plan(offset=4, limit=40)
+    bench = await run_bursts(dut, plan, seed=71)
+    slip = await bench.read("ALIGN")
+    assert slip == plan.slip
+    await bench.wait_for(lambda: now() > bench.bursts[-1].end, 100, "the last burst's end")
+    bench.node = tt_curve(2 * 45 + 1)
+    done_before = len(bench.entered(DONE))
+    bursts_before = len(bench.bursts)
+    await bench.write("CTRL", IDLE | RECAL)
+    await bench.wait_for(lambda: len(bench.entered(DONE)) > done_before or bench.state == FAIL, 4000, "DONE again")
+    assert bench.state == DONE and [load.word for load in bench.loads] == [87, 91]
+    assert len(bench.bursts) >= bursts_before + 4
+    check_bursts(bench, await bench.status(), await bench.read("ERRCNT"), await bench.read("BITCNT"),
+                 await bench.read("ALIGN"))
+    bench.check_loop()
 
 
 @cocotb.test()
