@@ -120,7 +120,8 @@ read gate stays off until the first load.
 
 The receiver's eight bits cross from RX_CLK (1.5 GHz) into `clk` through a 4-deep FIFO with Gray pointers. Both
 clocks run at exactly 2:1, so the FIFO is an elastic buffer: reading starts once the synchronised write pointer is
-two words ahead, and a distance of 0 or 4 or more sets the slip flag.
+two words ahead, and a distance of 0 or 4 or more sets the slip flag. That is the free-running mode, for a DQS that
+never stops; burst mode, below, serves a DRAM that drives DQS only during its read bursts.
 
 | Address | Register | Bits | Reset |
 |---|---|---|---|
@@ -133,11 +134,51 @@ two words ahead, and a distance of 0 or 4 or more sets the slip flag.
 | 0xA, 0xB | ERRCNT, BITCNT | saturating counts of CHECK | 0 |
 | 0xC | LEFTCNT | `left` events since CLEAR | 0 |
 | 0xD, 0xE | ALIGN, WORD | [3:0] slip; the last aligned word | 0 |
+| 0xF | BURST | [6:0] WORDS, 16-bit data words a burst; [11:8] FIRST, the first group after the receive clock restarts that holds a data bit; [15] ON, burst mode | 0x0201 |
+| 0x10 | GATE | [5:0] DELAY, `clk` cycles from `read_command` to the gate's opening; [15:8] LENGTH, `clk` cycles open | 0x1008 |
 
-Writes land on the rising `clk` edge with `reg_we`; `reg_rdata` follows `reg_addr` one clock later, and the port
-works from the third `clk` edge after `rst_n` rises. FAIL causes: 1 CAL time-out (the reference is out of the
+The address `reg_addr` has five bits; 0x11 to 0x1F read 0. Writes land on the rising `clk` edge with `reg_we`;
+`reg_rdata` follows `reg_addr` one clock later, and the port works from the third `clk` edge after `rst_n` rises. FAIL causes: 1 CAL time-out (the reference is out of the
 array's reach), 2 HOLD time-out (no idle window), 3 LOAD time-out (no receive clock), 4 ALIGN time-out (no training
 word), 5 CHECK time-out (no PRBS7 lock), 6 CHECK bit errors, 7 FIFO slip.
+
+**Read bursts.** With BURST ON the read gate follows the controller's read commands: a one-clock pulse on
+`read_command` opens it DELAY clocks later for LENGTH clocks, and `rx_rst` is its inverse, so the demux's dividers
+sit in a static reset between bursts and RX_CLK stands still. The demux leaves reset on a fixed count of DQS edges
+after `rx_rst` falls, so RX_CLK restarts at the same point of every burst's preamble and the slip that ALIGN found
+on the first burst holds for all later ones. On the receive side, counters held at zero while `rx_rst` is high
+count the groups from that restart; groups FIRST to FIRST + 2·WORDS + 1 go into the FIFO as WORDS + 1 words, the
+first one tagged, one word more than the burst so that any slip of 0 to 15 fits. The aligner forms no word across a
+tag, so the checker sees the bursts' data as one stream. The FIFO's read side reads each burst's WORDS + 1 words
+one a clock from a distance of two, and stops while the gate is low; the write side stops with RX_CLK, so both
+pointers hold over a gap of any length, and a word read from an empty FIFO still sets the slip flag. The receive
+side is reset only by LOAD. Write BURST and GATE only while the gate is low, and follow a change of ON with
+RESTART.
+
+The receiver needs this of the DRAM's read timing. DQS must rest at its parked levels (DQS_T low, DQS_C high), or
+in a static preamble, when the gate opens, and start toggling only after it: the demux counts its release edges
+from the fall of `rx_rst`, so an edge that passed earlier would move the restart point. The toggling preamble must
+then hold the DQS receiver's settling edges and the demux's release count before the first data bit, or that bit
+falls into the demux's reset; FIRST is the first group after the restart that holds a data bit. The postamble must
+toggle on until the demux has delivered group FIRST + 2·WORDS + 1, the extra word included; one that stops earlier
+loses the burst's last word, and the lane ends in FAIL with cause 7. Between two bursts the gate must be low for at
+least one clock inside the parked time, so read commands lie at least LENGTH + 1 clocks apart, and the DQS must
+rest for one clock plus the gate's margins either side, 1.31 clocks at the least in the bench. A shorter gap,
+half a clock say, leaves no room for the gate, and is not supported: the dividers would not restart, and the
+postamble's and preamble's edges would move the group boundary.
+
+The `logic` bench's burst cases (RTL in Icarus, the DRAM and the demux as a behavioural model; figures from a run of
+`signoff sim signoff/munodt.toml logic` at the commit that added them, not yet from a CI run) drive 40-word bursts,
+the first with the training word and the rest with PRBS7 running on across them, with RX_CLK restarting 12 DQS edges
+into the preamble, the groups before the data random, and the data's bit offset fixed in a case:
+
+| Case | Gaps (clk) | Slip | Result |
+|---|---|---|---|
+| `test_read_bursts`, 5 offsets | 1.31 to 1.88, 2.31 to 2.88, 20.31 to 20.88 | 0, 5, 7, 10, 15 | DONE, 0 errors in 2048 bits, no slip |
+| `test_bursts_close_with_words_in_flight`, 0 or 1 postamble group | 1.50 and 6.50, or 2.00 and 7.00 | 6 | 3 or 2 words unread at each closing; DONE, 0 errors in 3072 bits |
+| `test_bursts_recal` | 2.00, 3.00, 21.00; 125 across the RECAL | 4 | training again after LOAD; DONE, 0 errors |
+| `test_burst_postamble_too_short`, 1 or 2 groups short | | | FAIL, cause 7 |
+| `test_bursts_stop`, none, no training word, none after it | | | FAIL, cause 3, 4, 5 |
 
 **Recalibration.** After hold the replica is off, and the termination drifts with temperature: the held code at
 the slow corner moves from 105 cold to 115 hot, about 0.1 % of the termination per degree. Of the 10 % that the ODT

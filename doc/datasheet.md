@@ -44,6 +44,7 @@ estimated wire loads, or from the model, and says which.
 | cmp_out / cmp_clk | in / out | the calibration comparator's decision and its clock, one decision per four `clk` |
 | cal_en, rep_count[5:0] | out | replica and comparator on; the replica's count |
 | code[6:0], read_gate, rx_rst | out | held code E, read gate and receive-clock reset to the receiver |
+| read_command | in | burst mode: one `clk` pulse a read command; the read gate opens GATE DELAY clocks later |
 | word[15:0], word_valid, pattern | out | aligned 16-bit words at `clk`; the checker's pattern flag |
 | settled, left, done, fail | out | status of calibration and training |
 | reg_addr, reg_wdata, reg_we, reg_rdata | in / out | 16-bit register port (the register map is in the README) |
