@@ -233,6 +233,23 @@ that forgot count 63 still passed. A 139.2 ohm case (125 fins, alternating 62/63
 
 **Icarus refused the first compile.** `matches` and `checker` are SystemVerilog keywords. Renamed.
 
+**Half a clock of parked DQS leaves no room for the gate.** The burst bench was first planned with gaps of 0.5, 2.7
+and 20 clocks between bursts. The read gate is a `clk` register and must be low for at least a clock inside the
+parked time, with margins before the preamble and after the postamble, so it can't close in half a clock; held
+open, it would leave the dividers running, and the pre- and postamble's edges would move the group boundary. The
+bench runs the shortest spacing the gate allows (gaps of 1.31 to 1.88 clocks), then 1 and 19 clocks more; shorter
+gaps are not supported, and the README says what the DRAM's timing must give.
+
+**Freeze unseen by the bench.** The read side reads exactly WORDS + 1 words a burst, so a read side left reading
+while the gate was low only took the words still in flight a little earlier, and every case passed with it. The
+bench now compares both FIFO pointers at each closing and opening of the gate.
+
+**A tag check that could not fire.** The read side first also flagged a burst's tag out of place, but a burst
+short of its last word always meets an empty FIFO first, so the check never fired; it was removed. The aligner
+takes the tag.
+
+**`tagged` is a keyword.** Icarus refused a wire of that name. Renamed.
+
 ## Model
 
 **Superposed CTLE edges drifted.** Adding up rising and falling edge responses at the CTLE output drifted about
