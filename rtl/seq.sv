@@ -79,7 +79,7 @@ module seq (
   // Receiver on and its load reset, with their next values, so that the read gate and the demux reset change
   // on the same edge as they do
   logic receiver_on;
-  wire  receiver_stop    = restart_command || ((state == CAL || state == HOLD) && hold_load);
+  wire  receiver_stop    = restart_command || hold_load;
   wire  receiver_release = state == LOAD && timer == LOAD_WAIT;
   wire  receiver_start   = state == LOAD && timer == LOAD_WAIT + 16'd1;
   wire  on_next          = receiver_stop ? 1'b0 : (receiver_start ? 1'b1 : receiver_on);

@@ -865,7 +865,7 @@ async def test_bursts_close_with_words_in_flight(dut, tail_groups):
     held = bench.in_flight[:len(bench.bursts) - 1]
     assert held and min(held) >= 1, f"words written and unread at each closing: {bench.in_flight}"
     log_figure(f"words in flight at the gate's closing, {tail_groups} postamble groups",
-               f"{', '.join(str(count) for count in held)}")
+               f"{', '.join(str(count) for count in held)}; gaps {', '.join(f'{gap:.2f}' for gap in bench.gaps())} clk")
 
 
 @cocotb.test()
@@ -887,6 +887,8 @@ async def test_bursts_recal(dut):
     check_bursts(bench, await bench.status(), await bench.read("ERRCNT"), await bench.read("BITCNT"),
                  await bench.read("ALIGN"))
     bench.check_loop()
+    log_figure("bursts through RECAL", f"{len(bench.bursts)} bursts, gaps "
+               f"{', '.join(f'{gap:.2f}' for gap in bench.gaps())} clk, 0 errors")
 
 
 @cocotb.test()
