@@ -152,8 +152,8 @@ first one tagged, one word more than the burst so that any slip of 0 to 15 fits.
 tag, so the checker sees the bursts' data as one stream. The FIFO's read side reads each burst's WORDS + 1 words
 one a clock from a distance of two, and stops while the gate is low; the write side stops with RX_CLK, so both
 pointers hold over a gap of any length, and a word read from an empty FIFO still sets the slip flag. The receive
-side is reset only by LOAD. Write BURST and GATE only while the gate is low, and follow a change of ON with
-RESTART.
+side is reset only by LOAD. Write BURST and GATE only while the gate is low, and ON only before the first LOAD or
+followed by RESTART.
 
 The receiver needs this of the DRAM's read timing. DQS must rest at its parked levels (DQS_T low, DQS_C high), or
 in a static preamble, when the gate opens, and start toggling only after it: the demux counts its release edges
