@@ -38,12 +38,15 @@ module deser #(
   logic [7:0] earlier;
   logic       second;
 
-  // burst mode: groups since the restart, up to 16, and data groups taken
+  // burst mode: groups since the restart, up to 16, and data groups taken. The first data group is known an
+  // edge ahead (starts), or at the restart itself for FIRST 0, so no compare sits before the FIFO's write.
   logic [4:0] position;
+  logic       restart;
+  logic       starts;
   logic [7:0] taken;
   logic       in_data;
 
-  wire       taking   = burst && (in_data || position == {1'b0, first});
+  wire       taking   = burst && (in_data || starts || (restart && first == 4'd0));
   wire [7:0] incoming = burst ? d : group;
   wire       pair_end = burst ? taking && taken[0] : second;
   wire       pair_new = burst ? taking && !taken[0] : !second;
@@ -61,14 +64,19 @@ module deser #(
         earlier <= incoming;
     end
 
+  wire [4:0] position_next = (position == 5'd16) ? position : position + 5'd1;
+
   always_ff @(posedge rx_clk or negedge rx_hold_n)
     if (!rx_hold_n) begin
       position <= 5'd0;
+      restart  <= 1'b1;
+      starts   <= 1'b0;
       taken    <= 8'd0;
       in_data  <= 1'b0;
     end else begin
-      if (position != 5'd16)
-        position <= position + 5'd1;
+      position <= position_next;
+      restart  <= 1'b0;
+      starts   <= position_next == {1'b0, first};
       if (taking) begin
         taken   <= taken + 8'd1;
         in_data <= taken != {words, 1'b1};

@@ -852,6 +852,18 @@ async def test_read_bursts(dut, slip):
 
 
 @cocotb.test()
+@cocotb.parametrize(first=[0, 1])
+async def test_read_bursts_from_restart(dut, first):
+    """Data from the first or second group after the restart (FIRST 0 and 1), with a short preamble."""
+    plan = Plan(junk=first, first=first, offset=3, restart_edges=6)
+    bench = await run_bursts(dut, plan, seed=47 + first)
+    check_bursts(bench, await bench.status(), await bench.read("ERRCNT"), await bench.read("BITCNT"),
+                 await bench.read("ALIGN"))
+    log_figure(f"bursts from group {first}", f"{len(bench.bursts)} bursts, gaps "
+               f"{', '.join(f'{gap:.2f}' for gap in bench.gaps())} clk, 0 errors")
+
+
+@cocotb.test()
 @cocotb.parametrize(tail_groups=[0, 1])
 async def test_bursts_close_with_words_in_flight(dut, tail_groups):
     """The gate closes just after the last DQS edge, with words of the burst still in the FIFO or on their way
