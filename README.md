@@ -170,11 +170,13 @@ postamble's and preamble's edges would move the group boundary.
 The `logic` bench's burst cases (RTL in Icarus, the DRAM and the demux as a behavioural model; figures from a run of
 `signoff sim signoff/munodt.toml logic` at the commit that added them, not yet from a CI run) drive 40-word bursts,
 the first with the training word and the rest with PRBS7 running on across them, with RX_CLK restarting 12 DQS edges
-into the preamble, the groups before the data random, and the data's bit offset fixed in a case:
+into the preamble (6 for FIRST 0 and 1), the groups before the data random, and the data's bit offset fixed in a
+case:
 
 | Case | Gaps (clk) | Slip | Result |
 |---|---|---|---|
 | `test_read_bursts`, 5 offsets | 1.31 to 1.88, 2.31 to 2.88, 20.31 to 20.88 | 0, 5, 7, 10, 15 | DONE, 0 errors in 2048 bits, no slip |
+| `test_read_bursts_from_restart`, FIRST 0 and 1 | 1.87 to 2.37, 2.87 to 3.37, 20.87 to 21.37 | 3 | DONE, 0 errors in 2048 bits, no slip |
 | `test_bursts_close_with_words_in_flight`, 0 or 1 postamble group | 1.50 and 6.50, or 2.00 and 7.00 | 6 | 3 or 2 words unread at each closing; DONE, 0 errors in 3072 bits |
 | `test_bursts_recal` | 2.00, 3.00, 21.00; 125 across the RECAL | 4 | training again after LOAD; DONE, 0 errors |
 | `test_burst_postamble_too_short`, 1 or 2 groups short | | | FAIL, cause 7 |
