@@ -944,8 +944,7 @@ async def test_bursts_stop(dut, stops):
 async def test_burst_registers_and_gate(dut):
     """BURST and GATE after reset and written back; in burst mode a read command opens the gate DELAY clocks
     later for LENGTH clocks, rx_rst is its inverse, and a command before the receiver is on opens nothing."""
-    bench = Bench(dut, tt_curve(), lane=False, plan=Plan(), seed=61)
-    bench.plan = None
+    bench = Bench(dut, tt_curve(), lane=False, seed=61)
     await bench.start()
     assert await bench.read("BURST") == 0x0201
     assert await bench.read("GATE") == 0x1008
