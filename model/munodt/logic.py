@@ -19,7 +19,7 @@ TB = ROOT / "tb"
 TOOLS = ("iverilog", "vvp", "yosys")
 
 # FAIL cause codes of the sequencer (STATUS[5:3])
-CAUSES = {1: "CAL time-out", 2: "HOLD time-out (no idle window)", 3: "LOAD time-out (no receive clock)",
+CAUSES = {1: "CAL time-out", 2: "HOLD time-out (no idle window)", 3: "LOAD time-out (no receive clock or read burst)",
           4: "ALIGN time-out (no training word)", 5: "CHECK time-out (no PRBS7 lock)", 6: "CHECK bit errors",
           7: "FIFO slip"}
 

@@ -140,8 +140,8 @@ never stops; burst mode, below, serves a DRAM that drives DQS only during its re
 The address `reg_addr` has five bits; 0x11 to 0x1F read 0. Writes land on the rising `clk` edge with `reg_we`;
 `reg_rdata` follows `reg_addr` one clock later, and the port works from the third `clk` edge after `rst_n` rises.
 FAIL causes: 1 CAL time-out (the reference is out of the array's reach), 2 HOLD time-out (no idle window), 3 LOAD
-time-out (no receive clock), 4 ALIGN time-out (no training word), 5 CHECK time-out (no PRBS7 lock), 6 CHECK bit
-errors, 7 FIFO slip.
+time-out (no receive clock, or in burst mode no read burst), 4 ALIGN time-out (no training word), 5 CHECK time-out
+(no PRBS7 lock), 6 CHECK bit errors, 7 FIFO slip.
 
 **Read bursts.** With BURST ON the read gate follows the controller's read commands: a one-clock pulse on
 `read_command` opens it DELAY clocks later for LENGTH clocks, and `rx_rst` is its inverse, so the demux's dividers
