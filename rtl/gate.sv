@@ -14,22 +14,23 @@ module gate (
 
   // commands[k]: the command sampled k + 1 edges ago
   logic [62:0] commands;
-  logic [7:0]  left;
+  logic [7:0]  left;       // clocks of the window still to come, this one included
 
-  wire due = (delay == 6'd0) ? read_command : commands[delay - 6'd1];
-
-  assign opening = due && length != 8'd0;
-  assign holding = left != 8'd0;
+  // DELAY selects and LENGTH loads with no arithmetic between them: the flow's first run had 13 ps of setup slack
+  // on a subtraction, the mux, and a decrement shared by the load
+  wire [63:0] pipeline = {commands, read_command};
+  assign opening = pipeline[delay] && length != 8'd0;
+  assign holding = left[7:1] != 7'd0;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       commands <= '0;
       left     <= 8'd0;
     end else begin
-      commands <= {commands[61:0], read_command};
+      commands <= pipeline[62:0];
       if (opening)
-        left <= length - 8'd1;
-      else if (holding)
+        left <= length;
+      else if (left != 8'd0)
         left <= left - 8'd1;
     end
 
