@@ -16,8 +16,8 @@ module gate (
   logic [62:0] commands;
   logic [7:0]  left;       // clocks of the window still to come, this one included
 
-  // DELAY selects and LENGTH loads with no arithmetic between them: the flow's first run had 13 ps of setup slack
-  // on a subtraction, the mux, and a decrement shared by the load
+  // DELAY selects and LENGTH loads with no arithmetic between them; with a subtraction before the mux and a
+  // decrement shared by the load, the flow's global routing left 13 ps of setup slack on this path
   wire [63:0] pipeline = {commands, read_command};
   assign opening = pipeline[delay] && length != 8'd0;
   assign holding = left[7:1] != 7'd0;
