@@ -205,7 +205,11 @@ slow library, then placement, clock trees, repair, routing and the final timing 
 worst setup and hold slack over both corners, read from the flow's report of each corner's worst paths, and the
 detailed router's last count of violations; a missing report or a line it can't read fails it. In the CI run above
 (the `flow` bench): setup slack 195.4 ps (slow corner), hold slack 10.4 ps (fast corner), 0 route violations, on a
-block 36.6 um square. The flow's own `make lvs` fails as installed, so the layout is not compared with the netlist.
+block 36.6 um square. With burst mode added (the read window and the receive side's group counters), a run of
+`signoff sim signoff/munodt.toml flow` outside CI gave 108.2 ps of setup slack (slow corner), 9.3 ps of hold slack
+(fast corner) and 0 route violations, on a block 39.9 um square; the worst setup path is now on the receive side at
+1.5 GHz, and the plot below is from the earlier run. The flow's own `make lvs` fails as installed, so the layout is
+not compared with the netlist.
 
 ![Routed munodt_logic, M2 to M5](doc/plots/layout.png)
 

@@ -250,6 +250,13 @@ takes the tag.
 
 **`tagged` is a keyword.** Icarus refused a wire of that name. Renamed.
 
+**Burst logic on thin timing margins.** A flow run stopped after global routing had 34.6 ps of setup slack on the
+receive side, where a subtraction and compare of the group count sat before the FIFO's write at 1.5 GHz, and the
+next had 13.2 ps in `clk`, where the read window subtracted one from DELAY before its 64-way mux and synthesis
+folded LENGTH - 1 and the window's decrement into one subtractor behind it. The first data group is now flagged
+an edge ahead, and the window selects on DELAY and loads LENGTH as they are; the whole flow then ended with 108.2
+ps of setup slack at the slow corner (195.4 ps before burst mode).
+
 ## Model
 
 **Superposed CTLE edges drifted.** Adding up rising and falling edge responses at the CTLE output drifted about
