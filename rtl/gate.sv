@@ -1,7 +1,8 @@
 // Read window of burst mode. A read command, one clk pulse, opens a window DELAY clocks after the edge that
-// samples it, for LENGTH clocks. opening is high in the clock before a window begins and holding while one
-// goes on; the sequencer makes the read gate from them. A command that opens a window while one is still
-// open restarts it, so commands must lie at least LENGTH + 1 clocks apart for the gate to drop between them.
+// samples it, for LENGTH clocks. opening is high in the clock before a window begins, holding while one goes
+// on and lasting while it goes on for two clocks more; the sequencer makes the read gate and the demux reset
+// from them. A command that opens a window while one is still open restarts it, so commands must lie at least
+// LENGTH + 1 clocks apart for the gate to drop between them.
 module gate (
   input  logic       clk,
   input  logic       rst_n,
@@ -9,7 +10,8 @@ module gate (
   input  logic [5:0] delay,
   input  logic [7:0] length,
   output logic       opening,
-  output logic       holding
+  output logic       holding,
+  output logic       lasting
 );
 
   // commands[k]: the command sampled k + 1 edges ago
@@ -21,6 +23,7 @@ module gate (
   wire [63:0] pipeline = {commands, read_command};
   assign opening = pipeline[delay] && length != 8'd0;
   assign holding = left[7:1] != 7'd0;
+  assign lasting = left[7:2] != 6'd0 || left[1:0] == 2'd3;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -65,7 +65,7 @@ module munodt_logic #(
   logic       check_clear, check_enable, locked, finished;
   logic [15:0] errors, bits;
   logic [2:0] state, cause;
-  logic       opening, holding;
+  logic       opening, holding, lasting;
 
   gate read_window (
     .clk         (clk),
@@ -74,7 +74,8 @@ module munodt_logic #(
     .delay       (gate_delay),
     .length      (gate_length),
     .opening     (opening),
-    .holding     (holding)
+    .holding     (holding),
+    .lasting     (lasting)
   );
 
   cal loop (
@@ -118,6 +119,7 @@ module munodt_logic #(
     .burst          (burst),
     .opening        (opening),
     .holding        (holding),
+    .lasting        (lasting),
     .settled        (settled),
     .evaluating     (decided),
     .code           (code),

@@ -68,7 +68,7 @@ module regs (
       check_bits      <= 16'd1024;
       burst           <= 1'b0;
       burst_words     <= 7'd1;
-      burst_first     <= 4'd2;
+      burst_first     <= 4'd0;
       gate_delay      <= 6'd8;
       gate_length     <= 8'd16;
     end else begin

@@ -5,8 +5,9 @@
 // clock is held. ALIGN and CHECK run on the training word and PRBS7, and from DONE a RECAL command or the
 // recalibration interval re-enters CAL from the held count.
 // In burst mode the read gate opens only in the read windows of the controller's commands, and the demux's
-// reset (rx_rst) is high whenever the gate is low; receiver_reset, the load's reset of the receive-clock
-// logic, then stays apart from it. Free-running, the gate is receiver_on and rx_rst is receiver_reset.
+// reset (rx_rst) falls one clock after the gate opens and rises one clock before it closes; receiver_reset,
+// the load's reset of the receive-clock logic, then stays apart from it. Free-running, the gate is
+// receiver_on and rx_rst is receiver_reset.
 module seq (
   input  logic        clk,
   input  logic        rst_n,
@@ -23,6 +24,7 @@ module seq (
   input  logic        burst,
   input  logic        opening,
   input  logic        holding,
+  input  logic        lasting,
   // loop and hold register
   input  logic        settled,
   input  logic        evaluating,
@@ -86,6 +88,10 @@ module seq (
   wire  reset_next       = receiver_stop ? 1'b1 : (receiver_release ? 1'b0 : receiver_reset);
   // a burst's gate opens only at the start of its window
   wire  gate_next        = burst ? on_next && (opening || (read_gate && holding)) : on_next;
+  // The DQS receiver's turn-on makes a full CLK_O pulse about 100 ps after the gate opens, and the gate's
+  // closing a CLK_E edge; the demux counts its release edges only from the fall of rx_rst, so rx_rst stays
+  // high for the clock in which the gate opens and rises a clock before the gate closes.
+  wire  burst_reset_next = !(on_next && read_gate && lasting);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -97,7 +103,7 @@ module seq (
       receiver_on    <= on_next;
       receiver_reset <= reset_next;
       read_gate      <= gate_next;
-      rx_rst         <= burst ? !gate_next : reset_next;
+      rx_rst         <= burst ? burst_reset_next : reset_next;
     end
 
   wire timer_top = timer == 16'hFFFF;

@@ -1,5 +1,6 @@
 """Self-checking bench of munodt_logic, closed around the model: replica, comparator and the lane's bits."""
 
+import bisect
 import collections
 import dataclasses
 import os
@@ -45,41 +46,66 @@ class Load:
     word: int
 
 
+# The DQS receiver and the demux, from transistor runs at tt
+TURN_ON_FS = 100_000       # CLK_O's pulse rises this long after the gate opens on a parked DQS (lane_burst)
+CLOCK_DELAY_FS = 21_000    # DQS pad to slicer clock (strobe)
+RX_DELAY_FS = 31_000       # CLK_E edge to RX_CLK: 448 ps from b7's CLK_O edge, less 2.5 DQS cycles (lane_burst)
+RELEASE_EDGE = 3           # CLK_O edge after the fall of rx_rst on which the demux leaves reset (demux)
+FIRST_RX_EDGE = 5          # CLK_O edges before the first RX_CLK edge, which registers zeros (demux)
+COUNT_WINDOW_FS = 50_000   # a CLK_O edge this close to the fall of rx_rst may count or not
+
+
 @dataclasses.dataclass(frozen=True)
 class Plan:
-    """Read bursts of the bench's controller and DRAM, and the demux's restart in each."""
+    """Read bursts of the bench's controller and DRAM. DQS is parked (DQS_T low) outside a burst; a burst toggles
+    preamble cycles, the data from skew UI after them, and postamble cycles after the data, then parks again."""
     words: int = 40              # BURST WORDS: 16-bit data words a burst
-    junk: int = 3                # groups of preamble decisions after the restart, before the first data bit's
-    offset: int = 0              # bit of that group where the data begin, fixed for the run
-    first: int = 3               # BURST FIRST; junk - first is 0 or 1, so the slip is offset or offset + 8
+    preamble: int = 3            # toggling DQS cycles before the data
+    skew: int = 0                # UI that the data lag the preamble's end, for other bit offsets
+    first: int = 0               # BURST FIRST
     delay: int = 6               # GATE DELAY
-    lead: int = 400_000          # fs from the gate opening to the first toggling DQS edge, DQS parked
-    restart_edges: int = 12      # DQS edges from the first toggling edge to the first RX_CLK edge
-    tail_groups: int = 0         # groups the postamble delivers after the last one the logic takes
-    postamble: int = 0           # DQS edges after the one that drops RX_CLK for the last time
-    close_margin: int = 150_000  # fs from the last DQS edge to the gate's closing, at least
+    lead: int = CLOCK_FS + round(2 * UI_FS)  # fs from the gate opening to the first toggling DQS edge
+    tail: int = 0                # postamble cycles beyond the least that delivers the window's last group
+    close_margin: int = 150_000  # fs from the last DQS edge to the rise of rx_rst, at least
     extra: tuple = (0, 1, 19)    # clocks added to the shortest command spacing, in turn
     check_bits: int = 2048
     limit: int = 12              # bursts at most
     prbs_first: bool = False     # the first burst carries PRBS7 in place of the training word
-    short: int = 0               # groups that the second burst's postamble fails to deliver
+    short: int = 0               # postamble cycles that the second burst lacks
+
+    @property
+    def data_slot(self):
+        """UI from the first toggling DQS edge to the first data bit."""
+        return 2 * self.preamble + self.skew
 
     @property
     def slip(self):
-        return 8 * (self.junk - self.first) + self.offset
+        """The demux's group 1 begins with the bit of the CLK_E edge after its 3rd CLK_O edge, 8 UI into a
+        preamble that starts after rx_rst falls; every CLK_O edge counted earlier moves the groups by 2 bits."""
+        return self.data_slot + 2 - 8 * self.first
 
     @property
-    def groups(self):
-        """Groups that RX_CLK delivers in a burst."""
-        return self.first + 2 * self.words + 2 + self.tail_groups
+    def postamble(self):
+        """Toggling cycles after the one that holds the last data bit: the demux registers group G on the CLK_E
+        edge after its CLK_O edge 4G + 5, the rising edge of cycle 4G + 5, and DQS then parks with its fall."""
+        last_group = self.first + 2 * self.words + 1
+        data_cycles = -(-(self.data_slot + 16 * self.words) // 2)
+        return 4 * last_group + 6 - data_cycles + self.tail
+
+    @property
+    def cycles(self):
+        return -(-(self.data_slot + 16 * self.words) // 2) + self.postamble
 
     @property
     def length(self):
-        """GATE LENGTH: the gate open from lead before the preamble to close_margin after the last edge."""
-        last_edge = self.restart_edges * UI_FS + (self.groups - 1) * RX_FS + RX_HALF_FS + self.postamble * UI_FS
-        return int(np.ceil((self.lead + last_edge + self.close_margin) / CLOCK_FS))
+        """GATE LENGTH: one clock of turn-on with rx_rst high, the burst until close_margin after its last edge,
+        and the clock in which rx_rst is high again before the gate closes."""
+        last_edge = self.lead + (2 * self.cycles - 1) * UI_FS
+        return int(np.ceil((last_edge + self.close_margin) / CLOCK_FS)) + 1
 
     def registers(self):
+        assert 0 <= self.slip <= 15, f"the data begin at bit {self.slip} of the window"
+        assert self.data_slot + 2 >= 8, "the data begin in group 0, which the demux registers as zeros"
         return {"BURST": 0x8000 | (self.first << 8) | self.words, "GATE": (self.length << 8) | self.delay,
                 "CHECK_BITS": self.check_bits}
 
@@ -89,6 +115,34 @@ class Burst:
     opened: int          # fs, the edge on which the gate should open
     start: int = 0       # first toggling DQS edge
     end: int = 0         # last DQS edge
+
+
+def demux(clk_o, clk_e, fall):
+    """RX_CLK edges of the demux as (time, word) from its slicer clocks' rising edges, each (time, bit taken), and
+    the fall of its reset. It counts CLK_O edges after the fall, leaves reset on the 3rd, and registers group g on
+    the first CLK_E edge after CLK_O edge 4g + 5; group 0 is zeros, and group g holds the bits of CLK_O edges 4g
+    to 4g + 3 (b1, b3, b5, b7), each after the bit of the last CLK_E edge before it (b0, b2, b4, b6)."""
+    counted = [(time, bit) for time, bit in clk_o if time > fall]
+    if len(counted) < RELEASE_EDGE:
+        return []
+    released = counted[RELEASE_EDGE - 1][0]
+    even = [(time, bit) for time, bit in clk_e if time > released]
+    even_times = [time for time, _ in even]
+    edges = []
+    group = 0
+    while len(counted) >= 4 * group + FIRST_RX_EDGE:
+        after = bisect.bisect_right(even_times, counted[4 * group + FIRST_RX_EDGE - 1][0])
+        if after == len(even):
+            break
+        word = 0
+        if group:
+            for pair in range(4):
+                time, odd = counted[4 * group + pair - 1]
+                before = bisect.bisect_left(even_times, time)
+                word |= (even[before - 1][1] if before else 0) << (2 * pair) | odd << (2 * pair + 1)
+        edges.append((even_times[after] + RX_DELAY_FS, word))
+        group += 1
+    return edges
 
 
 def clocks(femtoseconds):
@@ -116,6 +170,7 @@ class Bench:
         self.bursts = []
         self.in_flight = []
         self.closed = []
+        self.resets = []
 
         self.decisions = []
         self.lefts = []
@@ -166,6 +221,7 @@ class Bench:
             for name, value in self.plan.registers().items():
                 await self.write(name, value)
             cocotb.start_soon(self.gate_monitor())
+            cocotb.start_soon(self.reset_monitor())
             if self.lane_on:
                 cocotb.start_soon(self.controller())
 
@@ -318,53 +374,100 @@ class Bench:
             training = True
 
     async def dram(self, burst, data, short=0):
-        """The DRAM and the receiver: DQS parked until lead after the gate opens, then the toggling preamble;
-        the demux restarts RX_CLK restart_edges into it, and delivers junk groups, the data at the plan's bit
-        offset, and the junk of the postamble. RX_CLK stands still outside a burst."""
+        """The DRAM and the receiver: DQS parked until lead after the gate opens, then the toggling preamble, the
+        data skew UI after it and the postamble, and parked again. The slicer clocks follow DQS (CLK_E the rising
+        edges of DQS_T, CLK_O its falling ones, each taking the bit that the edge begins), and CLK_O makes one more
+        rising edge at the receiver's turn-on; the demux counts its CLK_O edges from the fall of rx_rst, and RX_CLK
+        runs only while rx_rst is low."""
         dut, plan = self.dut, self.plan
         burst.start = burst.opened + plan.lead
-        first_edge = burst.start + round(plan.restart_edges * UI_FS)
-        ahead = 8 * plan.junk + plan.offset
-        total = 8 * plan.groups
-        bits = [int(bit) for bit in self.rng.integers(0, 2, ahead)] + data
-        bits += [int(bit) for bit in self.rng.integers(0, 2, max(0, total - len(bits)))]
-        # RX_CLK falls after the last group, and the postamble may run on a few edges more
-        burst.end = first_edge + (plan.groups - short - 1) * RX_FS + RX_HALF_FS + round(plan.postamble * UI_FS)
-        await Timer(burst.start - now(), "fs")
-        if not int(dut.read_gate.value) or int(dut.rx_rst.value):
-            self.violations.append(f"preamble at clock {self.clock():.1f} with the gate closed or the demux in reset")
-        await Timer(first_edge - RX_HALF_FS - now(), "fs")
-        for group in range(plan.groups - short):
-            dut.d.value = sum(bits[8 * group + index] << index for index in range(8))
-            await Timer(RX_HALF_FS, "fs")
-            if not int(dut.read_gate.value) or int(dut.rx_rst.value):
+        cycles = plan.cycles - short
+        slots = 2 * cycles
+        bits = [int(bit) for bit in self.rng.integers(0, 2, plan.data_slot)] + data
+        bits += [int(bit) for bit in self.rng.integers(0, 2, max(0, slots - len(bits)))]
+        edges = [burst.start + round(slot * UI_FS) + CLOCK_DELAY_FS for slot in range(slots)]
+        clk_e = [(edges[slot], bits[slot]) for slot in range(0, slots, 2)]
+        clk_o = [(burst.opened + TURN_ON_FS, int(self.rng.integers(2)))]
+        clk_o += [(edges[slot], bits[slot]) for slot in range(1, slots, 2)]
+        burst.end = burst.start + round((slots - 1) * UI_FS)
+
+        await Timer(burst.opened - now(), "fs")
+        await ReadOnly()
+        if not int(dut.read_gate.value):
+            self.violations.append(f"the gate closed at its opening, clock {self.clock():.1f}")
+            return
+        await Timer(1, "fs")
+        if int(dut.rx_rst.value):
+            await First(FallingEdge(dut.rx_rst), Timer(edges[-1] - now(), "fs"))
+            if int(dut.rx_rst.value):
+                self.violations.append(f"rx_rst high through the burst opened at clock {self.clock():.1f}")
+                return
+            fall = now()
+        else:
+            fall = max(time for time, value in self.resets if not value)
+        if burst.start < fall:
+            self.violations.append(f"DQS toggled {(fall - burst.start) * 1e-3:.0f} ps before rx_rst fell")
+        if any(abs(time - fall) < COUNT_WINDOW_FS for time, _ in clk_o):
+            self.violations.append(f"a CLK_O edge within {COUNT_WINDOW_FS * 1e-3:.0f} ps of the fall of rx_rst")
+
+        for time, word in demux(clk_o, clk_e, fall):
+            setup = time - round(4 * UI_FS)
+            if setup > now():
+                await Timer(setup - now(), "fs")
+            dut.d.value = word
+            await Timer(time - now(), "fs")
+            if int(dut.rx_rst.value):
+                break
+            if not int(dut.read_gate.value):
                 self.violations.append(f"RX_CLK edge at clock {self.clock():.1f} with the gate closed")
             dut.rx_clk.value = 1
-            await Timer(RX_HALF_FS, "fs")
+            await Timer(round(4 * UI_FS), "fs")
             dut.rx_clk.value = 0
-        await Timer(burst.end - now() + 1, "fs")
+        if burst.end >= now():
+            await Timer(burst.end - now() + 1, "fs")
         if not int(dut.read_gate.value):
-            self.violations.append(f"gate closed at clock {self.clock():.1f} before the last DQS edge")
+            self.violations.append(f"gate closed at clock {self.clock():.1f} before DQS parked")
 
     async def gate_monitor(self):
         """Words written and not yet read on each closing of the gate; both FIFO pointers held until it opens
-        again, unless a load reset them; rx_rst the inverse of the gate."""
+        again, unless a load reset them. rx_rst falls one clock after the gate opens, rises one clock before it
+        closes and is high while it is closed; the closing's CLK_E edge finds the demux in reset."""
         dut = self.dut
         fifo = dut.receiver.fifo
         pointers = None
+        opened = None
         while True:
             await dut.read_gate.value_change
             await ReadOnly()
             gate = int(dut.read_gate.value)
-            if int(dut.rx_rst.value) == gate:
-                self.violations.append(f"rx_rst {int(dut.rx_rst.value)} with the gate {gate}")
+            reset = int(dut.rx_rst.value)
             held = (int(fifo.write_binary.value), int(fifo.read_binary.value))
-            if not gate:
+            if not reset:
+                self.violations.append(f"rx_rst low as the gate {'opened' if gate else 'closed'} at clock "
+                                       f"{self.clock():.1f}")
+            if gate:
+                opened = now()
+                if pointers is not None and held != pointers and not self.entered(LOAD, self.closed[-1]):
+                    self.violations.append(f"FIFO pointers moved from {pointers} to {held} with the gate closed")
+            else:
                 self.in_flight.append((held[0] - held[1]) % 8)
                 self.closed.append(now())
                 pointers = held
-            elif pointers is not None and held != pointers and not self.entered(LOAD, self.closed[-1]):
-                self.violations.append(f"FIFO pointers moved from {pointers} to {held} with the gate closed")
+                expected = [(opened + CLOCK_FS, 0), (now() - CLOCK_FS, 1)] if opened is not None else []
+                seen = [(time, value) for time, value in self.resets if opened is not None and time > opened]
+                if seen != expected and not self.entered(LOAD, now()):
+                    self.violations.append(f"rx_rst changed at {[(clocks(time - opened), value) for time, value in seen]}"
+                                           f" clocks of a gate open {clocks(now() - opened):.0f} clocks")
+
+    async def reset_monitor(self):
+        """The changes of rx_rst."""
+        while True:
+            await self.dut.rx_rst.value_change
+            await ReadOnly()
+            reset = int(self.dut.rx_rst.value)
+            self.resets.append((now(), reset))
+            if not reset and not int(self.dut.read_gate.value):
+                self.violations.append(f"rx_rst fell with the gate closed at clock {self.clock():.1f}")
 
     def gaps(self):
         """Parked DQS between bursts, in clk periods."""
@@ -834,43 +937,75 @@ def check_bursts(bench, status, errors, bits, slip):
 
 
 @cocotb.test()
-@cocotb.parametrize(slip=[0, 5, 7, 10, 15])
+async def test_demux_model(dut):
+    """The bench's demux against the transistor facts: released on the 3rd CLK_O edge after rx_rst falls, a word
+    of zeros on the first RX_CLK edge, data from b0 of group 1 with a 3-cycle preamble from 2 UI after the fall,
+    b7's word 448 ps after its CLK_O edge; the turn-on pulse counted moves the data by 2 bits."""
+    data = [int(bit) for bit in np.random.default_rng(3).integers(0, 2, 32)]
+    bits = [1, 0] * 3 + data + [1, 0] * 8
+    start = round(2 * UI_FS)
+    edges = [start + round(slot * UI_FS) for slot in range(len(bits))]
+    clk_e = [(edges[slot], bits[slot]) for slot in range(0, len(bits), 2)]
+    clk_o = [(edges[slot], bits[slot]) for slot in range(1, len(bits), 2)]
+    word = [sum(bit << index for index, bit in enumerate(data[8 * group:8 * group + 8])) for group in range(4)]
+
+    rx = demux(clk_o, clk_e, 0)
+    assert [value for _, value in rx[:5]] == [0] + word, [hex(value) for _, value in rx[:5]]
+    assert rx[0][0] == edges[10] + RX_DELAY_FS, "the first RX_CLK edge is not on the CLK_E edge after CLK_O 5"
+    assert abs(rx[1][0] - edges[6 + 7] - 448_000) < 1_000, f"b7 to RX_CLK {(rx[1][0] - edges[13]) * 1e-3:.1f} ps"
+    assert all(abs(later - earlier - 8 * UI_FS) < 2 for (earlier, _), (later, _) in zip(rx, rx[1:]))
+
+    pulse = demux([(TURN_ON_FS - start, 1)] + clk_o, clk_e, -start)
+    assert pulse[1][1] == (word[0] << 2 | bits[4] | bits[5] << 1) & 0xFF, "the counted pulse moves the data by 2"
+    assert pulse[0][0] == edges[8] + RX_DELAY_FS
+    assert demux(clk_o, clk_e, edges[-4]) == [], "released with too few CLK_O edges"
+    # group 1's b7 is on CLK_O edge 7: it needs edges 8 and 9 and a CLK_E edge after them
+    assert [len(demux(clk_o[:count], clk_e, 0)) for count in (4, 5, 8, 9)] == [0, 1, 1, 2]
+    assert len(demux(clk_o[:9], clk_e[:9], 0)) == 1
+
+
+@cocotb.test()
+@cocotb.parametrize(slip=[8, 0, 5, 7, 10, 15])
 async def test_read_bursts(dut, slip):
     """Read bursts with gaps of the shortest command spacing and of 1 and 19 clocks more: the training word in
     the first burst only, PRBS7 continuing across the others; no error, no FIFO slip, and the first burst's slip
-    holds. The bit offset of the data in the groups, the phase of RX_CLK against clk and the gaps' fraction of a
-    clock change from case to case."""
-    postamble, lead = {0: (6, 200_000), 5: (2, 500_000), 7: (4, 300_000), 10: (3, 200_000), 15: (0, 400_000)}[slip]
-    plan = Plan(offset=slip % 8, first=3 - slip // 8, postamble=postamble, lead=lead)
+    holds. Slip 8 is the measured timing (3 preamble cycles from 2 UI after rx_rst falls, FIRST 0, the shortest
+    postamble); the others lengthen the preamble or skew the data, and change the phase of DQS against clk and
+    the postamble's length."""
+    preamble, skew, first, after, tail = {8: (3, 0, 0, round(2 * UI_FS), 0), 0: (3, 0, 1, 200_000, 0),
+                                          5: (4, 3, 1, 500_000, 2), 7: (4, 5, 1, 300_000, 4),
+                                          10: (4, 0, 0, 200_000, 3), 15: (3, 7, 0, 400_000, 0)}[slip]
+    plan = Plan(preamble=preamble, skew=skew, first=first, lead=CLOCK_FS + after, tail=tail)
+    assert plan.slip == slip
     bench = await run_bursts(dut, plan, seed=41 + slip)
     check_bursts(bench, await bench.status(), await bench.read("ERRCNT"), await bench.read("BITCNT"),
                  await bench.read("ALIGN"))
     gaps = bench.gaps()
-    assert len(gaps) >= 4 and min(gaps) < 2.0 and any(2.0 < gap < 3.0 for gap in gaps) and max(gaps) > 20.0, gaps
+    assert len(gaps) >= 4 and min(gaps) < 5.0 and max(gaps) > 20.0, gaps
     log_figure(f"bursts at slip {slip}", f"{len(bench.bursts)} bursts, gaps {', '.join(f'{gap:.2f}' for gap in gaps)} "
-               f"clk, gate {plan.length} clk, 0 errors")
+               f"clk, gate {plan.length} clk, postamble {plan.postamble} DQS cycles, 0 errors")
 
 
 @cocotb.test()
 @cocotb.parametrize(first=[0, 1])
 async def test_read_bursts_from_restart(dut, first):
-    """Data from the first or second group after the restart (FIRST 0 and 1), with a short preamble."""
-    plan = Plan(junk=first, first=first, offset=3, restart_edges=6)
+    """The window from the restart's own group, the demux's word of zeros (FIRST 0, data 3 UI late), or from
+    the next (FIRST 1, a 7-cycle preamble and data 1 UI late, so that they begin in group 2)."""
+    plan = Plan(first=first, preamble=(3, 7)[first], skew=(3, 1)[first], lead=CLOCK_FS + 250_000)
     bench = await run_bursts(dut, plan, seed=47 + first)
     check_bursts(bench, await bench.status(), await bench.read("ERRCNT"), await bench.read("BITCNT"),
                  await bench.read("ALIGN"))
-    log_figure(f"bursts from group {first}", f"{len(bench.bursts)} bursts, gaps "
+    log_figure(f"bursts from group {first}", f"{len(bench.bursts)} bursts, slip {plan.slip}, gaps "
                f"{', '.join(f'{gap:.2f}' for gap in bench.gaps())} clk, 0 errors")
 
 
 @cocotb.test()
 @cocotb.parametrize(tail_groups=[0, 1])
 async def test_bursts_close_with_words_in_flight(dut, tail_groups):
-    """The gate closes just after the last DQS edge, with words of the burst still in the FIFO or on their way
+    """rx_rst rises just after the last DQS edge, with words of the burst still in the FIFO or on their way
     through its pointer's synchroniser; they leave, in order, when the next burst opens the gate. With no
-    postamble group the last data group reaches the logic on the last RX_CLK edge."""
-    plan = Plan(offset=6, first=2, junk=2, close_margin=20_000, tail_groups=tail_groups, extra=(0, 5),
-                check_bits=3072)
+    postamble group beyond the window's last, that group reaches the logic on the last RX_CLK edge."""
+    plan = Plan(skew=6, first=1, close_margin=20_000, tail=4 * tail_groups, extra=(0, 5), check_bits=3072)
     bench = await run_bursts(dut, plan, seed=53 + tail_groups)
     check_bursts(bench, await bench.status(), await bench.read("ERRCNT"), await bench.read("BITCNT"),
                  await bench.read("ALIGN"))
@@ -884,7 +1019,7 @@ async def test_bursts_close_with_words_in_flight(dut, tail_groups):
 async def test_bursts_recal(dut):
     """RECAL in burst mode once the last burst has ended: a new code, the first burst after LOAD carries the
     training word again, and the lane is back in DONE with the same slip and no error."""
-    plan = Plan(offset=4, limit=40)
+    plan = Plan(skew=4, first=1, limit=40)
     bench = await run_bursts(dut, plan, seed=71)
     slip = await bench.read("ALIGN")
     assert slip == plan.slip
@@ -904,11 +1039,11 @@ async def test_bursts_recal(dut):
 
 
 @cocotb.test()
-@cocotb.parametrize(short=[1, 2])
+@cocotb.parametrize(short=[1, 4])
 async def test_burst_postamble_too_short(dut, short):
-    """A postamble that stops DQS one or two groups before the last one the logic takes: the burst's last word
-    is missing, the read side meets an empty FIFO inside the burst's run, and the lane ends in FAIL with the
-    slip's cause, while the next burst is read."""
+    """A postamble one DQS cycle or one group (4 cycles) shorter than the least that the window needs: the
+    demux never registers the window's last group, the read side meets an empty FIFO inside the burst's run,
+    and the lane ends in FAIL with the slip's cause, while the next burst is read."""
     plan = Plan(short=short, close_margin=700_000)
     bench = Bench(dut, tt_curve(), seed=67 + short, plan=plan)
     await bench.start()
@@ -936,17 +1071,18 @@ async def test_bursts_stop(dut, stops):
     limit = {"LOAD": 256, "ALIGN": 1024, "CHECK": 4096}[stops]
     spent = clocks(bench.entered(FAIL)[0] - bench.entered(STATE_NAMES.index(stops))[0])
     assert limit <= spent <= limit + 2, f"{spent} clocks in {stops}"
-    assert int(dut.rx_rst.value) == 1 - int(dut.read_gate.value)
+    assert int(dut.rx_rst.value) == 1 and int(dut.read_gate.value) == 0
     bench.check_clean()
 
 
 @cocotb.test()
 async def test_burst_registers_and_gate(dut):
     """BURST and GATE after reset and written back; in burst mode a read command opens the gate DELAY clocks
-    later for LENGTH clocks, rx_rst is its inverse, and a command before the receiver is on opens nothing."""
+    later for LENGTH clocks, rx_rst falls one clock after the gate opens and rises one clock before it closes,
+    and a command before the receiver is on opens nothing."""
     bench = Bench(dut, tt_curve(), lane=False, seed=61)
     await bench.start()
-    assert await bench.read("BURST") == 0x0201
+    assert await bench.read("BURST") == 0x0001
     assert await bench.read("GATE") == 0x1008
     for name, value in (("BURST", 0x8B7F), ("GATE", 0xFF3F), ("BURST", 0x0A05), ("GATE", 0x2305)):
         await bench.write(name, value)
@@ -970,16 +1106,15 @@ async def test_burst_registers_and_gate(dut):
     while not int(dut.sequencer.receiver_on.value):
         await FallingEdge(dut.clk)
     sampled = await command()
-    opened = closed = None
+    gate, reset = [], []
     for _ in range(60):
         await FallingEdge(dut.clk)
-        gate = int(dut.read_gate.value)
-        assert int(dut.rx_rst.value) == 1 - gate
-        if gate and opened is None:
-            opened = now()
-        if opened is not None and not gate and closed is None:
-            closed = now()
-    assert opened is not None and closed is not None, "the gate did not open and close"
+        gate.append(int(dut.read_gate.value))
+        reset.append(int(dut.rx_rst.value))
+    assert 1 in gate, "the gate did not open"
+    opened = gate.index(1)
+    length = gate[opened:].index(0)
     # seen half a clock after the edge
-    assert clocks(opened - sampled) == 5.5 and clocks(closed - opened) == 0x23, \
-        (clocks(opened - sampled), clocks(closed - opened))
+    assert clocks(now() - sampled) - (60 - opened) + 1 == 5.5 and length == 0x23, (opened, length)
+    assert reset == [1] * (opened + 1) + [0] * (length - 2) + [1] * (60 - opened - length + 1), \
+        f"rx_rst low from clock {reset.index(0) - opened} of the gate for {reset.count(0)} clocks"
