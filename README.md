@@ -134,8 +134,8 @@ never stops; burst mode, below, serves a DRAM that drives DQS only during its re
 | 0xA, 0xB | ERRCNT, BITCNT | saturating counts of CHECK | 0 |
 | 0xC | LEFTCNT | `left` events since CLEAR | 0 |
 | 0xD, 0xE | ALIGN, WORD | [3:0] slip; the last aligned word | 0 |
-| 0xF | BURST | [6:0] WORDS, 16-bit data words a burst; [11:8] FIRST, the first group after the receive clock restarts that holds a data bit; [15] ON, burst mode | 0x0201 |
-| 0x10 | GATE | [5:0] DELAY, `clk` cycles from `read_command` to the gate's opening; [15:8] LENGTH, `clk` cycles open | 0x1008 |
+| 0xF | BURST | [6:0] WORDS, 16-bit data words a burst; [11:8] FIRST, the first group after the receive clock restarts that goes to the FIFO, one before the first data group; [15] ON, burst mode | 0x0001 |
+| 0x10 | GATE | [5:0] DELAY, `clk` cycles from `read_command` to the gate's opening; [15:8] LENGTH, `clk` cycles open, `rx_rst` low in all but the first and the last; at least 3 | 0x1008 |
 
 The address `reg_addr` has five bits; 0x11 to 0x1F read 0. Writes land on the rising `clk` edge with `reg_we`;
 `reg_rdata` follows `reg_addr` one clock later, and the port works from the third `clk` edge after `rst_n` rises.
@@ -144,44 +144,64 @@ time-out (no receive clock, or in burst mode no read burst), 4 ALIGN time-out (n
 (no PRBS7 lock), 6 CHECK bit errors, 7 FIFO slip.
 
 **Read bursts.** With BURST ON the read gate follows the controller's read commands: a one-clock pulse on
-`read_command` opens it DELAY clocks later for LENGTH clocks, and `rx_rst` is its inverse, so the demux's dividers
-sit in a static reset between bursts and RX_CLK stands still. The demux leaves reset on a fixed count of DQS edges
-after `rx_rst` falls, so RX_CLK restarts at the same point of every burst's preamble and the slip that ALIGN found
-on the first burst holds for all later ones. On the receive side, counters held at zero while `rx_rst` is high
-count the groups from that restart; groups FIRST to FIRST + 2·WORDS + 1 go into the FIFO as WORDS + 1 words, the
-first one tagged, one word more than the burst so that any slip of 0 to 15 fits. The aligner forms no word across a
-tag, so the checker sees the bursts' data as one stream. The FIFO's read side reads each burst's WORDS + 1 words
-one a clock from a distance of two, and stops while the gate is low; the write side stops with RX_CLK, so both
-pointers hold over a gap of any length, and a word read from an empty FIFO still sets the slip flag. The receive
-side is reset only by LOAD. Write BURST and GATE only while the gate is low, and ON only before the first LOAD or
-followed by RESTART.
+`read_command` opens it DELAY clocks later for LENGTH clocks. `rx_rst` falls one clock after the gate opens and
+rises one clock before it closes, so the demux's dividers sit in a static reset between bursts and RX_CLK stands
+still. The clock before the fall covers the DQS receiver's turn-on: on a parked DQS its bias comes up from rest and
+CLK_O makes a full pulse, falling about 34 ps after the gate opens and rising about 100 ps after it (the
+`lane_burst` bench at tt, transistors), which the demux would count as a release edge if `rx_rst` were already
+low. The clock after the rise covers the gate's closing, where both slicer clocks go to their rest level, high, and
+CLK_E makes a rising edge that must find the demux in reset. LENGTH therefore spans one clock of turn-on, the
+preamble, the data, the postamble and one clock of parked DQS, and is at least 3. The demux leaves reset on the
+third CLK_O edge after `rx_rst` falls, so RX_CLK restarts at the same point of every burst's preamble and the slip
+that ALIGN found on the first burst holds for all later ones. On the receive side, counters held at zero while
+`rx_rst` is high count the groups from that restart, 0 at the first RX_CLK edge; groups FIRST to FIRST + 2·WORDS +
+1 go into the FIFO as WORDS + 1 words, the first one tagged, one word more than the burst so that any slip of 0 to
+15 fits. The aligner forms no word across a tag, so the checker sees the bursts' data as one stream. The FIFO's
+read side reads each burst's WORDS + 1 words one a clock from a distance of two, and stops while the gate is low;
+the write side stops with RX_CLK, so both pointers hold over a gap of any length, and a word read from an empty
+FIFO still sets the slip flag. The receive side is reset only by LOAD. Write BURST and GATE only while the gate is
+low, and ON only before the first LOAD or followed by RESTART.
 
-The receiver needs this of the DRAM's read timing. DQS must rest at its parked levels (DQS_T low, DQS_C high), or
-in a static preamble, when the gate opens, and start toggling only after it: the demux counts its release edges
-from the fall of `rx_rst`, so an edge that passed earlier would move the restart point. The toggling preamble must
-then hold the DQS receiver's settling edges and the demux's release count before the first data bit, or that bit
-falls into the demux's reset; FIRST is the first group after the restart that holds a data bit. The postamble must
-toggle on until the demux has delivered group FIRST + 2·WORDS + 1, the extra word included; one that stops earlier
-loses the burst's last word, and the lane ends in FAIL with cause 7. Between two bursts the gate must be low for at
-least one clock inside the parked time, so read commands lie at least LENGTH + 1 clocks apart, and the DQS must
-rest for one clock plus the gate's margins either side, 1.31 clocks at the least in the bench. A shorter gap,
-half a clock say, leaves no room for the gate, and is not supported: the dividers would not restart, and the
-postamble's and preamble's edges would move the group boundary.
+The receiver needs this of the DRAM's read timing, from the demux's counts (the `demux` bench, and the `lane_burst`
+bench at tt). DQS must rest at its parked levels (DQS_T low, DQS_C high) when the gate opens and until `rx_rst` has
+fallen a clock later (2 UI after it in the `lane_burst` run), since the demux counts its edges only from that fall.
+The preamble is then **3 toggling DQS cycles**: the demux leaves reset on the third CLK_O edge (a falling edge of
+DQS_T), its first RX_CLK edge comes after the fifth and registers a word of zeros (group 0), and group 1 begins
+with the bit of the CLK_E edge after the third CLK_O edge, the first bit after those 3 cycles. A shorter preamble
+puts data bits into group 0 and loses them; each cycle more moves the data two bits on, which the slip takes. Set
+FIRST one group before the first data group: 0 for the 3-cycle preamble, so that ALIGN finds a slip of 8 plus the
+data's bit offset. The window then ends on group 2·WORDS + 1, one group (4 DQS cycles) after the data, which the
+FIFO needs to complete its last word although the aligner uses none of its bits at a slip of 8. The demux
+registers a group 2.5 DQS cycles after the CLK_O edge of its last bit (two more CLK_O edges and the CLK_E edge after
+them, about 448 ps at tt), so the postamble is **6.5 toggling DQS cycles** after the data, and DQS parks with the
+falling edge that follows, 7 whole cycles. FIRST at the first data group (a slip of 0) would need two groups, 10.5
+cycles. A shorter postamble loses the burst's last word, and the lane ends in FAIL with cause 7. DQS must be
+parked again before `rx_rst` rises. Between two bursts `rx_rst` is high for at least three clocks (one before the
+gate closes, one or more with the gate low, one after it opens), so read commands lie at least LENGTH + 1 clocks
+apart and DQS rests for three clocks plus its margins either side, 3.31 clocks at the least in the bench.
 
-The `logic` bench's burst cases (RTL in Icarus, the DRAM and the demux as a behavioural model; figures from a run of
-`signoff sim signoff/munodt.toml logic` at the commit that added them, not yet from a CI run) drive 40-word bursts,
-the first with the training word and the rest with PRBS7 running on across them, with RX_CLK restarting 12 DQS edges
-into the preamble (6 for FIRST 0 and 1), the groups before the data random, and the data's bit offset fixed in a
-case:
+The `logic` bench's burst cases (RTL in Icarus, the DRAM, the DQS receiver and the demux as a behavioural model;
+figures from a run of `signoff sim signoff/munodt.toml logic` at the commit that added them, not yet from a CI run)
+drive 40-word bursts, the first with the training word and the rest with PRBS7 running on across them. The model's
+slicer clocks follow DQS (CLK_E on the rising edges of DQS_T, CLK_O on the falling ones), CLK_O makes the turn-on
+pulse 100 ps after each opening of the gate, and the demux counts CLK_O edges from the fall of `rx_rst` as above;
+the bits before and after the data are random. The case `test_demux_model` checks the model against those counts
+and the 448 ps. The preamble starts between 2 UI and 500 ps after `rx_rst` falls, and the postamble is the least
+that the window needs unless a case names more:
 
-| Case | Gaps (clk) | Slip | Result |
-|---|---|---|---|
-| `test_read_bursts`, 5 offsets | 1.31 to 1.88, 2.31 to 2.88, 20.31 to 20.88 | 0, 5, 7, 10, 15 | DONE, 0 errors in 2048 bits, no slip |
-| `test_read_bursts_from_restart`, FIRST 0 and 1 | 1.87 to 2.37, 2.87 to 3.37, 20.87 to 21.37 | 3 | DONE, 0 errors in 2048 bits, no slip |
-| `test_bursts_close_with_words_in_flight`, 0 or 1 postamble group | 1.50 and 6.50, or 2.00 and 7.00 | 6 | 3 or 2 words unread at each closing; DONE, 0 errors in 3072 bits |
-| `test_bursts_recal` | 2.00, 3.00, 21.00; 125 across the RECAL | 4 | training again after LOAD; DONE, 0 errors |
-| `test_burst_postamble_too_short`, 1 or 2 groups short | | | FAIL, cause 7 |
-| `test_bursts_stop`, none, no training word, none after it | | | FAIL, cause 3, 4, 5 |
+| Case | Preamble, data skew | FIRST | Gaps (clk) | Slip | Result |
+|---|---|---|---|---|---|
+| `test_read_bursts`, slip 8 | 3 cycles, 0 | 0 | 3.81, 4.81, 22.81 | 8 | the `lane_burst` timing, 7-cycle postamble; DONE, 0 errors in 2048 bits, no slip |
+| `test_read_bursts`, 5 more | 3 or 4 cycles, 0 to 7 UI | 0 or 1 | 3.31 to 4.06, 4.31 to 5.06, 22.31 to 23.06 | 0, 5, 7, 10, 15 | DONE, 0 errors in 2048 bits, no slip |
+| `test_read_bursts_from_restart`, FIRST 0 and 1 | 3 cycles, 3 UI; 7 cycles, 1 UI | 0, 1 | 3.31 to 3.81, 4.31 to 4.81, 22.31 to 22.81 | 11, 9 | DONE, 0 errors in 2048 bits, no slip |
+| `test_bursts_close_with_words_in_flight`, 0 or 1 postamble group | 3 cycles, 6 UI | 1 | 3.31 and 8.31, or 3.81 and 8.81 | 6 | 2 or 1 words unread at each closing; DONE, 0 errors in 3072 bits |
+| `test_bursts_recal` | 3 cycles, 4 UI | 1 | 3.31, 4.31, 22.31; 125.31 across the RECAL | 4 | training again after LOAD; DONE, 0 errors |
+| `test_burst_postamble_too_short`, 1 or 4 cycles short | 3 cycles, 0 | 0 | | | FAIL, cause 7 |
+| `test_bursts_stop`, none, no training word, none after it | | | | | FAIL, cause 3, 4, 5 |
+
+On a copy of the logic that dropped `rx_rst` together with the gate (not a kept fault), the same run failed 16 of
+the 54 cases: the model counted the turn-on pulse, every slip came out 2 higher (8 read 10; 15 became 17 and ended
+in bit errors), a postamble one cycle short then passed, and the gate checks saw `rx_rst` low as the gate opened.
 
 **Recalibration.** After hold the replica is off, and the termination drifts with temperature: the held code at
 the slow corner moves from 105 cold to 115 hot, about 0.1 % of the termination per degree. Of the 10 % that the ODT
