@@ -266,6 +266,15 @@ folded LENGTH - 1 and the window's decrement into one subtractor behind it. The 
 an edge ahead, and the window selects on DELAY and loads LENGTH as they are; the whole flow then ended with 108.2
 ps of setup slack at the slow corner (195.4 ps before burst mode).
 
+**Demux reset fell with the gate.** In burst mode `rx_rst` was the read gate's inverse. In a transistor run of the
+whole read path at tt (the `lane_burst` bench, DQS parked between bursts), the DQS receiver's bias came up from rest
+when the gate opened, and CLK_O made a full-swing pulse, falling about 34 ps and rising about 100 ps after the gate.
+With RST already low, the demux's release synchroniser counted that pulse as a preamble edge, the word boundary
+moved by two bits and each burst lost its last bits. The bench had passed it: its demux restarted RX_CLK a fixed
+count of DQS edges into the preamble and knew no turn-on pulse. `rx_rst` now falls one clock after the gate opens,
+with DQS still parked, and rises one clock before the gate closes, before the closing's CLK_E edge; the bench's
+model counts CLK_O edges, the pulse included, from the fall of `rx_rst`, and fails 16 cases on the old timing.
+
 ## Model
 
 **Superposed CTLE edges drifted.** Adding up rising and falling edge responses at the CTLE output drifted about
