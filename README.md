@@ -191,7 +191,7 @@ that the window needs unless a case names more:
 
 | Case | Preamble, data skew | FIRST | Gaps (clk) | Slip | Result |
 |---|---|---|---|---|---|
-| `test_read_bursts`, slip 8 | 3 cycles, 0 | 0 | 3.81, 4.81, 22.81 | 8 | the `lane_burst` timing, 7-cycle postamble; DONE, 0 errors in 2048 bits, no slip |
+| `test_read_bursts`, slip 8 | 3 cycles, 0 | 0 | 3.81, 4.81, 22.81 | 8 | preamble 2 UI after `rx_rst` falls as in `lane_burst`, 7-cycle postamble; DONE, 0 errors in 2048 bits, no slip |
 | `test_read_bursts`, 5 more | 3 or 4 cycles, 0 to 7 UI | 0 or 1 | 3.31 to 4.06, 4.31 to 5.06, 22.31 to 23.06 | 0, 5, 7, 10, 15 | DONE, 0 errors in 2048 bits, no slip |
 | `test_read_bursts_from_restart`, FIRST 0 and 1 | 3 cycles, 3 UI; 7 cycles, 1 UI | 0, 1 | 3.31 to 3.81, 4.31 to 4.81, 22.31 to 22.81 | 11, 9 | DONE, 0 errors in 2048 bits, no slip |
 | `test_bursts_close_with_words_in_flight`, 0 or 1 postamble group | 3 cycles, 6 UI | 1 | 3.31 and 8.31, or 3.81 and 8.81 | 6 | 2 or 1 words unread at each closing; DONE, 0 errors in 3072 bits |
