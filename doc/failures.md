@@ -285,6 +285,39 @@ that forgot count 63 still passed. A 139.2 ohm case (125 fins, alternating 62/63
 
 **Icarus refused the first compile.** `matches` and `checker` are SystemVerilog keywords. Renamed.
 
+**Half a clock of parked DQS leaves no room for the gate.** The burst bench was first planned with gaps of 0.5, 2.7
+and 20 clocks between bursts. The read gate is a `clk` register and must be low for at least a clock inside the
+parked time, with margins before the preamble and after the postamble, so it can't close in half a clock; held
+open, it would leave the dividers running, and the pre- and postamble's edges would move the group boundary. The
+bench runs the shortest spacing the gate allows (gaps of 1.31 to 1.88 clocks), then 1 and 19 clocks more; shorter
+gaps are not supported, and the README says what the DRAM's timing must give.
+
+**Freeze unseen by the bench.** The read side reads exactly WORDS + 1 words a burst, so a read side left reading
+while the gate was low only took the words still in flight a little earlier, and every case passed with it. The
+bench now compares both FIFO pointers at each closing and opening of the gate.
+
+**A tag check that could not fire.** The read side first also flagged a burst's tag out of place, but a burst
+short of its last word always meets an empty FIFO first, so the check never fired; it was removed. The aligner
+takes the tag.
+
+**`tagged` is a keyword.** Icarus refused a wire of that name. Renamed.
+
+**Burst logic on thin timing margins.** A flow run stopped after global routing had 34.6 ps of setup slack on the
+receive side, where a subtraction and compare of the group count sat before the FIFO's write at 1.5 GHz, and the
+next had 13.2 ps in `clk`, where the read window subtracted one from DELAY before its 64-way mux and synthesis
+folded LENGTH - 1 and the window's decrement into one subtractor behind it. The first data group is now flagged
+an edge ahead, and the window selects on DELAY and loads LENGTH as they are; the whole flow then ended with 108.2
+ps of setup slack at the slow corner (195.4 ps before burst mode).
+
+**Demux reset fell with the gate.** In burst mode `rx_rst` was the read gate's inverse. In a transistor run of the
+whole read path at tt (the `lane_burst` bench, DQS parked between bursts), the DQS receiver's bias came up from rest
+when the gate opened, and CLK_O made a full-swing pulse, falling about 34 ps and rising about 100 ps after the gate.
+With RST already low, the demux's release synchroniser counted that pulse as a preamble edge, the word boundary
+moved by two bits and each burst lost its last bits. The bench had passed it: its demux restarted RX_CLK a fixed
+count of DQS edges into the preamble and knew no turn-on pulse. `rx_rst` now falls one clock after the gate opens,
+with DQS still parked, and rises one clock before the gate closes, before the closing's CLK_E edge; the bench's
+model counts CLK_O edges, the pulse included, from the fall of `rx_rst`, and fails 16 cases on the old timing.
+
 ## Model
 
 **Superposed CTLE edges drifted.** Adding up rising and falling edge responses at the CTLE output drifted about
