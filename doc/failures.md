@@ -27,7 +27,7 @@ counts as committed.
 
 **A measure at the stop time.** `.meas ... find at=` the stop time failed as out of interval; it reads 1 ps before.
 
-## Lane cost (design review V5, not met)
+## Lane cost (design review V5, at the limit)
 
 The lane must cost half its CPU time with the same answers. Where the time goes, measured at tt: 872 CPU-s in all,
 of which the held code 16 s, the slicer's aperture search 81 s, the model's part 42 s, Python about 10 s, and the
@@ -85,16 +85,23 @@ flip-flops are two thirds of them), not a setting.
    within 0.84 % (ff_cold; identical at tt).
 5. **The lean demux (220 devices in place of 644).** With it the lane holds 442 devices. Side by side, e978705
    against 50e190d: 286.7 against 560.6 CPU-s at tt (0.511) and 261.7 against 587.1 at ff_cold (0.446); with the
-   shorter aperture runs and no fit check, 7b3723f: 308.9 against 661.4 at tt (0.467) and 333.9 against 663.9 at ff_cold (0.503).
+   shorter aperture runs and no fit check, 7b3723f: 308.9 against 661.4 at tt (0.467) and 333.9 against 663.9
+   at ff_cold (0.503); the same code again, 9fc31b8: 303.3 against 632.1 (0.480) and 349.5 against 652.6
+   (0.536); and after the logic's merge, 2d058ba: 313.7 against 638.7 (0.491) and 316.3 against 629.6 (0.502).
    The slicers' decisions are the same: the new demux frames its words two bits later, so its stream is the
    reference's shifted by two bits, the same over the 262 bits that both hold; crossings within 0.002 ps at tt
    and 0.16 ps at ff_cold, eye width within 0.02 % and height within 0.8 %. At tt the transient took 255 s, the
-   model's runs 21 s, the aperture 18 s, the held code 9 s and Python 6 s, against 575, 21, 45, 9 and 11 s.
+   model's runs 21 s, the aperture 18 s, the held code 9 s and Python 6 s, against 575, 21, 45, 9 and 11 s
+   (7b3723f). By the transient alone, the work that the demux set, the ratio was 0.44 to 0.49 in the last three
+   runs.
 
 A CPU figure carries the machine's load: alone at tt, the lane of 16a6747 printed 502.5 CPU-s beside two other
 lanes, and that of 8a7e99f 519.0 CPU-s beside a router on 8 threads; e978705 and 7b3723f, some 6 CPU-s apart,
-gave 0.511 and 0.467 at tt, and the reference itself 560.6 and 661.4 CPU-s. The ratio now sits at 0.45 to 0.51,
-within the load's spread of 0.5.
+gave 0.511 and 0.467 at tt, and the reference itself 560.6 and 661.4 CPU-s. The same deck ran up to 1.5 times as
+long in one run as in the other of the same pair (the model's kickback run, 12.4 against 8.6 s at tt in the run of
+9fc31b8). The ratio now sits at 0.45 to 0.54, 0.49 on average over the eight, around 0.5: what is left is the
+model's block runs (20 to 30 s), the aperture (18 to 25 s in 10 runs of a 31-device deck at a 0.1 ps step) and the
+held code's replica sweep (8 to 12 s), about a fifth of the lane.
 
 **Crossings moved with the step.** Read by straight-line interpolation between time points, a clock crossing moved
 up to 0.49 ps between 2 and 3 ps spacing. The lane's waveforms are resampled to 0.25 ps through a cubic spline
