@@ -8,17 +8,12 @@ import numpy as np
 from . import energy, eye, model, odt, prbs, slicer, spice
 from .corner import ROOT, BenchError, Corner
 from .demux import sample_words
+from .pattern import EDGE, FIRST_WORD, LEAST_BITS, RESET, RX_PERIOD, UNIT, WORDS, stimulus, stop_time
 
-UNIT = 1 / 12e9
-EDGE = 20e-12
-RX_PERIOD = 8 * UNIT
-RESET = 1.0e-9
-FIRST_WORD = RESET + 2.5e-9       # 42 UI of preamble before the first word compared
-WORDS = 33                        # 264 bits compared
-LEAST_BITS = 254                  # two whole PRBS7 periods, so each slicer sees every pattern
 PADS = ["dq", "vref", "dqs_t", "dqs_c"]
 PROBES = ["xrx.outp", "xrx.outn", "xrx.clk_e", "xrx.clk_o", "rx_clk"] + [f"d{index}" for index in range(8)] + PADS
 BLOCKS = ["odt_array", "ctle", "slicer", "strobe", "demux"]
+TOP = "rx_path"                   # the receiver less its replica and comparator, off after hold (benches/lane.sp)
 RESAMPLE = 0.25e-12               # s, the grid that the waveforms are judged on
 WIRE = 0.15e-15                   # wire load on every net of every block
 WIRE_2X = 0.30e-15                # lane_wire2x: on the CTLE, the slicers and the strobe path
@@ -26,17 +21,15 @@ WIRE_2X = 0.30e-15                # lane_wire2x: on the CTLE, the slicers and th
 
 @dataclasses.dataclass(frozen=True)
 class Settings:
-    """How the lane's transient is stepped and its aperture searched for; the answers must not depend on them.
-    lane_cost.py holds the settings that the lane ran with before as its reference, runs both and compares
-    crossings, decisions and eyes. breakpoints: the driver sources as independent PWL sources, whose every
-    corner (three to four a UI) ngspice steps onto and then restarts from a tenth of a step, or as B-sources of
-    the same waveforms, whose corners the step control meets like any other change. aperture_bracket: the span
-    either side of the CLK crossing in which the slicer's aperture is searched for."""
+    """How the lane's transient is stepped; the answers must not depend on it (lane_cost.py runs the lane of an
+    earlier commit beside this one and compares crossings, decisions and eyes). breakpoints: the driver sources
+    as independent PWL sources, whose every corner (three to four a UI) ngspice steps onto and then restarts
+    from a tenth of a step, or as B-sources of the same waveforms, whose corners the step control meets like any
+    other change."""
     name: str
     max_step: float                # s, the transient's largest step
     method: str = "trap"
     breakpoints: bool = False
-    aperture_bracket: float = slicer.APERTURE_BRACKET
 
     def lines(self, stop):
         return [f".tran 1p {stop:.4e} 0 {self.max_step * 1e12:.4g}p uic", f".options method={self.method}"]
@@ -87,29 +80,6 @@ def refuse_behavioural(corner):
         raise BenchError(f"the receiver holds {len(found)} element(s) that are not transistors, R or C: {found[0]}")
 
 
-def stimulus(count, vddq, breakpoints=True):
-    """PWL sources for DQ (PRBS7) and the edge-aligned DQS pair, 0 to vddq with 20 ps edges. With breakpoints, as
-    independent sources, whose every corner ngspice steps onto and then restarts from a tenth of a step; without,
-    the same waveforms as B-sources of time, whose corners the step control meets like any other change."""
-    bits = prbs.prbs7(count)
-    strobe = np.arange(count) % 2 == 0
-
-    def pwl(levels):
-        points = [(0.0, levels[0])]
-        for index in range(1, count):
-            if levels[index] != levels[index - 1]:
-                middle = index * UNIT
-                points += [(middle - EDGE / 2, levels[index - 1]), (middle + EDGE / 2, levels[index])]
-        return " ".join(f"{time:.4e} {vddq * level:.4f}" for time, level in points)
-
-    waveforms = {"dq": pwl(bits), "dqs_t": pwl(strobe), "dqs_c": pwl(~strobe)}
-    if breakpoints:
-        lines = [f"v{name} {name}_drive 0 pwl({points})" for name, points in waveforms.items()]
-    else:
-        lines = [f"b{name} {name}_drive 0 v = pwl(time, {points.replace(' ', ', ')})" for name, points in waveforms.items()]
-    return bits, "\n".join(lines) + "\n"
-
-
 def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True):
     if "odt_array" in standins:
         code = 90    # development only: the stand-in array takes no code, and the code cells get a mid-range one
@@ -119,7 +89,7 @@ def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True):
         aperture = 0.0
     else:
         wire = None if wl_path == WIRE else wl_path
-        aperture = slicer.aperture_ps(corner, corner.folder, wire, settings.aperture_bracket) * 1e-12
+        aperture = slicer.aperture_ps(corner, corner.folder, wire) * 1e-12
 
     # the model's blocks first, so that a failure there costs no transistor run
     blocks = None
@@ -128,7 +98,7 @@ def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True):
         blocks = model.blocks(corner, corner.folder, code, aperture)
         block_seconds = model.cpu_seconds() - begin
 
-    stop = FIRST_WORD + (WORDS + 0.5) * RX_PERIOD
+    stop = stop_time()
     count = int(np.ceil(stop / UNIT)) + 2
     sent, sources = stimulus(count, corner.vddq, settings.breakpoints)
     (corner.folder / "stimulus.spice").write_text(sources)
@@ -147,7 +117,7 @@ def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True):
     # the energy by block, in the lane with its own loads: each block's devices on VDD (see energy.py)
     split = None
     if not standins and with_model:
-        branches = energy.supply_branches(ip_text(corner))
+        branches = energy.supply_branches(ip_text(corner), top=TOP)
         split, control = energy.control_lines(branches, "blocks.txt")
         body[-1:-1] = control                      # before .endc, after the run
         at = body.index(".control")
@@ -155,14 +125,16 @@ def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True):
     text = "\n".join([f"* munodt lane at {corner.name}", spice.include(corner.header), *body, ".end", ""])
     spice.run(corner.folder, "lane", text, minutes=40)
     table = read_lane(corner.folder)
-    figures = judge(table, sent, corner, aperture, code)
+    # the slicer input's delay behind the sent bits, which every eye below needs (1 CPU-s a search)
+    delay = data_delay(table, sent)
+    figures = judge(table, sent, corner, aperture, code, delay)
     if split is not None:
         figures.update(energy_by_block(corner, table, split))
     loads = "" if wl_path == WIRE else f", {wl_path * 1e15:.2f} fF on the CTLE, slicers and strobe path"
-    plot_eyes(table, sent, corner, aperture, corner.folder / "eye.png", loads)
+    plot_eyes(table, sent, corner, aperture, corner.folder / "eye.png", loads, delay)
     if blocks is not None:
         begin = model.cpu_seconds()
-        figures.update(model_agreement(table, sent, corner, aperture, *blocks))
+        figures.update(model_agreement(table, sent, corner, aperture, *blocks, delay))
         figures["model_cpu_s"] = block_seconds + model.cpu_seconds() - begin
     return figures
 
@@ -213,24 +185,26 @@ def sampling_instants(table, corner, aperture):
     return instants
 
 
-def slicer_eyes(table, sent, corner, aperture, time=None, difference=None):
+def slicer_eyes(table, sent, corner, aperture, time=None, difference=None, delay=None):
     """Eye of each slicer over the compared bits: of the lane's slicer input, or of difference on time (the
-    model's) at the lane's own sampling instants and bits."""
+    model's) at the lane's own sampling instants and bits. delay: data_delay(table, sent), if known."""
     if time is None:
         time, difference = table["time"], table["xrx.outp"] - table["xrx.outn"]
-    return eye.slicer_eyes(time, difference, sent, sampling_instants(table, corner, aperture), data_delay(table, sent),
+    delay = data_delay(table, sent) if delay is None else delay
+    return eye.slicer_eyes(time, difference, sent, sampling_instants(table, corner, aperture), delay,
                            UNIT)
 
 
-def model_agreement(table, sent, corner, aperture, front, kickback):
+def model_agreement(table, sent, corner, aperture, front, kickback, delay=None):
     """The model's eye height over the lane's own pattern, clock edges and sampling instants, against the
     transistors', and the kickback dip of both."""
     time = model.model_grid(table["time"][-1])
     clocks = {name: eye.crossings(table["time"], table[f"xrx.clk_{name}"], corner.vdd / 2) for name in ("e", "o")}
     clocks = {name: edges[edges > model.MODEL_FROM] for name, edges in clocks.items()}
     difference, _ = model.waveform(front, kickback, time, sent, clocks, aperture)
-    transistor = slicer_eyes(table, sent, corner, aperture)
-    modelled = slicer_eyes(table, sent, corner, aperture, time, difference)
+    delay = data_delay(table, sent) if delay is None else delay
+    transistor = slicer_eyes(table, sent, corner, aperture, delay=delay)
+    modelled = slicer_eyes(table, sent, corner, aperture, time, difference, delay)
     height = min(one.height for one in transistor.values())
     model_height = min(one.height for one in modelled.values())
     if not height > 0:
@@ -268,10 +242,39 @@ def strobe_delay(table, vdd):
     return float(np.mean(delays))
 
 
-def correlation_delay(time, values, sent, first):
-    """Delay of values' sign behind the sent NRZ from first on: eye.data_delay's best 1 ps trial, then the middle of
-    the best agreement over trials 0.05 ps apart within 1.5 ps of it."""
-    coarse = eye.data_delay(time, values, sent, first, UNIT)
+def clock_extremes(table):
+    """Lowest and highest voltage of CLK_E and CLK_O over the compared window (V), on the resampled grid."""
+    time, (start, stop) = table["time"], compared_window(table)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise BenchError("the compared window holds no clock samples")
+    clocks = [table[f"xrx.{name}"][inside] for name in ("clk_e", "clk_o")]
+    return float(min(one.min() for one in clocks)), float(max(one.max() for one in clocks))
+
+
+def word_margins(table, edges, vdd):
+    """Setup and hold of D[7:0] at the rising RX_CLK crossings edges: for each bit and edge, the time from the
+    bit's last crossing of VDD/2 before the edge to the edge, and from the edge to its next crossing; the worst of
+    each over bits and edges (s). A bit with no crossing on one side of an edge within the run gives that edge
+    no figure on that side; a bit that never crosses fails."""
+    setup, hold = [], []
+    for index in range(8):
+        changes = eye.crossings(table["time"], table[f"d{index}"], vdd / 2, "both", f"D{index}")
+        if not changes.size:
+            raise BenchError(f"D{index} never crosses VDD/2: no setup or hold to measure")
+        after = np.searchsorted(changes, edges, side="right")
+        before = after - 1
+        setup += list(edges[before >= 0] - changes[before[before >= 0]])
+        hold += list(changes[after[after < changes.size]] - edges[after < changes.size])
+    if not setup or not hold:
+        raise BenchError("no D transition on one side of every compared RX_CLK edge")
+    return float(min(setup)), float(min(hold))
+
+
+def correlation_delay(time, values, sent, first, coarse=None):
+    """Delay of values' sign behind the sent NRZ from first on: eye.data_delay's best 1 ps trial (coarse, if
+    known), then the middle of the best agreement over trials 0.05 ps apart within 1.5 ps of it."""
+    coarse = eye.data_delay(time, values, sent, first, UNIT) if coarse is None else coarse
     chosen = (time >= first) & (time < time[-1] - 1e-9)
     sign = np.sign(values[chosen])
     trials = coarse + np.arange(-1.5e-12, 1.5e-12 + 1e-16, 0.05e-12)
@@ -279,13 +282,13 @@ def correlation_delay(time, values, sent, first):
     return float(np.mean(trials[score == score.max()]))
 
 
-def pad_to_slicer_delay(table, sent):
+def pad_to_slicer_delay(table, sent, delay=None):
     """Delay of the slicer input behind the DQ pad (against VREF), each timed by the agreement of its sign with the
     sent bits over the compared window. Crossing by crossing fails: at ff_cold the CTLE's peaking puts the slicer
     input's crossing 42 ps before the pad's, beyond half a UI, and a lone bit's pad pulse dips only 26 mV past VREF."""
     time, first = table["time"], FIRST_WORD - 1e-9
     pad = correlation_delay(time, table["dq"] - table["vref"], sent, first)
-    return correlation_delay(time, table["xrx.outp"] - table["xrx.outn"], sent, first) - pad
+    return correlation_delay(time, table["xrx.outp"] - table["xrx.outn"], sent, first, delay) - pad
 
 
 def signed_offset(eyes):
@@ -294,10 +297,14 @@ def signed_offset(eyes):
     return max(eyes.values(), key=lambda one: abs(one.centre)).centre
 
 
-def judge(table, sent, corner, aperture, code):
+def judge(table, sent, corner, aperture, code, delay=None):
+    """The lane's figures; delay: data_delay(table, sent), if known."""
+    delay = data_delay(table, sent) if delay is None else delay
     edges, received = received_words(table, corner.vdd)
     _, errors = prbs.align(received, prbs.prbs7(received.size + prbs.PERIOD))
-    eyes = slicer_eyes(table, sent, corner, aperture)
+    eyes = slicer_eyes(table, sent, corner, aperture, delay=delay)
+    clock_low, clock_high = clock_extremes(table)
+    setup, hold = word_margins(table, edges, corner.vdd)
     energy = eye.energy_per_bit(table["time"], -table["ivdd"], corner.vdd, edges[0] - RX_PERIOD, edges[-1], received.size)
     return {
         "prbs_bits": received.size,
@@ -307,10 +314,14 @@ def judge(table, sent, corner, aperture, code):
         "sample_offset_ps": max(one.sample_offset for one in eyes.values()) * 1e12,
         "sample_offset_signed_ps": signed_offset(eyes) * 1e12,
         "strobe_delay_ps": strobe_delay(table, corner.vdd) * 1e12,
-        "data_delay_ps": pad_to_slicer_delay(table, sent) * 1e12,
+        "data_delay_ps": pad_to_slicer_delay(table, sent, delay) * 1e12,
         "energy_pj_per_bit": energy * 1e12,
         "lane_code": code,
         "aperture_ps": aperture * 1e12,
+        "clock_min_v": clock_low,
+        "clock_max_v": clock_high,
+        "d_setup_margin_ps": setup * 1e12,
+        "d_hold_margin_ps": hold * 1e12,
     }
 
 
@@ -328,12 +339,12 @@ def energy_by_block(corner, table, blocks):
     return figures
 
 
-def plot_eyes(table, sent, corner, aperture, path, loads=""):
+def plot_eyes(table, sent, corner, aperture, path, loads="", delay=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    eyes = slicer_eyes(table, sent, corner, aperture)
+    eyes = slicer_eyes(table, sent, corner, aperture, delay=delay)
     figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.2), dpi=100, sharey=True)
     for axis, (name, one) in zip(axes, eyes.items()):
         axis.plot(one.offsets * 1e12, (one.traces * one.signs[:, None]).T * 1e3, color="tab:blue", linewidth=0.4, alpha=0.3)

@@ -22,7 +22,7 @@ import math
 import numpy as np
 from scipy.special import ndtr
 
-from . import eye, lane, odt, prbs, slicer, spice
+from . import eye, odt, pattern, prbs, slicer, spice
 from .corner import ROOT, BenchError, Corner
 from .spice import cpu_seconds
 
@@ -359,11 +359,13 @@ def front_transient(corner, folder, code):
     front_run(corner, folder, code, "tran", stimulus=f"vdq dq_drive 0 pwl({pwl(front_edges(), corner.vddq)})\n",
               constants={"stop": TRAIN_AT + TRAIN_BITS * UNIT + 0.3e-9}, rtol=1e-9)
     table = spice.read_table(folder / "model_front.txt", FRONT_COLUMNS)
-    slicer.check_range(table, corner.vdd, "model_front")
+    spice.check_range(table, corner.vdd, "model_front")
     return table
 
 
-def front_end(corner, folder, code):
+def front_end(corner, folder, code, fit_check=True):
+    """The front end's model from its block runs. fit_check: run the CTLE model on its own training run for
+    fit_rms (a second pass of the model, 1.2 CPU-s), which the model bench prints and the lane does not."""
     drive, pin, vref_dc, output_dc, state_dc = front_levels(corner, folder, code)
     low, high = pin[0], pin[-1]
     linear = low + drive / drive[-1] * (high - low)
@@ -378,8 +380,7 @@ def front_end(corner, folder, code):
     v = np.interp(grid, time, table["source_in"] - table["source_ref"])
     y = np.interp(grid, time, table["outp"] - table["outn"])
     ctle = Ctle.fit(u, v, y, pin - vref_dc, state_dc)
-    fit = ctle.run(u, v[0], y[0])
-    fit_rms = float(np.sqrt(np.mean((fit - y) ** 2)))
+    fit_rms = float(np.sqrt(np.mean((ctle.run(u, v[0], y[0]) - y) ** 2))) if fit_check else float("nan")
 
     crossing = float(np.interp(0.0, output_dc, drive))
     noise = front_noise(corner, folder, code, crossing)
@@ -469,7 +470,7 @@ def kickback_bench(corner, folder, code, front, aperture):
         spice.run_deck(corner, folder, deck, deck, code_values if clocked else None, stimulus, LEVELS,
                        {"stop": stop}, rtol=1e-9)
         tables[clocked] = spice.read_table(folder / f"{data}.txt", ["outp", "outn", "clk_e", "clk_o", "qe", "qo"])
-        slicer.check_range(tables[clocked], corner.vdd, data)
+        spice.check_range(tables[clocked], corner.vdd, data)
     return kickback_templates(tables[True], tables[False], corner.vdd, aperture, len(inputs))
 
 
@@ -540,7 +541,7 @@ def waveform(front, kickback, time, bits, clocks, aperture):
 
 
 def compared(instants, stop, start=None):
-    start = lane.FIRST_WORD if start is None else start
+    start = pattern.FIRST_WORD if start is None else start
     instants = np.asarray(instants, float)
     return instants[(instants > start) & (instants < stop - 2 * UNIT)]
 
@@ -683,12 +684,12 @@ def refuse_behavioural(corner):
 def blocks(corner, folder, code, aperture):
     """Front end and kickback at the held code, as the lane needs them."""
     refuse_behavioural(corner)
-    front = front_end(corner, folder, code)
+    front = front_end(corner, folder, code, fit_check=False)
     return front, kickback_bench(corner, folder, code, front, aperture)
 
 
 def lane_stop():
-    return lane.FIRST_WORD + (lane.WORDS + 0.5) * lane.RX_PERIOD
+    return pattern.stop_time()
 
 
 def measure():
@@ -707,7 +708,7 @@ def measure():
     time = model_grid(stop)
     clocks = clock_edges(kickback.phases, stop)
     difference, quiet = waveform(front, kickback, time, sent, clocks, aperture)
-    delay = eye.data_delay(time, difference, sent, lane.FIRST_WORD - 1e-9, UNIT)
+    delay = eye.data_delay(time, difference, sent, pattern.FIRST_WORD - 1e-9, UNIT)
     instants = {name: compared(edges + aperture, stop) for name, edges in clocks.items()}
     eyes = eye.slicer_eyes(time, difference, sent, instants, delay, UNIT)
 

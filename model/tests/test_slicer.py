@@ -114,8 +114,24 @@ def test_find_flip_lands_within_the_resolution(flip):
     decide, calls = counting(flip)
     found = slicer.find_flip(decide, -slicer.UNIT, slicer.UNIT, 0.5e-12)
     assert abs(found - flip) <= 0.25e-12
-    assert calls[:2] == [-slicer.UNIT, slicer.UNIT]
-    assert len(calls) == 2 + math.ceil(math.log2(2 * slicer.UNIT / 0.5e-12))
+    assert calls[0] == 0.0 and -slicer.UNIT not in calls and slicer.UNIT not in calls
+    assert len(calls) == math.ceil(math.log2(2 * slicer.UNIT / 0.5e-12))
+
+
+@pytest.mark.parametrize("flip, end", [(-83.2e-12, -slicer.UNIT), (83.2e-12, slicer.UNIT)])
+def test_find_flip_checks_an_end_that_no_step_confirmed(flip, end):
+    decide, calls = counting(flip)
+    found = slicer.find_flip(decide, -slicer.UNIT, slicer.UNIT, 0.5e-12)
+    assert abs(found - flip) <= 0.25e-12
+    assert calls[-1] == end and len(calls) == 1 + math.ceil(math.log2(2 * slicer.UNIT / 0.5e-12))
+
+
+@pytest.mark.parametrize("flip, side", [(-200e-12, "early"), (200e-12, "late")])
+def test_find_flip_names_the_side_of_a_flip_outside(flip, side):
+    decide, _ = counting(flip)
+    with pytest.raises(slicer.FlipOutside) as outside:
+        slicer.find_flip(decide, -slicer.UNIT, slicer.UNIT, 0.5e-12)
+    assert outside.value.side == side
 
 
 def test_find_flip_fails_when_an_early_step_is_missed():
@@ -284,7 +300,7 @@ def test_the_aperture_deck_drops_breakpoints_closer_than_minbreak(tmp_path, stop
     assert ".tran 0.1p {t_stop}" in deck
     # the run that stopped at ff, 0 C, 0.735 V, R x1.15, C x1.10: step corner at 356.917 ps
     assert "3.56917e-10" in (tmp_path / "aperture_rise_2_stimulus.spice").read_text()
-    assert ".param t_stop=4.33333e-10" in decks[0]
+    assert ".param t_stop=4.12500e-10" in decks[0]          # 1.75 UI after the test edge
 
 
 def test_a_wire_load_reaches_the_slicer_and_none_keeps_the_cell_default(tmp_path, stopped_runs):
@@ -293,7 +309,7 @@ def test_a_wire_load_reaches_the_slicer_and_none_keeps_the_cell_default(tmp_path
         with pytest.raises(Stop):
             slicer.aperture_run(corner, tmp_path, "aperture_rise_0", 180e-12, -0.01, 0.01, 100e-12, 266.67e-12, wl)
     assert "slicer_wl" not in decks[0]
-    assert ".param t_stop=4.33337e-10 slicer_wl=3e-16" in decks[1]
+    assert ".param t_stop=4.12503e-10 slicer_wl=3e-16" in decks[1]
     # the deck's default is the cell's own
     deck = (BENCHES / "slicer_timing.sp").read_text()
     cell = (BENCHES.parent / "spice" / "slicer.spice").read_text()
