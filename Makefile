@@ -49,17 +49,24 @@ lane-cost: netlists venv
 # violations, and the routed block drawn into doc/plots/layout.png by the kit's klayout module.
 FLOW_RUN := build/flow
 flow:
-	flow/run $(FLOW_RUN)
+	@mkdir -p $(FLOW_RUN)
+	flow/run $(FLOW_RUN) > $(FLOW_RUN)/figures.txt || { cat $(FLOW_RUN)/figures.txt; exit 1; }
+	@cat $(FLOW_RUN)/figures.txt
+	@! grep -q '^setup_slack_stage' $(FLOW_RUN)/figures.txt || { echo "the flow stopped before routing: no layout"; exit 1; }
 	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_RUN)/results/asap7/munodt_logic/base/6_final.gds doc/plots/layout.png
 
 pytest: venv
 	PYTHONPATH=model $(PYTHON) -m pytest model/tests -q
 
-# the whole sign-off on every configuration, then the list of what is still open
+# The netlists, the unit tests, then the whole sign-off on every configuration, and the list of what is still
+# open; each part prints its wall time and its children's CPU time (.ci/timed).
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: netlists pytest
+test:
+	@.ci/timed netlists $(MAKE) --no-print-directory netlists
+	@.ci/timed "unit tests" $(MAKE) --no-print-directory pytest
 	@echo "== signoff/pending"; grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'
-	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; \
+	  .ci/timed "signoff run $$config" signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build/netlists build/signoff

@@ -208,6 +208,15 @@ section's run.
 The flop lost its QB, the maximum step went to 2 ps (crossings agree within 0.8 ps with a 0.5 ps run), and the run
 was cut to 32 words. A 4 ps step stopped with "timestep too small" at ff_cold.
 
+**Reset floated with the clock resting high.** The first dynamic demux (215 devices) cleared each flop only on the
+node that its resting clock leaves floating, taking CLK_O as resting low; for the synchroniser and the counter that
+was the slave. The strobe path rests CLK_E and CLK_O high while the read gate is low, and those five masters would
+then float for as long as the strobe is parked. Their D is low in reset, so they now clear master and slave
+(`flop_clear`) and hold with CLK_O resting either way.
+
+**First-word search met the PRBS7 repeat.** The bench's search for the first word matched the same eight bits one
+PRBS7 period later when started past them. It now searches one period from the first bit taken after RST falls.
+
 **Slicer-like stimulus arrived early.** The bench's data changed 9.3 ps after its clock, not about 20 ps, because
 the clock drivers carry the slicer pin load. The data sources start 10.7 ps later and the bench checks the delay.
 
@@ -285,6 +294,36 @@ corner's section has no path.
 violations after its first pass, 65 after the second and none after the fourth. Spreading the cells (core
 utilisation 30 %, placement density 0.45) or packing them (55 %, 0.65) routed clean too, at the same or higher CPU
 time (28 and 40 CPU-minutes), so the first floorplan (40 %, 0.55) stays, and the flow runs a thread a core.
+
+## The flow's early stop
+
+**The slipped constraints ran the whole flow.** With the clock periods in ns (the planted slip) the flow went to
+the end in CI's fault runs (1,119 to 1,216 s, CI time below), to report a slack that synthesis had already settled. `flow/run` now runs the
+flow a stage at a time and, after synthesis, floorplan, placement, clock tree and global route, reads each path
+group's worst setup path in the stage's report (register to register where the stage reports it). Its window, from
+the launching clock at the start to the capturing clock before the setup or recovery time, must hold the corner's
+shortest clock-to-Q plus shortest setup; resizing, buffering and routing only shorten what lies between, so a
+window below that stops the flow with the stage's slack as its figure. Before the clock tree the window is the
+period less uncertainty; the stock tree is built for zero skew, and round a loop of registers the skews add to zero,
+so no tree lengthens every path. A tighter bound from what repair gains was not used: there is no measure of it
+here, and the first run of this block lost slack from clock tree to global route. In the `signoff sim` run of the
+flow bench on the slip (two threads), the flow stopped after synthesis: the reset synchroniser's path into a set pin
+had -18.7 ps from clock to clock against a floor of -1.1 ps (clock-to-Q 65.3 ps, setup -66.4 ps), and the stage's
+setup slack was -2711.3 ps; the run took 29 s and 30 CPU-seconds. The same run on the product went on at every
+stage and routed with the figures of CI (setup 195.4 ps, hold 10.4 ps, no violations), in 702 s and 19.5
+CPU-minutes. Both runs read only the first path of each report section; the reader that takes every path group
+came after them and was tried on their reports, where it gives the same stops and the same printed slacks.
+
+**The register floor is not clock-to-Q plus setup of one table entry.** The setup tables of the kit's flip-flops go
+negative at slow clock edges (-66.4 ps at the slow corner, -43.6 ps at the fast), where clock-to-Q is longest, and
+the two registers of a path need not share a slew, so the floor takes each minimum separately: -1.1 ps at the slow
+corner, -11.4 ps at the fast. It still stops the slip, whose windows are near -19 ps, but not a crossing held to its
+0.667 ps `set_max_delay` alone.
+
+**The first early stop could not read synthesis.** The first run on the slip failed on its synthesis report: a long
+register name puts the path's start kind on the next line, and the reader wanted both on one. It now takes them
+across the line break, and reads a recovery check (an asynchronous set or reset) like setup: the worst synthesis
+path was the reset net, unbuffered at 402 loads until placement repairs it.
 
 ## Plain-deck benches (design review V6)
 
