@@ -20,16 +20,17 @@ import numpy as np
 from . import eye, lane, model, odt, prbs, slicer, spice
 from .corner import ROOT, BenchError, Corner
 from .demux import sample_words
-from .pattern import EDGE, UNIT
+from .pattern import EDGE, RX_PERIOD, UNIT
 
 CYCLE = 2 * UNIT                  # one DQS cycle
-PARK = 400e-12                    # gate open to the first preamble edge, DQS parked
-RESET_DELAY = 200e-12             # gate open to RST falling: after the DQS receiver's turn-on pulse on CLK_O
+LOGIC_CLOCK = 2 * RX_PERIOD       # the logic's clk, 750 MHz
+RESET_DELAY = LOGIC_CLOCK         # gate open to RST falling, one clk: after the DQS receiver's turn-on pulse
+PARK = RESET_DELAY + 2 * UNIT     # gate open to the first preamble edge, DQS parked
 PREAMBLE = 3                      # DQS cycles: the demux's three release edges on CLK_O
 POSTAMBLE = 3                     # DQS cycles: five edges to register the last word, a sixth to park DQS_T low
 FIRST_BITS = 48                   # the first burst, to find the word boundary
 SECOND_BITS = 128                 # the second burst, compared at that boundary
-FIRST_GATE = 600e-12              # the first gate opening, after the supply ramp has settled
+FIRST_GATE = 300e-12              # the first gate opening, after the supply ramp
 GAP = 2e-9                        # gate low between the bursts
 RESET_AFTER = 100e-12             # last postamble edge to RST rising: the last word's hold after RX_CLK
 GATE_AFTER = 200e-12              # last postamble edge to the gate falling, after RST
@@ -157,12 +158,12 @@ def burst_words(table, vdd, begin, end):
 def find_place(words, data):
     """Where data sits in the stream of words: the bit index into the stream (8 * (group - 1) + offset, group 1
     being the first RX_CLK edge after RST falls) with fewest mismatches, and those mismatches. Every place that
-    holds all of data is tried; a tie fails, since the boundary would then be a guess."""
+    the data's first word can start from is tried; a data bit beyond the last word received is a mismatch. A tie
+    fails, since the boundary would then be a guess, and so do mismatches in more than an eighth of the bits."""
     stream, data = np.asarray(words).reshape(-1), np.asarray(data)
     if data.size == 0 or stream.size < data.size:
         raise BenchError(f"the first burst gave {stream.size} bits, fewer than its {data.size} data bits")
-    mismatches = np.array([np.count_nonzero(stream[place:place + data.size] != data)
-                           for place in range(stream.size - data.size + 1)])
+    mismatches = np.array([held_compare(words, data, place)[1] for place in range(stream.size - 7)])
     best = int(np.argmin(mismatches))
     if np.count_nonzero(mismatches == mismatches[best]) > 1:
         raise BenchError(f"the first burst's data fits {np.count_nonzero(mismatches == mismatches[best])} places equally")
@@ -181,32 +182,36 @@ def held_compare(words, data, place):
     return int(data.size), int(errors)
 
 
-def settle_edges(table, vdd, gate_open, steady_from, steady_to):
-    """DQS pad crossings after the gate opens until every CLK edge keeps within SETTLED of the burst's steady pad
-    to clock delay (its mean from steady_from to steady_to), as a count of edges; each DQS_T rise times CLK_E,
-    each fall CLK_O; an edge with no clock rise within half a DQS period is unsettled."""
+def clock_timing(table, vdd, gate_open, park):
+    """Pad to clock delay of every DQS pad crossing from the gate's opening to park, in time order: each DQS_T
+    rise times CLK_E, each fall CLK_O; an edge with no clock rise within half a DQS period gets inf."""
     time, pad = table["time"], table["dqs_t"] - table["dqs_c"]
     timed = []
     for name, edge in (("clk_e", "rise"), ("clk_o", "fall")):
         clocks = eye.crossings(time, table[f"xrx.{name}"], vdd / 2)
         crossings = eye.crossings(time, pad, 0.0, edge)
-        for crossing in crossings[(crossings > gate_open) & (crossings < steady_to)]:
+        for crossing in crossings[(crossings > gate_open) & (crossings < park)]:
             after = clocks[(clocks > crossing) & (clocks < crossing + CYCLE / 2)]
             timed.append((crossing, name, after[0] - crossing if after.size == 1 else np.inf))
-    timed.sort()
-    steady = {}
-    for name in ("clk_e", "clk_o"):
-        inside = [delay for at, which, delay in timed if which == name and steady_from < at]
-        if not inside or not np.all(np.isfinite(inside)):
-            raise BenchError(f"{name} missed a DQS edge while the burst's data ran")
-        steady[name] = np.mean(inside)
-    good = [abs(delay - steady[name]) <= SETTLED for _, name, delay in timed]
-    first = len(good)
+    return sorted(timed)
+
+
+def settling(timed):
+    """From clock_timing's edges of one burst: how many edges until every later one keeps within SETTLED of the
+    steady delay of its clock (its mean over the burst's later half of edges), and the largest error of an edge
+    after the 2 * PREAMBLE preamble edges, that is of a clock that samples data (s)."""
+    if len(timed) < 4 * PREAMBLE or not np.all(np.isfinite([delay for _, _, delay in timed])):
+        raise BenchError(f"a burst's clocks answered {len(timed)} DQS edges, or missed one")
+    later = timed[len(timed) // 2:]
+    steady = {name: np.mean([delay for _, which, delay in later if which == name]) for name in ("clk_e", "clk_o")}
+    errors = np.array([abs(delay - steady[name]) for _, name, delay in timed])
+    good = errors <= SETTLED
+    first = good.size
     while first > 0 and good[first - 1]:
         first -= 1
-    if first == len(good):
+    if first == good.size:
         raise BenchError("the slicer clocks never settled in a burst")
-    return first + 1
+    return first + 1, float(errors[2 * PREAMBLE:].max())
 
 
 def turn_on(table, vdd, gate_open):
@@ -245,8 +250,10 @@ def judge(table, bursts, sent, vdd):
     for index, burst in enumerate(bursts, 1):
         figures[f"burst{index}_turn_on_ps"] = turn_on(table, vdd, burst.gate_open) * 1e12
         figures[f"burst{index}_parked_clk_o_rises"] = parked_rises(table, vdd, burst)
-        figures[f"burst{index}_settle_edges"] = settle_edges(table, vdd, burst.gate_open, burst.data * UNIT,
-                                                             burst.park * UNIT)
+        timed = clock_timing(table, vdd, burst.gate_open, burst.park * UNIT)
+        edges, error = settling(timed)
+        figures[f"burst{index}_settle_edges"] = edges
+        figures[f"burst{index}_data_clock_error_ps"] = error * 1e12
     figures["burst_gap_output_max_mv"] = held_outputs(table, first.gate_close + 100e-12, second.gate_open) * 1e3
     return figures
 

@@ -59,6 +59,27 @@ def test_a_missing_last_word_counts_as_errors():
     assert burst.held_compare(words, second_data(), 8) == (128, 8)
 
 
+def test_a_first_burst_whose_last_word_never_came_is_placed_with_its_errors():
+    # two bits late, so that its last two bits would sit in a word after the last RX_CLK edge
+    assert burst.find_place(received(first_data(), 10, 7), first_data()) == (10, 2)
+
+
+def test_settling_counts_edges_and_the_worst_data_edge():
+    delays = [30, 14, 25, 19, 22, 21, 20.5, 21.2] + [20.8, 21.0] * 10
+    timed = [(index * 1e-11, ("clk_e", "clk_o")[index % 2], delay * 1e-12) for index, delay in enumerate(delays)]
+    edges, error = burst.settling(timed)
+    # the steady delays are 20.8 ps (CLK_E) and 21.0 ps (CLK_O); the first edge within 1 ps for good is the 6th
+    assert edges == 6
+    assert error * 1e12 == pytest.approx(0.3)
+
+
+def test_settling_fails_on_a_missed_edge():
+    timed = [(index * 1e-11, ("clk_e", "clk_o")[index % 2], 21e-12) for index in range(20)]
+    timed[9] = (9e-11, "clk_o", np.inf)
+    with pytest.raises(BenchError, match="missed"):
+        burst.settling(timed)
+
+
 def test_garbled_first_burst_fails():
     rng = np.random.default_rng(5)
     with pytest.raises(BenchError, match="nowhere"):
@@ -84,7 +105,7 @@ def test_schedule_follows_the_preamble_and_postamble():
         assert one.toggle * UNIT - one.gate_open >= burst.PARK
         assert one.data - one.toggle == 2 * burst.PREAMBLE == 6
         assert one.park - one.data - one.bits == 2 * burst.POSTAMBLE == 6
-        assert one.gate_open < one.reset_fall < one.toggle * UNIT
+        assert one.gate_open + 0.3e-9 < one.reset_fall < one.toggle * UNIT - UNIT
         assert one.park * UNIT < one.reset_rise < one.gate_close
     assert second.gate_open - first.gate_close == pytest.approx(burst.GAP)
     assert (first.first, second.first) == (0, burst.FIRST_BITS)
