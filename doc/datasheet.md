@@ -247,6 +247,48 @@ The bench of the 644-transistor demux that this one replaced took 347 CPU-s at t
 ns and its divider deck, and read 111 uW against 24 uW here.
 
 
+### Read bursts
+
+A DRAM drives DQS only during a read burst and parks it between bursts (DQS_T low, DQS_C high). The receiver
+needs each burst to come as follows, and the `lane_burst` bench's DRAM and logic send it so:
+
+| Phase | DQS | DQ | GATE, RST |
+|---|---|---|---|
+| Gate opens | parked | high | GATE rises, RST high |
+| Receiver turn-on | parked, at least 1.33 ns in the bench | high | RST falls one logic clock after GATE |
+| Preamble | 3 cycles toggling, from 2 UI after RST falls | high | |
+| Data | toggling, edge-aligned | PRBS7, continued from the burst before | |
+| Postamble | 3 cycles toggling | high | |
+| End | parked | high | RST rises, then GATE falls, 100 ps apart |
+
+The preamble is three cycles because the demux releases on the third CLK_O rising edge after RST falls, so the
+first data bit is b0 of the word that the second RX_CLK edge registers. The postamble is three cycles because the
+word holding the last data bit (its b7, on a CLK_O edge) is registered by RX_CLK after two more CLK_O edges and a
+CLK_E edge (2.5 cycles, 448 ps at tt), and the sixth edge parks DQS_T low. RST must fall after the gate has opened
+and the DQS receiver has turned on: while its bias comes up from rest, CLK_O drops for 65 ps and rises again 99 ps
+after the gate's 50 % (tt), an edge that the demux would count. RST rises before the gate falls, so that the CLK_E
+edge that the closing gate makes finds the demux in reset.
+
+The bench runs two bursts through channel, pads and the whole read path on transistors, 2 ns apart with the gate
+low: 48 data bits to find the word boundary, then 128 compared at that same boundary with no search. Figures from
+`signoff sim signoff/munodt.toml lane_burst --corner tt` (run `burst_2`, schematic):
+
+| Figure | tt |
+|---|---|
+| Second burst: bits compared at the held boundary, errors | 128, 0 |
+| First burst: bits, errors | 48, 0 |
+| Word boundary: first data group (RX_CLK edges after RST falls), bit offset in D[7:0] | 2, 0 |
+| Eye height, width at the slicer input over the second burst's data (mV, UI) | 109.8, 0.901 |
+| Gate's 50 % to CLK_E falling on a parked DQS (ps) | 34.6 |
+| DQS edges until the slicer clocks keep within 1 ps, first and second burst | 13, 27 |
+| Largest clock error at a data bit, first and second burst (ps) | 2.3, 3.5 |
+| D and RX_CLK between the bursts (mV) | 0.01 |
+| Bench CPU (s) | 262 |
+
+The clocks settle slower here than when the gate opens on a running DQS (3 edges in the strobe bench): after the
+park, the first preamble edges come 21 ps early on CLK_E and 12 ps late on CLK_O, and converge alternately. The
+first data bits are sampled up to 3.5 ps off, within an eye as wide as the lane's. The bench ran at tt only.
+
 ### Logic through the flow
 
 `munodt_logic` goes through the kit's stock OpenROAD flow (asap7 platform) by one script, `flow/run` (the `flow`

@@ -220,6 +220,26 @@ PRBS7 period later when started past them. It now searches one period from the f
 **Slicer-like stimulus arrived early.** The bench's data changed 9.3 ps after its clock, not about 20 ps, because
 the clock drivers carry the slicer pin load. The data sources start 10.7 ps later and the bench checks the delay.
 
+## Read bursts
+
+**The gate's opening counted as a release edge.** With RST falling as the read gate opens on a parked DQS (DQS_T
+low, DQS_C high), a `lane_burst` run at tt (`burst_A`, schematic) put the first data bit at bit 2 of the second word, not
+bit 0, and lost the last two bits of each burst: 2 errors in the first burst of 48 bits and 2 in the second of 128.
+Cause: while the DQS receiver's bias comes up from rest, its outputs both rise for a moment, so CLK_O falls 34 ps
+after the gate's 50 % and rises again at 99 ps, a full-swing pulse that the demux's synchroniser takes as its first
+edge (a hand run of the strobe deck, the gate opening on a parked DQS, showed the same pulse). The demux then released
+one preamble edge early, and the 3-cycle postamble, sized for a word boundary on the first data bit, ended before
+the word holding the last two bits was registered. Fix: RST falls one logic clock (1.333 ns) after the gate
+opens, past the pulse, with DQS still parked; the first preamble edge comes two unit intervals later.
+
+**Clocks settle slower after a parked DQS than after a running one.** The strobe bench's clocks settle to 1 ps in 3
+DQS edges when the gate opens on a running DQS with ideal pads. In the lane, after DQS has been parked through the
+channel, the first preamble edges came 21 to 22 ps early (CLK_E) and 11 to 12 ps late (CLK_O), and the two clocks
+converged alternately, within 1 ps after 13 edges in the first burst and 27 in the second (run `burst_2`, tt,
+schematic); the clocks of the first data bits sample up to 2.3 and 3.5 ps from the steady instant. Not fixed: the
+eye over the second burst's data is as wide as the lane's (datasheet, read bursts), and a 3-cycle
+preamble is what the demux's release count needs; a longer one would not reach 1 ps either.
+
 ## Channel
 
 **Fixed Foster corners missed the loss law.** Skin and dielectric branches placed a decade apart gave R 25 % and G
