@@ -2,6 +2,11 @@
 * receive reset as the logic's outputs. The stimulus file gives the driver sources bdq, bdqs_t and bdqs_c
 * (B-sources between 0 and vddq) and the controls vgate and vreset (PWL between 0 and vdd). The lane's deck
 * ties the gate to the enables and drops the reset once; this one takes both from the stimulus.
+* Each burst (model/munodt/burst.py writes the stimulus): the gate opens on a parked DQS (DQS_T low, DQS_C high);
+* RST falls one logic clock (1.333 ns) later, after the DQS receiver's turn-on pulse on CLK_O; a 3-cycle toggling
+* preamble for the demux's three release edges on CLK_O; the data; a 3-cycle postamble, since the word holding the
+* last bit needs two more CLK_O edges and a CLK_E edge (2.5 cycles) to be registered; DQS parked again, then RST
+* rises and 100 ps later the gate falls. DQ is high whenever no data is sent.
 
 * supplies, ramped from 0 V: the run starts from uic, since the latches and flops have no clean operating point
 Vvdd vdd 0 pwl(0 0 100p {vdd})

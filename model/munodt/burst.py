@@ -1,17 +1,22 @@
 """Read bursts on the transistor lane: DQS parked between bursts, the read gate and the receive reset from the
 logic, and the second burst's bits taken at the word boundary that the first burst found.
 
-The deck is benches/lane_burst.sp. Each burst, as the bench's DRAM sends it:
+The deck is benches/lane_burst.sp. Each burst, as the bench's DRAM and logic send it:
 
-    gate opens, RST falls   DQS parked (T low, C high), DQ high, for PARK
-    preamble                PREAMBLE DQS cycles toggling, DQ high
+    gate opens              DQS parked (DQS_T low, DQS_C high), DQ high, RST high
+    RST falls               one logic clock later, DQS still parked
+    preamble                from 2 UI after RST falls, PREAMBLE DQS cycles toggling, DQ high
     data                    PRBS7, continuing from the burst before
     postamble               POSTAMBLE DQS cycles toggling, DQ high
-    RST rises, gate falls   DQS parked again, DQ high
+    RST rises, gate falls   DQS parked again, DQ high, RST 100 ps before the gate
 
-The preamble's three CLK_O edges release the demux (spice/demux.spice), so the first data bit is b0 of the word
+RST waits for the DQS receiver: while its bias comes up from rest, CLK_O drops and rises again about 100 ps after
+the gate opens (tt), an edge that the demux's synchroniser would count (doc/failures.md, read bursts). The
+preamble's three CLK_O edges then release the demux (spice/demux.spice), so the first data bit is b0 of the word
 that the second RX_CLK edge after RST falls registers. The postamble's fifth edge is the CLK_E edge after the two
-CLK_O edges that the demux needs to register the word holding the last data bit; a sixth parks DQS_T low."""
+CLK_O edges that the demux needs to register the word holding the last data bit (448 ps after that bit's CLK_O
+edge at tt); a sixth parks DQS_T low. RST rises before the gate falls, so that the CLK_E edge of the closing gate
+finds the demux in reset."""
 
 import dataclasses
 
