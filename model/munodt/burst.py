@@ -11,7 +11,7 @@ The deck is benches/lane_burst.sp. Each burst, as the bench's DRAM and logic sen
     RST rises, gate falls   DQS parked again, DQ high, RST 100 ps before the gate
 
 RST waits for the DQS receiver: while its bias comes up from rest, CLK_O drops and rises again about 100 ps after
-the gate opens (tt), an edge that the demux's synchroniser would count (doc/failures.md, read bursts). The
+the gate opens (tt), an edge that the demux's synchroniser would count (Design failures, Read bursts). The
 preamble's three CLK_O edges then release the demux (spice/demux.spice), so the first data bit is b0 of the word
 that the second RX_CLK edge after RST falls registers. The postamble's fifth edge is the CLK_E edge after the two
 CLK_O edges that the demux needs to register the word holding the last data bit (448 ps after that bit's CLK_O
