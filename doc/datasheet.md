@@ -271,7 +271,7 @@ edge that the closing gate makes finds the demux in reset.
 
 The bench runs two bursts through channel, pads and the whole read path on transistors, 2 ns apart with the gate
 low: 48 data bits to find the word boundary, then 128 compared at that same boundary with no search. Figures from
-`signoff sim signoff/munodt.toml lane_burst --corner tt` (run `burst_2`, schematic):
+`signoff sim signoff/munodt.toml lane_burst --corner tt` on commit `c8b3ec7` (run `burst_3`, schematic):
 
 | Figure | tt |
 |---|---|
@@ -283,11 +283,13 @@ low: 48 data bits to find the word boundary, then 128 compared at that same boun
 | DQS edges until the slicer clocks keep within 1 ps, first and second burst | 13, 27 |
 | Largest clock error at a data bit, first and second burst (ps) | 2.3, 3.5 |
 | D and RX_CLK between the bursts (mV) | 0.01 |
-| Bench CPU (s) | 262 |
+| Bench CPU (s) | 221 |
 
 The clocks settle slower here than when the gate opens on a running DQS (3 edges in the strobe bench): after the
 park, the first preamble edges come 21 ps early on CLK_E and 12 ps late on CLK_O, and converge alternately. The
-first data bits are sampled up to 3.5 ps off, within an eye as wide as the lane's. The bench ran at tt only.
+first data bits are sampled up to 3.5 ps off, within an eye as wide as the lane's (109.3 mV, 0.901 UI in the
+`lane` run of the same commit). An earlier run of the same circuit (`burst_2`) gave the same figures in 262
+CPU-s. The bench ran at tt only.
 
 ### Logic through the flow
 
