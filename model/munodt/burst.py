@@ -8,15 +8,16 @@ The deck is benches/lane_burst.sp. Each burst, as the bench's DRAM and logic sen
     preamble                from 2 UI after RST falls, PREAMBLE DQS cycles toggling, DQ high
     data                    PRBS7, continuing from the burst before
     postamble               POSTAMBLE DQS cycles toggling, DQ high
-    RST rises, gate falls   DQS parked again, DQ high, RST 100 ps before the gate
+    RST rises, gate falls   DQS parked again, DQ high, the gate one logic clock after RST
 
 RST waits for the DQS receiver: while its bias comes up from rest, CLK_O drops and rises again about 100 ps after
 the gate opens (tt), an edge that the demux's synchroniser would count (Design failures, Read bursts). The
 preamble's three CLK_O edges then release the demux (spice/demux.spice), so the first data bit is b0 of the word
-that the second RX_CLK edge after RST falls registers. The postamble's fifth edge is the CLK_E edge after the two
-CLK_O edges that the demux needs to register the word holding the last data bit (448 ps after that bit's CLK_O
-edge at tt); a sixth parks DQS_T low. RST rises before the gate falls, so that the CLK_E edge of the closing gate
-finds the demux in reset."""
+that the second RX_CLK edge after RST falls registers. The postamble is the one that the logic's burst window needs:
+with FIRST one group before the data, the window ends one group (4 DQS cycles) after the data's last bit, and the
+demux registers a group 2.5 cycles after its last bit's CLK_O edge (448 ps at tt), so 6.5 cycles toggle and the
+seventh parks DQS_T low. RST rises while DQS is parked and the gate falls one logic clock later, as the logic drives
+them, so that the CLK_E edge of the closing gate finds the demux in reset."""
 
 import dataclasses
 
@@ -32,13 +33,13 @@ LOGIC_CLOCK = 2 * RX_PERIOD       # the logic's clk, 750 MHz
 RESET_DELAY = LOGIC_CLOCK         # gate open to RST falling, one clk: after the DQS receiver's turn-on pulse
 PARK = RESET_DELAY + 2 * UNIT     # gate open to the first preamble edge, DQS parked
 PREAMBLE = 3                      # DQS cycles: the demux's three release edges on CLK_O
-POSTAMBLE = 3                     # DQS cycles: five edges to register the last word, a sixth to park DQS_T low
+POSTAMBLE = 7                     # DQS cycles: one group past the data and the demux's 2.5 cycles, then park
 FIRST_BITS = 48                   # the first burst, to find the word boundary
 SECOND_BITS = 128                 # the second burst, compared at that boundary
 FIRST_GATE = 300e-12              # the first gate opening, after the supply ramp
 GAP = 2e-9                        # gate low between the bursts
 RESET_AFTER = 100e-12             # last postamble edge to RST rising: the last word's hold after RX_CLK
-GATE_AFTER = 200e-12              # last postamble edge to the gate falling, after RST
+GATE_AFTER = RESET_AFTER + LOGIC_CLOCK   # the gate falls one logic clock after RST rises
 TAIL = 200e-12                    # the run goes on after the last gate falls
 CONTROL_EDGE = 20e-12             # the logic's outputs, 0 to 100 %
 SETTLED = 1e-12                   # a preamble edge is settled within this of the burst's steady timing
@@ -102,11 +103,14 @@ def levels(bursts, sent, count):
 
 
 def pwl(values, high):
-    """A B-source PWL of time through unit-interval levels, each change an EDGE ramp centred on its slot's start."""
+    """A B-source PWL of time through unit-interval levels, each change an EDGE ramp centred on its slot's start.
+    It ends on a flat point at the last slot's end: past its last point a B-source's pwl goes on along its last
+    segment, which after a change is the ramp."""
     points = [(0.0, values[0])]
     for index in np.flatnonzero(np.diff(values)) + 1:
         middle = index * UNIT
         points += [(middle - EDGE / 2, values[index - 1]), (middle + EDGE / 2, values[index])]
+    points.append((max(values.size * UNIT, points[-1][0] + UNIT), values[-1]))
     return ", ".join(f"{time:.4e}, {high * level:.4f}" for time, level in points)
 
 

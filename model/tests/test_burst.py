@@ -104,7 +104,7 @@ def test_schedule_follows_the_preamble_and_postamble():
         assert one.toggle % 2 == 0
         assert one.toggle * UNIT - one.gate_open >= burst.PARK
         assert one.data - one.toggle == 2 * burst.PREAMBLE == 6
-        assert one.park - one.data - one.bits == 2 * burst.POSTAMBLE == 6
+        assert one.park - one.data - one.bits == 2 * burst.POSTAMBLE == 14
         assert one.gate_open + 0.3e-9 < one.reset_fall < one.toggle * UNIT - UNIT
         assert one.park * UNIT < one.reset_rise < one.gate_close
     assert second.gate_open - first.gate_close == pytest.approx(burst.GAP)
@@ -165,3 +165,13 @@ def test_table_with_nan_fails(tmp_path):
     (tmp_path / "burst.txt").write_text("\n".join(rows) + "\n")
     with pytest.raises(BenchError, match="not finite"):
         burst.read_burst(tmp_path)
+
+
+def test_pwl_ends_flat_after_its_last_change():
+    """Past its last point a B-source's pwl goes on along its last segment, so the last point must hold the level."""
+    values = np.array([0, 0, 1, 1, 0], np.int8)
+    numbers = [float(one) for one in burst.pwl(values, 0.7).split(",")]
+    points = np.array(numbers).reshape(-1, 2)
+    assert points[-1, 1] == points[-2, 1] == 0.0
+    assert points[-1, 0] >= values.size * burst.UNIT - 1e-15
+    assert points[-1, 0] > points[-2, 0]
