@@ -23,10 +23,10 @@ import dataclasses
 
 import numpy as np
 
-from . import eye, lane, model, odt, prbs, slicer, spice
+from . import eye, lane, model, odt, pattern, prbs, slicer, spice
 from .corner import ROOT, BenchError, Corner
 from .demux import sample_words
-from .pattern import EDGE, RX_PERIOD, UNIT
+from .pattern import RX_PERIOD, UNIT
 
 CYCLE = 2 * UNIT                  # one DQS cycle
 LOGIC_CLOCK = 2 * RX_PERIOD       # the logic's clk, 750 MHz
@@ -103,15 +103,8 @@ def levels(bursts, sent, count):
 
 
 def pwl(values, high):
-    """A B-source PWL of time through unit-interval levels, each change an EDGE ramp centred on its slot's start.
-    It ends on a flat point at the last slot's end: past its last point a B-source's pwl goes on along its last
-    segment, which after a change is the ramp."""
-    points = [(0.0, values[0])]
-    for index in np.flatnonzero(np.diff(values)) + 1:
-        middle = index * UNIT
-        points += [(middle - EDGE / 2, values[index - 1]), (middle + EDGE / 2, values[index])]
-    points.append((max(values.size * UNIT, points[-1][0] + UNIT), values[-1]))
-    return ", ".join(f"{time:.4e}, {high * level:.4f}" for time, level in points)
+    """The B-source form of pattern.pwl_points."""
+    return ", ".join(f"{time:.4e}, {volts:.4f}" for time, volts in pattern.pwl_points(values, high))
 
 
 def control(name, vdd, changes):

@@ -105,6 +105,7 @@ class Job:
             return False
         self.returncode = os.waitstatus_to_exitcode(status)
         self.cpu_seconds = usage.ru_utime + usage.ru_stime
+        self.record.parent.mkdir(parents=True, exist_ok=True)
         self.record.write_text(f"{self.cpu_seconds:.3f} {self.returncode}\n")
         return True
 

@@ -19,6 +19,19 @@ def stop_time(words=None):
     return FIRST_WORD + ((WORDS if words is None else words) + 0.5) * RX_PERIOD
 
 
+def pwl_points(levels, high):
+    """(time, volts) of a waveform through unit-interval levels (0 or 1, times high), each change an EDGE ramp
+    centred on its slot's start. It ends on a flat point at the last slot's end: past its last point a B-source's
+    pwl goes on along its last segment, which after a change is the ramp."""
+    levels = np.asarray(levels).astype(np.int8)
+    points = [(0.0, levels[0])]
+    for index in np.flatnonzero(np.diff(levels)) + 1:
+        middle = index * UNIT
+        points += [(middle - EDGE / 2, levels[index - 1]), (middle + EDGE / 2, levels[index])]
+    points.append((max(levels.size * UNIT, points[-1][0] + UNIT), levels[-1]))
+    return [(time, high * float(level)) for time, level in points]
+
+
 def stimulus(count, vddq, breakpoints=True):
     """PWL sources for DQ (PRBS7) and the edge-aligned DQS pair, 0 to vddq with 20 ps edges. With breakpoints, as
     independent sources, whose every corner ngspice steps onto and then restarts from a tenth of a step; without,
@@ -27,12 +40,7 @@ def stimulus(count, vddq, breakpoints=True):
     strobe = np.arange(count) % 2 == 0
 
     def pwl(levels):
-        points = [(0.0, levels[0])]
-        for index in range(1, count):
-            if levels[index] != levels[index - 1]:
-                middle = index * UNIT
-                points += [(middle - EDGE / 2, levels[index - 1]), (middle + EDGE / 2, levels[index])]
-        return " ".join(f"{time:.4e} {vddq * level:.4f}" for time, level in points)
+        return " ".join(f"{time:.4e} {volts:.4f}" for time, volts in pwl_points(levels, vddq))
 
     waveforms = {"dq": pwl(bits), "dqs_t": pwl(strobe), "dqs_c": pwl(~strobe)}
     if breakpoints:

@@ -292,11 +292,12 @@ def test_streams_beyond_the_shift_do_not_line_up():
     assert differ > 50
 
 
-def test_a_job_counts_the_cpu_of_its_children(tmp_path):
+def test_a_job_counts_the_cpu_of_its_children(tmp_path, monkeypatch):
     """A run whose grandchild burns about 0.4 CPU-s: the job's CPU time holds it, and its exit code is kept."""
     import sys
     import time
     from munodt import lane_cost
+    monkeypatch.setattr(lane_cost, "OUT", tmp_path / "lane_cost")
     job = lane_cost.Job("tt", "present", tmp_path)
     job.log = tmp_path / "job.log"
     burn = "import time; t = time.process_time(); [0 for _ in iter(lambda: time.process_time() - t > 0.4, True)]"
