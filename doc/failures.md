@@ -290,6 +290,18 @@ schematic); the clocks of the first data bits sample up to 2.3 and 3.5 ps from t
 eye over the second burst's data is as wide as the lane's (datasheet, read bursts), and a 3-cycle
 preamble is what the demux's release count needs; a longer one would not reach 1 ps either.
 
+**The drivers ran off the rails after the last burst.** With the postamble lengthened to the 7 cycles that the
+logic's burst window needs, the `lane_burst` run at tt stopped at 25.37 ns with "timestep too small" on a node of
+the DQ line, under trapezoidal and gear integration alike (run `burst_post7`, schematic). The CTLE's OUTN had been
+climbing since 24.03 ns, to 10 V, and DQS_T's driver was heading below -5 V. Cause: past its last point, an ngspice
+B-source's `pwl(time, ...)` goes on along its last segment (a three-point test deck reads 19.2 V at 3 ns on a ramp
+that ended at 1 V at 1.1 ns), and the drivers' PWL ended on the ramp of their last change. The earlier run whose rows
+were met (`burst_3`) had the same ramp after its second burst's data, outside the bits that it compared. Fix: one
+PWL for the lane's and the burst run's drivers (`pattern.pwl_points`), which ends on a flat point at the last slot's
+end; a unit test holds it. The lane at tt gave the same 264 decisions, eye height (109.25 mV) and width (0.901 UI)
+after the change as before it (`signoff sim` at tt, schematic): its last driver change comes after its compared
+words.
+
 ## Channel
 
 **Fixed Foster corners missed the loss law.** Skin and dielectric branches placed a decade apart gave R 25 % and G
