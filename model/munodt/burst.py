@@ -134,18 +134,8 @@ def stimulus(bursts, sent, vdd, vddq):
 # ------------------------------------------------------------------ analysis
 
 def read_burst(folder):
-    """The run's waveforms on the lane's grid (lane.RESAMPLE), through the same spline on the transient's points."""
-    from scipy.interpolate import CubicSpline
-
-    raw = spice.read_table(folder / "burst.txt", PROBES)
-    time = raw["time"]
-    if time.size < 4 or not np.all(np.diff(time) > 0):
-        raise BenchError(f"{folder}/burst.txt: the time points do not rise strictly")
-    for name, values in raw.items():
-        if not np.all(np.isfinite(values)):
-            raise BenchError(f"{folder}/burst.txt: {name} holds a value that is not finite")
-    grid = np.arange(time[0], time[-1], lane.RESAMPLE)
-    return {"time": grid, **{name: CubicSpline(time, values)(grid) for name, values in raw.items() if name != "time"}}
+    """The run's waveforms on the lane's grid, through the same spline on the transient's points."""
+    return lane.resampled(folder / "burst.txt", PROBES)
 
 
 def burst_words(table, vdd, begin, end):

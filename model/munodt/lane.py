@@ -140,19 +140,24 @@ def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True):
 
 
 def read_lane(folder):
-    """The lane's waveforms on a uniform RESAMPLE grid, through a cubic spline on the transient's own time points.
+    """The lane's waveforms on a uniform RESAMPLE grid (see resampled)."""
+    return resampled(Path(folder) / "lane.txt", PROBES + ["ivdd"])
+
+
+def resampled(path, columns):
+    """A run's waveforms on a uniform RESAMPLE grid, through a cubic spline on the transient's own time points.
     Crossings and eye traces are then found on that grid, so that they do not depend on how far apart the time
     points are: a clock edge's crossing, interpolated linearly between points 3 ps apart, lands up to 0.5 ps off
     the same edge's crossing between points 2 ps apart, and through the spline within 0.1 ps."""
     from scipy.interpolate import CubicSpline
 
-    raw = spice.read_table(Path(folder) / "lane.txt", PROBES + ["ivdd"])
+    raw = spice.read_table(path, columns)
     time = raw["time"]
     if time.size < 4 or not np.all(np.diff(time) > 0):
-        raise BenchError(f"{folder}/lane.txt: the time points do not rise strictly")
+        raise BenchError(f"{path}: the time points do not rise strictly")
     for name, values in raw.items():
         if not np.all(np.isfinite(values)):
-            raise BenchError(f"{folder}/lane.txt: {name} holds a value that is not finite")
+            raise BenchError(f"{path}: {name} holds a value that is not finite")
     grid = np.arange(time[0], time[-1], RESAMPLE)
     table = {"time": grid}
     table.update({name: CubicSpline(time, values)(grid) for name, values in raw.items() if name != "time"})
