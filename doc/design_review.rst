@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan. A
-second reading of the plan later added three cases (S1 to S3), and a review of the first transistor lane added V1
-to V9. Each finding below names the test or run that would show it again. Status says where that test stands
+second reading of the plan later added three cases (S1 to S3), a review of the first transistor lane added V1
+to V9, and a review of the specification as built, with the plan beyond it, added B1 to B6 and W1 to W5 (the ones
+that the receive path's changes answer are below; W1, W2, W4, W5 and B2, B5 belong to the write path, the byte and
+later margin work). Each finding below names the test or run that would show it again. Status says where that test stands
 today.
 
 .. list-table::
@@ -57,7 +59,7 @@ today.
      - medium
      - Each bench computes only what it uses, circuit faults aim at short benches
      - ``.ci/run`` prints each stage's time
-     - in place; the transistor lane alone takes about 15 minutes a corner, so the later benches need their own budget
+     - in place: ``.ci/run`` prints each stage's wall and CPU time and the totals; 1597 s and 124.0 CPU-minutes on 8 cores in the clean-clone run of ``b4380e1`` (design review B4)
    * - R8
      - A code load or an undriven DQS pair glitches the arrays and the strobe, and slips the dividers and FIFO
      - high
@@ -116,8 +118,8 @@ today.
      - The lane cost about 13 CPU-minutes a corner (2.5 CPU-s a simulated bit), so with ``lane_wire2x`` and 40 mismatch seeds at five corners CI would pass 30 minutes
      - medium
      - Halve the lane's work with the same answers
-     - ``make lane-cost``: both settings side by side at tt and ff_cold, the ratio of their CPU times (at most 0.5), clock and data crossings within 0.5 ps, every bit decision the same, eye width within 1 % and height within 3 %
-     - not met: 0.903 at tt (784.6 against 869.0 CPU-s) and 1.024 at ff_cold, with every decision the same, crossings within 0.18 ps, width within 0.1 % and height within 0.9 %; three attempts in the failure notes, open as ``lane_cost``
+     - ``make lane-cost``: the lane of ``50e190d`` from its own tree and the present lane side by side at tt and ff_cold, the ratio of their CPU times (at most 0.5), clock and data crossings within 0.5 ps, every bit decision the same, eye width within 1 % and height within 3 %
+     - at the limit: with the stepping settings alone 0.903 at tt and 1.024 at ff_cold (three attempts in the failure notes); with the 220-device demux, the replica and comparator out of the lane and a shorter aperture search, the last run gave 0.491 at tt (313.7 against 638.7 CPU-s) and 0.502 at ff_cold, and eight runs 0.45 to 0.54 on a shared machine, with every decision the same, crossings within 0.16 ps, width within 0.02 % and height within 0.8 %; open as ``lane_cost``. The lane's whole bench is 254 to 286 CPU-s a corner in the CI run of ``b4380e1``
    * - V6
      - The block benches built their decks as Python strings (the slicer bench held 457 lines, most of them deck text), so a designer could neither read nor run a block bench as a deck
      - medium
@@ -142,3 +144,33 @@ today.
      - The target reports unmet rows and fails only when the lane did not run to its figures
      - ``make lane`` on a fresh clone with an empty HOME: exit code and the plot's time stamp
      - on a fresh clone of ``86b7ddc`` with an empty HOME it exited 0, printed its table with every row met, and wrote ``docs/plots/eye_tt.png`` as its last step
+   * - B1
+     - The receive path assumed a free-running DQS: when the read gate drops between read bursts RX_CLK stops, the FIFO read on and failed with cause 7, and handled like a load the dividers restarted on whichever strobe edge came first, so the word boundary moved from burst to burst
+     - high
+     - Burst mode: the read gate follows read commands, the FIFO's read side stops and both pointers hold while it is low, the demux sits in a static reset and releases on its third CLK_O edge after RST falls, RST falls one clock after the gate opens (past the DQS receiver's turn-on pulse), and only the bursts' data groups enter the FIFO, tagged, so the slip that ALIGN found on the first burst holds
+     - cocotb burst cases (gaps of 3.3 to 23 clocks, slips 0 to 15, no training word after the first burst, words in flight at the closing, a short postamble); the ``demux`` bench's release count at every corner (rows ``demux_release_edges``, ``demux_errors``); the transistor run ``lane_burst`` at tt (rows ``burst_errors``, ``burst_bits``); the fault ``burst_read_runs_on``
+     - in the CI run of ``b4380e1``: the logic bench 54 cases, 0 failures; ``lane_burst`` 128 bits after the gap at the held boundary, 0 errors (and 48 of 48 in the first burst); release on the third CLK_O edge; the fault caught (15 failures). The receiver needs a 7-cycle DQS postamble, open as ``burst_postamble``
+   * - B3
+     - The slicer clocks overshoot the rails, -0.13 V and 0.79 V at tt, as the code cell's input devices couple the DQS receiver's fast edge onto its output
+     - low
+     - Bound it when the strobe path is next resized (the byte's fan-out); until then print it
+     - the lane prints ``clock_min_v`` and ``clock_max_v`` at every corner
+     - printed in the CI run of ``b4380e1``: -0.17 V to 0.85 V at worst (ff_cold); not yet bounded
+   * - B4
+     - CI took 49 to 56 minutes: two rounds of ten lane runs of 13.5 CPU-minutes, then a fault stage bound by a whole flow on the slipped constraints
+     - medium
+     - A demux of at most 250 devices (220), the replica and comparator out of the lane, a shorter aperture search, and a flow that stops at the first stage whose setup slack no later stage can recover
+     - ``.ci/run`` on a clean clone: each stage's wall and CPU time and the totals
+     - the clean-clone run of ``b4380e1``: 1597 s wall and 124.0 CPU-minutes on 8 cores (the locked configuration 1427 s: its benches 915 s, the five faults 511 s side by side, bound by the offset bench's rerun for ``cal_cmp_input_pair_tenth``); the lane 254 to 286 CPU-s a corner; the slipped flow stopped after synthesis in 26 s
+   * - B6
+     - The review table was not where the specification keeps it
+     - low
+     - The review table is ``doc/design_review.rst``, reStructuredText, with the datasheet, failure notes and plots beside it in ``doc/``
+     - the file's place, and a docutils parse of it without warnings
+     - done
+   * - W3
+     - Every return from a write to a read lost the word: the mode change drops the read gate and the dividers restart at an arbitrary phase
+     - high
+     - As B1: a return to read is a read burst after a gap
+     - as B1
+     - as B1 for the read side; the write path is not built yet

@@ -3,7 +3,7 @@
 munodt is the read-data receiver slice for one DQ pin and its forwarded DQS pair of a memory controller's DRAM
 interface, at transistor level on the ASAP7 predictive FinFET kit at 0.7 V. It receives 12 Gb/s NRZ on a
 single-ended DQ, with a 6 GHz differential DQS whose two edges clock a half-rate receiver, and delivers eight bits at
-a time on a 1.5 GHz receive clock.
+a time on a 1.5 GHz receive clock. It reads a free-running DQS or read bursts with DQS parked between them.
 
 ```
  DQ pad ---+-- odt_array (u=4) to VDD
@@ -23,7 +23,7 @@ delay line, so the strobe delay stays put over corners.
 
 Figures come from the schematic netlists with 0.15 fF of wire load on every net, simulated in ngspice, or from the
 model where a row says so. Every figure below is from one run: `.ci/run` (`make test`) on a clean clone of commit
-`cecc499` with an empty HOME, on 8 cores (3151 s). The held codes are the ones that the logic held in Icarus on
+`b4380e1` with an empty HOME, on 8 cores (1597 s, 124.0 CPU-minutes). The held codes are the ones that the logic held in Icarus on
 each corner's transistor replica sweep, with the calibration comparator's offset and noise from its own block. The
 datasheet has the pins, the operating conditions, the energy by block, the offset
 distribution, the wire-load report and the design note on what changed from 1992. What is not met or not built yet
@@ -32,11 +32,13 @@ is in `signoff/pending`.
 | Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | PRBS7 bits compared, errors | schematic | at least 254, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 |
-| Eye height at the slicer input (mV) | schematic | at least 60 at ss | 109.3 | 130.3 | 124.0 | 176.6 | 152.4 |
-| Eye height over the same bits and instants (mV) | model | | 108.0 | 128.7 | 121.6 | 181.6 | 150.8 |
-| Model against transistors, eye height (%) | model against schematic | at most 20 | 1.1 | 1.2 | 1.9 | 2.8 | 1.1 |
-| Kickback dip at the sampling instant (mV) | schematic | | 25.2 | 21.4 | 19.2 | 24.8 | 28.7 |
+| Eye height at the slicer input (mV) | schematic | at least 60 at ss | 109.2 | 130.2 | 124.0 | 178.0 | 152.4 |
+| Eye height over the same bits and instants (mV) | model | | 108.0 | 128.7 | 121.6 | 181.6 | 150.7 |
+| Model against transistors, eye height (%) | model against schematic | at most 20 | 1.1 | 1.2 | 1.9 | 2.0 | 1.1 |
+| Kickback dip at the sampling instant (mV) | schematic | | 25.2 | 21.2 | 19.2 | 25.2 | 28.8 |
 | Eye width at the slicer input (UI) | schematic | at least 0.40 at ss | 0.901 | 0.820 | 0.829 | 0.925 | 0.897 |
+| D[7:0] setup and hold at the rising RX_CLK (ps) | schematic | | 321, 262 | 318, 265 | 317, 265 | 324, 259 | 323, 259 |
+| Slicer clocks, lowest and highest (V) | schematic | | -0.13, 0.79 | -0.10, 0.73 | -0.08, 0.72 | -0.17, 0.85 | -0.14, 0.83 |
 | Sampling point from the eye centre (ps) | schematic | at most 8 (stretch 4) | 0.9 | 6.1 | 5.4 | 5.1 | 4.2 |
 | Same, signed (+: the eye centre after the sampling instant) | schematic | | +0.9 | -6.1 | -5.4 | +5.1 | +4.2 |
 | Pad to slicer clock, strobe path (ps) | schematic | | 22.8 | 29.3 | 30.9 | 18.2 | 21.1 |
@@ -53,7 +55,8 @@ is in `signoff/pending`.
 | Calibration comparator noise (mV rms) | schematic (.noise) | | 0.33 | 0.31 | 0.42 | 0.30 | 0.41 |
 | CTLE and slicer offset, abs(mean) + 3 sigma (mV) | schematic, 40 seeds | at most 20 | 14.9 | 13.9 | 14.5 | 15.8 | 13.7 |
 | Calibration comparator offset, abs(mean) + 3 sigma (mV) | schematic, 40 seeds | at most 8 | 3.79 | 3.95 | 4.44 | 4.07 | 4.13 |
-| Energy (pJ/bit) | schematic | at most 1.2 at tt | 0.808 | 0.713 | 0.717 | 0.928 | 0.943 |
+| Energy (pJ/bit) | schematic | at most 1.2 at tt | 0.801 | 0.707 | 0.710 | 0.919 | 0.933 |
+| Lane's CPU time, whole bench (s) | | | 268 | 254 | 260 | 286 | 276 |
 
 The horizontal opening is an estimate: it assumes 1 ps rms of random jitter on data and on strobe, Gaussian, and the
 CTLE's output noise from `.noise` in the table, over the bit-by-bit eye of the compared bits; it does not include
@@ -62,10 +65,26 @@ mV and more). Since the strobe was resized (design review V4) the slicers sample
 their own kickback dips the eye most: hence 109 mV at tt against 126 mV before. The long run makes 10^6 decisions on those bits with seeded jitter and noise. A short
 transistor run proves no low error rate: the lane's 264 bits show only that the eye is open.
 
+The lane simulates the read path alone (`rx_path`: terminations, CTLE, slicers, strobe path and demux, 497 BSIM-CMG
+devices), since the replica and the calibration comparator are off after hold; its held code still comes from the
+logic on the corner's replica sweep. The demux is 220 devices where it was 644, which brought the lane's whole bench
+to 4.2 to 4.8 CPU-minutes a corner against the plan's 8 (last row). The word's setup and hold at RX_CLK are smaller
+than with the former demux (379 and 285 ps at tt) and well inside the logic's 250 and 100 ps. The slicer clocks
+overshoot the rails by up to 0.17 V at ff_cold (design review B3): the code cell's input devices couple the DQS
+receiver's fast edge onto its output.
+
 The channel is the bench's own 50 ohm stripline ladder: 9.01 dB of insertion loss at 6 GHz, and its transient pulse
 agrees with the inverse FFT of its S21 within 0.29 % of the peak (`channel` bench).
 
-The logic's bench (`logic`) ran 36 cocotb cases with no failure, and the reset test found no unknown output bit.
+The logic's bench (`logic`) ran 54 cocotb cases with no failure, and the reset test found no unknown output bit.
+
+A read burst on transistors (`lane_burst` bench, at tt): DQS parked, the gate opened, a first burst of 48 bits, a
+gap of 2 ns with DQS parked and the gate low, then a second burst whose 128 bits were taken at the word boundary
+that the first burst gave (the word that the second RX_CLK edge after RST's fall registers, bit offset 0), with no
+realignment: 0 errors in 48 and 0 in
+128. The eye over the second burst's bits at the slicers is 110.0 mV by 0.911 UI, D[7:0] and RX_CLK stay within
+0.01 mV of 0 V through the gap, and the run took 219 CPU-s. The bench's DRAM timing is the one that the logic's
+burst window needs (see Read bursts below).
 
 ![Eye at the slicer input, tt](doc/plots/eye_tt.png)
 
@@ -80,7 +99,7 @@ Beyond the five locked corners, every block's shortest bench (odt, slicer, strob
 crossings that the specification's ranges allow, with `signoff sim signoff/munodt-crossed.toml BENCH --corner NAME`.
 The cases that carry a row are kept in `signoff/munodt-crossed.toml`, which CI runs whole. ODT, held code, linearity
 and duty error below, and the aperture at ff_cold_slow_rc, are from the CI run above; the other figures are from
-those `signoff sim` runs.
+those `signoff sim` runs, the demux's from runs of the present 220-device demux.
 
 | Figure | ss_cold_fast_rc | ss_hot_fast_rc | ff_hot_low_vdd | ff_cold_slow_rc | ff_hot_slow_rc |
 |---|---|---|---|---|---|
@@ -181,7 +200,7 @@ gate closes, one or more with the gate low, one after it opens), so read command
 apart and DQS rests for three clocks plus its margins either side, 3.31 clocks at the least in the bench.
 
 The `logic` bench's burst cases (RTL in Icarus, the DRAM, the DQS receiver and the demux as a behavioural model;
-figures from a run of `signoff sim signoff/munodt.toml logic` at the commit that added them, not yet from a CI run)
+figures from the `logic` bench in the CI run above, which passed all 54 cases)
 drive 40-word bursts, the first with the training word and the rest with PRBS7 running on across them. The model's
 slicer clocks follow DQS (CLK_E on the rising edges of DQS_T, CLK_O on the falling ones), CLK_O makes the turn-on
 pulse 100 ps after each opening of the gate, and the demux counts CLK_O edges from the fall of `rx_rst` as above;
@@ -199,8 +218,8 @@ that the window needs unless a case names more:
 | `test_burst_postamble_too_short`, 1 or 4 cycles short | 3 cycles, 0 | 0 | | | FAIL, cause 7 |
 | `test_bursts_stop`, none, no training word, none after it | | | | | FAIL, cause 3, 4, 5 |
 
-On a copy of the logic that dropped `rx_rst` together with the gate (not a kept fault), the same run failed 16 of
-the 54 cases: the model counted the turn-on pulse, every slip came out 2 higher (8 read 10; 15 became 17 and ended
+On a copy of the logic that dropped `rx_rst` together with the gate (not a kept fault), a `signoff sim` run of the
+`logic` bench failed 16 of the 54 cases: the model counted the turn-on pulse, every slip came out 2 higher (8 read 10; 15 became 17 and ended
 in bit errors), a postamble one cycle short then passed, and the gate checks saw `rx_rst` low as the gate opened.
 
 **Recalibration.** After hold the replica is off, and the termination drifts with temperature: the held code at
@@ -224,12 +243,11 @@ slow library, then placement, clock trees, repair, routing and the final timing 
 1.5 GHz, the FIFO's Gray pointer and words held to one receive-clock period across the two clocks). It prints the
 worst setup and hold slack over both corners, read from the flow's report of each corner's worst paths, and the
 detailed router's last count of violations; a missing report or a line it can't read fails it. In the CI run above
-(the `flow` bench): setup slack 195.4 ps (slow corner), hold slack 10.4 ps (fast corner), 0 route violations, on a
-block 36.6 um square. With burst mode added (the read window and the receive side's group counters), a run of
-`signoff sim signoff/munodt.toml flow` outside CI gave 108.2 ps of setup slack (slow corner), 9.3 ps of hold slack
-(fast corner) and 0 route violations, on a block 39.9 um square; the worst setup path is now on the receive side at
-1.5 GHz, and the plot below is from the earlier run. The flow's own `make lvs` fails as installed, so the layout is
-not compared with the netlist.
+(the `flow` bench): setup slack 102.9 ps (slow corner), hold slack 8.3 ps (fast corner), 0 route violations, on a
+block 39.9 um square, 567 um^2 of cells at 44 % with 621 registers. The worst setup path is on the receive side at
+1.5 GHz since burst mode added the read window and the receive side's group counters (195.4 ps before them, on a
+block 36.6 um square). The flow's own `make lvs` fails as installed, so the layout is not compared with the
+netlist.
 
 The flow runs a stage at a time and stops at the first stage whose setup slack nothing after it can recover. After
 synthesis (the flow's timing report of the mapped netlist), floorplan, placement, clock tree and global route,
@@ -240,10 +258,10 @@ plus shortest setup over the kit's flip-flops (-1.1 ps slow, -11.4 ps fast: the 
 clock edges) can't be met; before the clock tree the window is the period less uncertainty. Such a stage ends the
 run with `setup_slack_stage` naming it and its worst setup slack as `setup_slack_ps`, and the script exits 0, so
 the row fails on its figure (the hold and route rows get none); a report it can't read still fails the script.
-With the periods in ns (the planted slip) the flow stopped after synthesis at -2711.3 ps, in 29 s and 30
-CPU-seconds (`signoff sim` of the flow bench on two threads). The same kind of run on the product passed every
-stage (its tightest bound 294 ps, after synthesis and floorplan) and routed to the end with the figures above, in
-702 s and 19.5 CPU-minutes. `NUM_CORES` sets the flow's threads; without it, as in CI, it takes one a core.
+With the periods in ns (the planted slip) the flow stopped after synthesis at -3405.1 ps, a run of 26 s in the
+fault stage of the CI run above (before burst mode, -2711.3 ps in 29 s and 30 CPU-seconds on two threads). In the
+same CI run the product passed every stage (its tightest bound 292.3 ps, after synthesis and floorplan) and routed
+to the end with the figures above. `NUM_CORES` sets the flow's threads; without it, as in CI, it takes one a core.
 
 ![Routed munodt_logic, M2 to M5](doc/plots/layout.png)
 
@@ -256,11 +274,11 @@ specification's limits. Only a run whose last line is SIGNOFF PASS is signed off
 | Command | What it does |
 |---|---|
 | `make lane` | the lane on transistors at the typical corner: its figures, and the eye plot in `doc/plots/eye_tt.png` |
-| `make lane-cost` | the lane at its former and its present step settings side by side at tt and ff_cold: CPU ratio, crossings, decisions and eyes (design review V5); fails while the ratio is over 0.5 |
+| `make lane-cost` | the lane of commit `50e190d` (from its own tree, made in `build/lane_cost`) and the present lane side by side at tt and ff_cold: CPU ratio, crossings, decisions and eyes (design review V5); fails while the ratio is over 0.5 |
 | `make flow` | the logic through the kit's OpenROAD flow into `build/flow`: its slacks and route violations, and the layout plot `doc/plots/layout.png` |
-| `make test` | netlists from the schematics, the unit tests, then `signoff run` on every configuration in `signoff/` (in name order: the crossed corners, then the locked ones) |
+| `make test` | netlists from the schematics, the unit tests, then `signoff run` on every configuration in `signoff/` (in name order: the crossed corners, then the locked ones), each part with its wall and CPU time |
 
-`make test` also plants four slips in copies of the project (the sign-off's fault runs, patches in `tests/faults/`),
+`make test` also plants five slips in copies of the project (the sign-off's fault runs, patches in `tests/faults/`),
 each of which must fail a row that passes without it:
 
 | Slip | Where | Caught by |
@@ -268,11 +286,14 @@ each of which must fail a row that passes without it:
 | the CTLE's tail degeneration resistor typed 200k for 200 | circuit (schematic) | `h_open_1e12` (model bench) |
 | the calibration comparator's input pair at a tenth of its fins | circuit (schematic) | `cal_offset_3sigma` (offset bench) |
 | the settle rule forgets count 63 | logic | `logic_failures` (cocotb bench) |
+| the FIFO's read side runs on in burst mode while the read gate is low | logic | `logic_failures` (cocotb bench) |
 | the constraint file's clock periods in ns on a kit whose SDC is in ps | layout (flow) | `flow_setup_slack` |
 
 The tools are xschem, ngspice with the kit's BSIM-CMG model, Icarus Verilog, Yosys (with `read_slang`), the stock
 OpenROAD flow with its asap7 platform (`$FLOW_HOME`), KLayout (and its Python module, `$PYTHON_EXE`), Python 3
-with numpy, scipy, matplotlib, pytest and cocotb, and the sign-off command. `.ci/run` installs the Python packages into `build/venv` and calls `make test`.
+with numpy, scipy, matplotlib, pytest and cocotb, and the sign-off command. `.ci/run` installs the Python packages
+into `build/venv`, calls `make test`, and ends with a table of each stage's wall time and CPU time (its children's
+user and system time) and the totals.
 
 ## Layout of the project
 

@@ -5,7 +5,8 @@ interface, designed at transistor level on the ASAP7 predictive FinFET kit at 0.
 single-ended DQ with a 6 GHz differential DQS whose two edges clock a half-rate receiver, terminates all three pins
 with a calibrated PMOS-array termination, equalises with a CTLE, decides with two StrongARM slicers, delays the
 strobe by a code-compensated delay, demultiplexes to eight bits at 1.5 GHz, and calibrates, trains and checks
-itself with its own logic. It is a pre-layout design: every figure below is from the schematic netlists with
+itself with its own logic. It reads a free-running DQS or read bursts with DQS parked between them. It is a
+pre-layout design: every figure below is from the schematic netlists with
 estimated wire loads, or from the model, and says which.
 
 ```
@@ -32,7 +33,7 @@ estimated wire loads, or from the model, and says which.
 | R1..R6 | in | the replica's undithered count during calibration |
 | ODT_EN, REP_EN, CTLE_EN | in | enables of the pin arrays, the replica (off after hold) and the CTLE |
 | GATE | in | read gate: low rests both slicer clocks high and the DQS receiver's outputs low |
-| RST | in | holds the demux's dividers and the receive-clock logic in reset during a code load |
+| RST | in | holds the demux (its flops, latches and dividers, by a static path) and RX_CLK low; high during a code load and, in burst mode, between read bursts; the demux releases on the third CLK_O edge after it falls |
 | D0..D7, RX_CLK | out | eight bits in time order b0..b7, valid at the rising edge of RX_CLK (1.5 GHz) |
 
 ### Logic (`munodt_logic`, SystemVerilog)
@@ -47,7 +48,7 @@ estimated wire loads, or from the model, and says which.
 | read_command | in | burst mode: one `clk` pulse a read command; the read gate opens GATE DELAY clocks later |
 | word[15:0], word_valid, pattern | out | aligned 16-bit words at `clk`; the checker's pattern flag |
 | settled, left, done, fail | out | status of calibration and training |
-| reg_addr, reg_wdata, reg_we, reg_rdata | in / out | 16-bit register port (the register map is in the README) |
+| reg_addr[4:0], reg_wdata, reg_we, reg_rdata | in / out | 16-bit register port (the register map is in the README) |
 
 ## Operating conditions
 
@@ -64,8 +65,8 @@ estimated wire loads, or from the model, and says which.
 
 ## Results
 
-Every figure in this section is from one run: `.ci/run` (`make test`) on a clean clone of commit `cecc499` with an
-empty HOME, on 8 cores (3151 s), unless a line names another run. "Schematic" means the xschem netlists with
+Every figure in this section is from one run: `.ci/run` (`make test`) on a clean clone of commit `b4380e1` with an
+empty HOME, on 8 cores (1597 s, 124.0 CPU-minutes), unless a line names another run. "Schematic" means the xschem netlists with
 0.15 fF of wire load on every net, simulated in ngspice with the kit's BSIM-CMG models; "model" means the Python
 model whose parameters come from block simulations at the same corner. The held codes are the ones that the logic
 (RTL in Icarus) held on each corner's transistor replica sweep, with the calibration comparator's offset and noise
@@ -74,11 +75,13 @@ from its own block simulation.
 | Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | PRBS7 bits compared, errors | schematic | at least 254, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 |
-| Eye height at the slicer input (mV) | schematic | at least 60 at ss | 109.3 | 130.3 | 124.0 | 176.6 | 152.4 |
-| Eye height over the same bits and instants (mV) | model | | 108.0 | 128.7 | 121.6 | 181.6 | 150.8 |
-| Model against transistors, eye height (%) | model against schematic | at most 20 | 1.1 | 1.2 | 1.9 | 2.8 | 1.1 |
-| Kickback dip at the sampling instant (mV) | schematic | | 25.2 | 21.4 | 19.2 | 24.8 | 28.7 |
+| Eye height at the slicer input (mV) | schematic | at least 60 at ss | 109.2 | 130.2 | 124.0 | 178.0 | 152.4 |
+| Eye height over the same bits and instants (mV) | model | | 108.0 | 128.7 | 121.6 | 181.6 | 150.7 |
+| Model against transistors, eye height (%) | model against schematic | at most 20 | 1.1 | 1.2 | 1.9 | 2.0 | 1.1 |
+| Kickback dip at the sampling instant (mV) | schematic | | 25.2 | 21.2 | 19.2 | 25.2 | 28.8 |
 | Eye width at the slicer input (UI) | schematic | at least 0.40 at ss | 0.901 | 0.820 | 0.829 | 0.925 | 0.897 |
+| D[7:0] setup and hold at the rising RX_CLK (ps) | schematic | | 321, 262 | 318, 265 | 317, 265 | 324, 259 | 323, 259 |
+| Slicer clocks, lowest and highest (V) | schematic | | -0.13, 0.79 | -0.10, 0.73 | -0.08, 0.72 | -0.17, 0.85 | -0.14, 0.83 |
 | Sampling point from the eye centre (ps) | schematic | at most 8 (stretch 4) | 0.9 | 6.1 | 5.4 | 5.1 | 4.2 |
 | Same, signed (+: the eye centre after the sampling instant) | schematic | | +0.9 | -6.1 | -5.4 | +5.1 | +4.2 |
 | Pad to slicer clock, strobe path (ps) | schematic | | 22.8 | 29.3 | 30.9 | 18.2 | 21.1 |
@@ -95,7 +98,8 @@ from its own block simulation.
 | Calibration comparator noise (mV rms) | schematic (.noise) | | 0.33 | 0.31 | 0.42 | 0.30 | 0.41 |
 | CTLE and slicer offset, abs(mean) + 3 sigma (mV) | schematic, 40 seeds | at most 20 | 14.9 | 13.9 | 14.5 | 15.8 | 13.7 |
 | Calibration comparator offset, abs(mean) + 3 sigma (mV) | schematic, 40 seeds | at most 8 | 3.79 | 3.95 | 4.44 | 4.07 | 4.13 |
-| Energy (pJ/bit) | schematic | at most 1.2 at tt | 0.808 | 0.713 | 0.717 | 0.928 | 0.943 |
+| Energy (pJ/bit) | schematic | at most 1.2 at tt | 0.801 | 0.707 | 0.710 | 0.919 | 0.933 |
+| Lane's CPU time, whole bench (s) | | | 268 | 254 | 260 | 286 | 276 |
 
 The lane's 264 bits on transistors show only that the eye is open at each corner; a short run proves no low error
 rate. The horizontal opening at 1e-12 is a model estimate: 1 ps rms of random jitter on data and on strobe, Gaussian,
@@ -119,14 +123,14 @@ figures of the `lane` bench). The blocks' sum lies within 1.2 % of the supply's 
 | CTLE | 0.054 | 0.64 |
 | Strobe path (DQS receiver and code cells) | 0.067 | 0.81 |
 | Slicers (both) | 0.009 | 0.11 |
-| Demux | 0.011 | 0.13 |
-| Replica and calibration comparator (off after hold) | 0.00003 | 0.0004 |
-| Sum of the blocks | 0.818 | 9.82 |
-| The supply's own current | 0.808 | 9.70 |
+| Demux | 0.002 | 0.02 |
+| Sum of the blocks | 0.809 | 9.71 |
+| The supply's own current | 0.801 | 9.61 |
 
 The terminations take most of the energy: each pin array is a 50 ohm pull-up to VDD that the 40 ohm driver pulls
 down for every low bit, and one of the DQS pair is always low. The replica and the calibration comparator are off
-after hold.
+after hold and are left out of the lane (their leakage was 0.00003 pJ/bit). The demux, 0.011 pJ/bit with its former
+644 devices, is 0.002 pJ/bit with 220.
 
 ### Offset
 
@@ -209,7 +213,9 @@ after them, 2.5 strobe periods.
 The `demux` bench runs PRBS7 through it with the slicers' output stages and the word logic's loads, after holding
 RST high with the clocks running four periods and then resting low for 2 ns, releasing RST while they rest, and
 starting them again. Figures from `signoff sim` runs of the `demux` bench on commit `4026948` (schematic), the
-locked corners with `signoff/munodt.toml` and the crossed ones with `signoff/munodt-crossed.toml`:
+locked corners with `signoff/munodt.toml` and the crossed ones with `signoff/munodt-crossed.toml`; the CI run that
+the results above name gave the same figures at the locked corners (bench CPU aside), where the rows
+`demux_release_edges` and `demux_errors` hold the release count and the bits:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -256,41 +262,43 @@ needs each burst to come as follows, and the `lane_burst` bench's DRAM and logic
 | Phase | DQS | DQ | GATE, RST |
 |---|---|---|---|
 | Gate opens | parked | high | GATE rises, RST high |
-| Receiver turn-on | parked, at least 1.33 ns in the bench | high | RST falls one logic clock after GATE |
+| Receiver turn-on | parked, one logic clock (1.333 ns) | high | RST falls one logic clock after GATE |
 | Preamble | 3 cycles toggling, from 2 UI after RST falls | high | |
 | Data | toggling, edge-aligned | PRBS7, continued from the burst before | |
-| Postamble | 3 cycles toggling | high | |
-| End | parked | high | RST rises, then GATE falls, 100 ps apart |
+| Postamble | 7 cycles toggling | high | |
+| End | parked | high | RST rises, and GATE falls one logic clock later |
 
 The preamble is three cycles because the demux releases on the third CLK_O rising edge after RST falls, so the
-first data bit is b0 of the word that the second RX_CLK edge registers. The postamble is three cycles because the
-word holding the last data bit (its b7, on a CLK_O edge) is registered by RX_CLK after two more CLK_O edges and a
-CLK_E edge (2.5 cycles, 448 ps at tt), and the sixth edge parks DQS_T low. RST must fall after the gate has opened
-and the DQS receiver has turned on: while its bias comes up from rest, CLK_O drops for 65 ps and rises again 99 ps
-after the gate's 50 % (tt), an edge that the demux would count. RST rises before the gate falls, so that the CLK_E
-edge that the closing gate makes finds the demux in reset.
+first data bit is b0 of the word that the second RX_CLK edge registers. RST must fall after the gate has opened and
+the DQS receiver has turned on: while its bias comes up from rest, CLK_O drops for 65 ps and rises again 99 ps after
+the gate's 50 % (tt), an edge that the demux would count. The postamble is seven cycles because the logic's burst
+window takes one 8-bit group past the data (with BURST's FIRST one group before the data, so that any slip fits),
+and the demux registers a group 2.5 cycles after the CLK_O edge of its last bit (448 ps at tt): 6.5 cycles toggle,
+and the seventh parks DQS_T low. A DRAM gives a postamble of 0.5 to 1.5 cycles, so this receiver needs a DRAM or a
+controller setting that keeps DQS toggling longer; it is an open item. RST rises before the gate falls, so that
+the CLK_E edge that the closing gate makes finds the demux in reset.
 
 The bench runs two bursts through channel, pads and the whole read path on transistors, 2 ns apart with the gate
 low: 48 data bits to find the word boundary, then 128 compared at that same boundary with no search. Figures from
-`signoff sim signoff/munodt.toml lane_burst --corner tt` on commit `c8b3ec7` (run `burst_3`, schematic):
+the `lane_burst` bench in the CI run that the results above name (schematic, tt):
 
 | Figure | tt |
 |---|---|
 | Second burst: bits compared at the held boundary, errors | 128, 0 |
 | First burst: bits, errors | 48, 0 |
-| Word boundary: first data group (RX_CLK edges after RST falls), bit offset in D[7:0] | 2, 0 |
-| Eye height, width at the slicer input over the second burst's data (mV, UI) | 109.8, 0.901 |
+| Word boundary: first data word (RX_CLK edges after RST falls), bit offset in D[7:0] | 2, 0 |
+| Eye height, width at the slicer input over the second burst's data (mV, UI) | 110.0, 0.911 |
 | Gate's 50 % to CLK_E falling on a parked DQS (ps) | 34.6 |
-| DQS edges until the slicer clocks keep within 1 ps, first and second burst | 13, 27 |
-| Largest clock error at a data bit, first and second burst (ps) | 2.3, 3.5 |
+| DQS edges until the slicer clocks keep within 1 ps, first and second burst | 13, 35 |
+| Largest clock error at a data bit, first and second burst (ps) | 2.4, 3.4 |
 | D and RX_CLK between the bursts (mV) | 0.01 |
-| Bench CPU (s) | 221 |
+| Bench CPU (s) | 219 |
 
 The clocks settle slower here than when the gate opens on a running DQS (3 edges in the strobe bench): after the
-park, the first preamble edges come 21 ps early on CLK_E and 12 ps late on CLK_O, and converge alternately. The
-first data bits are sampled up to 3.5 ps off, within an eye as wide as the lane's (109.3 mV, 0.901 UI in the
-`lane` run of the same commit). An earlier run of the same circuit (`burst_2`) gave the same figures in 262
-CPU-s. The bench ran at tt only.
+park, the first preamble edges come about 21 ps early on CLK_E and 12 ps late on CLK_O, and converge alternately.
+The first data bits are sampled up to 3.4 ps off, within an eye as wide as the lane's (109.2 mV, 0.901 UI in the
+`lane` run at tt). The bench runs at tt only: a second lane-class run at every corner has no room in CI, and the
+demux's rows (`demux_release_edges`, `demux_errors`) hold its release count at every corner.
 
 ### Logic through the flow
 
@@ -306,13 +314,16 @@ flow's parasitics from its extraction rules):
 
 | Figure | slow | fast | Limit |
 |---|---|---|---|
-| Setup slack (ps) | 195.4 | 227.2 | at least 0, worst of both |
-| Hold slack (ps) | 27.3 | 10.4 | at least 0, worst of both |
+| Setup slack (ps) | 102.9 | 178.1 | at least 0, worst of both |
+| Hold slack (ps) | 24.0 | 8.3 | at least 0, worst of both |
 | Detailed-route violations | 0 | | 0 |
 
-The block is 36.6 um square, 468 um^2 of cells at 44 % utilisation: 492 registers, 1,921 gates, 434 inverters and
-161 repair buffers, with a clock tree of 44 buffers and 21 inverters. The flow takes about 10 minutes on 8 cores, 5
-of them in the detailed router (23 CPU-minutes). The flow's own `make lvs` fails as installed, so the layout is not
+The block is 39.9 um square, 567 um^2 of cells at 44 % utilisation: 621 registers, 2,252 gates, 539 inverters and
+202 repair buffers, with a clock tree of 54 buffers and 23 inverters. The worst setup path is on the receive side at
+1.5 GHz, where burst mode added the group counters; before burst mode the setup slack was 195.4 ps on a block 36.6
+um square. The flow took 8.6 minutes in that CI run, 4.7 of them in the detailed router (26
+CPU-minutes there). A flow whose setup slack no later stage can recover stops at that stage (README, Through the
+flow): the planted slip of clock periods in ns stopped after synthesis in 26 s. The flow's own `make lvs` fails as installed, so the layout is not
 compared with the netlist here. The PRBS checker first missed the slow corner by 330 ps; its error count now runs
 two clocks behind its comparison (failure notes, Logic through the flow).
 
@@ -368,7 +379,11 @@ delay (V4). The figure: in the `strobe` bench the code cell's delay stays within
 
 What is not met or not built stands in `signoff/pending`, which CI prints, each with its reason. At this datasheet's
 run:
-- the lane's CPU time is not halved (design review V5): `make lane-cost` measured 0.903 at tt and 1.024 at ff_cold against 0.5, with the same answers, and CI takes 3151 s on 8 cores against the 25 minutes aimed at: the locked configuration's benches 1732 s (two rounds of the ten lane runs, with the flow beside them), the four planted slips 1216 s (the flow's, a whole flow on the slipped constraints, takes 1153 s of it);
+- the lane's CPU ratio against the lane of `50e190d` (design review V5) is 0.491 at tt and 0.502 at ff_cold in the
+  last `make lane-cost` run, 0.45 to 0.54 over eight runs on a shared machine, against 0.5; the lane's whole bench
+  is 254 to 286 CPU-s a corner in CI, inside the plan's 8 CPU-minutes;
+- the receiver needs a 7-cycle DQS postamble after a read burst, where a DRAM gives 0.5 to 1.5 cycles;
 - the DQS receiver's share of the strobe delay is 12.3 ps at tt against the plan's 10 ps, the cost of the keepers
   that hold the crossed-corner duty row;
-- the sampling offset's 4 ps stretch row is met only at tt (it gates nothing).
+- the sampling offset's 4 ps stretch row is met only at tt (it gates nothing);
+- the write path (driver pull-down, its calibration, the 100 ohm setting and the write lane) is not built yet.

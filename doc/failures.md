@@ -457,15 +457,23 @@ lets a run's values follow the deck's defaults; ngspice looks for a relative `.i
 first, so a run's top file must not be named like a deck that another deck includes (the runner refuses it); and a
 misspelt `.param` is taken without a word, so the runner refuses a parameter that the deck does not define.
 
-## CI time (not met)
+## CI time
 
-**CI takes over twice the 25 minutes aimed at.** The clean-clone runs of cecc499 and 998b17f took 3151 s and 3347 s
-on 8 cores. Their locked configuration's benches need about 11,700 CPU-seconds: ten lane runs (lane and
-lane_wire2x at five corners) of about 800 each, the flow's 1,680, the offset and model benches about 150 each at
-five corners, and the rest. Even packed perfectly on 8 cores that is some 1,460 s before the crossed corners and
-the faults, and ten 800 s runs on 8 cores take two rounds, 1,732 to 1,959 s as run. The faults run side by side and
-are bound by the layout fault's whole flow (1,119 to 1,216 s). Attempts: the lane at half its cost (three, under
-Lane cost: none halved it); the flow's floorplan spread and packed (Logic through the flow: the router was no
-faster); the flow on a thread a core beside the lane's second round, which kept the flow out of the stage's time
-(1,732 s with it against 1,774 s without it in the run of 9e4df78). What is left is the lane's CPU time, so the
-item waits on lane_cost.
+**CI took over twice the 25 minutes aimed at.** The clean-clone runs of cecc499 and 998b17f took 3151 s and 3347 s
+on 8 cores, some 280 CPU-minutes: ten lane runs (lane and lane_wire2x at five corners) of about 800 CPU-s each,
+the flow's 28 CPU-minutes, the layout fault's whole flow on slipped constraints (1,119 to 1,216 s, 50 CPU-minutes),
+the offset and model benches and their faults, and the rest. Ten 800 s runs on 8 cores take two rounds, 1,732 to
+1,959 s as run, and the fault stage waited on the slipped flow. Attempts before: the lane at half its cost by its
+stepping (three, under Lane cost: none halved it); the flow's floorplan spread and packed (Logic through the flow:
+the router was no faster); the flow on a thread a core beside the lane's second round (1,732 s with it against
+1,774 s without it in the run of 9e4df78).
+
+Fix: the cost is BSIM-CMG devices times time points, so the demux went from 644 devices to 220, the replica and the
+comparator (off after hold) left the lane's deck, and the aperture search runs 10 shorter decks in place of 20;
+the lane's whole bench is 254 to 286 CPU-s a corner and `lane_wire2x` 226 to 267 in the clean-clone run of
+b4380e1. The flow stops at the first stage whose setup slack no later stage can recover, so the layout fault's run
+ends after synthesis in 26 s. That run took 1597 s on 8 cores and 124.0 CPU-minutes in all (`.ci/run`'s stage
+table): the crossed configuration 109 s, the locked one 1427 s (its benches 915 s, ending with the flow's 8.6
+minutes, which started after the first lanes had ended; the five faults 511 s side by side, bound by the offset bench's rerun at five corners
+for `cal_cmp_input_pair_tenth`, 508 s), the Python environment, netlists and unit tests 61 s. The same run on 2
+cores would take about 62 minutes of CPU-bound work, inside CI's 120.
