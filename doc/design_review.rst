@@ -119,7 +119,7 @@ today.
      - medium
      - Halve the lane's work with the same answers
      - ``make lane-cost``: the lane of ``50e190d`` from its own tree and the present lane side by side at tt and ff_cold, the ratio of their CPU times (at most 0.5), clock and data crossings within 0.5 ps, every bit decision the same, eye width within 1 % and height within 3 %
-     - at the limit: with the stepping settings alone 0.903 at tt and 1.024 at ff_cold (three attempts in the failure notes); with the 220-device demux, the replica and comparator out of the lane and a shorter aperture search, the last run gave 0.491 at tt (313.7 against 638.7 CPU-s) and 0.502 at ff_cold, and eight runs 0.45 to 0.54 on a shared machine, with every decision the same, crossings within 0.16 ps, width within 0.02 % and height within 0.8 %; open as ``lane_cost``. The lane's whole bench is 254 to 286 CPU-s a corner in the CI run of ``b4380e1``
+     - at the limit: with the stepping settings alone 0.903 at tt and 1.024 at ff_cold (three attempts in the failure notes); with the 220-device demux, the replica and comparator out of the lane and a shorter aperture search, the last run gave 0.491 at tt (313.7 against 638.7 CPU-s) and 0.502 at ff_cold, and nine runs 0.45 to 0.57 (the reference's own CPU time moved from 480 to 664 s between runs), with every decision the same, crossings within 0.16 ps, width within 0.02 % and height within 0.8 %; open as ``lane_cost``. The lane's whole bench is 254 to 286 CPU-s a corner in the CI run of ``b4380e1``
    * - V6
      - The block benches built their decks as Python strings (the slicer bench held 457 lines, most of them deck text), so a designer could neither read nor run a block bench as a deck
      - medium

@@ -379,9 +379,9 @@ delay (V4). The figure: in the `strobe` bench the code cell's delay stays within
 
 What is not met or not built stands in `signoff/pending`, which CI prints, each with its reason. At this datasheet's
 run:
-- the lane's CPU ratio against the lane of `50e190d` (design review V5) is 0.491 at tt and 0.502 at ff_cold in the
-  last `make lane-cost` run, 0.45 to 0.54 over eight runs on a shared machine, against 0.5; the lane's whole bench
-  is 254 to 286 CPU-s a corner in CI, inside the plan's 8 CPU-minutes;
+- the lane's CPU ratio against the lane of `50e190d` (design review V5) is at the limit of 0.5: 0.491 at tt and
+  0.502 at ff_cold in one `make lane-cost` run, 0.570 and 0.457 in the next (of `42addcb`), 0.45 to 0.57 over nine
+  runs; the lane's whole bench is 254 to 286 CPU-s a corner in CI, inside the plan's 8 CPU-minutes;
 - the receiver needs a 7-cycle DQS postamble after a read burst, where a DRAM gives 0.5 to 1.5 cycles;
 - the DQS receiver's share of the strobe delay is 12.3 ps at tt against the plan's 10 ps, the cost of the keepers
   that hold the crossed-corner duty row;

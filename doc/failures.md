@@ -59,7 +59,8 @@ flip-flops are two thirds of them), not a setting.
    model's block runs 20 s, the held code 8 s and Python 9 s of the reference's 620 CPU-s. Five cuts, none of
    which moves a transistor answer:
    - The replica and the calibration comparator, off after hold, left the lane's deck: the lane takes the read
-     path alone (`rx_path`, which `munodt_rx` now holds beside them), 866 devices in place of 930. The transient
+     path alone (`rx_path`, which `munodt_rx` now holds beside them), 921 devices in place of 985 (counted from
+     the netlists, leaves included; the 930 quoted before for the whole lane was a lower count). The transient
      took 483 s against 545 s (-11 %; 7 % fewer devices, the rest the machine's load). Every crossing at tt is
      the same to 0.001 ps; the energy loses their leakage (0.80835 against 0.80838 pJ/bit).
    - The aperture is bisected over a sixteenth of a UI after the CLK crossing, then the next sixteenth if the
@@ -83,11 +84,12 @@ flip-flops are two thirds of them), not a setting.
    whole sign-off command): 535.7 against 620.7 CPU-s at tt (0.863) and 503.0 against 627.3 at ff_cold (0.802),
    every bit decision the same, clocks within 0.12 ps and data within 0.01 ps, eye width the same and height
    within 0.84 % (ff_cold; identical at tt).
-5. **The lean demux (220 devices in place of 644).** With it the lane holds 442 devices. Side by side, e978705
+5. **The lean demux (220 devices in place of 644).** With it the lane holds 497 devices (counted from the netlists). Side by side, e978705
    against 50e190d: 286.7 against 560.6 CPU-s at tt (0.511) and 261.7 against 587.1 at ff_cold (0.446); with the
    shorter aperture runs and no fit check, 7b3723f: 308.9 against 661.4 at tt (0.467) and 333.9 against 663.9
    at ff_cold (0.503); the same code again, 9fc31b8: 303.3 against 632.1 (0.480) and 349.5 against 652.6
-   (0.536); and after the logic's merge, 2d058ba: 313.7 against 638.7 (0.491) and 316.3 against 629.6 (0.502).
+   (0.536); after the logic's merge, 2d058ba: 313.7 against 638.7 (0.491) and 316.3 against 629.6 (0.502); and 42addcb,
+   three lanes at once on an otherwise idle machine: 275.5 against 483.0 (0.570) and 224.0 against 490.6 (0.457).
    The slicers' decisions are the same: the new demux frames its words two bits later, so its stream is the
    reference's shifted by two bits, the same over the 262 bits that both hold; crossings within 0.002 ps at tt
    and 0.16 ps at ff_cold, eye width within 0.02 % and height within 0.8 %. At tt the transient took 255 s, the
