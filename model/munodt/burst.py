@@ -278,7 +278,8 @@ def measure():
     driven, sources = stimulus(bursts, sent, corner.vdd, corner.vddq)
     (corner.folder / "stimulus.spice").write_text(sources)
     body = [spice.include(corner.netlist), *(spice.include(ROOT / level) for level in spice.LEVELS),
-            spice.include(ROOT / "benches/channel.spice"), spice.include(ROOT / "benches/lane_burst.sp"),
+            spice.include(ROOT / "benches/channel.spice"), spice.include(ROOT / "benches/lane_bench.spice"),
+             spice.include(ROOT / "benches/lane_burst.sp"),
             spice.include(corner.folder / "stimulus.spice"), model.code_parameters(code),
             f".param wl_lane={lane.WIRE:.4g} wl_path_lane={lane.WIRE:.4g}",
             ".save " + " ".join(f"v({probe})" for probe in PROBES),

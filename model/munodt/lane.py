@@ -105,7 +105,8 @@ def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True):
     body = [spice.include(ROOT / "benches" / "standins" / f"{name}.spice") for name in standins]
     levels = [level for level in spice.LEVELS if Path(level).stem not in standins]
     body += [spice.include(corner.netlist), *(spice.include(ROOT / level) for level in levels),
-             spice.include(ROOT / "benches/channel.spice"), spice.include(ROOT / "benches/lane.sp"),
+             spice.include(ROOT / "benches/channel.spice"), spice.include(ROOT / "benches/lane_bench.spice"),
+             spice.include(ROOT / "benches/lane.sp"),
              spice.include(corner.folder / "stimulus.spice"),
              model.code_parameters(code),
              f".param t_reset={RESET:.4e} wl_lane={WIRE:.4g} wl_path_lane={wl_path:.4g}",
@@ -131,7 +132,7 @@ def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True):
     if split is not None:
         figures.update(energy_by_block(corner, table, split))
     loads = "" if wl_path == WIRE else f", {wl_path * 1e15:.2f} fF on the CTLE, slicers and strobe path"
-    plot_eyes(table, sent, corner, aperture, corner.folder / "eye.png", loads, delay)
+    plot_eyes(table, sent, corner, aperture, corner.folder / "eye.png", delay, loads)
     if blocks is not None:
         begin = model.cpu_seconds()
         figures.update(model_agreement(table, sent, corner, aperture, *blocks, delay))
@@ -190,26 +191,24 @@ def sampling_instants(table, corner, aperture):
     return instants
 
 
-def slicer_eyes(table, sent, corner, aperture, time=None, difference=None, delay=None):
+def slicer_eyes(table, sent, corner, aperture, delay, time=None, difference=None):
     """Eye of each slicer over the compared bits: of the lane's slicer input, or of difference on time (the
-    model's) at the lane's own sampling instants and bits. delay: data_delay(table, sent), if known."""
+    model's) at the lane's own sampling instants and bits. delay: data_delay(table, sent)."""
     if time is None:
         time, difference = table["time"], table["xrx.outp"] - table["xrx.outn"]
-    delay = data_delay(table, sent) if delay is None else delay
     return eye.slicer_eyes(time, difference, sent, sampling_instants(table, corner, aperture), delay,
                            UNIT)
 
 
-def model_agreement(table, sent, corner, aperture, front, kickback, delay=None):
+def model_agreement(table, sent, corner, aperture, front, kickback, delay):
     """The model's eye height over the lane's own pattern, clock edges and sampling instants, against the
     transistors', and the kickback dip of both."""
     time = model.model_grid(table["time"][-1])
     clocks = {name: eye.crossings(table["time"], table[f"xrx.clk_{name}"], corner.vdd / 2) for name in ("e", "o")}
     clocks = {name: edges[edges > model.MODEL_FROM] for name, edges in clocks.items()}
     difference, _ = model.waveform(front, kickback, time, sent, clocks, aperture)
-    delay = data_delay(table, sent) if delay is None else delay
-    transistor = slicer_eyes(table, sent, corner, aperture, delay=delay)
-    modelled = slicer_eyes(table, sent, corner, aperture, time, difference, delay)
+    transistor = slicer_eyes(table, sent, corner, aperture, delay)
+    modelled = slicer_eyes(table, sent, corner, aperture, delay, time, difference)
     height = min(one.height for one in transistor.values())
     model_height = min(one.height for one in modelled.values())
     if not height > 0:
@@ -287,7 +286,7 @@ def correlation_delay(time, values, sent, first, coarse=None):
     return float(np.mean(trials[score == score.max()]))
 
 
-def pad_to_slicer_delay(table, sent, delay=None):
+def pad_to_slicer_delay(table, sent, delay):
     """Delay of the slicer input behind the DQ pad (against VREF), each timed by the agreement of its sign with the
     sent bits over the compared window. Crossing by crossing fails: at ff_cold the CTLE's peaking puts the slicer
     input's crossing 42 ps before the pad's, beyond half a UI, and a lone bit's pad pulse dips only 26 mV past VREF."""
@@ -302,12 +301,11 @@ def signed_offset(eyes):
     return max(eyes.values(), key=lambda one: abs(one.centre)).centre
 
 
-def judge(table, sent, corner, aperture, code, delay=None):
-    """The lane's figures; delay: data_delay(table, sent), if known."""
-    delay = data_delay(table, sent) if delay is None else delay
+def judge(table, sent, corner, aperture, code, delay):
+    """The lane's figures; delay: data_delay(table, sent)."""
     edges, received = received_words(table, corner.vdd)
     _, errors = prbs.align(received, prbs.prbs7(received.size + prbs.PERIOD))
-    eyes = slicer_eyes(table, sent, corner, aperture, delay=delay)
+    eyes = slicer_eyes(table, sent, corner, aperture, delay)
     clock_low, clock_high = clock_extremes(table)
     setup, hold = word_margins(table, edges, corner.vdd)
     energy = eye.energy_per_bit(table["time"], -table["ivdd"], corner.vdd, edges[0] - RX_PERIOD, edges[-1], received.size)
@@ -344,12 +342,12 @@ def energy_by_block(corner, table, blocks):
     return figures
 
 
-def plot_eyes(table, sent, corner, aperture, path, loads="", delay=None):
+def plot_eyes(table, sent, corner, aperture, path, delay, loads=""):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    eyes = slicer_eyes(table, sent, corner, aperture, delay=delay)
+    eyes = slicer_eyes(table, sent, corner, aperture, delay)
     figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.2), dpi=100, sharey=True)
     for axis, (name, one) in zip(axes, eyes.items()):
         axis.plot(one.offsets * 1e12, (one.traces * one.signs[:, None]).T * 1e3, color="tab:blue", linewidth=0.4, alpha=0.3)

@@ -90,8 +90,10 @@ class Typical:
 @pytest.mark.parametrize("scale, error", [(1.0, 0.0), (1.1, 10.0), (0.8, 20.0)])
 def test_model_agreement_compares_the_same_instants(scale, error):
     table, sent = synthetic_lane()
-    figures = lane.model_agreement(table, sent, Typical, 3e-12, ScaledFront(table, scale), zero_kickback())
-    transistor = min(one.height for one in lane.slicer_eyes(table, sent, Typical, 3e-12).values())
+    figures = lane.model_agreement(table, sent, Typical, 3e-12, ScaledFront(table, scale), zero_kickback(),
+                                   lane.data_delay(table, sent))
+    transistor = min(one.height for one in lane.slicer_eyes(table, sent, Typical, 3e-12,
+                                                            lane.data_delay(table, sent)).values())
     assert transistor == pytest.approx(0.2, rel=0.01)
     assert figures["eye_height_model_mv"] == pytest.approx(scale * transistor * 1e3, rel=0.01)
     assert figures["eye_height_model_error_pct"] == pytest.approx(error, abs=0.3)
@@ -103,7 +105,8 @@ def test_model_agreement_refuses_a_closed_transistor_eye():
     table["xrx.outp"] = table["xrx.outp"] * 0 + 0.01
     table["xrx.outn"] = table["xrx.outn"] * 0
     with pytest.raises(BenchError):
-        lane.model_agreement(table, sent, Typical, 3e-12, ScaledFront(table, 1.0), zero_kickback())
+        lane.model_agreement(table, sent, Typical, 3e-12, ScaledFront(table, 1.0), zero_kickback(),
+                             lane.data_delay(table, sent))
 
 
 # word setup and hold, clock extremes (design review B3)

@@ -94,7 +94,7 @@ def test_the_lane_keeps_its_loads(monkeypatch, tmp_path):
 
 def test_the_bench_passes_wl_path_to_the_read_path():
     text = (ROOT / "benches/lane.sp").read_text()
-    found = instances(text)
+    found = instances((ROOT / "benches/lane_bench.spice").read_text() + text)
     assert set(found) == {"Xpad_dq_tx", "Xline_dq", "Xpad_dq_rx", "Xpad_t_tx", "Xline_t", "Xpad_t_rx", "Xpad_c_tx",
                           "Xline_c", "Xpad_c_rx", "Xrx"}
     assert "rx_path wl={wl_lane} wl_path={wl_path_lane}" in text
@@ -246,7 +246,7 @@ def test_strobe_delay_pairs_each_clock_with_its_pad_crossing():
 @pytest.mark.parametrize("delay", [-42.3e-12, -4e-12, 12.6e-12])
 def test_data_delay_by_correlation_may_be_negative_and_past_half_a_ui(delay):
     table, sent = pads_table(data_delay=delay)
-    assert lane.pad_to_slicer_delay(table, sent) == pytest.approx(delay, abs=0.3e-12)
+    assert lane.pad_to_slicer_delay(table, sent, lane.data_delay(table, sent)) == pytest.approx(delay, abs=0.3e-12)
 
 
 def test_signed_offset_keeps_the_sign_of_the_larger():
