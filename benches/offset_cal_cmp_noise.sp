@@ -1,6 +1,6 @@
 * munodt offset bench, calibration comparator noise: the nominal cal_cmp at the start of its integration phase,
 * CLK high, its drains and latch nodes held at VDD through 1 H (held at DC, free at every frequency of the run),
-* IN through the replica node's 100 ohm at the flip. The noise at the drains referred to the source, and the
+* SEL low, IN through the replica node's 100 ohm at the flip, PD through 100 ohm to VSS. The noise at the drains referred to the source, and the
 * source-to-IN transfer, from 1 MHz (slower noise is a drift that a calibration of about 1 us sees as offset) to
 * the integration's noise bandwidth 1 / (2 t_int), which the bench gives.
 *
@@ -21,7 +21,8 @@ ven en 0 {vdd}                                        ; comparator enabled
 vclk clk 0 {vdd}                                      ; CLK high: the integration phase
 vin in_source 0 dc {input_level} ac 1
 rin in_source in {replica_node_ohm}
-xcmp in clk en out vdd 0 cal_cmp
+rpd pd 0 {replica_node_ohm}                           ; the pull-down node, its replica pair off
+xcmp in pd 0 clk en out vdd 0 cal_cmp                 ; SEL low: IN through its switch
 vhold hold 0 {vdd}
 lhold_drain_p xcmp.drain_p hold {hold_henry}
 lhold_drain_n xcmp.drain_n hold {hold_henry}

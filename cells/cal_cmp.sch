@@ -4,14 +4,90 @@ K {}
 V {}
 S {}
 E {}
-T {Calibration comparator: OUT high when IN (the replica node) is above the VDD/2 reference} 0 -520 0 0 0.25 0.25 {}
+T {Calibration comparator: OUT high when the selected node (SEL low: IN, the replica on RCAL; SEL high: PD, the pull-down replica node) is above the VDD/2 reference} 0 -520 0 0 0.25 0.25 {}
 T {One decision per CLK high; OUT holds while CLK is low. EN low switches the divider off.} 0 -480 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 -400 0 0 {name=p1 lab=IN}
+C {devices/ipin.sym} -300 -400 0 0 {name=p7 lab=PD}
+C {devices/ipin.sym} -300 -360 0 0 {name=p8 lab=SEL}
 C {devices/ipin.sym} -200 -360 0 0 {name=p2 lab=CLK}
 C {devices/ipin.sym} -200 -320 0 0 {name=p3 lab=EN}
 C {devices/opin.sym} -140 -280 0 0 {name=p4 lab=OUT}
 C {devices/iopin.sym} -200 -240 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -200 -200 0 0 {name=p6 lab=VSS}
+T {Input select: one input pair behind a matched pair of switches, IN or PD, and the same switch, always on, on the reference side (review R3)} 0 -1000 0 0 0.2 0.2 {}
+T {The gates draw no current, so the switches add no DC drop, and the comparator's offset is the same through either input: it cancels in the pull-down's word} 0 -970 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 0 -900 0 0 {name=Nsel_inv_p model=pmos_lvt nfin=4}
+T {4 fins: the select only moves between the two loops} 60 -910 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 -930 0 0 {name=l157 lab=VDD}
+C {devices/lab_pin.sym} -20 -900 0 0 {name=l158 lab=SEL}
+C {devices/lab_pin.sym} 20 -870 0 0 {name=l159 lab=sel_b}
+C {devices/lab_pin.sym} 20 -900 0 0 {name=l160 lab=VDD}
+C {asap7/nfet.sym} 420 -900 0 0 {name=Nsel_inv_n model=nmos_lvt nfin=2}
+T {2 fins} 480 -910 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 440 -930 0 0 {name=l161 lab=sel_b}
+C {devices/lab_pin.sym} 400 -900 0 0 {name=l162 lab=SEL}
+C {devices/lab_pin.sym} 440 -870 0 0 {name=l163 lab=VSS}
+C {devices/lab_pin.sym} 440 -900 0 0 {name=l164 lab=VSS}
+C {asap7/pfet.sym} 840 -900 0 0 {name=Nsel_buf_p model=pmos_lvt nfin=4}
+T {4 fins: as Nsel_inv_p} 900 -910 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 860 -930 0 0 {name=l165 lab=VDD}
+C {devices/lab_pin.sym} 820 -900 0 0 {name=l166 lab=sel_b}
+C {devices/lab_pin.sym} 860 -870 0 0 {name=l167 lab=sel_buf}
+C {devices/lab_pin.sym} 860 -900 0 0 {name=l168 lab=VDD}
+C {asap7/nfet.sym} 1260 -900 0 0 {name=Nsel_buf_n model=nmos_lvt nfin=2}
+T {2 fins} 1320 -910 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1280 -930 0 0 {name=l169 lab=sel_buf}
+C {devices/lab_pin.sym} 1240 -900 0 0 {name=l170 lab=sel_b}
+C {devices/lab_pin.sym} 1280 -870 0 0 {name=l171 lab=VSS}
+C {devices/lab_pin.sym} 1280 -900 0 0 {name=l172 lab=VSS}
+C {asap7/nfet.sym} 0 -800 0 0 {name=Nsw_in_n model=nmos_lvt nfin=128}
+T {128 fins, with Nsw_in_p: about 60 ohm at VDD/2 (tt), 0.16 ns with 100 ohm and 1 pF; off, 0.3 uA of leakage at ff_hot, 0.05 mV} 60 -810 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 -830 0 0 {name=l173 lab=IN}
+C {devices/lab_pin.sym} -20 -800 0 0 {name=l174 lab=sel_b}
+C {devices/lab_pin.sym} 20 -770 0 0 {name=l175 lab=sense_in}
+C {devices/lab_pin.sym} 20 -800 0 0 {name=l176 lab=VSS}
+C {asap7/pfet.sym} 420 -800 0 0 {name=Nsw_in_p model=pmos_lvt nfin=128}
+T {128 fins: the transmission gate's other half; lvt, since at VDD/2 each half sees only VDD/2 of gate drive} 480 -810 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 440 -830 0 0 {name=l177 lab=IN}
+C {devices/lab_pin.sym} 400 -800 0 0 {name=l178 lab=sel_buf}
+C {devices/lab_pin.sym} 440 -770 0 0 {name=l179 lab=sense_in}
+C {devices/lab_pin.sym} 440 -800 0 0 {name=l180 lab=VDD}
+C {asap7/nfet.sym} 840 -800 0 0 {name=Nsw_pd_n model=nmos_lvt nfin=128}
+T {128 fins: matches Nsw_in_n} 900 -810 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 860 -830 0 0 {name=l181 lab=PD}
+C {devices/lab_pin.sym} 820 -800 0 0 {name=l182 lab=sel_buf}
+C {devices/lab_pin.sym} 860 -770 0 0 {name=l183 lab=sense_in}
+C {devices/lab_pin.sym} 860 -800 0 0 {name=l184 lab=VSS}
+C {asap7/pfet.sym} 1260 -800 0 0 {name=Nsw_pd_p model=pmos_lvt nfin=128}
+T {128 fins: matches Nsw_in_p} 1320 -810 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1280 -830 0 0 {name=l185 lab=PD}
+C {devices/lab_pin.sym} 1240 -800 0 0 {name=l186 lab=sel_b}
+C {devices/lab_pin.sym} 1280 -770 0 0 {name=l187 lab=sense_in}
+C {devices/lab_pin.sym} 1280 -800 0 0 {name=l188 lab=VDD}
+C {asap7/nfet.sym} 0 -700 0 0 {name=Nsw_ref_n model=nmos_lvt nfin=128}
+T {128 fins, always on: the reference's switch, as the inputs'} 60 -710 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 -730 0 0 {name=l189 lab=ref}
+C {devices/lab_pin.sym} -20 -700 0 0 {name=l190 lab=VDD}
+C {devices/lab_pin.sym} 20 -670 0 0 {name=l191 lab=sense_ref}
+C {devices/lab_pin.sym} 20 -700 0 0 {name=l192 lab=VSS}
+C {asap7/pfet.sym} 420 -700 0 0 {name=Nsw_ref_p model=pmos_lvt nfin=128}
+T {128 fins, always on} 480 -710 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 440 -730 0 0 {name=l193 lab=ref}
+C {devices/lab_pin.sym} 400 -700 0 0 {name=l194 lab=VSS}
+C {devices/lab_pin.sym} 440 -670 0 0 {name=l195 lab=sense_ref}
+C {devices/lab_pin.sym} 440 -700 0 0 {name=l196 lab=VDD}
+C {asap7/nfet.sym} 840 -700 0 0 {name=Nsw_dummy_n model=nmos_lvt nfin=128}
+T {128 fins, always off: the reference gate carries the off switch's junctions, as sense_in does} 900 -710 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 860 -730 0 0 {name=l197 lab=ref}
+C {devices/lab_pin.sym} 820 -700 0 0 {name=l198 lab=VSS}
+C {devices/lab_pin.sym} 860 -670 0 0 {name=l199 lab=sense_ref}
+C {devices/lab_pin.sym} 860 -700 0 0 {name=l200 lab=VSS}
+C {asap7/pfet.sym} 1260 -700 0 0 {name=Nsw_dummy_p model=pmos_lvt nfin=128}
+T {128 fins, always off} 1320 -710 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1280 -730 0 0 {name=l201 lab=ref}
+C {devices/lab_pin.sym} 1240 -700 0 0 {name=l202 lab=VDD}
+C {devices/lab_pin.sym} 1280 -670 0 0 {name=l203 lab=sense_ref}
+C {devices/lab_pin.sym} 1280 -700 0 0 {name=l204 lab=VDD}
 T {Switched VDD/2 divider: 100 ohm seen from the comparator, as the replica node with RCAL} 0 -200 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 0 -100 0 0 {name=Nen_p model=pmos_lvt nfin=8}
 T {8 fins: the switch gates follow EN within 0.4 ns, and the} 60 -110 0 0 0.15 0.15 {}
@@ -60,14 +136,14 @@ C {devices/lab_pin.sym} 1040 30 0 0 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 1040 0 0 0 {name=l28 lab=VSS}
 C {devices/capa.sym} 1440 0 0 0 {name=Cdecouple_in value='1p*cap_scale' m=1}
 T {1p: the StrongARM's kickback charge lands on equal capacitors,} 1460 -10 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1440 -30 0 0 {name=l29 lab=IN}
+C {devices/lab_pin.sym} 1440 -30 0 0 {name=l29 lab=sense_in}
 C {devices/lab_pin.sym} 1440 30 0 0 {name=l30 lab=VSS}
-T {so both inputs dip alike (2.6 mV at tt) whatever the resistance behind them (RCAL with the replica: 100 ohm; the divider: 100 ohm x res_scale)} 1460 10 0 0 0.15 0.15 {}
+T {so both gates dip alike (2.6 mV at tt) whatever the resistance behind them (RCAL with the replica, or the pull-down node: 100 ohm; the divider: 100 ohm x res_scale; each behind one switch)} 1460 10 0 0 0.15 0.15 {}
 C {devices/capa.sym} 1740 0 0 0 {name=Cdecouple_ref value='1p*cap_scale' m=1}
 T {1p: matches Cdecouple_in; 0.1 ns with 100 ohm, 26 of them from a count change to the next CLK rise} 1760 -10 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1740 -30 0 0 {name=l31 lab=ref}
+C {devices/lab_pin.sym} 1740 -30 0 0 {name=l31 lab=sense_ref}
 C {devices/lab_pin.sym} 1740 30 0 0 {name=l32 lab=VSS}
-T {StrongARM: sb falls when IN > ref} 0 120 0 0 0.2 0.2 {}
+T {StrongARM: sb falls when sense_in > sense_ref} 0 120 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 0 200 0 0 {name=Ntail model=nmos_lvt nfin=16}
 T {16 fins: the drains take 15 ps to reach VDD/2 (tt); the pair's gain over that time holds the latch pairs to 0.13 and 0.08 V/V at the input} 60 190 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l33 lab=tail}
@@ -77,13 +153,13 @@ C {devices/lab_pin.sym} 20 200 0 0 {name=l36 lab=VSS}
 C {asap7/nfet.sym} 420 200 0 0 {name=Ninput_p model=nmos_lvt nfin=256}
 T {256 fins: 1.3 mV sigma for the pair (at least 128, review R3)} 480 190 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 440 170 0 0 {name=l37 lab=drain_p}
-C {devices/lab_pin.sym} 400 200 0 0 {name=l38 lab=IN}
+C {devices/lab_pin.sym} 400 200 0 0 {name=l38 lab=sense_in}
 C {devices/lab_pin.sym} 440 230 0 0 {name=l39 lab=tail}
 C {devices/lab_pin.sym} 440 200 0 0 {name=l40 lab=VSS}
 C {asap7/nfet.sym} 840 200 0 0 {name=Ninput_n model=nmos_lvt nfin=256}
 T {256 fins: matches Ninput_p} 900 190 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 860 170 0 0 {name=l41 lab=drain_n}
-C {devices/lab_pin.sym} 820 200 0 0 {name=l42 lab=ref}
+C {devices/lab_pin.sym} 820 200 0 0 {name=l42 lab=sense_ref}
 C {devices/lab_pin.sym} 860 230 0 0 {name=l43 lab=tail}
 C {devices/lab_pin.sym} 860 200 0 0 {name=l44 lab=VSS}
 C {asap7/nfet.sym} 0 500 0 0 {name=Nlatch_p model=nmos_lvt nfin=64}
@@ -258,3 +334,15 @@ C {devices/lab_pin.sym} 1400 1830 0 0 {name=l154 lab=VSS}
 C {devices/capa.sym} 1500 1800 0 0 {name=Cw16 value='wl*cap_scale' m=1}
 C {devices/lab_pin.sym} 1500 1770 0 0 {name=l155 lab=qb_up}
 C {devices/lab_pin.sym} 1500 1830 0 0 {name=l156 lab=VSS}
+C {devices/capa.sym} 1600 1800 0 0 {name=Cw17 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 1600 1770 0 0 {name=l205 lab=sel_b}
+C {devices/lab_pin.sym} 1600 1830 0 0 {name=l206 lab=VSS}
+C {devices/capa.sym} 1700 1800 0 0 {name=Cw18 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 1700 1770 0 0 {name=l207 lab=sel_buf}
+C {devices/lab_pin.sym} 1700 1830 0 0 {name=l208 lab=VSS}
+C {devices/capa.sym} 1800 1800 0 0 {name=Cw19 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 1800 1770 0 0 {name=l209 lab=sense_in}
+C {devices/lab_pin.sym} 1800 1830 0 0 {name=l210 lab=VSS}
+C {devices/capa.sym} 1900 1800 0 0 {name=Cw20 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 1900 1770 0 0 {name=l211 lab=sense_ref}
+C {devices/lab_pin.sym} 1900 1830 0 0 {name=l212 lab=VSS}

@@ -8,9 +8,11 @@ generator seeded with the seed number, device by device in netlist order, or pla
 Flip search. Every instance is one copy in a single deck, each with its own input; the input at which each
 instance's decision flips is bisected, all instances at once, one run a step (benches/offset_KIND_step.sp).
 
-cal_cmp. IN through 100 ohm (RCAL 200 ohm in parallel with the replica at balance), EN high through 1 kohm, CLK
-through its own clock driver; a decision is OUT less its complement at 200 ps. The offset is V_IN - VDD/2 at the
-flip, so the reference divider's own error is in it.
+cal_cmp. SEL low, IN through 100 ohm (RCAL 200 ohm in parallel with the replica at balance) and its switch, PD
+through 100 ohm to VSS, EN high through 1 kohm, CLK through its own clock driver; a decision is OUT less its
+complement at 200 ps. The offset is V_IN - VDD/2 at the flip, so the reference divider's and the switches' own
+errors are in it. The pull-down loop sees the same offset through PD, whose switch matches IN's, and the offset
+cancels in its word to first order.
 """
 
 import dataclasses
@@ -233,36 +235,49 @@ class Search:
         return decisions(spice.measures(output), self.corner.vdd, count, name)
 
 
-def cal_search(corner, folder, instances, name=None):
-    """cal_cmp an instance in the fixture of benches/offset_cal_cmp.sp, IN through the replica node's
-    resistance; input_k is V_IN - VDD/2. Its runs are named as the Search's (name, else cal_cmp)."""
+INPUTS = ("IN", "PD")
+
+
+def cal_search(corner, folder, instances, name=None, inputs=None):
+    """cal_cmp an instance in the fixture of benches/offset_cal_cmp.sp, the selected input through the replica
+    node's resistance, the other through the same to VSS; input_k is V_IN - VDD/2 (or V_PD - VDD/2). inputs: the
+    selected input of each instance, IN (SEL low) or PD (SEL high); IN for all if None. Its runs are named as the
+    Search's (name, else cal_cmp)."""
+    inputs = ["IN"] * len(instances) if inputs is None else list(inputs)
+    if len(inputs) != len(instances) or set(inputs) - set(INPUTS):
+        raise BenchError(f"cal_search: inputs {inputs} for {len(instances)} instances, each IN or PD")
     lines = []
-    for k, copy in enumerate(instances):
+    for k, (copy, selected) in enumerate(zip(instances, inputs)):
+        # the fixture drives its node in_k; on PD, SEL goes high and the fixture's two nodes change places
+        pins = f"in_{k} pd_{k} 0" if selected == "IN" else f"pd_{k} in_{k} vdd"
         lines += [
-            f"xfixture_{k} en_source clock_source in_{k} en_{k} clk_{k} out_{k} vdd offset_cal_cmp_fixture "
+            f"xfixture_{k} en_source clock_source in_{k} pd_{k} en_{k} clk_{k} out_{k} vdd offset_cal_cmp_fixture "
             f"input={{input_{k}}}",
-            f"xcmp_{k} in_{k} clk_{k} en_{k} out_{k} vdd 0 {copy.name}",
+            f"xcmp_{k} {pins} clk_{k} en_{k} out_{k} vdd 0 {copy.name}",
         ]
     cells = {count: "".join(copy.text for copy in instances[:count]) for count in (1, len(instances))}
     body = {count: "\n".join(lines[:2 * count]) + "\n" for count in (1, len(instances))}
     start = []
     for k in range(len(instances)):
-        start += precharged(f"xcmp_{k}", f"xcmp_{k}") + [(f"xcmp_{k}.ref", 0.5), (f"xcmp_{k}.en_b", 0), (f"xcmp_{k}.en_buf", 1), (f"xcmp_{k}.set", 0), (f"xcmp_{k}.reset", 0), (f"out_{k}", 0),
-                                            (f"xcmp_{k}.outb", 1), (f"clk_{k}", 0), (f"xfixture_{k}.xclock.mid", 1)]
+        start += precharged(f"xcmp_{k}", f"xcmp_{k}") + [
+            (f"xcmp_{k}.ref", 0.5), (f"xcmp_{k}.sense_ref", 0.5), (f"xcmp_{k}.sense_in", 0.5),
+            (f"xcmp_{k}.sel_b", int(inputs[k] == "IN")), (f"xcmp_{k}.sel_buf", int(inputs[k] == "PD")), (f"xcmp_{k}.en_b", 0), (f"xcmp_{k}.en_buf", 1), (f"xcmp_{k}.set", 0),
+            (f"xcmp_{k}.reset", 0), (f"out_{k}", 0), (f"xcmp_{k}.outb", 1), (f"clk_{k}", 0),
+            (f"xfixture_{k}.xclock.mid", 1)]
     return Search(corner, folder, "cal_cmp", cells, body, [(f"out_{k}", f"xcmp_{k}.outb") for k in range(len(instances))],
                   start, CAL_FIXTURE, name)
 
 
-def cal_cmp_offsets(corner, folder, seeds=SEEDS, planted=None):
+def cal_cmp_offsets(corner, folder, seeds=SEEDS, planted=None, inputs=None):
     """Input-referred offset of the nominal cal_cmp and of each seed (or, with planted, of instances with no
-    mismatch but those offsets, one dict an instance)."""
+    mismatch but those offsets, one dict an instance), each through the input that inputs names (IN if None)."""
     cells = block_cells(corner)
     if planted is None:
         draws = [planted_draw({})] + [seeded_draw(seed) for seed in seeds]
     else:
         draws = [planted_draw(one) for one in planted]
     instances = [mismatched_copy(cells, "cal_cmp", f"s{k}", draw) for k, draw in enumerate(draws)]
-    flips = bisect(cal_search(corner, folder, instances), len(instances), CAL_BRACKET, CAL_RESOLUTION)
+    flips = bisect(cal_search(corner, folder, instances, inputs=inputs), len(instances), CAL_BRACKET, CAL_RESOLUTION)
     return flips, instances
 
 

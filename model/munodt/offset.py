@@ -14,9 +14,10 @@ step; a decision is Q - QB at 100 ps, which must be 0.3 VDD or more either way (
 input is that differential times the CTLE's DC gain at the corner (nominal devices, slicers as load):
 offset = G_dc * (V_IN - V_REF) at the flip, positive when IN must sit above REF for Q to go high.
 
-cal_cmp. Every seed is one instance: IN through 100 ohm (RCAL 200 ohm in parallel with the replica at balance),
-EN high through 1 kohm, CLK through its own clock driver; a decision is OUT less its complement at 200 ps. The
-offset is V_IN - VDD/2 at the flip, so the reference divider's own error is in it.
+cal_cmp. Every seed is one instance: SEL low, IN through 100 ohm (RCAL 200 ohm in parallel with the replica at
+balance) and its input switch, PD through 100 ohm to VSS, EN high through 1 kohm, CLK through its own clock
+driver; a decision is OUT less its complement at 200 ps. The offset is V_IN - VDD/2 at the flip, so the reference
+divider's and the switches' own errors are in it.
 
 Each figure is |mean| + 3 sigma over the seeds (sigma with n - 1); the nominal instance (no mismatch) is printed
 apart. A least-squares fit of the seeds' offsets on the threshold differences of the matched pairs shows which

@@ -192,3 +192,24 @@ def test_pin_noise_integrates_the_density_times_the_transfer(tmp_path):
     np.savetxt(tmp_path / "cal_cmp_transfer.dat", np.column_stack([ac[10:], np.full(160, 0.5)]))
     with pytest.raises(BenchError, match="cover"):
         comparator.pin_noise(tmp_path)
+
+
+def test_the_cal_cmp_offset_is_the_same_through_either_input(tmp_path, monkeypatch):
+    """One input pair behind matched switches (review W1): the nominal flip through PD (SEL high) equals the flip
+    through IN within the search's resolution, and a planted +5 mV on Ninput_p moves the flip through PD 5 mV
+    lower, as through IN."""
+    monkeypatch.setattr(comparator, "CAL_RESOLUTION", 0.05e-3)
+    corner = kit_corner(tmp_path)
+    flips, _ = comparator.cal_cmp_offsets(corner, tmp_path, planted=[{}, {}, {"Ninput_p": 0.005}],
+                                          inputs=["IN", "PD", "PD"])
+    resolution = comparator.CAL_RESOLUTION
+    assert flips[1] - flips[0] == pytest.approx(0.0, abs=1.5 * resolution)
+    assert flips[2] - flips[1] == pytest.approx(-0.005, abs=1.5 * resolution)
+
+
+def test_a_cal_search_refuses_an_input_that_the_comparator_does_not_have(tmp_path):
+    copy = comparator.Copy("cal_cmp_s0", "", {})
+    with pytest.raises(BenchError):
+        comparator.cal_search(None, tmp_path, [copy], inputs=["RCAL"])
+    with pytest.raises(BenchError):
+        comparator.cal_search(None, tmp_path, [copy, copy], inputs=["IN"])
