@@ -1,14 +1,16 @@
 * munodt offset bench, calibration comparator noise: the nominal cal_cmp at the start of its integration phase,
 * CLK high, its drains and latch nodes held at VDD through 1 H (held at DC, free at every frequency of the run),
-* SEL low, IN through the replica node's 100 ohm at the flip, PD through 100 ohm to VSS. The noise at the drains referred to the source, and the
-* source-to-IN transfer, from 1 MHz (slower noise is a drift that a calibration of about 1 us sees as offset) to
-* the integration's noise bandwidth 1 / (2 t_int), which the bench gives.
+* SEL low, IN through the replica node's 100 ohm at the flip, PD through 100 ohm to VSS. The noise at the drains
+* referred to the source, and the transfer from the source to the input pair's gate (behind IN's switch and its
+* 1 pF), from 1 MHz (slower noise is a drift that a calibration of about 1 us sees as offset) to the
+* integration's noise bandwidth 1 / (2 t_int), which the bench gives.
 *
 * Run by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit): a top file that includes,
 * in this order, a corner header (models, .param vdd), the cells' netlist (cal_cmp) and this deck, then
 * gives .param input_level (V_IN at the flip) and noise_top (Hz). No stimulus file. The offset bench writes such
 * a top file beside its run (cal_cmp_noise.sp). Prints tail_v and ref_v at the operating point; writes
-* cal_cmp_noise.dat (frequency, input-referred density) and cal_cmp_transfer.dat (frequency, |source to IN|).
+* cal_cmp_noise.dat (frequency, input-referred density) and cal_cmp_transfer.dat (frequency, |source to the
+* gate|). The gate, not the IN pin: with the 1 pF behind the switch, IN follows the source at every frequency.
 
 .param replica_node_ohm=100                           ; RCAL 200 ohm in parallel with the replica at balance
 .param hold_henry=1                                   ; holds the integration-phase bias at DC, open at 1 MHz and up
@@ -38,6 +40,6 @@ noise v(xcmp.drain_p, xcmp.drain_n) vin dec $&noise_points $&noise_bottom $&nois
 setplot noise1
 wrdata cal_cmp_noise.dat inoise_spectrum
 ac dec $&noise_points $&noise_bottom $&noise_top
-let transfer = mag(v(in))
+let transfer = mag(v(xcmp.sense_in))
 wrdata cal_cmp_transfer.dat transfer
 .endc

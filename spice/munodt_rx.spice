@@ -1,7 +1,11 @@
 * munodt_rx: one DQ pin and its DQS pair, from the pads to the 1:8 word at RX_CLK
+* PD_EN: the pull-down replica pair on; CMP_SEL: the comparator on RCAL (low) or on the pull-down replica node
+* (high); PR0..PR6: the pull-up loop's settled word on the second PMOS replica (the logic's pd_ref); PC1..PC6: the
+* NMOS replica's count (pd_count), on its legs 1..6.
 .subckt munodt_rx DQ DQS_T DQS_C VREF RCAL VDD VSS
 + C0 C1 C2 C3 C4 C5 C6 R1 R2 R3 R4 R5 R6
 + ODT_EN REP_EN CTLE_EN GATE RST CMP_CLK
++ PD_EN CMP_SEL PR0 PR1 PR2 PR3 PR4 PR5 PR6 PC1 PC2 PC3 PC4 PC5 PC6
 + D0 D1 D2 D3 D4 D5 D6 D7 RX_CLK CMP_OUT wl=0.15f wl_path={wl}
 * wl: the wire load on every net of every block. wl_path: the wire load on the CTLE, the two slicers and
 * the strobe path alone, the nets that set the sampling instant and the eye; the lane_wire2x bench doubles it.
@@ -13,9 +17,16 @@ Xpath DQ DQS_T DQS_C VREF VDD VSS C0 C1 C2 C3 C4 C5 C6 ODT_EN CTLE_EN GATE RST
 * replica against RCAL, on the undithered count
 Xreplica RCAL VDD VSS REP_EN VSS R1 R2 R3 R4 R5 R6 odt_array u=1 wl={wl}
 
-* calibration comparator: the replica node against its switched VDD/2, one decision per CMP_CLK high;
-* off with the replica after hold
-Xcal_cmp RCAL CMP_CLK REP_EN CMP_OUT VDD VSS cal_cmp wl={wl}
+* pull-down replica, on a node of its own with no path to RCAL (design review W1): a second u = 1 PMOS
+* replica at the pull-up's word, its half-LSB leg driven, over a u = 1 NMOS replica on the count, its
+* half-LSB leg off
+Xpd_pullup pd_node VDD VSS PD_EN PR0 PR1 PR2 PR3 PR4 PR5 PR6 odt_array u=1 wl={wl}
+Xpd_pulldown pd_node VSS PD_EN VSS PC1 PC2 PC3 PC4 PC5 PC6 nmos_array u=1 wl={wl}
+
+* calibration comparator: the replica node (CMP_SEL low) or the pull-down replica node (high) against its
+* switched VDD/2, through matched switches, one decision per CMP_CLK high; on with the first replica, which the
+* logic holds on through both loops, and off after hold
+Xcal_cmp RCAL pd_node CMP_SEL CMP_CLK REP_EN CMP_OUT VDD VSS cal_cmp wl={wl}
 .ends
 
 * rx_path: all that runs after hold. The lane bench takes it alone, since the replica and the comparator

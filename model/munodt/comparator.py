@@ -319,8 +319,9 @@ def integration_time(corner, folder, offset):
 
 
 def pin_noise(folder):
-    """rms noise referred to the IN pin: the density referred to the source times |source to IN| (interpolated on
-    a log frequency axis), integrated over the noise run's frequencies (trapezoids on its log-spaced points)."""
+    """rms noise referred to the input pair's gate: the density referred to the source times |source to the gate|
+    (interpolated on a log frequency axis), integrated over the noise run's frequencies (trapezoids on its
+    log-spaced points)."""
     noise = np.loadtxt(Path(folder) / "cal_cmp_noise.dat", ndmin=2)
     transfer = np.loadtxt(Path(folder) / "cal_cmp_transfer.dat", ndmin=2)
     if noise.shape[1] != 2 or transfer.shape[1] != 2 or min(noise.shape[0], transfer.shape[0]) < 3:
@@ -343,9 +344,9 @@ def cal_cmp_block(corner, folder):
     Offset: the same flip search as the offset bench, one instance. Noise: ngspice's devices are silent in
     transient, so a .noise run gives the noise at the drains at the start of the integration phase (CLK high, the
     drains and latch nodes held at VDD at DC only), from the devices, the 100 ohm source and the divider's
-    resistors. It is referred to the IN pin (behind its 1 pF: the density referred to the source times the
-    source-to-pin transfer from an .ac run) and integrated from NOISE_LOW to 1 / (2 t_int), the noise
-    bandwidth of an integration over t_int, the time from CLK's 50 % rise to the drains' mean at VDD/2 in a
+    resistors. It is referred to the input pair's gate, behind IN's switch and its 1 pF, where a DC shift of IN
+    lands whole (the density referred to the source times the source-to-gate transfer from an .ac run), and
+    integrated from NOISE_LOW to 1 / (2 t_int), the noise bandwidth of an integration over t_int, the time from CLK's 50 % rise to the drains' mean at VDD/2 in a
     nominal transient at the flip."""
     folder.mkdir(parents=True, exist_ok=True)
     flips, _ = cal_cmp_offsets(corner, folder, planted=[{}])

@@ -697,7 +697,10 @@ def measure():
     folder = corner.folder
     begin = cpu_seconds()
     refuse_behavioural(corner)
-    code, details = odt.held_code(corner, folder)
+    # both loops from reset on the replica curves (the pull-up's and the pull-down's, on transistors) in Icarus; the
+    # sequencer loads E with F, so the time to the load of E is the time to both held words
+    calibration = odt.calibrate(corner, folder)
+    code = calibration["pullup"]
     aperture = slicer.aperture_ps(corner, folder) * 1e-12
     front = front_end(corner, folder, code)
     kickback = kickback_bench(corner, folder, code, front, aperture)
@@ -729,7 +732,8 @@ def measure():
 
     figures = {
         "h_open_1e12_ui": min(widths.values()) / UNIT,
-        "cal_time_ns": float(details["time_ns"]),
+        "cal_time_ns": float(calibration["time_ns"]),
+        "drive_cal_time_ns": float(calibration["time_ns"]),
         "eye_height_mv": min(one.height for one in eyes.values()) * 1e3,
         "eye_width_ui": min(one.width for one in eyes.values()) / UNIT,
         "kickback_dip_mv": max(kickback_dip(one) for one in eyes.values()) * 1e3,
@@ -739,6 +743,7 @@ def measure():
         "long_run_bits": LONG_RUN_BITS,
         "long_run_errors": errors,
         "model_code": code,
+        "model_drive_code": calibration["pulldown"],
         "aperture_ps": aperture * 1e12,
         "clock_e_phase_ps": kickback.phases["e"] * 1e12,
         "clock_o_phase_ps": kickback.phases["o"] * 1e12,
