@@ -103,7 +103,7 @@ def test_the_bench_passes_wl_path_to_the_read_path():
 def test_the_top_passes_its_loads_to_the_read_path_and_holds_the_replica_and_comparator():
     text = (ROOT / "spice/munodt_rx.spice").read_text()
     top = text.split(".subckt munodt_rx", 1)[1].split(".ends", 1)[0]
-    assert set(instances(top)) == {"Xpath", "Xreplica", "Xcal_cmp"}
+    assert set(instances(top)) == {"Xpath", "Xreplica", "Xcal_cmp", "Xpd_pullup", "Xpd_pulldown"}
     assert instances(top)["Xpath"] == {"wl": "wl", "wl_path": "wl_path"}
     assert "rx_path wl={wl} wl_path={wl_path}" in top
 
