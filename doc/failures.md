@@ -27,6 +27,12 @@ counts as committed.
 
 **A measure at the stop time.** `.meas ... find at=` the stop time failed as out of interval; it reads 1 ps before.
 
+**Noise referred to the pin once the pin had a switch.** With the input select (design review W1), the 1 pF moved
+behind the matched switches onto the input pair's gates, and the comparator's noise at tt read 2.37 mV rms in
+place of 0.33: the noise run still referred it to the IN pin, which now follows the source at every frequency, so
+the density referred to the source counted whole up to 33 GHz. Referred to the gate, where a DC shift of IN lands
+whole, it is 0.33 mV again (odt bench at tt, schematic).
+
 ## Lane cost (design review V5, at the limit)
 
 The lane must cost half its CPU time with the same answers. Where the time goes, measured at tt: 872 CPU-s in all,
