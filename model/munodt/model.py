@@ -697,8 +697,9 @@ def measure():
     folder = corner.folder
     begin = cpu_seconds()
     refuse_behavioural(corner)
-    # both loops from reset on the replica curves (the pull-up's and the pull-down's, on transistors) in Icarus; the
-    # sequencer loads E with F, so the time to the load of E is the time to both held words
+    # both loops from reset on the replica curves (the pull-up's and the pull-down's, on transistors) in Icarus, as
+    # the odt bench runs them. cal_time_ns: reset to the load of E, which the sequencer loads with F, so it is also
+    # drive_cal_time_ns, reset to both held words
     calibration = odt.calibrate(corner, folder)
     code = calibration["pullup"]
     aperture = slicer.aperture_ps(corner, folder) * 1e-12

@@ -4,7 +4,11 @@ The pull-up: the replica sweep against RCAL, the calibration RTL on it with the 
 the corner, the pin arrays at the held word E. The pull-down (design review W1): at E, a sweep of the NMOS replica's
 count under the second PMOS replica on a node of its own, the RTL on both comparator tables, which holds E and F
 together, the pins' NMOS arrays at F and the PMOS arrays at E >> 1 (the 100 ohm setting). The decks are
-benches/odt_replica.sp, odt_pins.sp, odt_pulldown.sp and odt_drive.sp."""
+benches/odt_replica.sp, odt_pins.sp, odt_pulldown.sp and odt_drive.sp.
+
+cal_time_ns is the time from reset release to the load of the held word E; the sequencer loads F on the same edge,
+so drive_cal_time_ns, reset to both held words, is the same figure. Before the pull-down loop, cal_time_ns ended at
+the pull-up's own load."""
 
 import re
 from pathlib import Path
