@@ -261,7 +261,8 @@ def cal_search(corner, folder, instances, name=None, inputs=None):
     for k in range(len(instances)):
         start += precharged(f"xcmp_{k}", f"xcmp_{k}") + [
             (f"xcmp_{k}.ref", 0.5), (f"xcmp_{k}.sense_ref", 0.5), (f"xcmp_{k}.sense_in", 0.5),
-            (f"xcmp_{k}.sel_b", int(inputs[k] == "IN")), (f"xcmp_{k}.sel_buf", int(inputs[k] == "PD")), (f"xcmp_{k}.en_b", 0), (f"xcmp_{k}.en_buf", 1), (f"xcmp_{k}.set", 0),
+            (f"xcmp_{k}.sel_b", int(inputs[k] == "IN")), (f"xcmp_{k}.sel_buf", int(inputs[k] == "PD")),
+            (f"xcmp_{k}.en_b", 0), (f"xcmp_{k}.en_buf", 1), (f"xcmp_{k}.set", 0),
             (f"xcmp_{k}.reset", 0), (f"out_{k}", 0), (f"xcmp_{k}.outb", 1), (f"clk_{k}", 0),
             (f"xfixture_{k}.xclock.mid", 1)]
     return Search(corner, folder, "cal_cmp", cells, body, [(f"out_{k}", f"xcmp_{k}.outb") for k in range(len(instances))],
@@ -346,8 +347,8 @@ def cal_cmp_block(corner, folder):
     drains and latch nodes held at VDD at DC only), from the devices, the 100 ohm source and the divider's
     resistors. It is referred to the input pair's gate, behind IN's switch and its 1 pF, where a DC shift of IN
     lands whole (the density referred to the source times the source-to-gate transfer from an .ac run), and
-    integrated from NOISE_LOW to 1 / (2 t_int), the noise bandwidth of an integration over t_int, the time from CLK's 50 % rise to the drains' mean at VDD/2 in a
-    nominal transient at the flip."""
+    integrated from NOISE_LOW to 1 / (2 t_int), the noise bandwidth of an integration over t_int, the time from
+    CLK's 50 % rise to the drains' mean at VDD/2 in a nominal transient at the flip."""
     folder.mkdir(parents=True, exist_ok=True)
     flips, _ = cal_cmp_offsets(corner, folder, planted=[{}])
     offset = float(flips[0])

@@ -166,10 +166,10 @@ PULLDOWN_DECK = {"driver_ohm": SOURCE_OHM, "code_time": STEP_PS * 1e-12, "counts
 DRIVE_DECK = {"driver_ohm": SOURCE_OHM, "sweep_start": DRIVE_SWEEP_START, "sweep_step": SWEEP_STEP}
 
 
-def run_pulldown(corner, folder, word):
+def run_pulldown(corner, folder, word, name="odt_pulldown"):
     """The pull-down replica sweep of benches/odt_pulldown.sp at the corner, the PMOS replica at the word E: the
     settled node and the NMOS replica's current at every count."""
-    spice.run_deck(corner, folder, "odt_pulldown", "odt_pulldown", code_params(word), pulldown_counts(corner.vdd),
+    spice.run_deck(corner, folder, name, "odt_pulldown", code_params(word), pulldown_counts(corner.vdd),
                    constants=PULLDOWN_DECK)
     return pulldown_sweep(folder)
 
@@ -296,13 +296,13 @@ def pad_sweep(folder, vdd):
     return pad, large_signal_ohm(pad, table["current"], vdd)
 
 
-def run_drive(corner, folder, pullup, pulldown):
+def run_drive(corner, folder, pullup, pulldown, name="odt_drive"):
     """The pins of benches/odt_drive.sp: pull-downs at F with the pull-ups off at E, and DQ at the 100 ohm setting
     (pull-up at E >> 1): {pin: (pad volts, current of the pad's source)}, the DQ pull-down's sweep written to
     odt_drive_sweep.txt."""
     params = {**code_params(pullup), **{f"f{bit}": level for bit, level in enumerate(bits(pulldown))},
               **{f"h{bit}": level for bit, level in enumerate(bits(pullup >> 1))}}
-    output = spice.run_deck(corner, folder, "odt_drive", "odt_drive", params, constants=DRIVE_DECK)
+    output = spice.run_deck(corner, folder, name, "odt_drive", params, constants=DRIVE_DECK)
     return parse_pins(output, corner.vdd, DRIVE_PINS)
 
 

@@ -24,7 +24,11 @@ apart. A least-squares fit of the seeds' offsets on the threshold differences of
 pairs dominate. The bench also prints the model's ODT with the comparator at its mean - 3 sigma offset
 (odt_at_cal_offset_min_ohm) and at its mean + 3 sigma offset (odt_at_cal_offset_max_ohm): the replica sweep on
 transistors, the RTL of the loop in Icarus at that offset (no noise), and the DQ pin array at the held code with
-its pad at VDD/2, as the odt bench computes them. It prints the CPU time of each part.
+its pad at VDD/2, as the odt bench computes them; and the DQ pin's driver pull-down at those offsets
+(ron_pd_at_cal_offset_min_ohm, ron_pd_at_cal_offset_max_ohm): the pull-down replica sweep at that held word, the RTL
+on both tables at the same offset, and the NMOS array at the held F. The offset moves E, but F is calibrated
+against the PMOS replica at E through the same comparator, so it cancels in the pull-down to first order. It prints
+the CPU time of each part.
 
 The decks are benches/offset_*.sp: the fixtures around an instance, the sources and the analyses. This module
 writes what varies: each run's instances (the mismatched copies of the blocks, their measures and starting
@@ -43,7 +47,7 @@ VREF = 0.50                    # the bench VREF, as the slicer bench's CTLE deck
 PAD_OHM = 25.0                 # 50 ohm ODT in parallel with the 50 ohm channel, the source of IN and REF
 CTLE_BRACKET = 0.060           # V at the CTLE input, either side of zero: far beyond 6 sigma
 CTLE_RESOLUTION = 1.0e-3       # V at the CTLE input: about 0.6 mV at the slicer, 0.16 mV rms of quantisation
-CELLS = ["ctle", "strongarm", "sr_latch", "cal_cmp", "odt_array"]
+CELLS = ["ctle", "strongarm", "sr_latch", "cal_cmp", "odt_array", "nmos_array"]
 # the bench's constants as the fixture's defaults hold them (benches/offset_ctle.sp)
 CTLE_FIXTURE = {"vref": VREF, "pad_ohm": PAD_OHM, "out_load": OUT_LOAD}
 
@@ -154,14 +158,22 @@ def print_shares(title, rows, r2):
 # ---------------------------------------------------------------- the model's ODT at the comparator's spread
 
 def odt_at_offsets(corner, folder, offsets):
-    """The DQ pin's ODT (pad at VDD/2) at the code that the RTL holds with the comparator at each offset."""
+    """The DQ pin's ODT and driver pull-down (pad at VDD/2) at the words that the RTL holds with the comparator at
+    each offset: ([ODT ohm], [pull-down ohm]), one an offset."""
     node = odt.run_replica(corner, folder)
-    ohms = []
+    ohms, pulldowns = [], []
     for index, offset in enumerate(offsets):
         held = logic.held_code(node, corner.vdd, folder / f"logic_{index}", offset=offset)
         pad, current = odt.run_pins(corner, folder, held.word, f"odt_pins_{index}")["dq"]
         ohms.append(float(odt.large_signal_ohm([pad], [current], corner.vdd)[0]))
-    return ohms
+        pd_node, _ = odt.run_pulldown(corner, folder, held.word, f"odt_pulldown_{index}")
+        both = logic.held_codes(node, odt.fin_table(pd_node), corner.vdd, folder / f"logic_both_{index}",
+                                offset=offset)
+        if both.pull_up_word != held.word:
+            raise BenchError(f"the RTL held E = {both.pull_up_word} from reset and settled on {held.word} alone")
+        pad, current = odt.run_drive(corner, folder, held.word, both.pull_down_word, f"odt_drive_{index}")["dq"]
+        pulldowns.append(float(odt.pulldown_pin_ohm([pad], [current])[0]))
+    return ohms, pulldowns
 
 
 # ---------------------------------------------------------------- bench
@@ -222,7 +234,8 @@ def measure():
     cal_cpu = cpu_seconds() - begin - ctle_cpu
 
     histogram_plot(folder / "offset.png", corner.name, offsets, cal_flips[1:])
-    low, high = odt_at_offsets(corner, folder, [cal_mean - 3 * cal_sigma, cal_mean + 3 * cal_sigma])
+    spread = [cal_mean - 3 * cal_sigma, cal_mean + 3 * cal_sigma]
+    (low, high), (pd_low, pd_high) = odt_at_offsets(corner, folder, spread)
     return {
         "offset_3sigma_mv": 1e3 * ctle_3sigma,
         "offset_mean_mv": 1e3 * ctle_mean,
@@ -236,6 +249,8 @@ def measure():
         "samples": len(offsets),
         "odt_at_cal_offset_min_ohm": low,
         "odt_at_cal_offset_max_ohm": high,
+        "ron_pd_at_cal_offset_min_ohm": pd_low,
+        "ron_pd_at_cal_offset_max_ohm": pd_high,
         "ctle_slicer_cpu_s": ctle_cpu,
         "cal_cmp_cpu_s": cal_cpu,
         "offset_cpu_s": cpu_seconds() - begin,

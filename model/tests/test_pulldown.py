@@ -201,3 +201,35 @@ def test_the_pulldown_pair_sits_on_its_own_node_with_the_half_lsb_leg_driven():
     assert found["Xcal_cmp"][:3] == ["RCAL", "pd_node", "CMP_SEL"]
     assert found["Xreplica"][0] == "RCAL" and "pd_node" not in found["Xreplica"]
     assert [name for name, pins in found.items() if "pd_node" in pins] == ["Xpd_pullup", "Xpd_pulldown", "Xcal_cmp"]
+
+
+# ------------------------------------------------------------------ the comparator's offset cancels in F
+
+def test_the_comparator_offset_moves_the_odt_but_cancels_in_the_pulldown(monkeypatch, tmp_path):
+    """Ideal replicas: 17.4 kohm a PMOS fin, 12.2 kohm an NMOS fin, RCAL 200 ohm, the pins four slices. At a
+    comparator offset of -15 and +15 mV the ODT moves to about 54.5 and 45.9 ohm, while F, calibrated through the
+    same comparator against the PMOS replica at each E, keeps the pull-down at 50 ohm within a fin or two."""
+    from munodt import offset as offset_bench
+    per_fin_up, per_fin_down = 87 * 200.0, 61 * 200.0
+    node = calibration.replica_curve(87.0, VDD)
+    monkeypatch.setattr(odt, "run_replica", lambda corner, folder: node)
+
+    def run_pins(corner, folder, word, name):
+        ohm = per_fin_up / word / 4
+        return {"dq": (VDD / 2, (VDD / 2) / ohm)}
+
+    def run_pulldown(corner, folder, word, name):
+        # the NMOS replica matches the PMOS replica at word where its fins have the same resistance
+        level = calibration.pull_down_node(2 * np.arange(odt.COUNTS), word * per_fin_down / per_fin_up, VDD)
+        return level, level / 200.0
+
+    def run_drive(corner, folder, pullup, pulldown, name):
+        return {"dq": (VDD / 2, -(VDD / 2) / (per_fin_down / pulldown / 4))}
+
+    monkeypatch.setattr(odt, "run_pins", run_pins)
+    monkeypatch.setattr(odt, "run_pulldown", run_pulldown)
+    monkeypatch.setattr(odt, "run_drive", run_drive)
+    corner = Corner("tt", "tt", VDD, 25.0, 1.0, 1.0, VDD, tmp_path, tmp_path, tmp_path)
+    odts, pulldowns = offset_bench.odt_at_offsets(corner, tmp_path, [-0.015, 0.015])
+    assert odts[0] > 53.0 and odts[1] < 47.0
+    assert pulldowns == pytest.approx([50.0, 50.0], abs=2.0)
