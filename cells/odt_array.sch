@@ -6,7 +6,7 @@ S {}
 E {}
 T {Binary PMOS termination to VDD: leg k is u*2^k fins in series with 10k/(u*2^k), so every fin carries the same 10 kohm} -300 -760 0 0 0.25 0.25 {}
 T {The resistor takes about 55 % of the drop at VDD/2, so the PMOS stays in triode down to a pad at 0.30 V} -300 -720 0 0 0.2 0.2 {}
-T {C0 is the half-LSB (dither) leg. Leg k is on when EN and Ck are both high} -300 -690 0 0 0.2 0.2 {}
+T {C0 is the half-LSB (dither) leg. Leg k is on when EN and Ck are both high; EN is held high in read mode and carries the pull-up data in write mode} -300 -690 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=PAD}
 C {devices/iopin.sym} -400 -560 0 0 {name=p2 lab=VDD}
 C {devices/iopin.sym} -400 -520 0 0 {name=p3 lab=VSS}
@@ -19,12 +19,12 @@ C {devices/ipin.sym} -400 -280 0 0 {name=p9 lab=C4}
 C {devices/ipin.sym} -400 -240 0 0 {name=p10 lab=C5}
 C {devices/ipin.sym} -400 -200 0 0 {name=p11 lab=C6}
 T {Leg 0} 0 -620 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 -540 0 0 {name=Nup_enable0 model=pmos_lvt nfin='max(1,u*1/16)'}
+C {asap7/pfet.sym} 0 -540 0 0 {name=Nup_enable0 model=pmos_lvt nfin='max(1,u*1/4)'}
 C {devices/lab_pin.sym} 20 -570 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 -540 0 0 {name=l2 lab=EN}
 C {devices/lab_pin.sym} 20 -510 0 0 {name=l3 lab=gate0}
 C {devices/lab_pin.sym} 20 -540 0 0 {name=l4 lab=VDD}
-T {fins = leg/16, at least 1: the gate only moves on a code or enable change} 60 -560 0 0 0.12 0.12 {}
+T {fins = leg/4: EN is the write driver's pull-up data, and this device turns the leg off within a few ps} 60 -560 0 0 0.12 0.12 {}
 C {asap7/pfet.sym} 300 -540 0 0 {name=Nup_code0 model=pmos_lvt nfin='max(1,u*1/16)'}
 C {devices/lab_pin.sym} 320 -570 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 280 -540 0 0 {name=l6 lab=C0}
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 20 -450 0 0 {name=l9 lab=gate0}
 C {devices/lab_pin.sym} -20 -420 0 0 {name=l10 lab=C0}
 C {devices/lab_pin.sym} 20 -390 0 0 {name=l11 lab=stack0}
 C {devices/lab_pin.sym} 20 -420 0 0 {name=l12 lab=VSS}
-T {NAND stack, leg/16: holds the gate at VSS} 60 -440 0 0 0.12 0.12 {}
+T {NAND stack, leg/16: its slow pull-down sets the pad's rising edge, 12 to 16 ps} 60 -440 0 0 0.12 0.12 {}
 C {asap7/nfet.sym} 0 -320 0 0 {name=Ndown_enable0 model=nmos_lvt nfin='max(1,u*1/16)'}
 C {devices/lab_pin.sym} 20 -350 0 0 {name=l13 lab=stack0}
 C {devices/lab_pin.sym} -20 -320 0 0 {name=l14 lab=EN}
@@ -54,12 +54,12 @@ C {devices/lab_pin.sym} 300 -90 0 0 {name=l21 lab=drain0}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l22 lab=PAD}
 T {10 kohm a fin: with 12 kohm the replica needs 124 to 133 fins at ss_hot} 320 -80 0 0 0.12 0.12 {}
 T {Leg 1} 600 -620 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 600 -540 0 0 {name=Nup_enable1 model=pmos_lvt nfin='max(1,u*2/16)'}
+C {asap7/pfet.sym} 600 -540 0 0 {name=Nup_enable1 model=pmos_lvt nfin='max(1,u*2/4)'}
 C {devices/lab_pin.sym} 620 -570 0 0 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 580 -540 0 0 {name=l24 lab=EN}
 C {devices/lab_pin.sym} 620 -510 0 0 {name=l25 lab=gate1}
 C {devices/lab_pin.sym} 620 -540 0 0 {name=l26 lab=VDD}
-T {fins = leg/16, at least 1: the gate only moves on a code or enable change} 660 -560 0 0 0.12 0.12 {}
+T {fins = leg/4: EN is the write driver's pull-up data, and this device turns the leg off within a few ps} 660 -560 0 0 0.12 0.12 {}
 C {asap7/pfet.sym} 900 -540 0 0 {name=Nup_code1 model=pmos_lvt nfin='max(1,u*2/16)'}
 C {devices/lab_pin.sym} 920 -570 0 0 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 880 -540 0 0 {name=l28 lab=C1}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 620 -450 0 0 {name=l31 lab=gate1}
 C {devices/lab_pin.sym} 580 -420 0 0 {name=l32 lab=C1}
 C {devices/lab_pin.sym} 620 -390 0 0 {name=l33 lab=stack1}
 C {devices/lab_pin.sym} 620 -420 0 0 {name=l34 lab=VSS}
-T {NAND stack, leg/16: holds the gate at VSS} 660 -440 0 0 0.12 0.12 {}
+T {NAND stack, leg/16: its slow pull-down sets the pad's rising edge, 12 to 16 ps} 660 -440 0 0 0.12 0.12 {}
 C {asap7/nfet.sym} 600 -320 0 0 {name=Ndown_enable1 model=nmos_lvt nfin='max(1,u*2/16)'}
 C {devices/lab_pin.sym} 620 -350 0 0 {name=l35 lab=stack1}
 C {devices/lab_pin.sym} 580 -320 0 0 {name=l36 lab=EN}
@@ -89,12 +89,12 @@ C {devices/lab_pin.sym} 900 -90 0 0 {name=l43 lab=drain1}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l44 lab=PAD}
 T {10 kohm a fin: with 12 kohm the replica needs 124 to 133 fins at ss_hot} 920 -80 0 0 0.12 0.12 {}
 T {Leg 2} 1200 -620 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1200 -540 0 0 {name=Nup_enable2 model=pmos_lvt nfin='max(1,u*4/16)'}
+C {asap7/pfet.sym} 1200 -540 0 0 {name=Nup_enable2 model=pmos_lvt nfin='max(1,u*4/4)'}
 C {devices/lab_pin.sym} 1220 -570 0 0 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 1180 -540 0 0 {name=l46 lab=EN}
 C {devices/lab_pin.sym} 1220 -510 0 0 {name=l47 lab=gate2}
 C {devices/lab_pin.sym} 1220 -540 0 0 {name=l48 lab=VDD}
-T {fins = leg/16, at least 1: the gate only moves on a code or enable change} 1260 -560 0 0 0.12 0.12 {}
+T {fins = leg/4: EN is the write driver's pull-up data, and this device turns the leg off within a few ps} 1260 -560 0 0 0.12 0.12 {}
 C {asap7/pfet.sym} 1500 -540 0 0 {name=Nup_code2 model=pmos_lvt nfin='max(1,u*4/16)'}
 C {devices/lab_pin.sym} 1520 -570 0 0 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 1480 -540 0 0 {name=l50 lab=C2}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 1220 -450 0 0 {name=l53 lab=gate2}
 C {devices/lab_pin.sym} 1180 -420 0 0 {name=l54 lab=C2}
 C {devices/lab_pin.sym} 1220 -390 0 0 {name=l55 lab=stack2}
 C {devices/lab_pin.sym} 1220 -420 0 0 {name=l56 lab=VSS}
-T {NAND stack, leg/16: holds the gate at VSS} 1260 -440 0 0 0.12 0.12 {}
+T {NAND stack, leg/16: its slow pull-down sets the pad's rising edge, 12 to 16 ps} 1260 -440 0 0 0.12 0.12 {}
 C {asap7/nfet.sym} 1200 -320 0 0 {name=Ndown_enable2 model=nmos_lvt nfin='max(1,u*4/16)'}
 C {devices/lab_pin.sym} 1220 -350 0 0 {name=l57 lab=stack2}
 C {devices/lab_pin.sym} 1180 -320 0 0 {name=l58 lab=EN}
@@ -124,12 +124,12 @@ C {devices/lab_pin.sym} 1500 -90 0 0 {name=l65 lab=drain2}
 C {devices/lab_pin.sym} 1500 -30 0 0 {name=l66 lab=PAD}
 T {10 kohm a fin: with 12 kohm the replica needs 124 to 133 fins at ss_hot} 1520 -80 0 0 0.12 0.12 {}
 T {Leg 3} 1800 -620 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1800 -540 0 0 {name=Nup_enable3 model=pmos_lvt nfin='max(1,u*8/16)'}
+C {asap7/pfet.sym} 1800 -540 0 0 {name=Nup_enable3 model=pmos_lvt nfin='max(1,u*8/4)'}
 C {devices/lab_pin.sym} 1820 -570 0 0 {name=l67 lab=VDD}
 C {devices/lab_pin.sym} 1780 -540 0 0 {name=l68 lab=EN}
 C {devices/lab_pin.sym} 1820 -510 0 0 {name=l69 lab=gate3}
 C {devices/lab_pin.sym} 1820 -540 0 0 {name=l70 lab=VDD}
-T {fins = leg/16, at least 1: the gate only moves on a code or enable change} 1860 -560 0 0 0.12 0.12 {}
+T {fins = leg/4: EN is the write driver's pull-up data, and this device turns the leg off within a few ps} 1860 -560 0 0 0.12 0.12 {}
 C {asap7/pfet.sym} 2100 -540 0 0 {name=Nup_code3 model=pmos_lvt nfin='max(1,u*8/16)'}
 C {devices/lab_pin.sym} 2120 -570 0 0 {name=l71 lab=VDD}
 C {devices/lab_pin.sym} 2080 -540 0 0 {name=l72 lab=C3}
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 1820 -450 0 0 {name=l75 lab=gate3}
 C {devices/lab_pin.sym} 1780 -420 0 0 {name=l76 lab=C3}
 C {devices/lab_pin.sym} 1820 -390 0 0 {name=l77 lab=stack3}
 C {devices/lab_pin.sym} 1820 -420 0 0 {name=l78 lab=VSS}
-T {NAND stack, leg/16: holds the gate at VSS} 1860 -440 0 0 0.12 0.12 {}
+T {NAND stack, leg/16: its slow pull-down sets the pad's rising edge, 12 to 16 ps} 1860 -440 0 0 0.12 0.12 {}
 C {asap7/nfet.sym} 1800 -320 0 0 {name=Ndown_enable3 model=nmos_lvt nfin='max(1,u*8/16)'}
 C {devices/lab_pin.sym} 1820 -350 0 0 {name=l79 lab=stack3}
 C {devices/lab_pin.sym} 1780 -320 0 0 {name=l80 lab=EN}
@@ -159,12 +159,12 @@ C {devices/lab_pin.sym} 2100 -90 0 0 {name=l87 lab=drain3}
 C {devices/lab_pin.sym} 2100 -30 0 0 {name=l88 lab=PAD}
 T {10 kohm a fin: with 12 kohm the replica needs 124 to 133 fins at ss_hot} 2120 -80 0 0 0.12 0.12 {}
 T {Leg 4} 2400 -620 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2400 -540 0 0 {name=Nup_enable4 model=pmos_lvt nfin='max(1,u*16/16)'}
+C {asap7/pfet.sym} 2400 -540 0 0 {name=Nup_enable4 model=pmos_lvt nfin='max(1,u*16/4)'}
 C {devices/lab_pin.sym} 2420 -570 0 0 {name=l89 lab=VDD}
 C {devices/lab_pin.sym} 2380 -540 0 0 {name=l90 lab=EN}
 C {devices/lab_pin.sym} 2420 -510 0 0 {name=l91 lab=gate4}
 C {devices/lab_pin.sym} 2420 -540 0 0 {name=l92 lab=VDD}
-T {fins = leg/16, at least 1: the gate only moves on a code or enable change} 2460 -560 0 0 0.12 0.12 {}
+T {fins = leg/4: EN is the write driver's pull-up data, and this device turns the leg off within a few ps} 2460 -560 0 0 0.12 0.12 {}
 C {asap7/pfet.sym} 2700 -540 0 0 {name=Nup_code4 model=pmos_lvt nfin='max(1,u*16/16)'}
 C {devices/lab_pin.sym} 2720 -570 0 0 {name=l93 lab=VDD}
 C {devices/lab_pin.sym} 2680 -540 0 0 {name=l94 lab=C4}
@@ -176,7 +176,7 @@ C {devices/lab_pin.sym} 2420 -450 0 0 {name=l97 lab=gate4}
 C {devices/lab_pin.sym} 2380 -420 0 0 {name=l98 lab=C4}
 C {devices/lab_pin.sym} 2420 -390 0 0 {name=l99 lab=stack4}
 C {devices/lab_pin.sym} 2420 -420 0 0 {name=l100 lab=VSS}
-T {NAND stack, leg/16: holds the gate at VSS} 2460 -440 0 0 0.12 0.12 {}
+T {NAND stack, leg/16: its slow pull-down sets the pad's rising edge, 12 to 16 ps} 2460 -440 0 0 0.12 0.12 {}
 C {asap7/nfet.sym} 2400 -320 0 0 {name=Ndown_enable4 model=nmos_lvt nfin='max(1,u*16/16)'}
 C {devices/lab_pin.sym} 2420 -350 0 0 {name=l101 lab=stack4}
 C {devices/lab_pin.sym} 2380 -320 0 0 {name=l102 lab=EN}
@@ -194,12 +194,12 @@ C {devices/lab_pin.sym} 2700 -90 0 0 {name=l109 lab=drain4}
 C {devices/lab_pin.sym} 2700 -30 0 0 {name=l110 lab=PAD}
 T {10 kohm a fin: with 12 kohm the replica needs 124 to 133 fins at ss_hot} 2720 -80 0 0 0.12 0.12 {}
 T {Leg 5} 3000 -620 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 3000 -540 0 0 {name=Nup_enable5 model=pmos_lvt nfin='max(1,u*32/16)'}
+C {asap7/pfet.sym} 3000 -540 0 0 {name=Nup_enable5 model=pmos_lvt nfin='max(1,u*32/4)'}
 C {devices/lab_pin.sym} 3020 -570 0 0 {name=l111 lab=VDD}
 C {devices/lab_pin.sym} 2980 -540 0 0 {name=l112 lab=EN}
 C {devices/lab_pin.sym} 3020 -510 0 0 {name=l113 lab=gate5}
 C {devices/lab_pin.sym} 3020 -540 0 0 {name=l114 lab=VDD}
-T {fins = leg/16, at least 1: the gate only moves on a code or enable change} 3060 -560 0 0 0.12 0.12 {}
+T {fins = leg/4: EN is the write driver's pull-up data, and this device turns the leg off within a few ps} 3060 -560 0 0 0.12 0.12 {}
 C {asap7/pfet.sym} 3300 -540 0 0 {name=Nup_code5 model=pmos_lvt nfin='max(1,u*32/16)'}
 C {devices/lab_pin.sym} 3320 -570 0 0 {name=l115 lab=VDD}
 C {devices/lab_pin.sym} 3280 -540 0 0 {name=l116 lab=C5}
@@ -211,7 +211,7 @@ C {devices/lab_pin.sym} 3020 -450 0 0 {name=l119 lab=gate5}
 C {devices/lab_pin.sym} 2980 -420 0 0 {name=l120 lab=C5}
 C {devices/lab_pin.sym} 3020 -390 0 0 {name=l121 lab=stack5}
 C {devices/lab_pin.sym} 3020 -420 0 0 {name=l122 lab=VSS}
-T {NAND stack, leg/16: holds the gate at VSS} 3060 -440 0 0 0.12 0.12 {}
+T {NAND stack, leg/16: its slow pull-down sets the pad's rising edge, 12 to 16 ps} 3060 -440 0 0 0.12 0.12 {}
 C {asap7/nfet.sym} 3000 -320 0 0 {name=Ndown_enable5 model=nmos_lvt nfin='max(1,u*32/16)'}
 C {devices/lab_pin.sym} 3020 -350 0 0 {name=l123 lab=stack5}
 C {devices/lab_pin.sym} 2980 -320 0 0 {name=l124 lab=EN}
@@ -229,12 +229,12 @@ C {devices/lab_pin.sym} 3300 -90 0 0 {name=l131 lab=drain5}
 C {devices/lab_pin.sym} 3300 -30 0 0 {name=l132 lab=PAD}
 T {10 kohm a fin: with 12 kohm the replica needs 124 to 133 fins at ss_hot} 3320 -80 0 0 0.12 0.12 {}
 T {Leg 6} 3600 -620 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 3600 -540 0 0 {name=Nup_enable6 model=pmos_lvt nfin='max(1,u*64/16)'}
+C {asap7/pfet.sym} 3600 -540 0 0 {name=Nup_enable6 model=pmos_lvt nfin='max(1,u*64/4)'}
 C {devices/lab_pin.sym} 3620 -570 0 0 {name=l133 lab=VDD}
 C {devices/lab_pin.sym} 3580 -540 0 0 {name=l134 lab=EN}
 C {devices/lab_pin.sym} 3620 -510 0 0 {name=l135 lab=gate6}
 C {devices/lab_pin.sym} 3620 -540 0 0 {name=l136 lab=VDD}
-T {fins = leg/16, at least 1: the gate only moves on a code or enable change} 3660 -560 0 0 0.12 0.12 {}
+T {fins = leg/4: EN is the write driver's pull-up data, and this device turns the leg off within a few ps} 3660 -560 0 0 0.12 0.12 {}
 C {asap7/pfet.sym} 3900 -540 0 0 {name=Nup_code6 model=pmos_lvt nfin='max(1,u*64/16)'}
 C {devices/lab_pin.sym} 3920 -570 0 0 {name=l137 lab=VDD}
 C {devices/lab_pin.sym} 3880 -540 0 0 {name=l138 lab=C6}
@@ -246,7 +246,7 @@ C {devices/lab_pin.sym} 3620 -450 0 0 {name=l141 lab=gate6}
 C {devices/lab_pin.sym} 3580 -420 0 0 {name=l142 lab=C6}
 C {devices/lab_pin.sym} 3620 -390 0 0 {name=l143 lab=stack6}
 C {devices/lab_pin.sym} 3620 -420 0 0 {name=l144 lab=VSS}
-T {NAND stack, leg/16: holds the gate at VSS} 3660 -440 0 0 0.12 0.12 {}
+T {NAND stack, leg/16: its slow pull-down sets the pad's rising edge, 12 to 16 ps} 3660 -440 0 0 0.12 0.12 {}
 C {asap7/nfet.sym} 3600 -320 0 0 {name=Ndown_enable6 model=nmos_lvt nfin='max(1,u*64/16)'}
 C {devices/lab_pin.sym} 3620 -350 0 0 {name=l145 lab=stack6}
 C {devices/lab_pin.sym} 3580 -320 0 0 {name=l146 lab=EN}
