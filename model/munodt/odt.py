@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import comparator, logic, spice
+from . import comparator, driver, logic, spice
 from .corner import BenchError, Corner
 
 RCAL_OHM = 200.0  # external precision part, the same at every corner
@@ -214,7 +214,7 @@ def measure():
     pad, resistance = pad_sweep(corner.folder, corner.vdd)
     linearity = worst_deviation_pct(pad, resistance, ohms["dq"], LOW_LEVEL, corner.vdd - SWEEP_TOP_MARGIN)
 
-    return {
+    figures = {
         "odt_dq_ohm": ohms["dq"],
         "odt_dqs_t_ohm": ohms["dqs_t"],
         "odt_dqs_c_ohm": ohms["dqs_c"],
@@ -227,3 +227,6 @@ def measure():
         "cal_cmp_noise_margin_sigma": details["noise_margin_sigma"],
         "cal_cmp_integration_ps": comparator.integration_s * 1e12,
     }
+    # the write driver's edges at the held word, on a fixed pull-down code until the calibration's F replaces it
+    figures.update(driver.edges(corner, corner.folder, code, driver.fixed_pull_down(corner.name)))
+    return figures

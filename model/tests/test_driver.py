@@ -1,0 +1,155 @@
+import numpy as np
+import pytest
+
+from munodt import driver
+from munodt.corner import BenchError
+
+VDD = 0.7
+HIGH, LOW = 0.525, 0.175
+CODE = 87                                  # highest leg on: 6
+
+
+def ramp(time, points):
+    """A piecewise-linear waveform through (time, value) points."""
+    return np.interp(time, [point[0] for point in points], [point[1] for point in points])
+
+
+def edge_table(fall_span=20e-12, rise_span=25e-12, fall_start=265e-12, rise_start=470e-12,
+               overlap_fall=3e-12, overlap_rise=-2e-12):
+    """A driver run whose pad ramps linearly: its 20-80 % time is 0.6 of the span. The pull-down's gate passes 30 %
+    of VDD 5 ps after each data edge; the pull-up's highest leg's gate passes 70 % of VDD overlap_fall after it
+    on the falling edge (turning off), and overlap_rise before it on the rising edge (turning on)."""
+    time = np.arange(0, driver.T_STOP, 0.25e-12)
+    on = VDD * driver.ON_FRACTION
+    table = {"time": time,
+             "pad": ramp(time, [(0, HIGH), (fall_start, HIGH), (fall_start + fall_span, LOW),
+                                (rise_start, LOW), (rise_start + rise_span, HIGH), (1, HIGH)])}
+    # gates: 10 ps ramps through the threshold, placed so that the crossing falls where wanted
+    down_on, down_off = driver.T_FALL + 5e-12, driver.T_RISE + 5e-12
+    table["down_data"] = ramp(time, [(0, 0), (down_on - 3e-12, 0), (down_on + 7e-12, VDD),
+                                     (down_off - 7e-12, VDD), (down_off + 3e-12, 0), (1, 0)])
+    up_off = down_on + overlap_fall          # passes 70 % of VDD, rising
+    up_on = down_off - overlap_rise          # passes 70 % of VDD, falling
+    gate = ramp(time, [(0, 0), (up_off - 7e-12, 0), (up_off + 3e-12, VDD),
+                       (up_on - 3e-12, VDD), (up_on + 7e-12, 0), (1, 0)])
+    for leg in range(driver.LEGS):
+        table[f"up_gate{leg}"] = gate if (CODE >> leg) & 1 else np.full_like(time, VDD)
+        # 3.5 mA from the pull-up while high, 3.5 mA into the pull-down while low
+        table[f"up_leg{leg}"] = np.full_like(time, 0.5e-3)
+        table[f"down_leg{leg}"] = np.full_like(time, 0.5e-3)
+    assert ramp([up_off], [(up_off - 7e-12, 0), (up_off + 3e-12, VDD)])[0] == pytest.approx(0.7 * VDD)
+    assert on == pytest.approx(ramp([down_on], [(down_on - 3e-12, 0), (down_on + 7e-12, VDD)])[0])
+    return table
+
+
+# ------------------------------------------------------------------ codes
+
+def test_code_params_bit_order():
+    assert driver.code_params("f", 60) == {"f0": 0, "f1": 0, "f2": 1, "f3": 1, "f4": 1, "f5": 1, "f6": 0}
+    assert driver.code_params("e", 87) == {"e0": 1, "e1": 1, "e2": 1, "e3": 0, "e4": 1, "e5": 0, "e6": 1}
+
+
+@pytest.mark.parametrize("code", [128, -1, 1.5, "60", True, None])
+def test_code_params_refuses(code):
+    with pytest.raises(BenchError):
+        driver.code_params("f", code)
+
+
+def test_fixed_pull_down_by_corner():
+    assert driver.fixed_pull_down("tt") == 60
+    assert driver.fixed_pull_down("ss_hot") > driver.fixed_pull_down("tt") > driver.fixed_pull_down("ff_cold")
+    with pytest.raises(BenchError):
+        driver.fixed_pull_down("typical")
+
+
+# ------------------------------------------------------------------ edges
+
+def test_edge_figures_known_answer():
+    figures = driver.edge_figures(edge_table(), VDD, CODE)
+    assert figures["driver_fall_ps"] == pytest.approx(12.0, abs=0.05)
+    assert figures["driver_rise_ps"] == pytest.approx(15.0, abs=0.05)
+    assert figures["driver_overlap_ps"] == pytest.approx(3.0, abs=0.05)
+    # pad midpoints: fall at 265 + 10 ps, rise at 470 + 12.5 ps, each from its data edge's middle (+5 ps)
+    assert figures["driver_skew_ps"] == pytest.approx((482.5 - 455) - (275 - 255), abs=0.05)
+    assert figures["driver_up_ohm"] == pytest.approx((VDD - HIGH) / 3.5e-3, rel=1e-3)
+    assert figures["driver_down_ohm"] == pytest.approx(LOW / 3.5e-3, rel=1e-3)
+
+
+def test_edge_figures_tell_the_edges_apart():
+    figures = driver.edge_figures(edge_table(fall_span=30e-12, rise_span=15e-12), VDD, CODE)
+    assert figures["driver_fall_ps"] == pytest.approx(18.0, abs=0.05)
+    assert figures["driver_rise_ps"] == pytest.approx(9.0, abs=0.05)
+
+
+def test_overlap_takes_the_worse_edge_with_its_sign():
+    figures = driver.edge_figures(edge_table(overlap_fall=-4e-12, overlap_rise=2.5e-12), VDD, CODE)
+    assert figures["driver_overlap_ps"] == pytest.approx(2.5, abs=0.05)
+    figures = driver.edge_figures(edge_table(overlap_fall=-4e-12, overlap_rise=-1e-12), VDD, CODE)
+    assert figures["driver_overlap_ps"] == pytest.approx(-1.0, abs=0.05)
+
+
+def test_overlap_follows_the_highest_leg_on():
+    table = edge_table()
+    table["up_gate6"] = np.full_like(table["time"], VDD)     # a leg that is off never crosses
+    with pytest.raises(BenchError):
+        driver.edge_figures(table, VDD, CODE)
+    assert driver.edge_figures(edge_table(), VDD, CODE)["driver_overlap_ps"] == pytest.approx(3.0, abs=0.05)
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "time", "no_fall", "unsettled", "no_current", "short"])
+def test_edge_figures_refuse_garbled_runs(garble):
+    table = edge_table()
+    if garble == "missing":
+        del table["down_data"]
+    elif garble == "nan":
+        table["pad"][100] = np.nan
+    elif garble == "time":
+        table["time"] = table["time"][::-1].copy()
+    elif garble == "no_fall":
+        table["pad"] = np.full_like(table["time"], HIGH)
+    elif garble == "unsettled":
+        table["pad"] = table["pad"] + 0.02 * np.sin(table["time"] / 3e-12)
+    elif garble == "no_current":
+        for leg in range(driver.LEGS):
+            table[f"down_leg{leg}"] = -table[f"down_leg{leg}"]
+    elif garble == "short":
+        table["pad"] = table["pad"][:-1]
+    with pytest.raises(BenchError):
+        driver.edge_figures(table, VDD, CODE)
+
+
+def test_crossing_direction_and_interpolation():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 1.0, 0.0, 1.0])
+    assert driver.crossing(time, values, 0.25, 0.0, 1) == pytest.approx(0.25)
+    assert driver.crossing(time, values, 0.25, 0.0, -1) == pytest.approx(1.75)
+    assert driver.crossing(time, values, 0.25, 1.8, 1) == pytest.approx(2.25)
+    with pytest.raises(BenchError):
+        driver.crossing(time, values, 2.0, 0.0, 1)
+
+
+# ------------------------------------------------------------------ pad capacitance
+
+def cap_values(**changes):
+    values = {"pad_cap_driver": 37.4e-15, "pad_cap_termination": 8.2e-15, "pad_ohm_driver": 50.37,
+              "pad_ohm_termination": 50.41}
+    values.update(changes)
+    return values
+
+
+def test_pad_cap_known_answer():
+    assert driver.pad_cap_figures(cap_values()) == pytest.approx(29.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("changes", [{"pad_ohm_driver": 60.0}, {"pad_cap_driver": -1e-15},
+                                     {"pad_cap_termination": float("nan")}])
+def test_pad_cap_refuses(changes):
+    with pytest.raises(BenchError):
+        driver.pad_cap_figures(cap_values(**changes))
+
+
+def test_pad_cap_refuses_a_missing_value():
+    values = cap_values()
+    del values["pad_cap_termination"]
+    with pytest.raises(BenchError):
+        driver.pad_cap_figures(values)
