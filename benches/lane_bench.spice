@@ -1,6 +1,6 @@
 * munodt lane bench parts, shared by the lane (lane.sp) and the read-burst run (lane_burst.sp): supplies, the
-* DRAM's drivers, channel, pads, the bench references and the held code. The stimulus file gives the driver
-* sources (dq_drive, dqs_t_drive, dqs_c_drive, between 0 and vddq).
+* DRAM's drivers, channel, pads, the bench references, the held code and the write drivers' pull-down code. The
+* stimulus file gives the driver sources (dq_drive, dqs_t_drive, dqs_c_drive, between 0 and vddq).
 
 * supplies, ramped from 0 V: the run starts from uic, since the latches and flops have no clean operating point
 Vvdd vdd 0 pwl(0 0 100p {vdd})
@@ -42,5 +42,10 @@ Rc3 c3_source c3 1k
 Rc4 c4_source c4 1k
 Rc5 c5_source c5 1k
 Rc6 c6_source c6 1k
+* The write drivers' pull-down code: F = 127, every code switch on. The off pull-down then joins every leg's
+* node and the shared common node to the pad through the leg resistors, the most capacitance that it can show
+* the pad; a calibrated F (near 50 to 85) shows less. The lane bench's pad capacitance figure is at this F.
+Vf f_source 0 pwl(0 0 100p {vdd})
+Rf f_source f 1k
 Venable enable_source 0 pwl(0 0 100p {vdd})
 Renable enable_source enable 1k

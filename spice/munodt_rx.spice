@@ -7,7 +7,7 @@
 * the strobe path alone, the nets that set the sampling instant and the eye; the lane_wire2x bench doubles it.
 
 * the read path: pin terminations, data path, strobe path and demux on the held code
-Xpath DQ DQS_T DQS_C VREF VDD VSS C0 C1 C2 C3 C4 C5 C6 ODT_EN CTLE_EN GATE RST
+Xpath DQ DQS_T DQS_C VREF VDD VSS C0 C1 C2 C3 C4 C5 C6 F0 F1 F2 F3 F4 F5 F6 ODT_EN CTLE_EN GATE RST
 + D0 D1 D2 D3 D4 D5 D6 D7 RX_CLK rx_path wl={wl} wl_path={wl_path}
 
 * replica against RCAL, on the undithered count
@@ -19,14 +19,15 @@ Xcal_cmp RCAL CMP_CLK REP_EN CMP_OUT VDD VSS cal_cmp wl={wl}
 .ends
 
 * rx_path: all that runs after hold. The lane bench takes it alone, since the replica and the comparator
-* are off by then.
-.subckt rx_path DQ DQS_T DQS_C VREF VDD VSS C0 C1 C2 C3 C4 C5 C6 ODT_EN CTLE_EN GATE RST
+* are off by then. F0..F6: the pull-down code of the pads' write drivers.
+.subckt rx_path DQ DQS_T DQS_C VREF VDD VSS C0 C1 C2 C3 C4 C5 C6 F0 F1 F2 F3 F4 F5 F6 ODT_EN CTLE_EN GATE RST
 + D0 D1 D2 D3 D4 D5 D6 D7 RX_CLK wl=0.15f wl_path={wl}
 
-* terminations on the held code
-Xodt_dq DQ VDD VSS ODT_EN C0 C1 C2 C3 C4 C5 C6 odt_array u=4 wl={wl}
-Xodt_t DQS_T VDD VSS ODT_EN C0 C1 C2 C3 C4 C5 C6 odt_array u=4 wl={wl}
-Xodt_c DQS_C VDD VSS ODT_EN C0 C1 C2 C3 C4 C5 C6 odt_array u=4 wl={wl}
+* the write drivers, terminating on the held code in read mode: pull-up data (UP) on ODT_EN, pull-down data
+* (DN) low. The instances keep the termination's names, which the energy split reports them by.
+Xodt_dq DQ VDD VSS ODT_EN VSS C0 C1 C2 C3 C4 C5 C6 F0 F1 F2 F3 F4 F5 F6 driver u=4 wl={wl}
+Xodt_t DQS_T VDD VSS ODT_EN VSS C0 C1 C2 C3 C4 C5 C6 F0 F1 F2 F3 F4 F5 F6 driver u=4 wl={wl}
+Xodt_c DQS_C VDD VSS ODT_EN VSS C0 C1 C2 C3 C4 C5 C6 F0 F1 F2 F3 F4 F5 F6 driver u=4 wl={wl}
 
 * data path
 Xctle DQ VREF outp outn CTLE_EN VDD VSS ctle wl={wl_path}

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import energy, eye, model, odt, prbs, slicer, spice
+from . import driver, energy, eye, model, odt, prbs, slicer, spice
 from .corner import ROOT, BenchError, Corner
 from .demux import sample_words
 from .pattern import EDGE, FIRST_WORD, LEAST_BITS, RESET, RX_PERIOD, UNIT, WORDS, stimulus, stop_time
@@ -17,6 +17,7 @@ TOP = "rx_path"                   # the receiver less its replica and comparator
 RESAMPLE = 0.25e-12               # s, the grid that the waveforms are judged on
 WIRE = 0.15e-15                   # wire load on every net of every block
 WIRE_2X = 0.30e-15                # lane_wire2x: on the CTLE, the slicers and the strobe path
+PULL_DOWN = 127                   # the write drivers' F in the lane: lane_bench.spice ties every bit high
 
 
 @dataclasses.dataclass(frozen=True)
@@ -85,6 +86,8 @@ def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True):
         code = 90    # development only: the stand-in array takes no code, and the code cells get a mid-range one
     else:
         code, _ = odt.held_code(corner, corner.folder)
+    # the capacitance that the write driver, off, adds to each pad over the bare termination (0.2 CPU-s)
+    pad_cap = None if "odt_array" in standins else driver.pad_cap(corner, corner.folder, code, PULL_DOWN)
     if "slicer" in standins:
         aperture = 0.0
     else:
@@ -129,6 +132,8 @@ def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True):
     # the slicer input's delay behind the sent bits, which every eye below needs (1 CPU-s a search)
     delay = data_delay(table, sent)
     figures = judge(table, sent, corner, aperture, code, delay)
+    if pad_cap is not None:
+        figures["driver_pad_cap_dq_ff"] = pad_cap
     if split is not None:
         figures.update(energy_by_block(corner, table, split))
     loads = "" if wl_path == WIRE else f", {wl_path * 1e15:.2f} fF on the CTLE, slicers and strobe path"

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from munodt import energy, lane, model, odt, prbs, slicer, spice
+from munodt import driver, energy, lane, model, odt, prbs, slicer, spice
 from munodt.corner import BenchError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -50,6 +50,7 @@ def captured_deck(monkeypatch, tmp_path, call):
     """The lane deck that call() writes, with the held code, aperture and ngspice run stood in for."""
     seen = {}
     monkeypatch.setattr(odt, "held_code", lambda corner, folder: (87, None))
+    monkeypatch.setattr(driver, "pad_cap", lambda corner, folder, code, pull_down: 29.0)
 
     def aperture(corner, folder, wl=None, spans=None):
         seen["aperture_wl"], seen["spans"] = wl, spans
