@@ -479,3 +479,31 @@ table): the crossed configuration 109 s, the locked one 1427 s (its benches 915 
 minutes, which started after the first lanes had ended; the five faults 511 s side by side, bound by the offset bench's rerun at five corners
 for `cal_cmp_input_pair_tenth`, 508 s), the Python environment, netlists and unit tests 61 s. The same run on 2
 cores would take about 62 minutes of CPU-bound work, inside CI's 120.
+
+## Write driver
+
+**The pull-down crossed the pull-up at the top of the count.** The first `nmos_array` (10 kohm a fin, a shared
+data switch of u*64 fins) reached the u = 1 PMOS replica's 200 ohm at count 63 at tt, outside the window of 16 to
+48. An NMOS fin at VDD/2 is about 5 kohm, not the 2 kohm guessed, and the data switch took 95 ohm of the
+replica's 300 at mid-count, which also lifted the common node and took gate drive from the code switches. At 6
+kohm and u*128 it crossed at count 38 at tt but 48 at ss_cold. With 4 kohm a fin and u*192 it crosses at 24
+(ff_cold) to 42 (ss_hot); DC sweeps of both u = 1 replicas at pad = VDD/2, schematic.
+
+**Pad edges faster than 10 ps.** With the termination NANDs' EN devices at leg/4 and plain pre-drivers, the pad
+fell in 8.1 ps (20-80 %) at ff_cold into 50 ohm and the bench pad. The pad's own RC (25 ohm and about 240 fF)
+nearly sets that, and the NMOS legs reach their full conductance early in the data switch's gate ramp, so a
+faster or slower ramp barely moved it until the ramp took some 30 ps. Fix: the pull-down's pre-driver turns the
+data switch on through a last-stage PMOS of u fins; the NANDs' stack stays at leg/16, which sets the rising edge.
+At the five corners the edges are 10.7 to 17.4 ps (sweeps of the edge deck at fixed pull-down codes, schematic).
+
+**Break-before-make by skew alone left a gap on the rising edge.** The pull-up's path has three stages (two
+inverters and the NANDs), the pull-down's two. With both pre-drivers' first stages skewed to turn on late, the
+falling edge was clean but on the rising edge the pull-down let go 7 to 10 ps before the pull-up took over. Fix:
+the pull-down's pre-driver is sized slower on both edges to match the NAND's stage, and only turn-on is slow in
+each array.
+
+**Two overlap measures that did not measure overlap.** Gates at VDD/2 showed a 14 to 22 ps gap on the falling
+edge while the pad had already fallen: the slow data switch conducts from about 30 % of its swing. The arrays'
+leg currents above 10 % of their steady values showed 16 ps of overlap on the rising edge, but that current was
+the off pull-down's internal nodes charging through its leg resistors. The overlap is taken where each gate
+passes 30 % of its swing from off, about the slvt threshold: at most 2.7 ps an edge at the five corners.
