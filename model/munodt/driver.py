@@ -139,9 +139,33 @@ def edges(corner, folder, code, pull_down):
     and one rising edge: the figures of edge_figures, and the pull-down code that they were taken at."""
     params = {**code_params("e", code), **code_params("f", pull_down)}
     spice.run_deck(corner, folder, "driver_edges", "driver_edges", params, levels=LEVELS, constants=EDGES_DECK)
-    figures = edge_figures(read_edges(folder), corner.vdd, code)
+    table = read_edges(folder)
+    figures = edge_figures(table, corner.vdd, code)
     figures["driver_code_f"] = pull_down
+    plot_edges(table, corner, code, pull_down, figures, Path(folder) / "driver_edges.png")
     return figures
+
+
+def plot_edges(table, corner, code, pull_down, figures, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time = table["time"] * 1e12
+    shown = (time >= T_FALL * 1e12 - 20) & (time <= T_STOP * 1e12)
+    gate = table[f"up_gate{int(code).bit_length() - 1}"]
+    figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=100)
+    axis.plot(time[shown], table["pad"][shown], color="k", label="pad")
+    axis.plot(time[shown], gate[shown], color="tab:red", linewidth=0.8, label="pull-up's largest leg gate")
+    axis.plot(time[shown], table["down_data"][shown], color="tab:blue", linewidth=0.8, label="pull-down data switch gate")
+    axis.set_xlabel("time (ps)")
+    axis.set_ylabel("V")
+    axis.legend(fontsize=7, loc="center right")
+    axis.set_title(f"odt bench: driver at {corner.name}, schematic, E = {code}, F = {pull_down}, 50 ohm to VDD/2: fall "
+                   f"{figures['driver_fall_ps']:.1f} ps, rise {figures['driver_rise_ps']:.1f} ps (20-80 %)", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
 
 
 # ------------------------------------------------------------------ pad capacitance

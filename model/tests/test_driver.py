@@ -1,7 +1,10 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from munodt import driver
+from munodt import driver, spice
 from munodt.corner import BenchError
 
 VDD = 0.7
@@ -153,3 +156,35 @@ def test_pad_cap_refuses_a_missing_value():
     del values["pad_cap_termination"]
     with pytest.raises(BenchError):
         driver.pad_cap_figures(values)
+
+
+# ------------------------------------------------------------------ the driver on the read pads
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def transistors(cell):
+    """BSIM-CMG instances of an xschem leaf."""
+    return len(re.findall(r"^C \{asap7/[np]fet\.sym\}", (ROOT / "cells" / f"{cell}.sch").read_text(), re.M))
+
+
+def test_the_driver_adds_at_most_40_instances_to_a_read_pad_and_says_how_many():
+    text = (ROOT / "spice/driver.spice").read_text()
+    body = text.split(".subckt driver", 1)[1]
+    cells = [spice.instance_cell(line) for line in body.splitlines() if line.startswith(("X", "x"))]
+    assert sorted(cells) == ["nmos_array", "odt_array", "predriver", "predriver"]
+    added = transistors("nmos_array") + 2 * transistors("predriver")
+    assert added == 16 and added <= 40
+    assert re.search(rf"\b{added} BSIM-CMG instances", text)
+
+
+def test_the_lane_ties_every_pull_down_bit_high():
+    from munodt import lane
+
+    assert lane.PULL_DOWN == 127
+    for deck in ("lane.sp", "lane_burst.sp"):
+        line = next(line for line in (ROOT / "benches" / deck).read_text().replace("\n+", " ").splitlines()
+                    if line.startswith("Xrx"))
+        nodes = line.split()[1:]
+        assert nodes[13:20] == ["f"] * 7, deck
+    assert re.search(r"^Vf f_source 0 pwl\(0 0 100p \{vdd\}\)$", (ROOT / "benches/lane_bench.spice").read_text(), re.M)
