@@ -494,7 +494,8 @@ fell in 8.1 ps (20-80 %) at ff_cold into 50 ohm and the bench pad. The pad's own
 nearly sets that, and the NMOS legs reach their full conductance early in the data switch's gate ramp, so a
 faster or slower ramp barely moved it until the ramp took some 30 ps. Fix: the pull-down's pre-driver turns the
 data switch on through a last-stage PMOS of u fins; the NANDs' stack stays at leg/16, which sets the rising edge.
-At the five corners the edges are 10.7 to 17.4 ps (sweeps of the edge deck at fixed pull-down codes, schematic).
+At the five corners the edges are 10.7 to 17.4 ps (the odt bench, one corner a run, fixed pull-down codes,
+schematic).
 
 **Break-before-make by skew alone left a gap on the rising edge.** The pull-up's path has three stages (two
 inverters and the NANDs), the pull-down's two. With both pre-drivers' first stages skewed to turn on late, the
