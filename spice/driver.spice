@@ -7,12 +7,14 @@
 * and two pre-drivers of 4, 16 BSIM-CMG instances, within the 40 that each read pad may add.
 *
 * The pre-drivers serve the four slices of the pin together, one for each array. The pull-up's path has three
-* stages (two inverters and the legs' NANDs), the pull-down's two, so the pull-down's pre-driver is the slower:
-* its first stage has a weak PMOS and its last a weak PMOS (u fins against the data switch's u*192 fins of gate),
-* which turns the data switch on over some 30 ps. The NMOS legs reach their full conductance early in that ramp,
-* and a faster gate gives a falling pad edge of 8 ps at ff_cold, below the 10 ps floor. Both arrays turn off
-* fast (the NMOS of the last stage here, the NANDs' EN PMOS in odt_array). With these sizes both arrays' gates
-* are past 30 % of their swing (about the slvt threshold) together for at most 3 ps an edge at the five corners.
+* stages (two inverters and the legs' NANDs), the pull-down's two. In the pull-down's pre-driver the first stage's
+* weak PMOS delays the data switch's turn-off by about the NAND's stage, so that on a rising pad edge it lets go
+* as the pull-up takes over; the last stage's weak PMOS (4*u fins against the data switch's u*192 fins of gate)
+* turns the data switch on over some 30 ps. The NMOS legs reach their full conductance early in that ramp, and a
+* faster one gave a falling pad edge of 8 ps at ff_cold, below the 10 ps floor. Both arrays turn off through
+* strong devices (the NMOS of this last stage, the NANDs' EN PMOS in odt_array). With these sizes both arrays'
+* gates are past 30 % of their swing (about the slvt threshold) together for at most 2.7 ps an edge at the five
+* corners (odt bench, schematic).
 .subckt driver PAD VDD VSS UP DN C0 C1 C2 C3 C4 C5 C6 F0 F1 F2 F3 F4 F5 F6 u=4 wl=0.15f
 
 * pre-drivers; fins for the pin's u = 4: 8 8 32 32 into the NANDs' EN inputs, 8 24 16 128 into the data switch
