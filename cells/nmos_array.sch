@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 20 -130 0 0 {name=l43 lab=common}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l44 lab=DN}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l45 lab=VSS}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l46 lab=VSS}
-T {u*192 fins: about 40 ohm of the replica's 200; a smaller one lifts the common node and starves the code switches} 60 -120 0 0 0.12 0.12 {}
+T {u*192 fins: about 30 ohm of the replica's 200 at tt; a smaller one lifts the common node and starves the code switches} 60 -120 0 0 0.12 0.12 {}
 T {Wire loads} -300 80 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 180 0 0 {name=Cw_drain0 value='wl*cap_scale' m=1}
 C {devices/lab_pin.sym} 0 150 0 0 {name=l47 lab=drain0}
