@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 320 -570 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 280 -540 0 0 {name=l6 lab=C0}
 C {devices/lab_pin.sym} 320 -510 0 0 {name=l7 lab=gate0}
 C {devices/lab_pin.sym} 320 -540 0 0 {name=l8 lab=VDD}
-T {same as the EN device} 360 -560 0 0 0.12 0.12 {}
+T {leg/16, at least 1: only holds the gate high while Ck is low} 360 -560 0 0 0.12 0.12 {}
 C {asap7/nfet.sym} 0 -420 0 0 {name=Ndown_code0 model=nmos_lvt nfin='max(1,u*1/16)'}
 C {devices/lab_pin.sym} 20 -450 0 0 {name=l9 lab=gate0}
 C {devices/lab_pin.sym} -20 -420 0 0 {name=l10 lab=C0}
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 920 -570 0 0 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 880 -540 0 0 {name=l28 lab=C1}
 C {devices/lab_pin.sym} 920 -510 0 0 {name=l29 lab=gate1}
 C {devices/lab_pin.sym} 920 -540 0 0 {name=l30 lab=VDD}
-T {same as the EN device} 960 -560 0 0 0.12 0.12 {}
+T {leg/16, at least 1: only holds the gate high while Ck is low} 960 -560 0 0 0.12 0.12 {}
 C {asap7/nfet.sym} 600 -420 0 0 {name=Ndown_code1 model=nmos_lvt nfin='max(1,u*2/16)'}
 C {devices/lab_pin.sym} 620 -450 0 0 {name=l31 lab=gate1}
 C {devices/lab_pin.sym} 580 -420 0 0 {name=l32 lab=C1}
@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 1520 -570 0 0 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 1480 -540 0 0 {name=l50 lab=C2}
 C {devices/lab_pin.sym} 1520 -510 0 0 {name=l51 lab=gate2}
 C {devices/lab_pin.sym} 1520 -540 0 0 {name=l52 lab=VDD}
-T {same as the EN device} 1560 -560 0 0 0.12 0.12 {}
+T {leg/16, at least 1: only holds the gate high while Ck is low} 1560 -560 0 0 0.12 0.12 {}
 C {asap7/nfet.sym} 1200 -420 0 0 {name=Ndown_code2 model=nmos_lvt nfin='max(1,u*4/16)'}
 C {devices/lab_pin.sym} 1220 -450 0 0 {name=l53 lab=gate2}
 C {devices/lab_pin.sym} 1180 -420 0 0 {name=l54 lab=C2}
@@ -135,7 +135,7 @@ C {devices/lab_pin.sym} 2120 -570 0 0 {name=l71 lab=VDD}
 C {devices/lab_pin.sym} 2080 -540 0 0 {name=l72 lab=C3}
 C {devices/lab_pin.sym} 2120 -510 0 0 {name=l73 lab=gate3}
 C {devices/lab_pin.sym} 2120 -540 0 0 {name=l74 lab=VDD}
-T {same as the EN device} 2160 -560 0 0 0.12 0.12 {}
+T {leg/16, at least 1: only holds the gate high while Ck is low} 2160 -560 0 0 0.12 0.12 {}
 C {asap7/nfet.sym} 1800 -420 0 0 {name=Ndown_code3 model=nmos_lvt nfin='max(1,u*8/16)'}
 C {devices/lab_pin.sym} 1820 -450 0 0 {name=l75 lab=gate3}
 C {devices/lab_pin.sym} 1780 -420 0 0 {name=l76 lab=C3}
@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 2720 -570 0 0 {name=l93 lab=VDD}
 C {devices/lab_pin.sym} 2680 -540 0 0 {name=l94 lab=C4}
 C {devices/lab_pin.sym} 2720 -510 0 0 {name=l95 lab=gate4}
 C {devices/lab_pin.sym} 2720 -540 0 0 {name=l96 lab=VDD}
-T {same as the EN device} 2760 -560 0 0 0.12 0.12 {}
+T {leg/16, at least 1: only holds the gate high while Ck is low} 2760 -560 0 0 0.12 0.12 {}
 C {asap7/nfet.sym} 2400 -420 0 0 {name=Ndown_code4 model=nmos_lvt nfin='max(1,u*16/16)'}
 C {devices/lab_pin.sym} 2420 -450 0 0 {name=l97 lab=gate4}
 C {devices/lab_pin.sym} 2380 -420 0 0 {name=l98 lab=C4}
@@ -205,7 +205,7 @@ C {devices/lab_pin.sym} 3320 -570 0 0 {name=l115 lab=VDD}
 C {devices/lab_pin.sym} 3280 -540 0 0 {name=l116 lab=C5}
 C {devices/lab_pin.sym} 3320 -510 0 0 {name=l117 lab=gate5}
 C {devices/lab_pin.sym} 3320 -540 0 0 {name=l118 lab=VDD}
-T {same as the EN device} 3360 -560 0 0 0.12 0.12 {}
+T {leg/16, at least 1: only holds the gate high while Ck is low} 3360 -560 0 0 0.12 0.12 {}
 C {asap7/nfet.sym} 3000 -420 0 0 {name=Ndown_code5 model=nmos_lvt nfin='max(1,u*32/16)'}
 C {devices/lab_pin.sym} 3020 -450 0 0 {name=l119 lab=gate5}
 C {devices/lab_pin.sym} 2980 -420 0 0 {name=l120 lab=C5}
@@ -240,7 +240,7 @@ C {devices/lab_pin.sym} 3920 -570 0 0 {name=l137 lab=VDD}
 C {devices/lab_pin.sym} 3880 -540 0 0 {name=l138 lab=C6}
 C {devices/lab_pin.sym} 3920 -510 0 0 {name=l139 lab=gate6}
 C {devices/lab_pin.sym} 3920 -540 0 0 {name=l140 lab=VDD}
-T {same as the EN device} 3960 -560 0 0 0.12 0.12 {}
+T {leg/16, at least 1: only holds the gate high while Ck is low} 3960 -560 0 0 0.12 0.12 {}
 C {asap7/nfet.sym} 3600 -420 0 0 {name=Ndown_code6 model=nmos_lvt nfin='max(1,u*64/16)'}
 C {devices/lab_pin.sym} 3620 -450 0 0 {name=l141 lab=gate6}
 C {devices/lab_pin.sym} 3580 -420 0 0 {name=l142 lab=C6}
