@@ -7,5 +7,6 @@ Rreset reset_source reset 1k
 
 * the receiver's read path (munodt_rx less its replica and calibration comparator, which are off after hold
 * and would add 64 devices to every Newton iteration)
-Xrx dq dqs_t dqs_c vref vdd 0 c0 c1 c2 c3 c4 c5 c6 f f f f f f f enable enable enable reset
+* the drivers' pull-up word on the held code's nets: read mode at the 50 ohm setting
+Xrx dq dqs_t dqs_c vref vdd 0 c0 c1 c2 c3 c4 c5 c6 c0 c1 c2 c3 c4 c5 c6 f f f f f f f enable enable enable reset
 + d0 d1 d2 d3 d4 d5 d6 d7 rx_clk rx_path wl={wl_lane} wl_path={wl_path_lane}

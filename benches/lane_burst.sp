@@ -13,5 +13,6 @@ Rgate gate_source gate 1k
 Rreset reset_source reset 1k
 
 * the receiver's read path, as in the lane (the replica and comparator are off after hold)
-Xrx dq dqs_t dqs_c vref vdd 0 c0 c1 c2 c3 c4 c5 c6 f f f f f f f enable enable gate reset
+* the drivers' pull-up word on the held code's nets: read mode at the 50 ohm setting
+Xrx dq dqs_t dqs_c vref vdd 0 c0 c1 c2 c3 c4 c5 c6 c0 c1 c2 c3 c4 c5 c6 f f f f f f f enable enable gate reset
 + d0 d1 d2 d3 d4 d5 d6 d7 rx_clk rx_path wl={wl_lane} wl_path={wl_path_lane}

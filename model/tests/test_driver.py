@@ -186,14 +186,16 @@ def test_the_lane_ties_every_pull_down_bit_high():
         line = next(line for line in (ROOT / "benches" / deck).read_text().replace("\n+", " ").splitlines()
                     if line.startswith("Xrx"))
         nodes = line.split()[1:]
-        assert nodes[13:20] == ["f"] * 7, deck
+        assert nodes[6:13] == nodes[13:20] == [f"c{bit}" for bit in range(7)], deck
+        assert nodes[20:27] == ["f"] * 7, deck
     assert re.search(r"^Vf f_source 0 pwl\(0 0 100p \{vdd\}\)$", (ROOT / "benches/lane_bench.spice").read_text(), re.M)
 
 
 def test_every_instance_of_rx_path_gives_it_all_its_ports():
     text = (ROOT / "spice/munodt_rx.spice").read_text()
     ports = [word for word in spice.subcircuits(text)["rx_path"][0].split()[2:] if "=" not in word]
-    assert ports[13:20] == [f"F{bit}" for bit in range(7)]
+    assert ports[13:20] == [f"U{bit}" for bit in range(7)]
+    assert ports[20:27] == [f"F{bit}" for bit in range(7)]
     lines = [line for line in spice.subcircuits(text)["munodt_rx"] if line.startswith("Xpath")]
     for deck in ("lane.sp", "lane_burst.sp"):
         lines += [line for line in (ROOT / "benches" / deck).read_text().replace("\n+", " ").splitlines()
