@@ -32,6 +32,9 @@ Rc5 c5_source c5 1k
 Rc6 c6_source c6 1k
 Venable enable_source 0 pwl(0 {settled*vdd} 100p {vdd})
 Renable enable_source enable 1k
+* the write driver's pull-down code, as in the lane: F = 127, the off pull-down's largest load on the pad
+Vf f_source 0 pwl(0 {settled*vdd} 100p {vdd})
+Rf f_source f 1k
 
 * slicer clocks at rest: in the lane one slicer evaluates while the other precharges
 Vclock_e clock_e_source 0 pwl(0 {settled*clock_e*vdd} 100p {clock_e*vdd})
@@ -39,8 +42,8 @@ Vclock_o clock_o_source 0 pwl(0 {settled*clock_o*vdd} 100p {clock_o*vdd})
 Rclock_e clock_e_source clock_e 100
 Rclock_o clock_o_source clock_o 100
 
-* the data path of the receiver
-Xodt_dq dq vdd 0 enable c0 c1 c2 c3 c4 c5 c6 odt_array u=4 wl={wl_model}
+* the data path of the receiver: the pad's write driver in read mode (pull-up on at the held code, pull-down off)
+Xodt_dq dq vdd 0 enable 0 c0 c1 c2 c3 c4 c5 c6 f f f f f f f driver u=4 wl={wl_model}
 Xctle dq vref outp outn enable vdd 0 ctle wl={wl_model}
 Xslicer_e outp outn clock_e qe qe_b vdd 0 slicer wl={wl_model}
 Xslicer_o outp outn clock_o qo qo_b vdd 0 slicer wl={wl_model}

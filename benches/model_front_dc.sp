@@ -3,8 +3,8 @@
 * clean DC solution. The model reads the termination's static curve and the CTLE's DC relation from it.
 *
 * Run by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit): a top file that includes,
-* in this order, a corner header (models, .param vdd, vddq, cap_scale), the cells' netlist (odt_array, ctle,
-* strongarm, sr_latch), spice/slicer.spice and this deck, then gives .param e0=.. e6=.. for the held code. No
+* in this order, a corner header (models, .param vdd, vddq, cap_scale), the cells' netlist (odt_array, nmos_array,
+* predriver, ctle, strongarm, sr_latch), spice/slicer.spice, spice/driver.spice and this deck, then gives .param e0=.. e6=.. for the held code. No
 * stimulus file. The model bench writes such a top file beside its run (model_front_dc.sp). Writes
 * model_front_dc.txt: the driver level and, in the order of the wrdata line, each probe.
 

@@ -3,8 +3,8 @@
 * precharging as their load. The sparse solver: KLU breaks .noise.
 *
 * Run by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit): a top file that includes,
-* in this order, a corner header (models, .param vdd, vddq, cap_scale), the cells' netlist (odt_array, ctle,
-* strongarm, sr_latch), spice/slicer.spice and this deck, then gives .param e0=.. e6=.. for the held code and
+* in this order, a corner header (models, .param vdd, vddq, cap_scale), the cells' netlist (odt_array, nmos_array,
+* predriver, ctle, strongarm, sr_latch), spice/slicer.spice, spice/driver.spice and this deck, then gives .param e0=.. e6=.. for the held code and
 * dq_level for the driver. No stimulus file. The model bench writes such a top file beside its run
 * (model_front_noise.sp). Prints onoise_total (V rms).
 

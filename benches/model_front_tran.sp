@@ -4,8 +4,8 @@
 * the CTLE's degeneration state and output to this run.
 *
 * Run by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit): a top file that includes,
-* in this order, a corner header (models, .param vdd, vddq, cap_scale), the cells' netlist (odt_array, ctle,
-* strongarm, sr_latch), spice/slicer.spice, this deck and a stimulus file that gives vdq into dq_drive, the DRAM
+* in this order, a corner header (models, .param vdd, vddq, cap_scale), the cells' netlist (odt_array, nmos_array,
+* predriver, ctle, strongarm, sr_latch), spice/slicer.spice, spice/driver.spice, this deck and a stimulus file that gives vdq into dq_drive, the DRAM
 * driver (PWL, 0 to VDDQ, 20 ps edges), then gives .param e0=.. e6=.. for the held code. The model bench writes
 * both beside its run (model_front_tran.sp and model_front_tran_stimulus.spice). Writes model_front.txt: time
 * and, in the order of the wrdata line, each probe.

@@ -3,8 +3,8 @@
 * kickback on the CTLE output after its clock edge, by decision and level.
 *
 * Run by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit): a top file that includes,
-* in this order, a corner header (models, .param vdd, vddq, cap_scale), the cells' netlist (odt_array, ctle,
-* strongarm, sr_latch, dqs_amp, code_cell), spice/slicer.spice, spice/strobe.spice, this deck and a stimulus file,
+* in this order, a corner header (models, .param vdd, vddq, cap_scale), the cells' netlist (odt_array, nmos_array,
+* predriver, ctle, strongarm, sr_latch, dqs_amp, code_cell), spice/slicer.spice, spice/driver.spice, spice/strobe.spice, this deck and a stimulus file,
 * then gives .param e0=.. e6=.. for the held code. The stimulus file gives vdqs_t and vdqs_c into dqs_t_drive and
 * dqs_c_drive (PWL, 0 to VDDQ, edge-aligned, DQS_T high in even bits, 20 ps edges), then vin into in_drive, the
 * CTLE input source (PWL through the four levels, 25 ps changes). The model bench writes both beside its run

@@ -28,10 +28,13 @@ Rc3 c3_source c3 1k
 Rc4 c4_source c4 1k
 Rc5 c5_source c5 1k
 Rc6 c6_source c6 1k
+* the write drivers' pull-down code, as in the lane: F = 127, the off pull-down's largest load on the pad
+Vf f_source 0 pwl(0 0 100p {vdd})
+Rf f_source f 1k
 
-* DQS terminations and the strobe path, read gate open
-Xodt_t dqs_t vdd 0 enable c0 c1 c2 c3 c4 c5 c6 odt_array u=4 wl={wl_model}
-Xodt_c dqs_c vdd 0 enable c0 c1 c2 c3 c4 c5 c6 odt_array u=4 wl={wl_model}
+* DQS write drivers in read mode (pull-up on at the held code, pull-down off) and the strobe path, read gate open
+Xodt_t dqs_t vdd 0 enable 0 c0 c1 c2 c3 c4 c5 c6 f f f f f f f driver u=4 wl={wl_model}
+Xodt_c dqs_c vdd 0 enable 0 c0 c1 c2 c3 c4 c5 c6 f f f f f f f driver u=4 wl={wl_model}
 Xstrobe dqs_t dqs_c enable c0 c1 c2 c3 c4 c5 c6 clk_e clk_o vdd 0 strobe wl={wl_model}
 
 * the demux's clock inputs, as its level draws them, with their wire loads

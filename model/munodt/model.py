@@ -29,7 +29,7 @@ from .spice import cpu_seconds
 UNIT = 1 / 12e9
 EDGE = 20e-12
 STEP = 0.25e-12
-LEVELS = ["spice/slicer.spice", "spice/strobe.spice"]
+LEVELS = ["spice/slicer.spice", "spice/driver.spice", "spice/strobe.spice"]
 CELLS = ["odt_array", "ctle", "strongarm", "sr_latch", "dqs_amp", "code_cell"]
 
 # front end bench: power-up with the driver low, one rise, one fall, a training pattern
@@ -316,7 +316,7 @@ class FrontEnd:
 FRONT_COLUMNS = ["dq", "vref", "outp", "outn", "source_in", "source_ref"]
 
 
-FRONT_LEVELS = ["spice/slicer.spice"]
+FRONT_LEVELS = ["spice/slicer.spice", "spice/driver.spice"]
 
 
 def front_run(corner, folder, code, kind, params=None, stimulus=None, constants=None, rtol=1e-12):
