@@ -1,8 +1,11 @@
 * munodt strobe bench: the DQS pads, through the gated DQS receiver and the code cells, to the clock pins of the
-* even and odd slicers, all on transistors, at the code that the replica loop holds. Three kinds of run use it,
+* even and odd slicers, all on transistors, at the code that the replica loop holds. Four kinds of run use it,
 * each with its own stimulus: the clocks with the read gate open (delay, duty cycle, supply current), the read
-* gate low with both pads parked at VDDQ (how far the clocks droop), and the read gate opening from rest while
-* the DRAM drives DQS (how many edges the clocks take to settle).
+* gate low with both pads parked at VDDQ (how far the clocks droop), the read gate opening from rest while
+* the DRAM drives DQS (how many edges the clocks take to settle), and the clocks with the read gate open while
+* the IP's VDD steps or carries a sine (how far the delay follows the supply). Only the IP's VDD moves: the
+* pads' terminations, the strobe path and its loads; VDDQ, the DRAM's drivers, the read gate and the held code
+* stay where they are.
 *
 * To run it by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit), write a top file that
 * includes, in this order: the corner's header (the kit's models and .param vdd res_scale cap_scale vddq), the
@@ -10,11 +13,12 @@
 * (the held code's bits), t_stop and t_settled. The stimulus file gives
 *   vstrobe_en strobe_en_source 0 ...   the read gate, 0 to {vdd}
 *   vdrive_t drive_t 0 pwl(...)         vdrive_c drive_c 0 pwl(...)   the DRAM's DQS drivers, 0 to vddq
+*   vsupply_move supply_move 0 ...      added to the IP's VDD: 0 V, or a step or a sine from 0 V
 * The strobe bench writes them beside each run (strobe_clock.sp and strobe_clock_stimulus.spice, and likewise
-* strobe_gated and strobe_opening).
+* strobe_gated, strobe_opening, strobe_supply_step and strobe_supply_sine).
 * Prints strobe_current, the average current of the strobe path's supply from t_settled to t_stop; writes
 * strobe.txt, time and v(pad_t) v(pad_c) v(strobe_en) v(xstrobe.clock_true) v(xstrobe.clock_complement)
-* v(clk_e) v(clk_o).
+* v(clk_e) v(clk_o) v(vdd) v(vdd_strobe).
 
 * e0..e6: the held code, bit 0 first (the defaults are code 87); t_stop: the transient's end; t_settled: the
 * start of the current's average, after the first cycles have settled
@@ -25,8 +29,11 @@
 
 * supplies and bench controls, ramped from 0 V in 100 ps with everything else: the run starts from uic. The
 * strobe path has a supply of its own, so that its current is not the terminations' or the slicers'.
-vsupply vdd 0 pwl(0 0 100p {vdd})
-vstrobe_supply vdd_strobe 0 pwl(0 0 100p {vdd})
+vsupply vdd_ramp 0 pwl(0 0 100p {vdd})
+vstrobe_supply vdd_strobe_ramp 0 pwl(0 0 100p {vdd})
+* the IP's supply disturbance from the stimulus (a step or a sine on VDD, 0 V otherwise), the same on both
+esupply_move vdd vdd_ramp supply_move 0 1
+estrobe_supply_move vdd_strobe vdd_strobe_ramp supply_move 0 1
 * the termination's enable and the held code, each through the bench's 100 ohm drivers
 vcode_en code_en_source 0 pwl(0 0 100p {vdd})
 rcode_en code_en_source code_en 100.0
@@ -82,5 +89,5 @@ ndemux_o_next_n demux_o_next demux_o 0 0 nmos_lvt nfin=6 l=20n
 run
 * the measure reads the control section's run: a .meas line would make a batch run do the transient twice
 meas tran strobe_current avg i(vstrobe_supply) from=t_settled to=t_stop
-wrdata strobe.txt v(pad_t) v(pad_c) v(strobe_en) v(xstrobe.clock_true) v(xstrobe.clock_complement) v(clk_e) v(clk_o)
+wrdata strobe.txt v(pad_t) v(pad_c) v(strobe_en) v(xstrobe.clock_true) v(xstrobe.clock_complement) v(clk_e) v(clk_o) v(vdd) v(vdd_strobe)
 .endc

@@ -1,7 +1,8 @@
 """Strobe bench: DQS pads to the slicer clock pins on transistors, at the code that the replica loop holds.
 
-The deck is benches/strobe.sp, a plain ngspice deck; this bench writes the stimulus (the read gate and the DQS
-drivers) and the parameters of each of its three runs, runs them and reads the results."""
+The deck is benches/strobe.sp, a plain ngspice deck; this bench writes the stimulus (the read gate, the DQS
+drivers and the move of the IP's VDD) and the parameters of each of its runs, runs them and reads the results.
+The supply runs also time the CTLE on benches/ctle_supply.sp under the same step on VDD."""
 
 import numpy as np
 
@@ -28,9 +29,33 @@ STEADY_CYCLES = 4              # the last whole cycles give the steady-state tim
 STEADY_SPREAD = 0.2e-12        # ... which must agree within this
 SETTLED = 1e-12                # an edge is settled within this of the steady-state timing
 
+# supply sensitivity (design review B5): a staircase on the IP's VDD, nominal, down and up, each level held for
+# its cycles of DQS, the first after the power-up's SETTLE_CYCLES; the last TIMED_CYCLES of each level are timed
+SUPPLY_STEP = 0.035
+SUPPLY_LEVELS = (0.0, -SUPPLY_STEP, SUPPLY_STEP)    # the second step is 70 mV, from down to up
+SUPPLY_EDGE = 20e-12
+LEVEL_CYCLES = 5
+TIMED_CYCLES = 3
+LEVEL_SPREAD = 0.2e-12          # a level's timed edges agree within this, else it has not settled
+SUPPLY_TOLERANCE = 0.1          # the supply seen on the deck's VDD, relative to the step asked for
+# The sine: 500 MHz is the top of the band where a package's supply resonates, and its 2 ns period is 90 times
+# the path's delay, so the path follows it as it follows a step (the two sensitivities are printed side by side).
+# A period holds 12 DQS cycles, 24 timed edges.
+SINE_AMPLITUDE = 0.020
+SINE_FREQUENCY = 500e6
+SINE_PERIODS = 1
+# the CTLE under the same staircase (benches/ctle_supply.sp): on each level, pad edges rising, falling, rising,
+# falling, CTLE_SPACING apart after a long run, as in the slicer bench's ctle_delay
+CTLE_FIRST = 0.4e-9
+CTLE_SPACING = 0.4e-9
+CTLE_TOGGLES = 4
+CTLE_LEAD = 20e-12              # the CTLE's peaking makes its output cross before its input
+CTLE_LEVELS = ["spice/slicer.spice"]
+CTLE_COLUMNS = ["in", "ref", "outp", "outn", "vdd"]
+
 LEVELS = ["spice/slicer.spice", "spice/strobe.spice"]
 # the columns of strobe.txt, as benches/strobe.sp writes them
-COLUMNS = ["pad_t", "pad_c", "strobe_en", "clock_true", "clock_complement", "clk_e", "clk_o"]
+COLUMNS = ["pad_t", "pad_c", "strobe_en", "clock_true", "clock_complement", "clk_e", "clk_o", "vdd", "vdd_strobe"]
 GATED_COLUMNS = ["clk_e", "clk_o"]
 
 
@@ -135,19 +160,85 @@ def drivers(high, low, vddq, cycles=CYCLES):
 
 
 
+STEADY_SUPPLY = "vsupply_move supply_move 0 0"
+
+
 def clock_stimulus(vdd, vddq):
     """The read gate open with the supplies, DQS toggling for CYCLES cycles from START."""
-    return [read_gate(vdd, True), *drivers(1, 0, vddq)]
+    return [read_gate(vdd, True), *drivers(1, 0, vddq), STEADY_SUPPLY]
 
 
 def gated_stimulus(vdd, vddq):
     """Read gate low with both DQS pads parked at VDDQ, as in the idle window."""
-    return [read_gate(vdd, False), *drivers(1, 1, vddq)]
+    return [read_gate(vdd, False), *drivers(1, 1, vddq), STEADY_SUPPLY]
 
 
 def opening_stimulus(vdd, vddq):
     """The read gate opens at GATE_OPEN from rest while the DRAM drives DQS; OPENING_CYCLES cycles in all."""
-    return [read_gate(vdd, GATE_OPEN), *drivers(1, 0, vddq, OPENING_CYCLES)]
+    return [read_gate(vdd, GATE_OPEN), *drivers(1, 0, vddq, OPENING_CYCLES), STEADY_SUPPLY]
+
+
+def cycle_time(cycle):
+    """The DQS_T pad crossing that begins a DQS cycle."""
+    return START + EDGE / 2 + cycle * PERIOD
+
+
+def boundary(cycle):
+    """Half way between the DQS_C crossing that ends cycle - 1 and the DQS_T crossing that begins cycle: where a
+    supply step is centred, and where a timed window begins or ends."""
+    return cycle_time(cycle) - PERIOD / 4
+
+
+def staircase(levels=SUPPLY_LEVELS):
+    """[(first cycle, end cycle, level)] of the supply staircase: the first level holds SETTLE_CYCLES +
+    TIMED_CYCLES cycles, each other LEVEL_CYCLES."""
+    spans, begin = [], 0
+    for index, level in enumerate(levels):
+        end = begin + (SETTLE_CYCLES + TIMED_CYCLES if index == 0 else LEVEL_CYCLES)
+        spans.append((begin, end, level))
+        begin = end
+    return spans
+
+
+def timed_window(span):
+    """The reference times of a level's timed edges: its last TIMED_CYCLES cycles."""
+    _, end, _ = span
+    return boundary(end - TIMED_CYCLES), boundary(end)
+
+
+def steps(times, levels, edge=SUPPLY_EDGE):
+    """A pwl source into supply_move: 0 V from the start, then a ramp of edge centred on each time to its level."""
+    points, level = [(0.0, 0.0)], 0.0
+    for at, new in zip(times, levels):
+        points += [(at - edge / 2, level), (at + edge / 2, new)]
+        level = new
+    return "vsupply_move supply_move 0 pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def step_cycles():
+    return staircase()[-1][1]
+
+
+def sine_start():
+    return boundary(SETTLE_CYCLES)
+
+
+def sine_cycles():
+    """SETTLE_CYCLES, the sine's periods in DQS cycles, and one more for the last edges to reach the clocks."""
+    return SETTLE_CYCLES + round(SINE_PERIODS / SINE_FREQUENCY / PERIOD) + 1
+
+
+def supply_step_stimulus(vdd, vddq):
+    """The read gate open with the supplies, DQS toggling, and VDD stepping through the staircase."""
+    spans = staircase()
+    return [read_gate(vdd, True), *drivers(1, 0, vddq, step_cycles()),
+            steps([boundary(begin) for begin, _, _ in spans[1:]], [level for _, _, level in spans[1:]])]
+
+
+def supply_sine_stimulus(vdd, vddq):
+    """The read gate open with the supplies, DQS toggling, and a sine on VDD from sine_start()."""
+    return [read_gate(vdd, True), *drivers(1, 0, vddq, sine_cycles()),
+            f"vsupply_move supply_move 0 sin(0 {SINE_AMPLITUDE:.6g} {SINE_FREQUENCY:.6g} {sine_start():.6g})"]
 
 
 # each run: its stimulus, its stop time, and the start of the strobe current's average
@@ -155,6 +246,8 @@ RUNS = {
     "strobe_clock": (clock_stimulus, START + CYCLES * PERIOD, START + SETTLE_CYCLES * PERIOD),
     "strobe_gated": (gated_stimulus, GATED_SPAN, GATED_FROM),
     "strobe_opening": (opening_stimulus, START + OPENING_CYCLES * PERIOD, GATE_OPEN),
+    "strobe_supply_step": (supply_step_stimulus, START + step_cycles() * PERIOD, START + SETTLE_CYCLES * PERIOD),
+    "strobe_supply_sine": (supply_sine_stimulus, START + sine_cycles() * PERIOD, START + SETTLE_CYCLES * PERIOD),
 }
 
 
@@ -257,6 +350,221 @@ def gate_settling(table, vdd, opened):
             "gate_first_edge_ps": (edges[0][0] - opened) * 1e12}
 
 
+# ------------------------------------------------------------------ supply sensitivity
+
+def clock_edges(table, vdd, after):
+    """{clock: (reference times, delays)}: each DQS_T pad crossing after `after` to the next CLK_E rise, each DQS_C
+    crossing to the next CLK_O rise. Pad crossings in the run's last half period are left out, since their clock
+    edge may fall outside the run."""
+    time, values = waveform(table["time"], table["pad_t"] - table["pad_c"], "DQS pads")
+    found = {}
+    for clock, sense in (("clk_e", "rise"), ("clk_o", "fall")):
+        references = window(crossings(time, values, 0.0, sense, "DQS pads"), after, time[-1] - PERIOD / 2)
+        edges = crossings(time, table[clock], vdd / 2, "rise", clock)
+        found[clock] = (references, delays(references, edges, PERIOD / 2, f"DQS to {clock}"))
+    return found
+
+
+def level_delay(references, values, span, count, spread=LEVEL_SPREAD, name="level"):
+    """The mean of the values whose reference lies in span (start, stop): there must be count of them, and they
+    must agree within spread, else the level has not settled or an edge is missing."""
+    references, values = np.asarray(references, dtype=float), np.asarray(values, dtype=float)
+    inside = values[(references >= span[0]) & (references < span[1])]
+    if inside.size != count:
+        raise BenchError(f"{name}: {inside.size} timed edges between {span[0] * 1e12:.1f} and {span[1] * 1e12:.1f} ps, "
+                         f"not {count}")
+    if not np.all(np.isfinite(inside)):
+        raise BenchError(f"{name}: a delay that is not finite")
+    if np.ptp(inside) > spread:
+        raise BenchError(f"{name}: the timed edges spread {np.ptp(inside) * 1e12:.3f} ps, more than "
+                         f"{spread * 1e12:.3f} ps: the delay has not settled on this level")
+    return float(inside.mean())
+
+
+def supply_level(time, supply, span, name="supply"):
+    """The mean of a supply waveform over span."""
+    time, supply = waveform(time, supply, name)
+    inside = supply[(time >= span[0]) & (time < span[1])]
+    if inside.size < 2:
+        raise BenchError(f"{name}: no samples between {span[0] * 1e12:.1f} and {span[1] * 1e12:.1f} ps")
+    return float(inside.mean())
+
+
+def need_supply_levels(measured, asked, step=SUPPLY_STEP, tolerance=SUPPLY_TOLERANCE, name="supply"):
+    """Fail unless each measured level lies where the staircase put it (relative to the first level), within
+    tolerance of a step: a deck whose VDD did not move must not read as a path that does not follow it."""
+    for got, want in zip(measured[1:], asked[1:]):
+        if abs((got - measured[0]) - (want - asked[0])) > tolerance * step:
+            raise BenchError(f"{name}: moved {(got - measured[0]) * 1e3:+.2f} mV, not {(want - asked[0]) * 1e3:+.2f} mV")
+
+
+def sensitivity(delay, base_delay, supply, base_supply):
+    """Delay change per supply change, in ps/mV (seconds and volts in)."""
+    if abs(supply - base_supply) < 1e-6:
+        raise BenchError("the supply did not move between the levels compared")
+    return (delay - base_delay) / (supply - base_supply) * 1e12 / 1e3
+
+
+def staircase_figures(table, vdd, spans=None):
+    """Each clock's settled delay on each level of the staircase, and the strobe path's sensitivity to the down
+    and to the up step in ps/mV (both clocks' mean). Each level's supply is read on the deck's VDD and on the
+    strobe path's supply."""
+    spans = staircase() if spans is None else spans
+    windows = [timed_window(span) for span in spans]
+    edges = clock_edges(table, vdd, windows[0][0])
+    supplies = []
+    for column in ("vdd", "vdd_strobe"):
+        levels = [supply_level(table["time"], table[column], span, column) for span in windows]
+        need_supply_levels(levels, [vdd + level for _, _, level in spans], name=column)
+        supplies.append(levels)
+    supply = supplies[1]
+    level_delays = {clock: [level_delay(references, values, span, TIMED_CYCLES, name=f"{clock} level {index}")
+                            for index, span in enumerate(windows)]
+                    for clock, (references, values) in edges.items()}
+    figures = {}
+    for index, label in ((1, "down"), (2, "up")):
+        figures[f"strobe_supply_{label}_ps_per_mv"] = float(np.mean([
+            sensitivity(found[index], found[0], supply[index], supply[0]) for found in level_delays.values()]))
+    for index, label in enumerate(("nominal", "down", "up")):
+        figures[f"strobe_delay_{label}_ps"] = float(np.mean([found[index] for found in level_delays.values()])) * 1e12
+    return figures
+
+
+def sine_response(times, values, groups, start, frequency=SINE_FREQUENCY, name="sine"):
+    """Least-squares fit of values = offset of its group + a sin(w (t - start)) + b cos(w (t - start)), w = 2 pi
+    frequency: returns (a, b). The times must span a whole period, and every group must hold four points."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    groups = np.asarray(groups)
+    if times.ndim != 1 or times.shape != values.shape or times.shape != groups.shape:
+        raise BenchError(f"{name}: times, values and groups must be 1-D and of equal length")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise BenchError(f"{name}: a value that is not finite")
+    names = np.unique(groups)
+    if names.size == 0 or any(np.count_nonzero(groups == group) < 4 for group in names):
+        raise BenchError(f"{name}: every group needs four points or more")
+    if np.ptp(times) < (1 - 1 / 8) / frequency:
+        raise BenchError(f"{name}: the points span {np.ptp(times) * 1e12:.0f} ps, less than a period")
+    phase = 2 * np.pi * frequency * (times - start)
+    columns = [(groups == group).astype(float) for group in names] + [np.sin(phase), np.cos(phase)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    return float(solution[-2]), float(solution[-1])
+
+
+def sine_figures(table, vdd, start=None, amplitude=SINE_AMPLITUDE, frequency=SINE_FREQUENCY):
+    """The strobe path's delay under the sine on VDD: its in-phase sensitivity in ps/mV, its peak-to-peak
+    modulation, and its lag behind the supply. Each edge sees the supply half way through the path (its pad
+    crossing plus half its delay); the supply's own sine is fitted on the deck's VDD at the same instants."""
+    start = sine_start() if start is None else start
+    stop = start + SINE_PERIODS / frequency
+    edges = clock_edges(table, vdd, start)
+    times, values, groups = [], [], []
+    for clock, (references, found) in edges.items():
+        keep = references < stop
+        times.append(references[keep] + found[keep] / 2)
+        values.append(found[keep])
+        groups += [clock] * int(np.count_nonzero(keep))
+    times, values = np.concatenate(times), np.concatenate(values)
+    supply = {}
+    for column in ("vdd", "vdd_strobe"):
+        time, level = waveform(table["time"], table[column], column)
+        in_phase, quadrature = sine_response(times, np.interp(times, time, level), groups, start, frequency, column)
+        if abs(in_phase - amplitude) > SUPPLY_TOLERANCE * amplitude or abs(quadrature) > SUPPLY_TOLERANCE * amplitude:
+            raise BenchError(f"{column}: the sine on the deck reads {in_phase * 1e3:.2f} mV in phase and "
+                             f"{quadrature * 1e3:.2f} mV in quadrature, not {amplitude * 1e3:.1f} mV")
+        supply[column] = in_phase
+    in_phase, quadrature = sine_response(times, values, groups, start, frequency, "strobe delay")
+    return {"strobe_sine_ps_per_mv": in_phase / supply["vdd_strobe"] * 1e12 / 1e3,
+            "strobe_sine_delay_pp_ps": 2 * float(np.hypot(in_phase, quadrature)) * 1e12,
+            "strobe_sine_lag_degrees": lag_degrees(in_phase, quadrature)}
+
+
+def lag_degrees(in_phase, quadrature):
+    """How far a response a sin(wt) + b cos(wt) lags the quasi-static one of its sign, in degrees: a response
+    k sin(wt - lag) has a = k cos(lag) and b = -k sin(lag)."""
+    sign = 1.0 if in_phase >= 0 else -1.0
+    return float(np.degrees(np.arctan2(-quadrature * sign, in_phase * sign)))
+
+
+def ctle_toggles(levels=SUPPLY_LEVELS):
+    """The pad edges of the CTLE's supply run, CTLE_TOGGLES on each level, and the steps between levels."""
+    toggles = [CTLE_FIRST + index * CTLE_SPACING for index in range(CTLE_TOGGLES * len(levels))]
+    changes = [toggles[index * CTLE_TOGGLES] - CTLE_SPACING / 2 for index in range(1, len(levels))]
+    return toggles, changes
+
+
+def ctle_stimulus(vddq, levels=SUPPLY_LEVELS):
+    """The DQ pad toggling between the read levels (from low), and VDD's staircase, for benches/ctle_supply.sp."""
+    low, high = vddq * 40 / 90, vddq
+    toggles, changes = ctle_toggles(levels)
+    return [slicer.source("in", "in", slicer.edges(low, toggles, low, high)), steps(changes, levels[1:])]
+
+
+def ctle_stop(levels=SUPPLY_LEVELS):
+    toggles, _ = ctle_toggles(levels)
+    return toggles[-1] + CTLE_SPACING / 2
+
+
+def ctle_figures(table, vdd, levels=SUPPLY_LEVELS):
+    """The CTLE's delay on each level (from IN crossing REF to OUTP - OUTN crossing zero, the mean of its rising
+    and falling edges, each kind agreeing within LEVEL_SPREAD) and its sensitivity to the down and the up step in
+    ps/mV."""
+    time = table["time"]
+    toggles, changes = ctle_toggles(levels)
+    found = crossings(time, table["in"] - table["ref"], 0.0, "both", "CTLE input")
+    if found.size != len(toggles) or np.any(np.abs(found - np.array(toggles)) > slicer.PAD_EDGE):
+        raise BenchError(f"CTLE input: {found.size} crossings, not one at each of the {len(toggles)} pad edges")
+    output = crossings(time, table["outp"] - table["outn"], 0.0, "both", "CTLE output")
+    delay = delays(found - CTLE_LEAD, output, CTLE_SPACING / 2, "CTLE input to output") - CTLE_LEAD
+    bounds = [0.0, *changes, time[-1]]
+    windows = [(bounds[index] + CTLE_SPACING / 4, bounds[index + 1]) for index in range(len(levels))]
+    supply = [supply_level(time, table["vdd"], span, "CTLE vdd") for span in windows]
+    need_supply_levels(supply, [vdd + level for level in levels], name="CTLE vdd")
+    kinds = []
+    for index, span in enumerate(windows):
+        inside = (found >= span[0]) & (found < span[1])
+        kinds.append([level_delay(found[inside][kind::2], delay[inside][kind::2], span, CTLE_TOGGLES // 2,
+                                  name=f"CTLE level {index}, {'rising' if kind == 0 else 'falling'}")
+                      for kind in (0, 1)])
+    level_delays = [float(np.mean(pair)) for pair in kinds]
+    figures = {f"data_supply_{label}_ps_per_mv": sensitivity(level_delays[index], level_delays[0], supply[index],
+                                                             supply[0])
+               for index, label in ((1, "down"), (2, "up"))}
+    # the rising and the falling edge apart, down step: their difference moves the eye's edges, not its centre
+    for kind, label in ((0, "rise"), (1, "fall")):
+        figures[f"data_supply_{label}_ps_per_mv"] = sensitivity(kinds[1][kind], kinds[0][kind], supply[1], supply[0])
+    for index, label in enumerate(("nominal", "down", "up")):
+        figures[f"ctle_delay_{label}_ps"] = level_delays[index] * 1e12
+    return figures
+
+
+def ctle_supply(corner, folder):
+    """The CTLE's run under the staircase (benches/ctle_supply.sp) and its figures."""
+    log = spice.run_deck(corner, folder, "ctle_supply", "ctle_supply", {"t_stop": repr(ctle_stop())},
+                         ctle_stimulus(corner.vddq), CTLE_LEVELS)
+    table = spice.read_table(folder / "ctle_supply.dat", CTLE_COLUMNS)
+    spice.check_range(table, corner.vdd, "ctle_supply")
+    return ctle_figures(table, corner.vdd)
+
+
+def supply_figures(corner, folder, code):
+    """Design review B5: the strobe path's and the data path's delay per mV of the IP's VDD, from the settled
+    delays before and after a step of SUPPLY_STEP down, and the sampling point's movement against the data eye,
+    the difference. The up step and the sine are printed beside them."""
+    step, _ = run(corner, folder, "strobe_supply_step", code)
+    spice.check_range(step, corner.vdd, "strobe_supply_step")
+    figures = staircase_figures(step, corner.vdd)
+    sine, _ = run(corner, folder, "strobe_supply_sine", code)
+    spice.check_range(sine, corner.vdd, "strobe_supply_sine")
+    figures.update(sine_figures(sine, corner.vdd))
+    figures.update(ctle_supply(corner, folder))
+    figures["strobe_supply_ps_per_mv"] = figures["strobe_supply_down_ps_per_mv"]
+    figures["data_supply_ps_per_mv"] = figures["data_supply_down_ps_per_mv"]
+    figures["sampling_supply_ps_per_mv"] = figures["strobe_supply_ps_per_mv"] - figures["data_supply_ps_per_mv"]
+    figures["sampling_supply_up_ps_per_mv"] = (figures["strobe_supply_up_ps_per_mv"]
+                                               - figures["data_supply_up_ps_per_mv"])
+    return figures
+
+
 def measure():
     corner = Corner.from_environment()
     folder = corner.folder
@@ -286,4 +594,9 @@ def measure():
     figures["strobe_error_ps"] = worst([
         sampling_error(figures[name], aperture, ctle_delay, UNIT_INTERVAL * 1e12)
         for name in ("strobe_delay_ps", "strobe_delay_odd_ps")])
+
+    # supply sensitivity, at the corner that the bench is run at (tt in the design review)
+    start = spice.cpu_seconds()
+    figures.update(supply_figures(corner, folder, code))
+    figures["supply_cpu_s"] = spice.cpu_seconds() - start
     return figures
