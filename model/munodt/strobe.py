@@ -53,6 +53,7 @@ CTLE_LEAD = 20e-12              # the CTLE's peaking makes its output cross befo
 CTLE_LEVELS = ["spice/slicer.spice"]
 CTLE_COLUMNS = ["in", "ref", "outp", "outn", "vdd"]
 
+PARTS = ("timing", "supply")   # python -m munodt.bench strobe [PART...]; none named runs both
 LEVELS = ["spice/slicer.spice", "spice/strobe.spice"]
 # the columns of strobe.txt, as benches/strobe.sp writes them
 COLUMNS = ["pad_t", "pad_c", "strobe_en", "clock_true", "clock_complement", "clk_e", "clk_o", "vdd", "vdd_strobe"]
@@ -201,9 +202,10 @@ def staircase(levels=SUPPLY_LEVELS):
 
 
 def timed_window(span):
-    """The reference times of a level's timed edges: its last TIMED_CYCLES cycles."""
+    """The reference times of a level's timed edges, its last TIMED_CYCLES cycles; the window ends an eighth of a
+    period before the next step, whose ramp begins SUPPLY_EDGE / 2 before its centre."""
     _, end, _ = span
-    return boundary(end - TIMED_CYCLES), boundary(end)
+    return boundary(end - TIMED_CYCLES), boundary(end) - PERIOD / 8
 
 
 def steps(times, levels, edge=SUPPLY_EDGE):
@@ -354,12 +356,12 @@ def gate_settling(table, vdd, opened):
 
 def clock_edges(table, vdd, after):
     """{clock: (reference times, delays)}: each DQS_T pad crossing after `after` to the next CLK_E rise, each DQS_C
-    crossing to the next CLK_O rise. Pad crossings in the run's last half period are left out, since their clock
-    edge may fall outside the run."""
+    crossing to the next CLK_O rise. Pad crossings in the run's last quarter period are left out, since their
+    clock edge may fall outside the run; an edge later than that fails in delays()."""
     time, values = waveform(table["time"], table["pad_t"] - table["pad_c"], "DQS pads")
     found = {}
     for clock, sense in (("clk_e", "rise"), ("clk_o", "fall")):
-        references = window(crossings(time, values, 0.0, sense, "DQS pads"), after, time[-1] - PERIOD / 2)
+        references = window(crossings(time, values, 0.0, sense, "DQS pads"), after, time[-1] - PERIOD / 4)
         edges = crossings(time, table[clock], vdd / 2, "rise", clock)
         found[clock] = (references, delays(references, edges, PERIOD / 2, f"DQS to {clock}"))
     return found
@@ -565,14 +567,33 @@ def supply_figures(corner, folder, code):
     return figures
 
 
-def measure():
+def chosen_parts(parts):
+    """The parts of the bench to run, in bench order; none named means all."""
+    if unknown := [part for part in parts if part not in PARTS]:
+        raise BenchError(f"the strobe bench has no part {unknown[0]!r}; there are: {', '.join(PARTS)}")
+    return [part for part in PARTS if part in parts or not parts]
+
+
+def measure(*parts):
+    chosen = chosen_parts(parts)
     corner = Corner.from_environment()
     folder = corner.folder
     code, _ = odt.held_code(corner, folder)
-
-    table, output = run(corner, folder, "strobe_clock", code)
     figures = {"strobe_code": code}
-    figures.update(clock_figures(table, corner.vdd))
+    if "timing" in chosen:
+        figures.update(timing_figures(corner, folder, code))
+    if "supply" in chosen:
+        # supply sensitivity, at the corner that the bench is run at (tt in the design review)
+        start = spice.cpu_seconds()
+        figures.update(supply_figures(corner, folder, code))
+        figures["supply_cpu_s"] = spice.cpu_seconds() - start
+    return figures
+
+
+def timing_figures(corner, folder, code):
+    """The strobe path's delay, duty cycle, power, gated droop and settling, and the sampling point's estimate."""
+    table, output = run(corner, folder, "strobe_clock", code)
+    figures = clock_figures(table, corner.vdd)
     current, = spice.need(spice.measures(output), "strobe_current")
     figures["strobe_power_uw"] = -current * corner.vdd * 1e6
 
@@ -594,9 +615,4 @@ def measure():
     figures["strobe_error_ps"] = worst([
         sampling_error(figures[name], aperture, ctle_delay, UNIT_INTERVAL * 1e12)
         for name in ("strobe_delay_ps", "strobe_delay_odd_ps")])
-
-    # supply sensitivity, at the corner that the bench is run at (tt in the design review)
-    start = spice.cpu_seconds()
-    figures.update(supply_figures(corner, folder, code))
-    figures["supply_cpu_s"] = spice.cpu_seconds() - start
     return figures

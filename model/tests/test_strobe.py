@@ -285,7 +285,8 @@ def test_gated_stimulus_holds_the_read_gate_low_and_both_pads_high():
         assert values[0] == 0 and np.all(values[time >= strobe.RAMP] == pytest.approx(0.7))
 
 
-@pytest.mark.parametrize("make", [strobe.clock_stimulus, strobe.gated_stimulus, strobe.opening_stimulus])
+@pytest.mark.parametrize("make", [strobe.clock_stimulus, strobe.gated_stimulus, strobe.opening_stimulus,
+                                  strobe.supply_step_stimulus, strobe.supply_sine_stimulus])
 def test_runs_start_from_zero_with_every_source_ramped(make):
     tran = [line for line in DECK.splitlines() if line.startswith(".tran")]
     assert len(tran) == 1 and tran[0].split()[-1] == "uic"
@@ -293,9 +294,11 @@ def test_runs_start_from_zero_with_every_source_ramped(make):
         words = line.split()
         if words and words[0].startswith("v"):
             source = " ".join(words[3:])
-            assert source == "0" or source.startswith("pwl(0 0 "), line
-    # the deck's ramp is the bench's RAMP
-    assert "vsupply vdd 0 pwl(0 0 100p {vdd})" in DECK and strobe.RAMP == 100e-12
+            # the supply's sine is 0 V until its delay, after the settling cycles
+            assert source == "0" or source.startswith("pwl(0 0 ") or source.startswith("sin(0 "), line
+    # the deck's ramp is the bench's RAMP; the supply's move adds to it
+    assert "vsupply vdd_ramp 0 pwl(0 0 100p {vdd})" in DECK and strobe.RAMP == 100e-12
+    assert "vstrobe_supply vdd_strobe_ramp 0 pwl(0 0 100p {vdd})" in DECK
     assert strobe.RAMP < strobe.START < strobe.START + strobe.SETTLE_CYCLES * strobe.PERIOD
     assert strobe.RAMP < strobe.GATED_FROM < strobe.GATED_SPAN
 
