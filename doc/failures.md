@@ -254,6 +254,13 @@ held a `.meas` line and a control section with `run`; in batch mode ngspice then
 `.meas` and again for the `run` (a test deck took 350 against 162 CPU-s). Their measures now read the control
 section's run.
 
+**Supply staircase timed the wrong edges.** The first cut of the strobe bench's supply runs (design review B5) left
+out the pad crossings of the run's last half period, as the clock run does, so the last level kept two of its three
+DQS_C edges; and each level's timed window ran into the next step's ramp, so its supply average read part of the
+step. The unit tests on synthetic waveforms caught both before a transistor run. Now only the last quarter period
+is left out (the clocks follow their pads by 19 to 23 ps at tt, and a later edge fails the pairing), and each window
+ends an eighth of a period before the next step.
+
 ## Demux
 
 **Demux bench past its time limit.** Device evaluation took 90 % of the first tt run, which ran past 15 minutes.
