@@ -38,9 +38,9 @@ LEVEL_CYCLES = 5
 TIMED_CYCLES = 3
 LEVEL_SPREAD = 0.2e-12          # a level's timed edges agree within this, else it has not settled
 SUPPLY_TOLERANCE = 0.1          # the supply seen on the deck's VDD, relative to the step asked for
-# The sine: 500 MHz is the top of the band where a package's supply resonates, and its 2 ns period is 90 times
-# the path's delay, so the path follows it as it follows a step (the two sensitivities are printed side by side).
-# A period holds 12 DQS cycles, 24 timed edges.
+# The sine: 500 MHz lies at the top of the few hundred MHz where a package's supply resonates, so a path that
+# follows it there follows it below; its 2 ns period is 90 times the path's delay, and the step's and the sine's
+# sensitivities are printed side by side to show that it does. A period holds 12 DQS cycles, 24 timed edges.
 SINE_AMPLITUDE = 0.020
 SINE_FREQUENCY = 500e6
 SINE_PERIODS = 1

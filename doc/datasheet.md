@@ -196,11 +196,11 @@ what covers it, by reading the sequencer and the FIFO (not simulated), is that A
 searches for the training word, and the FIFO reads only two words after it starts, so at worst the first bits after
 the gate opens are wrong and ALIGN slides past them.
 
-Supply noise moves the sampling point. In the `strobe` bench's supply runs at tt (`signoff sim` of commit 077d461,
+Supply noise moves the sampling point. In the `strobe` bench's supply runs at tt (`signoff sim` of commit 85cf165,
 schematic), only the IP's VDD moves: the terminations, the strobe path, the CTLE and the slicers, not VDDQ or the
 bench's drivers. A 35 mV step down delays both slicer clocks from 20.72 to 22.56 ps (-0.0525 ps/mV); a step up
 advances them to 19.23 ps (-0.0427 ps/mV), so the path is not symmetric, and a droop moves it about a fifth more. A
-20 mV sine at 500 MHz, the top of a package's supply resonance band, modulates the clocks by 1.88 ps peak to peak
+20 mV sine at 500 MHz, the top of the few hundred MHz where a package's supply resonates, modulates the clocks by 1.88 ps peak to peak
 (-0.0469 ps/mV in phase, 2.8 degrees of lag): the path follows the supply there as it follows a step. The CTLE's delay
 moves -0.0010 ps/mV under the same step, so the sampling point moves -0.0515 ps/mV against the data eye (later as
 VDD falls). The CTLE's rising and falling crossings move +0.0062 and -0.0081 ps/mV, which widens or narrows the eye by
