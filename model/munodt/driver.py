@@ -11,10 +11,6 @@ from .corner import BenchError
 CODES = 128
 LEVELS = ("spice/driver.spice",)
 
-# Pull-down codes about 50 ohm at the pin (200 ohm for the u = 1 replica) until the pull-down calibration gives
-# F: the code at which the u = 1 NMOS replica crosses the u = 1 PMOS replica at the held word, pad at VDD/2, from
-# a DC sweep of both replicas on the schematic at each corner.
-FIXED_PULL_DOWN = {"tt": 60, "ss_cold": 76, "ss_hot": 84, "ff_cold": 48, "ff_hot": 52}
 
 # the bench's constants as the edge deck's defaults hold them
 DRIVER_OHM = 100.0            # the logic's outputs
@@ -42,13 +38,6 @@ def code_params(prefix, code):
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
         raise BenchError(f"code {code!r} is not an integer from 0 to {CODES - 1}")
     return {f"{prefix}{bit}": (int(code) >> bit) & 1 for bit in range(LEGS)}
-
-
-def fixed_pull_down(corner_name):
-    """The pull-down code used at a corner until the calibration's F replaces it."""
-    if corner_name not in FIXED_PULL_DOWN:
-        raise BenchError(f"no pull-down code for the corner {corner_name!r}; there are: {', '.join(FIXED_PULL_DOWN)}")
-    return FIXED_PULL_DOWN[corner_name]
 
 
 # ------------------------------------------------------------------ edges

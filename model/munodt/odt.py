@@ -382,6 +382,6 @@ def measure():
         "cal_cmp_noise_margin_sigma": details["noise_margin_sigma"],
         "cal_cmp_integration_ps": comparator.integration_s * 1e12,
     }
-    # the write driver's edges at the held word, on a fixed pull-down code until the calibration's F replaces it
-    figures.update(driver.edges(corner, corner.folder, code, driver.fixed_pull_down(corner.name)))
+    # the write driver's edges at the held words E and F
+    figures.update(driver.edges(corner, corner.folder, code, drive))
     return figures

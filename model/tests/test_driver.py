@@ -58,13 +58,6 @@ def test_code_params_refuses(code):
         driver.code_params("f", code)
 
 
-def test_fixed_pull_down_by_corner():
-    assert driver.fixed_pull_down("tt") == 60
-    assert driver.fixed_pull_down("ss_hot") > driver.fixed_pull_down("tt") > driver.fixed_pull_down("ff_cold")
-    with pytest.raises(BenchError):
-        driver.fixed_pull_down("typical")
-
-
 # ------------------------------------------------------------------ edges
 
 def test_edge_figures_known_answer():
