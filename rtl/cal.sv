@@ -4,7 +4,12 @@
 // four counts alternate between n and n+1 away from count 0 and 63, and then offers 2n+1 to the hold
 // register. While settled, the first decision that repeats the previous direction raises left in the next
 // clock and re-opens settling; the word register keeps its value.
-module cal (
+// The pull-up replica pulls its node up against RCAL, so a node above the threshold means it is too strong and
+// the count steps down. The NMOS replica pulls its node down against a PMOS replica, so there the same answer
+// means it is too weak and the count steps up: the 1992 paper's warning that the second loop runs the other way.
+module cal #(
+  parameter bit ABOVE_STEPS_DOWN = 1'b1   // 1: pull-up replica on RCAL; 0: NMOS replica under a PMOS replica
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       enable,
@@ -44,9 +49,10 @@ module cal (
 
   wire decide = enable && !start && (phase == 2'd3);
 
-  // above: replica too strong, step down; saturating at both ends
-  wire [5:0] stepped = cmp_out ? ((count == 6'd0) ? count : count - 6'd1)
-                               : ((count == COUNT_TOP) ? count : count + 6'd1);
+  // too strong: step down; saturating at both ends
+  wire       stronger = ABOVE_STEPS_DOWN ? cmp_out : !cmp_out;
+  wire [5:0] stepped  = stronger ? ((count == 6'd0) ? count : count - 6'd1)
+                                 : ((count == COUNT_TOP) ? count : count + 6'd1);
 
   // counter and window
   always_ff @(posedge clk or negedge rst_n)

@@ -1,5 +1,5 @@
-// Logic of the munodt receiver slice: calibration loop, hold register, bring-up sequencer, receiver words,
-// PRBS7 checker and the register port. clk (750 MHz) runs all but the receive side of deser, which runs on
+// Logic of the munodt DQ slice: the pull-up and pull-down calibration loops on one comparator, their hold
+// registers, the pins' mode, the bring-up sequencer, receiver words, PRBS7 checker and the register port. clk (750 MHz) runs all but the receive side of deser, which runs on
 // rx_clk (1.5 GHz) from the demux. Each clock domain has its own reset synchroniser. In burst mode the read
 // gate opens only in the windows of the controller's read commands (read_command, one clk pulse each).
 module munodt_logic #(
@@ -16,6 +16,17 @@ module munodt_logic #(
   output logic        cal_en,
   output logic [5:0]  rep_count,
   output logic [6:0]  code,
+  // pull-down calibration: the replica pair on, the comparator on its node, the NMOS count, the PMOS word
+  output logic        pd_en,
+  output logic        cmp_sel,
+  output logic [5:0]  pd_count,
+  output logic [6:0]  pd_ref,
+  // pins: the held pull-down word F, the pull-up word, and the mode
+  output logic [6:0]  drive_code,
+  output logic [6:0]  odt_code,
+  output logic        odt_en,
+  output logic        drive_en,
+  output logic        ctle_en,
   output logic        read_gate,
   output logic        rx_rst,
   output logic        pattern,
@@ -33,13 +44,15 @@ module munodt_logic #(
 
   // registers
   logic        idle, recal_command, restart_command;
-  logic [15:0] timeout_cal, timeout_hold, timeout_load, timeout_align, timeout_check;
+  logic [15:0] timeout_cal, timeout_pull_down, timeout_hold, timeout_load, timeout_align, timeout_check;
   logic [15:0] recal_interval, check_bits;
   logic        burst;
   logic [6:0]  burst_words;
   logic [3:0]  burst_first;
   logic [5:0]  gate_delay;
   logic [7:0]  gate_length;
+  logic [1:0]  mode_requested;
+  logic        hundred_requested;
 
   // resets
   logic reset_n;
@@ -56,16 +69,22 @@ module munodt_logic #(
   wire rx_hold_n  = rst_n && !rx_rst;
 
   // internal
-  logic       cal_start, cal_stop, decided, above;
-  logic [5:0] start_count;
-  logic [6:0] cal_word;
-  logic       hold_load, loaded;
+  logic       up_run, up_start, up_settled, up_left, up_clk;
+  logic       down_run, down_start, down_settled, down_left, down_clk, down_decided;
+  logic       up_decided, up_above, down_above;
+  logic [5:0] up_start_count, down_start_count;
+  logic [6:0] up_word, down_word;
+  logic       hold_load, loaded, drive_loaded;
   logic       running, fifo_error, aligned, align;
   logic [3:0] slip;
   logic       check_clear, check_enable, locked, finished;
   logic [15:0] errors, bits;
-  logic [2:0] state, cause;
+  logic [2:0] state;
+  logic [3:0] cause;
   logic       opening, holding, lasting;
+  logic       down_run_on;
+  logic       reading_next, mode_change, bring_up, hundred, mode_pending;
+  logic [1:0] mode_active;
 
   gate read_window (
     .clk         (clk),
@@ -78,30 +97,85 @@ module munodt_logic #(
     .lasting     (lasting)
   );
 
-  cal loop (
+  // pull-up loop: the PMOS replica on RCAL
+  cal #(.ABOVE_STEPS_DOWN(1'b1)) loop (
     .clk        (clk),
     .rst_n      (reset_n),
-    .enable     (cal_en && !cal_stop),
-    .start      (cal_start),
-    .start_count(start_count),
+    .enable     (up_run),
+    .start      (up_start),
+    .start_count(up_start_count),
     .cmp_out    (cmp_out),
-    .cmp_clk    (cmp_clk),
+    .cmp_clk    (up_clk),
     .count      (rep_count),
-    .decided    (decided),
-    .above      (above),
-    .settled    (settled),
-    .left       (left),
-    .word       (cal_word)
+    .decided    (up_decided),
+    .above      (up_above),
+    .settled    (up_settled),
+    .left       (up_left),
+    .word       (up_word)
   );
+
+  // pull-down loop: the NMOS replica under the second PMOS replica at pd_ref
+  cal #(.ABOVE_STEPS_DOWN(1'b0)) down_loop (
+    .clk        (clk),
+    .rst_n      (reset_n),
+    .enable     (down_run),
+    .start      (down_start),
+    .start_count(down_start_count),
+    .cmp_out    (cmp_out),
+    .cmp_clk    (down_clk),
+    .count      (pd_count),
+    .decided    (down_decided),
+    .above      (down_above),
+    .settled    (down_settled),
+    .left       (down_left),
+    .word       (down_word)
+  );
+
+  // One comparator: the loops run one at a time, and each clocks it only while enabled. The pull-up loop's
+  // word stays on the second PMOS replica; it changes only in CAL, with the pair off.
+  assign cmp_clk = up_clk || down_clk;
+  assign cmp_sel = down_run_on;
+  assign pd_en   = down_run_on;
+  assign pd_ref  = up_word;
+  assign settled = up_settled || down_settled;
+  assign left    = up_left || down_left;
 
   hold hold_register (
     .clk   (clk),
     .rst_n (reset_n),
     .load  (hold_load),
     .idle  (idle),
-    .word  (cal_word),
+    .word  (up_word),
     .code  (code),
     .loaded(loaded)
+  );
+
+  hold drive_register (
+    .clk   (clk),
+    .rst_n (reset_n),
+    .load  (hold_load),
+    .idle  (idle),
+    .word  (down_word),
+    .code  (drive_code),
+    .loaded(drive_loaded)
+  );
+
+  mode pins (
+    .clk              (clk),
+    .rst_n            (reset_n),
+    .requested        (mode_requested),
+    .hundred_requested(hundred_requested),
+    .change           (mode_change),
+    .bring_up         (bring_up),
+    .code_next        ((hold_load && idle) ? up_word : code),
+    .reading_next     (reading_next),
+    .odt_en           (odt_en),
+    .drive_en         (drive_en),
+    .ctle_en          (ctle_en),
+    .hundred          (hundred),
+    .odt_code         (odt_code),
+    .active           (mode_active),
+    .pending          (mode_pending)
   );
 
   seq sequencer (
@@ -111,6 +185,7 @@ module munodt_logic #(
     .recal_command  (recal_command),
     .restart_command(restart_command),
     .timeout_cal    (timeout_cal),
+    .timeout_pull_down(timeout_pull_down),
     .timeout_hold   (timeout_hold),
     .timeout_load   (timeout_load),
     .timeout_align  (timeout_align),
@@ -120,14 +195,23 @@ module munodt_logic #(
     .opening        (opening),
     .holding        (holding),
     .lasting        (lasting),
-    .settled        (settled),
-    .evaluating     (decided),
+    .up_settled     (up_settled),
+    .down_settled   (down_settled),
+    .down_evaluating(down_decided),
     .code           (code),
+    .drive_code     (drive_code),
     .cal_en         (cal_en),
-    .cal_stop       (cal_stop),
-    .cal_start      (cal_start),
-    .start_count    (start_count),
+    .up_run         (up_run),
+    .up_start       (up_start),
+    .up_start_count (up_start_count),
+    .down_run       (down_run),
+    .down_on        (down_run_on),
+    .down_start     (down_start),
+    .down_start_count(down_start_count),
     .hold_load      (hold_load),
+    .reading_next   (reading_next),
+    .mode_change    (mode_change),
+    .bring_up       (bring_up),
     .running        (running),
     .fifo_error     (fifo_error),
     .aligned        (aligned),
@@ -192,6 +276,7 @@ module munodt_logic #(
     .recal_command  (recal_command),
     .restart_command(restart_command),
     .timeout_cal    (timeout_cal),
+    .timeout_pull_down(timeout_pull_down),
     .timeout_hold   (timeout_hold),
     .timeout_load   (timeout_load),
     .timeout_align  (timeout_align),
@@ -203,10 +288,18 @@ module munodt_logic #(
     .burst_first    (burst_first),
     .gate_delay     (gate_delay),
     .gate_length    (gate_length),
+    .mode_requested (mode_requested),
+    .hundred_requested(hundred_requested),
     .state          (state),
     .cause          (cause),
     .settled        (settled),
-    .left           (left),
+    .up_settled     (up_settled),
+    .up_left        (up_left),
+    .down_settled   (down_settled),
+    .down_left      (down_left),
+    .mode_active    (mode_active),
+    .hundred        (hundred),
+    .mode_pending   (mode_pending),
     .done           (done),
     .fail           (fail),
     .aligned        (aligned),
@@ -217,6 +310,8 @@ module munodt_logic #(
     .fifo_error     (fifo_error),
     .code           (code),
     .count          (rep_count),
+    .drive_code     (drive_code),
+    .down_count     (pd_count),
     .errors         (errors),
     .bits           (bits),
     .slip           (slip),

@@ -11,6 +11,7 @@ module regs (
   output logic        recal_command,
   output logic        restart_command,
   output logic [15:0] timeout_cal,
+  output logic [15:0] timeout_pull_down,
   output logic [15:0] timeout_hold,
   output logic [15:0] timeout_load,
   output logic [15:0] timeout_align,
@@ -22,11 +23,19 @@ module regs (
   output logic [3:0]  burst_first,
   output logic [5:0]  gate_delay,
   output logic [7:0]  gate_length,
+  output logic [1:0]  mode_requested,
+  output logic        hundred_requested,
   // status
   input  logic [2:0]  state,
-  input  logic [2:0]  cause,
+  input  logic [3:0]  cause,
   input  logic        settled,
-  input  logic        left,
+  input  logic        up_settled,
+  input  logic        up_left,
+  input  logic        down_settled,
+  input  logic        down_left,
+  input  logic [1:0]  mode_active,
+  input  logic        hundred,
+  input  logic        mode_pending,
   input  logic        done,
   input  logic        fail,
   input  logic        aligned,
@@ -37,6 +46,8 @@ module regs (
   input  logic        fifo_error,
   input  logic [6:0]  code,
   input  logic [5:0]  count,
+  input  logic [6:0]  drive_code,
+  input  logic [5:0]  down_count,
   input  logic [15:0] errors,
   input  logic [15:0] bits,
   input  logic [3:0]  slip,
@@ -46,9 +57,11 @@ module regs (
   localparam logic [4:0] CTRL = 5'h00, STATUS = 5'h01, CODE = 5'h02, TIMEOUT_CAL = 5'h03, TIMEOUT_HOLD = 5'h04,
                          TIMEOUT_LOAD = 5'h05, TIMEOUT_ALIGN = 5'h06, TIMEOUT_CHECK = 5'h07, RECAL_INTERVAL = 5'h08,
                          CHECK_BITS = 5'h09, ERRCNT = 5'h0A, BITCNT = 5'h0B, LEFTCNT = 5'h0C, ALIGNMENT = 5'h0D,
-                         WORD = 5'h0E, BURST = 5'h0F, GATE = 5'h10;
+                         WORD = 5'h0E, BURST = 5'h0F, GATE = 5'h10, MODE = 5'h11, TIMEOUT_PULL_DOWN = 5'h12,
+                         DRIVE = 5'h13;
+  localparam logic [1:0] READ = 2'd1;
 
-  logic        left_seen;
+  logic        up_left_seen, down_left_seen;
   logic [15:0] left_count;
 
   wire write_ctrl = reg_we && reg_addr == CTRL;
@@ -60,6 +73,7 @@ module regs (
       recal_command   <= 1'b0;
       restart_command <= 1'b0;
       timeout_cal     <= 16'd2048;
+      timeout_pull_down <= 16'd2048;
       timeout_hold    <= 16'hFFFF;
       timeout_load    <= 16'd256;
       timeout_align   <= 16'd1024;
@@ -71,6 +85,8 @@ module regs (
       burst_first     <= 4'd0;
       gate_delay      <= 6'd8;
       gate_length     <= 8'd16;
+      mode_requested  <= READ;
+      hundred_requested <= 1'b0;
     end else begin
       recal_command   <= write_ctrl && reg_wdata[1];
       restart_command <= write_ctrl && reg_wdata[2];
@@ -86,21 +102,28 @@ module regs (
           CHECK_BITS:     check_bits     <= reg_wdata;
           BURST:          {burst, burst_first, burst_words} <= {reg_wdata[15], reg_wdata[11:8], reg_wdata[6:0]};
           GATE:           {gate_length, gate_delay}         <= {reg_wdata[15:8], reg_wdata[5:0]};
+          TIMEOUT_PULL_DOWN: timeout_pull_down <= reg_wdata;
+          // mode 3 is off
+          MODE:           {hundred_requested, mode_requested} <= {reg_wdata[2], reg_wdata[1:0] & {2{reg_wdata[1:0] != 2'd3}}};
           default: ;
         endcase
     end
 
-  // left events since the last clear
+  // left events of either loop since the last clear; one loop runs at a time
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      left_seen  <= 1'b0;
-      left_count <= 16'd0;
+      up_left_seen   <= 1'b0;
+      down_left_seen <= 1'b0;
+      left_count     <= 16'd0;
     end else if (clear) begin
-      left_seen  <= 1'b0;
-      left_count <= 16'd0;
-    end else if (left) begin
-      left_seen  <= 1'b1;
-      left_count <= (left_count == 16'hFFFF) ? left_count : left_count + 16'd1;
+      up_left_seen   <= 1'b0;
+      down_left_seen <= 1'b0;
+      left_count     <= 16'd0;
+    end else begin
+      up_left_seen   <= up_left_seen || up_left;
+      down_left_seen <= down_left_seen || down_left;
+      if (up_left || down_left)
+        left_count <= (left_count == 16'hFFFF) ? left_count : left_count + 16'd1;
     end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -109,9 +132,9 @@ module regs (
     else
       case (reg_addr)
         CTRL:           reg_rdata <= {15'd0, idle};
-        STATUS:         reg_rdata <= {fifo_error, loaded, cal_en, read_gate, locked, aligned, fail, done, left_seen,
-                                      settled, cause, state};
-        CODE:           reg_rdata <= {2'd0, count, 1'b0, code};
+        STATUS:         reg_rdata <= {fifo_error, loaded, cal_en, read_gate, locked, aligned, fail, done, settled, cause,
+                                      state};
+        CODE:           reg_rdata <= {up_left_seen, up_settled, count, 1'b0, code};
         TIMEOUT_CAL:    reg_rdata <= timeout_cal;
         TIMEOUT_HOLD:   reg_rdata <= timeout_hold;
         TIMEOUT_LOAD:   reg_rdata <= timeout_load;
@@ -126,6 +149,9 @@ module regs (
         WORD:           reg_rdata <= word;
         BURST:          reg_rdata <= {burst, 3'd0, burst_first, 1'b0, burst_words};
         GATE:           reg_rdata <= {gate_length, 2'd0, gate_delay};
+        MODE:           reg_rdata <= {8'd0, mode_pending, hundred, mode_active, 1'b0, hundred_requested, mode_requested};
+        TIMEOUT_PULL_DOWN: reg_rdata <= timeout_pull_down;
+        DRIVE:          reg_rdata <= {down_left_seen, down_settled, down_count, 1'b0, drive_code};
         default:        reg_rdata <= 16'd0;
       endcase
 

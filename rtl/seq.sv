@@ -1,13 +1,20 @@
-// Bring-up sequencer, CAL -> HOLD -> LOAD -> ALIGN -> CHECK -> DONE, with a time-out on every state into FAIL
-// and a cause code. The loop runs in CAL and HOLD until it is settled inside the idle window; the hold register
-// then takes its word on the same edge that drops the read gate and puts the receiver in reset, and LOAD
-// releases the receiver LOAD_WAIT clocks later, so that the arrays and the strobe settle while everything they
-// clock is held. ALIGN and CHECK run on the training word and PRBS7, and from DONE a RECAL command or the
-// recalibration interval re-enters CAL from the held count.
+// Bring-up sequencer, CAL -> PULL_DOWN -> HOLD -> LOAD -> ALIGN -> CHECK -> DONE, with a time-out on every
+// state into FAIL and a cause code. CAL runs the pull-up loop on RCAL until it settles; its word then stays on the
+// second PMOS replica as pd_ref, and PULL_DOWN runs the pull-down loop on its own node against it. The hold
+// registers take E (pd_ref) and F together, inside the idle window, on the same edge that drops the read gate and
+// puts the receiver in reset, and LOAD releases the receiver LOAD_WAIT clocks later, so that the arrays and the
+// strobe settle while everything they clock is held. ALIGN and CHECK run on the training word and PRBS7, and from
+// DONE a RECAL command or the recalibration interval re-enters CAL, both loops starting from their held counts.
+// HOLD waits for the idle window with the one comparator on the pull-down node: the pull-down loop keeps tracking
+// against the stopped pull-up word, so the F that loads always matches the E that loads with it. The pull-up
+// loop is stopped with its count and word kept; a drift of the pull-up during a long wait is left to the next
+// recalibration.
 // In burst mode the read gate opens only in the read windows of the controller's commands, and the demux's
 // reset (rx_rst) falls one clock after the gate opens and rises one clock before it closes; receiver_reset,
 // the load's reset of the receive-clock logic, then stays apart from it. Free-running, the gate is
-// receiver_on and rx_rst is receiver_reset.
+// receiver_on and rx_rst is receiver_reset. The gate opens only while the pins are in read mode (reading_next,
+// from the mode register); the sequencer lets a requested mode change take effect (mode_change) only in DONE or
+// FAIL with the gate low, and puts the pins in read mode for the bring-up on a load or a RESTART.
 module seq (
   input  logic        clk,
   input  logic        rst_n,
@@ -16,6 +23,7 @@ module seq (
   input  logic        recal_command,
   input  logic        restart_command,
   input  logic [15:0] timeout_cal,
+  input  logic [15:0] timeout_pull_down,
   input  logic [15:0] timeout_hold,
   input  logic [15:0] timeout_load,
   input  logic [15:0] timeout_align,
@@ -25,15 +33,25 @@ module seq (
   input  logic        opening,
   input  logic        holding,
   input  logic        lasting,
-  // loop and hold register
-  input  logic        settled,
-  input  logic        evaluating,
+  // loops and hold registers
+  input  logic        up_settled,
+  input  logic        down_settled,
+  input  logic        down_evaluating,
   input  logic [6:0]  code,
+  input  logic [6:0]  drive_code,
   output logic        cal_en,
-  output logic        cal_stop,
-  output logic        cal_start,
-  output logic [5:0]  start_count,
+  output logic        up_run,
+  output logic        up_start,
+  output logic [5:0]  up_start_count,
+  output logic        down_run,
+  output logic        down_on,
+  output logic        down_start,
+  output logic [5:0]  down_start_count,
   output logic        hold_load,
+  // pins' mode
+  input  logic        reading_next,
+  output logic        mode_change,
+  output logic        bring_up,
   // receiver
   input  logic        running,
   input  logic        fifo_error,
@@ -49,15 +67,17 @@ module seq (
   output logic        check_enable,
   // state
   output logic [2:0]  state,
-  output logic [2:0]  cause,
+  output logic [3:0]  cause,
   output logic        done,
   output logic        fail
 );
 
+  // PULL_DOWN took the one free code, so the earlier states keep theirs
   localparam logic [2:0] CAL = 3'd0, HOLD = 3'd1, LOAD = 3'd2, ALIGN = 3'd3, CHECK = 3'd4, DONE = 3'd5,
-                         FAIL = 3'd6;
-  localparam logic [2:0] NONE = 3'd0, CAL_TIMEOUT = 3'd1, HOLD_TIMEOUT = 3'd2, LOAD_TIMEOUT = 3'd3,
-                         ALIGN_TIMEOUT = 3'd4, CHECK_TIMEOUT = 3'd5, CHECK_ERRORS = 3'd6, FIFO_SLIP = 3'd7;
+                         FAIL = 3'd6, PULL_DOWN = 3'd7;
+  localparam logic [3:0] NONE = 4'd0, CAL_TIMEOUT = 4'd1, HOLD_TIMEOUT = 4'd2, LOAD_TIMEOUT = 4'd3,
+                         ALIGN_TIMEOUT = 4'd4, CHECK_TIMEOUT = 4'd5, CHECK_ERRORS = 4'd6, FIFO_SLIP = 4'd7,
+                         PULL_DOWN_TIMEOUT = 4'd8;
   localparam logic [5:0]  COUNT_START = 6'd32;
   localparam logic [15:0] LOAD_WAIT = 16'd8;      // E settles in the arrays with the receiver in reset
   localparam int          INTERVAL_UNIT = 1024;   // clocks per step of the recalibration interval
@@ -67,16 +87,27 @@ module seq (
   logic [9:0]  interval_prescale;
 
   // The load happens on the very edge that samples the idle bit. It waits while the settle rule runs on a
-  // fresh decision, which may be the one that leaves.
-  assign hold_load = (state == CAL || state == HOLD) && settled && !evaluating && idle && !cal_start
-                   && !restart_command;
+  // fresh decision of the pull-down loop, which may be the one that leaves.
+  wire calibrating = state == PULL_DOWN || state == HOLD;
+  assign hold_load = calibrating && down_settled && !down_evaluating && idle && !down_start && !restart_command;
 
-  // CAL or HOLD ends in FAIL on this edge
-  wire cal_timeout = (state == CAL && !settled && timer >= timeout_cal) || (state == HOLD && timer >= timeout_hold);
+  // a loop's time-out ends in FAIL on this edge
+  wire up_timeout   = state == CAL && !up_settled && timer >= timeout_cal;
+  wire down_timeout = (state == PULL_DOWN && !down_settled && timer >= timeout_pull_down)
+                   || (state == HOLD && timer >= timeout_hold);
+  wire up_done      = state == CAL && up_settled;
 
-  // cal_en falls on the edge that leaves CAL or HOLD; the loop stops on that same edge, so that the
-  // comparator is never clocked with its supply off
-  assign cal_stop = !restart_command && (hold_load || cal_timeout);
+  // A loop stops on the edge that ends its state, so that the comparator is never clocked with its supply off
+  // or on the other node; up_run and down_run are the loops' enables.
+  wire up_stop   = !restart_command && (up_done || up_timeout);
+  wire down_stop = restart_command || hold_load || down_timeout;
+  logic up_on;
+  assign up_run   = up_on && !up_stop;
+  assign down_run = down_on && !down_stop;
+
+  // pins' mode: changes only with the gate low, after bring-up; a load or a RESTART sets read mode
+  assign bring_up    = restart_command || hold_load;
+  assign mode_change = (state == DONE || state == FAIL) && !read_gate;
 
   // Receiver on and its load reset, with their next values, so that the read gate and the demux reset change
   // on the same edge as they do
@@ -87,7 +118,7 @@ module seq (
   wire  on_next          = receiver_stop ? 1'b0 : (receiver_start ? 1'b1 : receiver_on);
   wire  reset_next       = receiver_stop ? 1'b1 : (receiver_release ? 1'b0 : receiver_reset);
   // a burst's gate opens only at the start of its window
-  wire  gate_next        = burst ? on_next && (opening || (read_gate && holding)) : on_next;
+  wire  gate_next        = reading_next && (burst ? on_next && (opening || (read_gate && holding)) : on_next);
   // The DQS receiver's turn-on makes a full CLK_O pulse about 100 ps after the gate opens, and the gate's
   // closing a CLK_E edge; the demux counts its release edges only from the fall of rx_rst, so rx_rst stays
   // high for the clock in which the gate opens and rises a clock before the gate closes.
@@ -115,8 +146,12 @@ module seq (
       cause        <= NONE;
       timer        <= 16'd0;
       cal_en       <= 1'b1;
-      cal_start    <= 1'b0;
-      start_count  <= COUNT_START;
+      up_on        <= 1'b1;
+      up_start     <= 1'b0;
+      up_start_count   <= COUNT_START;
+      down_on      <= 1'b0;
+      down_start   <= 1'b0;
+      down_start_count <= COUNT_START;
       pattern      <= 1'b0;
       align        <= 1'b0;
       check_clear  <= 1'b0;
@@ -125,7 +160,8 @@ module seq (
       fail         <= 1'b0;
     end else begin
       timer       <= timer_top ? timer : timer + 16'd1;
-      cal_start   <= 1'b0;
+      up_start    <= 1'b0;
+      down_start  <= 1'b0;
       check_clear <= 1'b0;
 
       if (restart_command) begin
@@ -133,8 +169,11 @@ module seq (
         cause        <= NONE;
         timer        <= 16'd0;
         cal_en       <= 1'b1;
-        cal_start    <= 1'b1;
-        start_count  <= COUNT_START;
+        up_on        <= 1'b1;
+        up_start     <= 1'b1;
+        up_start_count   <= COUNT_START;
+        down_on      <= 1'b0;
+        down_start_count <= COUNT_START;
         pattern      <= 1'b0;
         align        <= 1'b0;
         check_enable <= 1'b0;
@@ -142,21 +181,39 @@ module seq (
         fail         <= 1'b0;
       end else begin
         case (state)
-          CAL, HOLD: begin
+          CAL: begin
+            if (up_done) begin
+              state      <= PULL_DOWN;
+              timer      <= 16'd0;
+              up_on      <= 1'b0;
+              down_on    <= 1'b1;
+              down_start <= 1'b1;
+            end else if (up_timeout) begin
+              state  <= FAIL;
+              cause  <= CAL_TIMEOUT;
+              cal_en <= 1'b0;
+              up_on  <= 1'b0;
+              fail   <= 1'b1;
+            end
+          end
+
+          PULL_DOWN, HOLD: begin
             if (hold_load) begin
-              state     <= LOAD;
-              timer     <= 16'd0;
-              cal_en    <= 1'b0;
-              pattern   <= 1'b0;
-              align     <= 1'b0;
-            end else if (state == CAL && settled) begin
+              state   <= LOAD;
+              timer   <= 16'd0;
+              cal_en  <= 1'b0;
+              down_on <= 1'b0;
+              pattern <= 1'b0;
+              align   <= 1'b0;
+            end else if (state == PULL_DOWN && down_settled) begin
               state <= HOLD;
               timer <= 16'd0;
-            end else if (cal_timeout) begin
-              state  <= FAIL;
-              cause  <= state == CAL ? CAL_TIMEOUT : HOLD_TIMEOUT;
-              cal_en <= 1'b0;
-              fail   <= 1'b1;
+            end else if (down_timeout) begin
+              state   <= FAIL;
+              cause   <= state == PULL_DOWN ? PULL_DOWN_TIMEOUT : HOLD_TIMEOUT;
+              cal_en  <= 1'b0;
+              down_on <= 1'b0;
+              fail    <= 1'b1;
             end
           end
 
@@ -216,12 +273,14 @@ module seq (
 
           DONE: begin
             if (recal_command || interval_due) begin
-              state       <= CAL;
-              timer       <= 16'd0;
-              cal_en      <= 1'b1;
-              cal_start   <= 1'b1;
-              start_count <= code[6:1];
-              done        <= 1'b0;
+              state            <= CAL;
+              timer            <= 16'd0;
+              cal_en           <= 1'b1;
+              up_on            <= 1'b1;
+              up_start         <= 1'b1;
+              up_start_count   <= code[6:1];
+              down_start_count <= drive_code[6:1];
+              done             <= 1'b0;
             end
           end
 

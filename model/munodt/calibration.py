@@ -8,6 +8,10 @@ codes. While settled, the first decision that repeats the previous direction is 
 and the loop settles again on the next four alternating counts. No window that touches count 0 or 63 is ever
 settled, so a reference that the array can't reach runs into the time-out. The RTL (rtl/cal.sv) holds the code
 in the lane; this is the model's own copy of the loop.
+
+The pull-down loop is the same loop on its own node: a second PMOS replica at the pull-up word E (its half-LSB leg
+driven) to VDD, the NMOS replica on the count to ground. A node above VDD/2 means the NMOS replica is too weak, so
+its count steps up; it settles where the NMOS replica matches the PMOS replica at E, F = 2n+1 NMOS fins.
 """
 
 import dataclasses
@@ -27,6 +31,11 @@ FINS = 128
 # held word E of the transistor replica per corner (odt bench, README results): each replica fin is then
 # about REFERENCE_OHM * E ohms
 HELD_CODES = {"tt": 87, "ss_cold": 105, "ss_hot": 115, "ff_cold": 71, "ff_hot": 75}
+
+# NMOS replica fin resistance over the PMOS replica's, per corner: a model value, not a transistor result (no NMOS
+# replica sweep had run when it was set). The NMOS leg is taken a little stronger than the PMOS leg, so F sits a
+# little below E; the ratios put F's ideal match at 78.3, 96.6, 103.5, 65.3 and 69.0 fins, off the odd words.
+PULL_DOWN_RATIOS = {"tt": 0.90, "ss_cold": 0.92, "ss_hot": 0.90, "ff_cold": 0.92, "ff_hot": 0.92}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -79,6 +88,28 @@ def process_curve(corner, vdd, reference_ohm=REFERENCE_OHM):
     """The replica curve of a corner, from its held word with a 200 ohm reference; a reference of another
     value moves the target to HELD_CODES * 200 / reference_ohm fins."""
     return replica_curve(HELD_CODES[corner] * REFERENCE_OHM / reference_ohm, vdd, reference_ohm)
+
+
+def pull_down_node(fins, match_fins, vdd):
+    """Pull-down node for fins NMOS replica fins under the PMOS replica, where match_fins NMOS fins have the PMOS
+    replica's resistance: VDD * R_n / (R_p + R_n) with R_n = R_p * match_fins / fins. No fins leave it at VDD."""
+    fins = np.asarray(fins, dtype=float)
+    return vdd * match_fins / (fins + match_fins)
+
+
+def pull_down_curve(match_fins, vdd):
+    """Pull-down node for 0..127 NMOS replica fins."""
+    return pull_down_node(np.arange(FINS), match_fins, vdd)
+
+
+def pull_down_match(corner, pull_up_word):
+    """NMOS replica fins that match the PMOS replica at pull_up_word fins, at a corner."""
+    return PULL_DOWN_RATIOS[corner] * pull_up_word
+
+
+def process_pull_down_curve(corner, vdd, pull_up_word):
+    """The pull-down node of a corner, with the PMOS replica at pull_up_word."""
+    return pull_down_curve(pull_down_match(corner, pull_up_word), vdd)
 
 
 class SettleRule:
@@ -146,6 +177,11 @@ def calibrate(comparator, idle_window=lambda clock: True, timeout_clocks=TIMEOUT
     if held_word is None:
         return Result(None, trace, None, True)
     return Result(held_word, trace, held_clock * CLOCK_NS, False)
+
+
+def pull_down_replay(decisions, start_count=COUNT_START):
+    """replay for the pull-down loop: a node above the threshold steps its count up."""
+    return replay([not above for above in decisions], start_count)
 
 
 def noiseless_above(node, vdd, offset=0.0):

@@ -1,5 +1,5 @@
-"""Logic bench: Yosys reads the RTL, the cocotb bench and the reset test run in Icarus; and the held code of the RTL
-on a replica curve."""
+"""Logic bench: Yosys reads the RTL, the cocotb bench and the reset test run in Icarus; and the held words of the
+RTL on replica curves (held_codes: E on the pull-up replica's curve and F on the pull-down node's)."""
 
 import dataclasses
 import re
@@ -18,10 +18,10 @@ RTL = ROOT / "rtl"
 TB = ROOT / "tb"
 TOOLS = ("iverilog", "vvp", "yosys")
 
-# FAIL cause codes of the sequencer (STATUS[5:3])
+# FAIL cause codes of the sequencer (STATUS[6:3])
 CAUSES = {1: "CAL time-out", 2: "HOLD time-out (no idle window)", 3: "LOAD time-out (no receive clock or read burst)",
           4: "ALIGN time-out (no training word)", 5: "CHECK time-out (no PRBS7 lock)", 6: "CHECK bit errors",
-          7: "FIFO slip"}
+          7: "FIFO slip", 8: "PULL_DOWN time-out"}
 
 BENCH_FIGURES = ("failures", "tests")
 RESET_FIGURES = ("reset_unknown_outputs",)
@@ -81,35 +81,82 @@ class HeldCode:
     trace: list[Step]
 
 
-TRACE_LINE = re.compile(r"^decision (\d+) (\d+) ([01]) ([01]) ([01]) (\d+)$")
+@dataclasses.dataclass(frozen=True)
+class HeldCodes:
+    pull_up_word: int               # E; without a pull-down curve, the pull-up loop's first settled word (pd_ref)
+    pull_down_word: int | None      # F in NMOS replica fins; None without a pull-down curve
+    time_ns: float                  # reset release to the load of both words, or to the first settled pull-up word
+    pull_up_trace: list[Step]
+    pull_down_trace: list[Step]
 
 
-def parse_trace(text):
-    steps = []
+TRACE_LINE = re.compile(r"^(decision|pull_down) (\d+) (\d+) ([01]) ([01]) ([01]) (\d+)$")
+
+
+def parse_traces(text):
+    """The pull-up loop's decisions and the pull-down loop's, in order."""
+    traces = {"decision": [], "pull_down": []}
     for line in text.splitlines():
         found = TRACE_LINE.match(line)
         if not found:
             raise BenchError(f"unreadable trace line {line!r}")
-        clock, count, above, settled, left, word = (int(value) for value in found.groups())
-        steps.append(Step(clock, count, bool(above), bool(settled), bool(left), word))
-    return steps
+        clock, count, above, settled, left, word = (int(value) for value in found.groups()[1:])
+        traces[found[1]].append(Step(clock, count, bool(above), bool(settled), bool(left), word))
+    return traces["decision"], traces["pull_down"]
 
 
-def parse_held(output, trace_text):
-    """The testbench's verdict: 'code N' and 'time_ps T', or 'fail CAUSE', or 'stuck CLOCKS'."""
+def parse_trace(text):
+    return parse_traces(text)[0]
+
+
+def one_figure(output, name):
+    found = re.findall(rf"^{name} ([0-9.]+)$", output, re.M)
+    if len(found) != 1:
+        raise BenchError(f"the testbench printed {len(found)} '{name}' lines, not one")
+    return found[0]
+
+
+def parse_outcome(output):
+    """A failure of the testbench's run: 'fail CAUSE' or 'stuck CLOCKS'."""
     if found := re.search(r"^fail (\d+)$", output, re.M):
         cause = int(found[1])
         raise BenchError(f"the logic failed in calibration: {CAUSES.get(cause, f'cause {cause}')}")
     if found := re.search(r"^stuck (\d+)$", output, re.M):
         raise BenchError(f"the hold register did not load in {found[1]} clocks")
-    code = re.findall(r"^code (\d+)$", output, re.M)
-    time = re.findall(r"^time_ps ([0-9.]+)$", output, re.M)
-    if len(code) != 1 or len(time) != 1:
+
+
+def parse_held(output, trace_text):
+    """The testbench's verdict with no pull-down table: 'code N' and 'time_ps T', or 'fail CAUSE', or 'stuck
+    CLOCKS'."""
+    parse_outcome(output)
+    if len(re.findall(r"^code (\d+)$", output, re.M)) != 1 or len(re.findall(r"^time_ps ([0-9.]+)$", output, re.M)) != 1:
         raise BenchError("the testbench printed no held code and time")
+    code, time = int(one_figure(output, "code")), float(one_figure(output, "time_ps"))
     trace = parse_trace(trace_text)
     if not trace:
         raise BenchError("the testbench traced no decision")
-    return HeldCode(int(code[0]), float(time[0]) * 1e-3, trace)
+    return HeldCode(code, time * 1e-3, trace)
+
+
+def parse_held_codes(output, trace_text, with_pull_down):
+    """E (pd_ref), F with a pull-down table, the time, and both traces; with a pull-down table the held E must be
+    pd_ref."""
+    parse_outcome(output)
+    up = int(one_figure(output, "pd_ref"))
+    time = float(one_figure(output, "time_ps")) * 1e-3
+    down = None
+    if with_pull_down:
+        down = int(one_figure(output, "drive"))
+        if int(one_figure(output, "code")) != up:
+            raise BenchError("the held E differs from pd_ref, the word that F was calibrated against")
+    up_trace, down_trace = parse_traces(trace_text)
+    if not up_trace or (with_pull_down and not down_trace):
+        raise BenchError("the testbench traced no decision of a loop that ran")
+    if up_trace[-1].word != up or not up_trace[-1].settled:
+        raise BenchError(f"the pull-up trace ends on word {up_trace[-1].word}, unsettled or not the held {up}")
+    if with_pull_down and (down_trace[-1].word != down or not down_trace[-1].settled):
+        raise BenchError(f"the pull-down trace ends on word {down_trace[-1].word}, unsettled or not the held {down}")
+    return HeldCodes(up, down, time, up_trace, down_trace)
 
 
 NOISE_SEED = 1          # the comparator's noise in the loop's decisions: one fixed draw
@@ -117,8 +164,9 @@ NOISE_ROWS = 1024       # decisions drawn; CAL's default time-out of 2048 clocks
 
 
 def above_table(node, vdd, offset=0.0, noise=None):
-    """Comparator answers for 0..127 replica fins: node > VDD/2 + offset, the replica too strong. With noise
-    (one value in V for each decision in turn), one row for each decision: node > VDD/2 + offset + noise."""
+    """Comparator answers for 0..127 replica fins: node > VDD/2 + offset (for the pull-up replica, too strong;
+    for the NMOS replica, too weak). With noise (one value in V for each decision in turn), one row for each
+    decision: node > VDD/2 + offset + noise."""
     node = np.asarray(node, dtype=float)
     if node.shape != (FINS,) or not np.all(np.isfinite(node)):
         raise BenchError(f"a replica curve has {FINS} finite node voltages, not {node.shape}")
@@ -137,21 +185,48 @@ def decision_noise(sigma, rows=NOISE_ROWS, seed=NOISE_SEED):
     return np.random.default_rng(seed).normal(0.0, sigma, rows)
 
 
-def held_code(node, vdd, folder, offset=0.0, timeout_cal=2048, noise=None):
-    """The word that the RTL holds on a replica curve (node voltage for 0..127 fins), in Icarus, with the
-    comparator's threshold at VDD/2 + offset, and with noise (V, one value a decision) added to it if given."""
+def write_table(path, table):
+    path.write_text("".join(f"{int(bit)}\n" for bit in table.ravel()))
+
+
+def run_held_codes(pu_node, pd_node, vdd, folder, offset, noise, timeout_cal, timeout_pull_down):
+    """Runs tb/held_code_tb.sv: its printed output and its trace."""
     need_tools(("iverilog", "vvp"))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    table = np.atleast_2d(above_table(node, vdd, offset, noise))
-    (folder / "replica_above.txt").write_text("".join(f"{int(bit)}\n" for bit in table.ravel()))
+    up = np.atleast_2d(above_table(pu_node, vdd, offset, noise))
+    write_table(folder / "replica_above.txt", up)
+    arguments = ["+above=replica_above.txt", f"+rows={up.shape[0]}"]
+    if pd_node is not None:
+        write_table(folder / "pull_down_above.txt", np.atleast_2d(above_table(pd_node, vdd, offset, noise)))
+        arguments.append("+pull_down=pull_down_above.txt")
     trace = folder / "held_code_trace.txt"
     trace.unlink(missing_ok=True)
     run(["iverilog", "-g2012", "-o", "held_code.vvp", *sources(), TB / "held_code_tb.sv"], folder,
         "held_code_compile")
-    output = run(["vvp", "-n", "held_code.vvp", "+above=replica_above.txt", f"+trace={trace.name}",
-                  f"+timeout_cal={timeout_cal}", f"+rows={table.shape[0]}"], folder, "held_code")
-    return parse_held(output, trace.read_text() if trace.is_file() else "")
+    output = run(["vvp", "-n", "held_code.vvp", *arguments, f"+trace={trace.name}", f"+timeout_cal={timeout_cal}",
+                  f"+timeout_pull_down={timeout_pull_down}"], folder, "held_code")
+    return output, trace.read_text() if trace.is_file() else ""
+
+
+def held_codes(pu_node, pd_node, vdd, folder, offset=0.0, noise=None, timeout_cal=2048, timeout_pull_down=2048):
+    """E and F that the RTL holds, in Icarus, from reset with the idle window open. pu_node: the pull-up replica's
+    node for 0..127 fins against RCAL; pd_node: the pull-down node for 0..127 NMOS replica fins with the second
+    PMOS replica at the pull-up loop's word (run first with pd_node=None, which returns that word, pd_ref, as
+    pull_up_word and the time to it). The comparator answers node > VDD/2 + offset, with noise (V, one value a
+    decision, counted over both loops) added to the threshold if given. The pull-up replica is too strong above
+    the threshold and the NMOS replica too weak, so the loops step the opposite ways."""
+    output, trace = run_held_codes(pu_node, pd_node, vdd, folder, offset, noise, timeout_cal, timeout_pull_down)
+    return parse_held_codes(output, trace, pd_node is not None)
+
+
+def held_code(node, vdd, folder, offset=0.0, timeout_cal=2048, noise=None):
+    """The pull-up word that the RTL settles on a replica curve (node voltage for 0..127 fins), in Icarus, with the
+    comparator's threshold at VDD/2 + offset and noise (V, one value a decision) added to it if given: a thin
+    wrapper of held_codes with no pull-down curve. Its time is from reset release to the edge on which that word
+    goes to the pull-down pair, the edge on which the hold register took it before the pull-down loop existed."""
+    held = held_codes(node, None, vdd, folder, offset=offset, noise=noise, timeout_cal=timeout_cal)
+    return HeldCode(held.pull_up_word, held.time_ns, held.pull_up_trace)
 
 
 # ------------------------------------------------------------------ bench
