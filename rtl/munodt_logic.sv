@@ -292,7 +292,6 @@ module munodt_logic #(
     .hundred_requested(hundred_requested),
     .state          (state),
     .cause          (cause),
-    .settled        (settled),
     .up_settled     (up_settled),
     .up_left        (up_left),
     .down_settled   (down_settled),

@@ -28,7 +28,6 @@ module regs (
   // status
   input  logic [2:0]  state,
   input  logic [3:0]  cause,
-  input  logic        settled,
   input  logic        up_settled,
   input  logic        up_left,
   input  logic        down_settled,
@@ -61,7 +60,7 @@ module regs (
                          DRIVE = 5'h13;
   localparam logic [1:0] READ = 2'd1;
 
-  logic        up_left_seen, down_left_seen;
+  logic        left_seen;
   logic [15:0] left_count;
 
   wire write_ctrl = reg_we && reg_addr == CTRL;
@@ -112,18 +111,14 @@ module regs (
   // left events of either loop since the last clear; one loop runs at a time
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      up_left_seen   <= 1'b0;
-      down_left_seen <= 1'b0;
-      left_count     <= 16'd0;
+      left_seen  <= 1'b0;
+      left_count <= 16'd0;
     end else if (clear) begin
-      up_left_seen   <= 1'b0;
-      down_left_seen <= 1'b0;
-      left_count     <= 16'd0;
-    end else begin
-      up_left_seen   <= up_left_seen || up_left;
-      down_left_seen <= down_left_seen || down_left;
-      if (up_left || down_left)
-        left_count <= (left_count == 16'hFFFF) ? left_count : left_count + 16'd1;
+      left_seen  <= 1'b0;
+      left_count <= 16'd0;
+    end else if (up_left || down_left) begin
+      left_seen  <= 1'b1;
+      left_count <= (left_count == 16'hFFFF) ? left_count : left_count + 16'd1;
     end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -132,9 +127,9 @@ module regs (
     else
       case (reg_addr)
         CTRL:           reg_rdata <= {15'd0, idle};
-        STATUS:         reg_rdata <= {fifo_error, loaded, cal_en, read_gate, locked, aligned, fail, done, settled, cause,
-                                      state};
-        CODE:           reg_rdata <= {up_left_seen, up_settled, count, 1'b0, code};
+        STATUS:         reg_rdata <= {fifo_error, loaded, cal_en, read_gate, locked, aligned, fail, done, left_seen,
+                                      cause, state};
+        CODE:           reg_rdata <= {1'b0, up_settled, count, 1'b0, code};
         TIMEOUT_CAL:    reg_rdata <= timeout_cal;
         TIMEOUT_HOLD:   reg_rdata <= timeout_hold;
         TIMEOUT_LOAD:   reg_rdata <= timeout_load;
@@ -151,7 +146,7 @@ module regs (
         GATE:           reg_rdata <= {gate_length, 2'd0, gate_delay};
         MODE:           reg_rdata <= {8'd0, mode_pending, hundred, mode_active, 1'b0, hundred_requested, mode_requested};
         TIMEOUT_PULL_DOWN: reg_rdata <= timeout_pull_down;
-        DRIVE:          reg_rdata <= {down_left_seen, down_settled, down_count, 1'b0, drive_code};
+        DRIVE:          reg_rdata <= {1'b0, down_settled, down_count, 1'b0, drive_code};
         default:        reg_rdata <= 16'd0;
       endcase
 

@@ -12,14 +12,16 @@ module reset_tb;
   logic [15:0] reg_wdata = 16'h0000;
   logic        reg_we = 1'b0;
   logic        cmp_clk, cal_en, read_gate, rx_rst, pattern, word_valid, settled, left, done, fail;
-  logic [5:0]  rep_count;
-  logic [6:0]  code;
+  logic        pd_en, cmp_sel, odt_en, drive_en, ctle_en;
+  logic [5:0]  rep_count, pd_count;
+  logic [6:0]  code, pd_ref, drive_code, odt_code;
   logic [15:0] word, reg_rdata;
 
   munodt_logic dut (
     .clk(clk), .rst_n(rst_n), .rx_clk(rx_clk), .d(d), .cmp_out(cmp_out), .read_command(read_command),
     .cmp_clk(cmp_clk), .cal_en(cal_en),
-    .rep_count(rep_count), .code(code), .read_gate(read_gate), .rx_rst(rx_rst), .pattern(pattern), .word(word),
+    .rep_count(rep_count), .code(code), .pd_en(pd_en), .cmp_sel(cmp_sel), .pd_count(pd_count), .pd_ref(pd_ref),
+    .drive_code(drive_code), .odt_code(odt_code), .odt_en(odt_en), .drive_en(drive_en), .ctle_en(ctle_en), .read_gate(read_gate), .rx_rst(rx_rst), .pattern(pattern), .word(word),
     .word_valid(word_valid), .settled(settled), .left(left), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
     .reg_we(reg_we), .reg_rdata(reg_rdata), .done(done), .fail(fail)
   );
@@ -43,7 +45,10 @@ module reset_tb;
     found = unknown_bits(cmp_clk, 1) + unknown_bits(cal_en, 1) + unknown_bits(rep_count, 6) + unknown_bits(code, 7)
           + unknown_bits(read_gate, 1) + unknown_bits(rx_rst, 1) + unknown_bits(pattern, 1)
           + unknown_bits(word, 16) + unknown_bits(word_valid, 1) + unknown_bits(settled, 1) + unknown_bits(left, 1)
-          + unknown_bits(reg_rdata, 16) + unknown_bits(done, 1) + unknown_bits(fail, 1);
+          + unknown_bits(reg_rdata, 16) + unknown_bits(done, 1) + unknown_bits(fail, 1)
+          + unknown_bits(pd_en, 1) + unknown_bits(cmp_sel, 1) + unknown_bits(pd_count, 6) + unknown_bits(pd_ref, 7)
+          + unknown_bits(drive_code, 7) + unknown_bits(odt_code, 7) + unknown_bits(odt_en, 1)
+          + unknown_bits(drive_en, 1) + unknown_bits(ctle_en, 1);
     if (found)
       $display("%0d unknown output bits %s", found, when);
     unknown += found;

@@ -25,25 +25,31 @@ PRBS_BITS = prbs.prbs7(prbs.PERIOD)
 
 REGISTERS = {"CTRL": 0x0, "STATUS": 0x1, "CODE": 0x2, "TIMEOUT_CAL": 0x3, "TIMEOUT_HOLD": 0x4, "TIMEOUT_LOAD": 0x5,
              "TIMEOUT_ALIGN": 0x6, "TIMEOUT_CHECK": 0x7, "RECAL_INTERVAL": 0x8, "CHECK_BITS": 0x9, "ERRCNT": 0xA,
-             "BITCNT": 0xB, "LEFTCNT": 0xC, "ALIGN": 0xD, "WORD": 0xE, "BURST": 0xF, "GATE": 0x10}
+             "BITCNT": 0xB, "LEFTCNT": 0xC, "ALIGN": 0xD, "WORD": 0xE, "BURST": 0xF, "GATE": 0x10, "MODE": 0x11,
+             "TIMEOUT_PULL_DOWN": 0x12, "DRIVE": 0x13}
 IDLE, RECAL, RESTART, CLEAR = 1, 2, 4, 8
-CAL, HOLD, LOAD, ALIGN, CHECK, DONE, FAIL = range(7)
-STATE_NAMES = ["CAL", "HOLD", "LOAD", "ALIGN", "CHECK", "DONE", "FAIL"]
-CAL_TIMEOUT, HOLD_TIMEOUT, LOAD_TIMEOUT, ALIGN_TIMEOUT, CHECK_TIMEOUT, CHECK_ERRORS = range(1, 7)
+CAL, HOLD, LOAD, ALIGN, CHECK, DONE, FAIL, PULL_DOWN = range(8)
+STATE_NAMES = ["CAL", "HOLD", "LOAD", "ALIGN", "CHECK", "DONE", "FAIL", "PULL_DOWN"]
+CAL_TIMEOUT, HOLD_TIMEOUT, LOAD_TIMEOUT, ALIGN_TIMEOUT, CHECK_TIMEOUT, CHECK_ERRORS, FIFO_SLIP, PULL_DOWN_TIMEOUT = \
+    range(1, 9)
 CODE_RESET = 65
+OFF, READ, WRITE = 0, 1, 2
+HUNDRED = 4
 
 
 @dataclasses.dataclass(frozen=True)
 class Decision:
     time: int      # fs, the clk edge that sampled the comparator
-    fins: int
+    fins: int      # of the replica that the loop drives
     above: bool
+    down: bool = False  # the pull-down loop's decision
 
 
 @dataclasses.dataclass(frozen=True)
 class Load:
     time: int
-    word: int
+    word: int      # E
+    drive: int = 0  # F
 
 
 # The DQS receiver and the demux, from transistor runs at tt
@@ -153,9 +159,12 @@ class Bench:
     """The logic's surroundings: replica curve and comparator, DRAM, channel and demux as a bit stream."""
 
     def __init__(self, dut, node, vdd=0.7, offset=0.0, noise=0.0, seed=1, free_rx=False, offsets=None,
-                 errors=(), source="sequencer", lane=True, rx_phase=150_000, plan=None):
+                 errors=(), source="sequencer", lane=True, rx_phase=150_000, plan=None, ratio=None):
         self.dut = dut
         self.node = node
+        # the pull-down node: NMOS fins that match the PMOS replica at pd_ref; None for an open NMOS replica
+        ratio = calibration.PULL_DOWN_RATIOS["tt"] if ratio is None else ratio
+        self.down_match = lambda pull_up_word: ratio * pull_up_word
         self.vdd = vdd
         self.offset = offset
         self.noise = noise
@@ -173,6 +182,7 @@ class Bench:
         self.resets = []
 
         self.decisions = []
+        self.mode_changes = []
         self.lefts = []
         self.loads = []
         self.states = []
@@ -228,6 +238,11 @@ class Bench:
     def clock(self):
         return clocks(now() - self.release)
 
+    def pins(self):
+        """odt_en, drive_en, ctle_en, odt_code."""
+        dut = self.dut
+        return (int(dut.odt_en.value), int(dut.drive_en.value), int(dut.ctle_en.value), int(dut.odt_code.value))
+
     # ------------------------------------------------------------ register port
 
     async def write(self, name, value):
@@ -248,10 +263,24 @@ class Bench:
 
     async def status(self):
         value = await self.read("STATUS")
-        return {"state": value & 7, "cause": (value >> 3) & 7, "settled": (value >> 6) & 1, "left": (value >> 7) & 1,
-                "done": (value >> 8) & 1, "fail": (value >> 9) & 1, "fifo_error": (value >> 15) & 1}
+        return {"state": value & 7, "cause": (value >> 3) & 15, "left": (value >> 7) & 1, "done": (value >> 8) & 1,
+                "fail": (value >> 9) & 1, "read_gate": (value >> 12) & 1, "fifo_error": (value >> 15) & 1}
+
+    async def mode(self):
+        value = await self.read("MODE")
+        return {"requested": value & 3, "hundred_requested": (value >> 2) & 1, "active": (value >> 4) & 3,
+                "hundred": (value >> 6) & 1, "pending": (value >> 7) & 1}
 
     # ------------------------------------------------------------ models around the logic
+
+    def down_node(self, fins, pull_up_word):
+        """The pull-down node: the PMOS replica at pull_up_word to VDD, fins of the NMOS replica to ground."""
+        match = self.down_match(pull_up_word)
+        if match is None:      # NMOS replica open: the PMOS replica holds the node at VDD
+            return self.vdd
+        if match <= 0:         # PMOS replica open: the NMOS replica holds it at ground
+            return 0.0
+        return float(calibration.pull_down_node(fins, match, self.vdd))
 
     async def comparator(self):
         dut = self.dut
@@ -259,17 +288,26 @@ class Bench:
             await RisingEdge(dut.cmp_clk)
             if not int(dut.cal_en.value):
                 self.violations.append(f"comparator clocked with cal_en low at clock {self.clock():.1f}")
-            fins = 2 * int(dut.rep_count.value)
+            down = bool(int(dut.cmp_sel.value))
+            if down != bool(int(dut.pd_en.value)) or down != (self.state in (PULL_DOWN, HOLD)):
+                self.violations.append(f"comparator on the {'pull-down' if down else 'RCAL'} node with pd_en "
+                                       f"{int(dut.pd_en.value)} in {STATE_NAMES[self.state]} at clock "
+                                       f"{self.clock():.1f}")
+            if down:
+                fins = 2 * int(dut.pd_count.value)
+                node = self.down_node(fins, int(dut.pd_ref.value))
+            else:
+                fins = 2 * int(dut.rep_count.value)
+                node = float(self.node[fins])
             threshold = self.vdd / 2 + self.offset
-            node = float(self.node[fins])
             noise = self.rng.normal(0.0, self.noise) if self.noise else 0.0
             above = node + noise > threshold
             dut.cmp_out.value = int(above)
             await FallingEdge(dut.cmp_clk)
             # a load or a time-out on this edge stops the loop and drops the comparison
             await ReadOnly()
-            if int(dut.loop.decided.value):
-                self.decisions.append(Decision(now(), fins, above))
+            if int((dut.down_loop if down else dut.loop).decided.value):
+                self.decisions.append(Decision(now(), fins, above, down))
 
     async def left_monitor(self):
         while True:
@@ -360,18 +398,23 @@ class Bench:
             while not (int(dut.sequencer.receiver_on.value) and self.state in (LOAD, ALIGN, CHECK)):
                 await FallingEdge(dut.clk)
             while index < plan.limit and self.state in (LOAD, ALIGN, CHECK):
-                dut.read_command.value = 1
-                await RisingEdge(dut.clk)
-                burst = Burst(opened=now() + plan.delay * CLOCK_FS)
-                self.bursts.append(burst)
-                cocotb.start_soon(self.dram(burst, self.burst_bits(training), plan.short if index == 1 else 0))
-                await FallingEdge(dut.clk)
-                dut.read_command.value = 0
-                for _ in range(plan.length + plan.extra[index % len(plan.extra)]):
-                    await FallingEdge(dut.clk)
+                await self.read_burst(training, plan.short if index == 1 else 0, plan.extra[index % len(plan.extra)])
                 index += 1
                 training = False
             training = True
+
+    async def read_burst(self, training, short=0, extra=0):
+        """One read command and its burst; returns LENGTH + extra clocks after the command, the shortest spacing."""
+        dut, plan = self.dut, self.plan
+        dut.read_command.value = 1
+        await RisingEdge(dut.clk)
+        burst = Burst(opened=now() + plan.delay * CLOCK_FS)
+        self.bursts.append(burst)
+        cocotb.start_soon(self.dram(burst, self.burst_bits(training), short))
+        await FallingEdge(dut.clk)
+        dut.read_command.value = 0
+        for _ in range(plan.length + extra):
+            await FallingEdge(dut.clk)
 
     async def dram(self, burst, data, short=0):
         """The DRAM and the receiver: DQS parked until lead after the gate opens, then the toggling preamble, the
@@ -478,6 +521,9 @@ class Bench:
         """Once a clock, between edges: state, loads of the hold register and the words."""
         dut = self.dut
         code_before = int(dut.code.value)
+        drive_before = int(dut.drive_code.value)
+        pins_before = self.pins()
+        gate_before = int(dut.read_gate.value)
         load_next = False
         reset_before = int(dut.rx_rst.value)
         last_load = None
@@ -488,15 +534,27 @@ class Bench:
             code = int(dut.code.value)
             edge = now() - CLOCK_FS // 2
 
+            drive = int(dut.drive_code.value)
+            pins = self.pins()
             if load_next:
-                self.loads.append(Load(edge, code))
+                self.loads.append(Load(edge, code, drive))
                 last_load = edge
                 if int(dut.read_gate.value) or not int(dut.rx_rst.value):
                     self.violations.append(f"code loaded at clock {self.clock():.1f} with the receiver running")
+                if code != int(dut.pd_ref.value):
+                    self.violations.append(f"E {code} loaded with pd_ref {int(dut.pd_ref.value)}")
                 self.changed.set()
-            elif code != code_before:
+            elif code != code_before or drive != drive_before:
                 self.violations.append(f"code changed at clock {self.clock():.1f} outside a load in the idle window")
-            code_before = code
+            # the pins' mode changes only on an edge that finds the gate low; the pull-up word also on a load
+            if gate_before and (pins[:-1] != pins_before[:-1] or (pins[-1] != pins_before[-1] and not load_next)):
+                self.violations.append(f"pins changed from {pins_before} to {pins} with the gate open, clock "
+                                       f"{self.clock():.1f}")
+            if pins != pins_before:
+                self.mode_changes.append((edge, pins))
+                self.changed.set()
+            code_before, drive_before, pins_before = code, drive, pins
+            gate_before = int(dut.read_gate.value)
             load_next = bool(int(dut.hold_load.value)) and bool(int(dut.idle.value))
 
             reset = int(dut.rx_rst.value)
@@ -515,10 +573,10 @@ class Bench:
                 self.state = state
                 self.states.append((edge, state))
                 self.changed.set()
-            if state in (ALIGN, CHECK) and int(dut.word_valid.value):
+            if state in (ALIGN, CHECK, DONE) and int(dut.word_valid.value):
                 self.words.append((state, int(dut.word.value)))
             if self.record_trace:
-                row = (state, int(dut.rep_count.value), code)
+                row = (state, int(dut.rep_count.value), code, int(dut.pd_count.value), drive)
                 if row != row_before:
                     self.trace.append(((edge - self.release) * 1e-6, *row))
                     row_before = row
@@ -549,13 +607,15 @@ class Bench:
     # ------------------------------------------------------------ checks
 
     def sessions(self):
-        """Decisions split where the loop stopped between them."""
+        """Each loop's decisions, split where the loop stopped between them."""
         groups = []
-        for decision in self.decisions:
-            if groups and decision.time - groups[-1][-1].time <= 4 * CLOCK_FS + CLOCK_FS // 2:
-                groups[-1].append(decision)
-            else:
-                groups.append([decision])
+        for down in (False, True):
+            for decision in (decision for decision in self.decisions if decision.down == down):
+                if groups and groups[-1][-1].down == down and \
+                        decision.time - groups[-1][-1].time <= 4 * CLOCK_FS + CLOCK_FS // 2:
+                    groups[-1].append(decision)
+                else:
+                    groups.append([decision])
         return groups
 
     def model_lefts(self):
@@ -563,13 +623,14 @@ class Bench:
         model's (settled, word) after each decision."""
         lefts, after = [], {}
         for group in self.sessions():
-            replayed = calibration.replay([decision.above for decision in group], start_count=group[0].fins // 2)
+            replay = calibration.pull_down_replay if group[0].down else calibration.replay
+            replayed = replay([decision.above for decision in group], start_count=group[0].fins // 2)
             for index, (count, settled, left, word) in enumerate(replayed):
                 if index + 1 < len(group):
                     assert group[index + 1].fins == 2 * count, "the RTL counter stepped unlike the model"
                 if left:
                     lefts.append(group[index].time + CLOCK_FS)
-                after[group[index].time] = (settled, word)
+                after[(group[index].down, group[index].time)] = (settled, word)
         return lefts, after
 
     def check_loop(self):
@@ -580,9 +641,12 @@ class Bench:
         assert not extra and not missing, f"left at clocks {self.lefts_in_clocks(extra)} that the model has not, " \
                                           f"and not at {self.lefts_in_clocks(missing)}"
         for load in self.loads:
-            last = max(time for time in after if time < load.time)
-            settled, word = after[last]
-            assert settled and word == load.word, f"held {load.word}; the model {word} (settled {settled})"
+            for down, held in ((False, load.word), (True, load.drive)):
+                last = max(time for loop, time in after if loop == down and time < load.time)
+                settled, word = after[(down, last)]
+                # the pull-up loop stops on the edge after it settles, so its last word is the held one
+                assert settled and word == held, f"held {held}; the model {word} (settled {settled}, pull-down " \
+                                                 f"{down})"
 
     def lefts_in_clocks(self, times):
         return [round(clocks(time - self.release)) for time in times[:8]]
@@ -591,7 +655,7 @@ class Bench:
         """Every word of ALIGN's lock and of CHECK, by value, is one of the words sent at a word boundary."""
         sessions, current = [], []
         for state, word in self.words:
-            if state == ALIGN and current and current[-1][0] == CHECK:
+            if state == ALIGN and current and current[-1][0] in (CHECK, DONE):
                 sessions.append(current)
                 current = []
             current.append((state, word))
@@ -635,16 +699,22 @@ def tt_curve(target=None):
 @cocotb.test()
 @cocotb.parametrize(corner=list(calibration.HELD_CODES))
 async def test_process(dut, corner):
-    """Bring-up to DONE on each corner's replica curve, with comparator offset and noise."""
+    """Bring-up to DONE on each corner's replica curves, with comparator offset and noise: E on the PMOS replica's,
+    and F within one fin of the NMOS fins that match the PMOS replica at E; both loops within 1 us."""
     vdd = VDD[corner]
     bench = Bench(dut, calibration.process_curve(corner, vdd), vdd, offset=0.4e-3, noise=0.2e-3,
-                  seed=len(corner) * 7 + ord(corner[1]))
+                  seed=len(corner) * 7 + ord(corner[1]), ratio=calibration.PULL_DOWN_RATIOS[corner])
     bench.record_trace = corner == "tt"
     await bench.start()
     assert await bench.finished() == DONE, f"ended in {STATE_NAMES[bench.state]}"
 
-    word = bench.loads[0].word
+    word, drive = bench.loads[0].word, bench.loads[0].drive
     assert abs(word - calibration.HELD_CODES[corner]) <= 1, f"held {word}"
+    match = calibration.pull_down_match(corner, word)
+    assert abs(drive - match) <= 1, f"held F {drive}, the match to E {word} is {match:.1f} NMOS fins"
+    assert (await bench.read("DRIVE") & 0x7F) == drive == int(dut.drive_code.value)
+    assert int(dut.odt_code.value) == word and int(dut.odt_en.value) and int(dut.ctle_en.value)
+    assert not int(dut.drive_en.value) and not int(dut.pd_en.value)
     assert await bench.read("ERRCNT") == 0
     assert await bench.read("BITCNT") == 1024
     code = await bench.read("CODE")
@@ -654,23 +724,30 @@ async def test_process(dut, corner):
     bench.check_words()
     bench.check_clean()
     held_ns = (bench.loads[0].time - bench.release) * 1e-6
+    assert held_ns <= 1000.0, f"both loops took {held_ns:.1f} ns"
     log_figure(f"held code at {corner}", f"{word} after {held_ns:.1f} ns")
+    log_figure(f"held pull-down code at {corner}", f"F {drive} for a match of {match:.2f} NMOS fins to E {word}; "
+               f"E and F loaded {held_ns:.1f} ns after reset release")
 
     if bench.record_trace and os.environ.get("LOGIC_FIGURES"):
         with open(Path(os.environ["LOGIC_FIGURES"]) / "training_trace.csv", "w") as out:
             out.write("# munodt_logic from reset to DONE on the tt replica curve (cocotb bench, model around RTL)\n")
-            out.write("time_ns,state,count,code\n")
-            for time, state, count, code in bench.trace:
-                out.write(f"{time:.3f},{state},{count},{code}\n")
+            out.write("time_ns,state,count,code,pull_down_count,drive_code\n")
+            for time, state, count, code, down_count, drive in bench.trace:
+                out.write(f"{time:.3f},{state},{count},{code},{down_count},{drive}\n")
 
 
 @cocotb.test()
 @cocotb.parametrize(fraction=[0.3, 1.7, 0.0], opens=[0, 101, 900])
 async def test_noisy_target(dut, fraction, opens):
-    """Targets between two codes and on a code, noisy comparator, the idle window opened at several clocks."""
+    """Targets between two codes and on a code for both loops, noisy comparator, the idle window opened at several
+    clocks."""
     n = 48
     target = 2 * n + fraction
     bench = Bench(dut, tt_curve(target), noise=0.3e-3, seed=int(fraction * 10) + opens)
+    # the pull-down loop runs while the window is closed: its target between two codes or on one as well
+    down_target = 2 * 40 + fraction
+    bench.down_match = lambda pull_up_word: down_target
     await bench.start()
     if opens:
         await bench.write("CTRL", 0)
@@ -680,11 +757,13 @@ async def test_noisy_target(dut, fraction, opens):
 
     load = bench.loads[0]
     assert abs(load.word - target) <= 1.0, f"held {load.word} for a target of {target} fins"
+    assert abs(load.drive - down_target) <= 1.0, f"held F {load.drive} for a target of {down_target} fins"
     assert clocks(load.time - bench.release) >= opens
     bench.check_loop()
     bench.check_clean()
     if fraction == 0.0:
-        decisions = [decision for decision in bench.decisions if decision.time < load.time]
+        # the pull-down loop's, which runs until the window opens
+        decisions = [decision for decision in bench.decisions if decision.time < load.time and decision.down]
         share = len(bench.lefts) / len(decisions)
         log_figure(f"left on a code, window at {opens}", f"{len(bench.lefts)} of {len(decisions)} decisions")
         # A fair coin at count n leaves the settled loop on one decision in eight: the loop is settled half
@@ -707,6 +786,8 @@ async def test_unreachable_reference(dut, reference_ohm):
     assert 2048 <= clocks(failed - bench.release) <= 2048 + 3
     assert not bench.loads and not bench.ever_settled
     assert int(dut.code.value) == CODE_RESET and int(dut.read_gate.value) == 0 and int(dut.cal_en.value) == 0
+    assert int(dut.drive_code.value) == CODE_RESET and not int(dut.pd_en.value)
+    assert not any(decision.down for decision in bench.decisions), "the pull-down loop ran"
     rail = {decision.fins // 2 for decision in bench.decisions[-8:]}
     assert rail <= ({62, 63} if reference_ohm < 200 else {0, 1}), rail
     bench.check_clean()
@@ -714,30 +795,33 @@ async def test_unreachable_reference(dut, reference_ohm):
 
 @cocotb.test()
 async def test_left_latency(dut):
-    """A replica step while settled: left rises one clock after the first repeated decision, raises no FAIL."""
+    """A step of the NMOS replica while the pull-down loop is settled in HOLD: left rises one clock after the first
+    repeated decision, raises no FAIL, and F follows once the loop settles again."""
     bench = Bench(dut, tt_curve(2 * 40 + 1), noise=0.1e-3, seed=11)
+    bench.down_match = lambda pull_up_word: 2 * 36 + 1
     await bench.start()
     await bench.write("CTRL", 0)
-    await bench.wait_for(lambda: bench.settled, 1000, "settled")
+    await bench.wait_for(lambda: bench.settled and bench.state == HOLD, 1000, "settled in HOLD")
     settled_at = len(bench.decisions)
     await bench.wait_for(lambda: len(bench.decisions) >= settled_at + 10, 200, "ten more decisions")
     stepped = now()
-    bench.node = tt_curve(2 * 44 + 1)
+    bench.down_match = lambda pull_up_word: 2 * 32 + 1
     await bench.wait_for(lambda: bench.lefts, 200, "left")
 
     first = next(index for index, decision in enumerate(bench.decisions)
                  if decision.time > stepped and decision.above == bench.decisions[index - 1].above)
+    assert bench.decisions[first].down and bench.decisions[first - 1].down
     latency = clocks(bench.lefts[0] - bench.decisions[first].time)
     log_figure("left latency", f"{latency:.3f} clock ({latency * CLOCK_FS * 1e-6:.3f} ns) after the first repeated "
                "decision")
     assert latency == 1.0, f"left {latency} clocks after the decision"
     assert bench.state == HOLD and not int(dut.fail.value)
-    assert int(dut.code.value) == CODE_RESET
+    assert int(dut.code.value) == CODE_RESET and int(dut.drive_code.value) == CODE_RESET
 
     await bench.wait_for(lambda: bench.settled, 400, "settled again")
     await bench.write("CTRL", IDLE)
     await bench.wait_for(lambda: bench.loads, 100, "load")
-    assert bench.loads[0].word == 89
+    assert (bench.loads[0].word, bench.loads[0].drive) == (81, 65)
     assert await bench.read("LEFTCNT") == len(bench.lefts)
     assert (await bench.status())["left"] == 1
     await bench.write("CTRL", IDLE | CLEAR)
@@ -758,6 +842,7 @@ async def test_code_load_with_rx_clk_running(dut):
     await bench.wait_for(lambda: len(bench.entered(DONE)) > done_before or bench.state == FAIL, 8000, "DONE again")
     assert bench.state == DONE
     assert [load.word for load in bench.loads] == [87, 105]
+    assert [load.drive for load in bench.loads] == [79, 95], [load.drive for load in bench.loads]
     assert await bench.read("ERRCNT") == 0
     assert (await bench.status())["fifo_error"] == 0
     bench.check_words()
@@ -818,10 +903,15 @@ async def test_recal_by_command(dut):
     await bench.write("CTRL", IDLE | RECAL)
     await bench.wait_for(lambda: len(bench.loads) == 2 and bench.state in (DONE, FAIL), 4000, "DONE after RECAL")
     assert bench.state == DONE
-    recal = bench.decisions[decided:]
+    recal = [decision for decision in bench.decisions[decided:] if not decision.down]
     assert recal[0].fins == held - 1, f"RECAL began at {recal[0].fins} fins"
     assert len(recal) <= 10
     assert bench.loads[1].word == 91
+    # the pull-down loop from its held count too, against the new E
+    recal_down = [decision for decision in bench.decisions[decided:] if decision.down]
+    assert recal_down[0].fins == bench.loads[0].drive - 1, f"pull-down RECAL began at {recal_down[0].fins} fins"
+    assert recal_down[0].time > recal[-1].time
+    assert abs(bench.loads[1].drive - bench.down_match(91)) <= 1
     bench.check_loop()
     bench.check_words()
     bench.check_clean()
@@ -848,6 +938,7 @@ async def test_recal_interval_follows_temperature(dut):
     assert bench.state == DONE
     assert bench.decisions[decided].fins == bench.loads[0].word - 1
     assert abs(bench.loads[1].word - 115) <= 1, f"held {bench.loads[1].word} on the hot curve"
+    assert abs(bench.loads[1].drive - bench.down_match(bench.loads[1].word)) <= 1
     bench.check_loop()
     bench.check_words()
     bench.check_clean()
@@ -904,16 +995,21 @@ async def test_register_reset_values(dut):
     await bench.start()
     expected = {"CTRL": 0x0001, "TIMEOUT_CAL": 2048, "TIMEOUT_HOLD": 0xFFFF, "TIMEOUT_LOAD": 256,
                 "TIMEOUT_ALIGN": 1024, "TIMEOUT_CHECK": 4096, "RECAL_INTERVAL": 0, "CHECK_BITS": 1024, "ERRCNT": 0,
-                "BITCNT": 0, "LEFTCNT": 0, "ALIGN": 0, "WORD": 0}
+                "BITCNT": 0, "LEFTCNT": 0, "ALIGN": 0, "WORD": 0, "MODE": 0x0011, "TIMEOUT_PULL_DOWN": 2048}
     for name, value in expected.items():
         assert await bench.read(name) == value, f"{name} = {await bench.read(name):#x} after reset"
     assert (await bench.read("CODE") & 0x7F) == CODE_RESET
+    assert await bench.read("DRIVE") == 0x2041
     status = await bench.status()
     assert status["state"] == CAL and status["cause"] == 0 and not status["done"] and not status["fail"]
     for name in ("TIMEOUT_CAL", "TIMEOUT_HOLD", "TIMEOUT_LOAD", "TIMEOUT_ALIGN", "TIMEOUT_CHECK", "RECAL_INTERVAL",
-                 "CHECK_BITS"):
+                 "CHECK_BITS", "TIMEOUT_PULL_DOWN"):
         await bench.write(name, 0xA5C3)
         assert await bench.read(name) == 0xA5C3, name
+    # MODE: the request reads back at once, mode 3 as off; the mode in effect stays read before DONE
+    for written, read in ((0xFFF6, 0x0096), (0x0007, 0x0094), (0x0001, 0x0011)):
+        await bench.write("MODE", written)
+        assert await bench.read("MODE") == read, f"MODE {written:#06x} read {await bench.read('MODE'):#06x}"
 
 
 # ================================================================ read bursts
@@ -1118,3 +1214,160 @@ async def test_burst_registers_and_gate(dut):
     assert clocks(now() - sampled) - (60 - opened) + 1 == 5.5 and length == 0x23, (opened, length)
     assert reset == [1] * (opened + 1) + [0] * (length - 2) + [1] * (60 - opened - length + 1), \
         f"rx_rst low from clock {reset.index(0) - opened} of the gate for {reset.count(0)} clocks"
+
+
+# ================================================================ pull-down loop and the pins' modes
+
+@cocotb.test()
+@cocotb.parametrize(open_side=["nmos", "pmos"])
+async def test_pull_down_replica_open(dut, open_side):
+    """An open replica in the pull-down pair. NMOS replica open: nothing pulls the node down and the second PMOS
+    replica holds it at VDD (stuck high), so every decision says too weak and the count saturates at 63. PMOS replica
+    open: the NMOS replica holds the node at ground (stuck low) and the count runs to 0. The rail rule never lets
+    either settle, and PULL_DOWN ends in FAIL with its own cause after its own time-out; E and F keep their reset
+    words and the calibration is switched off."""
+    bench = Bench(dut, tt_curve(), noise=0.2e-3, seed=73)
+    bench.down_match = (lambda pull_up_word: None) if open_side == "nmos" else (lambda pull_up_word: 0.0)
+    await bench.start()
+    await bench.write("TIMEOUT_PULL_DOWN", 400)
+    assert await bench.finished(3000) == FAIL
+    status = await bench.status()
+    assert status["state"] == FAIL and status["cause"] == PULL_DOWN_TIMEOUT, status
+    spent = clocks(bench.entered(FAIL)[0] - bench.entered(PULL_DOWN)[0])
+    assert 400 <= spent <= 400 + 3, f"{spent} clocks in PULL_DOWN"
+    assert not bench.loads
+    rail = {decision.fins // 2 for decision in bench.decisions[-8:] if decision.down}
+    assert rail == ({63} if open_side == "nmos" else {0}), rail
+    assert ((await bench.read("DRIVE")) >> 8) & 0x3F == rail.pop()
+    assert int(dut.code.value) == CODE_RESET and int(dut.drive_code.value) == CODE_RESET
+    assert not int(dut.cal_en.value) and not int(dut.pd_en.value) and not int(dut.cmp_sel.value)
+    log_figure(f"pull-down with the {open_side.upper()} replica open", f"count {'63' if open_side == 'nmos' else '0'},"
+               f" FAIL cause {status['cause']} after {spent:.0f} clocks in PULL_DOWN")
+    bench.check_clean()
+
+
+@cocotb.test()
+@cocotb.parametrize(offset_mv=[-4.0, 4.0])
+async def test_pull_down_cancels_offset(dut, offset_mv):
+    """The same comparator offset on both loops at tt. E moves about two fins its way (85 or 89 for 87), but the
+    pull-down node compares against the same shifted threshold, so the offset cancels in F to first order: F stays
+    within one fin of the NMOS fins that match the E of an offset-free comparator (78.3), where following E would
+    put it 1.8 fins off."""
+    bench = Bench(dut, tt_curve(), offset=offset_mv * 1e-3, noise=0.1e-3, seed=79)
+    await bench.start()
+    await bench.wait_for(lambda: bench.loads, 1000, "load")
+    load = bench.loads[0]
+    ideal = calibration.pull_down_match("tt", calibration.HELD_CODES["tt"])
+    moved = load.word - calibration.HELD_CODES["tt"]
+    assert abs(moved) >= 2 and (moved > 0) == (offset_mv > 0), f"E {load.word} for a {offset_mv} mV offset"
+    assert abs(load.drive - ideal) <= 1, f"F {load.drive}, {ideal:.2f} NMOS fins match 87 PMOS fins"
+    following = calibration.pull_down_match("tt", load.word)
+    assert abs(following - ideal) > 1.5
+    bench.check_loop()
+    bench.check_clean()
+    log_figure(f"offset {offset_mv:+.0f} mV on both loops", f"E {load.word} ({moved:+d} fins), F {load.drive} "
+               f"({load.drive - ideal:+.2f} fins, {100 * (ideal / load.drive - 1):+.2f} % in resistance, from the "
+               f"match {ideal:.2f} to the ideal E)")
+
+
+async def after_bursts(bench):
+    """Until every burst has ended and the gate has closed behind it."""
+    await bench.wait_for(lambda: now() > bench.bursts[-1].end, 400, "the last burst's end")
+    while int(bench.dut.read_gate.value):
+        await FallingEdge(bench.dut.clk)
+    for _ in range(4):
+        await FallingEdge(bench.dut.clk)
+
+
+async def change_mode(bench, value, pins):
+    """Writes MODE and waits for the pins (odt_en, drive_en, ctle_en, odt_code)."""
+    await bench.write("MODE", value)
+    await bench.wait_for(lambda: bench.pins() == pins, 20, f"pins {pins} after MODE {value:#x}")
+    mode = await bench.mode()
+    assert not mode["pending"] and mode["active"] == value & 3 and mode["hundred"] == value >> 2, mode
+
+
+@cocotb.test()
+async def test_read_write_read_bursts(dut):
+    """Burst mode: bring-up on read bursts (the training word in the first only), two read bursts in DONE, write
+    mode for 300 clocks (a read command then opens no gate), and read mode again with four read bursts of PRBS7 and
+    no training word. Every data word after bring-up arrives in order, at the word boundary ALIGN found, with no
+    FIFO slip."""
+    plan = Plan(limit=12, extra=(0, 1, 19))
+    bench = await run_bursts(dut, plan, seed=83)
+    slip = await bench.read("ALIGN")
+    word = bench.loads[0].word
+    await after_bursts(bench)
+    for index in range(2):
+        await bench.read_burst(False, extra=plan.extra[index])
+    await after_bursts(bench)
+
+    await change_mode(bench, WRITE, (0, 1, 0, word))
+    assert int(dut.read_gate.value) == 0 and int(dut.rx_rst.value) == 1
+    dut.read_command.value = 1
+    await FallingEdge(dut.clk)
+    dut.read_command.value = 0
+    for _ in range(300):
+        await FallingEdge(dut.clk)
+        assert int(dut.read_gate.value) == 0 and int(dut.rx_rst.value) == 1, "the gate opened in write mode"
+
+    await change_mode(bench, READ, (1, 0, 1, word))
+    returned = len(bench.sent)
+    for index in range(4):
+        await bench.read_burst(False, extra=plan.extra[index % 3])
+    await after_bursts(bench)
+
+    status = await bench.status()
+    assert bench.state == DONE and status["fifo_error"] == 0, status
+    assert await bench.read("ALIGN") == slip == plan.slip
+    done_words = [value for state, value in bench.words if state == DONE]
+    # the last burst's last words wait in the FIFO for the next burst to open the gate
+    in_flight = bench.in_flight[-1]
+    assert contains(bench.sent, done_words), "the words in DONE are not a run of the sent words"
+    assert contains(done_words, bench.sent[returned - 2 * plan.words:len(bench.sent) - in_flight]), \
+        "a word of the last bursts before write mode or after it is missing"
+    bench.check_words()
+    bench.check_clean()
+    log_figure("read, write, read", f"{len(done_words)} words in DONE in order, {len(bench.sent) - returned} sent "
+               f"after 300 clocks of write mode ({in_flight} still in the FIFO for the next burst), slip {slip}, no "
+               "FIFO slip")
+
+
+@cocotb.test()
+async def test_mode_change_waits_for_gate(dut):
+    """A write request with the gate open waits, and takes effect on the first edge after the gate closes; then the
+    100 ohm setting (read at E >> 1, write at E), off, and read at E with a clean burst."""
+    plan = Plan(limit=12)
+    bench = await run_bursts(dut, plan, seed=89)
+    word = bench.loads[0].word
+    await after_bursts(bench)
+
+    reading = cocotb.start_soon(bench.read_burst(False))
+    while not int(dut.read_gate.value):
+        await FallingEdge(dut.clk)
+    for _ in range(5):
+        await FallingEdge(dut.clk)
+    await bench.write("MODE", WRITE)
+    mode = await bench.mode()
+    assert mode["pending"] and mode["active"] == READ and mode["requested"] == WRITE, mode
+    assert int(dut.read_gate.value) and bench.pins() == (1, 0, 1, word), "changed with the gate open"
+    await bench.wait_for(lambda: bench.pins() == (0, 1, 0, word), plan.length + 10, "write mode")
+    waited = clocks(bench.mode_changes[-1][0] - bench.closed[-1])
+    assert waited == 1, f"write mode {waited} clocks after the gate closed"
+    await reading
+    await after_bursts(bench)
+
+    await change_mode(bench, READ | HUNDRED, (1, 0, 1, word >> 1))
+    await change_mode(bench, WRITE | HUNDRED, (0, 1, 0, word))
+    await change_mode(bench, OFF, (0, 0, 0, word))
+    await change_mode(bench, READ, (1, 0, 1, word))
+    returned = len(bench.sent)
+    await bench.read_burst(False)
+    await after_bursts(bench)
+    assert (await bench.status())["fifo_error"] == 0
+    done_words = [value for state, value in bench.words if state == DONE]
+    assert contains(bench.sent, done_words)
+    assert contains(done_words, bench.sent[returned - plan.words:len(bench.sent) - bench.in_flight[-1]])
+    bench.check_clean()
+    log_figure("mode change with the gate open", f"waited for the gate, effect 1 clock after it closed; "
+               f"100 ohm setting odt_code {word >> 1} for E {word}")

@@ -4,8 +4,9 @@ import sys
 
 import numpy as np
 
-STATES = ["CAL", "HOLD", "LOAD", "ALIGN", "CHECK", "DONE", "FAIL"]
-COLUMNS = ["time_ns", "state", "count", "code"]
+STATES = ["CAL", "HOLD", "LOAD", "ALIGN", "CHECK", "DONE", "FAIL", "PULL_DOWN"]
+ORDER = [0, 2, 3, 4, 5, 6, 7, 1]   # row of each state code on the plot: PULL_DOWN between CAL and HOLD
+COLUMNS = ["time_ns", "state", "count", "code", "pull_down_count", "drive_code"]
 
 
 def read(path):
@@ -35,19 +36,23 @@ def plot(csv, png):
 
     trace = read(csv)
     time = np.append(trace["time_ns"], trace["time_ns"][-1] + 20.0)
-    figure, (fins, states) = plt.subplots(2, 1, figsize=(6.4, 4.0), sharex=True,
+    figure, (fins, states) = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True,
                                           gridspec_kw={"height_ratios": [2.2, 1]})
     fins.step(time, np.append(2 * trace["count"], 2 * trace["count"][-1]), where="post",
               label="replica fins (2 x count)")
     fins.step(time, np.append(trace["code"], trace["code"][-1]), where="post", label="held word E")
+    fins.step(time, np.append(2 * trace["pull_down_count"], 2 * trace["pull_down_count"][-1]), where="post",
+              label="NMOS replica fins (2 x count)")
+    fins.step(time, np.append(trace["drive_code"], trace["drive_code"][-1]), where="post", label="held word F")
     fins.set_ylabel("fins")
     fins.legend(loc="lower right", fontsize=8)
     fins.grid(alpha=0.3)
     fins.set_title("munodt_logic RTL in Icarus on the tt replica model (logic bench, case test_process tt)",
                    fontsize=9)
-    states.step(time, np.append(trace["state"], trace["state"][-1]), where="post", color="tab:green")
-    states.set_yticks(range(6))
-    states.set_yticklabels(STATES[:6], fontsize=7)
+    rows = np.array(ORDER)[trace["state"].astype(int)]
+    states.step(time, np.append(rows, rows[-1]), where="post", color="tab:green")
+    states.set_yticks(range(7))
+    states.set_yticklabels([STATES[ORDER.index(row)] for row in range(7)], fontsize=7)
     states.set_xlabel("time from reset release (ns)")
     states.grid(alpha=0.3)
     figure.tight_layout()

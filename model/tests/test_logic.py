@@ -136,19 +136,25 @@ def test_training_stream_never_passes_for_prbs7():
 
 def test_training_trace_read(tmp_path):
     path = tmp_path / "trace.csv"
-    path.write_text("# run\ntime_ns,state,count,code\n0.0,0,32,65\n5.3,0,33,65\n80.0,2,44,87\n")
+    path.write_text("# run\ntime_ns,state,count,code,pull_down_count,drive_code\n0.0,0,32,65,32,65\n"
+                    "5.3,0,33,65,32,65\n80.0,7,44,65,33,65\n150.0,2,44,87,39,79\n")
     trace = training_trace.read(path)
-    assert list(trace["code"]) == [65, 65, 87]
+    assert list(trace["code"]) == [65, 65, 65, 87]
+    assert list(trace["drive_code"]) == [65, 65, 65, 79]
     training_trace.plot(path, tmp_path / "trace.png")
     assert (tmp_path / "trace.png").stat().st_size > 1000
 
 
+HEADER = "time_ns,state,count,code,pull_down_count,drive_code\n"
+
+
 @pytest.mark.parametrize("text", [
-    "time_ns,state,count\n0.0,0,32\n1.0,0,33\n",
-    "time_ns,state,count,code\n0.0,0,32,65\n0.0,0,33,65\n",
-    "time_ns,state,count,code\n0.0,0,32,65\n1.0,9,33,65\n",
-    "time_ns,state,count,code\n0.0,0,32,65\n1.0,0,x,65\n",
-    "time_ns,state,count,code\n0.0,0,32,65\n",
+    "time_ns,state,count,code\n0.0,0,32,65\n1.0,0,33,65\n",
+    HEADER + "0.0,0,32,65,32,65\n0.0,0,33,65,32,65\n",
+    HEADER + "0.0,0,32,65,32,65\n1.0,8,33,65,32,65\n",
+    HEADER + "0.0,0,32,65,32,65\n1.0,0,x,65,32,65\n",
+    HEADER + "0.0,0,32,65,32,65\n1.0,0,33,65,32\n",
+    HEADER + "0.0,0,32,65,32,65\n",
 ])
 def test_training_trace_refuses(tmp_path, text):
     path = tmp_path / "trace.csv"
