@@ -683,6 +683,15 @@ def contains(sent, received):
     return any(sent[start:start + size] == received for start in range(len(sent) - size + 1))
 
 
+async def clock_until(dut, condition, limit, what):
+    """Falling clk edges until condition() holds, at most limit of them."""
+    for _ in range(limit):
+        if condition():
+            return
+        await FallingEdge(dut.clk)
+    raise AssertionError(f"{what}: not within {limit} clocks")
+
+
 def log_figure(name, text):
     folder = os.environ.get("LOGIC_FIGURES")
     if folder:
@@ -1199,8 +1208,7 @@ async def test_burst_registers_and_gate(dut):
     for _ in range(12):
         await FallingEdge(dut.clk)
         assert int(dut.read_gate.value) == 0, "gate opened with the receiver off"
-    while not int(dut.sequencer.receiver_on.value):
-        await FallingEdge(dut.clk)
+    await clock_until(dut, lambda: int(dut.sequencer.receiver_on.value), 1000, "the receiver on")
     sampled = await command()
     gate, reset = [], []
     for _ in range(60):
@@ -1273,8 +1281,7 @@ async def test_pull_down_cancels_offset(dut, offset_mv):
 async def after_bursts(bench):
     """Until every burst has ended and the gate has closed behind it."""
     await bench.wait_for(lambda: now() > bench.bursts[-1].end, 400, "the last burst's end")
-    while int(bench.dut.read_gate.value):
-        await FallingEdge(bench.dut.clk)
+    await clock_until(bench.dut, lambda: not int(bench.dut.read_gate.value), 200, "the gate closed")
     for _ in range(4):
         await FallingEdge(bench.dut.clk)
 
@@ -1343,8 +1350,7 @@ async def test_mode_change_waits_for_gate(dut):
     await after_bursts(bench)
 
     reading = cocotb.start_soon(bench.read_burst(False))
-    while not int(dut.read_gate.value):
-        await FallingEdge(dut.clk)
+    await clock_until(dut, lambda: int(dut.read_gate.value), 200, "the gate open")
     for _ in range(5):
         await FallingEdge(dut.clk)
     await bench.write("MODE", WRITE)

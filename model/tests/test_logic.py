@@ -67,6 +67,100 @@ def test_parse_held_refuses_garbled_output():
         logic.parse_held("stuck 70000\n", good)
 
 
+# ------------------------------------------------------------------ held codes of both loops
+
+def test_held_codes_known_curves(tmp_path):
+    pull_down = calibration.pull_down_curve(2 * 39 + 0.3, VDD)
+    held = logic.held_codes(calibration.replica_curve(87.0, VDD), pull_down, VDD, tmp_path)
+    assert (held.pull_up_word, held.pull_down_word) == (87, 79)
+    # the NMOS replica is too weak at 64 fins, so its count steps up: 32 -> 40 in eight decisions, then 39, 40
+    assert [step.count for step in held.pull_down_trace] == list(range(33, 41)) + [39, 40]
+    assert all(step.above for step in held.pull_down_trace[:8])
+    assert [step.count for step in held.pull_up_trace] == list(range(33, 45)) + [43, 44]
+    # the pull-down loop starts 3 clocks after the pull-up word settles (60 clocks), ten decisions, load
+    assert held.pull_down_trace[0].clock == held.pull_up_trace[-1].clock + 7
+    assert held.time_ns == pytest.approx(103 * logic.CLOCK_NS, abs=logic.CLOCK_NS)
+
+
+def test_held_codes_pull_down_steps_down_when_strong(tmp_path):
+    held = logic.held_codes(calibration.replica_curve(87.0, VDD), calibration.pull_down_curve(41.0, VDD), VDD,
+                            tmp_path)
+    assert held.pull_down_word == 41
+    assert [step.count for step in held.pull_down_trace][:3] == [31, 30, 29]
+    assert not any(step.above for step in held.pull_down_trace[:3])
+
+
+def test_held_codes_pull_up_alone(tmp_path):
+    held = logic.held_codes(calibration.replica_curve(87.0, VDD), None, VDD, tmp_path)
+    assert (held.pull_up_word, held.pull_down_word, held.pull_down_trace) == (87, None, [])
+    assert held.time_ns == pytest.approx(60 * logic.CLOCK_NS, abs=logic.CLOCK_NS)
+
+
+@pytest.mark.parametrize("match", [2 * 20 + 0.3, 2 * 37 + 1.7, 2 * 52 + 1.0, 2 * 60 + 0.5, 65.3, 103.5])
+def test_rtl_pull_down_matches_the_model(tmp_path, match):
+    node = calibration.pull_down_curve(match, VDD)
+    held = logic.held_codes(calibration.replica_curve(87.0, VDD), node, VDD, tmp_path)
+    # the model's loop steps down on "too strong": for the NMOS replica, a node at or below the threshold
+    model = calibration.calibrate(lambda fins: not node[fins] > VDD / 2)
+    assert held.pull_down_word == model.word
+    assert [step.count for step in held.pull_down_trace] == [decision.count for decision in model.trace]
+    replayed = calibration.pull_down_replay([step.above for step in held.pull_down_trace])
+    assert [count for count, *_ in replayed] == [step.count for step in held.pull_down_trace]
+
+
+@pytest.mark.parametrize("offset, pull_up", [(4e-3, 89), (-4e-3, 85)])
+def test_offset_cancels_in_the_pull_down_word(tmp_path, offset, pull_up):
+    # E moves two fins its way; the pull-down node at that E, against the same shifted threshold, keeps F at the
+    # match to the offset-free E (78.3 NMOS fins for 87 at tt), where F following E would move to 80.1 or 76.5
+    match = calibration.pull_down_match("tt", pull_up)
+    held = logic.held_codes(calibration.process_curve("tt", VDD), calibration.pull_down_curve(match, VDD), VDD,
+                            tmp_path, offset=offset)
+    assert held.pull_up_word == pull_up
+    assert held.pull_down_word == 79
+
+
+def test_open_nmos_replica_names_the_pull_down_timeout(tmp_path):
+    with pytest.raises(BenchError, match="PULL_DOWN time-out"):
+        logic.held_codes(calibration.replica_curve(87.0, VDD), np.full(128, VDD), VDD, tmp_path,
+                         timeout_pull_down=300)
+
+
+def test_held_codes_with_noise(tmp_path):
+    noise = logic.decision_noise(0.2e-3)
+    held = logic.held_codes(calibration.replica_curve(87.0, VDD), calibration.pull_down_curve(78.3, VDD), VDD,
+                            tmp_path, noise=noise)
+    assert (held.pull_up_word, held.pull_down_word) == (87, 79)
+
+
+PULL_UP_LINES = "decision 6 33 0 0 0 65\ndecision 58 44 0 1 0 87\n"
+PULL_DOWN_LINES = "pull_down 65 33 1 0 0 65\npull_down 101 40 1 1 0 79\n"
+HELD_OUTPUT = "pd_ref 87\ncode 87\ncount 44\ndrive 79\ndrive_count 40\ntime_ps 136566.5\n"
+
+
+def test_parse_held_codes_known_answer():
+    held = logic.parse_held_codes(HELD_OUTPUT, PULL_UP_LINES + PULL_DOWN_LINES, True)
+    assert (held.pull_up_word, held.pull_down_word) == (87, 79)
+    assert held.time_ns == pytest.approx(136.5665)
+    assert [step.count for step in held.pull_down_trace] == [33, 40]
+    alone = logic.parse_held_codes("pd_ref 87\ncount 44\ntime_ps 79233.3\n", PULL_UP_LINES, False)
+    assert (alone.pull_up_word, alone.pull_down_word) == (87, None)
+
+
+@pytest.mark.parametrize("output, trace", [
+    (HELD_OUTPUT.replace("drive 79\n", ""), PULL_UP_LINES + PULL_DOWN_LINES),
+    (HELD_OUTPUT.replace("code 87", "code 85"), PULL_UP_LINES + PULL_DOWN_LINES),
+    (HELD_OUTPUT + "drive 81\n", PULL_UP_LINES + PULL_DOWN_LINES),
+    (HELD_OUTPUT, PULL_UP_LINES),
+    (HELD_OUTPUT, PULL_UP_LINES + PULL_DOWN_LINES.replace("40 1 1 0 79", "40 1 0 0 79")),
+    (HELD_OUTPUT, PULL_UP_LINES + PULL_DOWN_LINES.replace("pull_down 65", "pulldown 65")),
+    (HELD_OUTPUT.replace("time_ps 136566.5", "time_ps"), PULL_UP_LINES + PULL_DOWN_LINES),
+    ("fail 8\n", ""),
+])
+def test_parse_held_codes_refuses(output, trace):
+    with pytest.raises(BenchError):
+        logic.parse_held_codes(output, trace, True)
+
+
 # ------------------------------------------------------------------ tools and runs
 
 def test_missing_tool_fails(monkeypatch):
