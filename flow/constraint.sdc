@@ -19,7 +19,9 @@ set_timing_derate -early 0.95
 set_input_delay -clock RX_CLK -max [expr $rx_clk_period - 250] [get_ports {d[*]}]
 set_input_delay -clock RX_CLK -min 100 [get_ports {d[*]}]
 
-# the controller's side in clk: register port, reset and the comparator's output a fifth of a period away
+# the controller's side in clk: register port, reset and the comparator's output a fifth of a period away;
+# every output in clk the same, the pull-down replica's controls (pd_en, cmp_sel, pd_count, pd_ref) and the
+# pins' words and mode (drive_code, odt_code, odt_en, drive_en, ctle_en) among them
 set clk_inputs [list [get_ports rst_n] [get_ports cmp_out] [get_ports read_command] [get_ports {reg_addr[*]}] \
                     [get_ports {reg_wdata[*]}] [get_ports reg_we]]
 set_input_delay  -clock clk [expr 0.2 * $clk_period] $clk_inputs
