@@ -121,21 +121,61 @@ each output, and 20-fin keepers in its converter, it is 1.29 ps there, and 0.58 
 
 ## The logic
 
-The logic in `rtl/` (top `munodt_logic`) calibrates the terminations, holds and loads the code, aligns the word and
-checks the lane. At reset release it runs CAL, HOLD, LOAD, ALIGN, CHECK and DONE by itself, with the idle window
-open. In CAL a 6-bit counter starts at 32 and drives the replica's six legs with its plain count, taking one
+The logic in `rtl/` (top `munodt_logic`) calibrates the terminations and the write driver's pull-down, holds and
+loads both words, sets the pins' mode, aligns the word and checks the lane. At reset release it runs CAL, PULL_DOWN,
+HOLD, LOAD, ALIGN, CHECK and DONE by itself, with the idle window open. In CAL a 6-bit counter starts at 32 and drives the replica's six legs with its plain count, taking one
 comparator decision every four `clk` (750 MHz). The loop is settled while the last four counts alternate between
 n and n+1, never with 0 or 63 among them, and then offers 2n+1 to the hold register, the half-LSB leg filling the
 step. While settled, the first decision that repeats the previous direction raises `left` in the next clock.
 `left` is a status: it re-opens settling, and the held word keeps its value.
 
-HOLD loads the word only while the idle window bit is set; the replica, its divider and the comparator are then
-switched off. LOAD drops the read gate, holds the receiver's dividers and the receive-clock logic in reset, writes
-E, waits 9 clocks and releases. ALIGN slips the 16-bit word until it finds the training word 0xED14 (bit 0 first),
+**The pull-down loop.** CAL ends on the pull-up loop's first settled word, which stays on the second u = 1 PMOS
+replica as `pd_ref` (its half-LSB leg driven, so it sits at the odd word E). PULL_DOWN then turns the pull-down pair
+on (`pd_en`), switches the one comparator to its node (`cmp_sel`) and runs the same loop on the NMOS replica's count
+`pd_count`, from 32, as in Section II-E of Gabara and Knauer: the same rules (undithered count, settled on an
+alternation away from 0 and 63, word 2n+1, `left` in one clock), in the other direction. A node above VDD/2 means
+the NMOS replica is too weak, so its count steps up; `rtl/cal.sv` serves both loops through its parameter
+`ABOVE_STEPS_DOWN`. The loop settles where the NMOS replica matches the PMOS replica at E, so a comparator offset
+that moves E moves the pull-down node's threshold with it and cancels in F to first order. Each loop stops on the
+edge that ends its state, so the comparator is clocked on one node at a time, and `cmp_clk` is shared.
+
+HOLD waits for the idle window with the comparator on the pull-down node: the pull-down loop keeps tracking against
+the stopped pull-up word, so the F that loads always matches the E that loads with it, and `left` and the settled
+flag are the pull-down loop's. The pull-up loop keeps its count and word; a drift of the pull-up during a long wait
+is left to the next recalibration. The hold registers take E and F (`code`, `drive_code`) together, only while the
+idle window bit is set; the replicas, the divider and the comparator are then switched off. LOAD drops the read
+gate, holds the receiver's dividers and the receive-clock logic in reset, writes E and F, waits 9 clocks and
+releases. ALIGN slips the 16-bit word until it finds the training word 0xED14 (bit 0 first),
 whose 16 rotations differ in at least 8 bits, so the word boundary is unique. CHECK then runs a self-seeding PRBS7
 checker over CHECK_BITS bits and ends in DONE if it counted no error. Every state has a time-out register, and a
-time-out or a checker error ends in FAIL with a cause. The hold register resets to 65, a mid-range word, and the
-read gate stays off until the first load.
+time-out or a checker error ends in FAIL with a cause; each loop has its own time-out and cause. Both hold
+registers reset to 65, a mid-range word, and the read gate stays off until the first load. In the `logic` bench
+(cocotb, RTL in Icarus on the model's replica curves) both loops take 62 to 275 ns from reset release to the load
+of E and F over the five corners, within 1 µs; from count 32 to a rail and back, the longest, is about 264 clocks
+(352 ns).
+
+The pull-down cases of the `logic` bench (`signoff sim signoff/munodt.toml logic --corner tt`, 60 of 60 passed; RTL
+in Icarus on model curves, not transistors). The NMOS replica's curve at each corner is a model value, its fin
+resistance 0.90 to 0.92 of the PMOS replica's, set before any NMOS replica sweep had run; the match is the NMOS fins
+that equal the PMOS replica at the held E.
+
+| Case | E | F | Match (NMOS fins) | Reset to load of E and F |
+|---|---|---|---|---|
+| `test_process` tt, 0.4 mV offset, 0.2 mV noise | 87 | 79 | 78.30 | 136.7 ns |
+| ss_cold | 105 | 97 | 96.60 | 232.7 ns |
+| ss_hot | 115 | 103 | 103.50 | 275.3 ns |
+| ff_cold | 71 | 65 | 65.32 | 62.0 ns |
+| ff_hot | 75 | 69 | 69.00 | 78.0 ns |
+| `test_pull_down_cancels_offset`, -4 mV on both loops, tt | 85 | 79 | 78.30 for the offset-free E of 87 | F's resistance -0.89 % off |
+| +4 mV | 89 | 79 | 78.30 | -0.89 % |
+| `test_pull_down_replica_open`, NMOS replica open | | | node stuck at VDD, count 63 | FAIL, cause 8, 401 clocks in PULL_DOWN |
+| PMOS replica open | | | node stuck at ground, count 0 | FAIL, cause 8, 401 clocks |
+
+With the NMOS replica open nothing pulls the node down, and the PMOS replica holds it at VDD: every decision says
+too weak, the count saturates at 63, and the rail rule keeps it from settling. The held words of the RTL on a pair of
+curves come from `munodt.logic.held_codes` (the same testbench, `tb/held_code_tb.sv`); `held_code`, which the odt,
+offset and model benches call, is now a thin wrapper of it that returns the pull-up loop's first settled word and
+the time to it, the edge on which the hold register took it before.
 
 The receiver's eight bits cross from RX_CLK (1.5 GHz) into `clk` through a 4-deep FIFO with Gray pointers. Both
 clocks run at exactly 2:1, so the FIFO is an elastic buffer: reading starts once the synchronised write pointer is
@@ -145,8 +185,8 @@ never stops; burst mode, below, serves a DRAM that drives DQS only during its re
 | Address | Register | Bits | Reset |
 |---|---|---|---|
 | 0x0 | CTRL | [0] IDLE, idle window open; [1] RECAL, write 1, acts in DONE; [2] RESTART, write 1, from count 32; [3] CLEAR, write 1, clears the left flag and LEFTCNT; only [0] reads back | 0x0001 |
-| 0x1 | STATUS | [2:0] state (0 CAL, 1 HOLD, 2 LOAD, 3 ALIGN, 4 CHECK, 5 DONE, 6 FAIL); [5:3] cause; [6] settled; [7] left seen; [8] done; [9] fail; [10] aligned; [11] checker locked; [12] read gate; [13] calibration on; [14] hold loaded; [15] FIFO slip | 0x2000 |
-| 0x2 | CODE | [6:0] held word E; [13:8] live count | 0x2041 |
+| 0x1 | STATUS | [2:0] state (0 CAL, 1 HOLD, 2 LOAD, 3 ALIGN, 4 CHECK, 5 DONE, 6 FAIL, 7 PULL_DOWN); [6:3] cause; [7] left seen; [8] done; [9] fail; [10] aligned; [11] checker locked; [12] read gate; [13] calibration on; [14] hold loaded; [15] FIFO slip | 0x2000 |
+| 0x2 | CODE | [6:0] held word E; [13:8] live count of the pull-up loop; [14] pull-up loop settled | 0x2041 |
 | 0x3 to 0x7 | TIMEOUT_CAL, _HOLD, _LOAD, _ALIGN, _CHECK | `clk` cycles | 2048, 0xFFFF, 256, 1024, 4096 |
 | 0x8 | RECAL_INTERVAL | units of 1024 `clk` in DONE; 0 is off | 0 |
 | 0x9 | CHECK_BITS | bits that CHECK counts after lock | 1024 |
@@ -155,12 +195,42 @@ never stops; burst mode, below, serves a DRAM that drives DQS only during its re
 | 0xD, 0xE | ALIGN, WORD | [3:0] slip; the last aligned word | 0 |
 | 0xF | BURST | [6:0] WORDS, 16-bit data words a burst; [11:8] FIRST, the first group after the receive clock restarts that goes to the FIFO, one before the first data group; [15] ON, burst mode | 0x0001 |
 | 0x10 | GATE | [5:0] DELAY, `clk` cycles from `read_command` to the gate's opening; [15:8] LENGTH, `clk` cycles open, `rx_rst` low in all but the first and the last; at least 3 | 0x1008 |
+| 0x11 | MODE | [1:0] MODE requested, 0 off, 1 read, 2 write (3 is taken as 0); [2] HUNDRED, the 100 ohm setting; read only: [5:4] mode in effect, [6] 100 ohm in effect, [7] change pending | 0x0011 |
+| 0x12 | TIMEOUT_PULL_DOWN | `clk` cycles in PULL_DOWN | 2048 |
+| 0x13 | DRIVE | read only: [6:0] held word F; [13:8] live count of the pull-down loop; [14] pull-down loop settled | 0x2041 |
 
-The address `reg_addr` has five bits; 0x11 to 0x1F read 0. Writes land on the rising `clk` edge with `reg_we`;
+The address `reg_addr` has five bits; 0x14 to 0x1F read 0. Writes land on the rising `clk` edge with `reg_we`;
 `reg_rdata` follows `reg_addr` one clock later, and the port works from the third `clk` edge after `rst_n` rises.
 FAIL causes: 1 CAL time-out (the reference is out of the array's reach), 2 HOLD time-out (no idle window), 3 LOAD
 time-out (no receive clock, or in burst mode no read burst), 4 ALIGN time-out (no training word), 5 CHECK time-out
-(no PRBS7 lock), 6 CHECK bit errors, 7 FIFO slip.
+(no PRBS7 lock), 6 CHECK bit errors, 7 FIFO slip, 8 PULL_DOWN time-out (the pull-down node out of the NMOS
+replica's reach, or a replica of the pair open).
+
+**Modes and the 100 ohm setting.** MODE requests the pins' mode: read (`odt_en`: the PMOS legs terminate at
+`odt_code`, the NMOS legs off, `ctle_en` high), write (`drive_en`: the legs follow the data through the serializer,
+the read gate held low, the CTLE off) or off (every leg off, the CTLE off). A request takes effect only on an edge
+that finds the read gate low, in DONE or FAIL, driven by the sequencer: one asked for while a burst's gate is open
+waits and takes effect on the first edge after the gate closes, and MODE reads it as pending. In write and off the
+gate doesn't open for a read command. A load or a RESTART puts the pins in read mode for the bring-up (a requested
+write then takes effect again in DONE), and in free-running mode the gate never closes after bring-up, so a change
+needs burst mode. HUNDRED gives the 100 ohm termination by shifting the pull-up word right by one in read mode
+(Section III-B of the paper): `odt_code` is E >> 1 in read mode with HUNDRED, else E. Every pin control is a
+register, so none glitches on the edge that changes it. The return from write to read is a read burst after a gap,
+which the burst handling below serves.
+
+| Port | Dir | Meaning |
+|---|---|---|
+| `cmp_clk`, `cmp_out` | out, in | the one calibration comparator's clock and decision |
+| `cmp_sel` | out | 0: comparator on RCAL; 1: on the pull-down node |
+| `cal_en` | out | comparator, VDD/2 divider and pull-up replica on (CAL, PULL_DOWN, HOLD) |
+| `rep_count[5:0]` | out | pull-up replica's count (half-LSB leg tied off) |
+| `pd_en` | out | pull-down pair on: the second PMOS replica and the NMOS replica (PULL_DOWN, HOLD) |
+| `pd_ref[6:0]` | out | the second PMOS replica's word (half-LSB leg driven): the pull-up loop's settled word |
+| `pd_count[5:0]` | out | NMOS replica's count (half-LSB leg tied off) |
+| `code[6:0]` | out | held E: the strobe delay's code cells |
+| `drive_code[6:0]` | out | held F: the pins' NMOS legs |
+| `odt_code[6:0]` | out | the pins' PMOS word: E, or E >> 1 at the 100 ohm setting in read mode |
+| `odt_en`, `drive_en`, `ctle_en` | out | read mode; write mode; CTLE on (read mode only) |
 
 **Read bursts.** With BURST ON the read gate follows the controller's read commands: a one-clock pulse on
 `read_command` opens it DELAY clocks later for LENGTH clocks. `rx_rst` falls one clock after the gate opens and
@@ -200,7 +270,9 @@ gate closes, one or more with the gate low, one after it opens), so read command
 apart and DQS rests for three clocks plus its margins either side, 3.31 clocks at the least in the bench.
 
 The `logic` bench's burst cases (RTL in Icarus, the DRAM, the DQS receiver and the demux as a behavioural model;
-figures from the `logic` bench in the CI run above, which passed all 54 cases)
+figures from the `logic` bench in the CI run above, which passed all 54 cases; with the pull-down loop and the
+modes, the `signoff sim` run of the bench named above passed all 60 with the same figures, but for the gap across
+the RECAL)
 drive 40-word bursts, the first with the training word and the rest with PRBS7 running on across them. The model's
 slicer clocks follow DQS (CLK_E on the rising edges of DQS_T, CLK_O on the falling ones), CLK_O makes the turn-on
 pulse 100 ps after each opening of the gate, and the demux counts CLK_O edges from the fall of `rx_rst` as above;
@@ -214,7 +286,9 @@ that the window needs unless a case names more:
 | `test_read_bursts`, 5 more | 3 or 4 cycles, 0 to 7 UI | 0 or 1 | 3.31 to 4.06, 4.31 to 5.06, 22.31 to 23.06 | 0, 5, 7, 10, 15 | DONE, 0 errors in 2048 bits, no slip |
 | `test_read_bursts_from_restart`, FIRST 0 and 1 | 3 cycles, 3 UI; 7 cycles, 1 UI | 0, 1 | 3.31 to 3.81, 4.31 to 4.81, 22.31 to 22.81 | 11, 9 | DONE, 0 errors in 2048 bits, no slip |
 | `test_bursts_close_with_words_in_flight`, 0 or 1 postamble group | 3 cycles, 6 UI | 1 | 3.31 and 8.31, or 3.81 and 8.81 | 6 | 2 or 1 words unread at each closing; DONE, 0 errors in 3072 bits |
-| `test_bursts_recal` | 3 cycles, 4 UI | 1 | 3.31, 4.31, 22.31; 125.31 across the RECAL | 4 | training again after LOAD; DONE, 0 errors |
+| `test_bursts_recal` | 3 cycles, 4 UI | 1 | 3.31, 4.31, 22.31; 125.31 across the RECAL (144.31 with both loops) | 4 | training again after LOAD; DONE, 0 errors |
+| `test_read_write_read_bursts` | 3 cycles, 0 | 0 | 3.81, 4.81, 22.81 | 8 | two read bursts in DONE, 300 clocks of write mode, four read bursts of PRBS7 with no training word: every word in order, the last burst's 2 words in the FIFO for the next, no slip |
+| `test_mode_change_waits_for_gate` | 3 cycles, 0 | 0 | | 8 | write asked for with the gate open takes effect 1 clock after it closes; 100 ohm `odt_code` 43 for E 87; off; read again, clean burst |
 | `test_burst_postamble_too_short`, 1 or 4 cycles short | 3 cycles, 0 | 0 | | | FAIL, cause 7 |
 | `test_bursts_stop`, none, no training word, none after it | | | | | FAIL, cause 3, 4, 5 |
 
@@ -227,13 +301,14 @@ the slow corner moves from 105 cold to 115 hot, about 0.1 % of the termination p
 may deviate, calibration takes up to about 6 % (a fin of quantisation, the comparator's allowed offset and the
 replica's matching), which leaves about 4 %, or 40 C of drift. Set RECAL_INTERVAL so that the die moves less than
 40 C between recalibrations: even the longest interval, 65535 x 1024 clocks (89 ms), covers any drift slower than
-about 450 C/s. A recalibration starts from the held count, holds the new word inside the idle window with the same
-gated load, then realigns and checks, so the controller must send the training word and PRBS7 again.
+about 450 C/s. A recalibration runs both loops again, each from its held count, holds the new words inside the idle
+window with the same gated load, then realigns and checks, so the controller must send the training word and PRBS7
+again.
 
 ![Training trace, logic on the tt replica model](doc/plots/training_trace.png)
 
-The training trace is from the `logic` bench's case `test_process` on the tt replica curve of the model (RTL in
-Icarus) in the CI run above; the bench plots it with `munodt.training_trace`.
+The training trace is from the `logic` bench's case `test_process` on the tt replica curves of the model (RTL in
+Icarus), in the `signoff sim` run of the bench named above; the bench plots it with `munodt.training_trace`.
 
 ### Through the flow
 

@@ -359,6 +359,24 @@ count of DQS edges into the preamble and knew no turn-on pulse. `rx_rst` now fal
 with DQS still parked, and rises one clock before the gate closes, before the closing's CLK_E edge; the bench's
 model counts CLK_O edges, the pulse included, from the fall of `rx_rst`, and fails 16 cases on the old timing.
 
+**The status bits moved twice.** Widening the cause to four bits for the pull-down time-out first pushed `settled`
+to STATUS[7] and the left flag out of STATUS, and `test_left_latency` read a left flag of 0. STATUS keeps its left
+flag at [7]; each loop's settled flag is in CODE[14] and DRIVE[14].
+
+**The left share of the on-code case fell to 0.** Once the pull-up loop stops on its first settled word, only the
+pull-down loop runs in HOLD, and with its target between two codes it never left (0 of 206 decisions with the
+window opening at clock 900). The case now puts the pull-down target on a code as well and counts that loop's
+decisions: 18 of 206.
+
+**A wait with no limit hung the fault run.** Under the pull-down direction fault the receiver never turns on, and
+`test_burst_registers_and_gate` waited for it with a bare loop: 101 s of one core in a direct run, and a `signoff sim`
+run of the bench still going after 13 minutes. Every wait on a signal in the bench is now bounded by a count of
+clocks and fails past it; the fault run takes 31 s and fails 55 of 60 cases.
+
+**The return to read looked short of its last words.** The first check of `test_read_write_read_bursts` asked for
+every word sent after write mode, but the last burst's last two words wait in the FIFO for the next burst to open
+the gate, as designed. The case now takes the count in flight at the last closing from the bench.
+
 ## Model
 
 **Superposed CTLE edges drifted.** Adding up rising and falling edge responses at the CTLE output drifted about
