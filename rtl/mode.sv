@@ -2,7 +2,7 @@
 // the data, the read gate low, the CTLE off) or off (every leg off). A request waits in the MODE register until
 // the sequencer lets it take effect (change: DONE or FAIL with the read gate low), and a load or a RESTART puts
 // the pins in read mode for the bring-up. The 100 ohm setting shifts the pull-up word right by one in read mode
-// (the 1992 paper's Section III-B); write mode drives at E. Every output is a register, so no pin control
+// (the 1992 paper's Section III-B); write mode drives at E. Every pin control is a register, so none
 // glitches on the edge that changes it.
 module mode (
   input  logic       clk,
