@@ -338,6 +338,12 @@ fault stage of the CI run above (before burst mode, -2711.3 ps in 29 s and 30 CP
 same CI run the product passed every stage (its tightest bound 292.3 ps, after synthesis and floorplan) and routed
 to the end with the figures above. `NUM_CORES` sets the flow's threads; without it, as in CI, it takes one a core.
 
+With the pull-down loop and the pins' modes, one run of the `flow` bench on its own
+(`signoff sim signoff/munodt.toml flow`, two threads) routed with 64.5 ps of setup slack (slow corner), 8 ps of
+hold slack (fast corner) and 0 route violations, on a block 43.0 um square, 663 um^2 of cells at 44 % with 714
+registers. Its worst setup path is still the receive side's FIFO write at 1.5 GHz; the `clk` paths, where the new
+logic sits, keep 241.7 ps. The layout plot below is from that run.
+
 ![Routed munodt_logic, M2 to M5](doc/plots/layout.png)
 
 ## Using it
