@@ -184,7 +184,7 @@ never stops; burst mode, below, serves a DRAM that drives DQS only during its re
 
 | Address | Register | Bits | Reset |
 |---|---|---|---|
-| 0x0 | CTRL | [0] IDLE, idle window open; [1] RECAL, write 1, acts in DONE; [2] RESTART, write 1, from count 32; [3] CLEAR, write 1, clears the left flag and LEFTCNT; only [0] reads back | 0x0001 |
+| 0x0 | CTRL | [0] IDLE, idle window open; [1] RECAL, write 1, acts in DONE, both loops from their held counts; [2] RESTART, write 1, both loops from count 32; [3] CLEAR, write 1, clears the left flag and LEFTCNT; only [0] reads back | 0x0001 |
 | 0x1 | STATUS | [2:0] state (0 CAL, 1 HOLD, 2 LOAD, 3 ALIGN, 4 CHECK, 5 DONE, 6 FAIL, 7 PULL_DOWN); [6:3] cause; [7] left seen; [8] done; [9] fail; [10] aligned; [11] checker locked; [12] read gate; [13] calibration on; [14] hold loaded; [15] FIFO slip | 0x2000 |
 | 0x2 | CODE | [6:0] held word E; [13:8] live count of the pull-up loop; [14] pull-up loop settled | 0x2041 |
 | 0x3 to 0x7 | TIMEOUT_CAL, _HOLD, _LOAD, _ALIGN, _CHECK | `clk` cycles | 2048, 0xFFFF, 256, 1024, 4096 |
