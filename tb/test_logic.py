@@ -851,7 +851,10 @@ async def test_code_load_with_rx_clk_running(dut):
     await bench.wait_for(lambda: len(bench.entered(DONE)) > done_before or bench.state == FAIL, 8000, "DONE again")
     assert bench.state == DONE
     assert [load.word for load in bench.loads] == [87, 105]
-    assert [load.drive for load in bench.loads] == [79, 95], [load.drive for load in bench.loads]
+    # the bench's NMOS replica keeps the tt ratio: the second match is on the recalibrated E
+    matches = [calibration.pull_down_match("tt", word) for word in (87, 105)]
+    drives = [load.drive for load in bench.loads]
+    assert all(abs(drive - match) <= 1 for drive, match in zip(drives, matches)), (drives, matches)
     assert await bench.read("ERRCNT") == 0
     assert (await bench.status())["fifo_error"] == 0
     bench.check_words()
@@ -1002,7 +1005,10 @@ async def test_register_reset_values(dut):
     """Every register's reset value, and each writable register written and read back."""
     bench = Bench(dut, tt_curve(), lane=False)
     await bench.start()
-    expected = {"CTRL": 0x0001, "TIMEOUT_CAL": 2048, "TIMEOUT_HOLD": 0xFFFF, "TIMEOUT_LOAD": 256,
+    assert await bench.read("CTRL") == 0x0001, "CTRL after reset"
+    # the idle window closed, so that no load puts the requested mode into effect during the case
+    await bench.write("CTRL", 0)
+    expected = {"TIMEOUT_CAL": 2048, "TIMEOUT_HOLD": 0xFFFF, "TIMEOUT_LOAD": 256,
                 "TIMEOUT_ALIGN": 1024, "TIMEOUT_CHECK": 4096, "RECAL_INTERVAL": 0, "CHECK_BITS": 1024, "ERRCNT": 0,
                 "BITCNT": 0, "LEFTCNT": 0, "ALIGN": 0, "WORD": 0, "MODE": 0x0011, "TIMEOUT_PULL_DOWN": 2048}
     for name, value in expected.items():
@@ -1257,10 +1263,10 @@ async def test_pull_down_replica_open(dut, open_side):
 @cocotb.test()
 @cocotb.parametrize(offset_mv=[-4.0, 4.0])
 async def test_pull_down_cancels_offset(dut, offset_mv):
-    """The same comparator offset on both loops at tt. E moves about two fins its way (85 or 89 for 87), but the
-    pull-down node compares against the same shifted threshold, so the offset cancels in F to first order: F stays
-    within one fin of the NMOS fins that match the E of an offset-free comparator (78.3), where following E would
-    put it 1.8 fins off."""
+    """The same comparator offset on both loops at tt, near the comparator's 3 sigma. E moves two fins or more its
+    way (85 or 89 for 87), but the pull-down node compares against the same shifted threshold, so the offset
+    cancels in F to first order: F stays within one fin of the NMOS fins that match the E of an offset-free
+    comparator (60.9), nearer to it than an F that followed E (59.5 or 62.3)."""
     bench = Bench(dut, tt_curve(), offset=offset_mv * 1e-3, noise=0.1e-3, seed=79)
     await bench.start()
     await bench.wait_for(lambda: bench.loads, 1000, "load")
@@ -1270,7 +1276,7 @@ async def test_pull_down_cancels_offset(dut, offset_mv):
     assert abs(moved) >= 2 and (moved > 0) == (offset_mv > 0), f"E {load.word} for a {offset_mv} mV offset"
     assert abs(load.drive - ideal) <= 1, f"F {load.drive}, {ideal:.2f} NMOS fins match 87 PMOS fins"
     following = calibration.pull_down_match("tt", load.word)
-    assert abs(following - ideal) > 1.5
+    assert abs(load.drive - ideal) < abs(following - ideal), f"F {load.drive}, {following:.2f} would follow E"
     bench.check_loop()
     bench.check_clean()
     log_figure(f"offset {offset_mv:+.0f} mV on both loops", f"E {load.word} ({moved:+d} fins), F {load.drive} "

@@ -32,10 +32,11 @@ FINS = 128
 # about REFERENCE_OHM * E ohms
 HELD_CODES = {"tt": 87, "ss_cold": 105, "ss_hot": 115, "ff_cold": 71, "ff_hot": 75}
 
-# NMOS replica fin resistance over the PMOS replica's, per corner: a model value, not a transistor result (no NMOS
-# replica sweep had run when it was set). The NMOS leg is taken a little stronger than the PMOS leg, so F sits a
-# little below E; the ratios put F's ideal match at 78.3, 96.6, 103.5, 65.3 and 69.0 fins, off the odd words.
-PULL_DOWN_RATIOS = {"tt": 0.90, "ss_cold": 0.92, "ss_hot": 0.90, "ff_cold": 0.92, "ff_hot": 0.92}
+# NMOS replica fins that match the PMOS replica, over the PMOS replica's word, per corner: from the odt bench's
+# NMOS replica sweep on the schematic at tt (F = 61 on E = 87) and a DC crossing of both replicas on the schematic
+# at the other corners (counts 38, 42, 24 and 26 at ss_cold, ss_hot, ff_cold and ff_hot); an NMOS fin of the leg
+# is stronger than a PMOS fin, so F sits well below E.
+PULL_DOWN_RATIOS = {"tt": 0.70, "ss_cold": 0.735, "ss_hot": 0.75, "ff_cold": 0.69, "ff_hot": 0.705}
 
 
 @dataclasses.dataclass(frozen=True)
