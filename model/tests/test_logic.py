@@ -111,12 +111,12 @@ def test_rtl_pull_down_matches_the_model(tmp_path, match):
 @pytest.mark.parametrize("offset, pull_up", [(4e-3, 89), (-4e-3, 85)])
 def test_offset_cancels_in_the_pull_down_word(tmp_path, offset, pull_up):
     # E moves two fins its way; the pull-down node at that E, against the same shifted threshold, keeps F at the
-    # match to the offset-free E (78.3 NMOS fins for 87 at tt), where F following E would move to 80.1 or 76.5
+    # match to the offset-free E (60.9 NMOS fins for 87 at tt), where F following E would move to 62.3 or 59.5
     match = calibration.pull_down_match("tt", pull_up)
     held = logic.held_codes(calibration.process_curve("tt", VDD), calibration.pull_down_curve(match, VDD), VDD,
                             tmp_path, offset=offset)
     assert held.pull_up_word == pull_up
-    assert held.pull_down_word == 79
+    assert held.pull_down_word == 61
 
 
 def test_open_nmos_replica_names_the_pull_down_timeout(tmp_path):
