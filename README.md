@@ -150,32 +150,33 @@ whose 16 rotations differ in at least 8 bits, so the word boundary is unique. CH
 checker over CHECK_BITS bits and ends in DONE if it counted no error. Every state has a time-out register, and a
 time-out or a checker error ends in FAIL with a cause; each loop has its own time-out and cause. Both hold
 registers reset to 65, a mid-range word, and the read gate stays off until the first load. In the `logic` bench
-(cocotb, RTL in Icarus on the model's replica curves) both loops take 62 to 275 ns from reset release to the load
+(cocotb, RTL in Icarus on the model's replica curves) both loops take 94 to 233 ns from reset release to the load
 of E and F over the five corners, within 1 µs; from count 32 to a rail and back, the longest, is about 264 clocks
-(352 ns).
+(352 ns). On the transistor replica sweeps the `odt` bench reads 104.6 ns at tt (results table).
 
-The pull-down cases of the `logic` bench (`signoff sim signoff/munodt.toml logic --corner tt`, 60 of 60 passed; RTL
-in Icarus on model curves, not transistors). The NMOS replica's curve at each corner is a model value, its fin
-resistance 0.90 to 0.92 of the PMOS replica's, set before any NMOS replica sweep had run; the match is the NMOS fins
-that equal the PMOS replica at the held E.
+The pull-down cases of the `logic` bench (`signoff sim signoff/munodt.toml logic` on `399a5fa`, 60 of 60 passed;
+RTL in Icarus on model curves, not transistors). The NMOS replica's curve at each corner is a model curve whose
+match, the NMOS fins that equal the PMOS replica at the held E, is 0.69 to 0.75 of E: the `odt` bench's NMOS replica
+sweep on the schematic gives F = 61 on E = 87 at tt, and a DC crossing of both replicas on the schematic gave the
+ratio at the other corners.
 
 | Case | E | F | Match (NMOS fins) | Reset to load of E and F |
 |---|---|---|---|---|
-| `test_process` tt, 0.4 mV offset, 0.2 mV noise | 87 | 79 | 78.30 | 136.7 ns |
-| ss_cold | 105 | 97 | 96.60 | 232.7 ns |
-| ss_hot | 115 | 103 | 103.50 | 275.3 ns |
-| ff_cold | 71 | 65 | 65.32 | 62.0 ns |
-| ff_hot | 75 | 69 | 69.00 | 78.0 ns |
-| `test_pull_down_cancels_offset`, -4 mV on both loops, tt | 85 | 79 | 78.30 for the offset-free E of 87 | F's resistance -0.89 % off |
-| +4 mV | 89 | 79 | 78.30 | -0.89 % |
+| `test_process` tt, 0.4 mV offset, 0.2 mV noise | 87 | 61 | 60.90 | 104.7 ns |
+| ss_cold | 105 | 77 | 77.17 | 179.3 ns |
+| ss_hot | 115 | 87 | 86.25 | 232.7 ns |
+| ff_cold | 71 | 49 | 48.99 | 94.0 ns |
+| ff_hot | 75 | 53 | 52.88 | 94.0 ns |
+| `test_pull_down_cancels_offset`, -4 mV on both loops, tt | 85 | 61 | 60.90 for the offset-free E of 87 (59.5 if F followed E) | F's resistance -0.16 % off |
+| +4 mV | 89 | 61 | 60.90 (62.3 if F followed E) | -0.16 % |
 | `test_pull_down_replica_open`, NMOS replica open | | | node stuck at VDD, count 63 | FAIL, cause 8, 401 clocks in PULL_DOWN |
 | PMOS replica open | | | node stuck at ground, count 0 | FAIL, cause 8, 401 clocks |
 
 With the NMOS replica open nothing pulls the node down, and the PMOS replica holds it at VDD: every decision says
 too weak, the count saturates at 63, and the rail rule keeps it from settling. The held words of the RTL on a pair of
-curves come from `munodt.logic.held_codes` (the same testbench, `tb/held_code_tb.sv`); `held_code`, which the odt,
-offset and model benches call, is now a thin wrapper of it that returns the pull-up loop's first settled word and
-the time to it, the edge on which the hold register took it before.
+curves come from `munodt.logic.held_codes` (the same testbench, `tb/held_code_tb.sv`), which the `odt` and `model`
+benches run on the transistor sweeps; `held_code`, which the offset bench calls, is a thin wrapper of it that
+returns the pull-up loop's first settled word and the time to it.
 
 The receiver's eight bits cross from RX_CLK (1.5 GHz) into `clk` through a 4-deep FIFO with Gray pointers. Both
 clocks run at exactly 2:1, so the FIFO is an elastic buffer: reading starts once the synchronised write pointer is
