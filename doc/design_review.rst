@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan. A
 second reading of the plan later added three cases (S1 to S3), a review of the first transistor lane added V1
 to V9, and a review of the specification as built, with the plan beyond it, added B1 to B6 and W1 to W5 (the ones
-that the receive path's changes answer are below; W1, W2, W4, W5 and B2, B5 belong to the write path, the byte and
-later margin work). Each finding below names the test or run that would show it again. Status says where that test stands
+that the receive path's and the write driver's changes answer are below; W2, W4 and B2 belong to the write lane, the
+byte and later margin work, and W5 stands again with the write lane). Each finding below names the test or run that would show it again. Status says where that test stands
 today.
 
 .. list-table::
@@ -59,7 +59,7 @@ today.
      - medium
      - Each bench computes only what it uses, circuit faults aim at short benches
      - ``.ci/run`` prints each stage's time
-     - in place: ``.ci/run`` prints each stage's wall and CPU time and the totals; 1597 s and 124.0 CPU-minutes on 8 cores in the clean-clone run of ``b4380e1`` (design review B4)
+     - in place: ``.ci/run`` prints each stage's wall and CPU time and the totals; 1581 s and 116.6 CPU-minutes on 8 cores in the clean-clone run of ``012aabb`` (design review B4, W5)
    * - R8
      - A code load or an undriven DQS pair glitches the arrays and the strobe, and slips the dividers and FIFO
      - high
@@ -119,7 +119,7 @@ today.
      - medium
      - Halve the lane's work with the same answers
      - ``make lane-cost``: the lane of ``50e190d`` from its own tree and the present lane side by side at tt and ff_cold, the ratio of their CPU times (at most 0.5), clock and data crossings within 0.5 ps, every bit decision the same, eye width within 1 % and height within 3 %
-     - at the limit: with the stepping settings alone 0.903 at tt and 1.024 at ff_cold (three attempts in the failure notes); with the 220-device demux, the replica and comparator out of the lane and a shorter aperture search, the last run gave 0.491 at tt (313.7 against 638.7 CPU-s) and 0.502 at ff_cold, and nine runs 0.45 to 0.57 (the reference's own CPU time moved from 480 to 664 s between runs), with every decision the same, crossings within 0.16 ps, width within 0.02 % and height within 0.8 %; open as ``lane_cost``. The lane's whole bench is 254 to 286 CPU-s a corner in the CI run of ``b4380e1``
+     - at the limit: with the stepping settings alone 0.903 at tt and 1.024 at ff_cold (three attempts in the failure notes); with the 220-device demux, the replica and comparator out of the lane and a shorter aperture search, the last run gave 0.491 at tt (313.7 against 638.7 CPU-s) and 0.502 at ff_cold, and nine runs 0.45 to 0.57 (the reference's own CPU time moved from 480 to 664 s between runs), with every decision the same, crossings within 0.16 ps, width within 0.02 % and height within 0.8 %; open as ``lane_cost``. The lane's whole bench is 254 to 286 CPU-s a corner in the CI run of ``b4380e1``, and 221 to 246 CPU-s with the drivers on its pads in that of ``012aabb`` (not compared with the reference in one run)
    * - V6
      - The block benches built their decks as Python strings (the slicer bench held 457 lines, most of them deck text), so a designer could neither read nor run a block bench as a deck
      - medium
@@ -149,19 +149,19 @@ today.
      - high
      - Burst mode: the read gate follows read commands, the FIFO's read side stops and both pointers hold while it is low, the demux sits in a static reset and releases on its third CLK_O edge after RST falls, RST falls one clock after the gate opens (past the DQS receiver's turn-on pulse), and only the bursts' data groups enter the FIFO, tagged, so the slip that ALIGN found on the first burst holds
      - cocotb burst cases (gaps of 3.3 to 23 clocks, slips 0 to 15, no training word after the first burst, words in flight at the closing, a short postamble); the ``demux`` bench's release count at every corner (rows ``demux_release_edges``, ``demux_errors``); the transistor run ``lane_burst`` at tt (rows ``burst_errors``, ``burst_bits``); the fault ``burst_read_runs_on``
-     - in the CI run of ``b4380e1``: the logic bench 54 cases, 0 failures; ``lane_burst`` 128 bits after the gap at the held boundary, 0 errors (and 48 of 48 in the first burst); release on the third CLK_O edge; the fault caught (15 failures). The receiver needs a 7-cycle DQS postamble, open as ``burst_postamble``
+     - in the CI run of ``012aabb``: the logic bench 60 cases, 0 failures; ``lane_burst`` 128 bits after the gap at the held boundary, 0 errors (and 48 of 48 in the first burst); release on the third CLK_O edge at every corner; the fault caught (17 failures). The receiver needs a 7-cycle DQS postamble, open as ``burst_postamble``
    * - B3
      - The slicer clocks overshoot the rails, -0.13 V and 0.79 V at tt, as the code cell's input devices couple the DQS receiver's fast edge onto its output
      - low
      - Bound it when the strobe path is next resized (the byte's fan-out); until then print it
      - the lane prints ``clock_min_v`` and ``clock_max_v`` at every corner
-     - printed in the CI run of ``b4380e1``: -0.17 V to 0.85 V at worst (ff_cold); not yet bounded
+     - printed in the CI run of ``012aabb``: -0.17 V to 0.85 V at worst (ff_cold); not yet bounded
    * - B4
      - CI took 49 to 56 minutes: two rounds of ten lane runs of 13.5 CPU-minutes, then a fault stage bound by a whole flow on the slipped constraints
      - medium
      - A demux of at most 250 devices (220), the replica and comparator out of the lane, a shorter aperture search, and a flow that stops at the first stage whose setup slack no later stage can recover
      - ``.ci/run`` on a clean clone: each stage's wall and CPU time and the totals
-     - the clean-clone run of ``b4380e1``: 1597 s wall and 124.0 CPU-minutes on 8 cores (the locked configuration 1427 s: its benches 915 s, the five faults 511 s side by side, bound by the offset bench's rerun for ``cal_cmp_input_pair_tenth``); the lane 254 to 286 CPU-s a corner; the slipped flow stopped after synthesis in 26 s
+     - the clean-clone run of ``b4380e1``: 1597 s wall and 124.0 CPU-minutes on 8 cores (the locked configuration 1427 s: its benches 915 s, the five faults 511 s side by side, bound by the offset bench's rerun for ``cal_cmp_input_pair_tenth``); the lane 254 to 286 CPU-s a corner; the slipped flow stopped after synthesis in 26 s. With the write driver, that of ``012aabb``: 1581 s and 116.6 CPU-minutes (the locked configuration 1443 s: its benches 844 s, the seven faults 599 s, bound by the same rerun, 587 s)
    * - B6
      - The review table was not where the specification keeps it
      - low
@@ -171,6 +171,24 @@ today.
    * - W3
      - Every return from a write to a read lost the word: the mode change drops the read gate and the dividers restart at an arbitrary phase
      - high
-     - As B1: a return to read is a read burst after a gap
-     - as B1
-     - as B1 for the read side; the write path is not built yet
+     - As B1: a return to read is a read burst after a gap; a mode change takes effect only with the read gate low
+     - as B1, and the logic bench's read-write-read case
+     - as B1 for the read side, and the cocotb case ``test_read_write_read_bursts`` (read bursts, 300 clocks of write mode, four read bursts with no training word: every word in order, no slip) with the modes of the logic; the write path's serializer is not built yet
+   * - B5
+     - The sampling point's supply sensitivity was unmeasured: the strobe path is some 23 ps of CMOS from pad to clock and the data path a resistor-loaded CTLE, so supply noise moves the sampling instant against the eye, while the model assumes 1 ps rms of random jitter and nothing for supply
+     - medium
+     - A strobe bench case at tt with a 35 mV step and a 500 MHz sine on the IP's VDD, the CTLE's delay under the same step, and the sampling-point jitter for a stated supply noise in the datasheet
+     - the ``strobe_supply`` bench at tt (row ``sampling_supply``, within 0.10 ps/mV either way)
+     - met in the CI run of ``012aabb``: the sampling point moves -0.052 ps/mV against the eye (the strobe path -0.0525, the CTLE -0.001; a step up -0.043); a 20 mV sine at 500 MHz moves the clocks 1.88 ps peak to peak, following as a step does; 10 mV rms of supply noise gives about 0.52 ps rms of jitter (datasheet, Strobe)
+   * - W1
+     - The pull-down loop could balance only with no pull-down: built on the RCAL node, the divider has the 200 ohm bench resistor to ground in parallel, so the count runs to 0 and CAL times out at every corner; the replica's half-LSB leg was tied off, so it could not sit at an odd held word
+     - high
+     - A second u = 1 PMOS replica at the pull-up loop's word, its half-LSB leg driven, over a u = 1 NMOS replica on the pull-down count, on a node of its own; the one comparator's input pair behind matched switches (RCAL or that node) with the same switch on its reference side and the decoupling behind the switches; the pull-down loop is the pull-up loop's module with its direction inverted, run after it, and both words load together in the idle window
+     - the ``odt`` bench at every corner: the NMOS replica's sweep on transistors at the held E, the RTL in Icarus on both sweeps, F and the pull-down on each pin (rows ``ron_pd_dq``, ``ron_pd_dqs_t``, ``ron_pd_dqs_c``) and ``drive_cal_time`` on the ``model`` bench; cocotb ``test_process``, ``test_pull_down_replica_open`` (its own cause 8), ``test_pull_down_cancels_offset``; the faults ``pull_down_direction_of_pull_up`` and ``nmos_array_data_switch_unscaled``
+     - met at every corner in the CI run of ``012aabb``: F of 47 to 83 fins, the pull-down 49.8 to 50.6 ohm on each pin (49.9 to 50.9 ohm at the five crossed corners), both words loaded 99 to 217 ns after reset; the open NMOS replica ends in FAIL with cause 8; a 4 mV offset on both loops moves E by 2 fins and leaves F on its match; the faults caught (55 logic failures; the unscaled data switch reads 68 to 85 ohm)
+   * - W5
+     - CI could not hold the planned runs: the driver's legs and pre-drivers added at least 63 instances to each read pad, the write lane as first drawn was about 1,000 instances, and four lane-class benches at five corners took 45 to 50 minutes
+     - medium
+     - Budgets in instances: at most 40 added to each read pad (the driver adds 16: the NMOS array's code switch a leg and one shared data switch, and one pre-driver of four devices for each array, shared by the four slices); the write lane at most 650 and three lane-class benches in CI (the write lane is not built yet)
+     - ``.ci/run``'s stage times; the driver's instance count, which a unit test reads from the netlists against the file's header
+     - this issue's part met: the driver adds 16 instances to each read pad (``rx_path`` 545 devices, was 497); the lane 221 to 246 CPU-s a corner and CI 1581 s and 116.6 CPU-minutes in the clean-clone run of ``012aabb``; the write lane's budget stands for its own run

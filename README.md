@@ -3,28 +3,36 @@
 munodt is the read-data receiver slice for one DQ pin and its forwarded DQS pair of a memory controller's DRAM
 interface, at transistor level on the ASAP7 predictive FinFET kit at 0.7 V. It receives 12 Gb/s NRZ on a
 single-ended DQ, with a 6 GHz differential DQS whose two edges clock a half-rate receiver, and delivers eight bits at
-a time on a 1.5 GHz receive clock. It reads a free-running DQS or read bursts with DQS parked between them.
+a time on a 1.5 GHz receive clock. It reads a free-running DQS or read bursts with DQS parked between them. Each
+pin's termination array is also the pull-up of a series-terminated write driver, whose NMOS pull-down array the logic
+calibrates against it; the serializer and the write lane that will drive it are not built yet.
 
 ```
- DQ pad ---+-- odt_array (u=4) to VDD
+ DQ pad ---+-- driver (u=4): odt_array to VDD (E, or E >> 1), nmos_array to VSS (F), pull-down off in read mode
            +-- ctle (against VREF) --+--> slicer_e (CLK_E) --+
                                      +--> slicer_o (CLK_O) --+--> demux 1:8 --> D[7:0], RX_CLK
- DQS_T/DQS_C pads -- odt_array (u=4) each
+ DQS_T/DQS_C pads -- driver (u=4) each
            +-- dqs_amp (read gate) --> code cells on the held code --> CLK_E, CLK_O
- RCAL pin -- replica odt_array (u=1) -- 200 ohm off chip;  cal_cmp (replica node against VDD/2) --> logic
+ RCAL pin -- replica odt_array (u=1) -- 200 ohm off chip
+ pull-down node -- replica odt_array (u=1, the pull-up's word) over replica nmos_array (u=1, the count)
+ cal_cmp (RCAL or the pull-down node, against VDD/2) --> logic
 ```
 
 The terminations are binary-weighted PMOS arrays with a series resistor in every leg, after the digitally
 adjustable resistor of Gabara and Knauer (1992). A replica of one fin per half-LSB is calibrated against an external
 200 ohm resistor, and the held code E (0 to 127 replica fins) sets the three pin arrays and every stage of the strobe
-delay line, so the strobe delay stays put over corners.
+delay line, so the strobe delay stays put over corners. The write driver's NMOS array has the same structure, and
+its word F is calibrated against the pull-up, as in the paper's own driver: a second PMOS replica at the pull-up's
+word over an NMOS replica on a node of their own, compared by the same comparator.
 
 ## Results
 
 Figures come from the schematic netlists with 0.15 fF of wire load on every net, simulated in ngspice, or from the
 model where a row says so. Every figure below is from one run: `.ci/run` (`make test`) on a clean clone of commit
-`b4380e1` with an empty HOME, on 8 cores (1597 s, 124.0 CPU-minutes). The held codes are the ones that the logic held in Icarus on
-each corner's transistor replica sweep, with the calibration comparator's offset and noise from its own block. The
+`012aabb` with an empty HOME, on 8 cores (1581 s and 116.6 CPU-minutes; the stage table printed 1617 s and 117.2,
+counting 37 s of an interrupted earlier run whose unit tests wrote into the same table). The held words are the
+ones that the logic held in Icarus on each corner's transistor replica sweeps, with the calibration comparator's
+offset and noise from its own block. The
 datasheet has the pins, the operating conditions, the energy by block, the offset
 distribution, the wire-load report and the design note on what changed from 1992. What is not met or not built yet
 is in `signoff/pending`.
@@ -32,43 +40,51 @@ is in `signoff/pending`.
 | Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | PRBS7 bits compared, errors | schematic | at least 254, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 |
-| Eye height at the slicer input (mV) | schematic | at least 60 at ss | 109.2 | 130.2 | 124.0 | 178.0 | 152.4 |
-| Eye height over the same bits and instants (mV) | model | | 108.0 | 128.7 | 121.6 | 181.6 | 150.7 |
-| Model against transistors, eye height (%) | model against schematic | at most 20 | 1.1 | 1.2 | 1.9 | 2.0 | 1.1 |
-| Kickback dip at the sampling instant (mV) | schematic | | 25.2 | 21.2 | 19.2 | 25.2 | 28.8 |
-| Eye width at the slicer input (UI) | schematic | at least 0.40 at ss | 0.901 | 0.820 | 0.829 | 0.925 | 0.897 |
+| Eye height at the slicer input (mV) | schematic | at least 60 at ss | 108.3 | 129.0 | 123.5 | 182.4 | 150.1 |
+| Eye height over the same bits and instants (mV) | model | | 107.7 | 128.5 | 121.6 | 182.2 | 149.7 |
+| Model against transistors, eye height (%) | model against schematic | at most 20 | 0.6 | 0.3 | 1.5 | 0.1 | 0.3 |
+| Kickback dip at the sampling instant (mV) | schematic | | 25.0 | 22.2 | 18.6 | 25.7 | 28.6 |
+| Eye width at the slicer input (UI) | schematic | at least 0.40 at ss | 0.897 | 0.817 | 0.825 | 0.926 | 0.897 |
 | D[7:0] setup and hold at the rising RX_CLK (ps) | schematic | | 321, 262 | 318, 265 | 317, 265 | 324, 259 | 323, 259 |
 | Slicer clocks, lowest and highest (V) | schematic | | -0.13, 0.79 | -0.10, 0.73 | -0.08, 0.72 | -0.17, 0.85 | -0.14, 0.83 |
-| Sampling point from the eye centre (ps) | schematic | at most 8 (stretch 4) | 0.9 | 6.1 | 5.4 | 5.1 | 4.2 |
-| Same, signed (+: the eye centre after the sampling instant) | schematic | | +0.9 | -6.1 | -5.4 | +5.1 | +4.2 |
-| Pad to slicer clock, strobe path (ps) | schematic | | 22.8 | 29.3 | 30.9 | 18.2 | 21.1 |
-| Pad to slicer input, data path (ps) | schematic | | -17.2 | -14.9 | -13.8 | -20.6 | -18.2 |
+| Sampling point from the eye centre (ps) | schematic | at most 8 (stretch 4) | 0.4 | 6.5 | 5.8 | 4.8 | 3.8 |
+| Same, signed (+: the eye centre after the sampling instant) | schematic | | +0.4 | -6.5 | -5.8 | +4.8 | +3.8 |
+| Pad to slicer clock, strobe path (ps) | schematic | | 22.9 | 29.4 | 31.0 | 18.3 | 21.2 |
+| Pad to slicer input, data path (ps) | schematic | | -17.5 | -15.0 | -13.9 | -21.2 | -18.4 |
 | Slicer aperture t_ap (ps) | schematic | | 3.4 | 4.4 | 4.1 | 3.1 | 2.8 |
-| Horizontal opening at 1e-12, estimate (UI) | model | at least 0.14 at ss (stretch 0.24) | 0.673 | 0.595 | 0.598 | 0.693 | 0.676 |
+| Horizontal opening at 1e-12, estimate (UI) | model | at least 0.14 at ss (stretch 0.24) | 0.671 | 0.593 | 0.596 | 0.691 | 0.675 |
 | PRBS7 long run, bits and errors | model | | 10^6, 0 | 10^6, 0 | 10^6, 0 | 10^6, 0 | 10^6, 0 |
 | CTLE output noise assumed (mV rms) | schematic (.noise) | | 1.68 | 1.65 | 1.85 | 1.59 | 1.77 |
-| Calibration, reset to held code (ns) | logic on the model | at most 1000 | 79.2 | 127.2 | 148.6 | 36.6 | 47.2 |
-| Held code E (replica fins) | logic on the schematic replica | | 87 | 105 | 113 | 71 | 75 |
+| Calibration, reset to both held words (ns) | logic on the model | at most 1000 | 104.6 | 173.9 | 216.6 | 99.2 | 99.2 |
+| Held words E, F (replica fins) | logic on the schematic replicas | | 87, 61 | 105, 75 | 113, 83 | 71, 47 | 75, 51 |
 | ODT on DQ, DQS_T, DQS_C (ohm) | schematic | 45 to 55 | 50.4 | 49.8 | 50.6 | 49.7 | 49.9 |
 | ODT large-signal R, 0.30 V to VDD, worst from R(VDD/2) | schematic | within 15 % | -5.8 % | -7.1 % | -8.2 % | -4.3 % | -5.4 % |
-| Calibration comparator offset at the corner, nominal devices (mV) | schematic | | +0.10 | -0.10 | -0.49 | +0.29 | +0.29 |
+| ODT on DQ at the 100 ohm setting (ohm) | schematic | 90 to 110 | 101.9 | 100.5 | 102.1 | 100.7 | 101.4 |
+| Driver pull-down on DQ, DQS_T, DQS_C (ohm) | schematic | 45 to 55 | 49.8 | 50.1 | 50.3 | 50.3 | 50.6 |
+| Driver pad edges, rise and fall into 50 ohm (ps) | schematic | 10 to 20 | 13.4, 13.1 | 14.8, 16.4 | 16.1, 17.4 | 11.9, 10.7 | 12.9, 11.3 |
+| Capacitance of the off driver on a pad (fF) | schematic (ac) | | 29.2 | 22.4 | 24.9 | 36.5 | 37.2 |
+| Calibration comparator offset at the corner, nominal devices (mV) | schematic | | +0.10 | -0.10 | -0.29 | +0.29 | +0.29 |
 | Calibration comparator noise (mV rms) | schematic (.noise) | | 0.33 | 0.31 | 0.42 | 0.30 | 0.41 |
 | CTLE and slicer offset, abs(mean) + 3 sigma (mV) | schematic, 40 seeds | at most 20 | 14.9 | 13.9 | 14.5 | 15.8 | 13.7 |
-| Calibration comparator offset, abs(mean) + 3 sigma (mV) | schematic, 40 seeds | at most 8 | 3.79 | 3.95 | 4.44 | 4.07 | 4.13 |
-| Energy (pJ/bit) | schematic | at most 1.2 at tt | 0.801 | 0.707 | 0.710 | 0.919 | 0.933 |
-| Lane's CPU time, whole bench (s) | | | 268 | 254 | 260 | 286 | 276 |
+| Calibration comparator offset, abs(mean) + 3 sigma (mV) | schematic, 40 seeds | at most 8 | 3.79 | 3.88 | 4.37 | 4.06 | 4.37 |
+| Sampling point against the eye per mV of VDD (ps/mV) | schematic | within 0.10 either way | -0.052 | | | | |
+| Energy (pJ/bit) | schematic | at most 1.2 at tt | 0.801 | 0.707 | 0.711 | 0.920 | 0.934 |
+| Lane's CPU time, whole bench (s) | | | 246 | 246 | 235 | 221 | 221 |
 
 The horizontal opening is an estimate: it assumes 1 ps rms of random jitter on data and on strobe, Gaussian, and the
 CTLE's output noise from `.noise` in the table, over the bit-by-bit eye of the compared bits; it does not include
-the slicers' offset, which the offset rows give (at most 15.8 mV at abs(mean) + 3 sigma, against eye heights of 109
+the slicers' offset, which the offset rows give (at most 15.8 mV at abs(mean) + 3 sigma, against eye heights of 108
 mV and more). Since the strobe was resized (design review V4) the slicers sample near the eye centre at tt, where
-their own kickback dips the eye most: hence 109 mV at tt against 126 mV before. The long run makes 10^6 decisions on those bits with seeded jitter and noise. A short
+their own kickback dips the eye most: hence 108 mV at tt against 126 mV before. The long run makes 10^6 decisions on those bits with seeded jitter and noise. A short
 transistor run proves no low error rate: the lane's 264 bits show only that the eye is open.
 
-The lane simulates the read path alone (`rx_path`: terminations, CTLE, slicers, strobe path and demux, 497 BSIM-CMG
-devices), since the replica and the calibration comparator are off after hold; its held code still comes from the
-logic on the corner's replica sweep. The demux is 220 devices where it was 644, which brought the lane's whole bench
-to 4.2 to 4.8 CPU-minutes a corner against the plan's 8 (last row). The word's setup and hold at RX_CLK are smaller
+The lane simulates the read path alone (`rx_path`: the pads' write drivers in read mode, CTLE, slicers, strobe
+path and demux, 545 BSIM-CMG devices), since the replica and the calibration comparator are off after hold; its held
+code still comes from the logic on the corner's replica sweep. The drivers hold their pull-down off at F = 127, every
+code switch on, the most capacitance that the off pull-down shows a pad (22 to 37 fF, row above); with them every
+read row holds at every corner, and against the lane without them (the CI run of `b4380e1`) the eye height moved by
+1.2 mV or less at tt and the slow corners and by 2.3 and 4.4 mV at ff_hot and ff_cold, the width by 0.004 UI or less. The demux is 220 devices where it was 644, which brought the lane's whole bench to 3.7 to 4.1 CPU-minutes a
+corner against the plan's 8 (last row). The word's setup and hold at RX_CLK are smaller
 than with the former demux (379 and 285 ps at tt) and well inside the logic's 250 and 100 ps. The slicer clocks
 overshoot the rails by up to 0.17 V at ff_cold (design review B3): the code cell's input devices couple the DQS
 receiver's fast edge onto its output.
@@ -76,14 +92,18 @@ receiver's fast edge onto its output.
 The channel is the bench's own 50 ohm stripline ladder: 9.01 dB of insertion loss at 6 GHz, and its transient pulse
 agrees with the inverse FFT of its S21 within 0.29 % of the peak (`channel` bench).
 
-The logic's bench (`logic`) ran 54 cocotb cases with no failure, and the reset test found no unknown output bit.
+The logic's bench (`logic`) ran 60 cocotb cases with no failure, and the reset test found no unknown output bit.
+
+The sampling point moves -0.052 ps per mV of a step on the IP's VDD (row above, `strobe_supply` bench at tt): the
+strobe path's delay -0.0525 ps/mV, the CTLE's -0.001; 10 mV rms of supply noise below 500 MHz then gives about 0.5 ps
+rms of sampling-point jitter, beside the model's 1 ps rms (datasheet, Strobe).
 
 A read burst on transistors (`lane_burst` bench, at tt): DQS parked, the gate opened, a first burst of 48 bits, a
 gap of 2 ns with DQS parked and the gate low, then a second burst whose 128 bits were taken at the word boundary
 that the first burst gave (the word that the second RX_CLK edge after RST's fall registers, bit offset 0), with no
 realignment: 0 errors in 48 and 0 in
-128. The eye over the second burst's bits at the slicers is 110.0 mV by 0.911 UI, D[7:0] and RX_CLK stay within
-0.01 mV of 0 V through the gap, and the run took 219 CPU-s. The bench's DRAM timing is the one that the logic's
+128. The eye over the second burst's bits at the slicers is 110.0 mV by 0.906 UI, D[7:0] and RX_CLK stay within
+0.01 mV of 0 V through the gap, and the run took 189 CPU-s. The bench's DRAM timing is the one that the logic's
 burst window needs (see Read bursts below).
 
 ![Eye at the slicer input, tt](doc/plots/eye_tt.png)
@@ -97,15 +117,19 @@ corner for the opening), both in the CI run above.
 
 Beyond the five locked corners, every block's shortest bench (odt, slicer, strobe, demux) was run once at the
 crossings that the specification's ranges allow, with `signoff sim signoff/munodt-crossed.toml BENCH --corner NAME`.
-The cases that carry a row are kept in `signoff/munodt-crossed.toml`, which CI runs whole. ODT, held code, linearity
-and duty error below, and the aperture at ff_cold_slow_rc, are from the CI run above; the other figures are from
+The cases that carry a row are kept in `signoff/munodt-crossed.toml`, which CI runs whole. ODT, held words, linearity,
+the pull-down, the 100 ohm setting, the driver's edges and the duty error below, and the aperture at ff_cold_slow_rc,
+are from the CI run above; the other figures are from
 those `signoff sim` runs, the demux's from runs of the present 220-device demux.
 
 | Figure | ss_cold_fast_rc | ss_hot_fast_rc | ff_hot_low_vdd | ff_cold_slow_rc | ff_hot_slow_rc |
 |---|---|---|---|---|---|
 | Process, supply, temperature, R, C | ss 0.665 V 0 C x0.85 x0.90 | ss 0.665 V 100 C x0.85 x0.90 | ff 0.665 V 100 C x0.85 x0.90 | ff 0.735 V 0 C x1.15 x1.10 | ff 0.735 V 100 C x1.15 x1.10 |
 | ODT on each pin (ohm) | 50.5 | 50.4 | 50.3 | 49.8 | 50.0 |
-| Held code E | 91 | 101 | 77 | 85 | 89 |
+| Held words E, F | 91, 69 | 101, 77 | 77, 53 | 85, 53 | 89, 57 |
+| Driver pull-down on each pin (ohm) | 50.9 | 50.8 | 50.6 | 49.9 | 50.2 |
+| ODT on DQ at the 100 ohm setting (ohm) | 102.1 | 101.8 | 102.1 | 100.8 | 101.2 |
+| Driver pad edges, rise and fall (ps) | 15.4, 16.6 | 16.7, 17.6 | 13.9, 12.1 | 11.5, 10.6 | 12.5, 11.1 |
 | ODT large-signal R, worst from R(VDD/2) | -10.7 % | -11.6 % | -5.9 % | -2.6 % | -3.4 % |
 | Slicer aperture t_ap (ps) | 4.07 | 3.74 | 3.09 | 3.74 | 3.42 |
 | Clock to Q (ps) | 20.9 | 21.6 | 15.6 | 13.5 | 14.2 |
@@ -154,7 +178,7 @@ registers reset to 65, a mid-range word, and the read gate stays off until the f
 of E and F over the five corners, within 1 µs; from count 32 to a rail and back, the longest, is about 264 clocks
 (352 ns). On the transistor replica sweeps the `odt` bench reads 104.6 ns at tt (results table).
 
-The pull-down cases of the `logic` bench (`signoff sim signoff/munodt.toml logic` on `399a5fa`, 60 of 60 passed;
+The pull-down cases of the `logic` bench (the CI run above, 60 of 60 passed;
 RTL in Icarus on model curves, not transistors). The NMOS replica's curve at each corner is a model curve whose
 match, the NMOS fins that equal the PMOS replica at the held E, is 0.69 to 0.75 of E: the `odt` bench's NMOS replica
 sweep on the schematic gives F = 61 on E = 87 at tt, and a DC crossing of both replicas on the schematic gave the
@@ -271,9 +295,7 @@ gate closes, one or more with the gate low, one after it opens), so read command
 apart and DQS rests for three clocks plus its margins either side, 3.31 clocks at the least in the bench.
 
 The `logic` bench's burst cases (RTL in Icarus, the DRAM, the DQS receiver and the demux as a behavioural model;
-figures from the `logic` bench in the CI run above, which passed all 54 cases; with the pull-down loop and the
-modes, the `signoff sim` run of the bench named above passed all 60 with the same figures, but for the gap across
-the RECAL)
+figures from the `logic` bench in the CI run above, which passed all 60 cases)
 drive 40-word bursts, the first with the training word and the rest with PRBS7 running on across them. The model's
 slicer clocks follow DQS (CLK_E on the rising edges of DQS_T, CLK_O on the falling ones), CLK_O makes the turn-on
 pulse 100 ps after each opening of the gate, and the demux counts CLK_O edges from the fall of `rx_rst` as above;
@@ -287,7 +309,7 @@ that the window needs unless a case names more:
 | `test_read_bursts`, 5 more | 3 or 4 cycles, 0 to 7 UI | 0 or 1 | 3.31 to 4.06, 4.31 to 5.06, 22.31 to 23.06 | 0, 5, 7, 10, 15 | DONE, 0 errors in 2048 bits, no slip |
 | `test_read_bursts_from_restart`, FIRST 0 and 1 | 3 cycles, 3 UI; 7 cycles, 1 UI | 0, 1 | 3.31 to 3.81, 4.31 to 4.81, 22.31 to 22.81 | 11, 9 | DONE, 0 errors in 2048 bits, no slip |
 | `test_bursts_close_with_words_in_flight`, 0 or 1 postamble group | 3 cycles, 6 UI | 1 | 3.31 and 8.31, or 3.81 and 8.81 | 6 | 2 or 1 words unread at each closing; DONE, 0 errors in 3072 bits |
-| `test_bursts_recal` | 3 cycles, 4 UI | 1 | 3.31, 4.31, 22.31; 125.31 across the RECAL (144.31 with both loops) | 4 | training again after LOAD; DONE, 0 errors |
+| `test_bursts_recal` | 3 cycles, 4 UI | 1 | 3.31, 4.31, 22.31; 144.31 across the RECAL (both loops) | 4 | training again after LOAD; DONE, 0 errors |
 | `test_read_write_read_bursts` | 3 cycles, 0 | 0 | 3.81, 4.81, 22.81 | 8 | two read bursts in DONE, 300 clocks of write mode, four read bursts of PRBS7 with no training word: every word in order, the last burst's 2 words in the FIFO for the next, no slip |
 | `test_mode_change_waits_for_gate` | 3 cycles, 0 | 0 | | 8 | write asked for with the gate open takes effect 1 clock after it closes; 100 ohm `odt_code` 43 for E 87; off; read again, clean burst |
 | `test_burst_postamble_too_short`, 1 or 4 cycles short | 3 cycles, 0 | 0 | | | FAIL, cause 7 |
@@ -309,7 +331,7 @@ again.
 ![Training trace, logic on the tt replica model](doc/plots/training_trace.png)
 
 The training trace is from the `logic` bench's case `test_process` on the tt replica curves of the model (RTL in
-Icarus), in the `signoff sim` run of the bench named above; the bench plots it with `munodt.training_trace`.
+Icarus), in the CI run above; the bench plots it with `munodt.training_trace`.
 
 ### Through the flow
 
@@ -319,10 +341,11 @@ slow library, then placement, clock trees, repair, routing and the final timing 
 1.5 GHz, the FIFO's Gray pointer and words held to one receive-clock period across the two clocks). It prints the
 worst setup and hold slack over both corners, read from the flow's report of each corner's worst paths, and the
 detailed router's last count of violations; a missing report or a line it can't read fails it. In the CI run above
-(the `flow` bench): setup slack 102.9 ps (slow corner), hold slack 8.3 ps (fast corner), 0 route violations, on a
-block 39.9 um square, 567 um^2 of cells at 44 % with 621 registers. The worst setup path is on the receive side at
-1.5 GHz since burst mode added the read window and the receive side's group counters (195.4 ps before them, on a
-block 36.6 um square). The flow's own `make lvs` fails as installed, so the layout is not compared with the
+(the `flow` bench): setup slack 64.5 ps (slow corner), hold slack 8.0 ps (fast corner), 0 route violations, on a
+block 43.0 um square, 663 um^2 of cells at 44 % with 714 registers. The worst setup path is on the receive side at
+1.5 GHz, the FIFO's write, since burst mode added the read window and the receive side's group counters (195.4 ps
+before them, on a block 36.6 um square; 102.9 ps on 39.9 um before the pull-down loop and the modes, whose `clk`
+paths keep 241.7 ps in a `signoff sim` run of the flow on its own). The flow's own `make lvs` fails as installed, so the layout is not compared with the
 netlist.
 
 The flow runs a stage at a time and stops at the first stage whose setup slack nothing after it can recover. After
@@ -334,16 +357,12 @@ plus shortest setup over the kit's flip-flops (-1.1 ps slow, -11.4 ps fast: the 
 clock edges) can't be met; before the clock tree the window is the period less uncertainty. Such a stage ends the
 run with `setup_slack_stage` naming it and its worst setup slack as `setup_slack_ps`, and the script exits 0, so
 the row fails on its figure (the hold and route rows get none); a report it can't read still fails the script.
-With the periods in ns (the planted slip) the flow stopped after synthesis at -3405.1 ps, a run of 26 s in the
+With the periods in ns (the planted slip) the flow stopped after synthesis at -4018.8 ps, a run of 38 s in the
 fault stage of the CI run above (before burst mode, -2711.3 ps in 29 s and 30 CPU-seconds on two threads). In the
 same CI run the product passed every stage (its tightest bound 292.3 ps, after synthesis and floorplan) and routed
 to the end with the figures above. `NUM_CORES` sets the flow's threads; without it, as in CI, it takes one a core.
 
-With the pull-down loop and the pins' modes, one run of the `flow` bench on its own
-(`signoff sim signoff/munodt.toml flow`, two threads) routed with 64.5 ps of setup slack (slow corner), 8 ps of
-hold slack (fast corner) and 0 route violations, on a block 43.0 um square, 663 um^2 of cells at 44 % with 714
-registers. Its worst setup path is still the receive side's FIFO write at 1.5 GHz; the `clk` paths, where the new
-logic sits, keep 241.7 ps. The layout plot below is from that run.
+The layout plot below is drawn from the routed layout of the `flow` bench in the CI run above.
 
 ![Routed munodt_logic, M2 to M5](doc/plots/layout.png)
 
@@ -360,7 +379,7 @@ specification's limits. Only a run whose last line is SIGNOFF PASS is signed off
 | `make flow` | the logic through the kit's OpenROAD flow into `build/flow`: its slacks and route violations, and the layout plot `doc/plots/layout.png` |
 | `make test` | netlists from the schematics, the unit tests, then `signoff run` on every configuration in `signoff/` (in name order: the crossed corners, then the locked ones), each part with its wall and CPU time |
 
-`make test` also plants five slips in copies of the project (the sign-off's fault runs, patches in `tests/faults/`),
+`make test` also plants seven slips in copies of the project (the sign-off's fault runs, patches in `tests/faults/`),
 each of which must fail a row that passes without it:
 
 | Slip | Where | Caught by |
@@ -369,6 +388,8 @@ each of which must fail a row that passes without it:
 | the calibration comparator's input pair at a tenth of its fins | circuit (schematic) | `cal_offset_3sigma` (offset bench) |
 | the settle rule forgets count 63 | logic | `logic_failures` (cocotb bench) |
 | the FIFO's read side runs on in burst mode while the read gate is low | logic | `logic_failures` (cocotb bench) |
+| the pull-down's shared data switch typed with a fixed fin count, not scaled with the slices: the replica calibrates, the pin is weak | circuit (schematic) | `ron_pd_dq` (odt bench) |
+| the pull-down loop left in the pull-up loop's direction | logic | `logic_failures` (cocotb bench) |
 | the constraint file's clock periods in ns on a kit whose SDC is in ps | layout (flow) | `flow_setup_slack` |
 
 The tools are xschem, ngspice with the kit's BSIM-CMG model, Icarus Verilog, Yosys (with `read_slang`), the stock

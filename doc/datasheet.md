@@ -5,17 +5,21 @@ interface, designed at transistor level on the ASAP7 predictive FinFET kit at 0.
 single-ended DQ with a 6 GHz differential DQS whose two edges clock a half-rate receiver, terminates all three pins
 with a calibrated PMOS-array termination, equalises with a CTLE, decides with two StrongARM slicers, delays the
 strobe by a code-compensated delay, demultiplexes to eight bits at 1.5 GHz, and calibrates, trains and checks
-itself with its own logic. It reads a free-running DQS or read bursts with DQS parked between them. It is a
-pre-layout design: every figure below is from the schematic netlists with
+itself with its own logic. It reads a free-running DQS or read bursts with DQS parked between them. Each pin's
+termination array is also the pull-up of a series-terminated write driver, whose NMOS pull-down array the logic
+calibrates against it; the pins have read, write and off modes and a 100 ohm termination setting. The serializer,
+transmit clock and DQS write strobe that will drive the write path are not built yet. It is a pre-layout design: every figure below is from the schematic netlists with
 estimated wire loads, or from the model, and says which.
 
 ```
- DQ pad ---+-- odt_array (u=4) to VDD
+ DQ pad ---+-- driver (u=4): odt_array to VDD on U (E, or E >> 1), nmos_array to VSS on F, off in read mode
            +-- ctle (against VREF) --+--> slicer_e (CLK_E) --+
                                      +--> slicer_o (CLK_O) --+--> demux 1:8 --> D[7:0], RX_CLK --> logic
- DQS_T/DQS_C pads -- odt_array (u=4) each
+ DQS_T/DQS_C pads -- driver (u=4) each
            +-- dqs_amp (read gate) --> code cell on the held code --> CLK_E, CLK_O
- RCAL pin -- replica odt_array (u=1) -- 200 ohm off chip;  cal_cmp (replica node against VDD/2) --> logic
+ RCAL pin -- replica odt_array (u=1) -- 200 ohm off chip
+ pd_node  -- replica odt_array (u=1, at the pull-up's word) over replica nmos_array (u=1, on the count)
+ cal_cmp (RCAL or pd_node, by matched switches, against VDD/2) --> logic
 ```
 
 ## Pins
@@ -29,9 +33,15 @@ estimated wire loads, or from the model, and says which.
 | VREF | in | data reference, 0.50 V, from the controller |
 | RCAL | in/out | the replica's pad: an external 200 ohm resistor to ground |
 | VDD, VSS | supply | 0.7 V +-5 % |
-| C0..C6 | in | held code E (0 to 127 replica fins) to the three pin arrays and the strobe's code cells; C0 is the half-LSB leg |
+| C0..C6 | in | held code E (0 to 127 replica fins) to the strobe's code cells; C0 is the half-LSB leg |
+| U0..U6 | in | the pins' pull-up word (`odt_code`: E, or E >> 1 at the 100 ohm setting in read mode) |
+| F0..F6 | in | the pins' pull-down word F (`drive_code`), held |
 | R1..R6 | in | the replica's undithered count during calibration |
-| ODT_EN, REP_EN, CTLE_EN | in | enables of the pin arrays, the replica (off after hold) and the CTLE |
+| ODT_EN | in | the drivers' pull-up input: high in read mode (the PMOS legs terminate at U), the data in write mode, low off; the pull-down inputs are low in the read path |
+| REP_EN, CTLE_EN | in | the replica and the calibration comparator (on through both loops, off after hold); the CTLE |
+| PD_EN | in | the pull-down replica pair on (the pull-down loop and HOLD) |
+| CMP_SEL | in | the comparator on RCAL (low) or on the pull-down replica node (high) |
+| PR0..PR6, PC1..PC6 | in | the second PMOS replica's word (the pull-up loop's settled word, its half-LSB leg driven); the NMOS replica's count (its half-LSB leg tied off) |
 | GATE | in | read gate: low rests both slicer clocks high and the DQS receiver's outputs low |
 | RST | in | holds the demux (its flops, latches and dividers, by a static path) and RX_CLK low; high during a code load and, in burst mode, between read bursts; the demux releases on the third CLK_O edge after it falls |
 | D0..D7, RX_CLK | out | eight bits in time order b0..b7, valid at the rising edge of RX_CLK (1.5 GHz) |
@@ -44,7 +54,10 @@ estimated wire loads, or from the model, and says which.
 | rx_clk, d[7:0] | in | from the receiver |
 | cmp_out / cmp_clk | in / out | the calibration comparator's decision and its clock, one decision per four `clk` |
 | cal_en, rep_count[5:0] | out | replica and comparator on; the replica's count |
+| cmp_sel, pd_en, pd_ref[6:0], pd_count[5:0] | out | the comparator's node; the pull-down pair on; the second PMOS replica's word; the NMOS replica's count |
 | code[6:0], read_gate, rx_rst | out | held code E, read gate and receive-clock reset to the receiver |
+| drive_code[6:0], odt_code[6:0] | out | held pull-down word F; the pins' pull-up word (E, or E >> 1 at the 100 ohm setting in read mode) |
+| odt_en, drive_en, ctle_en | out | read mode (legs terminate); write mode (legs follow the data); CTLE on (read mode only) |
 | read_command | in | burst mode: one `clk` pulse a read command; the read gate opens GATE DELAY clocks later |
 | word[15:0], word_valid, pattern | out | aligned 16-bit words at `clk`; the checker's pattern flag |
 | settled, left, done, fail | out | status of calibration and training |
@@ -65,8 +78,8 @@ estimated wire loads, or from the model, and says which.
 
 ## Results
 
-Every figure in this section is from one run: `.ci/run` (`make test`) on a clean clone of commit `b4380e1` with an
-empty HOME, on 8 cores (1597 s, 124.0 CPU-minutes), unless a line names another run. "Schematic" means the xschem netlists with
+Every figure in this section is from one run: `.ci/run` (`make test`) on a clean clone of commit `012aabb` with an
+empty HOME, on 8 cores (1581 s, 116.6 CPU-minutes), unless a line names another run. "Schematic" means the xschem netlists with
 0.15 fF of wire load on every net, simulated in ngspice with the kit's BSIM-CMG models; "model" means the Python
 model whose parameters come from block simulations at the same corner. The held codes are the ones that the logic
 (RTL in Icarus) held on each corner's transistor replica sweep, with the calibration comparator's offset and noise
@@ -75,31 +88,36 @@ from its own block simulation.
 | Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | PRBS7 bits compared, errors | schematic | at least 254, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 |
-| Eye height at the slicer input (mV) | schematic | at least 60 at ss | 109.2 | 130.2 | 124.0 | 178.0 | 152.4 |
-| Eye height over the same bits and instants (mV) | model | | 108.0 | 128.7 | 121.6 | 181.6 | 150.7 |
-| Model against transistors, eye height (%) | model against schematic | at most 20 | 1.1 | 1.2 | 1.9 | 2.0 | 1.1 |
-| Kickback dip at the sampling instant (mV) | schematic | | 25.2 | 21.2 | 19.2 | 25.2 | 28.8 |
-| Eye width at the slicer input (UI) | schematic | at least 0.40 at ss | 0.901 | 0.820 | 0.829 | 0.925 | 0.897 |
+| Eye height at the slicer input (mV) | schematic | at least 60 at ss | 108.3 | 129.0 | 123.5 | 182.4 | 150.1 |
+| Eye height over the same bits and instants (mV) | model | | 107.7 | 128.5 | 121.6 | 182.2 | 149.7 |
+| Model against transistors, eye height (%) | model against schematic | at most 20 | 0.6 | 0.3 | 1.5 | 0.1 | 0.3 |
+| Kickback dip at the sampling instant (mV) | schematic | | 25.0 | 22.2 | 18.6 | 25.7 | 28.6 |
+| Eye width at the slicer input (UI) | schematic | at least 0.40 at ss | 0.897 | 0.817 | 0.825 | 0.926 | 0.897 |
 | D[7:0] setup and hold at the rising RX_CLK (ps) | schematic | | 321, 262 | 318, 265 | 317, 265 | 324, 259 | 323, 259 |
 | Slicer clocks, lowest and highest (V) | schematic | | -0.13, 0.79 | -0.10, 0.73 | -0.08, 0.72 | -0.17, 0.85 | -0.14, 0.83 |
-| Sampling point from the eye centre (ps) | schematic | at most 8 (stretch 4) | 0.9 | 6.1 | 5.4 | 5.1 | 4.2 |
-| Same, signed (+: the eye centre after the sampling instant) | schematic | | +0.9 | -6.1 | -5.4 | +5.1 | +4.2 |
-| Pad to slicer clock, strobe path (ps) | schematic | | 22.8 | 29.3 | 30.9 | 18.2 | 21.1 |
-| Pad to slicer input, data path (ps) | schematic | | -17.2 | -14.9 | -13.8 | -20.6 | -18.2 |
+| Sampling point from the eye centre (ps) | schematic | at most 8 (stretch 4) | 0.4 | 6.5 | 5.8 | 4.8 | 3.8 |
+| Same, signed (+: the eye centre after the sampling instant) | schematic | | +0.4 | -6.5 | -5.8 | +4.8 | +3.8 |
+| Pad to slicer clock, strobe path (ps) | schematic | | 22.9 | 29.4 | 31.0 | 18.3 | 21.2 |
+| Pad to slicer input, data path (ps) | schematic | | -17.5 | -15.0 | -13.9 | -21.2 | -18.4 |
 | Slicer aperture t_ap (ps) | schematic | | 3.4 | 4.4 | 4.1 | 3.1 | 2.8 |
-| Horizontal opening at 1e-12, estimate (UI) | model | at least 0.14 at ss (stretch 0.24) | 0.673 | 0.595 | 0.598 | 0.693 | 0.676 |
+| Horizontal opening at 1e-12, estimate (UI) | model | at least 0.14 at ss (stretch 0.24) | 0.671 | 0.593 | 0.596 | 0.691 | 0.675 |
 | PRBS7 long run, bits and errors | model | | 10^6, 0 | 10^6, 0 | 10^6, 0 | 10^6, 0 | 10^6, 0 |
 | CTLE output noise assumed (mV rms) | schematic (.noise) | | 1.68 | 1.65 | 1.85 | 1.59 | 1.77 |
-| Calibration, reset to held code (ns) | logic on the model | at most 1000 | 79.2 | 127.2 | 148.6 | 36.6 | 47.2 |
-| Held code E (replica fins) | logic on the schematic replica | | 87 | 105 | 113 | 71 | 75 |
+| Calibration, reset to both held words (ns) | logic on the model | at most 1000 | 104.6 | 173.9 | 216.6 | 99.2 | 99.2 |
+| Held words E, F (replica fins) | logic on the schematic replicas | | 87, 61 | 105, 75 | 113, 83 | 71, 47 | 75, 51 |
 | ODT on DQ, DQS_T, DQS_C (ohm) | schematic | 45 to 55 | 50.4 | 49.8 | 50.6 | 49.7 | 49.9 |
 | ODT large-signal R, 0.30 V to VDD, worst from R(VDD/2) | schematic | within 15 % | -5.8 % | -7.1 % | -8.2 % | -4.3 % | -5.4 % |
-| Calibration comparator offset at the corner, nominal devices (mV) | schematic | | +0.10 | -0.10 | -0.49 | +0.29 | +0.29 |
+| ODT on DQ at the 100 ohm setting (ohm) | schematic | 90 to 110 | 101.9 | 100.5 | 102.1 | 100.7 | 101.4 |
+| Driver pull-down on DQ, DQS_T, DQS_C (ohm) | schematic | 45 to 55 | 49.8 | 50.1 | 50.3 | 50.3 | 50.6 |
+| Driver pad edges, rise and fall into 50 ohm (ps) | schematic | 10 to 20 | 13.4, 13.1 | 14.8, 16.4 | 16.1, 17.4 | 11.9, 10.7 | 12.9, 11.3 |
+| Capacitance of the off driver on a pad (fF) | schematic (ac) | | 29.2 | 22.4 | 24.9 | 36.5 | 37.2 |
+| Calibration comparator offset at the corner, nominal devices (mV) | schematic | | +0.10 | -0.10 | -0.29 | +0.29 | +0.29 |
 | Calibration comparator noise (mV rms) | schematic (.noise) | | 0.33 | 0.31 | 0.42 | 0.30 | 0.41 |
 | CTLE and slicer offset, abs(mean) + 3 sigma (mV) | schematic, 40 seeds | at most 20 | 14.9 | 13.9 | 14.5 | 15.8 | 13.7 |
-| Calibration comparator offset, abs(mean) + 3 sigma (mV) | schematic, 40 seeds | at most 8 | 3.79 | 3.95 | 4.44 | 4.07 | 4.13 |
-| Energy (pJ/bit) | schematic | at most 1.2 at tt | 0.801 | 0.707 | 0.710 | 0.919 | 0.933 |
-| Lane's CPU time, whole bench (s) | | | 268 | 254 | 260 | 286 | 276 |
+| Calibration comparator offset, abs(mean) + 3 sigma (mV) | schematic, 40 seeds | at most 8 | 3.79 | 3.88 | 4.37 | 4.06 | 4.37 |
+| Sampling point against the eye per mV of VDD (ps/mV) | schematic | within 0.10 either way | -0.052 | | | | |
+| Energy (pJ/bit) | schematic | at most 1.2 at tt | 0.801 | 0.707 | 0.711 | 0.920 | 0.934 |
+| Lane's CPU time, whole bench (s) | | | 246 | 246 | 235 | 221 | 221 |
 
 The lane's 264 bits on transistors show only that the eye is open at each corner; a short run proves no low error
 rate. The horizontal opening at 1e-12 is a model estimate: 1 ps rms of random jitter on data and on strobe, Gaussian,
@@ -146,18 +164,21 @@ divider's own error is in it. A unit test checks the search against a planted of
 | CTLE and slicer: sigma (mV) | 4.92 | 4.59 | 4.82 | 5.22 | 4.52 |
 | CTLE and slicer: abs(mean) + 3 sigma (mV, limit 20) | 14.90 | 13.94 | 14.53 | 15.75 | 13.71 |
 | CTLE DC gain that refers it to the slicer input (V/V) | 0.569 | 0.535 | 0.515 | 0.623 | 0.593 |
-| Calibration comparator: mean (mV) | +0.01 | -0.20 | -0.49 | +0.28 | +0.23 |
-| Calibration comparator: sigma (mV) | 1.26 | 1.25 | 1.32 | 1.26 | 1.30 |
-| Calibration comparator: abs(mean) + 3 sigma (mV, limit 8) | 3.79 | 3.95 | 4.44 | 4.07 | 4.13 |
-| ODT at the comparator's mean - 3 sigma (ohm, model) | 51.56 | 50.73 | 51.48 | 51.10 | 51.29 |
+| Calibration comparator, through its input switch: mean (mV) | +0.04 | -0.15 | -0.40 | +0.32 | +0.34 |
+| Calibration comparator: sigma (mV) | 1.25 | 1.24 | 1.33 | 1.25 | 1.34 |
+| Calibration comparator: abs(mean) + 3 sigma (mV, limit 8) | 3.79 | 3.88 | 4.37 | 4.06 | 4.37 |
+| ODT at the comparator's mean - 3 sigma (ohm, model) | 51.56 | 50.73 | 51.49 | 51.10 | 51.29 |
 | ODT at the comparator's mean + 3 sigma (ohm, model) | 49.24 | 48.84 | 48.85 | 48.30 | 48.63 |
+| Pull-down at the comparator's mean - 3 sigma (ohm, model) | 51.24 | 50.10 | 50.26 | 50.32 | 50.63 |
+| Pull-down at the comparator's mean + 3 sigma (ohm, model) | 49.79 | 50.10 | 49.31 | 48.49 | 48.95 |
 | Seeds | 40 | 40 | 40 | 40 | 40 |
 
 The largest share of the CTLE and slicer offset is the StrongARM's latch NMOS pair (about 3.1 mV sigma at tt, by a
 least-squares fit of the seeds' offsets on the pairs' threshold differences), then its input pair (2.4 mV) and the
 CTLE's tails (1.9 mV). The comparator's offset is almost all its 256-fin input pair. The ODT figures at the
-comparator's mean +- 3 sigma are the model's: the transistor replica sweep, the RTL held at that offset, and the pin
-array at that code.
+comparator's mean +- 3 sigma are the model's: the transistor replica sweeps, the RTL held at that offset, and the pin
+arrays at those words. The pull-down moves about half as far as the termination, and not at all at ss_cold, since
+the offset that moves E moves the pull-down node's threshold with it.
 
 ### Wire loads
 
@@ -168,19 +189,56 @@ slicer's aperture measured again with the doubled load. Each column is the same 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | PRBS7 bits, errors, 0.30 fF | 264, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 |
-| Eye width (UI), 0.15 fF | 0.901 | 0.820 | 0.829 | 0.925 | 0.897 |
-| Eye width (UI), 0.30 fF (limit 0.40 at ss) | 0.901 | 0.820 | 0.829 | 0.925 | 0.897 |
-| Sampling offset, signed (ps), 0.15 fF | +0.88 | -6.09 | -5.40 | +5.14 | +4.20 |
-| Sampling offset, signed (ps), 0.30 fF (limit 8 either way) | +0.43 | -6.35 | -6.01 | +5.16 | +3.81 |
-| Sampling offset, difference (ps) | -0.45 | -0.26 | -0.61 | +0.02 | -0.39 |
-| Pad to slicer clock, difference (ps) | +0.18 | +0.33 | +0.38 | +0.03 | +0.10 |
-| Pad to slicer input, difference (ps) | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| Eye height (mV), 0.15 fF and 0.30 fF | 109.3, 110.1 | 130.3, 129.2 | 124.0, 123.8 | 176.6, 177.7 | 152.4, 152.1 |
+| Eye width (UI), 0.15 fF | 0.897 | 0.817 | 0.825 | 0.926 | 0.897 |
+| Eye width (UI), 0.30 fF (limit 0.40 at ss) | 0.897 | 0.817 | 0.826 | 0.926 | 0.897 |
+| Sampling offset, signed (ps), 0.15 fF | +0.40 | -6.53 | -5.80 | +4.76 | +3.79 |
+| Sampling offset, signed (ps), 0.30 fF (limit 8 either way) | -0.34 | -6.77 | -6.41 | +4.78 | +3.41 |
+| Sampling offset, difference (ps) | -0.74 | -0.24 | -0.61 | +0.02 | -0.38 |
+| Pad to slicer clock, difference (ps) | +0.18 | +0.33 | +0.39 | +0.03 | +0.11 |
+| Pad to slicer input, difference (ps) | 0.00 | +0.20 | 0.00 | 0.00 | 0.00 |
+| Eye height (mV), 0.15 fF and 0.30 fF | 108.3, 109.7 | 129.0, 128.8 | 123.5, 123.0 | 182.4, 183.4 | 150.1, 149.0 |
 | Aperture (ps), 0.15 fF and 0.30 fF | 3.42, 3.74 | 4.39, 4.39 | 4.07, 4.39 | 3.09, 3.09 | 2.77, 3.09 |
 
 Doubling the wire load moves little: 0.15 fF more on nets that carry tens of fF of device capacitance. The strobe
-path gains 0.03 to 0.38 ps, so the sampling instant comes that much later; the data path's delay and the eye width
-do not move at the 0.25 ps grid that they are judged on; the aperture moves by one step of its search or none.
+path gains 0.03 to 0.39 ps, so the sampling instant comes that much later; the data path's delay moves by 0.20 ps at
+ss_cold and not elsewhere, and the eye width by 0.001 UI or less; the aperture moves by one step
+of its search or none.
+
+### Write driver and its calibration
+
+Each pin's driver (`spice/driver.spice`) is the termination's PMOS array, whose enable becomes its pull-up data
+input, and an NMOS array of the same structure: leg k has u x 2^k fins of code switch and a series resistor of
+4 kohm / (u x 2^k), leg 0 is the half-LSB leg, and the legs meet on one shared data switch of u x 192 fins to VSS;
+the pin is four slices (u = 4) of the u = 1 replica, every fin count and resistor scaled by u. One pre-driver of four
+devices serves each array for the four slices. The driver adds 16 BSIM-CMG instances to each read pad (the NMOS
+array 8, the pre-drivers 8), against the 40 allowed, so the lane's read path is 545 devices where it was 497. In read
+mode the pull-up input is high and the pull-down input low; the pull-down then adds 22.4 to 37.2 fF to each pad at its
+largest (F = 127, every code switch on, which the lane uses), 25.1 fF at F = 60 at tt (a run by hand, schematic).
+
+The pull-down is calibrated against the pull-up, as in Section II-E of Gabara and Knauer: a second u = 1 PMOS
+replica at the pull-up loop's word, its half-LSB leg driven, over a u = 1 NMOS replica on the pull-down loop's count,
+on a node of its own; the one comparator is switched between RCAL and that node by matched switches. The pull-down
+loop runs after the pull-up loop, with its direction inverted, and both held words load together (README, The
+logic). The `odt` bench sweeps the NMOS replica on transistors at the held E, runs the RTL in Icarus on both
+sweeps, and measures the pins at E and F:
+
+| Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| Held words E, F (replica fins) | logic on the schematic replicas | | 87, 61 | 105, 75 | 113, 83 | 71, 47 | 75, 51 |
+| Pull-down on DQ, DQS_T, DQS_C at pad = VDD/2 (ohm) | schematic | 45 to 55 | 49.8 | 50.1 | 50.3 | 50.3 | 50.6 |
+| Pull-down large-signal R, 5 mV to VDD/2, worst from R(VDD/2) | schematic | | -13.3 % | -16.0 % | -14.6 % | -11.1 % | -10.0 % |
+| Pull-down replica pair's NMOS at F's count (ohm) | schematic | | 202.1 | 203.4 | 202.9 | 206.0 | 206.5 |
+| ODT on DQ at the 100 ohm setting, E >> 1 (ohm) | schematic | 90 to 110 | 101.9 | 100.5 | 102.1 | 100.7 | 101.4 |
+| Reset to the load of E and F (ns) | logic on the schematic replicas | at most 1000 | 104.6 | 173.9 | 216.6 | 99.2 | 99.2 |
+| Pad edges, rise and fall, 20 to 80 % (ps) | schematic | 10 to 20 | 13.4, 13.1 | 14.8, 16.4 | 16.1, 17.4 | 11.9, 10.7 | 12.9, 11.3 |
+| Both arrays' gates past 30 % together, at most, an edge (ps) | schematic | | 0.84 | 2.68 | 0.32 | 1.03 | 0.02 |
+| Capacitance that the off driver adds to a pad, F = 127 (fF) | schematic (ac) | | 29.2 | 22.4 | 24.9 | 36.5 | 37.2 |
+
+The pull-down is measured with the pull-up off and the pad held at VDD/2; its linearity is the largest deviation
+from that value over 5 mV to VDD/2. The edges are one pin's driver at E and F into the 200 fF bench pad and 50 ohm
+to VDD/2, 20 to 80 %; the overlap is the time that both arrays' gates are past 30 % of their swing together, the
+slvt threshold. A comparator offset cancels in F to first order: in the `offset` bench at tt (schematic), the termination moves from 51.56 to 49.24 ohm over the comparator's -3 to +3 sigma
+offset, while the pull-down reads 51.24 and 49.79 ohm there, one step of its loop apart.
 
 ### Strobe
 
@@ -196,8 +254,8 @@ what covers it, by reading the sequencer and the FIFO (not simulated), is that A
 searches for the training word, and the FIFO reads only two words after it starts, so at worst the first bits after
 the gate opens are wrong and ALIGN slides past them.
 
-Supply noise moves the sampling point. In the `strobe` bench's supply runs at tt (`signoff sim` of commit 85cf165,
-schematic), only the IP's VDD moves: the terminations, the strobe path, the CTLE and the slicers, not VDDQ or the
+Supply noise moves the sampling point. In the `strobe_supply` bench at tt (the CI run of the results above, row
+`sampling_supply`; schematic), only the IP's VDD moves: the terminations, the strobe path, the CTLE and the slicers, not VDDQ or the
 bench's drivers. A 35 mV step down delays both slicer clocks from 20.72 to 22.56 ps (-0.0525 ps/mV); a step up
 advances them to 19.23 ps (-0.0427 ps/mV), so the path is not symmetric: a droop moves it 23 % more. A 20 mV sine at
 500 MHz, the top of the few hundred MHz where a package's supply resonates, modulates the clocks by 1.88 ps peak to
@@ -300,16 +358,16 @@ the `lane_burst` bench in the CI run that the results above name (schematic, tt)
 | Second burst: bits compared at the held boundary, errors | 128, 0 |
 | First burst: bits, errors | 48, 0 |
 | Word boundary: first data word (RX_CLK edges after RST falls), bit offset in D[7:0] | 2, 0 |
-| Eye height, width at the slicer input over the second burst's data (mV, UI) | 110.0, 0.911 |
+| Eye height, width at the slicer input over the second burst's data (mV, UI) | 110.0, 0.906 |
 | Gate's 50 % to CLK_E falling on a parked DQS (ps) | 34.6 |
-| DQS edges until the slicer clocks keep within 1 ps, first and second burst | 13, 35 |
+| DQS edges until the slicer clocks keep within 1 ps, first and second burst | 14, 35 |
 | Largest clock error at a data bit, first and second burst (ps) | 2.4, 3.4 |
 | D and RX_CLK between the bursts (mV) | 0.01 |
-| Bench CPU (s) | 219 |
+| Bench CPU (s) | 189 |
 
 The clocks settle slower here than when the gate opens on a running DQS (3 edges in the strobe bench): after the
 park, the first preamble edges come about 21 ps early on CLK_E and 12 ps late on CLK_O, and converge alternately.
-The first data bits are sampled up to 3.4 ps off, within an eye as wide as the lane's (109.2 mV, 0.901 UI in the
+The first data bits are sampled up to 3.4 ps off, within an eye as wide as the lane's (108.3 mV, 0.897 UI in the
 `lane` run at tt). The bench runs at tt only: a second lane-class run at every corner has no room in CI, and the
 demux's rows (`demux_release_edges`, `demux_errors`) hold its release count at every corner.
 
@@ -327,16 +385,17 @@ flow's parasitics from its extraction rules):
 
 | Figure | slow | fast | Limit |
 |---|---|---|---|
-| Setup slack (ps) | 102.9 | 178.1 | at least 0, worst of both |
-| Hold slack (ps) | 24.0 | 8.3 | at least 0, worst of both |
+| Setup slack (ps) | 64.5 | 177.5 | at least 0, worst of both |
+| Hold slack (ps) | 21.0 | 8.0 | at least 0, worst of both |
 | Detailed-route violations | 0 | | 0 |
 
-The block is 39.9 um square, 567 um^2 of cells at 44 % utilisation: 621 registers, 2,252 gates, 539 inverters and
-202 repair buffers, with a clock tree of 54 buffers and 23 inverters. The worst setup path is on the receive side at
-1.5 GHz, where burst mode added the group counters; before burst mode the setup slack was 195.4 ps on a block 36.6
-um square. The flow took 8.6 minutes in that CI run, 4.7 of them in the detailed router (26
-CPU-minutes there). A flow whose setup slack no later stage can recover stops at that stage (README, Through the
-flow): the planted slip of clock periods in ns stopped after synthesis in 26 s. The flow's own `make lvs` fails as installed, so the layout is not
+The block is 43.0 um square, 663 um^2 of cells at 44 % utilisation with 714 registers (the flow's final report).
+The worst setup path is on the receive side at 1.5 GHz, the FIFO's write, where burst mode added the group
+counters; the pull-down loop, its hold register and the modes added 93 registers in `clk`, whose paths keep 241.7 ps
+(a `signoff sim` run of the flow on its own). Before burst mode the setup slack was 195.4 ps on a block 36.6 um
+square, before the pull-down loop 102.9 ps on 39.9 um. The flow took 8.1 minutes in that CI run, 3.1 of them in the
+detailed router (16 CPU-minutes there). A flow whose setup slack no later stage can recover stops at that stage (README, Through the
+flow): the planted slip of clock periods in ns stopped after synthesis in 38 s. The flow's own `make lvs` fails as installed, so the layout is not
 compared with the netlist here. The PRBS checker first missed the slow corner by 330 ps; its error count now runs
 two clocks behind its comparison (failure notes, Logic through the flow).
 
@@ -351,8 +410,8 @@ The termination follows the digitally adjustable resistor of Gabara and Knauer (
 CMOS for High-Performance Applications", IEEE Journal of Solid-State Circuits, August 1992): a binary-weighted
 transistor array whose width an up/down counter sets against an external resistor, a sequencer that detects when
 the counter alternates and latches one of its two values into a hold register, a half-weight "funny bit" against the
-comparator's dead band, and the remark that the same control word can make a constant delay line. Five things
-changed.
+comparator's dead band, the remark that the same control word can make a constant delay line, and a driver of
+two arrays whose second is calibrated against the first. Six things changed.
 
 **1. Fin-quantised weights.** In 1992 the array's legs were binary-weighted widths in micrometres (11 um a step in
 the paper's 0.9 um process). On a FinFET kit width comes in whole fins, so each leg is a whole number of fins: leg k of
@@ -386,7 +445,18 @@ serve is a code cell: an inverter whose pull-up and pull-down are arrays on the 
 termination leg's series resistance, so that its drive, and with it its delay into a fixed load, is held over process,
 supply and temperature as the termination's resistance is. The DQS amplifier's converter and read gate stay fixed
 stages (a code cell trips near its legs' balance, and has no gate input, R8), sized so that they carry little of the
-delay (V4). The figure: in the `strobe` bench the code cell's delay stays within 7.95 to 9.00 ps from ss_cold to ff_cold while the receiver's fixed stages move from 17.11 to 8.44 ps (`signoff sim`, schematic); the lane samples within 6.1 ps of the eye centre at every corner, and the 4 ps stretch is met only at tt (results table). What is left is the fixed stages' spread, which sizing did not remove (failure notes, Strobe).
+delay (V4). The figure: in the `strobe` bench the code cell's delay stays within 7.95 to 9.00 ps from ss_cold to ff_cold while the receiver's fixed stages move from 17.11 to 8.44 ps (`signoff sim`, schematic); the lane samples within 6.5 ps of the eye centre at every corner, and the 4 ps stretch is met only at tt and ff_hot (results table). What is left is the fixed stages' spread, which sizing did not remove (failure notes, Strobe).
+
+**6. The second array calibrated against the first.** The paper's Section II-E calibrates its driver's second array
+against the first, not against a second external part, and warns that its counter must run the other way. Here the
+pull-down replica sits under a second copy of the pull-up replica at the pull-up loop's word, so it is matched to the
+pull-up that it will oppose on the line, and the comparator's offset, which moves the pull-up's word, moves the
+pull-down node's threshold with it and cancels in F to first order. The loop is the pull-up loop's own module with
+its direction parameter inverted; a planted copy left in the pull-up's direction fails 55 of the logic bench's 60
+cases. The paper's Section III-B remark that shifting the word halves the array's conductance gives the 100 ohm
+termination setting without another calibration. The figure: the pull-down reads 49.8 to 50.6 ohm at every corner with F from 47 to 83 fins, and 49.9
+to 50.9 ohm at the five crossed corners; over the comparator's -3 to +3 sigma offset at tt the termination moves by
+2.3 ohm and the pull-down by one step of its loop (results above).
 
 ## Open items
 
@@ -394,9 +464,11 @@ What is not met or not built stands in `signoff/pending`, which CI prints, each 
 run:
 - the lane's CPU ratio against the lane of `50e190d` (design review V5) is at the limit of 0.5: 0.491 at tt and
   0.502 at ff_cold in one `make lane-cost` run, 0.570 and 0.457 in the next (of `42addcb`), 0.45 to 0.57 over nine
-  runs; the lane's whole bench is 254 to 286 CPU-s a corner in CI, inside the plan's 8 CPU-minutes;
+  runs (none since the drivers joined the lane); the lane's whole bench is 221 to 246 CPU-s a corner in CI, inside
+  the plan's 8 CPU-minutes;
 - the receiver needs a 7-cycle DQS postamble after a read burst, where a DRAM gives 0.5 to 1.5 cycles;
 - the DQS receiver's share of the strobe delay is 12.3 ps at tt against the plan's 10 ps, the cost of the keepers
   that hold the crossed-corner duty row;
-- the sampling offset's 4 ps stretch row is met only at tt (it gates nothing);
-- the write path (driver pull-down, its calibration, the 100 ohm setting and the write lane) is not built yet.
+- the sampling offset's 4 ps stretch row is met only at tt and ff_hot (it gates nothing);
+- the write path's serializer, transmit clock, DQS write strobe and write lane are not built yet: the write lane's
+  rows stay open in `signoff/pending`.

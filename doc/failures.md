@@ -390,6 +390,15 @@ clocks and fails past it; the fault run takes 31 s and fails 55 of 60 cases.
 every word sent after write mode, but the last burst's last two words wait in the FIFO for the next burst to open
 the gate, as designed. The case now takes the count in flight at the last closing from the bench.
 
+**The pull-down loop's cases ran on a guessed NMOS replica.** The logic bench's NMOS replica curves were set before
+any NMOS replica sweep had run, with an NMOS fin at 0.90 of a PMOS fin, so F sat at 79 for E = 87 at tt. The `odt`
+bench's sweep on the schematic gave F = 61 (a match at 0.70 of E), and a DC crossing of both replicas at the other
+corners 0.69 to 0.75. The curves now take those ratios. Two cases leaned on the guess: the recalibration case
+expected F = 79 and 95, and the offset case asked F following E to land 1.5 fins off, which at 0.70 is 1.4; the first
+now compares with the match on each E, the second with an F that follows E. A third, the register case, read MODE
+after the first load had put a requested 100 ohm setting into effect: the faster calibration (104.7 ns at tt, was
+136.7) loaded before the case's reads, so the case now closes the idle window first.
+
 ## Model
 
 **Superposed CTLE edges drifted.** Adding up rising and falling edge responses at the CTLE output drifted about
@@ -539,3 +548,11 @@ edge while the pad had already fallen: the slow data switch conducts from about 
 leg currents above 10 % of their steady values showed 16 ps of overlap on the rising edge, but that current was
 the off pull-down's internal nodes charging through its leg resistors. The overlap is taken where each gate
 passes 30 % of its swing from off, about the slvt threshold: at most 2.7 ps an edge at the five corners.
+
+**The crossed corners' configuration lacked the driver's cells.** The `odt` bench of `signoff/munodt-crossed.toml`
+still listed only the termination array and the comparator when the bench began to build the pull-down replica and
+the driver, so its decks would have met an unknown subcircuit at every crossing. It was found by reading the
+configuration while the first clean-clone run was in its unit tests; that run was stopped and the bench's cell
+list mended, with the pull-down and the 100 ohm setting added as rows at the crossings. The stopped run's make,
+left running in a folder already removed, wrote 37 s of unit tests into the next run's stage table, whose total
+(1617 s) counts them; the run itself took 1581 s.
