@@ -240,6 +240,27 @@ to VDD/2, 20 to 80 %; the overlap is the time that both arrays' gates are past 3
 slvt threshold. A comparator offset cancels in F to first order: in the `offset` bench at tt (schematic), the termination moves from 51.56 to 49.24 ohm over the comparator's -3 to +3 sigma
 offset, while the pull-down reads 51.24 and 49.79 ohm there, one step of its loop apart.
 
+### Modes and registers
+
+The MODE register sets the pins' mode; a change takes effect only on a `clk` edge that finds the read gate low, in
+DONE or FAIL, and a load or a RESTART puts the pins in read mode for the bring-up.
+
+| Mode | Pull-up (PMOS legs) | Pull-down (NMOS legs) | Read gate | CTLE | Logic outputs |
+|---|---|---|---|---|---|
+| read | on at `odt_code` (E, or E >> 1 with HUNDRED) | off | follows the reads | on | `odt_en` high |
+| write | follows the data, at E | follows the inverse of the data, at F | low | off | `drive_en` high |
+| off | off | off | low | off | all low |
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0x1 | STATUS | [2:0] state (7 is PULL_DOWN); [6:3] cause, 8 the PULL_DOWN time-out; other bits as before | 0x2000 |
+| 0x11 | MODE | [1:0] mode requested, 0 off, 1 read, 2 write; [2] HUNDRED; read only: [5:4] mode in effect, [6] 100 ohm in effect, [7] change pending | 0x0011 |
+| 0x12 | TIMEOUT_PULL_DOWN | `clk` cycles in PULL_DOWN | 2048 |
+| 0x13 | DRIVE | read only: [6:0] held F; [13:8] the pull-down loop's count; [14] that loop settled | 0x2041 |
+
+The README's register table gives every register. The write mode's data path, the serializer, is not built yet:
+`drive_en` waits for it.
+
 ### Strobe
 
 The strobe path is the DQS receiver (a scaled copy of the CTLE's input stage, a skewed converter with 20-fin
