@@ -27,6 +27,12 @@ counts as committed.
 
 **A measure at the stop time.** `.meas ... find at=` the stop time failed as out of interval; it reads 1 ps before.
 
+**Noise referred to the pin once the pin had a switch.** With the input select (design review W1), the 1 pF moved
+behind the matched switches onto the input pair's gates, and the comparator's noise at tt read 2.37 mV rms in
+place of 0.33: the noise run still referred it to the IN pin, which now follows the source at every frequency, so
+the density referred to the source counted whole up to 33 GHz. Referred to the gate, where a DC shift of IN lands
+whole, it is 0.33 mV again (odt bench at tt, schematic).
+
 ## Lane cost (design review V5, at the limit)
 
 The lane must cost half its CPU time with the same answers. Where the time goes, measured at tt: 872 CPU-s in all,
@@ -254,6 +260,13 @@ held a `.meas` line and a control section with `run`; in batch mode ngspice then
 `.meas` and again for the `run` (a test deck took 350 against 162 CPU-s). Their measures now read the control
 section's run.
 
+**Supply staircase timed the wrong edges.** The first cut of the strobe bench's supply runs (design review B5) left
+out the pad crossings of the run's last half period, as the clock run does, so the last level kept two of its three
+DQS_C edges; and each level's timed window ran into the next step's ramp, so its supply average read part of the
+step. The unit tests on synthetic waveforms caught both before a transistor run. Now only the last quarter period
+is left out (the clocks follow their pads by 19 to 23 ps at tt, and a later edge fails the pairing), and each window
+ends an eighth of a period before the next step.
+
 ## Demux
 
 **Demux bench past its time limit.** Device evaluation took 90 % of the first tt run, which ran past 15 minutes.
@@ -358,6 +371,33 @@ moved by two bits and each burst lost its last bits. The bench had passed it: it
 count of DQS edges into the preamble and knew no turn-on pulse. `rx_rst` now falls one clock after the gate opens,
 with DQS still parked, and rises one clock before the gate closes, before the closing's CLK_E edge; the bench's
 model counts CLK_O edges, the pulse included, from the fall of `rx_rst`, and fails 16 cases on the old timing.
+
+**The status bits moved twice.** Widening the cause to four bits for the pull-down time-out first pushed `settled`
+to STATUS[7] and the left flag out of STATUS, and `test_left_latency` read a left flag of 0. STATUS keeps its left
+flag at [7]; each loop's settled flag is in CODE[14] and DRIVE[14].
+
+**The left share of the on-code case fell to 0.** Once the pull-up loop stops on its first settled word, only the
+pull-down loop runs in HOLD, and with its target between two codes it never left (0 of 206 decisions with the
+window opening at clock 900). The case now puts the pull-down target on a code as well and counts that loop's
+decisions: 18 of 206.
+
+**A wait with no limit hung the fault run.** Under the pull-down direction fault the receiver never turns on, and
+`test_burst_registers_and_gate` waited for it with a bare loop: 101 s of one core in a direct run, and a `signoff sim`
+run of the bench still going after 13 minutes. Every wait on a signal in the bench is now bounded by a count of
+clocks and fails past it; the fault run takes 31 s and fails 55 of 60 cases.
+
+**The return to read looked short of its last words.** The first check of `test_read_write_read_bursts` asked for
+every word sent after write mode, but the last burst's last two words wait in the FIFO for the next burst to open
+the gate, as designed. The case now takes the count in flight at the last closing from the bench.
+
+**The pull-down loop's cases ran on a guessed NMOS replica.** The logic bench's NMOS replica curves were set before
+any NMOS replica sweep had run, with an NMOS fin at 0.90 of a PMOS fin, so F sat at 79 for E = 87 at tt. The `odt`
+bench's sweep on the schematic gave F = 61 (a match at 0.70 of E), and a DC crossing of both replicas at the other
+corners 0.69 to 0.75. The curves now take those ratios. Two cases leaned on the guess: the recalibration case
+expected F = 79 and 95, and the offset case asked F following E to land 1.5 fins off, which at 0.70 is 1.4; the first
+now compares with the match on each E, the second with an F that follows E. A third, the register case, read MODE
+after the first load had put a requested 100 ohm setting into effect: the faster calibration (104.7 ns at tt, was
+136.7) loaded before the case's reads, so the case now closes the idle window first.
 
 ## Model
 
@@ -479,3 +519,40 @@ table): the crossed configuration 109 s, the locked one 1427 s (its benches 915 
 minutes, which started after the first lanes had ended; the five faults 511 s side by side, bound by the offset bench's rerun at five corners
 for `cal_cmp_input_pair_tenth`, 508 s), the Python environment, netlists and unit tests 61 s. The same run on 2
 cores would take about 62 minutes of CPU-bound work, inside CI's 120.
+
+## Write driver
+
+**The pull-down crossed the pull-up at the top of the count.** The first `nmos_array` (10 kohm a fin, a shared
+data switch of u*64 fins) reached the u = 1 PMOS replica's 200 ohm at count 63 at tt, outside the window of 16 to
+48. An NMOS fin at VDD/2 is about 5 kohm, not the 2 kohm guessed, and the data switch took 95 ohm of the
+replica's 300 at mid-count, which also lifted the common node and took gate drive from the code switches. At 6
+kohm and u*128 it crossed at count 38 at tt but 48 at ss_cold. With 4 kohm a fin and u*192 it crosses at 24
+(ff_cold) to 42 (ss_hot); DC sweeps of both u = 1 replicas at pad = VDD/2, schematic.
+
+**Pad edges faster than 10 ps.** With the termination NANDs' EN devices at leg/4 and plain pre-drivers, the pad
+fell in 8.1 ps (20-80 %) at ff_cold into 50 ohm and the bench pad. The pad's own RC (25 ohm and about 240 fF)
+nearly sets that, and the NMOS legs reach their full conductance early in the data switch's gate ramp, so a
+faster or slower ramp barely moved it until the ramp took some 30 ps. Fix: the pull-down's pre-driver turns the
+data switch on through a last-stage PMOS of u fins; the NANDs' stack stays at leg/16, which sets the rising edge.
+At the five corners the edges are 10.7 to 17.4 ps (the odt bench, one corner a run, fixed pull-down codes,
+schematic).
+
+**Break-before-make by skew alone left a gap on the rising edge.** The pull-up's path has three stages (two
+inverters and the NANDs), the pull-down's two. With both pre-drivers' first stages skewed to turn on late, the
+falling edge was clean but on the rising edge the pull-down let go 7 to 10 ps before the pull-up took over. Fix:
+the pull-down's pre-driver is sized slower on both edges to match the NAND's stage, and only turn-on is slow in
+each array.
+
+**Two overlap measures that did not measure overlap.** Gates at VDD/2 showed a 14 to 22 ps gap on the falling
+edge while the pad had already fallen: the slow data switch conducts from about 30 % of its swing. The arrays'
+leg currents above 10 % of their steady values showed 16 ps of overlap on the rising edge, but that current was
+the off pull-down's internal nodes charging through its leg resistors. The overlap is taken where each gate
+passes 30 % of its swing from off, about the slvt threshold: at most 2.7 ps an edge at the five corners.
+
+**The crossed corners' configuration lacked the driver's cells.** The `odt` bench of `signoff/munodt-crossed.toml`
+still listed only the termination array and the comparator when the bench began to build the pull-down replica and
+the driver, so its decks would have met an unknown subcircuit at every crossing. It was found by reading the
+configuration while the first clean-clone run was in its unit tests; that run was stopped and the bench's cell
+list mended, with the pull-down and the 100 ohm setting added as rows at the crossings. The stopped run's make,
+left running in a folder already removed, wrote 37 s of unit tests into the next run's stage table, whose total
+(1617 s) counts them; the run itself took 1581 s.
