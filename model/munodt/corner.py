@@ -60,3 +60,10 @@ def run_folder(environ=None):
     folder = Path(environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     return folder
+
+
+def bench_parts(bench, known, parts):
+    """The parts of a bench to run, in the bench's order; none named means all."""
+    if unknown := [part for part in parts if part not in known]:
+        raise BenchError(f"the {bench} bench has no part {unknown[0]!r}; there are: {', '.join(known)}")
+    return [part for part in known if part in parts or not parts]

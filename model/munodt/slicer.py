@@ -11,7 +11,7 @@ import numpy as np
 from . import odt, spice
 from .eye import crossings
 from .spice import check_range
-from .corner import ROOT, BenchError, Corner
+from .corner import ROOT, BenchError, Corner, bench_parts
 
 UNIT = 1 / 12e9
 STROBE_PERIOD = 2 * UNIT
@@ -441,9 +441,7 @@ def require_cells(corner, names):
 
 def chosen_parts(parts):
     """The parts of the bench to run, in bench order; none named means all."""
-    if unknown := [part for part in parts if part not in PARTS]:
-        raise BenchError(f"the slicer bench has no part {unknown[0]!r}; there are: {', '.join(PARTS)}")
-    return [part for part in PARTS if part in parts or not parts]
+    return bench_parts("slicer", PARTS, parts)
 
 
 def measure(*parts):

@@ -8,7 +8,7 @@ import numpy as np
 
 from . import odt, slicer, spice
 from .eye import crossings
-from .corner import BenchError, Corner
+from .corner import BenchError, Corner, bench_parts
 
 UNIT_INTERVAL = 1 / 12e9
 PERIOD = 2 * UNIT_INTERVAL  # DQS at 6 GHz, both edges sample
@@ -569,9 +569,7 @@ def supply_figures(corner, folder, code):
 
 def chosen_parts(parts):
     """The parts of the bench to run, in bench order; none named means all."""
-    if unknown := [part for part in parts if part not in PARTS]:
-        raise BenchError(f"the strobe bench has no part {unknown[0]!r}; there are: {', '.join(PARTS)}")
-    return [part for part in PARTS if part in parts or not parts]
+    return bench_parts("strobe", PARTS, parts)
 
 
 def measure(*parts):

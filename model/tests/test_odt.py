@@ -1,10 +1,10 @@
-import re
 
 import numpy as np
 import pytest
 
 from munodt import calibration, odt
 from munodt.corner import BenchError
+from waveforms import pwl_level
 
 VDD = 0.7
 
@@ -103,17 +103,11 @@ def test_staircase_refuses(garble):
         odt.staircase(time, value)
 
 
-def pwl_level(deck, bit, seconds):
-    source = re.search(rf"^vreplica_c{bit} \S+ 0 pwl\((.*)\)$", deck, re.M)[1].split()
-    times = [float(word.rstrip("p")) * (1e-12 if word.endswith("p") else 1) for word in source[0::2]]
-    return np.interp(seconds, times, [float(word) for word in source[1::2]])
-
-
 @pytest.mark.parametrize("code", [1, 2, 5, 64, 87, 127])
 def test_replica_stimulus_steps_through_the_codes_in_binary(code):
     deck = odt.replica_codes(VDD)
     when = (code + 0.9) * odt.STEP_PS * 1e-12
-    levels = [pwl_level(deck, bit, when) for bit in range(7)]
+    levels = [pwl_level(deck, f"vreplica_c{bit}", when) for bit in range(7)]
     assert sum(2 ** bit for bit, level in enumerate(levels) if level > VDD / 2) == code
     assert all(level in (0.0, VDD) for level in levels)
 

@@ -1,7 +1,6 @@
 """The pull-down calibration in the odt bench: the NMOS replica's stimulus, its resistance, the pins' pull-down, the
 RTL on both tables, and the pull-down replica pair in munodt_rx's top."""
 
-import re
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +8,7 @@ import pytest
 
 from munodt import calibration, comparator, odt, spice
 from munodt.corner import BenchError, Corner
+from waveforms import pwl_level
 
 ROOT = Path(__file__).resolve().parents[2]
 VDD = 0.7
@@ -16,17 +16,11 @@ VDD = 0.7
 
 # ------------------------------------------------------------------ stimulus and tables
 
-def count_level(deck, bit, seconds):
-    source = re.search(rf"^vpulldown_f{bit} \S+ 0 pwl\((.*)\)$", deck, re.M)[1].split()
-    times = [float(word.rstrip("p")) * (1e-12 if word.endswith("p") else 1) for word in source[0::2]]
-    return np.interp(seconds, times, [float(word) for word in source[1::2]])
-
-
 @pytest.mark.parametrize("count", [1, 2, 5, 30, 32, 63])
 def test_pulldown_stimulus_puts_count_bit_k_on_leg_k_plus_1(count):
     deck = odt.pulldown_counts(VDD)
     when = (count + 0.9) * odt.STEP_PS * 1e-12
-    levels = [count_level(deck, bit, when) for bit in range(1, 7)]
+    levels = [pwl_level(deck, f"vpulldown_f{bit}", when) for bit in range(1, 7)]
     assert sum(2 ** bit for bit, level in enumerate(levels) if level > VDD / 2) == count
     assert all(level in (0.0, VDD) for level in levels)
     assert "vpulldown_f0" not in deck

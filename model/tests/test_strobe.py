@@ -5,6 +5,7 @@ import pytest
 
 from munodt import strobe
 from munodt.corner import BenchError, Corner
+from waveforms import pulse_train
 
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
 
@@ -340,16 +341,6 @@ def test_each_run_sets_its_stop_time_and_parameters_that_the_deck_defines(tmp_pa
 
 
 # read gate opening from rest
-
-def pulse_train(time, rises, width, edge=8 * PS, vdd=0.7):
-    """Trapezoidal pulses rising (50 %) at each of rises, width long at 50 %."""
-    points = [(0.0, 0.0)]
-    for rise in rises:
-        points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd), (rise + width - edge / 2, vdd),
-                   (rise + width + edge / 2, 0.0)]
-    at, level = zip(*points)
-    return np.interp(time, at, level)
-
 
 def opening_table(late_e=(), late_o=(), missing_o=(), drift=0.0, vdd=0.7):
     """Pads as in the opening run; CLK_E 18 ps after each DQS_T rise, CLK_O 19 ps after each DQS_C rise, from the

@@ -7,6 +7,7 @@ import pytest
 
 from munodt import strobe
 from munodt.corner import BenchError
+from waveforms import pulse_train
 
 PS = 1e-12
 VDD = 0.7
@@ -21,16 +22,6 @@ def pwl(line):
 
 def source(lines, name):
     return next(line for line in lines if line.split()[:1] == [name])
-
-
-def pulses(time, rises, width, edge=8 * PS, vdd=VDD):
-    """Trapezoidal pulses rising (50 %) at each of rises, width long at 50 %."""
-    points = [(0.0, 0.0)]
-    for rise in rises:
-        points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd), (rise + width - edge / 2, vdd),
-                   (rise + width + edge / 2, 0.0)]
-    at, level = zip(*points)
-    return np.interp(time, at, level)
 
 
 def strobe_table(lines, stop, delay, step=0.1 * PS):
@@ -48,7 +39,7 @@ def strobe_table(lines, stop, delay, step=0.1 * PS):
     for clock, sense in (("clk_e", "rise"), ("clk_o", "fall")):
         references = strobe.crossings(time, pad_t - pad_c, 0.0, sense)
         rises = [at + delay(at, np.interp(at + 10 * PS, time, supply)) for at in references]
-        table[clock] = pulses(time, rises, strobe.PERIOD / 2)
+        table[clock] = pulse_train(time, rises, strobe.PERIOD / 2, vdd=VDD)
     return table
 
 
