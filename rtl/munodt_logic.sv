@@ -1,7 +1,8 @@
 // Logic of the munodt DQ slice: the pull-up and pull-down calibration loops on one comparator, their hold
-// registers, the pins' mode, the bring-up sequencer, receiver words, PRBS7 checker and the register port. clk (750 MHz) runs all but the receive side of deser, which runs on
-// rx_clk (1.5 GHz) from the demux. Each clock domain has its own reset synchroniser. In burst mode the read
-// gate opens only in the windows of the controller's read commands (read_command, one clk pulse each).
+// registers, the pins' mode, the bring-up sequencer, receiver words, PRBS7 checker and the register port. clk
+// (750 MHz) runs all but the receive side of deser, which runs on rx_clk (1.5 GHz) from the demux. Each clock
+// domain has its own reset synchroniser. In burst mode the read gate opens only in the windows of the
+// controller's read commands (read_command, one clk pulse each).
 module munodt_logic #(
   // differs from each of its rotations in at least 8 bits; bit 0 is sent first
   parameter logic [15:0] TRAINING = 16'hED14

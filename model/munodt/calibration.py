@@ -108,11 +108,6 @@ def pull_down_match(corner, pull_up_word):
     return PULL_DOWN_RATIOS[corner] * pull_up_word
 
 
-def process_pull_down_curve(corner, vdd, pull_up_word):
-    """The pull-down node of a corner, with the PMOS replica at pull_up_word."""
-    return pull_down_curve(pull_down_match(corner, pull_up_word), vdd)
-
-
 class SettleRule:
     """The settle window and the left rule, one decision at a time."""
 

@@ -33,13 +33,6 @@ PAD_CAP_DECK = {"pad_bias": PAD_BIAS, "freq": 3e9}
 OPERATING_RTOL = 0.01         # the two terminations of the pad capacitance run, the same circuit
 
 
-def code_params(prefix, code):
-    """A code's bits as the decks' parameters PREFIX0..PREFIX6, bit 0 first."""
-    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
-        raise BenchError(f"code {code!r} is not an integer from 0 to {CODES - 1}")
-    return {f"{prefix}{bit}": (int(code) >> bit) & 1 for bit in range(LEGS)}
-
-
 # ------------------------------------------------------------------ edges
 
 def crossing(time, values, level, after, direction):
@@ -125,12 +118,11 @@ def read_edges(folder):
 
 def edges(corner, folder, code, pull_down):
     """One u = 4 driver at pull-up code E = code and pull-down code F = pull_down into 50 ohm to VDD/2, one falling
-    and one rising edge: the figures of edge_figures, and the pull-down code that they were taken at."""
-    params = {**code_params("e", code), **code_params("f", pull_down)}
+    and one rising edge: the figures of edge_figures."""
+    params = {**spice.word_params("e", code), **spice.word_params("f", pull_down)}
     spice.run_deck(corner, folder, "driver_edges", "driver_edges", params, levels=LEVELS, constants=EDGES_DECK)
     table = read_edges(folder)
     figures = edge_figures(table, corner.vdd, code)
-    figures["driver_code_f"] = pull_down
     plot_edges(table, corner, code, pull_down, figures, Path(folder) / "driver_edges.png")
     return figures
 
@@ -176,7 +168,7 @@ def pad_cap_figures(values):
 def pad_cap(corner, folder, code, pull_down):
     """The capacitance (fF) that one u = 4 driver in read mode, at codes E and F, adds to a pad at the read bias
     over the bare termination array."""
-    params = {**code_params("e", code), **code_params("f", pull_down)}
+    params = {**spice.word_params("e", code), **spice.word_params("f", pull_down)}
     output = spice.run_deck(corner, folder, "driver_pad_cap", "driver_pad_cap", params, levels=LEVELS,
                             constants=PAD_CAP_DECK)
     return pad_cap_figures(spice.measures(output))

@@ -105,10 +105,6 @@ def parse_traces(text):
     return traces["decision"], traces["pull_down"]
 
 
-def parse_trace(text):
-    return parse_traces(text)[0]
-
-
 def one_figure(output, name):
     found = re.findall(rf"^{name} ([0-9.]+)$", output, re.M)
     if len(found) != 1:
@@ -123,19 +119,6 @@ def parse_outcome(output):
         raise BenchError(f"the logic failed in calibration: {CAUSES.get(cause, f'cause {cause}')}")
     if found := re.search(r"^stuck (\d+)$", output, re.M):
         raise BenchError(f"the hold register did not load in {found[1]} clocks")
-
-
-def parse_held(output, trace_text):
-    """The testbench's verdict with no pull-down table: 'code N' and 'time_ps T', or 'fail CAUSE', or 'stuck
-    CLOCKS'."""
-    parse_outcome(output)
-    if len(re.findall(r"^code (\d+)$", output, re.M)) != 1 or len(re.findall(r"^time_ps ([0-9.]+)$", output, re.M)) != 1:
-        raise BenchError("the testbench printed no held code and time")
-    code, time = int(one_figure(output, "code")), float(one_figure(output, "time_ps"))
-    trace = parse_trace(trace_text)
-    if not trace:
-        raise BenchError("the testbench traced no decision")
-    return HeldCode(code, time * 1e-3, trace)
 
 
 def parse_held_codes(output, trace_text, with_pull_down):

@@ -46,7 +46,7 @@ def bits(code):
 
 def code_params(code):
     """The code's bits as the decks' parameters e0..e6, bit 0 first."""
-    return {f"e{bit}": level for bit, level in enumerate(bits(code))}
+    return spice.word_params("e", code)
 
 
 def pins(prefix):
@@ -82,6 +82,12 @@ def run_replica(corner, folder):
     return replica_sweep(folder)
 
 
+def step_ends(time, values, codes=CODES, step=STEP_PS * 1e-12):
+    """A staircase column's value just before each next code, where staircase() reads the node."""
+    return np.interp((np.arange(codes) + 1) * step - 1e-12, np.asarray(time, dtype=float),
+                     np.asarray(values, dtype=float))
+
+
 def staircase(time, node, codes=CODES, step=STEP_PS * 1e-12):
     """The settled level of every step of the staircase: the value just before the next code, checked against
     the value at SETTLE_POINT of the step."""
@@ -94,19 +100,13 @@ def staircase(time, node, codes=CODES, step=STEP_PS * 1e-12):
         raise BenchError("the replica staircase's time is not ascending")
     if time[0] > 0 or time[-1] < codes * step * (1 - 1e-9):
         raise BenchError(f"the replica staircase ends at {time[-1] * 1e9:.3f} ns, before its last code")
-    ends = np.interp((np.arange(codes) + 1) * step - 1e-12, time, node)
+    ends = step_ends(time, node, codes, step)
     middles = np.interp((np.arange(codes) + SETTLE_POINT) * step, time, node)
     unsettled = np.flatnonzero(np.abs(ends - middles) > SETTLE_VOLTS)
     if unsettled.size:
         code = int(unsettled[0])
         raise BenchError(f"the replica node moved {abs(ends[code] - middles[code]) * 1e3:.3f} mV late in code {code}")
     return ends
-
-
-def step_ends(time, values, codes=CODES, step=STEP_PS * 1e-12):
-    """The value of a second column of a staircase just before each next code, where staircase() reads the node."""
-    return np.interp((np.arange(codes) + 1) * step - 1e-12, np.asarray(time, dtype=float),
-                     np.asarray(values, dtype=float))
 
 
 def replica_sweep(folder):
@@ -202,6 +202,18 @@ def fin_table(node):
     return np.repeat(node, 2)
 
 
+def held_both(node, pd_node, word, vdd, folder, offset=0.0, noise=None):
+    """E and F that the RTL holds from reset on the pull-up sweep and on the pull-down sweep taken at the word that
+    the pull-up loop settled on alone; that word must be the held E."""
+    held = logic.held_codes(node, fin_table(pd_node), vdd, folder, offset=offset, noise=noise)
+    if held.pull_up_word != word:
+        raise BenchError(f"the RTL held E = {held.pull_up_word} from reset and settled on {word} alone: "
+                         f"the pull-down sweep ran at the wrong word")
+    if held.pull_down_word is None or not 1 <= held.pull_down_word <= 2 * COUNTS - 1:
+        raise BenchError(f"the RTL held no pull-down word ({held.pull_down_word})")
+    return held
+
+
 def calibrate(corner, folder):
     """E and F at this corner: the pull-up replica sweep, the RTL's first settled pull-up word on it (pd_ref), the
     pull-down replica sweep at that word, then the RTL from reset on both comparator tables, with the cal_cmp
@@ -219,12 +231,7 @@ def calibrate(corner, folder):
     pd_margin = noise_margin(fin_table(pd_node), corner.vdd, block.offset, block.noise)
     if pd_margin < NOISE_MARGIN and noise is None:
         noise = logic.decision_noise(block.noise)
-    held = logic.held_codes(node, fin_table(pd_node), corner.vdd, folder / "logic", offset=block.offset, noise=noise)
-    if held.pull_up_word != first.pull_up_word:
-        raise BenchError(f"the RTL held E = {held.pull_up_word} from reset and settled on {first.pull_up_word} alone: "
-                         f"the pull-down sweep ran at the wrong word")
-    if held.pull_down_word is None or not 1 <= held.pull_down_word <= 2 * COUNTS - 1:
-        raise BenchError(f"the RTL held no pull-down word ({held.pull_down_word})")
+    held = held_both(node, pd_node, first.pull_up_word, corner.vdd, folder / "logic", block.offset, noise)
     return {"pullup": held.pull_up_word, "pulldown": held.pull_down_word, "node": node, "pd_node": pd_node,
             "pd_current": pd_current, "time_ns": held.time_ns, "held": held, "comparator": block,
             "noise_margin_sigma": min(margin, pd_margin)}
@@ -300,8 +307,7 @@ def run_drive(corner, folder, pullup, pulldown, name="odt_drive"):
     """The pins of benches/odt_drive.sp: pull-downs at F with the pull-ups off at E, and DQ at the 100 ohm setting
     (pull-up at E >> 1): {pin: (pad volts, current of the pad's source)}, the DQ pull-down's sweep written to
     odt_drive_sweep.txt."""
-    params = {**code_params(pullup), **{f"f{bit}": level for bit, level in enumerate(bits(pulldown))},
-              **{f"h{bit}": level for bit, level in enumerate(bits(pullup >> 1))}}
+    params = {**code_params(pullup), **spice.word_params("f", pulldown), **spice.word_params("h", pullup >> 1)}
     output = spice.run_deck(corner, folder, name, "odt_drive", params, constants=DRIVE_DECK)
     return parse_pins(output, corner.vdd, DRIVE_PINS)
 

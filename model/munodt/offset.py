@@ -167,10 +167,7 @@ def odt_at_offsets(corner, folder, offsets):
         pad, current = odt.run_pins(corner, folder, held.word, f"odt_pins_{index}")["dq"]
         ohms.append(float(odt.large_signal_ohm([pad], [current], corner.vdd)[0]))
         pd_node, _ = odt.run_pulldown(corner, folder, held.word, f"odt_pulldown_{index}")
-        both = logic.held_codes(node, odt.fin_table(pd_node), corner.vdd, folder / f"logic_both_{index}",
-                                offset=offset)
-        if both.pull_up_word != held.word:
-            raise BenchError(f"the RTL held E = {both.pull_up_word} from reset and settled on {held.word} alone")
+        both = odt.held_both(node, pd_node, held.word, corner.vdd, folder / f"logic_both_{index}", offset)
         pad, current = odt.run_drive(corner, folder, held.word, both.pull_down_word, f"odt_drive_{index}")["dq"]
         pulldowns.append(float(odt.pulldown_pin_ohm([pad], [current])[0]))
     return ohms, pulldowns

@@ -21,6 +21,13 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-
 LEVELS = ["spice/slicer.spice", "spice/strobe.spice", "spice/demux.spice", "spice/driver.spice", "spice/munodt_rx.spice"]
 
 
+def word_params(prefix, word, legs=7):
+    """A 7-bit array word's bits as a deck's parameters PREFIX0..PREFIX6, bit 0 (the half-LSB leg) first."""
+    if isinstance(word, bool) or not isinstance(word, (int, np.integer)) or not 0 <= word < 2 ** legs:
+        raise BenchError(f"word {word!r} is not an integer from 0 to {2 ** legs - 1}")
+    return {f"{prefix}{bit}": (int(word) >> bit) & 1 for bit in range(legs)}
+
+
 def subcircuits(text):
     """{name: lines} of every .subckt in a netlist, continuation lines joined; names in lower case."""
     found, name = {}, None

@@ -47,15 +47,15 @@ def edge_table(fall_span=20e-12, rise_span=25e-12, fall_start=265e-12, rise_star
 
 # ------------------------------------------------------------------ codes
 
-def test_code_params_bit_order():
-    assert driver.code_params("f", 60) == {"f0": 0, "f1": 0, "f2": 1, "f3": 1, "f4": 1, "f5": 1, "f6": 0}
-    assert driver.code_params("e", 87) == {"e0": 1, "e1": 1, "e2": 1, "e3": 0, "e4": 1, "e5": 0, "e6": 1}
+def test_word_params_bit_order():
+    assert spice.word_params("f", 60) == {"f0": 0, "f1": 0, "f2": 1, "f3": 1, "f4": 1, "f5": 1, "f6": 0}
+    assert spice.word_params("e", 87) == {"e0": 1, "e1": 1, "e2": 1, "e3": 0, "e4": 1, "e5": 0, "e6": 1}
 
 
 @pytest.mark.parametrize("code", [128, -1, 1.5, "60", True, None])
-def test_code_params_refuses(code):
+def test_word_params_refuses(code):
     with pytest.raises(BenchError):
-        driver.code_params("f", code)
+        spice.word_params("f", code)
 
 
 # ------------------------------------------------------------------ edges

@@ -52,19 +52,20 @@ def test_held_code_refuses_a_bad_curve(tmp_path, node):
         logic.held_code(node, VDD, tmp_path)
 
 
-def test_parse_held_refuses_garbled_output():
-    good = "decision 6 33 0 0 0 65\n"
-    assert logic.parse_held("code 87\ncount 44\ntime_ps 1000.0\n", good).word == 87
+def test_parse_held_codes_alone_refuses_garbled_output():
+    good = "decision 58 44 0 1 0 87\n"
+    output = "pd_ref 87\ncount 44\ntime_ps 1000.0\n"
+    assert logic.parse_held_codes(output, good, False).pull_up_word == 87
     with pytest.raises(BenchError, match="HOLD time-out"):
-        logic.parse_held("fail 2\n", good)
+        logic.parse_held_codes("fail 2\n", good, False)
     with pytest.raises(BenchError):
-        logic.parse_held("count 44\ntime_ps 1000.0\n", good)
+        logic.parse_held_codes("count 44\ntime_ps 1000.0\n", good, False)
     with pytest.raises(BenchError):
-        logic.parse_held("code 87\ntime_ps 1000.0\n", "decision 6 33 x 0 0 65\n")
+        logic.parse_held_codes(output, "decision 58 44 x 1 0 87\n", False)
     with pytest.raises(BenchError):
-        logic.parse_held("code 87\ntime_ps 1000.0\n", "")
+        logic.parse_held_codes(output, "", False)
     with pytest.raises(BenchError):
-        logic.parse_held("stuck 70000\n", good)
+        logic.parse_held_codes("stuck 70000\n", good, False)
 
 
 # ------------------------------------------------------------------ held codes of both loops
