@@ -191,4 +191,4 @@ today.
      - medium
      - Budgets in instances: at most 40 added to each read pad (the driver adds 16: the NMOS array's code switch a leg and one shared data switch, and one pre-driver of four devices for each array, shared by the four slices); the write lane at most 650 and three lane-class benches in CI (the write lane is not built yet)
      - ``.ci/run``'s stage times; the driver's instance count, which a unit test reads from the netlists against the file's header
-     - this issue's part met: the driver adds 16 instances to each read pad (``rx_path`` 545 devices, was 497); the lane 221 to 246 CPU-s a corner and CI 1581 s and 116.6 CPU-minutes in the clean-clone run of ``012aabb``; the write lane's budget stands for its own run
+     - the driver adds 16 instances to each read pad (``rx_path`` 545 devices, was 497); the lane 221 to 246 CPU-s a corner and CI 1581 s and 116.6 CPU-minutes in the clean-clone run of ``012aabb`` and 1595 s in that of ``3ef189d``, but 1816 s and 139.3 CPU-minutes in that of ``5f9d107`` on a slower machine moment (the same work, 19 % more CPU): at the limit, open as ``ci_time``; the write lane's budget stands for its own run

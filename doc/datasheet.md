@@ -491,5 +491,7 @@ run:
 - the DQS receiver's share of the strobe delay is 12.3 ps at tt against the plan's 10 ps, the cost of the keepers
   that hold the crossed-corner duty row;
 - the sampling offset's 4 ps stretch row is met only at tt and ff_hot (it gates nothing);
+- CI's 30 minutes are at the limit: 1581 and 1595 s in two clean-clone runs, 1816 s in a third on a slower machine
+  moment (the same work, 19 % more CPU);
 - the write path's serializer, transmit clock, DQS write strobe and write lane are not built yet: the write lane's
   rows stay open in `signoff/pending`.

@@ -520,6 +520,15 @@ minutes, which started after the first lanes had ended; the five faults 511 s si
 for `cal_cmp_input_pair_tenth`, 508 s), the Python environment, netlists and unit tests 61 s. The same run on 2
 cores would take about 62 minutes of CPU-bound work, inside CI's 120.
 
+**The same CI took 235 s more on a slower machine moment.** Three clean-clone runs with the write driver took
+1581 s (012aabb), 1595 s (3ef189d) and 1816 s (5f9d107, whose changes since are review mends that leave every
+figure the same). In the last, the same benches used some 19 % more CPU (139.3 CPU-minutes against 116.6; the lane
+266 to 305 CPU-s a corner against 221 to 246), with nothing else running, so its wall time passed the 30 minutes
+aimed at by 16 s. Two parts set the wall time: the locked configuration's benches end with the flow, about 9.5
+minutes, which the order of the specification's rows starts only some 7 minutes in, and the faults, which follow,
+are bound by the offset bench's rerun at five corners one after another for `cal_cmp_input_pair_tenth` (587 s).
+Neither is cut yet; the item stands in the pending list as `ci_time`.
+
 ## Write driver
 
 **The pull-down crossed the pull-up at the top of the count.** The first `nmos_array` (10 kohm a fin, a shared
