@@ -7,8 +7,9 @@ with a calibrated PMOS-array termination, equalises with a CTLE, decides with tw
 strobe by a code-compensated delay, demultiplexes to eight bits at 1.5 GHz, and calibrates, trains and checks
 itself with its own logic. It reads a free-running DQS or read bursts with DQS parked between them. Each pin's
 termination array is also the pull-up of a series-terminated write driver, whose NMOS pull-down array the logic
-calibrates against it; the pins have read, write and off modes and a 100 ohm termination setting. The serializer,
-transmit clock and DQS write strobe that will drive the write path are not built yet. It is a pre-layout design: every figure below is from the schematic netlists with
+calibrates against it; the pins have read, write and off modes and a 100 ohm termination setting. The serializer
+and transmit clock that will drive the write path are not built yet; the DQS write strobe's half-UI delay is
+built and measured on its block bench. It is a pre-layout design: every figure below is from the schematic netlists with
 estimated wire loads, or from the model, and says which.
 
 ```
@@ -239,6 +240,54 @@ from that value over 5 mV to VDD/2. The edges are one pin's driver at E and F in
 to VDD/2, 20 to 80 %; the overlap is the time that both arrays' gates are past 30 % of their swing together, the
 slvt threshold. A comparator offset cancels in F to first order: in the `offset` bench at tt (schematic), the termination moves from 51.56 to 49.24 ohm over the comparator's -3 to +3 sigma
 offset, while the pull-down reads 51.24 and 49.79 ohm there, one step of its loop apart.
+
+### Write strobe
+
+The write DQS leaves its serializer as a 6 GHz square wave with DQ's edges and must reach its pads half a UI (41.67
+ps) later, so that its crossings sit in the DQ eye centres. `write_strobe` (`spice/write_strobe.spice`, ports IN OUT
+C0..C6 VDD VSS) is two code cells of u = 1 on the held word E in series, not inverting, with a fixed load on its
+output: 13 fF of capacitor (scaled by cap_scale) and 80 fins a side of slvt gate (a PMOS with its channel to VDD, an
+NMOS with its channel to VSS). It is 86 BSIM-CMG instances. The first cell drives the second's 254 fins of gate, the
+second the load and the DQS write gate. The held word keeps each leg's drive at the termination's over process,
+voltage and temperature; what is not a code cell (the serializer's stage, which drives this block's 254 fins, and
+the write gate and pre-drivers behind it) is not compensated and is some 4 ps later at ss_hot than at ff_cold. A
+capacitor's share of the delay follows cap_scale (later at ss), a gate load's is larger at ff, so the load is about
+half of each. Sizings that were tried are in the failure notes (Write strobe).
+
+The `write_strobe` bench (`benches/write_strobe.sp`, every corner, row `write_strobe_delay`) holds E and F as the
+`odt` bench does (replica sweeps on transistors, the calibration RTL in Icarus), then drives a 6 GHz square wave
+from an ideal source through two serializer output stages alike (10 fins a side, a stand-in: the serializer is
+designed apart). DQ: its stage, a write gate (`tx_gate`, EN high) and one driver. DQS: its stage, `write_strobe`, a
+write gate whose UP and DN drive the DQS_T driver and, swapped, the DQS_C driver. Each driver (u = 4, at E and F)
+works into its own 200 fF pad and 50 ohm to VDD. The delay is each DQS crossing (DQS_T - DQS_C through 0 V) less the
+DQ pad's crossing of its mid level in the same direction before it, over three whole periods after two that settle
+(the delays of one direction agree within 0.2 ps), the mean of rising and falling. Runs: `signoff sim` at each
+corner, one at a time, of the design as committed here (schematic):
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Held words E, F | | 87, 61 | 105, 75 | 113, 83 | 71, 47 | 75, 51 |
+| DQS crossing after DQ's, mean (ps) | 37.7 to 45.7 | 41.25 | 41.10 | 41.90 | 41.62 | 42.88 |
+| ... after DQ's rising, falling crossing (ps) | | 46.10, 36.40 | 48.56, 33.63 | 51.31, 32.49 | 44.11, 39.13 | 46.05, 39.70 |
+| DQS crossing from the DQ eye centre, worst edge (ps) | | 2.80 | 3.37 | 4.14 | 1.81 | 3.53 |
+| DQS path's rise less its fall, source to pads (ps) | | 4.77 | 5.61 | 7.81 | 3.53 | 4.65 |
+| One code cell in the chain, mean (ps) | | 14.67 | 13.95 | 13.78 | 15.58 | 15.67 |
+| Bench CPU time, held-word search included (s) | | 45.9 | 46.7 | 40.7 | 38.9 | 39.6 |
+
+The five corners span 1.8 ps, 41.10 to 42.88 ps. The rising and falling delays differ mostly by the DQ pad's own
+skew (from the source, its falling crossing takes 5.6 ps longer than its rising one at tt, 11 ps at ss_hot), which
+moves both of a DQ eye's edges alike and so not its centre; what moves a DQS crossing off the eye centre is the DQS
+path's rise against its fall, 3.5 to 7.8 ps: at ss_hot 3.4 ps of it in the stand-in serializer stage (10 PMOS fins
+raising 254 fins), 2.7 ps in the write gate and drivers, 1.7 ps in `write_strobe` (stage crossings at VDD/2, same
+runs). An NMOS-heavy split of the gate load (40 PMOS and 120 NMOS fins) took 0.5 ps off at tt and ss_hot (hand runs)
+and was not kept. Against the word, at tt (`signoff sim ... write_strobe_codes`, the drivers' pull-ups stepped with
+it): 42.42, 41.77, 41.25, 40.56 and 40.07 ps at E - 4, E - 2, E, E + 2 and E + 4, about 0.3 ps a step, so a held
+word one step off moves DQS by 0.3 ps. The output's edges take 31 to 37 ps from 10 to 90 % at tt, ss_hot and ff_cold
+(same runs; the figure below is the tt run). A run with steps of at most 0.25 ps in place of 1 ps read 41.28 against
+41.25 ps (tt, by hand). Not run: the channel and the DRAM pad's sampler (the write lane), supply noise, device
+mismatch, crossed corners, and a byte's eight bits on one strobe.
+
+![write_strobe bench at tt, schematic: the DQ and DQS pads and write_strobe's output](plots/write_strobe_tt.png)
 
 ### Modes and registers
 

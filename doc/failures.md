@@ -565,3 +565,24 @@ configuration while the first clean-clone run was in its unit tests; that run wa
 list mended, with the pull-down and the 100 ohm setting added as rows at the crossings. The stopped run's make,
 left running in a folder already removed, wrote 37 s of unit tests into the next run's stage table, whose total
 (1617 s) counts them; the run itself took 1581 s.
+
+## Write strobe
+
+**A capacitor alone, a gate load alone or a third cell each left a corner spread.** Two u = 1 cells with 25 fF on
+the output gave 41.9 to 44.6 ps from DQ pad to DQS pads at four corners (ff_hot not run), ss the latest: the
+capacitor follows cap_scale, and the uncompensated stages (the serializer's stage into 254 fins of code cell, the
+write gate and pre-drivers) are some 4 ps later at ss_hot than at ff_cold. 300 fins a side of slvt gate in its place
+gave 43.6 to 49.4 ps, ff the latest. Three cells and no load gave 39.0 to 45.2 ps (126 instances), ff the latest: a
+lightly loaded cell is some 4 ps slower at ff than at ss. Fix: two cells and a load of about equal delay shares, 13
+fF and 80 fins a side: 41.10 to 42.88 ps over the five corners, 86 instances (write_strobe bench, schematic; the
+three tries by hand on the same deck at the datasheet's held words).
+
+**The first delay measure was biased by the DQ pad's skew.** Its falling crossing comes 5.6 ps later after the
+source than its rising one at tt, so the DQS crossing after a DQ crossing alternates (45.6 and 36.0 ps), and a mean
+over seven crossings read 41.49 ps where whole periods give 40.80 (by hand, an early sizing). Fix: the bench
+measures whole periods, one rising and one falling DQ crossing each, and fails otherwise; the DQS crossing's
+distance from the DQ eye centre, which the DQ skew does not move, is a figure of its own.
+
+**A stuck DQS pad passed for crossings.** With DQS_T held high and DQS_C swinging to VDD, DQS_T - DQS_C touches 0 V
+at each of DQS_C's tops, and the crossing search read those as crossings (unit test). Fix: the pads' difference must
+swing at least 10 % of VDD either side of 0 V.
