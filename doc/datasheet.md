@@ -262,7 +262,7 @@ write gate whose UP and DN drive the DQS_T driver and, swapped, the DQS_C driver
 works into its own 200 fF pad and 50 ohm to VDD. The delay is each DQS crossing (DQS_T - DQS_C through 0 V) less the
 DQ pad's crossing of its mid level in the same direction before it, over three whole periods after two that settle
 (the delays of one direction agree within 0.2 ps), the mean of rising and falling. Runs: `signoff sim` at each
-corner, one at a time, of the design as committed here (schematic):
+corner, one at a time, of commit `ddd1605` (schematic):
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -272,7 +272,7 @@ corner, one at a time, of the design as committed here (schematic):
 | DQS crossing from the DQ eye centre, worst edge (ps) | | 2.80 | 3.37 | 4.14 | 1.81 | 3.53 |
 | DQS path's rise less its fall, source to pads (ps) | | 4.77 | 5.61 | 7.81 | 3.53 | 4.65 |
 | One code cell in the chain, mean (ps) | | 14.67 | 13.95 | 13.78 | 15.58 | 15.67 |
-| Bench CPU time, held-word search included (s) | | 45.9 | 46.7 | 40.7 | 38.9 | 39.6 |
+| Bench CPU time, held-word search included (s) | at most 60 (aim) | 40.7 | 42.5 | 44.2 | 42.3 | 45.7 |
 
 The five corners span 1.8 ps, 41.10 to 42.88 ps. The rising and falling delays differ mostly by the DQ pad's own
 skew (from the source, its falling crossing takes 5.6 ps longer than its rising one at tt, 11 ps at ss_hot), which
