@@ -1,5 +1,5 @@
 // Mode of the pins: read (the PMOS legs terminate at E, the NMOS legs off, the CTLE on), write (the legs follow
-// the data, the read gate low, the CTLE off) or off (every leg off). A request waits in the MODE register until
+// the data, the read gate low, the CTLE off, the transmit clock on: tck_en) or off (every leg off). A request waits in the MODE register until
 // the sequencer lets it take effect (change: DONE or FAIL with the read gate low), and a load or a RESTART puts
 // the pins in read mode for the bring-up. The 100 ohm setting shifts the pull-up word right by one in read mode
 // (the 1992 paper's Section III-B); write mode drives at E. Every pin control is a register, so none
@@ -15,6 +15,7 @@ module mode (
   output logic       reading_next,
   output logic       odt_en,
   output logic       drive_en,
+  output logic       tck_en,
   output logic       ctle_en,
   output logic       hundred,
   output logic [6:0] odt_code,
@@ -37,12 +38,14 @@ module mode (
     if (!rst_n) begin
       odt_en   <= 1'b1;
       drive_en <= 1'b0;
+      tck_en   <= 1'b0;
       ctle_en  <= 1'b1;
       hundred  <= 1'b0;
       odt_code <= CODE_RESET;
     end else begin
       odt_en   <= active_next == READ;
       drive_en <= active_next == WRITE;
+      tck_en   <= active_next == WRITE;
       ctle_en  <= active_next == READ;
       hundred  <= hundred_next;
       odt_code <= (active_next == READ && hundred_next) ? {1'b0, code_next[6:1]} : code_next;

@@ -1,8 +1,10 @@
 // Logic of the munodt DQ slice: the pull-up and pull-down calibration loops on one comparator, their hold
-// registers, the pins' mode, the bring-up sequencer, receiver words, PRBS7 checker and the register port. clk
-// (750 MHz) runs all but the receive side of deser, which runs on rx_clk (1.5 GHz) from the demux. Each clock
-// domain has its own reset synchroniser. In burst mode the read gate opens only in the windows of the
-// controller's read commands (read_command, one clk pulse each).
+// registers, the pins' mode, the bring-up sequencer, receiver words, PRBS7 checker, write bursts and the register
+// port. clk (750 MHz) runs all but the receive side of deser, which runs on rx_clk (1.5 GHz) from the demux, and
+// the transmit side of the write bursts, which runs on tx_clk (1.5 GHz) from the serializer. Each clock domain has
+// its own reset synchroniser. In burst mode the read gate opens only in the windows of the controller's read
+// commands (read_command, one clk pulse each); in write mode a write command (write_command, one clk pulse) sends
+// a write burst.
 module munodt_logic #(
   // differs from each of its rotations in at least 8 bits; bit 0 is sent first
   parameter logic [15:0] TRAINING = 16'hED14
@@ -13,6 +15,16 @@ module munodt_logic #(
   input  logic [7:0]  d,
   input  logic        cmp_out,
   input  logic        read_command,
+  // write side: tx_clk from the serializer, which runs while tck_en is high; the controller's words on wdata
+  input  logic        tx_clk,
+  input  logic        write_command,
+  input  logic [15:0] wdata,
+  input  logic        wvalid,
+  output logic        wready,
+  output logic        tck_en,
+  output logic        ser_rst,
+  output logic        ts,
+  output logic [7:0]  td,
   output logic        cmp_clk,
   output logic        cal_en,
   output logic [5:0]  rep_count,
@@ -54,6 +66,10 @@ module munodt_logic #(
   logic [7:0]  gate_length;
   logic [1:0]  mode_requested;
   logic        hundred_requested;
+  logic        write_start, flags_clear;
+  logic [7:0]  write_words;
+  logic [1:0]  write_source;
+  logic [3:0]  write_preamble, write_postamble;
 
   // resets
   logic reset_n;
@@ -63,6 +79,10 @@ module munodt_logic #(
 
   reset_sync clk_reset (.clk(clk), .reset_in_n(rst_n), .reset_out_n(reset_n));
   reset_sync rx_reset (.clk(rx_clk), .reset_in_n(rx_reset_request_n), .reset_out_n(rx_synchronised_n));
+
+  // the transmit side is held in reset while its clock is off
+  logic tx_reset_n;
+  reset_sync tx_reset (.clk(tx_clk), .reset_in_n(rst_n && tck_en), .reset_out_n(tx_reset_n));
 
   // In burst mode the receive clock stands still whenever the demux is in reset, so the receive side takes
   // the load's reset and the gate's hold at once; free-running, the load's reset is synchronised.
@@ -86,6 +106,8 @@ module munodt_logic #(
   logic       down_run_on;
   logic       reading_next, mode_change, bring_up, hundred, mode_pending;
   logic [1:0] mode_active;
+  logic       write_busy, write_ready, write_refused, write_underflow;
+  logic [7:0] write_bursts;
 
   gate read_window (
     .clk         (clk),
@@ -172,6 +194,7 @@ module munodt_logic #(
     .reading_next     (reading_next),
     .odt_en           (odt_en),
     .drive_en         (drive_en),
+    .tck_en           (tck_en),
     .ctle_en          (ctle_en),
     .hundred          (hundred),
     .odt_code         (odt_code),
@@ -211,6 +234,7 @@ module munodt_logic #(
     .down_start_count(down_start_count),
     .hold_load      (hold_load),
     .reading_next   (reading_next),
+    .writing        (write_busy),
     .mode_change    (mode_change),
     .bring_up       (bring_up),
     .running        (running),
@@ -266,6 +290,32 @@ module munodt_logic #(
     .bits       (bits)
   );
 
+  write #(.TRAINING(TRAINING)) writer (
+    .clk        (clk),
+    .rst_n      (reset_n),
+    .write_mode (tck_en),
+    .enabled    (mode_active == 2'd2 && !mode_pending),
+    .command    (write_command || write_start),
+    .words      (write_words),
+    .select     (write_source),
+    .preamble   (write_preamble),
+    .postamble  (write_postamble),
+    .flags_clear(flags_clear),
+    .wdata      (wdata),
+    .wvalid     (wvalid),
+    .wready     (wready),
+    .busy       (write_busy),
+    .ready      (write_ready),
+    .refused    (write_refused),
+    .underflow  (write_underflow),
+    .bursts     (write_bursts),
+    .tx_clk     (tx_clk),
+    .tx_rst_n   (tx_reset_n),
+    .ser_rst    (ser_rst),
+    .ts         (ts),
+    .td         (td)
+  );
+
   regs registers (
     .clk            (clk),
     .rst_n          (reset_n),
@@ -276,6 +326,8 @@ module munodt_logic #(
     .idle           (idle),
     .recal_command  (recal_command),
     .restart_command(restart_command),
+    .write_start    (write_start),
+    .flags_clear    (flags_clear),
     .timeout_cal    (timeout_cal),
     .timeout_pull_down(timeout_pull_down),
     .timeout_hold   (timeout_hold),
@@ -291,6 +343,10 @@ module munodt_logic #(
     .gate_length    (gate_length),
     .mode_requested (mode_requested),
     .hundred_requested(hundred_requested),
+    .write_words    (write_words),
+    .write_source   (write_source),
+    .write_preamble (write_preamble),
+    .write_postamble(write_postamble),
     .state          (state),
     .cause          (cause),
     .up_settled     (up_settled),
@@ -315,7 +371,13 @@ module munodt_logic #(
     .errors         (errors),
     .bits           (bits),
     .slip           (slip),
-    .word           (word)
+    .word           (word),
+    .write_busy     (write_busy),
+    .write_ready    (write_ready),
+    .write_refused  (write_refused),
+    .write_underflow(write_underflow),
+    .tck_en         (tck_en),
+    .write_bursts   (write_bursts)
   );
 
 endmodule

@@ -10,6 +10,8 @@ module regs (
   output logic        idle,
   output logic        recal_command,
   output logic        restart_command,
+  output logic        write_start,
+  output logic        flags_clear,
   output logic [15:0] timeout_cal,
   output logic [15:0] timeout_pull_down,
   output logic [15:0] timeout_hold,
@@ -25,6 +27,10 @@ module regs (
   output logic [7:0]  gate_length,
   output logic [1:0]  mode_requested,
   output logic        hundred_requested,
+  output logic [7:0]  write_words,
+  output logic [1:0]  write_source,
+  output logic [3:0]  write_preamble,
+  output logic [3:0]  write_postamble,
   // status
   input  logic [2:0]  state,
   input  logic [3:0]  cause,
@@ -50,14 +56,20 @@ module regs (
   input  logic [15:0] errors,
   input  logic [15:0] bits,
   input  logic [3:0]  slip,
-  input  logic [15:0] word
+  input  logic [15:0] word,
+  input  logic        write_busy,
+  input  logic        write_ready,
+  input  logic        write_refused,
+  input  logic        write_underflow,
+  input  logic        tck_en,
+  input  logic [7:0]  write_bursts
 );
 
   localparam logic [4:0] CTRL = 5'h00, STATUS = 5'h01, CODE = 5'h02, TIMEOUT_CAL = 5'h03, TIMEOUT_HOLD = 5'h04,
                          TIMEOUT_LOAD = 5'h05, TIMEOUT_ALIGN = 5'h06, TIMEOUT_CHECK = 5'h07, RECAL_INTERVAL = 5'h08,
                          CHECK_BITS = 5'h09, ERRCNT = 5'h0A, BITCNT = 5'h0B, LEFTCNT = 5'h0C, ALIGNMENT = 5'h0D,
                          WORD = 5'h0E, BURST = 5'h0F, GATE = 5'h10, MODE = 5'h11, TIMEOUT_PULL_DOWN = 5'h12,
-                         DRIVE = 5'h13;
+                         DRIVE = 5'h13, WRITE = 5'h14, WRITE_STROBE = 5'h15, WRITE_STATUS = 5'h16;
   localparam logic [1:0] READ = 2'd1;
 
   logic        left_seen;
@@ -71,6 +83,8 @@ module regs (
       idle            <= 1'b1;
       recal_command   <= 1'b0;
       restart_command <= 1'b0;
+      write_start     <= 1'b0;
+      flags_clear     <= 1'b0;
       timeout_cal     <= 16'd2048;
       timeout_pull_down <= 16'd2048;
       timeout_hold    <= 16'hFFFF;
@@ -86,9 +100,15 @@ module regs (
       gate_length     <= 8'd16;
       mode_requested  <= READ;
       hundred_requested <= 1'b0;
+      write_words     <= 8'd1;
+      write_source    <= 2'd0;
+      write_preamble  <= 4'd1;
+      write_postamble <= 4'd1;
     end else begin
       recal_command   <= write_ctrl && reg_wdata[1];
       restart_command <= write_ctrl && reg_wdata[2];
+      flags_clear     <= clear;
+      write_start     <= write_ctrl && reg_wdata[4];
       if (reg_we)
         case (reg_addr)
           CTRL:           idle           <= reg_wdata[0];
@@ -104,6 +124,8 @@ module regs (
           TIMEOUT_PULL_DOWN: timeout_pull_down <= reg_wdata;
           // mode 3 is off
           MODE:           {hundred_requested, mode_requested} <= {reg_wdata[2], reg_wdata[1:0] & {2{reg_wdata[1:0] != 2'd3}}};
+          WRITE:          {write_source, write_words}        <= reg_wdata[9:0];
+          WRITE_STROBE:   {write_postamble, write_preamble}  <= {reg_wdata[11:8], reg_wdata[3:0]};
           default: ;
         endcase
     end
@@ -147,6 +169,10 @@ module regs (
         MODE:           reg_rdata <= {8'd0, mode_pending, hundred, mode_active, 1'b0, hundred_requested, mode_requested};
         TIMEOUT_PULL_DOWN: reg_rdata <= timeout_pull_down;
         DRIVE:          reg_rdata <= {1'b0, down_settled, down_count, 1'b0, drive_code};
+        WRITE:          reg_rdata <= {6'd0, write_source, write_words};
+        WRITE_STROBE:   reg_rdata <= {4'd0, write_postamble, 4'd0, write_preamble};
+        WRITE_STATUS:   reg_rdata <= {write_bursts, 3'd0, tck_en, write_underflow, write_refused, write_ready,
+                                      write_busy};
         default:        reg_rdata <= 16'd0;
       endcase
 

@@ -14,7 +14,8 @@
 // the load's reset of the receive-clock logic, then stays apart from it. Free-running, the gate is
 // receiver_on and rx_rst is receiver_reset. The gate opens only while the pins are in read mode (reading_next,
 // from the mode register); the sequencer lets a requested mode change take effect (mode_change) only in DONE or
-// FAIL with the gate low, and puts the pins in read mode for the bring-up on a load or a RESTART.
+// FAIL with the gate low and no write burst busy, and puts the pins in read mode for the bring-up on a load or a
+// RESTART; a load waits for a write burst's end, a RESTART cuts it.
 module seq (
   input  logic        clk,
   input  logic        rst_n,
@@ -50,6 +51,7 @@ module seq (
   output logic        hold_load,
   // pins' mode
   input  logic        reading_next,
+  input  logic        writing,
   output logic        mode_change,
   output logic        bring_up,
   // receiver
@@ -89,7 +91,8 @@ module seq (
   // The load happens on the very edge that samples the idle bit. It waits while the settle rule runs on a
   // fresh decision of the pull-down loop, which may be the one that leaves.
   wire calibrating = state == PULL_DOWN || state == HOLD;
-  assign hold_load = calibrating && down_settled && !down_evaluating && idle && !down_start && !restart_command;
+  assign hold_load = calibrating && down_settled && !down_evaluating && idle && !down_start && !restart_command
+                  && !writing;
 
   // a loop's time-out ends in FAIL on this edge
   wire up_timeout   = state == CAL && !up_settled && timer >= timeout_cal;
@@ -105,9 +108,10 @@ module seq (
   assign up_run   = up_on && !up_stop;
   assign down_run = down_on && !down_stop;
 
-  // pins' mode: changes only with the gate low, after bring-up; a load or a RESTART sets read mode
+  // pins' mode: changes only with the gate low and no write burst, after bring-up; a load or a RESTART sets read
+  // mode
   assign bring_up    = restart_command || hold_load;
-  assign mode_change = (state == DONE || state == FAIL) && !read_gate;
+  assign mode_change = (state == DONE || state == FAIL) && !read_gate && !writing;
 
   // Receiver on and its load reset, with their next values, so that the read gate and the demux reset change
   // on the same edge as they do

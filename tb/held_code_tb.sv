@@ -34,7 +34,8 @@ module held_code_tb;
     .pd_ref(pd_ref), .drive_code(drive_code), .odt_code(odt_code), .odt_en(odt_en), .drive_en(drive_en),
     .ctle_en(ctle_en), .read_gate(read_gate), .rx_rst(rx_rst), .pattern(pattern), .word(word),
     .word_valid(word_valid), .settled(settled), .left(left), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
-    .reg_we(reg_we), .reg_rdata(reg_rdata), .done(done), .fail(fail)
+    .reg_we(reg_we), .reg_rdata(reg_rdata), .done(done), .fail(fail), .tx_clk(1'b0), .write_command(1'b0),
+    .wdata(16'd0), .wvalid(1'b0), .wready(), .tck_en(), .ser_rst(), .ts(), .td()
   );
 
   always #(HALF_PERIOD) clk = !clk;

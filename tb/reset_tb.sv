@@ -4,6 +4,12 @@ module reset_tb;
 
   logic        clk = 1'b0;
   logic        rx_clk = 1'b0;
+  logic        tx_clk = 1'b0;
+  logic        write_command = 1'b0;
+  logic [15:0] wdata = 16'h5A3C;
+  logic        wvalid = 1'b1;
+  logic        wready, tck_en, ser_rst, ts;
+  logic [7:0]  td;
   logic        rst_n = 1'b0;
   logic [7:0]  d = 8'hA5;
   logic        cmp_out = 1'b1;
@@ -23,12 +29,15 @@ module reset_tb;
     .rep_count(rep_count), .code(code), .pd_en(pd_en), .cmp_sel(cmp_sel), .pd_count(pd_count), .pd_ref(pd_ref),
     .drive_code(drive_code), .odt_code(odt_code), .odt_en(odt_en), .drive_en(drive_en), .ctle_en(ctle_en), .read_gate(read_gate), .rx_rst(rx_rst), .pattern(pattern), .word(word),
     .word_valid(word_valid), .settled(settled), .left(left), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
-    .reg_we(reg_we), .reg_rdata(reg_rdata), .done(done), .fail(fail)
+    .reg_we(reg_we), .reg_rdata(reg_rdata), .done(done), .fail(fail), .tx_clk(tx_clk),
+    .write_command(write_command), .wdata(wdata), .wvalid(wvalid), .wready(wready), .tck_en(tck_en),
+    .ser_rst(ser_rst), .ts(ts), .td(td)
   );
 
-  // clk and rx_clk at exactly 2:1
+  // clk and rx_clk at exactly 2:1, tx_clk too
   always #666.666 clk = !clk;
   always #333.333 rx_clk = !rx_clk;
+  always #333.333 tx_clk = !tx_clk;
 
   function automatic int unknown_bits(input logic [15:0] value, input int width);
     int total = 0;
@@ -48,7 +57,8 @@ module reset_tb;
           + unknown_bits(reg_rdata, 16) + unknown_bits(done, 1) + unknown_bits(fail, 1)
           + unknown_bits(pd_en, 1) + unknown_bits(cmp_sel, 1) + unknown_bits(pd_count, 6) + unknown_bits(pd_ref, 7)
           + unknown_bits(drive_code, 7) + unknown_bits(odt_code, 7) + unknown_bits(odt_en, 1)
-          + unknown_bits(drive_en, 1) + unknown_bits(ctle_en, 1);
+          + unknown_bits(drive_en, 1) + unknown_bits(ctle_en, 1) + unknown_bits(wready, 1) + unknown_bits(tck_en, 1)
+          + unknown_bits(ser_rst, 1) + unknown_bits(ts, 1) + unknown_bits(td, 8);
     if (found)
       $display("%0d unknown output bits %s", found, when);
     unknown += found;

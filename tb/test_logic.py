@@ -26,8 +26,8 @@ PRBS_BITS = prbs.prbs7(prbs.PERIOD)
 REGISTERS = {"CTRL": 0x0, "STATUS": 0x1, "CODE": 0x2, "TIMEOUT_CAL": 0x3, "TIMEOUT_HOLD": 0x4, "TIMEOUT_LOAD": 0x5,
              "TIMEOUT_ALIGN": 0x6, "TIMEOUT_CHECK": 0x7, "RECAL_INTERVAL": 0x8, "CHECK_BITS": 0x9, "ERRCNT": 0xA,
              "BITCNT": 0xB, "LEFTCNT": 0xC, "ALIGN": 0xD, "WORD": 0xE, "BURST": 0xF, "GATE": 0x10, "MODE": 0x11,
-             "TIMEOUT_PULL_DOWN": 0x12, "DRIVE": 0x13}
-IDLE, RECAL, RESTART, CLEAR = 1, 2, 4, 8
+             "TIMEOUT_PULL_DOWN": 0x12, "DRIVE": 0x13, "WRITE": 0x14, "WRITE_STROBE": 0x15, "WRITE_STATUS": 0x16}
+IDLE, RECAL, RESTART, CLEAR, WRITE_START = 1, 2, 4, 8, 16
 CAL, HOLD, LOAD, ALIGN, CHECK, DONE, FAIL, PULL_DOWN = range(8)
 STATE_NAMES = ["CAL", "HOLD", "LOAD", "ALIGN", "CHECK", "DONE", "FAIL", "PULL_DOWN"]
 CAL_TIMEOUT, HOLD_TIMEOUT, LOAD_TIMEOUT, ALIGN_TIMEOUT, CHECK_TIMEOUT, CHECK_ERRORS, FIFO_SLIP, PULL_DOWN_TIMEOUT = \
@@ -151,6 +151,36 @@ def demux(clk_o, clk_e, fall):
     return edges
 
 
+# The write side
+PARK = 0xFF                # td between bursts and in the pre- and postamble: DQ high, as the serializer parks it
+TX_START_FS = 2_000_000    # tck_en's rise to TX_CLK's first edge, the clock receiver and dividers starting (a
+                           # round figure for the bench, not a transistor result)
+PRBS, TRAINING_SOURCE, PORT = 0, 1, 2
+
+
+@dataclasses.dataclass(frozen=True)
+class Slot:
+    time: int      # fs, the rising TX_CLK edge that launched it
+    reset: int     # ser_rst
+    strobe: int    # ts
+    data: int      # td, bit 0 first
+
+
+@dataclasses.dataclass(frozen=True)
+class SentBurst:
+    start: int     # the first preamble period: ser_rst falls
+    first: int     # the first data period
+    data: list     # td of the data periods
+    index: int     # of the first period in the bench's slots
+
+    def words(self):
+        return [low | high << 8 for low, high in zip(self.data[0::2], self.data[1::2])]
+
+    def bits(self):
+        """The serializer's output: td[0] of each period first."""
+        return [(value >> index) & 1 for value in self.data for index in range(8)]
+
+
 def clocks(femtoseconds):
     return femtoseconds / CLOCK_FS
 
@@ -159,7 +189,8 @@ class Bench:
     """The logic's surroundings: replica curve and comparator, DRAM, channel and demux as a bit stream."""
 
     def __init__(self, dut, node, vdd=0.7, offset=0.0, noise=0.0, seed=1, free_rx=False, offsets=None,
-                 errors=(), source="sequencer", lane=True, rx_phase=150_000, plan=None, ratio=None):
+                 errors=(), source="sequencer", lane=True, rx_phase=150_000, plan=None, ratio=None,
+                 tx_phases=(100_000,)):
         self.dut = dut
         self.node = node
         # the pull-down node: NMOS fins that match the PMOS replica at pd_ref; None for an open NMOS replica
@@ -201,6 +232,13 @@ class Bench:
         self.session_bit = 0
         self.in_prbs = False
         self.release = 0
+        # the write side: TX_CLK's phase at each start, the transmit side's periods and the write commands
+        self.tx_phases = list(tx_phases)
+        self.tx_starts = []
+        self.slots = []
+        self.commands = []
+        self.taken = []
+        self.busy_falls = []
 
     # ------------------------------------------------------------ start-up
 
@@ -211,12 +249,19 @@ class Bench:
         dut.d.value = 0
         dut.cmp_out.value = 0
         dut.read_command.value = 0
+        dut.tx_clk.value = 0
+        dut.write_command.value = 0
+        dut.wdata.value = 0
+        dut.wvalid.value = 0
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
         dut.reg_we.value = 0
         Clock(dut.clk, CLOCK_FS, unit="fs").start()
         cocotb.start_soon(self.comparator())
         cocotb.start_soon(self.left_monitor())
+        cocotb.start_soon(self.transmit_clock())
+        cocotb.start_soon(self.transmit_monitor())
+        cocotb.start_soon(self.busy_monitor())
         if self.lane_on and not self.plan:
             cocotb.start_soon(self.lane())
         for _ in range(8):
@@ -580,6 +625,116 @@ class Bench:
                 if row != row_before:
                     self.trace.append(((edge - self.release) * 1e-6, *row))
                     row_before = row
+
+    # ------------------------------------------------------------ write bursts
+
+    async def transmit_clock(self):
+        """TX_CLK from the serializer's dividers: it starts TX_START_FS after tck_en rises, at the next phase of the
+        bench's list (the last one repeats), runs at exactly half clk's period and stops, low, while tck_en is low."""
+        dut = self.dut
+        # from the reset that start() applies, so that no clock of an earlier case runs on
+        await FallingEdge(dut.clk)
+        while True:
+            if not int(dut.tck_en.value):
+                dut.tx_clk.value = 0
+                await RisingEdge(dut.tck_en)
+                await Timer(TX_START_FS, "fs")
+                phase = self.tx_phases.pop(0) if len(self.tx_phases) > 1 else self.tx_phases[0]
+                wait = (phase - now()) % RX_FS
+                if wait:
+                    await Timer(wait, "fs")
+                self.tx_starts.append(now())
+                continue
+            dut.tx_clk.value = 1
+            await Timer(RX_HALF_FS, "fs")
+            dut.tx_clk.value = 0
+            await Timer(RX_HALF_FS, "fs")
+
+    async def transmit_monitor(self):
+        """What each rising TX_CLK edge launches to the serializer."""
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.tx_clk)
+            await ReadOnly()
+            self.slots.append(Slot(now(), int(dut.ser_rst.value), int(dut.ts.value), int(dut.td.value)))
+
+    async def busy_monitor(self):
+        dut = self.dut
+        while True:
+            await FallingEdge(dut.writer.busy)
+            self.busy_falls.append(now())
+
+    async def write_command(self):
+        """One clk pulse on write_command; the edge that samples it is kept."""
+        dut = self.dut
+        await FallingEdge(dut.clk)
+        dut.write_command.value = 1
+        await RisingEdge(dut.clk)
+        self.commands.append(now())
+        await FallingEdge(dut.clk)
+        dut.write_command.value = 0
+
+    async def feed(self, words, stall_at=None, stall_clocks=0):
+        """The controller's words on wdata, one a clock while wready is high; wvalid low for stall_clocks clocks
+        before word stall_at. Each word's taking edge is kept."""
+        dut = self.dut
+        index, stalled = 0, 0
+        while index < len(words):
+            await FallingEdge(dut.clk)
+            show = not (index == stall_at and stalled < stall_clocks)
+            stalled += not show
+            dut.wvalid.value = int(show)
+            dut.wdata.value = words[index] if show else 0
+            if show and int(dut.wready.value):
+                self.taken.append(now() + CLOCK_FS // 2)
+                index += 1
+        await FallingEdge(dut.clk)
+        dut.wvalid.value = 0
+
+    async def wait_ready(self, limit=200):
+        await clock_until(self.dut, lambda: int(self.dut.writer.ready.value), limit, "the transmit side ready")
+
+    async def wait_idle(self, limit=2000):
+        await clock_until(self.dut, lambda: not int(self.dut.writer.busy.value), limit, "the write burst's end")
+
+    async def write_status(self):
+        value = await self.read("WRITE_STATUS")
+        return {"busy": value & 1, "ready": (value >> 1) & 1, "refused": (value >> 2) & 1,
+                "underflow": (value >> 3) & 1, "tck_en": (value >> 4) & 1, "bursts": value >> 8}
+
+    def written(self, *strobes, finished=True):
+        """The write bursts in the launched periods: each a run of periods with ser_rst low, ts high in all of
+        them, its preamble's parked periods, the data and its postamble's parked periods; outside a run ts low and
+        td parked. strobes: (preamble, postamble) of each burst in turn, the last for the rest. A run still going
+        at the end is left out when finished."""
+        bursts, index, slots = [], 0, self.slots
+        while index < len(slots):
+            if slots[index].reset:
+                if slots[index].strobe or slots[index].data != PARK:
+                    self.violations.append(f"ts {slots[index].strobe}, td {slots[index].data:#04x} with ser_rst high")
+                index += 1
+                continue
+            end = index
+            while end < len(slots) and not slots[end].reset:
+                end += 1
+            run = slots[index:end]
+            if end == len(slots) and finished:
+                break
+            preamble, postamble = strobes[min(len(bursts), len(strobes) - 1)]
+            if not all(slot.strobe for slot in run):
+                self.violations.append(f"ts low inside the burst at {run[0].time}")
+            if any(later.time - earlier.time != RX_FS for earlier, later in zip(run, run[1:])):
+                self.violations.append(f"TX_CLK stopped inside the burst at {run[0].time}")
+            if end == len(slots):
+                postamble = 0      # cut: no postamble yet
+            edges = run[:preamble] + run[len(run) - postamble:]
+            if len(run) < preamble + postamble + 2 or any(slot.data != PARK for slot in edges):
+                self.violations.append(f"a burst of {len(run)} periods without its {preamble} preamble and "
+                                       f"{postamble} postamble periods parked")
+            bursts.append(SentBurst(run[0].time, run[preamble].time, [slot.data for slot in run[preamble:len(run) - postamble]],
+                                    index))
+            index = end
+        return bursts
 
     # ------------------------------------------------------------ waiting
 
@@ -1383,3 +1538,302 @@ async def test_mode_change_waits_for_gate(dut):
     bench.check_clean()
     log_figure("mode change with the gate open", f"waited for the gate, effect 1 clock after it closed; "
                f"100 ohm setting odt_code {word >> 1} for E {word}")
+
+
+# ================================================================ write bursts
+
+async def write_mode(dut, seed, plan=None, tx_phases=(100_000,)):
+    """Bring-up on read bursts to DONE, the last read burst ended, then write mode with the transmit side ready."""
+    plan = plan or Plan(limit=12)
+    bench = Bench(dut, tt_curve(), seed=seed, plan=plan, tx_phases=tx_phases)
+    await bench.start()
+    assert await bench.finished(4000) == DONE, f"ended in {STATE_NAMES[bench.state]}"
+    await after_bursts(bench)
+    word = bench.loads[0].word
+    await change_mode(bench, WRITE, (0, 1, 0, word))
+    assert int(dut.tck_en.value) == 1
+    await bench.wait_ready()
+    return bench
+
+
+async def write_burst(bench, words, source=PRBS, preamble=1, postamble=1, feed=None, stall_at=None,
+                      stall_clocks=0):
+    """One write burst from write_command, to the end of its postamble; feed: the port's words."""
+    await bench.write("WRITE", source << 8 | words)
+    await bench.write("WRITE_STROBE", postamble << 8 | preamble)
+    feeding = cocotb.start_soon(bench.feed(feed, stall_at, stall_clocks)) if feed is not None else None
+    await bench.write_command()
+    await bench.wait_idle()
+    if feeding:
+        await feeding
+
+
+def prbs_bits(start, count):
+    return [int(PRBS_BITS[(start + index) % prbs.PERIOD]) for index in range(count)]
+
+
+def latency(bench, burst, command):
+    """TX_CLK periods from the clk edge that took the command to the burst's first data period."""
+    return (burst.first - command) / RX_FS
+
+
+@cocotb.test()
+async def test_write_prbs(dut):
+    """In write mode after bring-up on read bursts, a 40-word burst of PRBS7: td, taken at each TX_CLK edge and
+    serialised (low half first, td[0] first), is the model's PRBS7 from its start, the same bits as the read
+    bursts that the checker locked on and counted with no error in this case's CHECK; ser_rst low from the
+    preamble's first period to the postamble's last, ts high over them, the data right after the preamble."""
+    bench = await write_mode(dut, seed=101)
+    await write_burst(bench, 40)
+    status = await bench.write_status()
+    assert status == {"busy": 0, "ready": 1, "refused": 0, "underflow": 0, "tck_en": 1, "bursts": 1}, status
+    sent = bench.written((1, 1))
+    assert len(sent) == 1 and len(sent[0].data) == 80, [len(burst.data) for burst in sent]
+    assert sent[0].bits() == prbs_bits(0, 640), "the written bits are not PRBS7 from the model's seed"
+    assert await bench.read("ERRCNT") == 0 and bench.entered(DONE)
+    bench.check_clean()
+    log_figure("write burst of PRBS7", f"640 bits equal to the model's PRBS7, first data bit "
+               f"{latency(bench, sent[0], bench.commands[0]):.2f} TX_CLK periods after the command's edge")
+
+
+@cocotb.test()
+async def test_write_training(dut):
+    """A burst of the training word, 8 words: every 16 data bits are 0xED14, bit 0 first; then the register-started
+    burst (CTRL WRITE) of PRBS7 with a 4-period preamble and no postamble."""
+    bench = await write_mode(dut, seed=103)
+    await write_burst(bench, 8, source=TRAINING_SOURCE, preamble=2, postamble=3)
+    await bench.write("WRITE", PRBS << 8 | 6)
+    await bench.write("WRITE_STROBE", 0x0004)
+    await bench.write("CTRL", IDLE | WRITE_START)
+    await clock_until(dut, lambda: int(dut.writer.busy.value), 4, "the register's burst")
+    await bench.wait_idle()
+    first, second = bench.written((2, 3), (4, 0))
+    assert first.words() == [TRAINING] * 8, [hex(word) for word in first.words()]
+    assert second.bits() == prbs_bits(0, 96)
+    assert (await bench.write_status())["bursts"] == 2
+    bench.check_clean()
+
+
+@cocotb.test()
+@cocotb.parametrize(gap=[0, 37])
+async def test_write_bursts_gap(dut, gap):
+    """Two PRBS7 bursts of 16 words, the second command as soon as BUSY falls or 37 clocks later: ser_rst high over
+    the whole gap, the PRBS7 running on from the first burst, and the second burst's first bit as many TX_CLK
+    periods after its command as the first's."""
+    bench = await write_mode(dut, seed=107 + gap)
+    await write_burst(bench, 16, preamble=3, postamble=2)
+    for _ in range(gap):
+        await FallingEdge(dut.clk)
+    await write_burst(bench, 16, preamble=3, postamble=2)
+    sent = bench.written((3, 2))
+    assert len(sent) == 2
+    assert sent[0].bits() + sent[1].bits() == prbs_bits(0, 512)
+    latencies = [latency(bench, burst, command) for burst, command in zip(sent, bench.commands)]
+    assert latencies[0] == latencies[1], latencies
+    between = bench.slots[sent[0].index + 3 + 32 + 2:sent[1].index]
+    assert between and all(slot.reset and not slot.strobe and slot.data == PARK for slot in between)
+    bench.check_clean()
+    log_figure(f"two write bursts, {gap} clocks more than the shortest spacing",
+               f"ser_rst high for {len(between)} TX_CLK periods between them; first data bit {latencies[0]:.2f} and "
+               f"{latencies[1]:.2f} periods after each command")
+
+
+@cocotb.test()
+@cocotb.parametrize(preamble=[1, 15])
+async def test_write_port_words(dut, preamble):
+    """100 of the controller's words on wdata, offered at full rate from the command: all of them leave in order,
+    with no loss. With a 1-period preamble the port takes one word every clock; a 15-period preamble fills the
+    8-word FIFO, and wready holds the port until it has room."""
+    bench = await write_mode(dut, seed=109 + preamble)
+    rng = np.random.default_rng(preamble)
+    words = [int(word) for word in rng.integers(0, 1 << 16, 100)]
+    await write_burst(bench, 100, source=PORT, preamble=preamble, feed=words)
+    sent = bench.written((preamble, 1))
+    assert len(sent) == 1 and sent[0].words() == words, "the port's words did not leave in order"
+    spacing = [round((later - earlier) / CLOCK_FS) for earlier, later in zip(bench.taken, bench.taken[1:])]
+    status = await bench.write_status()
+    assert status["underflow"] == 0 and status["refused"] == 0, status
+    if preamble == 1:
+        assert set(spacing) == {1}, f"the port waited: {spacing}"
+    else:
+        assert max(spacing) > 1, "the FIFO never filled"
+    bench.check_clean()
+    log_figure(f"port words, preamble {preamble}", f"100 words in order; taken over {len(spacing) + 1 + sum(s - 1 for s in spacing)} "
+               f"clocks, {sum(s > 1 for s in spacing)} waits")
+
+
+@cocotb.test()
+async def test_write_port_underflow(dut):
+    """The controller holds wvalid low for 4 clocks before word 10 of 30: the transmit side finds the FIFO empty,
+    sends the park value in those periods and flags UNDERFLOW, and every word still leaves, in order."""
+    bench = await write_mode(dut, seed=113)
+    rng = np.random.default_rng(7)
+    words = [int(word) for word in rng.integers(0, 0xFE, 30) * 0x101]
+    await write_burst(bench, 30, source=PORT, feed=words, stall_at=10, stall_clocks=4)
+    sent = bench.written((1, 1))
+    assert len(sent) == 1
+    parked = [index for index, value in enumerate(sent[0].data) if value == PARK]
+    data = [value for value in sent[0].data if value != PARK]
+    assert parked and data == [byte for word in words for byte in (word & 0xFF, word >> 8)]
+    status = await bench.write_status()
+    assert status["underflow"] == 1, status
+    await bench.write("CTRL", IDLE | CLEAR)
+    assert (await bench.write_status())["underflow"] == 0
+    bench.check_clean()
+    log_figure("port underflow", f"{len(parked)} parked periods inside the burst, 30 words in order, UNDERFLOW set")
+
+
+@cocotb.test()
+async def test_write_refused(dut):
+    """Write commands refused and flagged: in read mode (no TX_CLK, ser_rst high), with WORDS 0, and during a
+    burst; none starts a burst, and CLEAR clears the flag."""
+    bench = Bench(dut, tt_curve(), seed=127, plan=Plan(limit=12))
+    await bench.start()
+    assert await bench.finished(4000) == DONE
+    await after_bursts(bench)
+    await bench.write_command()
+    for _ in range(40):
+        await FallingEdge(dut.clk)
+    status = await bench.write_status()
+    assert status["refused"] == 1 and status["busy"] == 0 and status["bursts"] == 0, status
+    assert not bench.slots and int(dut.ser_rst.value) == 1 and int(dut.tck_en.value) == 0
+    await bench.write("CTRL", IDLE | CLEAR)
+    assert (await bench.write_status())["refused"] == 0
+
+    word = bench.loads[0].word
+    await change_mode(bench, WRITE, (0, 1, 0, word))
+    await bench.wait_ready()
+    await bench.write("WRITE", 0)
+    await bench.write_command()
+    for _ in range(20):
+        await FallingEdge(dut.clk)
+    assert (await bench.write_status())["refused"] == 1 and all(slot.reset for slot in bench.slots)
+    await bench.write("CTRL", IDLE | CLEAR)
+    await bench.write("WRITE", 20)
+    await bench.write_command()
+    await bench.write_command()
+    status = await bench.write_status()
+    assert status["refused"] == 1 and status["busy"] == 1, status
+    await bench.wait_idle()
+    sent = bench.written((1, 1))
+    assert len(sent) == 1 and sent[0].bits() == prbs_bits(0, 320)
+    bench.check_clean()
+
+
+@cocotb.test()
+async def test_mode_change_waits_for_write_burst(dut):
+    """Read mode asked for during a 60-word write burst waits: the pins, tck_en and the transmit clock stay in write
+    mode until the burst has ended, and change on the clock after BUSY falls; a read burst then reads clean."""
+    bench = await write_mode(dut, seed=131)
+    word = bench.loads[0].word
+    await bench.write("WRITE", 60)
+    await bench.write_command()
+    for _ in range(10):
+        await FallingEdge(dut.clk)
+    await bench.write("MODE", READ)
+    mode = await bench.mode()
+    assert mode["pending"] and mode["active"] == WRITE, mode
+    await bench.wait_for(lambda: bench.pins() == (1, 0, 1, word), 200, "read mode")
+    changed = bench.mode_changes[-1][0]
+    sent = bench.written((1, 1))
+    assert len(sent) == 1 and sent[0].bits() == prbs_bits(0, 960), "the burst was cut"
+    last = bench.slots[sent[0].index + 1 + 120].time
+    assert changed > last and clocks(changed - bench.busy_falls[-1]) == 1, \
+        f"read mode {clocks(changed - bench.busy_falls[-1])} clocks after BUSY fell"
+    assert int(dut.tck_en.value) == 0
+    await bench.read_burst(False)
+    await after_bursts(bench)
+    assert (await bench.status())["fifo_error"] == 0 and bench.state == DONE
+    done_words = [value for state, value in bench.words if state == DONE]
+    assert contains(bench.sent, done_words)
+    bench.check_clean()
+    log_figure("mode change during a write burst", f"read mode {clocks(changed - last):.2f} clocks after the "
+               "postamble's last period, 1 clock after BUSY fell")
+
+
+@cocotb.test()
+async def test_write_tx_clock_restart(dut):
+    """Off and back to write mode: TX_CLK stops with tck_en and the transmit side holds the serializer in reset;
+    commands are refused until TX_CLK runs again, at another phase, and the transmit side is ready; the burst
+    after the restart carries the PRBS7 on from the one before it."""
+    bench = await write_mode(dut, seed=137, tx_phases=(100_000, 430_000))
+    word = bench.loads[0].word
+    await write_burst(bench, 12)
+    await change_mode(bench, OFF, (0, 0, 0, word))
+    stopped = len(bench.slots)
+    for _ in range(30):
+        await FallingEdge(dut.clk)
+    assert len(bench.slots) == stopped and int(dut.ser_rst.value) == 1 and int(dut.ts.value) == 0
+    assert int(dut.td.value) == PARK and (await bench.write_status())["ready"] == 0
+    await bench.write("MODE", WRITE)
+    await bench.write_command()
+    assert (await bench.write_status())["refused"] == 1, "a command before TX_CLK ran was taken"
+    await bench.wait_ready()
+    await bench.write("CTRL", IDLE | CLEAR)
+    await write_burst(bench, 12)
+    sent = bench.written((1, 1))
+    assert len(sent) == 2 and sent[0].bits() + sent[1].bits() == prbs_bits(0, 384)
+    phases = [start % RX_FS for start in bench.tx_starts]
+    assert len(phases) == 2 and phases[0] != phases[1], phases
+    status = await bench.write_status()
+    assert status["bursts"] == 2 and status["underflow"] == 0 and status["refused"] == 0, status
+    bench.check_clean()
+    log_figure("TX_CLK stopped and restarted", f"phases {phases[0] / 1000:.0f} and {phases[1] / 1000:.0f} ps, "
+               f"first data bit {latency(bench, sent[0], bench.commands[0]):.2f} and "
+               f"{latency(bench, sent[1], bench.commands[-1]):.2f} periods after the commands")
+
+
+@cocotb.test()
+async def test_write_cut_and_load_waits(dut):
+    """RECAL during a write burst: the load waits for the burst's end, which leaves whole. RESTART during the next
+    burst cuts it: the pins go to read mode at once, and the transmit side is reset with ser_rst high."""
+    bench = await write_mode(dut, seed=139)
+    await bench.write("WRITE", 120)
+    await bench.write_command()
+    await bench.write("CTRL", IDLE | RECAL)
+    await bench.wait_for(lambda: len(bench.loads) == 2, 1000, "the load after RECAL")
+    sent = bench.written((1, 1))
+    assert len(sent) == 1 and sent[0].bits() == prbs_bits(0, 1920)
+    assert bench.loads[1].time > bench.busy_falls[-1], "loaded during the write burst"
+    assert bench.pins()[:3] == (1, 0, 1) and int(dut.tck_en.value) == 0
+    # write mode again in DONE, as MODE still asks
+    await bench.wait_for(lambda: len(bench.entered(DONE)) == 2, 4000, "DONE after RECAL")
+    await bench.wait_for(lambda: bench.pins()[:3] == (0, 1, 0), 400, "write mode again")
+    await bench.wait_ready()
+    await bench.write("WRITE", 60)
+    await bench.write_command()
+    for _ in range(12):
+        await FallingEdge(dut.clk)
+    await bench.write("CTRL", IDLE | RESTART)
+    await FallingEdge(dut.clk)
+    assert bench.pins()[:3] == (1, 0, 1) and int(dut.tck_en.value) == 0
+    assert int(dut.ser_rst.value) == 1 and int(dut.ts.value) == 0 and int(dut.td.value) == PARK
+    # the clk side empties on the next edge
+    await FallingEdge(dut.clk)
+    assert not int(dut.writer.busy.value)
+    cut = bench.written((1, 1), finished=False)
+    assert len(cut) == 2 and 0 < len(cut[1].data) < 120, [len(burst.data) for burst in cut]
+    assert cut[1].bits() == prbs_bits(1920, len(cut[1].data) * 8)
+    bench.check_clean()
+    log_figure("write burst through RECAL and RESTART", f"load {clocks(bench.loads[1].time - bench.busy_falls[0]):.0f} "
+               f"clocks after the burst's end; RESTART cut the next burst after {len(cut[1].data) // 2} words")
+
+
+@cocotb.test()
+async def test_write_registers(dut):
+    """WRITE, WRITE_STROBE and WRITE_STATUS after reset, written and read back; CTRL's WRITE bit does not read
+    back, and refused outside write mode it sets REFUSED."""
+    bench = Bench(dut, tt_curve(), lane=False)
+    await bench.start()
+    await bench.write("CTRL", 0)
+    assert await bench.read("WRITE") == 0x0001
+    assert await bench.read("WRITE_STROBE") == 0x0101
+    assert await bench.read("WRITE_STATUS") == 0x0000
+    for name, written, read in (("WRITE", 0xFFFF, 0x03FF), ("WRITE", 0x02A5, 0x02A5), ("WRITE_STROBE", 0xFFFF, 0x0F0F),
+                                ("WRITE_STROBE", 0x0A03, 0x0A03)):
+        await bench.write(name, written)
+        assert await bench.read(name) == read, f"{name} {written:#06x} read {await bench.read(name):#06x}"
+    await bench.write("CTRL", WRITE_START)
+    assert await bench.read("CTRL") == 0
+    assert await bench.read("WRITE_STATUS") == 0x0004
+    assert int(dut.ser_rst.value) == 1 and int(dut.ts.value) == 0 and int(dut.td.value) == PARK
