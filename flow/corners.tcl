@@ -11,3 +11,18 @@ foreach corner $::env(CORNERS) {
     report_checks -corner $corner -path_delay $delay -format end >> $corners_file
   }
 }
+
+# The write side's outputs to the serializer: the latest and the earliest path from the rising tx_clk at its port
+# to td, ts and ser_rst at theirs, at each corner, into tx_outputs.rpt (read for the datasheet, not a figure)
+set tx_file $::env(REPORTS_DIR)/tx_outputs.rpt
+set tx_out [open $tx_file w]
+close $tx_out
+foreach corner $::env(CORNERS) {
+  foreach delay {max min} {
+    set tx_out [open $tx_file a]
+    puts $tx_out "corner $corner path_delay $delay"
+    close $tx_out
+    report_checks -corner $corner -path_delay $delay -to [get_ports {td[*] ts ser_rst}] \
+      -format full_clock_expanded >> $tx_file
+  }
+}

@@ -725,14 +725,16 @@ class Bench:
                 self.violations.append(f"ts low inside the burst at {run[0].time}")
             if any(later.time - earlier.time != RX_FS for earlier, later in zip(run, run[1:])):
                 self.violations.append(f"TX_CLK stopped inside the burst at {run[0].time}")
-            if end == len(slots):
-                postamble = 0      # cut: no postamble yet
+            cut = end == len(slots)
+            if cut:
+                postamble = 0      # no postamble yet
             edges = run[:preamble] + run[len(run) - postamble:]
-            if len(run) < preamble + postamble + 2 or any(slot.data != PARK for slot in edges):
+            if (not cut and len(run) < preamble + postamble + 2) or any(slot.data != PARK for slot in edges):
                 self.violations.append(f"a burst of {len(run)} periods without its {preamble} preamble and "
                                        f"{postamble} postamble periods parked")
-            bursts.append(SentBurst(run[0].time, run[preamble].time, [slot.data for slot in run[preamble:len(run) - postamble]],
-                                    index))
+            data = run[preamble:len(run) - postamble]
+            if data:
+                bursts.append(SentBurst(run[0].time, data[0].time, [slot.data for slot in data], index))
             index = end
         return bursts
 
@@ -1837,3 +1839,36 @@ async def test_write_registers(dut):
     assert await bench.read("CTRL") == 0
     assert await bench.read("WRITE_STATUS") == 0x0004
     assert int(dut.ser_rst.value) == 1 and int(dut.ts.value) == 0 and int(dut.td.value) == PARK
+
+
+@cocotb.test()
+async def test_write_reader(dut):
+    """The bench's reader of the launched periods on made-up periods: a burst of one preamble period, the word
+    0xED14 and one postamble period gives that word and its bits from bit 0; ts low inside a burst, a stopped
+    TX_CLK and a postamble that is not parked are each a violation; a burst still going is left out."""
+    def slots(rows):
+        return [Slot(index * RX_FS, *row) for index, row in enumerate(rows)]
+
+    parked = (1, 0, PARK)
+    bench = Bench(dut, tt_curve(), lane=False)
+    bench.slots = slots([parked, (0, 1, PARK), (0, 1, 0x14), (0, 1, 0xED), (0, 1, PARK), parked, (0, 1, PARK),
+                         (0, 1, 0x22)])
+    sent = bench.written((1, 1))
+    assert len(sent) == 1 and sent[0].words() == [0xED14] and sent[0].first == 2 * RX_FS and sent[0].index == 1
+    assert sent[0].bits() == [(0xED14 >> index) & 1 for index in range(16)]
+    assert bench.violations == []
+    assert len(bench.written((1, 1), finished=False)) == 2
+
+    for rows, what in (([parked, (0, 1, PARK), (0, 0, 0x14), (0, 1, 0xED), (0, 1, PARK), parked], "ts low"),
+                       ([parked, (0, 1, PARK), (0, 1, 0x14), (0, 1, 0xED), (0, 1, 0x33), parked], "postamble"),
+                       ([parked, (0, 1, 0x14), (0, 1, 0xED), (0, 1, PARK), parked], "preamble"),
+                       ([parked, (1, 1, PARK), parked], "ts high with ser_rst high")):
+        bench.violations = []
+        bench.slots = slots(rows)
+        bench.written((1, 1))
+        assert bench.violations, f"{what} passed"
+    bench.violations = []
+    bench.slots = slots([parked, (0, 1, PARK), (0, 1, 0x14), (0, 1, 0xED), (0, 1, PARK), parked])
+    bench.slots[3] = Slot(bench.slots[3].time + RX_FS, *dataclasses.astuple(bench.slots[3])[1:])
+    bench.written((1, 1))
+    assert any("stopped" in violation for violation in bench.violations), bench.violations

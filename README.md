@@ -209,7 +209,7 @@ never stops; burst mode, below, serves a DRAM that drives DQS only during its re
 
 | Address | Register | Bits | Reset |
 |---|---|---|---|
-| 0x0 | CTRL | [0] IDLE, idle window open; [1] RECAL, write 1, acts in DONE, both loops from their held counts; [2] RESTART, write 1, both loops from count 32; [3] CLEAR, write 1, clears the left flag and LEFTCNT; only [0] reads back | 0x0001 |
+| 0x0 | CTRL | [0] IDLE, idle window open; [1] RECAL, write 1, acts in DONE, both loops from their held counts; [2] RESTART, write 1, both loops from count 32; [3] CLEAR, write 1, clears the left flag and LEFTCNT, and REFUSED and UNDERFLOW in WRITE_STATUS; [4] WRITE, write 1, starts a write burst as `write_command` does; only [0] reads back | 0x0001 |
 | 0x1 | STATUS | [2:0] state (0 CAL, 1 HOLD, 2 LOAD, 3 ALIGN, 4 CHECK, 5 DONE, 6 FAIL, 7 PULL_DOWN); [6:3] cause; [7] left seen; [8] done; [9] fail; [10] aligned; [11] checker locked; [12] read gate; [13] calibration on; [14] hold loaded; [15] FIFO slip | 0x2000 |
 | 0x2 | CODE | [6:0] held word E; [13:8] live count of the pull-up loop; [14] pull-up loop settled | 0x2041 |
 | 0x3 to 0x7 | TIMEOUT_CAL, _HOLD, _LOAD, _ALIGN, _CHECK | `clk` cycles | 2048, 0xFFFF, 256, 1024, 4096 |
@@ -223,8 +223,11 @@ never stops; burst mode, below, serves a DRAM that drives DQS only during its re
 | 0x11 | MODE | [1:0] MODE requested, 0 off, 1 read, 2 write (3 is taken as 0); [2] HUNDRED, the 100 ohm setting; read only: [5:4] mode in effect, [6] 100 ohm in effect, [7] change pending | 0x0011 |
 | 0x12 | TIMEOUT_PULL_DOWN | `clk` cycles in PULL_DOWN | 2048 |
 | 0x13 | DRIVE | read only: [6:0] held word F; [13:8] live count of the pull-down loop; [14] pull-down loop settled | 0x2041 |
+| 0x14 | WRITE | [7:0] WORDS, 16-bit words a write burst (0 is refused); [9:8] SOURCE, 0 PRBS7, 1 the training word, 2 and 3 the controller's words on `wdata` | 0x0001 |
+| 0x15 | WRITE_STROBE | [3:0] PREAMBLE, [11:8] POSTAMBLE: TX_CLK periods of `ts` high before and after a write burst's data (4 DQS cycles a period); write only with BUSY low | 0x0101 |
+| 0x16 | WRITE_STATUS | read only: [0] BUSY, a write burst from its command until the `clk` side sees its end; [1] READY, write mode with the TX_CLK side out of reset; [2] REFUSED, a write command refused since CLEAR; [3] UNDERFLOW, a word missing in a burst since CLEAR; [4] `tck_en`; [15:8] write bursts ended, modulo 256 | 0x0000 |
 
-The address `reg_addr` has five bits; 0x14 to 0x1F read 0. Writes land on the rising `clk` edge with `reg_we`;
+The address `reg_addr` has five bits; 0x17 to 0x1F read 0. Writes land on the rising `clk` edge with `reg_we`;
 `reg_rdata` follows `reg_addr` one clock later, and the port works from the third `clk` edge after `rst_n` rises.
 FAIL causes: 1 CAL time-out (the reference is out of the array's reach), 2 HOLD time-out (no idle window), 3 LOAD
 time-out (no receive clock, or in burst mode no read burst), 4 ALIGN time-out (no training word), 5 CHECK time-out
@@ -256,6 +259,11 @@ which the burst handling below serves.
 | `drive_code[6:0]` | out | held F: the pins' NMOS legs |
 | `odt_code[6:0]` | out | the pins' PMOS word: E, or E >> 1 at the 100 ohm setting in read mode |
 | `odt_en`, `drive_en`, `ctle_en` | out | read mode; write mode; CTLE on (read mode only) |
+| `tck_en` | out | write mode: the transmit clock receiver and the dividers run (the serializer's EN) |
+| `tx_clk` | in | TX_CLK, 1.5 GHz from the serializer's dividers, at exactly 2:1 with `clk`, any phase; runs while `tck_en` is high |
+| `td[7:0]`, `ts`, `ser_rst` | out | to the serializer, registers on the rising `tx_clk`: the word of a TX_CLK period (`td[0]` first out), the DQS toggle enable, the serializer's reset |
+| `write_command` | in | one `clk` pulse a write burst |
+| `wdata[15:0]`, `wvalid`, `wready` | in, in, out | the controller's words for SOURCE 2: one moves on each `clk` edge with `wvalid` and `wready` high |
 
 **Read bursts.** With BURST ON the read gate follows the controller's read commands: a one-clock pulse on
 `read_command` opens it DELAY clocks later for LENGTH clocks. `rx_rst` falls one clock after the gate opens and
@@ -318,6 +326,56 @@ that the window needs unless a case names more:
 On a copy of the logic that dropped `rx_rst` together with the gate (not a kept fault), a `signoff sim` run of the
 `logic` bench failed 16 of the 54 cases: the model counted the turn-on pulse, every slip came out 2 higher (8 read 10; 15 became 17 and ended
 in bit errors), a postamble one cycle short then passed, and the gate checks saw `rx_rst` low as the gate opened.
+
+**Write bursts.** In write mode (MODE 2 in effect: `drive_en` and `tck_en` high) the serializer's dividers run,
+and TX_CLK comes back from them at exactly half the `clk` period, at a phase that nobody controls. Its side of the
+logic (`rtl/write.sv`, `rtl/tx_fifo.sv`) has its own reset synchroniser, held while `tck_en` is low, so it leaves
+reset two TX_CLK edges after the clock starts; READY follows two `clk` edges later. A write command (a `clk` pulse
+on `write_command`, or CTRL's WRITE bit) is taken in write mode with no mode change pending, READY high, no burst
+busy and WORDS not 0; any other is refused and sets REFUSED. The `clk` side then writes WORDS words of the chosen
+source into an 8-word FIFO with Gray pointers each way, one a clock while it has room, the last one tagged: PRBS7
+(x^7 + x^6 + 1, the read side's checker's polynomial and bit order, from the all-ones seed of the model's `prbs7`,
+running on across bursts), the training word 0xED14, or the controller's words on `wdata`, which move on a clock
+with `wvalid` and `wready` both high. The TX_CLK side waits with the serializer in reset (`ser_rst` high, `ts`
+low, `td` parked at 0xFF, DQ high) until it sees a word, then releases the serializer with the preamble's first
+period: PREAMBLE periods of `ts` high with `td` parked, each word as two periods (low half first, `td[0]` the
+first bit out), POSTAMBLE periods of `ts` high, and the serializer in reset again. The serializer's first word
+after its reset is the preamble's, so the data leave a fixed time after that release, and a burst's first bit a
+fixed number of TX_CLK periods after its command (5.15 periods for a 1-period preamble at the bench's phase: one
+`clk` to the FIFO, two TX_CLK registers for its pointer, one to launch, the preamble). The controller's words must
+come at full rate once a burst starts; a word that is late is an underflow: its periods send the park value, the
+words keep their order and come later, and UNDERFLOW is set. BUSY lasts until the `clk` side sees the burst's end
+(a toggle through two registers), and a command is taken again from the next clock. A mode change waits for BUSY to
+fall and takes effect on the next edge, as one waits for the read gate; a load waits for it too, so a RECAL in
+write mode ends the burst whole first, but a RESTART cuts it (the pins go to read mode at once, `tck_en` falls and
+the TX_CLK side is reset with `ser_rst` high). Every output to the serializer is a register on TX_CLK. The write
+mode's outputs from the logic's side were tested only around a behavioural TX_CLK (below); the serializer's
+transistors are not in this bench.
+
+The `logic` bench's write cases (RTL in Icarus; TX_CLK starts 2 ns after `tck_en` rises, a round figure of the
+bench, not a transistor result; every burst's periods are taken at the rising TX_CLK and serialised in the case,
+low half first and `td[0]` first, and checked for `ts` high and `ser_rst` low from the preamble's first period to
+the postamble's last, parked outside the data, and no TX_CLK stop inside a burst). Each case reaches DONE on read
+bursts first and then asks for write mode:
+
+| Case | Bursts | Result |
+|---|---|---|
+| `test_write_prbs` | 40 words of PRBS7, preamble and postamble 1 | 640 bits equal to the model's PRBS7 from its seed, the bits that the same case's read bursts carried to the checker, which counted no error; first data bit 5.15 TX_CLK periods after the command's edge |
+| `test_write_training` | 8 training words (preamble 2, postamble 3); then 6 words of PRBS7 started by CTRL WRITE (preamble 4, postamble 0) | every word 0xED14; the PRBS7 from its seed |
+| `test_write_bursts_gap`, 0 or 37 clocks more | two of 16 words, preamble 3, postamble 2, the second command as soon as BUSY falls, or 37 clocks later | `ser_rst` high over the whole gap (21 or 95 periods), the PRBS7 running on, the first data bit 7.15 periods after each command |
+| `test_write_port_words`, preamble 1 or 15 | 100 random words from `wdata`, offered from the command | all in order, none lost; with preamble 1 one taken every clock, with 15 the FIFO fills and `wready` holds the port once (100 words in 104 clocks) |
+| `test_write_port_underflow` | 30 words from `wdata`, `wvalid` low for 4 clocks before word 10 | 7 parked periods inside the burst, the 30 words in order, UNDERFLOW set, CLEAR clears it |
+| `test_write_refused` | commands in read mode, with WORDS 0, during a burst | REFUSED each time, no burst started (in read mode no TX_CLK at all), the burst in progress whole |
+| `test_mode_change_waits_for_write_burst` | 60 words; read mode asked 10 clocks in | the pins, `tck_en` and TX_CLK stay in write mode to the burst's end; read mode 1 clock after BUSY falls (4.43 clocks after the postamble's last period); a read burst then reads clean |
+| `test_write_tx_clock_restart` | 12 words; mode off and write again; 12 words | TX_CLK stops, the outputs stay parked and READY low; a command before TX_CLK runs again is refused; TX_CLK back at another phase (430 ps against 100 ps), the PRBS7 running on, the first data bit 5.64 periods after the command |
+| `test_write_cut_and_load_waits` | 120 words with a RECAL; 60 words with a RESTART | the load 1 clock after the burst's end, the burst whole; the RESTART cuts the next burst after 12 words with `ser_rst` high at once |
+| `test_write_registers` | | WRITE, WRITE_STROBE and WRITE_STATUS after reset and written back; CTRL WRITE outside write mode sets REFUSED |
+
+On copies of the logic with one slip each (not kept faults), the `logic` bench's direct run failed: the high half
+sent first, 10 cases; the preamble one period long, 10; the generator restarting each burst, 8; a mode change not
+waiting for BUSY, `test_mode_change_waits_for_write_burst`; a load not waiting for it,
+`test_write_cut_and_load_waits`; a command taken before READY, `test_write_tx_clock_restart`; an underflow not
+flagged, `test_write_port_underflow`; a FIFO that never reads full, `test_write_port_words` with preamble 15.
 
 **Recalibration.** After hold the replica is off, and the termination drifts with temperature: the held code at
 the slow corner moves from 105 cold to 115 hot, about 0.1 % of the termination per degree. Of the 10 % that the ODT

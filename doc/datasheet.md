@@ -62,6 +62,10 @@ estimated wire loads, or from the model, and says which.
 | word[15:0], word_valid, pattern | out | aligned 16-bit words at `clk`; the checker's pattern flag |
 | settled, left, done, fail | out | status of calibration and training |
 | reg_addr[4:0], reg_wdata, reg_we, reg_rdata | in / out | 16-bit register port (the register map is in the README) |
+| tck_en | out | write mode: the transmit clock receiver and dividers on (the serializer's EN) |
+| tx_clk | in | TX_CLK, 1.5 GHz from the serializer, exactly 2:1 with `clk`, any phase; runs while tck_en is high |
+| td[7:0], ts, ser_rst | out | to the serializer, registers on the rising tx_clk: a period's eight bits (td[0] first), the DQS toggle enable, the serializer's reset (high between write bursts) |
+| write_command, wdata[15:0], wvalid / wready | in / out | one `clk` pulse a write burst; the controller's words, one a `clk` edge with wvalid and wready high |
 
 ## Operating conditions
 
@@ -242,24 +246,34 @@ offset, while the pull-down reads 51.24 and 49.79 ohm there, one step of its loo
 
 ### Modes and registers
 
-The MODE register sets the pins' mode; a change takes effect only on a `clk` edge that finds the read gate low, in
-DONE or FAIL, and a load or a RESTART puts the pins in read mode for the bring-up.
+The MODE register sets the pins' mode; a change takes effect only on a `clk` edge that finds the read gate low and
+no write burst busy, in DONE or FAIL, and a load or a RESTART puts the pins in read mode for the bring-up (a load
+waits for a write burst's end, a RESTART cuts it).
 
 | Mode | Pull-up (PMOS legs) | Pull-down (NMOS legs) | Read gate | CTLE | Logic outputs |
 |---|---|---|---|---|---|
 | read | on at `odt_code` (E, or E >> 1 with HUNDRED) | off | follows the reads | on | `odt_en` high |
-| write | follows the data, at E | follows the inverse of the data, at F | low | off | `drive_en` high |
+| write | follows the data, at E | follows the inverse of the data, at F | low | off | `drive_en`, `tck_en` high |
 | off | off | off | low | off | all low |
 
 | Address | Register | Bits | Reset |
 |---|---|---|---|
+| 0x0 | CTRL | [4] WRITE, write 1: a write burst, as `write_command`; [3] CLEAR also clears REFUSED and UNDERFLOW | 0x0001 |
 | 0x1 | STATUS | [2:0] state (7 is PULL_DOWN); [6:3] cause, 8 the PULL_DOWN time-out; other bits as before | 0x2000 |
 | 0x11 | MODE | [1:0] mode requested, 0 off, 1 read, 2 write; [2] HUNDRED; read only: [5:4] mode in effect, [6] 100 ohm in effect, [7] change pending | 0x0011 |
 | 0x12 | TIMEOUT_PULL_DOWN | `clk` cycles in PULL_DOWN | 2048 |
 | 0x13 | DRIVE | read only: [6:0] held F; [13:8] the pull-down loop's count; [14] that loop settled | 0x2041 |
+| 0x14 | WRITE | [7:0] WORDS a burst (0 refused); [9:8] SOURCE: 0 PRBS7, 1 training word, 2 and 3 `wdata` | 0x0001 |
+| 0x15 | WRITE_STROBE | [3:0] PREAMBLE, [11:8] POSTAMBLE, TX_CLK periods of `ts` high around the data | 0x0101 |
+| 0x16 | WRITE_STATUS | read only: [0] BUSY; [1] READY; [2] REFUSED; [3] UNDERFLOW; [4] `tck_en`; [15:8] bursts ended | 0x0000 |
 
-The README's register table gives every register. The write mode's data path, the serializer, is not built yet:
-`drive_en` waits for it.
+The README's register table gives every register. In write mode the logic sends write bursts to the serializer
+on TX_CLK: `ser_rst` falls with the first of PREAMBLE periods of `ts` high, each 16-bit word follows as two TX_CLK
+periods (low half first, `td[0]` first), then POSTAMBLE periods of `ts` high and `ser_rst` high again; the first
+data bit leaves a fixed number of TX_CLK periods after its command (5.15 at the `logic` bench's phase with a
+1-period preamble). The sources are PRBS7 (the checker's polynomial and bit order), the training word 0xED14 and the
+controller's words on `wdata` at full rate through an 8-word FIFO. These figures are from the `logic` bench around a
+behavioural TX_CLK (RTL in Icarus), not from the serializer's transistors.
 
 ### Strobe
 

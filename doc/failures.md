@@ -399,6 +399,23 @@ now compares with the match on each E, the second with an F that follows E. A th
 after the first load had put a requested 100 ohm setting into effect: the faster calibration (104.7 ns at tt, was
 136.7) loaded before the case's reads, so the case now closes the idle window first.
 
+**Icarus refused the write source's multiplexer.** The source chose PRBS7, the training word or `wdata` in an
+`always_comb` case with a part-select of the generator's next state, which Icarus refuses ("constant selects in
+always_* processes are not fully supported"). Continuous assignments replaced it.
+
+**The bench's TX_CLK read an unknown `tck_en`.** The behavioural TX_CLK, which follows `tck_en`, started before
+the first reset took hold, read X at time 0 and failed the bench's first case (`test_process` at tt), and in every
+later case it ran on for one period from the case before, which the new case recorded as a parked period. It now
+starts from the first falling `clk` edge after reset is asserted.
+
+**BUSY read on the edge that dropped `tck_en`.** The RESTART case expected BUSY low as soon as the pins went to read
+mode; the `clk` side of the write path empties on the next edge, from the registered `tck_en`, as designed. The case
+reads it a clock later.
+
+**The bench's burst reader failed on a cut burst.** Its own case (`test_write_reader`, made-up periods) found that a
+burst cut inside its preamble, with no data period yet, indexed past the run's end. A cut run now gives its data
+periods, if any, and only a finished run must hold its preamble and postamble.
+
 ## Model
 
 **Superposed CTLE edges drifted.** Adding up rising and falling edge responses at the CTLE output drifted about
