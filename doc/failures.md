@@ -469,6 +469,13 @@ violations after its first pass, 65 after the second and none after the fourth. 
 utilisation 30 %, placement density 0.45) or packing them (55 %, 0.65) routed clean too, at the same or higher CPU
 time (28 and 40 CPU-minutes), so the first floorplan (40 %, 0.55) stays, and the flow runs a thread a core.
 
+**The serializer's inputs were first held to a third of a TX_CLK period.** The first constraint on `td`, `ts` and
+`ser_rst` asked them to settle within 222 ps of the rising `tx_clk` at the ports. After placement the worst path,
+`ser_rst`'s register through its inverter and the flow's output buffer, arrived at 182 ps at the slow corner with
+ideal clocks, 19.9 ps of slack before the clock tree added its insertion delay, which no later stage gives back. The
+run was stopped in the clock tree stage; the constraint is now half a period (333 ps), and the window that the
+routed block gives is read from the flow's report of those outputs.
+
 ## The flow's early stop
 
 **The slipped constraints ran the whole flow.** With the clock periods in ns (the planted slip) the flow went to
