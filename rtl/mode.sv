@@ -1,9 +1,9 @@
 // Mode of the pins: read (the PMOS legs terminate at E, the NMOS legs off, the CTLE on), write (the legs follow
-// the data, the read gate low, the CTLE off, the transmit clock on: tck_en) or off (every leg off). A request waits in the MODE register until
-// the sequencer lets it take effect (change: DONE or FAIL with the read gate low), and a load or a RESTART puts
-// the pins in read mode for the bring-up. The 100 ohm setting shifts the pull-up word right by one in read mode
-// (the 1992 paper's Section III-B); write mode drives at E. Every pin control is a register, so none
-// glitches on the edge that changes it.
+// the data, the read gate low, the CTLE off, the transmit clock on: tck_en) or off (every leg off). A request waits
+// in the MODE register until the sequencer lets it take effect (change: DONE or FAIL with the read gate low and no
+// write burst busy), and a load or a RESTART puts the pins in read mode for the bring-up. The 100 ohm setting
+// shifts the pull-up word right by one in read mode (the 1992 paper's Section III-B); write mode drives at E. Every
+// pin control is a register, so none glitches on the edge that changes it.
 module mode (
   input  logic       clk,
   input  logic       rst_n,

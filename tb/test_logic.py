@@ -1574,7 +1574,7 @@ def prbs_bits(start, count):
     return [int(PRBS_BITS[(start + index) % prbs.PERIOD]) for index in range(count)]
 
 
-def latency(bench, burst, command):
+def latency(burst, command):
     """TX_CLK periods from the clk edge that took the command to the burst's first data period."""
     return (burst.first - command) / RX_FS
 
@@ -1595,7 +1595,7 @@ async def test_write_prbs(dut):
     assert await bench.read("ERRCNT") == 0 and bench.entered(DONE)
     bench.check_clean()
     log_figure("write burst of PRBS7", f"640 bits equal to the model's PRBS7, first data bit "
-               f"{latency(bench, sent[0], bench.commands[0]):.2f} TX_CLK periods after the command's edge")
+               f"{latency(sent[0], bench.commands[0]):.2f} TX_CLK periods after the command's edge")
 
 
 @cocotb.test()
@@ -1630,7 +1630,7 @@ async def test_write_bursts_gap(dut, gap):
     sent = bench.written((3, 2))
     assert len(sent) == 2
     assert sent[0].bits() + sent[1].bits() == prbs_bits(0, 512)
-    latencies = [latency(bench, burst, command) for burst, command in zip(sent, bench.commands)]
+    latencies = [latency(burst, command) for burst, command in zip(sent, bench.commands)]
     assert latencies[0] == latencies[1], latencies
     between = bench.slots[sent[0].index + 3 + 32 + 2:sent[1].index]
     assert between and all(slot.reset and not slot.strobe and slot.data == PARK for slot in between)
@@ -1660,8 +1660,9 @@ async def test_write_port_words(dut, preamble):
     else:
         assert max(spacing) > 1, "the FIFO never filled"
     bench.check_clean()
-    log_figure(f"port words, preamble {preamble}", f"100 words in order; taken over {len(spacing) + 1 + sum(s - 1 for s in spacing)} "
-               f"clocks, {sum(s > 1 for s in spacing)} waits")
+    taking = round((bench.taken[-1] - bench.taken[0]) / CLOCK_FS) + 1
+    log_figure(f"port words, preamble {preamble}", f"100 words in order; taken over {taking} clocks, "
+               f"{sum(step > 1 for step in spacing)} waits")
 
 
 @cocotb.test()
@@ -1781,8 +1782,8 @@ async def test_write_tx_clock_restart(dut):
     assert status["bursts"] == 2 and status["underflow"] == 0 and status["refused"] == 0, status
     bench.check_clean()
     log_figure("TX_CLK stopped and restarted", f"phases {phases[0] / 1000:.0f} and {phases[1] / 1000:.0f} ps, "
-               f"first data bit {latency(bench, sent[0], bench.commands[0]):.2f} and "
-               f"{latency(bench, sent[1], bench.commands[-1]):.2f} periods after the commands")
+               f"first data bit {latency(sent[0], bench.commands[0]):.2f} and "
+               f"{latency(sent[1], bench.commands[-1]):.2f} periods after the commands")
 
 
 @cocotb.test()

@@ -352,7 +352,8 @@ the TX_CLK side is reset with `ser_rst` high). Every output to the serializer is
 mode's outputs from the logic's side were tested only around a behavioural TX_CLK (below); the serializer's
 transistors are not in this bench.
 
-The `logic` bench's write cases (RTL in Icarus; TX_CLK starts 2 ns after `tck_en` rises, a round figure of the
+The `logic` bench's write cases (figures from a `signoff sim` run of the `logic` bench, which passed all 73 cases
+and found no output unknown after reset; RTL in Icarus; TX_CLK starts 2 ns after `tck_en` rises, a round figure of the
 bench, not a transistor result; every burst's periods are taken at the rising TX_CLK and serialised in the case,
 low half first and `td[0]` first, and checked for `ts` high and `ser_rst` low from the preamble's first period to
 the postamble's last, parked outside the data, and no TX_CLK stop inside a burst). Each case reaches DONE on read
@@ -370,6 +371,7 @@ bursts first and then asks for write mode:
 | `test_write_tx_clock_restart` | 12 words; mode off and write again; 12 words | TX_CLK stops, the outputs stay parked and READY low; a command before TX_CLK runs again is refused; TX_CLK back at another phase (430 ps against 100 ps), the PRBS7 running on, the first data bit 5.64 periods after the command |
 | `test_write_cut_and_load_waits` | 120 words with a RECAL; 60 words with a RESTART | the load 1 clock after the burst's end, the burst whole; the RESTART cuts the next burst after 12 words with `ser_rst` high at once |
 | `test_write_registers` | | WRITE, WRITE_STROBE and WRITE_STATUS after reset and written back; CTRL WRITE outside write mode sets REFUSED |
+| `test_write_reader` | made-up periods, no simulation | the bench's reader gives 0xED14 from bit 0 for a one-word burst, and flags `ts` low in a burst, a TX_CLK stop, and a preamble or postamble that is not parked |
 
 On copies of the logic with one slip each (not kept faults), the `logic` bench's direct run failed: the high half
 sent first, 10 cases; the preamble one period long, 10; the generator restarting each burst, 8; a mode change not
