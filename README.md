@@ -146,7 +146,8 @@ each output, and 20-fin keepers in its converter, it is 1.29 ps there, and 0.58 
 ## The logic
 
 The logic in `rtl/` (top `munodt_logic`) calibrates the terminations and the write driver's pull-down, holds and
-loads both words, sets the pins' mode, aligns the word and checks the lane. At reset release it runs CAL, PULL_DOWN,
+loads both words, sets the pins' mode, aligns the word, checks the lane and, in write mode, sends write bursts to
+the serializer (**Write bursts** below). At reset release it runs CAL, PULL_DOWN,
 HOLD, LOAD, ALIGN, CHECK and DONE by itself, with the idle window open. In CAL a 6-bit counter starts at 32 and drives the replica's six legs with its plain count, taking one
 comparator decision every four `clk` (750 MHz). The loop is settled while the last four counts alternate between
 n and n+1, never with 0 or 63 among them, and then offers 2n+1 to the hold register, the half-LSB leg filling the
