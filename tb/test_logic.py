@@ -1599,17 +1599,18 @@ async def test_write_prbs(dut):
 
 
 @cocotb.test()
-async def test_write_training(dut):
+@cocotb.parametrize(preamble=[4, 0])
+async def test_write_training(dut, preamble):
     """A burst of the training word, 8 words: every 16 data bits are 0xED14, bit 0 first; then the register-started
-    burst (CTRL WRITE) of PRBS7 with a 4-period preamble and no postamble."""
-    bench = await write_mode(dut, seed=103)
+    burst (CTRL WRITE) of PRBS7 with a 4-period preamble or none, and no postamble."""
+    bench = await write_mode(dut, seed=103 + preamble)
     await write_burst(bench, 8, source=TRAINING_SOURCE, preamble=2, postamble=3)
     await bench.write("WRITE", PRBS << 8 | 6)
-    await bench.write("WRITE_STROBE", 0x0004)
+    await bench.write("WRITE_STROBE", preamble)
     await bench.write("CTRL", IDLE | WRITE_START)
     await clock_until(dut, lambda: int(dut.writer.busy.value), 4, "the register's burst")
     await bench.wait_idle()
-    first, second = bench.written((2, 3), (4, 0))
+    first, second = bench.written((2, 3), (preamble, 0))
     assert first.words() == [TRAINING] * 8, [hex(word) for word in first.words()]
     assert second.bits() == prbs_bits(0, 96)
     assert (await bench.write_status())["bursts"] == 2

@@ -353,7 +353,7 @@ the TX_CLK side is reset with `ser_rst` high). Every output to the serializer is
 mode's outputs from the logic's side were tested only around a behavioural TX_CLK (below); the serializer's
 transistors are not in this bench.
 
-The `logic` bench's write cases (figures from a `signoff sim` run of the `logic` bench, which passed all 73 cases
+The `logic` bench's write cases (figures from a `signoff sim` run of the `logic` bench, which passed all 74 cases
 and found no output unknown after reset; RTL in Icarus; TX_CLK starts 2 ns after `tck_en` rises, a round figure of the
 bench, not a transistor result; every burst's periods are taken at the rising TX_CLK and serialised in the case,
 low half first and `td[0]` first, and checked for `ts` high and `ser_rst` low from the preamble's first period to
@@ -363,7 +363,7 @@ bursts first and then asks for write mode:
 | Case | Bursts | Result |
 |---|---|---|
 | `test_write_prbs` | 40 words of PRBS7, preamble and postamble 1 | 640 bits equal to the model's PRBS7 from its seed, the bits that the same case's read bursts carried to the checker, which counted no error; first data bit 5.15 TX_CLK periods after the command's edge |
-| `test_write_training` | 8 training words (preamble 2, postamble 3); then 6 words of PRBS7 started by CTRL WRITE (preamble 4, postamble 0) | every word 0xED14; the PRBS7 from its seed |
+| `test_write_training`, preamble 4 or 0 | 8 training words (preamble 2, postamble 3); then 6 words of PRBS7 started by CTRL WRITE (preamble 4 or 0, postamble 0) | every word 0xED14; the PRBS7 from its seed |
 | `test_write_bursts_gap`, 0 or 37 clocks more | two of 16 words, preamble 3, postamble 2, the second command as soon as BUSY falls, or 37 clocks later | `ser_rst` high over the whole gap (21 or 95 periods), the PRBS7 running on, the first data bit 7.15 periods after each command |
 | `test_write_port_words`, preamble 1 or 15 | 100 random words from `wdata`, offered from the command | all in order, none lost; with preamble 1 one taken every clock, with 15 the FIFO fills and `wready` holds the port once (100 words in 104 clocks) |
 | `test_write_port_underflow` | 30 words from `wdata`, `wvalid` low for 4 clocks before word 10 | 7 parked periods inside the burst, the 30 words in order, UNDERFLOW set, CLEAR clears it |
