@@ -5,8 +5,8 @@
 // in reset (ser_rst high, ts low, td parked high) until it sees a word, then releases the serializer with the
 // preamble's first period: PREAMBLE periods of ts high with td parked, the words' halves (low half first, td[0]
 // the first bit), POSTAMBLE periods of ts high, and the serializer in reset again. The first word after the
-// serializer's release is the preamble's, so the data leave a fixed time after that release, and a burst's first
-// bit a fixed time after its command. A word that the port delivers late is an underflow: its period sends the
+// serializer's release is the preamble's (the data's with PREAMBLE 0), so the data leave a fixed time after that
+// release, and a burst's first bit a fixed time after its command. A word that the port delivers late is an underflow: its period sends the
 // park value and the words keep their order, later. The burst is busy until the clk side sees its end, and
 // PREAMBLE and POSTAMBLE may change only while no burst is busy. Every output in TX_CLK is a register.
 module write #(

@@ -341,7 +341,7 @@ with `wvalid` and `wready` both high. The TX_CLK side waits with the serializer 
 low, `td` parked at 0xFF, DQ high) until it sees a word, then releases the serializer with the preamble's first
 period: PREAMBLE periods of `ts` high with `td` parked, each word as two periods (low half first, `td[0]` the
 first bit out), POSTAMBLE periods of `ts` high, and the serializer in reset again. The serializer's first word
-after its reset is the preamble's, so the data leave a fixed time after that release, and a burst's first bit a
+after its reset is the preamble's (the data's with PREAMBLE 0), so the data leave a fixed time after that release, and a burst's first bit a
 fixed number of TX_CLK periods after its command (5.15 periods for a 1-period preamble at the bench's phase: one
 `clk` to the FIFO, two TX_CLK registers for its pointer, one to launch, the preamble). The controller's words must
 come at full rate once a burst starts; a word that is late is an underflow: its periods send the park value, the
