@@ -399,6 +399,23 @@ now compares with the match on each E, the second with an F that follows E. A th
 after the first load had put a requested 100 ohm setting into effect: the faster calibration (104.7 ns at tt, was
 136.7) loaded before the case's reads, so the case now closes the idle window first.
 
+**Icarus refused the write source's multiplexer.** The source chose PRBS7, the training word or `wdata` in an
+`always_comb` case with a part-select of the generator's next state, which Icarus refuses ("constant selects in
+always_* processes are not fully supported"). Continuous assignments replaced it.
+
+**The bench's TX_CLK read an unknown `tck_en`.** The behavioural TX_CLK, which follows `tck_en`, started before
+the first reset took hold, read X at time 0 and failed the bench's first case (`test_process` at tt), and in every
+later case it ran on for one period from the case before, which the new case recorded as a parked period. It now
+starts from the first falling `clk` edge after reset is asserted.
+
+**BUSY read on the edge that dropped `tck_en`.** The RESTART case expected BUSY low as soon as the pins went to read
+mode; the `clk` side of the write path empties on the next edge, from the registered `tck_en`, as designed. The case
+reads it a clock later.
+
+**The bench's burst reader failed on a cut burst.** Its own case (`test_write_reader`, made-up periods) found that a
+burst cut inside its preamble, with no data period yet, indexed past the run's end. A cut run now gives its data
+periods, if any, and only a finished run must hold its preamble and postamble.
+
 ## Model
 
 **Superposed CTLE edges drifted.** Adding up rising and falling edge responses at the CTLE output drifted about
@@ -451,6 +468,13 @@ corner's section has no path.
 violations after its first pass, 65 after the second and none after the fourth. Spreading the cells (core
 utilisation 30 %, placement density 0.45) or packing them (55 %, 0.65) routed clean too, at the same or higher CPU
 time (28 and 40 CPU-minutes), so the first floorplan (40 %, 0.55) stays, and the flow runs a thread a core.
+
+**The serializer's inputs were first held to a third of a TX_CLK period.** The first constraint on `td`, `ts` and
+`ser_rst` asked them to settle within 222 ps of the rising `tx_clk` at the ports. After placement the worst path,
+`ser_rst`'s register through its inverter and the flow's output buffer, arrived at 182 ps at the slow corner with
+ideal clocks, 19.9 ps of slack before the clock tree added its insertion delay, which no later stage gives back. The
+run was stopped in the clock tree stage; the constraint is now half a period (333 ps), and the window that the
+routed block gives is read from the flow's report of those outputs.
 
 ## The flow's early stop
 
