@@ -30,6 +30,10 @@ on both tables at the same offset, and the NMOS array at the held F. The offset 
 against the PMOS replica at E through the same comparator, so it cancels in the pull-down to first order. It prints
 the CPU time of each part.
 
+Parts: `python -m munodt.bench offset [PART...]` runs the parts named, in the bench's order, none named meaning all:
+ctle (CTLE and slicer), cal_cmp (the comparator) and odt (the model's ODT and pull-down at the comparator's spread,
+which needs cal_cmp). A part run alone gives the figures that it gives in the whole bench: each draws its own seeds.
+
 The decks are benches/offset_*.sp: the fixtures around an instance, the sources and the analyses. This module
 writes what varies: each run's instances (the mismatched copies of the blocks, their measures and starting
 point) as its stimulus file, and the inputs as its parameters.
@@ -40,14 +44,15 @@ import numpy as np
 from . import logic, odt, spice
 from .comparator import (LEVELS, OUT_LOAD, SEEDS, SIGMA_ONE_FIN, Search, bisect, block_cells, cal_cmp_offsets,
                          mismatched_copy, planted_draw, precharged, seeded_draw)
-from .corner import ROOT, BenchError, Corner
+from .corner import ROOT, BenchError, Corner, bench_parts
 from .spice import cpu_seconds
 
 VREF = 0.50                    # the bench VREF, as the slicer bench's CTLE decks hold it
 PAD_OHM = 25.0                 # 50 ohm ODT in parallel with the 50 ohm channel, the source of IN and REF
 CTLE_BRACKET = 0.060           # V at the CTLE input, either side of zero: far beyond 6 sigma
 CTLE_RESOLUTION = 1.0e-3       # V at the CTLE input: about 0.6 mV at the slicer, 0.16 mV rms of quantisation
-CELLS = ["ctle", "strongarm", "sr_latch", "cal_cmp", "odt_array", "nmos_array"]
+PARTS = ("ctle", "cal_cmp", "odt")   # python -m munodt.bench offset [PART...]; none named runs all three
+CELLS = {"ctle": ["ctle", "strongarm", "sr_latch"], "cal_cmp": ["cal_cmp"], "odt": ["odt_array", "nmos_array"]}
 # the bench's constants as the fixture's defaults hold them (benches/offset_ctle.sp)
 CTLE_FIXTURE = {"vref": VREF, "pad_ohm": PAD_OHM, "out_load": OUT_LOAD}
 
@@ -175,14 +180,16 @@ def odt_at_offsets(corner, folder, offsets):
 
 # ---------------------------------------------------------------- bench
 
-def histogram_plot(path, corner, ctle, cal):
-    """The two offset distributions over the seeds, each with its |mean| + 3 sigma and limit."""
+def histogram_plot(path, corner, ctle=None, cal=None):
+    """The offset distributions over the seeds of the parts that ran, each with its |mean| + 3 sigma and limit."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3))
-    for axis, values, limit, title in ((axes[0], ctle, 20.0, "CTLE and slicer, at the slicer input"),
-                                       (axes[1], cal, 8.0, "cal_cmp, at its input")):
+    panels = [(values, limit, title) for values, limit, title in
+              ((ctle, 20.0, "CTLE and slicer, at the slicer input"), (cal, 8.0, "cal_cmp, at its input"))
+              if values is not None]
+    figure, axes = plt.subplots(1, len(panels), figsize=(4 * len(panels), 3), squeeze=False)
+    for axis, (values, limit, title) in zip(axes[0], panels):
         values = 1e3 * np.asarray(values)
         total, mean, sigma = three_sigma(values)
         axis.hist(values, bins=16, color="0.6")
@@ -193,64 +200,85 @@ def histogram_plot(path, corner, ctle, cal):
         axis.set_title(f"{title}\n|mean| + 3 sigma = {total:.2f} mV (limit {limit:g})", fontsize=8)
         axis.set_xlabel("offset (mV)", fontsize=8)
         axis.tick_params(labelsize=7)
-    axes[0].set_ylabel(f"seeds of {len(ctle)}", fontsize=8)
+    axes[0][0].set_ylabel(f"seeds of {len(panels[0][0])}", fontsize=8)
     figure.suptitle(f"Offset bench at {corner}, schematic, seeds {SEEDS[0]}..{SEEDS[-1]}", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
 
 
-def require_cells(corner):
+def require_cells(corner, parts):
     text = corner.netlist.read_text().lower()
-    if missing := [name for name in CELLS if f".subckt {name} " not in text]:
+    names = [name for part in parts for name in CELLS[part]]
+    if missing := [name for name in names if f".subckt {name} " not in text]:
         raise BenchError(f"the bench's netlist holds no {', '.join(missing)}: list it among the bench's cells")
     if found := spice.foreign_elements(corner.netlist.read_text() + "\n" + (ROOT / LEVELS[0]).read_text()):
         raise BenchError(f"the blocks hold {len(found)} element(s) that are not transistors, R or C: {found[0]}")
 
 
-def measure():
+def chosen_parts(parts):
+    """The parts of the bench to run, in bench order; none named means all. The odt part takes the comparator's
+    spread, so it needs the cal_cmp part."""
+    chosen = bench_parts("offset", PARTS, parts)
+    if "odt" in chosen and "cal_cmp" not in chosen:
+        raise BenchError("the offset bench's odt part sets the ODT at the comparator's spread: name cal_cmp too")
+    return chosen
+
+
+def measure(*parts):
+    chosen = chosen_parts(parts)
     corner = Corner.from_environment()
     folder = corner.folder
     begin = cpu_seconds()
-    require_cells(corner)
+    require_cells(corner, chosen)
     print(f"mismatch: delvtrand on every FinFET, normal, sigma = {SIGMA_ONE_FIN * 1e3:g} mV / sqrt(nfin), "
           f"seeds {SEEDS[0]}..{SEEDS[-1]}")
+    figures, cpu, offsets, cal_flips = {}, {}, None, None
 
-    nominal, offsets, gain, instances = ctle_slicer_offsets(corner, folder)
-    ctle_3sigma, ctle_mean, ctle_sigma = three_sigma(offsets)
-    print(f"CTLE DC gain {gain:.4f}; offset referred to the slicer input = gain x (IN - REF) at the flip")
-    print("slicer-input offsets (mV): " + " ".join(f"{1e3 * value:.2f}" for value in offsets))
-    print_shares("CTLE and slicer, at the slicer input", *shares(
-        offsets, {"ctle": [one[0] for one in instances[1:]], "slicer": [one[1] for one in instances[1:]]}, CTLE_PAIRS))
-    ctle_cpu = cpu_seconds() - begin
+    if "ctle" in chosen:
+        nominal, offsets, gain, instances = ctle_slicer_offsets(corner, folder)
+        ctle_3sigma, ctle_mean, ctle_sigma = three_sigma(offsets)
+        print(f"CTLE DC gain {gain:.4f}; offset referred to the slicer input = gain x (IN - REF) at the flip")
+        print("slicer-input offsets (mV): " + " ".join(f"{1e3 * value:.2f}" for value in offsets))
+        print_shares("CTLE and slicer, at the slicer input", *shares(
+            offsets, {"ctle": [one[0] for one in instances[1:]], "slicer": [one[1] for one in instances[1:]]},
+            CTLE_PAIRS))
+        figures.update({
+            "offset_3sigma_mv": 1e3 * ctle_3sigma,
+            "offset_mean_mv": 1e3 * ctle_mean,
+            "offset_sigma_mv": 1e3 * ctle_sigma,
+            "offset_nominal_mv": 1e3 * nominal,
+            "ctle_dc_gain": gain,
+        })
+        cpu["ctle_slicer_cpu_s"] = cpu_seconds() - begin
 
-    cal_flips, cal_instances = cal_cmp_offsets(corner, folder)
-    cal_3sigma, cal_mean, cal_sigma = three_sigma(cal_flips[1:])
-    print("cal_cmp offsets (mV): " + " ".join(f"{1e3 * value:.3f}" for value in cal_flips[1:]))
-    print_shares("cal_cmp, at its input", *shares(cal_flips[1:], {"cal_cmp": cal_instances[1:]}, CAL_PAIRS))
-    cal_cpu = cpu_seconds() - begin - ctle_cpu
+    if "cal_cmp" in chosen:
+        start = cpu_seconds()
+        cal_flips, cal_instances = cal_cmp_offsets(corner, folder)
+        cal_3sigma, cal_mean, cal_sigma = three_sigma(cal_flips[1:])
+        print("cal_cmp offsets (mV): " + " ".join(f"{1e3 * value:.3f}" for value in cal_flips[1:]))
+        print_shares("cal_cmp, at its input", *shares(cal_flips[1:], {"cal_cmp": cal_instances[1:]}, CAL_PAIRS))
+        figures.update({
+            "cal_offset_3sigma_mv": 1e3 * cal_3sigma,
+            "cal_offset_mean_mv": 1e3 * cal_mean,
+            "cal_offset_sigma_mv": 1e3 * cal_sigma,
+            "cal_offset_nominal_mv": 1e3 * cal_flips[0],
+            "cal_samples": len(cal_flips) - 1,
+        })
+        cpu["cal_cmp_cpu_s"] = cpu_seconds() - start
+    if offsets is not None:
+        figures["samples"] = len(offsets)
+    histogram_plot(folder / "offset.png", corner.name, offsets, None if cal_flips is None else cal_flips[1:])
 
-    histogram_plot(folder / "offset.png", corner.name, offsets, cal_flips[1:])
-    spread = [cal_mean - 3 * cal_sigma, cal_mean + 3 * cal_sigma]
-    (low, high), (pd_low, pd_high) = odt_at_offsets(corner, folder, spread)
-    return {
-        "offset_3sigma_mv": 1e3 * ctle_3sigma,
-        "offset_mean_mv": 1e3 * ctle_mean,
-        "offset_sigma_mv": 1e3 * ctle_sigma,
-        "offset_nominal_mv": 1e3 * nominal,
-        "ctle_dc_gain": gain,
-        "cal_offset_3sigma_mv": 1e3 * cal_3sigma,
-        "cal_offset_mean_mv": 1e3 * cal_mean,
-        "cal_offset_sigma_mv": 1e3 * cal_sigma,
-        "cal_offset_nominal_mv": 1e3 * cal_flips[0],
-        "samples": len(offsets),
-        "odt_at_cal_offset_min_ohm": low,
-        "odt_at_cal_offset_max_ohm": high,
-        "ron_pd_at_cal_offset_min_ohm": pd_low,
-        "ron_pd_at_cal_offset_max_ohm": pd_high,
-        "ctle_slicer_cpu_s": ctle_cpu,
-        "cal_cmp_cpu_s": cal_cpu,
-        "offset_cpu_s": cpu_seconds() - begin,
-    }
-
-
+    if "odt" in chosen:
+        start = cpu_seconds()
+        spread = [cal_mean - 3 * cal_sigma, cal_mean + 3 * cal_sigma]
+        (low, high), (pd_low, pd_high) = odt_at_offsets(corner, folder, spread)
+        figures.update({
+            "odt_at_cal_offset_min_ohm": low,
+            "odt_at_cal_offset_max_ohm": high,
+            "ron_pd_at_cal_offset_min_ohm": pd_low,
+            "ron_pd_at_cal_offset_max_ohm": pd_high,
+        })
+        cpu["odt_cpu_s"] = cpu_seconds() - start
+    return {**figures, **cpu, "offset_cpu_s": cpu_seconds() - begin}

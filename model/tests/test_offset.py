@@ -101,6 +101,31 @@ def test_three_sigma_is_mean_magnitude_plus_three_sample_sigmas():
         offset.three_sigma([1.0])
 
 
+def test_chosen_parts_keep_the_bench_order_and_the_odt_part_needs_the_comparator():
+    assert offset.chosen_parts(()) == ["ctle", "cal_cmp", "odt"]
+    assert offset.chosen_parts(("cal_cmp",)) == ["cal_cmp"]
+    assert offset.chosen_parts(("odt", "cal_cmp")) == ["cal_cmp", "odt"]
+    for parts in (("odt",), ("ctle", "odt"), ("comparator",)):
+        with pytest.raises(BenchError):
+            offset.chosen_parts(parts)
+
+
+def test_a_part_alone_needs_only_its_own_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cal_cmp IN OUT\nR1 IN OUT 1k\n.ends\n")
+    corner = Corner("tt", "tt", 0.7, 25, 1, 1, 0.7, netlist, netlist, tmp_path)
+    offset.require_cells(corner, ["cal_cmp"])
+    with pytest.raises(BenchError, match="ctle"):
+        offset.require_cells(corner, ["ctle", "cal_cmp"])
+
+
+def test_the_histogram_draws_the_parts_that_ran(tmp_path):
+    values = np.linspace(-3e-3, 3e-3, 40)
+    offset.histogram_plot(tmp_path / "cal.png", "tt", cal=values)
+    offset.histogram_plot(tmp_path / "both.png", "tt", values, values / 3)
+    assert (tmp_path / "cal.png").stat().st_size > 1000 and (tmp_path / "both.png").stat().st_size > 1000
+
+
 def test_the_node_pattern_copies_instance_zero_to_every_instance():
     assert comparator.INSTANCE_NODE.match("xslicer_0.xlatch.drain_p").groups() == ("xslicer", ".xlatch.drain_p")
     assert comparator.INSTANCE_NODE.match("clock_in_0").groups() == ("clock_in", "")
