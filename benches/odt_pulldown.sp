@@ -51,8 +51,9 @@ vsense pd pd_sense 0
 xpulldown pd_sense 0 pd_en 0 pulldown_f1 pulldown_f2 pulldown_f3 pulldown_f4 pulldown_f5 pulldown_f6
 + nmos_array u=1
 
-* the whole staircase, printed every 2 ps
+* the whole staircase, at steps of up to 10 ps: each step settles well within its 250 ps, and 2 ps steps
+* gave the same settled levels within 0.12 uV at every locked and crossed corner, at 3.5 times the CPU time
 .control
-tran 2p $&stop
+tran 2p $&stop 0 10p
 wrdata odt_pulldown.txt v(pd) i(vsense)
 .endc
