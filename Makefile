@@ -59,14 +59,26 @@ pytest: venv
 	PYTHONPATH=model $(PYTHON) -m pytest model/tests -q
 
 # The netlists, the unit tests, then the whole sign-off on every configuration, and the list of what is still
-# open; each part prints its wall time and its children's CPU time (.ci/timed).
+# open; each part prints its wall time and its children's CPU time (.ci/timed). Each configuration other than the
+# locked one (the crossed corners' short block benches, about 2 minutes on 8 cores) starts right after the
+# netlists and runs beside the unit tests, which leave 7 cores idle, and then beside the locked configuration; its
+# output is kept in build/ci and printed at the end. Those stage times overlap the others; the stage table's total
+# is make test's own wall time.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BESIDE := $(filter-out $(SIGNOFF),$(CONFIGS))
 test:
 	@.ci/timed netlists $(MAKE) --no-print-directory netlists
-	@.ci/timed "unit tests" $(MAKE) --no-print-directory pytest
-	@echo "== signoff/pending"; grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'
-	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; \
-	  .ci/timed "signoff run $$config" signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/ci; status=0; pids=; \
+	for config in $(BESIDE); do \
+	  ( .ci/timed "signoff run $$config (beside the unit tests and $(SIGNOFF))" signoff run $$config \
+	    > build/ci/$$(basename $$config .toml).log 2>&1 ) & pids="$$pids $$!"; done; \
+	if .ci/timed "unit tests" $(MAKE) --no-print-directory pytest; then \
+	  echo "== signoff/pending"; grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'; \
+	  echo "== signoff run $(SIGNOFF)"; .ci/timed "signoff run $(SIGNOFF)" signoff run $(SIGNOFF) || status=1; \
+	else status=1; fi; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BESIDE); do echo "== signoff run $$config (beside the unit tests and $(SIGNOFF))"; \
+	  cat build/ci/$$(basename $$config .toml).log; done; exit $$status
 
 clean:
 	rm -rf build/netlists build/signoff
