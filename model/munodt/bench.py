@@ -17,6 +17,7 @@ BENCHES = {
     "lane_wire2x": "munodt.lane_wire2x",
     "model": "munodt.model",
     "logic": "munodt.logic",
+    "ser": "munodt.ser",
 }
 
 

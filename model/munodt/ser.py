@@ -1,0 +1,208 @@
+"""Serializer bench: the transmit clock receiver and the 8:1 serializer on transistors, from the TCK pair to OUT
+and DQS, with PRBS7 words after a reset.
+
+Two runs of the plain deck benches/ser.sp: a short one of the clock path alone (the words low, RST high), which
+gives TX_CLK's rising edges at the corner (tx_clock_edges), then the words: RST high for RESET_WORDS TX_CLK
+periods, then WORDS words of PRBS7, TD0 first, with TS high from the first word on. Every source changes
+SOURCE_DELAY after a TX_CLK rise, as the logic's flops launch it (td_sources)."""
+
+import numpy as np
+
+from . import prbs, spice
+from .corner import ROOT, BenchError, Corner
+from .eye import crossings
+
+PERIOD = 1 / 6e9               # CK
+UNIT = PERIOD / 2              # one UI at 12 Gb/s
+WORD = 4 * PERIOD              # TX_CLK
+RAMP = 100e-12                 # supplies from 0 V
+EN_TIME = 200e-12              # EN rises
+TCK_EDGE = 20e-12              # 0 to 100 % (12 ps 20 to 80 %)
+DQS_LOAD = 15.8e-15            # a u = 1 code cell's input
+DECK = {"ramp": RAMP, "period": PERIOD, "tck_edge": TCK_EDGE, "en_time": EN_TIME, "dqs_load": DQS_LOAD}
+DECK_TOLERANCE = 1e-5          # the deck gives its times to 1 fs
+SOURCE_DELAY = 40e-12          # the logic's clock-to-output after TX_CLK's rise
+SOURCE_EDGE = 20e-12
+CLOCK_RUN = 2 * WORD + 150e-12  # the clock path's run after EN: two TX_CLK rises (the first about 300 ps after EN)
+RESET_WORDS = 2                # TX_CLK periods with RST high after the first TX_CLK edge
+WORDS = 12                     # words of PRBS7 after the reset
+LEAST_BITS = 96
+EDGE_SPREAD = 1e-12            # TX_CLK's edges a word apart, within this
+SETTLE = 5 * PERIOD            # CK settles after EN before its duty cycle is read
+LATENCY_UI = 5                 # the first word's TD0 starts this many UI after its TX_CLK edge (cells/ser.sch)
+PROBES = ["ck", "ckb", "tx_clk", "en", "rst", "ts", "td0", "out", "dqs", "ivser"]
+SER_CELLS = ("tck_amp", "ser")
+
+
+def measure():
+    begin = spice.cpu_seconds()
+    corner = Corner.from_environment()
+    edges = tx_clock_edges(corner, corner.folder, RESET_WORDS + WORDS + 2)
+    words = prbs.prbs7(8 * WORDS).reshape(WORDS, 8)
+    launch = edges[RESET_WORDS]
+    # the last word out, and two UI more
+    stop = launch + (8 * WORDS + LATENCY_UI + 2) * UNIT
+    resets = [1] * RESET_WORDS + [0] * (WORDS + 2)
+    held = np.zeros((RESET_WORDS, 8), dtype=np.int8)
+    all_words = np.vstack([held, words, np.zeros((2, 8), dtype=np.int8)])
+    strobe = [0] * RESET_WORDS + [1] * WORDS + [0, 0]
+    stimulus = td_sources(corner.vdd, edges, all_words, strobe, resets)
+    spice.run_deck(corner, corner.folder, "ser", "ser", params={"t_stop": f"{stop * 1e12:.3f}p"},
+                   stimulus=stimulus, levels=(), constants=DECK, rtol=DECK_TOLERANCE, minutes=15)
+    table = spice.read_table(corner.folder / "ser.txt", PROBES)
+    spice.check_range({key: value for key, value in table.items() if key != "ivser"}, corner.vdd, "ser")
+    try:
+        figures = judge(table, corner.vdd, launch, words.reshape(-1), WORDS - 1)
+    except ValueError as error:
+        raise BenchError(f"ser: {error}") from None
+    figures["ser_instances"] = instances(corner.netlist.read_text(), SER_CELLS)
+    figures["ser_cpu_s"] = spice.cpu_seconds() - begin
+    return figures
+
+
+def tx_clock_edges(corner, folder, count):
+    """TX_CLK's first count rising edges (s) at the corner, from a short run of benches/ser.sp with the words low
+    and RST high: the run's edges, then whole TX_CLK periods on from its last. The deck's TCK source and EN time
+    must be those of the bench that uses the edges; each edge is checked a period from the one before."""
+    if count < 1:
+        raise BenchError(f"{count} TX_CLK edges asked for")
+    stop = EN_TIME + CLOCK_RUN
+    flat = np.zeros((1, 8), dtype=np.int8)
+    spice.run_deck(corner, folder, "ser_clock", "ser", params={"t_stop": f"{stop * 1e12:.3f}p"},
+                   stimulus=td_sources(corner.vdd, np.array([EN_TIME]), flat, [0], [1]), constants=DECK,
+                   rtol=DECK_TOLERANCE, minutes=10)
+    table = spice.read_table(folder / "ser.txt", PROBES)
+    try:
+        found = crossings(table["time"], table["tx_clk"], corner.vdd / 2, "rise", "TX_CLK")
+    except ValueError as error:
+        raise BenchError(f"ser_clock: {error}") from None
+    return extend_edges(found, count)
+
+
+def extend_edges(found, count):
+    """count rising edges: the found ones, checked a TX_CLK period apart, then whole periods on from the last."""
+    found = np.asarray(found, float)
+    if found.size < 2:
+        raise BenchError(f"TX_CLK rose {found.size} times in the clock path's run, too few to time the words")
+    if np.any(np.abs(np.diff(found) - WORD) > EDGE_SPREAD):
+        raise BenchError("TX_CLK's edges are not a period apart: " + ", ".join(f"{edge * 1e12:.1f}" for edge in found))
+    more = found[-1] + WORD * np.arange(1, max(count - found.size, 0) + 1)
+    return np.concatenate([found, more])[:count]
+
+
+def pwl(instants, levels, edge):
+    """A PWL text that starts at levels[0] and ramps to levels[k] over edge from instants[k] on."""
+    points, last = [(0.0, levels[0])], levels[0]
+    for instant, value in zip(instants, levels):
+        if value != last:
+            points += [(instant, last), (instant + edge, value)]
+            last = value
+    return " ".join(f"{time * 1e12:.3f}p {value:.4g}" for time, value in points)
+
+
+def td_sources(vdd, edges, words, strobe, resets, delay=SOURCE_DELAY, edge=SOURCE_EDGE):
+    """The stimulus of benches/ser.sp: vtd0..vtd7, vts and vrst, word k (a row of 8 bits, TD0 first), strobe[k] and
+    resets[k] launched delay after TX_CLK rising edge k (edges, s), with ramps of edge; before the first edge each
+    source sits at its first value."""
+    words = np.asarray(words)
+    edges = np.asarray(edges, float)
+    if words.ndim != 2 or words.shape[1] != 8 or not set(np.unique(words)) <= {0, 1}:
+        raise BenchError("the words must be rows of 8 bits of 0 and 1")
+    if not len(words) == len(strobe) == len(resets) or len(words) > edges.size:
+        raise BenchError(f"{len(words)} words, {len(strobe)} strobe and {len(resets)} reset values for {edges.size} edges")
+    instants = edges[:len(words)] + delay
+    lines = [f"vtd{bit} td{bit}_source 0 pwl({pwl(instants, vdd * words[:, bit], edge)})" for bit in range(8)]
+    lines.append(f"vts ts_source 0 pwl({pwl(instants, vdd * np.asarray(strobe), edge)})")
+    lines.append(f"vrst rst_source 0 pwl({pwl(instants, vdd * np.asarray(resets), edge)})")
+    return lines
+
+
+def instances(netlist, cells):
+    """BSIM-CMG instances (N lines) in the named subcircuits of a netlist."""
+    found = spice.subcircuits(netlist)
+    if missing := [cell for cell in cells if cell not in found]:
+        raise BenchError(f"the netlist has no subcircuit {missing[0]}")
+    return sum(1 for cell in cells for line in found[cell] if line[:1] in "Nn")
+
+
+def duty_error(times, clock, threshold, start):
+    """Mean high time less half the mean period of a clock after start (s)."""
+    rises = crossings(times, clock, threshold, "rise")
+    rises = rises[rises > start]
+    falls = crossings(times, clock, threshold, "fall")
+    if rises.size < 3:
+        raise ValueError("the clock has fewer than three rising edges to time")
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+    if falls.size != rises.size - 1:
+        raise ValueError("the clock's falls do not alternate with its rises")
+    return float(np.mean(falls - rises[:-1]) - np.mean(np.diff(rises)) / 2)
+
+
+def clock_to_output(times, clocks, output, threshold, start):
+    """Median delay from the last CK or CKB rise to each crossing of output after start."""
+    edges = np.sort(np.concatenate([crossings(times, clock, threshold, "rise") for clock in clocks]))
+    changes = crossings(times, output, threshold, "both")
+    changes = changes[changes > max(start, edges[0] if edges.size else np.inf)]
+    if changes.size == 0:
+        raise ValueError("the output never changes after the clocks start")
+    delays = changes - edges[np.searchsorted(edges, changes) - 1]
+    return float(np.median(delays))
+
+
+def sample_bits(times, wave, threshold, first, count, unit=UNIT):
+    """count bits of wave, sampled at first + (k + 1/2) unit."""
+    instants = first + (np.arange(count) + 0.5) * unit
+    if instants[-1] > times[-1]:
+        raise ValueError(f"{count} bits from {first * 1e12:.1f} ps run past the waveform's end")
+    return (np.interp(instants, times, wave) > threshold).astype(np.int8)
+
+
+def pulse_widths(times, wave, threshold, begin, end, unit=UNIT):
+    """Shortest and longest span between successive crossings within [begin, end] that is under 1.5 unit: the
+    single-UI pulses (s)."""
+    changes = crossings(times, wave, threshold, "both")
+    changes = changes[(changes >= begin) & (changes <= end)]
+    spans = np.diff(changes)
+    single = spans[spans < 1.5 * unit]
+    if single.size == 0:
+        raise ValueError("no single-UI pulse in the window")
+    return float(single.min()), float(single.max())
+
+
+def judge(table, vdd, launch, sent, last_word):
+    """Figures of the words' run: launch is the TX_CLK edge of the first word after the reset, sent its bits
+    (TD0 first), last_word the index of the last word whose bits are all counted."""
+    time = table["time"]
+    half = vdd / 2
+    start = EN_TIME + SETTLE
+    duty = max(abs(duty_error(time, table[name], half, start)) for name in ("ck", "ckb"))
+    delay = clock_to_output(time, (table["ck"], table["ckb"]), table["out"], half, start)
+    dqs_delay = clock_to_output(time, (table["ck"], table["ckb"]), table["dqs"], half, start)
+    # UIs start on CK and CKB rises; the first data UI is LATENCY_UI after the launch edge, then a clock edge
+    clock_edges = np.sort(np.concatenate([crossings(time, table[name], half, "rise") for name in ("ck", "ckb")]))
+    first_edge = clock_edges[clock_edges > launch + (LATENCY_UI - 0.5) * UNIT][0]
+    first = first_edge + delay
+    count = 8 * (last_word + 1)
+    received = sample_bits(time, table["out"], half, first, count)
+    # sent one PRBS7 period longer than received, so that every offset can be tried
+    offset, errors = prbs.align(received, prbs.prbs7(count + prbs.PERIOD))
+    window = (first, first + count * UNIT)
+    shortest, longest = pulse_widths(time, table["out"], half, *window)
+    dqs_shortest, _ = pulse_widths(time, table["dqs"], half, *window)
+    held = reset_held(time, table["out"], half, start, first - UNIT / 2)
+    inside = (time >= window[0]) & (time <= window[1])
+    energy = -np.trapezoid(table["ivser"][inside], time[inside]) * vdd
+    return {"ser_bits": received.size, "ser_errors": errors, "ser_offset_bits": offset,
+            "ser_latency_ui": (first - launch) / UNIT - offset,
+            "ser_width_min_ui": shortest / UNIT, "ser_width_max_ui": longest / UNIT,
+            "ck_duty_error_ps": duty * 1e12, "dqs_width_min_ui": dqs_shortest / UNIT,
+            "ser_clock_to_out_ps": delay * 1e12, "dqs_clock_to_out_ps": dqs_delay * 1e12,
+            "ser_reset_low_ps": held * 1e12, "ser_energy_pj_per_bit": energy / received.size * 1e12}
+
+
+def reset_held(times, wave, threshold, begin, end):
+    """Time that wave spends below threshold within [begin, end] (s): zero when OUT stays parked high."""
+    grid = np.linspace(begin, end, max(int((end - begin) / 0.25e-12), 2))
+    if end <= begin or grid[-1] > times[-1]:
+        raise ValueError("the reset window is empty or past the waveform's end")
+    return float(np.count_nonzero(np.interp(grid, times, wave) < threshold) * (grid[1] - grid[0]))

@@ -1,0 +1,19 @@
+* tx_path: the write lane's transmit path of one DQ pin and its DQS pair, up to the pads' drivers. The transmit
+* clock receiver, the 8:1 serializer (OUT and DQS), the DQS delay at the held code C, and the write gates of DQ
+* and DQS. DQS_C's driver takes UP_C = DN_T and DN_C = UP_T, so those ports are the same nets as DN_T and UP_T.
+* The drivers (spice/driver.spice) are the bench's, on UP_DQ/DN_DQ, UP_T/DN_T and UP_C/DN_C.
+*
+* Timing: TD0..TD7, TS and RST change 30 to 60 ps after TX_CLK rises (the logic's flops on TX_CLK); TX_CLK runs
+* at CK/4, a quarter of its period after the 8:4 stage's clock. The word launched with RST low starts at OUT 5 UI
+* after its TX_CLK edge plus the 6 GHz stage's clock-to-output, TD0 first.
+.subckt tx_path TCK_T TCK_C EN RST TS TD0 TD1 TD2 TD3 TD4 TD5 TD6 TD7 C0 C1 C2 C3 C4 C5 C6
++ UP_DQ DN_DQ UP_T DN_T UP_C DN_C TX_CLK VDD VSS wl=0.15f
+xamp TCK_T TCK_C EN ck ckb VDD VSS tck_amp wl={wl}
+xser TD0 TD1 TD2 TD3 TD4 TD5 TD6 TD7 TS ck ckb EN RST out dqs TX_CLK VDD VSS ser wl={wl}
+Xstrobe dqs dqs_delayed C0 C1 C2 C3 C4 C5 C6 VDD VSS write_strobe wl={wl}
+xgate_dq out EN UP_DQ DN_DQ VDD VSS tx_gate wl={wl}
+xgate_dqs dqs_delayed EN UP_T DN_T VDD VSS tx_gate wl={wl}
+* DQS_C's pre-drivers on the same gate outputs, crossed; a 1 ohm wire each, since two ports can't be one net
+rwire_up_c UP_C DN_T 1
+rwire_dn_c DN_C UP_T 1
+.ends
