@@ -19,6 +19,10 @@
 .param t_stop=3n                        ; the run's end, set by the bench
 .csparam t_stop=t_stop
 
+* a source corner that lands a few ulps after a time point is dropped, not stepped onto: without this the run
+* stopped with "timestep too small" (2.5e-24 s) at ff_cold, on the words' corner at 2.402 ns
+.option minbreak=1e-17
+
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 * the receiver and the serializer on a supply of their own, for their energy
 vser vdd_ser 0 pwl(0 0 {ramp} {vdd})
@@ -69,6 +73,6 @@ cdqs dqs 0 {dqs_load*cap_scale}
 ctx_clk tx_clk 0 2f
 
 .control
-tran 0.5p $&t_stop 0 2p uic
-wrdata ser.txt v(ck) v(ckb) v(tx_clk) v(en) v(rst) v(ts) v(td0) v(out) v(dqs) i(vser)
+tran 0.5p $&t_stop 0 2.2p uic
+wrdata ser.txt v(ck) v(ckb) v(tx_clk) v(en) v(rst) v(ts) v(td0) v(out) v(dqs) i(vser) v(xser.clk4)
 .endc

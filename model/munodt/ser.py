@@ -17,6 +17,7 @@ UNIT = PERIOD / 2              # one UI at 12 Gb/s
 WORD = 4 * PERIOD              # TX_CLK
 RAMP = 100e-12                 # supplies from 0 V
 EN_TIME = 200e-12              # EN rises
+PARK_FROM = 170e-12            # with EN low, from the supplies' ramp settled
 TCK_EDGE = 20e-12              # 0 to 100 % (12 ps 20 to 80 %)
 DQS_LOAD = 15.8e-15            # a u = 1 code cell's input
 DECK = {"ramp": RAMP, "period": PERIOD, "tck_edge": TCK_EDGE, "en_time": EN_TIME, "dqs_load": DQS_LOAD}
@@ -30,14 +31,19 @@ LEAST_BITS = 96
 EDGE_SPREAD = 1e-12            # TX_CLK's edges a word apart, within this
 SETTLE = 5 * PERIOD            # CK settles after EN before its duty cycle is read
 LATENCY_UI = 5                 # the first word's TD0 starts this many UI after its TX_CLK edge (cells/ser.sch)
-PROBES = ["ck", "ckb", "tx_clk", "en", "rst", "ts", "td0", "out", "dqs", "ivser"]
+PROBES = ["ck", "ckb", "tx_clk", "en", "rst", "ts", "td0", "out", "dqs", "ivser", "clk4"]
 SER_CELLS = ("tck_amp", "ser")
 
 
 def measure():
     begin = spice.cpu_seconds()
     corner = Corner.from_environment()
-    edges = tx_clock_edges(corner, corner.folder, RESET_WORDS + WORDS + 2)
+    clock_table = clock_path_run(corner, corner.folder)
+    edges = edges_of(clock_table, corner.vdd, RESET_WORDS + WORDS + 2)
+    try:
+        current, off = parked(clock_table, corner.vdd)
+    except ValueError as error:
+        raise BenchError(f"ser_clock: {error}") from None
     words = prbs.prbs7(8 * WORDS).reshape(WORDS, 8)
     launch = edges[RESET_WORDS]
     # the last word out, and two UI more
@@ -55,6 +61,9 @@ def measure():
         figures = judge(table, corner.vdd, launch, words.reshape(-1), WORDS - 1)
     except ValueError as error:
         raise BenchError(f"ser: {error}") from None
+    plot_eye(table, corner, figures, corner.folder / "ser_eye.png")
+    del figures["ser_first_bit_s"]
+    figures.update({"disabled_current_ua": current * 1e6, "ck_parked_mv": off * 1e3})
     figures["ser_instances"] = instances(corner.netlist.read_text(), SER_CELLS)
     figures["ser_cpu_s"] = spice.cpu_seconds() - begin
     return figures
@@ -62,21 +71,44 @@ def measure():
 
 def tx_clock_edges(corner, folder, count):
     """TX_CLK's first count rising edges (s) at the corner, from a short run of benches/ser.sp with the words low
-    and RST high: the run's edges, then whole TX_CLK periods on from its last. The deck's TCK source and EN time
-    must be those of the bench that uses the edges; each edge is checked a period from the one before."""
-    if count < 1:
-        raise BenchError(f"{count} TX_CLK edges asked for")
+    and RST high (clock_path_run): the run's edges, then whole TX_CLK periods on from its last. The deck's TCK
+    source and EN time must be those of the bench that uses the edges; each edge is checked a period from the one
+    before."""
+    return edges_of(clock_path_run(corner, folder), corner.vdd, count)
+
+
+def clock_path_run(corner, folder):
+    """The clock path's run, its table: EN rises at EN_TIME and the run stops two TX_CLK rises later."""
     stop = EN_TIME + CLOCK_RUN
     flat = np.zeros((1, 8), dtype=np.int8)
     spice.run_deck(corner, folder, "ser_clock", "ser", params={"t_stop": f"{stop * 1e12:.3f}p"},
                    stimulus=td_sources(corner.vdd, np.array([EN_TIME]), flat, [0], [1]), constants=DECK,
                    rtol=DECK_TOLERANCE, minutes=10)
     table = spice.read_table(folder / "ser.txt", PROBES)
+    spice.check_range({key: value for key, value in table.items() if key != "ivser"}, corner.vdd, "ser_clock")
+    return table
+
+
+def edges_of(table, vdd, count):
+    if count < 1:
+        raise BenchError(f"{count} TX_CLK edges asked for")
     try:
-        found = crossings(table["time"], table["tx_clk"], corner.vdd / 2, "rise", "TX_CLK")
+        found = crossings(table["time"], table["tx_clk"], vdd / 2, "rise", "TX_CLK")
     except ValueError as error:
         raise BenchError(f"ser_clock: {error}") from None
     return extend_edges(found, count)
+
+
+def parked(table, vdd, begin=PARK_FROM, end=EN_TIME):
+    """With EN low: the receiver's and serializer's mean supply current (A), and the largest distance of CK from
+    ground and of CKB from VDD (V), over [begin, end]."""
+    time = table["time"]
+    inside = (time >= begin) & (time <= end)
+    if np.count_nonzero(inside) < 3:
+        raise ValueError("too few points with EN low")
+    current = -np.trapezoid(table["ivser"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    off = max(np.max(np.abs(table["ck"][inside])), np.max(np.abs(vdd - table["ckb"][inside])))
+    return float(current), float(off)
 
 
 def extend_edges(found, count):
@@ -178,10 +210,9 @@ def judge(table, vdd, launch, sent, last_word):
     duty = max(abs(duty_error(time, table[name], half, start)) for name in ("ck", "ckb"))
     delay = clock_to_output(time, (table["ck"], table["ckb"]), table["out"], half, start)
     dqs_delay = clock_to_output(time, (table["ck"], table["ckb"]), table["dqs"], half, start)
-    # UIs start on CK and CKB rises; the first data UI is LATENCY_UI after the launch edge, then a clock edge
-    clock_edges = np.sort(np.concatenate([crossings(time, table[name], half, "rise") for name in ("ck", "ckb")]))
-    first_edge = clock_edges[clock_edges > launch + (LATENCY_UI - 0.5) * UNIT][0]
-    first = first_edge + delay
+    # UIs start on CK and CKB rises; the first word's TD0 starts on the clock edge LATENCY_UI after the CK rise
+    # that made the launch edge (TX_CLK lags its CK rise by the dividers and a buffer)
+    first = first_bit_edge(time, table["ck"], table["ckb"], half, launch) + delay
     count = 8 * (last_word + 1)
     received = sample_bits(time, table["out"], half, first, count)
     # sent one PRBS7 period longer than received, so that every offset can be tried
@@ -190,14 +221,46 @@ def judge(table, vdd, launch, sent, last_word):
     shortest, longest = pulse_widths(time, table["out"], half, *window)
     dqs_shortest, _ = pulse_widths(time, table["dqs"], half, *window)
     held = reset_held(time, table["out"], half, start, first - UNIT / 2)
+    strobe_held = reset_held(time, vdd - table["dqs"], half, start, first - UNIT / 2)
+    setup, hold = input_window(time, table["clk4"], table["td0"], half, launch)
     inside = (time >= window[0]) & (time <= window[1])
     energy = -np.trapezoid(table["ivser"][inside], time[inside]) * vdd
-    return {"ser_bits": received.size, "ser_errors": errors, "ser_offset_bits": offset,
+    return {"ser_bits": received.size, "ser_errors": errors, "ser_offset_bits": offset, "ser_first_bit_s": first,
             "ser_latency_ui": (first - launch) / UNIT - offset,
             "ser_width_min_ui": shortest / UNIT, "ser_width_max_ui": longest / UNIT,
             "ck_duty_error_ps": duty * 1e12, "dqs_width_min_ui": dqs_shortest / UNIT,
             "ser_clock_to_out_ps": delay * 1e12, "dqs_clock_to_out_ps": dqs_delay * 1e12,
-            "ser_reset_low_ps": held * 1e12, "ser_energy_pj_per_bit": energy / received.size * 1e12}
+            "td_setup_ps": setup * 1e12, "td_hold_ps": hold * 1e12,
+            "ser_reset_low_ps": held * 1e12, "dqs_reset_high_ps": strobe_held * 1e12, "ser_energy_pj_per_bit": energy / received.size * 1e12}
+
+
+def first_bit_edge(times, ck, ckb, threshold, launch):
+    """The CK or CKB rise on which the word launched on TX_CLK edge launch starts at OUT: LATENCY_UI after the last
+    CK rise before launch."""
+    rises = crossings(times, ck, threshold, "rise")
+    if not np.any(rises < launch):
+        raise ValueError("no CK rise before the launch edge")
+    target = rises[rises < launch][-1] + LATENCY_UI * UNIT
+    edges = np.sort(np.concatenate([rises, crossings(times, ckb, threshold, "rise")]))
+    nearest = edges[np.argmin(np.abs(edges - target))]
+    if abs(nearest - target) > UNIT / 4:
+        raise ValueError(f"no clock edge within a quarter UI of {target * 1e12:.1f} ps")
+    return float(nearest)
+
+
+def input_window(times, clock, data, threshold, begin):
+    """A B bit's window at the 8:4 stage: the shortest span from a data change to the next fall of clock (its
+    setup; the bit shows while clock is low) and from a rise of clock to the next data change (its hold), over
+    the data changes after begin (s)."""
+    falls = crossings(times, clock, threshold, "fall")
+    rises = crossings(times, clock, threshold, "rise")
+    changes = crossings(times, data, threshold, "both")
+    changes = changes[changes > begin]
+    setups = [falls[falls > change][0] - change for change in changes if np.any(falls > change)]
+    holds = [change - rises[rises < change][-1] for change in changes if np.any(rises < change)]
+    if not setups or not holds:
+        raise ValueError("the data never changed between clock edges")
+    return float(min(setups)), float(min(holds))
 
 
 def reset_held(times, wave, threshold, begin, end):
@@ -206,3 +269,29 @@ def reset_held(times, wave, threshold, begin, end):
     if end <= begin or grid[-1] > times[-1]:
         raise ValueError("the reset window is empty or past the waveform's end")
     return float(np.count_nonzero(np.interp(grid, times, wave) < threshold) * (grid[1] - grid[0]))
+
+
+def plot_eye(table, corner, figures, path):
+    """OUT and DQS over two UI from each UI start of the compared bits, on the bench's own run."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time = table["time"]
+    first = figures["ser_first_bit_s"]
+    offsets = np.arange(-0.5 * UNIT, 1.5 * UNIT, 0.25e-12)
+    figure, axes = plt.subplots(1, 2, figsize=(7.2, 2.8), dpi=100, sharey=True)
+    for axis, name in zip(axes, ("out", "dqs")):
+        for index in range(int(figures["ser_bits"]) - 1):
+            start = first + index * UNIT
+            axis.plot(offsets * 1e12, np.interp(start + offsets, time, table[name]), color="k", linewidth=0.3,
+                      alpha=0.4)
+        axis.set_xlabel("ps from the UI start")
+        axis.set_title(f"{name.upper()} at {corner.name}, schematic", fontsize=8)
+    axes[0].set_ylabel("V")
+    figure.suptitle(f"ser bench: {int(figures['ser_bits'])} PRBS7 bits, {int(figures['ser_errors'])} errors, "
+                    f"shortest UI {figures['ser_width_min_ui']:.3f}, CK duty error "
+                    f"{figures['ck_duty_error_ps']:.2f} ps", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
