@@ -3,9 +3,11 @@
 * and DQS. DQS_C's driver takes UP_C = DN_T and DN_C = UP_T, so those ports are the same nets as DN_T and UP_T.
 * The drivers (spice/driver.spice) are the bench's, on UP_DQ/DN_DQ, UP_T/DN_T and UP_C/DN_C.
 *
-* Timing: TD0..TD7, TS and RST change 30 to 60 ps after TX_CLK rises (the logic's flops on TX_CLK); TX_CLK runs
-* at CK/4, a quarter of its period after the 8:4 stage's clock. The word launched with RST low starts at OUT 5 UI
-* after its TX_CLK edge plus the 6 GHz stage's clock-to-output, TD0 first.
+* Timing: TD0..TD7, TS and RST change 30 to 60 ps after TX_CLK rises (the logic's flops on TX_CLK) and are taken
+* from about 150 to 490 ps after it; TX_CLK runs at CK/4, a quarter of its period after the 8:4 stage's clock. The
+* word launched with RST low starts at OUT, TD0 first, on the CKB rise 5 UI after the CK rise that made its TX_CLK
+* edge, plus the 6 GHz stage's clock-to-output: 4.65 to 4.8 UI after the TX_CLK edge (ser bench). DQS toggles
+* from one UI after the first word's TD0 while the word's TS is high. write_strobe's first version inverts.
 .subckt tx_path TCK_T TCK_C EN RST TS TD0 TD1 TD2 TD3 TD4 TD5 TD6 TD7 C0 C1 C2 C3 C4 C5 C6
 + UP_DQ DN_DQ UP_T DN_T UP_C DN_C TX_CLK VDD VSS wl=0.15f
 xamp TCK_T TCK_C EN ck ckb VDD VSS tck_amp wl={wl}
