@@ -6,8 +6,9 @@
 * Timing: TD0..TD7, TS and RST change 30 to 60 ps after TX_CLK rises (the logic's flops on TX_CLK) and are taken
 * from about 150 to 490 ps after it; TX_CLK runs at CK/4, a quarter of its period after the 8:4 stage's clock. The
 * word launched with RST low starts at OUT, TD0 first, on the CKB rise 5 UI after the CK rise that made its TX_CLK
-* edge, plus the 6 GHz stage's clock-to-output: 4.65 to 4.8 UI after the TX_CLK edge (ser bench). DQS toggles
-* from one UI after the first word's TD0 while the word's TS is high. write_strobe's first version inverts.
+* edge, plus the 6 GHz stage's clock-to-output: 4.65 to 4.8 UI after the TX_CLK edge (ser bench). Over a word
+* whose TS is high, DQS is high in the UIs of TD1, TD3, TD5 and TD7 (DQS = CK). write_strobe's first version
+* inverts, so DQS_T's gate then sees DQS inverted, high while parked.
 .subckt tx_path TCK_T TCK_C EN RST TS TD0 TD1 TD2 TD3 TD4 TD5 TD6 TD7 C0 C1 C2 C3 C4 C5 C6
 + UP_DQ DN_DQ UP_T DN_T UP_C DN_C TX_CLK VDD VSS wl=0.15f
 xamp TCK_T TCK_C EN ck ckb VDD VSS tck_amp wl={wl}
