@@ -14,7 +14,7 @@
 .param period=166.667p                 ; TCK: 6 GHz
 .param tck_edge=20p                    ; 0 to 100 %: 12 ps from 20 to 80 %
 .param tck_swing=0.15                  ; each leg VDD/2 +- 0.15 V, 0.6 V differential peak to peak
-.param en_time=200p                    ; EN rises (20 ps), the clocks start
+.param en_time=490p                    ; EN rises (20 ps) in TCK_T's low half, the clocks start
 .param dqs_load=15.8f                  ; a u = 1 code cell's input: 15.8 fF by charge at tt
 .param t_stop=3n                        ; the run's end, set by the bench
 .csparam t_stop=t_stop

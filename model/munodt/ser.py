@@ -16,8 +16,8 @@ PERIOD = 1 / 6e9               # CK
 UNIT = PERIOD / 2              # one UI at 12 Gb/s
 WORD = 4 * PERIOD              # TX_CLK
 RAMP = 100e-12                 # supplies from 0 V
-EN_TIME = 200e-12              # EN rises
-PARK_FROM = 170e-12            # with EN low, from the supplies' ramp settled
+EN_TIME = 490e-12              # EN rises in TCK_T's low half (478 to 542 ps), so the first CK pulse is whole
+PARK_FROM = EN_TIME - PERIOD   # with EN low: one whole TCK period, after the supplies have settled
 TCK_EDGE = 20e-12              # 0 to 100 % (12 ps 20 to 80 %)
 DQS_LOAD = 15.8e-15            # a u = 1 code cell's input
 DECK = {"ramp": RAMP, "period": PERIOD, "tck_edge": TCK_EDGE, "en_time": EN_TIME, "dqs_load": DQS_LOAD}
@@ -101,7 +101,8 @@ def edges_of(table, vdd, count):
 
 def parked(table, vdd, begin=PARK_FROM, end=EN_TIME):
     """With EN low: the receiver's and serializer's mean supply current (A), and the largest distance of CK from
-    ground and of CKB from VDD (V), over [begin, end]."""
+    ground and of CKB from VDD (V), over [begin, end], a whole TCK period, so that the current that TCK couples in
+    averages out."""
     time = table["time"]
     inside = (time >= begin) & (time <= end)
     if np.count_nonzero(inside) < 3:
