@@ -58,6 +58,7 @@ def measure():
     table = spice.read_table(corner.folder / "ser.txt", PROBES)
     spice.check_range({key: value for key, value in table.items() if key != "ivser"}, corner.vdd, "ser")
     try:
+        same_clock(table["time"], table["tx_clk"], corner.vdd / 2, edges)
         figures = judge(table, corner.vdd, launch, words.reshape(-1), WORDS - 1)
     except ValueError as error:
         raise BenchError(f"ser: {error}") from None
@@ -121,6 +122,15 @@ def extend_edges(found, count):
         raise BenchError("TX_CLK's edges are not a period apart: " + ", ".join(f"{edge * 1e12:.1f}" for edge in found))
     more = found[-1] + WORD * np.arange(1, max(count - found.size, 0) + 1)
     return np.concatenate([found, more])[:count]
+
+
+def same_clock(times, tx_clk, threshold, edges, spread=EDGE_SPREAD):
+    """TX_CLK's rises in a run, each within spread of the edges that timed its sources."""
+    rises = crossings(times, tx_clk, threshold, "rise", "TX_CLK")
+    expected = np.asarray(edges, float)
+    expected = expected[expected < times[-1] - 1e-12]
+    if rises.size != expected.size or np.any(np.abs(rises - expected) > spread):
+        raise ValueError("TX_CLK's rises differ from the clock path's run, which timed the words")
 
 
 def pwl(instants, levels, edge):

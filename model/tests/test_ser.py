@@ -182,3 +182,25 @@ def test_input_window_reads_setup_to_the_fall_and_hold_from_the_rise():
     assert hold == pytest.approx(200e-12, abs=0.5e-12)
     with pytest.raises(ValueError):
         ser.input_window(time, clk4, np.zeros(time.size), VDD / 2, 0.0)
+
+
+def test_clock_to_output_needs_an_output_change():
+    time = np.arange(0, 2e-9, STEP)
+    ck = clock(time, 100e-12, PERIOD / 2)
+    with pytest.raises(ValueError):
+        ser.clock_to_output(time, (ck, VDD - ck), np.full(time.size, VDD), VDD / 2, 0.0)
+
+
+def test_reset_held_refuses_an_empty_window():
+    time = np.arange(0, 1e-9, STEP)
+    with pytest.raises(ValueError):
+        ser.reset_held(time, np.full(time.size, VDD), VDD / 2, 500e-12, 400e-12)
+
+
+def test_same_clock_refuses_a_shifted_tx_clk():
+    time = np.arange(0, 3e-9, STEP)
+    edges = 300e-12 + ser.WORD * np.arange(5)
+    tx_clk = pulse_train(time, edges, ser.WORD / 2)
+    ser.same_clock(time, tx_clk, VDD / 2, edges)
+    with pytest.raises(ValueError):
+        ser.same_clock(time, tx_clk, VDD / 2, edges + 3e-12)
