@@ -272,7 +272,7 @@ The `ser` bench (benches/ser.sp, model/munodt/ser.py) drives the TCK pair throug
 short run of the clock path alone, then holds RST high for two words and sends twelve words of PRBS7 with TS high.
 OUT drives the DQ write gate and the driver's two pre-drivers (u = 4; the arrays behind them are not on OUT's path);
 DQS drives 15.8 fF. OUT is sampled mid-UI at VDD/2 and aligned to PRBS7. Figures from `signoff sim` runs of the
-`ser` bench, schematic, on commit `62e0d4a`, one corner at a time:
+`ser` bench, schematic, on commit `001969b`, one corner at a time:
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -287,7 +287,7 @@ DQS drives 15.8 fF. OUT is sampled mid-UI at VDD/2 and aligned to PRBS7. Figures
 | Supply current with EN low (uA); CK, CKB off the rails (mV) |  | 7.2; 0.08 | 4.0; 0.09 | 8.2; 0.09 | 10.0; 0.09 | 21.0; 0.10 |
 | Energy, tck_amp and ser (pJ/bit) |  | 0.0146 | 0.0121 | 0.0129 | 0.0175 | 0.0195 |
 | BSIM-CMG instances, tck_amp and ser |  | 188 | 188 | 188 | 188 | 188 |
-| Bench CPU (s) |  | 55 | 60 | 59 | 60 | 60 |
+| Bench CPU (s) |  | 41 | 52 | 52 | 39 | 49 |
 
 The single-UI widths are the spans between successive crossings of OUT at VDD/2 under 1.5 UI; the duty error is the
 mean high time of CK and of CKB less half their period, the larger; the clock-to-output is the median delay from the
