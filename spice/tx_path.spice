@@ -3,10 +3,11 @@
 * and DQS. DQS_C's driver takes UP_C = DN_T and DN_C = UP_T, so those ports are the same nets as DN_T and UP_T.
 * The drivers (spice/driver.spice) are the bench's, on UP_DQ/DN_DQ, UP_T/DN_T and UP_C/DN_C.
 *
-* Timing: TD0..TD7, TS and RST change 30 to 60 ps after TX_CLK rises (the logic's flops on TX_CLK) and are taken
-* from about 150 to 490 ps after it; TX_CLK runs at CK/4, a quarter of its period after the 8:4 stage's clock. The
-* word launched with RST low starts at OUT, TD0 first, on the CKB rise 5 UI after the CK rise that made its TX_CLK
-* edge, plus the 6 GHz stage's clock-to-output: 4.65 to 4.8 UI after the TX_CLK edge (ser bench). Over a word
+* Timing: TD0..TD7, TS and RST change 87 to 243 ps after TX_CLK rises (the logic's flops on TX_CLK, routed, at
+* the flow's fast and slow libraries) and are taken from clk4's fall to its next rise, about 320 to 655 ps after
+* TX_CLK's rise; TX_CLK is clk4 through two inverters. The word launched with RST low starts at OUT, TD0 first, on
+* the CKB rise 7 UI after the CK rise that made its TX_CLK edge, plus the 6 GHz stage's clock-to-output: 6.6 to
+* 6.7 UI after the TX_CLK edge (ser bench). Over a word
 * whose TS is high, DQS is high in the UIs of TD1, TD3, TD5 and TD7 (DQS = CK). write_strobe's first version
 * inverts, so DQS_T's gate then sees DQS inverted, high while parked.
 .subckt tx_path TCK_T TCK_C EN RST TS TD0 TD1 TD2 TD3 TD4 TD5 TD6 TD7 C0 C1 C2 C3 C4 C5 C6

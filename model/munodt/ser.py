@@ -4,7 +4,7 @@ and DQS, with PRBS7 words after a reset.
 Two runs of the plain deck benches/ser.sp: a short one of the clock path alone (the words low, RST high), which
 gives TX_CLK's rising edges at the corner (tx_clock_edges), then the words: RST high for RESET_WORDS TX_CLK
 periods, then WORDS words of PRBS7, TD0 first, with TS high from the first word on. Every source changes
-SOURCE_DELAY after a TX_CLK rise, as the logic's flops launch it (td_sources)."""
+the logic's clock-to-output after a TX_CLK rise, as the logic's flops launch it (td_sources)."""
 
 import numpy as np
 
@@ -22,15 +22,21 @@ TCK_EDGE = 20e-12              # 0 to 100 % (12 ps 20 to 80 %)
 DQS_LOAD = 15.8e-15            # a u = 1 code cell's input
 DECK = {"ramp": RAMP, "period": PERIOD, "tck_edge": TCK_EDGE, "en_time": EN_TIME, "dqs_load": DQS_LOAD}
 DECK_TOLERANCE = 1e-5          # the deck gives its times to 1 fs
-SOURCE_DELAY = 40e-12          # the logic's clock-to-output after TX_CLK's rise
+# the logic's clock-to-output after TX_CLK's rise: the routed block's td, ts and ser_rst at the flow's slow and fast
+# libraries (181 to 243 and 87 to 114 ps), the latest at the slow corners and the earliest at the fast, the middle
+# of the whole span at tt
+SOURCE_DELAY = {"ss": 243e-12, "tt": 165e-12, "ff": 87e-12}
 SOURCE_EDGE = 20e-12
-CLOCK_RUN = WORD + 400e-12      # the clock path's run after EN: two TX_CLK rises, 287 to 304 ps and a word after EN
+CLOCK_RUN = 2 * WORD + 400e-12  # the clock path's run after EN: three TX_CLK rises
 RESET_WORDS = 2                # TX_CLK periods with RST high after the first TX_CLK edge
 WORDS = 12                     # words of PRBS7 after the reset
 LEAST_BITS = 96
-EDGE_SPREAD = 1e-12            # TX_CLK's edges a word apart, within this
+EDGE_SPREAD = 1e-12            # TX_CLK's edges a word apart, within this, in the clock path's run
+# TX_CLK's rises in the words' run, within this of the clock path's run that timed the words: the words' own edges
+# move TX_CLK by up to 1.4 ps (ss_hot), against some 80 ps of margin on either side of the 8:4 stage's window
+SAME_CLOCK_SPREAD = 3e-12
 SETTLE = 5 * PERIOD            # CK settles after EN before its duty cycle is read
-LATENCY_UI = 5                 # the first word's TD0 starts this many UI after its TX_CLK edge (cells/ser.sch)
+LATENCY_UI = 7                 # the first word's TD0 starts this many UI after its TX_CLK edge (cells/ser.sch)
 PROBES = ["ck", "ckb", "tx_clk", "en", "rst", "ts", "td0", "out", "dqs", "ivser", "clk4"]
 SER_CELLS = ("tck_amp", "ser")
 
@@ -52,7 +58,7 @@ def measure():
     held = np.zeros((RESET_WORDS, 8), dtype=np.int8)
     all_words = np.vstack([held, words, np.zeros((2, 8), dtype=np.int8)])
     strobe = [0] * RESET_WORDS + [1] * WORDS + [0, 0]
-    stimulus = td_sources(corner.vdd, edges, all_words, strobe, resets)
+    stimulus = td_sources(corner.vdd, edges, all_words, strobe, resets, launch_delay(corner.process))
     spice.run_deck(corner, corner.folder, "ser", "ser", params={"t_stop": f"{stop * 1e12:.3f}p"},
                    stimulus=stimulus, levels=(), constants=DECK, rtol=DECK_TOLERANCE, minutes=15)
     table = spice.read_table(corner.folder / "ser.txt", PROBES)
@@ -79,11 +85,11 @@ def tx_clock_edges(corner, folder, count):
 
 
 def clock_path_run(corner, folder):
-    """The clock path's run, its table: EN rises at EN_TIME and the run stops two TX_CLK rises later."""
+    """The clock path's run, its table: EN rises at EN_TIME and the run stops three TX_CLK rises later."""
     stop = EN_TIME + CLOCK_RUN
     flat = np.zeros((1, 8), dtype=np.int8)
     spice.run_deck(corner, folder, "ser_clock", "ser", params={"t_stop": f"{stop * 1e12:.3f}p"},
-                   stimulus=td_sources(corner.vdd, np.array([EN_TIME]), flat, [0], [1]), constants=DECK,
+                   stimulus=td_sources(corner.vdd, np.array([EN_TIME]), flat, [0], [1], 0.0), constants=DECK,
                    rtol=DECK_TOLERANCE, minutes=10)
     table = spice.read_table(folder / "ser.txt", PROBES)
     spice.check_range({key: value for key, value in table.items() if key != "ivser"}, corner.vdd, "ser_clock")
@@ -114,17 +120,19 @@ def parked(table, vdd, begin=PARK_FROM, end=EN_TIME):
 
 
 def extend_edges(found, count):
-    """count rising edges: the found ones, checked a TX_CLK period apart, then whole periods on from the last."""
+    """count rising edges: the found ones, checked a TX_CLK period apart from the second on, then whole periods on
+    from the last. The first edge after EN may come a few ps early (3.8 ps at ss_hot): the dividers start from
+    their held state, and the first period is not yet the steady one."""
     found = np.asarray(found, float)
-    if found.size < 2:
+    if found.size < 3:
         raise BenchError(f"TX_CLK rose {found.size} times in the clock path's run, too few to time the words")
-    if np.any(np.abs(np.diff(found) - WORD) > EDGE_SPREAD):
+    if np.any(np.abs(np.diff(found[1:]) - WORD) > EDGE_SPREAD) or abs(found[1] - found[0] - WORD) > 10 * EDGE_SPREAD:
         raise BenchError("TX_CLK's edges are not a period apart: " + ", ".join(f"{edge * 1e12:.1f}" for edge in found))
     more = found[-1] + WORD * np.arange(1, max(count - found.size, 0) + 1)
     return np.concatenate([found, more])[:count]
 
 
-def same_clock(times, tx_clk, threshold, edges, spread=EDGE_SPREAD):
+def same_clock(times, tx_clk, threshold, edges, spread=SAME_CLOCK_SPREAD):
     """TX_CLK's rises in a run, each within spread of the edges that timed its sources."""
     rises = crossings(times, tx_clk, threshold, "rise", "TX_CLK")
     expected = np.asarray(edges, float)
@@ -143,7 +151,14 @@ def pwl(instants, levels, edge):
     return " ".join(f"{time * 1e12:.3f}p {value:.4g}" for time, value in points)
 
 
-def td_sources(vdd, edges, words, strobe, resets, delay=SOURCE_DELAY, edge=SOURCE_EDGE):
+def launch_delay(process):
+    """The logic's clock-to-output at the corner's process (s)."""
+    if process not in SOURCE_DELAY:
+        raise BenchError(f"no clock-to-output of the logic is given for process {process!r}")
+    return SOURCE_DELAY[process]
+
+
+def td_sources(vdd, edges, words, strobe, resets, delay, edge=SOURCE_EDGE):
     """The stimulus of benches/ser.sp: vtd0..vtd7, vts and vrst, word k (a row of 8 bits, TD0 first), strobe[k] and
     resets[k] launched delay after TX_CLK rising edge k (edges, s), with ramps of edge; before the first edge each
     source sits at its first value."""

@@ -108,8 +108,9 @@ def test_reset_held_counts_the_time_below_half_the_supply():
 def test_td_sources_launch_each_word_after_its_edge():
     edges = 600e-12 + ser.WORD * np.arange(4)
     words = np.array([[0] * 8, [1, 0, 1, 1, 0, 0, 1, 0], [0, 1, 0, 0, 1, 1, 0, 1], [1] * 8])
-    text = "\n".join(ser.td_sources(VDD, edges, words, [0, 1, 1, 0], [1, 0, 0, 0]))
-    after = ser.SOURCE_DELAY + ser.SOURCE_EDGE + 1e-12
+    delay = ser.launch_delay("ss")
+    text = "\n".join(ser.td_sources(VDD, edges, words, [0, 1, 1, 0], [1, 0, 0, 0], delay))
+    after = delay + ser.SOURCE_EDGE + 1e-12
     for word in range(4):
         for bit in range(8):
             level = pwl_level(text, f"vtd{bit}", edges[word] + after)
@@ -118,25 +119,36 @@ def test_td_sources_launch_each_word_after_its_edge():
     assert pwl_level(text, "vrst", edges[0] + after) == pytest.approx(VDD)
     assert pwl_level(text, "vrst", edges[1] + after) == pytest.approx(0)
     # before the launch the old word holds
-    assert pwl_level(text, "vtd0", edges[1] + ser.SOURCE_DELAY - 1e-12) == pytest.approx(0)
+    assert pwl_level(text, "vtd0", edges[1] + delay - 1e-12) == pytest.approx(0)
+
+
+def test_launch_delay_is_latest_at_the_slow_corners():
+    assert ser.launch_delay("ss") > ser.launch_delay("tt") > ser.launch_delay("ff")
+    with pytest.raises(BenchError):
+        ser.launch_delay("nokit")
 
 
 def test_td_sources_refuse_bad_words():
     edges = ser.WORD * np.arange(2)
     with pytest.raises(BenchError):
-        ser.td_sources(VDD, edges, np.array([[0, 1, 2, 0, 0, 0, 0, 0]]), [0], [0])
+        ser.td_sources(VDD, edges, np.array([[0, 1, 2, 0, 0, 0, 0, 0]]), [0], [0], 0.0)
     with pytest.raises(BenchError):
-        ser.td_sources(VDD, edges, np.zeros((3, 8), int), [0] * 3, [0] * 3)
+        ser.td_sources(VDD, edges, np.zeros((3, 8), int), [0] * 3, [0] * 3, 0.0)
 
 
 def test_extend_edges_adds_whole_periods_and_checks_the_run():
-    edges = ser.extend_edges([0.61e-9, 0.61e-9 + ser.WORD], 5)
+    edges = ser.extend_edges([0.61e-9, 0.61e-9 + ser.WORD, 0.61e-9 + 2 * ser.WORD], 5)
     assert edges.size == 5
     assert np.allclose(np.diff(edges), ser.WORD)
+    # the first period may be a few ps short, the later ones not
+    early = ser.extend_edges([0.614e-9, 0.61e-9 + ser.WORD, 0.61e-9 + 2 * ser.WORD], 4)
+    assert np.allclose(np.diff(early[1:]), ser.WORD)
     with pytest.raises(BenchError):
-        ser.extend_edges([0.61e-9], 5)
+        ser.extend_edges([0.61e-9, 0.61e-9 + ser.WORD], 5)
     with pytest.raises(BenchError):
-        ser.extend_edges([0.61e-9, 0.61e-9 + ser.WORD / 2], 5)
+        ser.extend_edges([0.61e-9, 0.61e-9 + ser.WORD, 0.61e-9 + 1.5 * ser.WORD], 5)
+    with pytest.raises(BenchError):
+        ser.extend_edges([0.61e-9, 0.61e-9 + ser.WORD / 2, 0.61e-9 + 1.5 * ser.WORD], 5)
 
 
 def test_instances_count_the_finfets_of_the_named_cells():
@@ -203,4 +215,4 @@ def test_same_clock_refuses_a_shifted_tx_clk():
     tx_clk = pulse_train(time, edges, ser.WORD / 2)
     ser.same_clock(time, tx_clk, VDD / 2, edges)
     with pytest.raises(ValueError):
-        ser.same_clock(time, tx_clk, VDD / 2, edges + 3e-12)
+        ser.same_clock(time, tx_clk, VDD / 2, edges + 5e-12)

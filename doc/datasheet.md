@@ -251,43 +251,48 @@ both leaves the duty cycle, and EN low opens the input stage's rails and forces 
 rise by a latch open while the clock is low: 8:4 at 1.5 GHz (clk4), 4:2 at 3 GHz (clk2) and the last stage on both
 CK edges, so the UI edges come from CK and CKB through one clocked inverter and two inverters. Two dividers (a
 master latch and two clocked-inverter slaves each, so the true and complement clocks come through equal paths) make
-clk2 and clk4; TX_CLK is clk4's divider master node, buffered, a quarter period after clk4, so the words change in
-the middle of the 8:4 stage's B phase. While the clocks rest low (EN low) every latch is open, so no node floats,
-and EN holds the dividers' slaves; TX_CLK first rises about 40 ps after the second CK rise after EN. RST and TS are
+clk2 and clk4; TX_CLK is clk4 through two inverters, so that the logic's words, which change 87 to 243 ps after
+TX_CLK, settle before the 8:4 stage's B phase at clk4's fall. While the clocks rest low (EN low) every latch is open, so no node floats,
+and EN holds the dividers' slaves. The first TX_CLK period after EN is up to 4 ps short (the dividers start from
+their held state); the later ones are whole. RST and TS are
 taken like the B bits. RST high forces every 8:4 output high, so OUT parks high and the word launched with RST low
-is the first out: its TD0 starts on the CKB rise 5 UI after the CK rise that made its TX_CLK edge, 4.65 to 4.8 UI
+is the first out: its TD0 starts on the CKB rise 7 UI after the CK rise that made its TX_CLK edge, 6.56 to 6.74 UI
 after that edge with the last stage's clock-to-output. DQS is a copy of the last stage with VDD (inverted, so DQS
 low) as its B input and the retimed TS as its A input: DQS = CK while TS is high, so over a word whose TS is high
 DQS is high in the UIs of TD1, TD3, TD5 and TD7 and low in the others, and low in reset. Its two output stages drive
 the DQS delay's first code cell (15.8 fF by charge at tt); OUT's drive the DQ write gate, sized so that DQS leaves
 within 0.6 ps of OUT.
 
-Word timing, from TX_CLK's rise: TD0..TD7, TS and RST must be settled at the pins by about 160 ps after it (clk4's
-fall) and held until about 490 ps after it (clk4's rise); the bench launches them 40 ps after it, through 1 kohm and
-5 fF, which leaves about 106 ps of setup and 230 ps of hold at every corner. The bits TD0..TD3 show while clk4 is
-low, TD4..TD7 are held from clk4's rise (about 490 ps after TX_CLK's).
+Word timing, from TX_CLK's rise: TD0..TD7, TS and RST must be settled at the pins by clk4's fall, about 320 ps after
+it, and held until clk4's next rise, about 655 ps after it. The routed logic launches them 181 to 243 ps after
+TX_CLK at the flow's slow library and 87 to 114 ps at its fast one (Logic through the flow), so the bench launches
+them 243 ps after TX_CLK at the slow corners, 87 ps at the fast ones and 165 ps at tt, through 1 kohm and 5 fF:
+that leaves 65 ps of setup at the slow corners and 112 ps of hold at the fast ones. The bits TD0..TD3 show while
+clk4 is low, TD4..TD7 are held from clk4's rise. A first version took TX_CLK from the divider's master node, a
+quarter period later, whose window (160 to 490 ps) the routed logic's 243 ps missed.
 
 The `ser` bench (benches/ser.sp, model/munodt/ser.py) drives the TCK pair through 50 ohm and 5 fF a leg (12 ps
 20-80 % edges), raises EN at 490 ps (in TCK_T's low half, so the first CK pulse is whole), finds TX_CLK's edges from a
 short run of the clock path alone, then holds RST high for two words and sends twelve words of PRBS7 with TS high.
 OUT drives the DQ write gate and the driver's two pre-drivers (u = 4; the arrays behind them are not on OUT's path);
 DQS drives 15.8 fF. OUT is sampled mid-UI at VDD/2 and aligned to PRBS7. Figures from `signoff sim` runs of the
-`ser` bench, schematic, on commit `001969b`, one corner at a time:
+`ser` bench, schematic, with TX_CLK from clk4, one corner at a time:
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | PRBS7 bits, errors | at least 96, 0 at most | 96, 0 | 96, 0 | 96, 0 | 96, 0 | 96, 0 |
-| Shortest, longest single-UI pulse at OUT (UI) | at least 0.90 | 0.981, 1.011 | 0.978, 1.010 | 0.978, 1.003 | 0.980, 1.014 | 0.982, 1.011 |
-| CK duty error (ps) |  | 0.05 | 0.03 | 0.39 | 0.24 | 0.04 |
+| Shortest, longest single-UI pulse at OUT (UI) | at least 0.90 | 0.983, 1.009 | 0.978, 1.011 | 0.980, 1.002 | 0.981, 1.012 | 0.985, 1.008 |
+| CK duty error (ps) |  | 0.07 | 0.04 | 0.37 | 0.27 | 0.07 |
 | Shortest DQS pulse, TS high (UI) |  | 0.973 | 0.965 | 0.954 | 0.982 | 0.977 |
 | Clock-to-output, OUT and DQS (ps) |  | 16.7, 16.3 | 19.8, 19.6 | 22.3, 21.7 | 13.6, 13.1 | 15.0, 14.4 |
-| First word's TD0 after its TX_CLK edge (UI) |  | 4.73 | 4.65 | 4.64 | 4.79 | 4.78 |
-| TD setup to clk4's fall, hold from its rise (ps) |  | 106, 231 | 106, 233 | 107, 234 | 107, 228 | 107, 229 |
+| First word's TD0 after its TX_CLK edge (UI) |  | 6.67 | 6.58 | 6.56 | 6.74 | 6.72 |
+| TD launched after TX_CLK (ps) |  | 165 | 243 | 243 | 87 | 87 |
+| TD setup to clk4's fall, hold from its rise (ps) |  | 144, 193 | 65, 274 | 66, 276 | 223, 112 | 223, 113 |
 | OUT low, DQS high in reset (ps) |  | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | Supply current with EN low (uA); CK, CKB off the rails (mV) |  | 7.2; 0.08 | 4.0; 0.09 | 8.2; 0.09 | 10.0; 0.09 | 21.0; 0.10 |
 | Energy, tck_amp and ser (pJ/bit) |  | 0.0146 | 0.0121 | 0.0129 | 0.0175 | 0.0195 |
 | BSIM-CMG instances, tck_amp and ser |  | 188 | 188 | 188 | 188 | 188 |
-| Bench CPU (s) |  | 41 | 52 | 52 | 39 | 49 |
+| Bench CPU (s) |  | 37 | 46 | 36 | 58 | 45 |
 
 The single-UI widths are the spans between successive crossings of OUT at VDD/2 under 1.5 UI; the duty error is the
 mean high time of CK and of CKB less half their period, the larger; the clock-to-output is the median delay from the
