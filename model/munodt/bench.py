@@ -18,6 +18,7 @@ BENCHES = {
     "model": "munodt.model",
     "logic": "munodt.logic",
     "write_strobe": "munodt.write_strobe",
+    "ser": "munodt.ser",
 }
 
 
