@@ -553,6 +553,18 @@ minutes, which the order of the specification's rows starts only some 7 minutes 
 are bound by the offset bench's rerun at five corners one after another for `cal_cmp_input_pair_tenth` (587 s).
 Neither is cut yet; the item stands in the pending list as `ci_time`.
 
+**The comparator's fault reran the whole offset bench.** At tt the offset bench took 164.4 CPU-s (the CTLE half
+74.9, the comparator half 64.3, the model's ODT at the comparator's spread about 25), and `cal_cmp_input_pair_tenth`
+reran all of it at five corners one after another (587 s in CI). The lane took 353.0 CPU-s at tt on a shared
+machine: held code 16 s (the replica staircase 13.3 CPU-s), pad capacitance 0.2, aperture 28 in 10 runs, the model's
+block runs 29.4, the transient about 275. Fix: the offset bench runs in parts, and the fault fails a project row at
+`cal_offset_3sigma`'s limit on the comparator half alone (`offset_cal_cmp`, 63.9 CPU-s at tt; 11.4 mV at ss_cold with
+the fault, `signoff sim` on a patched copy). The replica and pull-down staircases step at up to 10 ps: settled levels
+within 0.12 uV of the 2 ps runs at all ten corners, 3.4 to 4.5 and 1.8 to 2.6 CPU-s in place of 12.0 to 16.0 and 6.8
+to 9.5, and the lane's figures the same line for line at tt and ss_hot. `make test` runs the crossed configuration
+beside the unit tests and the locked configuration. The aperture search and the model's block runs were left as
+they are, since any cut there moves their answers.
+
 ## Write driver
 
 **The pull-down crossed the pull-up at the top of the count.** The first `nmos_array` (10 kohm a fin, a shared
@@ -589,6 +601,34 @@ configuration while the first clean-clone run was in its unit tests; that run wa
 list mended, with the pull-down and the 100 ohm setting added as rows at the crossings. The stopped run's make,
 left running in a folder already removed, wrote 37 s of unit tests into the next run's stage table, whose total
 (1617 s) counts them; the run itself took 1581 s.
+
+## Transmit clock and serializer
+
+**The bench read the first bit a UI late at ss_cold.** It showed one error, an offset of one bit and 41 ps of OUT
+low "in reset". TX_CLK lags the CK rise that makes it by 0.45 to 0.6 UI, depending on the corner, so a fixed
+"launch plus so many UI" search picked the wrong clock edge. Fix: the first bit is counted in whole UI from the
+last CK rise before the launch edge.
+
+**DQS left 19 ps after OUT.** With one output inverter into the first code cell's 16 fF, DQS left at 29.4 ps
+against OUT's 10.4 at tt. Fix: two output stages on both, DQS's scaled up and OUT's down, within 0.7 ps at every
+corner; OUT's edges are slower (13 ps at tt), which the write gate rebuffers.
+
+**ff_cold stopped with "timestep too small".** The serializer bench stopped at 2.402 ns on node tck_t with a 2 ps
+largest step, and minbreak, trap, reltol, abstol, itl4 and another header size did not help, though the waveforms
+before the stop were sane. A 2.2 ps largest step runs at all five corners and is the bench's setting; 5 and 10 ps
+abort. The cause was not found.
+
+**EN rose during TCK_T's rising edge.** At 200 ps it risked a short first CK pulse. EN rises at 490 ps, in
+TCK_T's low half, and the parked current is read over the whole TCK period before it.
+
+**The serializer's window missed the routed logic.** TX_CLK was first the clk4 divider's master node, a quarter
+period after clk4, and the 8:4 stage took the words from about 160 to 490 ps after TX_CLK's rise, sized for a
+clock-to-output of 30 to 60 ps. The routed logic launches `td`, `ts` and `ser_rst` 181 to 243 ps after TX_CLK at the
+flow's slow library and 87 to 114 ps at its fast one. Fix: TX_CLK is clk4 through two inverters, so the window is
+about 320 to 655 ps after it; the bench launches the words at 243 ps at the slow corners, 87 ps at the fast ones
+and 165 ps at tt, with 65 ps of setup left at the slow corners and 112 ps of hold at the fast ones (ser bench).
+The first TX_CLK period after EN then comes up to 4 ps short, and the words' own edges move TX_CLK by up to 1.4 ps
+(ss_hot): the bench checks the periods from the second on, and the words' run against the clock run within 3 ps.
 
 ## Write strobe
 
