@@ -1,6 +1,7 @@
 * munodt serializer bench: the transmit clock receiver and the 8:1 serializer (tck_amp, ser), from the controller's
 * 6 GHz TCK pair to OUT and DQS, with OUT on the DQ write gate and its two pre-drivers, and DQS on the gate
-* capacitance of the DQS delay's first code cell. EN rises at en_time; RST and the words come from the stimulus.
+* capacitance of the DQS delay's first code cell, and OUT_POST_B (the post slice's data) on a second write gate and
+* its two pre-drivers. EN rises at en_time; RST and the words come from the stimulus.
 *
 * Run by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit): a top file that includes,
 * in this order, a corner header (models, .param vdd res_scale cap_scale), the cells' netlist (tck_amp, ser,
@@ -60,13 +61,17 @@ cts ts 0 5f
 crst rst 0 5f
 
 xamp tck_t tck_c en ck ckb vdd_ser 0 tck_amp wl=0.15f
-xser td0 td1 td2 td3 td4 td5 td6 td7 ts ck ckb en rst out dqs tx_clk vdd_ser 0 ser wl=0.15f
+xser td0 td1 td2 td3 td4 td5 td6 td7 ts ck ckb en rst out out_post_b dqs tx_clk vdd_ser 0 ser wl=0.15f
 
-* OUT's load: the DQ write gate and the driver's two pre-drivers (sizes of spice/driver.spice, u = 4); the arrays
-* behind the pre-drivers are not on OUT's path and are left out
+* OUT's load: the DQ write gate and the main driver's two pre-drivers (sizes of spice/driver.spice, u = 3); the
+* arrays behind the pre-drivers are not on OUT's path and are left out
 xgate out en up dn vdd 0 tx_gate wl=0.15f
-xpre_up up up_data vdd 0 predriver first_pmos=8 first_nmos=8 last_pmos=32 last_nmos=32 wl=0.15f
-xpre_down dn down_data vdd 0 predriver first_pmos=8 first_nmos=24 last_pmos=16 last_nmos=128 wl=0.15f
+xpre_up up up_data vdd 0 predriver first_pmos=6 first_nmos=6 last_pmos=24 last_nmos=24 wl=0.15f
+xpre_down dn down_data vdd 0 predriver first_pmos=6 first_nmos=18 last_pmos=12 last_nmos=96 wl=0.15f
+* OUT_POST_B's load: the post write gate and the post driver's pre-drivers (u = 1)
+xgate_post out_post_b en up_post dn_post vdd 0 tx_gate wl=0.15f
+xpre_up_post up_post up_post_data vdd 0 predriver first_pmos=2 first_nmos=2 last_pmos=8 last_nmos=8 wl=0.15f
+xpre_down_post dn_post down_post_data vdd 0 predriver first_pmos=2 first_nmos=6 last_pmos=4 last_nmos=32 wl=0.15f
 * DQS's load: the DQS delay's first code cell, as its input capacitance
 cdqs dqs 0 {dqs_load*cap_scale}
 * TX_CLK's load: the logic's clock tree input
@@ -74,5 +79,5 @@ ctx_clk tx_clk 0 2f
 
 .control
 tran 0.5p $&t_stop 0 2.2p uic
-wrdata ser.txt v(ck) v(ckb) v(tx_clk) v(en) v(rst) v(ts) v(td0) v(out) v(dqs) i(vser) v(xser.clk4)
+wrdata ser.txt v(ck) v(ckb) v(tx_clk) v(en) v(rst) v(ts) v(td0) v(out) v(dqs) i(vser) v(xser.clk4) v(out_post_b)
 .endc

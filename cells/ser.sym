@@ -52,12 +52,15 @@ T {RST} -55 -27 0 0 0.15 0.15 {}
 B 5 77.5 -262.5 82.5 -257.5 {name=OUT dir=out}
 L 4 80 -260 60 -260 {}
 T {OUT} 20 -267 0 0 0.15 0.15 {}
-B 5 77.5 -242.5 82.5 -237.5 {name=DQS dir=out}
+B 5 77.5 -242.5 82.5 -237.5 {name=OUT_POST_B dir=out}
 L 4 80 -240 60 -240 {}
-T {DQS} 20 -247 0 0 0.15 0.15 {}
-B 5 77.5 -222.5 82.5 -217.5 {name=TX_CLK dir=out}
+T {OUT_POST_B} 5 -247 0 0 0.15 0.15 {}
+B 5 77.5 -222.5 82.5 -217.5 {name=DQS dir=out}
 L 4 80 -220 60 -220 {}
-T {TX_CLK} 20 -227 0 0 0.15 0.15 {}
+T {DQS} 20 -227 0 0 0.15 0.15 {}
+B 5 77.5 -202.5 82.5 -197.5 {name=TX_CLK dir=out}
+L 4 80 -200 60 -200 {}
+T {TX_CLK} 20 -207 0 0 0.15 0.15 {}
 B 5 -2.5 -302.5 2.5 -297.5 {name=VDD dir=inout}
 L 4 0 -300 0 -280 {}
 B 5 -2.5 297.5 2.5 302.5 {name=VSS dir=inout}

@@ -1,5 +1,5 @@
-"""Serializer bench: the transmit clock receiver and the 8:1 serializer on transistors, from the TCK pair to OUT
-and DQS, with PRBS7 words after a reset.
+"""Serializer bench: the transmit clock receiver and the 8:1 serializer on transistors, from the TCK pair to OUT,
+OUT_POST_B and DQS, with PRBS7 words after a reset.
 
 Two runs of the plain deck benches/ser.sp: a short one of the clock path alone (the words low, RST high), which
 gives TX_CLK's rising edges at the corner (tx_clock_edges), then the words: RST high for RESET_WORDS TX_CLK
@@ -37,7 +37,7 @@ EDGE_SPREAD = 1e-12            # TX_CLK's edges a word apart, within this, in th
 SAME_CLOCK_SPREAD = 3e-12
 SETTLE = 5 * PERIOD            # CK settles after EN before its duty cycle is read
 LATENCY_UI = 7                 # the first word's TD0 starts this many UI after its TX_CLK edge (cells/ser.sch)
-PROBES = ["ck", "ckb", "tx_clk", "en", "rst", "ts", "td0", "out", "dqs", "ivser", "clk4"]
+PROBES = ["ck", "ckb", "tx_clk", "en", "rst", "ts", "td0", "out", "dqs", "ivser", "clk4", "out_post_b"]
 SER_CELLS = ("tck_amp", "ser")
 
 
@@ -247,6 +247,9 @@ def judge(table, vdd, launch, sent, last_word):
     shortest, longest = pulse_widths(time, table["out"], half, *window)
     dqs_shortest, _ = pulse_widths(time, table["dqs"], half, *window)
     held = reset_held(time, table["out"], half, start, first - UNIT / 2)
+    post_errors = post_cursor_errors(time, table["out"], table["out_post_b"], half, first, count)
+    post_held = reset_held(time, table["out_post_b"], half, start, first - UNIT / 2)
+    post_delay = clock_to_output(time, (table["ck"], table["ckb"]), table["out_post_b"], half, start)
     strobe_held = reset_held(time, vdd - table["dqs"], half, start, first - UNIT / 2)
     setup, hold = input_window(time, table["clk4"], table["td0"], half, launch)
     inside = (time >= window[0]) & (time <= window[1])
@@ -257,7 +260,17 @@ def judge(table, vdd, launch, sent, last_word):
             "ck_duty_error_ps": duty * 1e12, "dqs_width_min_ui": dqs_shortest / UNIT,
             "ser_clock_to_out_ps": delay * 1e12, "dqs_clock_to_out_ps": dqs_delay * 1e12,
             "td_setup_ps": setup * 1e12, "td_hold_ps": hold * 1e12,
-            "ser_reset_low_ps": held * 1e12, "dqs_reset_high_ps": strobe_held * 1e12, "ser_energy_pj_per_bit": energy / received.size * 1e12}
+            "ser_reset_low_ps": held * 1e12, "dqs_reset_high_ps": strobe_held * 1e12,
+            "ser_energy_pj_per_bit": energy / received.size * 1e12, "ser_post_errors": post_errors,
+            "ser_post_skew_ps": (post_delay - delay) * 1e12, "ser_post_reset_low_ps": post_held * 1e12}
+
+
+def post_cursor_errors(times, out, out_post_b, threshold, first, count, unit=UNIT):
+    """UIs, of count from first, in which OUT_POST_B is not the inverse of OUT one UI earlier; the first compares
+    with OUT's parked bit before first. Both sampled mid-UI."""
+    earlier = sample_bits(times, out, threshold, first - unit, count, unit)
+    post = sample_bits(times, out_post_b, threshold, first, count, unit)
+    return int(np.count_nonzero(post != 1 - earlier))
 
 
 def first_bit_edge(times, ck, ckb, threshold, launch):
@@ -306,8 +319,8 @@ def plot_eye(table, corner, figures, path):
     time = table["time"]
     first = figures["ser_first_bit_s"]
     offsets = np.arange(-0.5 * UNIT, 1.5 * UNIT, 0.25e-12)
-    figure, axes = plt.subplots(1, 2, figsize=(7.2, 2.8), dpi=100, sharey=True)
-    for axis, name in zip(axes, ("out", "dqs")):
+    figure, axes = plt.subplots(1, 3, figsize=(9.6, 2.8), dpi=100, sharey=True)
+    for axis, name in zip(axes, ("out", "out_post_b", "dqs")):
         for index in range(int(figures["ser_bits"]) - 1):
             start = first + index * UNIT
             axis.plot(offsets * 1e12, np.interp(start + offsets, time, table[name]), color="k", linewidth=0.3,
@@ -317,7 +330,8 @@ def plot_eye(table, corner, figures, path):
     axes[0].set_ylabel("V")
     figure.suptitle(f"ser bench: {int(figures['ser_bits'])} PRBS7 bits, {int(figures['ser_errors'])} errors, "
                     f"shortest UI {figures['ser_width_min_ui']:.3f}, CK duty error "
-                    f"{figures['ck_duty_error_ps']:.2f} ps", fontsize=8)
+                    f"{figures['ck_duty_error_ps']:.2f} ps; OUT_POST_B {int(figures['ser_post_errors'])} errors, "
+                    f"{figures['ser_post_skew_ps']:+.1f} ps from OUT", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)

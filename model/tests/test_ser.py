@@ -216,3 +216,35 @@ def test_same_clock_refuses_a_shifted_tx_clk():
     ser.same_clock(time, tx_clk, VDD / 2, edges)
     with pytest.raises(ValueError):
         ser.same_clock(time, tx_clk, VDD / 2, edges + 5e-12)
+
+
+def test_post_cursor_errors_accept_the_inverse_one_ui_later():
+    time = np.arange(0, 10e-9, STEP)
+    sent = prbs.prbs7(100)
+    # OUT parked high before the first bit, OUT_POST_B the inverse of OUT one UI later
+    out = serial(time, np.concatenate([[1], sent]), 200e-12 - UNIT)
+    post = serial(time, 1 - np.concatenate([[1, 1], sent]), 200e-12 - UNIT)
+    assert ser.post_cursor_errors(time, out, post, VDD / 2, 200e-12, 96) == 0
+
+
+def test_post_cursor_errors_catch_a_missing_inversion_or_delay():
+    time = np.arange(0, 10e-9, STEP)
+    sent = prbs.prbs7(100)
+    out = serial(time, np.concatenate([[1], sent]), 200e-12 - UNIT)
+    same = serial(time, np.concatenate([[1, 1], sent]), 200e-12 - UNIT)
+    undelayed = serial(time, 1 - np.concatenate([[1], sent]), 200e-12 - UNIT)
+    two_late = serial(time, 1 - np.concatenate([[1, 1, 1], sent]), 200e-12 - UNIT)
+    assert ser.post_cursor_errors(time, out, same, VDD / 2, 200e-12, 96) == 96
+    for wrong in (undelayed, two_late):
+        assert ser.post_cursor_errors(time, out, wrong, VDD / 2, 200e-12, 96) > 20
+
+
+def test_post_cursor_errors_count_the_parked_bit_and_need_the_samples():
+    time = np.arange(0, 10e-9, STEP)
+    sent = prbs.prbs7(100)
+    out = serial(time, np.concatenate([[1], sent]), 200e-12 - UNIT)
+    # a post slice that sits high over the first bit (still parked) misses that one UI only
+    post = serial(time, np.concatenate([[1, 1], 1 - sent]), 200e-12 - UNIT)
+    assert ser.post_cursor_errors(time, out, post, VDD / 2, 200e-12, 96) == 1
+    with pytest.raises(ValueError):
+        ser.post_cursor_errors(time[:400], out[:400], post[:400], VDD / 2, 200e-12, 96)

@@ -245,6 +245,16 @@ to VDD/2, 20 to 80 %; the overlap is the time that both arrays' gates are past 3
 slvt threshold. A comparator offset cancels in F to first order: in the `offset` bench at tt (schematic), the termination moves from 51.56 to 49.24 ohm over the comparator's -3 to +3 sigma
 offset, while the pull-down reads 51.24 and 49.79 ohm there, one step of its loop apart.
 
+For the write lane the DQ pin's driver is two slices on the one pad, both at E and F: a main driver of u = 3 on the
+bit and a post driver of u = 1 on the inverse of the bit one UI earlier (the serializer's OUT_POST_B, through a write
+gate of its own), a post-cursor of one slice in four; the slices' conductances add, so the pin keeps its 50 ohm when
+both agree. A run by hand at tt (schematic; E = 87, F = 60; the two drivers from logic-like sources through 100 ohm
+into the 200 fF pad and 50 ohm to VDD/2; no deck committed): both up 527.8 mV (48.4 ohm), both down 166.7 mV (45.5
+ohm), main up and post down 443.8 mV, main down and post up 255.2 mV. The opposed levels span 188.6 mV against the
+full 361.1 mV (0.522 of it, the ideal 1/2) about a middle 2.3 mV above the full swing's. The main driver alone
+switching gives edges of 12.0 ps (fall, 80 to 20 %) and 12.5 ps (rise, 20 to 80 %) between those levels; the post
+driver alone 16.0 and 17.0 ps.
+
 ### Write strobe
 
 The write DQS leaves its serializer as a 6 GHz square wave with DQ's edges and must reach its pads half a UI (41.67
@@ -299,7 +309,7 @@ mismatch, crossed corners, and a byte's eight bits on one strobe.
 CK and CKB. Its input stage is a pair of inverters biased by the input's own common mode, with no bias current;
 cross-coupled keepers after the first and second stages keep the legs complementary, so that a trip error common to
 both leaves the duty cycle, and EN low opens the input stage's rails and forces the keepers to CK low, CKB high.
-`ser` (162 instances) is an 8:1 tree of clocked-CMOS 2:1 stages, out = clock ? A : B with A held from the clock's
+`ser` (185 instances) is an 8:1 tree of clocked-CMOS 2:1 stages, out = clock ? A : B with A held from the clock's
 rise by a latch open while the clock is low: 8:4 at 1.5 GHz (clk4), 4:2 at 3 GHz (clk2) and the last stage on both
 CK edges, so the UI edges come from CK and CKB through one clocked inverter and two inverters. Two dividers (a
 master latch and two clocked-inverter slaves each, so the true and complement clocks come through equal paths) make
@@ -313,7 +323,18 @@ after that edge with the last stage's clock-to-output. DQS is a copy of the last
 low) as its B input and the retimed TS as its A input: DQS = CK while TS is high, so over a word whose TS is high
 DQS is high in the UIs of TD1, TD3, TD5 and TD7 and low in the others, and low in reset. Its two output stages drive
 the DQS delay's first code cell (15.8 fF by charge at tt); OUT's drive the DQ write gate, sized so that DQS leaves
-within 0.6 ps of OUT.
+within 0.6 ps of OUT; with the post-cursor's tap on OUT, DQS leaves 0.5 to 1.0 ps before OUT.
+
+OUT_POST_B is the inverse of OUT one UI later, the data of the DQ pin's post slice (a u = 1 driver beside the
+main u = 3 one on the pad, on a write gate of its own: a post-cursor of one slice in four). A one-fin inverter taps
+OUT; a latch open while CK is low and one open while CK is high hold the tap from CK's rise and from CK's fall, and a
+2:1 on CK (clocked inverters, as the last stage) and a NAND give OUT_POST_B, two stages from the clock to OUT's three,
+sized weaker so that the two leave together. The latches close a clock-to-output of OUT and of the tap after OUT
+changes, which is their hold. The NAND's other input, run_post, is RST's run passed on clk2 low and CK low as the
+DQS stage's TS: OUT_POST_B is high in reset (the post slice pulls up with the main one), and it follows the data from
+the UI of the first word's TD0, whose post-cursor is that of the parked bit before it; after a burst it parks from
+the UI after the last TD7. With EN low the latch open on CK high is shut, and a PMOS on EN holds its node. 23
+instances in all.
 
 Word timing, from TX_CLK's rise: TD0..TD7, TS and RST must be settled at the pins by clk4's fall, about 320 ps after
 it, and held until clk4's next rise, about 655 ps after it. The routed logic launches them 181 to 243 ps after
@@ -326,29 +347,33 @@ quarter period later, whose window (160 to 490 ps) the routed logic's 243 ps mis
 The `ser` bench (benches/ser.sp, model/munodt/ser.py) drives the TCK pair through 50 ohm and 5 fF a leg (12 ps
 20-80 % edges), raises EN at 490 ps (in TCK_T's low half, so the first CK pulse is whole), finds TX_CLK's edges from a
 short run of the clock path alone, then holds RST high for two words and sends twelve words of PRBS7 with TS high.
-OUT drives the DQ write gate and the driver's two pre-drivers (u = 4; the arrays behind them are not on OUT's path);
-DQS drives 15.8 fF. OUT is sampled mid-UI at VDD/2 and aligned to PRBS7. Figures from `signoff sim` runs of the
-`ser` bench, schematic, with TX_CLK from clk4, one corner at a time:
+OUT drives the DQ write gate and the main driver's two pre-drivers (u = 3), OUT_POST_B a second write gate and the
+post driver's (u = 1; the arrays behind them are not on either path); DQS drives 15.8 fF. OUT is sampled mid-UI at
+VDD/2 and aligned to PRBS7; OUT_POST_B is sampled mid-UI too and compared with the inverse of OUT one UI earlier, the
+first UI against OUT's parked bit. Figures from `signoff sim` runs of the
+`ser` bench, schematic, with OUT_POST_B, one corner at a time:
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | PRBS7 bits, errors | at least 96, 0 at most | 96, 0 | 96, 0 | 96, 0 | 96, 0 | 96, 0 |
-| Shortest, longest single-UI pulse at OUT (UI) | at least 0.90 | 0.983, 1.009 | 0.978, 1.011 | 0.980, 1.002 | 0.981, 1.012 | 0.985, 1.008 |
-| CK duty error (ps) |  | 0.07 | 0.04 | 0.37 | 0.27 | 0.07 |
-| Shortest DQS pulse, TS high (UI) |  | 0.973 | 0.965 | 0.954 | 0.982 | 0.977 |
-| Clock-to-output, OUT and DQS (ps) |  | 16.7, 16.3 | 19.8, 19.6 | 22.3, 21.7 | 13.6, 13.1 | 15.0, 14.4 |
-| First word's TD0 after its TX_CLK edge (UI) |  | 6.67 | 6.58 | 6.56 | 6.74 | 6.72 |
+| OUT_POST_B errors against OUT one UI earlier | 0 at most | 0 | 0 | 0 | 0 | 0 |
+| Shortest, longest single-UI pulse at OUT (UI) | at least 0.90 | 0.982, 1.009 | 0.976, 1.011 | 0.979, 1.002 | 0.980, 1.013 | 0.983, 1.008 |
+| CK duty error (ps) |  | 0.06 | 0.06 | 0.39 | 0.26 | 0.07 |
+| Shortest DQS pulse, TS high (UI) |  | 0.974 | 0.966 | 0.956 | 0.983 | 0.978 |
+| Clock-to-output, OUT and DQS (ps) |  | 17.0, 16.3 | 20.2, 19.8 | 22.8, 21.8 | 14.0, 13.2 | 15.4, 14.4 |
+| OUT_POST_B's clock-to-output less OUT's (ps) |  | -0.51 | -0.91 | -1.19 | -0.36 | -0.25 |
+| First word's TD0 after its TX_CLK edge (UI) |  | 6.67 | 6.59 | 6.57 | 6.74 | 6.72 |
 | TD launched after TX_CLK (ps) |  | 165 | 243 | 243 | 87 | 87 |
-| TD setup to clk4's fall, hold from its rise (ps) |  | 144, 193 | 65, 274 | 66, 276 | 223, 112 | 223, 113 |
-| OUT low, DQS high in reset (ps) |  | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| Supply current with EN low (uA); CK, CKB off the rails (mV) |  | 7.2; 0.08 | 4.0; 0.09 | 8.2; 0.09 | 10.0; 0.09 | 21.0; 0.10 |
-| Energy, tck_amp and ser (pJ/bit) |  | 0.0146 | 0.0121 | 0.0129 | 0.0175 | 0.0195 |
-| BSIM-CMG instances, tck_amp and ser |  | 188 | 188 | 188 | 188 | 188 |
-| Bench CPU (s) |  | 37 | 46 | 36 | 58 | 45 |
+| TD setup to clk4's fall, hold from its rise (ps) |  | 144, 193 | 65, 274 | 65, 275 | 223, 112 | 223, 113 |
+| OUT low, OUT_POST_B low, DQS high in reset (ps) |  | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| Supply current with EN low (uA); CK, CKB off the rails (mV) |  | 7.2; 0.08 | 4.0; 0.09 | 8.2; 0.09 | 10.0; 0.09 | 21.1; 0.10 |
+| Energy, tck_amp and ser (pJ/bit) |  | 0.0154 | 0.0128 | 0.0136 | 0.0186 | 0.0206 |
+| BSIM-CMG instances, tck_amp and ser |  | 211 | 211 | 211 | 211 | 211 |
+| Bench CPU (s) |  | 58 | 52 | 55 | 51 | 58 |
 
 The single-UI widths are the spans between successive crossings of OUT at VDD/2 under 1.5 UI; the duty error is the
 mean high time of CK and of CKB less half their period, the larger; the clock-to-output is the median delay from the
-last CK or CKB rise to a crossing; the setup and hold are TD0's (a B bit, at the pin after 1 kohm and 5 fF) to
+last CK or CKB rise to a crossing, OUT_POST_B's taken the same way; the setup and hold are TD0's (a B bit, at the pin after 1 kohm and 5 fF) to
 clk4's fall and from clk4's rise; the energy is the receiver's and the serializer's supply over the compared bits
 (the write gate and pre-drivers are on the bench's supply). The bench CPU is from a shared 8-core machine, two runs at a time.
 The parked figures are read with EN low over the TCK period before EN rises (the supplies ramp over the first 100

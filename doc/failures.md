@@ -630,6 +630,22 @@ and 165 ps at tt, with 65 ps of setup left at the slow corners and 112 ps of hol
 The first TX_CLK period after EN then comes up to 4 ps short, and the words' own edges move TX_CLK by up to 1.4 ps
 (ss_hot): the bench checks the periods from the second on, and the words' run against the clock run within 3 ps.
 
+**The post-cursor's latches on OUT itself moved OUT.** The first OUT_POST_B took OUT straight into its two latches,
+whose nodes carry the 2:1's gates: each latch that opens shares its node, holding OUT's bit of two UI before, with
+OUT just before OUT switches, and OUT's load grew by some 10 fins. OUT's shortest UI fell from 0.983 to 0.962 and its
+clock-to-output grew 1.2 ps at tt (ser bench, schematic). Fix: the latches take a one-fin tap of OUT (not OUT): 0.982
+and +0.3 ps.
+
+**A post-cursor latch floated with the clocks at rest.** With EN low CK rests low, so the latch open while CK is high
+stayed shut on a floating node that drifted into the 2:1's gates: 17.0 uA with EN low against 7.2 (ser bench, tt).
+Fix: a one-fin PMOS on EN holds that node high while EN is low; 7.2 uA.
+
+**A reset taken straight from RST would cut the burst's last post-cursors.** RST reaches the 8:4 stage with the
+word after the last, some 12 UI after that word's TX_CLK edge, while the last word's bits still leave OUT for 3 UI
+more; forcing OUT_POST_B high from there would have driven TD5..TD7 of every burst's last word without their
+post-cursor (by reading the stage's timing, before any run). Fix: run_post, RST's run retimed on clk2 low and on CK
+low like the DQS stage's TS, changes where the reset's first parked bit reaches OUT.
+
 ## Write strobe
 
 **A capacitor alone, a gate load alone or a third cell each left a corner spread.** Two u = 1 cells with 25 fF on
