@@ -3,7 +3,8 @@ OUT_POST_B and DQS, with PRBS7 words after a reset.
 
 Two runs of the plain deck benches/ser.sp: a short one of the clock path alone (the words low, RST high), which
 gives TX_CLK's rising edges at the corner (tx_clock_edges), then the words: RST high for RESET_WORDS TX_CLK
-periods, then WORDS words of PRBS7, TD0 first, with TS high from the first word on. Every source changes
+periods, then WORDS words of PRBS7, TD0 first, with TS high from the first word on, then RST high again (the end of
+a burst: OUT and OUT_POST_B park high from the UI after the last word's TD7). Every source changes
 the logic's clock-to-output after a TX_CLK rise, as the logic's flops launch it (td_sources)."""
 
 import numpy as np
@@ -36,6 +37,7 @@ EDGE_SPREAD = 1e-12            # TX_CLK's edges a word apart, within this, in th
 # move TX_CLK by up to 1.4 ps (ss_hot), against some 80 ps of margin on either side of the 8:4 stage's window
 SAME_CLOCK_SPREAD = 3e-12
 SETTLE = 5 * PERIOD            # CK settles after EN before its duty cycle is read
+PARKED_UI = 2                  # UIs after the last word in which OUT and OUT_POST_B must be parked high
 LATENCY_UI = 7                 # the first word's TD0 starts this many UI after its TX_CLK edge (cells/ser.sch)
 PROBES = ["ck", "ckb", "tx_clk", "en", "rst", "ts", "td0", "out", "dqs", "ivser", "clk4", "out_post_b"]
 SER_CELLS = ("tck_amp", "ser")
@@ -54,7 +56,7 @@ def measure():
     launch = edges[RESET_WORDS]
     # the last word out, and two UI more
     stop = launch + (8 * WORDS + LATENCY_UI + 2) * UNIT
-    resets = [1] * RESET_WORDS + [0] * (WORDS + 2)
+    resets = [1] * RESET_WORDS + [0] * WORDS + [1, 1]
     held = np.zeros((RESET_WORDS, 8), dtype=np.int8)
     all_words = np.vstack([held, words, np.zeros((2, 8), dtype=np.int8)])
     strobe = [0] * RESET_WORDS + [1] * WORDS + [0, 0]
@@ -249,6 +251,7 @@ def judge(table, vdd, launch, sent, last_word):
     held = reset_held(time, table["out"], half, start, first - UNIT / 2)
     post_errors = post_cursor_errors(time, table["out"], table["out_post_b"], half, first, count)
     post_held = reset_held(time, table["out_post_b"], half, start, first - UNIT / 2)
+    park_errors = parked_after(time, table["out"], table["out_post_b"], half, first + count * UNIT)
     post_delay = clock_to_output(time, (table["ck"], table["ckb"]), table["out_post_b"], half, start)
     strobe_held = reset_held(time, vdd - table["dqs"], half, start, first - UNIT / 2)
     setup, hold = input_window(time, table["clk4"], table["td0"], half, launch)
@@ -262,7 +265,8 @@ def judge(table, vdd, launch, sent, last_word):
             "td_setup_ps": setup * 1e12, "td_hold_ps": hold * 1e12,
             "ser_reset_low_ps": held * 1e12, "dqs_reset_high_ps": strobe_held * 1e12,
             "ser_energy_pj_per_bit": energy / received.size * 1e12, "ser_post_errors": post_errors,
-            "ser_post_skew_ps": (post_delay - delay) * 1e12, "ser_post_reset_low_ps": post_held * 1e12}
+            "ser_post_skew_ps": (post_delay - delay) * 1e12, "ser_post_reset_low_ps": post_held * 1e12,
+            "ser_post_park_errors": park_errors}
 
 
 def post_cursor_errors(times, out, out_post_b, threshold, first, count, unit=UNIT):
@@ -271,6 +275,13 @@ def post_cursor_errors(times, out, out_post_b, threshold, first, count, unit=UNI
     earlier = sample_bits(times, out, threshold, first - unit, count, unit)
     post = sample_bits(times, out_post_b, threshold, first, count, unit)
     return int(np.count_nonzero(post != 1 - earlier))
+
+
+def parked_after(times, out, out_post_b, threshold, begin, count=PARKED_UI, unit=UNIT):
+    """UIs, of count from begin (the UI after a burst's last bit), in which OUT or OUT_POST_B is not parked high,
+    sampled mid-UI."""
+    low = [1 - sample_bits(times, wave, threshold, begin, count, unit) for wave in (out, out_post_b)]
+    return int(np.count_nonzero(low[0] | low[1]))
 
 
 def first_bit_edge(times, ck, ckb, threshold, launch):

@@ -248,3 +248,18 @@ def test_post_cursor_errors_count_the_parked_bit_and_need_the_samples():
     assert ser.post_cursor_errors(time, out, post, VDD / 2, 200e-12, 96) == 1
     with pytest.raises(ValueError):
         ser.post_cursor_errors(time[:400], out[:400], post[:400], VDD / 2, 200e-12, 96)
+
+
+def test_parked_after_counts_the_uis_that_are_not_high_on_both_outputs():
+    time = np.arange(0, 2e-9, STEP)
+    # a burst ending in ... 1, 0 at 200 ps + 10 UI, then parked high
+    out = serial(time, np.array([1] * 9 + [0] + [1] * 6), 200e-12)
+    post = serial(time, np.array([0] * 10 + [1] + [1] * 5), 200e-12)
+    begin = 200e-12 + 10 * UNIT
+    assert ser.parked_after(time, out, post, VDD / 2, begin) == 0
+    # the post slice one UI late to park, or OUT not parked at all
+    late = serial(time, np.array([0] * 11 + [1] * 5), 200e-12)
+    assert ser.parked_after(time, out, late, VDD / 2, begin) == 1
+    assert ser.parked_after(time, np.zeros(time.size), post, VDD / 2, begin) == 2
+    with pytest.raises(ValueError):
+        ser.parked_after(time, out, post, VDD / 2, time[-1])

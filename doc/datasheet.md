@@ -332,9 +332,9 @@ OUT; a latch open while CK is low and one open while CK is high hold the tap fro
 sized weaker so that the two leave together. The latches close a clock-to-output of OUT and of the tap after OUT
 changes, which is their hold. The NAND's other input, run_post, is RST's run passed on clk2 low and CK low as the
 DQS stage's TS: OUT_POST_B is high in reset (the post slice pulls up with the main one), and it follows the data from
-the UI of the first word's TD0, whose post-cursor is that of the parked bit before it; after a burst it parks from
-the UI after the last TD7. With EN low the latch open on CK high is shut, and a PMOS on EN holds its node. 23
-instances in all.
+the UI of the first word's TD0, whose post-cursor is that of the parked bit before it; after a burst it parks again
+from about the UI after the last TD7, so the last word's post-cursors are whole. With EN low the latch open on CK
+high is shut, and a PMOS on EN holds its node. 23 instances in all.
 
 Word timing, from TX_CLK's rise: TD0..TD7, TS and RST must be settled at the pins by clk4's fall, about 320 ps after
 it, and held until clk4's next rise, about 655 ps after it. The routed logic launches them 181 to 243 ps after
@@ -346,22 +346,23 @@ quarter period later, whose window (160 to 490 ps) the routed logic's 243 ps mis
 
 The `ser` bench (benches/ser.sp, model/munodt/ser.py) drives the TCK pair through 50 ohm and 5 fF a leg (12 ps
 20-80 % edges), raises EN at 490 ps (in TCK_T's low half, so the first CK pulse is whole), finds TX_CLK's edges from a
-short run of the clock path alone, then holds RST high for two words and sends twelve words of PRBS7 with TS high.
-OUT drives the DQ write gate and the main driver's two pre-drivers (u = 3), OUT_POST_B a second write gate and the
+short run of the clock path alone, then holds RST high for two words, sends twelve words of PRBS7 with TS high, and
+raises RST again with the next word. OUT drives the DQ write gate and the main driver's two pre-drivers (u = 3), OUT_POST_B a second write gate and the
 post driver's (u = 1; the arrays behind them are not on either path); DQS drives 15.8 fF. OUT is sampled mid-UI at
 VDD/2 and aligned to PRBS7; OUT_POST_B is sampled mid-UI too and compared with the inverse of OUT one UI earlier, the
-first UI against OUT's parked bit. Figures from `signoff sim` runs of the
-`ser` bench, schematic, with OUT_POST_B, one corner at a time:
+first UI against OUT's parked bit, and both must be high in the two UIs after the last word. Figures from
+`signoff sim` runs of the `ser` bench, schematic, with OUT_POST_B, one corner at a time:
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | PRBS7 bits, errors | at least 96, 0 at most | 96, 0 | 96, 0 | 96, 0 | 96, 0 | 96, 0 |
 | OUT_POST_B errors against OUT one UI earlier | 0 at most | 0 | 0 | 0 | 0 | 0 |
+| UIs after the burst not parked high, OUT or OUT_POST_B (of 2) |  | 0 | 0 | 0 | 0 | 0 |
 | Shortest, longest single-UI pulse at OUT (UI) | at least 0.90 | 0.982, 1.009 | 0.976, 1.011 | 0.979, 1.002 | 0.980, 1.013 | 0.983, 1.008 |
 | CK duty error (ps) |  | 0.06 | 0.06 | 0.39 | 0.26 | 0.07 |
 | Shortest DQS pulse, TS high (UI) |  | 0.974 | 0.966 | 0.956 | 0.983 | 0.978 |
 | Clock-to-output, OUT and DQS (ps) |  | 17.0, 16.3 | 20.2, 19.8 | 22.8, 21.8 | 14.0, 13.2 | 15.4, 14.4 |
-| OUT_POST_B's clock-to-output less OUT's (ps) |  | -0.51 | -0.91 | -1.19 | -0.36 | -0.25 |
+| OUT_POST_B's clock-to-output less OUT's (ps) |  | -0.55 | -0.95 | -1.20 | -0.36 | -0.26 |
 | First word's TD0 after its TX_CLK edge (UI) |  | 6.67 | 6.59 | 6.57 | 6.74 | 6.72 |
 | TD launched after TX_CLK (ps) |  | 165 | 243 | 243 | 87 | 87 |
 | TD setup to clk4's fall, hold from its rise (ps) |  | 144, 193 | 65, 274 | 65, 275 | 223, 112 | 223, 113 |
@@ -369,7 +370,7 @@ first UI against OUT's parked bit. Figures from `signoff sim` runs of the
 | Supply current with EN low (uA); CK, CKB off the rails (mV) |  | 7.2; 0.08 | 4.0; 0.09 | 8.2; 0.09 | 10.0; 0.09 | 21.1; 0.10 |
 | Energy, tck_amp and ser (pJ/bit) |  | 0.0154 | 0.0128 | 0.0136 | 0.0186 | 0.0206 |
 | BSIM-CMG instances, tck_amp and ser |  | 211 | 211 | 211 | 211 | 211 |
-| Bench CPU (s) |  | 58 | 52 | 55 | 51 | 58 |
+| Bench CPU (s) |  | 66 | 75 | 71 | 74 | 75 |
 
 The single-UI widths are the spans between successive crossings of OUT at VDD/2 under 1.5 UI; the duty error is the
 mean high time of CK and of CKB less half their period, the larger; the clock-to-output is the median delay from the

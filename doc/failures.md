@@ -644,7 +644,9 @@ Fix: a one-fin PMOS on EN holds that node high while EN is low; 7.2 uA.
 word after the last, some 12 UI after that word's TX_CLK edge, while the last word's bits still leave OUT for 3 UI
 more; forcing OUT_POST_B high from there would have driven TD5..TD7 of every burst's last word without their
 post-cursor (by reading the stage's timing, before any run). Fix: run_post, RST's run retimed on clk2 low and on CK
-low like the DQS stage's TS, changes where the reset's first parked bit reaches OUT.
+low like the DQS stage's TS, changes where the reset's first parked bit reaches OUT: the last word's
+post-cursors whole and both outputs high in the two UIs after it at the five corners (ser bench, RST raised with the
+word after the last).
 
 ## Write strobe
 
