@@ -216,3 +216,50 @@ def test_same_clock_refuses_a_shifted_tx_clk():
     ser.same_clock(time, tx_clk, VDD / 2, edges)
     with pytest.raises(ValueError):
         ser.same_clock(time, tx_clk, VDD / 2, edges + 5e-12)
+
+
+def test_post_cursor_errors_accept_the_inverse_one_ui_later():
+    time = np.arange(0, 10e-9, STEP)
+    sent = prbs.prbs7(100)
+    # OUT parked high before the first bit, OUT_POST_B the inverse of OUT one UI later
+    out = serial(time, np.concatenate([[1], sent]), 200e-12 - UNIT)
+    post = serial(time, 1 - np.concatenate([[1, 1], sent]), 200e-12 - UNIT)
+    assert ser.post_cursor_errors(time, out, post, VDD / 2, 200e-12, 96) == 0
+
+
+def test_post_cursor_errors_catch_a_missing_inversion_or_delay():
+    time = np.arange(0, 10e-9, STEP)
+    sent = prbs.prbs7(100)
+    out = serial(time, np.concatenate([[1], sent]), 200e-12 - UNIT)
+    same = serial(time, np.concatenate([[1, 1], sent]), 200e-12 - UNIT)
+    undelayed = serial(time, 1 - np.concatenate([[1], sent]), 200e-12 - UNIT)
+    two_late = serial(time, 1 - np.concatenate([[1, 1, 1], sent]), 200e-12 - UNIT)
+    assert ser.post_cursor_errors(time, out, same, VDD / 2, 200e-12, 96) == 96
+    for wrong in (undelayed, two_late):
+        assert ser.post_cursor_errors(time, out, wrong, VDD / 2, 200e-12, 96) > 20
+
+
+def test_post_cursor_errors_count_the_parked_bit_and_need_the_samples():
+    time = np.arange(0, 10e-9, STEP)
+    sent = prbs.prbs7(100)
+    out = serial(time, np.concatenate([[1], sent]), 200e-12 - UNIT)
+    # a post slice that sits high over the first bit (still parked) misses that one UI only
+    post = serial(time, np.concatenate([[1, 1], 1 - sent]), 200e-12 - UNIT)
+    assert ser.post_cursor_errors(time, out, post, VDD / 2, 200e-12, 96) == 1
+    with pytest.raises(ValueError):
+        ser.post_cursor_errors(time[:400], out[:400], post[:400], VDD / 2, 200e-12, 96)
+
+
+def test_parked_after_counts_the_uis_that_are_not_high_on_both_outputs():
+    time = np.arange(0, 2e-9, STEP)
+    # a burst ending in ... 1, 0 at 200 ps + 10 UI, then parked high
+    out = serial(time, np.array([1] * 9 + [0] + [1] * 6), 200e-12)
+    post = serial(time, np.array([0] * 10 + [1] + [1] * 5), 200e-12)
+    begin = 200e-12 + 10 * UNIT
+    assert ser.parked_after(time, out, post, VDD / 2, begin) == 0
+    # the post slice one UI late to park, or OUT not parked at all
+    late = serial(time, np.array([0] * 11 + [1] * 5), 200e-12)
+    assert ser.parked_after(time, out, late, VDD / 2, begin) == 1
+    assert ser.parked_after(time, np.zeros(time.size), post, VDD / 2, begin) == 2
+    with pytest.raises(ValueError):
+        ser.parked_after(time, out, post, VDD / 2, time[-1])
