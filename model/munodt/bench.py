@@ -17,6 +17,7 @@ BENCHES = {
     "lane_wire2x": "munodt.lane_wire2x",
     "model": "munodt.model",
     "logic": "munodt.logic",
+    "write_lane": "munodt.write_lane",
 }
 
 

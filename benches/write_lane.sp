@@ -1,0 +1,31 @@
+* munodt write lane testbench: the transmit path on the bench parts of write_lane_bench.spice. The logic's word,
+* strobe toggle and serializer reset come from the stimulus file at TX_CLK timing; write mode from t_enable on.
+*
+* Run by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit): a top file that includes,
+* in this order, a corner header (models, .param vdd vddq res_scale cap_scale), the cells' netlist, the levels
+* spice/driver.spice, spice/write_strobe.spice and spice/tx_path.spice (or benches/standins/tx_path.spice), this
+* deck and the stimulus file, then gives .param e0..e6 f0..f6 (the held words' bits, LSB first), wl_lane and
+* t_stop, and the .tran and wrdata lines. The write-lane bench writes such a top file beside its run
+* (write_lane.sp in the run's folder, the stimulus in write_lane_stimulus.spice).
+
+.include write_lane_bench.spice
+
+.param wl_lane=0.15f
+
+* the transmit path: clock receiver, dividers, serializer, strobe delay on E, write gates
+Xtx tck_t tck_c enable reset ts td0 td1 td2 td3 td4 td5 td6 td7 c0 c1 c2 c3 c4 c5 c6 up_dq dn_dq up_t dn_t up_c dn_c
++ tx_clk vdd 0 tx_path wl={wl_lane}
+
+.param t_stop=4n
+.csparam t_stop={t_stop}
+.options method=trap
+
+* Writes write_lane.txt: the DRAM's pads, the IP's pads, the drivers' UP and DN, TX_CLK and both supplies' currents.
+* A 2 ps largest step, as the read lane's transistor runs need (design failure notes, Lane cost).
+.control
+save v(dq) v(dqs_t) v(dqs_c) v(dq_ip) v(dqs_t_ip) v(dqs_c_ip) v(up_dq) v(dn_dq) v(up_t) v(dn_t) v(tx_clk)
++ i(vvdd) i(vvddq)
+tran 1p $&t_stop 0 2p uic
+wrdata write_lane.txt v(dq) v(dqs_t) v(dqs_c) v(dq_ip) v(dqs_t_ip) v(dqs_c_ip) v(up_dq) v(dn_dq) v(up_t) v(dn_t)
++ v(tx_clk) i(vvdd) i(vvddq)
+.endc

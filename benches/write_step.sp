@@ -1,0 +1,66 @@
+* munodt write path step bench, for the write lane's model: one pin's write gate and driver (u = 4) at E and F on
+* the IP's pad, the stripline and the bench DRAM's pad (200 fF and 50 ohm to VDDQ). The gate's data input falls at
+* t_fall and rises at t_rise; the model takes the DRAM pad's two step responses from the IP pad's crossings of
+* its middle level.
+*
+* Run by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit): a top file that includes,
+* in this order, a corner header (models, .param vdd vddq res_scale cap_scale), the cells' netlist (odt_array,
+* nmos_array, predriver, tx_gate), spice/driver.spice and this deck, then gives .param e0..e6 f0..f6 (the held
+* words' bits, LSB first). No stimulus file. The write-lane bench writes such a top file beside its run
+* (write_step.sp). Writes write_step.txt: time, the DRAM's pad, the IP's pad, UP, DN and the held-low pin's
+* DRAM pad and IP pad.
+
+.include channel.spice                                ; stripline and pad
+
+.param e0=1 e1=1 e2=1 e3=0 e4=1 e5=0 e6=1             ; E = 87, the code held at tt
+.param f0=0 f1=0 f2=1 f3=1 f4=1 f5=1 f6=0             ; F = 60, about 50 ohm at tt
+* each step settles for 2 ns; the line's slowest dielectric branch (2.5 ns) is carried on by the model
+.param t_fall=0.2n t_rise=2.2n t_stop=4.2n
+.param t_edge=20p                                     ; the serializer's output, 0 to 100 %
+.csparam t_stop={t_stop}
+
+* supplies at their levels: the run starts from the operating point with the pin high, the line settled (static
+* gates only, no latch)
+Vvdd vdd 0 {vdd}
+Vvddq vddq 0 {vddq}
+
+* the serializer's output: high (DQ parked) until t_fall, low until t_rise, then high again
+Vdata data 0 pwl(0 {vdd} {t_fall} {vdd} {t_fall + t_edge} 0 {t_rise} 0 {t_rise + t_edge} {vdd})
+Venable enable 0 {vdd}
+
+* held words
+Vc0 c0 0 {e0*vdd}
+Vc1 c1 0 {e1*vdd}
+Vc2 c2 0 {e2*vdd}
+Vc3 c3 0 {e3*vdd}
+Vc4 c4 0 {e4*vdd}
+Vc5 c5 0 {e5*vdd}
+Vc6 c6 0 {e6*vdd}
+Vf0 f0 0 {f0*vdd}
+Vf1 f1 0 {f1*vdd}
+Vf2 f2 0 {f2*vdd}
+Vf3 f3 0 {f3*vdd}
+Vf4 f4 0 {f4*vdd}
+Vf5 f5 0 {f5*vdd}
+Vf6 f6 0 {f6*vdd}
+
+* write gate, driver, pads, line, DRAM
+Xgate data enable up dn vdd 0 tx_gate
+Xdriver pad_ip vdd 0 up dn c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 driver u=4
+Xpad_ip pad_ip pad
+Xline pad_ip dram stripline
+Xpad_dram dram pad
+Rterm dram vddq 50
+
+* the same pin held low, for the level that the falling step settles to: the line's dielectric branches leave a
+* tail of nanoseconds, which the model carries on from the run's end to this level
+Xdriver_low pad_ip_low vdd 0 0 vdd c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 driver u=4
+Xline_low pad_ip_low dram_low stripline
+Rterm_low dram_low vddq 50
+
+.options method=trap
+.control
+save v(dram) v(pad_ip) v(up) v(dn) v(dram_low) v(pad_ip_low)
+tran 1p $&t_stop 0 1p
+wrdata write_step.txt v(dram) v(pad_ip) v(up) v(dn) v(dram_low) v(pad_ip_low)
+.endc

@@ -1,0 +1,331 @@
+"""The write lane on transistors: PRBS7 from the logic's words through the transmit path, the three pins'
+drivers, pads and channel to the bench DRAM, which decides DQ against 0.75 VDDQ at each DQS crossing at its pad.
+
+Eye at the DRAM pad: each compared DQS crossing (DQS_T - DQS_C through zero, either direction) gives one trace of
+DQ - 0.75 VDDQ from one UI before to one UI after it, signed by the bit sent there; width, centre and height are
+eye.measure's. The DQS offset is the DQS crossing less the eye centre, positive when the strobe comes late.
+"""
+
+from pathlib import Path
+
+import numpy as np
+
+from . import eye, lane, odt, prbs, spice, write_model
+from .corner import ROOT, BenchError, Corner
+from .spice import cpu_seconds
+
+UNIT = 1 / 12e9
+PERIOD = 8 * UNIT             # TX_CLK
+LAUNCH = 40e-12               # the logic's flops: TD, TS and RST change this long after TX_CLK rises
+EDGE = 20e-12                 # of the logic's sources, 0 to 100 %
+T_ENABLE = 200e-12            # write mode from here (the deck's default)
+RAMP = 100e-12                # the supplies' ramp from 0 V
+RESET_EDGE = 2                # RST falls with the word launched on this TX_CLK rise after EN (0 the first)
+SETTLE_WORDS = 1              # the DRAM's first DQS crossings, not compared
+WORDS = 34                    # words compared, ending half a word before the run does
+LEAST_BITS = 254              # two whole PRBS7 periods
+THRESHOLD = 0.75              # of VDDQ, the DRAM's reference
+STROBE_SWING = 0.02           # V, DQS_T - DQS_C half a UI from a crossing where DQS toggles
+LINE_ALLOWANCE = 0.3e-9       # IP pad to DRAM pad, and the driver
+WIRE = 0.15e-15
+
+# the transmit path's latency from the TX_CLK rise that launches a word to its TD0 at UP, an upper bound
+LATENCY = {"tx_path": 2 * PERIOD + 60e-12, "none": 3 * PERIOD}
+
+COLUMNS = ["dq", "dqs_t", "dqs_c", "dq_ip", "dqs_t_ip", "dqs_c_ip", "up_dq", "dn_dq", "up_t", "dn_t", "tx_clk",
+           "ivdd", "ivddq"]
+LEVELS = ["spice/driver.spice", "spice/write_strobe.spice", "spice/tx_path.spice"]
+STANDINS = {"tx_path": "benches/standins/tx_path.spice"}
+CLOCK_RUN = PERIOD * (RESET_EDGE + 2) + T_ENABLE + 0.3e-9
+
+
+def measure(standins="none"):
+    begin = cpu_seconds()
+    corner = Corner.from_environment()
+    chosen = [] if standins == "none" else standins.split(",")
+    if unknown := sorted(set(chosen) - set(STANDINS)):
+        raise BenchError(f"no stand-in for {', '.join(unknown)}; there are: {', '.join(STANDINS)}")
+    if not chosen:
+        refuse_behavioural(corner)
+    figures, seconds = simulate(corner, chosen)
+    figures.update({f"{part}_cpu_s": value for part, value in seconds.items()})
+    figures["write_lane_cpu_s"] = cpu_seconds() - begin
+    return figures
+
+
+def levels(standins):
+    """The levels above the cells that the deck includes; the transmit path's stand-in holds its strobe delay."""
+    if "tx_path" in standins:
+        return ["spice/driver.spice", STANDINS["tx_path"]]
+    return list(LEVELS)
+
+
+def ip_text(corner, standins=()):
+    chosen = levels(standins)
+    if missing := [level for level in chosen if not (ROOT / level).is_file()]:
+        raise BenchError(f"the write path's level {missing[0]} is missing")
+    return "\n".join([corner.netlist.read_text()] + [(ROOT / level).read_text() for level in chosen])
+
+
+def refuse_behavioural(corner):
+    """The write lane that is signed off holds nothing but transistors, resistors and capacitors inside the IP."""
+    if found := spice.foreign_elements(ip_text(corner)):
+        raise BenchError(f"the write path holds {len(found)} element(s) that are not transistors, R or C: {found[0]}")
+
+
+def instances(text, tops):
+    """BSIM-CMG instances (N lines) under the given top-level cells, through every level of subcircuits."""
+    cells = {name: lines[1:] for name, lines in spice.subcircuits(text).items()}
+    counted = {}
+
+    def count(name, path):
+        if name not in cells:
+            raise BenchError(f"no .subckt {name} to count instances in")
+        if name in path:
+            raise BenchError(f".subckt {name} holds itself")
+        if name not in counted:
+            total = 0
+            for line in cells[name]:
+                first = line.strip()[:1].lower()
+                if first == "n":
+                    total += 1
+                elif first == "x":
+                    total += count(spice.instance_cell(line), path | {name})
+            counted[name] = total
+        return counted[name]
+
+    return sum(count(top, frozenset()) for top in tops)
+
+
+# ---------------------------------------------------------------- the logic's sources
+
+def logic_sources(rises, bits, vdd, reset_edge=RESET_EDGE):
+    """PWL sources td0_source .. td7_source, ts_source and reset_source: RST and the first word launched on
+    rises[reset_edge], word w of bits on rises[reset_edge + w] + LAUNCH (TD0 first), TS high from the first word
+    on; before it TD holds the first word. Each starts at 0 V and takes its first level as the supplies ramp. One word a TX_CLK period until rises runs out or bits do."""
+    rises = np.asarray(rises, float)
+    bits = np.asarray(bits).astype(int)
+    if rises.ndim != 1 or rises.size < reset_edge + 2 or np.any(np.diff(rises) <= 0):
+        raise BenchError(f"{rises.size} TX_CLK rises: too few, or not in order")
+    words = min(bits.size // 8, rises.size - reset_edge)
+    if words < 1:
+        raise BenchError("no whole word to send")
+    launches = rises[reset_edge:reset_edge + words] + LAUNCH
+    levels = bits[:8 * words].reshape(words, 8)
+
+    def pwl(name, values):
+        points = [(0.0, 0), (RAMP, values[0])]
+        for at, before, after in zip(launches[1:], values[:-1], values[1:]):
+            if after != before:
+                points += [(at, before), (at + EDGE, after)]
+        text = " ".join(f"{time:.5e} {vdd * level:.4f}" for time, level in points)
+        return f"v{name} {name}_source 0 pwl({text})"
+
+    lines = [pwl(f"td{bit}", list(levels[:, bit])) for bit in range(8)]
+    lines.append(f"vts ts_source 0 pwl(0 0 {launches[0]:.5e} 0 {launches[0] + EDGE:.5e} {vdd:.4f})")
+    lines.append(f"vreset reset_source 0 pwl(0 0 {RAMP:.5e} {vdd:.4f} {launches[0]:.5e} {vdd:.4f} "
+                 f"{launches[0] + EDGE:.5e} 0)")
+    return "\n".join(lines) + "\n", words
+
+
+def clock_rises(corner, folder, standins, stop):
+    """TX_CLK's rising VDD/2 crossings to stop: a short run of the lane with the words held and RST high, its
+    rises measured and carried on at the TX_CLK period (the dividers count the controller's clock)."""
+    quiet = "\n".join([f"vtd{bit} td{bit}_source 0 0" for bit in range(8)] + ["vts ts_source 0 0",
+                      f"vreset reset_source 0 pwl(0 0 {RAMP:.5e} {corner.vdd:.4f})"]) + "\n"
+    run(corner, folder, "write_clock", quiet, standins, CLOCK_RUN)
+    table = spice.read_table(folder / "write_lane.txt", COLUMNS)
+    rises = eye.crossings(table["time"], table["tx_clk"], corner.vdd / 2, "rise", "TX_CLK")
+    rises = rises[rises > T_ENABLE]
+    if rises.size < RESET_EDGE + 1:
+        raise BenchError(f"TX_CLK rose {rises.size} times in the {CLOCK_RUN * 1e9:.2f} ns clock run")
+    spacing = np.diff(rises)
+    if rises.size > 1 and np.max(np.abs(spacing - PERIOD)) > 2e-12:
+        raise BenchError(f"TX_CLK's periods are {spacing.min() * 1e12:.1f} to {spacing.max() * 1e12:.1f} ps, "
+                         f"not {PERIOD * 1e12:.1f}")
+    more = np.arange(1, int(np.ceil((stop - rises[-1]) / PERIOD)) + 2)
+    return np.r_[rises, rises[-1] + more * PERIOD]
+
+
+def run(corner, folder, name, stimulus, standins, stop, code=87, pull_down=60):
+    params = {**spice.word_params("e", code), **spice.word_params("f", pull_down), "wl_lane": WIRE,
+              "t_stop": stop}
+    return spice.run_deck(corner, folder, name, "write_lane", params, stimulus, levels(standins),
+                          constants={"t_enable": T_ENABLE}, minutes=30)
+
+
+# ---------------------------------------------------------------- measurements
+
+def strobe_crossings(table, settle=8 * SETTLE_WORDS):
+    """DQS_T - DQS_C through zero at the DRAM pad, both directions, where it is toggling (at least STROBE_SWING
+    either side half a UI before and after), less the first settle and those within one UI of the run's end; each
+    one UI from the next."""
+    time, difference = table["time"], table["dqs_t"] - table["dqs_c"]
+    found = eye.crossings(time, difference, 0.0, "both", "DQS at the DRAM pad")
+    before = np.interp(found - UNIT / 2, time, difference)
+    after = np.interp(found + UNIT / 2, time, difference)
+    found = found[(np.minimum(np.abs(before), np.abs(after)) > STROBE_SWING) & (before * after < 0)]
+    if found.size > 1 and np.max(np.abs(np.diff(found) - UNIT)) > 0.25 * UNIT:
+        raise BenchError(f"the DQS crossings at the DRAM pad are {np.diff(found).min() * 1e12:.1f} to "
+                         f"{np.diff(found).max() * 1e12:.1f} ps apart, not one UI")
+    found = found[settle:]
+    return found[found < time[-1] - UNIT]
+
+
+def decisions(table, instants, vddq):
+    """DQ at the DRAM pad against THRESHOLD * VDDQ at each instant: 1 above."""
+    return (np.interp(instants, table["time"], table["dq"]) > THRESHOLD * vddq).astype(np.int8)
+
+
+def sent_bits(received):
+    """The PRBS7 bits sent at the received decisions, aligned by prbs.align, and the errors."""
+    if received.size < LEAST_BITS:
+        raise BenchError(f"only {received.size} bits were compared, fewer than {LEAST_BITS}")
+    reference = prbs.prbs7(received.size + prbs.PERIOD)
+    offset, errors = prbs.align(received, reference)
+    return reference[offset:offset + received.size], errors
+
+
+def dram_eye(time, dq, instants, bits, vddq):
+    """The eye of DQ about THRESHOLD * VDDQ at the DRAM pad, folded about the instants."""
+    return eye.measure(time, np.asarray(dq, float) - THRESHOLD * vddq, instants, bits, UNIT)
+
+
+def strobe_offset(one):
+    """The DQS crossing less the DQ eye centre (s), from an eye folded about the DQS crossings: positive when the
+    strobe comes after the eye centre."""
+    if not one.width > 0:
+        raise BenchError("the DQ eye at the DRAM pad is closed: no centre to put the strobe in")
+    return -one.centre
+
+
+def pad_delay(table, vdd, vddq, first):
+    """Delay of the DRAM pad's DQ behind the IP pad's (s), each timed by its sign against its own threshold:
+    the trial delay in 1 ps steps up to 0.5 ns with the best agreement."""
+    time = table["time"]
+    grid = np.arange(first, time[-1] - 0.5e-9, 1e-12)
+    near = np.sign(np.interp(grid, time, table["dq_ip"]) - (vdd + vddq / 2) / 2)
+    trials = np.arange(0.0, 0.5e-9, 1e-12)
+    score = [np.mean(near * np.sign(np.interp(grid + trial, time, table["dq"]) - THRESHOLD * vddq)) for trial in trials]
+    if max(score) < 0.9:
+        raise BenchError(f"the DRAM pad's DQ follows the IP pad's in at most {max(score) * 50 + 50:.0f} % of the time")
+    return float(trials[int(np.argmax(score))])
+
+
+def energies(table, instants, delay, vdd, vddq):
+    """pJ/bit from the IP's VDD and from VDDQ over the compared bits: VDD's window the compared UIs moved back
+    by the pads' delay, VDDQ's (the DRAM's termination) at the DRAM."""
+    bits = instants.size
+    start, stop = instants[0] - UNIT / 2, instants[0] - UNIT / 2 + bits * UNIT
+    ip = eye.energy_per_bit(table["time"], -table["ivdd"], vdd, start - delay, stop - delay, bits)
+    dram = eye.energy_per_bit(table["time"], -table["ivddq"], vddq, start, stop, bits)
+    return ip * 1e12, dram * 1e12
+
+
+def judge(table, corner):
+    if missing := [column for column in ["time"] + COLUMNS if column not in table]:
+        raise BenchError(f"the write lane's table has no column {missing[0]}")
+    instants = strobe_crossings(table)
+    received = decisions(table, instants, corner.vddq)
+    bits, errors = sent_bits(received)
+    one = dram_eye(table["time"], table["dq"], instants, bits, corner.vddq)
+    delay = pad_delay(table, corner.vdd, corner.vddq, instants[0] - 2 * UNIT)
+    ip, dram = energies(table, instants, delay, corner.vdd, corner.vddq)
+    figures = {
+        "prbs_bits": received.size,
+        "prbs_errors": errors,
+        "eye_height_mv": one.height * 1e3,
+        "eye_width_ui": one.width / UNIT,
+        "energy_pj_per_bit": ip,
+        "vddq_energy_pj_per_bit": dram,
+        "pad_delay_ps": delay * 1e12,
+    }
+    if one.width > 0:
+        figures["dqs_offset_signed_ps"] = strobe_offset(one) * 1e12
+        figures["dqs_offset_ps"] = abs(figures["dqs_offset_signed_ps"])
+    return figures, instants, bits, one
+
+
+# ---------------------------------------------------------------- the run
+
+def simulate(corner, standins):
+    folder = corner.folder
+    seconds = {}
+    begin = cpu_seconds()
+    calibration = odt.calibrate(corner, folder)
+    code, pull_down = calibration["pullup"], calibration["pulldown"]
+    seconds["held_words"] = cpu_seconds() - begin
+
+    # the model's block run first, so that a failure there costs no lane run
+    begin = cpu_seconds()
+    steps = write_model.step_run(corner, folder, code, pull_down)
+    seconds["model_blocks"] = cpu_seconds() - begin
+
+    begin = cpu_seconds()
+    latency = LATENCY["tx_path" if not standins else "none"]
+    stop_guess = T_ENABLE + (RESET_EDGE + 1) * PERIOD + latency + LINE_ALLOWANCE + (SETTLE_WORDS + WORDS) * PERIOD
+    rises = clock_rises(corner, folder, standins, stop_guess)
+    seconds["clock_run"] = cpu_seconds() - begin
+    stop = rises[RESET_EDGE] + LAUNCH + latency + LINE_ALLOWANCE + (SETTLE_WORDS + WORDS + 0.5) * PERIOD
+    sent = prbs.prbs7(8 * (rises.size - RESET_EDGE))
+    stimulus, words = logic_sources(rises, sent, corner.vdd)
+
+    begin = cpu_seconds()
+    run(corner, folder, "write_lane", stimulus, standins, stop, code, pull_down)
+    table = lane.resampled(folder / "write_lane.txt", COLUMNS)
+    seconds["lane"] = cpu_seconds() - begin
+    figures, instants, bits, one = judge(table, corner)
+    figures.update({"lane_code": code, "drive_code": pull_down, "words_sent": words,
+                    "write_lane_instances": instances(ip_text(corner, standins), ["tx_path"] + ["driver"] * 3)})
+
+    begin = cpu_seconds()
+    figures.update(model_agreement(table, corner, steps, instants, bits, one))
+    seconds["model"] = seconds.pop("model_blocks") + cpu_seconds() - begin
+    kind = "stand-in transmit path" if standins else "transistor lane"
+    plot_eye(folder / "eye.png", table, instants, bits, corner, one, kind)
+    return figures, seconds
+
+
+def model_agreement(table, corner, steps, instants, bits, transistor):
+    """The model's DRAM pad on the lane's own DQ edges at the IP pad, its eye at the lane's DQS crossings against the
+    transistors', and its long run."""
+    time = table["time"]
+    edges = steps.edges(time, table["dq_ip"], T_ENABLE)
+    grid = np.arange(edges[0][0] - 0.1e-9, time[-1], write_model.STEP)
+    modelled = dram_eye(grid, steps(grid, edges), instants, bits, corner.vddq)
+    if not transistor.height > 0:
+        raise BenchError(f"the transistor eye is closed ({transistor.height * 1e3:.1f} mV): the model has nothing to "
+                         f"agree with")
+    errors, width, _ = write_model.statistics(modelled.offsets, modelled.traces)
+    return {
+        "eye_height_model_mv": modelled.height * 1e3,
+        "eye_height_model_error_pct": 100 * abs(modelled.height - transistor.height) / transistor.height,
+        "eye_width_model_ui": modelled.width / UNIT,
+        "model_long_run_bits": write_model.LONG_RUN_BITS,
+        "model_long_run_errors": errors,
+        "model_open_1e12_ui": width / UNIT,
+        "model_sampler_noise_mv": write_model.SAMPLER_NOISE * 1e3,
+        "model_rj_ps": write_model.RJ_DATA * 1e12,
+    }
+
+
+def plot_eye(path, table, instants, bits, corner, one, kind):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    offsets = one.offsets
+    traces = np.interp(instants[:, None] + offsets[None, :], table["time"], table["dq"])
+    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    axis.plot(offsets * 1e12, traces.T, color="tab:blue", linewidth=0.4, alpha=0.3)
+    axis.axhline(THRESHOLD * corner.vddq, color="k", linewidth=0.6)
+    axis.axvline(0, color="tab:red", linewidth=0.6)
+    if one.width > 0:
+        axis.axvline(one.centre * 1e12, color="k", linewidth=0.6, linestyle=":")
+    axis.set_xlabel("time from the DQS crossing at the DRAM pad (ps)")
+    axis.set_ylabel("DQ at the DRAM pad (V)")
+    axis.set_title(f"Write lane at {corner.name}, {kind}: {one.height * 1e3:.0f} mV by {one.width / UNIT:.2f} UI "
+                   f"about 0.75 VDDQ, {instants.size} DQS crossings", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
