@@ -8,10 +8,16 @@ low) and the pin parked high before the first of them,
     v(t) = V_high + sum_k s_k(t - e_k),    s_k = f on a falling edge, r on a rising one
 
 where f is the DRAM pad's change after a falling crossing at t = 0, settling to V_low - V_high (the DC level of
-the same pin held low), and r the change after a rising one, settling back to V_high - V_low, both past their run
-by one exponential. The edges are timed at the IP pad, so the serializer's and pre-drivers' timing is the lane's
-own and the model is the driver's edge and the channel. The two edges differ, and each keeps its own response;
-what superposition leaves out is the driver's dependence on the pad's level at the edge.
+the same pin held low), and r the change after a rising one, settling back to V_high - V_low. They are kept as
+
+    r = o + e,  f = -o + e
+
+with o, half their difference, carried on past the run by one exponential toward V_high - V_low, and e, half
+their sum (the two edges' own difference), tapered to zero by EVEN_SPAN: the line's tails of nanoseconds are then
+the same for both edges and cancel over a pattern as a linear line's do, where two responses fitted apart would
+leave each pair of edges a residue that a long pattern sums. The edges are timed at the IP pad, so the
+serializer's and pre-drivers' timing is the lane's own and the model is the driver's edge and the channel. What
+superposition leaves out is the driver's dependence on the pad's level at the edge.
 
 Statistical part: the bit-by-bit eye, folded about the DRAM's DQS crossings, with Gaussian timing jitter of
 RJ_DATA on the data and RJ_STROBE on the strobe, and the DRAM sampler's input-referred noise SAMPLER_NOISE
@@ -39,6 +45,7 @@ COLUMNS = ["dram", "pad_ip", "up", "dn", "dram_low", "pad_ip_low"]
 LEVEL_WINDOW = 100e-12        # the settled level: the mean over this window before an edge
 SETTLED_VOLTS = 2e-3          # and its spread within it
 TAIL_FIT = 1.0e-9             # the last stretch of each response, where one exponential is left
+EVEN_SPAN = 0.6e-9            # the edges' own difference, past which the line's tails are the same for both
 
 # statistical part
 RJ_DATA = model.RJ_DATA
@@ -54,8 +61,15 @@ class Steps:
     high: float               # V, the DRAM pad's settled levels
     low: float
     middle: float             # V, the IP pad's middle level, whose crossings time the edges
-    fall: Settling            # change of the DRAM pad after the IP pad falls through middle at t = 0
-    rise: Settling            # after it rises through it
+    odd: Settling             # half the difference of the rising and falling step responses
+    even: np.ndarray          # half their sum on the grid of STEP from 0, tapered to 0 by EVEN_SPAN
+
+    def fall(self, time):
+        """Change of the DRAM pad after the IP pad falls through middle at t = 0."""
+        return -self.odd(time) + np.interp(time, np.arange(self.even.size) * STEP, self.even, right=0.0)
+
+    def rise(self, time):
+        return self.odd(time) + np.interp(time, np.arange(self.even.size) * STEP, self.even, right=0.0)
 
     @classmethod
     def extract(cls, time, pad, ip, low, ip_low, t_fall=T_FALL, t_rise=T_RISE, name="the DRAM pad"):
@@ -80,10 +94,10 @@ class Steps:
         span = np.arange(0.0, rise_at - fall_at, STEP)
         fall = Settling.fit(span, np.interp(fall_at + span, time, pad) - high, low - high, TAIL_FIT,
                             f"{name} after the falling step")
-        span = np.arange(0.0, time[-1] - rise_at, STEP)
+        span = np.arange(0.0, min(time[-1] - rise_at, rise_at - fall_at), STEP)
         rise = np.interp(rise_at + span, time, pad) - high - fall(rise_at - fall_at + span)
-        rise = Settling.fit(span, rise, high - low, TAIL_FIT, f"{name} after the rising step")
-        return cls(high, float(low), float(middle), fall, rise)
+        odd = Settling.fit(span, (rise - fall(span)) / 2, high - low, TAIL_FIT, f"{name}'s odd step")
+        return cls(high, float(low), float(middle), odd, (rise + fall(span)) / 2 * taper(span))
 
     def __call__(self, time, edges):
         """The DRAM pad on time for the edges ((time, rising) in time order, falling first, then alternating), the
@@ -113,6 +127,12 @@ class Steps:
             raise BenchError("the IP pad never falls through its middle level")
         first = int(np.flatnonzero(~rising)[0])
         return list(zip(found[first:], rising[first:]))
+
+
+def taper(span):
+    """1 to EVEN_SPAN / 2, then a raised cosine to 0 at EVEN_SPAN."""
+    half = EVEN_SPAN / 2
+    return np.where(span < half, 1.0, np.where(span < EVEN_SPAN, 0.5 + 0.5 * np.cos(np.pi * (span - half) / half), 0.0))
 
 
 def settled(time, values, before, name):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from munodt import write_model
+from munodt import prbs, write_model
 from munodt.corner import BenchError
 
 HIGH, LOW = 0.70, 0.35
@@ -100,3 +100,26 @@ def test_long_run_errors_follow_the_noise():
     assert errors / 200_000 == pytest.approx(0.02275, rel=0.05)
     assert width == 0.0
     assert ber.max() == pytest.approx(0.02275, rel=1e-3)
+
+
+def test_slow_tails_cancel_over_a_long_pattern():
+    """A channel with tails of 1 and 3 ns, longer than the step run lets settle and not one exponential: over 300
+    bits of PRBS7 the model stays within 2 mV of the exact pad, since both edges share one tail."""
+    def pad(time, edges):
+        level = np.full(time.size, HIGH)
+        for at, rising in edges:
+            later = time > at + DELAY
+            age = time[later] - at - DELAY
+            change = (HIGH - LOW) * (1 - 0.84 * np.exp(-age / TAU) - 0.08 * np.exp(-age / 1e-9)
+                                     - 0.08 * np.exp(-age / 3e-9))
+            level[later] += change if rising else -change
+        return level
+
+    time = np.arange(0, write_model.T_STOP, 0.5e-12)
+    steps_at = [(write_model.T_FALL + 30e-12, False), (write_model.T_RISE + 30e-12, True)]
+    model = write_model.Steps.extract(time, pad(time, steps_at), ip_pad(time, steps_at), LOW, IP_LOW)
+    bits = prbs.prbs7(300)
+    changes = np.flatnonzero(np.diff(np.r_[1, bits]))
+    edges = [(0.2e-9 + index * UNIT, bool(bits[index])) for index in changes]
+    grid = np.arange(0, 0.2e-9 + 301 * UNIT, 0.5e-12)
+    assert np.max(np.abs(model(grid, edges) - pad(grid, edges))) < 2e-3
