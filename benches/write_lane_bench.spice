@@ -1,7 +1,8 @@
 * munodt write lane bench parts: supplies, the controller's transmit clock pair, the logic's controls and the held
 * words through 1 kohm, the three pins' write drivers, their pads, the channel and the bench DRAM. The transmit
 * path (benches/write_lane.sp) sits between the logic's nets and the drivers' UP and DN. The stimulus file gives the
-* logic's sources td0_source .. td7_source, ts_source and reset_source (PWL between 0 and vdd).
+* logic's sources td0_source .. td7_source, ts_source and rst_source (PWL between 0 and vdd). The transmit clock
+* and EN are the serializer bench's (benches/ser.sp), whose clock run times the words.
 
 .include channel.spice                                ; stripline and pad
 
@@ -9,16 +10,16 @@
 .param f0=0 f1=0 f2=1 f3=1 f4=1 f5=1 f6=0             ; F = 60, about 50 ohm at tt
 .param t_enable=200p                                  ; write mode from here: the dividers start
 .param tck_period=166.667p tck_edge=20p               ; 6 GHz; 20 ps 0-100 % is 12 ps 20-80 %
-.param tck_middle=0.35 tck_amplitude=0.15             ; each leg 0.35 V +- 0.15 V, 0.6 V differential peak to peak
+.param tck_swing=0.15                                 ; each leg VDD/2 +- 0.15 V, 0.6 V differential peak to peak
 
 * supplies, ramped from 0 V: the run starts from uic, since the serializer's latches have no clean operating point
 Vvdd vdd 0 pwl(0 0 100p {vdd})
 Vvddq vddq 0 pwl(0 0 100p {vddq})
 
 * the controller's transmit clock, each leg through 50 ohm and 5 fF
-Vtck_t tck_t_source 0 pulse({tck_middle - tck_amplitude} {tck_middle + tck_amplitude} 0 {tck_edge} {tck_edge}
+Vtck_t tck_t_source 0 pulse({vdd/2 - tck_swing} {vdd/2 + tck_swing} {tck_period/4} {tck_edge} {tck_edge}
 + {tck_period/2 - tck_edge} {tck_period})
-Vtck_c tck_c_source 0 pulse({tck_middle + tck_amplitude} {tck_middle - tck_amplitude} 0 {tck_edge} {tck_edge}
+Vtck_c tck_c_source 0 pulse({vdd/2 + tck_swing} {vdd/2 - tck_swing} {tck_period/4} {tck_edge} {tck_edge}
 + {tck_period/2 - tck_edge} {tck_period})
 Rtck_t tck_t_source tck_t 50
 Ctck_t tck_t 0 5f
@@ -44,11 +45,12 @@ Rtd7 td7_source td7 1k
 Ctd7 td7 0 5f
 Rts ts_source ts 1k
 Cts ts 0 5f
-Rreset reset_source reset 1k
-Creset reset 0 5f
+Rrst rst_source rst 1k
+Crst rst 0 5f
 Venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable + 20p} {vdd})
 Renable enable_source enable 1k
 Cenable enable 0 5f
+Ctx_clk tx_clk 0 2f                                   ; the logic's clock tree input
 
 * held words: E (the termination's, the pull-up's and the strobe delay's) and F (the pull-down's)
 Vc0 c0_source 0 pwl(0 0 100p {e0*vdd})

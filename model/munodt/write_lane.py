@@ -25,7 +25,7 @@ SETTLE_WORDS = 1              # the DRAM's first DQS crossings, not compared
 WORDS = 34                    # words compared, ending half a word before the run does
 LEAST_BITS = 254              # two whole PRBS7 periods
 THRESHOLD = 0.75              # of VDDQ, the DRAM's reference
-STROBE_SWING = 0.02           # V, DQS_T - DQS_C half a UI from a crossing where DQS toggles
+STROBE_PARKED = 0.1           # V, DQS_C - DQS_T at the DRAM pad where DQS is parked low
 LINE_ALLOWANCE = 0.3e-9       # IP pad to DRAM pad, and the driver
 WIRE = 0.15e-15
 
@@ -100,7 +100,7 @@ def instances(text, tops):
 # ---------------------------------------------------------------- the logic's sources
 
 def logic_sources(rises, bits, vdd, reset_edge=RESET_EDGE):
-    """PWL sources td0_source .. td7_source, ts_source and reset_source: RST and the first word launched on
+    """PWL sources td0_source .. td7_source, ts_source and rst_source: RST and the first word launched on
     rises[reset_edge], word w of bits on rises[reset_edge + w] + LAUNCH (TD0 first), TS high from the first word
     on; before it TD holds the first word. Each starts at 0 V and takes its first level as the supplies ramp. One word a TX_CLK period until rises runs out or bits do."""
     rises = np.asarray(rises, float)
@@ -123,7 +123,7 @@ def logic_sources(rises, bits, vdd, reset_edge=RESET_EDGE):
 
     lines = [pwl(f"td{bit}", list(levels[:, bit])) for bit in range(8)]
     lines.append(f"vts ts_source 0 pwl(0 0 {launches[0]:.5e} 0 {launches[0] + EDGE:.5e} {vdd:.4f})")
-    lines.append(f"vreset reset_source 0 pwl(0 0 {RAMP:.5e} {vdd:.4f} {launches[0]:.5e} {vdd:.4f} "
+    lines.append(f"vrst rst_source 0 pwl(0 0 {RAMP:.5e} {vdd:.4f} {launches[0]:.5e} {vdd:.4f} "
                  f"{launches[0] + EDGE:.5e} 0)")
     return "\n".join(lines) + "\n", words
 
@@ -132,7 +132,7 @@ def clock_rises(corner, folder, standins, stop):
     """TX_CLK's rising VDD/2 crossings to stop: a short run of the lane with the words held and RST high, its
     rises measured and carried on at the TX_CLK period (the dividers count the controller's clock)."""
     quiet = "\n".join([f"vtd{bit} td{bit}_source 0 0" for bit in range(8)] + ["vts ts_source 0 0",
-                      f"vreset reset_source 0 pwl(0 0 {RAMP:.5e} {corner.vdd:.4f})"]) + "\n"
+                      f"vrst rst_source 0 pwl(0 0 {RAMP:.5e} {corner.vdd:.4f})"]) + "\n"
     run(corner, folder, "write_clock", quiet, standins, CLOCK_RUN)
     table = spice.read_table(folder / "write_lane.txt", COLUMNS)
     rises = eye.crossings(table["time"], table["tx_clk"], corner.vdd / 2, "rise", "TX_CLK")
@@ -157,19 +157,20 @@ def run(corner, folder, name, stimulus, standins, stop, code=87, pull_down=60):
 # ---------------------------------------------------------------- measurements
 
 def strobe_crossings(table, settle=8 * SETTLE_WORDS):
-    """DQS_T - DQS_C through zero at the DRAM pad, both directions, where it is toggling (at least STROBE_SWING
-    either side half a UI before and after), less the first settle and those within one UI of the run's end; each
-    one UI from the next."""
+    """DQS_T - DQS_C through zero at the DRAM pad, both directions, from the first time that DQS is parked low
+    (the difference below -STROBE_PARKED: before write mode both pads sit at VDDQ and their difference at zero),
+    less the first settle and those within one UI of the run's end; each one UI from the next."""
     time, difference = table["time"], table["dqs_t"] - table["dqs_c"]
+    parked = np.flatnonzero(difference < -STROBE_PARKED)
+    if not parked.size:
+        raise BenchError("DQS is never parked low at the DRAM pad")
     found = eye.crossings(time, difference, 0.0, "both", "DQS at the DRAM pad")
-    before = np.interp(found - UNIT / 2, time, difference)
-    after = np.interp(found + UNIT / 2, time, difference)
-    found = found[(np.minimum(np.abs(before), np.abs(after)) > STROBE_SWING) & (before * after < 0)]
+    found = found[found > time[parked[0]]][settle:]
+    found = found[found < time[-1] - UNIT]
     if found.size > 1 and np.max(np.abs(np.diff(found) - UNIT)) > 0.25 * UNIT:
         raise BenchError(f"the DQS crossings at the DRAM pad are {np.diff(found).min() * 1e12:.1f} to "
                          f"{np.diff(found).max() * 1e12:.1f} ps apart, not one UI")
-    found = found[settle:]
-    return found[found < time[-1] - UNIT]
+    return found
 
 
 def decisions(table, instants, vddq):

@@ -32,6 +32,9 @@ def table(bits=None, shift=0.0, strobe_swing=0.1):
     toggling = 1 - np.arange(bits.size) % 2
     strobe = nrz(time, toggling, START + UNIT / 2 + shift, -strobe_swing, strobe_swing, first=0)
     strobe = np.where(time < START - 8 * UNIT, 0.0, strobe)
+    # a first pulse that hardly crosses, as a DQS coming out of park does
+    first = (time > START - UNIT / 2 + shift) & (time < START + UNIT / 2 + shift)
+    strobe = np.where(first, np.minimum(strobe, 0.01), strobe)
     result = {name: np.zeros(time.size) for name in write_lane.COLUMNS}
     result.update({"time": time, "dq": nrz(time, bits, START, VDD / 2, VDD), "dqs_t": VDD * 0.75 + strobe / 2,
                    "dqs_c": VDD * 0.75 - strobe / 2, "dq_ip": nrz(time, bits, START - 150e-12, 0.33, VDD),
@@ -46,6 +49,7 @@ class Corner:
 
 
 def test_strobe_crossings_skip_the_quiet_pads_and_the_first_word():
+    """Before write mode both pads sit at the same level; the first word's crossings settle."""
     found = write_lane.strobe_crossings(table())
     assert found[0] == pytest.approx(START + 8.5 * UNIT, abs=0.1e-12)
     assert np.allclose(np.diff(found), UNIT, atol=0.1e-12)
@@ -132,8 +136,8 @@ def test_logic_sources_launch_each_word_after_its_tx_clk_rise():
         return np.interp(at, [float(x) for x in words_[0::2]], [float(x) for x in words_[1::2]])
 
     reset_at = rises[write_lane.RESET_EDGE] + write_lane.LAUNCH
-    assert level("vreset", reset_at - 1e-12) == pytest.approx(VDD)
-    assert level("vreset", reset_at + write_lane.EDGE) == 0
+    assert level("vrst", reset_at - 1e-12) == pytest.approx(VDD)
+    assert level("vrst", reset_at + write_lane.EDGE) == 0
     assert level("vts", reset_at + write_lane.EDGE) == pytest.approx(VDD)
     for word in range(words):
         settled = rises[write_lane.RESET_EDGE + word] + write_lane.LAUNCH + write_lane.EDGE + 1e-12
