@@ -28,9 +28,11 @@ THRESHOLD = 0.75              # of VDDQ, the DRAM's reference
 STROBE_PARKED = 0.1           # V, DQS_C - DQS_T at the DRAM pad where DQS is parked low
 LINE_ALLOWANCE = 0.3e-9       # IP pad to DRAM pad, and the driver
 WIRE = 0.15e-15
+MAX_STEP = 2e-12              # the transient's largest step
 
-# the transmit path's latency from the TX_CLK rise that launches a word to its TD0 at UP, an upper bound
-LATENCY = {"tx_path": 2 * PERIOD + 60e-12, "none": 3 * PERIOD}
+# from the TX_CLK rise that launches a word to its TD0 at UP, an upper bound: the serializer's 5 UI and its last
+# stage's clock-to-output, or the stand-in's two TX_CLK periods, and the write gate
+LATENCY = {"transistors": 5 * UNIT + 0.1e-9, "stand-in": 2 * PERIOD + 0.1e-9}
 
 COLUMNS = ["dq", "dqs_t", "dqs_c", "dq_ip", "dqs_t_ip", "dqs_c_ip", "up_dq", "dn_dq", "up_t", "dn_t", "tx_clk",
            "ivdd", "ivddq"]
@@ -149,7 +151,7 @@ def clock_rises(corner, folder, standins, stop):
 
 def run(corner, folder, name, stimulus, standins, stop, code=87, pull_down=60):
     params = {**spice.word_params("e", code), **spice.word_params("f", pull_down), "wl_lane": WIRE,
-              "t_stop": stop}
+              "t_stop": stop, "max_step": MAX_STEP}
     return spice.run_deck(corner, folder, name, "write_lane", params, stimulus, levels(standins),
                           constants={"t_enable": T_ENABLE}, minutes=30)
 
@@ -263,7 +265,7 @@ def simulate(corner, standins):
     seconds["model_blocks"] = cpu_seconds() - begin
 
     begin = cpu_seconds()
-    latency = LATENCY["tx_path" if not standins else "none"]
+    latency = LATENCY["stand-in" if standins else "transistors"]
     stop_guess = T_ENABLE + (RESET_EDGE + 1) * PERIOD + latency + LINE_ALLOWANCE + (SETTLE_WORDS + WORDS) * PERIOD
     rises = clock_rises(corner, folder, standins, stop_guess)
     seconds["clock_run"] = cpu_seconds() - begin
@@ -282,7 +284,7 @@ def simulate(corner, standins):
     begin = cpu_seconds()
     figures.update(model_agreement(table, corner, steps, instants, bits, one))
     seconds["model"] = seconds.pop("model_blocks") + cpu_seconds() - begin
-    kind = "stand-in transmit path" if standins else "transistor lane"
+    kind = "schematic, stand-in transmit path" if standins else "schematic"
     plot_eye(folder / "eye.png", table, instants, bits, corner, one, kind)
     return figures, seconds
 
@@ -325,8 +327,8 @@ def plot_eye(path, table, instants, bits, corner, one, kind):
         axis.axvline(one.centre * 1e12, color="k", linewidth=0.6, linestyle=":")
     axis.set_xlabel("time from the DQS crossing at the DRAM pad (ps)")
     axis.set_ylabel("DQ at the DRAM pad (V)")
-    axis.set_title(f"Write lane at {corner.name}, {kind}: {one.height * 1e3:.0f} mV by {one.width / UNIT:.2f} UI "
-                   f"about 0.75 VDDQ, {instants.size} DQS crossings", fontsize=9)
+    axis.set_title(f"write_lane bench at {corner.name}, {kind}: {one.height * 1e3:.0f} mV by {one.width / UNIT:.2f} UI "
+                   f"about 0.75 VDDQ, {instants.size} DQS crossings", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
