@@ -7,8 +7,8 @@
 * in this order, a corner header (models, .param vdd vddq res_scale cap_scale), the cells' netlist (odt_array,
 * nmos_array, predriver, tx_gate), spice/driver.spice and this deck, then gives .param e0..e6 f0..f6 (the held
 * words' bits, LSB first). No stimulus file. The write-lane bench writes such a top file beside its run
-* (write_step.sp). Writes write_step.txt: time, the DRAM's pad, the IP's pad, UP, DN and the held-low pin's
-* DRAM pad and IP pad.
+* (write_step.sp). Writes write_step.txt: time, the DRAM's pad, the IP's pad, UP and DN; then prints the
+* DRAM's and the IP's pad with the pin held low (dram_low, pad_ip_low), from an operating point.
 
 .include channel.spice                                ; stripline and pad
 
@@ -25,7 +25,7 @@ Vvdd vdd 0 {vdd}
 Vvddq vddq 0 {vddq}
 
 * the serializer's output: high (DQ parked) until t_fall, low until t_rise, then high again
-Vdata data 0 pwl(0 {vdd} {t_fall} {vdd} {t_fall + t_edge} 0 {t_rise} 0 {t_rise + t_edge} {vdd})
+Vdata data 0 dc {vdd} pwl(0 {vdd} {t_fall} {vdd} {t_fall + t_edge} 0 {t_rise} 0 {t_rise + t_edge} {vdd})
 Venable enable 0 {vdd}
 
 * held words
@@ -52,15 +52,16 @@ Xline pad_ip dram stripline
 Xpad_dram dram pad
 Rterm dram vddq 50
 
-* the same pin held low, for the level that the falling step settles to: the line's dielectric branches leave a
-* tail of nanoseconds, which the model carries on from the run's end to this level
-Xdriver_low pad_ip_low vdd 0 0 vdd c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 driver u=4
-Xline_low pad_ip_low dram_low stripline
-Rterm_low dram_low vddq 50
-
 .options method=trap
 .control
-save v(dram) v(pad_ip) v(up) v(dn) v(dram_low) v(pad_ip_low)
+save v(dram) v(pad_ip) v(up) v(dn)
 tran 1p $&t_stop 0 1p
-wrdata write_step.txt v(dram) v(pad_ip) v(up) v(dn) v(dram_low) v(pad_ip_low)
+wrdata write_step.txt v(dram) v(pad_ip) v(up) v(dn)
+* the pin held low: the DC levels that the falling step settles to, past the run (the line's dielectric branches
+* leave a tail of nanoseconds, which the model carries on to these)
+alter vdata dc=0
+op
+let dram_low = v(dram)
+let pad_ip_low = v(pad_ip)
+print dram_low pad_ip_low
 .endc

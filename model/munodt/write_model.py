@@ -41,7 +41,7 @@ T_RISE = 2.2e-9
 T_STOP = 4.2e-9
 T_EDGE = 20e-12
 STEP_DECK = {"t_fall": T_FALL, "t_rise": T_RISE, "t_stop": T_STOP, "t_edge": T_EDGE}
-COLUMNS = ["dram", "pad_ip", "up", "dn", "dram_low", "pad_ip_low"]
+COLUMNS = ["dram", "pad_ip", "up", "dn"]
 LEVEL_WINDOW = 100e-12        # the settled level: the mean over this window before an edge
 SETTLED_VOLTS = 2e-3          # and its spread within it
 TAIL_FIT = 1.0e-9             # the last stretch of each response, where one exponential is left
@@ -148,14 +148,12 @@ def settled(time, values, before, name):
 def step_run(corner, folder, code, pull_down):
     """The step bench at the corner and the held words: Steps."""
     params = {**spice.word_params("e", code), **spice.word_params("f", pull_down)}
-    spice.run_deck(corner, folder, "write_step", "write_step", params, levels=LEVELS, constants=STEP_DECK)
+    output = spice.run_deck(corner, folder, "write_step", "write_step", params, levels=LEVELS, constants=STEP_DECK)
+    low, ip_low = spice.need(spice.measures(output), "dram_low", "pad_ip_low")
     table = spice.read_table(folder / "write_step.txt", COLUMNS)
-    spice.check_range(table, corner.vdd, "write_step")
-    for column in ("dram_low", "pad_ip_low"):
-        if np.ptp(table[column]) > 1e-4:
-            raise BenchError(f"the held-low pin's {column} moves {np.ptp(table[column]) * 1e3:.2f} mV in the step run")
-    return Steps.extract(table["time"], table["dram"], table["pad_ip"], float(np.mean(table["dram_low"])),
-                         float(np.mean(table["pad_ip_low"])))
+    spice.check_range({**table, "dram_low": np.array([low]), "pad_ip_low": np.array([ip_low])}, corner.vdd,
+                      "write_step")
+    return Steps.extract(table["time"], table["dram"], table["pad_ip"], low, ip_low)
 
 
 def statistics(offsets, traces, noise=SAMPLER_NOISE, rj_data=RJ_DATA, rj_strobe=RJ_STROBE, bits=LONG_RUN_BITS):

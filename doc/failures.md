@@ -565,3 +565,37 @@ configuration while the first clean-clone run was in its unit tests; that run wa
 list mended, with the pull-down and the 100 ohm setting added as rows at the crossings. The stopped run's make,
 left running in a folder already removed, wrote 37 s of unit tests into the next run's stage table, whose total
 (1617 s) counts them; the run itself took 1581 s.
+
+## Write lane
+
+**The step response's end was not its level.** The model's step bench first ramped its supplies under `uic` and let
+each step settle for 1.8 ns. The DRAM pad's falling step was then still about 30 mV above the DC low: the line's
+slowest dielectric branch (87.8 kohm and 28.4 fF a section) has a 2.5 ns time constant, and the ramp itself left
+the high level rising 1 mV in 100 ps. A fit toward the level just before the rising step crossed that level in its
+last 0.4 ns and failed. Fix: the step bench starts from its operating point with the line settled high (static
+gates only, no latch), and a second copy of the pin, held low, gives the DC level that the fall settles to.
+
+**Two step responses left a residue at every pair of edges.** With the rise and the fall each carried on past the
+run by its own exponential (2.0 and 1.5 ns), every fall and rise of a pattern left the difference of the two
+extrapolations behind, and over 283 bits of PRBS7 the model's DRAM pad drifted 34 mV above the lane's: its eye
+read -14 mV against the lane's 65 mV (tt, stand-in transmit path, schematic drivers). Fix: the model keeps half
+the difference of the two responses, one tail for both edges, and half their sum (the edges' own difference)
+tapered to zero by 0.6 ns, so the line's tails cancel over a pattern as a linear line's do; the model's DRAM pad is
+then within 1.7 mV rms of the lane's and the eye heights 65.8 against 64.8 mV. A unit test with two slow tails that
+one exponential can't follow keeps it (within 2 mV over 300 bits).
+
+**Edges timed at the driver's inputs.** Timing the model's edges at UP's VDD/2 crossings put the model's eye centre
+4.7 ps from the lane's and its height at 86 against 65 mV: the stand-in's UP and DN ramp together through an RC,
+the write gate's (in the step bench) do not, and the pad moved 3 to 5 ps later after the stand-in's edges than
+after the gate's. Fix: the edges are timed where the IP pad crosses its middle level, in the step run and in the
+lane alike; the model is then the driver's edge and the channel, and the serializer's timing is the lane's own.
+
+**Crossings of a strobe that was not driven yet.** Before write mode both DQS pads sit at VDDQ through the DRAM's
+terminations and their difference wanders through zero. A filter that kept only crossings with 20 mV either side
+half a UI away also dropped the falling crossing of the first DQS pulse out of park at ff_hot, which crosses zero by
+28 mV, and the check that crossings lie one UI apart failed. Fix: crossings count from the first time that DQS is
+parked low at the DRAM pad, the first word's eight are skipped, and only then is the spacing checked.
+
+**A 3 ps step stops at the clock pins.** With the transient's largest step at 3 ps (trap or gear) the write lane
+stopped with "timestep too small" at 3.07 ns on the TCK pin (50 ohm and 5 fF, a 0.25 ps time constant, behind a
+pulse source with 20 ps edges); it stays at 2 ps, as the read lane does.
