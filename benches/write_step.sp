@@ -28,21 +28,36 @@ Vvddq vddq 0 {vddq}
 Vdata data 0 dc {vdd} pwl(0 {vdd} {t_fall} {vdd} {t_fall + t_edge} 0 {t_rise} 0 {t_rise + t_edge} {vdd})
 Venable enable 0 {vdd}
 
-* held words
-Vc0 c0 0 {e0*vdd}
-Vc1 c1 0 {e1*vdd}
-Vc2 c2 0 {e2*vdd}
-Vc3 c3 0 {e3*vdd}
-Vc4 c4 0 {e4*vdd}
-Vc5 c5 0 {e5*vdd}
-Vc6 c6 0 {e6*vdd}
-Vf0 f0 0 {f0*vdd}
-Vf1 f1 0 {f1*vdd}
-Vf2 f2 0 {f2*vdd}
-Vf3 f3 0 {f3*vdd}
-Vf4 f4 0 {f4*vdd}
-Vf5 f5 0 {f5*vdd}
-Vf6 f6 0 {f6*vdd}
+* held words through 1 kohm, as the write lane's bench has them: the arrays' edges kick the code switches' gates,
+* and the words' source resistance shapes the edges (without it the DRAM pad fell 1.1 ps early at ss_cold)
+Vc0 c0_source 0 {e0*vdd}
+Rc0 c0_source c0 1k
+Vc1 c1_source 0 {e1*vdd}
+Rc1 c1_source c1 1k
+Vc2 c2_source 0 {e2*vdd}
+Rc2 c2_source c2 1k
+Vc3 c3_source 0 {e3*vdd}
+Rc3 c3_source c3 1k
+Vc4 c4_source 0 {e4*vdd}
+Rc4 c4_source c4 1k
+Vc5 c5_source 0 {e5*vdd}
+Rc5 c5_source c5 1k
+Vc6 c6_source 0 {e6*vdd}
+Rc6 c6_source c6 1k
+Vf0 f0_source 0 {f0*vdd}
+Rf0 f0_source f0 1k
+Vf1 f1_source 0 {f1*vdd}
+Rf1 f1_source f1 1k
+Vf2 f2_source 0 {f2*vdd}
+Rf2 f2_source f2 1k
+Vf3 f3_source 0 {f3*vdd}
+Rf3 f3_source f3 1k
+Vf4 f4_source 0 {f4*vdd}
+Rf4 f4_source f4 1k
+Vf5 f5_source 0 {f5*vdd}
+Rf5 f5_source f5 1k
+Vf6 f6_source 0 {f6*vdd}
+Rf6 f6_source f6 1k
 
 * write gate, driver, pads, line, DRAM
 Xgate data enable up dn vdd 0 tx_gate
@@ -55,7 +70,8 @@ Rterm dram vddq 50
 .options method=trap
 .control
 save v(dram) v(pad_ip) v(up) v(dn)
-tran 1p $&t_stop 0 1p
+* the write lane's largest step, so that the model and the lane share their time discretisation
+tran 1p $&t_stop 0 2p
 wrdata write_step.txt v(dram) v(pad_ip) v(up) v(dn)
 * the pin held low: the DC levels that the falling step settles to, past the run (the line's dielectric branches
 * leave a tail of nanoseconds, which the model carries on to these)

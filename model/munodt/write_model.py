@@ -29,6 +29,7 @@ import dataclasses
 import numpy as np
 
 from . import eye, model, spice
+from .lane import resampled
 from .corner import BenchError
 from .model import Settling
 
@@ -150,7 +151,7 @@ def step_run(corner, folder, code, pull_down):
     params = {**spice.word_params("e", code), **spice.word_params("f", pull_down)}
     output = spice.run_deck(corner, folder, "write_step", "write_step", params, levels=LEVELS, constants=STEP_DECK)
     low, ip_low = spice.need(spice.measures(output), "dram_low", "pad_ip_low")
-    table = spice.read_table(folder / "write_step.txt", COLUMNS)
+    table = resampled(folder / "write_step.txt", COLUMNS)
     spice.check_range({**table, "dram_low": np.array([low]), "pad_ip_low": np.array([ip_low])}, corner.vdd,
                       "write_step")
     return Steps.extract(table["time"], table["dram"], table["pad_ip"], low, ip_low)

@@ -599,3 +599,12 @@ parked low at the DRAM pad, the first word's eight are skipped, and only then is
 **A 3 ps step stops at the clock pins.** With the transient's largest step at 3 ps (trap or gear) the write lane
 stopped with "timestep too small" at 3.07 ns on the TCK pin (50 ohm and 5 fF, a 0.25 ps time constant, behind a
 pulse source with 20 ps edges); it stays at 2 ps, as the read lane does.
+
+**A step bench with stiffer held words than the lane's.** The step bench first held E and F on ideal sources, where
+the lane's bench takes them through 1 kohm (as the read lane's does) to all three drivers and the strobe delay's
+code cells. The arrays' edges kick the code switches' gates through their overlap capacitance, and with 1 kohm
+behind them the DRAM pad fell 1.1 ps later in the lane than the model said; at ss_cold the model's eye was 36.8
+against the lane's 30.1 mV (22 %, over the row's 20 %), the lone zeros 3 to 4 mV shallower in the lane. A 1 ps
+step in the step bench against the lane's 2 ps moved nothing (20.7 against 22.4 %). Fix: the step bench takes the
+held words through 1 kohm too, and steps at 2 ps as the lane does: 30.3 against 30.1 mV at ss_cold (0.7 %), the
+DRAM pad within 1.6 mV rms of the lane's (first transmit path, schematic).
