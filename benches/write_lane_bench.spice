@@ -8,7 +8,7 @@
 
 .param e0=1 e1=1 e2=1 e3=0 e4=1 e5=0 e6=1             ; E = 87, the code held at tt
 .param f0=0 f1=0 f2=1 f3=1 f4=1 f5=1 f6=0             ; F = 60, about 50 ohm at tt
-.param t_enable=200p                                  ; write mode from here: the dividers start
+.param t_enable=490p                                  ; write mode from here, in TCK_T's low half: the dividers start
 .param tck_period=166.667p tck_edge=20p               ; 6 GHz; 20 ps 0-100 % is 12 ps 20-80 %
 .param tck_swing=0.15                                 ; each leg VDD/2 +- 0.15 V, 0.6 V differential peak to peak
 

@@ -6,7 +6,7 @@
 * UP and DN 12 ps edges (20-80 %). TCK and the held word are not used.
 .subckt tx_path TCK_T TCK_C EN RST TS TD0 TD1 TD2 TD3 TD4 TD5 TD6 TD7 C0 C1 C2 C3 C4 C5 C6 UP_DQ DN_DQ UP_T DN_T
 + UP_C DN_C TX_CLK VDD VSS wl=0.15f
-.param unit=83.3333p period={8*unit} t_clock=0.5n t_dqs={t_clock + 0.5*unit} sample=300p latency={2*period}
+.param unit=83.3333p period={8*unit} t_clock=0.8n t_dqs={t_clock + 0.5*unit} sample=300p latency={2*period}
 
 * TX_CLK
 Vclock clock_unit VSS pulse(0 1 {t_clock - 6p} 12p 12p {period/2 - 12p} {period})
