@@ -299,7 +299,8 @@ def model_agreement(table, corner, steps, instants, bits, transistor):
     if not transistor.height > 0:
         raise BenchError(f"the transistor eye is closed ({transistor.height * 1e3:.1f} mV): the model has nothing to "
                          f"agree with")
-    errors, width, _ = write_model.statistics(modelled.offsets, modelled.traces)
+    errors, width, ber = write_model.statistics(modelled.offsets, modelled.traces)
+    plot_bathtub(corner.folder / "bathtub.png", modelled.offsets, ber, width, corner)
     return {
         "eye_height_model_mv": modelled.height * 1e3,
         "eye_height_model_error_pct": 100 * abs(modelled.height - transistor.height) / transistor.height,
@@ -310,6 +311,27 @@ def model_agreement(table, corner, steps, instants, bits, transistor):
         "model_sampler_noise_mv": write_model.SAMPLER_NOISE * 1e3,
         "model_rj_ps": write_model.RJ_DATA * 1e12,
     }
+
+
+def plot_bathtub(path, offsets, ber, width, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    axis.plot(offsets / UNIT, np.log10(np.maximum(ber, 1e-30)), color="tab:blue")
+    axis.axhline(np.log10(write_model.TARGET_BER), color="k", linewidth=0.8)
+    axis.set_xlim(-0.6, 0.6)
+    axis.set_ylim(-30, 0)
+    axis.set_xlabel("sampling phase from the DQS crossing at the DRAM pad (UI)")
+    axis.set_ylabel("log10 BER")
+    axis.set_title(f"write_lane bench at {corner.name}, model on the lane's DQ edges: {width / UNIT:.3f} UI at 1e-12\n"
+                   f"{write_model.RJ_DATA * 1e12:g} ps rms RJ on data and on strobe, {write_model.SAMPLER_NOISE * 1e3:g} mV "
+                   f"rms at the DRAM sampler (assumed)", fontsize=8)
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
 
 
 def plot_eye(path, table, instants, bits, corner, one, kind):
