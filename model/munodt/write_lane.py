@@ -25,7 +25,7 @@ SETTLE_WORDS = 1              # the DRAM's first DQS crossings, not compared
 WORDS = 34                    # words compared, ending half a word before the run does
 LEAST_BITS = 254              # two whole PRBS7 periods
 THRESHOLD = 0.75              # of VDDQ, the DRAM's reference
-STROBE_PARKED = 0.1           # V, DQS_C - DQS_T at the DRAM pad where DQS is parked low
+STROBE_PARKED = 0.1           # V, DQS_T - DQS_C at the DRAM pad, either way, where DQS is parked
 LINE_ALLOWANCE = 0.3e-9       # IP pad to DRAM pad, and the driver
 WIRE = 0.15e-15
 MAX_STEP = 2e-12              # the transient's largest step
@@ -159,13 +159,13 @@ def run(corner, folder, name, stimulus, standins, stop, code=87, pull_down=60):
 # ---------------------------------------------------------------- measurements
 
 def strobe_crossings(table, settle=8 * SETTLE_WORDS):
-    """DQS_T - DQS_C through zero at the DRAM pad, both directions, from the first time that DQS is parked low
-    (the difference below -STROBE_PARKED: before write mode both pads sit at VDDQ and their difference at zero),
-    less the first settle and those within one UI of the run's end; each one UI from the next."""
+    """DQS_T - DQS_C through zero at the DRAM pad, both directions, from the first time that DQS is driven (the
+    difference beyond STROBE_PARKED either way: before write mode both pads sit at VDDQ and their difference at
+    zero), less the first settle and those within one UI of the run's end; each one UI from the next."""
     time, difference = table["time"], table["dqs_t"] - table["dqs_c"]
-    parked = np.flatnonzero(difference < -STROBE_PARKED)
+    parked = np.flatnonzero(np.abs(difference) > STROBE_PARKED)
     if not parked.size:
-        raise BenchError("DQS is never parked low at the DRAM pad")
+        raise BenchError("DQS is never driven at the DRAM pad")
     found = eye.crossings(time, difference, 0.0, "both", "DQS at the DRAM pad")
     found = found[found > time[parked[0]]][settle:]
     found = found[found < time[-1] - UNIT]

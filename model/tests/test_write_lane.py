@@ -55,6 +55,20 @@ def test_strobe_crossings_skip_the_quiet_pads_and_the_first_word():
     assert np.allclose(np.diff(found), UNIT, atol=0.1e-12)
 
 
+def test_a_strobe_parked_high_counts_the_same():
+    lane = table()
+    lane["dqs_t"], lane["dqs_c"] = lane["dqs_c"], lane["dqs_t"]
+    found = write_lane.strobe_crossings(lane)
+    assert found[0] == pytest.approx(START + 8.5 * UNIT, abs=0.1e-12)
+
+
+def test_a_strobe_never_driven_fails():
+    lane = table()
+    lane["dqs_c"] = lane["dqs_t"]
+    with pytest.raises(BenchError, match="never driven"):
+        write_lane.strobe_crossings(lane)
+
+
 def test_a_strobe_that_skips_a_crossing_fails():
     broken = table()
     time = broken["time"]
