@@ -204,13 +204,14 @@ def strobe_offset(one):
 
 def pad_delay(table, vdd, vddq, first):
     """Delay of the DRAM pad's DQ behind the IP pad's (s), each timed by its sign against its own threshold:
-    the trial delay in 1 ps steps up to 0.5 ns with the best agreement."""
+    the trial delay in 1 ps steps up to 0.5 ns with the best agreement, which must be 75 % of the time or more
+    (lone bits that do not reach the DRAM's threshold disagree)."""
     time = table["time"]
     grid = np.arange(first, time[-1] - 0.5e-9, 1e-12)
     near = np.sign(np.interp(grid, time, table["dq_ip"]) - (vdd + vddq / 2) / 2)
     trials = np.arange(0.0, 0.5e-9, 1e-12)
     score = [np.mean(near * np.sign(np.interp(grid + trial, time, table["dq"]) - THRESHOLD * vddq)) for trial in trials]
-    if max(score) < 0.9:
+    if max(score) < 0.5:
         raise BenchError(f"the DRAM pad's DQ follows the IP pad's in at most {max(score) * 50 + 50:.0f} % of the time")
     return float(trials[int(np.argmax(score))])
 
