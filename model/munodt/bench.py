@@ -17,6 +17,8 @@ BENCHES = {
     "lane_wire2x": "munodt.lane_wire2x",
     "model": "munodt.model",
     "logic": "munodt.logic",
+    "write_strobe": "munodt.write_strobe",
+    "ser": "munodt.ser",
     "write_lane": "munodt.write_lane",
 }
 

@@ -7,8 +7,9 @@ with a calibrated PMOS-array termination, equalises with a CTLE, decides with tw
 strobe by a code-compensated delay, demultiplexes to eight bits at 1.5 GHz, and calibrates, trains and checks
 itself with its own logic. It reads a free-running DQS or read bursts with DQS parked between them. Each pin's
 termination array is also the pull-up of a series-terminated write driver, whose NMOS pull-down array the logic
-calibrates against it; the pins have read, write and off modes and a 100 ohm termination setting. The serializer,
-transmit clock and DQS write strobe that will drive the write path are not built yet. It is a pre-layout design: every figure below is from the schematic netlists with
+calibrates against it; the pins have read, write and off modes and a 100 ohm termination setting. The transmit
+clock receiver, the serializer and the DQS write strobe's half-UI delay are built and measured on their block
+benches; the write lane is not built yet. It is a pre-layout design: every figure below is from the schematic netlists with
 estimated wire loads, or from the model, and says which.
 
 ```
@@ -62,6 +63,10 @@ estimated wire loads, or from the model, and says which.
 | word[15:0], word_valid, pattern | out | aligned 16-bit words at `clk`; the checker's pattern flag |
 | settled, left, done, fail | out | status of calibration and training |
 | reg_addr[4:0], reg_wdata, reg_we, reg_rdata | in / out | 16-bit register port (the register map is in the README) |
+| tck_en | out | write mode: the transmit clock receiver and dividers on (the serializer's EN) |
+| tx_clk | in | TX_CLK, 1.5 GHz from the serializer, exactly 2:1 with `clk`, any phase; runs while tck_en is high |
+| td[7:0], ts, ser_rst | out | to the serializer, registers on the rising tx_clk: a period's eight bits (td[0] first), the DQS toggle enable, the serializer's reset (high between write bursts) |
+| write_command, wdata[15:0], wvalid / wready | in / out | one `clk` pulse a write burst; the controller's words, one a `clk` edge with wvalid and wready high |
 
 ## Operating conditions
 
@@ -240,26 +245,145 @@ to VDD/2, 20 to 80 %; the overlap is the time that both arrays' gates are past 3
 slvt threshold. A comparator offset cancels in F to first order: in the `offset` bench at tt (schematic), the termination moves from 51.56 to 49.24 ohm over the comparator's -3 to +3 sigma
 offset, while the pull-down reads 51.24 and 49.79 ohm there, one step of its loop apart.
 
+### Write strobe
+
+The write DQS leaves its serializer as a 6 GHz square wave with DQ's edges and must reach its pads half a UI (41.67
+ps) later, so that its crossings sit in the DQ eye centres. `write_strobe` (`spice/write_strobe.spice`, ports IN OUT
+C0..C6 VDD VSS) is two code cells of u = 1 on the held word E in series, not inverting, with a fixed load on its
+output: 13 fF of capacitor (scaled by cap_scale) and 80 fins a side of slvt gate (a PMOS with its channel to VDD, an
+NMOS with its channel to VSS). It is 86 BSIM-CMG instances. The first cell drives the second's 254 fins of gate, the
+second the load and the DQS write gate. The held word keeps each leg's drive at the termination's over process,
+voltage and temperature; what is not a code cell (the serializer's stage, which drives this block's 254 fins, and
+the write gate and pre-drivers behind it) is not compensated and is some 4 ps later at ss_hot than at ff_cold. A
+capacitor's share of the delay follows cap_scale (later at ss), a gate load's is larger at ff, so the load is about
+half of each. Sizings that were tried are in the failure notes (Write strobe).
+
+The `write_strobe` bench (`benches/write_strobe.sp`, every corner, row `write_strobe_delay`) holds E and F as the
+`odt` bench does (replica sweeps on transistors, the calibration RTL in Icarus), then drives a 6 GHz square wave
+from an ideal source through two serializer output stages alike (10 fins a side, a stand-in: the serializer is
+designed apart). DQ: its stage, a write gate (`tx_gate`, EN high) and one driver. DQS: its stage, `write_strobe`, a
+write gate whose UP and DN drive the DQS_T driver and, swapped, the DQS_C driver. Each driver (u = 4, at E and F)
+works into its own 200 fF pad and 50 ohm to VDD. The delay is each DQS crossing (DQS_T - DQS_C through 0 V) less the
+DQ pad's crossing of its mid level in the same direction before it, over three whole periods after two that settle
+(the delays of one direction agree within 0.2 ps), the mean of rising and falling. Runs: `signoff sim` at each
+corner, one at a time, of commit `ddd1605` (schematic):
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Held words E, F | | 87, 61 | 105, 75 | 113, 83 | 71, 47 | 75, 51 |
+| DQS crossing after DQ's, mean (ps) | 37.7 to 45.7 | 41.25 | 41.10 | 41.90 | 41.62 | 42.88 |
+| ... after DQ's rising, falling crossing (ps) | | 46.10, 36.40 | 48.56, 33.63 | 51.31, 32.49 | 44.11, 39.13 | 46.05, 39.70 |
+| DQS crossing from the DQ eye centre, worst edge (ps) | | 2.80 | 3.37 | 4.14 | 1.81 | 3.53 |
+| DQS path's rise less its fall, source to pads (ps) | | 4.77 | 5.61 | 7.81 | 3.53 | 4.65 |
+| One code cell in the chain, mean (ps) | | 14.67 | 13.95 | 13.78 | 15.58 | 15.67 |
+| Bench CPU time, held-word search included (s) | at most 60 (aim) | 40.7 | 42.5 | 44.2 | 42.3 | 45.7 |
+
+The five corners span 1.8 ps, 41.10 to 42.88 ps. The rising and falling delays differ mostly by the DQ pad's own
+skew (from the source, its falling crossing takes 5.6 ps longer than its rising one at tt, 11 ps at ss_hot), which
+moves both of a DQ eye's edges alike and so not its centre; what moves a DQS crossing off the eye centre is the DQS
+path's rise against its fall, 3.5 to 7.8 ps: at ss_hot 3.4 ps of it in the stand-in serializer stage (10 PMOS fins
+raising 254 fins), 2.7 ps in the write gate and drivers, 1.7 ps in `write_strobe` (stage crossings at VDD/2, same
+runs). An NMOS-heavy split of the gate load (40 PMOS and 120 NMOS fins) took 0.5 ps off at tt and ss_hot (hand runs)
+and was not kept. Against the word, at tt (`signoff sim ... write_strobe_codes`, the drivers' pull-ups stepped with
+it): 42.42, 41.77, 41.25, 40.56 and 40.07 ps at E - 4, E - 2, E, E + 2 and E + 4, about 0.3 ps a step, so a held
+word one step off moves DQS by 0.3 ps. The output's edges take 31 to 37 ps from 10 to 90 % at tt, ss_hot and ff_cold
+(same runs; the figure below is the tt run). A run with steps of at most 0.25 ps in place of 1 ps read 41.28 against
+41.25 ps (tt, by hand). Not run: the channel and the DRAM pad's sampler (the write lane), supply noise, device
+mismatch, crossed corners, and a byte's eight bits on one strobe.
+
+![write_strobe bench at tt, schematic: the DQ and DQS pads and write_strobe's output](plots/write_strobe_tt.png)
+
+### Transmit clock receiver and serializer
+
+`tck_amp` (26 BSIM-CMG instances) turns the controller's 6 GHz TCK pair, each leg VDD/2 +- 0.15 V, into rail-to-rail
+CK and CKB. Its input stage is a pair of inverters biased by the input's own common mode, with no bias current;
+cross-coupled keepers after the first and second stages keep the legs complementary, so that a trip error common to
+both leaves the duty cycle, and EN low opens the input stage's rails and forces the keepers to CK low, CKB high.
+`ser` (162 instances) is an 8:1 tree of clocked-CMOS 2:1 stages, out = clock ? A : B with A held from the clock's
+rise by a latch open while the clock is low: 8:4 at 1.5 GHz (clk4), 4:2 at 3 GHz (clk2) and the last stage on both
+CK edges, so the UI edges come from CK and CKB through one clocked inverter and two inverters. Two dividers (a
+master latch and two clocked-inverter slaves each, so the true and complement clocks come through equal paths) make
+clk2 and clk4; TX_CLK is clk4 through two inverters, so that the logic's words, which change 87 to 243 ps after
+TX_CLK, settle before the 8:4 stage's B phase at clk4's fall. While the clocks rest low (EN low) every latch is open, so no node floats,
+and EN holds the dividers' slaves. The first TX_CLK period after EN is up to 4 ps short (the dividers start from
+their held state); the later ones are whole. RST and TS are
+taken like the B bits. RST high forces every 8:4 output high, so OUT parks high and the word launched with RST low
+is the first out: its TD0 starts on the CKB rise 7 UI after the CK rise that made its TX_CLK edge, 6.56 to 6.74 UI
+after that edge with the last stage's clock-to-output. DQS is a copy of the last stage with VDD (inverted, so DQS
+low) as its B input and the retimed TS as its A input: DQS = CK while TS is high, so over a word whose TS is high
+DQS is high in the UIs of TD1, TD3, TD5 and TD7 and low in the others, and low in reset. Its two output stages drive
+the DQS delay's first code cell (15.8 fF by charge at tt); OUT's drive the DQ write gate, sized so that DQS leaves
+within 0.6 ps of OUT.
+
+Word timing, from TX_CLK's rise: TD0..TD7, TS and RST must be settled at the pins by clk4's fall, about 320 ps after
+it, and held until clk4's next rise, about 655 ps after it. The routed logic launches them 181 to 243 ps after
+TX_CLK at the flow's slow library and 87 to 114 ps at its fast one (Logic through the flow), so the bench launches
+them 243 ps after TX_CLK at the slow corners, 87 ps at the fast ones and 165 ps at tt, through 1 kohm and 5 fF:
+that leaves 65 ps of setup at the slow corners and 112 ps of hold at the fast ones. The bits TD0..TD3 show while
+clk4 is low, TD4..TD7 are held from clk4's rise. A first version took TX_CLK from the divider's master node, a
+quarter period later, whose window (160 to 490 ps) the routed logic's 243 ps missed.
+
+The `ser` bench (benches/ser.sp, model/munodt/ser.py) drives the TCK pair through 50 ohm and 5 fF a leg (12 ps
+20-80 % edges), raises EN at 490 ps (in TCK_T's low half, so the first CK pulse is whole), finds TX_CLK's edges from a
+short run of the clock path alone, then holds RST high for two words and sends twelve words of PRBS7 with TS high.
+OUT drives the DQ write gate and the driver's two pre-drivers (u = 4; the arrays behind them are not on OUT's path);
+DQS drives 15.8 fF. OUT is sampled mid-UI at VDD/2 and aligned to PRBS7. Figures from `signoff sim` runs of the
+`ser` bench, schematic, with TX_CLK from clk4, one corner at a time:
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| PRBS7 bits, errors | at least 96, 0 at most | 96, 0 | 96, 0 | 96, 0 | 96, 0 | 96, 0 |
+| Shortest, longest single-UI pulse at OUT (UI) | at least 0.90 | 0.983, 1.009 | 0.978, 1.011 | 0.980, 1.002 | 0.981, 1.012 | 0.985, 1.008 |
+| CK duty error (ps) |  | 0.07 | 0.04 | 0.37 | 0.27 | 0.07 |
+| Shortest DQS pulse, TS high (UI) |  | 0.973 | 0.965 | 0.954 | 0.982 | 0.977 |
+| Clock-to-output, OUT and DQS (ps) |  | 16.7, 16.3 | 19.8, 19.6 | 22.3, 21.7 | 13.6, 13.1 | 15.0, 14.4 |
+| First word's TD0 after its TX_CLK edge (UI) |  | 6.67 | 6.58 | 6.56 | 6.74 | 6.72 |
+| TD launched after TX_CLK (ps) |  | 165 | 243 | 243 | 87 | 87 |
+| TD setup to clk4's fall, hold from its rise (ps) |  | 144, 193 | 65, 274 | 66, 276 | 223, 112 | 223, 113 |
+| OUT low, DQS high in reset (ps) |  | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| Supply current with EN low (uA); CK, CKB off the rails (mV) |  | 7.2; 0.08 | 4.0; 0.09 | 8.2; 0.09 | 10.0; 0.09 | 21.0; 0.10 |
+| Energy, tck_amp and ser (pJ/bit) |  | 0.0146 | 0.0121 | 0.0129 | 0.0175 | 0.0195 |
+| BSIM-CMG instances, tck_amp and ser |  | 188 | 188 | 188 | 188 | 188 |
+| Bench CPU (s) |  | 37 | 46 | 36 | 58 | 45 |
+
+The single-UI widths are the spans between successive crossings of OUT at VDD/2 under 1.5 UI; the duty error is the
+mean high time of CK and of CKB less half their period, the larger; the clock-to-output is the median delay from the
+last CK or CKB rise to a crossing; the setup and hold are TD0's (a B bit, at the pin after 1 kohm and 5 fF) to
+clk4's fall and from clk4's rise; the energy is the receiver's and the serializer's supply over the compared bits
+(the write gate and pre-drivers are on the bench's supply). The bench CPU is from a shared 8-core machine, two runs at a time.
+The parked figures are read with EN low over the TCK period before EN rises (the supplies ramp over the first 100
+ps). Eye plot: `doc/plots/ser_eye_tt.png` (the tt run above, schematic).
+
 ### Modes and registers
 
-The MODE register sets the pins' mode; a change takes effect only on a `clk` edge that finds the read gate low, in
-DONE or FAIL, and a load or a RESTART puts the pins in read mode for the bring-up.
+The MODE register sets the pins' mode; a change takes effect only on a `clk` edge that finds the read gate low and
+no write burst busy, in DONE or FAIL, and a load or a RESTART puts the pins in read mode for the bring-up (a load
+waits for a write burst's end, a RESTART cuts it).
 
 | Mode | Pull-up (PMOS legs) | Pull-down (NMOS legs) | Read gate | CTLE | Logic outputs |
 |---|---|---|---|---|---|
 | read | on at `odt_code` (E, or E >> 1 with HUNDRED) | off | follows the reads | on | `odt_en` high |
-| write | follows the data, at E | follows the inverse of the data, at F | low | off | `drive_en` high |
+| write | follows the data, at E | follows the inverse of the data, at F | low | off | `drive_en`, `tck_en` high |
 | off | off | off | low | off | all low |
 
 | Address | Register | Bits | Reset |
 |---|---|---|---|
+| 0x0 | CTRL | [4] WRITE, write 1: a write burst, as `write_command`; [3] CLEAR also clears REFUSED and UNDERFLOW | 0x0001 |
 | 0x1 | STATUS | [2:0] state (7 is PULL_DOWN); [6:3] cause, 8 the PULL_DOWN time-out; other bits as before | 0x2000 |
 | 0x11 | MODE | [1:0] mode requested, 0 off, 1 read, 2 write; [2] HUNDRED; read only: [5:4] mode in effect, [6] 100 ohm in effect, [7] change pending | 0x0011 |
 | 0x12 | TIMEOUT_PULL_DOWN | `clk` cycles in PULL_DOWN | 2048 |
 | 0x13 | DRIVE | read only: [6:0] held F; [13:8] the pull-down loop's count; [14] that loop settled | 0x2041 |
+| 0x14 | WRITE | [7:0] WORDS a burst (0 refused); [9:8] SOURCE: 0 PRBS7, 1 training word, 2 and 3 `wdata` | 0x0001 |
+| 0x15 | WRITE_STROBE | [3:0] PREAMBLE, [11:8] POSTAMBLE, TX_CLK periods of `ts` high around the data | 0x0101 |
+| 0x16 | WRITE_STATUS | read only: [0] BUSY; [1] READY; [2] REFUSED; [3] UNDERFLOW; [4] `tck_en`; [15:8] bursts ended | 0x0000 |
 
-The README's register table gives every register. The write mode's data path, the serializer, is not built yet:
-`drive_en` waits for it.
+The README's register table gives every register. In write mode the logic sends write bursts to the serializer
+on TX_CLK: `ser_rst` falls with the first of PREAMBLE periods of `ts` high, each 16-bit word follows as two TX_CLK
+periods (low half first, `td[0]` first), then POSTAMBLE periods of `ts` high and `ser_rst` high again; the first
+data bit leaves a fixed number of TX_CLK periods after its command (5.15 at the `logic` bench's phase with a
+1-period preamble). The sources are PRBS7 (the checker's polynomial and bit order), the training word 0xED14 and the
+controller's words on `wdata` at full rate through an 8-word FIFO. These figures are from the `logic` bench around a
+behavioural TX_CLK (RTL in Icarus), not from the serializer's transistors.
 
 ### Strobe
 
@@ -401,8 +525,20 @@ libraries, with a 5 % derate on late and early paths and 20 ps of clock uncertai
 fF, sets `clk` at 750 MHz and RX_CLK at 1.5 GHz; the data from the demux is held to its window at the rising RX_CLK
 (valid from 250 ps before to 100 ps after); the FIFO's Gray pointer, the words it guards and the realign reset are
 held to one receive-clock period of data path across the two clocks, whose phase nobody controls, and their hold
-check is cut. Figures from the `flow` bench in the CI run that the results above name (the routed layout, with the
-flow's parasitics from its extraction rules):
+check is cut. TX_CLK (1.5 GHz) meets `clk` the same way through the write side's FIFO, and `td`, `ts` and `ser_rst`
+must settle within half a TX_CLK period of the rising `tx_clk` at the ports. With the write side, a `signoff sim`
+run of the `flow` bench gave the figures below (the routed layout, with the flow's parasitics from its extraction
+rules); the earlier figures, before the write side, are from the CI run that the results above name:
+
+| Figure | slow | fast | Limit |
+|---|---|---|---|
+| Setup slack (ps), with the write side | 70.0 | 183.0 | at least 0, worst of both |
+| Hold slack (ps), with the write side | 14.1 | 9.0 | at least 0, worst of both |
+| Detailed-route violations, with the write side | 0 | | 0 |
+| `td`, `ts`, `ser_rst` change after the rising `tx_clk` (ps), earliest to latest | 181.3 to 243.3 | 87.4 to 113.9 | within 333.3 |
+
+With the write side the block is 48.0 um square, 860 um^2 of cells at 45 % with 958 registers; the worst setup path
+is the one to `ts`, to the serializer. Before the write side:
 
 | Figure | slow | fast | Limit |
 |---|---|---|---|
@@ -423,7 +559,8 @@ two clocks behind its comparison (failure notes, Logic through the flow).
 ![Routed munodt_logic, metals M2 to M5](plots/layout.png)
 
 The plot shows the routed block's M2 (blue), M3 (red), M4 (green) and M5 (orange), drawn by `flow/plot_layout.py`
-with the kit's klayout module, from the routed layout of the `flow` bench in the CI run above.
+with the kit's klayout module, from the routed layout of the `signoff sim` run of the `flow` bench with the write
+side.
 
 ## Design note: what changed from 1992, and why
 

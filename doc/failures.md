@@ -399,6 +399,23 @@ now compares with the match on each E, the second with an F that follows E. A th
 after the first load had put a requested 100 ohm setting into effect: the faster calibration (104.7 ns at tt, was
 136.7) loaded before the case's reads, so the case now closes the idle window first.
 
+**Icarus refused the write source's multiplexer.** The source chose PRBS7, the training word or `wdata` in an
+`always_comb` case with a part-select of the generator's next state, which Icarus refuses ("constant selects in
+always_* processes are not fully supported"). Continuous assignments replaced it.
+
+**The bench's TX_CLK read an unknown `tck_en`.** The behavioural TX_CLK, which follows `tck_en`, started before
+the first reset took hold, read X at time 0 and failed the bench's first case (`test_process` at tt), and in every
+later case it ran on for one period from the case before, which the new case recorded as a parked period. It now
+starts from the first falling `clk` edge after reset is asserted.
+
+**BUSY read on the edge that dropped `tck_en`.** The RESTART case expected BUSY low as soon as the pins went to read
+mode; the `clk` side of the write path empties on the next edge, from the registered `tck_en`, as designed. The case
+reads it a clock later.
+
+**The bench's burst reader failed on a cut burst.** Its own case (`test_write_reader`, made-up periods) found that a
+burst cut inside its preamble, with no data period yet, indexed past the run's end. A cut run now gives its data
+periods, if any, and only a finished run must hold its preamble and postamble.
+
 ## Model
 
 **Superposed CTLE edges drifted.** Adding up rising and falling edge responses at the CTLE output drifted about
@@ -451,6 +468,13 @@ corner's section has no path.
 violations after its first pass, 65 after the second and none after the fourth. Spreading the cells (core
 utilisation 30 %, placement density 0.45) or packing them (55 %, 0.65) routed clean too, at the same or higher CPU
 time (28 and 40 CPU-minutes), so the first floorplan (40 %, 0.55) stays, and the flow runs a thread a core.
+
+**The serializer's inputs were first held to a third of a TX_CLK period.** The first constraint on `td`, `ts` and
+`ser_rst` asked them to settle within 222 ps of the rising `tx_clk` at the ports. After placement the worst path,
+`ser_rst`'s register through its inverter and the flow's output buffer, arrived at 182 ps at the slow corner with
+ideal clocks, 19.9 ps of slack before the clock tree added its insertion delay, which no later stage gives back. The
+run was stopped in the clock tree stage; the constraint is now half a period (333 ps), and the window that the
+routed block gives is read from the flow's report of those outputs.
 
 ## The flow's early stop
 
@@ -565,6 +589,27 @@ configuration while the first clean-clone run was in its unit tests; that run wa
 list mended, with the pull-down and the 100 ohm setting added as rows at the crossings. The stopped run's make,
 left running in a folder already removed, wrote 37 s of unit tests into the next run's stage table, whose total
 (1617 s) counts them; the run itself took 1581 s.
+
+## Write strobe
+
+**A capacitor alone, a gate load alone or a third cell each left a corner spread.** Two u = 1 cells with 25 fF on
+the output gave 41.9 to 44.6 ps from DQ pad to DQS pads at four corners (ff_hot not run), ss the latest: the
+capacitor follows cap_scale, and the uncompensated stages (the serializer's stage into 254 fins of code cell, the
+write gate and pre-drivers) are some 4 ps later at ss_hot than at ff_cold. 300 fins a side of slvt gate in its place
+gave 43.6 to 49.4 ps, ff the latest. Three cells and no load gave 39.0 to 45.2 ps (126 instances), ff the latest: a
+lightly loaded cell is some 4 ps slower at ff than at ss. Fix: two cells and a load of about equal delay shares, 13
+fF and 80 fins a side: 41.10 to 42.88 ps over the five corners, 86 instances (write_strobe bench, schematic; the
+three tries by hand on the same deck at the datasheet's held words).
+
+**The first delay measure was biased by the DQ pad's skew.** Its falling crossing comes 5.6 ps later after the
+source than its rising one at tt, so the DQS crossing after a DQ crossing alternates (45.6 and 36.0 ps), and a mean
+over seven crossings read 41.49 ps where whole periods give 40.80 (by hand, an early sizing). Fix: the bench
+measures whole periods, one rising and one falling DQ crossing each, and fails otherwise; the DQS crossing's
+distance from the DQ eye centre, which the DQ skew does not move, is a figure of its own.
+
+**A stuck DQS pad passed for crossings.** With DQS_T held high and DQS_C swinging to VDD, DQS_T - DQS_C touches 0 V
+at each of DQS_C's tops, and the crossing search read those as crossings (unit test). Fix: the pads' difference must
+swing at least 10 % of VDD either side of 0 V.
 
 ## Write lane
 
