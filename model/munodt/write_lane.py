@@ -10,19 +10,18 @@ from pathlib import Path
 
 import numpy as np
 
-from . import eye, lane, odt, prbs, spice, write_model
+from . import eye, lane, odt, prbs, ser, spice, write_model
 from .corner import ROOT, BenchError, Corner
 from .spice import cpu_seconds
 
 UNIT = 1 / 12e9
 PERIOD = 8 * UNIT             # TX_CLK
-LAUNCH = 40e-12               # the logic's flops: TD, TS and RST change this long after TX_CLK rises
 EDGE = 20e-12                 # of the logic's sources, 0 to 100 %
-T_ENABLE = 490e-12            # write mode from here (the deck's default), in TCK_T's low half
+T_ENABLE = ser.EN_TIME        # write mode from here (the deck's default), as in the serializer's clock run
 RAMP = 100e-12                # the supplies' ramp from 0 V
-RESET_EDGE = 2                # RST falls with the word launched on this TX_CLK rise after EN (0 the first)
+RESET_WORDS = ser.RESET_WORDS  # TX_CLK rises with RST high, from the first after EN
 SETTLE_WORDS = 1              # the DRAM's first DQS crossings, not compared
-WORDS = 34                    # words compared, ending half a word before the run does
+WORDS = 33                    # words compared, ending half a word before the run does
 LEAST_BITS = 254              # two whole PRBS7 periods
 THRESHOLD = 0.75              # of VDDQ, the DRAM's reference
 STROBE_PARKED = 0.1           # V, DQS_T - DQS_C at the DRAM pad, either way, where DQS is parked
@@ -30,15 +29,15 @@ LINE_ALLOWANCE = 0.3e-9       # IP pad to DRAM pad, and the driver
 WIRE = 0.15e-15
 MAX_STEP = 2e-12              # the transient's largest step
 
-# from the TX_CLK rise that launches a word to its TD0 at UP, an upper bound: the serializer's 5 UI and its last
-# stage's clock-to-output, or the stand-in's two TX_CLK periods, and the write gate
-LATENCY = {"transistors": 5 * UNIT + 0.1e-9, "stand-in": 2 * PERIOD + 0.1e-9}
+# from the TX_CLK rise that launches a word to its TD0 at UP, an upper bound: the serializer's 6.6 to 6.7 UI, or the
+# stand-in's two TX_CLK periods, and the write gate
+LATENCY = {"transistors": ser.LATENCY_UI * UNIT + 0.1e-9, "stand-in": 2 * PERIOD + 0.1e-9}
 
 COLUMNS = ["dq", "dqs_t", "dqs_c", "dq_ip", "dqs_t_ip", "dqs_c_ip", "up_dq", "dn_dq", "up_t", "dn_t", "tx_clk",
            "ivdd", "ivddq"]
 LEVELS = ["spice/driver.spice", "spice/write_strobe.spice", "spice/tx_path.spice"]
 STANDINS = {"tx_path": "benches/standins/tx_path.spice"}
-CLOCK_RUN = PERIOD * (RESET_EDGE + 2) + T_ENABLE + 0.3e-9
+CLOCK_RUN = PERIOD * (RESET_WORDS + 2) + T_ENABLE + 0.3e-9   # the stand-in's
 
 
 def measure(standins="none"):
@@ -101,45 +100,17 @@ def instances(text, tops):
 
 # ---------------------------------------------------------------- the logic's sources
 
-def logic_sources(rises, bits, vdd, reset_edge=RESET_EDGE):
-    """PWL sources td0_source .. td7_source, ts_source and rst_source: RST and the first word launched on
-    rises[reset_edge], word w of bits on rises[reset_edge + w] + LAUNCH (TD0 first), TS high from the first word
-    on; before it TD holds the first word. Each starts at 0 V and takes its first level as the supplies ramp. One word a TX_CLK period until rises runs out or bits do."""
-    rises = np.asarray(rises, float)
-    bits = np.asarray(bits).astype(int)
-    if rises.ndim != 1 or rises.size < reset_edge + 2 or np.any(np.diff(rises) <= 0):
-        raise BenchError(f"{rises.size} TX_CLK rises: too few, or not in order")
-    words = min(bits.size // 8, rises.size - reset_edge)
-    if words < 1:
-        raise BenchError("no whole word to send")
-    launches = rises[reset_edge:reset_edge + words] + LAUNCH
-    levels = bits[:8 * words].reshape(words, 8)
-
-    def pwl(name, values):
-        points = [(0.0, 0), (RAMP, values[0])]
-        for at, before, after in zip(launches[1:], values[:-1], values[1:]):
-            if after != before:
-                points += [(at, before), (at + EDGE, after)]
-        text = " ".join(f"{time:.5e} {vdd * level:.4f}" for time, level in points)
-        return f"v{name} {name}_source 0 pwl({text})"
-
-    lines = [pwl(f"td{bit}", list(levels[:, bit])) for bit in range(8)]
-    lines.append(f"vts ts_source 0 pwl(0 0 {launches[0]:.5e} 0 {launches[0] + EDGE:.5e} {vdd:.4f})")
-    lines.append(f"vrst rst_source 0 pwl(0 0 {RAMP:.5e} {vdd:.4f} {launches[0]:.5e} {vdd:.4f} "
-                 f"{launches[0] + EDGE:.5e} 0)")
-    return "\n".join(lines) + "\n", words
-
-
-def clock_rises(corner, folder, standins, stop):
-    """TX_CLK's rising VDD/2 crossings to stop: a short run of the lane with the words held and RST high, its
-    rises measured and carried on at the TX_CLK period (the dividers count the controller's clock)."""
+def standin_rises(corner, folder, standins, stop):
+    """The stand-in's TX_CLK rising VDD/2 crossings to stop: a short run of the lane with the words held and RST
+    high, its rises measured and carried on at the TX_CLK period. The transistor path's come from the serializer's
+    clock run (ser.tx_clock_edges)."""
     quiet = "\n".join([f"vtd{bit} td{bit}_source 0 0" for bit in range(8)] + ["vts ts_source 0 0",
                       f"vrst rst_source 0 pwl(0 0 {RAMP:.5e} {corner.vdd:.4f})"]) + "\n"
     run(corner, folder, "write_clock", quiet, standins, CLOCK_RUN)
     table = spice.read_table(folder / "write_lane.txt", COLUMNS)
     rises = eye.crossings(table["time"], table["tx_clk"], corner.vdd / 2, "rise", "TX_CLK")
     rises = rises[rises > T_ENABLE]
-    if rises.size < RESET_EDGE + 1:
+    if rises.size < RESET_WORDS + 1:
         raise BenchError(f"TX_CLK rose {rises.size} times in the {CLOCK_RUN * 1e9:.2f} ns clock run")
     spacing = np.diff(rises)
     if rises.size > 1 and np.max(np.abs(spacing - PERIOD)) > 2e-12:
@@ -267,12 +238,20 @@ def simulate(corner, standins):
 
     begin = cpu_seconds()
     latency = LATENCY["stand-in" if standins else "transistors"]
-    stop_guess = T_ENABLE + (RESET_EDGE + 1) * PERIOD + latency + LINE_ALLOWANCE + (SETTLE_WORDS + WORDS) * PERIOD
-    rises = clock_rises(corner, folder, standins, stop_guess)
+    count = RESET_WORDS + SETTLE_WORDS + WORDS + 8
+    if standins:
+        stop = T_ENABLE + count * PERIOD
+        rises = standin_rises(corner, folder, standins, stop)[:count]
+    else:
+        rises = ser.tx_clock_edges(corner, folder, count)
     seconds["clock_run"] = cpu_seconds() - begin
-    stop = rises[RESET_EDGE] + LAUNCH + latency + LINE_ALLOWANCE + (SETTLE_WORDS + WORDS + 0.5) * PERIOD
-    sent = prbs.prbs7(8 * (rises.size - RESET_EDGE))
-    stimulus, words = logic_sources(rises, sent, corner.vdd)
+    # RST high for RESET_WORDS words, then PRBS7 from the next TX_CLK rise on, with TS high, at the logic's
+    # clock-to-output at the corner
+    stop = rises[RESET_WORDS] + latency + LINE_ALLOWANCE + (SETTLE_WORDS + WORDS + 0.5) * PERIOD
+    words = int(np.count_nonzero(rises[RESET_WORDS:] < stop))
+    rows = np.vstack([np.zeros((RESET_WORDS, 8), dtype=np.int8), prbs.prbs7(8 * words).reshape(words, 8)])
+    stimulus = ser.td_sources(corner.vdd, rises, rows, [0] * RESET_WORDS + [1] * words,
+                              [1] * RESET_WORDS + [0] * words, ser.launch_delay(corner.process))
 
     begin = cpu_seconds()
     run(corner, folder, "write_lane", stimulus, standins, stop, code, pull_down)

@@ -138,26 +138,6 @@ def test_pad_delay_of_a_shifted_copy():
     assert write_lane.pad_delay(lane, VDD, VDD, START) == pytest.approx(150e-12, abs=1e-12)
 
 
-def test_logic_sources_launch_each_word_after_its_tx_clk_rise():
-    rises = 0.5e-9 + np.arange(8) * write_lane.PERIOD
-    bits = prbs.prbs7(64)
-    text, words = write_lane.logic_sources(rises, bits, VDD)
-    assert words == 6
-    lines = {line.split()[0]: line for line in text.splitlines()}
-
-    def level(source, at):
-        words_ = lines[source].split("pwl(")[1].rstrip(")").split()
-        return np.interp(at, [float(x) for x in words_[0::2]], [float(x) for x in words_[1::2]])
-
-    reset_at = rises[write_lane.RESET_EDGE] + write_lane.LAUNCH
-    assert level("vrst", reset_at - 1e-12) == pytest.approx(VDD)
-    assert level("vrst", reset_at + write_lane.EDGE) == 0
-    assert level("vts", reset_at + write_lane.EDGE) == pytest.approx(VDD)
-    for word in range(words):
-        settled = rises[write_lane.RESET_EDGE + word] + write_lane.LAUNCH + write_lane.EDGE + 1e-12
-        assert [round(level(f"vtd{bit}", settled) / VDD) for bit in range(8)] == list(bits[8 * word:8 * word + 8])
-
-
 def test_instances_are_counted_through_the_levels():
     text = """
 .subckt leaf a b
