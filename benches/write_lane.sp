@@ -13,8 +13,8 @@
 .param wl_lane=0.15f
 
 * the transmit path: clock receiver, dividers, serializer, strobe delay on E, write gates
-Xtx tck_t tck_c enable rst ts td0 td1 td2 td3 td4 td5 td6 td7 c0 c1 c2 c3 c4 c5 c6 up_dq dn_dq up_t dn_t up_c dn_c
-+ tx_clk vdd 0 tx_path wl={wl_lane}
+Xtx tck_t tck_c enable rst ts td0 td1 td2 td3 td4 td5 td6 td7 c0 c1 c2 c3 c4 c5 c6 up_dq dn_dq up_post dn_post
++ up_t dn_t up_c dn_c tx_clk vdd 0 tx_path wl={wl_lane}
 
 .param t_stop=4n
 .param max_step=2p

@@ -82,8 +82,11 @@ Rf4 f4_source f4 1k
 Rf5 f5_source f5 1k
 Rf6 f6_source f6 1k
 
-* the pins' write drivers (u = 4) at E and F, on the IP's pads
-Xdriver_dq dq_ip vdd 0 up_dq dn_dq c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 driver u=4 wl={wl_lane}
+* the pins' write drivers at E and F, on the IP's pads. DQ's four slices are split: three on the bit (main) and one
+* on the bit before it, inverted (post-cursor), which takes a quarter of the swing off every bit that repeats its
+* predecessor; the pin stays at 50 ohm, since each slice is calibrated by the same words.
+Xdriver_dq dq_ip vdd 0 up_dq dn_dq c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 driver u=3 wl={wl_lane}
+Xdriver_post dq_ip vdd 0 up_post dn_post c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 driver u=1 wl={wl_lane}
 Xdriver_t dqs_t_ip vdd 0 up_t dn_t c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 driver u=4 wl={wl_lane}
 Xdriver_c dqs_c_ip vdd 0 up_c dn_c c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 driver u=4 wl={wl_lane}
 Xpad_dq_ip dq_ip pad

@@ -4,8 +4,8 @@
 * TX_CLK edge that launched it, two TX_CLK periods later; RST parks DQ high and DQS low in the same slots, and DQS
 * toggles in the slots of words with TS high, half a UI late. The slot's line is chosen by time, and an RC gives
 * UP and DN 12 ps edges (20-80 %). TCK and the held word are not used.
-.subckt tx_path TCK_T TCK_C EN RST TS TD0 TD1 TD2 TD3 TD4 TD5 TD6 TD7 C0 C1 C2 C3 C4 C5 C6 UP_DQ DN_DQ UP_T DN_T
-+ UP_C DN_C TX_CLK VDD VSS wl=0.15f
+.subckt tx_path TCK_T TCK_C EN RST TS TD0 TD1 TD2 TD3 TD4 TD5 TD6 TD7 C0 C1 C2 C3 C4 C5 C6 UP_DQ DN_DQ
++ UP_POST DN_POST UP_T DN_T UP_C DN_C TX_CLK VDD VSS wl=0.15f
 .param unit=83.3333p period={8*unit} t_clock=0.8n t_dqs={t_clock + 0.5*unit} sample=300p latency={2*period}
 
 * TX_CLK
@@ -84,6 +84,16 @@ Bup_dq UP_DQ VSS V = v(VDD) * v(dq_edge) * (v(EN) > 0.5 * v(VDD))
 Bdn_dq DN_DQ VSS V = v(VDD) * (1 - v(dq_edge)) * (v(EN) > 0.5 * v(VDD))
 Bup_t UP_T VSS V = v(VDD) * v(dqs_edge) * (v(EN) > 0.5 * v(VDD))
 Bdn_t DN_T VSS V = v(VDD) * (1 - v(dqs_edge)) * (v(EN) > 0.5 * v(VDD))
+* post slice: the DQ stream one UI later, inverted, through an ideal line matched at both ends (half the level at
+* its far end), with the same 12 ps edges
+Rpost dq post_a 50
+Tpost post_a VSS post_b VSS Z0=50 TD={unit}
+Rpost_b post_b VSS 50
+Bpost post VSS V = 1 - 2 * v(post_b)
+Rpost_edge post post_edge 1k
+Cpost post_edge VSS 8.66f
+Bup_post UP_POST VSS V = v(VDD) * v(post_edge) * (v(EN) > 0.5 * v(VDD))
+Bdn_post DN_POST VSS V = v(VDD) * (1 - v(post_edge)) * (v(EN) > 0.5 * v(VDD))
 Bup_c UP_C VSS V = v(DN_T)
 Bdn_c DN_C VSS V = v(UP_T)
 .ends

@@ -259,7 +259,7 @@ def simulate(corner, standins):
     seconds["lane"] = cpu_seconds() - begin
     figures, instants, bits, one = judge(table, corner)
     figures.update({"lane_code": code, "drive_code": pull_down, "words_sent": words,
-                    "write_lane_instances": instances(ip_text(corner, standins), ["tx_path"] + ["driver"] * 3)})
+                    "write_lane_instances": instances(ip_text(corner, standins), ["tx_path"] + ["driver"] * 4)})
 
     begin = cpu_seconds()
     figures.update(model_agreement(table, corner, steps, instants, bits, one))
@@ -270,12 +270,12 @@ def simulate(corner, standins):
 
 
 def model_agreement(table, corner, steps, instants, bits, transistor):
-    """The model's DRAM pad on the lane's own DQ edges at the IP pad, its eye at the lane's DQS crossings against the
-    transistors', and its long run."""
+    """The model's DRAM pad on the lane's own DQ edges at the IP pad (the main slice's; the post slice's follow one
+    UI later), its eye at the lane's DQS crossings against the transistors', and its long run."""
     time = table["time"]
     edges = steps.edges(time, table["dq_ip"], T_ENABLE)
     grid = np.arange(edges[0][0] - 0.1e-9, time[-1], write_model.STEP)
-    modelled = dram_eye(grid, steps(grid, edges), instants, bits, corner.vddq)
+    modelled = dram_eye(grid, steps.with_post(grid, edges, UNIT), instants, bits, corner.vddq)
     if not transistor.height > 0:
         raise BenchError(f"the transistor eye is closed ({transistor.height * 1e3:.1f} mV): the model has nothing to "
                          f"agree with")

@@ -49,6 +49,7 @@ TAIL_FIT = 1.0e-9             # the last stretch of each response, where one exp
 EVEN_SPAN = 0.6e-9            # the edges' own difference, past which the line's tails are the same for both
 
 # statistical part
+MAIN_SHARE = 0.75            # DQ's main slice: three of the pin's four
 RJ_DATA = model.RJ_DATA
 RJ_STROBE = model.RJ_STROBE
 SAMPLER_NOISE = 5e-3          # V rms at the DRAM sampler's input, assumed
@@ -118,6 +119,18 @@ class Steps:
             later = time > when
             level[later] += (self.rise if up else self.fall)(time[later] - when)
         return level
+
+    def with_post(self, time, edges, unit, main=MAIN_SHARE):
+        """The DRAM pad with the pin split into a main slice on the bit and a post slice on the bit before it,
+        inverted: each slice's share of the pin's conductance (main and 1 - main) times the whole pin's response to
+        that slice's own pattern. The post slice parks high with the main one, so its edges are the main's from the
+        second on, one UI later and the other way round."""
+        edges = list(edges)
+        if not 0 < main <= 1:
+            raise BenchError(f"the main slice's share {main} is not in (0, 1]")
+        level = main * self(time, edges)
+        post = [(when + unit, not up) for when, up in edges[1:]]
+        return level + (1 - main) * (self(time, post) if post else np.full(np.shape(time), self.high))
 
     def edges(self, time, ip, start):
         """(time, rising) of the IP pad's crossings of middle, from its first falling one after start on."""

@@ -51,6 +51,25 @@ def test_a_linear_channel_is_rebuilt_exactly_from_its_two_steps():
     assert np.max(np.abs(model(time, edges) - rc_pad(time, edges))) < 1e-4
 
 
+def test_the_post_slice_takes_a_quarter_off_a_repeated_bit():
+    model = steps()
+    time = np.arange(0, 4e-9, 0.25e-12)
+    # a long zero from 0.5 ns: the main slice falls, the post slice follows it one UI later the other way, so the
+    # pad settles a quarter of the swing above the low level; a lone one then reaches the full high level's side
+    edges = [(0.5e-9, False), (2.0e-9, True), (2.0e-9 + UNIT, False)]
+    pad = model.with_post(time, edges, UNIT)
+    settled = np.interp(1.9e-9, time, pad)
+    assert settled == pytest.approx(LOW + 0.25 * (HIGH - LOW), abs=2e-3)
+    # in the UI before the post slice's first edge the pad follows the main slice's three quarters of a fall
+    main_only = np.interp(0.5e-9 + DELAY + UNIT - 1e-12, time, pad)
+    expected = HIGH - 0.75 * (HIGH - LOW) * (1 - np.exp(-(UNIT - 1e-12) / TAU))
+    assert main_only == pytest.approx(expected, abs=1e-3)
+    # with the whole pin on the main slice it is the plain model
+    assert np.allclose(model.with_post(time, edges, UNIT, main=1.0), model(time, edges))
+    with pytest.raises(BenchError):
+        model.with_post(time, edges, UNIT, main=0.0)
+
+
 def test_a_lone_zero_dips_as_its_rc_does():
     model = steps()
     time = np.arange(0, 2e-9, 0.25e-12)
