@@ -59,7 +59,8 @@ rdq_load dq vdd {load_ohm}
 
 * DQS
 xstrobe dqs_data dqs_delayed c0 c1 c2 c3 c4 c5 c6 vdd 0 write_strobe
-xdqs_gate dqs_delayed en dqs_up dqs_dn vdd 0 tx_gate
+* the DQS gate's sizes: both edges of each output alike, since DQS_C's pads take them crossed (tx_gate)
+xdqs_gate dqs_delayed en dqs_up dqs_dn vdd 0 tx_gate up_rise=4 up_fall=5 down_rise=6 down_fall=6
 xdqs_t dqs_t vdd 0 dqs_up dqs_dn c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 driver u=4
 xdqs_t_pad dqs_t pad
 rdqs_t_load dqs_t vdd {load_ohm}

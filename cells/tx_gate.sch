@@ -4,9 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {Write gate of one pin: UP = D and EN, DN = not D and EN, both low with EN low (the driver off). Each output} -300 -760 0 0 0.25 0.25 {}
-T {is two stages from D (inverter or pass gate, then NOR), so UP and DN switch together and the driver's own} -300 -730 0 0 0.2 0.2 {}
-T {pre-drivers keep the arrays apart} -300 -700 0 0 0.2 0.2 {}
+T {Write gate of one pin: UP = D and EN, DN = not D and EN, both low with EN low (the driver off). Each output} -300 -910 0 0 0.25 0.25 {}
+T {is two stages from D (inverter or pass gate, then NOR); the driver's own pre-drivers keep the arrays apart} -300 -880 0 0 0.2 0.2 {}
+T {Into the DRAM's 50 ohm to VDDQ the pad rises when the pull-down lets go (DN falls) and falls when it turns on, over} -300 -850 0 0 0.2 0.2 {}
+T {its pre-driver's slow ramp: a DQ pad fell 1 to 10 ps after it rose. The pin's defaults delay the D-rise edge, DN's fall} -300 -820 0 0 0.2 0.2 {}
+T {(down_fall) and, no earlier, UP's rise (up_rise). The DQS gate feeds DQS_T and, crossed, DQS_C: a pad's rise there is} -300 -790 0 0 0.2 0.2 {}
+T {the other's fall, so it keeps both edges alike and takes the pin's mean delay on all four edges instead} -300 -760 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -640 0 0 {name=p1 lab=D}
 C {devices/ipin.sym} -400 -600 0 0 {name=p2 lab=EN}
 C {devices/opin.sym} -400 -560 0 0 {name=p3 lab=UP}
@@ -53,14 +56,15 @@ C {devices/lab_pin.sym} 820 -170 0 0 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 820 -110 0 0 {name=l26 lab=up_stack}
 C {devices/lab_pin.sym} 780 -140 0 0 {name=l27 lab=enable_b}
 C {devices/lab_pin.sym} 820 -140 0 0 {name=l28 lab=VDD}
-T {NOR: UP = D and EN; series PMOS at 2x} 860 -160 0 0 0.12 0.12 {}
-C {asap7/pfet.sym} 1200 -140 0 0 {name=Nup_data model=pmos_slvt nfin=16}
+T {NOR: UP = D and EN; EN's PMOS at 16} 860 -160 0 0 0.12 0.12 {}
+C {asap7/pfet.sym} 1200 -140 0 0 {name=Nup_data model=pmos_slvt nfin='up_rise'}
 C {devices/lab_pin.sym} 1220 -170 0 0 {name=l29 lab=up_stack}
 C {devices/lab_pin.sym} 1220 -110 0 0 {name=l30 lab=UP}
 C {devices/lab_pin.sym} 1180 -140 0 0 {name=l31 lab=data_b}
 C {devices/lab_pin.sym} 1220 -140 0 0 {name=l32 lab=VDD}
-T {drives one or two pre-drivers' first stages} 1260 -160 0 0 0.12 0.12 {}
-C {asap7/nfet.sym} 0 60 0 0 {name=Nup_data_down model=nmos_slvt nfin=8}
+T {up_rise, 2 (pin): no earlier than DN's fall; 16 gave UP 3 ps before it} 1260 -160 0 0 0.12 0.12 {}
+C {asap7/nfet.sym} 0 60 0 0 {name=Nup_data_down model=nmos_slvt nfin='up_fall'}
+T {up_fall, 8 (pin): turns the pull-up off fast} 60 40 0 0 0.12 0.12 {}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l33 lab=UP}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l34 lab=VSS}
 C {devices/lab_pin.sym} -20 60 0 0 {name=l35 lab=data_b}
@@ -75,13 +79,15 @@ C {devices/lab_pin.sym} 820 30 0 0 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 820 90 0 0 {name=l42 lab=down_stack}
 C {devices/lab_pin.sym} 780 60 0 0 {name=l43 lab=enable_b}
 C {devices/lab_pin.sym} 820 60 0 0 {name=l44 lab=VDD}
-T {NOR: DN = not D and EN, same sizes} 860 40 0 0 0.12 0.12 {}
-C {asap7/pfet.sym} 1200 60 0 0 {name=Ndown_data model=pmos_slvt nfin=16}
+T {NOR: DN = not D and EN; EN's PMOS at 16} 860 40 0 0 0.12 0.12 {}
+C {asap7/pfet.sym} 1200 60 0 0 {name=Ndown_data model=pmos_slvt nfin='down_rise'}
+T {down_rise, 16 (pin): the slow pull-down turn-on starts at once} 1260 40 0 0 0.12 0.12 {}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l45 lab=down_stack}
 C {devices/lab_pin.sym} 1220 90 0 0 {name=l46 lab=DN}
 C {devices/lab_pin.sym} 1180 60 0 0 {name=l47 lab=data_d}
 C {devices/lab_pin.sym} 1220 60 0 0 {name=l48 lab=VDD}
-C {asap7/nfet.sym} 0 260 0 0 {name=Ndown_data_down model=nmos_slvt nfin=8}
+C {asap7/nfet.sym} 0 260 0 0 {name=Ndown_data_down model=nmos_slvt nfin='down_fall'}
+T {down_fall, 4 (pin): the pull-down lets go about 4 ps later, the pad's rise with it} 60 240 0 0 0.12 0.12 {}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l49 lab=DN}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l51 lab=data_d}

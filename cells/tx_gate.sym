@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname wl=@wl"
-template="name=x1 wl=0.15f"}
+format="@name @pinlist @symname up_rise=@up_rise up_fall=@up_fall down_rise=@down_rise down_fall=@down_fall wl=@wl"
+template="name=x1 up_rise=2 up_fall=8 down_rise=16 down_fall=4 wl=0.15f"}
 V {}
 S {}
 E {}
