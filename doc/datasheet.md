@@ -245,6 +245,45 @@ to VDD/2, 20 to 80 %; the overlap is the time that both arrays' gates are past 3
 slvt threshold. A comparator offset cancels in F to first order: in the `offset` bench at tt (schematic), the termination moves from 51.56 to 49.24 ohm over the comparator's -3 to +3 sigma
 offset, while the pull-down reads 51.24 and 49.79 ohm there, one step of its loop apart.
 
+### Write gate
+
+`tx_gate` (cells/tx_gate.sch, 14 BSIM-CMG instances) turns one data bit and EN into the driver's UP = D and EN and
+DN = not D and EN: an inverter (true side) or an always-on pass gate (complement side), then a NOR with EN's
+complement. Into the DRAM's 50 ohm to VDDQ the pad rises as soon as the pull-down lets go (DN falls; the termination
+and the pull-up then lift it together) and falls only as the pull-down turns on over its pre-driver's slow ramp (Write
+driver and its calibration), so with the NORs alike the DQ pad fell 1.3 to 10.2 ps later than it rose. The pin's
+sizes delay the edges that D's rise makes: DN's fall through an NMOS of 4 fins (`down_fall`, was 8), UP's rise through
+a series PMOS of 2 (`up_rise`, was 16), so that the pull-up turns on no earlier than the pull-down lets go. A weaker
+series PMOS alone moved UP's rise 8 ps and the pad's rise 2 ps: the pull-up does not set that edge. The DQS gate
+drives DQS_T and, crossed, DQS_C, so each of its edges is one pad's rise and the other's fall and no sizing of it
+equalises both pads; it is the same cell at `up_rise=4 up_fall=5 down_rise=6 down_fall=6` (tx_path, the
+write_strobe bench), which moves both differential crossings 1.3 to 2.5 ps later, about as much as the DQ pin's mean
+delay, so that DQS stays at the DQ eye centre. Each DQS pad's own fall then comes 1.4 to 4.6 ps later against its rise
+than before (write_strobe runs below, at the pads' middle levels: DQS_C 10.1 ps at tt, 19.8 at ss_hot).
+
+Hand runs (ngspice, schematic, not a bench): a source through an 8-fin inverter into D of the DQ gate and of the
+DQS gate (EN high), drivers of u = 4 at the held E and F, each pad 200 fF and 50 ohm to VDD; delays from D's 50 %
+crossing to the pad's middle level, before (commit 077a0a6) and after (commit 82be9e0):
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| DQ pad rise, fall delay, before (ps) | 35.6, 40.6 | 40.3, 49.7 | 43.5, 53.6 | 31.0, 32.6 | 33.5, 34.7 |
+| DQ pad rise, fall delay, after (ps) | 39.5, 39.6 | 44.7, 48.7 | 48.4, 52.3 | 34.3, 31.7 | 37.2, 33.6 |
+| DQ fall less rise, before, after (ps) | 5.0, 0.1 | 9.4, 4.0 | 10.2, 3.9 | 1.6, -2.6 | 1.3, -3.6 |
+| DQ pad edges 20 to 80 %, rise, fall, after (ps) | 10.5, 15.2 | 11.5, 18.2 | 11.9, 21.1 | 9.6, 12.5 | 10.1, 13.7 |
+| DQ arrays' gates past 30 % together, before, after (ps) | 0.5, -0.9 | 3.6, 0.7 | -0.3, -3.0 | 0.7, -0.1 | -0.2, -1.2 |
+| DQS differential crossing after D's rise, fall, after (ps) | 42.8, 40.5 | 50.2, 47.5 | 53.8, 50.8 | 35.9, 34.1 | 38.5, 36.4 |
+
+The skew that the gate must take out grows from 1.3 ps (ff_hot) to 10.2 ps (ss_hot), while a gate's delay moves by
+about 30 % between those corners; the residue is -3.6 to +4.0 ps, balanced about zero, not the 2 ps aimed at. rvt,
+lvt and sram flavours in the NORs tracked no better (hand runs). Other loads, same runs: into 50 ohm to VDD/2 (the
+driver's edge bench) the pad falls earlier than it rises, by 4.1 to 6.0 ps before and 10.0 to 13.0 ps after, since
+the pull-up then carries the rise; at the DRAM pad through the stripline (200 fF, 50 ohm to VDDQ, step responses
+from the data source) the fall's middle crossing comes 12.4 to 25.0 ps after the rise's before and 6.9 to 19.5 ps
+after. Not run: the write lane's eye with these sizes.
+
+![DQ pad at ss_cold before and after, hand runs, schematic](plots/tx_gate_skew_ss_cold.png)
+
 ### Write strobe
 
 The write DQS leaves its serializer as a 6 GHz square wave with DQ's edges and must reach its pads half a UI (41.67
@@ -266,20 +305,21 @@ write gate whose UP and DN drive the DQS_T driver and, swapped, the DQS_C driver
 works into its own 200 fF pad and 50 ohm to VDD. The delay is each DQS crossing (DQS_T - DQS_C through 0 V) less the
 DQ pad's crossing of its mid level in the same direction before it, over three whole periods after two that settle
 (the delays of one direction agree within 0.2 ps), the mean of rising and falling. Runs: `signoff sim` at each
-corner, one at a time, of commit `ddd1605` (schematic):
+corner, one at a time, of commit `82be9e0` (schematic; the path row of commit `ddd1605`, not rerun):
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Held words E, F | | 87, 61 | 105, 75 | 113, 83 | 71, 47 | 75, 51 |
-| DQS crossing after DQ's, mean (ps) | 37.7 to 45.7 | 41.25 | 41.10 | 41.90 | 41.62 | 42.88 |
-| ... after DQ's rising, falling crossing (ps) | | 46.10, 36.40 | 48.56, 33.63 | 51.31, 32.49 | 44.11, 39.13 | 46.05, 39.70 |
-| DQS crossing from the DQ eye centre, worst edge (ps) | | 2.80 | 3.37 | 4.14 | 1.81 | 3.53 |
+| DQS crossing after DQ's, mean (ps) | 37.7 to 45.7 | 41.52 | 41.54 | 42.23 | 41.80 | 43.01 |
+| ... after DQ's rising, falling crossing (ps) | | 43.57, 39.46 | 46.17, 36.91 | 48.54, 35.91 | 41.63, 41.97 | 43.26, 42.76 |
+| DQS crossing from the DQ eye centre, worst edge (ps) | | 2.31 | 2.90 | 4.54 | 1.49 | 3.24 |
 | DQS path's rise less its fall, source to pads (ps) | | 4.77 | 5.61 | 7.81 | 3.53 | 4.65 |
-| One code cell in the chain, mean (ps) | | 14.67 | 13.95 | 13.78 | 15.58 | 15.67 |
-| Bench CPU time, held-word search included (s) | at most 60 (aim) | 40.7 | 42.5 | 44.2 | 42.3 | 45.7 |
+| One code cell in the chain, mean (ps) | | 14.59 | 13.88 | 13.72 | 15.48 | 15.57 |
+| Bench CPU time, held-word search included (s) | at most 60 (aim) | 22.8 | 24.5 | 23.5 | 22.4 | 24.7 |
 
-The five corners span 1.8 ps, 41.10 to 42.88 ps. The rising and falling delays differ mostly by the DQ pad's own
-skew (from the source, its falling crossing takes 5.6 ps longer than its rising one at tt, 11 ps at ss_hot), which
+The five corners span 1.5 ps, 41.52 to 43.01 ps. The rising and falling delays differ mostly by the DQ pad's own
+skew (from the source, its falling crossing takes 0.5 ps longer than its rising one at tt, 5.6 ps at ss_hot, and 2.6 ps
+less at ff_hot; 5.6 and 11.9 ps before the write gate was resized, Write gate), which
 moves both of a DQ eye's edges alike and so not its centre; what moves a DQS crossing off the eye centre is the DQS
 path's rise against its fall, 3.5 to 7.8 ps: at ss_hot 3.4 ps of it in the stand-in serializer stage (10 PMOS fins
 raising 254 fins), 2.7 ps in the write gate and drivers, 1.7 ps in `write_strobe` (stage crossings at VDD/2, same
