@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 1220 -170 0 0 {name=l29 lab=up_stack}
 C {devices/lab_pin.sym} 1220 -110 0 0 {name=l30 lab=UP}
 C {devices/lab_pin.sym} 1180 -140 0 0 {name=l31 lab=data_b}
 C {devices/lab_pin.sym} 1220 -140 0 0 {name=l32 lab=VDD}
-T {up_rise, 2 (pin): no earlier than DN's fall; 16 gave UP 3 ps before it} 1260 -160 0 0 0.12 0.12 {}
+T {up_rise, 2 (pin): no earlier than DN's fall (at 16, both arrays on 4.6 ps at tt); its small drain speeds UP's fall} 1260 -160 0 0 0.12 0.12 {}
 C {asap7/nfet.sym} 0 60 0 0 {name=Nup_data_down model=nmos_slvt nfin='up_fall'}
 T {up_fall, 8 (pin): turns the pull-up off fast} 60 40 0 0 0.12 0.12 {}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l33 lab=UP}
