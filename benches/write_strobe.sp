@@ -61,15 +61,15 @@ rdq_load dq vdd {load_ohm}
 xstrobe dqs_data dqs_delayed c0 c1 c2 c3 c4 c5 c6 vdd 0 write_strobe
 * the DQS gate's sizes: both edges of each output alike, since DQS_C's pads take them crossed (tx_gate)
 xdqs_gate dqs_delayed en dqs_up dqs_dn vdd 0 tx_gate up_rise=4 up_fall=5 down_rise=6 down_fall=6
-xdqs_t dqs_t vdd 0 dqs_up dqs_dn c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 driver u=4
+xdqs_t dqs_t vdd 0 dqs_dn dqs_up c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 driver u=4
 xdqs_t_pad dqs_t pad
 rdqs_t_load dqs_t vdd {load_ohm}
-xdqs_c dqs_c vdd 0 dqs_dn dqs_up c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 driver u=4
+xdqs_c dqs_c vdd 0 dqs_up dqs_dn c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 driver u=4
 xdqs_c_pad dqs_c pad
 rdqs_c_load dqs_c vdd {load_ohm}
 
 .control
-save v(dq) v(dqs_t) v(dqs_c) v(dq_data) v(dqs_data) v(xstrobe.stage1) v(dqs_delayed)
+save v(dq) v(dqs_t) v(dqs_c) v(dq_data) v(dqs_data) v(xstrobe.stage1) v(xstrobe.stage2) v(dqs_delayed)
 tran 0.25p $&t_stop 0 1p uic
-wrdata write_strobe.txt v(dq) v(dqs_t) v(dqs_c) v(dq_data) v(dqs_data) v(xstrobe.stage1) v(dqs_delayed)
+wrdata write_strobe.txt v(dq) v(dqs_t) v(dqs_c) v(dq_data) v(dqs_data) v(xstrobe.stage1) v(xstrobe.stage2) v(dqs_delayed)
 .endc

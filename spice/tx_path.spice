@@ -21,8 +21,9 @@ Xstrobe dqs dqs_delayed C0 C1 C2 C3 C4 C5 C6 VDD VSS write_strobe wl={wl}
 xgate_dq out EN UP_DQ DN_DQ VDD VSS tx_gate wl={wl}
 xgate_post out_post_b EN UP_POST DN_POST VDD VSS tx_gate wl={wl}
 * the DQS gate: both edges of each output alike, since DQS_C takes them crossed (tx_gate)
-xgate_dqs dqs_delayed EN UP_T DN_T VDD VSS tx_gate up_rise=4 up_fall=5 down_rise=6 down_fall=6 wl={wl}
-* DQS_C's pre-drivers on the same gate outputs, crossed; a 1 ohm wire each, since two ports can't be one net
-rwire_up_c UP_C DN_T 1
-rwire_dn_c DN_C UP_T 1
+xgate_dqs dqs_delayed EN UP_C DN_C VDD VSS tx_gate up_rise=4 up_fall=5 down_rise=6 down_fall=6 wl={wl}
+* DQS_T's pre-drivers on the same gate outputs, crossed, since the delay inverts; a 1 ohm wire each, since two
+* ports can't be one net
+rwire_up_t UP_T DN_C 1
+rwire_dn_t DN_T UP_C 1
 .ends

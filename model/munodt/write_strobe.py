@@ -1,4 +1,4 @@
-"""Write strobe bench: the DQS write strobe's half-UI delay from the DQ pad to the DQS pads, on transistors, at the
+"""Write strobe bench: the DQS write strobe's delay from the DQ pad to the DQS pads, on transistors, at the
 words E and F that the calibration holds at the corner.
 
 The deck is benches/write_strobe.sp: a 6 GHz square wave through two serializer output stages alike, DQ through
@@ -30,10 +30,11 @@ DECK = {"period": PERIOD, "t_edge": EDGE, "t_start": START, "t_stop": STOP, "ser
 DECK_RTOL = 1e-6                  # the deck writes the period to seven digits
 
 LEVELS = ("spice/driver.spice", "spice/write_strobe.spice")
-COLUMNS = ["dq", "dqs_t", "dqs_c", "dq_data", "dqs_data", "stage1", "dqs_delayed"]
+COLUMNS = ["dq", "dqs_t", "dqs_c", "dq_data", "dqs_data", "stage1", "stage2", "dqs_delayed"]
 # write_strobe's input, the nodes between its cells and its output: each cell inverts
-CHAIN = ["dqs_data", "stage1", "dqs_delayed"]
-INVERTING = (len(CHAIN) - 1) % 2 == 1   # the DQS pads follow DQ's polarity when the chain does not invert
+CHAIN = ["dqs_data", "stage1", "stage2", "dqs_delayed"]
+# the DQS pads follow DQ's polarity: the chain of three cells inverts, and the DQS gate's outputs reach the pads crossed
+INVERTING = False
 STEADY_SPREAD = 0.2e-12           # delays of the same direction agree within this over the measured periods
 CODE_STEPS = (-4, -2, 2, 4)       # the codes part: E + each
 
@@ -191,7 +192,7 @@ def plot(table, corner, code, figures, path):
     axis.set_ylabel("V")
     axis.legend(fontsize=7, loc="lower right")
     axis.set_title(f"write_strobe bench at {corner.name}, schematic, E = {code}: DQS crossing "
-                   f"{figures['write_strobe_delay_ps']:.2f} ps after DQ's (mean), half UI 41.67 ps", fontsize=8)
+                   f"{figures['write_strobe_delay_ps']:.2f} ps after DQ's (mean), row 49.5 to 57.5 ps", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)

@@ -96,7 +96,7 @@ def test_cell_delay_over_cells_and_edges():
     middle = VDD - pulse_train(time, rises + 10e-12, UI + 2e-12)
     last = pulse_train(time, rises + 10e-12 + 18e-12, UI + 2e-12 - 2e-12)
     table = {"time": time, "dqs_data": first, "stage1": middle, "dqs_delayed": last}
-    assert write_strobe.cell_delay(table, VDD) == pytest.approx((11.0 + 17.0) / 2, abs=0.01)
+    assert write_strobe.cell_delay(table, VDD, chain=["dqs_data", "stage1", "dqs_delayed"]) == pytest.approx((11.0 + 17.0) / 2, abs=0.01)
 
 
 def test_cell_whose_output_stays_fails():
@@ -105,7 +105,7 @@ def test_cell_whose_output_stays_fails():
     table = {"time": time, "dqs_data": pulse_train(time, rises, UI), "stage1": np.full_like(time, VDD),
              "dqs_delayed": pulse_train(time, rises, UI)}
     with pytest.raises(BenchError, match="cell 1: no falling output crossing"):
-        write_strobe.cell_delay(table, VDD)
+        write_strobe.cell_delay(table, VDD, chain=["dqs_data", "stage1", "dqs_delayed"])
 
 
 def test_instances_expand_subcircuits():
