@@ -1,14 +1,15 @@
-* munodt write path step bench, for the write lane's model: one pin's write gate and driver (u = 4) at E and F on
-* the IP's pad, the stripline and the bench DRAM's pad (200 fF and 50 ohm to VDDQ). The gate's data input falls at
-* t_fall and rises at t_rise; the model takes the DRAM pad's two step responses from the IP pad's crossings of
-* its middle level.
+* munodt write path step bench, for the write lane's model: one pin's write gates and drivers (main and post-cursor
+* slices) at E and F on the IP's pad, the stripline and the bench DRAM's pad (200 fF and 50 ohm to VDDQ). Both
+* gates' data inputs fall at t_fall and rise at t_rise; the model takes the DRAM pad's two step responses from the
+* IP pad's crossings of its middle level.
 *
 * Run by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit): a top file that includes,
 * in this order, a corner header (models, .param vdd vddq res_scale cap_scale), the cells' netlist (odt_array,
 * nmos_array, predriver, tx_gate), spice/driver.spice and this deck, then gives .param e0..e6 f0..f6 (the held
 * words' bits, LSB first). No stimulus file. The write-lane bench writes such a top file beside its run
 * (write_step.sp). Writes write_step.txt: time, the DRAM's pad, the IP's pad, UP and DN; then prints the
-* DRAM's and the IP's pad with the pin held low (dram_low, pad_ip_low), from an operating point.
+* DRAM's and the IP's pad with the pin held low (dram_low, pad_ip_low), and the DRAM's pad with the main slice up
+* and the post slice down (dram_main_up) and the other way round (dram_main_down), from operating points.
 
 .include channel.spice                                ; stripline and pad
 
@@ -24,8 +25,11 @@
 Vvdd vdd 0 {vdd}
 Vvddq vddq 0 {vddq}
 
-* the serializer's output: high (DQ parked) until t_fall, low until t_rise, then high again
+* the serializer's output: high (DQ parked) until t_fall, low until t_rise, then high again; the post slice's data
+* the same, so that the pin's four slices step together
 Vdata data 0 dc {vdd} pwl(0 {vdd} {t_fall} {vdd} {t_fall + t_edge} 0 {t_rise} 0 {t_rise + t_edge} {vdd})
+Vpost post_data 0 dc {vdd} pwl(0 {vdd} {t_fall} {vdd} {t_fall + t_edge} 0 {t_rise} 0 {t_rise + t_edge} {vdd})
+.csparam vdd_level={vdd}
 Venable enable 0 {vdd}
 
 * held words through 1 kohm, as the write lane's bench has them: the arrays' edges kick the code switches' gates,
@@ -59,9 +63,11 @@ Rf5 f5_source f5 1k
 Vf6 f6_source 0 {f6*vdd}
 Rf6 f6_source f6 1k
 
-* write gate, driver, pads, line, DRAM
+* write gates and the pin's two drivers as the write lane has them (main u = 3, post-cursor u = 1), pads, line, DRAM
 Xgate data enable up dn vdd 0 tx_gate
-Xdriver pad_ip vdd 0 up dn c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 driver u=4
+Xdriver pad_ip vdd 0 up dn c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 driver u=3
+Xgate_post post_data enable up_post dn_post vdd 0 tx_gate
+Xdriver_post pad_ip vdd 0 up_post dn_post c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 driver u=1
 Xpad_ip pad_ip pad
 Xline pad_ip dram stripline
 Xpad_dram dram pad
@@ -76,8 +82,18 @@ wrdata write_step.txt v(dram) v(pad_ip) v(up) v(dn)
 * the pin held low: the DC levels that the falling step settles to, past the run (the line's dielectric branches
 * leave a tail of nanoseconds, which the model carries on to these)
 alter vdata dc=0
+alter vpost dc=0
 op
 let dram_low = v(dram)
 let pad_ip_low = v(pad_ip)
-print dram_low pad_ip_low
+* the slices against each other: the arrays' resistance moves with the pad's level, so these DC levels are not
+* the linear shares of the swing that the model's superposition gives
+alter vdata dc=$&vdd_level
+op
+let dram_main_up = v(dram)
+alter vdata dc=0
+alter vpost dc=$&vdd_level
+op
+let dram_main_down = v(dram)
+print dram_low pad_ip_low dram_main_up dram_main_down
 .endc

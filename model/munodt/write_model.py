@@ -65,6 +65,9 @@ class Steps:
     middle: float             # V, the IP pad's middle level, whose crossings time the edges
     odd: Settling             # half the difference of the rising and falling step responses
     even: np.ndarray          # half their sum on the grid of STEP from 0, tapered to 0 by EVEN_SPAN
+    # V, the DRAM pad's DC levels with the main slice up and the post slice down, and the other way round; None
+    # leaves the opposed states at their linear shares of the swing
+    opposed: tuple = None
 
     def fall(self, time):
         """Change of the DRAM pad after the IP pad falls through middle at t = 0."""
@@ -124,13 +127,32 @@ class Steps:
         """The DRAM pad with the pin split into a main slice on the bit and a post slice on the bit before it,
         inverted: each slice's share of the pin's conductance (main and 1 - main) times the whole pin's response to
         that slice's own pattern. The post slice parks high with the main one, so its edges are the main's from the
-        second on, one UI later and the other way round."""
+        second on, one UI later and the other way round. Where the slices oppose each other, the arrays'
+        resistance at the pad's level moves the DC level off its linear share; with opposed levels known, that
+        difference is added as a source step through the line's normalised step response at each change of
+        state."""
         edges = list(edges)
         if not 0 < main <= 1:
             raise BenchError(f"the main slice's share {main} is not in (0, 1]")
+        time = np.asarray(time, float)
         level = main * self(time, edges)
         post = [(when + unit, not up) for when, up in edges[1:]]
-        return level + (1 - main) * (self(time, post) if post else np.full(np.shape(time), self.high))
+        level = level + (1 - main) * (self(time, post) if post else np.full(time.shape, self.high))
+        if self.opposed is None or not post:
+            return level
+        swing = self.high - self.low
+        offset = {(True, False): self.opposed[0] - (self.low + main * swing),
+                  (False, True): self.opposed[1] - (self.low + (1 - main) * swing)}
+        changes = sorted([(when, "main", up) for when, up in edges] + [(when, "post", up) for when, up in post])
+        state, before = {"main": True, "post": True}, 0.0
+        for when, slice_, up in changes:
+            state[slice_] = up
+            now = offset.get((state["main"], state["post"]), 0.0)
+            if now != before:
+                later = time > when
+                level[later] += (now - before) * -self.fall(time[later] - when) / swing
+                before = now
+        return level
 
     def edges(self, time, ip, start):
         """(time, rising) of the IP pad's crossings of middle, from its first falling one after start on."""
@@ -163,11 +185,17 @@ def step_run(corner, folder, code, pull_down):
     """The step bench at the corner and the held words: Steps."""
     params = {**spice.word_params("e", code), **spice.word_params("f", pull_down)}
     output = spice.run_deck(corner, folder, "write_step", "write_step", params, levels=LEVELS, constants=STEP_DECK)
-    low, ip_low = spice.need(spice.measures(output), "dram_low", "pad_ip_low")
+    low, ip_low, main_up, main_down = spice.need(spice.measures(output), "dram_low", "pad_ip_low", "dram_main_up",
+                                                 "dram_main_down")
     table = resampled(folder / "write_step.txt", COLUMNS)
-    spice.check_range({**table, "dram_low": np.array([low]), "pad_ip_low": np.array([ip_low])}, corner.vdd,
+    spice.check_range({**table, "dram_low": np.array([low]), "pad_ip_low": np.array([ip_low]),
+                       "dram_main_up": np.array([main_up]), "dram_main_down": np.array([main_down])}, corner.vdd,
                       "write_step")
-    return Steps.extract(table["time"], table["dram"], table["pad_ip"], low, ip_low)
+    steps = Steps.extract(table["time"], table["dram"], table["pad_ip"], low, ip_low)
+    if not steps.low < main_down < main_up < steps.high:
+        raise BenchError(f"the opposed slices' levels {main_down:.4f} and {main_up:.4f} V do not lie in order between "
+                         f"the pin's low {steps.low:.4f} and high {steps.high:.4f} V")
+    return dataclasses.replace(steps, opposed=(float(main_up), float(main_down)))
 
 
 def statistics(offsets, traces, noise=SAMPLER_NOISE, rj_data=RJ_DATA, rj_strobe=RJ_STROBE, bits=LONG_RUN_BITS):

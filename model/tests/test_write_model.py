@@ -70,6 +70,25 @@ def test_the_post_slice_takes_a_quarter_off_a_repeated_bit():
         model.with_post(time, edges, UNIT, main=0.0)
 
 
+def test_opposed_levels_move_a_repeated_bit_to_the_measured_level():
+    import dataclasses
+    linear = steps()
+    time = np.arange(0, 4e-9, 0.25e-12)
+    edges = [(0.5e-9, False), (2.0e-9, True), (2.0e-9 + UNIT, False)]
+    # opposed levels at their linear shares: the same waveform
+    shares = (LOW + 0.75 * (HIGH - LOW), LOW + 0.25 * (HIGH - LOW))
+    same = dataclasses.replace(linear, opposed=shares)
+    assert np.allclose(same.with_post(time, edges, UNIT), linear.with_post(time, edges, UNIT), atol=1e-9)
+    # a main-down, post-up level 12 mV above its share: a long zero settles there, and both slices up are untouched
+    raised = dataclasses.replace(linear, opposed=(shares[0], shares[1] + 0.012))
+    pad = raised.with_post(time, edges, UNIT)
+    assert np.interp(1.9e-9, time, pad) == pytest.approx(shares[1] + 0.012, abs=2e-3)
+    assert np.interp(0.3e-9, time, pad) == pytest.approx(HIGH, abs=1e-6)
+    # the opposite sign moves it down
+    lowered = dataclasses.replace(linear, opposed=(shares[0], shares[1] - 0.012))
+    assert np.interp(1.9e-9, time, lowered.with_post(time, edges, UNIT)) == pytest.approx(shares[1] - 0.012, abs=2e-3)
+
+
 def test_a_lone_zero_dips_as_its_rc_does():
     model = steps()
     time = np.arange(0, 2e-9, 0.25e-12)
