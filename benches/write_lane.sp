@@ -17,17 +17,20 @@ Xtx tck_t tck_c enable rst ts td0 td1 td2 td3 td4 td5 td6 td7 c0 c1 c2 c3 c4 c5 
 + tx_clk vdd 0 tx_path wl={wl_lane}
 
 .param t_stop=4n
-.param max_step=2p
+.param max_step=2.2p
 .csparam t_stop={t_stop}
 .csparam max_step={max_step}
-.options method=trap
+.options method=gear
+* a source corner that lands a few ulps after a time point is dropped, not stepped onto: without this the run
+* stopped with "timestep too small" (2.5e-24 s) at ff_cold, at 2.90 ns, on the TCK pin
+.option minbreak=1e-17
 
 * Writes write_lane.txt: the DRAM's pads, the IP's pads, the drivers' UP and DN, TX_CLK and both supplies' currents.
-* The largest step: 2 ps, as the read lane's transistor runs need (design failure notes, Lane cost).
+* The largest step: 2.2 ps, as the serializer bench's (at 2 ps the run stopped at ff_cold on the TCK pins).
 .control
 save v(dq) v(dqs_t) v(dqs_c) v(dq_ip) v(dqs_t_ip) v(dqs_c_ip) v(up_dq) v(dn_dq) v(up_t) v(dn_t) v(tx_clk)
 + i(vvdd) i(vvddq)
-tran 1p $&t_stop 0 $&max_step uic
+tran 0.5p $&t_stop 0 $&max_step uic
 wrdata write_lane.txt v(dq) v(dqs_t) v(dqs_c) v(dq_ip) v(dqs_t_ip) v(dqs_c_ip) v(up_dq) v(dn_dq) v(up_t) v(dn_t)
 + v(tx_clk) i(vvdd) i(vvddq)
 .endc

@@ -67,11 +67,11 @@ Xline pad_ip dram stripline
 Xpad_dram dram pad
 Rterm dram vddq 50
 
-.options method=trap
+.options method=gear
 .control
 save v(dram) v(pad_ip) v(up) v(dn)
 * the write lane's largest step, so that the model and the lane share their time discretisation
-tran 1p $&t_stop 0 2p
+tran 0.5p $&t_stop 0 2.2p
 wrdata write_step.txt v(dram) v(pad_ip) v(up) v(dn)
 * the pin held low: the DC levels that the falling step settles to, past the run (the line's dielectric branches
 * leave a tail of nanoseconds, which the model carries on to these)

@@ -354,6 +354,61 @@ clk4's fall and from clk4's rise; the energy is the receiver's and the serialize
 The parked figures are read with EN low over the TCK period before EN rises (the supplies ramp over the first 100
 ps). Eye plot: `doc/plots/ser_eye_tt.png` (the tt run above, schematic).
 
+### Write lane
+
+The `write_lane` bench (benches/write_lane_bench.spice, benches/write_lane.sp, model/munodt/write_lane.py) runs
+the write path on transistors: the held words E and F from the logic on the corner's replicas (as the `odt` bench
+finds them), the TCK pair and EN as the `ser` bench has them, TX_CLK's edges from the `ser` bench's clock run, then
+RST high for two words and PRBS7 words with TS high, launched at the logic's clock-to-output at the corner (through
+1 kohm and 5 fF); `tx_path` (clock receiver, serializer, strobe delay on E, write gates), the three pins' drivers
+(u = 4) at E and F on 200 fF pads, the bench stripline on each pin, and the bench DRAM: 200 fF and 50 ohm to VDDQ
+on each pad. The DRAM decides DQ against 0.75 VDDQ at each crossing of DQS_T - DQS_C at its pads, both directions,
+from the ninth crossing after DQS is first driven; the decisions are aligned to PRBS7. The eye at the DRAM pad is
+folded about those crossings, one trace a decision signed by the bit sent there: its height is twice the smallest
+signed distance from 0.75 VDDQ at the eye centre, its width the span in which every trace keeps its sign, and the
+DQS offset the crossing less the eye centre (negative: the strobe is early). The energy is the IP's VDD over the
+compared bits (moved back by the pads' 172 ps), VDDQ's (the DRAM's terminations) beside it. 455 BSIM-CMG instances
+(`tx_path` 302, drivers 153), a 2 ps largest step.
+
+The model (model/munodt/write_model.py) takes the DRAM pad's responses to one falling and one rising step of one
+pin (write gate, driver at E and F with the held words through 1 kohm as in the lane, pads, line, DRAM) from a block
+run at the corner, times the edges where the lane's IP pad crosses its middle level, and superposes: half the
+difference of the two responses is one tail for both edges, carried on past the run to the held-low DC level, and
+half their sum, the edges' own difference, is tapered off by 0.6 ns. Its eye is taken at the lane's own DQS
+crossings and bits. Its statistics assume 1 ps rms of Gaussian jitter on data and on strobe, as the read side's, and
+5 mV rms of noise at the DRAM's sampler (assumed: no DRAM receiver is modelled); the long run makes 10^6 decisions.
+
+Figures from `signoff sim` runs of the `write_lane` bench on 02c326e (ss_hot and ff_cold on the next commit, which
+adds `minbreak` to the deck), schematic, two corners at a time:
+
+| Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| PRBS7 bits, errors | schematic | at least 254, 0 | 269, 1 | 269, 16 | SS_HOT_BITS | FF_COLD_BITS |
+| Eye height at the DRAM pad about 0.75 VDDQ (mV) | schematic | at least 70 at ss | 56.4 | 21.5 | SS_HOT_H | FF_COLD_H |
+| Eye width (UI) | schematic | at least 0.35 at ss | 0.409 | 0.199 | SS_HOT_W | FF_COLD_W |
+| DQS crossing less the DQ eye centre at the DRAM pad (ps) | schematic | within 8 | -18.6 | -19.7 | SS_HOT_D | FF_COLD_D |
+| Energy from the IP's VDD; from VDDQ (pJ/bit) | schematic | at most 1.0 at tt | 0.109; 0.567 | 0.086; 0.477 | SS_HOT_E | FF_COLD_E |
+| Model's eye height (mV), against the schematic's | model | within 20 % | 58.0, 2.8 % | 21.8, 1.1 % | SS_HOT_M | FF_COLD_M |
+| Model's long run: errors in 10^6; opening at 1e-12 (UI) | model | | 9426; 0 | 65394; 0 | SS_HOT_L | FF_COLD_L |
+| Held words E, F | logic on the schematic replicas | | 87, 61 | 105, 75 | SS_HOT_C | FF_COLD_C |
+| Bench CPU: all; held words, clock run, lane, model (s) | | at most 420 | 376; 9, 9, 351, 6 | 380; 9, 9, 354, 7 | SS_HOT_T | FF_COLD_T |
+
+The write rows are not met. What closes the eye is in the lane's own waveforms:
+- the driver's falling pad edge comes later after its input than its rising one: at the IP pad a lone zero is 74.6
+  ps wide and a lone one 89.9 ps at tt, 68.7 and 94.9 ps at ss_cold, where the write gate's UP gives 82.6 to 83.0
+  ps for both. The lone zeros set the eye. With the lane's falling edges moved earlier on the model (6 ps at tt,
+  11 ps at ss_cold) the model's eye at ss_cold grows from 30 to 64 mV (a by-hand run of the model on the lane of the
+  first transmit path, whose own skew was smaller);
+- the strobe is early: at the IP pads the DQS crossing is 15.0 ps (tt) and 18.4 ps (ss_cold) before the DQ eye
+  centre, and the channel adds 3.7 and 1.3 ps; with an ideal half-UI delay (the development stand-in) the DQS
+  crossing at the DRAM pad came 5.6 to 5.9 ps before the eye centre at tt, ss_cold and ff_hot. The same skew of
+  the drivers gives DQS a duty error: its crossings at the DRAM pad alternate 75.8 and 90.8 ps apart at tt;
+- the channel's 9 dB at 6 GHz with no equalisation: the plan's linear estimate was 97 mV at tt.
+
+![Eye at the DRAM pad, tt](plots/write_eye_tt.png)
+
+The eye plot is the tt run above (schematic); the red line is the DQS crossing, the dotted one the eye centre.
+
 ### Modes and registers
 
 The MODE register sets the pins' mode; a change takes effect only on a `clk` edge that finds the read gate low and
