@@ -4,9 +4,10 @@
 * Run by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit): a top file that includes,
 * in this order, a corner header (models, .param vdd vddq res_scale cap_scale), the cells' netlist, the levels
 * spice/driver.spice, spice/write_strobe.spice and spice/tx_path.spice (or benches/standins/tx_path.spice), this
-* deck and the stimulus file, then gives .param e0..e6 f0..f6 (the held words' bits, LSB first), wl_lane and
-* t_stop, and the .tran and wrdata lines. The write-lane bench writes such a top file beside its run
-* (write_lane.sp in the run's folder, the stimulus in write_lane_stimulus.spice).
+* deck and the stimulus file, then gives .param e0..e6 f0..f6 (the held words' bits, LSB first), wl_lane, t_stop
+* and max_step. The write-lane bench writes such a top file beside its run (write_lane.sp in the run's folder, the
+* stimulus in write_lane_stimulus.spice); its stand-in runs name benches/standins/tx_path.spice in place of the
+* transmit path and its strobe delay.
 
 .include write_lane_bench.spice
 
@@ -21,9 +22,10 @@ Xtx tck_t tck_c enable rst ts td0 td1 td2 td3 td4 td5 td6 td7 c0 c1 c2 c3 c4 c5 
 .csparam t_stop={t_stop}
 .csparam max_step={max_step}
 .options method=gear
-* a source corner that lands a few ulps after a time point is dropped, not stepped onto: without this the run
-* stopped with "timestep too small" (2.5e-24 s) at ff_cold, at 2.90 ns, on the TCK pin
-.option minbreak=1e-17
+* a source corner that lands a few ulps after a time point is dropped, not stepped onto; and currents and voltages
+* converge to abstol and vntol a tenth of ngspice's: with its own the run stopped with "timestep too small"
+* (2.5e-24 s) at ff_cold on the TCK pin (50 ohm and 5 fF), whatever the method and the largest step
+.option minbreak=1e-17 abstol=1e-13 vntol=1e-7
 
 * Writes write_lane.txt: the DRAM's pads, the IP's pads, the drivers' UP and DN, TX_CLK and both supplies' currents.
 * The largest step: 2.2 ps, as the serializer bench's (at 2 ps the run stopped at ff_cold on the TCK pins).

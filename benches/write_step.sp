@@ -68,6 +68,8 @@ Xpad_dram dram pad
 Rterm dram vddq 50
 
 .options method=gear
+* the write lane's tolerances
+.option minbreak=1e-17 abstol=1e-13 vntol=1e-7
 .control
 save v(dram) v(pad_ip) v(up) v(dn)
 * the write lane's largest step, so that the model and the lane share their time discretisation

@@ -641,9 +641,13 @@ half a UI away also dropped the falling crossing of the first DQS pulse out of p
 28 mV, and the check that crossings lie one UI apart failed. Fix: crossings count from the first time that DQS is
 parked low at the DRAM pad, the first word's eight are skipped, and only then is the spacing checked.
 
-**A 3 ps step stops at the clock pins.** With the transient's largest step at 3 ps (trap or gear) the write lane
-stopped with "timestep too small" at 3.07 ns on the TCK pin (50 ohm and 5 fF, a 0.25 ps time constant, behind a
-pulse source with 20 ps edges); it stays at 2 ps, as the read lane does.
+**The lane stopped at ff_cold on the TCK pins.** With trap, a 1 ps print step and a 2 ps largest step (the read
+lane's settings) the write lane ran at tt, ss_cold and ss_hot but stopped at ff_cold with "timestep too small"
+(2.5e-24 s) at 2.90 ns on the TCK pin (50 ohm and 5 fF, a 0.25 ps time constant), 7 ps after a corner of the TCK
+source; gear stopped there too (2.74 ns), as did minbreak alone, and a 0.5 ps print step. A 3 ps largest step had
+stopped the same way at tt. Runs of the first 3.2 ns by hand: 2.2 ps and 1.5 ps largest steps both pass. Fix: gear,
+minbreak, a 0.5 ps print step and a 2.2 ps largest step, the serializer bench's settings; the tt figures moved by
+1.7 mV of eye height (56.4 to 54.7 mV, trap to gear at 2 ps) and 0.4 ps of DQS offset.
 
 **A step bench with stiffer held words than the lane's.** The step bench first held E and F on ideal sources, where
 the lane's bench takes them through 1 kohm (as the read lane's does) to all three drivers and the strobe delay's
