@@ -13,7 +13,7 @@
 
 .param ramp=100p                       ; supplies from 0 V, so the run needs no operating point
 .param period=166.667p                 ; TCK: 6 GHz
-.param tck_edge=20p                    ; 0 to 100 %: 12 ps from 20 to 80 %
+.param tck_sharpness=2.5               ; tanh(2.5 sin): 12.6 ps from 20 to 80 %
 .param tck_swing=0.15                  ; each leg VDD/2 +- 0.15 V, 0.6 V differential peak to peak
 .param en_time=490p                    ; EN rises (20 ps) in TCK_T's low half, the clocks start
 .param dqs_load=15.8f                  ; a u = 1 code cell's input: 15.8 fF by charge at tt
@@ -28,9 +28,11 @@ vdd vdd 0 pwl(0 0 {ramp} {vdd})
 * the receiver and the serializer on a supply of their own, for their energy
 vser vdd_ser 0 pwl(0 0 {ramp} {vdd})
 
-* TCK pair: each leg through 50 ohm into 5 fF at its pin
-vtck_t tck_t_source 0 pulse({vdd/2-tck_swing} {vdd/2+tck_swing} {period/4} {tck_edge} {tck_edge} {period/2-tck_edge} {period})
-vtck_c tck_c_source 0 pulse({vdd/2+tck_swing} {vdd/2-tck_swing} {period/4} {tck_edge} {tck_edge} {period/2-tck_edge} {period})
+* TCK pair: each leg through 50 ohm into 5 fF at its pin. A squared sine as a B-source, rising through VDD/2 at
+* period/4 + 10 ps and every period on: a pulse source's corners are breakpoints, each of which restarts the step
+* from a tenth, and with them the write lane stopped with "timestep too small" on the TCK pins at ff_hot
+btck_t tck_t_source 0 v = {vdd/2} + {tck_swing} * tanh({tck_sharpness} * sin(2 * pi * (time - {period/4 + 10p}) / {period})) / tanh({tck_sharpness})
+btck_c tck_c_source 0 v = {vdd/2} - {tck_swing} * tanh({tck_sharpness} * sin(2 * pi * (time - {period/4 + 10p}) / {period})) / tanh({tck_sharpness})
 rtck_t tck_t_source tck_t 50
 rtck_c tck_c_source tck_c 50
 ctck_t tck_t 0 5f

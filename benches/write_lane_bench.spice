@@ -9,7 +9,7 @@
 .param e0=1 e1=1 e2=1 e3=0 e4=1 e5=0 e6=1             ; E = 87, the code held at tt
 .param f0=0 f1=0 f2=1 f3=1 f4=1 f5=1 f6=0             ; F = 60, about 50 ohm at tt
 .param t_enable=490p                                  ; write mode from here, in TCK_T's low half: the dividers start
-.param tck_period=166.667p tck_edge=20p               ; 6 GHz; 20 ps 0-100 % is 12 ps 20-80 %
+.param tck_period=166.667p tck_sharpness=2.5         ; 6 GHz; tanh(2.5 sin): 12.6 ps from 20 to 80 %
 .param tck_swing=0.15                                 ; each leg VDD/2 +- 0.15 V, 0.6 V differential peak to peak
 
 * supplies, ramped from 0 V: the run starts from uic, since the serializer's latches have no clean operating point
@@ -17,10 +17,11 @@ Vvdd vdd 0 pwl(0 0 100p {vdd})
 Vvddq vddq 0 pwl(0 0 100p {vddq})
 
 * the controller's transmit clock, each leg through 50 ohm and 5 fF
-Vtck_t tck_t_source 0 pulse({vdd/2 - tck_swing} {vdd/2 + tck_swing} {tck_period/4} {tck_edge} {tck_edge}
-+ {tck_period/2 - tck_edge} {tck_period})
-Vtck_c tck_c_source 0 pulse({vdd/2 + tck_swing} {vdd/2 - tck_swing} {tck_period/4} {tck_edge} {tck_edge}
-+ {tck_period/2 - tck_edge} {tck_period})
+* (the serializer bench's squared sine, with no breakpoints: see benches/ser.sp)
+Btck_t tck_t_source 0 v = {vdd/2} + {tck_swing} * tanh({tck_sharpness} * sin(2 * pi * (time - {tck_period/4 + 10p})
++ / {tck_period})) / tanh({tck_sharpness})
+Btck_c tck_c_source 0 v = {vdd/2} - {tck_swing} * tanh({tck_sharpness} * sin(2 * pi * (time - {tck_period/4 + 10p})
++ / {tck_period})) / tanh({tck_sharpness})
 Rtck_t tck_t_source tck_t 50
 Ctck_t tck_t 0 5f
 Rtck_c tck_c_source tck_c 50

@@ -88,14 +88,16 @@ alter vpost dc=0
 op
 let dram_low = v(dram)
 let pad_ip_low = v(pad_ip)
+print dram_low pad_ip_low
 * the slices against each other: the arrays' resistance moves with the pad's level, so these DC levels are not
 * the linear shares of the swing that the model's superposition gives
 alter vdata dc=$&vdd_level
 op
 let dram_main_up = v(dram)
+print dram_main_up
 alter vdata dc=0
 alter vpost dc=$&vdd_level
 op
 let dram_main_down = v(dram)
-print dram_low pad_ip_low dram_main_up dram_main_down
+print dram_main_down
 .endc

@@ -19,9 +19,9 @@ WORD = 4 * PERIOD              # TX_CLK
 RAMP = 100e-12                 # supplies from 0 V
 EN_TIME = 490e-12              # EN rises in TCK_T's low half (478 to 542 ps), so the first CK pulse is whole
 PARK_FROM = EN_TIME - PERIOD   # with EN low: one whole TCK period, after the supplies have settled
-TCK_EDGE = 20e-12              # 0 to 100 % (12 ps 20 to 80 %)
+TCK_SHARPNESS = 2.5            # the TCK legs are tanh(2.5 sin): 12.6 ps from 20 to 80 %
 DQS_LOAD = 15.8e-15            # a u = 1 code cell's input
-DECK = {"ramp": RAMP, "period": PERIOD, "tck_edge": TCK_EDGE, "en_time": EN_TIME, "dqs_load": DQS_LOAD}
+DECK = {"ramp": RAMP, "period": PERIOD, "tck_sharpness": TCK_SHARPNESS, "en_time": EN_TIME, "dqs_load": DQS_LOAD}
 DECK_TOLERANCE = 1e-5          # the deck gives its times to 1 fs
 # the logic's clock-to-output after TX_CLK's rise: the routed block's td, ts and ser_rst at the flow's slow and fast
 # libraries (181 to 243 and 87 to 114 ps), the latest at the slow corners and the earliest at the fast, the middle
