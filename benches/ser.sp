@@ -80,6 +80,8 @@ cdqs dqs 0 {dqs_load*cap_scale}
 ctx_clk tx_clk 0 2f
 
 .control
-tran 0.5p $&t_stop 0 2.2p uic
+* largest step 1.8 ps: with the squared-sine TCK, 2.2 ps stopped with "timestep too small" at ff_cold (3.55 ns, on
+* tck_t), whatever minbreak, rshunt or reltol
+tran 0.5p $&t_stop 0 1.8p uic
 wrdata ser.txt v(ck) v(ckb) v(tx_clk) v(en) v(rst) v(ts) v(td0) v(out) v(dqs) i(vser) v(xser.clk4) v(out_post_b)
 .endc

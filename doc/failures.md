@@ -715,3 +715,52 @@ against the lane's 30.1 mV (22 %, over the row's 20 %), the lone zeros 3 to 4 mV
 step in the step bench against the lane's 2 ps moved nothing (20.7 against 22.4 %). Fix: the step bench takes the
 held words through 1 kohm too, and steps at 2 ps as the lane does: 30.3 against 30.1 mV at ss_cold (0.7 %), the
 DRAM pad within 1.6 mV rms of the lane's (first transmit path, schematic).
+
+**The first transistor write lane closed its eye.** With the serializer, the write gates and one u = 4 driver a
+pin, the lane read 56.4 mV by 0.41 UI and one error at tt, 21.5 mV by 0.20 UI and 16 errors at ss_cold (schematic,
+`signoff sim`). Two causes, each seen in the lane's own waveforms: the falling pad edge came 9 ps (tt) to 13 ps
+(ss_cold) after the rising one at the DRAM pad, since the pull-down's pre-driver turns its data switch on slowly by
+design, and the channel's 9 dB at 6 GHz left the first post-cursor unequalised. Fixes: the write gate delays the
+pull-down's release and the pull-up's turn-on (Write gate, below), and DQ's pin is split into a main driver of
+three slices and a post-cursor driver of one slice on the bit before, inverted. Then 107.7 mV by 0.80 UI at tt and
+85.0 mV by 0.67 UI at ss_cold, no errors.
+
+**The strobe at half a UI came early at the DRAM pad.** With the DQS delay at 41.5 ps between the pads, the DQS
+crossing at the DRAM pad was 10.8 ps (tt) and 14.6 ps (ss_cold) before the DQ eye centre: past the channel the DQ
+eye's centre lags the middle of its pad crossings, while DQS, a square wave with no ISI of its own, crosses on
+time. Fix: a third code cell and 20 fF on the delay's output (53.3 ps between the pads at tt), the DQS gate's
+outputs crossed to the pads since three cells invert; the DQS offset is then -6.3 to +3.3 ps at the five corners.
+The block row moved with it, to 53.5 ps within 4 ps.
+
+**The model put the split pin's levels at their linear shares.** With the post-cursor slice the model's eye was
+13 to 28 % above the lane's (96.2 against 79.0 mV at ss_cold), both its ones and zeros some 14 mV lower than the
+lane's. Where the slices oppose each other the arrays' resistance moves with the pad's level: at ss_cold the DRAM
+pad sits at 605.0 mV with the main slice up and the post slice down, 22.7 mV above its linear share, and at 434.8 mV
+the other way round, 17.9 mV above. Fix: the step bench carries the split pin as the lane does, takes those two DC
+levels from operating points, and the model adds each state's difference from its share through the line's step
+response: 0.03 to 6.0 % from the lane's eye height at the five corners.
+
+**The write lane stopped at ff_hot on the TCK pins.** With the serializer bench's stepping (gear, minbreak, 2.2 ps)
+the lane still stopped with "timestep too small" at ff_hot, at 14.07 ns, on node tck_t; 10 fF on each TCK pin in
+place of 5 fF stopped it at 10.74 ns. The TCK source was a pulse, whose every corner is a breakpoint from which
+ngspice restarts its step at a tenth. Fix: the TCK legs are a squared sine as B-sources (tanh(2.5 sin), 12.6 ps from
+20 to 80 %), in the serializer bench and the write lane alike, with no breakpoints; the serializer's figures at
+ff_hot moved by at most 0.03 ps and 0.0004 UI.
+
+## Write gate
+
+**A weaker pull-up turn-on alone barely moved the pad.** The pull-up's series PMOS in UP's NOR at 2 fins made UP
+rise 8 ps later, but the pad only 1.9 ps later at tt: into the DRAM's 50 ohm to VDDQ the pad rises as soon as the
+pull-down lets go. Fix: DN's fall is delayed too (its NMOS at 4 fins).
+
+**Delaying DN's fall alone made the arrays overlap.** With UP's series PMOS left at 16 fins, both arrays' gates were
+past 30 % of their swing together for 4.6 ps at tt and 5.4 ps at ss_cold. Fix: UP's rise at 2 fins, so the pull-up
+turns on no earlier than the pull-down lets go.
+
+**One gate delay can't take out a skew that grows fivefold over the corners.** The skew to remove is 1.3 ps at ff_hot
+and 10.2 ps at ss_hot, while a gate's delay moves some 30 % between those corners; rvt, lvt and sram flavours in
+the NORs tracked no better. What is left is -3.6 to +4.0 ps, balanced about zero (hand runs, not a bench).
+
+**The DQS pads can't both match through one gate.** Each edge of the DQS gate is one pad's rise and the other pad's
+fall, so its sizes set the sum of the two pads' skews; the differential crossings are kept centred, and each DQS
+pad's own fall lags its rise 1.4 to 4.6 ps more than before.
