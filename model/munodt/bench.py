@@ -19,6 +19,7 @@ BENCHES = {
     "logic": "munodt.logic",
     "write_strobe": "munodt.write_strobe",
     "ser": "munodt.ser",
+    "write_lane": "munodt.write_lane",
 }
 
 

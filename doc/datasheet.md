@@ -245,6 +245,55 @@ to VDD/2, 20 to 80 %; the overlap is the time that both arrays' gates are past 3
 slvt threshold. A comparator offset cancels in F to first order: in the `offset` bench at tt (schematic), the termination moves from 51.56 to 49.24 ohm over the comparator's -3 to +3 sigma
 offset, while the pull-down reads 51.24 and 49.79 ohm there, one step of its loop apart.
 
+For the write lane the DQ pin's driver is two slices on the one pad, both at E and F: a main driver of u = 3 on the
+bit and a post driver of u = 1 on the inverse of the bit one UI earlier (the serializer's OUT_POST_B, through a write
+gate of its own), a post-cursor of one slice in four; the slices' conductances add, so the pin keeps its 50 ohm when
+both agree. A run by hand at tt (schematic; E = 87, F = 60; the two drivers from logic-like sources through 100 ohm
+into the 200 fF pad and 50 ohm to VDD/2; no deck committed): both up 527.8 mV (48.4 ohm), both down 166.7 mV (45.5
+ohm), main up and post down 443.8 mV, main down and post up 255.2 mV. The opposed levels span 188.6 mV against the
+full 361.1 mV (0.522 of it, the ideal 1/2) about a middle 2.3 mV above the full swing's. The main driver alone
+switching gives edges of 12.0 ps (fall, 80 to 20 %) and 12.5 ps (rise, 20 to 80 %) between those levels; the post
+driver alone 16.0 and 17.0 ps.
+
+### Write gate
+
+`tx_gate` (cells/tx_gate.sch, 14 BSIM-CMG instances) turns one data bit and EN into the driver's UP = D and EN and
+DN = not D and EN: an inverter (true side) or an always-on pass gate (complement side), then a NOR with EN's
+complement. Into the DRAM's 50 ohm to VDDQ the pad rises as soon as the pull-down lets go (DN falls; the termination
+and the pull-up then lift it together) and falls only as the pull-down turns on over its pre-driver's slow ramp (Write
+driver and its calibration), so with the NORs alike the DQ pad fell 1.3 to 10.2 ps later than it rose. The pin's
+sizes delay the edges that D's rise makes: DN's fall through an NMOS of 4 fins (`down_fall`, was 8), UP's rise through
+a series PMOS of 2 (`up_rise`, was 16), so that the pull-up turns on no earlier than the pull-down lets go. A weaker
+series PMOS alone moved UP's rise 8 ps and the pad's rise 2 ps: the pull-up does not set that edge. The DQS gate
+drives DQS_T and, crossed, DQS_C, so each of its edges is one pad's rise and the other's fall and no sizing of it
+equalises both pads; it is the same cell at `up_rise=4 up_fall=5 down_rise=6 down_fall=6` (tx_path, the
+write_strobe bench), which moves both differential crossings 1.3 to 2.5 ps later, about as much as the DQ pin's mean
+delay, so that DQS stays at the DQ eye centre. Each DQS pad's own fall then comes 1.4 to 4.6 ps later against its rise
+than before (write_strobe runs below, at the pads' middle levels: DQS_C 10.1 ps at tt, 19.8 at ss_hot).
+
+Hand runs (ngspice, schematic, not a bench): a source through an 8-fin inverter into D of the DQ gate and of the
+DQS gate (EN high), drivers of u = 4 at the held E and F, each pad 200 fF and 50 ohm to VDD; delays from D's 50 %
+crossing to the pad's middle level, before (commit 077a0a6) and after (commit 82be9e0):
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| DQ pad rise, fall delay, before (ps) | 35.6, 40.6 | 40.3, 49.7 | 43.5, 53.6 | 31.0, 32.6 | 33.5, 34.7 |
+| DQ pad rise, fall delay, after (ps) | 39.5, 39.6 | 44.7, 48.7 | 48.4, 52.3 | 34.3, 31.7 | 37.2, 33.6 |
+| DQ fall less rise, before, after (ps) | 5.0, 0.1 | 9.4, 4.0 | 10.2, 3.9 | 1.6, -2.6 | 1.3, -3.6 |
+| DQ pad edges 20 to 80 %, rise, fall, after (ps) | 10.5, 15.2 | 11.5, 18.2 | 11.9, 21.1 | 9.6, 12.5 | 10.1, 13.7 |
+| DQ arrays' gates past 30 % together, before, after (ps) | 0.5, -0.9 | 3.6, 0.7 | -0.3, -3.0 | 0.7, -0.1 | -0.2, -1.2 |
+| DQS differential crossing after D's rise, fall, after (ps) | 42.8, 40.5 | 50.2, 47.5 | 53.8, 50.8 | 35.9, 34.1 | 38.5, 36.4 |
+
+The skew that the gate must take out grows from 1.3 ps (ff_hot) to 10.2 ps (ss_hot), while a gate's delay moves by
+about 30 % between those corners; the residue is -3.6 to +4.0 ps, balanced about zero, not the 2 ps aimed at. rvt,
+lvt and sram flavours in the NORs tracked no better (hand runs). Other loads, same runs: into 50 ohm to VDD/2 (the
+driver's edge bench) the pad falls earlier than it rises, by 4.1 to 6.0 ps before and 10.0 to 13.0 ps after, since
+the pull-up then carries the rise; at the DRAM pad through the stripline (200 fF, 50 ohm to VDDQ, step responses
+from the data source) the fall's middle crossing comes 12.4 to 25.0 ps after the rise's before and 6.9 to 19.5 ps
+after. Not run: the write lane's eye with these sizes.
+
+![DQ pad at ss_cold before and after, hand runs, schematic](plots/tx_gate_skew_ss_cold.png)
+
 ### Write strobe
 
 The write DQS leaves its serializer as a 6 GHz square wave with DQ's edges and must reach its pads half a UI (41.67
@@ -266,20 +315,21 @@ write gate whose UP and DN drive the DQS_T driver and, swapped, the DQS_C driver
 works into its own 200 fF pad and 50 ohm to VDD. The delay is each DQS crossing (DQS_T - DQS_C through 0 V) less the
 DQ pad's crossing of its mid level in the same direction before it, over three whole periods after two that settle
 (the delays of one direction agree within 0.2 ps), the mean of rising and falling. Runs: `signoff sim` at each
-corner, one at a time, of commit `ddd1605` (schematic):
+corner, one at a time, of commit `82be9e0` (schematic; the path row of commit `ddd1605`, not rerun):
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Held words E, F | | 87, 61 | 105, 75 | 113, 83 | 71, 47 | 75, 51 |
-| DQS crossing after DQ's, mean (ps) | 37.7 to 45.7 | 41.25 | 41.10 | 41.90 | 41.62 | 42.88 |
-| ... after DQ's rising, falling crossing (ps) | | 46.10, 36.40 | 48.56, 33.63 | 51.31, 32.49 | 44.11, 39.13 | 46.05, 39.70 |
-| DQS crossing from the DQ eye centre, worst edge (ps) | | 2.80 | 3.37 | 4.14 | 1.81 | 3.53 |
+| DQS crossing after DQ's, mean (ps) | 37.7 to 45.7 | 41.52 | 41.54 | 42.23 | 41.80 | 43.01 |
+| ... after DQ's rising, falling crossing (ps) | | 43.57, 39.46 | 46.17, 36.91 | 48.54, 35.91 | 41.63, 41.97 | 43.26, 42.76 |
+| DQS crossing from the DQ eye centre, worst edge (ps) | | 2.31 | 2.90 | 4.54 | 1.49 | 3.24 |
 | DQS path's rise less its fall, source to pads (ps) | | 4.77 | 5.61 | 7.81 | 3.53 | 4.65 |
-| One code cell in the chain, mean (ps) | | 14.67 | 13.95 | 13.78 | 15.58 | 15.67 |
-| Bench CPU time, held-word search included (s) | at most 60 (aim) | 40.7 | 42.5 | 44.2 | 42.3 | 45.7 |
+| One code cell in the chain, mean (ps) | | 14.59 | 13.88 | 13.72 | 15.48 | 15.57 |
+| Bench CPU time, held-word search included (s) | at most 60 (aim) | 22.8 | 24.5 | 23.5 | 22.4 | 24.7 |
 
-The five corners span 1.8 ps, 41.10 to 42.88 ps. The rising and falling delays differ mostly by the DQ pad's own
-skew (from the source, its falling crossing takes 5.6 ps longer than its rising one at tt, 11 ps at ss_hot), which
+The five corners span 1.5 ps, 41.52 to 43.01 ps. The rising and falling delays differ mostly by the DQ pad's own
+skew (from the source, its falling crossing takes 0.5 ps longer than its rising one at tt, 5.6 ps at ss_hot, and 2.6 ps
+less at ff_hot; 5.6 and 11.9 ps before the write gate was resized, Write gate), which
 moves both of a DQ eye's edges alike and so not its centre; what moves a DQS crossing off the eye centre is the DQS
 path's rise against its fall, 3.5 to 7.8 ps: at ss_hot 3.4 ps of it in the stand-in serializer stage (10 PMOS fins
 raising 254 fins), 2.7 ps in the write gate and drivers, 1.7 ps in `write_strobe` (stage crossings at VDD/2, same
@@ -299,7 +349,7 @@ mismatch, crossed corners, and a byte's eight bits on one strobe.
 CK and CKB. Its input stage is a pair of inverters biased by the input's own common mode, with no bias current;
 cross-coupled keepers after the first and second stages keep the legs complementary, so that a trip error common to
 both leaves the duty cycle, and EN low opens the input stage's rails and forces the keepers to CK low, CKB high.
-`ser` (162 instances) is an 8:1 tree of clocked-CMOS 2:1 stages, out = clock ? A : B with A held from the clock's
+`ser` (185 instances) is an 8:1 tree of clocked-CMOS 2:1 stages, out = clock ? A : B with A held from the clock's
 rise by a latch open while the clock is low: 8:4 at 1.5 GHz (clk4), 4:2 at 3 GHz (clk2) and the last stage on both
 CK edges, so the UI edges come from CK and CKB through one clocked inverter and two inverters. Two dividers (a
 master latch and two clocked-inverter slaves each, so the true and complement clocks come through equal paths) make
@@ -313,7 +363,18 @@ after that edge with the last stage's clock-to-output. DQS is a copy of the last
 low) as its B input and the retimed TS as its A input: DQS = CK while TS is high, so over a word whose TS is high
 DQS is high in the UIs of TD1, TD3, TD5 and TD7 and low in the others, and low in reset. Its two output stages drive
 the DQS delay's first code cell (15.8 fF by charge at tt); OUT's drive the DQ write gate, sized so that DQS leaves
-within 0.6 ps of OUT.
+within 0.6 ps of OUT; with the post-cursor's tap on OUT, DQS leaves 0.5 to 1.0 ps before OUT.
+
+OUT_POST_B is the inverse of OUT one UI later, the data of the DQ pin's post slice (a u = 1 driver beside the
+main u = 3 one on the pad, on a write gate of its own: a post-cursor of one slice in four). A one-fin inverter taps
+OUT; a latch open while CK is low and one open while CK is high hold the tap from CK's rise and from CK's fall, and a
+2:1 on CK (clocked inverters, as the last stage) and a NAND give OUT_POST_B, two stages from the clock to OUT's three,
+sized weaker so that the two leave together. The latches close a clock-to-output of OUT and of the tap after OUT
+changes, which is their hold. The NAND's other input, run_post, is RST's run passed on clk2 low and CK low as the
+DQS stage's TS: OUT_POST_B is high in reset (the post slice pulls up with the main one), and it follows the data from
+the UI of the first word's TD0, whose post-cursor is that of the parked bit before it; after a burst it parks again
+from about the UI after the last TD7, so the last word's post-cursors are whole. With EN low the latch open on CK
+high is shut, and a PMOS on EN holds its node. 23 instances in all.
 
 Word timing, from TX_CLK's rise: TD0..TD7, TS and RST must be settled at the pins by clk4's fall, about 320 ps after
 it, and held until clk4's next rise, about 655 ps after it. The routed logic launches them 181 to 243 ps after
@@ -325,34 +386,94 @@ quarter period later, whose window (160 to 490 ps) the routed logic's 243 ps mis
 
 The `ser` bench (benches/ser.sp, model/munodt/ser.py) drives the TCK pair through 50 ohm and 5 fF a leg (12 ps
 20-80 % edges), raises EN at 490 ps (in TCK_T's low half, so the first CK pulse is whole), finds TX_CLK's edges from a
-short run of the clock path alone, then holds RST high for two words and sends twelve words of PRBS7 with TS high.
-OUT drives the DQ write gate and the driver's two pre-drivers (u = 4; the arrays behind them are not on OUT's path);
-DQS drives 15.8 fF. OUT is sampled mid-UI at VDD/2 and aligned to PRBS7. Figures from `signoff sim` runs of the
-`ser` bench, schematic, with TX_CLK from clk4, one corner at a time:
+short run of the clock path alone, then holds RST high for two words, sends twelve words of PRBS7 with TS high, and
+raises RST again with the next word. OUT drives the DQ write gate and the main driver's two pre-drivers (u = 3), OUT_POST_B a second write gate and the
+post driver's (u = 1; the arrays behind them are not on either path); DQS drives 15.8 fF. OUT is sampled mid-UI at
+VDD/2 and aligned to PRBS7; OUT_POST_B is sampled mid-UI too and compared with the inverse of OUT one UI earlier, the
+first UI against OUT's parked bit, and both must be high in the two UIs after the last word. Figures from
+`signoff sim` runs of the `ser` bench, schematic, with OUT_POST_B, one corner at a time:
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | PRBS7 bits, errors | at least 96, 0 at most | 96, 0 | 96, 0 | 96, 0 | 96, 0 | 96, 0 |
-| Shortest, longest single-UI pulse at OUT (UI) | at least 0.90 | 0.983, 1.009 | 0.978, 1.011 | 0.980, 1.002 | 0.981, 1.012 | 0.985, 1.008 |
-| CK duty error (ps) |  | 0.07 | 0.04 | 0.37 | 0.27 | 0.07 |
-| Shortest DQS pulse, TS high (UI) |  | 0.973 | 0.965 | 0.954 | 0.982 | 0.977 |
-| Clock-to-output, OUT and DQS (ps) |  | 16.7, 16.3 | 19.8, 19.6 | 22.3, 21.7 | 13.6, 13.1 | 15.0, 14.4 |
-| First word's TD0 after its TX_CLK edge (UI) |  | 6.67 | 6.58 | 6.56 | 6.74 | 6.72 |
+| OUT_POST_B errors against OUT one UI earlier | 0 at most | 0 | 0 | 0 | 0 | 0 |
+| UIs after the burst not parked high, OUT or OUT_POST_B (of 2) |  | 0 | 0 | 0 | 0 | 0 |
+| Shortest, longest single-UI pulse at OUT (UI) | at least 0.90 | 0.982, 1.009 | 0.976, 1.011 | 0.979, 1.002 | 0.980, 1.013 | 0.983, 1.008 |
+| CK duty error (ps) |  | 0.06 | 0.06 | 0.39 | 0.26 | 0.07 |
+| Shortest DQS pulse, TS high (UI) |  | 0.974 | 0.966 | 0.956 | 0.983 | 0.978 |
+| Clock-to-output, OUT and DQS (ps) |  | 17.0, 16.3 | 20.2, 19.8 | 22.8, 21.8 | 14.0, 13.2 | 15.4, 14.4 |
+| OUT_POST_B's clock-to-output less OUT's (ps) |  | -0.55 | -0.95 | -1.20 | -0.36 | -0.26 |
+| First word's TD0 after its TX_CLK edge (UI) |  | 6.67 | 6.59 | 6.57 | 6.74 | 6.72 |
 | TD launched after TX_CLK (ps) |  | 165 | 243 | 243 | 87 | 87 |
-| TD setup to clk4's fall, hold from its rise (ps) |  | 144, 193 | 65, 274 | 66, 276 | 223, 112 | 223, 113 |
-| OUT low, DQS high in reset (ps) |  | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| Supply current with EN low (uA); CK, CKB off the rails (mV) |  | 7.2; 0.08 | 4.0; 0.09 | 8.2; 0.09 | 10.0; 0.09 | 21.0; 0.10 |
-| Energy, tck_amp and ser (pJ/bit) |  | 0.0146 | 0.0121 | 0.0129 | 0.0175 | 0.0195 |
-| BSIM-CMG instances, tck_amp and ser |  | 188 | 188 | 188 | 188 | 188 |
-| Bench CPU (s) |  | 37 | 46 | 36 | 58 | 45 |
+| TD setup to clk4's fall, hold from its rise (ps) |  | 144, 193 | 65, 274 | 65, 275 | 223, 112 | 223, 113 |
+| OUT low, OUT_POST_B low, DQS high in reset (ps) |  | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| Supply current with EN low (uA); CK, CKB off the rails (mV) |  | 7.2; 0.08 | 4.0; 0.09 | 8.2; 0.09 | 10.0; 0.09 | 21.1; 0.10 |
+| Energy, tck_amp and ser (pJ/bit) |  | 0.0154 | 0.0128 | 0.0136 | 0.0186 | 0.0206 |
+| BSIM-CMG instances, tck_amp and ser |  | 211 | 211 | 211 | 211 | 211 |
+| Bench CPU (s) |  | 66 | 75 | 71 | 74 | 75 |
 
 The single-UI widths are the spans between successive crossings of OUT at VDD/2 under 1.5 UI; the duty error is the
 mean high time of CK and of CKB less half their period, the larger; the clock-to-output is the median delay from the
-last CK or CKB rise to a crossing; the setup and hold are TD0's (a B bit, at the pin after 1 kohm and 5 fF) to
+last CK or CKB rise to a crossing, OUT_POST_B's taken the same way; the setup and hold are TD0's (a B bit, at the pin after 1 kohm and 5 fF) to
 clk4's fall and from clk4's rise; the energy is the receiver's and the serializer's supply over the compared bits
 (the write gate and pre-drivers are on the bench's supply). The bench CPU is from a shared 8-core machine, two runs at a time.
 The parked figures are read with EN low over the TCK period before EN rises (the supplies ramp over the first 100
 ps). Eye plot: `doc/plots/ser_eye_tt.png` (the tt run above, schematic).
+
+### Write lane
+
+The `write_lane` bench (benches/write_lane_bench.spice, benches/write_lane.sp, model/munodt/write_lane.py) runs
+the write path on transistors: the held words E and F from the logic on the corner's replicas (as the `odt` bench
+finds them), the TCK pair and EN as the `ser` bench has them, TX_CLK's edges from the `ser` bench's clock run, then
+RST high for two words and PRBS7 words with TS high, launched at the logic's clock-to-output at the corner (through
+1 kohm and 5 fF); `tx_path` (clock receiver, serializer, strobe delay on E, write gates), the three pins' drivers
+(u = 4) at E and F on 200 fF pads, the bench stripline on each pin, and the bench DRAM: 200 fF and 50 ohm to VDDQ
+on each pad. The DRAM decides DQ against 0.75 VDDQ at each crossing of DQS_T - DQS_C at its pads, both directions,
+from the ninth crossing after DQS is first driven; the decisions are aligned to PRBS7. The eye at the DRAM pad is
+folded about those crossings, one trace a decision signed by the bit sent there: its height is twice the smallest
+signed distance from 0.75 VDDQ at the eye centre, its width the span in which every trace keeps its sign, and the
+DQS offset the crossing less the eye centre (negative: the strobe is early). The energy is the IP's VDD over the
+compared bits (moved back by the pads' 172 ps), VDDQ's (the DRAM's terminations) beside it. 455 BSIM-CMG instances
+(`tx_path` 302, drivers 153), a 2 ps largest step.
+
+The model (model/munodt/write_model.py) takes the DRAM pad's responses to one falling and one rising step of one
+pin (write gate, driver at E and F with the held words through 1 kohm as in the lane, pads, line, DRAM) from a block
+run at the corner, times the edges where the lane's IP pad crosses its middle level, and superposes: half the
+difference of the two responses is one tail for both edges, carried on past the run to the held-low DC level, and
+half their sum, the edges' own difference, is tapered off by 0.6 ns. Its eye is taken at the lane's own DQS
+crossings and bits. Its statistics assume 1 ps rms of Gaussian jitter on data and on strobe, as the read side's, and
+5 mV rms of noise at the DRAM's sampler (assumed: no DRAM receiver is modelled); the long run makes 10^6 decisions.
+
+Figures from `signoff sim` runs of the `write_lane` bench on 02c326e (ss_hot and ff_cold on the next commit, which
+adds `minbreak` to the deck), schematic, two corners at a time:
+
+| Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| PRBS7 bits, errors | schematic | at least 254, 0 | 269, 1 | 269, 16 | SS_HOT_BITS | FF_COLD_BITS |
+| Eye height at the DRAM pad about 0.75 VDDQ (mV) | schematic | at least 70 at ss | 56.4 | 21.5 | SS_HOT_H | FF_COLD_H |
+| Eye width (UI) | schematic | at least 0.35 at ss | 0.409 | 0.199 | SS_HOT_W | FF_COLD_W |
+| DQS crossing less the DQ eye centre at the DRAM pad (ps) | schematic | within 8 | -18.6 | -19.7 | SS_HOT_D | FF_COLD_D |
+| Energy from the IP's VDD; from VDDQ (pJ/bit) | schematic | at most 1.0 at tt | 0.109; 0.567 | 0.086; 0.477 | SS_HOT_E | FF_COLD_E |
+| Model's eye height (mV), against the schematic's | model | within 20 % | 58.0, 2.8 % | 21.8, 1.1 % | SS_HOT_M | FF_COLD_M |
+| Model's long run: errors in 10^6; opening at 1e-12 (UI) | model | | 9426; 0 | 65394; 0 | SS_HOT_L | FF_COLD_L |
+| Held words E, F | logic on the schematic replicas | | 87, 61 | 105, 75 | SS_HOT_C | FF_COLD_C |
+| Bench CPU: all; held words, clock run, lane, model (s) | | at most 420 | 376; 9, 9, 351, 6 | 380; 9, 9, 354, 7 | SS_HOT_T | FF_COLD_T |
+
+The write rows are not met. What closes the eye is in the lane's own waveforms:
+- the driver's falling pad edge comes later after its input than its rising one: at the IP pad a lone zero is 74.6
+  ps wide and a lone one 89.9 ps at tt, 68.7 and 94.9 ps at ss_cold, where the write gate's UP gives 82.6 to 83.0
+  ps for both. The lone zeros set the eye. With the lane's falling edges moved earlier on the model (6 ps at tt,
+  11 ps at ss_cold) the model's eye at ss_cold grows from 30 to 64 mV (a by-hand run of the model on the lane of the
+  first transmit path, whose own skew was smaller);
+- the strobe is early: at the IP pads the DQS crossing is 15.0 ps (tt) and 18.4 ps (ss_cold) before the DQ eye
+  centre, and the channel adds 3.7 and 1.3 ps; with an ideal half-UI delay (the development stand-in) the DQS
+  crossing at the DRAM pad came 5.6 to 5.9 ps before the eye centre at tt, ss_cold and ff_hot. The same skew of
+  the drivers gives DQS a duty error: its crossings at the DRAM pad alternate 75.8 and 90.8 ps apart at tt;
+- the channel's 9 dB at 6 GHz with no equalisation: the plan's linear estimate was 97 mV at tt.
+
+![Eye at the DRAM pad, tt](plots/write_eye_tt.png)
+
+The eye plot is the tt run above (schematic); the red line is the DQS crossing, the dotted one the eye centre.
 
 ### Modes and registers
 

@@ -630,6 +630,24 @@ and 165 ps at tt, with 65 ps of setup left at the slow corners and 112 ps of hol
 The first TX_CLK period after EN then comes up to 4 ps short, and the words' own edges move TX_CLK by up to 1.4 ps
 (ss_hot): the bench checks the periods from the second on, and the words' run against the clock run within 3 ps.
 
+**The post-cursor's latches on OUT itself moved OUT.** The first OUT_POST_B took OUT straight into its two latches,
+whose nodes carry the 2:1's gates: each latch that opens shares its node, holding OUT's bit of two UI before, with
+OUT just before OUT switches, and OUT's load grew by some 10 fins. OUT's shortest UI fell from 0.983 to 0.962 and its
+clock-to-output grew 1.2 ps at tt (ser bench, schematic). Fix: the latches take a one-fin tap of OUT (not OUT): 0.982
+and +0.3 ps.
+
+**A post-cursor latch floated with the clocks at rest.** With EN low CK rests low, so the latch open while CK is high
+stayed shut on a floating node that drifted into the 2:1's gates: 17.0 uA with EN low against 7.2 (ser bench, tt).
+Fix: a one-fin PMOS on EN holds that node high while EN is low; 7.2 uA.
+
+**A reset taken straight from RST would cut the burst's last post-cursors.** RST reaches the 8:4 stage with the
+word after the last, some 12 UI after that word's TX_CLK edge, while the last word's bits still leave OUT for 3 UI
+more; forcing OUT_POST_B high from there would have driven TD5..TD7 of every burst's last word without their
+post-cursor (by reading the stage's timing, before any run). Fix: run_post, RST's run retimed on clk2 low and on CK
+low like the DQS stage's TS, changes where the reset's first parked bit reaches OUT: the last word's
+post-cursors whole and both outputs high in the two UIs after it at the five corners (ser bench, RST raised with the
+word after the last).
+
 ## Write strobe
 
 **A capacitor alone, a gate load alone or a third cell each left a corner spread.** Two u = 1 cells with 25 fF on
@@ -650,3 +668,99 @@ distance from the DQ eye centre, which the DQ skew does not move, is a figure of
 **A stuck DQS pad passed for crossings.** With DQS_T held high and DQS_C swinging to VDD, DQS_T - DQS_C touches 0 V
 at each of DQS_C's tops, and the crossing search read those as crossings (unit test). Fix: the pads' difference must
 swing at least 10 % of VDD either side of 0 V.
+
+## Write lane
+
+**The step response's end was not its level.** The model's step bench first ramped its supplies under `uic` and let
+each step settle for 1.8 ns. The DRAM pad's falling step was then still about 30 mV above the DC low: the line's
+slowest dielectric branch (87.8 kohm and 28.4 fF a section) has a 2.5 ns time constant, and the ramp itself left
+the high level rising 1 mV in 100 ps. A fit toward the level just before the rising step crossed that level in its
+last 0.4 ns and failed. Fix: the step bench starts from its operating point with the line settled high (static
+gates only, no latch), and a second copy of the pin, held low, gives the DC level that the fall settles to.
+
+**Two step responses left a residue at every pair of edges.** With the rise and the fall each carried on past the
+run by its own exponential (2.0 and 1.5 ns), every fall and rise of a pattern left the difference of the two
+extrapolations behind, and over 283 bits of PRBS7 the model's DRAM pad drifted 34 mV above the lane's: its eye
+read -14 mV against the lane's 65 mV (tt, stand-in transmit path, schematic drivers). Fix: the model keeps half
+the difference of the two responses, one tail for both edges, and half their sum (the edges' own difference)
+tapered to zero by 0.6 ns, so the line's tails cancel over a pattern as a linear line's do; the model's DRAM pad is
+then within 1.7 mV rms of the lane's and the eye heights 65.8 against 64.8 mV. A unit test with two slow tails that
+one exponential can't follow keeps it (within 2 mV over 300 bits).
+
+**Edges timed at the driver's inputs.** Timing the model's edges at UP's VDD/2 crossings put the model's eye centre
+4.7 ps from the lane's and its height at 86 against 65 mV: the stand-in's UP and DN ramp together through an RC,
+the write gate's (in the step bench) do not, and the pad moved 3 to 5 ps later after the stand-in's edges than
+after the gate's. Fix: the edges are timed where the IP pad crosses its middle level, in the step run and in the
+lane alike; the model is then the driver's edge and the channel, and the serializer's timing is the lane's own.
+
+**Crossings of a strobe that was not driven yet.** Before write mode both DQS pads sit at VDDQ through the DRAM's
+terminations and their difference wanders through zero. A filter that kept only crossings with 20 mV either side
+half a UI away also dropped the falling crossing of the first DQS pulse out of park at ff_hot, which crosses zero by
+28 mV, and the check that crossings lie one UI apart failed. Fix: crossings count from the first time that DQS is
+parked low at the DRAM pad, the first word's eight are skipped, and only then is the spacing checked.
+
+**The lane stopped at ff_cold on the TCK pins.** With trap, a 1 ps print step and a 2 ps largest step (the read
+lane's settings) the write lane ran at tt, ss_cold and ss_hot but stopped at ff_cold with "timestep too small"
+(2.5e-24 s) at 2.90 ns on the TCK pin (50 ohm and 5 fF, a 0.25 ps time constant), 7 ps after a corner of the TCK
+source; gear stopped there too (2.74 ns), as did minbreak alone, and a 0.5 ps print step. A 3 ps largest step had
+stopped the same way at tt. Runs of the first 3.2 ns by hand: 2.2 ps and 1.5 ps largest steps both pass. Fix: gear,
+minbreak, a 0.5 ps print step and a 2.2 ps largest step, the serializer bench's settings; the tt figures moved by
+1.7 mV of eye height (56.4 to 54.7 mV, trap to gear at 2 ps) and 0.4 ps of DQS offset.
+
+**A step bench with stiffer held words than the lane's.** The step bench first held E and F on ideal sources, where
+the lane's bench takes them through 1 kohm (as the read lane's does) to all three drivers and the strobe delay's
+code cells. The arrays' edges kick the code switches' gates through their overlap capacitance, and with 1 kohm
+behind them the DRAM pad fell 1.1 ps later in the lane than the model said; at ss_cold the model's eye was 36.8
+against the lane's 30.1 mV (22 %, over the row's 20 %), the lone zeros 3 to 4 mV shallower in the lane. A 1 ps
+step in the step bench against the lane's 2 ps moved nothing (20.7 against 22.4 %). Fix: the step bench takes the
+held words through 1 kohm too, and steps at 2 ps as the lane does: 30.3 against 30.1 mV at ss_cold (0.7 %), the
+DRAM pad within 1.6 mV rms of the lane's (first transmit path, schematic).
+
+**The first transistor write lane closed its eye.** With the serializer, the write gates and one u = 4 driver a
+pin, the lane read 56.4 mV by 0.41 UI and one error at tt, 21.5 mV by 0.20 UI and 16 errors at ss_cold (schematic,
+`signoff sim`). Two causes, each seen in the lane's own waveforms: the falling pad edge came 9 ps (tt) to 13 ps
+(ss_cold) after the rising one at the DRAM pad, since the pull-down's pre-driver turns its data switch on slowly by
+design, and the channel's 9 dB at 6 GHz left the first post-cursor unequalised. Fixes: the write gate delays the
+pull-down's release and the pull-up's turn-on (Write gate, below), and DQ's pin is split into a main driver of
+three slices and a post-cursor driver of one slice on the bit before, inverted. Then 107.7 mV by 0.80 UI at tt and
+85.0 mV by 0.67 UI at ss_cold, no errors.
+
+**The strobe at half a UI came early at the DRAM pad.** With the DQS delay at 41.5 ps between the pads, the DQS
+crossing at the DRAM pad was 10.8 ps (tt) and 14.6 ps (ss_cold) before the DQ eye centre: past the channel the DQ
+eye's centre lags the middle of its pad crossings, while DQS, a square wave with no ISI of its own, crosses on
+time. Fix: a third code cell and 20 fF on the delay's output (53.3 ps between the pads at tt), the DQS gate's
+outputs crossed to the pads since three cells invert; the DQS offset is then -6.3 to +3.3 ps at the five corners.
+The block row moved with it, to 53.5 ps within 4 ps.
+
+**The model put the split pin's levels at their linear shares.** With the post-cursor slice the model's eye was
+13 to 28 % above the lane's (96.2 against 79.0 mV at ss_cold), both its ones and zeros some 14 mV lower than the
+lane's. Where the slices oppose each other the arrays' resistance moves with the pad's level: at ss_cold the DRAM
+pad sits at 605.0 mV with the main slice up and the post slice down, 22.7 mV above its linear share, and at 434.8 mV
+the other way round, 17.9 mV above. Fix: the step bench carries the split pin as the lane does, takes those two DC
+levels from operating points, and the model adds each state's difference from its share through the line's step
+response: 0.03 to 6.0 % from the lane's eye height at the five corners.
+
+**The write lane stopped at ff_hot on the TCK pins.** With the serializer bench's stepping (gear, minbreak, 2.2 ps)
+the lane still stopped with "timestep too small" at ff_hot, at 14.07 ns, on node tck_t; 10 fF on each TCK pin in
+place of 5 fF stopped it at 10.74 ns. The TCK source was a pulse, whose every corner is a breakpoint from which
+ngspice restarts its step at a tenth. Fix: the TCK legs are a squared sine as B-sources (tanh(2.5 sin), 12.6 ps from
+20 to 80 %), in the serializer bench and the write lane alike, with no breakpoints; the serializer's figures at
+ff_hot moved by at most 0.03 ps and 0.0004 UI.
+
+## Write gate
+
+**A weaker pull-up turn-on alone barely moved the pad.** The pull-up's series PMOS in UP's NOR at 2 fins made UP
+rise 8 ps later, but the pad only 1.9 ps later at tt: into the DRAM's 50 ohm to VDDQ the pad rises as soon as the
+pull-down lets go. Fix: DN's fall is delayed too (its NMOS at 4 fins).
+
+**Delaying DN's fall alone made the arrays overlap.** With UP's series PMOS left at 16 fins, both arrays' gates were
+past 30 % of their swing together for 4.6 ps at tt and 5.4 ps at ss_cold. Fix: UP's rise at 2 fins, so the pull-up
+turns on no earlier than the pull-down lets go.
+
+**One gate delay can't take out a skew that grows fivefold over the corners.** The skew to remove is 1.3 ps at ff_hot
+and 10.2 ps at ss_hot, while a gate's delay moves some 30 % between those corners; rvt, lvt and sram flavours in
+the NORs tracked no better. What is left is -3.6 to +4.0 ps, balanced about zero (hand runs, not a bench).
+
+**The DQS pads can't both match through one gate.** Each edge of the DQS gate is one pad's rise and the other pad's
+fall, so its sizes set the sum of the two pads' skews; the differential crossings are kept centred, and each DQS
+pad's own fall lags its rise 1.4 to 4.6 ps more than before.
