@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan. A
 second reading of the plan later added three cases (S1 to S3), a review of the first transistor lane added V1
 to V9, and a review of the specification as built, with the plan beyond it, added B1 to B6 and W1 to W5 (the ones
-that the receive path's and the write driver's changes answer are below; W2, W4 and B2 belong to the write lane, the
-byte and later margin work, and W5 stands again with the write lane). Each finding below names the test or run that would show it again. Status says where that test stands
+that the receive path's, the write driver's and the write lane's changes answer are below; W4 and B2 belong to the
+byte and later margin work). Each finding below names the test or run that would show it again. Status says where that test stands
 today.
 
 .. list-table::
@@ -186,9 +186,15 @@ today.
      - A second u = 1 PMOS replica at the pull-up loop's word, its half-LSB leg driven, over a u = 1 NMOS replica on the pull-down count, on a node of its own; the one comparator's input pair behind matched switches (RCAL or that node) with the same switch on its reference side and the decoupling behind the switches; the pull-down loop is the pull-up loop's module with its direction inverted, run after it, and both words load together in the idle window
      - the ``odt`` bench at every corner: the NMOS replica's sweep on transistors at the held E, the RTL in Icarus on both sweeps, F and the pull-down on each pin (rows ``ron_pd_dq``, ``ron_pd_dqs_t``, ``ron_pd_dqs_c``) and ``drive_cal_time`` on the ``model`` bench; cocotb ``test_process``, ``test_pull_down_replica_open`` (its own cause 8), ``test_pull_down_cancels_offset``; the faults ``pull_down_direction_of_pull_up`` and ``nmos_array_data_switch_unscaled``
      - met at every corner in the CI run of ``012aabb``: F of 47 to 83 fins, the pull-down 49.8 to 50.6 ohm on each pin (49.9 to 50.9 ohm at the five crossed corners), both words loaded 99 to 217 ns after reset; the open NMOS replica ends in FAIL with cause 8; a 4 mV offset on both loops moves E by 2 fins and leaves F on its match; the faults caught (55 logic failures; the unscaled data switch reads 68 to 85 ohm)
+   * - W2
+     - The write strobe delay was sized from a lightly loaded cell: the read strobe's code cell (8.4 ps) drives a StrongARM clock and 3 fF; in a chain each cell drives the next cell's 254 fins, so five cells gave 76 ps, 34 ps past the DQ eye centre at the DRAM pad
+     - high
+     - The chain sized on a block bench where each cell drives the next and the last drives the DQS write gate and the DQS_T and DQS_C pre-drivers: three code cells of u = 1 on E and 20 fF (13.4 ps a cell at tt), 53.5 ps between the pads, which is half a UI and the 11 to 15 ps by which the DQ eye's centre at the DRAM pad lags the middle of its pad crossings (two cells at half a UI put the strobe 10.8 and 14.6 ps early there); the byte's per-bit transmit delay is the byte's
+     - ``write_strobe`` bench at every corner (row ``write_strobe_delay``, 49.5 to 57.5 ps) and its fault ``write_strobe_code_bits_reversed``; the write lane's DQS offset at the DRAM pad at every corner (rows ``write_dqs_offset`` and ``write_dqs_offset_stretch``)
+     - met at every corner in the CI run of ``d225c05``: 52.3 to 54.7 ps between the pads, the DQS crossing -6.4 to +3.3 ps from the DQ eye centre at the DRAM pad (within 8; the 4 ps stretch missed at ss_cold and ss_hot, -4.7 and -6.4 ps); the reversed code bits caught
    * - W5
      - CI could not hold the planned runs: the driver's legs and pre-drivers added at least 63 instances to each read pad, the write lane as first drawn was about 1,000 instances, and four lane-class benches at five corners took 45 to 50 minutes
      - medium
-     - Budgets in instances: at most 40 added to each read pad (the driver adds 16: the NMOS array's code switch a leg and one shared data switch, and one pre-driver of four devices for each array, shared by the four slices); the write lane at most 650 and three lane-class benches in CI (the write lane is not built yet)
+     - Budgets in instances: at most 40 added to each read pad (the driver adds 16: the NMOS array's code switch a leg and one shared data switch, and one pre-driver of four devices for each array, shared by the four slices); the write lane at most 650 (it is 583: ``tck_amp`` 26, ``ser`` 185, ``write_strobe`` 126, three write gates 42, four drivers 204) and three lane-class benches in CI; the offset bench in parts, so that the comparator's fault reruns its half alone, and the crossed configuration beside the unit tests
      - ``.ci/run``'s stage times; the driver's instance count, which a unit test reads from the netlists against the file's header
-     - the driver adds 16 instances to each read pad (``rx_path`` 545 devices, was 497); the lane 221 to 246 CPU-s a corner and CI 1581 s and 116.6 CPU-minutes in the clean-clone run of ``012aabb`` and 1595 s in that of ``3ef189d``, but 1816 s and 139.3 CPU-minutes in that of ``5f9d107`` on a slower machine moment (the same work, 19 % more CPU): at the limit, open as ``ci_time``; the write lane's budget stands for its own run
+     - not met: the clean-clone run of ``d225c05`` took 2496 s and 268.6 CPU-minutes (the write lane 467 to 564 CPU-s a corner, the flow 1387 s from its start 613 s into the locked benches, the faults 399 s); the same read lane took 1.6 times the CPU of the run of ``012aabb`` (1581 s, 116.6 CPU-minutes) on that run's machine (391 CPU-s for the read lane at tt alone on an idle machine, against 246); open as ``ci_time``

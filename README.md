@@ -5,7 +5,9 @@ interface, at transistor level on the ASAP7 predictive FinFET kit at 0.7 V. It r
 single-ended DQ, with a 6 GHz differential DQS whose two edges clock a half-rate receiver, and delivers eight bits at
 a time on a 1.5 GHz receive clock. It reads a free-running DQS or read bursts with DQS parked between them. Each
 pin's termination array is also the pull-up of a series-terminated write driver, whose NMOS pull-down array the logic
-calibrates against it; the serializer and the write lane that will drive it are not built yet.
+calibrates against it, and the write path drives those pins: a transmit clock receiver on the controller's 6 GHz
+clock, an 8:1 serializer with a post-cursor output for DQ, and a DQS write strobe delayed by code cells on the held
+word, fed by the logic's write bursts.
 
 ```
  DQ pad ---+-- driver (u=4): odt_array to VDD (E, or E >> 1), nmos_array to VSS (F), pull-down off in read mode
@@ -16,6 +18,11 @@ calibrates against it; the serializer and the write lane that will drive it are 
  RCAL pin -- replica odt_array (u=1) -- 200 ohm off chip
  pull-down node -- replica odt_array (u=1, the pull-up's word) over replica nmos_array (u=1, the count)
  cal_cmp (RCAL or the pull-down node, against VDD/2) --> logic
+
+ write: TD[7:0], TS, RST @ TX_CLK --> ser 8:1 (TCK_T/TCK_C --> tck_amp) --> OUT --> tx_gate --> DQ driver u=3
+                                                                    OUT_POST_B --> tx_gate --> DQ driver u=1
+                                                                    DQS --> write_strobe (3 code cells on E)
+                                                                            --> tx_gate --> DQS_T, DQS_C drivers
 ```
 
 The terminations are binary-weighted PMOS arrays with a series resistor in every leg, after the digitally
@@ -29,13 +36,12 @@ word over an NMOS replica on a node of their own, compared by the same comparato
 
 Figures come from the schematic netlists with 0.15 fF of wire load on every net, simulated in ngspice, or from the
 model where a row says so. Every figure below is from one run: `.ci/run` (`make test`) on a clean clone of commit
-`012aabb` with an empty HOME, on 8 cores (1581 s and 116.6 CPU-minutes; the stage table printed 1617 s and 117.2,
-counting 37 s of an interrupted earlier run whose unit tests wrote into the same table). The held words are the
+`d225c05` with an empty HOME, on 8 cores (2496 s and 268.6 CPU-minutes). Every read figure is the same as in the
+earlier run of `012aabb`, whose CPU times were smaller by 1.6 times on that day's machine (the read lane at tt alone on an idle machine took 391 CPU-s, against 246 in that run). The held words are the
 ones that the logic held in Icarus on each corner's transistor replica sweeps, with the calibration comparator's
-offset and noise from its own block. The
-datasheet has the pins, the operating conditions, the energy by block, the offset
-distribution, the wire-load report and the design note on what changed from 1992. What is not met or not built yet
-is in `signoff/pending`.
+offset and noise from its own block. The datasheet has the pins, the operating conditions, the energy by block, the
+offset distribution, the wire-load report and the design note on what changed from 1992. What is not met or not
+built yet is in `signoff/pending`.
 
 | Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -69,7 +75,7 @@ is in `signoff/pending`.
 | Calibration comparator offset, abs(mean) + 3 sigma (mV) | schematic, 40 seeds | at most 8 | 3.79 | 3.88 | 4.37 | 4.06 | 4.37 |
 | Sampling point against the eye per mV of VDD (ps/mV) | schematic | within 0.10 either way | -0.052 | | | | |
 | Energy (pJ/bit) | schematic | at most 1.2 at tt | 0.801 | 0.707 | 0.711 | 0.920 | 0.934 |
-| Lane's CPU time, whole bench (s) | | | 246 | 246 | 235 | 221 | 221 |
+| Lane's CPU time, whole bench (s) | | | 415 | 424 | 396 | 437 | 447 |
 
 The horizontal opening is an estimate: it assumes 1 ps rms of random jitter on data and on strobe, Gaussian, and the
 CTLE's output noise from `.noise` in the table, over the bit-by-bit eye of the compared bits; it does not include
@@ -112,6 +118,32 @@ burst window needs (see Read bursts below).
 
 The eye plot was written by the `lane` bench at tt, and the bathtub by the `model` bench at ss_cold (the worse slow
 corner for the opening), both in the CI run above.
+
+### Write path
+
+PRBS7 from the logic's words through the serializer, the write gates and drivers, the IP's pads, the same stripline
+and the bench DRAM's pads (200 fF and 50 ohm to VDDQ), decided at each DQS crossing at the DRAM pad against 0.75
+VDDQ (`write_lane` bench, 583 BSIM-CMG devices). DQ's driver is split into a main slice of three and a post-cursor
+slice of one; the DQS delay is three code cells on the held word. Same CI run:
+
+| Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| PRBS7 bits compared at the DRAM, errors | schematic | at least 254, 0 | 269, 0 | 269, 0 | 269, 0 | 269, 0 | 269, 0 |
+| Eye height at the DRAM pad about 0.75 VDDQ (mV) | schematic | at least 70 at ss (stretch 100) | 107.6 | 84.5 | 86.1 | 115.4 | 115.0 |
+| Eye width at the DRAM pad (UI) | schematic | at least 0.35 at ss (stretch 0.45) | 0.799 | 0.672 | 0.698 | 0.826 | 0.842 |
+| DQS crossing from the DQ eye centre at the DRAM pad (ps) | schematic | within 8 (stretch 4) | -0.1 | -4.7 | -6.4 | +3.3 | +3.0 |
+| Energy from the IP's VDD; from VDDQ (pJ/bit) | schematic | at most 1.0 at tt (stretch 0.5) | 0.144; 0.545 | 0.115; 0.452 | 0.119; 0.440 | 0.179; 0.629 | 0.185; 0.624 |
+| Model against transistors, eye height (%) | model against schematic | at most 20 | 5.2 | 0.3 | 0.1 | 5.8 | 6.5 |
+| Long run, errors in 10^6; opening at 1e-12 (UI) | model | | 0; 0.381 | 0; 0.217 | 0; 0.232 | 0; 0.429 | 0; 0.435 |
+| Serializer: PRBS7 bits, errors; shortest UI at OUT | schematic | 96, 0; at least 0.90 | 96, 0; 0.984 | 96, 0; 0.981 | 96, 0; 0.975 | 96, 0; 0.984 | 96, 0; 0.985 |
+| DQS delay between the pads (ps) | schematic | 49.5 to 57.5 | 52.6 | 52.3 | 52.7 | 53.2 | 54.7 |
+| Write lane's CPU time, whole bench (s) | | | 520 | 492 | 467 | 564 | 517 |
+
+The model's long run assumes 1 ps rms of random jitter on data and on strobe and 5 mV rms at the DRAM's sampler; no
+DRAM receiver is modelled. The write lane's CPU time passes the plan's 7 minutes a corner on this run's machine
+(Open items in the datasheet).
+
+![Eye at the DRAM pad, tt](doc/plots/write_eye_tt.png)
 
 ### Crossed corners
 
@@ -448,7 +480,7 @@ specification's limits. Only a run whose last line is SIGNOFF PASS is signed off
 | `make flow` | the logic through the kit's OpenROAD flow into `build/flow`: its slacks and route violations, and the layout plot `doc/plots/layout.png` |
 | `make test` | netlists from the schematics, the unit tests, then `signoff run` on every configuration in `signoff/` (the crossed corners beside the unit tests and the locked ones, their output printed last), each part with its wall and CPU time |
 
-`make test` also plants seven slips in copies of the project (the sign-off's fault runs, patches in `tests/faults/`),
+`make test` also plants nine slips in copies of the project (the sign-off's fault runs, patches in `tests/faults/`),
 each of which must fail a row that passes without it:
 
 | Slip | Where | Caught by |
@@ -460,6 +492,8 @@ each of which must fail a row that passes without it:
 | the pull-down's shared data switch typed with a fixed fin count, not scaled with the slices: the replica calibrates, the pin is weak | circuit (schematic) | `ron_pd_dq` (odt bench) |
 | the pull-down loop left in the pull-up loop's direction | logic | `logic_failures` (cocotb bench) |
 | the constraint file's clock periods in ns on a kit whose SDC is in ps | layout (flow) | `flow_setup_slack` |
+| the transmit FIFO sends each word's high half first | logic | `logic_failures` (cocotb bench) |
+| every code cell of the DQS write strobe takes the held word's bits in reverse order | circuit (SPICE level) | `write_strobe_delay` (write_strobe bench) |
 
 The tools are xschem, ngspice with the kit's BSIM-CMG model, Icarus Verilog, Yosys (with `read_slang`), the stock
 OpenROAD flow with its asap7 platform (`$FLOW_HOME`), KLayout (and its Python module, `$PYTHON_EXE`), Python 3

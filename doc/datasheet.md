@@ -7,10 +7,11 @@ with a calibrated PMOS-array termination, equalises with a CTLE, decides with tw
 strobe by a code-compensated delay, demultiplexes to eight bits at 1.5 GHz, and calibrates, trains and checks
 itself with its own logic. It reads a free-running DQS or read bursts with DQS parked between them. Each pin's
 termination array is also the pull-up of a series-terminated write driver, whose NMOS pull-down array the logic
-calibrates against it; the pins have read, write and off modes and a 100 ohm termination setting. The transmit
-clock receiver, the serializer and the DQS write strobe's half-UI delay are built and measured on their block
-benches; the write lane is not built yet. It is a pre-layout design: every figure below is from the schematic netlists with
-estimated wire loads, or from the model, and says which.
+calibrates against it; the pins have read, write and off modes and a 100 ohm termination setting. The write path
+writes 12 Gb/s PRBS7 through those drivers: a transmit clock receiver on the controller's 6 GHz clock, an 8:1
+serializer with a post-cursor slice on DQ, and a DQS write strobe delayed by code cells on the held word, fed by the
+logic's write bursts. It is a pre-layout design: every figure below is from the schematic netlists with estimated
+wire loads, or from the model, and says which.
 
 ```
  DQ pad ---+-- driver (u=4): odt_array to VDD on U (E, or E >> 1), nmos_array to VSS on F, off in read mode
@@ -84,7 +85,8 @@ estimated wire loads, or from the model, and says which.
 ## Results
 
 Every figure in this section is from one run: `.ci/run` (`make test`) on a clean clone of commit `012aabb` with an
-empty HOME, on 8 cores (1581 s, 116.6 CPU-minutes), unless a line names another run. "Schematic" means the xschem netlists with
+empty HOME, on 8 cores (1581 s, 116.6 CPU-minutes), unless a line names another run; the clean-clone run of
+`d225c05` gave every one of them again, CPU times aside. "Schematic" means the xschem netlists with
 0.15 fF of wire load on every net, simulated in ngspice with the kit's BSIM-CMG models; "model" means the Python
 model whose parameters come from block simulations at the same corner. The held codes are the ones that the logic
 (RTL in Icarus) held on each corner's transistor replica sweep, with the calibration comparator's offset and noise
@@ -296,50 +298,38 @@ after. Not run: the write lane's eye with these sizes.
 
 ### Write strobe
 
-The write DQS leaves its serializer as a 6 GHz square wave with DQ's edges and must reach its pads half a UI (41.67
-ps) later, so that its crossings sit in the DQ eye centres. `write_strobe` (`spice/write_strobe.spice`, ports IN OUT
-C0..C6 VDD VSS) is two code cells of u = 1 on the held word E in series, not inverting, with a fixed load on its
-output: 13 fF of capacitor (scaled by cap_scale) and 80 fins a side of slvt gate (a PMOS with its channel to VDD, an
-NMOS with its channel to VSS). It is 86 BSIM-CMG instances. The first cell drives the second's 254 fins of gate, the
-second the load and the DQS write gate. The held word keeps each leg's drive at the termination's over process,
-voltage and temperature; what is not a code cell (the serializer's stage, which drives this block's 254 fins, and
-the write gate and pre-drivers behind it) is not compensated and is some 4 ps later at ss_hot than at ff_cold. A
-capacitor's share of the delay follows cap_scale (later at ss), a gate load's is larger at ff, so the load is about
-half of each. Sizings that were tried are in the failure notes (Write strobe).
+The write DQS leaves its serializer as a 6 GHz square wave with DQ's edges, and must cross at the DRAM pad where the
+DQ eye has its centre. That is half a UI (41.67 ps) after DQ's crossings at the IP pads and, past the channel, some
+11 to 15 ps more: the DQ eye's centre at the DRAM pad lags the middle of its pad crossings, while DQS, whose edges
+carry no ISI of their own, crosses on time. `write_strobe` (`spice/write_strobe.spice`, ports IN OUT C0..C6 VDD VSS)
+is three code cells of u = 1 on the held word E in series and 20 fF on its output (scaled by cap_scale), 126
+BSIM-CMG instances. Each cell drives the next cell's 254 fins of gate, the last the capacitor and the DQS write
+gate, whose outputs reach the DQS_C pre-drivers directly and the DQS_T ones crossed, since three cells invert. The
+held word keeps each leg's drive at the termination's over process, voltage and temperature; the cells still run
+about 1 ps a cell faster at ss than at ff, and the capacitor, later at ss, takes some of that out. A first version
+of two cells and 13 fF with 80 fins a side of gate load made 41.5 ps between the pads and put the strobe 10.8 and
+14.6 ps early at the DRAM pad at tt and ss_cold (failure notes, Write lane).
 
 The `write_strobe` bench (`benches/write_strobe.sp`, every corner, row `write_strobe_delay`) holds E and F as the
-`odt` bench does (replica sweeps on transistors, the calibration RTL in Icarus), then drives a 6 GHz square wave
-from an ideal source through two serializer output stages alike (10 fins a side, a stand-in: the serializer is
-designed apart). DQ: its stage, a write gate (`tx_gate`, EN high) and one driver. DQS: its stage, `write_strobe`, a
-write gate whose UP and DN drive the DQS_T driver and, swapped, the DQS_C driver. Each driver (u = 4, at E and F)
-works into its own 200 fF pad and 50 ohm to VDD. The delay is each DQS crossing (DQS_T - DQS_C through 0 V) less the
-DQ pad's crossing of its mid level in the same direction before it, over three whole periods after two that settle
-(the delays of one direction agree within 0.2 ps), the mean of rising and falling. Runs: `signoff sim` at each
-corner, one at a time, of commit `82be9e0` (schematic; the path row of commit `ddd1605`, not rerun):
+`odt` bench does, then drives a 6 GHz square wave from an ideal source through two serializer output stages alike
+(10 fins a side). DQ: its stage, a write gate and one driver. DQS: its stage, `write_strobe`, the DQS write gate and
+the DQS_C driver and, crossed, the DQS_T driver. Each driver (u = 4, at E and F) works into its own 200 fF pad and
+50 ohm to VDD. The delay is each DQS crossing (DQS_T - DQS_C through 0 V) less the DQ pad's crossing of its mid
+level in the same direction before it, over three whole periods after two that settle, the mean of rising and
+falling. Figures from the clean-clone CI run of `d225c05` (schematic):
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Held words E, F | | 87, 61 | 105, 75 | 113, 83 | 71, 47 | 75, 51 |
-| DQS crossing after DQ's, mean (ps) | 37.7 to 45.7 | 41.52 | 41.54 | 42.23 | 41.80 | 43.01 |
-| ... after DQ's rising, falling crossing (ps) | | 43.57, 39.46 | 46.17, 36.91 | 48.54, 35.91 | 41.63, 41.97 | 43.26, 42.76 |
-| DQS crossing from the DQ eye centre, worst edge (ps) | | 2.31 | 2.90 | 4.54 | 1.49 | 3.24 |
-| DQS path's rise less its fall, source to pads (ps) | | 4.77 | 5.61 | 7.81 | 3.53 | 4.65 |
-| One code cell in the chain, mean (ps) | | 14.59 | 13.88 | 13.72 | 15.48 | 15.57 |
-| Bench CPU time, held-word search included (s) | at most 60 (aim) | 22.8 | 24.5 | 23.5 | 22.4 | 24.7 |
+| Held word E | | 87 | 105 | 113 | 71 | 75 |
+| DQS crossing after DQ's, mean (ps) | 49.5 to 57.5 | 52.64 | 52.27 | 52.70 | 53.21 | 54.67 |
+| ... after DQ's rising, falling crossing (ps) | | 52.35, 52.94 | 53.89, 50.66 | 55.39, 50.02 | 51.44, 54.99 | 53.05, 56.30 |
+| One code cell in the chain, mean (ps) | | 13.44 | 12.78 | 12.59 | 14.20 | 14.33 |
+| Bench CPU time, held-word search included (s) | | 22.3 | 23.1 | 26.4 | 25.8 | 26.4 |
 
-The five corners span 1.5 ps, 41.52 to 43.01 ps. The rising and falling delays differ mostly by the DQ pad's own
-skew (from the source, its falling crossing takes 0.5 ps longer than its rising one at tt, 5.6 ps at ss_hot, and 2.6 ps
-less at ff_hot; 5.6 and 11.9 ps before the write gate was resized, Write gate), which
-moves both of a DQ eye's edges alike and so not its centre; what moves a DQS crossing off the eye centre is the DQS
-path's rise against its fall, 3.5 to 7.8 ps: at ss_hot 3.4 ps of it in the stand-in serializer stage (10 PMOS fins
-raising 254 fins), 2.7 ps in the write gate and drivers, 1.7 ps in `write_strobe` (stage crossings at VDD/2, same
-runs). An NMOS-heavy split of the gate load (40 PMOS and 120 NMOS fins) took 0.5 ps off at tt and ss_hot (hand runs)
-and was not kept. Against the word, at tt (`signoff sim ... write_strobe_codes`, the drivers' pull-ups stepped with
-it): 42.42, 41.77, 41.25, 40.56 and 40.07 ps at E - 4, E - 2, E, E + 2 and E + 4, about 0.3 ps a step, so a held
-word one step off moves DQS by 0.3 ps. The output's edges take 31 to 37 ps from 10 to 90 % at tt, ss_hot and ff_cold
-(same runs; the figure below is the tt run). A run with steps of at most 0.25 ps in place of 1 ps read 41.28 against
-41.25 ps (tt, by hand). Not run: the channel and the DRAM pad's sampler (the write lane), supply noise, device
-mismatch, crossed corners, and a byte's eight bits on one strobe.
+The five corners span 2.4 ps; in the write lane the DQS crossing sits -6.4 to +3.3 ps from the DQ eye centre at the
+DRAM pad (Write lane). The bench's figure `write_strobe_edge_offset_ps` (11 to 13 ps) is the distance from the
+middle of the DQ pad's crossings, which the row's 53.5 ps now includes. Against the word, with two cells, at tt
+(`write_strobe_codes`): about 0.3 ps a step of E. Not run with three cells: the delay against the word.
 
 ![write_strobe bench at tt, schematic: the DQ and DQS pads and write_strobe's output](plots/write_strobe_tt.png)
 
@@ -384,96 +374,114 @@ that leaves 65 ps of setup at the slow corners and 112 ps of hold at the fast on
 clk4 is low, TD4..TD7 are held from clk4's rise. A first version took TX_CLK from the divider's master node, a
 quarter period later, whose window (160 to 490 ps) the routed logic's 243 ps missed.
 
-The `ser` bench (benches/ser.sp, model/munodt/ser.py) drives the TCK pair through 50 ohm and 5 fF a leg (12 ps
-20-80 % edges), raises EN at 490 ps (in TCK_T's low half, so the first CK pulse is whole), finds TX_CLK's edges from a
+The `ser` bench (benches/ser.sp, model/munodt/ser.py) drives the TCK pair through 50 ohm and 5 fF a leg, each leg
+a squared sine (tanh(2.5 sin), 12.6 ps from 20 to 80 %) with no breakpoints, at a largest step of 1.8 ps, raises EN at 490 ps (in TCK_T's low half, so the first CK pulse is whole), finds TX_CLK's edges from a
 short run of the clock path alone, then holds RST high for two words, sends twelve words of PRBS7 with TS high, and
 raises RST again with the next word. OUT drives the DQ write gate and the main driver's two pre-drivers (u = 3), OUT_POST_B a second write gate and the
 post driver's (u = 1; the arrays behind them are not on either path); DQS drives 15.8 fF. OUT is sampled mid-UI at
 VDD/2 and aligned to PRBS7; OUT_POST_B is sampled mid-UI too and compared with the inverse of OUT one UI earlier, the
-first UI against OUT's parked bit, and both must be high in the two UIs after the last word. Figures from
-`signoff sim` runs of the `ser` bench, schematic, with OUT_POST_B, one corner at a time:
+first UI against OUT's parked bit, and both must be high in the two UIs after the last word. Figures from the
+clean-clone CI run of `d225c05` (schematic):
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | PRBS7 bits, errors | at least 96, 0 at most | 96, 0 | 96, 0 | 96, 0 | 96, 0 | 96, 0 |
 | OUT_POST_B errors against OUT one UI earlier | 0 at most | 0 | 0 | 0 | 0 | 0 |
 | UIs after the burst not parked high, OUT or OUT_POST_B (of 2) |  | 0 | 0 | 0 | 0 | 0 |
-| Shortest, longest single-UI pulse at OUT (UI) | at least 0.90 | 0.982, 1.009 | 0.976, 1.011 | 0.979, 1.002 | 0.980, 1.013 | 0.983, 1.008 |
-| CK duty error (ps) |  | 0.06 | 0.06 | 0.39 | 0.26 | 0.07 |
-| Shortest DQS pulse, TS high (UI) |  | 0.974 | 0.966 | 0.956 | 0.983 | 0.978 |
-| Clock-to-output, OUT and DQS (ps) |  | 17.0, 16.3 | 20.2, 19.8 | 22.8, 21.8 | 14.0, 13.2 | 15.4, 14.4 |
-| OUT_POST_B's clock-to-output less OUT's (ps) |  | -0.55 | -0.95 | -1.20 | -0.36 | -0.26 |
-| First word's TD0 after its TX_CLK edge (UI) |  | 6.67 | 6.59 | 6.57 | 6.74 | 6.72 |
+| Shortest, longest single-UI pulse at OUT (UI) | at least 0.90 | 0.984, 1.006 | 0.981, 1.007 | 0.975, 1.002 | 0.984, 1.009 | 0.985, 1.006 |
+| CK duty error (ps) |  | 0.10 | 0.06 | 0.40 | 0.21 | 0.08 |
+| Shortest DQS pulse, TS high (UI) |  | 0.974 | 0.967 | 0.956 | 0.983 | 0.978 |
+| Clock-to-output, OUT and DQS (ps) |  | 16.6, 16.1 | 19.9, 19.6 | 22.1, 21.6 | 13.5, 13.0 | 15.0, 14.4 |
+| OUT_POST_B's clock-to-output less OUT's (ps) |  | -0.54 | -0.99 | -1.00 | -0.24 | -0.28 |
+| First word's TD0 after its TX_CLK edge (UI) |  | 6.67 | 6.58 | 6.56 | 6.74 | 6.72 |
 | TD launched after TX_CLK (ps) |  | 165 | 243 | 243 | 87 | 87 |
-| TD setup to clk4's fall, hold from its rise (ps) |  | 144, 193 | 65, 274 | 65, 275 | 223, 112 | 223, 113 |
+| TD setup to clk4's fall, hold from its rise (ps) |  | 144, 193 | 65, 274 | 66, 275 | 223, 112 | 223, 113 |
 | OUT low, OUT_POST_B low, DQS high in reset (ps) |  | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| Supply current with EN low (uA); CK, CKB off the rails (mV) |  | 7.2; 0.08 | 4.0; 0.09 | 8.2; 0.09 | 10.0; 0.09 | 21.1; 0.10 |
-| Energy, tck_amp and ser (pJ/bit) |  | 0.0154 | 0.0128 | 0.0136 | 0.0186 | 0.0206 |
+| Supply current with EN low (uA) |  | 8.1 | 4.2 | 8.9 | 11.5 | 23.1 |
+| Energy, tck_amp and ser (pJ/bit) |  | 0.0155 | 0.0128 | 0.0137 | 0.0188 | 0.0209 |
 | BSIM-CMG instances, tck_amp and ser |  | 211 | 211 | 211 | 211 | 211 |
-| Bench CPU (s) |  | 66 | 75 | 71 | 74 | 75 |
+| Bench CPU (s) |  | 77 | 75 | 76 | 78 | 77 |
 
 The single-UI widths are the spans between successive crossings of OUT at VDD/2 under 1.5 UI; the duty error is the
 mean high time of CK and of CKB less half their period, the larger; the clock-to-output is the median delay from the
 last CK or CKB rise to a crossing, OUT_POST_B's taken the same way; the setup and hold are TD0's (a B bit, at the pin after 1 kohm and 5 fF) to
 clk4's fall and from clk4's rise; the energy is the receiver's and the serializer's supply over the compared bits
-(the write gate and pre-drivers are on the bench's supply). The bench CPU is from a shared 8-core machine, two runs at a time.
+(the write gate and pre-drivers are on the bench's supply).
 The parked figures are read with EN low over the TCK period before EN rises (the supplies ramp over the first 100
-ps). Eye plot: `doc/plots/ser_eye_tt.png` (the tt run above, schematic).
+ps). Eye plot: `doc/plots/ser_eye_tt.png` (the tt run of the CI run above, schematic).
 
 ### Write lane
 
-The `write_lane` bench (benches/write_lane_bench.spice, benches/write_lane.sp, model/munodt/write_lane.py) runs
-the write path on transistors: the held words E and F from the logic on the corner's replicas (as the `odt` bench
-finds them), the TCK pair and EN as the `ser` bench has them, TX_CLK's edges from the `ser` bench's clock run, then
-RST high for two words and PRBS7 words with TS high, launched at the logic's clock-to-output at the corner (through
-1 kohm and 5 fF); `tx_path` (clock receiver, serializer, strobe delay on E, write gates), the three pins' drivers
-(u = 4) at E and F on 200 fF pads, the bench stripline on each pin, and the bench DRAM: 200 fF and 50 ohm to VDDQ
-on each pad. The DRAM decides DQ against 0.75 VDDQ at each crossing of DQS_T - DQS_C at its pads, both directions,
-from the ninth crossing after DQS is first driven; the decisions are aligned to PRBS7. The eye at the DRAM pad is
-folded about those crossings, one trace a decision signed by the bit sent there: its height is twice the smallest
-signed distance from 0.75 VDDQ at the eye centre, its width the span in which every trace keeps its sign, and the
-DQS offset the crossing less the eye centre (negative: the strobe is early). The energy is the IP's VDD over the
-compared bits (moved back by the pads' 172 ps), VDDQ's (the DRAM's terminations) beside it. 455 BSIM-CMG instances
-(`tx_path` 302, drivers 153), a 2 ps largest step.
+The write path of one DQ pin and its DQS pair is `tx_path` (spice/tx_path.spice) and the pins' drivers:
 
-The model (model/munodt/write_model.py) takes the DRAM pad's responses to one falling and one rising step of one
-pin (write gate, driver at E and F with the held words through 1 kohm as in the lane, pads, line, DRAM) from a block
-run at the corner, times the edges where the lane's IP pad crosses its middle level, and superposes: half the
-difference of the two responses is one tail for both edges, carried on past the run to the held-low DC level, and
-half their sum, the edges' own difference, is tapered off by 0.6 ns. Its eye is taken at the lane's own DQS
-crossings and bits. Its statistics assume 1 ps rms of Gaussian jitter on data and on strobe, as the read side's, and
-5 mV rms of noise at the DRAM's sampler (assumed: no DRAM receiver is modelled); the long run makes 10^6 decisions.
+```
+ TD[7:0], TS, RST @ TX_CLK (logic) --> ser 8:1 --> OUT ------> tx_gate --> driver u=3 (main) --+-- DQ pad
+ TCK_T/TCK_C --> tck_amp --> CK, CKB --^  |   +--> OUT_POST_B --> tx_gate --> driver u=1 (post) -+
+                                          +--> DQS (CK while TS is high) --> write_strobe (three code cells on E)
+                                               --> tx_gate --> driver u=4 on DQS_C, and crossed on DQS_T
+```
 
-Figures from `signoff sim` runs of the `write_lane` bench on 02c326e (ss_hot and ff_cold on the next commit, which
-adds `minbreak` to the deck), schematic, two corners at a time:
+DQ's four slices are split: three drive the bit (main) and one drives the inverse of the bit before it (post-cursor),
+so every bit that repeats its predecessor loses a quarter of the swing while the pin stays at 50 ohm, each slice
+being calibrated by the same words. Without it, and with the write gate's first sizes, the transistor lane closed
+its eye at the slow corners (failure notes, Write lane). The DQS delay is three code cells on the held word and 20
+fF: half a UI plus the 11 to 15 ps by which the DQ eye's centre at the DRAM pad lags the middle of its pad
+crossings (Write strobe). The lane is 583 BSIM-CMG instances: `tck_amp` 26, `ser` 185, `write_strobe` 126, three
+write gates 42, four drivers 204.
 
-| Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| PRBS7 bits, errors | schematic | at least 254, 0 | 269, 1 | 269, 16 | SS_HOT_BITS | FF_COLD_BITS |
-| Eye height at the DRAM pad about 0.75 VDDQ (mV) | schematic | at least 70 at ss | 56.4 | 21.5 | SS_HOT_H | FF_COLD_H |
-| Eye width (UI) | schematic | at least 0.35 at ss | 0.409 | 0.199 | SS_HOT_W | FF_COLD_W |
-| DQS crossing less the DQ eye centre at the DRAM pad (ps) | schematic | within 8 | -18.6 | -19.7 | SS_HOT_D | FF_COLD_D |
-| Energy from the IP's VDD; from VDDQ (pJ/bit) | schematic | at most 1.0 at tt | 0.109; 0.567 | 0.086; 0.477 | SS_HOT_E | FF_COLD_E |
-| Model's eye height (mV), against the schematic's | model | within 20 % | 58.0, 2.8 % | 21.8, 1.1 % | SS_HOT_M | FF_COLD_M |
-| Model's long run: errors in 10^6; opening at 1e-12 (UI) | model | | 9426; 0 | 65394; 0 | SS_HOT_L | FF_COLD_L |
-| Held words E, F | logic on the schematic replicas | | 87, 61 | 105, 75 | SS_HOT_C | FF_COLD_C |
-| Bench CPU: all; held words, clock run, lane, model (s) | | at most 420 | 376; 9, 9, 351, 6 | 380; 9, 9, 354, 7 | SS_HOT_T | FF_COLD_T |
+The `write_lane` bench (benches/write_lane_bench.spice, benches/write_lane.sp, model/munodt/write_lane.py) runs it
+on transistors at every corner. The held words E and F are the logic's on the corner's replicas (as the `odt` bench
+finds them). The TCK pair, EN and TX_CLK's load are the `ser` bench's, whose clock run gives TX_CLK's edges; the
+logic's sources (TD, TS, RST) change at the logic's clock-to-output at the corner (243 ps after TX_CLK at the slow
+corners, 165 at tt, 87 at the fast ones) through 1 kohm and 5 fF: RST high for two words, then PRBS7 words with TS
+high. Each pin runs through the bench stripline to the bench DRAM: 200 fF and 50 ohm to VDDQ on each pad. The DRAM
+decides DQ against 0.75 VDDQ at each crossing of DQS_T - DQS_C at its pads, both directions, from the ninth crossing
+after DQS is first driven; the decisions are aligned to PRBS7. The eye at the DRAM pad is folded about those
+crossings, one trace a decision signed by the bit sent there: its height is twice the smallest signed distance from
+0.75 VDDQ at the eye centre, its width the span in which every trace keeps its sign, and the DQS offset the
+crossing less the eye centre (negative: the strobe is early). The energy is the IP's VDD over the compared bits
+(moved back by the pads' delay), with VDDQ's (the DRAM's terminations) beside it; the IP's VDD pays the serializer,
+the clock receiver, the DQS delay, the write gates and the pre-drivers, and the pull-ups only the pads' charge, since
+a high pad sits at VDDQ at both ends.
 
-The write rows are not met. What closes the eye is in the lane's own waveforms:
-- the driver's falling pad edge comes later after its input than its rising one: at the IP pad a lone zero is 74.6
-  ps wide and a lone one 89.9 ps at tt, 68.7 and 94.9 ps at ss_cold, where the write gate's UP gives 82.6 to 83.0
-  ps for both. The lone zeros set the eye. With the lane's falling edges moved earlier on the model (6 ps at tt,
-  11 ps at ss_cold) the model's eye at ss_cold grows from 30 to 64 mV (a by-hand run of the model on the lane of the
-  first transmit path, whose own skew was smaller);
-- the strobe is early: at the IP pads the DQS crossing is 15.0 ps (tt) and 18.4 ps (ss_cold) before the DQ eye
-  centre, and the channel adds 3.7 and 1.3 ps; with an ideal half-UI delay (the development stand-in) the DQS
-  crossing at the DRAM pad came 5.6 to 5.9 ps before the eye centre at tt, ss_cold and ff_hot. The same skew of
-  the drivers gives DQS a duty error: its crossings at the DRAM pad alternate 75.8 and 90.8 ps apart at tt;
-- the channel's 9 dB at 6 GHz with no equalisation: the plan's linear estimate was 97 mV at tt.
+The model (model/munodt/write_model.py) takes the DRAM pad's responses to one falling and one rising step of the
+whole pin (write gates, both slices' drivers at E and F with the held words through 1 kohm, pads, line, DRAM) from
+a block run at the corner (benches/write_step.sp), times the main slice's edges where the lane's IP pad crosses its
+middle level, and superposes: each slice's share of the pin's conductance times the whole pin's response to that
+slice's own pattern, the post slice's edges one UI after the main's. Where the slices oppose each other the arrays'
+resistance moves with the pad's level, so the block run also takes those two DC levels from operating points (at
+ss_cold 22.7 and 17.9 mV above their linear shares), and each state's difference is added as a source step through
+the line's normalised step response. Its eye is taken at the lane's own DQS crossings and bits. Its statistics
+assume 1 ps rms of Gaussian jitter on data and on strobe, as the read side's, and 5 mV rms of noise at the DRAM's
+sampler (assumed: no DRAM receiver is modelled); the long run makes 10^6 decisions.
+
+Figures from the clean-clone CI run of `d225c05` (`.ci/run`, schematic unless said):
+
+| Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| PRBS7 bits compared, errors | schematic | at least 254, 0 | 269, 0 | 269, 0 | 269, 0 | 269, 0 | 269, 0 |
+| Eye height at the DRAM pad about 0.75 VDDQ (mV) | schematic | at least 70 at ss (stretch 100) | 107.6 | 84.5 | 86.1 | 115.4 | 115.0 |
+| Eye width at 0.75 VDDQ (UI) | schematic | at least 0.35 at ss (stretch 0.45) | 0.799 | 0.672 | 0.698 | 0.826 | 0.842 |
+| DQS crossing less the DQ eye centre at the DRAM pad (ps) | schematic | within 8 (stretch 4) | -0.1 | -4.7 | -6.4 | +3.3 | +3.0 |
+| Energy from the IP's VDD (pJ/bit) | schematic | at most 1.0 at tt (stretch 0.5) | 0.144 | 0.115 | 0.119 | 0.179 | 0.185 |
+| Energy from VDDQ, the DRAM's terminations (pJ/bit) | schematic | | 0.545 | 0.452 | 0.440 | 0.629 | 0.624 |
+| Eye height over the same bits and crossings (mV) | model | | 102.0 | 84.3 | 86.2 | 108.7 | 107.5 |
+| Model against transistors, eye height (%) | model against schematic | at most 20 | 5.2 | 0.3 | 0.1 | 5.8 | 6.5 |
+| Long run, errors in 10^6; opening at 1e-12 (UI) | model | | 0; 0.381 | 0; 0.217 | 0; 0.232 | 0; 0.429 | 0; 0.435 |
+| Held words E, F | logic on the schematic replicas | | 87, 61 | 105, 75 | 113, 83 | 71, 47 | 75, 51 |
+| Bench CPU: all; lane transient (s) | | | 520; 490 | 492; 465 | 467; 435 | 564; 527 | 517; 484 |
+
+The eye's height is set by the zeros: past the channel the eye's middle sits some 10 to 20 mV above 0.75 VDDQ,
+partly because the opposed slices' levels sit above their linear shares (above). The stretch rows of height (100 mV
+at ss) and of the DQS offset (4 ps) are missed at the slow corners; they gate nothing. The bench's CPU time was 467
+to 564 s a corner in CI, where the plan allows 420: that run's machine took 1.6 times the CPU of the run of
+`012aabb` for the same read lane (Open items). Not run: supply noise, device mismatch, the crossed corners, the
+return from write to read on the same pins (see Open items), and a byte's eight bits on one strobe.
 
 ![Eye at the DRAM pad, tt](plots/write_eye_tt.png)
 
-The eye plot is the tt run above (schematic); the red line is the DQS crossing, the dotted one the eye centre.
+The eye plot is the tt run of the CI run above (schematic); the red line is the DQS crossing, the dotted one the eye
+centre.
 
 ### Modes and registers
 
@@ -724,7 +732,9 @@ serve is a code cell: an inverter whose pull-up and pull-down are arrays on the 
 termination leg's series resistance, so that its drive, and with it its delay into a fixed load, is held over process,
 supply and temperature as the termination's resistance is. The DQS amplifier's converter and read gate stay fixed
 stages (a code cell trips near its legs' balance, and has no gate input, R8), sized so that they carry little of the
-delay (V4). The figure: in the `strobe` bench the code cell's delay stays within 7.95 to 9.00 ps from ss_cold to ff_cold while the receiver's fixed stages move from 17.11 to 8.44 ps (`signoff sim`, schematic); the lane samples within 6.5 ps of the eye centre at every corner, and the 4 ps stretch is met only at tt and ff_hot (results table). What is left is the fixed stages' spread, which sizing did not remove (failure notes, Strobe).
+delay (V4). The figure: in the `strobe` bench the code cell's delay stays within 7.95 to 9.00 ps from ss_cold to ff_cold while the receiver's fixed stages move from 17.11 to 8.44 ps (`signoff sim`, schematic); the lane samples within 6.5 ps of the eye centre at every corner, and the 4 ps stretch is met only at tt and ff_hot (results table). What is left is the fixed stages' spread, which sizing did not remove (failure notes, Strobe). The write DQS reuses the same cells for its delay: three code cells on E in a chain, each driving the next, make
+the half UI and the DQ eye's lag at the DRAM pad (Write strobe). The figure: 52.3 to 54.7 ps between the pads over
+the five corners, and the DQS crossing -6.4 to +3.3 ps from the DQ eye centre at the DRAM pad (CI run of `d225c05`).
 
 **6. The second array calibrated against the first.** The paper's Section II-E calibrates its driver's second array
 against the first, not against a second external part, and warns that its counter must run the other way. Here the
@@ -741,15 +751,17 @@ to 50.9 ohm at the five crossed corners; over the comparator's -3 to +3 sigma of
 
 What is not met or not built stands in `signoff/pending`, which CI prints, each with its reason. At this datasheet's
 run:
-- the lane's CPU ratio against the lane of `50e190d` (design review V5) is at the limit of 0.5: 0.491 at tt and
-  0.502 at ff_cold in one `make lane-cost` run, 0.570 and 0.457 in the next (of `42addcb`), 0.45 to 0.57 over nine
-  runs (none since the drivers joined the lane); the lane's whole bench is 221 to 246 CPU-s a corner in CI, inside
-  the plan's 8 CPU-minutes;
+- CI took 2496 s and 268.6 CPU-minutes in the clean-clone run of `d225c05`, against the 30 minutes and 200
+  CPU-minutes aimed at: the write lane adds five runs of 467 to 564 CPU-s, the flow on the grown logic took 1387 s
+  from its start 613 s into the locked benches (its detailed route 48 CPU-minutes), and that run's machine took 1.6
+  times the CPU of the run of `012aabb` for the same read lane (391 CPU-s at tt alone on an idle machine, against
+  246);
+- the read path and the write path are not joined on one set of pin drivers: the read lane's pins hold their drivers
+  in read mode and the write lane's bench drives its own; the mode multiplexer at each driver's inputs is not built;
+- the lane's CPU ratio against the lane of `50e190d` (design review V5) is at the limit of 0.5 (0.45 to 0.57 over
+  nine runs, none since the drivers joined the lane);
 - the receiver needs a 7-cycle DQS postamble after a read burst, where a DRAM gives 0.5 to 1.5 cycles;
 - the DQS receiver's share of the strobe delay is 12.3 ps at tt against the plan's 10 ps, the cost of the keepers
   that hold the crossed-corner duty row;
-- the sampling offset's 4 ps stretch row is met only at tt and ff_hot (it gates nothing);
-- CI's 30 minutes are at the limit: 1581 and 1595 s in two clean-clone runs, 1816 s in a third on a slower machine
-  moment (the same work, 19 % more CPU);
-- the write path's serializer, transmit clock, DQS write strobe and write lane are not built yet: the write lane's
-  rows stay open in `signoff/pending`.
+- the stretch rows of the sampling offset (4 ps, met only at tt and ff_hot), the write eye's height (100 mV at ss,
+  84.5 and 86.1 mV) and the write DQS offset (4 ps, -4.7 and -6.4 ps at ss) are not met; they gate nothing.

@@ -565,6 +565,15 @@ to 9.5, and the lane's figures the same line for line at tt and ss_hot. `make te
 beside the unit tests and the locked configuration. The aperture search and the model's block runs were left as
 they are, since any cut there moves their answers.
 
+**With the write lane, CI took 2496 s and 268.6 CPU-minutes.** The clean-clone run of `d225c05` passed every row
+and fault, but its locked benches took 2001 s: the flow started 613 s in (the rows' order puts it after the read
+lanes) and took 1387 s, its detailed route 48 CPU-minutes on the logic grown by the write side (958 registers, was
+714), while the five write lanes (467 to 564 CPU-s each) and the block benches ran beside it; the faults took 399 s
+(the comparator's fault on its half alone, 130 s a corner). That day's machine was slower: the read lane at tt
+alone on an idle machine took 391 CPU-s, against 246 in the run of `012aabb`, a factor of 1.6 that would bring
+this run to about 1570 s and 169 CPU-minutes. Not yet cut: the flow's route, and the write lane's transient (490 CPU-s
+at tt for 269 bits at a 2.2 ps largest step).
+
 ## Write driver
 
 **The pull-down crossed the pull-up at the top of the count.** The first `nmos_array` (10 kohm a fin, a shared
@@ -722,14 +731,14 @@ pin, the lane read 56.4 mV by 0.41 UI and one error at tt, 21.5 mV by 0.20 UI an
 (ss_cold) after the rising one at the DRAM pad, since the pull-down's pre-driver turns its data switch on slowly by
 design, and the channel's 9 dB at 6 GHz left the first post-cursor unequalised. Fixes: the write gate delays the
 pull-down's release and the pull-up's turn-on (Write gate, below), and DQ's pin is split into a main driver of
-three slices and a post-cursor driver of one slice on the bit before, inverted. Then 107.7 mV by 0.80 UI at tt and
-85.0 mV by 0.67 UI at ss_cold, no errors.
+three slices and a post-cursor driver of one slice on the bit before, inverted. Then 107.6 mV by 0.80 UI at tt and
+84.5 mV by 0.67 UI at ss_cold, no errors (CI run of `d225c05`).
 
 **The strobe at half a UI came early at the DRAM pad.** With the DQS delay at 41.5 ps between the pads, the DQS
 crossing at the DRAM pad was 10.8 ps (tt) and 14.6 ps (ss_cold) before the DQ eye centre: past the channel the DQ
 eye's centre lags the middle of its pad crossings, while DQS, a square wave with no ISI of its own, crosses on
-time. Fix: a third code cell and 20 fF on the delay's output (53.3 ps between the pads at tt), the DQS gate's
-outputs crossed to the pads since three cells invert; the DQS offset is then -6.3 to +3.3 ps at the five corners.
+time. Fix: a third code cell and 20 fF on the delay's output (52.6 ps between the pads at tt), the DQS gate's
+outputs crossed to the pads since three cells invert; the DQS offset is then -6.4 to +3.3 ps at the five corners.
 The block row moved with it, to 53.5 ps within 4 ps.
 
 **The model put the split pin's levels at their linear shares.** With the post-cursor slice the model's eye was
@@ -738,14 +747,16 @@ lane's. Where the slices oppose each other the arrays' resistance moves with the
 pad sits at 605.0 mV with the main slice up and the post slice down, 22.7 mV above its linear share, and at 434.8 mV
 the other way round, 17.9 mV above. Fix: the step bench carries the split pin as the lane does, takes those two DC
 levels from operating points, and the model adds each state's difference from its share through the line's step
-response: 0.03 to 6.0 % from the lane's eye height at the five corners.
+response: 0.1 to 6.5 % from the lane's eye height at the five corners (CI run of `d225c05`).
 
 **The write lane stopped at ff_hot on the TCK pins.** With the serializer bench's stepping (gear, minbreak, 2.2 ps)
 the lane still stopped with "timestep too small" at ff_hot, at 14.07 ns, on node tck_t; 10 fF on each TCK pin in
 place of 5 fF stopped it at 10.74 ns. The TCK source was a pulse, whose every corner is a breakpoint from which
 ngspice restarts its step at a tenth. Fix: the TCK legs are a squared sine as B-sources (tanh(2.5 sin), 12.6 ps from
-20 to 80 %), in the serializer bench and the write lane alike, with no breakpoints; the serializer's figures at
-ff_hot moved by at most 0.03 ps and 0.0004 UI.
+20 to 80 %), in the serializer bench and the write lane alike, with no breakpoints: the lane then ran at all five
+corners at 2.2 ps. The serializer bench, with the same source, stopped at ff_cold at 3.55 ns on tck_t at 2.2 ps,
+whatever minbreak (1e-17 to 1e-13), rshunt or reltol; it runs at a largest step of 1.8 ps at all five corners.
+The cause was not found.
 
 ## Write gate
 
