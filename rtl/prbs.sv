@@ -25,18 +25,6 @@ module prbs (
   logic        seeded;
   logic [1:0]  good;
 
-  // next 16 bits from a state whose bit 0 is the newest bit
-  function automatic logic [22:0] run16(input logic [6:0] from);
-    logic [6:0]  generator;
-    logic [15:0] out;
-    generator = from;
-    for (int index = 0; index < 16; index++) begin
-      out[index] = generator[6] ^ generator[5];
-      generator  = {generator[5:0], out[index]};
-    end
-    return {generator, out};
-  endfunction
-
   function automatic logic [4:0] ones(input logic [15:0] value);
     logic [4:0] total;
     total = 5'd0;
@@ -45,7 +33,7 @@ module prbs (
     return total;
   endfunction
 
-  wire [22:0] predicted  = run16(state);
+  wire [22:0] predicted  = lfsr_pkg::prbs7_run16(state);
   wire [15:0] difference = word ^ predicted[15:0];
   // seed: word[15] is the newest bit
   wire [6:0]  seed       = {word[9], word[10], word[11], word[12], word[13], word[14], word[15]};

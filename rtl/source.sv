@@ -20,19 +20,7 @@ module source #(
 
   logic [6:0] state;
 
-  // next 16 bits from a state whose bit 0 is the newest bit, as the checker's run16
-  function automatic logic [22:0] run16(input logic [6:0] from);
-    logic [6:0]  generator;
-    logic [15:0] out;
-    generator = from;
-    for (int index = 0; index < 16; index++) begin
-      out[index] = generator[6] ^ generator[5];
-      generator  = {generator[5:0], out[index]};
-    end
-    return {generator, out};
-  endfunction
-
-  wire [22:0] next = run16(state);
+  wire [22:0] next = lfsr_pkg::prbs7_run16(state);
 
   wire port = select[1];
   assign valid = port ? wvalid : 1'b1;
