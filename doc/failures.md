@@ -571,7 +571,8 @@ lanes) and took 1387 s, its detailed route 48 CPU-minutes on the logic grown by 
 714), while the five write lanes (467 to 564 CPU-s each) and the block benches ran beside it; the faults took 399 s
 (the comparator's fault on its half alone, 130 s a corner). That day's machine was slower: the read lane at tt
 alone on an idle machine took 391 CPU-s, against 246 in the run of `012aabb`, a factor of 1.6 that would bring
-this run to about 1570 s and 169 CPU-minutes. Not yet cut: the flow's route, and the write lane's transient (490 CPU-s
+this run to about 1570 s and 169 CPU-minutes. The flow alone on the idle machine (`signoff sim`, after the CI run)
+took 939 s, its route 43 CPU-minutes. Not yet cut: the flow's route, and the write lane's transient (490 CPU-s
 at tt for 269 bits at a 2.2 ps largest step).
 
 ## Write driver
