@@ -98,7 +98,7 @@ receiver's fast edge onto its output.
 The channel is the bench's own 50 ohm stripline ladder: 9.01 dB of insertion loss at 6 GHz, and its transient pulse
 agrees with the inverse FFT of its S21 within 0.29 % of the peak (`channel` bench).
 
-The logic's bench (`logic`) ran 60 cocotb cases with no failure, and the reset test found no unknown output bit.
+The logic's bench (`logic`) ran 74 cocotb cases with no failure, and the reset test found no unknown output bit.
 
 The sampling point moves -0.052 ps per mV of a step on the IP's VDD (row above, `strobe_supply` bench at tt): the
 strobe path's delay -0.0525 ps/mV, the CTLE's -0.001; 10 mV rms of supply noise below 500 MHz then gives about 0.5 ps
@@ -211,7 +211,7 @@ registers reset to 65, a mid-range word, and the read gate stays off until the f
 of E and F over the five corners, within 1 µs; from count 32 to a rail and back, the longest, is about 264 clocks
 (352 ns). On the transistor replica sweeps the `odt` bench reads 104.6 ns at tt (results table).
 
-The pull-down cases of the `logic` bench (the CI run above, 60 of 60 passed;
+The pull-down cases of the `logic` bench (the CI run above, 74 of 74 passed;
 RTL in Icarus on model curves, not transistors). The NMOS replica's curve at each corner is a model curve whose
 match, the NMOS fins that equal the PMOS replica at the held E, is 0.69 to 0.75 of E: the `odt` bench's NMOS replica
 sweep on the schematic gives F = 61 on E = 87 at tt, and a DC crossing of both replicas on the schematic gave the
@@ -336,7 +336,7 @@ gate closes, one or more with the gate low, one after it opens), so read command
 apart and DQS rests for three clocks plus its margins either side, 3.31 clocks at the least in the bench.
 
 The `logic` bench's burst cases (RTL in Icarus, the DRAM, the DQS receiver and the demux as a behavioural model;
-figures from the `logic` bench in the CI run above, which passed all 60 cases)
+figures from the `logic` bench in the CI run above, which passed all 74 cases)
 drive 40-word bursts, the first with the training word and the rest with PRBS7 running on across them. The model's
 slicer clocks follow DQS (CLK_E on the rising edges of DQS_T, CLK_O on the falling ones), CLK_O makes the turn-on
 pulse 100 ps after each opening of the gate, and the demux counts CLK_O edges from the fall of `rx_rst` as above;

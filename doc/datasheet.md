@@ -292,7 +292,7 @@ lvt and sram flavours in the NORs tracked no better (hand runs). Other loads, sa
 driver's edge bench) the pad falls earlier than it rises, by 4.1 to 6.0 ps before and 10.0 to 13.0 ps after, since
 the pull-up then carries the rise; at the DRAM pad through the stripline (200 fF, 50 ohm to VDDQ, step responses
 from the data source) the fall's middle crossing comes 12.4 to 25.0 ps after the rise's before and 6.9 to 19.5 ps
-after. Not run: the write lane's eye with these sizes.
+after. The write lane with these sizes is in Write lane below.
 
 ![DQ pad at ss_cold before and after, hand runs, schematic](plots/tx_gate_skew_ss_cold.png)
 
