@@ -23,6 +23,7 @@ C {devices/lab_pin.sym} -20 -340 0 0 {name=l3 lab=EN}
 C {devices/lab_pin.sym} 20 -340 0 0 {name=l4 lab=VDD}
 T {EN is static: minimum} 60 -360 0 0 0.12 0.12 {}
 C {asap7/nfet.sym} 400 -340 0 0 {name=Nenable_down model=nmos_lvt nfin=2}
+T {as its PMOS} 460 -360 0 0 0.12 0.12 {}
 C {devices/lab_pin.sym} 420 -370 0 0 {name=l5 lab=enable_b}
 C {devices/lab_pin.sym} 420 -310 0 0 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 380 -340 0 0 {name=l7 lab=EN}
@@ -70,6 +71,7 @@ C {devices/lab_pin.sym} 20 90 0 0 {name=l34 lab=VSS}
 C {devices/lab_pin.sym} -20 60 0 0 {name=l35 lab=data_b}
 C {devices/lab_pin.sym} 20 60 0 0 {name=l36 lab=VSS}
 C {asap7/nfet.sym} 400 60 0 0 {name=Nup_enable_down model=nmos_slvt nfin=8}
+T {8: holds UP low with EN low; EN is static} 460 40 0 0 0.12 0.12 {}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l37 lab=UP}
 C {devices/lab_pin.sym} 420 90 0 0 {name=l38 lab=VSS}
 C {devices/lab_pin.sym} 380 60 0 0 {name=l39 lab=enable_b}
@@ -93,6 +95,7 @@ C {devices/lab_pin.sym} 20 290 0 0 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l51 lab=data_d}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l52 lab=VSS}
 C {asap7/nfet.sym} 400 260 0 0 {name=Ndown_enable_down model=nmos_slvt nfin=8}
+T {8: holds DN low with EN low; EN is static} 460 240 0 0 0.12 0.12 {}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l53 lab=DN}
 C {devices/lab_pin.sym} 420 290 0 0 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 380 260 0 0 {name=l55 lab=enable_b}
