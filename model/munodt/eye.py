@@ -3,7 +3,8 @@
 Every decision of a slicer gives one trace: the differential slicer input from one UI before to one UI after the
 instant that slicer samples (its CLK 50 % crossing plus the aperture time), signed by the bit that was sent. The eye
 width is the span around the sampling instant in which every trace keeps its sign, its centre is the middle of that
-span, and the eye height is twice the smallest signed value at the centre.
+span, and the eye height is twice the smallest signed value at the centre. The height at the sampling instant is
+twice the smallest signed value at the instant itself.
 """
 
 import dataclasses
@@ -29,6 +30,13 @@ class Eye:
     @property
     def sample_offset(self):
         return abs(self.centre)
+
+    @property
+    def height_at_sample(self):
+        """Twice the smallest signed trace at offset 0, the instant itself (V): at a slicer's sampling instant
+        its own kickback is in it, wherever the eye's centre lies."""
+        worst = self.traces.min(axis=0)
+        return 2 * float(np.interp(0.0, self.offsets, worst))
 
 
 def crossings(time, voltage, level, edge="rise", name="waveform"):
