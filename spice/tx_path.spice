@@ -11,8 +11,10 @@
 * the flow's fast and slow libraries) and are taken from clk4's fall to its next rise, about 320 to 655 ps after
 * TX_CLK's rise; TX_CLK is clk4 through two inverters. The word launched with RST low starts at OUT, TD0 first, on
 * the CKB rise 7 UI after the CK rise that made its TX_CLK edge, plus the 6 GHz stage's clock-to-output: 6.6 to
-* 6.7 UI after the TX_CLK edge (ser bench). Over a word whose TS is high, DQS is high in the UIs of TD1, TD3, TD5
-* and TD7 (DQS = CK), and write_strobe delays it half a UI without inverting, so DQS_T parks low and DQS_C high.
+* 6.7 UI after the TX_CLK edge (ser bench). Over a word whose TS is high, the serializer's DQS is high in the UIs
+* of TD1, TD3, TD5 and TD7 (DQS = CK). write_strobe delays it half a UI and inverts it (three code cells), and the
+* DQS gate drives DQS_C's pre-drivers as it is and DQS_T's crossed, so DQS_T's pad follows the serializer's DQS:
+* it parks low and DQS_C high.
 .subckt tx_path TCK_T TCK_C EN RST TS TD0 TD1 TD2 TD3 TD4 TD5 TD6 TD7 C0 C1 C2 C3 C4 C5 C6
 + UP_DQ DN_DQ UP_POST DN_POST UP_T DN_T UP_C DN_C TX_CLK VDD VSS wl=0.15f
 xamp TCK_T TCK_C EN ck ckb VDD VSS tck_amp wl={wl}
