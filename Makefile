@@ -58,27 +58,28 @@ flow:
 pytest: venv
 	PYTHONPATH=model $(PYTHON) -m pytest model/tests -q
 
-# The netlists, the unit tests, then the whole sign-off on every configuration, and the list of what is still
-# open; each part prints its wall time and its children's CPU time (.ci/timed). Each configuration other than the
-# locked one (the crossed corners' short block benches, about 2 minutes on 8 cores) starts right after the
-# netlists and runs beside the unit tests, which leave 7 cores idle, and then beside the locked configuration; its
-# output is kept in build/ci and printed at the end. Those stage times overlap the others; the stage table's total
-# is make test's own wall time.
+# The netlists, then the unit tests and the whole sign-off on every configuration side by side, and the list of
+# what is still open; each part prints its wall time and its children's CPU time (.ci/timed). The unit tests (one
+# core, about a minute) and each configuration other than the locked one (the crossed corners' short block benches,
+# about 2 minutes on 8 cores) start right after the netlists and run beside the locked configuration; their output
+# is kept in build/ci and printed at the end. Those stage times overlap the others; the stage table's total is make
+# test's own wall time.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BESIDE := $(filter-out $(SIGNOFF),$(CONFIGS))
-test:
+test: venv
 	@.ci/timed netlists $(MAKE) --no-print-directory netlists
 	@mkdir -p build/ci; status=0; pids=; \
 	for config in $(BESIDE); do \
-	  ( .ci/timed "signoff run $$config (beside the unit tests and $(SIGNOFF))" signoff run $$config \
+	  ( .ci/timed "signoff run $$config (beside $(SIGNOFF))" signoff run $$config \
 	    > build/ci/$$(basename $$config .toml).log 2>&1 ) & pids="$$pids $$!"; done; \
-	if .ci/timed "unit tests" $(MAKE) --no-print-directory pytest; then \
-	  echo "== signoff/pending"; grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'; \
-	  echo "== signoff run $(SIGNOFF)"; .ci/timed "signoff run $(SIGNOFF)" signoff run $(SIGNOFF) || status=1; \
-	else status=1; fi; \
+	( .ci/timed "unit tests (beside $(SIGNOFF))" $(MAKE) --no-print-directory pytest > build/ci/pytest.log 2>&1 ) & \
+	pids="$$pids $$!"; \
+	echo "== signoff/pending"; grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'; \
+	echo "== signoff run $(SIGNOFF)"; .ci/timed "signoff run $(SIGNOFF)" signoff run $(SIGNOFF) || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(BESIDE); do echo "== signoff run $$config (beside the unit tests and $(SIGNOFF))"; \
-	  cat build/ci/$$(basename $$config .toml).log; done; exit $$status
+	for config in $(BESIDE); do echo "== signoff run $$config (beside $(SIGNOFF))"; \
+	  cat build/ci/$$(basename $$config .toml).log; done; \
+	echo "== unit tests (beside $(SIGNOFF))"; cat build/ci/pytest.log; exit $$status
 
 clean:
 	rm -rf build/netlists build/signoff
