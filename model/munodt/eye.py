@@ -39,18 +39,46 @@ class Eye:
         return 2 * float(np.interp(0.0, self.offsets, worst))
 
 
-def crossings(time, voltage, level, edge="rise", name="waveform"):
-    """Times at which voltage crosses level, by linear interpolation; edge is 'rise', 'fall' or 'both'."""
+def waveform(time, values, name="waveform"):
+    """time and values as arrays of floats: one-dimensional, of equal length, two points or more, finite, time
+    rising strictly."""
     try:
-        time, voltage = np.asarray(time, float), np.asarray(voltage, float)
+        time, values = np.asarray(time, float), np.asarray(values, float)
     except (TypeError, ValueError):
         raise EyeError(f"{name} is not an array of numbers") from None
-    if time.ndim != 1 or time.shape != voltage.shape or time.size < 2:
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
         raise EyeError(f"{name}: time and values must be one-dimensional, of equal length, two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
         raise EyeError(f"{name} holds a value that is not finite")
     if not np.all(np.diff(time) > 0):
         raise EyeError(f"{name}: time does not rise strictly")
+    return time, values
+
+
+def finite(values, name):
+    """values as an array of floats, every one finite."""
+    try:
+        values = np.asarray(values, float)
+    except (TypeError, ValueError):
+        raise EyeError(f"{name} is not an array of numbers") from None
+    if not np.all(np.isfinite(values)):
+        raise EyeError(f"{name} holds a value that is not finite")
+    return values
+
+
+def binary(bits, name="bits"):
+    """bits as an array, every one 0 or 1."""
+    bits = np.asarray(bits)
+    if not set(np.unique(bits).tolist()) <= {0, 1}:
+        raise EyeError(f"{name} must be 0 or 1")
+    return bits
+
+
+def crossings(time, voltage, level, edge="rise", name="waveform"):
+    """Times at which voltage crosses level, by linear interpolation; edge is 'rise', 'fall' or 'both'."""
+    time, voltage = waveform(time, voltage, name)
+    if not np.isfinite(level):
+        raise EyeError(f"{name}: the level {level} is not finite")
     if edge not in ("rise", "fall", "both"):
         raise EyeError(f"edge is rise, fall or both, not {edge!r}")
     above = voltage > level
@@ -62,11 +90,11 @@ def crossings(time, voltage, level, edge="rise", name="waveform"):
 
 def fold(time, voltage, instants, bits, unit, step=0.25e-12):
     """Offsets from -unit to +unit, the traces of voltage about each instant signed by their bits, and the signs."""
-    instants, bits = np.asarray(instants, float), np.asarray(bits)
+    time, voltage = waveform(time, voltage, "the folded waveform")
+    instants, bits = finite(instants, "the sampling instants"), np.asarray(bits)
     if instants.shape != bits.shape or instants.size == 0:
         raise EyeError(f"{instants.size} sampling instants for {bits.size} bits")
-    if not set(np.unique(bits)) <= {0, 1}:
-        raise EyeError("bits must be 0 or 1")
+    binary(bits)
     offsets = np.arange(-unit, unit + step / 2, step)
     moments = instants[:, None] + offsets[None, :]
     if moments.min() < time[0] or moments.max() > time[-1]:
@@ -99,6 +127,10 @@ def measure(time, voltage, instants, bits, unit):
 def data_delay(time, difference, sent, first, unit):
     """Delay from the driver's bit edges to the slicer input, by correlating its sign with the sent NRZ from first
     on; tried in 1 ps steps up to 2 ns."""
+    time, difference = waveform(time, difference, "the delayed waveform")
+    sent = binary(sent, "the sent bits")
+    if not np.isfinite(first):
+        raise EyeError(f"the first instant {first} is not finite")
     grid = np.arange(first, time[-1] - 1e-9, 1e-12)
     sign = np.sign(np.interp(grid, time, difference))
     trials = np.arange(0, 2e-9, 1e-12)
@@ -108,16 +140,23 @@ def data_delay(time, difference, sent, first, unit):
 
 def slicer_eyes(time, voltage, sent, instants, delay, unit):
     """measure() for each slicer over its instants ({name: instants}), each bit found by the data delay."""
+    if not np.isfinite(delay):
+        raise EyeError(f"the data delay {delay} is not finite")
     eyes = {}
     for name, chosen in instants.items():
+        chosen = finite(chosen, f"the sampling instants of {name}")
         index = np.floor((chosen - delay) / unit).astype(int)
+        if index.size and (index.min() < 0 or index.max() >= len(sent)):
+            raise EyeError(f"a sampling instant of {name} falls outside the {len(sent)} sent bits")
         eyes[name] = measure(time, voltage, chosen, sent[index], unit)
     return eyes
 
 
 def energy_per_bit(time, current, supply, start, stop, bits):
     """Energy drawn from a supply of supply volts between start and stop, per bit. current flows out of the supply."""
-    time, current = np.asarray(time, float), np.asarray(current, float)
+    time, current = waveform(time, current, "the supply current")
+    if not (np.isfinite(supply) and np.isfinite(start) and np.isfinite(stop)):
+        raise EyeError(f"the supply {supply} V or the window {start} to {stop} s is not finite")
     if bits <= 0 or not time[0] <= start < stop <= time[-1]:
         raise EyeError("the energy window lies outside the run, or holds no bit")
     inside = (time >= start) & (time <= stop)

@@ -170,8 +170,31 @@ def resampled(path, columns):
     return table
 
 
+DATA = [f"d{index}" for index in range(8)]
+CLOCKS = ["xrx.clk_e", "xrx.clk_o"]
+SLICER_INPUT = ["xrx.outp", "xrx.outn"]
+
+
+def check_columns(table, names):
+    """Every named column of a lane table, and its time, present, as long as the time and finite."""
+    for name in ["time", *names]:
+        if name not in table:
+            raise BenchError(f"the lane's table has no column {name}")
+        values = np.asarray(table[name], float)
+        if values.shape != np.shape(table["time"]):
+            raise BenchError(f"the lane's {name} holds {values.size} points for {np.size(table['time'])} times")
+        if not np.all(np.isfinite(values)):
+            raise BenchError(f"the lane's {name} holds a value that is not finite")
+
+
+def check_number(value, name):
+    if not np.isfinite(value):
+        raise BenchError(f"the {name} ({value}) is not finite")
+
+
 def received_words(table, vdd):
     """D0..D7 sampled at each rising RX_CLK from FIRST_WORD on, as one serial stream, with those RX_CLK edges."""
+    check_columns(table, ["rx_clk", *DATA])
     edges = eye.crossings(table["time"], table["rx_clk"], vdd / 2)
     edges = edges[edges >= FIRST_WORD][:WORDS]
     if edges.size < WORDS:
@@ -184,11 +207,14 @@ def received_words(table, vdd):
 
 def data_delay(table, sent):
     """Delay from the driver's bit edges to the lane's slicer input."""
+    check_columns(table, SLICER_INPUT)
     return eye.data_delay(table["time"], table["xrx.outp"] - table["xrx.outn"], sent, FIRST_WORD - 1e-9, UNIT)
 
 
 def sampling_instants(table, corner, aperture):
     """Each slicer's CLK 50 % crossings plus the aperture, over the compared bits."""
+    check_columns(table, CLOCKS)
+    check_number(aperture, "aperture")
     instants = {}
     for name in ("clk_e", "clk_o"):
         edges = eye.crossings(table["time"], table[f"xrx.{name}"], corner.vdd / 2) + aperture
@@ -200,6 +226,7 @@ def slicer_eyes(table, sent, corner, aperture, delay, time=None, difference=None
     """Eye of each slicer over the compared bits: of the lane's slicer input, or of difference on time (the
     model's) at the lane's own sampling instants and bits. delay: data_delay(table, sent)."""
     if time is None:
+        check_columns(table, SLICER_INPUT)
         time, difference = table["time"], table["xrx.outp"] - table["xrx.outn"]
     return eye.slicer_eyes(time, difference, sent, sampling_instants(table, corner, aperture), delay,
                            UNIT)
@@ -235,6 +262,7 @@ def strobe_delay(table, vdd):
     """Mean delay from the DQS pad crossing (DQS_T - DQS_C through zero: rising for CLK_E, falling for CLK_O) to
     the CLK 50 % rising crossing that it makes, over the compared window. Each CLK edge is paired with the last
     pad crossing of its direction before it."""
+    check_columns(table, ["dqs_t", "dqs_c", *CLOCKS])
     time, start, stop = table["time"], *compared_window(table)
     pad = table["dqs_t"] - table["dqs_c"]
     delays = []
@@ -253,6 +281,7 @@ def strobe_delay(table, vdd):
 
 def clock_extremes(table):
     """Lowest and highest voltage of CLK_E and CLK_O over the compared window (V), on the resampled grid."""
+    check_columns(table, CLOCKS)
     time, (start, stop) = table["time"], compared_window(table)
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 2:
@@ -266,6 +295,8 @@ def word_margins(table, edges, vdd):
     bit's last crossing of VDD/2 before the edge to the edge, and from the edge to its next crossing; the worst of
     each over bits and edges (s). A bit with no crossing on one side of an edge within the run gives that edge
     no figure on that side; a bit that never crosses fails."""
+    check_columns(table, DATA)
+    edges = eye.finite(edges, "the RX_CLK edges")
     setup, hold = [], []
     for index in range(8):
         changes = eye.crossings(table["time"], table[f"d{index}"], vdd / 2, "both", f"D{index}")
@@ -283,7 +314,9 @@ def word_margins(table, edges, vdd):
 def correlation_delay(time, values, sent, first, coarse=None):
     """Delay of values' sign behind the sent NRZ from first on: eye.data_delay's best 1 ps trial (coarse, if
     known), then the middle of the best agreement over trials 0.05 ps apart within 1.5 ps of it."""
+    time, values = eye.waveform(time, values, "the correlated waveform")
     coarse = eye.data_delay(time, values, sent, first, UNIT) if coarse is None else coarse
+    check_number(coarse, "coarse delay")
     chosen = (time >= first) & (time < time[-1] - 1e-9)
     sign = np.sign(values[chosen])
     trials = coarse + np.arange(-1.5e-12, 1.5e-12 + 1e-16, 0.05e-12)
@@ -295,6 +328,7 @@ def pad_to_slicer_delay(table, sent, delay):
     """Delay of the slicer input behind the DQ pad (against VREF), each timed by the agreement of its sign with the
     sent bits over the compared window. Crossing by crossing fails: at ff_cold the CTLE's peaking puts the slicer
     input's crossing 42 ps before the pad's, beyond half a UI, and a lone bit's pad pulse dips only 26 mV past VREF."""
+    check_columns(table, ["dq", "vref", *SLICER_INPUT])
     time, first = table["time"], FIRST_WORD - 1e-9
     pad = correlation_delay(time, table["dq"] - table["vref"], sent, first)
     return correlation_delay(time, table["xrx.outp"] - table["xrx.outn"], sent, first, delay) - pad
@@ -307,7 +341,11 @@ def signed_offset(eyes):
 
 
 def judge(table, sent, corner, aperture, code, delay):
-    """The lane's figures; delay: data_delay(table, sent)."""
+    """The lane's figures; delay: data_delay(table, sent). The eye height is read at the eye centre and at each
+    slicer's sampling instant, where that slicer's own kickback is; the worse slicer gives each figure."""
+    check_columns(table, PROBES + ["ivdd"])
+    check_number(aperture, "aperture")
+    check_number(delay, "data delay")
     edges, received = received_words(table, corner.vdd)
     _, errors = prbs.align(received, prbs.prbs7(received.size + prbs.PERIOD))
     eyes = slicer_eyes(table, sent, corner, aperture, delay)
@@ -318,6 +356,9 @@ def judge(table, sent, corner, aperture, code, delay):
         "prbs_bits": received.size,
         "prbs_errors": errors,
         "eye_height_mv": min(one.height for one in eyes.values()) * 1e3,
+        "eye_height_at_sample_mv": min(one.height_at_sample for one in eyes.values()) * 1e3,
+        "eye_height_at_sample_e_mv": eyes["clk_e"].height_at_sample * 1e3,
+        "eye_height_at_sample_o_mv": eyes["clk_o"].height_at_sample * 1e3,
         "eye_width_ui": min(one.width for one in eyes.values()) / UNIT,
         "sample_offset_ps": max(one.sample_offset for one in eyes.values()) * 1e12,
         "sample_offset_signed_ps": signed_offset(eyes) * 1e12,
@@ -357,7 +398,8 @@ def plot_eyes(table, sent, corner, aperture, path, delay, loads=""):
     for axis, (name, one) in zip(axes, eyes.items()):
         axis.plot(one.offsets * 1e12, (one.traces * one.signs[:, None]).T * 1e3, color="tab:blue", linewidth=0.4, alpha=0.3)
         axis.axvline(0, color="k", linewidth=0.6)
-        axis.set_title(f"slicer {name[-1]}: {one.height * 1e3:.0f} mV, {one.width / UNIT:.2f} UI", fontsize=9)
+        axis.set_title(f"slicer {name[-1]}: {one.height * 1e3:.0f} mV ({one.height_at_sample * 1e3:.0f} at the instant), "
+                       f"{one.width / UNIT:.2f} UI", fontsize=9)
         axis.set_xlabel("time from sampling instant (ps)")
     axes[0].set_ylabel("slicer input (mV)")
     figure.suptitle(f"CTLE output at {corner.name}, transistor lane{loads}, {len(one.signs)} decisions a slicer", fontsize=9)

@@ -3,20 +3,7 @@ import pytest
 
 from munodt import lane, model, prbs
 from munodt.corner import BenchError
-
-VDD = 0.7
-
-
-def demux_table(words, sent):
-    """RX_CLK at 1.5 GHz and D0..D7 carrying consecutive bits of sent, changing at the falling RX_CLK."""
-    step = 1e-12
-    time = np.arange(0, lane.FIRST_WORD + (words + 1) * lane.RX_PERIOD, step)
-    phase = (time % lane.RX_PERIOD) / lane.RX_PERIOD
-    table = {"time": time, "rx_clk": np.where(phase < 0.5, VDD, 0.0)}
-    word = ((time + lane.RX_PERIOD / 2) // lane.RX_PERIOD).astype(int)
-    for index in range(8):
-        table[f"d{index}"] = VDD * sent[(8 * word + index) % sent.size]
-    return table
+from waveforms import VDD, demux_table, synthetic_lane
 
 
 def test_received_words_recover_the_sent_stream():
@@ -60,21 +47,6 @@ class ScaledFront:
     def output(self, time, bits):
         difference = self.table["xrx.outp"] - self.table["xrx.outn"]
         return self.scale * np.interp(time, self.table["time"], difference)
-
-
-def synthetic_lane(delay=170e-12, amplitude=0.1, step=0.5e-12):
-    stop = lane.FIRST_WORD + (lane.WORDS + 0.5) * lane.RX_PERIOD
-    time = np.arange(0, stop, step)
-    sent = prbs.prbs7(int(np.ceil(stop / lane.UNIT)) + 2)
-    level = np.where(sent == 1, amplitude, -amplitude)
-    difference = np.full_like(time, level[0])
-    for index in range(1, sent.size):
-        if level[index] != level[index - 1]:
-            difference += np.clip((time - index * lane.UNIT - delay) / 20e-12 + 0.5, 0, 1) * (level[index] - level[index - 1])
-    table = {"time": time, "xrx.outp": difference / 2, "xrx.outn": -difference / 2}
-    for name, phase in (("clk_e", 40e-12), ("clk_o", 40e-12 + lane.UNIT)):
-        table[f"xrx.{name}"] = np.where(((time - phase) % (2 * lane.UNIT)) < lane.UNIT, VDD, 0.0)
-    return table, sent
 
 
 def zero_kickback():
@@ -158,7 +130,7 @@ def test_word_margins_refuse_a_missing_bit():
     table = demux_table(lane.WORDS + 2, sent)
     edges, _ = lane.received_words(table, VDD)
     del table["d7"]
-    with pytest.raises(KeyError):
+    with pytest.raises(BenchError, match="no column d7"):
         lane.word_margins(table, edges, VDD)
 
 

@@ -124,7 +124,7 @@ def test_wire2x_is_a_bench():
 
 
 def test_wire2x_still_refuses_fewer_than_254_bits(monkeypatch):
-    from test_lane import demux_table
+    from waveforms import demux_table
     monkeypatch.setattr(lane, "WORDS", 31)
     with pytest.raises(BenchError, match="fewer than 254"):
         lane.received_words(demux_table(31, prbs.prbs7(127 * 4)), VDD)
