@@ -189,6 +189,8 @@ def test_correlation_delay_refuses_a_nan(reference):
     with pytest.raises(BenchError, match="not finite"):
         lane.correlation_delay(time, broken, sent, lane.FIRST_WORD - 1e-9)
     with pytest.raises(BenchError, match="not finite"):
+        lane.correlation_delay(time, broken, sent, lane.FIRST_WORD - 1e-9, coarse=100e-12)
+    with pytest.raises(BenchError, match="not finite"):
         lane.correlation_delay(time, values, sent, lane.FIRST_WORD - 1e-9, coarse=np.nan)
 
 

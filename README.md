@@ -46,7 +46,8 @@ built yet is in `signoff/pending`.
 | Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | PRBS7 bits compared, errors | schematic | at least 254, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 |
-| Eye height at the slicer input (mV) | schematic | at least 60 at ss | 108.3 | 129.0 | 123.5 | 182.4 | 150.1 |
+| Eye height at the slicer input, at the eye centre (mV) | schematic | at least 60 at ss | 108.3 | 129.0 | 123.5 | 182.4 | 150.1 |
+| Eye height at the sampling instant, worse slicer (mV), run of `49027e4` (below) | schematic | at least 60 at ss | | 88.4 | 83.8 | | |
 | Eye height over the same bits and instants (mV) | model | | 107.7 | 128.5 | 121.6 | 182.2 | 149.7 |
 | Model against transistors, eye height (%) | model against schematic | at most 20 | 0.6 | 0.3 | 1.5 | 0.1 | 0.3 |
 | Kickback dip at the sampling instant (mV) | schematic | | 25.0 | 22.2 | 18.6 | 25.7 | 28.6 |
@@ -77,10 +78,18 @@ built yet is in `signoff/pending`.
 | Energy (pJ/bit) | schematic | at most 1.2 at tt | 0.801 | 0.707 | 0.711 | 0.920 | 0.934 |
 | Lane's CPU time, whole bench (s) | | | 415 | 424 | 396 | 437 | 447 |
 
+The eye height at the sampling instant is read at each slicer's own sampling instant (its CLK 50 % rising crossing
+plus the aperture), twice the smallest signed trace there, for the worse slicer, its own kickback dip included; the
+eye height of the row before it is read at the eye centre, 3.8 to 6.5 ps from the instant at the corners other than
+tt. This row's figures come from `signoff sim` of commit `49027e4` at ss_cold and ss_hot, schematic (lane CPU 322.9
+and 360.3 s): 88.4 mV at ss_cold (slicer E 88.4, slicer O 89.4) against 129.0 at the centre, and 83.8 mV at ss_hot
+(E 83.8, O 84.4) against 123.5; every other eye, timing and energy figure of those runs rounds to the table's. The
+other corners have not been run with it.
+
 The horizontal opening is an estimate: it assumes 1 ps rms of random jitter on data and on strobe, Gaussian, and the
 CTLE's output noise from `.noise` in the table, over the bit-by-bit eye of the compared bits; it does not include
 the slicers' offset, which the offset rows give (at most 15.8 mV at abs(mean) + 3 sigma, against eye heights of 108
-mV and more). Since the strobe was resized (design review V4) the slicers sample near the eye centre at tt, where
+mV and more at the eye centre, and 83.8 mV at the sampling instant at ss_hot in the run of `49027e4`). Since the strobe was resized (design review V4) the slicers sample near the eye centre at tt, where
 their own kickback dips the eye most: hence 108 mV at tt against 126 mV before. The long run makes 10^6 decisions on those bits with seeded jitter and noise. A short
 transistor run proves no low error rate: the lane's 264 bits show only that the eye is open.
 

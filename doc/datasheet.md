@@ -95,7 +95,8 @@ from its own block simulation.
 | Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | PRBS7 bits compared, errors | schematic | at least 254, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 |
-| Eye height at the slicer input (mV) | schematic | at least 60 at ss | 108.3 | 129.0 | 123.5 | 182.4 | 150.1 |
+| Eye height at the slicer input, at the eye centre (mV) | schematic | at least 60 at ss | 108.3 | 129.0 | 123.5 | 182.4 | 150.1 |
+| Eye height at the sampling instant, worse slicer (mV), run of `49027e4` (below) | schematic | at least 60 at ss | | 88.4 | 83.8 | | |
 | Eye height over the same bits and instants (mV) | model | | 107.7 | 128.5 | 121.6 | 182.2 | 149.7 |
 | Model against transistors, eye height (%) | model against schematic | at most 20 | 0.6 | 0.3 | 1.5 | 0.1 | 0.3 |
 | Kickback dip at the sampling instant (mV) | schematic | | 25.0 | 22.2 | 18.6 | 25.7 | 28.6 |
@@ -125,6 +126,14 @@ from its own block simulation.
 | Sampling point against the eye per mV of VDD (ps/mV) | schematic | within 0.10 either way | -0.052 | | | | |
 | Energy (pJ/bit) | schematic | at most 1.2 at tt | 0.801 | 0.707 | 0.711 | 0.920 | 0.934 |
 | Lane's CPU time, whole bench (s) | | | 246 | 246 | 235 | 221 | 221 |
+
+The eye height at the sampling instant is read at each slicer's own sampling instant (its CLK 50 % rising crossing
+plus the aperture), twice the smallest signed trace there, for the worse slicer, its own kickback dip included; the
+eye height of the row before it is read at the eye centre, 3.8 to 6.5 ps from the instant at the corners other than
+tt. This row's figures come from `signoff sim` of commit `49027e4` at ss_cold and ss_hot, schematic (lane CPU 322.9
+and 360.3 s): 88.4 mV at ss_cold (slicer E 88.4, slicer O 89.4) against 129.0 at the centre, and 83.8 mV at ss_hot
+(E 83.8, O 84.4) against 123.5; every other eye, timing and energy figure of those runs rounds to the table's. The
+other corners have not been run with it.
 
 The lane's 264 bits on transistors show only that the eye is open at each corner; a short run proves no low error
 rate. The horizontal opening at 1e-12 is a model estimate: 1 ps rms of random jitter on data and on strobe, Gaussian,
