@@ -67,6 +67,8 @@ def fold(time, voltage, instants, bits, unit, step=0.25e-12):
         raise EyeError(f"{instants.size} sampling instants for {bits.size} bits")
     if not set(np.unique(bits)) <= {0, 1}:
         raise EyeError("bits must be 0 or 1")
+    if not (np.all(np.isfinite(instants)) and np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
+        raise EyeError("a waveform or sampling instant to fold holds a value that is not finite")
     offsets = np.arange(-unit, unit + step / 2, step)
     moments = instants[:, None] + offsets[None, :]
     if moments.min() < time[0] or moments.max() > time[-1]:
@@ -118,6 +120,8 @@ def slicer_eyes(time, voltage, sent, instants, delay, unit):
 def energy_per_bit(time, current, supply, start, stop, bits):
     """Energy drawn from a supply of supply volts between start and stop, per bit. current flows out of the supply."""
     time, current = np.asarray(time, float), np.asarray(current, float)
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise EyeError("a current or time to integrate holds a value that is not finite")
     if bits <= 0 or not time[0] <= start < stop <= time[-1]:
         raise EyeError("the energy window lies outside the run, or holds no bit")
     inside = (time >= start) & (time <= stop)

@@ -1,9 +1,15 @@
-"""The write lane on transistors: PRBS7 from the logic's words through the transmit path, the three pins'
-drivers, pads and channel to the bench DRAM, which decides DQ against 0.75 VDDQ at each DQS crossing at its pad.
+"""The write lane on transistors: a write burst of PRBS7 from the logic's words through the transmit path, the three
+pins' drivers, pads and channel to the bench DRAM, which decides DQ against 0.75 VDDQ at the DQS crossings at its pad.
 
-Eye at the DRAM pad: each compared DQS crossing (DQS_T - DQS_C through zero, either direction) gives one trace of
-DQ - 0.75 VDDQ from one UI before to one UI after it, signed by the bit sent there; width, centre and height are
-eye.measure's. The DQS offset is the DQS crossing less the eye centre, positive when the strobe comes late.
+The burst is the logic's (rtl/write.sv): PREAMBLE TX_CLK periods of TS high with TD parked, the data words, POSTAMBLE
+periods as the preamble. The DRAM counts the preamble's crossings (DQS_T - DQS_C through zero, either direction,
+8 a period) and takes the first data bit at the next crossing, every later bit at the next one; its decisions are
+compared with the sent bits in that order, with no search for an offset, so a slip of DQ against DQS is counted.
+
+Eye at the DRAM pad: each data bit's crossing gives one trace of DQ - 0.75 VDDQ from one UI before to one UI after
+it, signed by the bit sent there; width, centre and height are eye.measure's, and the height at the strobe its
+height_at_sample, at the crossing itself. The DQS offset is the DQS crossing less the eye centre, positive when the
+strobe comes late.
 """
 
 from pathlib import Path
@@ -20,8 +26,11 @@ EDGE = 20e-12                 # of the logic's sources, 0 to 100 %
 T_ENABLE = ser.EN_TIME        # write mode from here (the deck's default), as in the serializer's clock run
 RAMP = 100e-12                # the supplies' ramp from 0 V
 RESET_WORDS = ser.RESET_WORDS  # TX_CLK rises with RST high, from the first after EN
-SETTLE_WORDS = 1              # the DRAM's first DQS crossings, not compared
-WORDS = 33                    # words compared, ending half a word before the run does
+PREAMBLE = 1                  # TX_CLK periods of TS high with TD parked before the data: WRITE_STROBE's default
+POSTAMBLE = 1                 # and after it
+PARK = 1                      # TD's bits outside the data, as the logic parks them (DQ high)
+CROSSINGS = 8                 # DQS crossings a TX_CLK period
+WORDS = 33                    # data words of a burst, every bit compared
 LEAST_BITS = 254              # two whole PRBS7 periods
 THRESHOLD = 0.75              # of VDDQ, the DRAM's reference
 STROBE_PARKED = 0.1           # V, DQS_T - DQS_C at the DRAM pad, either way, where DQS is parked
@@ -100,6 +109,25 @@ def instances(text, tops):
 
 # ---------------------------------------------------------------- the logic's sources
 
+def burst(sent, periods):
+    """The logic's rows of TD (TD0 first), TS and RST: RESET_WORDS periods of reset, then periods of the burst
+    (rtl/write.sv): PREAMBLE periods of TS high with TD parked, the words of sent, POSTAMBLE periods as the preamble,
+    then the serializer in reset with TS low and TD parked. Reset and park hold TD at PARK, as the logic does."""
+    sent = np.asarray(sent, dtype=np.int8)
+    if sent.size == 0 or sent.size % 8:
+        raise BenchError(f"{sent.size} bits are not whole words of 8")
+    data = sent.reshape(-1, 8)
+    if periods < PREAMBLE + len(data):
+        raise BenchError(f"{periods} TX_CLK periods can't hold the preamble and {len(data)} words")
+    parked = np.full((1, 8), PARK, dtype=np.int8)
+    after = periods - PREAMBLE - len(data)
+    rows = np.vstack([np.repeat(parked, RESET_WORDS + PREAMBLE, axis=0), data,
+                      np.repeat(parked, after, axis=0)])
+    sending = PREAMBLE + len(data) + min(POSTAMBLE, after)
+    strobe = [0] * RESET_WORDS + [1] * sending + [0] * (periods - sending)
+    return rows, strobe, [1 - bit for bit in strobe]
+
+
 def standin_rises(corner, folder, standins, stop):
     """The stand-in's TX_CLK rising VDD/2 crossings to stop: a short run of the lane with the words held and RST
     high, its rises measured and carried on at the TX_CLK period. The transistor path's come from the serializer's
@@ -129,39 +157,63 @@ def run(corner, folder, name, stimulus, standins, stop, code=87, pull_down=60):
 
 # ---------------------------------------------------------------- measurements
 
-def strobe_crossings(table, settle=8 * SETTLE_WORDS):
+def finite(table, columns, name):
+    """A table's columns, every value a number: a NaN or infinity stops the measure."""
+    for column in columns:
+        values = np.asarray(table[column], float)
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            raise BenchError(f"{name}: {column} holds a value that is not finite, or none")
+
+
+def strobe_crossings(table):
     """DQS_T - DQS_C through zero at the DRAM pad, both directions, from the first time that DQS is driven (the
     difference beyond STROBE_PARKED either way: before write mode both pads sit at VDDQ and their difference at
-    zero), less the first settle and those within one UI of the run's end; each one UI from the next."""
+    zero): every crossing, the preamble's first."""
+    finite(table, ["time", "dqs_t", "dqs_c"], "DQS at the DRAM pad")
     time, difference = table["time"], table["dqs_t"] - table["dqs_c"]
     parked = np.flatnonzero(np.abs(difference) > STROBE_PARKED)
     if not parked.size:
         raise BenchError("DQS is never driven at the DRAM pad")
     found = eye.crossings(time, difference, 0.0, "both", "DQS at the DRAM pad")
-    found = found[found > time[parked[0]]][settle:]
-    found = found[found < time[-1] - UNIT]
-    if found.size > 1 and np.max(np.abs(np.diff(found) - UNIT)) > 0.25 * UNIT:
-        raise BenchError(f"the DQS crossings at the DRAM pad are {np.diff(found).min() * 1e12:.1f} to "
-                         f"{np.diff(found).max() * 1e12:.1f} ps apart, not one UI")
-    return found
+    return found[found > time[parked[0]]]
+
+
+def data_instants(found, bits, end):
+    """The DRAM's sampling instants of a burst's bits among the crossings found: it counts the preamble's
+    CROSSINGS * PREAMBLE, takes the first data bit at the next and every later bit at the one after; each at least
+    one UI before end and one UI from the next."""
+    first = CROSSINGS * PREAMBLE
+    taken = np.asarray(found, float)[first:first + bits]
+    if taken.size < bits or taken[-1] > end - UNIT:
+        raise BenchError(f"the DRAM pad saw {np.count_nonzero(found < end - UNIT)} DQS crossings before the run's "
+                         f"last UI, not {first} of preamble and {bits} of data")
+    if taken.size > 1 and np.max(np.abs(np.diff(taken) - UNIT)) > 0.25 * UNIT:
+        raise BenchError(f"the DQS crossings at the DRAM pad are {np.diff(taken).min() * 1e12:.1f} to "
+                         f"{np.diff(taken).max() * 1e12:.1f} ps apart, not one UI")
+    return taken
 
 
 def decisions(table, instants, vddq):
     """DQ at the DRAM pad against THRESHOLD * VDDQ at each instant: 1 above."""
+    finite(table, ["time", "dq"], "DQ at the DRAM pad")
+    if not np.all(np.isfinite(instants)):
+        raise BenchError("a sampling instant is not finite")
     return (np.interp(instants, table["time"], table["dq"]) > THRESHOLD * vddq).astype(np.int8)
 
 
-def sent_bits(received):
-    """The PRBS7 bits sent at the received decisions, aligned by prbs.align, and the errors."""
-    if received.size < LEAST_BITS:
-        raise BenchError(f"only {received.size} bits were compared, fewer than {LEAST_BITS}")
-    reference = prbs.prbs7(received.size + prbs.PERIOD)
-    offset, errors = prbs.align(received, reference)
-    return reference[offset:offset + received.size], errors
+def errors_at(received, sent):
+    """Decisions that differ from the bits sent, in order, bit for bit."""
+    received, sent = np.asarray(received), np.asarray(sent)
+    if received.shape != sent.shape:
+        raise BenchError(f"{received.size} decisions for {sent.size} bits sent")
+    if sent.size < LEAST_BITS:
+        raise BenchError(f"only {sent.size} bits were compared, fewer than {LEAST_BITS}")
+    return int(np.count_nonzero(received != sent))
 
 
 def dram_eye(time, dq, instants, bits, vddq):
     """The eye of DQ about THRESHOLD * VDDQ at the DRAM pad, folded about the instants."""
+    finite({"time": time, "dq": dq}, ["time", "dq"], "DQ at the DRAM pad")
     return eye.measure(time, np.asarray(dq, float) - THRESHOLD * vddq, instants, bits, UNIT)
 
 
@@ -177,6 +229,7 @@ def pad_delay(table, vdd, vddq, first):
     """Delay of the DRAM pad's DQ behind the IP pad's (s), each timed by its sign against its own threshold:
     the trial delay in 1 ps steps up to 0.5 ns with the best agreement, which must be 75 % of the time or more
     (lone bits that do not reach the DRAM's threshold disagree)."""
+    finite(table, ["time", "dq", "dq_ip"], "the pads' DQ")
     time = table["time"]
     grid = np.arange(first, time[-1] - 0.5e-9, 1e-12)
     near = np.sign(np.interp(grid, time, table["dq_ip"]) - (vdd + vddq / 2) / 2)
@@ -190,6 +243,7 @@ def pad_delay(table, vdd, vddq, first):
 def energies(table, instants, delay, vdd, vddq):
     """pJ/bit from the IP's VDD and from VDDQ over the compared bits: VDD's window the compared UIs moved back
     by the pads' delay, VDDQ's (the DRAM's termination) at the DRAM."""
+    finite(table, ["time", "ivdd", "ivddq"], "the supplies' currents")
     bits = instants.size
     start, stop = instants[0] - UNIT / 2, instants[0] - UNIT / 2 + bits * UNIT
     ip = eye.energy_per_bit(table["time"], -table["ivdd"], vdd, start - delay, stop - delay, bits)
@@ -197,19 +251,29 @@ def energies(table, instants, delay, vdd, vddq):
     return ip * 1e12, dram * 1e12
 
 
-def judge(table, corner):
+def judge(table, corner, sent):
+    """Figures of a burst's run: the DRAM's decisions at its fixed positions against the bits sent (sent), the eye
+    folded about those crossings, the pads' delay and the energy."""
     if missing := [column for column in ["time"] + COLUMNS if column not in table]:
         raise BenchError(f"the write lane's table has no column {missing[0]}")
-    instants = strobe_crossings(table)
+    finite(table, ["time"] + COLUMNS, "the write lane's table")
+    sent = np.asarray(sent, dtype=np.int8)
+    instants = data_instants(strobe_crossings(table), sent.size, table["time"][-1])
     received = decisions(table, instants, corner.vddq)
-    bits, errors = sent_bits(received)
-    one = dram_eye(table["time"], table["dq"], instants, bits, corner.vddq)
+    errors = errors_at(received, sent)
+    try:
+        one = dram_eye(table["time"], table["dq"], instants, sent, corner.vddq)
+    except eye.EyeError as error:
+        # a whole-UI slip folds an eye that opens only at the fold's ends
+        raise BenchError(f"{errors} of {sent.size} bits in error at the DRAM's fixed positions, and no eye: {error}") \
+            from None
     delay = pad_delay(table, corner.vdd, corner.vddq, instants[0] - 2 * UNIT)
     ip, dram = energies(table, instants, delay, corner.vdd, corner.vddq)
     figures = {
         "prbs_bits": received.size,
         "prbs_errors": errors,
         "eye_height_mv": one.height * 1e3,
+        "eye_height_at_strobe_mv": one.height_at_sample * 1e3,
         "eye_width_ui": one.width / UNIT,
         "energy_pj_per_bit": ip,
         "vddq_energy_pj_per_bit": dram,
@@ -218,7 +282,7 @@ def judge(table, corner):
     if one.width > 0:
         figures["dqs_offset_signed_ps"] = strobe_offset(one) * 1e12
         figures["dqs_offset_ps"] = abs(figures["dqs_offset_signed_ps"])
-    return figures, instants, bits, one
+    return figures, instants, sent, one
 
 
 # ---------------------------------------------------------------- the run
@@ -238,26 +302,26 @@ def simulate(corner, standins):
 
     begin = cpu_seconds()
     latency = LATENCY["stand-in" if standins else "transistors"]
-    count = RESET_WORDS + SETTLE_WORDS + WORDS + 8
+    count = RESET_WORDS + PREAMBLE + WORDS + 8
     if standins:
         stop = T_ENABLE + count * PERIOD
         rises = standin_rises(corner, folder, standins, stop)[:count]
     else:
         rises = ser.tx_clock_edges(corner, folder, count)
     seconds["clock_run"] = cpu_seconds() - begin
-    # RST high for RESET_WORDS words, then PRBS7 from the next TX_CLK rise on, with TS high, at the logic's
-    # clock-to-output at the corner
-    stop = rises[RESET_WORDS] + latency + LINE_ALLOWANCE + (SETTLE_WORDS + WORDS + 0.5) * PERIOD
+    # RST high for RESET_WORDS periods, then the burst from the next TX_CLK rise on, at the logic's clock-to-output
+    # at the corner; the run ends half a word after the last data word reaches the DRAM
+    stop = rises[RESET_WORDS] + latency + LINE_ALLOWANCE + (PREAMBLE + WORDS + 0.5) * PERIOD
     words = int(np.count_nonzero(rises[RESET_WORDS:] < stop))
-    rows = np.vstack([np.zeros((RESET_WORDS, 8), dtype=np.int8), prbs.prbs7(8 * words).reshape(words, 8)])
-    stimulus = ser.td_sources(corner.vdd, rises, rows, [0] * RESET_WORDS + [1] * words,
-                              [1] * RESET_WORDS + [0] * words, ser.launch_delay(corner.process))
+    sent = prbs.prbs7(8 * WORDS)
+    rows, strobe, resets = burst(sent, words)
+    stimulus = ser.td_sources(corner.vdd, rises, rows, strobe, resets, ser.launch_delay(corner.process))
 
     begin = cpu_seconds()
     run(corner, folder, "write_lane", stimulus, standins, stop, code, pull_down)
     table = lane.resampled(folder / "write_lane.txt", COLUMNS)
     seconds["lane"] = cpu_seconds() - begin
-    figures, instants, bits, one = judge(table, corner)
+    figures, instants, bits, one = judge(table, corner, sent)
     figures.update({"lane_code": code, "drive_code": pull_down, "words_sent": words,
                     "write_lane_instances": instances(ip_text(corner, standins), ["tx_path"] + ["driver"] * 4)})
 
@@ -330,7 +394,8 @@ def plot_eye(path, table, instants, bits, corner, one, kind):
     axis.set_xlabel("time from the DQS crossing at the DRAM pad (ps)")
     axis.set_ylabel("DQ at the DRAM pad (V)")
     axis.set_title(f"write_lane bench at {corner.name}, {kind}: {one.height * 1e3:.0f} mV by {one.width / UNIT:.2f} UI "
-                   f"about 0.75 VDDQ, {instants.size} DQS crossings", fontsize=8)
+                   f"about 0.75 VDDQ,\n{one.height_at_sample * 1e3:.0f} mV at the DQS crossing, every data bit of "
+                   f"the burst ({instants.size})", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
