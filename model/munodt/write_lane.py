@@ -310,7 +310,7 @@ def simulate(corner, standins):
         rises = ser.tx_clock_edges(corner, folder, count)
     seconds["clock_run"] = cpu_seconds() - begin
     # RST high for RESET_WORDS periods, then the burst from the next TX_CLK rise on, at the logic's clock-to-output
-    # at the corner; the run ends half a word after the last data word reaches the DRAM
+    # at the corner; the run ends half a word after the latest that the last data word can reach the DRAM
     stop = rises[RESET_WORDS] + latency + LINE_ALLOWANCE + (PREAMBLE + WORDS + 0.5) * PERIOD
     words = int(np.count_nonzero(rises[RESET_WORDS:] < stop))
     sent = prbs.prbs7(8 * WORDS)

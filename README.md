@@ -121,10 +121,27 @@ corner for the opening), both in the CI run above.
 
 ### Write path
 
-PRBS7 from the logic's words through the serializer, the write gates and drivers, the IP's pads, the same stripline
-and the bench DRAM's pads (200 fF and 50 ohm to VDDQ), decided at each DQS crossing at the DRAM pad against 0.75
-VDDQ (`write_lane` bench, 583 BSIM-CMG devices). DQ's driver is split into a main slice of three and a post-cursor
-slice of one; the DQS delay is three code cells on the held word. Same CI run:
+A write burst as the logic sends it at WRITE_STROBE's defaults (one TX_CLK period of preamble, TS high with TD
+parked; 33 words of PRBS7; one period of postamble) through the serializer, the write gates and drivers, the IP's
+pads, the same stripline and the bench DRAM's pads (200 fF and 50 ohm to VDDQ) (`write_lane` bench, 583 BSIM-CMG
+devices). The bench DRAM counts the preamble's eight DQS crossings at its pads, takes the first data bit at the
+next crossing and every later one at the one after, decides against 0.75 VDDQ and compares with the bits sent, in
+order, with no offset search; the eye over every data bit is read at its centre and at the DQS crossing. DQ's
+driver is split into a main slice of three and a post-cursor slice of one; the DQS delay is three code cells on the
+held word.
+
+| Figure | Source | Limit | tt | ss_cold |
+|---|---|---|---|---|
+| Data bits compared at the DRAM's fixed positions, errors (`signoff sim` of `29a47b2`) | schematic | at least 254, 0 | 264, 131 | 264, 131 |
+| Eye height at the eye centre; at the DQS crossing (mV) (same runs) | schematic | at least 70; 70, at ss | no eye | no eye |
+| Same, re-judged with the first data bit at the preamble's 8th crossing (mV) | schematic | | 89.8; 89.8 | 75.0; 62.8 |
+
+Both runs fail. The serializer's DQS is low in TD0's UI of every word, so the preamble's period carries seven
+crossings and the eighth falls on the first data bit: the DRAM reads every bit one UI late. With the bits where the
+serializer puts them (re-judged from the same waveforms, no errors), the first data word's zeros after DQ's parked
+preamble set the height, 62.8 mV at the DQS crossing at ss_cold against 70 (datasheet, Write lane; the other three
+corners not run). The earlier bench, DQS starting on the first data word, that word's crossings left out and the
+bits aligned by search, gave these in the clean-clone CI run of `d225c05`:
 
 | Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -140,8 +157,8 @@ slice of one; the DQS delay is three code cells on the held word. Same CI run:
 | Write lane's CPU time, whole bench (s) | | | 520 | 492 | 467 | 564 | 517 |
 
 The model's long run assumes 1 ps rms of random jitter on data and on strobe and 5 mV rms at the DRAM's sampler; no
-DRAM receiver is modelled. The write lane's CPU time passes the plan's 7 minutes a corner on this run's machine
-(Open items in the datasheet).
+DRAM receiver is modelled. The write lane's CPU time passes the plan's 7 minutes a corner on that run's machine
+(Open items in the datasheet). The eye plot below is the earlier bench's at tt in that run.
 
 ![Eye at the DRAM pad, tt](doc/plots/write_eye_tt.png)
 

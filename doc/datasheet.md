@@ -433,12 +433,20 @@ The `write_lane` bench (benches/write_lane_bench.spice, benches/write_lane.sp, m
 on transistors at every corner. The held words E and F are the logic's on the corner's replicas (as the `odt` bench
 finds them). The TCK pair, EN and TX_CLK's load are the `ser` bench's, whose clock run gives TX_CLK's edges; the
 logic's sources (TD, TS, RST) change at the logic's clock-to-output at the corner (243 ps after TX_CLK at the slow
-corners, 165 at tt, 87 at the fast ones) through 1 kohm and 5 fF: RST high for two words, then PRBS7 words with TS
-high. Each pin runs through the bench stripline to the bench DRAM: 200 fF and 50 ohm to VDDQ on each pad. The DRAM
-decides DQ against 0.75 VDDQ at each crossing of DQS_T - DQS_C at its pads, both directions, from the ninth crossing
-after DQS is first driven; the decisions are aligned to PRBS7. The eye at the DRAM pad is folded about those
-crossings, one trace a decision signed by the bit sent there: its height is twice the smallest signed distance from
-0.75 VDDQ at the eye centre, its width the span in which every trace keeps its sign, and the DQS offset the
+corners, 165 at tt, 87 at the fast ones) through 1 kohm and 5 fF. They are the logic's write burst (Write bursts in
+Logic) at WRITE_STROBE's defaults: RST high for two TX_CLK periods with TD parked high, then the preamble, one
+period of TS high with TD parked high; 33 words of PRBS7 (264 bits, TD0 first) with TS high; the postamble, one
+period as the preamble; then RST high again. Each pin runs through the bench stripline to the bench DRAM: 200 fF
+and 50 ohm to VDDQ on each pad.
+
+The DRAM counts the crossings of DQS_T - DQS_C at its pads (through zero, both directions) from the first time
+that DQS is driven there: the preamble's are eight a TX_CLK period. It takes the first data bit at the next
+crossing and every later bit at the one after, decides DQ against 0.75 VDDQ, and compares its decisions with the
+bits sent, in order, with no search for an offset, so a slip of DQ against DQS counts as errors; a whole-UI slip,
+whose eye opens only at the ends of the fold, fails the bench with the count. The eye at the DRAM pad is folded
+about those crossings, one trace a data bit of the burst, signed by the bit sent: its height at the eye centre
+(`eye_height_mv`) and at the crossing itself (`eye_height_at_strobe_mv`) are each twice the smallest signed
+distance from 0.75 VDDQ there, its width the span in which every trace keeps its sign, and the DQS offset the
 crossing less the eye centre (negative: the strobe is early). The energy is the IP's VDD over the compared bits
 (moved back by the pads' delay), with VDDQ's (the DRAM's terminations) beside it; the IP's VDD pays the serializer,
 the clock receiver, the DQS delay, the write gates and the pre-drivers, and the pull-ups only the pads' charge, since
@@ -455,7 +463,35 @@ the line's normalised step response. Its eye is taken at the lane's own DQS cros
 assume 1 ps rms of Gaussian jitter on data and on strobe, as the read side's, and 5 mV rms of noise at the DRAM's
 sampler (assumed: no DRAM receiver is modelled); the long run makes 10^6 decisions.
 
-Figures from the clean-clone CI run of `d225c05` (`.ci/run`, schematic unless said):
+**The bench's runs** (`signoff sim` of `29a47b2`, schematic, one corner a run; the other three corners not run):
+
+| Figure | Limit | tt | ss_cold |
+|---|---|---|---|
+| Data bits compared at the DRAM's fixed positions, errors | at least 254, 0 | 264, 131 | 264, 131 |
+| Eye height at the eye centre; at the DQS crossing (mV) | at least 70; 70, at ss | no eye (slip) | no eye (slip) |
+| User CPU of the whole `signoff sim` run (s) | | 400 | 385 |
+
+Both runs fail: the DRAM's bits are one UI off the ones sent, and 131 of 264 differ. From the runs' own waveforms:
+the serializer's DQS is CK while TS is high (Transmit clock receiver and serializer), low in TD0's UI of every
+word, so the preamble's period carries seven DQS crossings (the first at its second UI) and the eighth falls on
+the first data bit; at ss_cold the IP pad's eighth crossing is at 3.2443 ns, the first data bit's middle at 3.2457
+ns. At the DRAM pad the preamble's first pulse is a runt that crosses zero by 40 mV (ss_cold). Re-judged from the
+same waveforms with the first data bit at the preamble's eighth crossing (a diagnosis, not the bench's rule):
+
+| Figure (schematic, re-judged) | tt | ss_cold |
+|---|---|---|
+| Errors in 264 bits | 0 | 0 |
+| Eye height at the eye centre; at the DQS crossing (mV) | 89.8; 89.8 | 75.0; 62.8 |
+| Eye width (UI); DQS crossing less the eye centre (ps) | 0.721; -2.4 | 0.621; -6.0 |
+| Energy from the IP's VDD; from VDDQ (pJ/bit) | 0.144; 0.545 | 0.116; 0.452 |
+
+There the lowest traces are the first data word's zeros, the first low bits after DQ was parked high through reset
+and preamble (at ss_cold 31.4 and 38.5 mV from 0.75 VDDQ at the crossing for bits 0 and 1, and 39.6 mV for the
+next lowest, bit 45): the height at the DQS crossing at ss_cold misses its 70 mV there too. Open items has both.
+
+The earlier bench, with DQS starting on the first data word, that word's eight crossings left out and the bits
+aligned to PRBS7 by search, gave these figures in the clean-clone CI run of `d225c05` (`.ci/run`, schematic unless
+said); the serializer's and the DQS delay's rows are in their own sections:
 
 | Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -471,17 +507,20 @@ Figures from the clean-clone CI run of `d225c05` (`.ci/run`, schematic unless sa
 | Held words E, F | logic on the schematic replicas | | 87, 61 | 105, 75 | 113, 83 | 71, 47 | 75, 51 |
 | Bench CPU: all; lane transient (s) | | | 520; 490 | 492; 465 | 467; 435 | 564; 527 | 517; 484 |
 
-The eye's height is set by the zeros: past the channel the eye's middle sits some 10 to 20 mV above 0.75 VDDQ,
-partly because the opposed slices' levels sit above their linear shares (above). The stretch rows of height (100 mV
-at ss) and of the DQS offset (4 ps) are missed at the slow corners; they gate nothing. The bench's CPU time was 467
-to 564 s a corner in CI, where the plan allows 420: that run's machine took 1.6 times the CPU of the run of
-`012aabb` for the same read lane (Open items). Not run: supply noise, device mismatch, the crossed corners, the
-return from write to read on the same pins (see Open items), and a byte's eight bits on one strobe.
+In that run the eye's height was set by the zeros: past the channel the eye's middle sits some 10 to 20 mV above
+0.75 VDDQ, partly because the opposed slices' levels sit above their linear shares (above). The stretch rows of
+height (100 mV at ss) and of the DQS offset (4 ps) were missed at the slow corners; they gate nothing. The bench's
+CPU time was 467 to 564 s a corner in CI, where the plan allows 420: that run's machine took 1.6 times the CPU of the
+run of `012aabb` for the same read lane (Open items). The present bench's transient stops at the same time (the
+preamble's period takes the place of the skipped word): on one machine, the `signoff sim` run of `29a47b2` at
+ss_cold took 385 user CPU-s and the earlier bench's (`3a78a32`) 396, of which 394 the bench's own (its lane run 359);
+the failed run skips the model's agreement and the plots after the lane run. Not run: supply noise, device mismatch, the crossed corners,
+the return from write to read on the same pins (see Open items), and a byte's eight bits on one strobe.
 
 ![Eye at the DRAM pad, tt](plots/write_eye_tt.png)
 
-The eye plot is the tt run of the CI run above (schematic); the red line is the DQS crossing, the dotted one the eye
-centre.
+The eye plot is the tt run of the earlier bench in the CI run above (schematic); the red line is the DQS crossing,
+the dotted one the eye centre. The present bench writes no plot at tt or ss_cold, since both runs fail before it.
 
 ### Modes and registers
 
@@ -765,3 +804,8 @@ run:
   that hold the crossed-corner duty row;
 - the stretch rows of the sampling offset (4 ps, met only at tt and ff_hot), the write eye's height (100 mV at ss,
   84.5 and 86.1 mV) and the write DQS offset (4 ps, -4.7 and -6.4 ps at ss) are not met; they gate nothing.
+- the write lane misses its rows with the logic's burst (runs of `29a47b2` at tt and ss_cold, schematic): the
+  serializer's DQS is low in the first UI of a TS period, so the preamble carries seven DQS crossings and the DRAM,
+  which takes the first data bit after eight, reads every bit one UI late (131 of 264 in error); and with the bits
+  where the serializer puts them, the first data word's zeros after DQ's parked preamble leave 62.8 mV at the DQS
+  crossing at ss_cold against 70 (Write lane).
