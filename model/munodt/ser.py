@@ -217,6 +217,15 @@ def sample_bits(times, wave, threshold, first, count, unit=UNIT):
     return (np.interp(instants, times, wave) > threshold).astype(np.int8)
 
 
+def strobe_phase_errors(times, dqs, threshold, first, count, unit=UNIT):
+    """UIs, of count from first (a word's TD0), in which DQS sampled mid-UI is not high in the even UIs (TD0, TD2,
+    TD4, TD6) and low in the odd ones: so that a DRAM takes each word's first bit after a rising DQS."""
+    if not (np.all(np.isfinite(np.asarray(times, float))) and np.all(np.isfinite(np.asarray(dqs, float)))):
+        raise ValueError("DQS or its time holds a value that is not finite")
+    expected = (np.arange(count) % 2 == 0).astype(np.int8)
+    return int(np.count_nonzero(sample_bits(times, dqs, threshold, first, count, unit) != expected))
+
+
 def pulse_widths(times, wave, threshold, begin, end, unit=UNIT):
     """Shortest and longest span between successive crossings within [begin, end] that is under 1.5 unit: the
     single-UI pulses (s)."""
@@ -254,6 +263,8 @@ def judge(table, vdd, launch, sent, last_word):
     park_errors = parked_after(time, table["out"], table["out_post_b"], half, first + count * UNIT)
     post_delay = clock_to_output(time, (table["ck"], table["ckb"]), table["out_post_b"], half, start)
     strobe_held = reset_held(time, vdd - table["dqs"], half, start, first - UNIT / 2)
+    # received bit k is sent bit k + offset, so the first whole word's TD0 is received bit (-offset) mod 8
+    strobe_errors = strobe_phase_errors(time, table["dqs"], half, first + (-offset % 8) * UNIT, count - 8)
     setup, hold = input_window(time, table["clk4"], table["td0"], half, launch)
     inside = (time >= window[0]) & (time <= window[1])
     energy = -np.trapezoid(table["ivser"][inside], time[inside]) * vdd
@@ -266,7 +277,7 @@ def judge(table, vdd, launch, sent, last_word):
             "ser_reset_low_ps": held * 1e12, "dqs_reset_high_ps": strobe_held * 1e12,
             "ser_energy_pj_per_bit": energy / received.size * 1e12, "ser_post_errors": post_errors,
             "ser_post_skew_ps": (post_delay - delay) * 1e12, "ser_post_reset_low_ps": post_held * 1e12,
-            "ser_post_park_errors": park_errors}
+            "ser_post_park_errors": park_errors, "dqs_phase_errors": strobe_errors}
 
 
 def post_cursor_errors(times, out, out_post_b, threshold, first, count, unit=UNIT):

@@ -263,3 +263,30 @@ def test_parked_after_counts_the_uis_that_are_not_high_on_both_outputs():
     assert ser.parked_after(time, np.zeros(time.size), post, VDD / 2, begin) == 2
     with pytest.raises(ValueError):
         ser.parked_after(time, out, post, VDD / 2, time[-1])
+
+
+def test_strobe_phase_errors_want_dqs_high_in_each_words_first_ui():
+    time = np.arange(0, 10e-9, STEP)
+    first = 200e-12
+    high_first = serial(time, np.tile([1, 0], 60), first)
+    low_first = serial(time, np.tile([0, 1], 60), first)
+    assert ser.strobe_phase_errors(time, high_first, VDD / 2, first, 96) == 0
+    assert ser.strobe_phase_errors(time, low_first, VDD / 2, first, 96) == 96
+    # a strobe one UI late, and one UI in error
+    assert ser.strobe_phase_errors(time, high_first, VDD / 2, first + UNIT, 96) == 96
+    one_wrong = np.tile([1, 0], 60)
+    one_wrong[9] = 1
+    assert ser.strobe_phase_errors(time, serial(time, one_wrong, first), VDD / 2, first, 96) == 1
+
+
+def test_strobe_phase_errors_read_the_threshold_and_refuse_a_nan():
+    time = np.arange(0, 10e-9, STEP)
+    first = 200e-12
+    # a strobe that swings only to 0.4 VDD is low everywhere at VDD / 2 and high at VDD / 4
+    faint = 0.4 * serial(time, np.tile([1, 0], 60), first)
+    assert ser.strobe_phase_errors(time, faint, VDD / 2, first, 96) == 48
+    assert ser.strobe_phase_errors(time, faint, VDD / 4, first, 96) == 0
+    broken = serial(time, np.tile([1, 0], 60), first)
+    broken[100] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        ser.strobe_phase_errors(time, broken, VDD / 2, first, 96)
