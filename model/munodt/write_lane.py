@@ -338,8 +338,12 @@ def model_agreement(table, corner, steps, instants, bits, transistor):
     UI later), its eye at the lane's DQS crossings against the transistors', and its long run."""
     time = table["time"]
     edges = steps.edges(time, table["dq_ip"], T_ENABLE)
-    grid = np.arange(edges[0][0] - 0.1e-9, time[-1], write_model.STEP)
-    modelled = dram_eye(grid, steps.with_post(grid, edges, UNIT), instants, bits, corner.vddq)
+    # the main slice's first edge starts the burst's first 0; the post slice fell at the preamble's first UI, where
+    # the parked bit's inverse reached it while the main slice stayed high
+    first_low = int(np.argmax(np.asarray(bits) == 0))
+    post_falls = edges[0][0] - (first_low + CROSSINGS * PREAMBLE) * UNIT
+    grid = np.arange(post_falls - 0.1e-9, time[-1], write_model.STEP)
+    modelled = dram_eye(grid, steps.with_post(grid, edges, UNIT, post_falls=post_falls), instants, bits, corner.vddq)
     if not transistor.height > 0:
         raise BenchError(f"the transistor eye is closed ({transistor.height * 1e3:.1f} mV): the model has nothing to "
                          f"agree with")

@@ -123,20 +123,26 @@ class Steps:
             level[later] += (self.rise if up else self.fall)(time[later] - when)
         return level
 
-    def with_post(self, time, edges, unit, main=MAIN_SHARE):
+    def with_post(self, time, edges, unit, main=MAIN_SHARE, post_falls=None):
         """The DRAM pad with the pin split into a main slice on the bit and a post slice on the bit before it,
         inverted: each slice's share of the pin's conductance (main and 1 - main) times the whole pin's response to
         that slice's own pattern. The post slice parks high with the main one, so its edges are the main's from the
-        second on, one UI later and the other way round. Where the slices oppose each other, the arrays'
-        resistance at the pad's level moves the DC level off its linear share; with opposed levels known, that
-        difference is added as a source step through the line's normalised step response at each change of
-        state."""
+        second on, one UI later and the other way round. post_falls, if given, is where the post slice fell while
+        the main one stayed high (a burst's preamble after the park): its edges are then that fall and the main's
+        from the first on. Where the slices oppose each other, the arrays' resistance at the pad's level moves the
+        DC level off its linear share; with opposed levels known, that difference is added as a source step
+        through the line's normalised step response at each change of state."""
         edges = list(edges)
         if not 0 < main <= 1:
             raise BenchError(f"the main slice's share {main} is not in (0, 1]")
         time = np.asarray(time, float)
         level = main * self(time, edges)
-        post = [(when + unit, not up) for when, up in edges[1:]]
+        if post_falls is None:
+            post = [(when + unit, not up) for when, up in edges[1:]]
+        elif not (np.isfinite(post_falls) and edges and post_falls < edges[0][0]):
+            raise BenchError(f"the post slice's fall at {post_falls} s must come before the main slice's first edge")
+        else:
+            post = [(float(post_falls), False)] + [(when + unit, not up) for when, up in edges]
         level = level + (1 - main) * (self(time, post) if post else np.full(time.shape, self.high))
         if self.opposed is None or not post:
             return level

@@ -89,6 +89,36 @@ def test_opposed_levels_move_a_repeated_bit_to_the_measured_level():
     assert np.interp(1.9e-9, time, lowered.with_post(time, edges, UNIT)) == pytest.approx(shares[1] - 0.012, abs=2e-3)
 
 
+def test_a_post_slice_that_fell_in_the_preamble_starts_the_burst_from_the_repeated_high():
+    import dataclasses
+    linear = steps()
+    time = np.arange(0, 4e-9, 0.25e-12)
+    # the post slice falls at 0.5 ns with the main slice high (the preamble), so the pad settles a quarter of the
+    # swing below the high level; the main slice's first fall at 2.0 ns then takes it to the whole low level, and
+    # the post slice rises one UI after it
+    edges = [(2.0e-9, False)]
+    pad = linear.with_post(time, edges, UNIT, post_falls=0.5e-9)
+    assert np.interp(1.9e-9, time, pad) == pytest.approx(HIGH - 0.25 * (HIGH - LOW), abs=2e-3)
+    assert np.interp(0.5e-9 + DELAY - 1e-12, time, pad) == pytest.approx(HIGH, abs=1e-6)
+    # in the UI after the main slice's fall both slices are down: the whole pin's fall from the repeated high
+    at = 2.0e-9 + DELAY + UNIT - 1e-12
+    expected = HIGH - 0.25 * (HIGH - LOW) - 0.75 * (HIGH - LOW) * (1 - np.exp(-(UNIT - 1e-12) / TAU))
+    assert np.interp(at, time, pad) == pytest.approx(expected, abs=2e-3)
+    # then the post slice's rise leaves the main slice's three quarters: the repeated low
+    assert np.interp(3.9e-9, time, pad) == pytest.approx(LOW + 0.25 * (HIGH - LOW), abs=2e-3)
+    # without post_falls the post slice parks high with the main one, and the first UI is the main's fall alone
+    parked = linear.with_post(time, edges, UNIT)
+    assert np.interp(1.9e-9, time, parked) == pytest.approx(HIGH, abs=1e-6)
+    # an opposed level 12 mV above its share moves the preamble's repeated high by it
+    shares = (LOW + 0.75 * (HIGH - LOW), LOW + 0.25 * (HIGH - LOW))
+    raised = dataclasses.replace(linear, opposed=(shares[0] + 0.012, shares[1]))
+    assert np.interp(1.9e-9, time, raised.with_post(time, edges, UNIT, post_falls=0.5e-9)) == pytest.approx(
+        shares[0] + 0.012, abs=2e-3)
+    for wrong in (2.5e-9, float("nan")):
+        with pytest.raises(BenchError, match="post slice"):
+            linear.with_post(time, edges, UNIT, post_falls=wrong)
+
+
 def test_a_lone_zero_dips_as_its_rc_does():
     model = steps()
     time = np.arange(0, 2e-9, 0.25e-12)
