@@ -317,6 +317,17 @@ end; a unit test holds it. The lane at tt gave the same 264 decisions, eye heigh
 after the change as before it (`signoff sim` at tt, schematic): its last driver change comes after its compared
 words.
 
+## Eye measurements
+
+**The read eye's height was read where the slicers do not sample.** The lane printed the height at the eye's
+centre, but at the slow corners the slicers sample 5.8 to 6.5 ps away, where their own kickback dip (about 20 mV)
+sits: 129.0 and 123.5 mV were printed at ss_cold and ss_hot, while at the sampling instant the eye is 88.4 and 83.8
+mV (`signoff sim` of `49027e4`, schematic; design review D10). The lane's measuring function had no test, so a worst
+pick turned into a best, the slicer's falling clock edge or a dropped aperture all passed. Fix: the lane also prints
+the worse slicer's height at its CLK 50 % crossing plus the aperture (`eye_height_at_sample_mv`, per slicer beside
+it), and the measuring functions are tested on tables of known answer with unequal slicers in both orders, unequal
+supplies, energy windows that a shift moves, and a NaN or a missing column, which every level refuses.
+
 ## Channel
 
 **Fixed Foster corners missed the loss law.** Skin and dielectric branches placed a decade apart gave R 25 % and G
@@ -707,7 +718,8 @@ lane alike; the model is then the driver's edge and the channel, and the seriali
 terminations and their difference wanders through zero. A filter that kept only crossings with 20 mV either side
 half a UI away also dropped the falling crossing of the first DQS pulse out of park at ff_hot, which crosses zero by
 28 mV, and the check that crossings lie one UI apart failed. Fix: crossings count from the first time that DQS is
-parked low at the DRAM pad, the first word's eight are skipped, and only then is the spacing checked.
+parked low at the DRAM pad, and the spacing is checked only over the crossings that the DRAM takes data at (since the
+write preamble, below, those after the preamble's eight).
 
 **The lane stopped at ff_cold on the TCK pins.** With trap, a 1 ps print step and a 2 ps largest step (the read
 lane's settings) the write lane ran at tt, ss_cold and ss_hot but stopped at ff_cold with "timestep too small"
@@ -758,6 +770,45 @@ ngspice restarts its step at a tenth. Fix: the TCK legs are a squared sine as B-
 corners at 2.2 ps. The serializer bench, with the same source, stopped at ff_cold at 3.55 ns on tck_t at 2.2 ps,
 whatever minbreak (1e-17 to 1e-13), rshunt or reltol; it runs at a largest step of 1.8 ps at all five corners.
 The cause was not found.
+
+**The write lane left its first word out, and found its bits at any UI offset.** The bench started DQS with the
+first data word and skipped that word's eight crossings as settling; they are runts, and with them the height at the
+DQS crossing was 54.4 mV at ss_cold. Its PRBS alignment also took whatever UI offset fitted the DRAM's decisions,
+so a whole-UI slip between DQS and DQ could not show (design review D7, D8). Fix: the bench sends the logic's
+burst (reset, one preamble period of TS high with TD parked, the data, a postamble), and its DRAM takes bit 0 at
+the crossing after the preamble's eight, every later bit at the next, compared in order with no search; a unit test
+moves DQ by one UI against the strobe and counts the errors.
+
+**The write preamble carried seven DQS crossings.** With that DRAM the lane read every bit one UI late: 131 of 264
+in error at tt and ss_cold (`signoff sim` of `29a47b2`, schematic). The serializer made DQS = CK while TS was high,
+and each word's TD0 leaves on CK's fall, so DQS was low in the first UI of every TS period: the preamble's eighth
+crossing fell on data bit 0, on a falling DQS_T edge, where a DRAM takes its even bits on the rising one. The
+former bench's alignment search had hidden it. Fix: the serializer's DQS stage runs on swapped clocks (the retimed
+TS taken while CK is high and shown while CK is low), so DQS = CKB while TS is high, high in TD0's UI; the
+serializer bench counts the UIs in which DQS has the wrong phase (row `ser_dqs_phase`, 0 at tt and ff_cold by
+`signoff sim`). The DRAM then reads 0 errors at tt, ss_cold and ss_hot.
+
+**The swapped DQS latch floated with the clocks parked.** The first lane with the swapped stage still read 131
+errors: its DQS latch is shut while CK is low, and with EN low CK parks low, so the latch's node kept whatever the
+supplies' ramp left there and DQS made one crossing 1.8 ns before the burst, which the DRAM counted as the
+preamble's first. Fix: a 1-fin PMOS on EN holds that node high while EN is low (DQS low), as the dividers' hold
+gates do.
+
+**The model missed the post slice's fall in the preamble.** With the preamble in the bench, the write model's eye
+at the DRAM pad read -27.4, -24.3 and -16.0 mV at ss_cold, ss_hot and tt (117 to 135 % off the lane's): the model
+parked the post slice high with the main one until the main slice's second edge, while after the serializer's reset
+the post slice falls at the preamble's first UI, the parked bit's inverse, with the main slice still high. Fix:
+the model takes that fall (the main slice's first edge less the burst's lead of ones and the preamble's UIs), and
+its DRAM pad then follows the lane's through the preamble within 3 mV; its eye height is 12 to 14 % below the
+lane's at tt and the slow corners (recomputed from those runs' waveforms), its lowest traces the burst's first zeros.
+
+**The first data bit after the park sets the write eye at the strobe.** With the fixed serializer the height at the
+DQS crossing is 71.5 and 69.5 mV at ss_cold and ss_hot against 78.5 and 80.6 mV at the eye centre (`signoff sim` of
+`3e0ecc3`, schematic). Bit 0, the first 0 after the preamble's ones, is 34.7 mV from 0.75 VDDQ at the strobe at
+ss_hot, every other bit at least 39.0 mV: its edge comes some 8 ps after other falling edges, since the reset parks
+DQ at the full high (both slices up) and 8 UI of preamble at the repeated high do not settle the line (the DRAM pad
+still falls 1.5 mV between 400 and 600 ps after the post slice's fall). The zeros also sit closer to the reference
+than the ones (worst one 72.9 mV), since the opposed slices' levels sit some 20 mV above their linear shares.
 
 ## Write gate
 
