@@ -12,7 +12,7 @@
 * TX_CLK's rise; TX_CLK is clk4 through two inverters. The word launched with RST low starts at OUT, TD0 first, on
 * the CKB rise 7 UI after the CK rise that made its TX_CLK edge, plus the 6 GHz stage's clock-to-output: 6.6 to
 * 6.7 UI after the TX_CLK edge (ser bench). Over a word whose TS is high, the serializer's DQS is high in the UIs
-* of TD1, TD3, TD5 and TD7 (DQS = CK). write_strobe delays it half a UI and inverts it (three code cells), and the
+* of TD0, TD2, TD4 and TD6 (DQS = CKB). write_strobe delays it half a UI and inverts it (three code cells), and the
 * DQS gate drives DQS_C's pre-drivers as it is and DQS_T's crossed, so DQS_T's pad follows the serializer's DQS:
 * it parks low and DQS_C high.
 .subckt tx_path TCK_T TCK_C EN RST TS TD0 TD1 TD2 TD3 TD4 TD5 TD6 TD7 C0 C1 C2 C3 C4 C5 C6

@@ -358,9 +358,13 @@ and EN holds the dividers' slaves. The first TX_CLK period after EN is up to 4 p
 their held state); the later ones are whole. RST and TS are
 taken like the B bits. RST high forces every 8:4 output high, so OUT parks high and the word launched with RST low
 is the first out: its TD0 starts on the CKB rise 7 UI after the CK rise that made its TX_CLK edge, 6.56 to 6.74 UI
-after that edge with the last stage's clock-to-output. DQS is a copy of the last stage with VDD (inverted, so DQS
-low) as its B input and the retimed TS as its A input: DQS = CK while TS is high, so over a word whose TS is high
-DQS is high in the UIs of TD1, TD3, TD5 and TD7 and low in the others, and low in reset. Its two output stages drive
+after that edge with the last stage's clock-to-output. DQS is a copy of the last stage on swapped clocks, with
+the retimed TS taken while CK is high and shown while CK is low, and VDD (inverted, so DQS low) while CK is high:
+DQS = CKB while TS is high, so over a word whose TS is high DQS is high in the UIs of TD0, TD2, TD4 and TD6 and low
+in the others, and low in reset. A burst's preamble of one TX_CLK period then carries eight DQS edges, and its first
+data bit follows a rising DQS, where a DRAM takes its even bits (the serializer bench counts the UIs in which DQS has
+the wrong phase, row `ser_dqs_phase`). With EN low a 1-fin PMOS holds that latch's node high, since the latch is shut
+while the parked CK is low. Its two output stages drive
 the DQS delay's first code cell (15.8 fF by charge at tt); OUT's drive the DQ write gate, sized so that DQS leaves
 within 0.6 ps of OUT; with the post-cursor's tap on OUT, DQS leaves 0.5 to 1.0 ps before OUT.
 
