@@ -2,12 +2,13 @@
 // pending, the transmit side ready and no burst in progress, and WORDS not 0; any other is refused and flagged. The
 // clk side then pushes WORDS words of the chosen source into the FIFO, one a clock while it has room, the last one
 // tagged; on the port a word moves on a clock with wvalid and wready. The transmit side waits with the serializer
-// in reset (ser_rst high, ts low, td parked high) until it sees a word, then releases the serializer with the
-// preamble's first period: PREAMBLE periods of ts high with td parked, the words' halves (low half first, td[0]
-// the first bit), POSTAMBLE periods of ts high, and the serializer in reset again. The first word after the
-// serializer's release is the preamble's (the data's with PREAMBLE 0), so the data leave a fixed time after that
-// release, and a burst's first bit a fixed time after its command. A word that the port delivers late is an underflow: its period sends the
-// park value and the words keep their order, later. The burst is busy until the clk side sees its end, and
+// in reset (ser_rst high, ts low, td parked high) until it sees a word, then releases the serializer for one
+// lead-in period (ts low, td parked: DQ's post slice leaves the reset's full high for the repeated-high level a
+// period before the preamble), then PREAMBLE periods of ts high with td parked, the words' halves (low half first,
+// td[0] the first bit), POSTAMBLE periods of ts high, and the serializer in reset again. The data follow the
+// lead-in and the preamble (the lead-in alone with PREAMBLE 0), so they leave a fixed time after the release, and a
+// burst's first bit a fixed time after its command. A word that the port delivers late is an underflow: its period
+// sends the park value and the words keep their order, later. The burst is busy until the clk side sees its end, and
 // PREAMBLE and POSTAMBLE may change only while no burst is busy. Every output in TX_CLK is a register.
 module write #(
   parameter logic [15:0] TRAINING = 16'h0000
@@ -138,14 +139,13 @@ module write #(
 
   logic       available, last;
   logic [7:0] half;
-  logic [1:0] phase;
+  logic [2:0] phase;
   logic [3:0] count;           // preamble or postamble periods still to send
 
-  localparam logic [1:0] IDLE = 2'd0, PREAMBLE = 2'd1, DATA = 2'd2, POSTAMBLE = 2'd3;
+  localparam logic [2:0] IDLE = 3'd0, LEAD = 3'd1, PREAMBLE = 3'd2, DATA = 3'd3, POSTAMBLE = 3'd4;
 
   // a data period takes the head's half on the edge that launches it
-  wire data_period = (phase == IDLE && available && preamble == 4'd0) || (phase == PREAMBLE && count == 4'd0)
-                  || phase == DATA;
+  wire data_period = (phase == LEAD && preamble == 4'd0) || (phase == PREAMBLE && count == 4'd0) || phase == DATA;
   wire take        = data_period && available;
 
   tx_fifo fifo (
@@ -176,9 +176,7 @@ module write #(
       ser_rst <= 1'b0;
       ts      <= 1'b1;
       td      <= available ? half : PARK;
-      if (phase == IDLE)
-        missing <= 1'b0;
-      else if (!available)
+      if (!available)
         missing <= 1'b1;
       if (take && last) begin
         phase <= POSTAMBLE;
@@ -189,14 +187,18 @@ module write #(
       case (phase)
         IDLE:
           if (available) begin
-            // the first preamble period releases the serializer
+            // the lead-in releases the serializer, DQS still parked
             ser_rst <= 1'b0;
-            ts      <= 1'b1;
             td      <= PARK;
             missing <= 1'b0;
-            phase   <= PREAMBLE;
-            count   <= preamble - 4'd1;
+            phase   <= LEAD;
           end
+        LEAD: begin
+          ts    <= 1'b1;
+          td    <= PARK;
+          phase <= PREAMBLE;
+          count <= preamble - 4'd1;
+        end
         PREAMBLE: begin
           td    <= PARK;
           count <= count - 4'd1;

@@ -153,6 +153,7 @@ def demux(clk_o, clk_e, fall):
 
 # The write side
 PARK = 0xFF                # td between bursts and in the pre- and postamble: DQ high, as the serializer parks it
+LEAD = 1                   # TX_CLK periods of a burst's lead-in: ser_rst low, ts low, td parked
 TX_START_FS = 2_000_000    # tck_en's rise to TX_CLK's first edge, the clock receiver and dividers starting (a
                            # round figure for the bench, not a transistor result)
 PRBS, TRAINING_SOURCE, PORT = 0, 1, 2
@@ -168,7 +169,7 @@ class Slot:
 
 @dataclasses.dataclass(frozen=True)
 class SentBurst:
-    start: int     # the first preamble period: ser_rst falls
+    start: int     # the lead-in's first period: ser_rst falls
     first: int     # the first data period
     data: list     # td of the data periods
     index: int     # of the first period in the bench's slots
@@ -703,10 +704,10 @@ class Bench:
                 "underflow": (value >> 3) & 1, "tck_en": (value >> 4) & 1, "bursts": value >> 8}
 
     def written(self, *strobes, finished=True):
-        """The write bursts in the launched periods: each a run of periods with ser_rst low, ts high in all of
-        them, its preamble's parked periods, the data and its postamble's parked periods; outside a run ts low and
-        td parked. strobes: (preamble, postamble) of each burst in turn, the last for the rest. A run still going
-        at the end is left out when finished."""
+        """The write bursts in the launched periods: each a run of periods with ser_rst low, its LEAD lead-in
+        periods with ts low and td parked, then ts high in all the others: its preamble's parked periods, the data
+        and its postamble's parked periods; outside a run ts low and td parked. strobes: (preamble, postamble) of
+        each burst in turn, the last for the rest. A run still going at the end is left out when finished."""
         bursts, index, slots = [], 0, self.slots
         while index < len(slots):
             if slots[index].reset:
@@ -721,10 +722,14 @@ class Bench:
             if end == len(slots) and finished:
                 break
             preamble, postamble = strobes[min(len(bursts), len(strobes) - 1)]
+            lead, run = run[:LEAD], run[LEAD:]
+            if len(lead) < LEAD or any(slot.strobe or slot.data != PARK for slot in lead):
+                self.violations.append(f"a burst at {lead[0].time} without its {LEAD} lead-in periods of ts low, "
+                                       f"td parked")
             if not all(slot.strobe for slot in run):
-                self.violations.append(f"ts low inside the burst at {run[0].time}")
-            if any(later.time - earlier.time != RX_FS for earlier, later in zip(run, run[1:])):
-                self.violations.append(f"TX_CLK stopped inside the burst at {run[0].time}")
+                self.violations.append(f"ts low inside the burst at {lead[0].time}")
+            if any(later.time - earlier.time != RX_FS for earlier, later in zip(lead + run, (lead + run)[1:])):
+                self.violations.append(f"TX_CLK stopped inside the burst at {lead[0].time}")
             cut = end == len(slots)
             if cut:
                 postamble = 0      # no postamble yet
@@ -734,7 +739,7 @@ class Bench:
                                        f"{postamble} postamble periods parked")
             data = run[preamble:len(run) - postamble]
             if data:
-                bursts.append(SentBurst(run[0].time, data[0].time, [slot.data for slot in data], index))
+                bursts.append(SentBurst(lead[0].time, data[0].time, [slot.data for slot in data], index))
             index = end
         return bursts
 
@@ -1583,8 +1588,9 @@ def latency(burst, command):
 async def test_write_prbs(dut):
     """In write mode after bring-up on read bursts, a 40-word burst of PRBS7: td, taken at each TX_CLK edge and
     serialised (low half first, td[0] first), is the model's PRBS7 from its start, the same bits as the read
-    bursts that the checker locked on and counted with no error in this case's CHECK; ser_rst low from the
-    preamble's first period to the postamble's last, ts high over them, the data right after the preamble."""
+    bursts that the checker locked on and counted with no error in this case's CHECK; ser_rst low from the lead-in
+    period to the postamble's last, ts low in the lead-in and high from the preamble on, the data right after the
+    preamble, LEAD + 1 periods after ser_rst falls."""
     bench = await write_mode(dut, seed=101)
     await write_burst(bench, 40)
     status = await bench.write_status()
@@ -1592,6 +1598,7 @@ async def test_write_prbs(dut):
     sent = bench.written((1, 1))
     assert len(sent) == 1 and len(sent[0].data) == 80, [len(burst.data) for burst in sent]
     assert sent[0].bits() == prbs_bits(0, 640), "the written bits are not PRBS7 from the model's seed"
+    assert sent[0].first - sent[0].start == (LEAD + 1) * RX_FS, "the data do not follow the lead-in and preamble"
     assert await bench.read("ERRCNT") == 0 and bench.entered(DONE)
     bench.check_clean()
     log_figure("write burst of PRBS7", f"640 bits equal to the model's PRBS7, first data bit "
@@ -1633,7 +1640,7 @@ async def test_write_bursts_gap(dut, gap):
     assert sent[0].bits() + sent[1].bits() == prbs_bits(0, 512)
     latencies = [latency(burst, command) for burst, command in zip(sent, bench.commands)]
     assert latencies[0] == latencies[1], latencies
-    between = bench.slots[sent[0].index + 3 + 32 + 2:sent[1].index]
+    between = bench.slots[sent[0].index + LEAD + 3 + 32 + 2:sent[1].index]
     assert between and all(slot.reset and not slot.strobe and slot.data == PARK for slot in between)
     bench.check_clean()
     log_figure(f"two write bursts, {gap} clocks more than the shortest spacing",
@@ -1741,7 +1748,7 @@ async def test_mode_change_waits_for_write_burst(dut):
     changed = bench.mode_changes[-1][0]
     sent = bench.written((1, 1))
     assert len(sent) == 1 and sent[0].bits() == prbs_bits(0, 960), "the burst was cut"
-    last = bench.slots[sent[0].index + 1 + 120].time
+    last = bench.slots[sent[0].index + LEAD + 1 + 120].time
     assert changed > last and clocks(changed - bench.busy_falls[-1]) == 1, \
         f"read mode {clocks(changed - bench.busy_falls[-1])} clocks after BUSY fell"
     assert int(dut.tck_en.value) == 0
@@ -1845,32 +1852,40 @@ async def test_write_registers(dut):
 
 @cocotb.test()
 async def test_write_reader(dut):
-    """The bench's reader of the launched periods on made-up periods: a burst of one preamble period, the word
-    0xED14 and one postamble period gives that word and its bits from bit 0; ts low inside a burst, a stopped
-    TX_CLK and a postamble that is not parked are each a violation; a burst still going is left out."""
+    """The bench's reader of the launched periods on made-up periods: a burst of one lead-in period, one preamble
+    period, the word 0xED14 and one postamble period gives that word and its bits from bit 0; ts low inside a burst,
+    a missing lead-in, ts high or td not parked in the lead-in, a stopped TX_CLK and a postamble that is not parked
+    are each a violation; a burst still going is left out."""
     def slots(rows):
         return [Slot(index * RX_FS, *row) for index, row in enumerate(rows)]
 
     parked = (1, 0, PARK)
     bench = Bench(dut, tt_curve(), lane=False)
-    bench.slots = slots([parked, (0, 1, PARK), (0, 1, 0x14), (0, 1, 0xED), (0, 1, PARK), parked, (0, 1, PARK),
-                         (0, 1, 0x22)])
+    lead = (0, 0, PARK)
+    bench.slots = slots([parked, lead, (0, 1, PARK), (0, 1, 0x14), (0, 1, 0xED), (0, 1, PARK), parked, lead,
+                         (0, 1, PARK), (0, 1, 0x22)])
     sent = bench.written((1, 1))
-    assert len(sent) == 1 and sent[0].words() == [0xED14] and sent[0].first == 2 * RX_FS and sent[0].index == 1
+    assert len(sent) == 1 and sent[0].words() == [0xED14] and sent[0].index == 1
+    assert sent[0].start == RX_FS and sent[0].first == 3 * RX_FS
     assert sent[0].bits() == [(0xED14 >> index) & 1 for index in range(16)]
     assert bench.violations == []
     assert len(bench.written((1, 1), finished=False)) == 2
 
-    for rows, what in (([parked, (0, 1, PARK), (0, 0, 0x14), (0, 1, 0xED), (0, 1, PARK), parked], "ts low"),
-                       ([parked, (0, 1, PARK), (0, 1, 0x14), (0, 1, 0xED), (0, 1, 0x33), parked], "postamble"),
-                       ([parked, (0, 1, 0x14), (0, 1, 0xED), (0, 1, PARK), parked], "preamble"),
+    for rows, what in (([parked, lead, (0, 1, PARK), (0, 0, 0x14), (0, 1, 0xED), (0, 1, PARK), parked], "ts low"),
+                       ([parked, lead, (0, 1, PARK), (0, 1, 0x14), (0, 1, 0xED), (0, 1, 0x33), parked], "postamble"),
+                       ([parked, lead, (0, 1, 0x14), (0, 1, 0xED), (0, 1, PARK), parked], "preamble"),
+                       ([parked, (0, 1, PARK), (0, 1, 0x14), (0, 1, 0xED), (0, 1, PARK), parked], "no lead-in"),
+                       ([parked, (0, 1, PARK), (0, 1, PARK), (0, 1, 0x14), (0, 1, 0xED), (0, 1, PARK), parked],
+                        "ts high in the lead-in"),
+                       ([parked, (0, 0, 0x14), (0, 1, PARK), (0, 1, 0x14), (0, 1, 0xED), (0, 1, PARK), parked],
+                        "lead-in not parked"),
                        ([parked, (1, 1, PARK), parked], "ts high with ser_rst high")):
         bench.violations = []
         bench.slots = slots(rows)
         bench.written((1, 1))
         assert bench.violations, f"{what} passed"
     bench.violations = []
-    bench.slots = slots([parked, (0, 1, PARK), (0, 1, 0x14), (0, 1, 0xED), (0, 1, PARK), parked])
-    bench.slots[3] = Slot(bench.slots[3].time + RX_FS, *dataclasses.astuple(bench.slots[3])[1:])
+    bench.slots = slots([parked, lead, (0, 1, PARK), (0, 1, 0x14), (0, 1, 0xED), (0, 1, PARK), parked])
+    bench.slots[4] = Slot(bench.slots[4].time + RX_FS, *dataclasses.astuple(bench.slots[4])[1:])
     bench.written((1, 1))
     assert any("stopped" in violation for violation in bench.violations), bench.violations

@@ -1,10 +1,11 @@
 """The write lane on transistors: a write burst of PRBS7 from the logic's words through the transmit path, the three
 pins' drivers, pads and channel to the bench DRAM, which decides DQ against 0.75 VDDQ at the DQS crossings at its pad.
 
-The burst is the logic's (rtl/write.sv): PREAMBLE TX_CLK periods of TS high with TD parked, the data words, POSTAMBLE
-periods as the preamble. The DRAM counts the preamble's crossings (DQS_T - DQS_C through zero, either direction,
-8 a period) and takes the first data bit at the next crossing, every later bit at the next one; its decisions are
-compared with the sent bits in that order, with no search for an offset, so a slip of DQ against DQS is counted.
+The burst is the logic's (rtl/write.sv): LEAD TX_CLK periods of the serializer released with TS low and TD parked,
+PREAMBLE periods of TS high with TD parked, the data words, POSTAMBLE periods as the preamble. The DRAM counts the
+preamble's crossings (DQS_T - DQS_C through zero, either direction, 8 a period) and takes the first data bit at the
+next crossing, every later bit at the next one; its decisions are compared with the sent bits in that order, with no
+search for an offset, so a slip of DQ against DQS is counted.
 
 Eye at the DRAM pad: each data bit's crossing gives one trace of DQ - 0.75 VDDQ from one UI before to one UI after
 it, signed by the bit sent there; width, centre and height are eye.measure's, and the height at the strobe its
@@ -26,6 +27,8 @@ EDGE = 20e-12                 # of the logic's sources, 0 to 100 %
 T_ENABLE = ser.EN_TIME        # write mode from here (the deck's default), as in the serializer's clock run
 RAMP = 100e-12                # the supplies' ramp from 0 V
 RESET_WORDS = ser.RESET_WORDS  # TX_CLK rises with RST high, from the first after EN
+LEAD = 1                      # TX_CLK periods of RST low, TS low, TD parked: the post slice falls to the repeated
+#                               high level a period before the preamble
 PREAMBLE = 1                  # TX_CLK periods of TS high with TD parked before the data: WRITE_STROBE's default
 POSTAMBLE = 1                 # and after it
 PARK = 1                      # TD's bits outside the data, as the logic parks them (DQ high)
@@ -111,21 +114,24 @@ def instances(text, tops):
 
 def burst(sent, periods):
     """The logic's rows of TD (TD0 first), TS and RST: RESET_WORDS periods of reset, then periods of the burst
-    (rtl/write.sv): PREAMBLE periods of TS high with TD parked, the words of sent, POSTAMBLE periods as the preamble,
-    then the serializer in reset with TS low and TD parked. Reset and park hold TD at PARK, as the logic does."""
+    (rtl/write.sv): LEAD periods of RST low with TS low and TD parked, PREAMBLE periods of TS high with TD parked, the
+    words of sent, POSTAMBLE periods as the preamble, then the serializer in reset with TS low and TD parked. Reset
+    and park hold TD at PARK, as the logic does."""
     sent = np.asarray(sent, dtype=np.int8)
     if sent.size == 0 or sent.size % 8:
         raise BenchError(f"{sent.size} bits are not whole words of 8")
     data = sent.reshape(-1, 8)
-    if periods < PREAMBLE + len(data):
-        raise BenchError(f"{periods} TX_CLK periods can't hold the preamble and {len(data)} words")
+    if periods < LEAD + PREAMBLE + len(data):
+        raise BenchError(f"{periods} TX_CLK periods can't hold the lead-in, the preamble and {len(data)} words")
     parked = np.full((1, 8), PARK, dtype=np.int8)
-    after = periods - PREAMBLE - len(data)
-    rows = np.vstack([np.repeat(parked, RESET_WORDS + PREAMBLE, axis=0), data,
+    after = periods - LEAD - PREAMBLE - len(data)
+    rows = np.vstack([np.repeat(parked, RESET_WORDS + LEAD + PREAMBLE, axis=0), data,
                       np.repeat(parked, after, axis=0)])
     sending = PREAMBLE + len(data) + min(POSTAMBLE, after)
-    strobe = [0] * RESET_WORDS + [1] * sending + [0] * (periods - sending)
-    return rows, strobe, [1 - bit for bit in strobe]
+    rest = periods - LEAD - sending
+    strobe = [0] * (RESET_WORDS + LEAD) + [1] * sending + [0] * rest
+    resets = [1] * RESET_WORDS + [0] * (LEAD + sending) + [1] * rest
+    return rows, strobe, resets
 
 
 def standin_rises(corner, folder, standins, stop):
@@ -302,7 +308,7 @@ def simulate(corner, standins):
 
     begin = cpu_seconds()
     latency = LATENCY["stand-in" if standins else "transistors"]
-    count = RESET_WORDS + PREAMBLE + WORDS + 8
+    count = RESET_WORDS + LEAD + PREAMBLE + WORDS + 8
     if standins:
         stop = T_ENABLE + count * PERIOD
         rises = standin_rises(corner, folder, standins, stop)[:count]
@@ -311,7 +317,7 @@ def simulate(corner, standins):
     seconds["clock_run"] = cpu_seconds() - begin
     # RST high for RESET_WORDS periods, then the burst from the next TX_CLK rise on, at the logic's clock-to-output
     # at the corner; the run ends half a word after the latest that the last data word can reach the DRAM
-    stop = rises[RESET_WORDS] + latency + LINE_ALLOWANCE + (PREAMBLE + WORDS + 0.5) * PERIOD
+    stop = rises[RESET_WORDS] + latency + LINE_ALLOWANCE + (LEAD + PREAMBLE + WORDS + 0.5) * PERIOD
     words = int(np.count_nonzero(rises[RESET_WORDS:] < stop))
     sent = prbs.prbs7(8 * WORDS)
     rows, strobe, resets = burst(sent, words)
@@ -338,10 +344,10 @@ def model_agreement(table, corner, steps, instants, bits, transistor):
     UI later), its eye at the lane's DQS crossings against the transistors', and its long run."""
     time = table["time"]
     edges = steps.edges(time, table["dq_ip"], T_ENABLE)
-    # the main slice's first edge starts the burst's first 0; the post slice fell at the preamble's first UI, where
+    # the main slice's first edge starts the burst's first 0; the post slice fell at the lead-in's first UI, where
     # the parked bit's inverse reached it while the main slice stayed high
     first_low = int(np.argmax(np.asarray(bits) == 0))
-    post_falls = edges[0][0] - (first_low + CROSSINGS * PREAMBLE) * UNIT
+    post_falls = edges[0][0] - (first_low + CROSSINGS * (LEAD + PREAMBLE)) * UNIT
     grid = np.arange(post_falls - 0.1e-9, time[-1], write_model.STEP)
     modelled = dram_eye(grid, steps.with_post(grid, edges, UNIT, post_falls=post_falls), instants, bits, corner.vddq)
     if not transistor.height > 0:

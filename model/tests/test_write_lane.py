@@ -62,21 +62,22 @@ class Corner:
 
 def test_burst_rows_are_the_logics():
     data = prbs.prbs7(16)
-    rows, strobe, resets = write_lane.burst(data, 5)
+    rows, strobe, resets = write_lane.burst(data, 6)
     reset = write_lane.RESET_WORDS
-    assert rows.shape == (reset + 5, 8)
-    # reset and preamble parked high, then the two data words TD0 first, then parked again
-    assert np.all(rows[:reset + 1] == 1)
-    assert np.array_equal(rows[reset + 1:reset + 3].reshape(-1), data)
-    assert np.all(rows[reset + 3:] == 1)
-    # TS high over preamble, data and postamble; the serializer in reset before and after
-    assert strobe == [0] * reset + [1, 1, 1, 1, 0]
-    assert resets == [1] * reset + [0, 0, 0, 0, 1]
+    assert write_lane.LEAD == 1 and write_lane.PREAMBLE == 1
+    assert rows.shape == (reset + 6, 8)
+    # reset, lead-in and preamble parked high, then the two data words TD0 first, then parked again
+    assert np.all(rows[:reset + 2] == 1)
+    assert np.array_equal(rows[reset + 2:reset + 4].reshape(-1), data)
+    assert np.all(rows[reset + 4:] == 1)
+    # the lead-in released with TS low; TS high over preamble, data and postamble; in reset before and after
+    assert strobe == [0] * reset + [0, 1, 1, 1, 1, 0]
+    assert resets == [1] * reset + [0, 0, 0, 0, 0, 1]
 
 
 def test_a_burst_that_does_not_fit_fails():
     with pytest.raises(BenchError, match="can't hold"):
-        write_lane.burst(prbs.prbs7(24), 3)
+        write_lane.burst(prbs.prbs7(24), 4)
     with pytest.raises(BenchError, match="whole words"):
         write_lane.burst(prbs.prbs7(20), 6)
 
