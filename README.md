@@ -130,10 +130,10 @@ corner for the opening), both in the CI run above.
 
 ### Write path
 
-A write burst as the logic sends it at WRITE_STROBE's defaults (one TX_CLK period of preamble, TS high with TD
-parked; 33 words of PRBS7; one period of postamble) through the serializer, the write gates and drivers, the IP's
-pads, the same stripline and the bench DRAM's pads (200 fF and 50 ohm to VDDQ) (`write_lane` bench, 583 BSIM-CMG
-devices). The bench DRAM counts the preamble's eight DQS crossings at its pads, takes the first data bit at the
+A write burst as the logic sends it at WRITE_STROBE's defaults (one TX_CLK period of lead-in, RST low with TS low
+and TD parked; one period of preamble, TS high with TD parked; 33 words of PRBS7; one period of postamble) through
+the serializer, the write gates and drivers, the IP's pads, the same stripline and the bench DRAM's pads (200 fF
+and 50 ohm to VDDQ) (`write_lane` bench, 583 BSIM-CMG devices). The bench DRAM counts the preamble's eight DQS crossings at its pads, takes the first data bit at the
 next crossing and every later one at the one after, decides against 0.75 VDDQ and compares with the bits sent, in
 order, with no offset search; the eye over every data bit is read at its centre and at the DQS crossing. DQ's
 driver is split into a main slice of three and a post-cursor slice of one; the DQS delay is three code cells on the
@@ -144,8 +144,10 @@ held word.
 | Data bits compared at the DRAM's fixed positions, errors (`signoff sim` of `29a47b2`) | schematic | at least 254, 0 | 264, 131 | 264, 131 |
 | Eye height at the eye centre; at the DQS crossing (mV) (same runs) | schematic | at least 70; 70, at ss | no eye | no eye |
 | Same, re-judged with the first data bit at the preamble's 8th crossing (mV) | schematic | | 89.8; 89.8 | 75.0; 62.8 |
+| Data bits compared, errors, with the lead-in period (`signoff sim` of `45229ed`'s bench) | schematic | at least 254, 0 | 264, 0 | 264, 0 |
+| Eye height at the eye centre; at the DQS crossing (mV) (same runs; ss_hot 82.2; 72.1) | schematic | at least 70; 70, at ss | 94.1; 94.2 | 80.2; 74.1 |
 
-Both runs fail. The serializer's DQS is low in TD0's UI of every word, so the preamble's period carries seven
+The runs of `29a47b2` fail. The serializer's DQS is low in TD0's UI of every word, so the preamble's period carries seven
 crossings and the eighth falls on the first data bit: the DRAM reads every bit one UI late. With the bits where the
 serializer puts them (re-judged from the same waveforms, no errors), the first data word's zeros after DQ's parked
 preamble set the height, 62.8 mV at the DQS crossing at ss_cold against 70 (datasheet, Write lane; the other three
@@ -396,12 +398,14 @@ source into an 8-word FIFO with Gray pointers each way, one a clock while it has
 (x^7 + x^6 + 1, the read side's checker's polynomial and bit order, from the all-ones seed of the model's `prbs7`,
 running on across bursts), the training word 0xED14, or the controller's words on `wdata`, which move on a clock
 with `wvalid` and `wready` both high. The TX_CLK side waits with the serializer in reset (`ser_rst` high, `ts`
-low, `td` parked at 0xFF, DQ high) until it sees a word, then releases the serializer with the preamble's first
-period: PREAMBLE periods of `ts` high with `td` parked, each word as two periods (low half first, `td[0]` the
-first bit out), POSTAMBLE periods of `ts` high, and the serializer in reset again. The serializer's first word
-after its reset is the preamble's (the data's with PREAMBLE 0), so the data leave a fixed time after that release, and a burst's first bit a
-fixed number of TX_CLK periods after its command (5.15 periods for a 1-period preamble at the bench's phase: one
-`clk` to the FIFO, two TX_CLK registers for its pointer, one to launch, the preamble). The controller's words must
+low, `td` parked at 0xFF, DQ high) until it sees a word, then releases the serializer for one lead-in period
+(`ts` low, `td` parked: DQS stays parked, and DQ's post-cursor slice leaves the reset's full high for the repeated
+high level one period before the preamble, so that the first data bit starts from the level that a run of ones
+reaches), then PREAMBLE periods of `ts` high with `td` parked, each word as two periods (low half first, `td[0]` the
+first bit out), POSTAMBLE periods of `ts` high, and the serializer in reset again. The data follow the lead-in and
+the preamble (the lead-in alone with PREAMBLE 0), so they leave a fixed time after the release, and a burst's first
+bit a fixed number of TX_CLK periods after its command (6.15 periods for a 1-period preamble at the bench's phase:
+one `clk` to the FIFO, two TX_CLK registers for its pointer, one to launch, the lead-in, the preamble). The controller's words must
 come at full rate once a burst starts; a word that is late is an underflow: its periods send the park value, the
 words keep their order and come later, and UNDERFLOW is set. BUSY lasts until the `clk` side sees the burst's end
 (a toggle through two registers), and a command is taken again from the next clock. A mode change waits for BUSY to
@@ -414,23 +418,23 @@ transistors are not in this bench.
 The `logic` bench's write cases (figures from a `signoff sim` run of the `logic` bench, which passed all 74 cases
 and found no output unknown after reset; RTL in Icarus; TX_CLK starts 2 ns after `tck_en` rises, a round figure of the
 bench, not a transistor result; every burst's periods are taken at the rising TX_CLK and serialised in the case,
-low half first and `td[0]` first, and checked for `ts` high and `ser_rst` low from the preamble's first period to
-the postamble's last, parked outside the data, and no TX_CLK stop inside a burst). Each case reaches DONE on read
+low half first and `td[0]` first, and checked for `ser_rst` low from the lead-in period to the postamble's last,
+`ts` low in the lead-in and high from the preamble's first period on, parked outside the data, and no TX_CLK stop inside a burst). Each case reaches DONE on read
 bursts first and then asks for write mode:
 
 | Case | Bursts | Result |
 |---|---|---|
-| `test_write_prbs` | 40 words of PRBS7, preamble and postamble 1 | 640 bits equal to the model's PRBS7 from its seed, the bits that the same case's read bursts carried to the checker, which counted no error; first data bit 5.15 TX_CLK periods after the command's edge |
+| `test_write_prbs` | 40 words of PRBS7, preamble and postamble 1 | 640 bits equal to the model's PRBS7 from its seed, the bits that the same case's read bursts carried to the checker, which counted no error; first data bit 6.15 TX_CLK periods after the command's edge, 2 after `ser_rst` falls |
 | `test_write_training`, preamble 4 or 0 | 8 training words (preamble 2, postamble 3); then 6 words of PRBS7 started by CTRL WRITE (preamble 4 or 0, postamble 0) | every word 0xED14; the PRBS7 from its seed |
-| `test_write_bursts_gap`, 0 or 37 clocks more | two of 16 words, preamble 3, postamble 2, the second command as soon as BUSY falls, or 37 clocks later | `ser_rst` high over the whole gap (21 or 95 periods), the PRBS7 running on, the first data bit 7.15 periods after each command |
+| `test_write_bursts_gap`, 0 or 37 clocks more | two of 16 words, preamble 3, postamble 2, the second command as soon as BUSY falls, or 37 clocks later | `ser_rst` high over the whole gap (22 or 96 periods), the PRBS7 running on, the first data bit 8.15 periods after each command |
 | `test_write_port_words`, preamble 1 or 15 | 100 random words from `wdata`, offered from the command | all in order, none lost; with preamble 1 one taken every clock, with 15 the FIFO fills and `wready` holds the port once (100 words in 104 clocks) |
-| `test_write_port_underflow` | 30 words from `wdata`, `wvalid` low for 4 clocks before word 10 | 7 parked periods inside the burst, the 30 words in order, UNDERFLOW set, CLEAR clears it |
+| `test_write_port_underflow` | 30 words from `wdata`, `wvalid` low for 4 clocks before word 10 | 6 parked periods inside the burst, the 30 words in order, UNDERFLOW set, CLEAR clears it |
 | `test_write_refused` | commands in read mode, with WORDS 0, during a burst | REFUSED each time, no burst started (in read mode no TX_CLK at all), the burst in progress whole |
-| `test_mode_change_waits_for_write_burst` | 60 words; read mode asked 10 clocks in | the pins, `tck_en` and TX_CLK stay in write mode to the burst's end; read mode 1 clock after BUSY falls (4.43 clocks after the postamble's last period); a read burst then reads clean |
-| `test_write_tx_clock_restart` | 12 words; mode off and write again; 12 words | TX_CLK stops, the outputs stay parked and READY low; a command before TX_CLK runs again is refused; TX_CLK back at another phase (430 ps against 100 ps), the PRBS7 running on, the first data bit 5.64 periods after the command |
+| `test_mode_change_waits_for_write_burst` | 60 words; read mode asked 10 clocks in | the pins, `tck_en` and TX_CLK stay in write mode to the burst's end; read mode 1 clock after BUSY falls (3.93 clocks after the postamble's last period); a read burst then reads clean |
+| `test_write_tx_clock_restart` | 12 words; mode off and write again; 12 words | TX_CLK stops, the outputs stay parked and READY low; a command before TX_CLK runs again is refused; TX_CLK back at another phase (430 ps against 100 ps), the PRBS7 running on, the first data bit 6.64 periods after the command |
 | `test_write_cut_and_load_waits` | 120 words with a RECAL; 60 words with a RESTART | the load 1 clock after the burst's end, the burst whole; the RESTART cuts the next burst after 12 words with `ser_rst` high at once |
 | `test_write_registers` | | WRITE, WRITE_STROBE and WRITE_STATUS after reset and written back; CTRL WRITE outside write mode sets REFUSED |
-| `test_write_reader` | made-up periods, no simulation | the bench's reader gives 0xED14 from bit 0 for a one-word burst, and flags `ts` low in a burst, a TX_CLK stop, and a preamble or postamble that is not parked |
+| `test_write_reader` | made-up periods, no simulation | the bench's reader gives 0xED14 from bit 0 for a one-word burst, and flags `ts` low in a burst, a missing lead-in, `ts` high or `td` not parked in the lead-in, a TX_CLK stop, and a preamble or postamble that is not parked |
 
 On copies of the logic with one slip each (not kept faults), the `logic` bench's direct run failed: the high half
 sent first, 10 cases; the preamble one period long, 10; the generator restarting each burst, 8; a mode change not

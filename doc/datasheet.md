@@ -443,8 +443,9 @@ on transistors at every corner. The held words E and F are the logic's on the co
 finds them). The TCK pair, EN and TX_CLK's load are the `ser` bench's, whose clock run gives TX_CLK's edges; the
 logic's sources (TD, TS, RST) change at the logic's clock-to-output at the corner (243 ps after TX_CLK at the slow
 corners, 165 at tt, 87 at the fast ones) through 1 kohm and 5 fF. They are the logic's write burst (Write bursts in
-Logic) at WRITE_STROBE's defaults: RST high for two TX_CLK periods with TD parked high, then the preamble, one
-period of TS high with TD parked high; 33 words of PRBS7 (264 bits, TD0 first) with TS high; the postamble, one
+Logic) at WRITE_STROBE's defaults: RST high for two TX_CLK periods with TD parked high, then the lead-in, one
+period of RST low with TS low and TD parked high (the post slice falls to the repeated-high level there), then the
+preamble, one period of TS high with TD parked high; 33 words of PRBS7 (264 bits, TD0 first) with TS high; the postamble, one
 period as the preamble; then RST high again. Each pin runs through the bench stripline to the bench DRAM: 200 fF
 and 50 ohm to VDDQ on each pad.
 
@@ -498,6 +499,27 @@ There the lowest traces are the first data word's zeros, the first low bits afte
 and preamble (at ss_cold 31.4 and 38.5 mV from 0.75 VDDQ at the crossing for bits 0 and 1, and 39.6 mV for the
 next lowest, bit 45): the height at the DQS crossing at ss_cold misses its 70 mV there too. Open items has both.
 
+**With the lead-in period** (`signoff sim` runs of `45229ed`'s bench, schematic, one corner a run; ff not run).
+Without it the reset's park was the full high (both DQ slices up) and the post slice fell to the repeated-high level
+only at the preamble's first UI, so bit 0, a zero after the preamble's ones, started from a pad still settling and
+crossed 0.75 VDDQ late: at ss_hot (the bench of `3e0ecc3`) it was 34.7 mV from 0.75 VDDQ at its DQS crossing, every
+other bit 39.0 or more, and the height at the crossing 71.5 mV at ss_cold and 69.46 mV at ss_hot. With the post
+slice falling one period earlier the pad has settled 8 UI before bit 0 (606 mV at ss_hot), bit 0's fall crosses
+0.75 VDDQ 24.2 ps before its DQS crossing at ss_hot (the data's other 65 falls 22.7 to 31.7 ps before theirs), and:
+
+| Figure (schematic) | Limit | tt | ss_cold | ss_hot |
+|---|---|---|---|---|
+| Data bits compared at the DRAM's fixed positions, errors | at least 254, 0 | 264, 0 | 264, 0 | 264, 0 |
+| Eye height at the eye centre; at the DQS crossing (mV) | at least 70; 70, at ss | 94.1; 94.2 | 80.2; 74.1 | 82.2; 72.1 |
+| Bit 0; the next lowest bit, from 0.75 VDDQ at the DQS crossing (mV) | | 50.4; 47.1 (bit 1) | 37.0; 39.5 (bit 54) | 36.1; 39.2 (bit 56) |
+| Eye width (UI); DQS crossing less the eye centre (ps) | at least 0.35; within 8 | 0.790; -0.4 | 0.663; -4.4 | 0.697; -6.3 |
+| Model against transistors, eye height (%) | at most 20 | 10.3 | 9.9 | 11.9 |
+| User CPU of the bench; its lane transient (s) | | 420; 387 | 393; 362 | 409; 377 |
+
+Bit 0 still sets the height at the DQS crossing at the slow corners: it follows 16 UI of the repeated-high level,
+a longer run of ones than PRBS7 holds (at most 7, whose pad level 1 UI before the zero was 594 mV at ss_hot against
+bit 0's 602 mV), so it is the data's worst pattern rather than a fault of the park.
+
 The earlier bench, with DQS starting on the first data word, that word's eight crossings left out and the bits
 aligned to PRBS7 by search, gave these figures in the clean-clone CI run of `d225c05` (`.ci/run`, schematic unless
 said); the serializer's and the DQS delay's rows are in their own sections:
@@ -520,8 +542,8 @@ In that run the eye's height was set by the zeros: past the channel the eye's mi
 0.75 VDDQ, partly because the opposed slices' levels sit above their linear shares (above). The stretch rows of
 height (100 mV at ss) and of the DQS offset (4 ps) were missed at the slow corners; they gate nothing. The bench's
 CPU time was 467 to 564 s a corner in CI, where the plan allows 420: that run's machine took 1.6 times the CPU of the
-run of `012aabb` for the same read lane (Open items). The present bench's transient stops at the same time (the
-preamble's period takes the place of the skipped word): on one machine, the `signoff sim` run of `29a47b2` at
+run of `012aabb` for the same read lane (Open items). The bench of `29a47b2` stopped its transient at the same time
+(the preamble's period took the place of the skipped word), and the lead-in period makes it one period longer: on one machine, the `signoff sim` run of `29a47b2` at
 ss_cold took 385 user CPU-s and the earlier bench's (`3a78a32`) 396, of which 394 the bench's own (its lane run 359);
 the failed run skips the model's agreement and the plots after the lane run. Not run: supply noise, device mismatch, the crossed corners,
 the return from write to read on the same pins (see Open items), and a byte's eight bits on one strobe.
@@ -555,10 +577,10 @@ waits for a write burst's end, a RESTART cuts it).
 | 0x16 | WRITE_STATUS | read only: [0] BUSY; [1] READY; [2] REFUSED; [3] UNDERFLOW; [4] `tck_en`; [15:8] bursts ended | 0x0000 |
 
 The README's register table gives every register. In write mode the logic sends write bursts to the serializer
-on TX_CLK: `ser_rst` falls with the first of PREAMBLE periods of `ts` high, each 16-bit word follows as two TX_CLK
-periods (low half first, `td[0]` first), then POSTAMBLE periods of `ts` high and `ser_rst` high again; the first
-data bit leaves a fixed number of TX_CLK periods after its command (5.15 at the `logic` bench's phase with a
-1-period preamble). The sources are PRBS7 (the checker's polynomial and bit order), the training word 0xED14 and the
+on TX_CLK: `ser_rst` falls with a lead-in period of `ts` low and `td` parked, PREAMBLE periods of `ts` high
+follow, each 16-bit word follows as two TX_CLK periods (low half first, `td[0]` first), then POSTAMBLE periods of
+`ts` high and `ser_rst` high again; the first data bit leaves a fixed number of TX_CLK periods after its command
+(6.15 at the `logic` bench's phase with a 1-period preamble). The sources are PRBS7 (the checker's polynomial and bit order), the training word 0xED14 and the
 controller's words on `wdata` at full rate through an 8-word FIFO. These figures are from the `logic` bench around a
 behavioural TX_CLK (RTL in Icarus), not from the serializer's transistors.
 
