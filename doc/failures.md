@@ -808,7 +808,12 @@ DQS crossing is 71.5 and 69.5 mV at ss_cold and ss_hot against 78.5 and 80.6 mV 
 ss_hot, every other bit at least 39.0 mV: its edge comes some 8 ps after other falling edges, since the reset parks
 DQ at the full high (both slices up) and 8 UI of preamble at the repeated high do not settle the line (the DRAM pad
 still falls 1.5 mV between 400 and 600 ps after the post slice's fall). The zeros also sit closer to the reference
-than the ones (worst one 72.9 mV), since the opposed slices' levels sit some 20 mV above their linear shares.
+than the ones (worst one 72.9 mV), since the opposed slices' levels sit some 20 mV above their linear shares. Fix:
+the logic releases the serializer one TX_CLK period before the preamble, with TS low and TD parked, so the post
+slice falls 16 UI before bit 0 and the pad settles at the repeated high: 74.1 and 72.1 mV at the DQS crossing at
+ss_cold and ss_hot, bit 0's falling crossing 24.2 ps before its strobe where the data's other falls are 22.7 to 31.7
+ps before theirs (`signoff sim` of `45229ed`, schematic). Bit 0 still sets the height (36.1 mV against 39.2 mV for
+the next bit at ss_hot), since 16 UI of ones are a longer run than PRBS7 holds.
 
 ## Write gate
 
