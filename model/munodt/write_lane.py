@@ -39,7 +39,7 @@ THRESHOLD = 0.75              # of VDDQ, the DRAM's reference
 STROBE_PARKED = 0.1           # V, DQS_T - DQS_C at the DRAM pad, either way, where DQS is parked
 LINE_ALLOWANCE = 0.3e-9       # IP pad to DRAM pad, and the driver
 WIRE = 0.15e-15
-MAX_STEP = 2.2e-12            # the transient's largest step, as the serializer bench's
+MAX_STEP = 1.8e-12            # the transient's largest step, as the serializer bench's
 
 # from the TX_CLK rise that launches a word to its TD0 at UP, an upper bound: the serializer's 6.6 to 6.7 UI, or the
 # stand-in's two TX_CLK periods, and the write gate

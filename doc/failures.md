@@ -815,6 +815,12 @@ ss_cold and ss_hot, bit 0's falling crossing 24.2 ps before its strobe where the
 ps before theirs (`signoff sim` of `45229ed`, schematic). Bit 0 still sets the height (36.1 mV against 39.2 mV for
 the next bit at ss_hot), since 16 UI of ones are a longer run than PRBS7 holds.
 
+**The write lane stopped at ff_hot on the TCK pins again.** In the clean-clone CI run of `363de09` (the burst with
+its lead-in, one period longer) the ff_hot lane stopped with "timestep too small" at 5.13 ns on node tck_t at the
+2.2 ps largest step; the other four corners ran. Fix: a largest step of 1.8 ps, the serializer bench's: at ff_hot
+both 2.0 and 1.8 ps ran to the end (`signoff sim`, schematic) in 462 and 460 CPU-s of transient, with every figure
+within 0.1 mV and 0.1 ps of each other, so the smaller step costs nothing here.
+
 ## Write gate
 
 **A weaker pull-up turn-on alone barely moved the pad.** The pull-up's series PMOS in UP's NOR at 2 fins made UP
