@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 second reading of the plan later added three cases (S1 to S3), a review of the first transistor lane added V1
 to V9, and a review of the specification as built, with the plan beyond it, added B1 to B6 and W1 to W5 (the ones
 that the receive path's, the write driver's and the write lane's changes answer are below; W4 and B2 belong to the
-byte and later margin work). Each finding below names the test or run that would show it again. Status says where that test stands
+byte and later margin work). A review of the write path as built, with the plan for read bursts, the pin and the
+byte, added D1 to D10; D5 and D7 to D10 are answered below, D1 to D4 and D6 belong to read bursts and the byte.
+Each finding below names the test or run that would show it again. Status says where that test stands
 today.
 
 .. list-table::
@@ -198,3 +200,33 @@ today.
      - Budgets in instances: at most 40 added to each read pad (the driver adds 16: the NMOS array's code switch a leg and one shared data switch, and one pre-driver of four devices for each array, shared by the four slices); the write lane at most 650 (it is 583: ``tck_amp`` 26, ``ser`` 185, ``write_strobe`` 126, three write gates 42, four drivers 204) and three lane-class benches in CI; the offset bench in parts, so that the comparator's fault reruns its half alone, and the crossed configuration beside the unit tests
      - ``.ci/run``'s stage times; the driver's instance count, which a unit test reads from the netlists against the file's header
      - not met: the clean-clone run of ``d225c05`` took 2496 s and 268.6 CPU-minutes (the write lane 467 to 564 CPU-s a corner, the flow 1387 s from its start 613 s into the locked benches, the faults 399 s); the same read lane took 1.6 times the CPU of the run of ``012aabb`` (1581 s, 116.6 CPU-minutes) on that run's machine (391 CPU-s for the read lane at tt alone on an idle machine, against 246); open as ``ci_time``
+   * - D5
+     - CI's total stood at 268.6 CPU-minutes, past 200, before the turnaround and the byte; held to two cores a run took 7703 s and failed, since the flow had not finished inside its bench's 40 minutes while the other benches shared its cores
+     - high
+     - A budget table of instances times bit times at the measured rates in the failure notes (CI time), closed before a run is added; the flow's cells a site apart (pin access 0.8 CPU-minutes a run, was 4.4) on four threads at most, 90 minutes for its bench; the unit tests beside the locked configuration; the comparator's fault on a row of its own at tt (one run, was five one after another); the turnaround within 1,200 instances and 10 CPU-minutes (its issue)
+     - ``.ci/run``'s stage table on a clean clone
+     - STATUS_D5
+   * - D7
+     - The write lane started DQS with its first data word and left that word's runt crossings out of the eye; with them the height at the DQS crossing is 54.4 mV at ss_cold, and a DRAM would take that word as data
+     - high
+     - The bench sends the logic's burst: the serializer released one period before the preamble (DQ at its repeated high, DQS parked), one preamble period of TS high with TD parked, the data, a postamble; every data bit compared
+     - the ``write_lane`` rows over every data bit of the burst at five corners
+     - STATUS_D7
+   * - D8
+     - The write lane's DRAM found its bits at any UI offset, so a whole-UI slip between DQS and DQ could not show; it did hide one: DQS = CK made the preamble seven crossings long and put data bit 0 on a falling DQS_T edge
+     - high
+     - The bench DRAM takes bit 0 at the crossing after the preamble's eight and every later bit at the next, with no search; the serializer's DQS = CKB while TS is high, high in TD0's UI, its latch held by EN while the clocks are parked
+     - unit tests that move DQ by one UI against the strobe (errors counted) and by none (no errors); row ``ser_dqs_phase`` (UIs of wrong DQS phase in the serializer bench, every corner); ``write_prbs_errors`` at the fixed positions
+     - STATUS_D8
+   * - D9
+     - The write lane's measurement tests missed slips: the eye's worse side alone, a 0.5 VDDQ threshold, VDD for VDDQ, an energy window moved by 8 UI, a NaN that gave NaN figures; the height was read at the eye's centre only
+     - medium
+     - Tests with unequal eye sides in both orders, unequal supplies, rising currents that a window shift changes (relative tolerance), a NaN in every column at every level; ``eye_height_at_strobe_mv`` printed beside the centre's
+     - the write lane's unit tests; row ``write_eye_height_at_strobe`` (at least 70 mV at ss_cold and ss_hot)
+     - STATUS_D9
+   * - D10
+     - The read eye's height was read at the eye's centre, while the slicers sample 3.8 to 6.5 ps away at four corners where their own kickback dip sits (88.4 and 83.8 mV at the instant at ss_cold and ss_hot against 129.0 and 123.5 printed); ``judge()`` had no test
+     - high
+     - ``eye_height_at_sample_mv``: the worse slicer's height at its CLK 50 % crossing plus the aperture, per slicer beside it; tests of ``judge()`` and the timing functions on tables of known answer (factor 2, falling edge, aperture flipped or dropped, thresholds, unequal slicers in both orders, energy window, NaN and missing columns at every level)
+     - row ``eye_height_at_sample`` (at least 60 mV at ss_cold and ss_hot); the lane's unit tests
+     - STATUS_D10

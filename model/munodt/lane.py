@@ -398,8 +398,8 @@ def plot_eyes(table, sent, corner, aperture, path, delay, loads=""):
     for axis, (name, one) in zip(axes, eyes.items()):
         axis.plot(one.offsets * 1e12, (one.traces * one.signs[:, None]).T * 1e3, color="tab:blue", linewidth=0.4, alpha=0.3)
         axis.axvline(0, color="k", linewidth=0.6)
-        axis.set_title(f"slicer {name[-1]}: {one.height * 1e3:.0f} mV ({one.height_at_sample * 1e3:.0f} at the instant), "
-                       f"{one.width / UNIT:.2f} UI", fontsize=9)
+        axis.set_title(f"slicer {name[-1]}: {one.height * 1e3:.0f} mV at the centre, {one.width / UNIT:.2f} UI\n"
+                       f"{one.height_at_sample * 1e3:.0f} mV at the sampling instant", fontsize=8)
         axis.set_xlabel("time from sampling instant (ps)")
     axes[0].set_ylabel("slicer input (mV)")
     figure.suptitle(f"CTLE output at {corner.name}, transistor lane{loads}, {len(one.signs)} decisions a slicer", fontsize=9)

@@ -36,8 +36,10 @@ word over an NMOS replica on a node of their own, compared by the same comparato
 
 Figures come from the schematic netlists with 0.15 fF of wire load on every net, simulated in ngspice, or from the
 model where a row says so. Every figure below is from one run: `.ci/run` (`make test`) on a clean clone of commit
-`d225c05` with an empty HOME, on 8 cores (2496 s and 268.6 CPU-minutes). Every read figure is the same as in the
-earlier run of `012aabb`, whose CPU times were smaller by 1.6 times on that day's machine (the read lane at tt alone on an idle machine took 391 CPU-s, against 246 in that run). The held words are the
+`0ef5e92` with an empty HOME, on 8 cores (2232 s and 243.4 CPU-minutes). Every read figure but the new height at
+the sampling instant is the same as in the earlier runs of `d225c05` and `012aabb`; CPU times vary by up to 1.6 times
+with the day's machine (the read lane at tt alone on an idle machine took 391 CPU-s one day, 246 in the run of
+`012aabb`). The held words are the
 ones that the logic held in Icarus on each corner's transistor replica sweeps, with the calibration comparator's
 offset and noise from its own block. The datasheet has the pins, the operating conditions, the energy by block, the
 offset distribution, the wire-load report and the design note on what changed from 1992. What is not met or not
@@ -47,7 +49,8 @@ built yet is in `signoff/pending`.
 |---|---|---|---|---|---|---|---|
 | PRBS7 bits compared, errors | schematic | at least 254, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 |
 | Eye height at the slicer input, at the eye centre (mV) | schematic | at least 60 at ss | 108.3 | 129.0 | 123.5 | 182.4 | 150.1 |
-| Eye height at the sampling instant, worse slicer (mV), run of `49027e4` (below) | schematic | at least 60 at ss | | 88.4 | 83.8 | | |
+| Eye height at the sampling instant, worse slicer (mV) | schematic | at least 60 at ss | 108.8 | 88.4 | 83.8 | 125.9 | 105.7 |
+| Same, slicer E; slicer O (mV) | schematic | | 108.8; 109.1 | 88.4; 89.4 | 83.8; 84.4 | 125.9; 126.6 | 105.7; 105.8 |
 | Eye height over the same bits and instants (mV) | model | | 107.7 | 128.5 | 121.6 | 182.2 | 149.7 |
 | Model against transistors, eye height (%) | model against schematic | at most 20 | 0.6 | 0.3 | 1.5 | 0.1 | 0.3 |
 | Kickback dip at the sampling instant (mV) | schematic | | 25.0 | 22.2 | 18.6 | 25.7 | 28.6 |
@@ -76,20 +79,18 @@ built yet is in `signoff/pending`.
 | Calibration comparator offset, abs(mean) + 3 sigma (mV) | schematic, 40 seeds | at most 8 | 3.79 | 3.88 | 4.37 | 4.06 | 4.37 |
 | Sampling point against the eye per mV of VDD (ps/mV) | schematic | within 0.10 either way | -0.052 | | | | |
 | Energy (pJ/bit) | schematic | at most 1.2 at tt | 0.801 | 0.707 | 0.711 | 0.920 | 0.934 |
-| Lane's CPU time, whole bench (s) | | | 415 | 424 | 396 | 437 | 447 |
+| Lane's CPU time, whole bench (s) | | | 426 | 426 | 453 | 424 | 420 |
 
 The eye height at the sampling instant is read at each slicer's own sampling instant (its CLK 50 % rising crossing
 plus the aperture), twice the smallest signed trace there, for the worse slicer, its own kickback dip included; the
 eye height of the row before it is read at the eye centre, 3.8 to 6.5 ps from the instant at the corners other than
-tt. This row's figures come from `signoff sim` of commit `49027e4` at ss_cold and ss_hot, schematic (lane CPU 322.9
-and 360.3 s): 88.4 mV at ss_cold (slicer E 88.4, slicer O 89.4) against 129.0 at the centre, and 83.8 mV at ss_hot
-(E 83.8, O 84.4) against 123.5; every other eye, timing and energy figure of those runs rounds to the table's. The
-other corners have not been run with it.
+tt. At the slow corners the slicers sample early, on their own kickback dip: 88.4 mV at ss_cold against 129.0 at the
+centre.
 
 The horizontal opening is an estimate: it assumes 1 ps rms of random jitter on data and on strobe, Gaussian, and the
 CTLE's output noise from `.noise` in the table, over the bit-by-bit eye of the compared bits; it does not include
 the slicers' offset, which the offset rows give (at most 15.8 mV at abs(mean) + 3 sigma, against eye heights of 108
-mV and more at the eye centre, and 83.8 mV at the sampling instant at ss_hot in the run of `49027e4`). Since the strobe was resized (design review V4) the slicers sample near the eye centre at tt, where
+mV and more at the eye centre, and 83.8 mV at the sampling instant at ss_hot). Since the strobe was resized (design review V4) the slicers sample near the eye centre at tt, where
 their own kickback dips the eye most: hence 108 mV at tt against 126 mV before. The long run makes 10^6 decisions on those bits with seeded jitter and noise. A short
 transistor run proves no low error rate: the lane's 264 bits show only that the eye is open.
 
@@ -125,51 +126,45 @@ burst window needs (see Read bursts below).
 
 ![Bathtub at ss_cold, model](doc/plots/bathtub_ss.png)
 
-The eye plot was written by the `lane` bench at tt, and the bathtub by the `model` bench at ss_cold (the worse slow
-corner for the opening), both in the CI run above.
+The eye plot is the `lane` bench's plot of its tt waveforms in the CI run of `0ef5e92`, drawn again from those
+waveforms by the same function after its titles were put on two lines; the bathtub was written by the `model` bench at
+ss_cold (the worse slow corner for the opening) in the same run.
 
 ### Write path
 
-A write burst as the logic sends it at WRITE_STROBE's defaults (one TX_CLK period of lead-in, RST low with TS low
-and TD parked; one period of preamble, TS high with TD parked; 33 words of PRBS7; one period of postamble) through
-the serializer, the write gates and drivers, the IP's pads, the same stripline and the bench DRAM's pads (200 fF
-and 50 ohm to VDDQ) (`write_lane` bench, 583 BSIM-CMG devices). The bench DRAM counts the preamble's eight DQS crossings at its pads, takes the first data bit at the
+A write burst as the logic sends it at WRITE_STROBE's defaults goes through the serializer, the write gates and
+drivers, the IP's pads, the same stripline and the bench DRAM's pads (200 fF and 50 ohm to VDDQ) (`write_lane`
+bench, 584 BSIM-CMG devices). The logic releases the serializer one TX_CLK period before the preamble (TS low, TD
+parked high), so DQ's post slice brings the line from the reset's full high to its repeated-high level; then come
+one period of preamble (TS high, DQS toggling, TD parked), 33 words of PRBS7 (264 bits) and one period of
+postamble. The bench DRAM counts the preamble's eight DQS crossings at its pads, takes the first data bit at the
 next crossing and every later one at the one after, decides against 0.75 VDDQ and compares with the bits sent, in
-order, with no offset search; the eye over every data bit is read at its centre and at the DQS crossing. DQ's
-driver is split into a main slice of three and a post-cursor slice of one; the DQS delay is three code cells on the
-held word.
-
-| Figure | Source | Limit | tt | ss_cold |
-|---|---|---|---|---|
-| Data bits compared at the DRAM's fixed positions, errors (`signoff sim` of `29a47b2`) | schematic | at least 254, 0 | 264, 131 | 264, 131 |
-| Eye height at the eye centre; at the DQS crossing (mV) (same runs) | schematic | at least 70; 70, at ss | no eye | no eye |
-| Same, re-judged with the first data bit at the preamble's 8th crossing (mV) | schematic | | 89.8; 89.8 | 75.0; 62.8 |
-| Data bits compared, errors, with the lead-in period (`signoff sim` of `45229ed`'s bench) | schematic | at least 254, 0 | 264, 0 | 264, 0 |
-| Eye height at the eye centre; at the DQS crossing (mV) (same runs; ss_hot 82.2; 72.1) | schematic | at least 70; 70, at ss | 94.1; 94.2 | 80.2; 74.1 |
-
-The runs of `29a47b2` fail. The serializer's DQS is low in TD0's UI of every word, so the preamble's period carries seven
-crossings and the eighth falls on the first data bit: the DRAM reads every bit one UI late. With the bits where the
-serializer puts them (re-judged from the same waveforms, no errors), the first data word's zeros after DQ's parked
-preamble set the height, 62.8 mV at the DQS crossing at ss_cold against 70 (datasheet, Write lane; the other three
-corners not run). The earlier bench, DQS starting on the first data word, that word's crossings left out and the
-bits aligned by search, gave these in the clean-clone CI run of `d225c05`:
+order, with no offset search. The eye over every data bit is read at its centre and at the DQS crossing, where the
+DRAM samples. DQ's driver is split into a main slice of three and a post-cursor slice of one; the DQS delay is three
+code cells on the held word. Figures from the CI run of `0ef5e92` named above:
 
 | Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| PRBS7 bits compared at the DRAM, errors | schematic | at least 254, 0 | 269, 0 | 269, 0 | 269, 0 | 269, 0 | 269, 0 |
-| Eye height at the DRAM pad about 0.75 VDDQ (mV) | schematic | at least 70 at ss (stretch 100) | 107.6 | 84.5 | 86.1 | 115.4 | 115.0 |
-| Eye width at the DRAM pad (UI) | schematic | at least 0.35 at ss (stretch 0.45) | 0.799 | 0.672 | 0.698 | 0.826 | 0.842 |
-| DQS crossing from the DQ eye centre at the DRAM pad (ps) | schematic | within 8 (stretch 4) | -0.1 | -4.7 | -6.4 | +3.3 | +3.0 |
-| Energy from the IP's VDD; from VDDQ (pJ/bit) | schematic | at most 1.0 at tt (stretch 0.5) | 0.144; 0.545 | 0.115; 0.452 | 0.119; 0.440 | 0.179; 0.629 | 0.185; 0.624 |
-| Model against transistors, eye height (%) | model against schematic | at most 20 | 5.2 | 0.3 | 0.1 | 5.8 | 6.5 |
-| Long run, errors in 10^6; opening at 1e-12 (UI) | model | | 0; 0.381 | 0; 0.217 | 0; 0.232 | 0; 0.429 | 0; 0.435 |
-| Serializer: PRBS7 bits, errors; shortest UI at OUT | schematic | 96, 0; at least 0.90 | 96, 0; 0.984 | 96, 0; 0.981 | 96, 0; 0.975 | 96, 0; 0.984 | 96, 0; 0.985 |
+| Data bits compared at the DRAM's fixed positions, errors | schematic | at least 254, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 |
+| Eye height at the DRAM pad about 0.75 VDDQ, at the eye centre (mV) | schematic | at least 70 at ss (stretch 100) | 94.2 | 80.1 | 82.1 | 99.1 | 99.0 |
+| Same, at the DQS crossing (mV) | schematic | at least 70 at ss | 94.3 | 73.2 | 71.5 | 98.7 | 98.8 |
+| Eye width at the DRAM pad (UI) | schematic | at least 0.35 at ss (stretch 0.45) | 0.789 | 0.664 | 0.695 | 0.830 | 0.841 |
+| DQS crossing less the DQ eye centre at the DRAM pad (ps) | schematic | within 8 (stretch 4) | -0.5 | -4.6 | -6.5 | +2.3 | +1.9 |
+| Energy from the IP's VDD; from VDDQ (pJ/bit) | schematic | at most 1.0 at tt (stretch 0.5) | 0.144; 0.546 | 0.115; 0.453 | 0.119; 0.441 | 0.178; 0.629 | 0.185; 0.624 |
+| Eye height over the same bits and crossings (mV) | model |  | 84.5 | 72.3 | 72.4 | 89.3 | 87.6 |
+| Model against transistors, eye height (%) | model against schematic | at most 20 | 10.4 | 9.8 | 11.8 | 9.9 | 11.5 |
+| Long run, errors in 10^6; opening at 1e-12 (UI) | model |  | 0; 0.361 | 0; 0.206 | 0; 0.234 | 0; 0.418 | 0; 0.424 |
+| Held words E, F | logic on the schematic replicas |  | 87, 61 | 105, 75 | 113, 83 | 71, 47 | 75, 51 |
+| Serializer: PRBS7 bits, errors; shortest UI at OUT; UIs of wrong DQS phase | schematic | 96, 0; at least 0.90; 0 | 96, 0; 0.981; 0 | 96, 0; 0.980; 0 | 96, 0; 0.971; 0 | 96, 0; 0.982; 0 | 96, 0; 0.985; 0 |
 | DQS delay between the pads (ps) | schematic | 49.5 to 57.5 | 52.6 | 52.3 | 52.7 | 53.2 | 54.7 |
-| Write lane's CPU time, whole bench (s) | | | 520 | 492 | 467 | 564 | 517 |
+| Write lane's CPU time: whole bench; its transient (s) |  |  | 492; 462 | 476; 448 | 464; 433 | 570; 538 | 528; 490 |
 
-The model's long run assumes 1 ps rms of random jitter on data and on strobe and 5 mV rms at the DRAM's sampler; no
-DRAM receiver is modelled. The write lane's CPU time passes the plan's 7 minutes a corner on that run's machine
-(Open items in the datasheet). The eye plot below is the earlier bench's at tt in that run.
+At the slow corners the height at the DQS crossing is set by data bit 0, the first zero after the lead-in's and the
+preamble's 16 UI of ones, a longer run than PRBS7 holds; the zeros sit closer to 0.75 VDDQ than the ones, since the
+opposed slices' levels lie some 20 mV above their linear shares. The model's eye height is 10 to 12 % below the
+lane's, where it was within 6.5 % before the burst's first word was compared: its lowest traces are those first
+zeros. The model's long run assumes 1 ps rms of random jitter on data and on strobe and 5 mV rms at the DRAM's
+sampler; no DRAM receiver is modelled. The eye plot below is from the same run at tt.
 
 ![Eye at the DRAM pad, tt](doc/plots/write_eye_tt.png)
 

@@ -85,8 +85,9 @@ wire loads, or from the model, and says which.
 ## Results
 
 Every figure in this section is from one run: `.ci/run` (`make test`) on a clean clone of commit `012aabb` with an
-empty HOME, on 8 cores (1581 s, 116.6 CPU-minutes), unless a line names another run; the clean-clone run of
-`d225c05` gave every one of them again, CPU times aside. "Schematic" means the xschem netlists with
+empty HOME, on 8 cores (1581 s, 116.6 CPU-minutes), unless a line names another run; the clean-clone runs of
+`d225c05` and `0ef5e92` gave every one of them again, CPU times aside, and the height at the sampling instant is from
+the run of `0ef5e92`. "Schematic" means the xschem netlists with
 0.15 fF of wire load on every net, simulated in ngspice with the kit's BSIM-CMG models; "model" means the Python
 model whose parameters come from block simulations at the same corner. The held codes are the ones that the logic
 (RTL in Icarus) held on each corner's transistor replica sweep, with the calibration comparator's offset and noise
@@ -96,7 +97,8 @@ from its own block simulation.
 |---|---|---|---|---|---|---|---|
 | PRBS7 bits compared, errors | schematic | at least 254, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 |
 | Eye height at the slicer input, at the eye centre (mV) | schematic | at least 60 at ss | 108.3 | 129.0 | 123.5 | 182.4 | 150.1 |
-| Eye height at the sampling instant, worse slicer (mV), run of `49027e4` (below) | schematic | at least 60 at ss | | 88.4 | 83.8 | | |
+| Eye height at the sampling instant, worse slicer (mV), run of `0ef5e92` | schematic | at least 60 at ss | 108.8 | 88.4 | 83.8 | 125.9 | 105.7 |
+| Same, slicer E; slicer O (mV), run of `0ef5e92` | schematic | | 108.8; 109.1 | 88.4; 89.4 | 83.8; 84.4 | 125.9; 126.6 | 105.7; 105.8 |
 | Eye height over the same bits and instants (mV) | model | | 107.7 | 128.5 | 121.6 | 182.2 | 149.7 |
 | Model against transistors, eye height (%) | model against schematic | at most 20 | 0.6 | 0.3 | 1.5 | 0.1 | 0.3 |
 | Kickback dip at the sampling instant (mV) | schematic | | 25.0 | 22.2 | 18.6 | 25.7 | 28.6 |
@@ -130,10 +132,9 @@ from its own block simulation.
 The eye height at the sampling instant is read at each slicer's own sampling instant (its CLK 50 % rising crossing
 plus the aperture), twice the smallest signed trace there, for the worse slicer, its own kickback dip included; the
 eye height of the row before it is read at the eye centre, 3.8 to 6.5 ps from the instant at the corners other than
-tt. This row's figures come from `signoff sim` of commit `49027e4` at ss_cold and ss_hot, schematic (lane CPU 322.9
-and 360.3 s): 88.4 mV at ss_cold (slicer E 88.4, slicer O 89.4) against 129.0 at the centre, and 83.8 mV at ss_hot
-(E 83.8, O 84.4) against 123.5; every other eye, timing and energy figure of those runs rounds to the table's. The
-other corners have not been run with it.
+tt. At the slow corners the slicers sample 5.8 to 6.5 ps before the eye centre, on their own kickback dip, so the
+eye there is 88.4 and 83.8 mV against 129.0 and 123.5 at the centre; at tt, where the instant and the centre
+coincide, the two heights agree within 0.5 mV.
 
 The lane's 264 bits on transistors show only that the eye is open at each corner; a short run proves no low error
 rate. The horizontal opening at 1e-12 is a model estimate: 1 ps rms of random jitter on data and on strobe, Gaussian,
@@ -430,7 +431,7 @@ The write path of one DQ pin and its DQS pair is `tx_path` (spice/tx_path.spice)
 ```
  TD[7:0], TS, RST @ TX_CLK (logic) --> ser 8:1 --> OUT ------> tx_gate --> driver u=3 (main) --+-- DQ pad
  TCK_T/TCK_C --> tck_amp --> CK, CKB --^  |   +--> OUT_POST_B --> tx_gate --> driver u=1 (post) -+
-                                          +--> DQS (CK while TS is high) --> write_strobe (three code cells on E)
+                                          +--> DQS (CKB while TS is high) --> write_strobe (three code cells on E)
                                                --> tx_gate --> driver u=4 on DQS_C, and crossed on DQS_T
 ```
 
@@ -439,7 +440,7 @@ so every bit that repeats its predecessor loses a quarter of the swing while the
 being calibrated by the same words. Without it, and with the write gate's first sizes, the transistor lane closed
 its eye at the slow corners (failure notes, Write lane). The DQS delay is three code cells on the held word and 20
 fF: half a UI plus the 11 to 15 ps by which the DQ eye's centre at the DRAM pad lags the middle of its pad
-crossings (Write strobe). The lane is 583 BSIM-CMG instances: `tck_amp` 26, `ser` 185, `write_strobe` 126, three
+crossings (Write strobe). The lane is 584 BSIM-CMG instances: `tck_amp` 26, `ser` 186, `write_strobe` 126, three
 write gates 42, four drivers 204.
 
 The `write_lane` bench (benches/write_lane_bench.spice, benches/write_lane.sp, model/munodt/write_lane.py) runs it
@@ -477,85 +478,48 @@ the line's normalised step response. Its eye is taken at the lane's own DQS cros
 assume 1 ps rms of Gaussian jitter on data and on strobe, as the read side's, and 5 mV rms of noise at the DRAM's
 sampler (assumed: no DRAM receiver is modelled); the long run makes 10^6 decisions.
 
-**The bench's runs** (`signoff sim` of `29a47b2`, schematic, one corner a run; the other three corners not run):
-
-| Figure | Limit | tt | ss_cold |
-|---|---|---|---|
-| Data bits compared at the DRAM's fixed positions, errors | at least 254, 0 | 264, 131 | 264, 131 |
-| Eye height at the eye centre; at the DQS crossing (mV) | at least 70; 70, at ss | no eye (slip) | no eye (slip) |
-| User CPU of the whole `signoff sim` run (s) | | 400 | 385 |
-
-Both runs fail: the DRAM's bits are one UI off the ones sent, and 131 of 264 differ. From the runs' own waveforms:
-the serializer's DQS is CK while TS is high (Transmit clock receiver and serializer), low in TD0's UI of every
-word, so the preamble's period carries seven DQS crossings (the first at its second UI) and the eighth falls on
-the first data bit; at ss_cold the IP pad's eighth crossing is at 3.2443 ns, the first data bit's middle at 3.2457
-ns. At the DRAM pad the preamble's first pulse is a runt that crosses zero by 40 mV (ss_cold). Re-judged from the
-same waveforms with the first data bit at the preamble's eighth crossing (a diagnosis, not the bench's rule):
-
-| Figure (schematic, re-judged) | tt | ss_cold |
-|---|---|---|
-| Errors in 264 bits | 0 | 0 |
-| Eye height at the eye centre; at the DQS crossing (mV) | 89.8; 89.8 | 75.0; 62.8 |
-| Eye width (UI); DQS crossing less the eye centre (ps) | 0.721; -2.4 | 0.621; -6.0 |
-| Energy from the IP's VDD; from VDDQ (pJ/bit) | 0.144; 0.545 | 0.116; 0.452 |
-
-There the lowest traces are the first data word's zeros, the first low bits after DQ was parked high through reset
-and preamble (at ss_cold 31.4 and 38.5 mV from 0.75 VDDQ at the crossing for bits 0 and 1, and 39.6 mV for the
-next lowest, bit 45): the height at the DQS crossing at ss_cold misses its 70 mV there too. Open items has both.
-
-**With the lead-in period** (`signoff sim` runs of `45229ed`'s bench, schematic, one corner a run; ff not run).
-Without it the reset's park was the full high (both DQ slices up) and the post slice fell to the repeated-high level
-only at the preamble's first UI, so bit 0, a zero after the preamble's ones, started from a pad still settling and
-crossed 0.75 VDDQ late: at ss_hot (the bench of `3e0ecc3`) it was 34.7 mV from 0.75 VDDQ at its DQS crossing, every
-other bit 39.0 or more, and the height at the crossing 71.5 mV at ss_cold and 69.46 mV at ss_hot. With the post
-slice falling one period earlier the pad has settled 8 UI before bit 0 (606 mV at ss_hot), bit 0's fall crosses
-0.75 VDDQ 24.2 ps before its DQS crossing at ss_hot (the data's other 65 falls 22.7 to 31.7 ps before theirs), and:
-
-| Figure (schematic) | Limit | tt | ss_cold | ss_hot |
-|---|---|---|---|---|
-| Data bits compared at the DRAM's fixed positions, errors | at least 254, 0 | 264, 0 | 264, 0 | 264, 0 |
-| Eye height at the eye centre; at the DQS crossing (mV) | at least 70; 70, at ss | 94.1; 94.2 | 80.2; 74.1 | 82.2; 72.1 |
-| Bit 0; the next lowest bit, from 0.75 VDDQ at the DQS crossing (mV) | | 50.4; 47.1 (bit 1) | 37.0; 39.5 (bit 54) | 36.1; 39.2 (bit 56) |
-| Eye width (UI); DQS crossing less the eye centre (ps) | at least 0.35; within 8 | 0.790; -0.4 | 0.663; -4.4 | 0.697; -6.3 |
-| Model against transistors, eye height (%) | at most 20 | 10.3 | 9.9 | 11.9 |
-| User CPU of the bench; its lane transient (s) | | 420; 387 | 393; 362 | 409; 377 |
-
-Bit 0 still sets the height at the DQS crossing at the slow corners: it follows 16 UI of the repeated-high level,
-a longer run of ones than PRBS7 holds (at most 7, whose pad level 1 UI before the zero was 594 mV at ss_hot against
-bit 0's 602 mV), so it is the data's worst pattern rather than a fault of the park.
-
-The earlier bench, with DQS starting on the first data word, that word's eight crossings left out and the bits
-aligned to PRBS7 by search, gave these figures in the clean-clone CI run of `d225c05` (`.ci/run`, schematic unless
-said); the serializer's and the DQS delay's rows are in their own sections:
+**Results** (clean-clone CI run of `0ef5e92`, `.ci/run`; schematic unless said):
 
 | Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| PRBS7 bits compared, errors | schematic | at least 254, 0 | 269, 0 | 269, 0 | 269, 0 | 269, 0 | 269, 0 |
-| Eye height at the DRAM pad about 0.75 VDDQ (mV) | schematic | at least 70 at ss (stretch 100) | 107.6 | 84.5 | 86.1 | 115.4 | 115.0 |
-| Eye width at 0.75 VDDQ (UI) | schematic | at least 0.35 at ss (stretch 0.45) | 0.799 | 0.672 | 0.698 | 0.826 | 0.842 |
-| DQS crossing less the DQ eye centre at the DRAM pad (ps) | schematic | within 8 (stretch 4) | -0.1 | -4.7 | -6.4 | +3.3 | +3.0 |
-| Energy from the IP's VDD (pJ/bit) | schematic | at most 1.0 at tt (stretch 0.5) | 0.144 | 0.115 | 0.119 | 0.179 | 0.185 |
-| Energy from VDDQ, the DRAM's terminations (pJ/bit) | schematic | | 0.545 | 0.452 | 0.440 | 0.629 | 0.624 |
-| Eye height over the same bits and crossings (mV) | model | | 102.0 | 84.3 | 86.2 | 108.7 | 107.5 |
-| Model against transistors, eye height (%) | model against schematic | at most 20 | 5.2 | 0.3 | 0.1 | 5.8 | 6.5 |
-| Long run, errors in 10^6; opening at 1e-12 (UI) | model | | 0; 0.381 | 0; 0.217 | 0; 0.232 | 0; 0.429 | 0; 0.435 |
-| Held words E, F | logic on the schematic replicas | | 87, 61 | 105, 75 | 113, 83 | 71, 47 | 75, 51 |
-| Bench CPU: all; lane transient (s) | | | 520; 490 | 492; 465 | 467; 435 | 564; 527 | 517; 484 |
+| Data bits compared at the DRAM's fixed positions, errors | schematic | at least 254, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 |
+| Eye height at the DRAM pad about 0.75 VDDQ, at the eye centre (mV) | schematic | at least 70 at ss (stretch 100) | 94.2 | 80.1 | 82.1 | 99.1 | 99.0 |
+| Same, at the DQS crossing (mV) | schematic | at least 70 at ss | 94.3 | 73.2 | 71.5 | 98.7 | 98.8 |
+| Eye width at the DRAM pad (UI) | schematic | at least 0.35 at ss (stretch 0.45) | 0.789 | 0.664 | 0.695 | 0.830 | 0.841 |
+| DQS crossing less the DQ eye centre at the DRAM pad (ps) | schematic | within 8 (stretch 4) | -0.5 | -4.6 | -6.5 | +2.3 | +1.9 |
+| Energy from the IP's VDD; from VDDQ (pJ/bit) | schematic | at most 1.0 at tt (stretch 0.5) | 0.144; 0.546 | 0.115; 0.453 | 0.119; 0.441 | 0.178; 0.629 | 0.185; 0.624 |
+| Eye height over the same bits and crossings (mV) | model |  | 84.5 | 72.3 | 72.4 | 89.3 | 87.6 |
+| Model against transistors, eye height (%) | model against schematic | at most 20 | 10.4 | 9.8 | 11.8 | 9.9 | 11.5 |
+| Long run, errors in 10^6; opening at 1e-12 (UI) | model |  | 0; 0.361 | 0; 0.206 | 0; 0.234 | 0; 0.418 | 0; 0.424 |
+| Held words E, F | logic on the schematic replicas |  | 87, 61 | 105, 75 | 113, 83 | 71, 47 | 75, 51 |
+| Serializer: PRBS7 bits, errors; shortest UI at OUT; UIs of wrong DQS phase | schematic | 96, 0; at least 0.90; 0 | 96, 0; 0.981; 0 | 96, 0; 0.980; 0 | 96, 0; 0.971; 0 | 96, 0; 0.982; 0 | 96, 0; 0.985; 0 |
+| DQS delay between the pads (ps) | schematic | 49.5 to 57.5 | 52.6 | 52.3 | 52.7 | 53.2 | 54.7 |
+| Write lane's CPU time: whole bench; its transient (s) |  |  | 492; 462 | 476; 448 | 464; 433 | 570; 538 | 528; 490 |
 
-In that run the eye's height was set by the zeros: past the channel the eye's middle sits some 10 to 20 mV above
-0.75 VDDQ, partly because the opposed slices' levels sit above their linear shares (above). The stretch rows of
-height (100 mV at ss) and of the DQS offset (4 ps) were missed at the slow corners; they gate nothing. The bench's
-CPU time was 467 to 564 s a corner in CI, where the plan allows 420: that run's machine took 1.6 times the CPU of the
-run of `012aabb` for the same read lane (Open items). The bench of `29a47b2` stopped its transient at the same time
-(the preamble's period took the place of the skipped word), and the lead-in period makes it one period longer: on one machine, the `signoff sim` run of `29a47b2` at
-ss_cold took 385 user CPU-s and the earlier bench's (`3a78a32`) 396, of which 394 the bench's own (its lane run 359);
-the failed run skips the model's agreement and the plots after the lane run. Not run: supply noise, device mismatch, the crossed corners,
-the return from write to read on the same pins (see Open items), and a byte's eight bits on one strobe.
+Every data bit of the burst is compared where the DRAM takes it. At the slow corners the height at the DQS crossing
+is set by data bit 0, the first zero after the lead-in's and the preamble's 16 UI of ones: in `signoff sim` runs of
+`45229ed` at ss_hot it sat 36.1 mV from 0.75 VDDQ at its crossing, the next lowest bit 39.2 mV, and its falling
+crossing came 24.2 ps before its strobe where the data's other falls came 22.7 to 31.7 ps before theirs. The zeros
+sit closer to the reference than the ones (the worst one 72.9 mV at ss_hot), since the opposed slices' levels lie
+some 20 mV above their linear shares (22.7 and 17.9 mV at ss_cold); a DRAM's own reference training would take that
+out, the bench's fixed 0.75 VDDQ does not. The stretch rows of height (100 mV at ss) and of the DQS offset (4 ps) are
+missed at the slow corners; they gate nothing.
+
+How the burst came to be what it is (failure notes, Write lane): the bench first started DQS with the first data word
+and aligned its bits to PRBS7 by search, which hid a serializer whose DQS was low in TD0's UI, so the preamble held
+seven crossings and the first data bit sat on a falling DQS_T edge; with the fixed DRAM that read 131 errors in 264
+bits at tt and ss_cold. With DQS = CKB the bits came right, and with the post slice falling at the preamble's first
+UI bit 0 came late: 71.5 and 69.5 mV at the DQS crossing at ss_cold and ss_hot, under 70, which the lead-in period
+answers. The model's eye height, within 6.5 % of the lane's while the first word was left out, is now 10 to 12 %
+below it, its lowest traces the burst's first zeros.
+
+Not run: supply noise, device mismatch, the crossed corners, the return from write to read on the same pins (Open
+items), and a byte's eight bits on one strobe.
 
 ![Eye at the DRAM pad, tt](plots/write_eye_tt.png)
 
-The eye plot is the tt run of the earlier bench in the CI run above (schematic); the red line is the DQS crossing,
-the dotted one the eye centre. The present bench writes no plot at tt or ss_cold, since both runs fail before it.
+The eye plot is the tt run of that CI run (schematic); the red line is the DQS crossing, the dotted one the eye
+centre.
 
 ### Modes and registers
 
