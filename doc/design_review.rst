@@ -205,28 +205,28 @@ today.
      - high
      - A budget table of instances times bit times at the measured rates in the failure notes (CI time), closed before a run is added; the flow's cells a site apart (pin access 0.8 CPU-minutes a run, was 4.4) on four threads at most, 90 minutes for its bench; the unit tests beside the locked configuration; the comparator's fault on a row of its own at tt (one run, was five one after another); the turnaround within 1,200 instances and 10 CPU-minutes (its issue)
      - ``.ci/run``'s stage table on a clean clone
-     - STATUS_D5
+     - not met: the clean-clone run of ``0ef5e92`` took 2232 s and 243.4 CPU-minutes on 8 cores (the locked configuration 2185 s: its benches 1992 s, the flow starting 12.4 minutes in and taking 21.4, the nine faults 191 s side by side, was 399); the flow 49.5 CPU-minutes on four threads (71 in the run of ``4cc0b0c``); the budget table is in the failure notes (CI time). Not run on two cores: at 243 CPU-minutes a two-core run would need some 122 minutes of CPU-bound work, past CI's 120. Open as ``ci_time``
    * - D7
      - The write lane started DQS with its first data word and left that word's runt crossings out of the eye; with them the height at the DQS crossing is 54.4 mV at ss_cold, and a DRAM would take that word as data
      - high
      - The bench sends the logic's burst: the serializer released one period before the preamble (DQ at its repeated high, DQS parked), one preamble period of TS high with TD parked, the data, a postamble; every data bit compared
      - the ``write_lane`` rows over every data bit of the burst at five corners
-     - STATUS_D7
+     - met in the CI run of ``0ef5e92``: 264 data bits at the DRAM's fixed positions with 0 errors at every corner, the height at the DQS crossing 73.2 and 71.5 mV at ss_cold and ss_hot, every write row met over every data bit
    * - D8
      - The write lane's DRAM found its bits at any UI offset, so a whole-UI slip between DQS and DQ could not show; it did hide one: DQS = CK made the preamble seven crossings long and put data bit 0 on a falling DQS_T edge
      - high
      - The bench DRAM takes bit 0 at the crossing after the preamble's eight and every later bit at the next, with no search; the serializer's DQS = CKB while TS is high, high in TD0's UI, its latch held by EN while the clocks are parked
      - unit tests that move DQ by one UI against the strobe (errors counted) and by none (no errors); row ``ser_dqs_phase`` (UIs of wrong DQS phase in the serializer bench, every corner); ``write_prbs_errors`` at the fixed positions
-     - STATUS_D8
+     - met in the CI run of ``0ef5e92``: ``write_prbs_errors`` 0 and ``ser_dqs_phase`` 0 at every corner; the slip that the search had hidden read 131 of 264 bits in error before the serializer's fix (failure notes, Write lane); the one-UI unit tests in place
    * - D9
      - The write lane's measurement tests missed slips: the eye's worse side alone, a 0.5 VDDQ threshold, VDD for VDDQ, an energy window moved by 8 UI, a NaN that gave NaN figures; the height was read at the eye's centre only
      - medium
      - Tests with unequal eye sides in both orders, unequal supplies, rising currents that a window shift changes (relative tolerance), a NaN in every column at every level; ``eye_height_at_strobe_mv`` printed beside the centre's
      - the write lane's unit tests; row ``write_eye_height_at_strobe`` (at least 70 mV at ss_cold and ss_hot)
-     - STATUS_D9
+     - tests in place, each slip of the review planted by hand on a copy failing at least one; ``write_eye_height_at_strobe`` met in the CI run of ``0ef5e92``: 73.2 and 71.5 mV at ss_cold and ss_hot (80.1 and 82.1 at the eye centre)
    * - D10
      - The read eye's height was read at the eye's centre, while the slicers sample 3.8 to 6.5 ps away at four corners where their own kickback dip sits (88.4 and 83.8 mV at the instant at ss_cold and ss_hot against 129.0 and 123.5 printed); ``judge()`` had no test
      - high
      - ``eye_height_at_sample_mv``: the worse slicer's height at its CLK 50 % crossing plus the aperture, per slicer beside it; tests of ``judge()`` and the timing functions on tables of known answer (factor 2, falling edge, aperture flipped or dropped, thresholds, unequal slicers in both orders, energy window, NaN and missing columns at every level)
      - row ``eye_height_at_sample`` (at least 60 mV at ss_cold and ss_hot); the lane's unit tests
-     - STATUS_D10
+     - met in the CI run of ``0ef5e92``: 88.4 and 83.8 mV at the sampling instant at ss_cold and ss_hot (129.0 and 123.5 at the eye centre), 108.8, 125.9 and 105.7 mV at tt, ff_cold and ff_hot; every mutation that the review listed is caught by a test

@@ -459,15 +459,17 @@ slow library, then placement, clock trees, repair, routing and the final timing 
 and TX_CLK 1.5 GHz, each FIFO's Gray pointers and words held to one period of the fast clock across the crossing,
 and `td`, `ts` and `ser_rst` settled within half a TX_CLK period of the rising `tx_clk` at the ports). It prints the
 worst setup and hold slack over both corners, read from the flow's report of each corner's worst paths, and the
-detailed router's last count of violations; a missing report or a line it can't read fails it. With the write
-side, in a `signoff sim` run of the `flow` bench: setup slack 70.0 ps (slow corner, the path to `ts`), hold slack
-9.0 ps (fast corner), 0 route violations, on a block 48.0 um square, 860 um^2 of cells at 45 % with 958 registers;
-at the slow corner `clk` keeps 182.4 ps, RX_CLK 103.1 ps and the crossings 91.9 ps. The run took 23.0 minutes and
-69 CPU-minutes on eight threads of a machine shared with other runs. The flow's report of the serializer's inputs
+detailed router's last count of violations; a missing report or a line it can't read fails it. In the CI run of
+`0ef5e92` (the `flow` bench): setup slack 58.2 ps (slow corner), hold slack 8.0 ps (fast corner), 0 route violations,
+on a block 51.2 um square, 868 um^2 of cells at 39 % with 959 registers, its cells kept a site apart for pin access.
+The run took 21.4 minutes and 49.5 CPU-minutes on four threads, its detailed route 13.5 minutes and 40.2
+CPU-minutes (1,437 violations after the first pass, then 108, 58 and none); it started 12.4 minutes into the locked
+benches, since the specification's rows order the runs. The flow's report of the serializer's inputs
 (`tx_outputs.rpt`, written after its final report) puts their changes, from the rising `tx_clk` at its port through
-the clock tree, the registers and the output buffers, between 181.3 and 243.3 ps at the slow corner and between
-87.4 and 113.9 ps at the fast one (5 % derate included). Before the write side, in the CI run above (the `flow`
-bench): setup slack 64.5 ps (slow corner), hold slack 8.0 ps (fast corner), 0 route violations, on a
+the clock tree, the registers and the output buffers, between 182.1 and 255.1 ps at the slow corner and between 88.5
+and 119.6 ps at the fast one (5 % derate included); before the burst's lead-in period they were 181.3 to 243.3 and
+87.4 to 113.9 ps, and the serializer and write-lane benches still drive the words at 243 ps at the slow corners
+(pending, `tx_source_delay`). Before the write side, in the CI run of `012aabb` (the `flow` bench): setup slack 64.5 ps (slow corner), hold slack 8.0 ps (fast corner), 0 route violations, on a
 block 43.0 um square, 663 um^2 of cells at 44 % with 714 registers. The worst setup path is on the receive side at
 1.5 GHz, the FIFO's write, since burst mode added the read window and the receive side's group counters (195.4 ps
 before them, on a block 36.6 um square; 102.9 ps on 39.9 um before the pull-down loop and the modes, whose `clk`
@@ -486,7 +488,8 @@ the row fails on its figure (the hold and route rows get none); a report it can'
 With the periods in ns (the planted slip) the flow stopped after synthesis at -4018.8 ps, a run of 38 s in the
 fault stage of the CI run above (before burst mode, -2711.3 ps in 29 s and 30 CPU-seconds on two threads). In the
 same CI run the product passed every stage (its tightest bound 292.3 ps, after synthesis and floorplan) and routed
-to the end with the figures above. `NUM_CORES` sets the flow's threads; without it, as in CI, it takes one a core.
+to the end with the figures above. `NUM_CORES` sets the flow's threads; without it, as in CI, it takes four, or one a
+core where the machine has fewer.
 
 The layout plot below is drawn from the routed layout of that `signoff sim` run of the `flow` bench with the write side.
 

@@ -789,22 +789,21 @@ to 50.9 ohm at the five crossed corners; over the comparator's -3 to +3 sigma of
 
 What is not met or not built stands in `signoff/pending`, which CI prints, each with its reason. At this datasheet's
 run:
-- CI took 2496 s and 268.6 CPU-minutes in the clean-clone run of `d225c05`, against the 30 minutes and 200
-  CPU-minutes aimed at: the write lane adds five runs of 467 to 564 CPU-s, the flow on the grown logic took 1387 s
-  from its start 613 s into the locked benches (its detailed route 48 CPU-minutes), and that run's machine took 1.6
-  times the CPU of the run of `012aabb` for the same read lane (391 CPU-s at tt alone on an idle machine, against
-  246);
+- CI took 2232 s and 243.4 CPU-minutes in the clean-clone run of `0ef5e92`, against the 30 minutes and 200
+  CPU-minutes aimed at: the lane-class benches take 115 CPU-minutes and the flow 49.5, which the specification's rows
+  start 12.4 minutes in; on two cores that total would need some 122 minutes, past CI's 120 (failure notes, CI time);
 - the read path and the write path are not joined on one set of pin drivers: the read lane's pins hold their drivers
   in read mode and the write lane's bench drives its own; the mode multiplexer at each driver's inputs is not built;
+- the read bursts at a DRAM's own timing (released pins, a trained gate, a demux that delivers a burst's last group),
+  the pin's turnaround and the byte's deskew are not built; their rows stand in the pending list as not built yet;
 - the lane's CPU ratio against the lane of `50e190d` (design review V5) is at the limit of 0.5 (0.45 to 0.57 over
   nine runs, none since the drivers joined the lane);
 - the receiver needs a 7-cycle DQS postamble after a read burst, where a DRAM gives 0.5 to 1.5 cycles;
 - the DQS receiver's share of the strobe delay is 12.3 ps at tt against the plan's 10 ps, the cost of the keepers
   that hold the crossed-corner duty row;
+- the serializer and write-lane benches drive the logic's words 243 ps after TX_CLK at the slow corners, where the
+  routed logic with the burst's lead-in period changes them up to 255.1 ps after it (still inside the serializer's
+  window, which opens some 320 ps after TX_CLK);
 - the stretch rows of the sampling offset (4 ps, met only at tt and ff_hot), the write eye's height (100 mV at ss,
-  84.5 and 86.1 mV) and the write DQS offset (4 ps, -4.7 and -6.4 ps at ss) are not met; they gate nothing.
-- the write lane misses its rows with the logic's burst (runs of `29a47b2` at tt and ss_cold, schematic): the
-  serializer's DQS is low in the first UI of a TS period, so the preamble carries seven DQS crossings and the DRAM,
-  which takes the first data bit after eight, reads every bit one UI late (131 of 264 in error); and with the bits
-  where the serializer puts them, the first data word's zeros after DQ's parked preamble leave 62.8 mV at the DQS
-  crossing at ss_cold against 70 (Write lane).
+  80.1 and 82.1 mV at the eye centre) and the write DQS offset (4 ps, -4.6 and -6.5 ps at ss) are not met; they gate
+  nothing.
