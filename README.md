@@ -491,7 +491,7 @@ same CI run the product passed every stage (its tightest bound 292.3 ps, after s
 to the end with the figures above. `NUM_CORES` sets the flow's threads; without it, as in CI, it takes four, or one a
 core where the machine has fewer.
 
-The layout plot below is drawn from the routed layout of that `signoff sim` run of the `flow` bench with the write side.
+The layout plot below is drawn from the routed layout of the `flow` bench in the CI run of `0ef5e92`.
 
 ![Routed munodt_logic, M2 to M5](doc/plots/layout.png)
 

@@ -693,19 +693,22 @@ fF, sets `clk` at 750 MHz and RX_CLK at 1.5 GHz; the data from the demux is held
 (valid from 250 ps before to 100 ps after); the FIFO's Gray pointer, the words it guards and the realign reset are
 held to one receive-clock period of data path across the two clocks, whose phase nobody controls, and their hold
 check is cut. TX_CLK (1.5 GHz) meets `clk` the same way through the write side's FIFO, and `td`, `ts` and `ser_rst`
-must settle within half a TX_CLK period of the rising `tx_clk` at the ports. With the write side, a `signoff sim`
-run of the `flow` bench gave the figures below (the routed layout, with the flow's parasitics from its extraction
-rules); the earlier figures, before the write side, are from the CI run that the results above name:
+must settle within half a TX_CLK period of the rising `tx_clk` at the ports. With the write side and the write
+burst's lead-in period, the clean-clone CI run of `0ef5e92` gave the figures below (the routed layout, with the
+flow's parasitics from its extraction rules); the earlier figures, before the write side, are from the CI run that
+the results above name:
 
 | Figure | slow | fast | Limit |
 |---|---|---|---|
-| Setup slack (ps), with the write side | 70.0 | 183.0 | at least 0, worst of both |
-| Hold slack (ps), with the write side | 14.1 | 9.0 | at least 0, worst of both |
+| Setup slack (ps), with the write side | 58.2 | 173.8 | at least 0, worst of both |
+| Hold slack (ps), with the write side | 13.8 | 8.0 | at least 0, worst of both |
 | Detailed-route violations, with the write side | 0 | | 0 |
-| `td`, `ts`, `ser_rst` change after the rising `tx_clk` (ps), earliest to latest | 181.3 to 243.3 | 87.4 to 113.9 | within 333.3 |
+| `td`, `ts`, `ser_rst` change after the rising `tx_clk` (ps), earliest to latest | 182.1 to 255.1 | 88.5 to 119.6 | within 333.3 |
 
-With the write side the block is 48.0 um square, 860 um^2 of cells at 45 % with 958 registers; the worst setup path
-is the one to `ts`, to the serializer. Before the write side:
+With the write side the block is 51.2 um square, 868 um^2 of cells at 39 % with 959 registers, its cells kept a
+site apart for pin access (a `signoff sim` run before the lead-in period, on a block 48.0 um square at 45 %, gave
+70.0 ps of setup slack); the worst setup path is the one to `ser_rst`, to the serializer. The flow took 21.4 minutes
+and 49.5 CPU-minutes on four threads in that run. Before the write side:
 
 | Figure | slow | fast | Limit |
 |---|---|---|---|
@@ -726,8 +729,7 @@ two clocks behind its comparison (failure notes, Logic through the flow).
 ![Routed munodt_logic, metals M2 to M5](plots/layout.png)
 
 The plot shows the routed block's M2 (blue), M3 (red), M4 (green) and M5 (orange), drawn by `flow/plot_layout.py`
-with the kit's klayout module, from the routed layout of the `signoff sim` run of the `flow` bench with the write
-side.
+with the kit's klayout module, from the routed layout of the `flow` bench in the clean-clone CI run of `0ef5e92`.
 
 ## Design note: what changed from 1992, and why
 
