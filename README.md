@@ -506,7 +506,7 @@ specification's limits. Only a run whose last line is SIGNOFF PASS is signed off
 | `make lane` | the lane on transistors at the typical corner: its figures, and the eye plot in `doc/plots/eye_tt.png` |
 | `make lane-cost` | the lane of commit `50e190d` (from its own tree, made in `build/lane_cost`) and the present lane side by side at tt and ff_cold: CPU ratio, crossings, decisions and eyes (design review V5); fails while the ratio is over 0.5 |
 | `make flow` | the logic through the kit's OpenROAD flow into `build/flow`: its slacks and route violations, and the layout plot `doc/plots/layout.png` |
-| `make test` | netlists from the schematics, the unit tests, then `signoff run` on every configuration in `signoff/` (the crossed corners beside the unit tests and the locked ones, their output printed last), each part with its wall and CPU time |
+| `make test` | netlists from the schematics, then the unit tests and `signoff run` on every configuration in `signoff/` side by side (the unit tests and the crossed corners beside the locked ones, their output printed last), each part with its wall and CPU time |
 
 `make test` also plants nine slips in copies of the project (the sign-off's fault runs, patches in `tests/faults/`),
 each of which must fail a row that passes without it:
@@ -514,7 +514,7 @@ each of which must fail a row that passes without it:
 | Slip | Where | Caught by |
 |---|---|---|
 | the CTLE's tail degeneration resistor typed 200k for 200 | circuit (schematic) | `h_open_1e12` (model bench) |
-| the calibration comparator's input pair at a tenth of its fins | circuit (schematic) | `cal_cmp_offset_3sigma` (the offset bench's comparator half alone, at the limit of `cal_offset_3sigma`) |
+| the calibration comparator's input pair at a tenth of its fins | circuit (schematic) | `cal_cmp_offset_3sigma_typical` (the offset bench's comparator half alone at tt, at the limit of `cal_offset_3sigma`; one run) |
 | the settle rule forgets count 63 | logic | `logic_failures` (cocotb bench) |
 | the FIFO's read side runs on in burst mode while the read gate is low | logic | `logic_failures` (cocotb bench) |
 | the pull-down's shared data switch typed with a fixed fin count, not scaled with the slices: the replica calibrates, the pin is weak | circuit (schematic) | `ron_pd_dq` (odt bench) |
@@ -527,7 +527,9 @@ The tools are xschem, ngspice with the kit's BSIM-CMG model, Icarus Verilog, Yos
 OpenROAD flow with its asap7 platform (`$FLOW_HOME`), KLayout (and its Python module, `$PYTHON_EXE`), Python 3
 with numpy, scipy, matplotlib, pytest and cocotb, and the sign-off command. `.ci/run` installs the Python packages
 into `build/venv`, calls `make test`, and ends with a table of each stage's wall time and CPU time (its children's
-user and system time) and the totals.
+user and system time) and the totals. The clean-clone run of `0ef5e92` took 2232 s and 243.4 CPU-minutes on 8 cores,
+over the 30 minutes and 200 CPU-minutes aimed at (pending, `ci_time`); its budget, a table of every run's instances,
+UI simulated and measured CPU time, is in the failure notes (CI time).
 
 ## Layout of the project
 
