@@ -175,16 +175,17 @@ CLOCKS = ["xrx.clk_e", "xrx.clk_o"]
 SLICER_INPUT = ["xrx.outp", "xrx.outn"]
 
 
-def check_columns(table, names):
-    """Every named column of a lane table, and its time, present, as long as the time and finite."""
+def check_columns(table, names, what="the lane's table"):
+    """Every named column of a lane's table (what names it), and its time, present, as long as the time, not empty
+    and finite."""
     for name in ["time", *names]:
         if name not in table:
-            raise BenchError(f"the lane's table has no column {name}")
+            raise BenchError(f"{what} has no column {name}")
         values = np.asarray(table[name], float)
         if values.shape != np.shape(table["time"]):
-            raise BenchError(f"the lane's {name} holds {values.size} points for {np.size(table['time'])} times")
-        if not np.all(np.isfinite(values)):
-            raise BenchError(f"the lane's {name} holds a value that is not finite")
+            raise BenchError(f"{what}: {name} holds {values.size} points for {np.size(table['time'])} times")
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            raise BenchError(f"{what}: {name} holds a value that is not finite, or none")
 
 
 def check_number(value, name):

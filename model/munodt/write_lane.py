@@ -163,19 +163,11 @@ def run(corner, folder, name, stimulus, standins, stop, code=87, pull_down=60):
 
 # ---------------------------------------------------------------- measurements
 
-def finite(table, columns, name):
-    """A table's columns, every value a number: a NaN or infinity stops the measure."""
-    for column in columns:
-        values = np.asarray(table[column], float)
-        if values.size == 0 or not np.all(np.isfinite(values)):
-            raise BenchError(f"{name}: {column} holds a value that is not finite, or none")
-
-
 def strobe_crossings(table):
     """DQS_T - DQS_C through zero at the DRAM pad, both directions, from the first time that DQS is driven (the
     difference beyond STROBE_PARKED either way: before write mode both pads sit at VDDQ and their difference at
     zero): every crossing, the preamble's first."""
-    finite(table, ["time", "dqs_t", "dqs_c"], "DQS at the DRAM pad")
+    lane.check_columns(table, ["dqs_t", "dqs_c"], "DQS at the DRAM pad")
     time, difference = table["time"], table["dqs_t"] - table["dqs_c"]
     parked = np.flatnonzero(np.abs(difference) > STROBE_PARKED)
     if not parked.size:
@@ -201,7 +193,7 @@ def data_instants(found, bits, end):
 
 def decisions(table, instants, vddq):
     """DQ at the DRAM pad against THRESHOLD * VDDQ at each instant: 1 above."""
-    finite(table, ["time", "dq"], "DQ at the DRAM pad")
+    lane.check_columns(table, ["dq"], "DQ at the DRAM pad")
     if not np.all(np.isfinite(instants)):
         raise BenchError("a sampling instant is not finite")
     return (np.interp(instants, table["time"], table["dq"]) > THRESHOLD * vddq).astype(np.int8)
@@ -219,7 +211,7 @@ def errors_at(received, sent):
 
 def dram_eye(time, dq, instants, bits, vddq):
     """The eye of DQ about THRESHOLD * VDDQ at the DRAM pad, folded about the instants."""
-    finite({"time": time, "dq": dq}, ["time", "dq"], "DQ at the DRAM pad")
+    lane.check_columns({"time": time, "dq": dq}, ["dq"], "DQ at the DRAM pad")
     return eye.measure(time, np.asarray(dq, float) - THRESHOLD * vddq, instants, bits, UNIT)
 
 
@@ -235,7 +227,7 @@ def pad_delay(table, vdd, vddq, first):
     """Delay of the DRAM pad's DQ behind the IP pad's (s), each timed by its sign against its own threshold:
     the trial delay in 1 ps steps up to 0.5 ns with the best agreement, which must be 75 % of the time or more
     (lone bits that do not reach the DRAM's threshold disagree)."""
-    finite(table, ["time", "dq", "dq_ip"], "the pads' DQ")
+    lane.check_columns(table, ["dq", "dq_ip"], "the pads' DQ")
     time = table["time"]
     grid = np.arange(first, time[-1] - 0.5e-9, 1e-12)
     near = np.sign(np.interp(grid, time, table["dq_ip"]) - (vdd + vddq / 2) / 2)
@@ -249,7 +241,7 @@ def pad_delay(table, vdd, vddq, first):
 def energies(table, instants, delay, vdd, vddq):
     """pJ/bit from the IP's VDD and from VDDQ over the compared bits: VDD's window the compared UIs moved back
     by the pads' delay, VDDQ's (the DRAM's termination) at the DRAM."""
-    finite(table, ["time", "ivdd", "ivddq"], "the supplies' currents")
+    lane.check_columns(table, ["ivdd", "ivddq"], "the supplies' currents")
     bits = instants.size
     start, stop = instants[0] - UNIT / 2, instants[0] - UNIT / 2 + bits * UNIT
     ip = eye.energy_per_bit(table["time"], -table["ivdd"], vdd, start - delay, stop - delay, bits)
@@ -260,9 +252,7 @@ def energies(table, instants, delay, vdd, vddq):
 def judge(table, corner, sent):
     """Figures of a burst's run: the DRAM's decisions at its fixed positions against the bits sent (sent), the eye
     folded about those crossings, the pads' delay and the energy."""
-    if missing := [column for column in ["time"] + COLUMNS if column not in table]:
-        raise BenchError(f"the write lane's table has no column {missing[0]}")
-    finite(table, ["time"] + COLUMNS, "the write lane's table")
+    lane.check_columns(table, COLUMNS, "the write lane's table")
     sent = np.asarray(sent, dtype=np.int8)
     instants = data_instants(strobe_crossings(table), sent.size, table["time"][-1])
     received = decisions(table, instants, corner.vddq)
