@@ -3,6 +3,7 @@ import pytest
 
 from munodt import eye, prbs, write_lane
 from munodt.corner import BenchError
+from waveforms import ramped
 
 VDD = 0.7
 VDDQ = 0.6                     # unequal to VDD, so that deciding against the wrong supply moves every figure
@@ -16,14 +17,8 @@ DELAY = 150e-12                # IP pad to DRAM pad
 def nrz(time, bits, start, low, high, edge=EDGE, first=1):
     """Levels of bits, bit k from start + k UI, each change an edge-long ramp centred on the bit's start; level
     first before them."""
-    level = first
-    points = [(0.0, high if level else low)]
-    for index, bit in enumerate(bits):
-        if bit != level:
-            at = start + index * UNIT
-            points += [(at - edge / 2, high if level else low), (at + edge / 2, high if bit else low)]
-            level = bit
-    return np.interp(time, *zip(*points))
+    levels = np.where(np.r_[first, bits] == 1, high, low)
+    return ramped(time, levels, start + np.arange(len(bits)) * UNIT, edge)
 
 
 def table(bits=None, shift=0.0, strobe_swing=0.2, moved=0.0, low=0.5, high=1.0):
