@@ -1,32 +1,49 @@
-"""The lane on transistors: PRBS7 from the DRAM driver through channel and pads to the demux word."""
+"""The lane on transistors: read bursts of PRBS7 at a DRAM's timing, from the DRAM's drivers through channel and
+pads to the demux's latches, read out at the logic's instants.
+
+Two bursts of 128 bits, the DRAM's pins released between them (read_bursts.py has the timing). The read gate is
+GATE_T of the gate timing block, fed the logic's gate stream at its clock-to-output after each TX_CLK rise; the
+gate position comes from the training on the model at the corner: the gate timing's delay from a short run of its
+own (benches/lane_gate.sp) and the channel's flight. Every data bit of every burst is read from its latch at the
+logic's read-out instant; the first burst finds where its data sits in its bits, the second is compared there.
+"""
 
 import dataclasses
 from pathlib import Path
 
 import numpy as np
 
-from . import driver, energy, eye, model, odt, prbs, slicer, spice
+from . import driver, energy, eye, model, odt, read_bursts, ser, slicer, spice
 from .corner import ROOT, BenchError, Corner
-from .demux import sample_words
-from .pattern import EDGE, FIRST_WORD, LEAST_BITS, RESET, RX_PERIOD, UNIT, WORDS, stimulus, stop_time
+from .read_bursts import UNIT
 
 PADS = ["dq", "vref", "dqs_t", "dqs_c"]
-PROBES = ["xrx.outp", "xrx.outn", "xrx.clk_e", "xrx.clk_o", "rx_clk"] + [f"d{index}" for index in range(8)] + PADS
+LATCHES = [f"{side}{slot}" for side in "eo" for slot in range(read_bursts.SLOTS)]
+PROBES = ["xrx.outp", "xrx.outn", "xrx.clk_e", "xrx.clk_o", "tx_clk", "gate", "rx_rst"] + LATCHES + PADS
+CURRENTS = ["ivdd", "ivdd_gate"]
 BLOCKS = ["odt_array", "ctle", "slicer", "strobe", "demux"]
 TOP = "rx_path"                   # the receiver less its replica and comparator, off after hold (benches/lane.sp)
+GATE_LEVEL = "spice/gate_timing.spice"
 RESAMPLE = 0.25e-12               # s, the grid that the waveforms are judged on
 WIRE = 0.15e-15                   # wire load on every net of every block
 WIRE_2X = 0.30e-15                # lane_wire2x: on the CTLE, the slicers and the strobe path
 PULL_DOWN = 127                   # the write drivers' F in the lane: lane_bench.spice ties every bit high
+LEAST_BITS = 254                  # two whole PRBS7 periods, so each slicer sees every pattern
+COMMAND = ser.RESET_WORDS         # the first read command's TX_CLK rise: the serializer's first word after its reset
+# DRAM edge to the DQS crossing at the IP's pads: the bench channel's 160 ps line and the pads; the lane prints the
+# crossing it measures (dqs_flight_ps)
+FLIGHT = 170e-12
+GATE_PROBE = (8, 11)              # the gate run's stream positions with td high
+SAME_CLOCK = ser.SAME_CLOCK_SPREAD
+GAP_CLOCKS = 0                    # CLK rises allowed in the gaps between bursts
+EDGE_CHECK = 1e-12                # a CLK edge's delay must be one of the burst's, within this, to be judged settled
 
 
 @dataclasses.dataclass(frozen=True)
 class Settings:
-    """How the lane's transient is stepped; the answers must not depend on it (lane_cost.py runs the lane of an
-    earlier commit beside this one and compares crossings, decisions and eyes). breakpoints: the driver sources
-    as independent PWL sources, whose every corner (three to four a UI) ngspice steps onto and then restarts
-    from a tenth of a step, or as B-sources of the same waveforms, whose corners the step control meets like any
-    other change."""
+    """How the lane's transient is stepped; the answers must not depend on it. breakpoints: the DRAM's sources as
+    independent PWL sources or, as here, B-sources of the same waveforms, whose corners the step control meets like
+    any other change."""
     name: str
     max_step: float                # s, the transient's largest step
     method: str = "trap"
@@ -36,12 +53,8 @@ class Settings:
         return [f".tran 1p {stop:.4e} 0 {self.max_step * 1e12:.4g}p uic", f".options method={self.method}"]
 
 
-# Chosen on the transistor lane over its first 3 ns at tt (2 ps step, PWL sources: 6584 Newton iterations):
-# B-sources 6001, crossings within 0.07 ps of it; a 2.5 ps step as well 5272, within 0.28 ps, but at ff_cold it
-# stops with "timestep too small" at 0.27 ns, at the first slicer decisions, as 3 and 4 ps do at tt; 4 ps runs on
-# only with the step held to 2 ps until 1.6 ns, and is then dearer. Newton takes 3.5 iterations a time point at
-# reltol 1e-2 as at 1e-3; KLU, bypass, gear and trtol save nothing: the time is in the BSIM-CMG evaluations,
-# some 930 devices at every iteration.
+# Chosen on the transistor lane over its first 3 ns at tt (lane_cost.py): a 2 ps step with B-source drivers; 2.5 ps
+# and longer stop with "timestep too small" at ff_cold at the first slicer decisions.
 CHOSEN = Settings("chosen", max_step=2e-12)
 
 
@@ -69,10 +82,16 @@ def measure_wire2x():
     return figures
 
 
-def ip_text(corner):
-    if missing := [level for level in spice.LEVELS if not (ROOT / level).is_file()]:
+def levels_above():
+    """The levels above the cells that the lane includes, the gate timing's among them."""
+    return [*spice.LEVELS, *([GATE_LEVEL] if GATE_LEVEL not in spice.LEVELS else [])]
+
+
+def ip_text(corner, levels=None):
+    levels = levels_above() if levels is None else levels
+    if missing := [level for level in levels if not (ROOT / level).is_file()]:
         raise BenchError(f"the receiver's level {missing[0]} is missing")
-    return "\n".join([corner.netlist.read_text()] + [(ROOT / level).read_text() for level in spice.LEVELS])
+    return "\n".join([corner.netlist.read_text()] + [(ROOT / level).read_text() for level in levels])
 
 
 def refuse_behavioural(corner):
@@ -80,6 +99,93 @@ def refuse_behavioural(corner):
     if found := spice.foreign_elements(ip_text(corner)):
         raise BenchError(f"the receiver holds {len(found)} element(s) that are not transistors, R or C: {found[0]}")
 
+
+# ---------------------------------------------------------------- the gate's timing and position
+
+def gate_run(corner, folder, code, wl_path):
+    """TX_CLK's rises and the gate stream's delay at the corner: the serializer bench's clock run for the rises,
+    then benches/lane_gate.sp, the gate timing block on the strobe's EN with the DQS pair static, its stream high
+    over GATE_PROBE's positions of the word at rise COMMAND + 1. Returns (rises, LATENCY, d)."""
+    count = COMMAND + (read_bursts.BURSTS - 1) * read_bursts.SPACING + 40
+    rises = ser.tx_clock_edges(corner, folder, count)
+    first, last = GATE_PROBE
+    words = np.zeros((COMMAND + 3, 8), np.int8)
+    words[COMMAND + 1, first - 8:last - 8] = 1
+    resets = [1] * COMMAND + [0] * 3
+    stop = rises[COMMAND + 1] + (last - 8 + 14) * UNIT
+    stimulus = logic_sources(corner.vdd, rises, words, resets, [1] * len(resets), ser.launch_delay(corner.process))
+    stimulus += static_dram(corner.vddq)
+    spice.run_deck(corner, folder, "lane_gate", "lane_gate", params={"t_stop": f"{stop * 1e12:.3f}p",
+                   "wl_path_lane": f"{wl_path:.4g}", **odt.code_params(code)}, stimulus=stimulus,
+                   levels=levels_above(), minutes=10)
+    table = spice.read_table(folder / "lane_gate.txt", ["tx_clk", "gate"])
+    spice.check_range(table, corner.vdd, "lane_gate")
+    try:
+        ser.same_clock(table["time"], table["tx_clk"], corner.vdd / 2, rises, SAME_CLOCK)
+    except ValueError as error:
+        raise BenchError(f"lane_gate: {error}") from None
+    total = gate_delay(table, corner.vdd, rises[COMMAND], GATE_PROBE)
+    return rises, *read_bursts.latency_split(total)
+
+
+def gate_delay(table, vdd, launch, positions):
+    """From a gate run: the mean of GATE_T's rise less position first's and its fall less position last's stream
+    time (launch + k UI), that is LATENCY UI + d (s)."""
+    rise = eye.crossings(table["time"], table["gate"], vdd / 2, "rise", "GATE_T")
+    fall = eye.crossings(table["time"], table["gate"], vdd / 2, "fall", "GATE_T")
+    rise, fall = rise[rise > launch], fall[fall > launch]
+    if rise.size != 1 or fall.size != 1 or not fall[0] > rise[0]:
+        raise BenchError(f"GATE_T rose {rise.size} and fell {fall.size} times for one gate pulse")
+    first, last = positions
+    return float(((rise[0] - launch - first * UNIT) + (fall[0] - launch - last * UNIT)) / 2)
+
+
+def trained_gate(plan_rises, latency, delay):
+    """The gate position from the training on the model at the corner: S at the pads in stream positions, and the
+    static cycle's middle (read_bursts.gate_from_static_middle, until the logic's wrapper is merged)."""
+    first = read_bursts.schedule(plan_rises, COMMAND)[0]
+    arrival = read_bursts.arrival_ui(first, plan_rises, latency, delay, FLIGHT)
+    return read_bursts.gate_from_static_middle(arrival), arrival
+
+
+# ---------------------------------------------------------------- the sources
+
+def logic_sources(vdd, rises, words, resets, rx_resets, launch, edge=ser.SOURCE_EDGE):
+    """The logic's outputs of benches/lane_bench.spice: vtd0..vtd7 (the gate stream), vser_rst and vrx_rst, each
+    row launched launch after its TX_CLK rise (rises, s), with ramps of edge."""
+    words = np.asarray(words)
+    if not len(words) == len(resets) == len(rx_resets) or len(words) > len(rises):
+        raise BenchError(f"{len(words)} words, {len(resets)} and {len(rx_resets)} resets for {len(rises)} rises")
+    instants = np.asarray(rises, float)[:len(words)] + launch
+    lines = [f"vtd{bit} td{bit}_source 0 pwl({ser.pwl(instants, vdd * words[:, bit], edge)})" for bit in range(8)]
+    lines.append(f"vser_rst ser_rst_source 0 pwl({ser.pwl(instants, vdd * np.asarray(resets), edge)})")
+    lines.append(f"vrx_rst rx_rst_source 0 pwl({ser.pwl(instants, vdd * np.asarray(rx_resets), edge)})")
+    return "\n".join(lines) + "\n"
+
+
+def static_dram(vddq):
+    """The DRAM driving its static cycle throughout (DQ high, DQS_T low, DQS_C high): the gate run's pads."""
+    return (f"bdq dq_drive 0 v = {vddq:.5f}\nbdqs_t dqs_t_drive 0 v = 0\nbdqs_c dqs_c_drive 0 v = {vddq:.5f}\n"
+            "bdram_on dram_on 0 v = 1\n")
+
+
+def lane_stimulus(corner, plan, stop):
+    """The lane's stimulus file: the DRAM's sources and the logic's, up to the TX_CLK rise after stop."""
+    count = int(np.count_nonzero(plan.rises < stop)) + 1
+    words = np.array([read_bursts.stream(plan, rise) for rise in range(count)])
+    resets = [1] * COMMAND + [0] * (count - COMMAND)
+    text = logic_sources(corner.vdd, plan.rises, words, resets, read_bursts.reset_levels(plan, count),
+                         ser.launch_delay(corner.process))
+    return text + "\n".join(read_bursts.dram_sources(plan, corner.vddq)) + "\n"
+
+
+def stop_time(plan):
+    """The run ends after the last read-out and the last release at the pads, whichever comes later."""
+    last = plan.bursts[-1]
+    return max(plan.rises[plan.readout_rise(last, last.bits - 1)] + 100e-12, last.release + FLIGHT + 6 * UNIT)
+
+
+# ---------------------------------------------------------------- the run
 
 def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True):
     if "odt_array" in standins:
@@ -101,23 +207,25 @@ def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True):
         blocks = model.blocks(corner, corner.folder, code, aperture)
         block_seconds = model.cpu_seconds() - begin
 
-    stop = stop_time()
-    count = int(np.ceil(stop / UNIT)) + 2
-    sent, sources = stimulus(count, corner.vddq, settings.breakpoints)
-    (corner.folder / "stimulus.spice").write_text(sources)
-    body = [spice.include(ROOT / "benches" / "standins" / f"{name}.spice") for name in standins]
-    levels = [level for level in spice.LEVELS if Path(level).stem not in standins]
-    body += [spice.include(corner.netlist), *(spice.include(ROOT / level) for level in levels),
-             spice.include(ROOT / "benches/channel.spice"), spice.include(ROOT / "benches/lane_bench.spice"),
-             spice.include(ROOT / "benches/lane.sp"),
-             spice.include(corner.folder / "stimulus.spice"),
-             model.code_parameters(code),
-             f".param t_reset={RESET:.4e} wl_lane={WIRE:.4g} wl_path_lane={wl_path:.4g}",
-             ".save " + " ".join(f"v({probe})" for probe in PROBES) + " i(vvdd)",
-             *settings.lines(stop),
-             ".control", "run",
-             "wrdata lane.txt " + " ".join(f"v({probe})" for probe in PROBES) + " i(vvdd)",
-             ".endc"]
+    begin = model.cpu_seconds()
+    rises, latency, delay = gate_run(corner, corner.folder, code, wl_path)
+    gate, arrival = trained_gate(rises, latency, delay)
+    plan = read_bursts.make_plan(rises, COMMAND, latency, delay, gate)
+    gate_seconds = model.cpu_seconds() - begin
+    stop = stop_time(plan)
+    (corner.folder / "stimulus.spice").write_text(lane_stimulus(corner, plan, stop))
+
+    chosen = [spice.include(ROOT / "benches" / "standins" / f"{name}.spice") for name in standins]
+    levels = [level for level in levels_above() if Path(level).stem not in standins]
+    probes = " ".join(f"v({probe})" for probe in PROBES) + " i(vvdd) i(vvdd_gate)"
+    body = [*chosen, spice.include(corner.netlist), *(spice.include(ROOT / level) for level in levels),
+            spice.include(ROOT / "benches/lane.sp"),
+            spice.include(corner.folder / "stimulus.spice"),
+            model.code_parameters(code),
+            f".param wl_lane={WIRE:.4g} wl_path_lane={wl_path:.4g}",
+            f".save {probes}",
+            *settings.lines(stop),
+            ".control", "run", f"wrdata lane.txt {probes}", ".endc"]
     # the energy by block, in the lane with its own loads: each block's devices on VDD (see energy.py)
     split = None
     if not standins and with_model:
@@ -129,25 +237,28 @@ def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True):
     text = "\n".join([f"* munodt lane at {corner.name}", spice.include(corner.header), *body, ".end", ""])
     spice.run(corner.folder, "lane", text, minutes=40)
     table = read_lane(corner.folder)
-    # the slicer input's delay behind the sent bits, which every eye below needs (1 CPU-s a search)
-    delay = data_delay(table, sent)
-    figures = judge(table, sent, corner, aperture, code, delay)
+    sent = plan.levels(int(np.ceil(table["time"][-1] / UNIT)) + 2)
+    # the slicer input's delay behind the sent levels, which every eye below needs (1 CPU-s a search)
+    delay_in = data_delay(table, plan, sent)
+    figures = judge(table, plan, sent, corner, aperture, code, delay_in)
+    figures.update({"gate_position_ui": gate, "gate_arrival_ui": arrival, "gate_latency_ui": latency,
+                    "gate_delay_ps": delay * 1e12, "gate_cpu_s": gate_seconds})
     if pad_cap is not None:
         figures["driver_pad_cap_dq_ff"] = pad_cap
     if split is not None:
-        figures.update(energy_by_block(corner, table, split))
+        figures.update(energy_by_block(corner, table, plan, delay_in, split))
     loads = "" if wl_path == WIRE else f", {wl_path * 1e15:.2f} fF on the CTLE, slicers and strobe path"
-    plot_eyes(table, sent, corner, aperture, corner.folder / "eye.png", delay, loads)
+    plot_eyes(table, plan, sent, corner, aperture, corner.folder / "eye.png", delay_in, loads)
     if blocks is not None:
         begin = model.cpu_seconds()
-        figures.update(model_agreement(table, sent, corner, aperture, *blocks, delay))
+        figures.update(model_agreement(table, plan, sent, corner, aperture, *blocks, delay_in))
         figures["model_cpu_s"] = block_seconds + model.cpu_seconds() - begin
     return figures
 
 
 def read_lane(folder):
     """The lane's waveforms on a uniform RESAMPLE grid (see resampled)."""
-    return resampled(Path(folder) / "lane.txt", PROBES + ["ivdd"])
+    return resampled(Path(folder) / "lane.txt", PROBES + CURRENTS)
 
 
 def resampled(path, columns):
@@ -170,8 +281,8 @@ def resampled(path, columns):
     return table
 
 
-DATA = [f"d{index}" for index in range(8)]
-CLOCKS = ["xrx.clk_e", "xrx.clk_o"]
+SLICERS = ["clk_e", "clk_o"]
+CLOCKS = [f"xrx.{name}" for name in SLICERS]
 SLICER_INPUT = ["xrx.outp", "xrx.outn"]
 
 
@@ -193,55 +304,119 @@ def check_number(value, name):
         raise BenchError(f"the {name} ({value}) is not finite")
 
 
-def received_words(table, vdd):
-    """D0..D7 sampled at each rising RX_CLK from FIRST_WORD on, as one serial stream, with those RX_CLK edges."""
-    check_columns(table, ["rx_clk", *DATA])
-    edges = eye.crossings(table["time"], table["rx_clk"], vdd / 2)
-    edges = edges[edges >= FIRST_WORD][:WORDS]
-    if edges.size < WORDS:
-        raise BenchError(f"RX_CLK rose {edges.size} times in the compared window, not {WORDS}")
-    stream = sample_words(table["time"], edges, [table[f"d{index}"] for index in range(8)], vdd / 2)
-    if stream.size < LEAST_BITS:
-        raise BenchError(f"only {stream.size} bits were compared, fewer than {LEAST_BITS}")
-    return edges, stream
+# ---------------------------------------------------------------- windows of the bursts
+
+def burst_windows(plan, end):
+    """Each burst's (begin, end): from the TX_CLK rise that drops rx_rst to the one that raises it (or end)."""
+    return np.array([(plan.rises[plan.reset_fall(burst)], min(plan.rises[plan.reset_rise(burst)], end))
+                     for burst in plan.bursts])
 
 
-def data_delay(table, sent):
-    """Delay from the driver's bit edges to the lane's slicer input."""
+def pad_windows(plan, end):
+    """Each burst's window at the pads: from the middle of the release before it (or 1 ns before S arrives, for
+    the first) to the middle of the release after it (or end)."""
+    arrivals = [burst.start + FLIGHT for burst in plan.bursts]
+    releases = [burst.release + FLIGHT for burst in plan.bursts]
+    begins = [arrivals[0] - 1e-9] + [(release + arrival) / 2 for release, arrival in zip(releases, arrivals[1:])]
+    ends = [(release + arrival) / 2 for release, arrival in zip(releases, arrivals[1:])] + [end]
+    return np.array(list(zip(begins, ends)))
+
+
+# ---------------------------------------------------------------- the read-out
+
+def tx_rises(table, vdd, plan):
+    """TX_CLK's rises in the lane's run, each within SAME_CLOCK of the plan's that timed the logic's sources."""
+    check_columns(table, ["tx_clk"])
+    end = table["time"][-1] - SAME_CLOCK - ser.SOURCE_EDGE
+    found = eye.crossings(table["time"], table["tx_clk"], vdd / 2, "rise", "TX_CLK")
+    found, expected = found[found < end], plan.rises[plan.rises < end]
+    if found.size != expected.size or np.any(np.abs(found - expected) > SAME_CLOCK):
+        raise BenchError("TX_CLK's rises in the lane differ from those of the clock run that timed the logic")
+    return found
+
+
+def read_out(table, vdd, plan):
+    """Every burst's data bits as the logic reads them: each bit's latch at its read-out TX_CLK rise, against VDD/2;
+    and the worst setup (rise less the latch's last crossing before it) and hold (its next crossing after it less
+    the rise) over the bits (s). A latch that does not change on one side of a read-out gives it no figure there."""
+    check_columns(table, LATCHES)
+    rises = tx_rises(table, vdd, plan)
+    changes = {name: eye.crossings(table["time"], table[name], vdd / 2, "both", name) for name in LATCHES}
+    received, setup, hold = [np.zeros(burst.bits, np.int8) for burst in plan.bursts], [], []
+    order = {burst: number for number, burst in enumerate(plan.bursts)}
+    for burst, index, name, rise in read_bursts.readout(plan):
+        if rise >= rises.size:
+            raise BenchError(f"the run ends before the TX_CLK rise that reads bit {index}")
+        at = rises[rise]
+        received[order[burst]][index] = np.interp(at, table["time"], table[name]) > vdd / 2
+        before, after = changes[name][changes[name] < at], changes[name][changes[name] > at]
+        setup += list(at - before[-1:])
+        hold += list(after[:1] - at)
+    if not setup or not hold:
+        raise BenchError("no latch changed before, or after, any read-out instant")
+    return received, float(min(setup)), float(min(hold))
+
+
+def compare(received, plan):
+    """(bits, errors, shift, first-burst errors): the first burst's place found among its bits, every burst
+    compared at it."""
+    bursts = plan.bursts
+    data = [plan.sent[burst.first:burst.first + burst.bits] for burst in bursts]
+    shift, first_errors = read_bursts.find_place(received[0], data[0])
+    errors = first_errors + sum(read_bursts.compare_at(one, sent, shift) for one, sent in zip(received[1:], data[1:]))
+    bits = sum(burst.bits for burst in bursts)
+    if bits < LEAST_BITS:
+        raise BenchError(f"only {bits} bits were compared, fewer than {LEAST_BITS}")
+    return bits, int(errors), shift, first_errors
+
+
+# ---------------------------------------------------------------- eyes over the data bits
+
+def data_delay(table, plan, sent):
+    """Delay from the grid of the sent levels (the DRAM's slots) to the lane's slicer input."""
     check_columns(table, SLICER_INPUT)
-    return eye.data_delay(table["time"], table["xrx.outp"] - table["xrx.outn"], sent, FIRST_WORD - 1e-9, UNIT)
+    first = plan.bursts[0].bit_edge(0) - 1e-9
+    return eye.data_delay(table["time"], table["xrx.outp"] - table["xrx.outn"], sent, first, UNIT)
 
 
-def sampling_instants(table, corner, aperture):
-    """Each slicer's CLK 50 % crossings plus the aperture, over the compared bits."""
+def sampling_instants(table, corner, aperture, plan, delay):
+    """Each slicer's CLK 50 % rising crossings plus the aperture, those whose bit is a burst's data bit."""
     check_columns(table, CLOCKS)
     check_number(aperture, "aperture")
+    check_number(delay, "data delay")
+    spans = [plan.data_slots(burst) for burst in plan.bursts]
     instants = {}
-    for name in ("clk_e", "clk_o"):
+    for name in SLICERS:
         edges = eye.crossings(table["time"], table[f"xrx.{name}"], corner.vdd / 2) + aperture
-        instants[name] = edges[(edges > FIRST_WORD) & (edges < table["time"][-1] - 2 * UNIT)]
+        slot = np.floor((edges - delay) / UNIT)
+        data = np.zeros(edges.size, bool)
+        for begin, end in spans:
+            data |= (slot >= begin) & (slot < end)
+        instants[name] = edges[data]
+    if any(one.size == 0 for one in instants.values()):
+        raise BenchError("a slicer has no sampling instant on a data bit")
     return instants
 
 
-def slicer_eyes(table, sent, corner, aperture, delay, time=None, difference=None):
-    """Eye of each slicer over the compared bits: of the lane's slicer input, or of difference on time (the
-    model's) at the lane's own sampling instants and bits. delay: data_delay(table, sent)."""
+def slicer_eyes(table, plan, sent, corner, aperture, delay, time=None, difference=None):
+    """Eye of each slicer over the bursts' data bits: of the lane's slicer input, or of difference on time (the
+    model's) at the lane's own sampling instants and bits. delay: data_delay(table, plan, sent)."""
     if time is None:
         check_columns(table, SLICER_INPUT)
         time, difference = table["time"], table["xrx.outp"] - table["xrx.outn"]
-    return eye.slicer_eyes(time, difference, sent, sampling_instants(table, corner, aperture), delay,
+    return eye.slicer_eyes(time, difference, sent, sampling_instants(table, corner, aperture, plan, delay), delay,
                            UNIT)
 
 
-def model_agreement(table, sent, corner, aperture, front, kickback, delay):
-    """The model's eye height over the lane's own pattern, clock edges and sampling instants, against the
-    transistors', and the kickback dip of both."""
+def model_agreement(table, plan, sent, corner, aperture, front, kickback, delay):
+    """The model's eye height over the lane's own levels (the bursts, and DQ high where the DRAM drives it high or
+    releases it), clock edges and sampling instants, against the transistors', and the kickback dip of both."""
     time = model.model_grid(table["time"][-1])
     clocks = {name: eye.crossings(table["time"], table[f"xrx.clk_{name}"], corner.vdd / 2) for name in ("e", "o")}
     clocks = {name: edges[edges > model.MODEL_FROM] for name, edges in clocks.items()}
-    difference, _ = model.waveform(front, kickback, time, sent, clocks, aperture)
-    transistor = slicer_eyes(table, sent, corner, aperture, delay)
-    modelled = slicer_eyes(table, sent, corner, aperture, delay, time, difference)
+    difference, _ = model.waveform(front, kickback, time, sent, clocks, aperture, plan.phase)
+    transistor = slicer_eyes(table, plan, sent, corner, aperture, delay)
+    modelled = slicer_eyes(table, plan, sent, corner, aperture, delay, time, difference)
     height = min(one.height for one in transistor.values())
     model_height = min(one.height for one in modelled.values())
     if not height > 0:
@@ -253,63 +428,6 @@ def model_agreement(table, sent, corner, aperture, front, kickback, delay):
         "kickback_dip_model_mv": max(model.kickback_dip(one) for one in modelled.values()) * 1e3,
         "eye_width_model_ui": min(one.width for one in modelled.values()) / UNIT,
     }
-
-
-def compared_window(table):
-    return FIRST_WORD, table["time"][-1] - UNIT
-
-
-def strobe_delay(table, vdd):
-    """Mean delay from the DQS pad crossing (DQS_T - DQS_C through zero: rising for CLK_E, falling for CLK_O) to
-    the CLK 50 % rising crossing that it makes, over the compared window. Each CLK edge is paired with the last
-    pad crossing of its direction before it."""
-    check_columns(table, ["dqs_t", "dqs_c", *CLOCKS])
-    time, start, stop = table["time"], *compared_window(table)
-    pad = table["dqs_t"] - table["dqs_c"]
-    delays = []
-    for name, edge in (("clk_e", "rise"), ("clk_o", "fall")):
-        pads = eye.crossings(time, pad, 0.0, edge, "DQS pad")
-        clocks = eye.crossings(time, table[f"xrx.{name}"], vdd / 2, "rise", name)
-        for clock in clocks[(clocks > start) & (clocks < stop)]:
-            before = pads[pads < clock]
-            if not before.size:
-                raise BenchError(f"{name} rose at {clock * 1e12:.1f} ps with no DQS pad crossing before it")
-            delays.append(clock - before[-1])
-    if len(delays) < 2 * WORDS:
-        raise BenchError(f"only {len(delays)} CLK edges in the compared window to time the strobe path by")
-    return float(np.mean(delays))
-
-
-def clock_extremes(table):
-    """Lowest and highest voltage of CLK_E and CLK_O over the compared window (V), on the resampled grid."""
-    check_columns(table, CLOCKS)
-    time, (start, stop) = table["time"], compared_window(table)
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise BenchError("the compared window holds no clock samples")
-    clocks = [table[f"xrx.{name}"][inside] for name in ("clk_e", "clk_o")]
-    return float(min(one.min() for one in clocks)), float(max(one.max() for one in clocks))
-
-
-def word_margins(table, edges, vdd):
-    """Setup and hold of D[7:0] at the rising RX_CLK crossings edges: for each bit and edge, the time from the
-    bit's last crossing of VDD/2 before the edge to the edge, and from the edge to its next crossing; the worst of
-    each over bits and edges (s). A bit with no crossing on one side of an edge within the run gives that edge
-    no figure on that side; a bit that never crosses fails."""
-    check_columns(table, DATA)
-    edges = eye.finite(edges, "the RX_CLK edges")
-    setup, hold = [], []
-    for index in range(8):
-        changes = eye.crossings(table["time"], table[f"d{index}"], vdd / 2, "both", f"D{index}")
-        if not changes.size:
-            raise BenchError(f"D{index} never crosses VDD/2: no setup or hold to measure")
-        after = np.searchsorted(changes, edges, side="right")
-        before = after - 1
-        setup += list(edges[before >= 0] - changes[before[before >= 0]])
-        hold += list(changes[after[after < changes.size]] - edges[after < changes.size])
-    if not setup or not hold:
-        raise BenchError("no D transition on one side of every compared RX_CLK edge")
-    return float(min(setup)), float(min(hold))
 
 
 def correlation_delay(time, values, sent, first, coarse=None):
@@ -325,12 +443,12 @@ def correlation_delay(time, values, sent, first, coarse=None):
     return float(np.mean(trials[score == score.max()]))
 
 
-def pad_to_slicer_delay(table, sent, delay):
+def pad_to_slicer_delay(table, plan, sent, delay):
     """Delay of the slicer input behind the DQ pad (against VREF), each timed by the agreement of its sign with the
     sent bits over the compared window. Crossing by crossing fails: at ff_cold the CTLE's peaking puts the slicer
     input's crossing 42 ps before the pad's, beyond half a UI, and a lone bit's pad pulse dips only 26 mV past VREF."""
     check_columns(table, ["dq", "vref", *SLICER_INPUT])
-    time, first = table["time"], FIRST_WORD - 1e-9
+    time, first = table["time"], plan.bursts[0].bit_edge(0) - 1e-9
     pad = correlation_delay(time, table["dq"] - table["vref"], sent, first)
     return correlation_delay(time, table["xrx.outp"] - table["xrx.outn"], sent, first, delay) - pad
 
@@ -341,21 +459,136 @@ def signed_offset(eyes):
     return max(eyes.values(), key=lambda one: abs(one.centre)).centre
 
 
-def judge(table, sent, corner, aperture, code, delay):
-    """The lane's figures; delay: data_delay(table, sent). The eye height is read at the eye centre and at each
-    slicer's sampling instant, where that slicer's own kickback is; the worse slicer gives each figure."""
-    check_columns(table, PROBES + ["ivdd"])
+# ---------------------------------------------------------------- the strobe path within the bursts
+
+def strobe_delay(table, vdd, windows):
+    """Mean delay from the DQS pad crossing (DQS_T - DQS_C through zero: rising for CLK_E, falling for CLK_O) to
+    the CLK 50 % rising crossing that it makes, over the CLK edges within the windows. Each CLK edge is paired with
+    the last pad crossing of its direction before it."""
+    check_columns(table, ["dqs_t", "dqs_c", *CLOCKS])
+    time, pad = table["time"], table["dqs_t"] - table["dqs_c"]
+    delays = []
+    for name, edge in (("clk_e", "rise"), ("clk_o", "fall")):
+        pads = eye.crossings(time, pad, 0.0, edge, "DQS pad")
+        clocks = eye.crossings(time, table[f"xrx.{name}"], vdd / 2, "rise", name)
+        for begin, end in windows:
+            for clock in clocks[(clocks > begin) & (clocks < end)]:
+                before = pads[pads < clock]
+                if not before.size:
+                    raise BenchError(f"{name} rose at {clock * 1e12:.1f} ps with no DQS pad crossing before it")
+                delays.append(clock - before[-1])
+    if len(delays) < 2 * len(windows):
+        raise BenchError(f"only {len(delays)} CLK edges in the bursts to time the strobe path by")
+    return float(np.mean(delays))
+
+
+def clock_extremes(table, windows):
+    """Lowest and highest voltage of CLK_E and CLK_O within the windows (V), on the resampled grid."""
+    check_columns(table, CLOCKS)
+    time = table["time"]
+    inside = np.zeros(time.size, bool)
+    for begin, end in windows:
+        inside |= (time >= begin) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise BenchError("the bursts hold no clock samples")
+    clocks = [table[name][inside] for name in CLOCKS]
+    return float(min(one.min() for one in clocks)), float(max(one.max() for one in clocks))
+
+
+def dram_clock_edges(burst):
+    """The DRAM's DQS edges that each slicer's clock answers in a burst: DQS_T rises (CLK_E) and falls (CLK_O),
+    the preamble's toggle first, then the data bits' (s)."""
+    even = [burst.at(2)] + [burst.bit_edge(index) for index in range(0, burst.bits, 2)]
+    odd = [burst.at(3)] + [burst.bit_edge(index) for index in range(1, burst.bits, 2)]
+    return {"clk_e": np.array(even), "clk_o": np.array(odd)}
+
+
+def burst_figures(table, plan, vdd):
+    """The bursts' own figures: DQS at the pads (preamble cycles, postamble edges, flight) and the slicer clocks
+    within each burst (edge counts, the first data bit's clock against a mid-burst bit's)."""
+    check_columns(table, ["dqs_t", "dqs_c", *CLOCKS])
+    time, end = table["time"], table["time"][-1]
+    edges = read_bursts.strobe_crossings(time, table["dqs_t"] - table["dqs_c"])
+    preamble, postamble, flights = [], [], []
+    for burst, (begin, finish) in zip(plan.bursts, pad_windows(plan, end)):
+        preamble.append(read_bursts.preamble_cycles(edges, burst.bit_edge(0) + FLIGHT, begin))
+        postamble.append(read_bursts.postamble_edges(edges, burst.bit_edge(burst.bits - 1) + FLIGHT, finish))
+        near = edges[(edges > burst.bit_edge(0) + FLIGHT - UNIT / 2) & (edges < burst.bit_edge(0) + FLIGHT + UNIT / 2)]
+        if near.size != 1:
+            raise BenchError(f"{near.size} DQS edges at the pads within half a UI of a burst's first bit")
+        flights.append(near[0] - burst.bit_edge(0))
+    rises = {name: eye.crossings(time, table[f"xrx.{name}"], vdd / 2, "rise", name) for name in SLICERS}
+    windows = burst_windows(plan, end)
+    mismatch, counts = read_bursts.clock_edge_mismatch(rises["clk_e"], rises["clk_o"], windows)
+    errors = []
+    for burst, (begin, finish) in zip(plan.bursts, windows):
+        for name, dram in dram_clock_edges(burst).items():
+            delays = read_bursts.clock_delays(rises[name], dram, begin, finish)
+            # index 0 is the preamble's edge, 1 the first data bit's, and the middle one a bit half the burst on
+            errors.append(read_bursts.first_bit_error(delays, 1, 1 + burst.bits // 4))
+    outside = sum(int(np.count_nonzero(one > windows[0][0])) for one in rises.values()) - sum(map(sum, counts))
+    return {
+        "bursts": len(plan.bursts),
+        "preamble_cycles": max(preamble),
+        "postamble_edges": max(postamble),
+        "clock_edge_mismatch": mismatch,
+        "clock_e_rises_per_burst": min(even for even, _ in counts),
+        "clock_o_rises_per_burst": min(odd for _, odd in counts),
+        "gap_clock_rises": outside,
+        "first_bit_clock_error_ps": max(errors) * 1e12,
+        "dqs_flight_ps": float(np.mean(flights)) * 1e12,
+    }
+
+
+def gate_placement(table, plan, vdd, flight):
+    """GATE_T's 50 % rise after S at the pads, and its fall after the last bit's DQS edge at the pads, in UI, the
+    earliest and latest over the bursts."""
+    check_columns(table, ["gate"])
+    rises = eye.crossings(table["time"], table["gate"], vdd / 2, "rise", "GATE_T")
+    falls = eye.crossings(table["time"], table["gate"], vdd / 2, "fall", "GATE_T")
+    opens, closes = [], []
+    for burst in plan.bursts:
+        arrive = burst.start + flight
+        rise = rises[(rises > arrive - 8 * UNIT) & (rises < burst.bit_edge(0) + flight)]
+        fall = falls[(falls > burst.bit_edge(0) + flight) & (falls < burst.release + flight + 8 * UNIT)]
+        if rise.size != 1 or fall.size != 1:
+            raise BenchError(f"GATE_T rose {rise.size} and fell {fall.size} times about a burst")
+        opens.append((rise[0] - arrive) / UNIT)
+        closes.append((fall[0] - burst.bit_edge(burst.bits - 1) - flight) / UNIT)
+    return {"gate_open_min_ui": min(opens), "gate_open_max_ui": max(opens),
+            "gate_close_min_ui": min(closes), "gate_close_max_ui": max(closes)}
+
+
+# ---------------------------------------------------------------- the lane's figures
+
+def data_windows(plan, delay):
+    """Each burst's data bits at the slicer input: (begin, end) of its slots, delay behind slot k's k UI (delay holds
+    the grid's phase, as data_delay finds it)."""
+    return [(begin * UNIT + delay, end * UNIT + delay) for begin, end in (plan.data_slots(burst) for burst in plan.bursts)]
+
+
+def burst_energy(time, current, vdd, windows, bits):
+    """Energy per bit drawn over the windows, summed, over bits (J)."""
+    return sum(eye.energy_per_bit(time, current, vdd, begin, end, 1) for begin, end in windows) / bits
+
+
+def judge(table, plan, sent, corner, aperture, code, delay):
+    """The lane's figures; delay: data_delay(table, plan, sent). The eye height is read at the eye centre and at
+    each slicer's sampling instant, where that slicer's own kickback is; the worse slicer gives each figure."""
+    check_columns(table, PROBES + CURRENTS)
     check_number(aperture, "aperture")
     check_number(delay, "data delay")
-    edges, received = received_words(table, corner.vdd)
-    _, errors = prbs.align(received, prbs.prbs7(received.size + prbs.PERIOD))
-    eyes = slicer_eyes(table, sent, corner, aperture, delay)
-    clock_low, clock_high = clock_extremes(table)
-    setup, hold = word_margins(table, edges, corner.vdd)
-    energy = eye.energy_per_bit(table["time"], -table["ivdd"], corner.vdd, edges[0] - RX_PERIOD, edges[-1], received.size)
-    return {
-        "prbs_bits": received.size,
+    received, setup, hold = read_out(table, corner.vdd, plan)
+    bits, errors, shift, first_errors = compare(received, plan)
+    eyes = slicer_eyes(table, plan, sent, corner, aperture, delay)
+    windows = burst_windows(plan, table["time"][-1])
+    clock_low, clock_high = clock_extremes(table, windows)
+    current = -(table["ivdd"] + table["ivdd_gate"])
+    figures = {
+        "prbs_bits": bits,
         "prbs_errors": errors,
+        "first_burst_errors": first_errors,
+        "burst_shift_bits": shift,
         "eye_height_mv": min(one.height for one in eyes.values()) * 1e3,
         "eye_height_at_sample_mv": min(one.height_at_sample for one in eyes.values()) * 1e3,
         "eye_height_at_sample_e_mv": eyes["clk_e"].height_at_sample * 1e3,
@@ -363,38 +596,42 @@ def judge(table, sent, corner, aperture, code, delay):
         "eye_width_ui": min(one.width for one in eyes.values()) / UNIT,
         "sample_offset_ps": max(one.sample_offset for one in eyes.values()) * 1e12,
         "sample_offset_signed_ps": signed_offset(eyes) * 1e12,
-        "strobe_delay_ps": strobe_delay(table, corner.vdd) * 1e12,
-        "data_delay_ps": pad_to_slicer_delay(table, sent, delay) * 1e12,
-        "energy_pj_per_bit": energy * 1e12,
+        "strobe_delay_ps": strobe_delay(table, corner.vdd, windows) * 1e12,
+        "data_delay_ps": pad_to_slicer_delay(table, plan, sent, delay) * 1e12,
+        "energy_pj_per_bit": burst_energy(table["time"], current, corner.vdd, data_windows(plan, delay), bits) * 1e12,
         "lane_code": code,
         "aperture_ps": aperture * 1e12,
         "clock_min_v": clock_low,
         "clock_max_v": clock_high,
-        "d_setup_margin_ps": setup * 1e12,
-        "d_hold_margin_ps": hold * 1e12,
+        "readout_setup_ps": setup * 1e12,
+        "readout_hold_ps": hold * 1e12,
     }
+    figures.update(burst_figures(table, plan, corner.vdd))
+    figures.update(gate_placement(table, plan, corner.vdd, figures["dqs_flight_ps"] * 1e-12))
+    return figures
 
 
-def energy_by_block(corner, table, blocks):
-    """Energy per bit of each block over the window of the lane's energy figure, and the blocks' sum against the
-    supply's own current (closure, %)."""
-    edges, received = received_words(table, corner.vdd)
-    start, stop = edges[0] - RX_PERIOD, edges[-1]
+def energy_by_block(corner, table, plan, delay, blocks):
+    """Energy per bit of each block over the bursts' data bits, the gate timing's on its own supply, and the rx_path
+    blocks' sum against the IP supply's own current (closure, %)."""
+    windows = data_windows(plan, delay)
+    bits = sum(burst.bits for burst in plan.bursts)
     currents = spice.read_table(corner.folder / "blocks.txt", blocks)
-    by_block = {block: eye.energy_per_bit(currents["time"], currents[block], corner.vdd, start, stop, received.size)
-                for block in blocks}
-    total = eye.energy_per_bit(table["time"], -table["ivdd"], corner.vdd, start, stop, received.size)
+    by_block = {block: burst_energy(currents["time"], currents[block], corner.vdd, windows, bits) for block in blocks}
+    total = burst_energy(table["time"], -table["ivdd"], corner.vdd, windows, bits)
     figures = {f"energy_{energy.figure_name(block)}_pj_per_bit": value * 1e12 for block, value in by_block.items()}
+    figures["energy_gate_timing_pj_per_bit"] = burst_energy(table["time"], -table["ivdd_gate"], corner.vdd, windows,
+                                                            bits) * 1e12
     figures["energy_blocks_closure_pct"] = 100 * (sum(by_block.values()) - total) / total
     return figures
 
 
-def plot_eyes(table, sent, corner, aperture, path, delay, loads=""):
+def plot_eyes(table, plan, sent, corner, aperture, path, delay, loads=""):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    eyes = slicer_eyes(table, sent, corner, aperture, delay)
+    eyes = slicer_eyes(table, plan, sent, corner, aperture, delay)
     figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.2), dpi=100, sharey=True)
     for axis, (name, one) in zip(axes, eyes.items()):
         axis.plot(one.offsets * 1e12, (one.traces * one.signs[:, None]).T * 1e3, color="tab:blue", linewidth=0.4, alpha=0.3)
@@ -403,7 +640,8 @@ def plot_eyes(table, sent, corner, aperture, path, delay, loads=""):
                        f"{one.height_at_sample * 1e3:.0f} mV at the sampling instant", fontsize=8)
         axis.set_xlabel("time from sampling instant (ps)")
     axes[0].set_ylabel("slicer input (mV)")
-    figure.suptitle(f"CTLE output at {corner.name}, transistor lane{loads}, {len(one.signs)} decisions a slicer", fontsize=9)
+    figure.suptitle(f"CTLE output at {corner.name}, transistor lane{loads}, {len(plan.bursts)} bursts, "
+                    f"{len(one.signs)} data bits a slicer", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)

@@ -297,16 +297,17 @@ class FrontEnd:
     noise: float                # V rms at the CTLE output
     fit_rms: float              # V, the CTLE model on its own training run
 
-    def dq(self, time, bits):
-        times, rising = nrz_edges(bits)
+    def dq(self, time, bits, start=0.0):
+        times, rising = nrz_edges(bits, start)
         return self.termination(time, list(zip(times, rising)))
 
-    def output(self, time, bits):
-        """CTLE output without kickback, for bits from t = 0 after the lane's power-up, on a uniform grid."""
+    def output(self, time, bits, start=0.0):
+        """CTLE output without kickback, for bits from start (bit k over [start + k UI, start + (k + 1) UI)) after
+        the lane's power-up at t = 0, on a uniform grid."""
         time = np.asarray(time, float)
         if abs(time[0] - MODEL_FROM) > STEP / 2 or np.any(np.abs(np.diff(time) - STEP) > 1e-15):
             raise BenchError("the model runs on a uniform grid of STEP from MODEL_FROM")
-        u = self.dq(time, bits) - self.vref(time)
+        u = self.dq(time, bits, start) - self.vref(time)
         output = self.ctle.run(u, *self.start_state)
         if not np.all(np.isfinite(output)) or np.max(np.abs(output)) > 2 * np.max(np.abs(self.ctle.y_range)):
             raise BenchError("the CTLE model ran away from the range it was fitted over")
@@ -534,9 +535,9 @@ def clock_edges(phases, stop, start=MODEL_FROM):
             for name, phase in phases.items()}
 
 
-def waveform(front, kickback, time, bits, clocks, aperture):
-    """Model slicer input (CTLE output) and the same without kickback."""
-    quiet = front.output(time, bits)
+def waveform(front, kickback, time, bits, clocks, aperture, start=0.0):
+    """Model slicer input (CTLE output) and the same without kickback; bit k over [start + k UI, start + (k + 1) UI)."""
+    quiet = front.output(time, bits, start)
     return quiet + kickback.disturbance(time, quiet, clocks, aperture), quiet
 
 

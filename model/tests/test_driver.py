@@ -175,7 +175,7 @@ def test_the_lane_ties_every_pull_down_bit_high():
     from munodt import lane
 
     assert lane.PULL_DOWN == 127
-    for deck in ("lane.sp", "lane_burst.sp"):
+    for deck in ("lane.sp",):
         line = next(line for line in (ROOT / "benches" / deck).read_text().replace("\n+", " ").splitlines()
                     if line.startswith("Xrx"))
         nodes = line.split()[1:]
@@ -190,10 +190,10 @@ def test_every_instance_of_rx_path_gives_it_all_its_ports():
     assert ports[13:20] == [f"U{bit}" for bit in range(7)]
     assert ports[20:27] == [f"F{bit}" for bit in range(7)]
     lines = [line for line in spice.subcircuits(text)["munodt_rx"] if line.startswith("Xpath")]
-    for deck in ("lane.sp", "lane_burst.sp"):
+    for deck in ("lane.sp",):
         lines += [line for line in (ROOT / "benches" / deck).read_text().replace("\n+", " ").splitlines()
                   if line.startswith("Xrx")]
-    assert len(lines) == 3
+    assert len(lines) == 2
     for line in lines:
         assert spice.instance_cell(line) == "rx_path"
         assert len([word for word in line.split()[1:] if "=" not in word]) - 1 == len(ports), line

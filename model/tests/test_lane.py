@@ -1,155 +1,162 @@
 import numpy as np
 import pytest
 
-from munodt import lane, model, prbs
+from munodt import lane, model, read_bursts
 from munodt.corner import BenchError
-from waveforms import VDD, demux_table, synthetic_lane
+from waveforms import StandInCorner, burst_plan, known_bursts, pulse_train, pwl_level
+
+UNIT = lane.UNIT
 
 
-def test_received_words_recover_the_sent_stream():
-    sent = prbs.prbs7(127 * 4)
-    edges, stream = lane.received_words(demux_table(lane.WORDS, sent), VDD)
-    assert stream.size == 8 * lane.WORDS and edges.size == lane.WORDS
-    assert prbs.align(stream, prbs.prbs7(stream.size + prbs.PERIOD))[1] == 0
-
-
-def test_fewer_than_254_bits_are_refused(monkeypatch):
-    monkeypatch.setattr(lane, "WORDS", 31)
-    sent = prbs.prbs7(127 * 4)
-    with pytest.raises(BenchError, match="fewer than 254"):
-        lane.received_words(demux_table(31, sent), VDD)
-
-
-def test_a_short_run_is_refused():
-    sent = prbs.prbs7(127 * 4)
-    with pytest.raises(BenchError, match="RX_CLK rose"):
-        lane.received_words(demux_table(lane.WORDS - 5, sent), VDD)
-
-
-def test_stimulus_is_prbs7_with_an_edge_aligned_strobe():
-    bits, text = lane.stimulus(20, 0.7)
-    assert np.array_equal(bits, prbs.prbs7(20))
-    lines = dict(line.split(" ", 1) for line in text.strip().splitlines())
-    strobe = [float(word) for word in lines["vdqs_t"].split("pwl(")[1].rstrip(")").split()]
-    times, levels = strobe[0::2], strobe[1::2]
-    assert levels[0] == pytest.approx(0.7) and times[1] == pytest.approx(lane.UNIT - lane.EDGE / 2, rel=1e-3)
-    assert levels[2] == pytest.approx(0.0) and times[2] == pytest.approx(lane.UNIT + lane.EDGE / 2, rel=1e-3)
-
-
-# model agreement, on a synthetic lane whose model is known
+# ---------------------------------------------------------------- model agreement over the bursts' data bits
 
 class ScaledFront:
-    """Stands in for the model's front end: the lane's own slicer input, scaled."""
+    """Stands in for the model's front end: the lane's own slicer input, scaled; it checks the grid's phase."""
 
-    def __init__(self, table, scale):
-        self.table, self.scale = table, scale
+    def __init__(self, table, scale, phase):
+        self.table, self.scale, self.phase = table, scale, phase
 
-    def output(self, time, bits):
+    def output(self, time, bits, start=0.0):
+        assert start == self.phase
         difference = self.table["xrx.outp"] - self.table["xrx.outn"]
         return self.scale * np.interp(time, self.table["time"], difference)
 
 
 def zero_kickback():
-    offsets = np.arange(-model.KICK_BEFORE, lane.UNIT - model.KICK_BEFORE, model.STEP)
+    offsets = np.arange(-model.KICK_BEFORE, UNIT - model.KICK_BEFORE, model.STEP)
     flat = (np.array([0.01, 0.1]), np.zeros((2, offsets.size)))
-    return model.Kickback(offsets, {name: {True: flat, False: flat} for name in ("e", "o")}, {"e": 0.0, "o": lane.UNIT})
+    return model.Kickback(offsets, {name: {True: flat, False: flat} for name in ("e", "o")}, {"e": 0.0, "o": UNIT})
 
 
-class Typical:
-    vdd = VDD
+@pytest.fixture(scope="module")
+def bursts():
+    return known_bursts("e", centre_dip=0.0, sample_dip=0.0, late_edge=0.0)
 
 
 @pytest.mark.parametrize("scale, error", [(1.0, 0.0), (1.1, 10.0), (0.8, 20.0)])
-def test_model_agreement_compares_the_same_instants(scale, error):
-    table, sent = synthetic_lane()
-    figures = lane.model_agreement(table, sent, Typical, 3e-12, ScaledFront(table, scale), zero_kickback(),
-                                   lane.data_delay(table, sent))
-    transistor = min(one.height for one in lane.slicer_eyes(table, sent, Typical, 3e-12,
-                                                            lane.data_delay(table, sent)).values())
+def test_model_agreement_compares_the_same_instants(bursts, scale, error):
+    table, known = bursts
+    figures = lane.model_agreement(table, known.plan, known.sent, StandInCorner, 3e-12,
+                                   ScaledFront(table, scale, known.plan.phase), zero_kickback(), known.delay)
+    transistor = min(one.height for one in lane.slicer_eyes(table, known.plan, known.sent, StandInCorner, 3e-12,
+                                                            known.delay).values())
     assert transistor == pytest.approx(0.2, rel=0.01)
     assert figures["eye_height_model_mv"] == pytest.approx(scale * transistor * 1e3, rel=0.01)
     assert figures["eye_height_model_error_pct"] == pytest.approx(error, abs=0.3)
     assert figures["kickback_dip_mv"] == pytest.approx(0.0, abs=0.01)
 
 
-def test_model_agreement_refuses_a_closed_transistor_eye():
-    table, sent = synthetic_lane()
+def test_model_agreement_refuses_a_closed_transistor_eye(bursts):
+    table, known = bursts
+    table = dict(table)
     table["xrx.outp"] = table["xrx.outp"] * 0 + 0.01
     table["xrx.outn"] = table["xrx.outn"] * 0
     with pytest.raises(BenchError):
-        lane.model_agreement(table, sent, Typical, 3e-12, ScaledFront(table, 1.0), zero_kickback(),
-                             lane.data_delay(table, sent))
+        lane.model_agreement(table, known.plan, known.sent, StandInCorner, 3e-12,
+                             ScaledFront(table, 1.0, known.plan.phase), zero_kickback(), known.delay)
 
 
-# word setup and hold, clock extremes (design review B3)
-
-def shifted_words(words, sent, shift):
-    """demux_table with every D transition shift later than the falling RX_CLK, and edges ramped over 10 ps."""
-    table = demux_table(words, sent)
-    time = table["time"]
-    for index in range(8):
-        level = np.interp(time - shift, time, table[f"d{index}"])
-        table[f"d{index}"] = np.convolve(level, np.ones(10) / 10, mode="same")
-    return table
+def test_the_model_front_end_takes_the_grids_phase():
+    """Bit k of the model's DQ over [start + k UI, ...): its edges move with start."""
+    times, rising = model.nrz_edges(np.array([0, 1, 1, 0]), 30e-12)
+    assert times == pytest.approx([30e-12 + UNIT, 30e-12 + 3 * UNIT]) and list(rising) == [True, False]
 
 
-@pytest.mark.parametrize("shift", [50e-12, -30e-12])
-def test_word_margins_of_a_known_word_timing(shift):
-    """D changes shift after the falling RX_CLK, half a word after the rising one: setup is half a word less shift,
-    hold half a word plus it; a swapped pair or a factor of 2 is caught."""
-    sent = prbs.prbs7(127 * 4)
-    table = shifted_words(lane.WORDS + 2, sent, shift)
-    edges, _ = lane.received_words(table, VDD)
-    setup, hold = lane.word_margins(table, edges, VDD)
-    half = lane.RX_PERIOD / 2
-    assert setup == pytest.approx(half - shift, abs=1.5e-12)
-    assert hold == pytest.approx(half + shift, abs=1.5e-12)
+# ---------------------------------------------------------------- clocks within the bursts
 
-
-def test_word_margins_take_the_worst_bit():
-    sent = prbs.prbs7(127 * 4)
-    table = shifted_words(lane.WORDS + 2, sent, 0.0)
-    edges, _ = lane.received_words(table, VDD)
-    table["d5"] = np.interp(table["time"] - 120e-12, table["time"], table["d5"])
-    setup, hold = lane.word_margins(table, edges, VDD)
-    assert setup == pytest.approx(lane.RX_PERIOD / 2 - 120e-12, abs=1.5e-12)
-    assert hold == pytest.approx(lane.RX_PERIOD / 2, abs=1.5e-12)
-
-
-def test_word_margins_refuse_a_bit_that_never_changes():
-    sent = prbs.prbs7(127 * 4)
-    table = demux_table(lane.WORDS + 2, sent)
-    table["d3"] = np.zeros_like(table["time"])
-    edges, _ = lane.received_words(table, VDD)
-    with pytest.raises(BenchError, match="D3 never crosses"):
-        lane.word_margins(table, edges, VDD)
-
-
-def test_word_margins_refuse_a_missing_bit():
-    sent = prbs.prbs7(127 * 4)
-    table = demux_table(lane.WORDS + 2, sent)
-    edges, _ = lane.received_words(table, VDD)
-    del table["d7"]
-    with pytest.raises(BenchError, match="no column d7"):
-        lane.word_margins(table, edges, VDD)
-
-
-def test_clock_extremes_over_the_compared_window():
-    """Clocks that dip to -0.13 V and reach 0.79 V inside the window, and go further outside it, which is not
+def test_clock_extremes_within_the_bursts():
+    """Clocks that dip to -0.13 V and reach 0.79 V inside a burst, and go further between the bursts, which is not
     counted; the low and high are not swapped."""
-    time = np.arange(0, lane.stop_time(), 0.25e-12)
-    clock = np.where((time % (2 * lane.UNIT)) < lane.UNIT, VDD, 0.0)
-    clock_e = clock.copy()
-    clock_e[np.argmin(np.abs(time - (lane.FIRST_WORD + 1e-9)))] = -0.13
-    clock_e[np.argmin(np.abs(time - 0.5e-9))] = -0.5            # before the compared window
-    clock_o = VDD - clock
-    clock_o[np.argmin(np.abs(time - (lane.FIRST_WORD + 2e-9)))] = 0.79
+    plan = burst_plan()
+    windows = lane.burst_windows(plan, 30e-9)
+    time = np.arange(0, 30e-9, 0.25e-12)
+    clock = np.where((time % (2 * UNIT)) < UNIT, 0.7, 0.0)
+    clock_e, clock_o = clock.copy(), 0.7 - clock
+    clock_e[np.argmin(np.abs(time - (windows[0][0] + 1e-9)))] = -0.13
+    clock_e[np.argmin(np.abs(time - (windows[0][1] + 0.5e-9)))] = -0.5        # between the bursts
+    clock_o[np.argmin(np.abs(time - (windows[1][0] + 2e-9)))] = 0.79
+    clock_o[np.argmin(np.abs(time - 0.5e-9))] = 0.9                             # before the first
     table = {"time": time, "xrx.clk_e": clock_e, "xrx.clk_o": clock_o}
-    assert lane.clock_extremes(table) == pytest.approx((-0.13, 0.79))
-
-
-def test_clock_extremes_refuse_a_run_that_ends_before_the_window():
-    time = np.arange(0, lane.FIRST_WORD - 1e-10, 0.25e-12)
-    table = {"time": time, "xrx.clk_e": time * 0, "xrx.clk_o": time * 0}
+    assert lane.clock_extremes(table, windows) == pytest.approx((-0.13, 0.79))
     with pytest.raises(BenchError):
-        lane.clock_extremes(table)
+        lane.clock_extremes(table, [(31e-9, 32e-9)])
+
+
+def test_the_windows_of_each_burst():
+    plan = burst_plan()
+    windows = lane.burst_windows(plan, 29e-9)
+    for (begin, end), burst in zip(windows, plan.bursts):
+        assert begin == plan.rises[plan.reset_fall(burst)]
+        assert begin < burst.start and end > burst.release
+    assert windows[-1][1] <= 29e-9
+    pads = lane.pad_windows(plan, 30e-9)
+    assert pads[0][1] == pads[1][0]
+    assert plan.bursts[0].release + lane.FLIGHT < pads[0][1] < plan.bursts[1].start + lane.FLIGHT
+
+
+# ---------------------------------------------------------------- the gate's delay and position
+
+def gate_table(rise, fall, launch=1e-9):
+    time = np.arange(0, 4e-9, 0.25e-12)
+    return {"time": time, "gate": pulse_train(time, [launch + rise], fall - rise, edge=20e-12, vdd=0.7)}
+
+
+@pytest.mark.parametrize("delay", [590e-12, 545e-12])
+def test_gate_delay_is_the_mean_of_rise_and_fall(delay):
+    """Stream positions 8 and 11: GATE_T rises 8 UI plus the delay after the launch, and falls 11 UI plus the delay
+    plus 4 ps (a slower fall): the delay found is the delay plus 2 ps, not twice it, nor the fall's alone."""
+    table = gate_table(8 * UNIT + delay, 11 * UNIT + delay + 4e-12)
+    assert lane.gate_delay(table, 0.7, 1e-9, (8, 11)) == pytest.approx(delay + 2e-12, abs=0.01e-12)
+
+
+def test_gate_delay_refuses_a_missing_or_broken_pulse():
+    table = gate_table(8 * UNIT + 590e-12, 11 * UNIT + 590e-12)
+    flat = dict(table, gate=np.zeros_like(table["time"]))
+    with pytest.raises(BenchError, match="GATE_T rose 0"):
+        lane.gate_delay(flat, 0.7, 1e-9, (8, 11))
+    broken = dict(table, gate=np.where(table["time"] > 2e-9, np.nan, table["gate"]))
+    with pytest.raises(BenchError, match="not finite"):
+        lane.gate_delay(broken, 0.7, 1e-9, (8, 11))
+
+
+def test_trained_gate_from_the_static_middle():
+    rises = 0.93e-9 + np.arange(80) * read_bursts.TX_PERIOD
+    gate, arrival = lane.trained_gate(rises, 7, -0.35 * UNIT)
+    assert arrival == pytest.approx(16.4 + lane.FLIGHT / UNIT - 7 + 0.35)
+    assert gate == 13
+
+
+# ---------------------------------------------------------------- the logic's sources
+
+def test_logic_sources_launch_each_word_after_its_rise():
+    rises = 1e-9 + np.arange(6) * read_bursts.TX_PERIOD
+    words = np.zeros((6, 8), np.int8)
+    words[3, 5] = 1
+    text = lane.logic_sources(0.7, rises, words, [1, 1, 0, 0, 0, 0], [1, 1, 1, 0, 0, 1], 165e-12)
+    launch = rises[3] + 165e-12
+    assert pwl_level(text, "vtd5", launch - 1e-12) == 0 and pwl_level(text, "vtd5", launch + 21e-12) == 0.7
+    assert pwl_level(text, "vtd4", launch + 21e-12) == 0
+    assert pwl_level(text, "vser_rst", rises[2] + 164e-12) == 0.7 and pwl_level(text, "vser_rst", rises[2] + 186e-12) == 0
+    assert pwl_level(text, "vrx_rst", rises[3] + 186e-12) == 0 and pwl_level(text, "vrx_rst", rises[5] + 186e-12) == 0.7
+    with pytest.raises(BenchError):
+        lane.logic_sources(0.7, rises[:3], words, [1] * 6, [1] * 6, 165e-12)
+
+
+def test_the_lane_stimulus_holds_the_dram_and_the_logic():
+    plan = burst_plan()
+    text = lane.lane_stimulus(StandInCorner, plan, lane.stop_time(plan))
+    names = [line.split()[0] for line in text.strip().splitlines()]
+    assert names == [f"vtd{bit}" for bit in range(8)] + ["vser_rst", "vrx_rst", "bdq", "bdqs_t", "bdqs_c", "bdram_on"]
+    first = plan.bursts[0]
+    # the gate word that holds position 13 leaves the logic at its clock-to-output at tt (165 ps)
+    launch = plan.rises[first.command + 1] + 165e-12
+    assert pwl_level(text, "vtd5", launch + 21e-12) == pytest.approx(0.7)
+    assert pwl_level(text, "vtd4", launch + 21e-12) == 0
+
+
+def test_the_run_ends_after_the_last_read_out_and_release():
+    plan = burst_plan()
+    last = plan.bursts[-1]
+    stop = lane.stop_time(plan)
+    assert stop >= plan.rises[plan.readout_rise(last, 127)] + 100e-12
+    assert stop >= last.release + lane.FLIGHT + 6 * UNIT

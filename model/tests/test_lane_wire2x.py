@@ -40,6 +40,7 @@ class Stop(Exception):
 
 class Typical:
     name = "tt"
+    process = "tt"
     vdd = VDD
     vddq = VDD
     header = ROOT / "tests/cases/header_tt.spice"
@@ -66,6 +67,8 @@ def captured_deck(monkeypatch, tmp_path, call):
     monkeypatch.setattr(slicer, "aperture_ps", aperture)
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(lane, "refuse_behavioural", lambda corner: None)
+    rises = 0.93e-9 + np.arange(80) * lane.read_bursts.TX_PERIOD
+    monkeypatch.setattr(lane, "gate_run", lambda corner, folder, code, wl_path: (rises, 7, -29e-12))
     monkeypatch.setattr(energy, "supply_branches", lambda text, top: [("@n.xrx.xctle.nbias_switch[ids]", -1.0, "CTLE")])
     if call == "wire2x":
         monkeypatch.setattr(model, "blocks", no_model)
@@ -83,13 +86,13 @@ def captured_deck(monkeypatch, tmp_path, call):
 
 def test_wire2x_doubles_the_path_load_and_measures_the_aperture_with_it(monkeypatch, tmp_path):
     seen = captured_deck(monkeypatch, tmp_path, "wire2x")
-    assert re.search(r"^\.param t_reset=\S+ wl_lane=1\.5e-16 wl_path_lane=3e-16$", seen["deck"], re.M)
+    assert re.search(r"^\.param wl_lane=1\.5e-16 wl_path_lane=3e-16$", seen["deck"], re.M)
     assert seen["aperture_wl"] == pytest.approx(0.30e-15)
 
 
 def test_the_lane_keeps_its_loads(monkeypatch, tmp_path):
     seen = captured_deck(monkeypatch, tmp_path, "lane")
-    assert re.search(r"^\.param t_reset=\S+ wl_lane=1\.5e-16 wl_path_lane=1\.5e-16$", seen["deck"], re.M)
+    assert re.search(r"^\.param wl_lane=1\.5e-16 wl_path_lane=1\.5e-16$", seen["deck"], re.M)
     assert seen["aperture_wl"] is None and seen["spans"] is None
 
 
@@ -97,7 +100,7 @@ def test_the_bench_passes_wl_path_to_the_read_path():
     text = (ROOT / "benches/lane.sp").read_text()
     found = instances((ROOT / "benches/lane_bench.spice").read_text() + text)
     assert set(found) == {"Xpad_dq_tx", "Xline_dq", "Xpad_dq_rx", "Xpad_t_tx", "Xline_t", "Xpad_t_rx", "Xpad_c_tx",
-                          "Xline_c", "Xpad_c_rx", "Xrx"}
+                          "Xline_c", "Xpad_c_rx", "Xgate", "Xrx"}
     assert "rx_path wl={wl_lane} wl_path={wl_path_lane}" in text
 
 
@@ -123,11 +126,12 @@ def test_wire2x_is_a_bench():
     assert lane_wire2x.measure is lane.measure_wire2x
 
 
-def test_wire2x_still_refuses_fewer_than_254_bits(monkeypatch):
-    from waveforms import demux_table
-    monkeypatch.setattr(lane, "WORDS", 31)
+def test_wire2x_still_refuses_fewer_than_254_bits():
+    from waveforms import burst_plan
+    plan = burst_plan()
+    one = lane.read_bursts.make_plan(plan.rises, lane.COMMAND, plan.latency, plan.delay, plan.gate, count=1)
     with pytest.raises(BenchError, match="fewer than 254"):
-        lane.received_words(demux_table(31, prbs.prbs7(127 * 4)), VDD)
+        lane.compare([one.sent[:128]], one)
     assert lane.LEAST_BITS == 254
 
 
@@ -138,14 +142,12 @@ def test_chosen_settings():
     assert not lane.CHOSEN.breakpoints
 
 
-def test_b_sources_carry_the_same_waveforms():
-    _, independent = lane.stimulus(40, 0.7, breakpoints=True)
-    _, behavioural = lane.stimulus(40, 0.7, breakpoints=False)
-    for one, other in zip(independent.splitlines(), behavioural.splitlines()):
-        name = one.split()[0][1:]
-        assert other.startswith(f"b{name} {name}_drive 0 v = pwl(time, ")
-        points = one.split("pwl(")[1].rstrip(")").split()
-        assert other.split("pwl(time, ")[1].rstrip(")").split(", ") == points
+def test_the_deck_reads_the_gate_and_the_latches(monkeypatch, tmp_path):
+    deck = captured_deck(monkeypatch, tmp_path, "lane")["deck"]
+    saved = re.search(r"^wrdata lane.txt (.*)$", deck, re.M)[1].split()
+    assert saved == [f"v({probe})" for probe in lane.PROBES] + ["i(vvdd)", "i(vvdd_gate)"]
+    stimulus = (tmp_path / "stimulus.spice").read_text()
+    assert "bdram_on dram_on 0 v = pwl(time, " in stimulus and "vrx_rst rx_rst_source" in stimulus
 
 
 def aperture_search(flip, monkeypatch, tmp_path):
@@ -215,10 +217,22 @@ def test_a_flip_outside_the_spans_fails(flip, monkeypatch, tmp_path):
 
 # ---------------------------------------------------------------- pad-to-clock delays and the signed offset
 
+FIRST = 3.5e-9
+
+
+class FirstBit:
+    """Stands in for a plan whose first burst's first bit leaves the DRAM at FIRST."""
+    class Burst:
+        @staticmethod
+        def bit_edge(index):
+            return FIRST + index * lane.UNIT
+    bursts = [Burst]
+
+
 def pads_table(strobe_delay=35e-12, data_delay=-4e-12, pad_delay=160e-12, step=0.25e-12):
     """DQS pads toggling every UI, CLK_E/CLK_O rising strobe_delay after them, a DQ pad pad_delay behind the sent
     bits and a slicer input data_delay behind the pad; and the sent bits."""
-    stop = lane.FIRST_WORD + (lane.WORDS + 0.5) * lane.RX_PERIOD
+    stop = FIRST + 22e-9
     time = np.arange(0, stop, step)
     strobe = np.sin(np.pi * time / lane.UNIT)
     sent = prbs.prbs7(int(np.ceil(stop / lane.UNIT)) + 2)
@@ -241,13 +255,14 @@ def pads_table(strobe_delay=35e-12, data_delay=-4e-12, pad_delay=160e-12, step=0
 
 def test_strobe_delay_pairs_each_clock_with_its_pad_crossing():
     table, _ = pads_table(strobe_delay=35e-12)
-    assert lane.strobe_delay(table, VDD) == pytest.approx(35e-12, abs=0.3e-12)
+    assert lane.strobe_delay(table, VDD, [(FIRST, FIRST + 20e-9)]) == pytest.approx(35e-12, abs=0.3e-12)
 
 
 @pytest.mark.parametrize("delay", [-42.3e-12, -4e-12, 12.6e-12])
 def test_data_delay_by_correlation_may_be_negative_and_past_half_a_ui(delay):
     table, sent = pads_table(data_delay=delay)
-    assert lane.pad_to_slicer_delay(table, sent, lane.data_delay(table, sent)) == pytest.approx(delay, abs=0.3e-12)
+    coarse = lane.eye.data_delay(table["time"], table["xrx.outp"] - table["xrx.outn"], sent, FIRST - 1e-9, lane.UNIT)
+    assert lane.pad_to_slicer_delay(table, FirstBit, sent, coarse) == pytest.approx(delay, abs=0.3e-12)
 
 
 def test_signed_offset_keeps_the_sign_of_the_larger():

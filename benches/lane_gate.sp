@@ -1,0 +1,29 @@
+* munodt lane gate run: the lane's gate timing block on the DQS receiver's EN, the lane's TX_CLK and the logic's
+* sources, for the gate stream's delay at the corner (TX_CLK rise to GATE_T, LATENCY UI + d) that the gate's
+* training takes. The DRAM drives its static cycle throughout (DQS_T low, DQS_C high), so the receiver's gated
+* output stage loads GATE_T as in the lane.
+*
+* Run by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit): a top file that includes, in
+* this order, a corner header, the cells' netlist, the levels of the lane (benches/lane.sp), this deck and a
+* stimulus file with the DRAM's and the logic's sources (as the lane's), then gives .param e0..e6, wl_path_lane and
+* t_stop. The lane bench writes both beside its run (lane_gate.sp, lane_gate_stimulus.spice).
+* Writes lane_gate.txt: time, TX_CLK and GATE_T.
+
+.include lane_bench.spice
+
+.param wl_lane=0.15f wl_path_lane=0.15f
+.param e0=1 e1=1 e2=1 e3=0 e4=1 e5=0 e6=1             ; E = 87, the code held at tt
+.param t_stop=4n
+.csparam t_stop={t_stop}
+
+* the receiver's ODT on the DQS pads and the DQS receiver (as in rx_path), GATE_T on its EN
+Xodt_t dqs_t vdd 0 enable 0 c0 c1 c2 c3 c4 c5 c6 f f f f f f f driver u=4 wl={wl_lane}
+Xodt_c dqs_c vdd 0 enable 0 c0 c1 c2 c3 c4 c5 c6 f f f f f f f driver u=4 wl={wl_lane}
+Xstrobe dqs_t dqs_c gate enable c0 c1 c2 c3 c4 c5 c6 clk_e clk_o vdd 0 strobe wl={wl_path_lane}
+
+* a source corner that lands a few ulps after a time point is dropped, not stepped onto (benches/ser.sp)
+.option minbreak=1e-17
+.control
+tran 0.5p $&t_stop 0 1.8p uic
+wrdata lane_gate.txt v(tx_clk) v(gate)
+.endc
