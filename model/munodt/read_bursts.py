@@ -296,9 +296,23 @@ def clock_edge_mismatch(rises_e, rises_o, windows):
     return max(abs(odd - even) for even, odd in counts), counts
 
 
+def pad_edges(edges, dram_edges, flight, unit=UNIT):
+    """Each of the DRAM's DQS edges as it crosses at the IP's pads: the one pad edge within half a UI of the DRAM
+    edge plus flight (s)."""
+    edges, dram_edges = finite(edges, "the DQS edges"), finite(dram_edges, "the DRAM edges")
+    flight = float(finite([flight], "the flight")[0])
+    found = []
+    for dram in dram_edges:
+        near = edges[np.abs(edges - dram - flight) < unit / 2]
+        if near.size != 1:
+            raise BenchError(f"{near.size} DQS edges at the pads within half a UI of a DRAM edge's arrival")
+        found.append(near[0])
+    return np.array(found)
+
+
 def clock_delays(rises, dram_edges, begin, end):
-    """Each of a slicer's CLK rises within (begin, end) less the DRAM edge that it answers, paired in order: the
-    k-th rise in the window answers the k-th DRAM edge (s)."""
+    """Each of a slicer's CLK rises within (begin, end) less the DRAM edge (at the DRAM, or as it crosses at the pads)
+    that it answers, paired in order: the k-th rise in the window answers the k-th edge (s)."""
     rises, dram_edges = finite(rises, "the CLK rises"), finite(dram_edges, "the DRAM edges")
     inside = rises[(rises > begin) & (rises < end)]
     if inside.size != dram_edges.size:

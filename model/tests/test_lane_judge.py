@@ -102,6 +102,16 @@ def test_burst_figures(judged):
     assert figures["gate_close_max_ui"] == pytest.approx(opened, abs=1e-3)
 
 
+@pytest.mark.parametrize("burst", [0, 1])
+def test_the_first_bit_clock_is_timed_from_its_edge_at_the_pads(burst):
+    """b_0's DQS edge reaches the pads 2.5 ps late (the channel's history) and CLK_E follows it: no error of the
+    receiver, 2.5 ps against the DRAM's own edge."""
+    table, known = known_bursts("o", APERTURE, first_shift=(0.0, 0.0), pad_shift=(burst, 2.5e-12))
+    figures = lane.burst_figures(table, known.plan, StandInCorner.vdd)
+    assert figures["first_bit_clock_error_ps"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["first_bit_clock_error_dram_ps"] == pytest.approx(2.5, abs=1e-6)
+
+
 def test_an_extra_clock_edge_in_a_burst_is_counted():
     plan = known_bursts()[1].plan
     instant = plan.bursts[1].start + lane.FLIGHT + 0.5 * lane.UNIT     # while the gate opens, DQS static

@@ -259,6 +259,18 @@ def test_clock_delays_pair_in_order_and_count():
         rb.clock_delays(np.r_[rises, np.nan], dram, 0.5e-9, 4e-9)
 
 
+def test_pad_edges_pick_each_dram_edges_arrival():
+    dram = np.arange(6) * UNIT + 1e-9
+    edges = np.r_[0.5e-9, dram + 170e-12 + np.array([9, 0, -3, 0, 0, 38]) * 1e-12, 2e-9]
+    assert rb.pad_edges(edges, dram, 170e-12) == pytest.approx(edges[1:-1], abs=1e-18)
+    with pytest.raises(BenchError, match="0 DQS edges"):
+        rb.pad_edges(edges, dram, 130e-12)
+    with pytest.raises(BenchError, match="2 DQS edges"):
+        rb.pad_edges(np.sort(np.r_[edges, dram[2] + 150e-12]), dram, 170e-12)
+    with pytest.raises(BenchError, match="not finite"):
+        rb.pad_edges(edges, dram, np.nan)
+
+
 @pytest.mark.parametrize("shift", [1.5e-12, -0.7e-12, 2.0e-12])
 def test_first_bit_error_is_absolute_and_not_doubled(shift):
     delays = np.full(40, 190e-12)

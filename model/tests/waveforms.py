@@ -93,7 +93,8 @@ class Known:
 
 def known_bursts(worse="e", aperture=3e-12, errors=(), amplitude=0.1, late_edge=8e-12, offset_worse=14e-12,
                  offset_better=2e-12, centre_dip=0.03, sample_dip=0.045, flight=172e-12, first_shift=(0.6e-12, -1.3e-12),
-                 extra_clock=None, latch_delay=25e-12, current=(1e-3, 0.2e-3 / 1e-9), gate_current=0.3e-3):
+                 extra_clock=None, pad_shift=None, latch_delay=25e-12, current=(1e-3, 0.2e-3 / 1e-9),
+                 gate_current=0.3e-3):
     """Every column that lane.judge reads, on the lane's grid, for the bursts of burst_plan(), with figures known by
     construction.
 
@@ -103,7 +104,8 @@ def known_bursts(worse="e", aperture=3e-12, errors=(), amplitude=0.1, late_edge=
     and the input dips by centre_dip at the worse slicer's eye centres and by sample_dip at its sampling instants.
     Each slicer's CLK rises (30 ps ramps, high 60 ps) for the preamble's toggle and each of its data bits, the
     aperture before its instant; the better slicer's first data bit's rise comes first_shift[j] late in burst j.
-    extra_clock: (slicer, instant) of one more CLK rise. The DQS pads follow the DRAM's pins flight later (released:
+    extra_clock: (slicer, instant) of one more CLK rise. pad_shift: (burst, s), b_0's DQS edge at the pads and CLK_E's
+    rise that answers it that much late in that burst, as the channel's pattern-dependent delay would. The DQS pads follow the DRAM's pins flight later (released:
     both at VDDQ), the DQ pad 100 ps behind the slots. Each latch takes its bit latch_delay after the CLK rise of its
     bit (10 ps ramps), the bits at errors (indices into the compared stream) flipped. TX_CLK rises at the plan's
     rises; GATE_T and rx_rst follow the plan. The supply current rises linearly: current = (amplitude, slope); the
@@ -156,6 +158,8 @@ def known_bursts(worse="e", aperture=3e-12, errors=(), amplitude=0.1, late_edge=
         if name == other:
             for burst_number, place in enumerate(firsts[name]):
                 one[place] += first_shift[burst_number]
+        if pad_shift is not None and name == "e":
+            one[firsts["e"][pad_shift[0]]] += pad_shift[1]
         if extra_clock is not None and extra_clock[0] == name:
             one = np.sort(np.r_[one, extra_clock[1]])
         rises[name] = one
@@ -164,6 +168,9 @@ def known_bursts(worse="e", aperture=3e-12, errors=(), amplitude=0.1, late_edge=
     # the DRAM's pins at the IP's pads: released at VDDQ, driven between VDDQ and 0.3 V
     dq_changes, dqs_changes, on_changes = read_bursts.dram_changes(plan)
     on = ramped(time, [0] + [level for _, level in on_changes], [t + flight for t, _ in on_changes], 20e-12)
+    if pad_shift is not None:
+        shifted = plan.bursts[pad_shift[0]].bit_edge(0)
+        dqs_changes = [(t + pad_shift[1] if t == shifted else t, level) for t, level in dqs_changes]
     dqs = ramped(time, [0] + [level for _, level in dqs_changes], [t + flight for t, _ in dqs_changes], 20e-12)
     low = 0.3
     true = on * (low + (vddq - low) * dqs) + (1 - on) * vddq
