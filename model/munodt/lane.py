@@ -29,7 +29,9 @@ WIRE = 0.15e-15                   # wire load on every net of every block
 WIRE_2X = 0.30e-15                # lane_wire2x: on the CTLE, the slicers and the strobe path
 PULL_DOWN = 127                   # the write drivers' F in the lane: lane_bench.spice ties every bit high
 LEAST_BITS = 254                  # two whole PRBS7 periods, so each slicer sees every pattern
-COMMAND = ser.RESET_WORDS         # the first read command's TX_CLK rise: the serializer's first word after its reset
+# the first read command's TX_CLK rise: a period after the serializer's reset, so that its stream has replaced the
+# reset's parked high at OUT (and GATE_T) before rx_rst falls
+COMMAND = ser.RESET_WORDS + 1
 # DRAM edge to the DQS crossing at the IP's pads: the bench channel's 160 ps line and the pads; the lane prints the
 # crossing it measures (dqs_flight_ps)
 FLIGHT = 170e-12
@@ -111,7 +113,7 @@ def gate_run(corner, folder, code, wl_path):
     first, last = GATE_PROBE
     words = np.zeros((COMMAND + 3, 8), np.int8)
     words[COMMAND + 1, first - 8:last - 8] = 1
-    resets = [1] * COMMAND + [0] * 3
+    resets = [1] * ser.RESET_WORDS + [0] * (COMMAND + 3 - ser.RESET_WORDS)
     stop = rises[COMMAND + 1] + (last - 8 + 14) * UNIT
     stimulus = logic_sources(corner.vdd, rises, words, resets, [1] * len(resets), ser.launch_delay(corner.process))
     stimulus += static_dram(corner.vddq)
@@ -130,13 +132,15 @@ def gate_run(corner, folder, code, wl_path):
 
 def gate_delay(table, vdd, launch, positions):
     """From a gate run: the mean of GATE_T's rise less position first's and its fall less position last's stream
-    time (launch + k UI), that is LATENCY UI + d (s)."""
+    time (launch + k UI), that is LATENCY UI + d (s). Only the pulse from half its first position on counts: before
+    it GATE_T may still fall from the serializer's reset."""
+    first, last = positions
     rise = eye.crossings(table["time"], table["gate"], vdd / 2, "rise", "GATE_T")
     fall = eye.crossings(table["time"], table["gate"], vdd / 2, "fall", "GATE_T")
-    rise, fall = rise[rise > launch], fall[fall > launch]
+    after = launch + first * UNIT / 2
+    rise, fall = rise[rise > after], fall[fall > after]
     if rise.size != 1 or fall.size != 1 or not fall[0] > rise[0]:
         raise BenchError(f"GATE_T rose {rise.size} and fell {fall.size} times for one gate pulse")
-    first, last = positions
     return float(((rise[0] - launch - first * UNIT) + (fall[0] - launch - last * UNIT)) / 2)
 
 
@@ -173,7 +177,7 @@ def lane_stimulus(corner, plan, stop):
     """The lane's stimulus file: the DRAM's sources and the logic's, up to the TX_CLK rise after stop."""
     count = int(np.count_nonzero(plan.rises < stop)) + 1
     words = np.array([read_bursts.stream(plan, rise) for rise in range(count)])
-    resets = [1] * COMMAND + [0] * (count - COMMAND)
+    resets = [1] * ser.RESET_WORDS + [0] * (count - ser.RESET_WORDS)
     text = logic_sources(corner.vdd, plan.rises, words, resets, read_bursts.reset_levels(plan, count),
                          ser.launch_delay(corner.process))
     return text + "\n".join(read_bursts.dram_sources(plan, corner.vddq)) + "\n"

@@ -84,11 +84,11 @@ def test_clock_extremes_within_the_bursts():
 
 def test_the_windows_of_each_burst():
     plan = burst_plan()
-    windows = lane.burst_windows(plan, 29e-9)
+    windows = lane.burst_windows(plan, 31e-9)
     for (begin, end), burst in zip(windows, plan.bursts):
         assert begin == plan.rises[plan.reset_fall(burst)]
         assert begin < burst.start and end > burst.release
-    assert windows[-1][1] <= 29e-9
+    assert windows[-1][1] <= 31e-9
     pads = lane.pad_windows(plan, 30e-9)
     assert pads[0][1] == pads[1][0]
     assert plan.bursts[0].release + lane.FLIGHT < pads[0][1] < plan.bursts[1].start + lane.FLIGHT
@@ -160,3 +160,10 @@ def test_the_run_ends_after_the_last_read_out_and_release():
     stop = lane.stop_time(plan)
     assert stop >= plan.rises[plan.readout_rise(last, 127)] + 100e-12
     assert stop >= last.release + lane.FLIGHT + 6 * UNIT
+
+
+def test_gate_delay_leaves_out_the_fall_from_the_reset():
+    """GATE_T high from the serializer's reset until a UI before the launch, then the probe's pulse."""
+    table = gate_table(8 * UNIT + 590e-12, 11 * UNIT + 590e-12)
+    table["gate"] = np.maximum(table["gate"], np.where(table["time"] < 1e-9 - UNIT, 0.7, 0.0))
+    assert lane.gate_delay(table, 0.7, 1e-9, (8, 11)) == pytest.approx(590e-12, abs=0.01e-12)

@@ -16,8 +16,8 @@ UNIT = rb.UNIT
 def test_the_bursts_follow_their_read_commands():
     plan = burst_plan()
     first, second = plan.bursts
-    assert (first.command, second.command) == (2, 2 + rb.SPACING)
-    assert first.start - plan.rises[2] == pytest.approx(16.4 * UNIT, abs=1e-16)
+    assert (first.command, second.command) == (3, 3 + rb.SPACING)
+    assert first.start - plan.rises[3] == pytest.approx(16.4 * UNIT, abs=1e-16)
     assert second.start - first.start == pytest.approx(rb.SPACING * 8 * UNIT, abs=1e-15)
     assert (first.first, second.first) == (0, 128) and first.bits == second.bits == 128
     # released from S + 5 + L, and 35 UI released between the bursts
