@@ -104,7 +104,7 @@ def refuse_behavioural(corner):
 
 # ---------------------------------------------------------------- the gate's timing and position
 
-def gate_run(corner, folder, code, wl_path):
+def gate_run(corner, folder, code, wl_path, levels=None):
     """TX_CLK's rises and the gate stream's delay at the corner: the serializer bench's clock run for the rises,
     then benches/lane_gate.sp, the gate timing block on the strobe's EN with the DQS pair static, its stream high
     over GATE_PROBE's positions of the word at rise COMMAND + 1. Returns (rises, LATENCY, d)."""
@@ -119,7 +119,7 @@ def gate_run(corner, folder, code, wl_path):
     stimulus += static_dram(corner.vddq)
     spice.run_deck(corner, folder, "lane_gate", "lane_gate", params={"t_stop": f"{stop * 1e12:.3f}p",
                    "wl_path_lane": f"{wl_path:.4g}", **odt.code_params(code)}, stimulus=stimulus,
-                   levels=levels_above(), minutes=10)
+                   levels=levels_above() if levels is None else levels, minutes=10)
     table = spice.read_table(folder / "lane_gate.txt", ["tx_clk", "gate"])
     spice.check_range(table, corner.vdd, "lane_gate")
     try:
@@ -211,18 +211,19 @@ def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True):
         blocks = model.blocks(corner, corner.folder, code, aperture)
         block_seconds = model.cpu_seconds() - begin
 
+    # the levels above the cells, a stand-in's file in place of its block's level
+    levels = [f"benches/standins/{name}.spice" for name in standins]
+    levels += [level for level in levels_above() if Path(level).stem not in standins]
     begin = model.cpu_seconds()
-    rises, latency, delay = gate_run(corner, corner.folder, code, wl_path)
+    rises, latency, delay = gate_run(corner, corner.folder, code, wl_path, levels)
     gate, arrival = trained_gate(rises, latency, delay)
     plan = read_bursts.make_plan(rises, COMMAND, latency, delay, gate)
     gate_seconds = model.cpu_seconds() - begin
     stop = stop_time(plan)
     (corner.folder / "stimulus.spice").write_text(lane_stimulus(corner, plan, stop))
 
-    chosen = [spice.include(ROOT / "benches" / "standins" / f"{name}.spice") for name in standins]
-    levels = [level for level in levels_above() if Path(level).stem not in standins]
     probes = " ".join(f"v({probe})" for probe in PROBES) + " i(vvdd) i(vvdd_gate)"
-    body = [*chosen, spice.include(corner.netlist), *(spice.include(ROOT / level) for level in levels),
+    body = [spice.include(corner.netlist), *(spice.include(ROOT / level) for level in levels),
             spice.include(ROOT / "benches/lane.sp"),
             spice.include(corner.folder / "stimulus.spice"),
             model.code_parameters(code),

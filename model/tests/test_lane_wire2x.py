@@ -68,7 +68,7 @@ def captured_deck(monkeypatch, tmp_path, call):
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(lane, "refuse_behavioural", lambda corner: None)
     rises = 0.93e-9 + np.arange(80) * lane.read_bursts.TX_PERIOD
-    monkeypatch.setattr(lane, "gate_run", lambda corner, folder, code, wl_path: (rises, 7, -29e-12))
+    monkeypatch.setattr(lane, "gate_run", lambda corner, folder, code, wl_path, levels: (rises, 7, -29e-12))
     monkeypatch.setattr(energy, "supply_branches", lambda text, top: [("@n.xrx.xctle.nbias_switch[ids]", -1.0, "CTLE")])
     if call == "wire2x":
         monkeypatch.setattr(model, "blocks", no_model)
