@@ -60,15 +60,19 @@ class Settings:
 CHOSEN = Settings("chosen", max_step=2e-12)
 
 
-def measure(standins="none", settings=CHOSEN):
+def measure(standins="none", postamble="half", settings=CHOSEN):
+    """The lane; standins: blocks to stand in for (development), or none; postamble: the DRAM's, half (half a cycle)
+    or one_and_half (1.5 cycles, a hand run)."""
     begin = model.cpu_seconds()
+    if postamble not in read_bursts.POSTAMBLE:
+        raise BenchError(f"no postamble {postamble!r}; there are: {', '.join(read_bursts.POSTAMBLE)}")
     corner = Corner.from_environment()
     chosen = [] if standins == "none" else standins.split(",")
     if unknown := sorted(set(chosen) - set(BLOCKS)):
         raise BenchError(f"no stand-in for {', '.join(unknown)}; there are: {', '.join(BLOCKS)}")
     if not chosen:
         refuse_behavioural(corner)
-    figures = simulate(corner, chosen, settings)
+    figures = simulate(corner, chosen, settings, postamble=postamble)
     figures["lane_cpu_s"] = model.cpu_seconds() - begin
     return figures
 
@@ -191,7 +195,7 @@ def stop_time(plan):
 
 # ---------------------------------------------------------------- the run
 
-def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True):
+def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True, postamble="half"):
     if "odt_array" in standins:
         code = 90    # development only: the stand-in array takes no code, and the code cells get a mid-range one
     else:
@@ -217,7 +221,7 @@ def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True):
     begin = model.cpu_seconds()
     rises, latency, delay = gate_run(corner, corner.folder, code, wl_path, levels)
     gate, arrival = trained_gate(rises, latency, delay)
-    plan = read_bursts.make_plan(rises, COMMAND, latency, delay, gate)
+    plan = read_bursts.make_plan(rises, COMMAND, latency, delay, gate, postamble=postamble)
     gate_seconds = model.cpu_seconds() - begin
     stop = stop_time(plan)
     (corner.folder / "stimulus.spice").write_text(lane_stimulus(corner, plan, stop))
@@ -502,9 +506,12 @@ def clock_extremes(table, windows):
 
 def dram_clock_edges(burst):
     """The DRAM's DQS edges that each slicer's clock answers in a burst: DQS_T rises (CLK_E) and falls (CLK_O),
-    the preamble's toggle first, then the data bits' (s)."""
+    the preamble's toggle first, then the data bits', then a 1.5-cycle postamble's toggle (s)."""
     even = [burst.at(2)] + [burst.bit_edge(index) for index in range(0, burst.bits, 2)]
     odd = [burst.at(3)] + [burst.bit_edge(index) for index in range(1, burst.bits, 2)]
+    if burst.postamble == "one_and_half":
+        even.append(burst.bit_edge(burst.bits))
+        odd.append(burst.bit_edge(burst.bits + 1))
     return {"clk_e": np.array(even), "clk_o": np.array(odd)}
 
 

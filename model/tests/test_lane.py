@@ -167,3 +167,17 @@ def test_gate_delay_leaves_out_the_fall_from_the_reset():
     table = gate_table(8 * UNIT + 590e-12, 11 * UNIT + 590e-12)
     table["gate"] = np.maximum(table["gate"], np.where(table["time"] < 1e-9 - UNIT, 0.7, 0.0))
     assert lane.gate_delay(table, 0.7, 1e-9, (8, 11)) == pytest.approx(590e-12, abs=0.01e-12)
+
+
+def test_a_longer_postamble_adds_one_edge_to_each_clock():
+    plan = burst_plan(postamble="one_and_half")
+    burst = plan.bursts[0]
+    edges = lane.dram_clock_edges(burst)
+    assert edges["clk_e"].size == edges["clk_o"].size == 66
+    assert edges["clk_e"][-1] == pytest.approx(burst.bit_edge(128)) and edges["clk_o"][-1] == pytest.approx(burst.bit_edge(129))
+    assert lane.dram_clock_edges(burst_plan().bursts[0])["clk_e"].size == 65
+
+
+def test_the_lane_refuses_an_unknown_postamble():
+    with pytest.raises(BenchError, match="no postamble"):
+        lane.measure("none", "two")
