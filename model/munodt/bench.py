@@ -19,6 +19,7 @@ BENCHES = {
     "logic": "munodt.logic",
     "write_strobe": "munodt.write_strobe",
     "ser": "munodt.ser",
+    "gate_timing": "munodt.gate_timing",
     "write_lane": "munodt.write_lane",
 }
 
