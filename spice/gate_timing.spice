@@ -1,10 +1,10 @@
 * gate_timing: the read gate in one-UI steps from the transmit clock. A transmit clock receiver and an 8:1
 * serializer of their own, the write path's cells (tck_amp, ser), and the read gate (read_gate) on the serializer's
-* OUT. In read mode the serializer carries the logic's gate stream, td[0] first: td[k] of the word launched on
-* TX_CLK rise n is the gate for UI k of that word, and GATE_T follows it at t_n + (LATENCY + k) UI + d: LATENCY = 7 and
-* d from -3.8 to -0.4 ps at the five corners (gate_timing bench, schematic). MODE (read mode) low holds GATE_T low.
+* OUT. In read mode the serializer carries the logic's gate stream, td[0] first, inverted: td[k] of the word launched
+* on TX_CLK rise n is low for UI k of that word when the gate is open there, and GATE_T follows it at
+* t_n + (LATENCY + k) UI + d, LATENCY = 7 (gate_timing bench, schematic, five corners). MODE (read mode) low holds
+* GATE_T low, and so does the serializer's RST, which parks OUT high.
 *
-* The logic keeps RST low whenever MODE is high: RST parks the serializer's OUT high, which would open the gate.
 * TS is tied low, so DQS stays low. DQS and OUT_POST_B have no user here; each keeps the load that tx_path gives
 * it, so the serializer's outputs run as in the write path: DQS a u = 1 code cell's input (15.8 fF by charge at tt),
 * OUT_POST_B a write gate's D (2.5 fF by charge at tt).

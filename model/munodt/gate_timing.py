@@ -6,7 +6,8 @@ low), which gives TX_CLK's rising edges at the corner, then the gate stream. Eve
 clock-to-output after a TX_CLK rise (the ser bench's convention, ser.launch_delay). The stream, in stream positions
 p = 8 n + k (bit k of the word launched on TX_CLK rise n):
 
-- RST high for the first RESET_WORDS words (OUT parks high) with MODE low, then a gate pulse with MODE still low:
+- RST high for the first RESET_WORDS words (OUT parks high, the gate shut) with MODE low, then a gate pulse with MODE
+  still low:
   GATE_T must stay low throughout (gate_closed_mv);
 - MODE high from word MODE_WORD on;
 - SWEEP_COUNT pulses of SWEEP_WIDTH UI, SWEEP_SPACING UI apart, so that each opens and closes one position later in
@@ -54,12 +55,14 @@ def gates():
 
 
 def stream(spans, words):
-    """Words (rows of 8 bits, td[0] first) of a gate stream that is high over each [opening, closing) of spans."""
-    bits = np.zeros(8 * words, dtype=np.int8)
+    """Words (rows of 8 bits, td[0] first) of the logic's gate stream for a gate open over each [opening, closing) of
+    spans. The stream is the gate inverted: read_gate opens on the serializer's OUT low, so that a serializer parked
+    high by its RST keeps the gate shut."""
+    bits = np.ones(8 * words, dtype=np.int8)
     for opening, closing in spans:
         if not 0 <= opening < closing <= bits.size:
             raise BenchError(f"a gate [{opening}, {closing}) does not fit in {words} words")
-        bits[opening:closing] = 1
+        bits[opening:closing] = 0
     return bits.reshape(words, 8)
 
 

@@ -63,10 +63,10 @@ def test_the_sweep_opens_and_closes_at_every_bit_of_a_word_and_across_a_boundary
     assert long_gate[1] - long_gate[0] == gate_timing.LONG_WIDTH
 
 
-def test_stream_is_high_over_each_gate_alone():
+def test_stream_is_low_over_each_gate_alone():
     words = gate_timing.stream([(3, 5), (9, 17)], 3)
     assert words.shape == (3, 8)
-    assert list(words.reshape(-1)) == [0, 0, 0, 1, 1, 0, 0, 0, 0, 1, 1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0]
+    assert list(words.reshape(-1)) == [1, 1, 1, 0, 0, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 1, 1, 1, 1]
     with pytest.raises(BenchError):
         gate_timing.stream([(20, 30)], 3)
     with pytest.raises(BenchError):
