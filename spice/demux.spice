@@ -1,117 +1,202 @@
-* 1:4 demux of each slicer and the 1.5 GHz word clock, on dynamic transmission-gate flops: 220 FinFETs with
-* its leaves.
+* Static 1:8 demux of each slicer, one-hot latches on a Johnson counter of that slicer's own clock: 294 FinFETs
+* with its leaves (count_flop, store_latch).
 *
-* A two-bit Johnson counter on CLK_O (phase_a, phase_b) and its copy half a period later through latches on
-* CLK_E (late_a, late_b) give eight capture edges a word, one a bit: b0 on phase_a rising, b1 late_a rising,
-* b2 phase_b rising, b3 late_b rising, b4 phase_a falling, b5 late_a falling, b6 phase_b falling, b7 late_b
-* falling. Each edge comes about 30 ps after its slicer's opposite clock, mid-way in the slicer's decision. On
-* late_b falling, b0..b5 are retimed beside b7's capture, so D holds a word for 7 bit times; RX_CLK rises on
-* late_b rising, 4 bit times later: 333 ps after the word, 250 ps before the next.
+* Each side has 8 static latches (store_latch) and a 4-flop Johnson counter (count_flop, static) that steps on
+* the falling edge of its slicer's clock: side E on CLK_E, side O on CLK_O. Latch k of a side is transparent to
+* its slicer's SR latch (QE/QEB or QO/QOB) while its counter is in state k: no clock in the write path. The
+* slicer's decision of a rising (evaluate) edge comes about 20 ps after it and holds one period; the counter
+* leaves state k about 45 ps after the falling edge that follows (tt), so latch k closes on the decision of the
+* k-th rising edge, mid-way before the next decision.
 *
-* Reset: RST high holds every flop, the latches and the counter at 0 by a static device on the node that its
-* resting clock leaves floating; the clocks may run or rest meanwhile. The synchroniser and the counter, whose
-* D is low in reset, clear both master and slave, so that they hold with CLK_O resting high or low; the data
-* path's clocks come from the counter and rest as it holds them. The counter and the data path are
-* released on the third CLK_O rising edge after RST falls (three flops of rst_n; an edge before it falls
-* shifts in the reset's own zero), so that the strobe's first three preamble toggles, which may not have
-* settled, only clock the synchroniser. The counter then first
-* counts on the fourth edge: b0 of the first word is the even bit taken on the CLK_E edge after the third
-* CLK_O edge, and RX_CLK first rises on the CLK_E edge after the fifth, over a word of zeros.
+* After RST falls (RST high holds both counters in state 0 statically, with the clocks resting either way), the
+* k-th rising CLK_E edge's decision lands in E_(k mod 8) and the k-th rising CLK_O edge's in O_(k mod 8). CLK_O
+* parks high, so its first edge after the park is a fall that steps counter O before its first evaluate edge:
+* side O's decode selects O_k in state k+1 (O_7 in reset). A
+* latch holds its bit until its counter comes round again, 8 periods after it opened; the last odd decision's
+* latch stays transparent to the parked, static QO. Every node holds statically.
 *
-* Depth: the last bit of a word (b7, taken on a CLK_O edge) is captured on the next CLK_E edge and registered
-* by the RX_CLK edge that follows two more CLK_O edges and then one CLK_E edge.
-.subckt demux QE QO CLK_E CLK_O RST D0 D1 D2 D3 D4 D5 D6 D7 RX_CLK VDD VSS wl=0.15f
+* Johnson states of flops a, b, c, d (a takes NOT d): 0000, 1000, 1100, 1110, 1111, 0111, 0011, 0001; state k
+* is the AND of two adjacent literals, one flop changes a step, so the decode is glitch-free.
+.subckt demux QE QEB QO QOB CLK_E CLK_O RST E0 E1 E2 E3 E4 E5 E6 E7 O0 O1 O2 O3 O4 O5 O6 O7 VDD VSS wl=0.15f
 
 * Nets driven by a leaf carry their wire load inside it; the nets driven
 * here carry it below.
 
-* slicer clock buffers, 4 fins of gate on each of CLK_E and CLK_O
-Npe1 clock_even_n CLK_E VDD VDD pmos_lvt nfin=2 l=20n  $ 2 fins: light load on the strobe path
-Nne1 clock_even_n CLK_E VSS VSS nmos_lvt nfin=2 l=20n
-Npe2 clock_even clock_even_n VDD VDD pmos_lvt nfin=2 l=20n  $ 2 fins: two latch gates
-Nne2 clock_even clock_even_n VSS VSS nmos_lvt nfin=2 l=20n
-Npo1 clock_odd_n CLK_O VDD VDD pmos_lvt nfin=2 l=20n  $ same input as the even side
-Nno1 clock_odd_n CLK_O VSS VSS nmos_lvt nfin=2 l=20n
-Npo2 clock_odd clock_odd_n VDD VDD pmos_lvt nfin=3 l=20n  $ 3 fins: five flops, about 1 fF
-Nno2 clock_odd clock_odd_n VSS VSS nmos_lvt nfin=3 l=20n
+* reset polarity for the flops' slaves
+Npr rst_n RST VDD VDD pmos_lvt nfin=1 l=20n  $ 1 fin: light load on the reset line
+Nnr rst_n RST VSS VSS nmos_lvt nfin=1 l=20n  $ eight 1-fin reset gates
 
-* Slicer outputs, buffered: a transmission gate opening on QE would share its
-* charge with the SR latch just as another capture flop closes.
-Npd1 data_even_n QE VDD VDD pmos_lvt nfin=1 l=20n  $ 1 fin: light load on the SR latch
-Nnd1 data_even_n QE VSS VSS nmos_lvt nfin=1 l=20n
-Npd2 data_even data_even_n VDD VDD pmos_lvt nfin=2 l=20n  $ 2 fins: four capture inputs
-Nnd2 data_even data_even_n VSS VSS nmos_lvt nfin=2 l=20n
-Npd3 data_odd_n QO VDD VDD pmos_lvt nfin=1 l=20n  $ as the even side
-Nnd3 data_odd_n QO VSS VSS nmos_lvt nfin=1 l=20n
-Npd4 data_odd data_odd_n VDD VDD pmos_lvt nfin=2 l=20n
-Nnd4 data_odd data_odd_n VSS VSS nmos_lvt nfin=2 l=20n
+* ---------------------------------------------------------------- side E: QE/QEB on CLK_E
+* clock buffer
+Npc1_e ckb_e CLK_E VDD VDD pmos_lvt nfin=2 l=20n  $ 2 fins: light load on the strobe path
+Nnc1_e ckb_e CLK_E VSS VSS nmos_lvt nfin=2 l=20n
+Npc2_e ck_e ckb_e VDD VDD pmos_lvt nfin=2 l=20n  $ 2 fins: eight transmission-gate fins
+Nnc2_e ck_e ckb_e VSS VSS nmos_lvt nfin=2 l=20n
 
-* Reset synchroniser: rst_n shifted through three flops on CLK_O. Its D is
-* rst_n itself, so the static clears never fight a running clock.
-Npr1 rst_n RST VDD VDD pmos_lvt nfin=1 l=20n  $ 1 fin: light load on the reset line
-Nnr1 rst_n RST VSS VSS nmos_lvt nfin=1 l=20n
-Xsync1 rst_n clock_odd clock_odd_n RST rst_n sync1 VDD VSS flop_clear wl={wl}
-Xsync2 sync1 clock_odd clock_odd_n RST rst_n sync2 VDD VSS flop_clear wl={wl}
-Xsync3 sync2 clock_odd clock_odd_n RST rst_n run VDD VSS flop_clear wl={wl}
-Npr2 reset run VDD VDD pmos_lvt nfin=2 l=20n  $ 2 fins: fourteen reset gates and the counter's NOR
-Nnr2 reset run VSS VSS nmos_lvt nfin=2 l=20n
+* Johnson counter, stepping on the falling CLK_E; in reset d0 is low, as the master's clear needs
+Npj1_e nor_e d_e VDD VDD pmos_lvt nfin=2 l=20n  $ 2 fins: the stack writes flop a over its keeper
+Npj2_e d0_e RST nor_e VDD pmos_lvt nfin=2 l=20n
+Nnj1_e d0_e d_e VSS VSS nmos_lvt nfin=1 l=20n  $ 1 fin: one transmission gate
+Nnj2_e d0_e RST VSS VSS nmos_lvt nfin=1 l=20n
+Xa_e d0_e ck_e ckb_e RST rst_n a_n_e a_e VDD VSS count_flop wl={wl}
+Xb_e a_e ck_e ckb_e RST rst_n b_n_e b_e VDD VSS count_flop wl={wl}
+Xc_e b_e ck_e ckb_e RST rst_n c_n_e c_e VDD VSS count_flop wl={wl}
+Xd_e c_e ck_e ckb_e RST rst_n d_n_e d_e VDD VSS count_flop wl={wl}
 
-* Johnson counter on CLK_O: phase_a takes NOR(phase_b, reset), phase_b takes
-* phase_a, so reset shifts in the zeros that the clears hold.
-Npn1 nor_stack phase_b VDD VDD pmos_lvt nfin=2 l=20n  $ 2 fins: stack of two against one NMOS
-Npn2 count_next reset nor_stack VDD pmos_lvt nfin=2 l=20n  $ 2 fins: lower device of the stack
-Nnn1 count_next phase_b VSS VSS nmos_lvt nfin=1 l=20n  $ 1 fin: one flop input
-Nnn2 count_next reset VSS VSS nmos_lvt nfin=1 l=20n  $ 1 fin: reset only
-Xcount_a count_next clock_odd clock_odd_n reset run phase_a VDD VSS flop_clear wl={wl}
-Xcount_b phase_a clock_odd clock_odd_n reset run phase_b VDD VSS flop_clear wl={wl}
-Npa phase_a_n phase_a VDD VDD pmos_lvt nfin=2 l=20n  $ 2 fins: two capture clocks
-Nna phase_a_n phase_a VSS VSS nmos_lvt nfin=2 l=20n
-Npb phase_b_n phase_b VDD VDD pmos_lvt nfin=2 l=20n  $ as phase_a_n
-Nnb phase_b_n phase_b VSS VSS nmos_lvt nfin=2 l=20n
+* one-hot decode: sel_k = NOR of the complements of state k's two literals; it falls (closes the latch) through
+* one NMOS and rises (opens it) through two PMOS, a period before the data
+Npd0a_e sd0_e a_e VDD VDD pmos_lvt nfin=1 l=20n  $ 1 fin: opening is not timed
+Npd0b_e sel0_e d_e sd0_e VDD pmos_lvt nfin=1 l=20n
+Nnd0a_e sel0_e a_e VSS VSS nmos_lvt nfin=1 l=20n  $ 1 fin: closing, two 2-fin write gates
+Nnd0b_e sel0_e d_e VSS VSS nmos_lvt nfin=1 l=20n
+Npd1a_e sd1_e a_n_e VDD VDD pmos_lvt nfin=1 l=20n
+Npd1b_e sel1_e b_e sd1_e VDD pmos_lvt nfin=1 l=20n
+Nnd1a_e sel1_e a_n_e VSS VSS nmos_lvt nfin=1 l=20n
+Nnd1b_e sel1_e b_e VSS VSS nmos_lvt nfin=1 l=20n
+Npd2a_e sd2_e b_n_e VDD VDD pmos_lvt nfin=1 l=20n
+Npd2b_e sel2_e c_e sd2_e VDD pmos_lvt nfin=1 l=20n
+Nnd2a_e sel2_e b_n_e VSS VSS nmos_lvt nfin=1 l=20n
+Nnd2b_e sel2_e c_e VSS VSS nmos_lvt nfin=1 l=20n
+Npd3a_e sd3_e c_n_e VDD VDD pmos_lvt nfin=1 l=20n
+Npd3b_e sel3_e d_e sd3_e VDD pmos_lvt nfin=1 l=20n
+Nnd3a_e sel3_e c_n_e VSS VSS nmos_lvt nfin=1 l=20n
+Nnd3b_e sel3_e d_e VSS VSS nmos_lvt nfin=1 l=20n
+Npd4a_e sd4_e a_n_e VDD VDD pmos_lvt nfin=1 l=20n
+Npd4b_e sel4_e d_n_e sd4_e VDD pmos_lvt nfin=1 l=20n
+Nnd4a_e sel4_e a_n_e VSS VSS nmos_lvt nfin=1 l=20n
+Nnd4b_e sel4_e d_n_e VSS VSS nmos_lvt nfin=1 l=20n
+Npd5a_e sd5_e a_e VDD VDD pmos_lvt nfin=1 l=20n
+Npd5b_e sel5_e b_n_e sd5_e VDD pmos_lvt nfin=1 l=20n
+Nnd5a_e sel5_e a_e VSS VSS nmos_lvt nfin=1 l=20n
+Nnd5b_e sel5_e b_n_e VSS VSS nmos_lvt nfin=1 l=20n
+Npd6a_e sd6_e b_e VDD VDD pmos_lvt nfin=1 l=20n
+Npd6b_e sel6_e c_n_e sd6_e VDD pmos_lvt nfin=1 l=20n
+Nnd6a_e sel6_e b_e VSS VSS nmos_lvt nfin=1 l=20n
+Nnd6b_e sel6_e c_n_e VSS VSS nmos_lvt nfin=1 l=20n
+Npd7a_e sd7_e c_e VDD VDD pmos_lvt nfin=1 l=20n
+Npd7b_e sel7_e d_n_e sd7_e VDD pmos_lvt nfin=1 l=20n
+Nnd7a_e sel7_e c_e VSS VSS nmos_lvt nfin=1 l=20n
+Nnd7b_e sel7_e d_n_e VSS VSS nmos_lvt nfin=1 l=20n
 
-* The counter half a period later for the odd slicer: each latch opens on
-* CLK_E, after phase_a and phase_b have settled.
-Xlate_a phase_a clock_even clock_even_n reset late_a_n late_a VDD VSS latch wl={wl}
-Xlate_b phase_b clock_even clock_even_n reset late_b_n late_b VDD VSS latch wl={wl}
+* shared data pull-downs: QEB high writes the selected latch low, QE high writes it high
+Nda_e pa_e QEB VSS VSS nmos_lvt nfin=3 l=20n  $ 3 fins: one gate on the SR latch; eight latches share it
+Ndb_e pb_e QE VSS VSS nmos_lvt nfin=3 l=20n
+XE0 sel0_e pa_e pb_e E0 VDD VSS store_latch wl={wl}
+XE1 sel1_e pa_e pb_e E1 VDD VSS store_latch wl={wl}
+XE2 sel2_e pa_e pb_e E2 VDD VSS store_latch wl={wl}
+XE3 sel3_e pa_e pb_e E3 VDD VSS store_latch wl={wl}
+XE4 sel4_e pa_e pb_e E4 VDD VSS store_latch wl={wl}
+XE5 sel5_e pa_e pb_e E5 VDD VSS store_latch wl={wl}
+XE6 sel6_e pa_e pb_e E6 VDD VSS store_latch wl={wl}
+XE7 sel7_e pa_e pb_e E7 VDD VSS store_latch wl={wl}
 
-* Captures. A flop whose clock rests low in reset clears its slave (RST_N
-* = run); one whose clock rests high clears its master (RST = reset).
-Xcapture0 data_even phase_a phase_a_n run bit0 VDD VSS flop_slave_clear wl={wl}
-Xcapture1 data_odd late_a late_a_n run bit1 VDD VSS flop_slave_clear wl={wl}
-Xcapture2 data_even phase_b phase_b_n run bit2 VDD VSS flop_slave_clear wl={wl}
-Xcapture3 data_odd late_b late_b_n run bit3 VDD VSS flop_slave_clear wl={wl}
-Xcapture4 data_even phase_a_n phase_a reset bit4 VDD VSS flop_master_clear wl={wl}
-Xcapture5 data_odd late_a_n late_a reset bit5 VDD VSS flop_master_clear wl={wl}
-Xcapture6 data_even phase_b_n phase_b reset D6 VDD VSS flop_master_clear wl={wl}
-Xcapture7 data_odd late_b_n late_b reset D7 VDD VSS flop_master_clear wl={wl}
+* ---------------------------------------------------------------- side O: QO/QOB on CLK_O
+* clock buffer
+Npc1_o ckb_o CLK_O VDD VDD pmos_lvt nfin=2 l=20n  $ 2 fins: light load on the strobe path, as side E
+Nnc1_o ckb_o CLK_O VSS VSS nmos_lvt nfin=2 l=20n
+Npc2_o ck_o ckb_o VDD VDD pmos_lvt nfin=2 l=20n  $ 2 fins: eight transmission-gate fins
+Nnc2_o ck_o ckb_o VSS VSS nmos_lvt nfin=2 l=20n
 
-* Retime of b0..b5 on b7's capture edge, so that the word changes within a
-* bit time: 2 bit times after b5, 1 before b0 changes.
-Xretime0 bit0 late_b_n late_b reset D0 VDD VSS flop_master_clear wl={wl}
-Xretime1 bit1 late_b_n late_b reset D1 VDD VSS flop_master_clear wl={wl}
-Xretime2 bit2 late_b_n late_b reset D2 VDD VSS flop_master_clear wl={wl}
-Xretime3 bit3 late_b_n late_b reset D3 VDD VSS flop_master_clear wl={wl}
-Xretime4 bit4 late_b_n late_b reset D4 VDD VSS flop_master_clear wl={wl}
-Xretime5 bit5 late_b_n late_b reset D5 VDD VSS flop_master_clear wl={wl}
+* Johnson counter, stepping on the falling CLK_O; in reset d0 is low, as the master's clear needs
+Npj1_o nor_o d_o VDD VDD pmos_lvt nfin=2 l=20n  $ 2 fins: the stack writes flop a over its keeper
+Npj2_o d0_o RST nor_o VDD pmos_lvt nfin=2 l=20n
+Nnj1_o d0_o d_o VSS VSS nmos_lvt nfin=1 l=20n  $ 1 fin: one transmission gate
+Nnj2_o d0_o RST VSS VSS nmos_lvt nfin=1 l=20n
+Xa_o d0_o ck_o ckb_o RST rst_n a_n_o a_o VDD VSS count_flop wl={wl}
+Xb_o a_o ck_o ckb_o RST rst_n b_n_o b_o VDD VSS count_flop wl={wl}
+Xc_o b_o ck_o ckb_o RST rst_n c_n_o c_o VDD VSS count_flop wl={wl}
+Xd_o c_o ck_o ckb_o RST rst_n d_n_o d_o VDD VSS count_flop wl={wl}
 
-* RX_CLK rises with late_b, mid-way between word changes
-Npx RX_CLK late_b_n VDD VDD pmos_lvt nfin=4 l=20n  $ 4 fins: the word logic's clock tree input
-Nnx RX_CLK late_b_n VSS VSS nmos_lvt nfin=4 l=20n
+* one-hot decode, one state later than side E's: sel_k = NOR of the complements of state k+1's two literals
+Npd0a_o sd0_o a_n_o VDD VDD pmos_lvt nfin=1 l=20n
+Npd0b_o sel0_o b_o sd0_o VDD pmos_lvt nfin=1 l=20n
+Nnd0a_o sel0_o a_n_o VSS VSS nmos_lvt nfin=1 l=20n
+Nnd0b_o sel0_o b_o VSS VSS nmos_lvt nfin=1 l=20n
+Npd1a_o sd1_o b_n_o VDD VDD pmos_lvt nfin=1 l=20n
+Npd1b_o sel1_o c_o sd1_o VDD pmos_lvt nfin=1 l=20n
+Nnd1a_o sel1_o b_n_o VSS VSS nmos_lvt nfin=1 l=20n
+Nnd1b_o sel1_o c_o VSS VSS nmos_lvt nfin=1 l=20n
+Npd2a_o sd2_o c_n_o VDD VDD pmos_lvt nfin=1 l=20n
+Npd2b_o sel2_o d_o sd2_o VDD pmos_lvt nfin=1 l=20n
+Nnd2a_o sel2_o c_n_o VSS VSS nmos_lvt nfin=1 l=20n
+Nnd2b_o sel2_o d_o VSS VSS nmos_lvt nfin=1 l=20n
+Npd3a_o sd3_o a_n_o VDD VDD pmos_lvt nfin=1 l=20n
+Npd3b_o sel3_o d_n_o sd3_o VDD pmos_lvt nfin=1 l=20n
+Nnd3a_o sel3_o a_n_o VSS VSS nmos_lvt nfin=1 l=20n
+Nnd3b_o sel3_o d_n_o VSS VSS nmos_lvt nfin=1 l=20n
+Npd4a_o sd4_o a_o VDD VDD pmos_lvt nfin=1 l=20n
+Npd4b_o sel4_o b_n_o sd4_o VDD pmos_lvt nfin=1 l=20n
+Nnd4a_o sel4_o a_o VSS VSS nmos_lvt nfin=1 l=20n
+Nnd4b_o sel4_o b_n_o VSS VSS nmos_lvt nfin=1 l=20n
+Npd5a_o sd5_o b_o VDD VDD pmos_lvt nfin=1 l=20n
+Npd5b_o sel5_o c_n_o sd5_o VDD pmos_lvt nfin=1 l=20n
+Nnd5a_o sel5_o b_o VSS VSS nmos_lvt nfin=1 l=20n
+Nnd5b_o sel5_o c_n_o VSS VSS nmos_lvt nfin=1 l=20n
+Npd6a_o sd6_o c_o VDD VDD pmos_lvt nfin=1 l=20n
+Npd6b_o sel6_o d_n_o sd6_o VDD pmos_lvt nfin=1 l=20n
+Nnd6a_o sel6_o c_o VSS VSS nmos_lvt nfin=1 l=20n
+Nnd6b_o sel6_o d_n_o VSS VSS nmos_lvt nfin=1 l=20n
+Npd7a_o sd7_o a_o VDD VDD pmos_lvt nfin=1 l=20n
+Npd7b_o sel7_o d_o sd7_o VDD pmos_lvt nfin=1 l=20n
+Nnd7a_o sel7_o a_o VSS VSS nmos_lvt nfin=1 l=20n
+Nnd7b_o sel7_o d_o VSS VSS nmos_lvt nfin=1 l=20n
+
+* shared data pull-downs: QOB high writes the selected latch low, QO high writes it high
+Nda_o pa_o QOB VSS VSS nmos_lvt nfin=3 l=20n  $ 3 fins: one gate on the SR latch; eight latches share it
+Ndb_o pb_o QO VSS VSS nmos_lvt nfin=3 l=20n
+XO0 sel0_o pa_o pb_o O0 VDD VSS store_latch wl={wl}
+XO1 sel1_o pa_o pb_o O1 VDD VSS store_latch wl={wl}
+XO2 sel2_o pa_o pb_o O2 VDD VSS store_latch wl={wl}
+XO3 sel3_o pa_o pb_o O3 VDD VSS store_latch wl={wl}
+XO4 sel4_o pa_o pb_o O4 VDD VSS store_latch wl={wl}
+XO5 sel5_o pa_o pb_o O5 VDD VSS store_latch wl={wl}
+XO6 sel6_o pa_o pb_o O6 VDD VSS store_latch wl={wl}
+XO7 sel7_o pa_o pb_o O7 VDD VSS store_latch wl={wl}
 
 * wire loads
-Cw1 clock_even_n VSS 'wl*cap_scale'
-Cw2 clock_even VSS 'wl*cap_scale'
-Cw3 clock_odd_n VSS 'wl*cap_scale'
-Cw4 clock_odd VSS 'wl*cap_scale'
-Cw5 data_even_n VSS 'wl*cap_scale'
-Cw6 data_even VSS 'wl*cap_scale'
-Cw7 data_odd_n VSS 'wl*cap_scale'
-Cw8 data_odd VSS 'wl*cap_scale'
-Cw9 rst_n VSS 'wl*cap_scale'
-Cw10 reset VSS 'wl*cap_scale'
-Cw11 nor_stack VSS 'wl*cap_scale'
-Cw12 count_next VSS 'wl*cap_scale'
-Cw13 phase_a_n VSS 'wl*cap_scale'
-Cw14 phase_b_n VSS 'wl*cap_scale'
-Cw15 RX_CLK VSS 'wl*cap_scale'
+Cw1 rst_n VSS 'wl*cap_scale'
+Cw2 ckb_e VSS 'wl*cap_scale'
+Cw3 ck_e VSS 'wl*cap_scale'
+Cw4 nor_e VSS 'wl*cap_scale'
+Cw5 d0_e VSS 'wl*cap_scale'
+Cw6 pa_e VSS 'wl*cap_scale'
+Cw7 pb_e VSS 'wl*cap_scale'
+Cw8 sd0_e VSS 'wl*cap_scale'
+Cw9 sd1_e VSS 'wl*cap_scale'
+Cw10 sd2_e VSS 'wl*cap_scale'
+Cw11 sd3_e VSS 'wl*cap_scale'
+Cw12 sd4_e VSS 'wl*cap_scale'
+Cw13 sd5_e VSS 'wl*cap_scale'
+Cw14 sd6_e VSS 'wl*cap_scale'
+Cw15 sd7_e VSS 'wl*cap_scale'
+Cw16 sel0_e VSS 'wl*cap_scale'
+Cw17 sel1_e VSS 'wl*cap_scale'
+Cw18 sel2_e VSS 'wl*cap_scale'
+Cw19 sel3_e VSS 'wl*cap_scale'
+Cw20 sel4_e VSS 'wl*cap_scale'
+Cw21 sel5_e VSS 'wl*cap_scale'
+Cw22 sel6_e VSS 'wl*cap_scale'
+Cw23 sel7_e VSS 'wl*cap_scale'
+Cw24 ckb_o VSS 'wl*cap_scale'
+Cw25 ck_o VSS 'wl*cap_scale'
+Cw26 nor_o VSS 'wl*cap_scale'
+Cw27 d0_o VSS 'wl*cap_scale'
+Cw28 pa_o VSS 'wl*cap_scale'
+Cw29 pb_o VSS 'wl*cap_scale'
+Cw30 sd0_o VSS 'wl*cap_scale'
+Cw31 sd1_o VSS 'wl*cap_scale'
+Cw32 sd2_o VSS 'wl*cap_scale'
+Cw33 sd3_o VSS 'wl*cap_scale'
+Cw34 sd4_o VSS 'wl*cap_scale'
+Cw35 sd5_o VSS 'wl*cap_scale'
+Cw36 sd6_o VSS 'wl*cap_scale'
+Cw37 sd7_o VSS 'wl*cap_scale'
+Cw38 sel0_o VSS 'wl*cap_scale'
+Cw39 sel1_o VSS 'wl*cap_scale'
+Cw40 sel2_o VSS 'wl*cap_scale'
+Cw41 sel3_o VSS 'wl*cap_scale'
+Cw42 sel4_o VSS 'wl*cap_scale'
+Cw43 sel5_o VSS 'wl*cap_scale'
+Cw44 sel6_o VSS 'wl*cap_scale'
+Cw45 sel7_o VSS 'wl*cap_scale'
 .ends demux

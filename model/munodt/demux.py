@@ -1,6 +1,12 @@
-"""Demux bench: PRBS7 through the transistor 1:4 demux, the D window at RX_CLK, the capture and retime windows inside,
-and the reset: held with the clocks running and resting, then released by a count of CLK_O edges. The deck is
-benches/demux.sp; this module writes the slicer outputs and reads the results."""
+"""Demux bench: the static one-hot latch demux (spice/demux.spice) in DRAM read bursts, read as the logic reads it.
+
+The demux model: each slicer writes a ring of 8 latches. After RST falls, the decision of the k-th evaluate (rising)
+edge of a slicer's clock lands in that side's latch k mod 8, and stays there until the counter comes round again.
+With the DRAM's timing the preamble's toggle lands in slot 0 of each side and data bit b_i in side i mod 2, slot
+((i div 2) + 1) mod 8. The logic reads bit b_i at its pad edge + 6 UI.
+
+The bench drives the slicer outputs and clocks as the strobe path does in bursts with the clocks parked between them
+(CLK_E low, CLK_O high) and RST high; the last burst is followed by 1 us parked and a read of all 16 outputs."""
 
 import numpy as np
 
@@ -8,32 +14,95 @@ from . import prbs, spice
 from .corner import ROOT, BenchError, Corner
 from .eye import crossings
 
-PERIOD = 1 / 6e9             # CLK_E and CLK_O
-WORD = 4 * PERIOD            # RX_CLK
+UI = 1 / 12e9
+PERIOD = 2 * UI              # CLK_E and CLK_O
+SLOTS = 8                    # latches a side
+READ_DELAY = 6 * UI          # the logic reads bit b_i at its pad edge plus this
 RAMP = 100e-12               # supplies from 0 V, so the run needs no operating point
-FIRST_EDGE = 200e-12         # first CLK_E rising edge of the bench sources
-EARLY_PULSES = 4             # clock periods while RST is high, before the clocks rest
 CLOCK_EDGE = 15e-12          # bench clock source ramps
-RELEASE = 3.0e-9             # RST falls while the clocks rest low
-RESTART = 3.5e-9             # the clocks start again, CLK_E first
-RELEASE_EDGES = 3            # CLK_O edges after RST falls that the demux's synchroniser takes (spice/demux.spice)
-# the first word's RX_CLK edge follows the CLK_E edge 2 * RELEASE_EDGES + 3 periods after the restart
-FIRST_WORD = RESTART + (RELEASE_EDGES + 5.5) * PERIOD
-WORDS = 32
-STOP = FIRST_WORD + (WORDS + 0.5) * WORD
+DATA_EDGE = 10e-12           # slicer output source ramps
 SLICER_DELAY = 20e-12        # slicer clock to Q that the stimulus copies
 DRIVER_SKEW = 10.7e-12       # clock drivers' extra delay into their pin load, measured at tt
-SETUP_NEED = 250e-12         # D valid before the rising RX_CLK
-HOLD_NEED = 100e-12          # and after it
-LEAST_BITS = 254
-PROBES = ["clk_e", "clk_o", "qe", "qo", "rst"] + [f"d{index}" for index in range(8)] + ["rx_clk"]
-CAPTURED = [f"bit{index}" for index in range(6)]
-INSIDE = ["data_even", "data_odd", "phase_a", "phase_b", "late_a", "late_b"] + CAPTURED + ["run"]
-CURRENTS = ["isense_e", "isense_o", "ivdd"]
-DECK = {"ramp": RAMP, "period": PERIOD, "first_edge": FIRST_EDGE, "first_edge_o": FIRST_EDGE + PERIOD / 2,
-        "early_pulses": EARLY_PULSES, "clock_edge": CLOCK_EDGE, "clock_high": PERIOD / 2 - CLOCK_EDGE,
-        "release": RELEASE, "restart": RESTART, "restart_o": RESTART + PERIOD / 2, "stop": STOP}
+LAG = DRIVER_SKEW + SLICER_DELAY  # after a clock source's mid-ramp
+EARLY_START = 0.3e-9         # clock periods while RST is high, before the first burst
+EARLY_PULSES = 4
+RST_LEAD = 1.0e-9            # RST falls this long before the burst's static cycle, the clocks parked
+RST_TAIL = 12 * UI           # RST rises this long after the last data bit's edge: its read is at 6 UI
+GAP = 1.0e-9                 # RST high between bursts, the clocks parked
+TAIL = 10 * UI               # the bursts' run goes on this long after the last edge, past the last bit's read
+HOLD = 1.0e-6                # parked after the bursts' run (its own run, demux_hold.sp) before the held read
+# bursts: data bits, postamble cycles (0.5 or 1.5)
+BURSTS = ((16, 0.5), (64, 1.5), (64, 0.5))
+LEAST_BITS = 128
+LOADS = ("isense_e", "isense_o")
+RESET_SLOTS = (0, 7)         # selected in reset: side O's decode is a state later (spice/demux.spice)
+
+
+def schedule(bursts=BURSTS):
+    """Times of the bench: early toggles with RST high, then each burst (S its static cycle's start) as the DRAM
+    drives DQS: static [S, S+2 UI), the preamble's toggle (CLK_E rises at S+2, CLK_O at S+3), bit b_i's edge at
+    S+4+i UI (CLK_E rises for even i, CLK_O for odd), then a half-cycle postamble (parked) or a 1.5-cycle one (one
+    more evaluate edge each side). Returns a list of per-burst dicts (start, fall of RST, rise of RST or None for the
+    last, bits, postamble, the evaluate edges of each side in order with their bit index: -2/-1 the preamble, L and
+    L+1 the long postamble's), the early edges and the end of the bursts' run."""
+    early = EARLY_START + PERIOD * np.arange(EARLY_PULSES)
+    time = early[-1] + PERIOD + GAP
+    plan = []
+    for number, (bits, postamble) in enumerate(bursts):
+        fall = time
+        start = fall + RST_LEAD
+        index = np.arange(-2, bits + (2 if postamble > 1 else 0))
+        edges = start + (4 + index) * UI
+        last = start + (3 + bits) * UI
+        final = number == len(bursts) - 1
+        rise = None if final else last + RST_TAIL
+        plan.append({"start": start, "rst_fall": fall, "rst_rise": rise, "bits": bits, "postamble": postamble,
+                     "index": index, "edges": edges, "last_edge": edges[-1]})
+        time = rise + GAP if rise is not None else None
+    return plan, early, plan[-1]["last_edge"] + TAIL
+
+
+STOP = schedule()[2]
+DECK = {"ramp": RAMP, "stop": STOP}
+HOLD_DECK = {"park": HOLD}
 DECK_TOLERANCE = 1e-5        # the deck gives its times to 1 fs
+
+
+def bit_slot(index):
+    """Side (0 even, CLK_E; 1 odd, CLK_O) and slot of bit b_index: slicer i mod 2, slot ((i div 2) + 1) mod 8; the
+    preamble's decisions are b_-2 and b_-1 (slot 0), the long postamble's b_L and b_L+1."""
+    index = np.asarray(index)
+    return index % 2, (index // 2 + 1) % SLOTS
+
+
+def ring_image(decisions, clock_fell):
+    """The demux model for one side: its 8 latches after the decisions of its evaluate edges since RST fell, in
+    order. Decision k lands in latch k mod 8; if the clock fell after the last one (CLK_E parks low), the counter
+    went on to the next latch, which follows the held last decision. A latch never written is -1."""
+    decisions = np.asarray(decisions)
+    if decisions.ndim != 1 or decisions.size == 0 or not set(np.unique(decisions)) <= {0, 1}:
+        raise ValueError("decisions must be a non-empty run of 0 and 1")
+    image = np.full(SLOTS, -1, dtype=np.int8)
+    for edge, decision in enumerate(decisions):
+        image[edge % SLOTS] = decision
+    if clock_fell:
+        image[decisions.size % SLOTS] = decisions[-1]
+    return image
+
+
+def decisions(plan, sent):
+    """Each burst's decisions by bit index: DQ high (1) on the preamble's and the long postamble's edges, sent bits
+    for the data, taken in order over the bursts."""
+    out, taken = [], 0
+    for burst in plan:
+        values = np.ones(burst["index"].size, dtype=np.int8)
+        data = (burst["index"] >= 0) & (burst["index"] < burst["bits"])
+        values[data] = sent[taken:taken + burst["bits"]]
+        taken += burst["bits"]
+        out.append(values)
+    if taken > sent.size:
+        raise ValueError("fewer sent bits than the bursts hold")
+    return out
 
 
 def measure():
@@ -42,187 +111,202 @@ def measure():
     level = (ROOT / "spice" / "demux.spice").read_text()
     if foreign := spice.foreign_elements(level):
         raise BenchError("spice/demux.spice holds elements other than FinFETs, R, C and X: " + "; ".join(foreign))
-    edges = clock_edges()
-    # one period more than the run sends, so that every latency can be tried
-    sent = prbs.prbs7(2 * edges.size + prbs.PERIOD)
-    spice.run_deck(corner, corner.folder, "demux", "demux", stimulus=slicer_outputs(corner.vdd, sent[:2 * edges.size]),
+    instances = instance_count(corner.netlist.read_text() + "\n" + level, "demux")
+    plan, early, _ = schedule()
+    sent = prbs.prbs7(sum(burst["bits"] for burst in plan))
+    spice.run_deck(corner, corner.folder, "demux", "demux", stimulus=stimulus(corner.vdd, plan, early, sent),
                    levels=["spice/demux.spice"], constants=DECK, rtol=DECK_TOLERANCE)
-    table = spice.read_table(corner.folder / "demux.txt", PROBES + INSIDE + CURRENTS)
-    figures = judge(table, sent, corner.vdd)
+    table = spice.read_table(corner.folder / "demux.txt", PROBES)
+    spice.check_range(table, corner.vdd, "demux")
+    names, state = last_state(corner.folder / "demux_end.raw")
+    spice.run_deck(corner, corner.folder, "demux_hold", "demux_hold", stimulus=hold_stimulus(names, state),
+                   levels=["spice/demux.spice"], constants=HOLD_DECK, rtol=DECK_TOLERANCE)
+    held = spice.read_table(corner.folder / "demux_hold.txt", OUTPUTS + ["ivdd"])
+    spice.check_range(held, corner.vdd, "demux_hold")
+    figures = judge(table, held, plan, early, sent, corner.vdd)
+    figures["instances"] = instances
     figures["demux_cpu_s"] = spice.cpu_seconds() - begin
     return figures
 
 
-def clock_edges():
-    """Start instants of the CLK_E source's rising ramps: the early burst, then the train after the rest up to
-    the stop. CLK_O's follow each by half a period."""
-    early = FIRST_EDGE + PERIOD * np.arange(EARLY_PULSES)
-    late = RESTART + PERIOD * np.arange(int(np.ceil((STOP - RESTART) / PERIOD)) + 1)
-    return np.concatenate([early, late])
+OUTPUTS = [f"e{slot}" for slot in range(SLOTS)] + [f"o{slot}" for slot in range(SLOTS)]
+SELECTS = [f"sel{slot}_e" for slot in range(SLOTS)] + [f"sel{slot}_o" for slot in range(SLOTS)]
+PROBES = ["clk_e", "clk_o", "qe", "qeb", "qo", "qob", "rst"] + OUTPUTS + SELECTS + ["isense_e", "isense_o", "ivdd"]
 
 
-def pwl(instants, levels, edge):
-    """A PWL source that ramps to levels[k] over edge, centred on instants[k]."""
-    points, last = [(0.0, levels[0])], levels[0]
-    for instant, value in zip(instants, levels):
-        if value != last:
-            points += [(instant - edge / 2, last), (instant + edge / 2, value)]
-            last = value
+# ---------------------------------------------------------------- stimulus
+
+
+def pwl(points):
+    """PWL text of (time, value) points."""
     return " ".join(f"{time * 1e12:.3f}p {value:.4g}" for time, value in points)
 
 
-def slicer_outputs(vdd, sent, edges=None):
-    """The stimulus of benches/demux.sp: the even and odd slicer decisions vqe and vqo, bit 2k on the k-th CLK_E
-    edge and bit 2k+1 on the k-th CLK_O edge (clock_edges() unless edges are given), each changing a slicer's
-    clock-to-Q after its clock edge (as the bench's clock driver delays it), with 10 ps edges."""
-    edges = clock_edges() if edges is None else np.asarray(edges, float)
-    edges = edges[:sent.size // 2]
-    even = vdd * sent[0::2][:edges.size]
-    odd = vdd * sent[1::2][:edges.size]
-    lag = CLOCK_EDGE / 2 + DRIVER_SKEW + SLICER_DELAY
-    return (f"vqe qe_source 0 pwl({pwl(edges + lag, even, 10e-12)})\n"
-            f"vqo qo_source 0 pwl({pwl(edges + PERIOD / 2 + lag, odd, 10e-12)})\n")
+def steps(start, instants, levels, edge):
+    """Points of a wave that starts at start and ramps to levels[k] over edge, centred on instants[k]; a level equal
+    to the one before makes no step."""
+    points, last = [(0.0, start)], start
+    for instant, level in zip(instants, levels):
+        if level != last:
+            points += [(instant - edge / 2, last), (instant + edge / 2, level)]
+            last = level
+    return points
 
 
-def recover_bits(times, clock, data_columns, threshold, start=0.0):
-    """The data columns sampled at each rising clock edge after start, in column order, as one serial stream."""
-    if not np.all(np.isfinite(np.asarray(clock, float))):
-        raise ValueError("the clock is not finite")
-    edges = crossings(times, clock, threshold)
-    edges = edges[edges >= start]
-    if edges.size == 0:
-        raise ValueError("the clock has no rising edge after the start")
-    return sample_words(times, edges, data_columns, threshold)
+def stimulus(vdd, plan, early, sent):
+    """The deck's sources: CLK_E (rising on even evaluate edges, falling on odd ones) and CLK_O its complement,
+    parked low and high; RST high but in each burst's span; QE, QEB, QO, QOB the decisions a slicer's clock-to-Q
+    after their evaluate edges (the early toggles take 1, 0, 0, 1 ...)."""
+    toggles, clock = [], []
+    for instant in early:
+        toggles += [instant, instant + UI]
+        clock += [1, 0]
+    even = [(instant + LAG, level) for instant, level in zip(early, np.arange(early.size) % 2 == 0)]
+    odd = [(instant + UI + LAG, level) for instant, level in zip(early, np.arange(early.size) % 2 == 1)]
+    rst = []
+    for burst, values in zip(plan, decisions(plan, sent)):
+        for index, edge, value in zip(burst["index"], burst["edges"], values):
+            toggles.append(edge)
+            clock.append(1 if index % 2 == 0 else 0)
+            (even if index % 2 == 0 else odd).append((edge + LAG, value))
+        rst += [(burst["rst_fall"], 0)] + ([(burst["rst_rise"], 1)] if burst["rst_rise"] is not None else [])
+    clock_e = steps(0, toggles, clock, CLOCK_EDGE)
+    clock_o = steps(1, toggles, [1 - level for level in clock], CLOCK_EDGE)
+    lines = [f"vclock_e clock_e_source 0 pwl({pwl([(t, v * vdd) for t, v in clock_e])})",
+             f"vclock_o clock_o_source 0 pwl({pwl([(t, v * vdd) for t, v in clock_o])})",
+             f"vrst rst_source 0 pwl({pwl([(t, v * vdd) for t, v in steps(1, *zip(*rst), 20e-12)])})"]
+    for name, changes in (("qe", even), ("qo", odd)):
+        instants, levels = zip(*changes)
+        levels = [int(level) for level in levels]
+        lines.append(f"v{name} {name}_source 0 pwl({pwl([(t, v * vdd) for t, v in steps(0, instants, levels, DATA_EDGE)])})")
+        lines.append(f"v{name}b {name}b_source 0 "
+                     f"pwl({pwl([(t, v * vdd) for t, v in steps(1, instants, [1 - v for v in levels], DATA_EDGE)])})")
+    return "\n".join(lines) + "\n"
 
 
-def sample_words(times, edges, data_columns, threshold):
-    """The data columns sampled at the given clock edges, in column order, as one serial stream."""
-    columns = np.asarray(data_columns, float)
+def last_state(path):
+    """Names and last values of every vector of an ngspice binary raw file of one real transient plot."""
+    try:
+        data = path.read_bytes()
+    except OSError:
+        raise BenchError(f"{path} was not written") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise BenchError(f"{path} is not a binary raw file")
+    lines = data[:marker].decode("latin-1").splitlines()
+    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+    points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+    first = lines.index("Variables:") + 1
+    names = [line.split()[1] for line in lines[first:first + count]]
+    values = np.frombuffer(data[marker + 8:], dtype="<f8")
+    if values.size != count * points or points < 2:
+        raise BenchError(f"{path} holds {values.size} values, not {count} x {points}")
+    return names, values[-count:]
+
+
+def hold_stimulus(names, state):
+    """The park's sources (clocks parked, RST low, the slicer outputs held) at the last values of the bursts' run,
+    and a .ic of every node of the circuit (the simulator's own internal device nodes, with '#', aside)."""
+    value = dict(zip(names, state))
+    if not np.all(np.isfinite(state)):
+        raise BenchError("the bursts' run ended on a value that is not finite")
+    lines = [f"v{name} {name}_source 0 {value[f'v({name}_source)']:.6g}"
+             for name in ("clock_e", "clock_o", "rst", "qe", "qeb", "qo", "qob")]
+    nodes = [f"{name}={value[name]:.6g}" for name in names
+             if name.startswith("v(") and "#" not in name and name != "v(0)"]
+    lines.append(".ic " + nodes[0])
+    lines += [f"+ {node}" for node in nodes[1:]]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- reading
+
+
+def read_bits(times, outputs, instants, sides, slots, threshold):
+    """The logic's read: output (side, slot) sampled at each instant, above threshold = 1. outputs holds 16 columns,
+    side 0's slots 0..7 then side 1's."""
     times = np.asarray(times, float)
-    if columns.ndim != 2 or columns.shape[1] != times.size or not np.all(np.isfinite(columns)):
-        raise ValueError("data columns must be finite and as long as the time axis")
-    samples = np.array([np.interp(edges, times, column) for column in columns])
-    return (samples > threshold).T.reshape(-1).astype(np.int8)
+    columns = np.asarray(outputs, float)
+    if columns.shape != (2 * SLOTS, times.size) or not np.all(np.isfinite(columns)):
+        raise ValueError("16 finite output columns as long as the time axis are needed")
+    if not np.all(np.diff(times) > 0):
+        raise ValueError("time does not rise strictly")
+    instants = np.asarray(instants, float)
+    if not np.all(np.isfinite(instants)) or instants.min() < times[0] or instants.max() > times[-1]:
+        raise ValueError("a read instant is outside the waveform")
+    rows = np.asarray(sides) * SLOTS + np.asarray(slots)
+    return np.array([np.interp(instant, times, columns[row]) > threshold for instant, row in zip(instants, rows)],
+                    dtype=np.int8)
 
 
-def count_errors(received, sent):
-    """Latency and mismatches of received against sent, the latency being the shift of best correlation."""
-    received, sent = np.asarray(received), np.asarray(sent)
-    if received.ndim != 1 or sent.ndim != 1 or not set(np.unique(received)) | set(np.unique(sent)) <= {0, 1}:
-        raise ValueError("received and sent must be one-dimensional streams of 0 and 1")
-    if received.size < prbs.PERIOD:
-        raise ValueError(f"{received.size} bits are fewer than one PRBS7 period")
-    offset, errors = prbs.align(received, sent)
-    return errors, offset
+def changes(times, wave, threshold):
+    """Every crossing of the wave through threshold, in time order."""
+    return crossings(times, wave, threshold, "both")
 
 
-def data_window(times, clock, data_columns, threshold, start=0.0):
-    """Shortest spans from the last data change to a rising clock edge, and from it to the next data change.
-    Only edges with a full clock period of waveform on both sides count; a change a period or more away bounds
-    nothing."""
-    return edge_window(times, crossings(times, clock, threshold), data_columns, threshold, start)
-
-
-def edge_window(times, edges, data_columns, threshold, start=0.0):
-    """data_window at the given clock edges: the shortest spans from the last data change to an edge and from it
-    to the next change, over the edges with a full period (their median spacing) of waveform on both sides."""
-    times, edges = np.asarray(times, float), np.sort(np.asarray(edges, float))
-    edges = edges[edges >= start]
-    if edges.size < 3:
-        raise ValueError(f"{edges.size} clock edges after the start, too few for a window")
-    period = float(np.median(np.diff(edges)))
-    edges = edges[(edges - period >= start) & (edges + period <= times[-1])]
-    changes = np.sort(np.concatenate([np.concatenate([crossings(times, column, threshold),
-                                                      crossings(times, column, threshold, "fall")])
-                                      for column in np.asarray(data_columns, float)]))
-    if edges.size == 0 or changes.size == 0:
-        raise ValueError("no clock edge with data changes around it")
-    before = [edge - changes[changes < edge][-1] for edge in edges if np.any(changes < edge)]
-    after = [changes[changes > edge][0] - edge for edge in edges if np.any(changes > edge)]
-    before = [span for span in before if span < period]
-    after = [span for span in after if span < period]
-    if len(before) < edges.size / 4 or len(after) < edges.size / 4:
-        raise ValueError("the data changed in fewer than a quarter of the clock periods")
+def write_window(times, closes, data, threshold, span=PERIOD):
+    """Shortest spans from the last data change to a latch's close, and from the close to the next data change,
+    over the closes that have a data change within span on that side; data changes are crossings of any of the
+    data columns."""
+    closes = np.sort(np.asarray(closes, float))
+    moves = np.sort(np.concatenate([changes(times, column, threshold) for column in np.asarray(data, float)]))
+    if closes.size == 0 or moves.size == 0:
+        raise ValueError("no latch close or no data change")
+    before = [close - moves[moves < close][-1] for close in closes if np.any(moves < close)]
+    after = [moves[moves > close][0] - close for close in closes if np.any(moves > close)]
+    before = [gap for gap in before if gap < span]
+    after = [gap for gap in after if gap < span]
+    if len(before) < closes.size / 4 or len(after) < closes.size / 4:
+        raise ValueError("the data changed near fewer than a quarter of the closes")
     return min(before), min(after)
 
 
-def both_edges(times, clocks, threshold):
-    """Every rising and falling crossing of the given clocks, in time order."""
-    return np.sort(np.concatenate([crossings(times, clock, threshold, edge) for clock in clocks
-                                   for edge in ("rise", "fall")]))
+def stable_window(times, output, select, edge, read, threshold, end):
+    """One bit's output: when it became final (its last change from the latch's opening before the edge to the read;
+    None if the bit equals the latch's old content) and when the latch next opens (the select's next rise after the
+    read and before end; None if none)."""
+    opens = crossings(times, select, threshold)
+    earlier = opens[opens < edge]
+    if earlier.size == 0:
+        opened = times[0]
+    else:
+        opened = earlier[-1]
+    moves = changes(times, output, threshold)
+    moves = moves[(moves > opened) & (moves <= read)]
+    later = opens[(opens > read) & (opens < end)]
+    return (float(moves[-1]) if moves.size else None), (float(later[0]) if later.size else None)
 
 
-def release_fall(times, reset, threshold):
-    """The instant at which RST falls: its one falling crossing."""
-    falls = crossings(times, reset, threshold, "fall")
-    if falls.size != 1:
-        raise ValueError(f"RST falls {falls.size} times, not once")
-    return float(falls[0])
+def select_at(times, selects, instant, threshold):
+    """The one select above threshold at the instant; two or none raise."""
+    levels = np.array([np.interp(instant, times, np.asarray(select, float)) for select in selects])
+    high = np.flatnonzero(levels > threshold)
+    if high.size != 1:
+        raise ValueError(f"{high.size} selects are high at {instant * 1e9:.4f} ns, not one")
+    return int(high[0])
 
 
-def edges_between(times, clock, threshold, begin, end):
-    """The number of rising clock edges after begin and before end."""
-    edges = crossings(times, clock, threshold)
-    return int(np.count_nonzero((edges > begin) & (edges < end)))
+def instance_count(netlist, top):
+    """FinFETs (N lines) in subcircuit top with every subcircuit below it, from the netlist text."""
+    cells = spice.subcircuits(netlist)
+    if top.lower() not in cells:
+        raise ValueError(f"the netlist has no subcircuit {top}")
 
+    def count(name, path):
+        if name in path:
+            raise ValueError(f"subcircuit {name} contains itself")
+        if name not in cells:
+            raise ValueError(f"subcircuit {name} is not in the netlist")
+        total = 0
+        for line in cells[name][1:]:
+            first = line.split()[0].lower() if line.split() else ""
+            if first.startswith("n"):
+                total += 1
+            elif first.startswith("x"):
+                total += count(spice.instance_cell(line), path | {name})
+        return total
 
-def first_rise(times, wave, threshold, after, name):
-    rises = crossings(times, wave, threshold)
-    rises = rises[rises > after]
-    if rises.size == 0:
-        raise ValueError(f"{name} never rises after RST falls")
-    return float(rises[0])
-
-
-def first_word_bit(words, sent, first_bit, span=4):
-    """The first word at which the stream of words matches sent for span words on, and the index into sent of
-    its b0, searched over one PRBS7 period from first_bit on; a word of reset zeros matches no PRBS7 stretch of
-    8 bits."""
-    words, sent = np.asarray(words), np.asarray(sent)
-    if words.ndim != 2 or words.shape[1] != 8 or words.shape[0] < span:
-        raise ValueError("the words must be rows of 8 bits, at least span of them")
-    stream = words.reshape(-1)
-    for word in range(words.shape[0] - span + 1):
-        piece = stream[8 * word:8 * (word + span)]
-        for bit in range(first_bit, min(first_bit + prbs.PERIOD, sent.size - piece.size + 1)):
-            if np.array_equal(sent[bit:bit + piece.size], piece):
-                return word, bit
-    raise ValueError("no run of words matches the sent stream")
-
-
-def reset_counts(times, table, sent, threshold):
-    """CLK_O rising edges after RST falls up to the demux's release (run rising), up to the first rising RX_CLK,
-    and up to the CLK_E edge that took the first word's b0 (the bits having gone out one a slicer edge, bit 2k
-    on the k-th rising CLK_E and bit 2k+1 on the k-th CLK_O); the first word's index among the RX_CLK edges
-    after RST falls; and the depth, the CLK_O edges after the one that took the first word's b7 and before the
-    RX_CLK edge that registers that word."""
-    fall = release_fall(times, table["rst"], threshold)
-    release = first_rise(times, table["run"], threshold, fall, "the release")
-    first_rx = first_rise(times, table["rx_clk"], threshold, fall, "RX_CLK")
-    rx_edges = crossings(times, table["rx_clk"], threshold)
-    rx_edges = rx_edges[rx_edges > fall]
-    words = sample_words(times, rx_edges, [table[f"d{index}"] for index in range(8)], threshold).reshape(-1, 8)
-    even_edges = crossings(times, table["clk_e"], threshold)
-    taken_before = 2 * int(np.count_nonzero(even_edges < fall))
-    word, bit = first_word_bit(words, sent, taken_before)
-    if bit % 2:
-        raise ValueError(f"the first word starts on odd bit {bit}")
-    first_word = edges_between(times, table["clk_o"], threshold, fall, even_edges[bit // 2])
-    last_bit = crossings(times, table["clk_o"], threshold)[(bit + 7) // 2]
-    return {"release_edges": edges_between(times, table["clk_o"], threshold, fall, release),
-            "first_rx_clk_edges": edges_between(times, table["clk_o"], threshold, fall, first_rx),
-            "first_word_edges": first_word, "first_word_rx_clk": word + 1,
-            "depth_edges": edges_between(times, table["clk_o"], threshold, last_bit, rx_edges[word])}
-
-
-def held_level(times, columns, begin, end):
-    """The largest magnitude of the columns over [begin, end]."""
-    times = np.asarray(times, float)
-    inside = (times >= begin) & (times <= end)
-    columns = np.asarray(columns, float)
-    if np.count_nonzero(inside) < 10 or not np.all(np.isfinite(columns[:, inside])):
-        raise ValueError("no finite waveform over the held span")
-    return float(np.max(np.abs(columns[:, inside])))
+    return count(top.lower(), frozenset())
 
 
 def clock_load(times, current, supply, start, stop, period):
@@ -238,52 +322,124 @@ def clock_load(times, current, supply, start, stop, period):
 def input_delay(times, clock, data, threshold):
     """Mean delay from each rising clock edge to the data changes that follow it within half a period."""
     edges = crossings(times, clock, threshold)
-    changes = np.sort(np.concatenate([crossings(times, data, threshold), crossings(times, data, threshold, "fall")]))
-    delays = [change - edges[edges < change][-1] for change in changes if np.any(edges < change)]
+    moves = changes(times, data, threshold)
+    delays = [move - edges[edges < move][-1] for move in moves if np.any(edges < move)]
     delays = [delay for delay in delays if delay < PERIOD / 2]
     if not delays:
         raise ValueError("the data never changed after a clock edge")
     return float(np.mean(delays))
 
 
-def judge(table, sent, vdd):
-    time = table["time"]
-    words = [table[f"d{index}"] for index in range(8)]
+def mean_power(times, current, supply, start, stop):
+    """Supply power over [start, stop] from the current out of the supply's source (negative while it supplies)."""
+    times, current = np.asarray(times, float), np.asarray(current, float)
+    inside = (times >= start) & (times <= stop)
+    if stop <= start or np.count_nonzero(inside) < 2 or not np.all(np.isfinite(current[inside])):
+        raise ValueError("the power needs finite current over a span")
+    return -np.trapezoid(current[inside], times[inside]) * supply / (times[inside][-1] - times[inside][0])
+
+
+def sample_words(times, edges, data_columns, threshold):
+    """The data columns sampled at the given instants, in column order, as one serial stream (the lane's read)."""
+    columns = np.asarray(data_columns, float)
+    times = np.asarray(times, float)
+    if columns.ndim != 2 or columns.shape[1] != times.size or not np.all(np.isfinite(columns)):
+        raise ValueError("data columns must be finite and as long as the time axis")
+    samples = np.array([np.interp(edges, times, column) for column in columns])
+    return (samples > threshold).T.reshape(-1).astype(np.int8)
+
+
+# ---------------------------------------------------------------- judging
+
+
+def judge(table, held_table, plan, early, sent, vdd):
+    time, half = table["time"], vdd / 2
+    outputs = [table[name] for name in OUTPUTS]
+    selects = [table[name] for name in SELECTS]
+    wanted = decisions(plan, sent)
     try:
-        received = recover_bits(time, table["rx_clk"], words, vdd / 2, start=FIRST_WORD)[:WORDS * 8]
-        if received.size < LEAST_BITS:
-            raise BenchError(f"only {received.size} bits were recovered, fewer than {LEAST_BITS}")
-        errors, _ = count_errors(received, sent)
-        setup, hold = data_window(time, table["rx_clk"], words, vdd / 2, start=FIRST_WORD)
-        counts = reset_counts(time, table, sent, vdd / 2)
-        # RST high from the ramp through the early burst and the rest, and low until the clocks start again
-        held = held_level(time, words + [table["rx_clk"]], 2 * RAMP, RESTART)
-        window = (FIRST_WORD, FIRST_WORD + 24 * PERIOD)
-        loads = [clock_load(time, table[name], vdd, *window, PERIOD) for name in ("isense_e", "isense_o")]
-        delays = [input_delay(time, table[clock], table[data], vdd / 2) for clock, data in (("clk_e", "qe"), ("clk_o", "qo"))]
-        even = edge_window(time, both_edges(time, [table["phase_a"], table["phase_b"]], vdd / 2),
-                           [table["data_even"]], vdd / 2, start=FIRST_WORD)
-        odd = edge_window(time, both_edges(time, [table["late_a"], table["late_b"]], vdd / 2),
-                          [table["data_odd"]], vdd / 2, start=FIRST_WORD)
-        retime = edge_window(time, crossings(time, table["late_b"], vdd / 2, "fall"),
-                             [table[name] for name in CAPTURED], vdd / 2, start=FIRST_WORD)
+        errors = preamble_errors = long_errors = bits = 0
+        setups, holds, finals, reopens, windows, first_slots, closes = [], [], [], [], [], [], [[], []]
+        for number, (burst, values) in enumerate(zip(plan, wanted)):
+            sides, slots = bit_slot(burst["index"])
+            reads = burst["edges"] + READ_DELAY
+            # the long postamble's two decisions are not read: they fall in latches already read
+            readable = burst["index"] < burst["bits"]
+            got = read_bits(time, outputs, reads[readable], sides[readable], slots[readable], half)
+            miss = got != values[readable]
+            data = burst["index"][readable] >= 0
+            errors += int(np.count_nonzero(miss[data]))
+            preamble_errors += int(np.count_nonzero(miss[~data]))
+            bits += int(np.count_nonzero(data))
+            if burst["postamble"] > 1:
+                long_errors += int(np.count_nonzero(miss[data][-16:]))
+            end = burst["rst_rise"] if burst["rst_rise"] is not None else time[-1]
+            for index, side, slot, edge, read in zip(burst["index"][readable], sides[readable], slots[readable],
+                                                     burst["edges"][readable], reads[readable]):
+                final, reopen = stable_window(time, outputs[side * SLOTS + slot], selects[side * SLOTS + slot],
+                                              edge, read, half, end)
+                if final is not None:
+                    finals.append(final - edge)
+                if reopen is not None:
+                    reopens.append(reopen - edge)
+                if final is not None and reopen is not None:
+                    windows.append(reopen - final)
+            for side in (0, 1):
+                first = burst["edges"][side]
+                first_slots.append(select_at(time, selects[side * SLOTS:(side + 1) * SLOTS], first + UI / 2, half))
+                inside = (burst["edges"][0] - UI, end)
+                for select in selects[side * SLOTS:(side + 1) * SLOTS]:
+                    falls = crossings(time, select, half, "fall")
+                    closes[side] += list(falls[(falls > inside[0]) & (falls < inside[1])])
+        for side, (q, qb) in enumerate((("qe", "qeb"), ("qo", "qob"))):
+            setup, hold = write_window(time, closes[side], [table[q], table[qb]], half)
+            setups.append(setup)
+            holds.append(hold)
+        # RST high with the clocks toggling: both counters in state 0, which selects E0 and O7
+        reset_state_errors = 0
+        for instant in np.concatenate([early + UI / 2, early + 3 * UI / 2]):
+            for side in (0, 1):
+                try:
+                    slot = select_at(time, selects[side * SLOTS:(side + 1) * SLOTS], instant, half)
+                    reset_state_errors += slot != RESET_SLOTS[side]
+                except ValueError:
+                    reset_state_errors += 1
+        # the held read: the last burst's latches after 1 us parked
+        last, park = plan[-1], held_table["time"]
+        if park[-1] < HOLD * (1 - 1e-6):
+            raise ValueError(f"the park ran {park[-1] * 1e9:.1f} ns, not {HOLD * 1e9:.0f}")
+        images = [ring_image(wanted[-1][burst_side(last, side)], clock_fell=side == 0) for side in (0, 1)]
+        expected = np.concatenate(images)
+        held = read_bits(park, [held_table[name] for name in OUTPUTS], np.full(2 * SLOTS, park[-1]),
+                         np.repeat([0, 1], SLOTS), np.tile(np.arange(SLOTS), 2), half)
+        held_errors = int(np.count_nonzero(held != expected))
+        long = max(plan, key=lambda burst: burst["bits"])
+        window = (long["edges"][2], long["edges"][2] + 24 * PERIOD)
+        loads = [clock_load(time, table[name], vdd, *window, PERIOD) for name in LOADS]
+        delays = [input_delay(time, table[clock], table[data], half) for clock, data in (("clk_e", "qe"), ("clk_o", "qo"))]
+        power = mean_power(time, table["ivdd"], vdd, long["edges"][2], long["last_edge"])
+        park_power = mean_power(park, held_table["ivdd"], vdd, 10e-9, park[-1])
     except ValueError as error:
         raise BenchError(f"demux: {error}") from None
+    if bits < LEAST_BITS:
+        raise BenchError(f"demux: only {bits} bits were compared, fewer than {LEAST_BITS}")
+    check_delays(delays)
+    return {"demux_bits": bits, "demux_errors": errors, "preamble_errors": preamble_errors,
+            "long_postamble_errors": long_errors, "held_bits": held.size, "held_errors": held_errors,
+            "first_edge_slot": max(first_slots), "reset_state_errors": reset_state_errors,
+            "write_setup_ps": min(setups) * 1e12, "write_hold_ps": min(holds) * 1e12,
+            "bit_final_ps": max(finals) * 1e12, "bit_reopen_ps": min(reopens) * 1e12,
+            "stable_window_ps": min(windows) * 1e12,
+            "clk_e_load_ff": loads[0] * 1e15, "clk_o_load_ff": loads[1] * 1e15,
+            "slicer_delay_ps": max(delays) * 1e12, "demux_power_uw": power * 1e6, "park_power_uw": park_power * 1e6}
+
+
+def check_delays(delays):
     if not 15e-12 <= min(delays) <= max(delays) <= 25e-12:
         raise BenchError(f"demux: the slicer outputs change {min(delays) * 1e12:.1f} to {max(delays) * 1e12:.1f} ps "
                          "after their clocks, outside the 15 to 25 ps of the slicers")
-    if counts["release_edges"] != RELEASE_EDGES:
-        raise BenchError(f"demux: released {counts['release_edges']} CLK_O edges after RST fell, not {RELEASE_EDGES}")
-    if counts["first_word_edges"] != counts["release_edges"] or counts["first_rx_clk_edges"] != counts["release_edges"] + 2:
-        raise BenchError(f"demux: the first word's b0 came after {counts['first_word_edges']} and the first RX_CLK "
-                         f"edge after {counts['first_rx_clk_edges']} CLK_O edges, not {counts['release_edges']} and "
-                         f"{counts['release_edges'] + 2} as the release after {counts['release_edges']} makes them")
-    inside = time >= FIRST_WORD
-    power = -np.trapezoid(table["ivdd"][inside], time[inside]) * vdd / (time[-1] - FIRST_WORD)
-    return {"demux_bits": received.size, "demux_errors": errors,
-            "setup_margin_ps": (setup - SETUP_NEED) * 1e12, "hold_margin_ps": (hold - HOLD_NEED) * 1e12,
-            **counts, "reset_output_max_mv": held * 1e3,
-            "clk_e_load_ff": loads[0] * 1e15, "clk_o_load_ff": loads[1] * 1e15,
-            "slicer_delay_ps": max(delays) * 1e12, "demux_power_uw": power * 1e6,
-            "capture_setup_ps": min(even[0], odd[0]) * 1e12, "capture_hold_ps": min(even[1], odd[1]) * 1e12,
-            "retime_setup_ps": retime[0] * 1e12, "retime_hold_ps": retime[1] * 1e12}
+
+
+def burst_side(burst, side):
+    """Positions in a burst's decisions of one side's evaluate edges, in order."""
+    return np.flatnonzero(burst["index"] % 2 == side)

@@ -184,6 +184,7 @@ def test_every_deck_reads_whole_from_benches_and_the_block_decks_agree_with_thei
     spice.need_deck_params("odt_replica", odt.REPLICA_DECK)
     spice.need_deck_params("odt_pins", odt.PINS_DECK)
     spice.need_deck_params("demux", demux.DECK, rtol=demux.DECK_TOLERANCE)
+    spice.need_deck_params("demux_hold", demux.HOLD_DECK, rtol=demux.DECK_TOLERANCE)
     spice.need_deck_params("model_front_dc", {"sweep_points": 201})
     spice.need_deck_params("model_front_tran", {"stop": model.TRAIN_AT + model.TRAIN_BITS * model.UNIT + 0.3e-9},
                            rtol=1e-9)
