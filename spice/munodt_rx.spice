@@ -1,4 +1,4 @@
-* munodt_rx: one DQ pin and its DQS pair, from the pads to the 1:8 word at RX_CLK
+* munodt_rx: one DQ pin and its DQS pair, from the pads to the demux's sixteen static latches
 * U0..U6: the pins' pull-up word (the logic's odt_code: E, or E >> 1 at the 100 ohm setting); F0..F6: the pins'
 * pull-down word (drive_code). C0..C6 stay the held word E, on which the strobe's code cells run.
 * PD_EN: the pull-down replica pair on; CMP_SEL: the comparator on RCAL (low) or on the pull-down replica node
@@ -8,14 +8,14 @@
 + C0 C1 C2 C3 C4 C5 C6 U0 U1 U2 U3 U4 U5 U6 F0 F1 F2 F3 F4 F5 F6 R1 R2 R3 R4 R5 R6
 + ODT_EN REP_EN CTLE_EN GATE RST CMP_CLK
 + PD_EN CMP_SEL PR0 PR1 PR2 PR3 PR4 PR5 PR6 PC1 PC2 PC3 PC4 PC5 PC6
-+ D0 D1 D2 D3 D4 D5 D6 D7 RX_CLK CMP_OUT wl=0.15f wl_path={wl}
++ E0 E1 E2 E3 E4 E5 E6 E7 O0 O1 O2 O3 O4 O5 O6 O7 CMP_OUT wl=0.15f wl_path={wl}
 * wl: the wire load on every net of every block. wl_path: the wire load on the CTLE, the two slicers and
 * the strobe path alone, the nets that set the sampling instant and the eye; the lane_wire2x bench doubles it.
 
 * the read path: pin terminations, data path, strobe path and demux on the held code
 Xpath DQ DQS_T DQS_C VREF VDD VSS C0 C1 C2 C3 C4 C5 C6 U0 U1 U2 U3 U4 U5 U6 F0 F1 F2 F3 F4 F5 F6 ODT_EN CTLE_EN
 + GATE RST
-+ D0 D1 D2 D3 D4 D5 D6 D7 RX_CLK rx_path wl={wl} wl_path={wl_path}
++ E0 E1 E2 E3 E4 E5 E6 E7 O0 O1 O2 O3 O4 O5 O6 O7 rx_path wl={wl} wl_path={wl_path}
 
 * replica against RCAL, on the undithered count
 Xreplica RCAL VDD VSS REP_EN VSS R1 R2 R3 R4 R5 R6 odt_array u=1 wl={wl}
@@ -37,7 +37,7 @@ Xcal_cmp RCAL pd_node CMP_SEL CMP_CLK REP_EN CMP_OUT VDD VSS cal_cmp wl={wl}
 * pull-down words of the pads' write drivers.
 .subckt rx_path DQ DQS_T DQS_C VREF VDD VSS C0 C1 C2 C3 C4 C5 C6 U0 U1 U2 U3 U4 U5 U6 F0 F1 F2 F3 F4 F5 F6
 + ODT_EN CTLE_EN GATE RST
-+ D0 D1 D2 D3 D4 D5 D6 D7 RX_CLK wl=0.15f wl_path={wl}
++ E0 E1 E2 E3 E4 E5 E6 E7 O0 O1 O2 O3 O4 O5 O6 O7 wl=0.15f wl_path={wl}
 
 * the write drivers, terminating on the pull-up word in read mode: pull-up data (UP) on ODT_EN, pull-down data
 * (DN) low. The instances keep the termination's names, which the energy split reports them by.
@@ -53,6 +53,6 @@ Xslicer_o outp outn clk_o qo qo_b VDD VSS slicer wl={wl_path}
 * strobe path
 Xstrobe DQS_T DQS_C GATE C0 C1 C2 C3 C4 C5 C6 clk_e clk_o VDD VSS strobe wl={wl_path}
 
-* 1:4 per slicer
-Xdemux qe qo clk_e clk_o RST D0 D1 D2 D3 D4 D5 D6 D7 RX_CLK VDD VSS demux wl={wl}
+* one ring of eight static latches per slicer, on its own clock; E0..E7 and O0..O7 to the logic
+Xdemux qe qe_b qo qo_b clk_e clk_o RST E0 E1 E2 E3 E4 E5 E6 E7 O0 O1 O2 O3 O4 O5 O6 O7 VDD VSS demux wl={wl}
 .ends
