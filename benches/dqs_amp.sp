@@ -24,12 +24,14 @@
 vdd vdd 0 {vdd}
 * the receiver on a supply of its own, so that its current is its own
 vamp amp_vdd 0 {vdd}
+* the receiver biased (ON) and the read gate open (EN)
+von on 0 {vdd}
 ven en 0 {vdd}
 * the pads through 25 ohm: the 50 ohm termination in parallel with the 50 ohm channel
 rdqs_t dqs_t_source dqs_t 25.0
 rdqs_c dqs_c_source dqs_c 25.0
 
-xamp dqs_t dqs_c en ckt ckc amp_vdd 0 dqs_amp
+xamp dqs_t dqs_c en on ckt ckc amp_vdd 0 dqs_amp
 
 * the load: CKT and CKC each drive the input of a code cell at the held code, as in the strobe path, the code
 * cells on the bench supply so that the receiver's current is its own. 12 fF on each code cell's output: about

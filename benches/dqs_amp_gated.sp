@@ -1,6 +1,6 @@
-* munodt DQS receiver bench with the read gate low: how high CKT and CKC rise with EN low while the pads toggle,
-* then both sit at VDDQ, as in the idle window. A code cell at the held code on each output, as in the strobe
-* path.
+* munodt DQS receiver bench with the read gate low: how far CKT rises from VSS and CKC falls from VDD with EN low
+* and the receiver biased (ON high), while the pads toggle and then both sit at VDDQ, as when the DRAM releases
+* them. A code cell at the held code on each output, as in the strobe path.
 *
 * To run it by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit), write a top file that
 * includes, in this order: the corner's header (the kit's models and .param vdd res_scale cap_scale vddq), the
@@ -19,13 +19,14 @@
 .option rshunt=1e12 minbreak=1e-17
 
 vdd vdd 0 {vdd}
-* the read gate low
+* the receiver biased, as for the whole read mode, and the read gate low
+von on 0 {vdd}
 ven en 0 0
 * the pads through 25 ohm: the 50 ohm termination in parallel with the 50 ohm channel
 rdqs_t dqs_t_source dqs_t 25.0
 rdqs_c dqs_c_source dqs_c 25.0
 
-xamp dqs_t dqs_c en ckt ckc vdd 0 dqs_amp
+xamp dqs_t dqs_c en on ckt ckc vdd 0 dqs_amp
 
 * the load: CKT and CKC each drive the input of a code cell at the held code, as in the strobe path, with
 * 12 fF on each code cell's output (see dqs_amp.sp)

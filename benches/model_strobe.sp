@@ -32,10 +32,10 @@ Rc6 c6_source c6 1k
 Vf f_source 0 pwl(0 0 100p {vdd})
 Rf f_source f 1k
 
-* DQS write drivers in read mode (pull-up on at the held code, pull-down off) and the strobe path, read gate open
+* DQS write drivers in read mode (pull-up on at the held code, pull-down off) and the strobe path, biased, gate open
 Xodt_t dqs_t vdd 0 enable 0 c0 c1 c2 c3 c4 c5 c6 f f f f f f f driver u=4 wl={wl_model}
 Xodt_c dqs_c vdd 0 enable 0 c0 c1 c2 c3 c4 c5 c6 f f f f f f f driver u=4 wl={wl_model}
-Xstrobe dqs_t dqs_c enable c0 c1 c2 c3 c4 c5 c6 clk_e clk_o vdd 0 strobe wl={wl_model}
+Xstrobe dqs_t dqs_c enable enable c0 c1 c2 c3 c4 c5 c6 clk_e clk_o vdd 0 strobe wl={wl_model}
 
 * the demux's clock inputs, as its level draws them, with their wire loads
 Nload_e1p clock_even_n clk_e vdd vdd pmos_lvt nfin=2 l=20n

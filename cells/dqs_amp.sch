@@ -4,10 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {DQS receiver: CKT rises as DQS_T - DQS_C crosses upward; EN low holds CKT and CKC low} 0 -320 0 0 0.25 0.25 {}
+T {DQS receiver: CKT rises as DQS_T - DQS_C crosses upward; ON biases it for the whole read mode; EN low holds CKT low and CKC high, the outputs of a static DQS_T low, DQS_C high} 0 -320 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -200 -100 0 0 {name=p1 lab=DQS_T}
 C {devices/ipin.sym} -200 -60 0 0 {name=p2 lab=DQS_C}
 C {devices/ipin.sym} -200 -20 0 0 {name=p3 lab=EN}
+C {devices/ipin.sym} -200 20 0 0 {name=p8 lab=ON}
 C {devices/opin.sym} -140 20 0 0 {name=p4 lab=CKT}
 C {devices/opin.sym} -140 60 0 0 {name=p5 lab=CKC}
 C {devices/iopin.sym} -200 100 0 0 {name=p6 lab=VDD}
@@ -61,7 +62,7 @@ C {devices/res.sym} 3180 -100 0 0 {name=Rtail_c value='400*res_scale' m=1}
 T {400: matches Rtail_t} 3200 -110 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3180 -130 0 0 {name=l27 lab=tail_c}
 C {devices/lab_pin.sym} 3180 -70 0 0 {name=l28 lab=VSS}
-T {Resistor-set bias, off when EN is low} 0 100 0 0 0.2 0.2 {}
+T {Resistor-set bias, on while ON is high; EN leaves it alone} 0 100 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 0 200 0 0 {name=Nbias model=nmos_lvt nfin=4}
 T {4 fins: reference diode} 60 190 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l29 lab=bias}
@@ -79,27 +80,15 @@ C {devices/lab_pin.sym} 720 230 0 0 {name=l36 lab=bias}
 C {asap7/pfet.sym} 1020 200 0 0 {name=Nbias_switch model=pmos_lvt nfin=4}
 T {4 fins: about 1.5k in series with Rbias} 1080 190 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1040 170 0 0 {name=l37 lab=VDD}
-C {devices/lab_pin.sym} 1000 200 0 0 {name=l38 lab=disable}
+C {devices/lab_pin.sym} 1000 200 0 0 {name=l38 lab=bias_off}
 C {devices/lab_pin.sym} 1040 230 0 0 {name=l39 lab=bias_supply}
 C {devices/lab_pin.sym} 1040 200 0 0 {name=l40 lab=VDD}
 C {asap7/nfet.sym} 1440 200 0 0 {name=Nbias_off model=nmos_lvt nfin=2}
 T {2 fins: grounds the tail gates when disabled} 1500 190 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1460 170 0 0 {name=l41 lab=bias}
-C {devices/lab_pin.sym} 1420 200 0 0 {name=l42 lab=disable}
+C {devices/lab_pin.sym} 1420 200 0 0 {name=l42 lab=bias_off}
 C {devices/lab_pin.sym} 1460 230 0 0 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 1460 200 0 0 {name=l44 lab=VSS}
-C {asap7/pfet.sym} 1860 200 0 0 {name=Nenable_p model=pmos_lvt nfin=4}
-T {4 fins: drives 106 fins of gate; its delay is in the gate opening, not in the strobe} 1920 190 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1880 170 0 0 {name=l45 lab=VDD}
-C {devices/lab_pin.sym} 1840 200 0 0 {name=l46 lab=EN}
-C {devices/lab_pin.sym} 1880 230 0 0 {name=l47 lab=disable}
-C {devices/lab_pin.sym} 1880 200 0 0 {name=l48 lab=VDD}
-C {asap7/nfet.sym} 2280 200 0 0 {name=Nenable_n model=nmos_lvt nfin=4}
-T {4 fins: the enable inverter's pull-down, as strong as its pull-up} 2340 190 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2300 170 0 0 {name=l49 lab=disable}
-C {devices/lab_pin.sym} 2260 200 0 0 {name=l50 lab=EN}
-C {devices/lab_pin.sym} 2300 230 0 0 {name=l51 lab=VSS}
-C {devices/lab_pin.sym} 2300 200 0 0 {name=l52 lab=VSS}
 T {To CMOS: skewed inverters trip a little below the common mode of the input stage; the rising output is the sampling edge} 0 400 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 0 500 0 0 {name=Nconvert_tp model=pmos_slvt nfin=64}
 T {64 fins SLVT: the sampling edge, pulled up from a 0.28 V low against the keepers; with the RVT pull-down, trip near 0.43 V} 60 490 0 0 0.15 0.15 {}
@@ -150,7 +139,7 @@ C {devices/lab_pin.sym} 1280 770 0 0 {name=l81 lab=ckt_b}
 C {devices/lab_pin.sym} 1240 800 0 0 {name=l82 lab=ckc_b}
 C {devices/lab_pin.sym} 1280 830 0 0 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 1280 800 0 0 {name=l84 lab=VSS}
-T {Read gate: CKT = NOR(disable, ckt_b), CKC = NOR(disable, ckc_b)} 0 1000 0 0 0.2 0.2 {}
+T {Read gate: CKT = NOR(disable, ckt_b), CKC = NAND(enable, ckc_b)} 0 1000 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 0 1100 0 0 {name=Ngate_tp model=pmos_lvt nfin=46}
 T {46 fins: top of the stack, on while enabled} 60 1090 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 1070 0 0 {name=l85 lab=VDD}
@@ -169,36 +158,73 @@ C {devices/lab_pin.sym} 860 1070 0 0 {name=l93 lab=CKT}
 C {devices/lab_pin.sym} 820 1100 0 0 {name=l94 lab=ckt_b}
 C {devices/lab_pin.sym} 860 1130 0 0 {name=l95 lab=VSS}
 C {devices/lab_pin.sym} 860 1100 0 0 {name=l96 lab=VSS}
-C {asap7/nfet.sym} 1260 1100 0 0 {name=Ngate_tn model=nmos_lvt nfin=4}
-T {4 fins: holds CKT low when disabled} 1320 1090 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1260 1100 0 0 {name=Ngate_tn model=nmos_lvt nfin=16}
+T {16 fins: holds CKT low when disabled, with the bias on and ckt_b toggling behind it; 4 fins let CKT and CKC move 33 mV at tt, 16 fins 22 mV} 1320 1090 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1280 1070 0 0 {name=l97 lab=CKT}
 C {devices/lab_pin.sym} 1240 1100 0 0 {name=l98 lab=disable}
 C {devices/lab_pin.sym} 1280 1130 0 0 {name=l99 lab=VSS}
 C {devices/lab_pin.sym} 1280 1100 0 0 {name=l100 lab=VSS}
-C {asap7/pfet.sym} 1680 1100 0 0 {name=Ngate_cp model=pmos_lvt nfin=46}
-T {46 fins: as on the T side} 1740 1090 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1700 1070 0 0 {name=l101 lab=VDD}
-C {devices/lab_pin.sym} 1660 1100 0 0 {name=l102 lab=disable}
-C {devices/lab_pin.sym} 1700 1130 0 0 {name=l103 lab=stack_c}
-C {devices/lab_pin.sym} 1700 1100 0 0 {name=l104 lab=VDD}
-C {asap7/pfet.sym} 2100 1100 0 0 {name=Nout_cp model=pmos_lvt nfin=46}
-T {46 fins: as Nout_tp on the T side} 2160 1090 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2120 1070 0 0 {name=l105 lab=stack_c}
-C {devices/lab_pin.sym} 2080 1100 0 0 {name=l106 lab=ckc_b}
-C {devices/lab_pin.sym} 2120 1130 0 0 {name=l107 lab=CKC}
-C {devices/lab_pin.sym} 2120 1100 0 0 {name=l108 lab=VDD}
-C {asap7/nfet.sym} 2520 1100 0 0 {name=Nout_cn model=nmos_lvt nfin=32}
-T {32 fins: as Nout_tn on the T side} 2580 1090 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2540 1070 0 0 {name=l109 lab=CKC}
-C {devices/lab_pin.sym} 2500 1100 0 0 {name=l110 lab=ckc_b}
-C {devices/lab_pin.sym} 2540 1130 0 0 {name=l111 lab=VSS}
-C {devices/lab_pin.sym} 2540 1100 0 0 {name=l112 lab=VSS}
-C {asap7/nfet.sym} 2940 1100 0 0 {name=Ngate_cn model=nmos_lvt nfin=4}
-T {4 fins: holds CKC low when disabled} 3000 1090 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2960 1070 0 0 {name=l113 lab=CKC}
-C {devices/lab_pin.sym} 2920 1100 0 0 {name=l114 lab=disable}
-C {devices/lab_pin.sym} 2960 1130 0 0 {name=l115 lab=VSS}
-C {devices/lab_pin.sym} 2960 1100 0 0 {name=l116 lab=VSS}
+C {asap7/pfet.sym} 1860 200 0 0 {name=Non_p model=pmos_lvt nfin=2}
+T {2 fins: ON inverted, into 6 fins of static gate} 1920 190 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1880 170 0 0 {name=l149 lab=VDD}
+C {devices/lab_pin.sym} 1840 200 0 0 {name=l150 lab=ON}
+C {devices/lab_pin.sym} 1880 230 0 0 {name=l151 lab=bias_off}
+C {devices/lab_pin.sym} 1880 200 0 0 {name=l152 lab=VDD}
+C {asap7/nfet.sym} 2280 200 0 0 {name=Non_n model=nmos_lvt nfin=2}
+T {2 fins: as strong as its pull-up} 2340 190 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2300 170 0 0 {name=l153 lab=bias_off}
+C {devices/lab_pin.sym} 2260 200 0 0 {name=l154 lab=ON}
+C {devices/lab_pin.sym} 2300 230 0 0 {name=l155 lab=VSS}
+C {devices/lab_pin.sym} 2300 200 0 0 {name=l156 lab=VSS}
+T {EN buffers: disable for the NOR, enable for the NAND} 1700 700 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1700 800 0 0 {name=Nenable_p model=pmos_lvt nfin=4}
+T {4 fins: EN sees 8 fins of gate; drives 46 + 16 + 16 fins, disable 12 to 16 ps after EN at tt} 1760 790 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1720 770 0 0 {name=l157 lab=VDD}
+C {devices/lab_pin.sym} 1680 800 0 0 {name=l158 lab=EN}
+C {devices/lab_pin.sym} 1720 830 0 0 {name=l159 lab=disable}
+C {devices/lab_pin.sym} 1720 800 0 0 {name=l160 lab=VDD}
+C {asap7/nfet.sym} 2100 800 0 0 {name=Nenable_n model=nmos_lvt nfin=4}
+T {4 fins: as strong as its pull-up} 2160 790 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2120 770 0 0 {name=l161 lab=disable}
+C {devices/lab_pin.sym} 2080 800 0 0 {name=l162 lab=EN}
+C {devices/lab_pin.sym} 2120 830 0 0 {name=l163 lab=VSS}
+C {devices/lab_pin.sym} 2120 800 0 0 {name=l164 lab=VSS}
+C {asap7/pfet.sym} 2500 800 0 0 {name=Nenable2_p model=pmos_lvt nfin=8}
+T {8 fins: drives the NAND's 64 + 16 fins of gate, enable 24 to 27 ps after EN at tt; the gate moves only while DQS is static} 2560 790 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2520 770 0 0 {name=l165 lab=VDD}
+C {devices/lab_pin.sym} 2480 800 0 0 {name=l166 lab=disable}
+C {devices/lab_pin.sym} 2520 830 0 0 {name=l167 lab=enable}
+C {devices/lab_pin.sym} 2520 800 0 0 {name=l168 lab=VDD}
+C {asap7/nfet.sym} 2900 800 0 0 {name=Nenable2_n model=nmos_lvt nfin=8}
+T {8 fins: as strong as its pull-up} 2960 790 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2920 770 0 0 {name=l169 lab=enable}
+C {devices/lab_pin.sym} 2880 800 0 0 {name=l170 lab=disable}
+C {devices/lab_pin.sym} 2920 830 0 0 {name=l171 lab=VSS}
+C {devices/lab_pin.sym} 2920 800 0 0 {name=l172 lab=VSS}
+C {asap7/pfet.sym} 1680 1100 0 0 {name=Ngate_cp model=pmos_lvt nfin=16}
+T {16 fins: holds CKC high when disabled, as Ngate_tn holds CKT low} 1740 1090 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1700 1070 0 0 {name=l173 lab=VDD}
+C {devices/lab_pin.sym} 1660 1100 0 0 {name=l174 lab=enable}
+C {devices/lab_pin.sym} 1700 1130 0 0 {name=l175 lab=CKC}
+C {devices/lab_pin.sym} 1700 1100 0 0 {name=l176 lab=VDD}
+C {asap7/pfet.sym} 2100 1100 0 0 {name=Nout_cp model=pmos_lvt nfin=27}
+T {27 fins alone: CKC's rise, matched to the T side's stacked 46 + 46 (12.33 against 12.59 ps at tt, dqs_amp bench); 24 fins gave 13.06 ps} 2160 1090 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2120 1070 0 0 {name=l177 lab=VDD}
+C {devices/lab_pin.sym} 2080 1100 0 0 {name=l178 lab=ckc_b}
+C {devices/lab_pin.sym} 2120 1130 0 0 {name=l179 lab=CKC}
+C {devices/lab_pin.sym} 2120 1100 0 0 {name=l180 lab=VDD}
+C {asap7/nfet.sym} 2520 1100 0 0 {name=Nout_cn model=nmos_lvt nfin=40}
+T {40 fins: CKC's fall, the even sampling edge, above the enable device; 12.13 ps at tt against CKT's 12.38; 48 fins gave 11.72 ps} 2580 1090 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2540 1070 0 0 {name=l181 lab=CKC}
+C {devices/lab_pin.sym} 2500 1100 0 0 {name=l182 lab=ckc_b}
+C {devices/lab_pin.sym} 2540 1130 0 0 {name=l183 lab=stack_c}
+C {devices/lab_pin.sym} 2540 1100 0 0 {name=l184 lab=VSS}
+C {asap7/nfet.sym} 2940 1100 0 0 {name=Ngate_cn model=nmos_lvt nfin=64}
+T {64 fins: bottom of the stack, on while enabled, so that ckc_b switches the device at the output; wide so that the edge sees little of it} 3000 1090 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2960 1070 0 0 {name=l185 lab=stack_c}
+C {devices/lab_pin.sym} 2920 1100 0 0 {name=l186 lab=enable}
+C {devices/lab_pin.sym} 2960 1130 0 0 {name=l187 lab=VSS}
+C {devices/lab_pin.sym} 2960 1100 0 0 {name=l188 lab=VSS}
 T {Wire loads} 0 1300 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 1400 0 0 {name=Cw1 value='wl*cap_scale' m=1}
 C {devices/lab_pin.sym} 0 1370 0 0 {name=l117 lab=CKT}
@@ -248,3 +274,9 @@ C {devices/lab_pin.sym} 400 1570 0 0 {name=l146 lab=VSS}
 C {devices/capa.sym} 500 1540 0 0 {name=Cw16 value='wl*cap_scale' m=1}
 C {devices/lab_pin.sym} 500 1510 0 0 {name=l147 lab=stack_c}
 C {devices/lab_pin.sym} 500 1570 0 0 {name=l148 lab=VSS}
+C {devices/capa.sym} 600 1540 0 0 {name=Cw17 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 600 1510 0 0 {name=l189 lab=enable}
+C {devices/lab_pin.sym} 600 1570 0 0 {name=l190 lab=VSS}
+C {devices/capa.sym} 700 1540 0 0 {name=Cw18 value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 700 1510 0 0 {name=l191 lab=bias_off}
+C {devices/lab_pin.sym} 700 1570 0 0 {name=l192 lab=VSS}

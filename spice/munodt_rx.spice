@@ -51,7 +51,7 @@ Xslicer_e outp outn clk_e qe qe_b VDD VSS slicer wl={wl_path}
 Xslicer_o outp outn clk_o qo qo_b VDD VSS slicer wl={wl_path}
 
 * strobe path
-Xstrobe DQS_T DQS_C GATE C0 C1 C2 C3 C4 C5 C6 clk_e clk_o VDD VSS strobe wl={wl_path}
+Xstrobe DQS_T DQS_C GATE CTLE_EN C0 C1 C2 C3 C4 C5 C6 clk_e clk_o VDD VSS strobe wl={wl_path}
 
 * 1:4 per slicer
 Xdemux qe qo clk_e clk_o RST D0 D1 D2 D3 D4 D5 D6 D7 RX_CLK VDD VSS demux wl={wl}

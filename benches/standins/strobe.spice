@@ -1,5 +1,5 @@
 * Stand-in for strobe: an ideal DQS comparator and an ideal 48 ps delay (a matched ideal line) to each CLK pin.
-.subckt strobe DQS_T DQS_C EN C0 C1 C2 C3 C4 C5 C6 CLK_E CLK_O VDD VSS wl=0.15f
+.subckt strobe DQS_T DQS_C EN ON C0 C1 C2 C3 C4 C5 C6 CLK_E CLK_O VDD VSS wl=0.15f
 Bsign a 0 V = {0.35 + 0.35*tanh((v(DQS_T) - v(DQS_C))/0.02)}
 Rsource a b 50
 Tdelay b 0 c 0 Z0=50 TD=48p

@@ -413,9 +413,30 @@ def gated_pads(vddq):
     return t_points, c_points, idle
 
 
+def rest_error(time, low, high, vdd, start, name="rest"):
+    """The largest excursion from its rail, either way, of a signal resting low (from VSS) or high (from vdd), from
+    start on: low and high are {name: values} on time. The worst over every signal, in volts."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise BenchError(f"{name}: time must be finite, 1-D and rise strictly")
+    if not np.isfinite(vdd) or not low and not high:
+        raise BenchError(f"{name}: no signal, or a supply that is not finite")
+    inside = time >= start
+    if np.count_nonzero(inside) < 2:
+        raise BenchError(f"{name}: no samples after {start * 1e12:.1f} ps")
+    errors = []
+    for signals, sign in ((low, 1.0), (high, -1.0)):
+        for signal, values in signals.items():
+            values = np.asarray(values, dtype=float)
+            if values.shape != time.shape or not np.all(np.isfinite(values)):
+                raise BenchError(f"{name}: {signal} is not a finite waveform on the run's time")
+            errors.append(float(np.max(np.abs(values[inside] - (0.0 if sign > 0 else vdd)))))
+    return max(errors)
+
+
 def dqs_amp_gated_mv(corner, folder, code):
-    """Highest CKT or CKC voltage with EN low: the pads toggle at first, then both sit at VDD
-    (benches/dqs_amp_gated.sp)."""
+    """How far CKT rises above VSS or CKC falls below VDD with EN low and the receiver biased: the pads toggle
+    at first, then both sit at VDD (benches/dqs_amp_gated.sp)."""
     t_points, c_points, idle = gated_pads(corner.vddq)
     stimulus = [source("dqs_t", "dqs_t", t_points), source("dqs_c", "dqs_c", c_points)]
     params = {**odt.code_params(code), "t_stop": f"{idle + 1e-9:.5e}"}
@@ -425,7 +446,8 @@ def dqs_amp_gated_mv(corner, folder, code):
     high = corner.vddq
     if not (np.min(table["dqs_t"][late]) > 0.95 * high and np.min(table["dqs_c"][late]) > 0.95 * high):
         raise BenchError("dqs_amp_gated: the pads did not both reach VDD")
-    return 1e3 * float(max(table["ckt"].max(), table["ckc"].max()))
+    return 1e3 * rest_error(table["time"], {"CKT": table["ckt"]}, {"CKC": table["ckc"]}, corner.vdd, 0.0,
+                            "dqs_amp_gated")
 
 
 def require_cells(corner, names):
@@ -463,5 +485,5 @@ def measure(*parts):
         code, _ = odt.held_code(corner, folder)
         figures["dqs_amp_code"] = code
         figures.update(dqs_amp_figures(corner, folder, code))
-        figures["dqs_amp_gated_high_mv"] = dqs_amp_gated_mv(corner, folder, code)
+        figures["dqs_amp_gated_rest_mv"] = dqs_amp_gated_mv(corner, folder, code)
     return figures

@@ -2,7 +2,8 @@
 
 The deck is benches/strobe.sp, a plain ngspice deck; this bench writes the stimulus (the read gate, the DQS
 drivers and the move of the IP's VDD) and the parameters of each of its runs, runs them and reads the results.
-The supply runs also time the CTLE on benches/ctle_supply.sp under the same step on VDD."""
+The receiver is biased (ON) in every run, as for the whole read mode. The supply runs also time the CTLE on
+benches/ctle_supply.sp under the same step on VDD."""
 
 import numpy as np
 
@@ -18,13 +19,27 @@ START = 200e-12  # first DQS edge
 
 CYCLES = 8
 SETTLE_CYCLES = 3
-GATED_SPAN = 600e-12
-GATED_FROM = RAMP + 100e-12  # clocks still rising 80 mV short of VDD at the ramp's end, tt
 
-# read gate opening from rest: the gate low since power-up (the receiver's bias off), the DRAM driving DQS from
-# START, the gate's 50 % a quarter period after a DQS_T edge so that no pad edge meets it
-GATE_OPEN = START + EDGE / 2 + 2 * PERIOD + PERIOD / 4
-OPENING_CYCLES = 30            # DQS cycles simulated in all
+# read gate low: DQS toggling from START, static (DQS_T low, DQS_C high) for a cycle, then released (both pads
+# at VDDQ, as the DRAM's driver off and the ODT leave them); CLK_E must rest low and CLK_O high throughout
+GATED_CYCLES = 3
+GATED_RELEASE = START + GATED_CYCLES * PERIOD + PERIOD
+GATED_SPAN = GATED_RELEASE + 400e-12
+GATED_FROM = RAMP + 100e-12  # clocks still settling 80 mV short of their rail at the ramp's end, tt
+
+# read gate opened and closed on a static DQS: released to TOGGLE_STATIC, then driven static; the gate's 50 %
+# points, opening first
+TOGGLE_STATIC = 300e-12
+TOGGLE_GATES = (450e-12, 600e-12, 750e-12, 900e-12)
+TOGGLE_SPAN = 1050e-12
+
+# read gate opening as a DRAM's read burst begins (issue 22's DRAM timing): released, then one static cycle
+# (DQS_T low, DQS_C high) from OPENING_STATIC, then toggling from OPENING_START; the gate's 50 % in the middle of
+# the static cycle, a UI from either pad edge
+OPENING_START = 1000e-12      # DQS released for 0.7 ns before its static cycle, 3.5 times the receiver's input zero
+OPENING_STATIC = OPENING_START - PERIOD
+GATE_OPEN = OPENING_STATIC + UNIT_INTERVAL + EDGE / 2
+OPENING_CYCLES = 27            # DQS cycles simulated in all
 STEADY_CYCLES = 4              # the last whole cycles give the steady-state timing
 STEADY_SPREAD = 0.2e-12        # ... which must agree within this
 SETTLED = 1e-12                # an edge is settled within this of the steady-state timing
@@ -53,11 +68,13 @@ CTLE_LEAD = 20e-12              # the CTLE's peaking makes its output cross befo
 CTLE_LEVELS = ["spice/slicer.spice"]
 CTLE_COLUMNS = ["in", "ref", "outp", "outn", "vdd"]
 
-PARTS = ("timing", "supply")   # python -m munodt.bench strobe [PART...]; none named runs both
+PARTS = ("timing", "gate", "supply")   # python -m munodt.bench strobe [PART...]; none named runs all
 LEVELS = ["spice/slicer.spice", "spice/strobe.spice"]
 # the columns of strobe.txt, as benches/strobe.sp writes them
 COLUMNS = ["pad_t", "pad_c", "strobe_en", "clock_true", "clock_complement", "clk_e", "clk_o", "vdd", "vdd_strobe"]
 GATED_COLUMNS = ["clk_e", "clk_o"]
+PAD_STATIC = 0.25               # DQS_T - DQS_C below -PAD_STATIC of VDD: a driven static DQS
+PAD_RELEASED = 0.05             # both pads within this fraction of VDD of it: released
 
 
 # ------------------------------------------------------------------ measurement
@@ -133,12 +150,21 @@ def ramped(level):
 
 
 def read_gate(vdd, enable):
-    """The read gate's source: rising with the supplies (enable True), low (False), or rising in one EDGE from
-    the time that enable gives as its 50 % point. The deck takes it through the bench's 100 ohm."""
+    """The read gate's source: rising with the supplies (enable True), low (False), or toggling in one EDGE at
+    each time that enable gives as a 50 % point, rising first (a number or a sequence). The deck takes it
+    through the bench's 100 ohm."""
     if enable is True or enable is False:
         level = ramped(vdd) if enable else "0"
     else:
-        level = f"pwl(0 0 {enable - EDGE / 2:.6g} 0 {enable + EDGE / 2:.6g} {vdd})"
+        times = [float(enable)] if np.ndim(enable) == 0 else [float(at) for at in enable]
+        if not times or np.any(np.diff(times) <= EDGE) or times[0] <= EDGE / 2:
+            raise BenchError(f"read gate times {times} must rise, EDGE or more apart, after 0")
+        points, now = [(0.0, 0.0)], 0.0
+        for at in times:
+            following = vdd if now == 0.0 else 0.0
+            points += [(at - EDGE / 2, now), (at + EDGE / 2, following)]
+            now = following
+        level = "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
     return f"vstrobe_en strobe_en_source 0 {level}"
 
 
@@ -161,6 +187,26 @@ def drivers(high, low, vddq, cycles=CYCLES):
 
 
 
+def dram_drivers(vddq, cycles, start, static_from=None, release_at=None):
+    """Both DQS drivers as a DRAM drives a read burst: released (both at VDDQ) until static_from, if given, then
+    static (DQS_T low, DQS_C high); cycles cycles toggling from start, one EDGE-long ramp every half period,
+    ending static; released again from release_at, if given. Each change begins at its time."""
+    low, high = 0.0, vddq
+    true = [(0.0, 0.0), (RAMP, high if static_from is not None else low)]
+    complement = [(0.0, 0.0), (RAMP, high)]
+    changes = ([(static_from, low, high)] if static_from is not None else [])
+    changes += [(start + index * PERIOD / 2, (high, low)[index % 2], (low, high)[index % 2])
+                for index in range(2 * cycles)]
+    changes += ([(release_at, high, high)] if release_at is not None else [])
+    if np.any(np.diff([RAMP] + [at for at, _, _ in changes]) < EDGE):
+        raise BenchError("the DQS drivers' changes must follow the ramp and each other by EDGE or more")
+    for at, level_t, level_c in changes:
+        true += [(at, true[-1][1]), (at + EDGE, level_t)]
+        complement += [(at, complement[-1][1]), (at + EDGE, level_c)]
+    return [f"vdrive_{pin} drive_{pin} 0 pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
+            for pin, points in (("t", true), ("c", complement))]
+
+
 STEADY_SUPPLY = "vsupply_move supply_move 0 0"
 
 
@@ -170,13 +216,22 @@ def clock_stimulus(vdd, vddq):
 
 
 def gated_stimulus(vdd, vddq):
-    """Read gate low with both DQS pads parked at VDDQ, as in the idle window."""
-    return [read_gate(vdd, False), *drivers(1, 1, vddq), STEADY_SUPPLY]
+    """Read gate low: DQS toggling GATED_CYCLES cycles from START, static, then released at GATED_RELEASE."""
+    return [read_gate(vdd, False), *dram_drivers(vddq, GATED_CYCLES, START, release_at=GATED_RELEASE),
+            STEADY_SUPPLY]
+
+
+def toggle_stimulus(vdd, vddq):
+    """DQS released, then static from TOGGLE_STATIC; the read gate opens and closes at TOGGLE_GATES."""
+    return [read_gate(vdd, TOGGLE_GATES), *dram_drivers(vddq, 0, TOGGLE_SPAN, static_from=TOGGLE_STATIC),
+            STEADY_SUPPLY]
 
 
 def opening_stimulus(vdd, vddq):
-    """The read gate opens at GATE_OPEN from rest while the DRAM drives DQS; OPENING_CYCLES cycles in all."""
-    return [read_gate(vdd, GATE_OPEN), *drivers(1, 0, vddq, OPENING_CYCLES), STEADY_SUPPLY]
+    """A read burst's start: DQS released, static from OPENING_STATIC, toggling from OPENING_START; the read gate
+    opens at GATE_OPEN, in the static cycle; OPENING_CYCLES cycles in all."""
+    return [read_gate(vdd, GATE_OPEN), *dram_drivers(vddq, OPENING_CYCLES, OPENING_START, OPENING_STATIC),
+            STEADY_SUPPLY]
 
 
 def cycle_time(cycle):
@@ -247,7 +302,8 @@ def supply_sine_stimulus(vdd, vddq):
 RUNS = {
     "strobe_clock": (clock_stimulus, START + CYCLES * PERIOD, START + SETTLE_CYCLES * PERIOD),
     "strobe_gated": (gated_stimulus, GATED_SPAN, GATED_FROM),
-    "strobe_opening": (opening_stimulus, START + OPENING_CYCLES * PERIOD, GATE_OPEN),
+    "strobe_gate_toggle": (toggle_stimulus, TOGGLE_SPAN, TOGGLE_GATES[0]),
+    "strobe_opening": (opening_stimulus, OPENING_START + OPENING_CYCLES * PERIOD, GATE_OPEN),
     "strobe_supply_step": (supply_step_stimulus, START + step_cycles() * PERIOD, START + SETTLE_CYCLES * PERIOD),
     "strobe_supply_sine": (supply_sine_stimulus, START + sine_cycles() * PERIOD, START + SETTLE_CYCLES * PERIOD),
 }
@@ -292,16 +348,47 @@ def clock_figures(table, vdd):
     }
 
 
-def gated_droop(table, vdd):
-    """The most that CLK_E or CLK_O falls below VDD from GATED_FROM on (negative if both stay above)."""
-    droops = []
-    for name in GATED_COLUMNS:
-        time, values = waveform(table["time"], table[name], name)
-        settled = values[time >= GATED_FROM]
-        if settled.size < 2:
-            raise BenchError(f"{name}: the gated run holds no samples after {GATED_FROM * 1e12:.0f} ps")
-        droops.append(vdd - settled.min())
-    return float(max(droops))
+def clock_rest(table, vdd, start, name="rest"):
+    """The largest excursion of CLK_E from VSS or of CLK_O from VDD from start on: the read gate's rest state, as
+    a static DQS (DQS_T low, DQS_C high) leaves the clocks."""
+    time, _ = waveform(table["time"], table["clk_e"], "clk_e")
+    return slicer.rest_error(time, {"CLK_E": table["clk_e"]}, {"CLK_O": table["clk_o"]}, vdd, start, name)
+
+
+def gated_rest(table, vdd):
+    """The gated run's rest error from GATED_FROM on, once the run is seen to have toggled DQS, held it static
+    and released it."""
+    time, difference = waveform(table["time"], table["pad_t"] - table["pad_c"], "DQS pads")
+    toggles = crossings(time, difference, 0.0, "rise", "DQS pads")
+    toggles = toggles[(toggles > START) & (toggles < GATED_RELEASE)]
+    if toggles.size != GATED_CYCLES:
+        raise BenchError(f"gated run: DQS_T rose across DQS_C {toggles.size} times, not {GATED_CYCLES}")
+    static = (time > GATED_RELEASE - PERIOD / 2) & (time < GATED_RELEASE)
+    if not np.all(difference[static] < -PAD_STATIC * vdd):
+        raise BenchError("gated run: DQS was not static (DQS_T low, DQS_C high) before its release")
+    released = time > GATED_RELEASE + PERIOD
+    for pad in ("pad_t", "pad_c"):
+        if not np.all(np.abs(table[pad][released] - vdd) < PAD_RELEASED * vdd):
+            raise BenchError(f"gated run: {pad} did not rest at VDD once released")
+    return clock_rest(table, vdd, GATED_FROM, "gated run")
+
+
+def gate_glitch(table, vdd, gates=TOGGLE_GATES):
+    """The largest excursion of CLK_E from VSS or CLK_O from VDD from the read gate's first change on, while it
+    opens and closes at gates on a static DQS. The gate must cross VDD/2 near each time given, rising first, and
+    DQS must stay static (DQS_T low, DQS_C high) throughout."""
+    time, gate = waveform(table["time"], table["strobe_en"], "read gate")
+    found = crossings(time, gate, vdd / 2, "both", "read gate")
+    rising = crossings(time, gate, vdd / 2, "rise", "read gate")
+    if found.size != len(gates) or np.any(np.abs(found - np.asarray(gates)) > EDGE) or rising.size == 0 \
+            or rising[0] != found[0]:
+        raise BenchError(f"gate toggle run: the read gate crossed VDD/2 at {np.round(found * 1e12, 1)} ps, not at "
+                         f"{np.round(np.asarray(gates) * 1e12, 1)} ps rising first")
+    start = gates[0] - EDGE
+    difference = table["pad_t"] - table["pad_c"]
+    if not np.all(difference[time >= start] < -PAD_STATIC * vdd):
+        raise BenchError("gate toggle run: DQS was not static (DQS_T low, DQS_C high) while the gate moved")
+    return clock_rest(table, vdd, start, "gate toggle run")
 
 
 def edge_timing(references, clock, stop, period=PERIOD):
@@ -580,6 +667,8 @@ def measure(*parts):
     figures = {"strobe_code": code}
     if "timing" in chosen:
         figures.update(timing_figures(corner, folder, code))
+    if "gate" in chosen:
+        figures.update(gate_figures(corner, folder, code))
     if "supply" in chosen:
         # supply sensitivity, at the corner that the bench is run at (tt in the design review)
         start = spice.cpu_seconds()
@@ -588,15 +677,26 @@ def measure(*parts):
     return figures
 
 
+def gate_figures(corner, folder, code):
+    """The read gate's rest state (the gated run) and the largest clock glitch as it opens and closes on a
+    static DQS (the gate toggle run), in mV and in % of the corner's VDD."""
+    gated, _ = run(corner, folder, "strobe_gated", code)
+    spice.check_range(gated, corner.vdd, "strobe_gated")
+    rest = gated_rest(gated, corner.vdd)
+    toggled, _ = run(corner, folder, "strobe_gate_toggle", code)
+    spice.check_range(toggled, corner.vdd, "strobe_gate_toggle")
+    glitch = gate_glitch(toggled, corner.vdd)
+    return {"gated_rest_mv": rest * 1e3, "gated_rest_pct": rest / corner.vdd * 100,
+            "gate_glitch_mv": glitch * 1e3, "gate_glitch_pct": glitch / corner.vdd * 100}
+
+
 def timing_figures(corner, folder, code):
-    """The strobe path's delay, duty cycle, power, gated droop and settling, and the sampling point's estimate."""
+    """The strobe path's delay, duty cycle, power and settling after the read gate opens in a burst's static
+    cycle, and the sampling point's estimate."""
     table, output = run(corner, folder, "strobe_clock", code)
     figures = clock_figures(table, corner.vdd)
     current, = spice.need(spice.measures(output), "strobe_current")
     figures["strobe_power_uw"] = -current * corner.vdd * 1e6
-
-    gated, _ = run(corner, folder, "strobe_gated", code)
-    figures["gated_clk_droop_mv"] = gated_droop(gated, corner.vdd) * 1e3
 
     opening, _ = run(corner, folder, "strobe_opening", code)
     enable = crossings(opening["time"], opening["strobe_en"], corner.vdd / 2, "rise", "read gate")

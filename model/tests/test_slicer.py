@@ -450,4 +450,12 @@ def test_dqs_amp_load_is_a_code_cell_at_the_held_code_on_each_output():
             # on the bench supply, not the amplifier's
             assert f"xload_{side} {side} load_{side} {pins} vdd 0 code_cell u=1" in deck
             assert f"cload_{side} load_{side} 0 12f" in deck
-    assert "xamp dqs_t dqs_c en ckt ckc amp_vdd 0 dqs_amp" in (BENCHES / "dqs_amp.sp").read_text()
+    assert "xamp dqs_t dqs_c en on ckt ckc amp_vdd 0 dqs_amp" in (BENCHES / "dqs_amp.sp").read_text()
+    assert "xamp dqs_t dqs_c en on ckt ckc vdd 0 dqs_amp" in (BENCHES / "dqs_amp_gated.sp").read_text()
+
+
+def test_dqs_amp_benches_bias_the_receiver_and_open_or_close_the_gate():
+    # ON biases the receiver in both; EN is the read gate, open in the timing deck and low in the gated one
+    for bench, gate in (("dqs_amp.sp", "{vdd}"), ("dqs_amp_gated.sp", "0")):
+        lines = (BENCHES / bench).read_text().splitlines()
+        assert "von on 0 {vdd}" in lines and f"ven en 0 {gate}" in lines

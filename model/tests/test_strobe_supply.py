@@ -302,8 +302,9 @@ def test_ctle_fails_on_a_missing_edge_or_a_still_supply():
 # parts
 
 def test_parts_run_in_bench_order_and_an_unknown_part_fails():
-    assert strobe.chosen_parts(()) == ["timing", "supply"]
+    assert strobe.chosen_parts(()) == ["timing", "gate", "supply"]
     assert strobe.chosen_parts(("supply",)) == ["supply"]
     assert strobe.chosen_parts(("supply", "timing")) == ["timing", "supply"]
+    assert strobe.chosen_parts(("supply", "gate")) == ["gate", "supply"]
     with pytest.raises(BenchError):
         strobe.chosen_parts(("sine",))
