@@ -51,7 +51,7 @@ Xslicer_e outp outn clk_e qe qe_b VDD VSS slicer wl={wl_path}
 Xslicer_o outp outn clk_o qo qo_b VDD VSS slicer wl={wl_path}
 
 * strobe path
-Xstrobe DQS_T DQS_C GATE C0 C1 C2 C3 C4 C5 C6 clk_e clk_o VDD VSS strobe wl={wl_path}
+Xstrobe DQS_T DQS_C GATE CTLE_EN C0 C1 C2 C3 C4 C5 C6 clk_e clk_o VDD VSS strobe wl={wl_path}
 
 * one ring of eight static latches per slicer, on its own clock; E0..E7 and O0..O7 to the logic
 Xdemux qe qe_b qo qo_b clk_e clk_o RST E0 E1 E2 E3 E4 E5 E6 E7 O0 O1 O2 O3 O4 O5 O6 O7 VDD VSS demux wl={wl}
