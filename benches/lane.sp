@@ -1,6 +1,6 @@
 * munodt lane testbench: read bursts at the DRAM's timing on the receiver's read path, on the bench parts of
-* lane_bench.spice. The read gate is the gate timing block's GATE_T on the logic's gate stream; the demux reset is
-* the logic's rx_rst; the 16 latch outputs go to the logic's read-out.
+* lane_bench.spice. The read gate is the gate timing block's GATE_T on the logic's gate stream (td, inverted); the
+* demux reset is the logic's rx_rst; the 16 latch outputs go to the logic's read-out.
 *
 * Run by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit): a top file that includes, in
 * this order, a corner header (models and the corner's .param line), the cells' netlist, the levels

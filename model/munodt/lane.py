@@ -29,9 +29,8 @@ WIRE = 0.15e-15                   # wire load on every net of every block
 WIRE_2X = 0.30e-15                # lane_wire2x: on the CTLE, the slicers and the strobe path
 PULL_DOWN = 127                   # the write drivers' F in the lane: lane_bench.spice ties every bit high
 LEAST_BITS = 254                  # two whole PRBS7 periods, so each slicer sees every pattern
-# the first read command's TX_CLK rise: a period after the serializer's reset, so that its stream has replaced the
-# reset's parked high at OUT (and GATE_T) before rx_rst falls
-COMMAND = ser.RESET_WORDS + 1
+# the first read command's TX_CLK rise: the serializer's first word after its reset, which keeps GATE_T shut
+COMMAND = ser.RESET_WORDS
 # DRAM edge to the DQS crossing at the IP's pads: the bench channel's 160 ps line and the pads; the lane prints the
 # crossing it measures (dqs_flight_ps)
 FLIGHT = 170e-12
@@ -110,13 +109,14 @@ def refuse_behavioural(corner):
 
 def gate_run(corner, folder, code, wl_path, levels=None):
     """TX_CLK's rises and the gate stream's delay at the corner: the serializer bench's clock run for the rises,
-    then benches/lane_gate.sp, the gate timing block on the strobe's EN with the DQS pair static, its stream high
-    over GATE_PROBE's positions of the word at rise COMMAND + 1. Returns (rises, LATENCY, d)."""
+    then benches/lane_gate.sp, the gate timing block on the strobe's EN with the DQS pair static, its gate open over
+    GATE_PROBE's stream positions from rise COMMAND. Returns (rises, LATENCY, d)."""
     count = COMMAND + (read_bursts.BURSTS - 1) * read_bursts.SPACING + 40
     rises = ser.tx_clock_edges(corner, folder, count)
     first, last = GATE_PROBE
-    words = np.zeros((COMMAND + 3, 8), np.int8)
-    words[COMMAND + 1, first - 8:last - 8] = 1
+    # td, the gate stream inverted: low where the gate is open
+    words = np.ones((COMMAND + 3, 8), np.int8)
+    words[COMMAND + 1, first - 8:last - 8] = 0
     resets = [1] * ser.RESET_WORDS + [0] * (COMMAND + 3 - ser.RESET_WORDS)
     stop = rises[COMMAND + 1] + (last - 8 + 14) * UNIT
     stimulus = logic_sources(corner.vdd, rises, words, resets, [1] * len(resets), ser.launch_delay(corner.process))
@@ -159,8 +159,8 @@ def trained_gate(plan_rises, latency, delay):
 # ---------------------------------------------------------------- the sources
 
 def logic_sources(vdd, rises, words, resets, rx_resets, launch, edge=ser.SOURCE_EDGE):
-    """The logic's outputs of benches/lane_bench.spice: vtd0..vtd7 (the gate stream), vser_rst and vrx_rst, each
-    row launched launch after its TX_CLK rise (rises, s), with ramps of edge."""
+    """The logic's outputs of benches/lane_bench.spice: vtd0..vtd7 (the gate stream, inverted), vser_rst and vrx_rst,
+    each row launched launch after its TX_CLK rise (rises, s), with ramps of edge."""
     words = np.asarray(words)
     if not len(words) == len(resets) == len(rx_resets) or len(words) > len(rises):
         raise BenchError(f"{len(words)} words, {len(resets)} and {len(rx_resets)} resets for {len(rises)} rises")
@@ -180,7 +180,7 @@ def static_dram(vddq):
 def lane_stimulus(corner, plan, stop):
     """The lane's stimulus file: the DRAM's sources and the logic's, up to the TX_CLK rise after stop."""
     count = int(np.count_nonzero(plan.rises < stop)) + 1
-    words = np.array([read_bursts.stream(plan, rise) for rise in range(count)])
+    words = np.array([read_bursts.td_word(plan, rise) for rise in range(count)])
     resets = [1] * ser.RESET_WORDS + [0] * (count - ser.RESET_WORDS)
     text = logic_sources(corner.vdd, plan.rises, words, resets, read_bursts.reset_levels(plan, count),
                          ser.launch_delay(corner.process))

@@ -15,7 +15,8 @@ Burst j's read command crosses into tx_clk at TX_CLK rise n_j, and S = t(n_j) + 
 that burst is bit p mod 8 of the word launched at TX_CLK rise n_j + p div 8; GATE_T for it changes at
 t(n_j) + (LATENCY + p) UI + d. The logic, for a gate at position P:
 
-    td                   1 over [P, P + L + 3) (half-cycle postamble) or [P, P + L + 5) (1.5 cycles)
+    gate stream          open over [P, P + L + 3) (half-cycle postamble) or [P, P + L + 5) (1.5 cycles); td is
+                         its inverse (gate_timing takes it inverted, so that its serializer's reset keeps it shut)
     rx_rst               falls with the word launched RESET_LEAD TX_CLK periods before the one that holds P,
                          rises with the TX_CLK rise that reads the burst's last bit
     read-out             b_i from slicer i mod 2, slot ((i div 2) + 1) mod 8, at the first TX_CLK rise at stream
@@ -178,8 +179,13 @@ def prbs7(count):
 
 # ---------------------------------------------------------------- the sources
 
+def td_word(plan, rise):
+    """td[7:0] (td[0] first) launched at TX_CLK rise index rise: the gate stream's word, inverted."""
+    return 1 - stream(plan, rise)
+
+
 def stream(plan, rise):
-    """The gate word td[7:0] (td[0] first) launched at TX_CLK rise index rise."""
+    """The gate stream's word (1 open, bit 0 first) for the word launched at TX_CLK rise index rise."""
     word = np.zeros(8, np.int8)
     for burst in plan.bursts:
         positions = 8 * (rise - burst.command) + np.arange(8)

@@ -148,10 +148,11 @@ def test_the_lane_stimulus_holds_the_dram_and_the_logic():
     names = [line.split()[0] for line in text.strip().splitlines()]
     assert names == [f"vtd{bit}" for bit in range(8)] + ["vser_rst", "vrx_rst", "bdq", "bdqs_t", "bdqs_c", "bdram_on"]
     first = plan.bursts[0]
-    # the gate word that holds position 13 leaves the logic at its clock-to-output at tt (165 ps)
+    # the gate word that holds position 13 leaves the logic at its clock-to-output at tt (165 ps), inverted: td5 low
     launch = plan.rises[first.command + 1] + 165e-12
-    assert pwl_level(text, "vtd5", launch + 21e-12) == pytest.approx(0.7)
-    assert pwl_level(text, "vtd4", launch + 21e-12) == 0
+    assert pwl_level(text, "vtd5", launch - 1e-12) == pytest.approx(0.7)
+    assert pwl_level(text, "vtd5", launch + 21e-12) == 0
+    assert pwl_level(text, "vtd4", launch + 21e-12) == pytest.approx(0.7)
 
 
 def test_the_run_ends_after_the_last_read_out_and_release():

@@ -74,7 +74,7 @@ def test_the_energy_over_the_bursts_data_bits(judged):
     supply left out, shows."""
     _, figures, known = judged
     assert figures["energy_pj_per_bit"] == pytest.approx(known.energy / PS, rel=1e-6)
-    assert figures["energy_pj_per_bit"] == pytest.approx(0.2757222, rel=1e-5)
+    assert figures["energy_pj_per_bit"] == pytest.approx(0.2679444, rel=1e-5)
 
 
 def test_timing_figures(judged):

@@ -16,8 +16,8 @@ UNIT = rb.UNIT
 def test_the_bursts_follow_their_read_commands():
     plan = burst_plan()
     first, second = plan.bursts
-    assert (first.command, second.command) == (3, 3 + rb.SPACING)
-    assert first.start - plan.rises[3] == pytest.approx(16.4 * UNIT, abs=1e-16)
+    assert (first.command, second.command) == (2, 2 + rb.SPACING)
+    assert first.start - plan.rises[2] == pytest.approx(16.4 * UNIT, abs=1e-16)
     assert second.start - first.start == pytest.approx(rb.SPACING * 8 * UNIT, abs=1e-15)
     assert (first.first, second.first) == (0, 128) and first.bits == second.bits == 128
     # released from S + 5 + L, and 35 UI released between the bursts
@@ -58,6 +58,9 @@ def test_gate_stream_words():
     high = np.flatnonzero(stream) - 8
     assert high[0] == 13 and high[-1] == 13 + 128 + 3 - 1 and high.size == 131
     assert list(rb.stream(plan, first.command + 1)) == [0, 0, 0, 0, 0, 1, 1, 1]
+    # td, as gate_timing takes it: the stream inverted, so that the serializer's reset (OUT parked high) keeps it shut
+    assert list(rb.td_word(plan, first.command + 1)) == [1, 1, 1, 1, 1, 0, 0, 0]
+    assert list(rb.td_word(plan, 0)) == [1] * 8
     longer = burst_plan(gate=13, postamble="one_and_half")
     assert sum(rb.stream(longer, first.command + word).sum() for word in range(19)) == 133
 
