@@ -532,18 +532,18 @@ def burst_figures(table, plan, vdd):
     rises = {name: eye.crossings(time, table[f"xrx.{name}"], vdd / 2, "rise", name) for name in SLICERS}
     windows = burst_windows(plan, end)
     mismatch, counts = read_bursts.clock_edge_mismatch(rises["clk_e"], rises["clk_o"], windows)
-    # each clock against its DRAM edge as it crosses at the pads, so that the channel's pattern-dependent delay, which
-    # DQ shares, stays out; and against the DRAM's own edge, with the channel's
-    errors, errors_dram = [], []
+    # each clock against its own DRAM edge; and, beside it, against that edge's crossing at the pads, which leaves out
+    # the channel's pattern-dependent delay
+    errors, errors_pads = [], []
     for burst, (begin, finish) in zip(plan.bursts, windows):
         for name, dram in dram_clock_edges(burst).items():
-            at_pads = read_bursts.pad_edges(edges, dram, FLIGHT)
             # index 0 is the preamble's edge, 1 the first data bit's, and the middle one a bit half the burst on
             middle = 1 + burst.bits // 4
-            delays = read_bursts.clock_delays(rises[name], at_pads, begin, finish)
-            errors.append(read_bursts.first_bit_error(delays, 1, middle))
             delays = read_bursts.clock_delays(rises[name], dram, begin, finish)
-            errors_dram.append(read_bursts.first_bit_error(delays, 1, middle))
+            errors.append(read_bursts.first_bit_error(delays, 1, middle))
+            at_pads = read_bursts.pad_edges(edges, dram, FLIGHT)
+            delays = read_bursts.clock_delays(rises[name], at_pads, begin, finish)
+            errors_pads.append(read_bursts.first_bit_error(delays, 1, middle))
     outside = sum(int(np.count_nonzero(one > windows[0][0])) for one in rises.values()) - sum(map(sum, counts))
     return {
         "bursts": len(plan.bursts),
@@ -554,7 +554,7 @@ def burst_figures(table, plan, vdd):
         "clock_o_rises_per_burst": min(odd for _, odd in counts),
         "gap_clock_rises": outside,
         "first_bit_clock_error_ps": max(errors) * 1e12,
-        "first_bit_clock_error_dram_ps": max(errors_dram) * 1e12,
+        "first_bit_clock_error_pads_ps": max(errors_pads) * 1e12,
         "dqs_flight_ps": float(np.mean(flights)) * 1e12,
     }
 

@@ -103,13 +103,13 @@ def test_burst_figures(judged):
 
 
 @pytest.mark.parametrize("burst", [0, 1])
-def test_the_first_bit_clock_is_timed_from_its_edge_at_the_pads(burst):
-    """b_0's DQS edge reaches the pads 2.5 ps late (the channel's history) and CLK_E follows it: no error of the
-    receiver, 2.5 ps against the DRAM's own edge."""
+def test_the_first_bit_clock_is_timed_from_its_dram_edge(burst):
+    """b_0's DQS edge reaches the pads 2.5 ps late (the channel's history) and CLK_E follows it: 2.5 ps against the
+    DRAM's own edge, none against the edge at the pads."""
     table, known = known_bursts("o", APERTURE, first_shift=(0.0, 0.0), pad_shift=(burst, 2.5e-12))
     figures = lane.burst_figures(table, known.plan, StandInCorner.vdd)
-    assert figures["first_bit_clock_error_ps"] == pytest.approx(0.0, abs=1e-6)
-    assert figures["first_bit_clock_error_dram_ps"] == pytest.approx(2.5, abs=1e-6)
+    assert figures["first_bit_clock_error_ps"] == pytest.approx(2.5, abs=1e-6)
+    assert figures["first_bit_clock_error_pads_ps"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_an_extra_clock_edge_in_a_burst_is_counted():
