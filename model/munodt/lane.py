@@ -258,6 +258,7 @@ def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True, p
         figures.update(energy_by_block(corner, table, plan, delay_in, split))
     loads = "" if wl_path == WIRE else f", {wl_path * 1e15:.2f} fF on the CTLE, slicers and strobe path"
     plot_eyes(table, plan, sent, corner, aperture, corner.folder / "eye.png", delay_in, loads)
+    plot_burst(table, plan, corner, corner.folder / "burst.png", figures["dqs_flight_ps"] * 1e-12)
     if blocks is not None:
         begin = model.cpu_seconds()
         figures.update(model_agreement(table, plan, sent, corner, aperture, *blocks, delay_in))
@@ -661,6 +662,39 @@ def plot_eyes(table, plan, sent, corner, aperture, path, delay, loads=""):
     axes[0].set_ylabel("slicer input (mV)")
     figure.suptitle(f"CTLE output at {corner.name}, transistor lane{loads}, {len(plan.bursts)} bursts, "
                     f"{len(one.signs)} data bits a slicer", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def plot_burst(table, plan, corner, path, flight):
+    """The second burst's start and end at the IP's pads: DQS_T, DQS_C and DQ, GATE_T at the DQS receiver, and the
+    slicer clocks, in UI from S at the pads (flight after S at the DRAM)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    burst = plan.bursts[-1]
+    arrive = burst.start + flight
+    spans = [(-2, 9, "start: release, static cycle, toggle, first bits"),
+             (burst.bits - 3, burst.bits + 10, "end: last bits, half-cycle postamble, release")]
+    figure, axes = plt.subplots(2, 2, figsize=(7.2, 4.4), dpi=100, sharex="col", sharey="row")
+    for column, (first, last, title) in enumerate(spans):
+        inside = (table["time"] >= arrive + first * UNIT) & (table["time"] <= arrive + last * UNIT)
+        ui = (table["time"][inside] - arrive) / UNIT
+        top, bottom = axes[0][column], axes[1][column]
+        for name, style in (("dqs_t", "tab:blue"), ("dqs_c", "tab:orange"), ("dq", "tab:green")):
+            top.plot(ui, table[name][inside], color=style, linewidth=0.8, label=name.upper())
+        for name, style in (("gate", "k"), ("xrx.clk_e", "tab:red"), ("xrx.clk_o", "tab:purple")):
+            label = {"gate": "GATE_T", "xrx.clk_e": "CLK_E", "xrx.clk_o": "CLK_O"}[name]
+            bottom.plot(ui, table[name][inside], color=style, linewidth=0.8, label=label)
+        top.set_title(title, fontsize=8)
+        bottom.set_xlabel("UI from S at the pads")
+    axes[0][0].set_ylabel("pads (V)")
+    axes[1][0].set_ylabel("gate and clocks (V)")
+    axes[0][1].legend(fontsize=7, loc="lower right")
+    axes[1][1].legend(fontsize=7, loc="center right")
+    figure.suptitle(f"Read burst at {corner.name}, transistor lane (schematic), gate position {plan.gate}", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
