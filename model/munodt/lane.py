@@ -36,8 +36,6 @@ COMMAND = ser.RESET_WORDS
 FLIGHT = 170e-12
 GATE_PROBE = (8, 11)              # the gate run's stream positions with td high
 SAME_CLOCK = ser.SAME_CLOCK_SPREAD
-GAP_CLOCKS = 0                    # CLK rises allowed in the gaps between bursts
-EDGE_CHECK = 1e-12                # a CLK edge's delay must be one of the burst's, within this, to be judged settled
 
 
 @dataclasses.dataclass(frozen=True)

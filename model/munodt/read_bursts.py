@@ -31,6 +31,7 @@ import math
 
 import numpy as np
 
+from . import prbs
 from .corner import BenchError
 from .eye import crossings, finite, waveform
 
@@ -161,7 +162,7 @@ def make_plan(rises, command, latency, delay, gate, phase_of=None, count=BURSTS,
     if gate < 8 * RESET_LEAD:
         raise BenchError(f"the gate position {gate} leaves rx_rst no TX_CLK period to fall before the gate opens")
     phase = bursts[0].start % UNIT
-    sent = prbs7(count * bits)
+    sent = prbs.prbs7(count * bits)
     plan = Plan(bursts, np.asarray(rises, float), int(latency), float(delay), int(gate), sent, phase)
     for before, after in zip(bursts, bursts[1:]):
         if plan.reset_fall(after) <= plan.reset_rise(before):
@@ -170,11 +171,6 @@ def make_plan(rises, command, latency, delay, gate, phase_of=None, count=BURSTS,
     if needed >= plan.rises.size:
         raise BenchError(f"the read-out needs TX_CLK rise {needed}, past the {plan.rises.size} given")
     return plan
-
-
-def prbs7(count):
-    from . import prbs
-    return prbs.prbs7(count)
 
 
 # ---------------------------------------------------------------- the sources

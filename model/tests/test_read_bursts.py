@@ -292,7 +292,7 @@ def test_first_bit_error_is_absolute_and_not_doubled(shift):
 
 @pytest.mark.parametrize("shift", [-3, 0, 2])
 def test_find_place_and_the_held_compare(shift):
-    data = rb.prbs7(140)
+    data = rb.prbs.prbs7(140)
     # received[k] is data[k + shift]; the received bits with no data bit read 1
     received = np.array([data[k + shift] if 0 <= k + shift < 128 else 1 for k in range(128)])
     found, errors = rb.find_place(received, data[:128])
@@ -302,7 +302,7 @@ def test_find_place_and_the_held_compare(shift):
 
 
 def test_find_place_counts_errors_and_refuses_noise():
-    data = rb.prbs7(128)
+    data = rb.prbs.prbs7(128)
     received = data.copy()
     received[[5, 70]] ^= 1
     assert rb.find_place(received, data) == (0, 2)
