@@ -1,40 +1,89 @@
-// Read window of burst mode. A read command, one clk pulse, opens a window DELAY clocks after the edge that
-// samples it, for LENGTH clocks. opening is high in the clock before a window begins, holding while one goes
-// on and lasting while it goes on for two clocks more; the sequencer makes the read gate and the demux reset
-// from them. A command that opens a window while one is still open restarts it, so commands must lie at least
-// LENGTH + 1 clocks apart for the gate to drop between them.
+// Read commands, clk side. A read sent to the DRAM (command, one clk pulse) waits DELAY clocks in a shift register,
+// then goes to the transmit clock's read side as a toggle with its data held beside it: the stamp (the clk count at
+// that edge), the gate's position in UI, the burst's words and its postamble. The read side fires the burst on the
+// TX_CLK edge whose count is twice the stamp plus FIRE_CLOCKS clocks, so every read reaches TX_CLK a fixed number
+// of periods after its command for as long as TX_CLK runs, whatever the phase of the two clocks. The clk count goes
+// to the read side in Gray code, taken there once when it leaves reset.
+// A training sweep takes its positions from a counter of the commands that leave the shift register while sweeping
+// is high, from 0 up; any other read takes the GATE register's.
 module gate (
   input  logic       clk,
   input  logic       rst_n,
-  input  logic       read_command,
+  input  logic       clear,        // LOAD: commands in the shift register dropped
+  input  logic       command,
   input  logic [5:0] delay,
-  input  logic [7:0] length,
-  output logic       opening,
-  output logic       holding,
-  output logic       lasting
+  input  logic [5:0] gate_position,
+  input  logic       sweeping,
+  input  logic       training,     // BL16 of the training word, whatever BURST WORDS says
+  input  logic [3:0] words,        // BURST WORDS, 0 is 16
+  input  logic       long,         // 1.5-cycle postamble
+  input  logic       finished,     // the read side's toggle: a burst's last word written
+  output logic       launch,       // toggle
+  output logic [3:0] stamp,
+  output logic [5:0] position,
+  output logic [4:0] burst_words,
+  output logic       burst_long,
+  output logic [3:0] count_gray,
+  output logic       busy          // a read in the shift register or not yet finished on the read side
 );
 
   // commands[k]: the command sampled k + 1 edges ago
   logic [62:0] commands;
-  logic [7:0]  left;       // clocks of the window still to come, this one included
+  logic [3:0]  count;
+  logic [5:0]  swept;
+  logic [1:0]  outstanding;
+  logic        finished_first, finished_second, finished_seen;
 
-  // DELAY selects and LENGTH loads with no arithmetic between them; with a subtraction before the mux and a
-  // decrement shared by the load, the flow's global routing left 13 ps of setup slack on this path
-  wire [63:0] pipeline = {commands, read_command};
-  assign opening = pipeline[delay] && length != 8'd0;
-  assign holding = left[7:1] != 7'd0;
-  assign lasting = left[7:2] != 6'd0 || left[1:0] == 2'd3;
+  wire [63:0] pipeline = {commands, command};
+  wire        leaving  = pipeline[delay];
+  wire [3:0]  count_next = count + 4'd1;
+  wire        ends     = finished_second != finished_seen;
+
+  assign busy = (commands != 63'd0) || outstanding != 2'd0;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      commands <= '0;
-      left     <= 8'd0;
+      commands    <= '0;
+      count       <= 4'd0;
+      count_gray  <= 4'd0;
+      launch      <= 1'b0;
+      stamp       <= 4'd0;
+      position    <= 6'd0;
+      burst_words <= 5'd1;
+      burst_long  <= 1'b0;
+      swept       <= 6'd0;
+      outstanding <= 2'd0;
+      finished_first  <= 1'b0;
+      finished_second <= 1'b0;
+      finished_seen   <= 1'b0;
     end else begin
-      commands <= pipeline[62:0];
-      if (opening)
-        left <= length;
-      else if (left != 8'd0)
-        left <= left - 8'd1;
+      count      <= count_next;
+      count_gray <= count_next ^ (count_next >> 1);
+      finished_first  <= finished;
+      finished_second <= finished_first;
+      finished_seen   <= finished_second;
+      if (!sweeping)
+        swept <= 6'd0;
+      if (clear) begin
+        commands    <= '0;
+        outstanding <= 2'd0;
+      end else begin
+        commands <= pipeline[62:0];
+        if (leaving) begin
+          launch      <= !launch;
+          stamp       <= count;
+          position    <= sweeping ? swept : gate_position;
+          burst_words <= training ? 5'd1 : {words == 4'd0, words};
+          burst_long  <= long;
+          if (sweeping)
+            swept <= swept + 6'd1;
+        end
+        case ({leaving, ends})
+          2'b10:   outstanding <= outstanding + 2'd1;
+          2'b01:   outstanding <= outstanding == 2'd0 ? 2'd0 : outstanding - 2'd1;
+          default: ;
+        endcase
+      end
     end
 
 endmodule

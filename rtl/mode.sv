@@ -1,6 +1,7 @@
-// Mode of the pins: read (the PMOS legs terminate at E, the NMOS legs off, the CTLE on), write (the legs follow
-// the data, the read gate low, the CTLE off, the transmit clock on: tck_en) or off (every leg off). A request waits
-// in the MODE register until the sequencer lets it take effect (change: DONE or FAIL with the read gate low and no
+// Mode of the pins: read (the PMOS legs terminate at E, the NMOS legs off, the CTLE on, the transmit clock on for
+// the gate stream), write (the legs follow the data, the CTLE off, the transmit clock on) or off (every leg off,
+// the transmit clock stopped); tck_en is high in read and write mode. A request waits
+// in the MODE register until the sequencer lets it take effect (change: DONE or FAIL with no read in flight and no
 // write burst busy), and a load or a RESTART puts the pins in read mode for the bring-up. The 100 ohm setting
 // shifts the pull-up word right by one in read mode (the 1992 paper's Section III-B); write mode drives at E. Every
 // pin control is a register, so none glitches on the edge that changes it.
@@ -38,14 +39,14 @@ module mode (
     if (!rst_n) begin
       odt_en   <= 1'b1;
       drive_en <= 1'b0;
-      tck_en   <= 1'b0;
+      tck_en   <= 1'b1;
       ctle_en  <= 1'b1;
       hundred  <= 1'b0;
       odt_code <= CODE_RESET;
     end else begin
       odt_en   <= active_next == READ;
       drive_en <= active_next == WRITE;
-      tck_en   <= active_next == WRITE;
+      tck_en   <= active_next != OFF;
       ctle_en  <= active_next == READ;
       hundred  <= hundred_next;
       odt_code <= (active_next == READ && hundred_next) ? {1'b0, code_next[6:1]} : code_next;

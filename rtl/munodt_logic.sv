@@ -1,21 +1,28 @@
 // Logic of the munodt DQ slice: the pull-up and pull-down calibration loops on one comparator, their hold
-// registers, the pins' mode, the bring-up sequencer, receiver words, PRBS7 checker, write bursts and the register
-// port. clk (750 MHz) runs all but the receive side of deser, which runs on rx_clk (1.5 GHz) from the demux, and
-// the transmit side of the write bursts, which runs on tx_clk (1.5 GHz) from the serializer. Each clock domain has
-// its own reset synchroniser. In burst mode the read gate opens only in the windows of the controller's read
-// commands (read_command, one clk pulse each); in write mode a write command (write_command, one clk pulse) sends
-// a write burst.
+// registers, the pins' mode, the bring-up sequencer, read bursts with their gate training, the PRBS7 checker, write
+// bursts and the register port. clk (750 MHz) runs all but the transmit side, which runs on tx_clk (1.5 GHz, from
+// the serializer's dividers, in read and write mode): the write bursts, and in read mode the read gate's stream on
+// td, the demux's reset and the read-out of its latches (e, o). Each clock domain has its own reset synchroniser.
+// Every read is a burst: the controller's read command (read_command, one clk pulse, in DONE and read mode) or the
+// sequencer's own, sent to the DRAM as dram_read; in write mode a write command (write_command, one clk pulse)
+// sends a write burst.
 module munodt_logic #(
   // differs from each of its rotations in at least 8 bits; bit 0 is sent first
-  parameter logic [15:0] TRAINING = 16'hED14
+  parameter logic [15:0] TRAINING = 16'hED14,
+  // the gate's training word: TRAINING rotated by two bits, its last two bits 0
+  parameter logic [15:0] GATE_WORD = 16'h3B45,
+  // UI from a td register's edge to GATE_T for position 0 of its word (the gate timing bench measures it)
+  parameter int          LATENCY = 7
 ) (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic        rx_clk,
-  input  logic [7:0]  d,
+  // demux latches: e[k] = E_k (even slicer), o[k] = O_k (odd slicer), static
+  input  logic [7:0]  e,
+  input  logic [7:0]  o,
   input  logic        cmp_out,
   input  logic        read_command,
-  // write side: tx_clk from the serializer, which runs while tck_en is high; the controller's words on wdata
+  output logic        dram_read,
+  // tx_clk from the serializer, which runs while tck_en is high (read and write mode); the controller's words
   input  logic        tx_clk,
   input  logic        write_command,
   input  logic [15:0] wdata,
@@ -40,7 +47,6 @@ module munodt_logic #(
   output logic        odt_en,
   output logic        drive_en,
   output logic        ctle_en,
-  output logic        read_gate,
   output logic        rx_rst,
   output logic        pattern,
   output logic [15:0] word,
@@ -59,11 +65,10 @@ module munodt_logic #(
   logic        idle, recal_command, restart_command;
   logic [15:0] timeout_cal, timeout_pull_down, timeout_hold, timeout_load, timeout_align, timeout_check;
   logic [15:0] recal_interval, check_bits;
-  logic        burst;
-  logic [6:0]  burst_words;
-  logic [3:0]  burst_first;
-  logic [5:0]  gate_delay;
-  logic [7:0]  gate_length;
+  logic [3:0]  burst_words;
+  logic [5:0]  burst_delay;
+  logic        burst_long;
+  logic [5:0]  gate_position;
   logic [1:0]  mode_requested;
   logic        hundred_requested;
   logic        write_start, flags_clear;
@@ -74,20 +79,12 @@ module munodt_logic #(
   // resets
   logic reset_n;
   logic receiver_reset;
-  logic rx_synchronised_n;
-  wire  rx_reset_request_n = rst_n && !receiver_reset;
-
   reset_sync clk_reset (.clk(clk), .reset_in_n(rst_n), .reset_out_n(reset_n));
-  reset_sync rx_reset (.clk(rx_clk), .reset_in_n(rx_reset_request_n), .reset_out_n(rx_synchronised_n));
 
-  // the transmit side is held in reset while its clock is off
-  logic tx_reset_n;
+  // the transmit side is held in reset while its clock is off, and its read side also by a load
+  logic tx_reset_n, read_reset_n;
   reset_sync tx_reset (.clk(tx_clk), .reset_in_n(rst_n && tck_en), .reset_out_n(tx_reset_n));
-
-  // In burst mode the receive clock stands still whenever the demux is in reset, so the receive side takes
-  // the load's reset and the gate's hold at once; free-running, the load's reset is synchronised.
-  wire rx_reset_n = rx_synchronised_n || (burst && rx_reset_request_n);
-  wire rx_hold_n  = rst_n && !rx_rst;
+  reset_sync read_reset (.clk(tx_clk), .reset_in_n(rst_n && tck_en && !receiver_reset), .reset_out_n(read_reset_n));
 
   // internal
   logic       up_run, up_start, up_settled, up_left, up_clk;
@@ -96,28 +93,125 @@ module munodt_logic #(
   logic [5:0] up_start_count, down_start_count;
   logic [6:0] up_word, down_word;
   logic       hold_load, loaded, drive_loaded;
-  logic       running, fifo_error, aligned, align;
-  logic [3:0] slip;
   logic       check_clear, check_enable, locked, finished;
   logic [15:0] errors, bits;
   logic [2:0] state;
   logic [3:0] cause;
-  logic       opening, holding, lasting;
   logic       down_run_on;
   logic       reading_next, mode_change, bring_up, hundred, mode_pending;
   logic [1:0] mode_active;
   logic       write_busy, write_ready, write_refused, write_underflow;
   logic [7:0] write_bursts;
 
-  gate read_window (
-    .clk         (clk),
-    .rst_n       (reset_n),
-    .read_command(read_command),
-    .delay       (gate_delay),
-    .length      (gate_length),
-    .opening     (opening),
-    .holding     (holding),
-    .lasting     (lasting)
+  // reads
+  logic        train_start, train_read, check_read, sweeping, set_gate, gate_trained, gate_none;
+  logic        gate_aligned, gate_misaligned;
+  logic [5:0]  gate_value, gate_first, gate_last;
+  logic        launch, burst_long_sent, reading, read_finished;
+  logic [3:0]  stamp, count_gray;
+  logic [5:0]  position;
+  logic [4:0]  words_sent;
+  logic        tx_ready, tx_error, fifo_write, fifo_valid, fifo_error;
+  logic [17:0] fifo_write_data, fifo_word;
+  logic [7:0]  gate_td;
+  logic [1:0]  ready_sync, error_sync;
+  wire         read_mode = mode_active == 2'd1;
+  wire         read_error = fifo_error || error_sync[1];
+
+  // a read to the DRAM: the controller's in DONE and read mode, or the sequencer's
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)
+      dram_read <= 1'b0;
+    else
+      dram_read <= (read_command && state == 3'd5 && read_mode) || train_read || check_read;
+
+  gate read_commands (
+    .clk          (clk),
+    .rst_n        (reset_n),
+    .clear        (receiver_reset),
+    .command      (dram_read),
+    .delay        (burst_delay),
+    .gate_position(gate_position),
+    .sweeping     (sweeping),
+    .training     (state == 3'd3),
+    .words        (burst_words),
+    .long         (burst_long),
+    .finished     (read_finished),
+    .launch       (launch),
+    .stamp        (stamp),
+    .position     (position),
+    .burst_words  (words_sent),
+    .burst_long   (burst_long_sent),
+    .count_gray   (count_gray),
+    .busy         (reading)
+  );
+
+  read #(.LATENCY(LATENCY)) read_side (
+    .tx_clk     (tx_clk),
+    .rst_n      (read_reset_n),
+    .read_mode  (read_mode),
+    .launch     (launch),
+    .stamp      (stamp),
+    .position   (position),
+    .burst_words(words_sent),
+    .burst_long (burst_long_sent),
+    .count_gray (count_gray),
+    .e          (e),
+    .o          (o),
+    .rx_rst     (rx_rst),
+    .gate_td    (gate_td),
+    .ready      (tx_ready),
+    .finished   (read_finished),
+    .error      (tx_error),
+    .write      (fifo_write),
+    .write_data (fifo_write_data)
+  );
+
+  rx_fifo read_fifo (
+    .tx_clk    (tx_clk),
+    .tx_rst_n  (read_reset_n),
+    .write     (fifo_write),
+    .write_data(fifo_write_data),
+    .clk       (clk),
+    .rst_n     (reset_n),
+    .clear     (receiver_reset),
+    .valid     (fifo_valid),
+    .read_data (fifo_word),
+    .error     (fifo_error)
+  );
+
+  // the read side's state into clk
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      ready_sync <= 2'b00;
+      error_sync <= 2'b00;
+      word       <= 16'd0;
+      word_valid <= 1'b0;
+    end else begin
+      ready_sync <= {ready_sync[0], tx_ready};
+      error_sync <= {error_sync[0], tx_error};
+      word_valid <= fifo_valid;
+      if (fifo_valid)
+        word <= fifo_word[15:0];
+    end
+
+  train #(.WORD(GATE_WORD)) gate_training (
+    .clk       (clk),
+    .rst_n     (reset_n),
+    .start     (train_start),
+    .stop      (state != 3'd3),
+    .word_valid(fifo_valid),
+    .word      (fifo_word),
+    .read      (train_read),
+    .sweeping  (sweeping),
+    .set_gate  (set_gate),
+    .gate_value(gate_value),
+    .first_pass(gate_first),
+    .last_pass (gate_last),
+    .trained   (gate_trained),
+    .none      (gate_none),
+    .aligned   (gate_aligned),
+    .misaligned(gate_misaligned)
   );
 
   // pull-up loop: the PMOS replica on RCAL
@@ -215,10 +309,7 @@ module munodt_logic #(
     .timeout_align  (timeout_align),
     .timeout_check  (timeout_check),
     .recal_interval (recal_interval),
-    .burst          (burst),
-    .opening        (opening),
-    .holding        (holding),
-    .lasting        (lasting),
+    .burst_words    (burst_words),
     .up_settled     (up_settled),
     .down_settled   (down_settled),
     .down_evaluating(down_decided),
@@ -233,47 +324,27 @@ module munodt_logic #(
     .down_start     (down_start),
     .down_start_count(down_start_count),
     .hold_load      (hold_load),
-    .reading_next   (reading_next),
     .writing        (write_busy),
     .mode_change    (mode_change),
     .bring_up       (bring_up),
-    .running        (running),
-    .fifo_error     (fifo_error),
-    .aligned        (aligned),
+    .read_ready     (ready_sync[1]),
+    .reading        (reading),
+    .read_error     (read_error),
+    .gate_none      (gate_none),
+    .gate_aligned   (gate_aligned),
+    .gate_misaligned(gate_misaligned),
     .check_finished (finished),
     .check_errors   (errors != 16'd0),
     .receiver_reset (receiver_reset),
-    .rx_rst         (rx_rst),
-    .read_gate      (read_gate),
+    .train_start    (train_start),
+    .check_read     (check_read),
     .pattern        (pattern),
-    .align          (align),
     .check_clear    (check_clear),
     .check_enable   (check_enable),
     .state          (state),
     .cause          (cause),
     .done           (done),
     .fail           (fail)
-  );
-
-  deser #(.TRAINING(TRAINING)) receiver (
-    .rx_clk    (rx_clk),
-    .rx_rst_n  (rx_reset_n),
-    .rx_hold_n (rx_hold_n),
-    .d         (d),
-    .clk       (clk),
-    .rst_n     (reset_n),
-    .clear     (receiver_reset),
-    .align     (align),
-    .burst     (burst),
-    .gate      (read_gate),
-    .words     (burst_words),
-    .first     (burst_first),
-    .running   (running),
-    .fifo_error(fifo_error),
-    .aligned   (aligned),
-    .slip      (slip),
-    .word      (word),
-    .word_valid(word_valid)
   );
 
   prbs pattern_checker (
@@ -293,7 +364,7 @@ module munodt_logic #(
   write #(.TRAINING(TRAINING)) writer (
     .clk        (clk),
     .rst_n      (reset_n),
-    .write_mode (tck_en),
+    .write_mode (mode_active == 2'd2),
     .enabled    (mode_active == 2'd2 && !mode_pending),
     .command    (write_command || write_start),
     .words      (write_words),
@@ -311,6 +382,8 @@ module munodt_logic #(
     .bursts     (write_bursts),
     .tx_clk     (tx_clk),
     .tx_rst_n   (tx_reset_n),
+    .read_mode  (read_mode),
+    .gate_td    (gate_td),
     .ser_rst    (ser_rst),
     .ts         (ts),
     .td         (td)
@@ -336,11 +409,10 @@ module munodt_logic #(
     .timeout_check  (timeout_check),
     .recal_interval (recal_interval),
     .check_bits     (check_bits),
-    .burst          (burst),
     .burst_words    (burst_words),
-    .burst_first    (burst_first),
-    .gate_delay     (gate_delay),
-    .gate_length    (gate_length),
+    .burst_delay    (burst_delay),
+    .burst_long     (burst_long),
+    .gate_position  (gate_position),
     .mode_requested (mode_requested),
     .hundred_requested(hundred_requested),
     .write_words    (write_words),
@@ -358,19 +430,24 @@ module munodt_logic #(
     .mode_pending   (mode_pending),
     .done           (done),
     .fail           (fail),
-    .aligned        (aligned),
+    .aligned        (gate_aligned),
     .locked         (locked),
-    .read_gate      (read_gate),
+    .reading        (reading),
     .cal_en         (cal_en),
     .loaded         (loaded),
-    .fifo_error     (fifo_error),
+    .fifo_error     (read_error),
     .code           (code),
     .count          (rep_count),
     .drive_code     (drive_code),
     .down_count     (pd_count),
     .errors         (errors),
     .bits           (bits),
-    .slip           (slip),
+    .set_gate       (set_gate),
+    .gate_value     (gate_value),
+    .gate_first     (gate_first),
+    .gate_last      (gate_last),
+    .gate_trained   (gate_trained),
+    .gate_none      (gate_none),
     .word           (word),
     .write_busy     (write_busy),
     .write_ready    (write_ready),

@@ -20,11 +20,10 @@ module regs (
   output logic [15:0] timeout_check,
   output logic [15:0] recal_interval,
   output logic [15:0] check_bits,
-  output logic        burst,
-  output logic [6:0]  burst_words,
-  output logic [3:0]  burst_first,
-  output logic [5:0]  gate_delay,
-  output logic [7:0]  gate_length,
+  output logic [3:0]  burst_words,
+  output logic [5:0]  burst_delay,
+  output logic        burst_long,
+  output logic [5:0]  gate_position,
   output logic [1:0]  mode_requested,
   output logic        hundred_requested,
   output logic [7:0]  write_words,
@@ -45,7 +44,7 @@ module regs (
   input  logic        fail,
   input  logic        aligned,
   input  logic        locked,
-  input  logic        read_gate,
+  input  logic        reading,
   input  logic        cal_en,
   input  logic        loaded,
   input  logic        fifo_error,
@@ -55,7 +54,12 @@ module regs (
   input  logic [5:0]  down_count,
   input  logic [15:0] errors,
   input  logic [15:0] bits,
-  input  logic [3:0]  slip,
+  input  logic        set_gate,
+  input  logic [5:0]  gate_value,
+  input  logic [5:0]  gate_first,
+  input  logic [5:0]  gate_last,
+  input  logic        gate_trained,
+  input  logic        gate_none,
   input  logic [15:0] word,
   input  logic        write_busy,
   input  logic        write_ready,
@@ -67,7 +71,7 @@ module regs (
 
   localparam logic [4:0] CTRL = 5'h00, STATUS = 5'h01, CODE = 5'h02, TIMEOUT_CAL = 5'h03, TIMEOUT_HOLD = 5'h04,
                          TIMEOUT_LOAD = 5'h05, TIMEOUT_ALIGN = 5'h06, TIMEOUT_CHECK = 5'h07, RECAL_INTERVAL = 5'h08,
-                         CHECK_BITS = 5'h09, ERRCNT = 5'h0A, BITCNT = 5'h0B, LEFTCNT = 5'h0C, ALIGNMENT = 5'h0D,
+                         CHECK_BITS = 5'h09, ERRCNT = 5'h0A, BITCNT = 5'h0B, LEFTCNT = 5'h0C, GATE_TRAIN = 5'h0D,
                          WORD = 5'h0E, BURST = 5'h0F, GATE = 5'h10, MODE = 5'h11, TIMEOUT_PULL_DOWN = 5'h12,
                          DRIVE = 5'h13, WRITE = 5'h14, WRITE_STROBE = 5'h15, WRITE_STATUS = 5'h16;
   localparam logic [1:0] READ = 2'd1;
@@ -93,11 +97,10 @@ module regs (
       timeout_check   <= 16'd4096;
       recal_interval  <= 16'd0;
       check_bits      <= 16'd1024;
-      burst           <= 1'b0;
-      burst_words     <= 7'd1;
-      burst_first     <= 4'd0;
-      gate_delay      <= 6'd8;
-      gate_length     <= 8'd16;
+      burst_words     <= 4'd1;
+      burst_delay     <= 6'd8;
+      burst_long      <= 1'b0;
+      gate_position   <= 6'd0;
       mode_requested  <= READ;
       hundred_requested <= 1'b0;
       write_words     <= 8'd1;
@@ -119,8 +122,8 @@ module regs (
           TIMEOUT_CHECK:  timeout_check  <= reg_wdata;
           RECAL_INTERVAL: recal_interval <= reg_wdata;
           CHECK_BITS:     check_bits     <= reg_wdata;
-          BURST:          {burst, burst_first, burst_words} <= {reg_wdata[15], reg_wdata[11:8], reg_wdata[6:0]};
-          GATE:           {gate_length, gate_delay}         <= {reg_wdata[15:8], reg_wdata[5:0]};
+          BURST:          {burst_long, burst_delay, burst_words} <= {reg_wdata[14:8], reg_wdata[3:0]};
+          GATE:           gate_position  <= reg_wdata[5:0];
           TIMEOUT_PULL_DOWN: timeout_pull_down <= reg_wdata;
           // mode 3 is off
           MODE:           {hundred_requested, mode_requested} <= {reg_wdata[2], reg_wdata[1:0] & {2{reg_wdata[1:0] != 2'd3}}};
@@ -128,6 +131,9 @@ module regs (
           WRITE_STROBE:   {write_postamble, write_preamble}  <= {reg_wdata[11:8], reg_wdata[3:0]};
           default: ;
         endcase
+      // the training's result
+      if (set_gate)
+        gate_position <= gate_value;
     end
 
   // left events of either loop since the last clear; one loop runs at a time
@@ -149,7 +155,7 @@ module regs (
     else
       case (reg_addr)
         CTRL:           reg_rdata <= {15'd0, idle};
-        STATUS:         reg_rdata <= {fifo_error, loaded, cal_en, read_gate, locked, aligned, fail, done, left_seen,
+        STATUS:         reg_rdata <= {fifo_error, loaded, cal_en, reading, locked, aligned, fail, done, left_seen,
                                       cause, state};
         CODE:           reg_rdata <= {1'b0, up_settled, count, 1'b0, code};
         TIMEOUT_CAL:    reg_rdata <= timeout_cal;
@@ -162,10 +168,10 @@ module regs (
         ERRCNT:         reg_rdata <= errors;
         BITCNT:         reg_rdata <= bits;
         LEFTCNT:        reg_rdata <= left_count;
-        ALIGNMENT:      reg_rdata <= {12'd0, slip};
+        GATE_TRAIN:     reg_rdata <= {gate_none, gate_trained, 2'd0, gate_last, 2'd0, gate_first};
         WORD:           reg_rdata <= word;
-        BURST:          reg_rdata <= {burst, 3'd0, burst_first, 1'b0, burst_words};
-        GATE:           reg_rdata <= {gate_length, 2'd0, gate_delay};
+        BURST:          reg_rdata <= {1'b0, burst_long, burst_delay, 4'd0, burst_words};
+        GATE:           reg_rdata <= {10'd0, gate_position};
         MODE:           reg_rdata <= {8'd0, mode_pending, hundred, mode_active, 1'b0, hundred_requested, mode_requested};
         TIMEOUT_PULL_DOWN: reg_rdata <= timeout_pull_down;
         DRIVE:          reg_rdata <= {1'b0, down_settled, down_count, 1'b0, drive_code};

@@ -1,41 +1,32 @@
-// Four-word FIFO from the receive clock into clk, with a Gray write pointer. Both clocks come from the same
-// source at exactly 2:1, so the receive side writes every word and the read side, once it sees two words
-// ahead, reads one word every clock. The synchronised distance then stays at two; a distance of zero or
-// four or more means a slipped word and sets the error flag.
-// In burst mode a burst writes its words + 1 at one a clock, the first one tagged. The read side starts a
-// run at a distance of two and reads exactly that many, one a clock while the read gate is open; with the
-// gate low it stops, and the write side stops with the receive clock, so both pointers hold over any gap.
-// A word read at a distance of zero or four or more sets the error flag, as a burst that ends short does.
+// Four-word FIFO from the transmit clock's read side into clk, with a Gray write pointer that two clk registers
+// take. The read side reads one word a clock whenever it sees one; the read side of TX_CLK writes at most one word
+// in two TX_CLK periods, one a clk, so the FIFO never holds more than two. A distance of five or more (a word
+// overwritten) sets the error flag.
 module rx_fifo (
-  input  logic        rx_clk,
-  input  logic        rx_rst_n,
+  input  logic        tx_clk,
+  input  logic        tx_rst_n,
   input  logic        write,
-  input  logic [16:0] write_data,
+  input  logic [17:0] write_data,   // {mark, first, word}
   input  logic        clk,
   input  logic        rst_n,
   input  logic        clear,
-  input  logic        burst,
-  input  logic        gate,
-  input  logic [6:0]  words,
-  output logic        running,
   output logic        valid,
-  output logic [15:0] read_data,
-  output logic        read_first,
+  output logic [17:0] read_data,
   output logic        error
 );
 
-  logic [3:0][16:0] memory;
+  logic [3:0][17:0] memory;
   logic [2:0] write_binary;
   logic [2:0] write_gray;
   logic [2:0] gray_first;
   logic [2:0] gray_second;
   logic [2:0] read_binary;
 
-  // receive side
+  // write side
   wire [2:0] write_next = write_binary + 3'd1;
 
-  always_ff @(posedge rx_clk or negedge rx_rst_n)
-    if (!rx_rst_n) begin
+  always_ff @(posedge tx_clk or negedge tx_rst_n)
+    if (!tx_rst_n) begin
       memory       <= '0;
       write_binary <= 3'd0;
       write_gray   <= 3'd0;
@@ -63,48 +54,24 @@ module rx_fifo (
   wire [2:0] distance   = write_seen - read_binary;
 
   // read side
-  logic       in_run;
-  logic [6:0] run_left;    // words of the run still to read after this one
-
-  wire [16:0] head       = memory[read_binary[1:0]];
-  wire        burst_read = gate && (in_run || distance >= 3'd2);
-  wire        read       = burst ? burst_read : (running || distance >= 3'd2);
-
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      running     <= 1'b0;
       valid       <= 1'b0;
       read_binary <= 3'd0;
-      read_data   <= 16'd0;
-      read_first  <= 1'b0;
+      read_data   <= 18'd0;
       error       <= 1'b0;
-      in_run      <= 1'b0;
-      run_left    <= 7'd0;
     end else if (clear) begin
-      running     <= 1'b0;
       valid       <= 1'b0;
       read_binary <= 3'd0;
-      read_first  <= 1'b0;
       error       <= 1'b0;
-      in_run      <= 1'b0;
-      run_left    <= 7'd0;
     end else begin
-      valid <= read;
-      if (read) begin
-        running     <= 1'b1;
-        read_data   <= head[15:0];
-        read_first  <= head[16];
+      valid <= distance != 3'd0;
+      if (distance != 3'd0) begin
+        read_data   <= memory[read_binary[1:0]];
         read_binary <= read_binary + 3'd1;
-        if ((running || burst) && (distance == 3'd0 || distance >= 3'd4))
-          error <= 1'b1;
-        if (in_run) begin
-          run_left <= run_left - 7'd1;
-          in_run   <= run_left != 7'd1;
-        end else begin
-          run_left <= words;
-          in_run   <= burst && words != 7'd0;
-        end
       end
+      if (distance >= 3'd5)
+        error <= 1'b1;
     end
 
 endmodule

@@ -1,21 +1,19 @@
 // Bring-up sequencer, CAL -> PULL_DOWN -> HOLD -> LOAD -> ALIGN -> CHECK -> DONE, with a time-out on every
 // state into FAIL and a cause code. CAL runs the pull-up loop on RCAL until it settles; its word then stays on the
 // second PMOS replica as pd_ref, and PULL_DOWN runs the pull-down loop on its own node against it. The hold
-// registers take E (pd_ref) and F together, inside the idle window, on the same edge that drops the read gate and
-// puts the receiver in reset, and LOAD releases the receiver LOAD_WAIT clocks later, so that the arrays and the
-// strobe settle while everything they clock is held. ALIGN and CHECK run on the training word and PRBS7, and from
-// DONE a RECAL command or the recalibration interval re-enters CAL, both loops starting from their held counts.
+// registers take E (pd_ref) and F together, inside the idle window, on the same edge that puts the read side in
+// reset, and LOAD releases it LOAD_WAIT clocks later, so that the arrays and the strobe settle while everything they
+// clock is held; LOAD then waits for the read side's TX_CLK count. ALIGN trains the read gate (train.sv) over read
+// bursts of the gate's training word and checks the word at the trained GATE; CHECK counts PRBS7 bursts, one read
+// every 7 + WORDS clocks. From DONE a RECAL command or the recalibration interval re-enters CAL, both loops starting
+// from their held counts, and the load trains the gate again.
 // HOLD waits for the idle window with the one comparator on the pull-down node: the pull-down loop keeps tracking
 // against the stopped pull-up word, so the F that loads always matches the E that loads with it. The pull-up
 // loop is stopped with its count and word kept; a drift of the pull-up during a long wait is left to the next
 // recalibration.
-// In burst mode the read gate opens only in the read windows of the controller's commands, and the demux's
-// reset (rx_rst) falls one clock after the gate opens and rises one clock before it closes; receiver_reset,
-// the load's reset of the receive-clock logic, then stays apart from it. Free-running, the gate is
-// receiver_on and rx_rst is receiver_reset. The gate opens only while the pins are in read mode (reading_next,
-// from the mode register); the sequencer lets a requested mode change take effect (mode_change) only in DONE or
-// FAIL with the gate low and no write burst busy, and puts the pins in read mode for the bring-up on a load or a
-// RESTART; a load waits for a write burst's end, a RESTART cuts it.
+// The sequencer lets a requested mode change take effect (mode_change) only in DONE or FAIL with no read in flight
+// and no write burst busy, and puts the pins in read mode for the bring-up on a load or a RESTART; a load waits for
+// a write burst's end, a RESTART cuts it.
 module seq (
   input  logic        clk,
   input  logic        rst_n,
@@ -30,10 +28,7 @@ module seq (
   input  logic [15:0] timeout_align,
   input  logic [15:0] timeout_check,
   input  logic [15:0] recal_interval,
-  input  logic        burst,
-  input  logic        opening,
-  input  logic        holding,
-  input  logic        lasting,
+  input  logic [3:0]  burst_words,
   // loops and hold registers
   input  logic        up_settled,
   input  logic        down_settled,
@@ -50,21 +45,22 @@ module seq (
   output logic [5:0]  down_start_count,
   output logic        hold_load,
   // pins' mode
-  input  logic        reading_next,
   input  logic        writing,
   output logic        mode_change,
   output logic        bring_up,
-  // receiver
-  input  logic        running,
-  input  logic        fifo_error,
-  input  logic        aligned,
+  // reads
+  input  logic        read_ready,      // the read side counts TX_CLK
+  input  logic        reading,         // a read in flight
+  input  logic        read_error,
+  input  logic        gate_none,
+  input  logic        gate_aligned,
+  input  logic        gate_misaligned,
   input  logic        check_finished,
   input  logic        check_errors,
   output logic        receiver_reset,
-  output logic        rx_rst,
-  output logic        read_gate,
+  output logic        train_start,
+  output logic        check_read,
   output logic        pattern,
-  output logic        align,
   output logic        check_clear,
   output logic        check_enable,
   // state
@@ -79,7 +75,7 @@ module seq (
                          FAIL = 3'd6, PULL_DOWN = 3'd7;
   localparam logic [3:0] NONE = 4'd0, CAL_TIMEOUT = 4'd1, HOLD_TIMEOUT = 4'd2, LOAD_TIMEOUT = 4'd3,
                          ALIGN_TIMEOUT = 4'd4, CHECK_TIMEOUT = 4'd5, CHECK_ERRORS = 4'd6, FIFO_SLIP = 4'd7,
-                         PULL_DOWN_TIMEOUT = 4'd8;
+                         PULL_DOWN_TIMEOUT = 4'd8, GATE_NONE = 4'd9, GATE_CHECK = 4'd10;
   localparam logic [5:0]  COUNT_START = 6'd32;
   localparam logic [15:0] LOAD_WAIT = 16'd8;      // E settles in the arrays with the receiver in reset
   localparam int          INTERVAL_UNIT = 1024;   // clocks per step of the recalibration interval
@@ -108,37 +104,36 @@ module seq (
   assign up_run   = up_on && !up_stop;
   assign down_run = down_on && !down_stop;
 
-  // pins' mode: changes only with the gate low and no write burst, after bring-up; a load or a RESTART sets read
-  // mode
+  // pins' mode: changes only with no read in flight and no write burst, after bring-up; a load or a RESTART sets
+  // read mode
   assign bring_up    = restart_command || hold_load;
-  assign mode_change = (state == DONE || state == FAIL) && !read_gate && !writing;
+  assign mode_change = (state == DONE || state == FAIL) && !reading && !writing;
 
-  // Receiver on and its load reset, with their next values, so that the read gate and the demux reset change
-  // on the same edge as they do
-  logic receiver_on;
-  wire  receiver_stop    = restart_command || hold_load;
-  wire  receiver_release = state == LOAD && timer == LOAD_WAIT;
-  wire  receiver_start   = state == LOAD && timer == LOAD_WAIT + 16'd1;
-  wire  on_next          = receiver_stop ? 1'b0 : (receiver_start ? 1'b1 : receiver_on);
-  wire  reset_next       = receiver_stop ? 1'b1 : (receiver_release ? 1'b0 : receiver_reset);
-  // a burst's gate opens only at the start of its window
-  wire  gate_next        = reading_next && (burst ? on_next && (opening || (read_gate && holding)) : on_next);
-  // The DQS receiver's turn-on makes a full CLK_O pulse about 100 ps after the gate opens, and the gate's
-  // closing a CLK_E edge; the demux counts its release edges only from the fall of rx_rst, so rx_rst stays
-  // high for the clock in which the gate opens and rises a clock before the gate closes.
-  wire  burst_reset_next = !(on_next && read_gate && lasting);
+  // the load's reset of the read side, with its next value
+  wire receiver_stop    = restart_command || hold_load;
+  wire receiver_release = state == LOAD && timer == LOAD_WAIT;
+  wire reset_next       = receiver_stop ? 1'b1 : (receiver_release ? 1'b0 : receiver_reset);
+
+  // CHECK's reads, one every 7 + WORDS clocks
+  logic [4:0] check_wait;
+  wire  [4:0] spacing = 5'd7 + {burst_words == 4'd0, burst_words};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      receiver_on    <= 1'b0;
       receiver_reset <= 1'b1;
-      read_gate      <= 1'b0;
-      rx_rst         <= 1'b1;
+      check_wait     <= 5'd0;
+      check_read     <= 1'b0;
     end else begin
-      receiver_on    <= on_next;
       receiver_reset <= reset_next;
-      read_gate      <= gate_next;
-      rx_rst         <= burst ? burst_reset_next : reset_next;
+      check_read     <= 1'b0;
+      if (state != CHECK || restart_command)
+        check_wait <= 5'd0;
+      else if (check_wait != 5'd0)
+        check_wait <= check_wait - 5'd1;
+      else begin
+        check_wait <= spacing - 5'd1;
+        check_read <= 1'b1;
+      end
     end
 
   wire timer_top = timer == 16'hFFFF;
@@ -157,7 +152,7 @@ module seq (
       down_start   <= 1'b0;
       down_start_count <= COUNT_START;
       pattern      <= 1'b0;
-      align        <= 1'b0;
+      train_start  <= 1'b0;
       check_clear  <= 1'b0;
       check_enable <= 1'b0;
       done         <= 1'b0;
@@ -167,6 +162,7 @@ module seq (
       up_start    <= 1'b0;
       down_start  <= 1'b0;
       check_clear <= 1'b0;
+      train_start <= 1'b0;
 
       if (restart_command) begin
         state        <= CAL;
@@ -179,7 +175,6 @@ module seq (
         down_on      <= 1'b0;
         down_start_count <= COUNT_START;
         pattern      <= 1'b0;
-        align        <= 1'b0;
         check_enable <= 1'b0;
         done         <= 1'b0;
         fail         <= 1'b0;
@@ -208,7 +203,6 @@ module seq (
               cal_en  <= 1'b0;
               down_on <= 1'b0;
               pattern <= 1'b0;
-              align   <= 1'b0;
             end else if (state == PULL_DOWN && down_settled) begin
               state <= HOLD;
               timer <= 16'd0;
@@ -222,10 +216,10 @@ module seq (
           end
 
           LOAD: begin
-            if (timer > LOAD_WAIT + 16'd1 && running) begin
-              state <= ALIGN;
-              timer <= 16'd0;
-              align <= 1'b1;
+            if (timer > LOAD_WAIT + 16'd1 && read_ready) begin
+              state       <= ALIGN;
+              timer       <= 16'd0;
+              train_start <= 1'b1;
             end else if (timer >= timeout_load) begin
               state <= FAIL;
               cause <= LOAD_TIMEOUT;
@@ -234,15 +228,21 @@ module seq (
           end
 
           ALIGN: begin
-            if (fifo_error) begin
+            if (read_error) begin
               state <= FAIL;
               cause <= FIFO_SLIP;
               fail  <= 1'b1;
-              align <= 1'b0;
-            end else if (aligned) begin
+            end else if (gate_none) begin
+              state <= FAIL;
+              cause <= GATE_NONE;
+              fail  <= 1'b1;
+            end else if (gate_misaligned) begin
+              state <= FAIL;
+              cause <= GATE_CHECK;
+              fail  <= 1'b1;
+            end else if (gate_aligned) begin
               state        <= CHECK;
               timer        <= 16'd0;
-              align        <= 1'b0;
               pattern      <= 1'b1;
               check_clear  <= 1'b1;
               check_enable <= 1'b1;
@@ -250,12 +250,11 @@ module seq (
               state <= FAIL;
               cause <= ALIGN_TIMEOUT;
               fail  <= 1'b1;
-              align <= 1'b0;
             end
           end
 
           CHECK: begin
-            if (fifo_error) begin
+            if (read_error) begin
               state        <= FAIL;
               cause        <= FIFO_SLIP;
               fail         <= 1'b1;

@@ -9,13 +9,14 @@
 // lead-in and the preamble (the lead-in alone with PREAMBLE 0), so they leave a fixed time after the release, and a
 // burst's first bit a fixed time after its command. A word that the port delivers late is an underflow: its period
 // sends the park value and the words keep their order, later. The burst is busy until the clk side sees its end, and
-// PREAMBLE and POSTAMBLE may change only while no burst is busy. Every output in TX_CLK is a register.
+// PREAMBLE and POSTAMBLE may change only while no burst is busy. In read mode the same registers carry the read
+// side's gate stream: ser_rst low, ts low, td the gate. Every output in TX_CLK is a register.
 module write #(
   parameter logic [15:0] TRAINING = 16'h0000
 ) (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic        write_mode,   // tck_en: the transmit clock runs; low holds the clk side empty
+  input  logic        write_mode,   // write mode in effect; low holds the clk side empty
   input  logic        enabled,      // write mode in effect, no change pending
   input  logic        command,
   input  logic [7:0]  words,
@@ -33,6 +34,8 @@ module write #(
   output logic [7:0]  bursts,
   input  logic        tx_clk,
   input  logic        tx_rst_n,
+  input  logic        read_mode,    // clk level: read mode in effect
+  input  logic [7:0]  gate_td,
   output logic        ser_rst,
   output logic        ts,
   output logic [7:0]  td
@@ -138,6 +141,7 @@ module write #(
   // ---------------------------------------------------------------- transmit side
 
   logic       available, last;
+  logic [1:0] reading_sync;
   logic [7:0] half;
   logic [2:0] phase;
   logic [3:0] count;           // preamble or postamble periods still to send
@@ -163,6 +167,15 @@ module write #(
     .last      (last)
   );
 
+  // read mode as seen in TX_CLK: the gate stream takes the serializer
+  wire reading = reading_sync[1];
+
+  always_ff @(posedge tx_clk or negedge tx_rst_n)
+    if (!tx_rst_n)
+      reading_sync <= 2'b00;
+    else
+      reading_sync <= {reading_sync[0], read_mode};
+
   always_ff @(posedge tx_clk or negedge tx_rst_n)
     if (!tx_rst_n) begin
       phase   <= IDLE;
@@ -172,6 +185,11 @@ module write #(
       td      <= PARK;
       ended   <= 1'b0;
       missing <= 1'b0;
+    end else if (reading) begin
+      ser_rst <= 1'b0;
+      ts      <= 1'b0;
+      td      <= gate_td;
+      phase   <= IDLE;
     end else if (data_period) begin
       ser_rst <= 1'b0;
       ts      <= 1'b1;
@@ -192,6 +210,10 @@ module write #(
             td      <= PARK;
             missing <= 1'b0;
             phase   <= LEAD;
+          end else begin
+            ser_rst <= 1'b1;
+            ts      <= 1'b0;
+            td      <= PARK;
           end
         LEAD: begin
           ts    <= 1'b1;

@@ -1,8 +1,9 @@
-"""Self-checking bench of munodt_logic, closed around the model: replica, comparator and the lane's bits."""
+"""Self-checking bench of munodt_logic, closed around the model: replica, comparator, and the read path as a bench
+DRAM, the serializer path of the gate stream, the DQS receiver with its gate, and the demux's latch rings."""
 
-import bisect
-import collections
 import dataclasses
+import heapq
+import itertools
 import os
 from pathlib import Path
 
@@ -14,27 +15,29 @@ from cocotb.triggers import Edge, Event, FallingEdge, First, ReadOnly, RisingEdg
 
 from munodt import calibration, prbs
 
-# clk 750 MHz and rx_clk 1.5 GHz at exactly 2:1 in a 1 fs precision
+# clk 750 MHz and tx_clk 1.5 GHz at exactly 2:1 in a 1 fs precision
 CLOCK_FS = 1_333_332
 RX_HALF_FS = CLOCK_FS // 4
 RX_FS = 2 * RX_HALF_FS
 UI_FS = RX_FS / 8
 TRAINING = 0xED14
+GATE_WORD = 0x3B45
 VDD = {"tt": 0.70, "ss_cold": 0.665, "ss_hot": 0.665, "ff_cold": 0.735, "ff_hot": 0.735}
 PRBS_BITS = prbs.prbs7(prbs.PERIOD)
 
 REGISTERS = {"CTRL": 0x0, "STATUS": 0x1, "CODE": 0x2, "TIMEOUT_CAL": 0x3, "TIMEOUT_HOLD": 0x4, "TIMEOUT_LOAD": 0x5,
              "TIMEOUT_ALIGN": 0x6, "TIMEOUT_CHECK": 0x7, "RECAL_INTERVAL": 0x8, "CHECK_BITS": 0x9, "ERRCNT": 0xA,
-             "BITCNT": 0xB, "LEFTCNT": 0xC, "ALIGN": 0xD, "WORD": 0xE, "BURST": 0xF, "GATE": 0x10, "MODE": 0x11,
+             "BITCNT": 0xB, "LEFTCNT": 0xC, "GATE_TRAIN": 0xD, "WORD": 0xE, "BURST": 0xF, "GATE": 0x10, "MODE": 0x11,
              "TIMEOUT_PULL_DOWN": 0x12, "DRIVE": 0x13, "WRITE": 0x14, "WRITE_STROBE": 0x15, "WRITE_STATUS": 0x16}
 IDLE, RECAL, RESTART, CLEAR, WRITE_START = 1, 2, 4, 8, 16
 CAL, HOLD, LOAD, ALIGN, CHECK, DONE, FAIL, PULL_DOWN = range(8)
 STATE_NAMES = ["CAL", "HOLD", "LOAD", "ALIGN", "CHECK", "DONE", "FAIL", "PULL_DOWN"]
-CAL_TIMEOUT, HOLD_TIMEOUT, LOAD_TIMEOUT, ALIGN_TIMEOUT, CHECK_TIMEOUT, CHECK_ERRORS, FIFO_SLIP, PULL_DOWN_TIMEOUT = \
-    range(1, 9)
+(CAL_TIMEOUT, HOLD_TIMEOUT, LOAD_TIMEOUT, ALIGN_TIMEOUT, CHECK_TIMEOUT, CHECK_ERRORS, FIFO_SLIP, PULL_DOWN_TIMEOUT,
+ GATE_NONE, GATE_CHECK) = range(1, 11)
 CODE_RESET = 65
 OFF, READ, WRITE = 0, 1, 2
 HUNDRED = 4
+SWEEP = 48                 # gate positions of a training sweep, 0 to 47 UI
 
 
 @dataclasses.dataclass(frozen=True)
@@ -52,105 +55,75 @@ class Load:
     drive: int = 0  # F
 
 
-# The DQS receiver and the demux, from transistor runs at tt
-TURN_ON_FS = 100_000       # CLK_O's pulse rises this long after the gate opens on a parked DQS (lane_burst)
-CLOCK_DELAY_FS = 21_000    # DQS pad to slicer clock (strobe)
-RX_DELAY_FS = 31_000       # CLK_E edge to RX_CLK: 448 ps from b7's CLK_O edge, less 2.5 DQS cycles (lane_burst)
-RELEASE_EDGE = 3           # CLK_O edge after the fall of rx_rst on which the demux leaves reset (demux)
-FIRST_RX_EDGE = 5          # CLK_O edges before the first RX_CLK edge, which registers zeros (demux)
-COUNT_WINDOW_FS = 50_000   # a CLK_O edge this close to the fall of rx_rst may count or not
 
 
-@dataclasses.dataclass(frozen=True)
-class Plan:
-    """Read bursts of the bench's controller and DRAM. DQS is parked (DQS_T low) outside a burst; a burst toggles
-    preamble cycles, the data from skew UI after them, and postamble cycles after the data, then parks again."""
-    words: int = 40              # BURST WORDS: 16-bit data words a burst
-    preamble: int = 3            # toggling DQS cycles before the data
-    skew: int = 0                # UI that the data lag the preamble's end, for other bit offsets
-    first: int = 0               # BURST FIRST
-    delay: int = 6               # GATE DELAY
-    lead: int = CLOCK_FS + round(2 * UI_FS)  # fs from the gate opening to the first toggling DQS edge
-    tail: int = 0                # postamble cycles beyond the least that delivers the window's last group
-    close_margin: int = 150_000  # fs from the last DQS edge to the rise of rx_rst, at least
-    extra: tuple = (0, 1, 19)    # clocks added to the shortest command spacing, in turn
-    check_bits: int = 2048
-    limit: int = 12              # bursts at most
-    prbs_first: bool = False     # the first burst carries PRBS7 in place of the training word
-    short: int = 0               # postamble cycles that the second burst lacks
-
-    @property
-    def data_slot(self):
-        """UI from the first toggling DQS edge to the first data bit."""
-        return 2 * self.preamble + self.skew
-
-    @property
-    def slip(self):
-        """The demux's group 1 begins with the bit of the CLK_E edge after its 3rd CLK_O edge, 8 UI into a
-        preamble that starts after rx_rst falls; every CLK_O edge counted earlier moves the groups by 2 bits."""
-        return self.data_slot + 2 - 8 * self.first
-
-    @property
-    def postamble(self):
-        """Toggling cycles after the one that holds the last data bit: the demux registers group G on the CLK_E
-        edge after its CLK_O edge 4G + 5, the rising edge of cycle 4G + 5, and DQS then parks with its fall."""
-        last_group = self.first + 2 * self.words + 1
-        data_cycles = -(-(self.data_slot + 16 * self.words) // 2)
-        return 4 * last_group + 6 - data_cycles + self.tail
-
-    @property
-    def cycles(self):
-        return -(-(self.data_slot + 16 * self.words) // 2) + self.postamble
-
-    @property
-    def length(self):
-        """GATE LENGTH: one clock of turn-on with rx_rst high, the burst until close_margin after its last edge,
-        and the clock in which rx_rst is high again before the gate closes."""
-        last_edge = self.lead + (2 * self.cycles - 1) * UI_FS
-        return int(np.ceil((last_edge + self.close_margin) / CLOCK_FS)) + 1
-
-    def registers(self):
-        assert 0 <= self.slip <= 15, f"the data begin at bit {self.slip} of the window"
-        assert self.data_slot + 2 >= 8, "the data begin in group 0, which the demux registers as zeros"
-        return {"BURST": 0x8000 | (self.first << 8) | self.words, "GATE": (self.length << 8) | self.delay,
-                "CHECK_BITS": self.check_bits}
+# The read path around the logic. Times are in fs at the IP's pads: a DQS edge, a DQ bit and the gate's effect on
+# the DQS receiver's output are all referred there, so the round trip takes every fixed delay of the path.
+LATENCY = 7                # UI, the serializer path's whole UI (the logic's parameter)
+RESIDUAL_FS = 21_000       # d, the rest of the serializer path to GATE_T, from a TX_CLK edge
+ROUND_TRIP_FS = 20_600_000  # the clk edge that launches dram_read to S, the start of the static driven cycle
+DECIDE_UI = 0.5            # a slicer clock's edge decides on DQ half a UI after the pad edge (the strobe's centring)
+FINAL_UI = 0.7             # a latch's output is final this long after its clock's pad edge (the demux, brief)
+OPEN_UI = 0.3              # a latch newly chosen by its counter shows its slicer's Q this long after the edge
 
 
 @dataclasses.dataclass
 class Burst:
-    opened: int          # fs, the edge on which the gate should open
-    start: int = 0       # first toggling DQS edge
-    end: int = 0         # last DQS edge
+    """One read burst of the bench DRAM: the DRAM timing table, from S, the start of the static driven cycle."""
+    command: int           # fs, the clk edge that launched dram_read
+    start: float           # S
+    bits: list
+    long: bool = False     # 1.5-cycle postamble
+
+    @property
+    def length(self):
+        return len(self.bits)
+
+    @property
+    def end(self):
+        """Released from here."""
+        return self.start + (self.length + (7 if self.long else 5)) * UI_FS
+
+    def changes(self):
+        """Every time at which the pads change."""
+        ui = [0, 2, 3] + [4 + index for index in range(self.length)] + [4 + self.length]
+        if self.long:
+            ui.append(5 + self.length)
+        return [self.start + slot * UI_FS for slot in ui] + [self.end]
+
+    def pads(self, time):
+        """(DQS_T, DQ) at time, or None when released."""
+        slot = (time - self.start) / UI_FS
+        if slot < 0 or time >= self.end:
+            return None
+        length = self.length
+        if slot < 2:
+            return 0, 1
+        if slot < 4:
+            return int(slot < 3), 1
+        if slot < 4 + length:
+            index = int(slot - 4)
+            return 1 - index % 2, self.bits[index]
+        if self.long and slot < 5 + length:
+            return 1, 1
+        return 0, 1
+
+    def static_windows(self):
+        """The gate's windows, (first, last) fs: opening in the static cycle, closing in the postamble's static
+        phase after the last bit's edge."""
+        close = (3 + self.length, 5 + self.length) if not self.long else (5 + self.length, 7 + self.length)
+        return ((self.start, self.start + 2 * UI_FS),
+                (self.start + close[0] * UI_FS, self.start + close[1] * UI_FS))
 
 
-def demux(clk_o, clk_e, fall):
-    """RX_CLK edges of the demux as (time, word) from its slicer clocks' rising edges, each (time, bit taken), and
-    the fall of its reset. It counts CLK_O edges after the fall, leaves reset on the 3rd, and registers group g on
-    the first CLK_E edge after CLK_O edge 4g + 5; group 0 is zeros, and group g holds the bits of CLK_O edges 4g
-    to 4g + 3 (b1, b3, b5, b7), each after the bit of the last CLK_E edge before it (b0, b2, b4, b6)."""
-    counted = [(time, bit) for time, bit in clk_o if time > fall]
-    if len(counted) < RELEASE_EDGE:
-        return []
-    released = counted[RELEASE_EDGE - 1][0]
-    even = [(time, bit) for time, bit in clk_e if time > released]
-    even_times = [time for time, _ in even]
-    edges = []
-    group = 0
-    while len(counted) >= 4 * group + FIRST_RX_EDGE:
-        after = bisect.bisect_right(even_times, counted[4 * group + FIRST_RX_EDGE - 1][0])
-        if after == len(even):
-            break
-        word = 0
-        if group:
-            for pair in range(4):
-                time, odd = counted[4 * group + pair - 1]
-                before = bisect.bisect_left(even_times, time)
-                word |= (even[before - 1][1] if before else 0) << (2 * pair) | odd << (2 * pair + 1)
-        edges.append((even_times[after] + RX_DELAY_FS, word))
-        group += 1
-    return edges
+def margin(time, window):
+    """UI from time to the nearer end of window; negative outside."""
+    return min(time - window[0], window[1] - time) / UI_FS
 
 
+def ring_slot(index):
+    """(slicer, slot) of bit b_index in the demux: slicer index mod 2, slot ((index div 2) + 1) mod 8."""
+    return index % 2, (index // 2 + 1) % 8
 # The write side
 PARK = 0xFF                # td between bursts and in the pre- and postamble: DQ high, as the serializer parks it
 LEAD = 1                   # TX_CLK periods of a burst's lead-in: ser_rst low, ts low, td parked
@@ -186,12 +159,15 @@ def clocks(femtoseconds):
     return femtoseconds / CLOCK_FS
 
 
-class Bench:
-    """The logic's surroundings: replica curve and comparator, DRAM, channel and demux as a bit stream."""
 
-    def __init__(self, dut, node, vdd=0.7, offset=0.0, noise=0.0, seed=1, free_rx=False, offsets=None,
-                 errors=(), source="sequencer", lane=True, rx_phase=150_000, plan=None, ratio=None,
-                 tx_phases=(100_000,)):
+
+class Bench:
+    """The logic's surroundings: replica curve and comparator, and the read path as a DRAM, the serializer path of the
+    gate stream, the DQS receiver and the demux."""
+
+    def __init__(self, dut, node, vdd=0.7, offset=0.0, noise=0.0, seed=1, errors=(), source="sequencer",
+                 dram=True, ratio=None, tx_phases=(100_000,), round_trip=ROUND_TRIP_FS, latency=LATENCY,
+                 residual=RESIDUAL_FS, long=False, delay=None, tx=True):
         self.dut = dut
         self.node = node
         # the pull-down node: NMOS fins that match the PMOS replica at pd_ref; None for an open NMOS replica
@@ -201,17 +177,15 @@ class Bench:
         self.offset = offset
         self.noise = noise
         self.rng = np.random.default_rng(seed)
-        self.free_rx = free_rx
-        self.offsets = list(offsets) if offsets else []
         self.error_bits = set(errors)
         self.source = source
-        self.lane_on = lane
-        self.rx_phase = rx_phase
-        self.plan = plan
-        self.bursts = []
-        self.in_flight = []
-        self.closed = []
-        self.resets = []
+        self.dram_on = dram
+        self.round_trip = round_trip
+        self.latency = latency
+        self.residual = residual
+        self.long = long
+        self.delay = delay
+        self.tx_on = tx
 
         self.decisions = []
         self.mode_changes = []
@@ -227,16 +201,34 @@ class Bench:
         self.settled = False
         self.ever_settled = False
         self.changed = Event()
-        self.queue = collections.deque()
         self.prbs_index = 0
         self.prbs_sessions = 0
         self.session_bit = 0
         self.in_prbs = False
         self.release = 0
+        self.gate_sets = []
+        # the read path
+        self.bursts = []
+        self.events = []
+        self.sequence = itertools.count()
+        self.wake = Event()
+        self.gate = 0
+        self.gate_next = 0
+        self.gate_log = []      # (time, level) of GATE_T
+        self.reset = 1
+        self.resets = []        # (time, level) of rx_rst
+        self.strobe = 0         # the DQS receiver's CKT; CKC is its complement
+        self.edges = []         # (time, rising) of CLK_E
+        self.even = 0           # counter A, CLK_E falling edges since rx_rst fell
+        self.odd = 0            # counter B, CLK_O falling edges since rx_rst fell
+        self.q_even = 0
+        self.q_odd = 0
+        self.latches = [[0] * 8, [0] * 8]
         # the write side: TX_CLK's phase at each start, the transmit side's periods and the write commands
         self.tx_phases = list(tx_phases)
         self.tx_starts = []
         self.slots = []
+        self.stream = []        # the periods launched in read mode: the gate stream
         self.commands = []
         self.taken = []
         self.busy_falls = []
@@ -246,8 +238,8 @@ class Bench:
     async def start(self):
         dut = self.dut
         dut.rst_n.value = 0
-        dut.rx_clk.value = 0
-        dut.d.value = 0
+        dut.e.value = 0
+        dut.o.value = 0
         dut.cmp_out.value = 0
         dut.read_command.value = 0
         dut.tx_clk.value = 0
@@ -260,11 +252,12 @@ class Bench:
         Clock(dut.clk, CLOCK_FS, unit="fs").start()
         cocotb.start_soon(self.comparator())
         cocotb.start_soon(self.left_monitor())
-        cocotb.start_soon(self.transmit_clock())
+        if self.tx_on:
+            cocotb.start_soon(self.transmit_clock())
         cocotb.start_soon(self.transmit_monitor())
         cocotb.start_soon(self.busy_monitor())
-        if self.lane_on and not self.plan:
-            cocotb.start_soon(self.lane())
+        cocotb.start_soon(self.receiver())
+        cocotb.start_soon(self.dram())
         for _ in range(8):
             await FallingEdge(dut.clk)
         dut.rst_n.value = 1
@@ -273,13 +266,10 @@ class Bench:
         # the register port is out of reset from the second clock edge on
         for _ in range(3):
             await FallingEdge(dut.clk)
-        if self.plan:
-            for name, value in self.plan.registers().items():
-                await self.write(name, value)
-            cocotb.start_soon(self.gate_monitor())
-            cocotb.start_soon(self.reset_monitor())
-            if self.lane_on:
-                cocotb.start_soon(self.controller())
+        if self.long:
+            await self.write("BURST", 0x4801)
+        if self.delay is not None:
+            await self.write("BURST", (self.long << 14) | (self.delay << 8) | 1)
 
     def clock(self):
         return clocks(now() - self.release)
@@ -310,7 +300,7 @@ class Bench:
     async def status(self):
         value = await self.read("STATUS")
         return {"state": value & 7, "cause": (value >> 3) & 15, "left": (value >> 7) & 1, "done": (value >> 8) & 1,
-                "fail": (value >> 9) & 1, "read_gate": (value >> 12) & 1, "fifo_error": (value >> 15) & 1}
+                "fail": (value >> 9) & 1, "reading": (value >> 12) & 1, "fifo_error": (value >> 15) & 1}
 
     async def mode(self):
         value = await self.read("MODE")
@@ -360,219 +350,220 @@ class Bench:
             await RisingEdge(self.dut.left)
             self.lefts.append(now())
 
-    def take_bit(self):
-        if not self.queue:
-            self.refill()
-        return self.queue.popleft()
 
-    def refill(self):
-        if self.source == "sequencer":
-            send_prbs = bool(int(self.dut.pattern.value))
+    # ------------------------------------------------------------ the read path
+
+    def schedule(self, time, kind, payload=None):
+        heapq.heappush(self.events, (time, next(self.sequence), kind, payload))
+        self.wake.set()
+
+    def burst_bits(self, words, training):
+        """The data of one burst: the gate's training word, or PRBS7 running on from the last burst that carried it,
+        with the planted errors in its first run."""
+        if training:
+            values = [GATE_WORD] * words
+            self.in_prbs = False
         else:
-            send_prbs = self.source == "prbs"
-        if send_prbs:
             if not self.in_prbs:
                 self.in_prbs, self.session_bit = True, 0
                 self.prbs_sessions += 1
-            bits = [int(PRBS_BITS[(self.prbs_index + index) % prbs.PERIOD]) for index in range(16)]
-            self.prbs_index += 16
-            if self.prbs_sessions == 1:
-                bits = [bit ^ ((self.session_bit + index) in self.error_bits) for index, bit in enumerate(bits)]
-            self.session_bit += 16
-        else:
-            self.in_prbs = False
-            bits = [(TRAINING >> index) & 1 for index in range(16)]
-        self.queue.extend(bits)
-        self.sent.append(sum(bit << index for index, bit in enumerate(bits)))
-
-    def restart_demux(self):
-        # the demux leaves reset on another bit of the stream
-        skip = self.offsets.pop(0) if self.offsets else int(self.rng.integers(8))
-        for _ in range(skip):
-            self.take_bit()
-
-    async def lane(self):
-        dut = self.dut
-        period = 2 * RX_HALF_FS
-        await Timer(self.rx_phase, "fs")
-        stopped = True
-        reset_before = 1
-        while True:
-            reset = int(dut.rx_rst.value)
-            running = self.free_rx or (int(dut.read_gate.value) and not reset)
-            if not running:
-                dut.rx_clk.value = 0
-                stopped = True
-                await First(Edge(dut.read_gate), Edge(dut.rx_rst))
-                wait = (self.rx_phase - now()) % period
-                if wait:
-                    await Timer(wait, "fs")
-                continue
-            if stopped or (self.free_rx and reset_before and not reset):
-                self.restart_demux()
-                stopped = False
-            reset_before = reset
-            dut.rx_clk.value = 1
-            await Timer(RX_HALF_FS, "fs")
-            dut.rx_clk.value = 0
-            dut.d.value = sum(self.take_bit() << index for index in range(8))
-            await Timer(RX_HALF_FS, "fs")
-
-    # ------------------------------------------------------------ read bursts
-
-    def burst_bits(self, training):
-        """The data of one burst: the training word, or PRBS7 continuing from the last burst that carried it."""
-        plan = self.plan
-        if training:
-            words = [TRAINING] * plan.words
-        else:
-            words = []
-            for _ in range(plan.words):
+            values = []
+            for _ in range(words):
                 bits = [int(PRBS_BITS[(self.prbs_index + index) % prbs.PERIOD]) for index in range(16)]
                 self.prbs_index += 16
-                words.append(sum(bit << index for index, bit in enumerate(bits)))
-        self.sent.extend(words)
-        return [(word >> index) & 1 for word in words for index in range(16)]
+                if self.prbs_sessions == 1:
+                    bits = [bit ^ ((self.session_bit + index) in self.error_bits) for index, bit in enumerate(bits)]
+                self.session_bit += 16
+                values.append(sum(bit << index for index, bit in enumerate(bits)))
+        self.sent.extend(values)
+        return [(value >> index) & 1 for value in values for index in range(16)]
 
-    async def controller(self):
-        """Read commands from the end of LOAD until DONE or FAIL, spaced by the gate's length plus one clock plus
-        the plan's extra clocks in turn; the first burst after each LOAD carries the training word."""
-        dut, plan = self.dut, self.plan
-        index = 0
-        training = not plan.prbs_first
-        while index < plan.limit:
-            while not (int(dut.sequencer.receiver_on.value) and self.state in (LOAD, ALIGN, CHECK)):
-                await FallingEdge(dut.clk)
-            while index < plan.limit and self.state in (LOAD, ALIGN, CHECK):
-                await self.read_burst(training, plan.short if index == 1 else 0, plan.extra[index % len(plan.extra)])
-                index += 1
-                training = False
-            training = True
-
-    async def read_burst(self, training, short=0, extra=0):
-        """One read command and its burst; returns LENGTH + extra clocks after the command, the shortest spacing."""
-        dut, plan = self.dut, self.plan
-        dut.read_command.value = 1
-        await RisingEdge(dut.clk)
-        burst = Burst(opened=now() + plan.delay * CLOCK_FS)
-        self.bursts.append(burst)
-        cocotb.start_soon(self.dram(burst, self.burst_bits(training), short))
-        await FallingEdge(dut.clk)
-        dut.read_command.value = 0
-        for _ in range(plan.length + extra):
-            await FallingEdge(dut.clk)
-
-    async def dram(self, burst, data, short=0):
-        """The DRAM and the receiver: DQS parked until lead after the gate opens, then the toggling preamble, the
-        data skew UI after it and the postamble, and parked again. The slicer clocks follow DQS (CLK_E the rising
-        edges of DQS_T, CLK_O its falling ones, each taking the bit that the edge begins), and CLK_O makes one more
-        rising edge at the receiver's turn-on; the demux counts its CLK_O edges from the fall of rx_rst, and RX_CLK
-        runs only while rx_rst is low."""
-        dut, plan = self.dut, self.plan
-        burst.start = burst.opened + plan.lead
-        cycles = plan.cycles - short
-        slots = 2 * cycles
-        bits = [int(bit) for bit in self.rng.integers(0, 2, plan.data_slot)] + data
-        bits += [int(bit) for bit in self.rng.integers(0, 2, max(0, slots - len(bits)))]
-        edges = [burst.start + round(slot * UI_FS) + CLOCK_DELAY_FS for slot in range(slots)]
-        clk_e = [(edges[slot], bits[slot]) for slot in range(0, slots, 2)]
-        clk_o = [(burst.opened + TURN_ON_FS, int(self.rng.integers(2)))]
-        clk_o += [(edges[slot], bits[slot]) for slot in range(1, slots, 2)]
-        burst.end = burst.start + round((slots - 1) * UI_FS)
-
-        await Timer(burst.opened - now(), "fs")
-        await ReadOnly()
-        if not int(dut.read_gate.value):
-            self.violations.append(f"the gate closed at its opening, clock {self.clock():.1f}")
-            return
-        await Timer(1, "fs")
-        if int(dut.rx_rst.value):
-            await First(FallingEdge(dut.rx_rst), Timer(edges[-1] - now(), "fs"))
-            if int(dut.rx_rst.value):
-                self.violations.append(f"rx_rst high through the burst opened at clock {self.clock():.1f}")
-                return
-            fall = now()
-        else:
-            fall = max(time for time, value in self.resets if not value)
-        if burst.start < fall:
-            self.violations.append(f"DQS toggled {(fall - burst.start) * 1e-3:.0f} ps before rx_rst fell")
-        if any(abs(time - fall) < COUNT_WINDOW_FS for time, _ in clk_o):
-            self.violations.append(f"a CLK_O edge within {COUNT_WINDOW_FS * 1e-3:.0f} ps of the fall of rx_rst")
-
-        for time, word in demux(clk_o, clk_e, fall):
-            setup = time - round(4 * UI_FS)
-            if setup > now():
-                await Timer(setup - now(), "fs")
-            dut.d.value = word
-            await Timer(time - now(), "fs")
-            if int(dut.rx_rst.value):
-                break
-            if not int(dut.read_gate.value):
-                self.violations.append(f"RX_CLK edge at clock {self.clock():.1f} with the gate closed")
-            dut.rx_clk.value = 1
-            await Timer(round(4 * UI_FS), "fs")
-            dut.rx_clk.value = 0
-        if burst.end >= now():
-            await Timer(burst.end - now() + 1, "fs")
-        if not int(dut.read_gate.value):
-            self.violations.append(f"gate closed at clock {self.clock():.1f} before DQS parked")
-
-    async def gate_monitor(self):
-        """Words written and not yet read on each closing of the gate; both FIFO pointers held until it opens
-        again, unless a load reset them. rx_rst falls one clock after the gate opens, rises one clock before it
-        closes and is high while it is closed; the closing's CLK_E edge finds the demux in reset."""
+    async def dram(self):
+        """The bench DRAM: each dram_read, launched on a rising clk edge, gives a burst round_trip later, BL16 of the
+        gate's training word while the logic trains (ALIGN), else BURST WORDS words of the pattern that the logic
+        asks for (the training word, or PRBS7 running on)."""
         dut = self.dut
-        fifo = dut.receiver.fifo
-        pointers = None
-        opened = None
         while True:
-            await dut.read_gate.value_change
+            await RisingEdge(dut.clk)
             await ReadOnly()
-            gate = int(dut.read_gate.value)
-            reset = int(dut.rx_rst.value)
-            held = (int(fifo.write_binary.value), int(fifo.read_binary.value))
-            if not reset:
-                self.violations.append(f"rx_rst low as the gate {'opened' if gate else 'closed'} at clock "
-                                       f"{self.clock():.1f}")
-            if gate:
-                opened = now()
-                if pointers is not None and held != pointers and not self.entered(LOAD, self.closed[-1]):
-                    self.violations.append(f"FIFO pointers moved from {pointers} to {held} with the gate closed")
+            if not int(dut.dram_read.value) or not self.dram_on:
+                continue
+            training_read = int(dut.sequencer.state.value) == ALIGN
+            words = 1 if training_read else (int(dut.registers.burst_words.value) or 16)
+            if self.source == "sequencer":
+                training = not int(dut.pattern.value)
             else:
-                self.in_flight.append((held[0] - held[1]) % 8)
-                self.closed.append(now())
-                pointers = held
-                expected = [(opened + CLOCK_FS, 0), (now() - CLOCK_FS, 1)] if opened is not None else []
-                seen = [(time, value) for time, value in self.resets if opened is not None and time > opened]
-                if seen != expected and not self.entered(LOAD, now()):
-                    self.violations.append(f"rx_rst changed at {[(clocks(time - opened), value) for time, value in seen]}"
-                                           f" clocks of a gate open {clocks(now() - opened):.0f} clocks")
+                training = self.source == "training"
+            burst = Burst(now(), now() + self.round_trip, self.burst_bits(words, training), self.long)
+            if self.bursts and burst.start < self.bursts[-1].end:
+                self.violations.append(f"read at clock {self.clock():.1f} over the last burst")
+            self.bursts.append(burst)
+            for time in burst.changes():
+                self.schedule(time, "pads")
 
-    async def reset_monitor(self):
-        """The changes of rx_rst."""
+    async def transmit_monitor(self):
+        """What each rising TX_CLK edge launches to the serializer, and the gate it makes: GATE_T = the serializer's
+        output AND read mode, stream bit k of the word launched at t_n changing at t_n + (LATENCY + k) UI + d, the
+        reset's parked high while ser_rst is high."""
+        dut = self.dut
         while True:
-            await self.dut.rx_rst.value_change
+            await RisingEdge(dut.tx_clk)
             await ReadOnly()
-            reset = int(self.dut.rx_rst.value)
-            self.resets.append((now(), reset))
-            if not reset and not int(self.dut.read_gate.value):
-                self.violations.append(f"rx_rst fell with the gate closed at clock {self.clock():.1f}")
+            launched = now()
+            reset, strobe, data = int(dut.ser_rst.value), int(dut.ts.value), int(dut.td.value)
+            # the write side's periods; in read mode the same registers carry the gate stream
+            if not int(dut.writer.reading.value):
+                self.slots.append(Slot(launched, reset, strobe, data))
+            else:
+                self.stream.append(Slot(launched, reset, strobe, data))
+            mode = int(dut.odt_en.value)
+            for index in range(8):
+                level = (1 if reset else (data >> index) & 1) & mode
+                if level != self.gate_next:
+                    self.gate_next = level
+                    self.schedule(launched + (self.latency + index) * UI_FS + self.residual, "gate", level)
 
-    def gaps(self):
-        """Parked DQS between bursts, in clk periods."""
-        return [(after.start - before.end) / CLOCK_FS for before, after in zip(self.bursts, self.bursts[1:])
-                if after.start]
+    def pads(self, time):
+        for burst in reversed(self.bursts):
+            if burst.start <= time:
+                return burst.pads(time)
+        return None
+
+    def dq(self, time):
+        found = self.pads(time)
+        return 1 if found is None else found[1]
+
+    def latch(self, slicer, slot, value, time):
+        self.schedule(time, "latch", (slicer, slot, value))
+
+    def strobe_edge(self, time, rising):
+        """An edge of CKT, CLK_E: rising, the even slicer decides and counter B steps (CLK_O falls); falling, the odd
+        slicer decides (CLK_O rises) and counter A steps. A counter holds at 0 while rx_rst is high; E_A and
+        O_(B - 1) are the open latches."""
+        self.edges.append((time, rising))
+        if rising:
+            if not self.reset:
+                self.odd += 1
+                self.latch(1, (self.odd - 1) % 8, self.q_odd, time + OPEN_UI * UI_FS)
+            self.q_even = self.dq(time + DECIDE_UI * UI_FS)
+            self.latch(0, self.even % 8, self.q_even, time + FINAL_UI * UI_FS)
+        else:
+            self.q_odd = self.dq(time + DECIDE_UI * UI_FS)
+            self.latch(1, (self.odd - 1) % 8, self.q_odd, time + FINAL_UI * UI_FS)
+            if not self.reset:
+                self.even += 1
+                self.latch(0, self.even % 8, self.q_even, time + OPEN_UI * UI_FS)
+
+    def evaluate(self, time):
+        """The DQS receiver's output: the strobe's state while the gate is high and the pins are driven, its last
+        level while they are released, and the strobe's static state (CKT low) while the gate is low."""
+        pads = self.pads(time)
+        if not self.gate:
+            level = 0
+        elif pads is None:
+            level = self.strobe
+        else:
+            level = pads[0]
+        if level != self.strobe:
+            self.strobe = level
+            self.strobe_edge(time, bool(level))
+
+    async def receiver(self):
+        """The DQS receiver and the demux, event by event; rx_rst from the logic as it comes."""
+        dut = self.dut
+        while True:
+            self.wake.clear()
+            if self.events:
+                wait = round(self.events[0][0]) - now()
+                if wait > 0:
+                    await First(Timer(wait, "fs"), self.wake.wait(), Edge(dut.rx_rst))
+            else:
+                await First(self.wake.wait(), Edge(dut.rx_rst))
+            reset = int(dut.rx_rst.value)
+            if reset != self.reset:
+                self.reset = reset
+                self.resets.append((now(), reset))
+                if reset:
+                    self.even = self.odd = 0
+                    self.latch(0, 0, self.q_even, now() + OPEN_UI * UI_FS)
+                    self.latch(1, 7, self.q_odd, now() + OPEN_UI * UI_FS)
+            while self.events and round(self.events[0][0]) <= now():
+                time, _, kind, payload = heapq.heappop(self.events)
+                if kind == "latch":
+                    slicer, slot, value = payload
+                    self.latches[slicer][slot] = value
+                    word = sum(bit << index for index, bit in enumerate(self.latches[slicer]))
+                    (dut.o if slicer else dut.e).value = word
+                elif kind == "gate":
+                    self.gate = payload
+                    self.gate_log.append((time, payload))
+                    self.evaluate(time)
+                else:
+                    self.evaluate(time)
+
+    def gate_windows(self):
+        """(opened, closed) of GATE_T, each high stretch."""
+        windows, opened = [], None
+        for time, level in self.gate_log:
+            if level and opened is None:
+                opened = time
+            elif not level and opened is not None:
+                windows.append((opened, time))
+                opened = None
+        return windows
+
+    def burst_gates(self, burst):
+        """Gate windows that overlap the burst's driven time."""
+        return [(opened, closed) for opened, closed in self.gate_windows()
+                if opened < burst.end and closed > burst.start]
+
+    def check_burst_timing(self, bursts):
+        """Each burst read at the trained gate: one gate window, opening in the static cycle and closing in the
+        postamble's static phase; rx_rst low at least one TX_CLK period before the opening and until the last
+        bit's latch is final. Returns the smallest margin, UI."""
+        smallest = None
+        for burst in bursts:
+            gates = self.burst_gates(burst)
+            if len(gates) != 1:
+                self.violations.append(f"{len(gates)} gate windows on the burst at clock {self.clock_at(burst.start):.1f}")
+                continue
+            opened, closed = gates[0]
+            opening, closing = burst.static_windows()
+            found = min(margin(opened, opening), margin(closed, closing))
+            smallest = found if smallest is None else min(smallest, found)
+            if found <= 0:
+                self.violations.append(f"gate {opened:.0f} to {closed:.0f} fs outside the static phases of the burst "
+                                       f"at S = {burst.start:.0f} fs")
+            falls = [time for time, level in self.resets if not level and time <= opened]
+            rises = [time for time, level in self.resets if level and time > opened]
+            if not falls or opened - falls[-1] < RX_FS:
+                self.violations.append(f"rx_rst fell less than a TX_CLK period before the gate opened at "
+                                       f"{opened:.0f} fs")
+            final = burst.start + (3 + burst.length + FINAL_UI) * UI_FS
+            if not rises or rises[0] < final:
+                self.violations.append(f"rx_rst rose before the last bit's latch was final, burst at "
+                                       f"{burst.start:.0f} fs")
+        return smallest
+
+    def clock_at(self, time):
+        return clocks(time - self.release)
+
+    def check_ring(self, burst):
+        """The latches after the burst (rx_rst high again): each of the last sixteen bits in its slot."""
+        found = []
+        for index in range(burst.length - 16, burst.length):
+            slicer, slot = ring_slot(index)
+            found.append(self.latches[slicer][slot] == burst.bits[index])
+        return all(found)
 
     async def monitor(self):
-        """Once a clock, between edges: state, loads of the hold register and the words."""
+        """Once a clock, between edges: state, loads of the hold register, the training's results and the words."""
         dut = self.dut
         code_before = int(dut.code.value)
         drive_before = int(dut.drive_code.value)
         pins_before = self.pins()
-        gate_before = int(dut.read_gate.value)
+        reading_before = int(dut.read_commands.busy.value)
         load_next = False
-        reset_before = int(dut.rx_rst.value)
-        last_load = None
         row_before = None
         while True:
             await FallingEdge(dut.clk)
@@ -584,31 +575,26 @@ class Bench:
             pins = self.pins()
             if load_next:
                 self.loads.append(Load(edge, code, drive))
-                last_load = edge
-                if int(dut.read_gate.value) or not int(dut.rx_rst.value):
-                    self.violations.append(f"code loaded at clock {self.clock():.1f} with the receiver running")
+                if not int(dut.rx_rst.value):
+                    self.violations.append(f"code loaded at clock {self.clock():.1f} with the demux out of reset")
                 if code != int(dut.pd_ref.value):
                     self.violations.append(f"E {code} loaded with pd_ref {int(dut.pd_ref.value)}")
                 self.changed.set()
             elif code != code_before or drive != drive_before:
                 self.violations.append(f"code changed at clock {self.clock():.1f} outside a load in the idle window")
-            # the pins' mode changes only on an edge that finds the gate low; the pull-up word also on a load
-            if gate_before and (pins[:-1] != pins_before[:-1] or (pins[-1] != pins_before[-1] and not load_next)):
-                self.violations.append(f"pins changed from {pins_before} to {pins} with the gate open, clock "
+            # the pins' mode changes only on an edge that finds no read in flight; the pull-up word also on a load
+            if reading_before and (pins[:-1] != pins_before[:-1] or (pins[-1] != pins_before[-1] and not load_next)):
+                self.violations.append(f"pins changed from {pins_before} to {pins} with a read in flight, clock "
                                        f"{self.clock():.1f}")
             if pins != pins_before:
                 self.mode_changes.append((edge, pins))
                 self.changed.set()
             code_before, drive_before, pins_before = code, drive, pins
-            gate_before = int(dut.read_gate.value)
+            reading_before = int(dut.read_commands.busy.value)
             load_next = bool(int(dut.hold_load.value)) and bool(int(dut.idle.value))
-
-            reset = int(dut.rx_rst.value)
-            if reset_before and not reset and last_load is not None:
-                if clocks(edge - last_load) < 4:
-                    self.violations.append(f"receiver released {clocks(edge - last_load):.0f} clocks after the load")
-                last_load = None
-            reset_before = reset
+            if int(dut.gate_training.set_gate.value):
+                self.gate_sets.append((edge + CLOCK_FS, int(dut.gate_training.gate_value.value)))
+                self.changed.set()
 
             settled = bool(int(dut.settled.value))
             if settled != self.settled:
@@ -621,6 +607,7 @@ class Bench:
                 self.changed.set()
             if state in (ALIGN, CHECK, DONE) and int(dut.word_valid.value):
                 self.words.append((state, int(dut.word.value)))
+                self.changed.set()
             if self.record_trace:
                 row = (state, int(dut.rep_count.value), code, int(dut.pd_count.value), drive)
                 if row != row_before:
@@ -630,34 +617,27 @@ class Bench:
     # ------------------------------------------------------------ write bursts
 
     async def transmit_clock(self):
-        """TX_CLK from the serializer's dividers: it starts TX_START_FS after tck_en rises, at the next phase of the
-        bench's list (the last one repeats), runs at exactly half clk's period and stops, low, while tck_en is low."""
+        """TX_CLK from the serializer's dividers: it starts TX_START_FS after tck_en rises (or after reset, where
+        tck_en is high), at the next phase of the bench's list (the last one repeats), runs at exactly half clk's
+        period and stops, low, while tck_en is low."""
         dut = self.dut
         # from the reset that start() applies, so that no clock of an earlier case runs on
         await FallingEdge(dut.clk)
         while True:
-            if not int(dut.tck_en.value):
-                dut.tx_clk.value = 0
-                await RisingEdge(dut.tck_en)
-                await Timer(TX_START_FS, "fs")
-                phase = self.tx_phases.pop(0) if len(self.tx_phases) > 1 else self.tx_phases[0]
-                wait = (phase - now()) % RX_FS
-                if wait:
-                    await Timer(wait, "fs")
-                self.tx_starts.append(now())
-                continue
-            dut.tx_clk.value = 1
-            await Timer(RX_HALF_FS, "fs")
             dut.tx_clk.value = 0
-            await Timer(RX_HALF_FS, "fs")
-
-    async def transmit_monitor(self):
-        """What each rising TX_CLK edge launches to the serializer."""
-        dut = self.dut
-        while True:
-            await RisingEdge(dut.tx_clk)
-            await ReadOnly()
-            self.slots.append(Slot(now(), int(dut.ser_rst.value), int(dut.ts.value), int(dut.td.value)))
+            if not int(dut.tck_en.value):
+                await RisingEdge(dut.tck_en)
+            await Timer(TX_START_FS, "fs")
+            phase = self.tx_phases.pop(0) if len(self.tx_phases) > 1 else self.tx_phases[0]
+            wait = (phase - now()) % RX_FS
+            if wait:
+                await Timer(wait, "fs")
+            self.tx_starts.append(now())
+            while int(dut.tck_en.value):
+                dut.tx_clk.value = 1
+                await Timer(RX_HALF_FS, "fs")
+                dut.tx_clk.value = 0
+                await Timer(RX_HALF_FS, "fs")
 
     async def busy_monitor(self):
         dut = self.dut
@@ -744,7 +724,6 @@ class Bench:
         return bursts
 
     # ------------------------------------------------------------ waiting
-
     async def wait_for(self, condition, limit, what):
         """Wait until condition() holds, at most limit clocks."""
         deadline = now() + limit * CLOCK_FS
@@ -813,8 +792,10 @@ class Bench:
     def lefts_in_clocks(self, times):
         return [round(clocks(time - self.release)) for time in times[:8]]
 
+
     def check_words(self):
-        """Every word of ALIGN's lock and of CHECK, by value, is one of the words sent at a word boundary."""
+        """Every word of CHECK and DONE, by value, is a run of the words sent, and ALIGN ended on its check's two
+        training words at the trained gate."""
         sessions, current = [], []
         for state, word in self.words:
             if state == ALIGN and current and current[-1][0] in (CHECK, DONE):
@@ -825,9 +806,9 @@ class Bench:
             sessions.append(current)
         assert sessions, "no word was received"
         for session in sessions:
-            checked = [word for state, word in session if state == CHECK]
-            locked = [word for state, word in session if state == ALIGN][-4:]
-            assert locked == [TRAINING] * 4, f"ALIGN locked on {[hex(word) for word in locked]}"
+            checked = [word for state, word in session if state in (CHECK, DONE)]
+            aligned = [word for state, word in session if state == ALIGN][-2:]
+            assert aligned == [GATE_WORD] * 2, f"ALIGN ended on {[hex(word) for word in aligned]}"
             assert checked, "CHECK received no word"
             assert contains(self.sent, checked), \
                 f"CHECK words are not a run of the sent words: {[hex(word) for word in checked[:6]]}"
@@ -865,6 +846,8 @@ def tt_curve(target=None):
     return calibration.replica_curve(target, VDD["tt"]) if target else calibration.process_curve("tt", VDD["tt"])
 
 
+
+
 # ================================================================ cases
 
 @cocotb.test()
@@ -890,7 +873,7 @@ async def test_process(dut, corner):
     assert await bench.read("BITCNT") == 1024
     code = await bench.read("CODE")
     assert (code & 0x7F) == word
-    assert int(dut.cal_en.value) == 0 and int(dut.read_gate.value) == 1 and int(dut.done.value) == 1
+    assert int(dut.cal_en.value) == 0 and int(dut.tck_en.value) == 1 and int(dut.done.value) == 1
     bench.check_loop()
     bench.check_words()
     bench.check_clean()
@@ -956,7 +939,7 @@ async def test_unreachable_reference(dut, reference_ohm):
     failed = bench.entered(FAIL)[0]
     assert 2048 <= clocks(failed - bench.release) <= 2048 + 3
     assert not bench.loads and not bench.ever_settled
-    assert int(dut.code.value) == CODE_RESET and int(dut.read_gate.value) == 0 and int(dut.cal_en.value) == 0
+    assert int(dut.code.value) == CODE_RESET and int(dut.rx_rst.value) == 1 and int(dut.cal_en.value) == 0
     assert int(dut.drive_code.value) == CODE_RESET and not int(dut.pd_en.value)
     assert not any(decision.down for decision in bench.decisions), "the pull-down loop ran"
     rail = {decision.fins // 2 for decision in bench.decisions[-8:]}
@@ -1002,9 +985,10 @@ async def test_left_latency(dut):
 
 
 @cocotb.test()
-async def test_code_load_with_rx_clk_running(dut):
-    """A recalibrated code is loaded while rx_clk keeps running: gated load, realign, no slipped word."""
-    bench = Bench(dut, tt_curve(), noise=0.2e-3, seed=13, free_rx=True)
+async def test_code_load_retrains(dut):
+    """A recalibrated code is loaded in DONE: the load holds the demux in reset and the read side with it, the gate
+    is trained again, and CHECK reads with no slipped word."""
+    bench = Bench(dut, tt_curve(), noise=0.2e-3, seed=13)
     await bench.start()
     assert await bench.finished() == DONE
     bench.node = calibration.process_curve("ss_cold", VDD["tt"])
@@ -1023,17 +1007,6 @@ async def test_code_load_with_rx_clk_running(dut):
     bench.check_loop()
     bench.check_clean()
 
-
-@cocotb.test()
-@cocotb.parametrize(offset=list(range(8)))
-async def test_align_from_offset(dut, offset):
-    """ALIGN from each of the eight group offsets; the words are compared by value."""
-    bench = Bench(dut, tt_curve(), seed=17 + offset, offsets=[offset], rx_phase=90_000 + 29_000 * offset)
-    await bench.start()
-    assert await bench.finished() == DONE
-    bench.check_words()
-    bench.check_clean()
-    assert await bench.read("WORD") in bench.sent
 
 
 @cocotb.test()
@@ -1142,12 +1115,12 @@ async def test_planted_bit_errors(dut):
 @cocotb.test()
 @cocotb.parametrize(stuck=["HOLD", "LOAD", "ALIGN", "CHECK"])
 async def test_state_timeout(dut, stuck):
-    """Each later state runs into its own time-out and cause: no idle window, no rx_clk, no training word,
-    no PRBS7."""
-    limits = {"HOLD": ("TIMEOUT_HOLD", 300), "LOAD": ("TIMEOUT_LOAD", 256), "ALIGN": ("TIMEOUT_ALIGN", 1024),
+    """Each later state runs into its own time-out and cause: no idle window, no TX_CLK, a training slower than
+    ALIGN's time-out (300 clocks, under the sweep's 384), no PRBS7."""
+    limits = {"HOLD": ("TIMEOUT_HOLD", 300), "LOAD": ("TIMEOUT_LOAD", 256), "ALIGN": ("TIMEOUT_ALIGN", 300),
               "CHECK": ("TIMEOUT_CHECK", 600)}
-    source = {"ALIGN": "prbs", "CHECK": "training"}.get(stuck, "sequencer")
-    bench = Bench(dut, tt_curve(), seed=37, source=source, lane=stuck != "LOAD")
+    source = {"CHECK": "training"}.get(stuck, "sequencer")
+    bench = Bench(dut, tt_curve(), seed=37, source=source, tx=stuck != "LOAD")
     await bench.start()
     register, limit = limits[stuck]
     if stuck == "HOLD":
@@ -1165,14 +1138,15 @@ async def test_state_timeout(dut, stuck):
 @cocotb.test()
 async def test_register_reset_values(dut):
     """Every register's reset value, and each writable register written and read back."""
-    bench = Bench(dut, tt_curve(), lane=False)
+    bench = Bench(dut, tt_curve(), dram=False)
     await bench.start()
     assert await bench.read("CTRL") == 0x0001, "CTRL after reset"
     # the idle window closed, so that no load puts the requested mode into effect during the case
     await bench.write("CTRL", 0)
     expected = {"TIMEOUT_CAL": 2048, "TIMEOUT_HOLD": 0xFFFF, "TIMEOUT_LOAD": 256,
                 "TIMEOUT_ALIGN": 1024, "TIMEOUT_CHECK": 4096, "RECAL_INTERVAL": 0, "CHECK_BITS": 1024, "ERRCNT": 0,
-                "BITCNT": 0, "LEFTCNT": 0, "ALIGN": 0, "WORD": 0, "MODE": 0x0011, "TIMEOUT_PULL_DOWN": 2048}
+                "BITCNT": 0, "LEFTCNT": 0, "GATE_TRAIN": 0, "WORD": 0, "MODE": 0x0011, "TIMEOUT_PULL_DOWN": 2048,
+                "BURST": 0x0801, "GATE": 0}
     for name, value in expected.items():
         assert await bench.read(name) == value, f"{name} = {await bench.read(name):#x} after reset"
     assert (await bench.read("CODE") & 0x7F) == CODE_RESET
@@ -1189,207 +1163,250 @@ async def test_register_reset_values(dut):
         assert await bench.read("MODE") == read, f"MODE {written:#06x} read {await bench.read('MODE'):#06x}"
 
 
-# ================================================================ read bursts
 
-async def run_bursts(dut, plan, seed):
-    bench = Bench(dut, tt_curve(), seed=seed, plan=plan)
+# ================================================================ read bursts and the gate's training
+
+def training_time_ns(bench):
+    """From the load of the held words to the edge on which training set GATE."""
+    return (bench.gate_sets[-1][0] - bench.loads[-1].time) * 1e-6
+
+
+async def gate_train(bench):
+    """GATE_TRAIN: (first, last, trained, none)."""
+    value = await bench.read("GATE_TRAIN")
+    return value & 0x3F, (value >> 8) & 0x3F, (value >> 14) & 1, value >> 15
+
+
+def trained_bursts(bench):
+    """The bursts read at the trained gate: ALIGN's check and every later read of the last training."""
+    after = bench.gate_sets[-1][0]
+    return [burst for burst in bench.bursts if burst.command > after]
+
+
+async def after_reads(bench, limit=400):
+    """Until no read is in flight and the last burst has ended."""
+    dut = bench.dut
+    await clock_until(dut, lambda: not int(dut.read_commands.busy.value), limit, "no read in flight")
+    if bench.bursts:
+        await bench.wait_for(lambda: now() > bench.bursts[-1].end, limit, "the last burst's end")
+    for _ in range(4):
+        await FallingEdge(dut.clk)
+
+
+async def controller_read(bench):
+    """One read_command pulse from the controller; returns the edge that took it."""
+    dut = bench.dut
+    await FallingEdge(dut.clk)
+    dut.read_command.value = 1
+    await RisingEdge(dut.clk)
+    taken = now()
+    await FallingEdge(dut.clk)
+    dut.read_command.value = 0
+    return taken
+
+
+async def bring_up(dut, seed, **options):
+    bench = Bench(dut, tt_curve(), seed=seed, **options)
     await bench.start()
-    assert await bench.finished(4000) == DONE, f"ended in {STATE_NAMES[bench.state]}, cause " \
-                                               f"{(await bench.status())['cause']}"
+    state = await bench.finished(4000)
+    assert state == DONE, f"ended in {STATE_NAMES[state]}, cause {(await bench.status())['cause']}"
     return bench
-
-
-def check_bursts(bench, status, errors, bits, slip):
-    plan = bench.plan
-    assert status["fifo_error"] == 0 and errors == 0 and bits == plan.check_bits, (status, errors, bits)
-    assert slip == plan.slip, f"slip {slip}, the data begin at bit {plan.slip}"
-    # ALIGN locked on the first burst, before the second one's preamble
-    assert bench.entered(CHECK)[0] < bench.bursts[1].start, "ALIGN needed more than the first burst"
-    bench.check_words()
-    bench.check_clean()
 
 
 @cocotb.test()
 async def test_demux_model(dut):
-    """The bench's demux against the transistor facts: released on the 3rd CLK_O edge after rx_rst falls, a word
-    of zeros on the first RX_CLK edge, data from b0 of group 1 with a 3-cycle preamble from 2 UI after the fall,
-    b7's word 448 ps after its CLK_O edge; the turn-on pulse counted moves the data by 2 bits."""
-    data = [int(bit) for bit in np.random.default_rng(3).integers(0, 2, 32)]
-    bits = [1, 0] * 3 + data + [1, 0] * 8
-    start = round(2 * UI_FS)
-    edges = [start + round(slot * UI_FS) for slot in range(len(bits))]
-    clk_e = [(edges[slot], bits[slot]) for slot in range(0, len(bits), 2)]
-    clk_o = [(edges[slot], bits[slot]) for slot in range(1, len(bits), 2)]
-    word = [sum(bit << index for index, bit in enumerate(data[8 * group:8 * group + 8])) for group in range(4)]
+    """The bench's read path against the brief: a burst of L = 32 read with the gate opening at S + 1 UI and closing
+    in the postamble: the receiver makes L/2 + 1 evaluate edges on each slicer clock, none on the released pins or at
+    the gate's edges; after the preamble, bit b_i sits in slicer i mod 2, slot ((i div 2) + 1) mod 8, final 0.7 UI
+    after its edge; slot 0 holds the preamble's 1s until b14 and b15; and the gate opening 1.5 UI late (on DQS_T
+    high) makes an extra evaluate edge on CLK_E."""
+    bench = Bench(dut, tt_curve(), dram=False, tx=False)
+    rng = np.random.default_rng(5)
+    bits = [int(bit) for bit in rng.integers(0, 2, 32)]
+    start = now() + 10_000_000.0
+    burst = Burst(0, start, bits)
+    bench.bursts.append(burst)
+    bench.reset = 0
+    for time in burst.changes():
+        bench.schedule(time, "pads")
+    bench.schedule(start + 1.0 * UI_FS, "gate", 1)
+    bench.schedule(start + 1.0 * UI_FS + 35 * UI_FS, "gate", 0)
+    watched = {}
 
-    rx = demux(clk_o, clk_e, 0)
-    assert [value for _, value in rx[:5]] == [0] + word, [hex(value) for _, value in rx[:5]]
-    assert rx[0][0] == edges[10] + RX_DELAY_FS, "the first RX_CLK edge is not on the CLK_E edge after CLK_O 5"
-    assert abs(rx[1][0] - edges[6 + 7] - 448_000) < 1_000, f"b7 to RX_CLK {(rx[1][0] - edges[13]) * 1e-3:.1f} ps"
-    assert all(abs(later - earlier - 8 * UI_FS) < 2 for (earlier, _), (later, _) in zip(rx, rx[1:]))
+    async def watch(at, name):
+        await Timer(round(at) - now(), "fs")
+        watched[name] = (int(dut.e.value), int(dut.o.value))
 
-    pulse = demux([(TURN_ON_FS - start, 1)] + clk_o, clk_e, -start)
-    assert pulse[1][1] == (word[0] << 2 | bits[4] | bits[5] << 1) & 0xFF, "the counted pulse moves the data by 2"
-    assert pulse[0][0] == edges[8] + RX_DELAY_FS
-    assert demux(clk_o, clk_e, edges[-4]) == [], "released with too few CLK_O edges"
-    # group 1's b7 is on CLK_O edge 7: it needs edges 8 and 9 and a CLK_E edge after them
-    assert [len(demux(clk_o[:count], clk_e, 0)) for count in (4, 5, 8, 9)] == [0, 1, 1, 2]
-    assert len(demux(clk_o[:9], clk_e[:9], 0)) == 1
+    cocotb.start_soon(bench.receiver())
+    # slot 0 between the preamble and b14; b0 and b1 (slot 1) just before and after final
+    cocotb.start_soon(watch(start + 10 * UI_FS, "preamble"))
+    cocotb.start_soon(watch(start + (4 + FINAL_UI - 0.05) * UI_FS, "b0 early"))
+    cocotb.start_soon(watch(start + (5 + FINAL_UI + 0.05) * UI_FS, "b1 final"))
+    await Timer(round(start + 45 * UI_FS), "fs")
+    rises = sum(rising for _, rising in bench.edges)
+    falls = sum(not rising for _, rising in bench.edges)
+    assert rises == falls == 32 // 2 + 1, (rises, falls)
+    assert bench.check_ring(burst), (bench.latches, bits[16:])
+    e, o = watched["preamble"]
+    assert e & 1 and o & 1, "slot 0 without the preamble's 1s"
+    e, o = watched["b1 final"]
+    assert (e >> 1) & 1 == bits[0] and (o >> 1) & 1 == bits[1]
+    assert int(dut.e.value) >> 1 & 1 == bits[16] and int(dut.o.value) >> 1 & 1 == bits[17]
 
-
-@cocotb.test()
-@cocotb.parametrize(slip=[8, 0, 5, 7, 10, 15])
-async def test_read_bursts(dut, slip):
-    """Read bursts with gaps of the shortest command spacing and of 1 and 19 clocks more: the training word in
-    the first burst only, PRBS7 continuing across the others; no error, no FIFO slip, and the first burst's slip
-    holds. Slip 8 is the measured timing (3 preamble cycles from 2 UI after rx_rst falls, FIRST 0, the shortest
-    postamble); the others lengthen the preamble or skew the data, and change the phase of DQS against clk and
-    the postamble's length."""
-    preamble, skew, first, after, tail = {8: (3, 0, 0, round(2 * UI_FS), 0), 0: (3, 0, 1, 200_000, 0),
-                                          5: (4, 3, 1, 500_000, 2), 7: (4, 5, 1, 300_000, 4),
-                                          10: (4, 0, 0, 200_000, 3), 15: (3, 7, 0, 400_000, 0)}[slip]
-    plan = Plan(preamble=preamble, skew=skew, first=first, lead=CLOCK_FS + after, tail=tail)
-    assert plan.slip == slip
-    bench = await run_bursts(dut, plan, seed=41 + slip)
-    check_bursts(bench, await bench.status(), await bench.read("ERRCNT"), await bench.read("BITCNT"),
-                 await bench.read("ALIGN"))
-    gaps = bench.gaps()
-    assert len(gaps) >= 4 and min(gaps) < 5.0 and max(gaps) > 20.0, gaps
-    log_figure(f"bursts at slip {slip}", f"{len(bench.bursts)} bursts, gaps {', '.join(f'{gap:.2f}' for gap in gaps)} "
-               f"clk, gate {plan.length} clk, postamble {plan.postamble} DQS cycles, 0 errors")
-
-
-@cocotb.test()
-@cocotb.parametrize(first=[0, 1])
-async def test_read_bursts_from_restart(dut, first):
-    """The window from the restart's own group, the demux's word of zeros (FIRST 0, data 3 UI late), or from
-    the next (FIRST 1, a 7-cycle preamble and data 1 UI late, so that they begin in group 2)."""
-    plan = Plan(first=first, preamble=(3, 7)[first], skew=(3, 1)[first], lead=CLOCK_FS + 250_000)
-    bench = await run_bursts(dut, plan, seed=47 + first)
-    check_bursts(bench, await bench.status(), await bench.read("ERRCNT"), await bench.read("BITCNT"),
-                 await bench.read("ALIGN"))
-    log_figure(f"bursts from group {first}", f"{len(bench.bursts)} bursts, slip {plan.slip}, gaps "
-               f"{', '.join(f'{gap:.2f}' for gap in bench.gaps())} clk, 0 errors")
+    # a late gate: opened on DQS_T high in the toggling cycle
+    late = Bench(dut, tt_curve(), dram=False, tx=False)
+    burst = Burst(0, start + 100 * UI_FS, bits[:16])
+    late.bursts.append(burst)
+    late.reset = 0
+    for time in burst.changes():
+        late.schedule(time, "pads")
+    late.schedule(burst.start + 2.5 * UI_FS, "gate", 1)
+    late.schedule(burst.start + 21.5 * UI_FS, "gate", 0)
+    cocotb.start_soon(late.receiver())
+    await Timer(round(burst.start + 30 * UI_FS - now()), "fs")
+    assert late.edges[0] == (burst.start + 2.5 * UI_FS, True), late.edges[:2]
+    assert sum(rising for _, rising in late.edges) == 9
 
 
 @cocotb.test()
-@cocotb.parametrize(tail_groups=[0, 1])
-async def test_bursts_close_with_words_in_flight(dut, tail_groups):
-    """rx_rst rises just after the last DQS edge, with words of the burst still in the FIFO or on their way
-    through its pointer's synchroniser; they leave, in order, when the next burst opens the gate. With no
-    postamble group beyond the window's last, that group reaches the logic on the last RX_CLK edge."""
-    plan = Plan(skew=6, first=1, close_margin=20_000, tail=4 * tail_groups, extra=(0, 5), check_bits=3072)
-    bench = await run_bursts(dut, plan, seed=53 + tail_groups)
-    check_bursts(bench, await bench.status(), await bench.read("ERRCNT"), await bench.read("BITCNT"),
-                 await bench.read("ALIGN"))
-    held = bench.in_flight[:len(bench.bursts) - 1]
-    assert held and min(held) >= 1, f"words written and unread at each closing: {bench.in_flight}"
-    log_figure(f"words in flight at the gate's closing, {tail_groups} postamble groups",
-               f"{', '.join(str(count) for count in held)}; gaps {', '.join(f'{gap:.2f}' for gap in bench.gaps())} clk")
+async def test_gate_stream(dut):
+    """The read side's stream in read mode after bring-up: ser_rst and ts low, td the gate for stream positions
+    [P, P + L + 3) of one controller read at GATE = P (td[0] first), rx_rst low from the period before the stream's
+    first word until the period after the burst's last sample, and high otherwise."""
+    bench = await bring_up(dut, seed=151)
+    await after_reads(bench)
+    position = await bench.read("GATE")
+    await bench.write("BURST", 0x0802)
+    first_slot = len(bench.stream)
+    taken = await controller_read(bench)
+    await after_reads(bench)
+    # the words launched for this read: td's ones contiguous over L + 3 positions, ser_rst and ts low throughout
+    launched = [slot for slot in bench.stream[first_slot:] if slot.time > taken]
+    bits = [(slot.data >> index) & 1 for slot in launched for index in range(8)]
+    assert all(not slot.reset and not slot.strobe for slot in launched)
+    ones = [index for index, bit in enumerate(bits) if bit]
+    assert ones and ones == list(range(ones[0], ones[0] + 32 + 3)), f"td ones at {ones[:3]}..{ones[-3:]}"
+    opened, closed = bench.gate_windows()[-1]
+    length = (closed - opened) / UI_FS
+    assert abs(length - (32 + 3)) < 1e-6, f"the gate was open {length:.3f} UI"
+    assert int(dut.ser_rst.value) == 0 and int(dut.ts.value) == 0 and int(dut.rx_rst.value) == 1
+    falls = [time for time, level in bench.resets if not level and time > taken]
+    rises = [time for time, level in bench.resets if level and time > taken]
+    assert len(falls) == 1 and len(rises) == 1, (falls, rises)
+    assert opened - falls[0] >= RX_FS and opened - falls[0] < 3 * RX_FS, (opened - falls[0]) / UI_FS
+    burst = bench.bursts[-1]
+    assert bench.check_burst_timing([burst]) > 0
+    assert bench.check_ring(burst)
+    bench.check_clean()
+    log_figure("gate stream", f"GATE {position} UI, gate open {length:.0f} UI for L = 32; rx_rst low "
+               f"{(opened - falls[0]) / UI_FS:.1f} UI before the opening to {(rises[0] - closed) / UI_FS:.1f} UI "
+               "after the closing")
 
 
 @cocotb.test()
-async def test_bursts_recal(dut):
-    """RECAL in burst mode once the last burst has ended: a new code, the first burst after LOAD carries the
-    training word again, and the lane is back in DONE with the same slip and no error."""
-    plan = Plan(skew=4, first=1, limit=40)
-    bench = await run_bursts(dut, plan, seed=71)
-    slip = await bench.read("ALIGN")
-    assert slip == plan.slip
-    await bench.wait_for(lambda: now() > bench.bursts[-1].end, 100, "the last burst's end")
-    bench.node = tt_curve(2 * 45 + 1)
-    done_before = len(bench.entered(DONE))
-    bursts_before = len(bench.bursts)
-    await bench.write("CTRL", IDLE | RECAL)
-    await bench.wait_for(lambda: len(bench.entered(DONE)) > done_before or bench.state == FAIL, 4000, "DONE again")
-    assert bench.state == DONE and [load.word for load in bench.loads] == [87, 91]
-    assert len(bench.bursts) >= bursts_before + 4
-    check_bursts(bench, await bench.status(), await bench.read("ERRCNT"), await bench.read("BITCNT"),
-                 await bench.read("ALIGN"))
-    bench.check_loop()
-    log_figure("bursts through RECAL", f"{len(bench.bursts)} bursts, gaps "
-               f"{', '.join(f'{gap:.2f}' for gap in bench.gaps())} clk, 0 errors")
+@cocotb.parametrize(step=list(range(9)))
+async def test_round_trip_spread(dut, step):
+    """The round trip spread over a whole clk period in 9 steps of 151 ps (1,208 ps, 14.5 UI, at fractions of a
+    UI that differ), at TX_CLK phases that differ: the training sets GATE, the gate of every burst at GATE opens
+    in the static cycle and closes in the postamble, and CHECK counts its PRBS7 bursts with no error. The margin
+    printed is the smallest distance of an opening or a closing from its static phase's ends, in the model."""
+    round_trip = ROUND_TRIP_FS + 151_000 * step
+    bench = await bring_up(dut, seed=160 + step, round_trip=round_trip, tx_phases=(100_000 + 47_000 * step,))
+    first, last, trained, none = await gate_train(bench)
+    assert trained and not none and last >= first
+    assert await bench.read("ERRCNT") == 0 and await bench.read("BITCNT") == 1024
+    assert (await bench.status())["fifo_error"] == 0
+    gate = await bench.read("GATE")
+    assert gate == (first + last) // 2
+    smallest = bench.check_burst_timing(trained_bursts(bench))
+    time_ns = training_time_ns(bench)
+    assert time_ns <= 1000.0
+    bench.check_words()
+    bench.check_clean()
+    log_figure(f"round trip {round_trip * 1e-3:.0f} ps", f"passing {first} to {last}, GATE {gate} UI, margin "
+               f"{smallest:.2f} UI, trained {time_ns:.1f} ns after the load, 0 errors in 1024 bits")
 
 
 @cocotb.test()
-@cocotb.parametrize(short=[1, 4])
-async def test_burst_postamble_too_short(dut, short):
-    """A postamble one DQS cycle or one group (4 cycles) shorter than the least that the window needs: the
-    demux never registers the window's last group, the read side meets an empty FIFO inside the burst's run,
-    and the lane ends in FAIL with the slip's cause, while the next burst is read."""
-    plan = Plan(short=short, close_margin=700_000)
-    bench = Bench(dut, tt_curve(), seed=67 + short, plan=plan)
+async def test_no_burst(dut):
+    """No DRAM answers: every position of the sweep fails, and ALIGN ends in FAIL with the gate's own cause."""
+    bench = Bench(dut, tt_curve(), seed=171, dram=False)
     await bench.start()
     assert await bench.finished(4000) == FAIL
     status = await bench.status()
-    assert status["cause"] == 7 and status["fifo_error"] == 1, status
-    failed = bench.entered(FAIL)[0]
-    # the words still in flight at the gate's closing leave when the next burst opens it, then the FIFO is empty
-    assert bench.bursts[1].end < failed < bench.bursts[2].end, "FAIL not in the window after the short burst"
+    assert status["cause"] == GATE_NONE, status
+    first, last, trained, none = await gate_train(bench)
+    assert none and not trained
+    assert not bench.gate_sets and int(dut.rx_rst.value) == 1
     bench.check_clean()
+    log_figure("no burst", f"FAIL cause {status['cause']} after "
+               f"{clocks(bench.entered(FAIL)[0] - bench.entered(ALIGN)[0]):.0f} clocks in ALIGN")
 
 
 @cocotb.test()
-@cocotb.parametrize(stops=["LOAD", "ALIGN", "CHECK"])
-async def test_bursts_stop(dut, stops):
-    """Bursts that never arrive end in the existing time-outs: none at all (LOAD), only PRBS7 and no training
-    word (ALIGN), and none after the training burst (CHECK)."""
-    plan = Plan(limit=1, prbs_first=stops == "ALIGN")
-    bench = Bench(dut, tt_curve(), seed=59, plan=plan, lane=stops != "LOAD")
-    await bench.start()
-    assert await bench.finished(12000) == FAIL
-    cause = {"LOAD": LOAD_TIMEOUT, "ALIGN": ALIGN_TIMEOUT, "CHECK": CHECK_TIMEOUT}[stops]
-    status = await bench.status()
-    assert status["cause"] == cause, status
-    limit = {"LOAD": 256, "ALIGN": 1024, "CHECK": 4096}[stops]
-    spent = clocks(bench.entered(FAIL)[0] - bench.entered(STATE_NAMES.index(stops))[0])
-    assert limit <= spent <= limit + 2, f"{spent} clocks in {stops}"
-    assert int(dut.rx_rst.value) == 1 and int(dut.read_gate.value) == 0
+async def test_long_postamble(dut):
+    """A DRAM with the 1.5-cycle postamble and BURST's LONG set: the gate stays open L + 5 UI and closes in the
+    postamble's last static phase; training, CHECK and two controller reads of 4 words read every bit."""
+    bench = await bring_up(dut, seed=173, long=True)
+    assert await bench.read("ERRCNT") == 0
+    await after_reads(bench)
+    await bench.write("BURST", 0x4804)
+    returned = len(bench.sent)
+    for _ in range(2):
+        await controller_read(bench)
+        for _ in range(12):
+            await FallingEdge(dut.clk)
+    await after_reads(bench)
+    done_words = [value for state, value in bench.words if state == DONE]
+    assert done_words[-8:] == bench.sent[returned:], "the controller's reads lost a word"
+    opened, closed = bench.gate_windows()[-1]
+    assert abs((closed - opened) / UI_FS - (64 + 5)) < 1e-6
+    smallest = bench.check_burst_timing(trained_bursts(bench))
+    bench.check_words()
     bench.check_clean()
+    log_figure("1.5-cycle postamble", f"GATE {await bench.read('GATE')} UI, margin {smallest:.2f} UI, 0 errors")
 
 
 @cocotb.test()
-async def test_burst_registers_and_gate(dut):
-    """BURST and GATE after reset and written back; in burst mode a read command opens the gate DELAY clocks
-    later for LENGTH clocks, rx_rst falls one clock after the gate opens and rises one clock before it closes,
-    and a command before the receiver is on opens nothing."""
-    bench = Bench(dut, tt_curve(), lane=False, seed=61)
+async def test_controller_reads(dut):
+    """After DONE, two controller reads of 8 words each, 15 clocks apart: each burst's 128 bits arrive in order, the
+    second read at the first's gate with no training between them."""
+    bench = await bring_up(dut, seed=179)
+    await after_reads(bench)
+    gate = await bench.read("GATE")
+    await bench.write("BURST", 0x0808)
+    returned = len(bench.sent)
+    taken = [await controller_read(bench)]
+    for _ in range(13):
+        await FallingEdge(dut.clk)
+    taken.append(await controller_read(bench))
+    await after_reads(bench)
+    assert clocks(taken[1] - taken[0]) == 15
+    done_words = [value for state, value in bench.words if state == DONE]
+    assert done_words[-16:] == bench.sent[returned:], "a word of the controller's reads is missing or out of order"
+    assert await bench.read("GATE") == gate and len(bench.gate_sets) == 1
+    bursts = bench.bursts[-2:]
+    smallest = bench.check_burst_timing(bursts)
+    assert all(bench.check_ring(burst) for burst in bursts)
+    assert (await bench.status())["fifo_error"] == 0
+    bench.check_clean()
+    log_figure("controller reads", f"2 bursts of 128 bits in order at GATE {gate} UI, margin {smallest:.2f} UI")
+
+
+@cocotb.test()
+async def test_gate_registers(dut):
+    """BURST, GATE and GATE_TRAIN after reset; BURST and GATE written and read back; a GATE written by the port is
+    the one that reads use, and the next training overwrites it."""
+    bench = Bench(dut, tt_curve(), dram=False, tx=False)
     await bench.start()
-    assert await bench.read("BURST") == 0x0001
-    assert await bench.read("GATE") == 0x1008
-    for name, value in (("BURST", 0x8B7F), ("GATE", 0xFF3F), ("BURST", 0x0A05), ("GATE", 0x2305)):
-        await bench.write(name, value)
-        assert await bench.read(name) == value, name
-    await bench.write("BURST", 0x8305)
-    await FallingEdge(dut.clk)
-    assert int(dut.read_gate.value) == 0 and int(dut.rx_rst.value) == 1
-
-    async def command():
-        dut.read_command.value = 1
-        await RisingEdge(dut.clk)
-        sampled = now()
-        await FallingEdge(dut.clk)
-        dut.read_command.value = 0
-        return sampled
-
-    sampled = await command()
-    for _ in range(12):
-        await FallingEdge(dut.clk)
-        assert int(dut.read_gate.value) == 0, "gate opened with the receiver off"
-    await clock_until(dut, lambda: int(dut.sequencer.receiver_on.value), 1000, "the receiver on")
-    sampled = await command()
-    gate, reset = [], []
-    for _ in range(60):
-        await FallingEdge(dut.clk)
-        gate.append(int(dut.read_gate.value))
-        reset.append(int(dut.rx_rst.value))
-    assert 1 in gate, "the gate did not open"
-    opened = gate.index(1)
-    length = gate[opened:].index(0)
-    # seen half a clock after the edge
-    assert clocks(now() - sampled) - (60 - opened) + 1 == 5.5 and length == 0x23, (opened, length)
-    assert reset == [1] * (opened + 1) + [0] * (length - 2) + [1] * (60 - opened - length + 1), \
-        f"rx_rst low from clock {reset.index(0) - opened} of the gate for {reset.count(0)} clocks"
+    await bench.write("CTRL", 0)
+    assert await bench.read("BURST") == 0x0801
+    assert await bench.read("GATE") == 0
+    assert await bench.read("GATE_TRAIN") == 0
+    for name, written, read in (("BURST", 0xFFFF, 0x7F0F), ("BURST", 0x4A03, 0x4A03), ("GATE", 0xFFFF, 0x003F),
+                                ("GATE", 0x0015, 0x0015)):
+        await bench.write(name, written)
+        assert await bench.read(name) == read, f"{name} {written:#06x} read {await bench.read(name):#06x}"
 
 
 # ================================================================ pull-down loop and the pins' modes
@@ -1446,12 +1463,6 @@ async def test_pull_down_cancels_offset(dut, offset_mv):
                f"match {ideal:.2f} to the ideal E)")
 
 
-async def after_bursts(bench):
-    """Until every burst has ended and the gate has closed behind it."""
-    await bench.wait_for(lambda: now() > bench.bursts[-1].end, 400, "the last burst's end")
-    await clock_until(bench.dut, lambda: not int(bench.dut.read_gate.value), 200, "the gate closed")
-    for _ in range(4):
-        await FallingEdge(bench.dut.clk)
 
 
 async def change_mode(bench, value, pins):
@@ -1462,100 +1473,104 @@ async def change_mode(bench, value, pins):
     assert not mode["pending"] and mode["active"] == value & 3 and mode["hundred"] == value >> 2, mode
 
 
+
+
 @cocotb.test()
-async def test_read_write_read_bursts(dut):
-    """Burst mode: bring-up on read bursts (the training word in the first only), two read bursts in DONE, write
-    mode for 300 clocks (a read command then opens no gate), and read mode again with four read bursts of PRBS7 and
-    no training word. Every data word after bring-up arrives in order, at the word boundary ALIGN found, with no
-    FIFO slip."""
-    plan = Plan(limit=12, extra=(0, 1, 19))
-    bench = await run_bursts(dut, plan, seed=83)
-    slip = await bench.read("ALIGN")
+async def test_read_write_read(dut):
+    """Two controller reads in DONE, write mode for 300 clocks (a read command then sends no read to the DRAM and
+    the read side holds rx_rst high), and read mode again with four controller reads, at the gate trained at
+    bring-up: every word after bring-up arrives in order."""
+    bench = await bring_up(dut, seed=83)
+    await after_reads(bench)
+    await bench.write("BURST", 0x0802)
     word = bench.loads[0].word
-    await after_bursts(bench)
-    for index in range(2):
-        await bench.read_burst(False, extra=plan.extra[index])
-    await after_bursts(bench)
+    returned = len(bench.sent)
+    for _ in range(2):
+        await controller_read(bench)
+        for _ in range(10):
+            await FallingEdge(dut.clk)
+    await after_reads(bench)
 
     await change_mode(bench, WRITE, (0, 1, 0, word))
-    assert int(dut.read_gate.value) == 0 and int(dut.rx_rst.value) == 1
-    dut.read_command.value = 1
-    await FallingEdge(dut.clk)
-    dut.read_command.value = 0
+    bursts = len(bench.bursts)
+    await controller_read(bench)
     for _ in range(300):
         await FallingEdge(dut.clk)
-        assert int(dut.read_gate.value) == 0 and int(dut.rx_rst.value) == 1, "the gate opened in write mode"
+        assert int(dut.rx_rst.value) == 1, "the demux left reset in write mode"
+    assert len(bench.bursts) == bursts, "a read went to the DRAM in write mode"
 
     await change_mode(bench, READ, (1, 0, 1, word))
-    returned = len(bench.sent)
-    for index in range(4):
-        await bench.read_burst(False, extra=plan.extra[index % 3])
-    await after_bursts(bench)
-
+    for _ in range(4):
+        await controller_read(bench)
+        for _ in range(10):
+            await FallingEdge(dut.clk)
+    await after_reads(bench)
     status = await bench.status()
     assert bench.state == DONE and status["fifo_error"] == 0, status
-    assert await bench.read("ALIGN") == slip == plan.slip
     done_words = [value for state, value in bench.words if state == DONE]
-    # the last burst's last words wait in the FIFO for the next burst to open the gate
-    in_flight = bench.in_flight[-1]
-    assert contains(bench.sent, done_words), "the words in DONE are not a run of the sent words"
-    assert contains(done_words, bench.sent[returned - 2 * plan.words:len(bench.sent) - in_flight]), \
-        "a word of the last bursts before write mode or after it is missing"
+    assert done_words[-12:] == bench.sent[returned:], "a word of the reads before or after write mode is missing"
+    bench.check_burst_timing(bench.bursts[-6:])
     bench.check_words()
     bench.check_clean()
-    log_figure("read, write, read", f"{len(done_words)} words in DONE in order, {len(bench.sent) - returned} sent "
-               f"after 300 clocks of write mode ({in_flight} still in the FIFO for the next burst), slip {slip}, no "
-               "FIFO slip")
+    log_figure("read, write, read", f"12 words in order around 300 clocks of write mode at GATE "
+               f"{await bench.read('GATE')} UI")
 
 
 @cocotb.test()
-async def test_mode_change_waits_for_gate(dut):
-    """A write request with the gate open waits, and takes effect on the first edge after the gate closes; then the
-    100 ohm setting (read at E >> 1, write at E), off, and read at E with a clean burst."""
-    plan = Plan(limit=12)
-    bench = await run_bursts(dut, plan, seed=89)
+async def test_mode_change_waits_for_read(dut):
+    """A write request with a read in flight waits, and takes effect on the first edge after the read side has
+    finished the burst; then the 100 ohm setting (read at E >> 1, write at E), off (TX_CLK stops and restarts, here
+    at the same phase), and read at E with a clean read."""
+    bench = await bring_up(dut, seed=89)
     word = bench.loads[0].word
-    await after_bursts(bench)
-
-    reading = cocotb.start_soon(bench.read_burst(False))
-    await clock_until(dut, lambda: int(dut.read_gate.value), 200, "the gate open")
-    for _ in range(5):
+    await after_reads(bench)
+    await bench.write("BURST", 0x0808)
+    await controller_read(bench)
+    for _ in range(3):
         await FallingEdge(dut.clk)
     await bench.write("MODE", WRITE)
     mode = await bench.mode()
     assert mode["pending"] and mode["active"] == READ and mode["requested"] == WRITE, mode
-    assert int(dut.read_gate.value) and bench.pins() == (1, 0, 1, word), "changed with the gate open"
-    await bench.wait_for(lambda: bench.pins() == (0, 1, 0, word), plan.length + 10, "write mode")
-    waited = clocks(bench.mode_changes[-1][0] - bench.closed[-1])
-    assert waited == 1, f"write mode {waited} clocks after the gate closed"
-    await reading
-    await after_bursts(bench)
+    assert int(dut.read_commands.busy.value) and bench.pins() == (1, 0, 1, word), "changed with a read in flight"
+    ended = []
+
+    async def busy_end():
+        await FallingEdge(dut.read_commands.busy)
+        ended.append(now())
+
+    cocotb.start_soon(busy_end())
+    await bench.wait_for(lambda: bench.pins() == (0, 1, 0, word), 80, "write mode")
+    waited = clocks(bench.mode_changes[-1][0] - ended[0])
+    assert waited == 1, f"write mode {waited} clocks after the read finished"
+    done_words = [value for state, value in bench.words if state == DONE]
+    assert done_words[-8:] == bench.sent[-8:], "the read was cut"
 
     await change_mode(bench, READ | HUNDRED, (1, 0, 1, word >> 1))
     await change_mode(bench, WRITE | HUNDRED, (0, 1, 0, word))
     await change_mode(bench, OFF, (0, 0, 0, word))
     await change_mode(bench, READ, (1, 0, 1, word))
+    await clock_until(dut, lambda: int(dut.read_side.ready.value), 100, "the read side's count")
+    for _ in range(4):
+        await FallingEdge(dut.clk)
     returned = len(bench.sent)
-    await bench.read_burst(False)
-    await after_bursts(bench)
+    await controller_read(bench)
+    await after_reads(bench)
     assert (await bench.status())["fifo_error"] == 0
     done_words = [value for state, value in bench.words if state == DONE]
-    assert contains(bench.sent, done_words)
-    assert contains(done_words, bench.sent[returned - plan.words:len(bench.sent) - bench.in_flight[-1]])
+    assert done_words[-8:] == bench.sent[returned:]
     bench.check_clean()
-    log_figure("mode change with the gate open", f"waited for the gate, effect 1 clock after it closed; "
+    log_figure("mode change with a read in flight", f"waited for the read, effect 1 clock after it finished; "
                f"100 ohm setting odt_code {word >> 1} for E {word}")
 
 
 # ================================================================ write bursts
 
-async def write_mode(dut, seed, plan=None, tx_phases=(100_000,)):
-    """Bring-up on read bursts to DONE, the last read burst ended, then write mode with the transmit side ready."""
-    plan = plan or Plan(limit=12)
-    bench = Bench(dut, tt_curve(), seed=seed, plan=plan, tx_phases=tx_phases)
+async def write_mode(dut, seed, tx_phases=(100_000,)):
+    """Bring-up to DONE, the last read ended, then write mode with the transmit side ready."""
+    bench = Bench(dut, tt_curve(), seed=seed, tx_phases=tx_phases)
     await bench.start()
     assert await bench.finished(4000) == DONE, f"ended in {STATE_NAMES[bench.state]}"
-    await after_bursts(bench)
+    await after_reads(bench)
     word = bench.loads[0].word
     await change_mode(bench, WRITE, (0, 1, 0, word))
     assert int(dut.tck_en.value) == 1
@@ -1698,16 +1713,16 @@ async def test_write_port_underflow(dut):
 async def test_write_refused(dut):
     """Write commands refused and flagged: in read mode (no TX_CLK, ser_rst high), with WORDS 0, and during a
     burst; none starts a burst, and CLEAR clears the flag."""
-    bench = Bench(dut, tt_curve(), seed=127, plan=Plan(limit=12))
+    bench = Bench(dut, tt_curve(), seed=127)
     await bench.start()
     assert await bench.finished(4000) == DONE
-    await after_bursts(bench)
+    await after_reads(bench)
     await bench.write_command()
     for _ in range(40):
         await FallingEdge(dut.clk)
     status = await bench.write_status()
     assert status["refused"] == 1 and status["busy"] == 0 and status["bursts"] == 0, status
-    assert not bench.slots and int(dut.ser_rst.value) == 1 and int(dut.tck_en.value) == 0
+    assert not bench.slots and int(dut.ser_rst.value) == 0 and int(dut.ts.value) == 0 and int(dut.tck_en.value) == 1
     await bench.write("CTRL", IDLE | CLEAR)
     assert (await bench.write_status())["refused"] == 0
 
@@ -1751,9 +1766,9 @@ async def test_mode_change_waits_for_write_burst(dut):
     last = bench.slots[sent[0].index + LEAD + 1 + 120].time
     assert changed > last and clocks(changed - bench.busy_falls[-1]) == 1, \
         f"read mode {clocks(changed - bench.busy_falls[-1])} clocks after BUSY fell"
-    assert int(dut.tck_en.value) == 0
-    await bench.read_burst(False)
-    await after_bursts(bench)
+    assert int(dut.tck_en.value) == 1
+    await controller_read(bench)
+    await after_reads(bench)
     assert (await bench.status())["fifo_error"] == 0 and bench.state == DONE
     done_words = [value for state, value in bench.words if state == DONE]
     assert contains(bench.sent, done_words)
@@ -1806,7 +1821,7 @@ async def test_write_cut_and_load_waits(dut):
     sent = bench.written((1, 1))
     assert len(sent) == 1 and sent[0].bits() == prbs_bits(0, 1920)
     assert bench.loads[1].time > bench.busy_falls[-1], "loaded during the write burst"
-    assert bench.pins()[:3] == (1, 0, 1) and int(dut.tck_en.value) == 0
+    assert bench.pins()[:3] == (1, 0, 1) and int(dut.tck_en.value) == 1
     # write mode again in DONE, as MODE still asks
     await bench.wait_for(lambda: len(bench.entered(DONE)) == 2, 4000, "DONE after RECAL")
     await bench.wait_for(lambda: bench.pins()[:3] == (0, 1, 0), 400, "write mode again")
@@ -1817,8 +1832,10 @@ async def test_write_cut_and_load_waits(dut):
         await FallingEdge(dut.clk)
     await bench.write("CTRL", IDLE | RESTART)
     await FallingEdge(dut.clk)
-    assert bench.pins()[:3] == (1, 0, 1) and int(dut.tck_en.value) == 0
-    assert int(dut.ser_rst.value) == 1 and int(dut.ts.value) == 0 and int(dut.td.value) == PARK
+    assert bench.pins()[:3] == (1, 0, 1) and int(dut.tck_en.value) == 1
+    # the read side's stream takes the serializer within two TX_CLK periods: ser_rst low, ts low, the gate closed
+    await FallingEdge(dut.clk)
+    assert int(dut.ser_rst.value) == 0 and int(dut.ts.value) == 0 and int(dut.td.value) == 0
     # the clk side empties on the next edge
     await FallingEdge(dut.clk)
     assert not int(dut.writer.busy.value)
@@ -1834,7 +1851,7 @@ async def test_write_cut_and_load_waits(dut):
 async def test_write_registers(dut):
     """WRITE, WRITE_STROBE and WRITE_STATUS after reset, written and read back; CTRL's WRITE bit does not read
     back, and refused outside write mode it sets REFUSED."""
-    bench = Bench(dut, tt_curve(), lane=False)
+    bench = Bench(dut, tt_curve(), dram=False)
     await bench.start()
     await bench.write("CTRL", 0)
     assert await bench.read("WRITE") == 0x0001
@@ -1847,7 +1864,8 @@ async def test_write_registers(dut):
     await bench.write("CTRL", WRITE_START)
     assert await bench.read("CTRL") == 0
     assert await bench.read("WRITE_STATUS") == 0x0004
-    assert int(dut.ser_rst.value) == 1 and int(dut.ts.value) == 0 and int(dut.td.value) == PARK
+    # read mode: the serializer carries the gate stream, closed
+    assert int(dut.ser_rst.value) == 0 and int(dut.ts.value) == 0 and int(dut.td.value) == 0
 
 
 @cocotb.test()
@@ -1860,7 +1878,7 @@ async def test_write_reader(dut):
         return [Slot(index * RX_FS, *row) for index, row in enumerate(rows)]
 
     parked = (1, 0, PARK)
-    bench = Bench(dut, tt_curve(), lane=False)
+    bench = Bench(dut, tt_curve(), dram=False)
     lead = (0, 0, PARK)
     bench.slots = slots([parked, lead, (0, 1, PARK), (0, 1, 0x14), (0, 1, 0xED), (0, 1, PARK), parked, lead,
                          (0, 1, PARK), (0, 1, 0x22)])
