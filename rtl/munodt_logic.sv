@@ -174,7 +174,8 @@ module munodt_logic #(
     .write_data(fifo_write_data),
     .clk       (clk),
     .rst_n     (reset_n),
-    .clear     (receiver_reset),
+    // the write side is in reset with TX_CLK stopped
+    .clear     (receiver_reset || !tck_en),
     .valid     (fifo_valid),
     .read_data (fifo_word),
     .error     (fifo_error)

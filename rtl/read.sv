@@ -94,7 +94,8 @@ module read #(
   logic [2:0] shift;            // bits of the first sample before b0
   logic [4:0] words_left;
 
-  wire       arriving = launch_sync[1] != launch_seen;
+  // a toggle left over from before the reset is taken as seen while the count starts
+  wire       arriving = ready && launch_sync[1] != launch_seen;
   wire [4:0] fire_next = {stamp, 1'b0} + 5'(2 * FIRE_CLOCKS - 1);
   // the edges still to come before the load, counted from this one
   wire [4:0] ahead = fire_next - count;
@@ -156,15 +157,17 @@ module read #(
         end
       end
 
+      if (!ready)
+        launch_seen <= launch_sync[1];
       if (arriving) begin
         launch_seen <= launch_sync[1];
         // the clk side's data have stood still for two edges
-        armed          <= ready;
+        armed          <= 1'b1;
         fire_at        <= fire_next;
         armed_position <= position;
         armed_words    <= burst_words;
         armed_long     <= burst_long;
-        if (!ready || (armed && !fire) || ahead == 5'd0 || ahead[4])
+        if ((armed && !fire) || ahead == 5'd0 || ahead[4])
           error <= 1'b1;
       end
 

@@ -168,7 +168,7 @@ module regs (
         ERRCNT:         reg_rdata <= errors;
         BITCNT:         reg_rdata <= bits;
         LEFTCNT:        reg_rdata <= left_count;
-        GATE_TRAIN:     reg_rdata <= {gate_none, gate_trained, 2'd0, gate_last, 2'd0, gate_first};
+        GATE_TRAIN:     reg_rdata <= {gate_none, gate_trained, gate_last, 2'd0, gate_first};
         WORD:           reg_rdata <= word;
         BURST:          reg_rdata <= {1'b0, burst_long, burst_delay, 4'd0, burst_words};
         GATE:           reg_rdata <= {10'd0, gate_position};

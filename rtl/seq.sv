@@ -227,7 +227,8 @@ module seq (
             end
           end
 
-          ALIGN: begin
+          // the training's flags are its last run's until the clock after train_start
+          ALIGN: if (!train_start) begin
             if (read_error) begin
               state <= FAIL;
               cause <= FIFO_SLIP;

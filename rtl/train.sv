@@ -64,7 +64,9 @@ module train #(
       read     <= 1'b0;
       set_gate <= 1'b0;
       if (stop) begin
-        phase <= IDLE;
+        phase      <= IDLE;
+        aligned    <= 1'b0;
+        misaligned <= 1'b0;
       end else if (start) begin
         phase      <= SWEEPING;
         issued     <= 6'd0;

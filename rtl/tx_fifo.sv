@@ -2,7 +2,8 @@
 // tagged as a burst's last or not; the transmit side takes each word as two 8-bit halves, low half first, one a
 // TX_CLK period, so at exactly 2:1 both sides move one word a clk. Each side sees the other's Gray pointer through
 // two registers of its own clock, so it judges late and safe: the write side sees the FIFO fuller than it is and
-// the read side emptier. clear holds the clk side empty while the transmit side is in reset (outside write mode).
+// the read side emptier. clear holds the clk side empty outside write mode, and flush the transmit side in read mode,
+// where TX_CLK runs on for the read gate's stream.
 module tx_fifo (
   input  logic        clk,
   input  logic        rst_n,
@@ -12,6 +13,7 @@ module tx_fifo (
   output logic        full,
   input  logic        tx_clk,
   input  logic        tx_rst_n,
+  input  logic        flush,
   input  logic        take,         // the half at the head leaves on this edge
   output logic        available,    // a word at the head
   output logic [7:0]  half,         // the head's low half, then its high half
@@ -69,6 +71,12 @@ module tx_fifo (
 
   always_ff @(posedge tx_clk or negedge tx_rst_n)
     if (!tx_rst_n) begin
+      gray_first  <= 4'd0;
+      gray_second <= 4'd0;
+      read_binary <= 4'd0;
+      read_gray   <= 4'd0;
+      high        <= 1'b0;
+    end else if (flush) begin
       gray_first  <= 4'd0;
       gray_second <= 4'd0;
       read_binary <= 4'd0;

@@ -142,6 +142,7 @@ module write #(
 
   logic       available, last;
   logic [1:0] reading_sync;
+  logic       reading;        // read mode as seen in TX_CLK: the gate stream takes the serializer
   logic [7:0] half;
   logic [2:0] phase;
   logic [3:0] count;           // preamble or postamble periods still to send
@@ -161,20 +162,21 @@ module write #(
     .full      (full),
     .tx_clk    (tx_clk),
     .tx_rst_n  (tx_rst_n),
+    .flush     (reading),
     .take      (take),
     .available (available),
     .half      (half),
     .last      (last)
   );
 
-  // read mode as seen in TX_CLK: the gate stream takes the serializer
-  wire reading = reading_sync[1];
 
   always_ff @(posedge tx_clk or negedge tx_rst_n)
     if (!tx_rst_n)
       reading_sync <= 2'b00;
     else
       reading_sync <= {reading_sync[0], read_mode};
+
+  assign reading = reading_sync[1];
 
   always_ff @(posedge tx_clk or negedge tx_rst_n)
     if (!tx_rst_n) begin
@@ -190,6 +192,8 @@ module write #(
       ts      <= 1'b0;
       td      <= gate_td;
       phase   <= IDLE;
+      ended   <= 1'b0;
+      missing <= 1'b0;
     end else if (data_period) begin
       ser_rst <= 1'b0;
       ts      <= 1'b1;

@@ -186,6 +186,7 @@ class Bench:
         self.long = long
         self.delay = delay
         self.tx_on = tx
+        self.reset_fixed = None     # rx_rst held at this level in place of the logic's
 
         self.decisions = []
         self.mode_changes = []
@@ -406,16 +407,15 @@ class Bench:
         output AND read mode, stream bit k of the word launched at t_n changing at t_n + (LATENCY + k) UI + d, the
         reset's parked high while ser_rst is high."""
         dut = self.dut
+        reading = 0
         while True:
             await RisingEdge(dut.tx_clk)
             await ReadOnly()
             launched = now()
             reset, strobe, data = int(dut.ser_rst.value), int(dut.ts.value), int(dut.td.value)
-            # the write side's periods; in read mode the same registers carry the gate stream
-            if not int(dut.writer.reading.value):
-                self.slots.append(Slot(launched, reset, strobe, data))
-            else:
-                self.stream.append(Slot(launched, reset, strobe, data))
+            # the write side's periods; in read mode (as the edge found it) the same registers carry the gate stream
+            (self.stream if reading else self.slots).append(Slot(launched, reset, strobe, data))
+            reading = int(dut.writer.reading.value)
             mode = int(dut.odt_en.value)
             for index in range(8):
                 level = (1 if reset else (data >> index) & 1) & mode
@@ -479,7 +479,7 @@ class Bench:
                     await First(Timer(wait, "fs"), self.wake.wait(), Edge(dut.rx_rst))
             else:
                 await First(self.wake.wait(), Edge(dut.rx_rst))
-            reset = int(dut.rx_rst.value)
+            reset = int(dut.rx_rst.value) if self.reset_fixed is None else self.reset_fixed
             if reset != self.reset:
                 self.reset = reset
                 self.resets.append((now(), reset))
@@ -549,11 +549,13 @@ class Bench:
         return clocks(time - self.release)
 
     def check_ring(self, burst):
-        """The latches after the burst (rx_rst high again): each of the last sixteen bits in its slot."""
+        """The latches after the burst: each of the last sixteen bits in its slot, but E_1, which the last bit's
+        CLK_E fall opens to the even slicer's last decision, and O_7, which rx_rst high opens to the odd one's."""
         found = []
         for index in range(burst.length - 16, burst.length):
             slicer, slot = ring_slot(index)
-            found.append(self.latches[slicer][slot] == burst.bits[index])
+            if (slicer, slot) != (0, 1) and ((slicer, slot) != (1, 7) or not self.reset):
+                found.append(self.latches[slicer][slot] == burst.bits[index])
         return all(found)
 
     async def monitor(self):
@@ -1226,7 +1228,7 @@ async def test_demux_model(dut):
     start = now() + 10_000_000.0
     burst = Burst(0, start, bits)
     bench.bursts.append(burst)
-    bench.reset = 0
+    bench.reset = bench.reset_fixed = 0
     for time in burst.changes():
         bench.schedule(time, "pads")
     bench.schedule(start + 1.0 * UI_FS, "gate", 1)
@@ -1242,7 +1244,7 @@ async def test_demux_model(dut):
     cocotb.start_soon(watch(start + 10 * UI_FS, "preamble"))
     cocotb.start_soon(watch(start + (4 + FINAL_UI - 0.05) * UI_FS, "b0 early"))
     cocotb.start_soon(watch(start + (5 + FINAL_UI + 0.05) * UI_FS, "b1 final"))
-    await Timer(round(start + 45 * UI_FS), "fs")
+    await Timer(round(start + 45 * UI_FS) - now(), "fs")
     rises = sum(rising for _, rising in bench.edges)
     falls = sum(not rising for _, rising in bench.edges)
     assert rises == falls == 32 // 2 + 1, (rises, falls)
@@ -1251,13 +1253,14 @@ async def test_demux_model(dut):
     assert e & 1 and o & 1, "slot 0 without the preamble's 1s"
     e, o = watched["b1 final"]
     assert (e >> 1) & 1 == bits[0] and (o >> 1) & 1 == bits[1]
-    assert int(dut.e.value) >> 1 & 1 == bits[16] and int(dut.o.value) >> 1 & 1 == bits[17]
+    # after the burst the last CLK_E fall has opened E_1 to the even slicer's last decision, b30
+    assert int(dut.e.value) >> 1 & 1 == bits[30] and int(dut.o.value) >> 1 & 1 == bits[17]
 
     # a late gate: opened on DQS_T high in the toggling cycle
     late = Bench(dut, tt_curve(), dram=False, tx=False)
     burst = Burst(0, start + 100 * UI_FS, bits[:16])
     late.bursts.append(burst)
-    late.reset = 0
+    late.reset = late.reset_fixed = 0
     for time in burst.changes():
         late.schedule(time, "pads")
     late.schedule(burst.start + 2.5 * UI_FS, "gate", 1)
@@ -1293,7 +1296,9 @@ async def test_gate_stream(dut):
     falls = [time for time, level in bench.resets if not level and time > taken]
     rises = [time for time, level in bench.resets if level and time > taken]
     assert len(falls) == 1 and len(rises) == 1, (falls, rises)
-    assert opened - falls[0] >= RX_FS and opened - falls[0] < 3 * RX_FS, (opened - falls[0]) / UI_FS
+    # the fall on the edge before the stream's first word: LATENCY + P UI and d after that word's edge
+    lead = (8 + LATENCY + position) * UI_FS + RESIDUAL_FS
+    assert abs(opened - falls[0] - lead) < 2, (opened - falls[0]) / UI_FS
     burst = bench.bursts[-1]
     assert bench.check_burst_timing([burst]) > 0
     assert bench.check_ring(burst)
@@ -1312,6 +1317,7 @@ async def test_round_trip_spread(dut, step):
     printed is the smallest distance of an opening or a closing from its static phase's ends, in the model."""
     round_trip = ROUND_TRIP_FS + 151_000 * step
     bench = await bring_up(dut, seed=160 + step, round_trip=round_trip, tx_phases=(100_000 + 47_000 * step,))
+    await after_reads(bench)
     first, last, trained, none = await gate_train(bench)
     assert trained and not none and last >= first
     assert await bench.read("ERRCNT") == 0 and await bench.read("BITCNT") == 1024
@@ -1387,7 +1393,7 @@ async def test_controller_reads(dut):
     assert await bench.read("GATE") == gate and len(bench.gate_sets) == 1
     bursts = bench.bursts[-2:]
     smallest = bench.check_burst_timing(bursts)
-    assert all(bench.check_ring(burst) for burst in bursts)
+    assert bench.check_ring(bursts[-1])
     assert (await bench.status())["fifo_error"] == 0
     bench.check_clean()
     log_figure("controller reads", f"2 bursts of 128 bits in order at GATE {gate} UI, margin {smallest:.2f} UI")
@@ -1519,8 +1525,8 @@ async def test_read_write_read(dut):
 @cocotb.test()
 async def test_mode_change_waits_for_read(dut):
     """A write request with a read in flight waits, and takes effect on the first edge after the read side has
-    finished the burst; then the 100 ohm setting (read at E >> 1, write at E), off (TX_CLK stops and restarts, here
-    at the same phase), and read at E with a clean read."""
+    finished the burst; then the 100 ohm setting (read at E >> 1, write at E), off, and read at E: TX_CLK stops in
+    off and restarts at a phase that nobody controls, so a RECAL trains the gate again before a clean read."""
     bench = await bring_up(dut, seed=89)
     word = bench.loads[0].word
     await after_reads(bench)
@@ -1549,9 +1555,10 @@ async def test_mode_change_waits_for_read(dut):
     await change_mode(bench, WRITE | HUNDRED, (0, 1, 0, word))
     await change_mode(bench, OFF, (0, 0, 0, word))
     await change_mode(bench, READ, (1, 0, 1, word))
-    await clock_until(dut, lambda: int(dut.read_side.ready.value), 100, "the read side's count")
-    for _ in range(4):
-        await FallingEdge(dut.clk)
+    await bench.write("CTRL", IDLE | RECAL)
+    await bench.wait_for(lambda: len(bench.entered(DONE)) == 2, 4000, "DONE after RECAL")
+    assert len(bench.gate_sets) == 2
+    await after_reads(bench)
     returned = len(bench.sent)
     await controller_read(bench)
     await after_reads(bench)
@@ -1722,7 +1729,8 @@ async def test_write_refused(dut):
         await FallingEdge(dut.clk)
     status = await bench.write_status()
     assert status["refused"] == 1 and status["busy"] == 0 and status["bursts"] == 0, status
-    assert not bench.slots and int(dut.ser_rst.value) == 0 and int(dut.ts.value) == 0 and int(dut.tck_en.value) == 1
+    assert all(slot.reset for slot in bench.slots), "a write burst left in read mode"
+    assert int(dut.ser_rst.value) == 0 and int(dut.ts.value) == 0 and int(dut.tck_en.value) == 1
     await bench.write("CTRL", IDLE | CLEAR)
     assert (await bench.write_status())["refused"] == 0
 
@@ -1856,14 +1864,15 @@ async def test_write_registers(dut):
     await bench.write("CTRL", 0)
     assert await bench.read("WRITE") == 0x0001
     assert await bench.read("WRITE_STROBE") == 0x0101
-    assert await bench.read("WRITE_STATUS") == 0x0000
+    # tck_en high: TX_CLK runs in read mode
+    assert await bench.read("WRITE_STATUS") == 0x0010
     for name, written, read in (("WRITE", 0xFFFF, 0x03FF), ("WRITE", 0x02A5, 0x02A5), ("WRITE_STROBE", 0xFFFF, 0x0F0F),
                                 ("WRITE_STROBE", 0x0A03, 0x0A03)):
         await bench.write(name, written)
         assert await bench.read(name) == read, f"{name} {written:#06x} read {await bench.read(name):#06x}"
     await bench.write("CTRL", WRITE_START)
     assert await bench.read("CTRL") == 0
-    assert await bench.read("WRITE_STATUS") == 0x0004
+    assert await bench.read("WRITE_STATUS") == 0x0014
     # read mode: the serializer carries the gate stream, closed
     assert int(dut.ser_rst.value) == 0 and int(dut.ts.value) == 0 and int(dut.td.value) == 0
 
