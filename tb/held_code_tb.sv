@@ -12,7 +12,7 @@ module held_code_tb;
   logic [4:0]  reg_addr = 5'd0;
   logic [15:0] reg_wdata = 16'd0;
   logic        reg_we = 1'b0;
-  logic        cmp_clk, cal_en, read_gate, rx_rst, pattern, word_valid, settled, left, done, fail;
+  logic        cmp_clk, cal_en, dram_read, rx_rst, pattern, word_valid, settled, left, done, fail;
   logic        pd_en, cmp_sel, odt_en, drive_en, ctle_en;
   logic [5:0]  rep_count, pd_count;
   logic [6:0]  code, pd_ref, drive_code, odt_code;
@@ -29,10 +29,11 @@ module held_code_tb;
   logic        with_down = 1'b0;
 
   munodt_logic dut (
-    .clk(clk), .rst_n(rst_n), .rx_clk(1'b0), .d(8'd0), .cmp_out(cmp_out), .read_command(1'b0), .cmp_clk(cmp_clk),
+    .clk(clk), .rst_n(rst_n), .e(8'd0), .o(8'd0), .cmp_out(cmp_out), .read_command(1'b0),
+    .dram_read(dram_read), .cmp_clk(cmp_clk),
     .cal_en(cal_en), .rep_count(rep_count), .code(code), .pd_en(pd_en), .cmp_sel(cmp_sel), .pd_count(pd_count),
     .pd_ref(pd_ref), .drive_code(drive_code), .odt_code(odt_code), .odt_en(odt_en), .drive_en(drive_en),
-    .ctle_en(ctle_en), .read_gate(read_gate), .rx_rst(rx_rst), .pattern(pattern), .word(word),
+    .ctle_en(ctle_en), .rx_rst(rx_rst), .pattern(pattern), .word(word),
     .word_valid(word_valid), .settled(settled), .left(left), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
     .reg_we(reg_we), .reg_rdata(reg_rdata), .done(done), .fail(fail), .tx_clk(1'b0), .write_command(1'b0),
     .wdata(16'd0), .wvalid(1'b0), .wready(), .tck_en(), .ser_rst(), .ts(), .td()
