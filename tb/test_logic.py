@@ -856,7 +856,9 @@ def tt_curve(target=None):
 @cocotb.parametrize(corner=list(calibration.HELD_CODES))
 async def test_process(dut, corner):
     """Bring-up to DONE on each corner's replica curves, with comparator offset and noise: E on the PMOS replica's,
-    and F within one fin of the NMOS fins that match the PMOS replica at E; both loops within 1 us."""
+    and F within one fin of the NMOS fins that match the PMOS replica at E; both loops within 1 us; then the gate's
+    training over the sweep's 48 positions sets GATE at the middle of the passing range within 1 us of the load,
+    and CHECK reads its PRBS7 bursts with no error."""
     vdd = VDD[corner]
     bench = Bench(dut, calibration.process_curve(corner, vdd), vdd, offset=0.4e-3, noise=0.2e-3,
                   seed=len(corner) * 7 + ord(corner[1]), ratio=calibration.PULL_DOWN_RATIOS[corner])
@@ -881,6 +883,13 @@ async def test_process(dut, corner):
     bench.check_clean()
     held_ns = (bench.loads[0].time - bench.release) * 1e-6
     assert held_ns <= 1000.0, f"both loops took {held_ns:.1f} ns"
+    first, last, trained, none = await gate_train(bench)
+    gate = await bench.read("GATE")
+    assert trained and not none and gate == (first + last) // 2 and 0 < first <= last < SWEEP - 1
+    train_ns = training_time_ns(bench)
+    assert train_ns <= 1000.0, f"the gate's training took {train_ns:.1f} ns"
+    log_figure(f"gate training at {corner}", f"passing {first} to {last}, GATE {gate} UI, set {train_ns:.1f} ns "
+               "after the load")
     log_figure(f"held code at {corner}", f"{word} after {held_ns:.1f} ns")
     log_figure(f"held pull-down code at {corner}", f"F {drive} for a match of {match:.2f} NMOS fins to E {word}; "
                f"E and F loaded {held_ns:.1f} ns after reset release")
@@ -1397,6 +1406,22 @@ async def test_controller_reads(dut):
     assert (await bench.status())["fifo_error"] == 0
     bench.check_clean()
     log_figure("controller reads", f"2 bursts of 128 bits in order at GATE {gate} UI, margin {smallest:.2f} UI")
+
+
+@cocotb.test()
+async def test_gate_on_another_read(dut):
+    """A coarse delay 8 clocks too long, one training read's spacing: each gate of the sweep meets the next read's
+    burst, so the sweep passes, but the check's first read, with no read before it, finds no burst at the trained
+    gate (its second would pass on the first's burst), and ALIGN ends in FAIL with the check's own cause."""
+    bench = Bench(dut, tt_curve(), seed=181, delay=16)
+    await bench.start()
+    assert await bench.finished(4000) == FAIL
+    status = await bench.status()
+    assert status["cause"] == GATE_CHECK, status
+    first, last, trained, none = await gate_train(bench)
+    assert trained and not none and last - first == 3
+    bench.check_clean()
+    log_figure("gate on another read's burst", f"sweep passing {first} to {last}, FAIL cause {status['cause']}")
 
 
 @cocotb.test()

@@ -1,5 +1,6 @@
-"""Logic bench: Yosys reads the RTL, the cocotb bench and the reset test run in Icarus; and the held words of the
-RTL on replica curves (held_codes: E on the pull-up replica's curve and F on the pull-down node's)."""
+"""Logic bench: Yosys reads the RTL, the cocotb bench and the reset test run in Icarus; the held words of the RTL on
+replica curves (held_codes: E on the pull-up replica's curve and F on the pull-down node's); and the RTL's read gate
+training on a model of the read path (gate_training)."""
 
 import dataclasses
 import re
@@ -19,9 +20,11 @@ TB = ROOT / "tb"
 TOOLS = ("iverilog", "vvp", "yosys")
 
 # FAIL cause codes of the sequencer (STATUS[6:3])
-CAUSES = {1: "CAL time-out", 2: "HOLD time-out (no idle window)", 3: "LOAD time-out (no receive clock or read burst)",
-          4: "ALIGN time-out (no training word)", 5: "CHECK time-out (no PRBS7 lock)", 6: "CHECK bit errors",
-          7: "FIFO slip", 8: "PULL_DOWN time-out"}
+CAUSES = {1: "CAL time-out", 2: "HOLD time-out (no idle window)", 3: "LOAD time-out (no transmit clock)",
+          4: "ALIGN time-out (the gate's training unfinished)", 5: "CHECK time-out (no PRBS7 lock)",
+          6: "CHECK bit errors", 7: "read error (FIFO slip, or a read late or over a running one)",
+          8: "PULL_DOWN time-out", 9: "gate training found no burst (no passing position)",
+          10: "the training word not read at the trained gate"}
 
 BENCH_FIGURES = ("failures", "tests")
 RESET_FIGURES = ("reset_unknown_outputs",)
@@ -212,6 +215,92 @@ def held_code(node, vdd, folder, offset=0.0, timeout_cal=2048, noise=None):
     return HeldCode(held.pull_up_word, held.time_ns, held.pull_up_trace)
 
 
+# ------------------------------------------------------------------ read gate training
+
+UI_PS = 1333.332 / 16      # the testbench's clk period over 16
+SWEEP = 48                 # gate positions of a sweep
+# the testbench's geometry at BURST DELAY 8 and LATENCY 7, d 21 ps, strobe 20 ps: a round trip of 21,600 ps puts the
+# passing range near the middle of the sweep (the tx_clk phase moves it by up to a clk period)
+CENTRE_ROUND_TRIP_PS = 21_600.0
+CENTRE_DELAY = 8
+GATE_FIGURES = ("gate", "first", "last")
+GATE_TIMES = ("time_ps", "launch_ps", "opens_ps")
+
+
+@dataclasses.dataclass(frozen=True)
+class GateTraining:
+    gate: int           # trained GATE, UI from the stream's position 0
+    first: int          # first and last passing positions
+    last: int
+    time_ns: float      # the load of the held words to the edge on which GATE takes the trained value
+    delay: int          # BURST DELAY, clk cycles, the coarse delay used
+    launch_ps: float    # the read command's clk edge to the TX_CLK edge that launches stream positions 0 to 7
+    opens_ps: float     # the gate's opening at the DQS receiver's output, from the static cycle's start there
+
+
+def coarse_delay(round_trip_ps, latency_ui, residual_ps, strobe_ps):
+    """BURST DELAY that puts the passing range near the middle of the sweep."""
+    shift = round_trip_ps + (strobe_ps - 20.0) - (residual_ps - 21.0) - (latency_ui - 7) * UI_PS \
+        - CENTRE_ROUND_TRIP_PS
+    delay = CENTRE_DELAY + round(shift / (16 * UI_PS))
+    if not 0 <= delay <= 63:
+        raise BenchError(f"a round trip of {round_trip_ps} ps needs a coarse delay of {delay} clocks, outside 0..63")
+    return delay
+
+
+def parse_gate_training(output, delay):
+    """The testbench's figures: gate, first, last (whole), time_ps, launch_ps, opens_ps, and 'aligned 1'; a FAIL
+    cause or a stuck run raises, as does a GATE that is not the middle of the passing range rounded down."""
+    if found := re.search(r"^fail (\d+)$", output, re.M):
+        cause = int(found[1])
+        raise BenchError(f"the gate training failed: {CAUSES.get(cause, f'cause {cause}')}")
+    if found := re.search(r"^stuck (\d+)$", output, re.M):
+        raise BenchError(f"the gate training did not end in {found[1]} clocks")
+    whole = {}
+    for name in GATE_FIGURES:
+        value = one_figure(output, name)
+        if not re.fullmatch(r"\d+", value):
+            raise BenchError(f"{name} {value!r} is not a position")
+        whole[name] = int(value)
+    times = {}
+    for name in GATE_TIMES:
+        found = re.findall(rf"^{name} (-?[0-9.]+)$", output, re.M)
+        if len(found) != 1:
+            raise BenchError(f"the testbench printed {len(found)} '{name}' lines, not one")
+        times[name] = float(found[0])
+    if len(re.findall(r"^aligned 1$", output, re.M)) != 1:
+        raise BenchError("the check at the trained gate did not pass")
+    if not whole["first"] <= whole["last"] < SWEEP or whole["gate"] != (whole["first"] + whole["last"]) // 2:
+        raise BenchError(f"GATE {whole['gate']} is not the middle of {whole['first']}..{whole['last']}")
+    if not all(np.isfinite(value) for value in times.values()) or times["time_ps"] <= 0 or times["launch_ps"] <= 0:
+        raise BenchError(f"unreadable times {times}")
+    return GateTraining(whole["gate"], whole["first"], whole["last"], times["time_ps"] * 1e-3, delay,
+                        times["launch_ps"], times["opens_ps"])
+
+
+def gate_training(round_trip_ps, latency_ui, residual_ps, strobe_ps, folder, delay=None, tx_phase_ps=100.0):
+    """The RTL's read gate training in Icarus (tb/gate_train_tb.sv) on a model of the read path: a round trip of
+    round_trip_ps from the read command's clk edge to S, the start of the DRAM's static driven cycle at the pads;
+    the serializer path's LATENCY (whole UI, also the RTL's parameter) and residual d; the DQS receiver's delay from
+    the pads to its output, where the gate acts (strobe_ps); BURST DELAY (coarse_delay's when None) and the first
+    TX_CLK rise after time 0. Returns the trained GATE, the passing range, the training's time and where the
+    check read's stream and gate fell."""
+    values = (round_trip_ps, residual_ps, strobe_ps, tx_phase_ps)
+    if not all(np.isfinite(value) for value in values) or round_trip_ps <= 0 or residual_ps < 0 or strobe_ps < 0:
+        raise BenchError(f"round trip, residual and strobe delay must be finite and not negative: {values}")
+    if int(latency_ui) != latency_ui or not 0 <= latency_ui <= 15:
+        raise BenchError(f"LATENCY {latency_ui} is not a whole number of UI in 0..15")
+    delay = coarse_delay(round_trip_ps, latency_ui, residual_ps, strobe_ps) if delay is None else int(delay)
+    need_tools(("iverilog", "vvp"))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    run(["iverilog", "-g2012", f"-Pgate_train_tb.LATENCY={int(latency_ui)}", "-o", "gate_train.vvp", *sources(),
+         TB / "gate_train_tb.sv"], folder, "gate_train_compile")
+    output = run(["vvp", "-n", "gate_train.vvp", f"+round_trip_ps={round_trip_ps}", f"+residual_ps={residual_ps}",
+                  f"+strobe_ps={strobe_ps}", f"+tx_phase_ps={tx_phase_ps}", f"+delay={delay}"], folder, "gate_train")
+    return parse_gate_training(output, delay)
+
+
 # ------------------------------------------------------------------ bench
 
 def elaborate(folder):
@@ -229,7 +318,7 @@ def measure():
     bench = run([sys.executable, TB / "run_logic.py", folder / "cocotb"], folder, "cocotb", cwd=ROOT)
     figures = parse_figures(bench, BENCH_FIGURES)
     for line in bench.splitlines():
-        if line.startswith(("failed case:", "held ", "left ")):
+        if line.startswith(("failed case:", "held ", "left ", "gate training", "round trip")):
             print(line)
 
     run(["iverilog", "-g2012", "-o", "reset.vvp", *sources(), TB / "reset_tb.sv"], folder, "reset_compile")

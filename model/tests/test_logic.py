@@ -256,3 +256,97 @@ def test_training_trace_refuses(tmp_path, text):
     path.write_text(text)
     with pytest.raises(BenchError):
         training_trace.read(path)
+
+
+# ------------------------------------------------------------------ read gate training
+
+def gate_word():
+    text = (ROOT / "rtl" / "munodt_logic.sv").read_text()
+    return int(re.search(r"parameter logic \[15:0\] GATE_WORD = 16'h([0-9A-Fa-f]{4})", text)[1], 16)
+
+
+def test_gate_word_is_the_training_word_rotated_with_two_last_zeros():
+    word, training = gate_word(), training_word()
+    assert word == ((training >> 2) | (training << 14)) & 0xFFFF
+    # b14 and b15 overwrite the preamble's 1s in slot 0
+    assert (word >> 14) == 0
+
+
+GATE_OUTPUT = "gate 27\nfirst 26\nlast 29\ntime_ps 558666.108\nlaunch_ps 17766.649\nopens_ps 0.980\naligned 1\n"
+
+
+def test_parse_gate_training_known_answer():
+    trained = logic.parse_gate_training(GATE_OUTPUT, 7)
+    assert (trained.gate, trained.first, trained.last, trained.delay) == (27, 26, 29, 7)
+    assert trained.time_ns == pytest.approx(558.666108)
+    assert trained.launch_ps == pytest.approx(17766.649) and trained.opens_ps == pytest.approx(0.98)
+
+
+@pytest.mark.parametrize("output, match", [
+    ("", "0 'gate"),
+    (GATE_OUTPUT.replace("gate 27\n", ""), "0 'gate"),
+    (GATE_OUTPUT.replace("first 26", "first x"), "'first"),
+    (GATE_OUTPUT.replace("last 29", "last 2.5"), "not a position"),
+    (GATE_OUTPUT.replace("time_ps 558666.108", "time_ps nan"), "time_ps"),
+    (GATE_OUTPUT + "gate 27\n", "2 'gate"),
+    (GATE_OUTPUT.replace("aligned 1\n", ""), "did not pass"),
+    (GATE_OUTPUT.replace("gate 27", "gate 28"), "middle"),
+    (GATE_OUTPUT.replace("first 26", "first 30"), "middle"),
+    (GATE_OUTPUT.replace("time_ps 558666.108", "time_ps 0"), "unreadable"),
+    ("fail 9\n", "no burst"),
+    ("fail 10\n", "trained gate"),
+    ("stuck 4000\n", "did not end"),
+])
+def test_parse_gate_training_refuses(output, match):
+    with pytest.raises(BenchError, match=match):
+        logic.parse_gate_training(output, 8)
+
+
+def test_gate_middle_rounds_toward_the_earlier_position():
+    # four passing positions, 26 to 29: the middle 27.5 goes to 27, not 28
+    assert logic.parse_gate_training(GATE_OUTPUT, 7).gate == 27
+    with pytest.raises(BenchError):
+        logic.parse_gate_training(GATE_OUTPUT.replace("gate 27", "gate 28"), 7)
+
+
+def test_coarse_delay_known_answers():
+    assert logic.coarse_delay(21_600.0, 7, 21.0, 20.0) == 8
+    # a clk period more round trip is one clock more; a UI more latency is a UI less
+    assert logic.coarse_delay(21_600.0 + 1333.332, 7, 21.0, 20.0) == 9
+    assert logic.coarse_delay(21_600.0 - 1333.332, 7, 21.0, 20.0) == 7
+    assert logic.coarse_delay(21_600.0 + 10 * logic.UI_PS, 7, 21.0, 20.0) == 9
+    assert logic.coarse_delay(21_600.0 + 10 * logic.UI_PS, 10, 21.0, 20.0) == 8
+    assert logic.coarse_delay(21_600.0 + 10 * logic.UI_PS, 7, 21.0 + 3 * logic.UI_PS, 20.0) == 8
+    with pytest.raises(BenchError):
+        logic.coarse_delay(2_000.0, 7, 21.0, 20.0)
+
+
+def test_gate_training_on_the_rtl(tmp_path):
+    trained = logic.gate_training(21_000.0, 7, 21.0, 20.0, tmp_path)
+    # the model's passing range is four positions wide: the gate opening from 1 UI before the static cycle to
+    # 3 UI after its start (a closing on DQS_T high makes the odd slicer's edge, which b14 = b15 = 0 hides)
+    assert trained.last - trained.first == 3
+    assert trained.gate == (trained.first + trained.last) // 2
+    # the trained opening lies in the static cycle's first UI
+    assert 0.0 < trained.opens_ps <= logic.UI_PS
+    assert trained.time_ns <= 1000.0
+
+
+@pytest.mark.parametrize("arguments", [(float("nan"), 7, 21.0, 20.0), (21_000.0, 7.5, 21.0, 20.0),
+                                       (21_000.0, 7, -1.0, 20.0), (21_000.0, 16, 21.0, 20.0)])
+def test_gate_training_refuses_bad_input(tmp_path, arguments):
+    with pytest.raises(BenchError):
+        logic.gate_training(*arguments, tmp_path)
+
+
+def test_gate_training_without_a_burst_names_its_cause(tmp_path):
+    # a coarse delay of 20 clocks sweeps the gates between two reads' bursts, 8 clocks apart
+    with pytest.raises(BenchError, match="no burst"):
+        logic.gate_training(21_000.0, 7, 21.0, 20.0, tmp_path, delay=20)
+
+
+def test_gate_training_on_another_reads_burst_fails_its_check(tmp_path):
+    # 40 clocks more coarse delay than the round trip needs: the sweep passes on the burst of the read five places
+    # later, and the first check read, with no read before it, finds no burst at the trained gate
+    with pytest.raises(BenchError, match="trained gate"):
+        logic.gate_training(21_000.0, 7, 21.0, 20.0, tmp_path, delay=40)
