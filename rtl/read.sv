@@ -40,8 +40,6 @@ module read #(
   output logic [17:0] write_data        // {mark, first, word}
 );
 
-  localparam logic [5:0] SIX = 6'd6;
-
   // synchronisers
   logic [1:0] launch_sync;
   logic       reading;
@@ -51,7 +49,7 @@ module read #(
   logic [1:0] warm;
   logic [4:0] count;
 
-  wire [3:0] stamp_seen = {gray_second[3], ^gray_second[3:2], ^gray_second[3:1], ^gray_second[3:0]};
+  wire [3:0] count_seen = {gray_second[3], ^gray_second[3:2], ^gray_second[3:1], ^gray_second[3:0]};
   assign reading = mode_sync[1];
 
   always_ff @(posedge tx_clk or negedge rst_n)
@@ -72,7 +70,7 @@ module read #(
         warm <= warm + 2'd1;
         if (warm == 2'd3) begin
           // the count two edges ago, a clk period stale: twice it is this edge's count within one
-          count <= {stamp_seen, 1'b0};
+          count <= {count_seen, 1'b0};
           ready <= 1'b1;
         end
       end else
