@@ -91,6 +91,11 @@ module read #(
   logic signed [9:0] opens, closes;   // gate bounds from the current word's position 0
   logic [2:0] shift;            // bits of the first sample before b0
   logic [4:0] words_left;
+  // the armed read's gate end and read-out, prepared on the edge after it arrives
+  logic signed [9:0] prepared_closes;
+  logic [5:0] prepared_first, prepared_last;
+  logic [2:0] prepared_shift;
+  logic [3:0] prepared_rotate;
 
   // a toggle left over from before the reset is taken as seen while the count starts
   wire       arriving = ready && launch_sync[1] != launch_seen;
@@ -98,9 +103,25 @@ module read #(
   // the edges still to come before the load, counted from this one
   wire [4:0] ahead = fire_next - count;
   wire       fire = armed && ready && count == fire_at;
-  // position of the first bit's sample, from n0: P + 6 + LATENCY
+  // position of the first bit's sample, from n0: P + 6 + LATENCY; the first sample's edge after n0, rounded up
   wire [7:0] first_at = {2'b00, armed_position} + 8'(6 + LATENCY);
-  wire [2:0] spare = 3'(-first_at);    // bits after b0 in the first sample
+  wire [2:0] spare    = 3'(-first_at);    // bits after b0 in the first sample
+  wire [5:0] first_edge = 6'(first_at[7:3] + 5'(first_at[2:0] != 3'd0));
+
+  always_ff @(posedge tx_clk or negedge rst_n)
+    if (!rst_n) begin
+      prepared_closes <= 10'sd0;
+      prepared_first  <= 6'd0;
+      prepared_last   <= 6'd0;
+      prepared_shift  <= 3'd0;
+      prepared_rotate <= 4'd0;
+    end else begin
+      prepared_closes <= {4'd0, armed_position} + {1'b0, armed_words, 4'd0} + (armed_long ? 10'sd5 : 10'sd3);
+      prepared_first  <= first_edge + 6'd1;
+      prepared_last   <= first_edge + {armed_words, 1'b0} + 6'd1;
+      prepared_shift  <= 3'd7 - spare;
+      prepared_rotate <= 4'(spare + 4'd9);
+    end
 
   genvar k;
   generate
@@ -139,10 +160,10 @@ module read #(
         step         <= 6'd0;
         rx_rst       <= 1'b0;
         opens        <= {4'd0, armed_position};
-        closes       <= {4'd0, armed_position} + {1'b0, armed_words, 4'd0} + (armed_long ? 10'sd5 : 10'sd3);
-        first_sample <= 6'(first_at[7:3] + (first_at[2:0] != 3'd0)) + 6'd1;
-        last_sample  <= 6'(first_at[7:3] + (first_at[2:0] != 3'd0)) + {armed_words, 1'b0} + 6'd1;
-        shift        <= 3'd7 - spare;
+        closes       <= prepared_closes;
+        first_sample <= prepared_first;
+        last_sample  <= prepared_last;
+        shift        <= prepared_shift;
         words_left   <= armed_words;
         if (active)
           error <= 1'b1;
@@ -165,7 +186,8 @@ module read #(
         armed_position <= position;
         armed_words    <= burst_words;
         armed_long     <= burst_long;
-        if ((armed && !fire) || ahead == 5'd0 || ahead[4])
+        // late: the load in less than two edges, where the prepared values would not be ready
+        if ((armed && !fire) || ahead < 5'd2 || ahead[4])
           error <= 1'b1;
       end
 
@@ -225,7 +247,7 @@ module read #(
       // chunk stage: the sample of the edge before, rotated to the next eight bits
       chunk_valid <= sampling;
       if (fire) begin
-        chunk_rotate <= 4'(spare + 4'd9);
+        chunk_rotate <= prepared_rotate;
         chunk_index  <= 6'd0;
       end else if (sampling) begin
         chunk        <= doubled[7:0];

@@ -17,9 +17,9 @@ from munodt import calibration, prbs
 
 # clk 750 MHz and tx_clk 1.5 GHz at exactly 2:1 in a 1 fs precision
 CLOCK_FS = 1_333_332
-RX_HALF_FS = CLOCK_FS // 4
-RX_FS = 2 * RX_HALF_FS
-UI_FS = RX_FS / 8
+TX_HALF_FS = CLOCK_FS // 4
+TX_FS = 2 * TX_HALF_FS
+UI_FS = TX_FS / 8
 TRAINING = 0xED14
 GATE_WORD = 0x3B45
 VDD = {"tt": 0.70, "ss_cold": 0.665, "ss_hot": 0.665, "ff_cold": 0.735, "ff_hot": 0.735}
@@ -208,6 +208,7 @@ class Bench:
         self.in_prbs = False
         self.release = 0
         self.gate_sets = []
+        self.sweep = []          # {mark, first, word} of each burst read in ALIGN, in order
         # the read path
         self.bursts = []
         self.events = []
@@ -536,7 +537,7 @@ class Bench:
                                        f"at S = {burst.start:.0f} fs")
             falls = [time for time, level in self.resets if not level and time <= opened]
             rises = [time for time, level in self.resets if level and time > opened]
-            if not falls or opened - falls[-1] < RX_FS:
+            if not falls or opened - falls[-1] < TX_FS:
                 self.violations.append(f"rx_rst fell less than a TX_CLK period before the gate opened at "
                                        f"{opened:.0f} fs")
             final = burst.start + (3 + burst.length + FINAL_UI) * UI_FS
@@ -607,6 +608,8 @@ class Bench:
                 self.state = state
                 self.states.append((edge, state))
                 self.changed.set()
+            if state == ALIGN and int(dut.fifo_valid.value):
+                self.sweep.append(int(dut.fifo_word.value))
             if state in (ALIGN, CHECK, DONE) and int(dut.word_valid.value):
                 self.words.append((state, int(dut.word.value)))
                 self.changed.set()
@@ -631,15 +634,15 @@ class Bench:
                 await RisingEdge(dut.tck_en)
             await Timer(TX_START_FS, "fs")
             phase = self.tx_phases.pop(0) if len(self.tx_phases) > 1 else self.tx_phases[0]
-            wait = (phase - now()) % RX_FS
+            wait = (phase - now()) % TX_FS
             if wait:
                 await Timer(wait, "fs")
             self.tx_starts.append(now())
             while int(dut.tck_en.value):
                 dut.tx_clk.value = 1
-                await Timer(RX_HALF_FS, "fs")
+                await Timer(TX_HALF_FS, "fs")
                 dut.tx_clk.value = 0
-                await Timer(RX_HALF_FS, "fs")
+                await Timer(TX_HALF_FS, "fs")
 
     async def busy_monitor(self):
         dut = self.dut
@@ -710,7 +713,7 @@ class Bench:
                                        f"td parked")
             if not all(slot.strobe for slot in run):
                 self.violations.append(f"ts low inside the burst at {lead[0].time}")
-            if any(later.time - earlier.time != RX_FS for earlier, later in zip(lead + run, (lead + run)[1:])):
+            if any(later.time - earlier.time != TX_FS for earlier, later in zip(lead + run, (lead + run)[1:])):
                 self.violations.append(f"TX_CLK stopped inside the burst at {lead[0].time}")
             cut = end == len(slots)
             if cut:
@@ -895,6 +898,15 @@ async def test_process(dut, corner):
                f"E and F loaded {held_ns:.1f} ns after reset release")
 
     if bench.record_trace and os.environ.get("LOGIC_FIGURES"):
+        # the sweep: each position's word, the preamble's mark, and whether it passed
+        assert len(bench.sweep) >= SWEEP
+        with open(Path(os.environ["LOGIC_FIGURES"]) / "gate_sweep.csv", "w") as out:
+            out.write(f"# munodt_logic gate training at tt, round trip {ROUND_TRIP_FS * 1e-3:.0f} ps, GATE {gate} UI "
+                      "(cocotb bench, model around RTL)\n")
+            out.write("position,word,mark,passed\n")
+            for position, value in enumerate(bench.sweep[:SWEEP]):
+                word, mark = value & 0xFFFF, value >> 17
+                out.write(f"{position},{word},{mark},{int(word == GATE_WORD and bool(mark))}\n")
         with open(Path(os.environ["LOGIC_FIGURES"]) / "training_trace.csv", "w") as out:
             out.write("# munodt_logic from reset to DONE on the tt replica curve (cocotb bench, model around RTL)\n")
             out.write("time_ns,state,count,code,pull_down_count,drive_code\n")
@@ -1628,7 +1640,7 @@ def prbs_bits(start, count):
 
 def latency(burst, command):
     """TX_CLK periods from the clk edge that took the command to the burst's first data period."""
-    return (burst.first - command) / RX_FS
+    return (burst.first - command) / TX_FS
 
 
 @cocotb.test()
@@ -1645,7 +1657,7 @@ async def test_write_prbs(dut):
     sent = bench.written((1, 1))
     assert len(sent) == 1 and len(sent[0].data) == 80, [len(burst.data) for burst in sent]
     assert sent[0].bits() == prbs_bits(0, 640), "the written bits are not PRBS7 from the model's seed"
-    assert sent[0].first - sent[0].start == (LEAD + 1) * RX_FS, "the data do not follow the lead-in and preamble"
+    assert sent[0].first - sent[0].start == (LEAD + 1) * TX_FS, "the data do not follow the lead-in and preamble"
     assert await bench.read("ERRCNT") == 0 and bench.entered(DONE)
     bench.check_clean()
     log_figure("write burst of PRBS7", f"640 bits equal to the model's PRBS7, first data bit "
@@ -1832,7 +1844,7 @@ async def test_write_tx_clock_restart(dut):
     await write_burst(bench, 12)
     sent = bench.written((1, 1))
     assert len(sent) == 2 and sent[0].bits() + sent[1].bits() == prbs_bits(0, 384)
-    phases = [start % RX_FS for start in bench.tx_starts]
+    phases = [start % TX_FS for start in bench.tx_starts]
     assert len(phases) == 2 and phases[0] != phases[1], phases
     status = await bench.write_status()
     assert status["bursts"] == 2 and status["underflow"] == 0 and status["refused"] == 0, status
@@ -1909,7 +1921,7 @@ async def test_write_reader(dut):
     a missing lead-in, ts high or td not parked in the lead-in, a stopped TX_CLK and a postamble that is not parked
     are each a violation; a burst still going is left out."""
     def slots(rows):
-        return [Slot(index * RX_FS, *row) for index, row in enumerate(rows)]
+        return [Slot(index * TX_FS, *row) for index, row in enumerate(rows)]
 
     parked = (1, 0, PARK)
     bench = Bench(dut, tt_curve(), dram=False)
@@ -1918,7 +1930,7 @@ async def test_write_reader(dut):
                          (0, 1, PARK), (0, 1, 0x22)])
     sent = bench.written((1, 1))
     assert len(sent) == 1 and sent[0].words() == [0xED14] and sent[0].index == 1
-    assert sent[0].start == RX_FS and sent[0].first == 3 * RX_FS
+    assert sent[0].start == TX_FS and sent[0].first == 3 * TX_FS
     assert sent[0].bits() == [(0xED14 >> index) & 1 for index in range(16)]
     assert bench.violations == []
     assert len(bench.written((1, 1), finished=False)) == 2
@@ -1938,6 +1950,6 @@ async def test_write_reader(dut):
         assert bench.violations, f"{what} passed"
     bench.violations = []
     bench.slots = slots([parked, lead, (0, 1, PARK), (0, 1, 0x14), (0, 1, 0xED), (0, 1, PARK), parked])
-    bench.slots[4] = Slot(bench.slots[4].time + RX_FS, *dataclasses.astuple(bench.slots[4])[1:])
+    bench.slots[4] = Slot(bench.slots[4].time + TX_FS, *dataclasses.astuple(bench.slots[4])[1:])
     bench.written((1, 1))
     assert any("stopped" in violation for violation in bench.violations), bench.violations

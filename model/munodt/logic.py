@@ -301,6 +301,48 @@ def gate_training(round_trip_ps, latency_ui, residual_ps, strobe_ps, folder, del
     return parse_gate_training(output, delay)
 
 
+def read_sweep(path):
+    """The logic bench's gate sweep: (positions, words, marks, passed) from its CSV, each row checked."""
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("#") or line == "position,word,mark,passed":
+            continue
+        fields = line.split(",")
+        if len(fields) != 4 or not all(re.fullmatch(r"\d+", field) for field in fields):
+            raise BenchError(f"unreadable sweep row {line!r}")
+        rows.append([int(field) for field in fields])
+    if len(rows) != SWEEP or [row[0] for row in rows] != list(range(SWEEP)):
+        raise BenchError(f"the sweep has {len(rows)} rows, not positions 0 to {SWEEP - 1}")
+    if any(row[1] > 0xFFFF or row[2] > 1 or row[3] > 1 for row in rows):
+        raise BenchError("a sweep row out of range")
+    return [np.array(column) for column in zip(*rows)]
+
+
+def plot_sweep(path, png):
+    """Passing positions of the gate training, the word read at each, and GATE."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    positions, words, marks, passed = read_sweep(path)
+    title = Path(path).read_text().splitlines()[0].lstrip("# ")
+    figure, axis = plt.subplots(figsize=(7.0, 2.6))
+    axis.bar(positions, passed, color="tab:green", label="training word and preamble mark")
+    axis.bar(positions, (1 - passed) * marks * 0.5, color="tab:orange", label="preamble mark, other word")
+    found = np.flatnonzero(passed)
+    if found.size:
+        gate = (found[0] + found[-1]) // 2
+        axis.axvline(gate, color="black", linestyle="--", label=f"GATE {gate} UI")
+    axis.set_xlabel("gate position P (UI)")
+    axis.set_yticks([0, 0.5, 1])
+    axis.set_yticklabels(["fail", "mark", "pass"])
+    axis.set_title(title, fontsize=8)
+    axis.legend(fontsize=7, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(png, dpi=100)
+    plt.close(figure)
+
+
 # ------------------------------------------------------------------ bench
 
 def elaborate(folder):
@@ -324,6 +366,9 @@ def measure():
     run(["iverilog", "-g2012", "-o", "reset.vvp", *sources(), TB / "reset_tb.sv"], folder, "reset_compile")
     figures |= parse_figures(run(["vvp", "-n", "reset.vvp"], folder, "reset"), RESET_FIGURES)
 
+    sweep = folder / "cocotb" / "gate_sweep.csv"
+    if sweep.is_file():
+        plot_sweep(sweep, folder / "gate_sweep.png")
     csv = folder / "cocotb" / "training_trace.csv"
     if csv.is_file():
         from . import training_trace

@@ -350,3 +350,35 @@ def test_gate_training_on_another_reads_burst_fails_its_check(tmp_path):
     # later, and the first check read, with no read before it, finds no burst at the trained gate
     with pytest.raises(BenchError, match="trained gate"):
         logic.gate_training(21_000.0, 7, 21.0, 20.0, tmp_path, delay=40)
+
+
+def sweep_text(rows):
+    return "# run\nposition,word,mark,passed\n" + "".join(f"{row}\n" for row in rows)
+
+
+def test_read_sweep_and_plot(tmp_path):
+    rows = [f"{position},{0x3B45 if 14 <= position <= 17 else 0xC000},{int(position >= 10)},{int(14 <= position <= 17)}"
+            for position in range(logic.SWEEP)]
+    path = tmp_path / "sweep.csv"
+    path.write_text(sweep_text(rows))
+    positions, words, marks, passed = logic.read_sweep(path)
+    assert list(np.flatnonzero(passed)) == [14, 15, 16, 17] and words[15] == 0x3B45 and marks[9] == 0
+    logic.plot_sweep(path, tmp_path / "sweep.png")
+    assert (tmp_path / "sweep.png").stat().st_size > 1000
+
+
+@pytest.mark.parametrize("change", ["drop", "garble", "range", "order"])
+def test_read_sweep_refuses(tmp_path, change):
+    rows = [f"{position},0,0,0" for position in range(logic.SWEEP)]
+    if change == "drop":
+        rows = rows[1:]
+    elif change == "garble":
+        rows[3] = "3,x,0,0"
+    elif change == "range":
+        rows[3] = "3,0,2,0"
+    else:
+        rows[3], rows[4] = rows[4], rows[3]
+    path = tmp_path / "sweep.csv"
+    path.write_text(sweep_text(rows))
+    with pytest.raises(BenchError):
+        logic.read_sweep(path)
