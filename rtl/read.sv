@@ -222,7 +222,14 @@ module read #(
 
   wire [15:0] ring_now = ring(sample);
   wire [31:0] doubled  = {ring_now, ring_now} >> chunk_rotate;
-  wire        sampling = active && !fire && step >= first_sample && step <= last_sample;
+  // the edges that take a sample into a chunk, a register: the step that the edge before made
+  logic       sampling;
+
+  always_ff @(posedge tx_clk or negedge rst_n)
+    if (!rst_n)
+      sampling <= 1'b0;
+    else
+      sampling <= reading && active && !fire && step + 6'd1 >= first_sample && step + 6'd1 <= last_sample;
 
   always_ff @(posedge tx_clk or negedge rst_n)
     if (!rst_n) begin
