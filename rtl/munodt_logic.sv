@@ -107,10 +107,14 @@ module munodt_logic #(
   logic        train_start, train_read, check_read, sweeping, set_gate, gate_trained, gate_none;
   logic        gate_aligned, gate_misaligned;
   logic [5:0]  gate_value, gate_first, gate_last;
-  logic        launch, burst_long_sent, reading, read_finished;
+  logic        launch, reading, read_finished;
   logic [3:0]  stamp, count_gray;
   logic [5:0]  position;
   logic [4:0]  words_sent;
+  logic signed [9:0] closes_sent;
+  logic [5:0]  first_sent, chunks_sent;
+  logic [2:0]  shift_sent;
+  logic [3:0]  rotate_sent;
   logic        tx_ready, tx_error, fifo_write, fifo_valid, fifo_error;
   logic [17:0] fifo_write_data, fifo_word;
   logic [7:0]  gate_td;
@@ -125,7 +129,7 @@ module munodt_logic #(
     else
       dram_read <= (read_command && state == 3'd5 && read_mode) || train_read || check_read;
 
-  gate read_commands (
+  gate #(.LATENCY(LATENCY)) read_commands (
     .clk          (clk),
     .rst_n        (reset_n),
     .clear        (receiver_reset),
@@ -141,12 +145,16 @@ module munodt_logic #(
     .stamp        (stamp),
     .position     (position),
     .burst_words  (words_sent),
-    .burst_long   (burst_long_sent),
+    .closes       (closes_sent),
+    .first        (first_sent),
+    .chunks       (chunks_sent),
+    .shift        (shift_sent),
+    .rotate       (rotate_sent),
     .count_gray   (count_gray),
     .busy         (reading)
   );
 
-  read #(.LATENCY(LATENCY)) read_side (
+  read read_side (
     .tx_clk     (tx_clk),
     .rst_n      (read_reset_n),
     .read_mode  (read_mode),
@@ -154,7 +162,11 @@ module munodt_logic #(
     .stamp      (stamp),
     .position   (position),
     .burst_words(words_sent),
-    .burst_long (burst_long_sent),
+    .closes_at  (closes_sent),
+    .first      (first_sent),
+    .chunks     (chunks_sent),
+    .shift_at   (shift_sent),
+    .rotate_at  (rotate_sent),
     .count_gray (count_gray),
     .e          (e),
     .o          (o),

@@ -12,8 +12,9 @@
 // the preamble's mark: slot 0 of both slicers read 1 in the first sample, where the preamble's own decisions sit
 // until b14 and b15 overwrite them; a gate that sees no edge leaves the old latches, whose slot 0 can't read both
 // the preamble and a word ending in two 0s.
+// The clk side (rtl/gate.sv) works out the gate's end and the read-out's counts from P, LATENCY and the burst's
+// length, so that this side only copies them and counts down.
 module read #(
-  parameter int LATENCY = 7,            // UI from a td register's edge to GATE_T for position 0 of its word
   parameter int FIRE_CLOCKS = 4
 ) (
   input  logic        tx_clk,
@@ -24,7 +25,11 @@ module read #(
   input  logic [3:0]  stamp,
   input  logic [5:0]  position,
   input  logic [4:0]  burst_words,
-  input  logic        burst_long,
+  input  logic signed [9:0] closes_at,
+  input  logic [5:0]  first,
+  input  logic [5:0]  chunks,
+  input  logic [2:0]  shift_at,
+  input  logic [3:0]  rotate_at,
   input  logic [3:0]  count_gray,
   // demux
   input  logic [7:0]  e,
@@ -83,19 +88,16 @@ module read #(
   logic [4:0] fire_at;          // count of the edge that loads
   logic [5:0] armed_position;
   logic [4:0] armed_words;
-  logic       armed_long;
+  logic signed [9:0] armed_closes;
+  logic [5:0] armed_first, armed_chunks;
+  logic [2:0] armed_shift;
+  logic [3:0] armed_rotate;
   logic       active;
-  logic [5:0] step;             // edges since the load
-  logic [5:0] first_sample;     // step of the edge that takes the first sample into a chunk
-  logic [5:0] last_sample;      // step of the edge that takes the last one, and raises rx_rst
+  logic [5:0] waiting;          // edges still to come before the first sample's chunk edge
+  logic [5:0] left;             // chunk edges still to come, this one included once waiting is 0
   logic signed [9:0] opens, closes;   // gate bounds from the current word's position 0
   logic [2:0] shift;            // bits of the first sample before b0
   logic [4:0] words_left;
-  // the armed read's gate end and read-out, prepared on the edge after it arrives
-  logic signed [9:0] prepared_closes;
-  logic [5:0] prepared_first, prepared_last;
-  logic [2:0] prepared_shift;
-  logic [3:0] prepared_rotate;
 
   // a toggle left over from before the reset is taken as seen while the count starts
   wire       arriving = ready && launch_sync[1] != launch_seen;
@@ -103,25 +105,6 @@ module read #(
   // the edges still to come before the load, counted from this one
   wire [4:0] ahead = fire_next - count;
   wire       fire = armed && ready && count == fire_at;
-  // position of the first bit's sample, from n0: P + 6 + LATENCY; the first sample's edge after n0, rounded up
-  wire [7:0] first_at = {2'b00, armed_position} + 8'(6 + LATENCY);
-  wire [2:0] spare    = 3'(-first_at);    // bits after b0 in the first sample
-  wire [5:0] first_edge = 6'(first_at[7:3] + 5'(first_at[2:0] != 3'd0));
-
-  always_ff @(posedge tx_clk or negedge rst_n)
-    if (!rst_n) begin
-      prepared_closes <= 10'sd0;
-      prepared_first  <= 6'd0;
-      prepared_last   <= 6'd0;
-      prepared_shift  <= 3'd0;
-      prepared_rotate <= 4'd0;
-    end else begin
-      prepared_closes <= {4'd0, armed_position} + {1'b0, armed_words, 4'd0} + (armed_long ? 10'sd5 : 10'sd3);
-      prepared_first  <= first_edge + 6'd1;
-      prepared_last   <= first_edge + {armed_words, 1'b0} + 6'd1;
-      prepared_shift  <= 3'd7 - spare;
-      prepared_rotate <= 4'(spare + 4'd9);
-    end
 
   genvar k;
   generate
@@ -137,11 +120,14 @@ module read #(
       fire_at        <= 5'd0;
       armed_position <= 6'd0;
       armed_words    <= 5'd1;
-      armed_long     <= 1'b0;
+      armed_closes   <= 10'sd0;
+      armed_first    <= 6'd0;
+      armed_chunks   <= 6'd0;
+      armed_shift    <= 3'd0;
+      armed_rotate   <= 4'd0;
       active         <= 1'b0;
-      step           <= 6'd0;
-      first_sample   <= 6'd0;
-      last_sample    <= 6'd0;
+      waiting          <= 6'd0;
+      left           <= 6'd0;
       opens          <= 10'sd0;
       closes         <= 10'sd0;
       shift          <= 3'd0;
@@ -155,24 +141,27 @@ module read #(
         opens <= opens - 10'sd8;
 
       if (fire) begin
-        armed        <= 1'b0;
-        active       <= 1'b1;
-        step         <= 6'd0;
-        rx_rst       <= 1'b0;
-        opens        <= {4'd0, armed_position};
-        closes       <= prepared_closes;
-        first_sample <= prepared_first;
-        last_sample  <= prepared_last;
-        shift        <= prepared_shift;
-        words_left   <= armed_words;
+        armed      <= 1'b0;
+        active     <= 1'b1;
+        rx_rst     <= 1'b0;
+        opens      <= {4'd0, armed_position};
+        closes     <= armed_closes;
+        waiting      <= armed_first;
+        left       <= armed_chunks;
+        shift      <= armed_shift;
+        words_left <= armed_words;
         if (active)
           error <= 1'b1;
       end else if (active) begin
-        step <= step + 6'd1;
-        // the edge after the last sample
-        if (step == last_sample) begin
-          active <= 1'b0;
-          rx_rst <= 1'b1;
+        if (waiting != 6'd0)
+          waiting <= waiting - 6'd1;
+        else begin
+          left <= left - 6'd1;
+          // the edge that takes the last sample into a chunk
+          if (left == 6'd1) begin
+            active <= 1'b0;
+            rx_rst <= 1'b1;
+          end
         end
       end
 
@@ -185,9 +174,12 @@ module read #(
         fire_at        <= fire_next;
         armed_position <= position;
         armed_words    <= burst_words;
-        armed_long     <= burst_long;
-        // late: the load in less than two edges, where the prepared values would not be ready
-        if ((armed && !fire) || ahead < 5'd2 || ahead[4])
+        armed_closes   <= closes_at;
+        armed_first    <= first;
+        armed_chunks   <= chunks;
+        armed_shift    <= shift_at;
+        armed_rotate   <= rotate_at;
+        if ((armed && !fire) || ahead == 5'd0 || ahead[4])
           error <= 1'b1;
       end
 
@@ -222,14 +214,14 @@ module read #(
 
   wire [15:0] ring_now = ring(sample);
   wire [31:0] doubled  = {ring_now, ring_now} >> chunk_rotate;
-  // the edges that take a sample into a chunk, a register: the step that the edge before made
+  // the edges that take a sample into a chunk, a register set on the edge before
   logic       sampling;
 
   always_ff @(posedge tx_clk or negedge rst_n)
     if (!rst_n)
       sampling <= 1'b0;
     else
-      sampling <= reading && active && !fire && step + 6'd1 >= first_sample && step + 6'd1 <= last_sample;
+      sampling <= reading && active && !fire && (waiting != 6'd0 ? waiting == 6'd1 : left > 6'd1);
 
   always_ff @(posedge tx_clk or negedge rst_n)
     if (!rst_n) begin
@@ -254,7 +246,7 @@ module read #(
       // chunk stage: the sample of the edge before, rotated to the next eight bits
       chunk_valid <= sampling;
       if (fire) begin
-        chunk_rotate <= prepared_rotate;
+        chunk_rotate <= armed_rotate;
         chunk_index  <= 6'd0;
       end else if (sampling) begin
         chunk        <= doubled[7:0];
