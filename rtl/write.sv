@@ -10,7 +10,9 @@
 // burst's first bit a fixed time after its command. A word that the port delivers late is an underflow: its period
 // sends the park value and the words keep their order, later. The burst is busy until the clk side sees its end, and
 // PREAMBLE and POSTAMBLE may change only while no burst is busy. In read mode the same registers carry the read
-// side's gate stream: ser_rst low, ts low, td the gate. Every output in TX_CLK is a register.
+// side's gate stream: ser_rst low, ts low, td the gate inverted (the read gate opens on the serializer's output
+// low, so that the serializer's reset, which parks it high, keeps the gate shut). Every output in TX_CLK is a
+// register.
 module write #(
   parameter logic [15:0] TRAINING = 16'h0000
 ) (
@@ -190,7 +192,7 @@ module write #(
     end else if (reading) begin
       ser_rst <= 1'b0;
       ts      <= 1'b0;
-      td      <= gate_td;
+      td      <= ~gate_td;
       phase   <= IDLE;
       ended   <= 1'b0;
       missing <= 1'b0;

@@ -99,7 +99,7 @@ module gate_train_tb;
   always @(posedge tx_clk) begin
     #0.001;
     for (int index = 0; index < 8; index++)
-      gate_t <= #((LATENCY + index) * UI + residual - 0.001) (ser_rst || td[index]) && odt_en;
+      gate_t <= #((LATENCY + index) * UI + residual - 0.001) !(ser_rst || td[index]) && odt_en;
   end
 
   // ------------------------------------------------------------ DQS receiver and demux
@@ -161,7 +161,7 @@ module gate_train_tb;
     fork latch(1'b1, 7, q_odd, 0.3 * UI); join_none
   end
 
-  // the check read's stream: its first TX_CLK edge with td high, and its gate's rise
+  // the check read's stream: its first TX_CLK edge that fires it, and its gate's rise
   always @(posedge gate_t)
     if (check_command != 0 && opens_at == 0 && $realtime > check_command)
       opens_at = $realtime;

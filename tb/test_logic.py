@@ -404,9 +404,9 @@ class Bench:
                 self.schedule(time, "pads")
 
     async def transmit_monitor(self):
-        """What each rising TX_CLK edge launches to the serializer, and the gate it makes: GATE_T = the serializer's
-        output AND read mode, stream bit k of the word launched at t_n changing at t_n + (LATENCY + k) UI + d, the
-        reset's parked high while ser_rst is high."""
+        """What each rising TX_CLK edge launches to the serializer, and the gate it makes: GATE_T = read mode AND NOT
+        the serializer's output, stream bit k of the word launched at t_n changing at t_n + (LATENCY + k) UI + d; the
+        reset parks the output high, which keeps the gate shut."""
         dut = self.dut
         reading = 0
         while True:
@@ -419,7 +419,7 @@ class Bench:
             reading = int(dut.writer.reading.value)
             mode = int(dut.odt_en.value)
             for index in range(8):
-                level = (1 if reset else (data >> index) & 1) & mode
+                level = (0 if reset else 1 - ((data >> index) & 1)) & mode
                 if level != self.gate_next:
                     self.gate_next = level
                     self.schedule(launched + (self.latency + index) * UI_FS + self.residual, "gate", level)
@@ -1294,8 +1294,8 @@ async def test_demux_model(dut):
 
 @cocotb.test()
 async def test_gate_stream(dut):
-    """The read side's stream in read mode after bring-up: ser_rst and ts low, td the gate for stream positions
-    [P, P + L + 3) of one controller read at GATE = P (td[0] first), rx_rst low from the period before the stream's
+    """The read side's stream in read mode after bring-up: ser_rst and ts low, td the gate inverted (low for stream
+    positions [P, P + L + 3) of one controller read at GATE = P, td[0] first), rx_rst low from the period before the stream's
     first word until the period after the burst's last sample, and high otherwise."""
     bench = await bring_up(dut, seed=151)
     await after_reads(bench)
@@ -1304,12 +1304,13 @@ async def test_gate_stream(dut):
     first_slot = len(bench.stream)
     taken = await controller_read(bench)
     await after_reads(bench)
-    # the words launched for this read: td's ones contiguous over L + 3 positions, ser_rst and ts low throughout
+    # the words launched for this read: td's zeros (the gate, inverted) contiguous over L + 3 positions, ser_rst and
+    # ts low throughout
     launched = [slot for slot in bench.stream[first_slot:] if slot.time > taken]
-    bits = [(slot.data >> index) & 1 for slot in launched for index in range(8)]
+    bits = [1 - ((slot.data >> index) & 1) for slot in launched for index in range(8)]
     assert all(not slot.reset and not slot.strobe for slot in launched)
     ones = [index for index, bit in enumerate(bits) if bit]
-    assert ones and ones == list(range(ones[0], ones[0] + 32 + 3)), f"td ones at {ones[:3]}..{ones[-3:]}"
+    assert ones and ones == list(range(ones[0], ones[0] + 32 + 3)), f"td zeros at {ones[:3]}..{ones[-3:]}"
     opened, closed = bench.gate_windows()[-1]
     length = (closed - opened) / UI_FS
     assert abs(length - (32 + 3)) < 1e-6, f"the gate was open {length:.3f} UI"
@@ -1879,8 +1880,9 @@ async def test_write_cut_and_load_waits(dut):
     await FallingEdge(dut.clk)
     assert bench.pins()[:3] == (1, 0, 1) and int(dut.tck_en.value) == 1
     # the read side's stream takes the serializer within two TX_CLK periods: ser_rst low, ts low, the gate closed
+    # (td high: the stream is the gate inverted)
     await FallingEdge(dut.clk)
-    assert int(dut.ser_rst.value) == 0 and int(dut.ts.value) == 0 and int(dut.td.value) == 0
+    assert int(dut.ser_rst.value) == 0 and int(dut.ts.value) == 0 and int(dut.td.value) == 0xFF
     # the clk side empties on the next edge
     await FallingEdge(dut.clk)
     assert not int(dut.writer.busy.value)
@@ -1910,8 +1912,8 @@ async def test_write_registers(dut):
     await bench.write("CTRL", WRITE_START)
     assert await bench.read("CTRL") == 0
     assert await bench.read("WRITE_STATUS") == 0x0014
-    # read mode: the serializer carries the gate stream, closed
-    assert int(dut.ser_rst.value) == 0 and int(dut.ts.value) == 0 and int(dut.td.value) == 0
+    # read mode: the serializer carries the gate stream, closed (td high, the gate inverted)
+    assert int(dut.ser_rst.value) == 0 and int(dut.ts.value) == 0 and int(dut.td.value) == 0xFF
 
 
 @cocotb.test()
