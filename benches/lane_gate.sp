@@ -1,13 +1,14 @@
 * munodt lane gate run: the lane's gate timing block on the DQS receiver's EN, the lane's TX_CLK and the logic's
-* sources, for the gate stream's delay at the corner (TX_CLK rise to GATE_T, LATENCY UI + d) that the gate's
-* training takes. The DRAM drives its static cycle throughout (DQS_T low, DQS_C high), so the receiver's gated
-* output stage loads GATE_T as in the lane.
+* sources, for the gate stream's delay at the corner (TX_CLK rise to GATE_T, LATENCY UI + d) and the DQS receiver's
+* delay from the pads to its outputs, which the gate's training takes. The DRAM drives its static cycle (DQS_T low,
+* DQS_C high) but for four DQS edges while the gate is open, so the receiver's gated output stage loads GATE_T as in
+* the lane.
 *
 * Run by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit): a top file that includes, in
 * this order, a corner header, the cells' netlist, the levels of the lane (benches/lane.sp), this deck and a
 * stimulus file with the DRAM's and the logic's sources (as the lane's), then gives .param e0..e6, wl_path_lane and
 * t_stop. The lane bench writes both beside its run (lane_gate.sp, lane_gate_stimulus.spice).
-* Writes lane_gate.txt: time, TX_CLK and GATE_T.
+* Writes lane_gate.txt: time, TX_CLK, GATE_T, the DQS pads and the receiver's outputs CKT and CKC.
 
 .include lane_bench.spice
 
@@ -25,5 +26,5 @@ Xstrobe dqs_t dqs_c gate enable c0 c1 c2 c3 c4 c5 c6 clk_e clk_o vdd 0 strobe wl
 .option minbreak=1e-17
 .control
 tran 0.5p $&t_stop 0 1.8p uic
-wrdata lane_gate.txt v(tx_clk) v(gate)
+wrdata lane_gate.txt v(tx_clk) v(gate) v(dqs_t) v(dqs_c) v(xstrobe.clock_true) v(xstrobe.clock_complement)
 .endc

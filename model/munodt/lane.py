@@ -3,9 +3,10 @@ pads to the demux's latches, read out at the logic's instants.
 
 Two bursts of 128 bits, the DRAM's pins released between them (read_bursts.py has the timing). The read gate is
 GATE_T of the gate timing block, fed the logic's gate stream at its clock-to-output after each TX_CLK rise; the
-gate position comes from the training on the model at the corner: the gate timing's delay from a short run of its
-own (benches/lane_gate.sp) and the channel's flight. Every data bit of every burst is read from its latch at the
-logic's read-out instant; the first burst finds where its data sits in its bits, the second is compared there.
+gate position is the logic's training (logic.gate_training, the RTL in Icarus) on the model at the corner, whose
+gate stream and receiver delays come from a short run of the lane's own (benches/lane_gate.sp). Every data bit of
+every burst is read from its latch at the logic's read-out instant; the first burst finds where its data sits in
+its bits, the second is compared there.
 """
 
 import dataclasses
@@ -13,8 +14,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import driver, energy, eye, model, odt, read_bursts, ser, slicer, spice
+from . import driver, energy, eye, logic, model, odt, read_bursts, ser, slicer, spice
 from .corner import ROOT, BenchError, Corner
+from .eye import finite
 from .read_bursts import UNIT
 
 PADS = ["dq", "vref", "dqs_t", "dqs_c"]
@@ -34,7 +36,12 @@ COMMAND = ser.RESET_WORDS
 # DRAM edge to the DQS crossing at the IP's pads: the bench channel's 160 ps line and the pads; the lane prints the
 # crossing it measures (dqs_flight_ps)
 FLIGHT = 170e-12
-GATE_PROBE = (8, 11)              # the gate run's stream positions with td high
+GATE_PROBE = (8, 18)              # the gate run's stream positions with the gate open
+GATE_TOGGLE = 16                  # UI from the gate run's launch to the DRAM's first DQS edge: inside the open gate
+GATE_COLUMNS = ["tx_clk", "gate", "dqs_t", "dqs_c", "xstrobe.clock_true", "xstrobe.clock_complement"]
+# the read path's round trip in the logic's model: the read command's clk edge to S at the IP's pads, near the middle
+# of the training's sweep at its BURST DELAY; the bench DRAM's S follows from it (trained_gate)
+ROUND_TRIP_PS = 21_630.0
 SAME_CLOCK = ser.SAME_CLOCK_SPREAD
 
 
@@ -106,30 +113,33 @@ def refuse_behavioural(corner):
 # ---------------------------------------------------------------- the gate's timing and position
 
 def gate_run(corner, folder, code, wl_path, levels=None):
-    """TX_CLK's rises and the gate stream's delay at the corner: the serializer bench's clock run for the rises,
-    then benches/lane_gate.sp, the gate timing block on the strobe's EN with the DQS pair static, its gate open over
-    GATE_PROBE's stream positions from rise COMMAND. Returns (rises, LATENCY, d)."""
+    """TX_CLK's rises, the gate stream's delay and the DQS receiver's at the corner: the serializer bench's clock
+    run for the rises, then benches/lane_gate.sp, the gate timing block on the strobe's EN, its gate open over
+    GATE_PROBE's stream positions from rise COMMAND, while the DRAM drives its static cycle but for four DQS edges
+    from GATE_TOGGLE. Returns (rises, LATENCY, d, the receiver's delay from the pads to its outputs)."""
     count = COMMAND + (read_bursts.BURSTS - 1) * read_bursts.SPACING + 40
     rises = ser.tx_clock_edges(corner, folder, count)
     first, last = GATE_PROBE
+    rows = COMMAND + last // 8 + 2
     # td, the gate stream inverted: low where the gate is open
-    words = np.ones((COMMAND + 3, 8), np.int8)
-    words[COMMAND + 1, first - 8:last - 8] = 0
-    resets = [1] * ser.RESET_WORDS + [0] * (COMMAND + 3 - ser.RESET_WORDS)
-    stop = rises[COMMAND + 1] + (last - 8 + 14) * UNIT
-    stimulus = logic_sources(corner.vdd, rises, words, resets, [1] * len(resets), ser.launch_delay(corner.process))
-    stimulus += static_dram(corner.vddq)
+    positions = 8 * (np.arange(rows)[:, None] - COMMAND) + np.arange(8)[None, :]
+    words = np.where((positions >= first) & (positions < last), 0, 1).astype(np.int8)
+    resets = [1] * ser.RESET_WORDS + [0] * (rows - ser.RESET_WORDS)
+    launch = rises[COMMAND]
+    stop = launch + (last + 12) * UNIT
+    stimulus = logic_sources(corner.vdd, rises, words, resets, [1] * rows, ser.launch_delay(corner.process))
+    stimulus += toggling_dram(corner.vddq, launch + GATE_TOGGLE * UNIT)
     spice.run_deck(corner, folder, "lane_gate", "lane_gate", params={"t_stop": f"{stop * 1e12:.3f}p",
                    "wl_path_lane": f"{wl_path:.4g}", **odt.code_params(code)}, stimulus=stimulus,
                    levels=levels_above() if levels is None else levels, minutes=10)
-    table = spice.read_table(folder / "lane_gate.txt", ["tx_clk", "gate"])
+    table = spice.read_table(folder / "lane_gate.txt", GATE_COLUMNS)
     spice.check_range(table, corner.vdd, "lane_gate")
     try:
         ser.same_clock(table["time"], table["tx_clk"], corner.vdd / 2, rises, SAME_CLOCK)
     except ValueError as error:
         raise BenchError(f"lane_gate: {error}") from None
-    total = gate_delay(table, corner.vdd, rises[COMMAND], GATE_PROBE)
-    return rises, *read_bursts.latency_split(total)
+    total = gate_delay(table, corner.vdd, launch, GATE_PROBE)
+    return (rises, *read_bursts.latency_split(total), receiver_delay(table, corner.vdd))
 
 
 def gate_delay(table, vdd, launch, positions):
@@ -146,12 +156,48 @@ def gate_delay(table, vdd, launch, positions):
     return float(((rise[0] - launch - first * UNIT) + (fall[0] - launch - last * UNIT)) / 2)
 
 
-def trained_gate(plan_rises, latency, delay):
-    """The gate position from the training on the model at the corner: S at the pads in stream positions, and the
-    static cycle's middle (read_bursts.gate_from_static_middle, until the logic's wrapper is merged)."""
-    first = read_bursts.schedule(plan_rises, COMMAND)[0]
-    arrival = read_bursts.arrival_ui(first, plan_rises, latency, delay, FLIGHT)
-    return read_bursts.gate_from_static_middle(arrival), arrival
+def receiver_delay(table, vdd, edges=4):
+    """From a gate run: the mean delay from each DQS edge at the pads (DQS_T - DQS_C through zero) to the DQS
+    receiver's output that it raises, CKT for a rising edge and CKC for a falling one, where the gate acts (s)."""
+    check_columns(table, GATE_COLUMNS, "the gate run's table")
+    pads = read_bursts.strobe_crossings(table["time"], table["dqs_t"] - table["dqs_c"])
+    if pads.size != edges:
+        raise BenchError(f"{pads.size} DQS edges at the pads in the gate run, not {edges}")
+    outputs = {+1: eye.crossings(table["time"], table["xstrobe.clock_true"], vdd / 2, "rise", "CKT"),
+               -1: eye.crossings(table["time"], table["xstrobe.clock_complement"], vdd / 2, "rise", "CKC")}
+    delays = []
+    for number, pad in enumerate(pads):
+        rises = outputs[+1 if number % 2 == 0 else -1]
+        after = rises[(rises > pad) & (rises < pad + UNIT)]
+        if after.size != 1:
+            raise BenchError(f"the DQS receiver answered a pad edge {after.size} times within a UI")
+        delays.append(after[0] - pad)
+    return float(np.mean(delays))
+
+
+def toggling_dram(vddq, begin):
+    """The gate run's DRAM: its static cycle (DQ high, DQS_T low, DQS_C high) throughout, but for one UI of DQS_T
+    high from begin and another two UI later: four DQS edges, while the gate is open."""
+    changes = [(begin, 1), (begin + UNIT, 0), (begin + 2 * UNIT, 1), (begin + 3 * UNIT, 0)]
+    return (f"bdq dq_drive 0 v = {vddq:.5f}\n"
+            f"bdqs_t dqs_t_drive 0 v = pwl(time, {read_bursts.pwl_text(0, changes, vddq)})\n"
+            f"bdqs_c dqs_c_drive 0 v = pwl(time, {read_bursts.pwl_text(1, [(at, 1 - v) for at, v in changes], vddq)})\n"
+            "bdram_on dram_on 0 v = 1\n")
+
+
+def trained_gate(rises, latency, delay, strobe, folder):
+    """The gate position from the logic's training (logic.gate_training, the RTL in Icarus) on the model at the
+    corner: the read path's round trip ROUND_TRIP_PS, the gate stream's LATENCY and d, and the DQS receiver's delay.
+    The wrapper takes d >= 0 alone; the gate's place against the static cycle at the receiver's output rests on d
+    less that delay, so a negative d goes in as 0 with the receiver's delay as much longer. Returns the training and
+    the bench DRAM's round trip: the TX_CLK rise that launches the stream's position 0 to S at the DRAM."""
+    values = finite([delay, strobe], "the gate stream's and the receiver's delays")
+    residual, strobe = max(values[0], 0.0), values[1] + max(-values[0], 0.0)
+    training = logic.gate_training(ROUND_TRIP_PS, latency, residual * 1e12, strobe * 1e12, folder)
+    round_trip = (ROUND_TRIP_PS - training.launch_ps) * 1e-12 - FLIGHT
+    if not round_trip > 0:
+        raise BenchError(f"the model's read command launches its stream {training.launch_ps:.0f} ps after it, past S")
+    return training, round_trip
 
 
 # ---------------------------------------------------------------- the sources
@@ -167,12 +213,6 @@ def logic_sources(vdd, rises, words, resets, rx_resets, launch, edge=ser.SOURCE_
     lines.append(f"vser_rst ser_rst_source 0 pwl({ser.pwl(instants, vdd * np.asarray(resets), edge)})")
     lines.append(f"vrx_rst rx_rst_source 0 pwl({ser.pwl(instants, vdd * np.asarray(rx_resets), edge)})")
     return "\n".join(lines) + "\n"
-
-
-def static_dram(vddq):
-    """The DRAM driving its static cycle throughout (DQ high, DQS_T low, DQS_C high): the gate run's pads."""
-    return (f"bdq dq_drive 0 v = {vddq:.5f}\nbdqs_t dqs_t_drive 0 v = 0\nbdqs_c dqs_c_drive 0 v = {vddq:.5f}\n"
-            "bdram_on dram_on 0 v = 1\n")
 
 
 def lane_stimulus(corner, plan, stop):
@@ -217,9 +257,10 @@ def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True, p
     levels = [f"benches/standins/{name}.spice" for name in standins]
     levels += [level for level in levels_above() if Path(level).stem not in standins]
     begin = model.cpu_seconds()
-    rises, latency, delay = gate_run(corner, corner.folder, code, wl_path, levels)
-    gate, arrival = trained_gate(rises, latency, delay)
-    plan = read_bursts.make_plan(rises, COMMAND, latency, delay, gate, postamble=postamble)
+    rises, latency, delay, strobe = gate_run(corner, corner.folder, code, wl_path, levels)
+    training, round_trip = trained_gate(rises, latency, delay, strobe, corner.folder / "gate_training")
+    plan = read_bursts.make_plan(rises, COMMAND, latency, delay, training.gate, round_trip, postamble=postamble)
+    arrival = read_bursts.arrival_ui(plan.bursts[0], rises, latency, delay, FLIGHT)
     gate_seconds = model.cpu_seconds() - begin
     stop = stop_time(plan)
     (corner.folder / "stimulus.spice").write_text(lane_stimulus(corner, plan, stop))
@@ -248,8 +289,11 @@ def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True, p
     # the slicer input's delay behind the sent levels, which every eye below needs (1 CPU-s a search)
     delay_in = data_delay(table, plan, sent)
     figures = judge(table, plan, sent, corner, aperture, code, delay_in)
-    figures.update({"gate_position_ui": gate, "gate_arrival_ui": arrival, "gate_latency_ui": latency,
-                    "gate_delay_ps": delay * 1e12, "gate_cpu_s": gate_seconds})
+    figures.update({"gate_position_ui": training.gate, "gate_passing_first_ui": training.first,
+                    "gate_passing_last_ui": training.last, "gate_train_time_ns": training.time_ns,
+                    "gate_opens_model_ps": training.opens_ps, "gate_arrival_ui": arrival, "gate_latency_ui": latency,
+                    "gate_delay_ps": delay * 1e12, "receiver_delay_ps": strobe * 1e12,
+                    "dram_round_trip_ui": round_trip / UNIT, "gate_cpu_s": gate_seconds})
     if pad_cap is not None:
         figures["driver_pad_cap_dq_ff"] = pad_cap
     if split is not None:

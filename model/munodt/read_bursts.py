@@ -11,7 +11,8 @@ The DRAM, in UI from S, the start of a burst's static driven cycle at the DRAM:
     from S+5+L           released
     (1.5 cycles:         DQS_T high [S+4+L, S+5+L), low [S+5+L, S+7+L), released from S+7+L)
 
-Burst j's read command crosses into tx_clk at TX_CLK rise n_j, and S = t(n_j) + ROUND_TRIP. Stream position p of
+Burst j's stream positions start at TX_CLK rise n_j (the word launched there), and S = t(n_j) + round trip. Stream
+position p of
 that burst is bit p mod 8 of the word launched at TX_CLK rise n_j + p div 8; GATE_T for it changes at
 t(n_j) + (LATENCY + p) UI + d. The logic, for a gate at position P:
 
@@ -22,8 +23,7 @@ t(n_j) + (LATENCY + p) UI + d. The logic, for a gate at position P:
     read-out             b_i from slicer i mod 2, slot ((i div 2) + 1) mod 8, at the first TX_CLK rise at stream
                          position >= P + 6 + i; TX_CLK rise m is at stream position 8 (m - n_j) - LATENCY
 
-The gate opens in the static cycle's middle at the IP's pads: P = arrival + 1, arrival being S at the pads in
-stream positions (gate_from_static_middle stands in for the logic's training until it is merged).
+P is the logic's trained GATE (logic.gate_training, on the model at the corner).
 """
 
 import dataclasses
@@ -40,7 +40,6 @@ TX_PERIOD = 8 * UNIT
 EDGE = 20e-12                     # the DRAM's edges and its driver's turn-on and release, 0 to 100 %
 BITS = 128                        # a burst
 BURSTS = 2
-ROUND_TRIP = 16.4 * UNIT          # read command's TX_CLK rise to S at the DRAM: not a whole number of UI
 # TX_CLK periods from one read command to the next: the fewest that let the logic read the last bit, raise rx_rst
 # and drop it a period before the next gate opens, whatever P; 168 UI, so 35 UI (2.9 ns) of released pins, eleven
 # round trips of the 160 ps channel for the ODT to pull the pins to VDD
@@ -124,14 +123,15 @@ class Plan:
         return self.readout_rise(burst, burst.bits - 1)
 
 
-def schedule(rises, command, count=BURSTS, bits=BITS, postamble="half"):
-    """The bursts: the first read command at TX_CLK rise index command, each next SPACING rises later, each S
-    ROUND_TRIP after its command's rise, the PRBS7 going on from one burst to the next."""
+def schedule(rises, command, round_trip, count=BURSTS, bits=BITS, postamble="half"):
+    """The bursts: the first one's stream from TX_CLK rise index command, each next SPACING rises later, each S at
+    the DRAM round_trip (s) after its stream's rise, the PRBS7 going on from one burst to the next."""
     rises = finite(rises, "the TX_CLK rises")
     last = command + (count - 1) * SPACING
     if command < 0 or last >= rises.size:
         raise BenchError(f"{rises.size} TX_CLK rises for read commands at {command} to {last}")
-    return tuple(Burst(command + j * SPACING, float(rises[command + j * SPACING] + ROUND_TRIP), bits, j * bits,
+    round_trip = float(finite([round_trip], "the round trip")[0])
+    return tuple(Burst(command + j * SPACING, float(rises[command + j * SPACING] + round_trip), bits, j * bits,
                        postamble) for j in range(count))
 
 
@@ -150,15 +150,8 @@ def arrival_ui(burst, rises, latency, delay, flight):
     return float((burst.start + values[1] - origin) / UNIT)
 
 
-def gate_from_static_middle(arrival):
-    """TEMPORARY, until the logic's gate_training wrapper is merged: the gate position that opens GATE_T nearest the
-    middle of the static cycle at the pads, one UI after S arrives."""
-    arrival = float(finite([arrival], "the arrival")[0])
-    return int(math.floor(arrival + 1 + 0.5))
-
-
-def make_plan(rises, command, latency, delay, gate, phase_of=None, count=BURSTS, bits=BITS, postamble="half"):
-    bursts = schedule(rises, command, count, bits, postamble)
+def make_plan(rises, command, latency, delay, gate, round_trip, count=BURSTS, bits=BITS, postamble="half"):
+    bursts = schedule(rises, command, round_trip, count, bits, postamble)
     if gate < 8 * RESET_LEAD:
         raise BenchError(f"the gate position {gate} leaves rx_rst no TX_CLK period to fall before the gate opens")
     phase = bursts[0].start % UNIT

@@ -3,7 +3,7 @@ import pytest
 
 from munodt import lane, model, read_bursts
 from munodt.corner import BenchError
-from waveforms import StandInCorner, burst_plan, known_bursts, pulse_train, pwl_level
+from waveforms import StandInCorner, burst_plan, known_bursts, pulse_train, pwl_level, ramped
 
 UNIT = lane.UNIT
 
@@ -119,11 +119,66 @@ def test_gate_delay_refuses_a_missing_or_broken_pulse():
         lane.gate_delay(broken, 0.7, 1e-9, (8, 11))
 
 
-def test_trained_gate_from_the_static_middle():
-    rises = 0.93e-9 + np.arange(80) * read_bursts.TX_PERIOD
-    gate, arrival = lane.trained_gate(rises, 7, -0.35 * UNIT)
-    assert arrival == pytest.approx(16.4 + lane.FLIGHT / UNIT - 7 + 0.35)
-    assert gate == 13
+class Training:
+    def __init__(self, gate, launch_ps):
+        self.gate, self.launch_ps = gate, launch_ps
+
+
+@pytest.mark.parametrize("delay, strobe, residual_ps, strobe_ps", [(-9e-12, 12e-12, 0.0, 21.0),
+                                                                    (5e-12, 12e-12, 5.0, 12.0)])
+def test_trained_gate_passes_a_negative_d_as_a_longer_receiver_delay(monkeypatch, tmp_path, delay, strobe,
+                                                                     residual_ps, strobe_ps):
+    """The wrapper takes d >= 0: d - strobe, on which the gate's place rests, is kept (-21 ps either way for the
+    first case); the bench DRAM's S is the model's round trip less the launch, less the flight."""
+    seen = {}
+
+    def training(round_trip_ps, latency_ui, residual, strobe_delay, folder):
+        seen.update(round_trip=round_trip_ps, latency=latency_ui, residual=residual, strobe=strobe_delay)
+        return Training(24, 19_100.0)
+
+    monkeypatch.setattr(lane.logic, "gate_training", training)
+    found, round_trip = lane.trained_gate(None, 7, delay, strobe, tmp_path)
+    assert found.gate == 24 and seen["latency"] == 7 and seen["round_trip"] == lane.ROUND_TRIP_PS
+    assert seen["residual"] == pytest.approx(residual_ps) and seen["strobe"] == pytest.approx(strobe_ps)
+    assert round_trip == pytest.approx((lane.ROUND_TRIP_PS - 19_100.0) * 1e-12 - lane.FLIGHT, abs=1e-18)
+    with pytest.raises(BenchError, match="not finite"):
+        lane.trained_gate(None, 7, np.nan, strobe, tmp_path)
+
+
+def test_the_logic_trains_the_gate_inside_the_static_cycle(tmp_path):
+    """The RTL's training in Icarus on the model: the trained GATE opens the gate at the receiver's output within the
+    static cycle (0 to 2 UI after it starts there), the middle of its passing range, and the bench DRAM's round trip
+    from the stream's rise is not a whole number of UI."""
+    training, round_trip = lane.trained_gate(None, 7, -9e-12, 12e-12, tmp_path)
+    assert training.first <= training.gate <= training.last and training.gate >= 8
+    assert 0 < training.opens_ps < 2 * UNIT * 1e12
+    assert 0.05 < (round_trip / UNIT) % 1 < 0.95
+
+
+def test_receiver_delay_pairs_each_pad_edge_with_its_output():
+    """Four DQS edges at the pads; CKT rises 14 ps after each rising one, CKC 18 ps after each falling one: 16 ps,
+    not twice it nor one side's alone. A missing output edge and a NaN fail."""
+    time = np.arange(0, 2e-9, 0.25e-12)
+    edges = 0.5e-9 + np.arange(4) * UNIT
+    pad = ramped(time, [-0.35, 0.35, -0.35, 0.35, -0.35], edges, 20e-12)
+    table = {"time": time, "tx_clk": time * 0, "gate": time * 0, "dqs_t": 0.35 + pad / 2, "dqs_c": 0.35 - pad / 2,
+             "xstrobe.clock_true": pulse_train(time, edges[0::2] + 14e-12, 40e-12),
+             "xstrobe.clock_complement": pulse_train(time, edges[1::2] + 18e-12, 40e-12)}
+    assert lane.receiver_delay(table, 0.7) == pytest.approx(16e-12, abs=0.05e-12)
+    broken = dict(table, **{"xstrobe.clock_complement": pulse_train(time, edges[1:2] + 18e-12, 40e-12)})
+    with pytest.raises(BenchError, match="answered a pad edge 0 times"):
+        lane.receiver_delay(broken, 0.7)
+    broken = dict(table, dqs_t=np.where(time > 1e-9, np.nan, table["dqs_t"]))
+    with pytest.raises(BenchError, match="not finite"):
+        lane.receiver_delay(broken, 0.7)
+
+
+def test_the_gate_runs_dram_toggles_four_times():
+    text = lane.toggling_dram(0.7, 1e-9)
+    points = [float(word) for word in text.splitlines()[1].split("pwl(time, ")[1].rstrip(")").split(", ")]
+    times, volts = np.array(points[0::2]), np.array(points[1::2])
+    assert np.count_nonzero(np.diff(volts)) == 4 and volts[0] == 0 and volts[-1] == 0
+    assert times[1] == pytest.approx(1e-9 - 10e-12)
 
 
 # ---------------------------------------------------------------- the logic's sources

@@ -68,7 +68,12 @@ def captured_deck(monkeypatch, tmp_path, call):
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(lane, "refuse_behavioural", lambda corner: None)
     rises = 0.93e-9 + np.arange(80) * lane.read_bursts.TX_PERIOD
-    monkeypatch.setattr(lane, "gate_run", lambda corner, folder, code, wl_path, levels: (rises, 7, -29e-12))
+    monkeypatch.setattr(lane, "gate_run", lambda corner, folder, code, wl_path, levels: (rises, 7, -29e-12, 12e-12))
+
+    class Training:
+        gate, first, last, time_ns, opens_ps = 13, 11, 14, 560.0, 50.0
+
+    monkeypatch.setattr(lane, "trained_gate", lambda *arguments: (Training, 16.4 * lane.UNIT))
     monkeypatch.setattr(energy, "supply_branches", lambda text, top: [("@n.xrx.xctle.nbias_switch[ids]", -1.0, "CTLE")])
     if call == "wire2x":
         monkeypatch.setattr(model, "blocks", no_model)
@@ -127,9 +132,9 @@ def test_wire2x_is_a_bench():
 
 
 def test_wire2x_still_refuses_fewer_than_254_bits():
-    from waveforms import burst_plan
+    from waveforms import ROUND_TRIP, burst_plan
     plan = burst_plan()
-    one = lane.read_bursts.make_plan(plan.rises, lane.COMMAND, plan.latency, plan.delay, plan.gate, count=1)
+    one = lane.read_bursts.make_plan(plan.rises, lane.COMMAND, plan.latency, plan.delay, plan.gate, ROUND_TRIP, count=1)
     with pytest.raises(BenchError, match="fewer than 254"):
         lane.compare([one.sent[:128]], one)
     assert lane.LEAST_BITS == 254

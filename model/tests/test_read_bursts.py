@@ -23,10 +23,8 @@ def test_the_bursts_follow_their_read_commands():
     # released from S + 5 + L, and 35 UI released between the bursts
     assert first.release - first.start == pytest.approx(133 * UNIT, abs=1e-16)
     assert (second.start - first.release) / UNIT == pytest.approx(35, abs=1e-9)
-
-
-def test_the_round_trip_is_not_a_whole_number_of_ui():
-    assert abs(rb.ROUND_TRIP / UNIT - round(rb.ROUND_TRIP / UNIT)) > 0.2
+    with pytest.raises(BenchError, match="not finite"):
+        rb.schedule(plan.rises, 2, np.nan)
 
 
 @pytest.mark.parametrize("total, latency, rest", [(6.65, 7, -0.35), (7.2, 7, 0.2), (6.4, 6, 0.4)])
@@ -35,19 +33,15 @@ def test_latency_split(total, latency, rest):
     assert found[0] == latency and found[1] == pytest.approx(rest * UNIT, abs=1e-16)
 
 
-def test_the_arrival_and_the_static_middle():
-    """S at the DRAM 16.4 UI after the command's rise, 170 ps (2.04 UI) of flight, LATENCY 7 and d = -0.35 UI: S
-    reaches the pads 11.79 stream positions after position 0's GATE_T instant; the gate opens a UI later, at 13."""
+def test_the_arrival_in_stream_positions():
+    """S at the DRAM 16.4 UI after the stream's rise, 170 ps (2.04 UI) of flight, LATENCY 7 and d = -0.35 UI: S
+    reaches the pads 11.79 stream positions after position 0's GATE_T instant."""
     plan = burst_plan()
     arrival = rb.arrival_ui(plan.bursts[0], plan.rises, 7, -0.35 * UNIT, 170e-12)
     assert arrival == pytest.approx(16.4 + 170e-12 / UNIT - 7 + 0.35, abs=1e-9)
-    assert rb.gate_from_static_middle(arrival) == 13
-    assert rb.gate_from_static_middle(11.4) == 12 and rb.gate_from_static_middle(11.6) == 13
     for bad in (np.nan, None):
         with pytest.raises(BenchError):
             rb.arrival_ui(plan.bursts[0], plan.rises, 7, bad, 170e-12)
-    with pytest.raises(BenchError):
-        rb.gate_from_static_middle(np.nan)
 
 
 def test_gate_stream_words():

@@ -60,14 +60,14 @@ def dips(time, centres, depth):
 
 RISES_FROM = 0.93e-9       # the stand-in TX_CLK's first rise
 LATENCY, GATE_DELAY = 7, -29e-12
+ROUND_TRIP = 16.4 * read_bursts.UNIT   # the stand-in's stream rise to S at the DRAM: not a whole number of UI
+GATE = 13                  # 1.21 UI after S reaches the pads, 170 ps after the DRAM
 
 
-def burst_plan(gate=None, postamble="half"):
-    """A plan on a stand-in TX_CLK: rises a period apart from RISES_FROM, the gate where the training puts it."""
+def burst_plan(gate=GATE, postamble="half"):
+    """A plan on a stand-in TX_CLK: rises a period apart from RISES_FROM, S ROUND_TRIP after the stream's rise."""
     rises = RISES_FROM + np.arange(80) * read_bursts.TX_PERIOD
-    if gate is None:
-        gate, _ = lane.trained_gate(rises, LATENCY, GATE_DELAY)
-    return read_bursts.make_plan(rises, lane.COMMAND, LATENCY, GATE_DELAY, gate, postamble=postamble)
+    return read_bursts.make_plan(rises, lane.COMMAND, LATENCY, GATE_DELAY, gate, ROUND_TRIP, postamble=postamble)
 
 
 @dataclasses.dataclass
