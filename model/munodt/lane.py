@@ -36,7 +36,7 @@ COMMAND = ser.RESET_WORDS
 # DRAM edge to the DQS crossing at the IP's pads: the bench channel's 160 ps line and the pads; the lane prints the
 # crossing it measures (dqs_flight_ps)
 FLIGHT = 170e-12
-GATE_PROBE = (8, 18)              # the gate run's stream positions with the gate open
+GATE_PROBE = (8, 24)              # the gate run's stream positions with the gate open
 GATE_TOGGLE = 16                  # UI from the gate run's launch to the DRAM's first DQS edge: inside the open gate
 GATE_COLUMNS = ["tx_clk", "gate", "dqs_t", "dqs_c", "xstrobe.clock_true", "xstrobe.clock_complement"]
 # the read path's round trip in the logic's model: the read command's clk edge to S at the IP's pads, near the middle
@@ -115,7 +115,7 @@ def refuse_behavioural(corner):
 def gate_run(corner, folder, code, wl_path, levels=None):
     """TX_CLK's rises, the gate stream's delay and the DQS receiver's at the corner: the serializer bench's clock
     run for the rises, then benches/lane_gate.sp, the gate timing block on the strobe's EN, its gate open over
-    GATE_PROBE's stream positions from rise COMMAND, while the DRAM drives its static cycle but for four DQS edges
+    GATE_PROBE's stream positions from rise COMMAND, while the DRAM drives its static cycle but for eight DQS edges
     from GATE_TOGGLE. Returns (rises, LATENCY, d, the receiver's delay from the pads to its outputs)."""
     count = COMMAND + (read_bursts.BURSTS - 1) * read_bursts.SPACING + 40
     rises = ser.tx_clock_edges(corner, folder, count)
@@ -156,9 +156,11 @@ def gate_delay(table, vdd, launch, positions):
     return float(((rise[0] - launch - first * UNIT) + (fall[0] - launch - last * UNIT)) / 2)
 
 
-def receiver_delay(table, vdd, edges=4):
+def receiver_delay(table, vdd, edges=8, settle=2):
     """From a gate run: the mean delay from each DQS edge at the pads (DQS_T - DQS_C through zero) to the DQS
-    receiver's output that it raises, CKT for a rising edge and CKC for a falling one, where the gate acts (s)."""
+    receiver's output that it raises, CKT for a rising edge and CKC for a falling one, where the gate acts, over the
+    edges after the first settle (s). The first toggle after the static cycle is a runt at the pads (50 to 120 mV),
+    whose zero crossing the receiver's output leads by up to 10 ps (lane gate run, tt)."""
     check_columns(table, GATE_COLUMNS, "the gate run's table")
     pads = read_bursts.strobe_crossings(table["time"], table["dqs_t"] - table["dqs_c"])
     if pads.size != edges:
@@ -167,6 +169,8 @@ def receiver_delay(table, vdd, edges=4):
                -1: eye.crossings(table["time"], table["xstrobe.clock_complement"], vdd / 2, "rise", "CKC")}
     delays = []
     for number, pad in enumerate(pads):
+        if number < settle:
+            continue
         rises = outputs[+1 if number % 2 == 0 else -1]
         after = rises[(rises > pad) & (rises < pad + UNIT)]
         if after.size != 1:
@@ -176,9 +180,9 @@ def receiver_delay(table, vdd, edges=4):
 
 
 def toggling_dram(vddq, begin):
-    """The gate run's DRAM: its static cycle (DQ high, DQS_T low, DQS_C high) throughout, but for one UI of DQS_T
-    high from begin and another two UI later: four DQS edges, while the gate is open."""
-    changes = [(begin, 1), (begin + UNIT, 0), (begin + 2 * UNIT, 1), (begin + 3 * UNIT, 0)]
+    """The gate run's DRAM: its static cycle (DQ high, DQS_T low, DQS_C high) throughout, but for four toggling
+    cycles from begin: eight DQS edges, while the gate is open."""
+    changes = [(begin + k * UNIT, 1 - k % 2) for k in range(8)]
     return (f"bdq dq_drive 0 v = {vddq:.5f}\n"
             f"bdqs_t dqs_t_drive 0 v = pwl(time, {read_bursts.pwl_text(0, changes, vddq)})\n"
             f"bdqs_c dqs_c_drive 0 v = pwl(time, {read_bursts.pwl_text(1, [(at, 1 - v) for at, v in changes], vddq)})\n"

@@ -51,7 +51,9 @@ GATE_AFTER = {"half": 3, "one_and_half": 5}     # td high over [P, P + L + this)
 READ_AFTER = 6                    # b_i read at stream position >= P + 6 + i
 RESET_LEAD = 1                    # TX_CLK periods from rx_rst's fall to the word that opens the gate
 SLOTS = 8                         # latches a slicer
-THRESHOLD = 0.1                   # V, DQS_T - DQS_C beyond which the pads count as driven one way
+# V, DQS_T - DQS_C beyond which the pads count as driven one way: the first toggle after a static cycle reaches
+# 0.05 to 0.12 V at the pads (lane and gate run, tt and ss_hot), a released pair rests within 1e-10 V of zero
+THRESHOLD = 0.03
 
 
 @dataclasses.dataclass(frozen=True)

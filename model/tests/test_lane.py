@@ -156,29 +156,34 @@ def test_the_logic_trains_the_gate_inside_the_static_cycle(tmp_path):
 
 
 def test_receiver_delay_pairs_each_pad_edge_with_its_output():
-    """Four DQS edges at the pads; CKT rises 14 ps after each rising one, CKC 18 ps after each falling one: 16 ps,
-    not twice it nor one side's alone. A missing output edge and a NaN fail."""
-    time = np.arange(0, 2e-9, 0.25e-12)
-    edges = 0.5e-9 + np.arange(4) * UNIT
-    pad = ramped(time, [-0.35, 0.35, -0.35, 0.35, -0.35], edges, 20e-12)
+    """Eight DQS edges at the pads; CKT rises 14 ps after each rising one, CKC 18 ps after each falling one, but for
+    the first two (a runt, which the receiver leads): 16 ps, not twice it nor one side's alone. A missing output
+    edge and a NaN fail."""
+    time = np.arange(0, 2.5e-9, 0.25e-12)
+    edges = 0.5e-9 + np.arange(8) * UNIT
+    pad = ramped(time, [-0.35, 0.35] * 4 + [-0.35], edges, 20e-12)
+    true, complement = edges[0::2] + 14e-12, edges[1::2] + 18e-12
+    true[0] -= 25e-12
     table = {"time": time, "tx_clk": time * 0, "gate": time * 0, "dqs_t": 0.35 + pad / 2, "dqs_c": 0.35 - pad / 2,
-             "xstrobe.clock_true": pulse_train(time, edges[0::2] + 14e-12, 40e-12),
-             "xstrobe.clock_complement": pulse_train(time, edges[1::2] + 18e-12, 40e-12)}
+             "xstrobe.clock_true": pulse_train(time, true, 40e-12),
+             "xstrobe.clock_complement": pulse_train(time, complement, 40e-12)}
     assert lane.receiver_delay(table, 0.7) == pytest.approx(16e-12, abs=0.05e-12)
-    broken = dict(table, **{"xstrobe.clock_complement": pulse_train(time, edges[1:2] + 18e-12, 40e-12)})
+    broken = dict(table, **{"xstrobe.clock_complement": pulse_train(time, complement[:-1], 40e-12)})
     with pytest.raises(BenchError, match="answered a pad edge 0 times"):
         lane.receiver_delay(broken, 0.7)
     broken = dict(table, dqs_t=np.where(time > 1e-9, np.nan, table["dqs_t"]))
     with pytest.raises(BenchError, match="not finite"):
         lane.receiver_delay(broken, 0.7)
+    with pytest.raises(BenchError, match="not 8"):
+        lane.receiver_delay(dict(table, dqs_t=np.where(time > 0.8e-9, 0.0, table["dqs_t"])), 0.7)
 
 
-def test_the_gate_runs_dram_toggles_four_times():
+def test_the_gate_runs_dram_toggles_eight_times():
     text = lane.toggling_dram(0.7, 1e-9)
     points = [float(word) for word in text.splitlines()[1].split("pwl(time, ")[1].rstrip(")").split(", ")]
     times, volts = np.array(points[0::2]), np.array(points[1::2])
-    assert np.count_nonzero(np.diff(volts)) == 4 and volts[0] == 0 and volts[-1] == 0
-    assert times[1] == pytest.approx(1e-9 - 10e-12)
+    assert np.count_nonzero(np.diff(volts)) == 8 and volts[0] == 0 and volts[-1] == 0
+    assert times[1] == pytest.approx(1e-9 - 10e-12) and times[-2] == pytest.approx(1e-9 + 7 * UNIT + 10e-12)
 
 
 # ---------------------------------------------------------------- the logic's sources

@@ -304,3 +304,12 @@ def test_find_place_counts_errors_and_refuses_noise():
         rb.find_place(np.zeros(128, np.int8), data)
     with pytest.raises(BenchError):
         rb.find_place(received[:100], data)
+
+
+def test_a_weak_first_toggle_after_the_static_cycle_counts():
+    """The first toggle after a long static cycle reaches only 50 mV at the pads: it is an edge pair."""
+    changes = [(0.5e-9, 0), (0.5e-9 + 2 * UNIT, 1), (0.5e-9 + 3 * UNIT, 0), (0.5e-9 + 9 * UNIT, None)]
+    difference = pads(changes, TIME)
+    difference = np.where((TIME > 0.5e-9 + 2 * UNIT - 20e-12) & (TIME < 0.5e-9 + 3 * UNIT + 20e-12),
+                          np.minimum(difference, 0.05), difference)
+    assert rb.strobe_crossings(TIME, difference) == pytest.approx([0.5e-9 + 2 * UNIT, 0.5e-9 + 3 * UNIT], abs=1e-12)
