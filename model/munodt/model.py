@@ -22,7 +22,7 @@ import math
 import numpy as np
 from scipy.special import ndtr
 
-from . import eye, odt, pattern, prbs, slicer, spice
+from . import eye, lane_gate, odt, pattern, prbs, slicer, spice
 from .corner import ROOT, BenchError, Corner
 from .spice import cpu_seconds
 
@@ -703,6 +703,10 @@ def measure():
     # drive_cal_time_ns, reset to both held words
     calibration = odt.calibrate(corner, folder)
     code = calibration["pullup"]
+    # the read gate's training, the RTL in Icarus on the read path's timing at the corner: the gate stream's delay
+    # and the DQS receiver's from the lane's short gate run at the held code (about a CPU-minute)
+    rises, latency, delay, strobe = lane_gate.gate_run(corner, folder, code, wl_path=0.15e-15)
+    training, _ = lane_gate.trained_gate(rises, latency, delay, strobe, folder / "gate_training")
     aperture = slicer.aperture_ps(corner, folder) * 1e-12
     front = front_end(corner, folder, code)
     kickback = kickback_bench(corner, folder, code, front, aperture)
@@ -736,6 +740,10 @@ def measure():
         "h_open_1e12_ui": min(widths.values()) / UNIT,
         "cal_time_ns": float(calibration["time_ns"]),
         "drive_cal_time_ns": float(calibration["time_ns"]),
+        "gate_train_time_ns": float(training.time_ns),
+        "gate_position_ui": training.gate,
+        "gate_passing_first_ui": training.first,
+        "gate_passing_last_ui": training.last,
         "eye_height_mv": min(one.height for one in eyes.values()) * 1e3,
         "eye_width_ui": min(one.width for one in eyes.values()) / UNIT,
         "kickback_dip_mv": max(kickback_dip(one) for one in eyes.values()) * 1e3,
