@@ -267,6 +267,19 @@ step. The unit tests on synthetic waveforms caught both before a transistor run.
 is left out (the clocks follow their pads by 19 to 23 ps at tt, and a later edge fails the pairing), and each window
 ends an eighth of a period before the next step.
 
+**The gated receiver for read bursts (design review D1, D6).** Two failures while the DQS receiver was made to stay
+biased through read mode with its output alone gated (`signoff sim` runs of the `strobe`, `slicer` and crossed
+`slicer_dqs_amp` benches, schematic):
+- *The gated outputs moved once the bias stayed on.* With EN low, the converters' outputs still toggle with DQS and
+  moved CKT and CKC 33 mV at tt through the output devices' gate-drain capacitance (the slicer clocks 16.5 mV)
+  against 4-fin hold devices. Fix: 16-fin holds, 11 mV on the clocks (1.6 % of VDD), 0.05 ps on the sampling edge.
+- *The first NAND stage skewed CKC's duty.* A single 24-fin pull-up over a 48 and 64-fin NMOS stack gave CKC a 13.06
+  ps rise against an 11.72 ps fall at tt, 1.34 ps of duty error against 0.35 before. Fix: 27 fins over 40 and 64,
+  12.33 against 12.13 ps, 0.26 ps at tt and at most 1.45 ps at the crossed corners.
+- *Open: the strobe bench's supply part stops at ff_cold* on its range check, before and after this change: the code
+  cells' Miller kick takes the slicer clocks 0.18 to 0.20 V below VSS there. No row runs that part off tt; the
+  `strobe_timing` bench gives the other corners' timing without it (pending: `strobe_kick`).
+
 ## Demux
 
 **Demux bench past its time limit.** Device evaluation took 90 % of the first tt run, which ran past 15 minutes.
@@ -284,6 +297,21 @@ PRBS7 period later when started past them. It now searches one period from the f
 
 **Slicer-like stimulus arrived early.** The bench's data changed 9.3 ps after its clock, not about 20 ps, because
 the clock drivers carry the slicer pin load. The data sources start 10.7 ps later and the bench checks the delay.
+
+**The static demux (read bursts).** Four failures while the ring demux that replaced the dynamic one was built
+(`signoff sim` runs of the `demux` bench, schematic, design review D2):
+- *The 1 us park could not share the bursts' run.* With a largest step of 1 ns, 100 ps or 20 ps ngspice stopped with
+  "timestep too small" as the counters switched (tt); a tighter charge tolerance failed later or needed twice the
+  points of a 2 ps step. Fix: the bursts run at a 2 ps largest step and save their last state; the park is a second
+  run from it, every node set, stepping at up to 1 ns since nothing switches.
+- *The stimulus's slicer outputs came 7.5 ps late* (27.9 ps after their clocks, not about 20): the bench counted a
+  half-ramp term twice. Fix: the delay from mid-ramp; the bench's 15 to 25 ps check reads 16.6 to 22.7 ps.
+- *Side O's first decision would have landed in slot 1* (found working out the timing, before a run): CLK_O parks
+  high, so its first edge after a park is a fall, which steps its counter before the first evaluate edge. Fix: side
+  O's decode one Johnson state later, so that O_7 is the open latch in reset and the first CLK_O rise lands in O_0.
+- *Not all of the last 16 bits can be held over the park.* The last CLK_E fall steps the even counter, so the latch
+  of b_(L-16) reopens 15 UI after its edge and follows b_(L-2). The logic reads it on schedule first (6 UI after its
+  edge); `held_errors` compares the 16 outputs with what the demux model says they hold.
 
 ## Read bursts
 
@@ -316,6 +344,48 @@ PWL for the lane's and the burst run's drivers (`pattern.pwl_points`), which end
 end; a unit test holds it. The lane at tt gave the same 264 decisions, eye height (109.25 mV) and width (0.901 UI)
 after the change as before it (`signoff sim` at tt, schematic): its last driver change comes after its compared
 words.
+
+## Read gate timing and training
+
+**The read gate landed 0.3 UI early.** The first `read_gate`, a NAND and one inverter (about 8 ps), put GATE_T 18.5
+to 30.5 ps short of a whole UI after its TX_CLK rise: d = -0.37 UI at ss_cold, past the 0.3 UI of `gate_residual`
+(`gate_timing` at tt, ss_cold and ff_hot, schematic). Cause: the serializer's OUT changes only 6.5 to 6.7 UI after the
+TX_CLK rise that launched its word, since TX_CLK itself comes late through the dividers. Fix: more small LVT inverters
+that follow the dividers across corners (LATENCY 7 UI at every corner).
+
+**A serializer in reset opened the gate.** The serializer's reset parks its OUT high, and the first `read_gate` was
+OUT AND MODE, so the gate stood open whenever the serializer was held in reset in read mode, which the logic does at
+the read mode's start. Fix: the stream is inverted (GATE_T = MODE and not OUT, five stages), so that a serializer
+parked by its reset keeps the gate shut; the logic sends the gate inverted on td. At tt the residual moved from
+-3.7 to -9.6 ps (`gate_timing` at tt, schematic), inside its 25 ps.
+
+**One-UI steps can't guarantee half a UI of gate margin (open).** Every pass or fail boundary of the training is a
+DQS edge a whole number of UI from the static cycle's start S, so a sweep in one-UI steps shows which UI the gate
+falls in, never where inside it. The passing range is four positions (gate opening from S - 1 to S + 3 UI; an opening
+in the release passes, since the gated receiver rests in the static state, and one in the preamble's first high UI
+passes, since the gate's own edge then samples the preamble's high DQ), and its middle rounded down opens the gate
+anywhere in (S, S + 1] UI: 0.00 to 0.76 UI in the nine round trips of the logic bench's spread case (model around the
+RTL). No burst failed, since the gated receiver makes no edge of its own in either static phase, but half a UI is not
+guaranteed. Fix, not built: gate steps of half a UI (a half-UI delayed copy of GATE_T chosen by a register bit),
+which put the rounded-down middle in (S + 0.5, S + 1] UI (pending: `gate_margin`).
+
+**Stale latches passed a gate that saw no burst.** The demux's static latches keep the last burst, so a gate that
+saw no edge re-read the training word and passed (logic bench). Fix: each burst's first sample must read the
+preamble's 1 in slot 0 of both slicers, and a position passes only with it.
+
+**Arithmetic on the 1.5 GHz path.** The flow's global route left -48 ps, then -72.6 ps, on chained adds in TX_CLK
+(P + 16 W + 3 and the ceiling of (P + 6 + LATENCY) / 8), then -3.3 ps from the read-out window's compare through the
+chunk stage. Fix: the adds are made in `clk` (750 MHz) and carried with each read, and the window is a register set
+on the edge before, from down-counters.
+
+**A leftover read toggle became a read after each load.** Resetting the read side at LOAD took the clk side's last
+toggle again as a new read, which set the error flag and ended the RECAL bring-up in FAIL cause 7 (logic bench).
+Fix: the toggle counts as seen until the side's TX_CLK count starts.
+
+**A stale write burst after a read-mode spell.** With TX_CLK running in read mode, the transmit side of the write
+FIFO was no longer reset between write bursts; its read pointer kept its place while the clk side cleared, and old
+words went out as a burst (logic bench). Fix: in read mode that side is flushed and its end and underflow flags
+cleared.
 
 ## Eye measurements
 
