@@ -1,20 +1,28 @@
 # munodt
 
 munodt is the read-data receiver slice for one DQ pin and its forwarded DQS pair of a memory controller's DRAM
-interface, at transistor level on the ASAP7 predictive FinFET kit at 0.7 V. It receives 12 Gb/s NRZ on a
-single-ended DQ, with a 6 GHz differential DQS whose two edges clock a half-rate receiver, and delivers eight bits at
-a time on a 1.5 GHz receive clock. It reads a free-running DQS or read bursts with DQS parked between them. Each
-pin's termination array is also the pull-up of a series-terminated write driver, whose NMOS pull-down array the logic
-calibrates against it, and the write path drives those pins: a transmit clock receiver on the controller's 6 GHz
-clock, an 8:1 serializer with a post-cursor output for DQ, and a DQS write strobe delayed by code cells on the held
-word, fed by the logic's write bursts.
+interface, at transistor level on the ASAP7 predictive FinFET kit at 0.7 V. It receives read bursts of 12 Gb/s NRZ
+on a single-ended DQ, with a 6 GHz differential DQS whose two edges clock a half-rate receiver, at a DRAM's own
+timing: the pins released between bursts, a preamble of one static and one toggling cycle, a half-cycle postamble.
+The DQS receiver is biased for the whole of read mode and the read gate acts on its output alone, which rests in the
+strobe's static state. Each slicer writes a ring of eight static latches chosen by a counter on its own clock, and
+the logic reads the sixteen latches in TX_CLK on a fixed schedule. The logic times the gate in one-UI steps, as a
+gate stream through a serializer and a `read_gate` cell, and trains its position at bring-up. Each pin's termination
+array is also the pull-up of a series-terminated write driver, whose NMOS pull-down array the logic calibrates
+against it, and the write path drives those pins: a transmit clock receiver on the controller's 6 GHz clock, an 8:1
+serializer with a post-cursor output for DQ, and a DQS write strobe delayed by code cells on the held word, fed by
+the logic's write bursts.
 
 ```
  DQ pad ---+-- driver (u=4): odt_array to VDD (E, or E >> 1), nmos_array to VSS (F), pull-down off in read mode
-           +-- ctle (against VREF) --+--> slicer_e (CLK_E) --+
-                                     +--> slicer_o (CLK_O) --+--> demux 1:8 --> D[7:0], RX_CLK
- DQS_T/DQS_C pads -- driver (u=4) each
-           +-- dqs_amp (read gate) --> code cells on the held code --> CLK_E, CLK_O
+           +-- ctle (against VREF) --+--> slicer_e (CLK_E) --+--> demux: a ring of 8 static latches a slicer,
+                                     +--> slicer_o (CLK_O) --+    each on a Johnson counter of its own clock
+                                                                  --> E0..E7, O0..O7 --> logic, read in TX_CLK
+ DQS_T/DQS_C pads -- driver (u=4) each                            RST <-- rx_rst (logic, TX_CLK)
+           +-- dqs_amp (ON = CTLE_EN: biased in read mode; EN = GATE: output stage only)
+                 --> code cells on the held code --> CLK_E (rests low), CLK_O (rests high)
+ read gate: td[7:0] = gate stream, inverted @ TX_CLK --> gate_timing: ser 8:1 (own tck_amp) --> OUT
+                 --> read_gate (GATE_T = MODE and not OUT) --> GATE
  RCAL pin -- replica odt_array (u=1) -- 200 ohm off chip
  pull-down node -- replica odt_array (u=1, the pull-up's word) over replica nmos_array (u=1, the count)
  cal_cmp (RCAL or the pull-down node, against VDD/2) --> logic
@@ -92,35 +100,35 @@ CTLE's output noise from `.noise` in the table, over the bit-by-bit eye of the c
 the slicers' offset, which the offset rows give (at most 15.8 mV at abs(mean) + 3 sigma, against eye heights of 108
 mV and more at the eye centre, and 83.8 mV at the sampling instant at ss_hot). Since the strobe was resized (design review V4) the slicers sample near the eye centre at tt, where
 their own kickback dips the eye most: hence 108 mV at tt against 126 mV before. The long run makes 10^6 decisions on those bits with seeded jitter and noise. A short
-transistor run proves no low error rate: the lane's 264 bits show only that the eye is open.
+transistor run proves no low error rate: the lane's few hundred bits show only that the eye is open.
 
 The lane simulates the read path alone (`rx_path`: the pads' write drivers in read mode, CTLE, slicers, strobe
-path and demux, 545 BSIM-CMG devices), since the replica and the calibration comparator are off after hold; its held
-code still comes from the logic on the corner's replica sweep. The drivers hold their pull-down off at F = 127, every
-code switch on, the most capacitance that the off pull-down shows a pad (22 to 37 fF, row above); with them every
-read row holds at every corner, and against the lane without them (the CI run of `b4380e1`) the eye height moved by
-1.2 mV or less at tt and the slow corners and by 2.3 and 4.4 mV at ff_hot and ff_cold, the width by 0.004 UI or less. The demux is 220 devices where it was 644, which brought the lane's whole bench to 3.7 to 4.1 CPU-minutes a
-corner against the plan's 8 (last row). The word's setup and hold at RX_CLK are smaller
-than with the former demux (379 and 285 ps at tt) and well inside the logic's 250 and 100 ps. The slicer clocks
-overshoot the rails by up to 0.17 V at ff_cold (design review B3): the code cell's input devices couple the DQS
-receiver's fast edge onto its output.
+path and demux) and the gate timing block that drives its GATE, since the replica and the calibration comparator are
+off after hold; its held code still comes from the logic on the corner's replica sweep. The drivers hold their
+pull-down off at F = 127, every code switch on, the most capacitance that the off pull-down shows a pad (22 to 37 fF,
+row above). The slicer clocks overshoot the rails by up to 0.17 V at ff_cold (design review B3): the code cell's
+input devices couple the DQS receiver's fast edge onto its output.
+
+The lane runs in read bursts at the DRAM's timing (datasheet, Read bursts): two bursts of 128 PRBS7 bits with the
+pins released between them, the read gate at the position that the logic's training (the RTL in Icarus) finds on
+the model at the corner, through the gate timing block's transistors, and every bit read from its latch at the
+logic's read-out instant; the first burst finds where its data sits, the second is compared there. In signoff sim
+runs of the lane bench at tt and ss_hot (schematic): 256 bits and no error at each; at tt the eye height at the
+sampling instant 109.0 mV, one toggling preamble cycle, no postamble edge, as many evaluate edges on CLK_O as on
+CLK_E in each burst, a burst's first data bit clocked 0.48 ps off a mid-burst bit (2.49 ps against the pads'
+crossing), GATE 24 UI (positions 23 to 26 pass), 0.506 UI of gate margin and 774 CPU-s for the bench; at ss_hot
+0.55 ps, 0.47 UI and 669 CPU-s. A hand run of the lane at tt with the DRAM's 1.5-cycle postamble (bench
+`lane_postamble15`, no row) read every bit, the first bit 0.47 ps off.
 
 The channel is the bench's own 50 ohm stripline ladder: 9.01 dB of insertion loss at 6 GHz, and its transient pulse
 agrees with the inverse FFT of its S21 within 0.29 % of the peak (`channel` bench).
 
-The logic's bench (`logic`) ran 74 cocotb cases with no failure, and the reset test found no unknown output bit.
+The logic's bench (`logic`, cocotb, model around the RTL) ran 64 cases with no failure, and the reset test found
+no unknown output bit (a signoff sim run after the gate stream's inversion).
 
 The sampling point moves -0.052 ps per mV of a step on the IP's VDD (row above, `strobe_supply` bench at tt): the
 strobe path's delay -0.0525 ps/mV, the CTLE's -0.001; 10 mV rms of supply noise below 500 MHz then gives about 0.5 ps
 rms of sampling-point jitter, beside the model's 1 ps rms (datasheet, Strobe).
-
-A read burst on transistors (`lane_burst` bench, at tt): DQS parked, the gate opened, a first burst of 48 bits, a
-gap of 2 ns with DQS parked and the gate low, then a second burst whose 128 bits were taken at the word boundary
-that the first burst gave (the word that the second RX_CLK edge after RST's fall registers, bit offset 0), with no
-realignment: 0 errors in 48 and 0 in
-128. The eye over the second burst's bits at the slicers is 110.0 mV by 0.906 UI, D[7:0] and RX_CLK stay within
-0.01 mV of 0 V through the gap, and the run took 189 CPU-s. The bench's DRAM timing is the one that the logic's
-burst window needs (see Read bursts below).
 
 ![Eye at the slicer input, tt](doc/plots/eye_tt.png)
 
@@ -201,13 +209,15 @@ each output, and 20-fin keepers in its converter, it is 1.29 ps there, and 0.58 
 ## The logic
 
 The logic in `rtl/` (top `munodt_logic`) calibrates the terminations and the write driver's pull-down, holds and
-loads both words, sets the pins' mode, aligns the word, checks the lane and, in write mode, sends write bursts to
-the serializer (**Write bursts** below). At reset release it runs CAL, PULL_DOWN,
-HOLD, LOAD, ALIGN, CHECK and DONE by itself, with the idle window open. In CAL a 6-bit counter starts at 32 and drives the replica's six legs with its plain count, taking one
-comparator decision every four `clk` (750 MHz). The loop is settled while the last four counts alternate between
-n and n+1, never with 0 or 63 among them, and then offers 2n+1 to the hold register, the half-LSB leg filling the
-step. While settled, the first decision that repeats the previous direction raises `left` in the next clock.
-`left` is a status: it re-opens settling, and the held word keeps its value.
+loads both words, sets the pins' mode, sends read commands to the DRAM, times the read gate and the demux's reset,
+reads the demux's latches, trains the gate's position, checks the lane and, in write mode, sends write bursts to the
+serializer (**Write bursts** below). At reset release it runs CAL, PULL_DOWN, HOLD, LOAD, ALIGN (the gate's
+training), CHECK and DONE by itself, with the idle window open, or ends in FAIL with a cause. In CAL a 6-bit counter
+starts at 32 and drives the replica's six legs with its plain count, taking one comparator decision every four `clk`
+(750 MHz). The loop is settled while the last four counts alternate between n and n+1, never with 0 or 63 among
+them, and then offers 2n+1 to the hold register, the half-LSB leg filling the step. While settled, the first
+decision that repeats the previous direction raises `left` in the next clock. `left` is a status: it re-opens
+settling, and the held word keeps its value.
 
 **The pull-down loop.** CAL ends on the pull-up loop's first settled word, which stays on the second u = 1 PMOS
 replica as `pd_ref` (its half-LSB leg driven, so it sits at the odd word E). PULL_DOWN then turns the pull-down pair
@@ -223,22 +233,23 @@ HOLD waits for the idle window with the comparator on the pull-down node: the pu
 the stopped pull-up word, so the F that loads always matches the E that loads with it, and `left` and the settled
 flag are the pull-down loop's. The pull-up loop keeps its count and word; a drift of the pull-up during a long wait
 is left to the next recalibration. The hold registers take E and F (`code`, `drive_code`) together, only while the
-idle window bit is set; the replicas, the divider and the comparator are then switched off. LOAD drops the read
-gate, holds the receiver's dividers and the receive-clock logic in reset, writes E and F, waits 9 clocks and
-releases. ALIGN slips the 16-bit word until it finds the training word 0xED14 (bit 0 first),
-whose 16 rotations differ in at least 8 bits, so the word boundary is unique. CHECK then runs a self-seeding PRBS7
-checker over CHECK_BITS bits and ends in DONE if it counted no error. Every state has a time-out register, and a
-time-out or a checker error ends in FAIL with a cause; each loop has its own time-out and cause. Both hold
-registers reset to 65, a mid-range word, and the read gate stays off until the first load. In the `logic` bench
-(cocotb, RTL in Icarus on the model's replica curves) both loops take 94 to 233 ns from reset release to the load
-of E and F over the five corners, within 1 µs; from count 32 to a rail and back, the longest, is about 264 clocks
-(352 ns). On the transistor replica sweeps the `odt` bench reads 104.6 ns at tt (results table).
+idle window bit is set; the replicas, the divider and the comparator are then switched off. The load puts the read
+side in reset (`rx_rst` high, the gate stream shut, reads in flight dropped), and LOAD releases it 9 clocks later,
+then waits until the read side counts TX_CLK. ALIGN trains the read gate (**Gate training** below) and ends with two
+check reads at the trained position. CHECK then sends read bursts of BURST's WORDS, one every 7 + WORDS clocks,
+runs a self-seeding PRBS7 checker over CHECK_BITS bits of them and ends in DONE if it counted no error. Every state
+has a time-out register, and a time-out, a read error, a gate never found or a checker error ends in FAIL with a
+cause; each loop has its own time-out and cause. Both hold registers reset to 65, a mid-range word. The loops'
+RTL (`rtl/cal.sv`, `rtl/hold.sv`) has not changed since the CI run of `0ef5e92`, whose `logic` bench (cocotb, RTL in
+Icarus on the model's replica curves) gives the figures of this paragraph and the table below: both loops take 94
+to 233 ns from reset release to the load of E and F over the five corners, within 1 µs; from count 32 to a rail and
+back, the longest, is about 264 clocks (352 ns). On the transistor replica sweeps the `odt` bench reads 104.6 ns at
+tt (results table).
 
-The pull-down cases of the `logic` bench (the CI run above, 74 of 74 passed;
-RTL in Icarus on model curves, not transistors). The NMOS replica's curve at each corner is a model curve whose
-match, the NMOS fins that equal the PMOS replica at the held E, is 0.69 to 0.75 of E: the `odt` bench's NMOS replica
-sweep on the schematic gives F = 61 on E = 87 at tt, and a DC crossing of both replicas on the schematic gave the
-ratio at the other corners.
+The pull-down cases of the `logic` bench in that run (RTL in Icarus on model curves, not transistors). The NMOS
+replica's curve at each corner is a model curve whose match, the NMOS fins that equal the PMOS replica at the held
+E, is 0.69 to 0.75 of E: the `odt` bench's NMOS replica sweep on the schematic gives F = 61 on E = 87 at tt, and a
+DC crossing of both replicas on the schematic gave the ratio at the other corners.
 
 | Case | E | F | Match (NMOS fins) | Reset to load of E and F |
 |---|---|---|---|---|
@@ -258,49 +269,48 @@ curves come from `munodt.logic.held_codes` (the same testbench, `tb/held_code_tb
 benches run on the transistor sweeps; `held_code`, which the offset bench calls, is a thin wrapper of it that
 returns the pull-up loop's first settled word and the time to it.
 
-The receiver's eight bits cross from RX_CLK (1.5 GHz) into `clk` through a 4-deep FIFO with Gray pointers. Both
-clocks run at exactly 2:1, so the FIFO is an elastic buffer: reading starts once the synchronised write pointer is
-two words ahead, and a distance of 0 or 4 or more sets the slip flag. That is the free-running mode, for a DQS that
-never stops; burst mode, below, serves a DRAM that drives DQS only during its read bursts.
-
 | Address | Register | Bits | Reset |
 |---|---|---|---|
 | 0x0 | CTRL | [0] IDLE, idle window open; [1] RECAL, write 1, acts in DONE, both loops from their held counts; [2] RESTART, write 1, both loops from count 32; [3] CLEAR, write 1, clears the left flag and LEFTCNT, and REFUSED and UNDERFLOW in WRITE_STATUS; [4] WRITE, write 1, starts a write burst as `write_command` does; only [0] reads back | 0x0001 |
-| 0x1 | STATUS | [2:0] state (0 CAL, 1 HOLD, 2 LOAD, 3 ALIGN, 4 CHECK, 5 DONE, 6 FAIL, 7 PULL_DOWN); [6:3] cause; [7] left seen; [8] done; [9] fail; [10] aligned; [11] checker locked; [12] read gate; [13] calibration on; [14] hold loaded; [15] FIFO slip | 0x2000 |
+| 0x1 | STATUS | [2:0] state (0 CAL, 1 HOLD, 2 LOAD, 3 ALIGN, the gate's training, 4 CHECK, 5 DONE, 6 FAIL, 7 PULL_DOWN); [6:3] cause; [7] left seen; [8] done; [9] fail; [10] the check reads at the trained gate passed (high for the clock that ends ALIGN); [11] checker locked; [12] a read in flight; [13] calibration on; [14] hold loaded; [15] read error | 0x2000 |
 | 0x2 | CODE | [6:0] held word E; [13:8] live count of the pull-up loop; [14] pull-up loop settled | 0x2041 |
 | 0x3 to 0x7 | TIMEOUT_CAL, _HOLD, _LOAD, _ALIGN, _CHECK | `clk` cycles | 2048, 0xFFFF, 256, 1024, 4096 |
 | 0x8 | RECAL_INTERVAL | units of 1024 `clk` in DONE; 0 is off | 0 |
 | 0x9 | CHECK_BITS | bits that CHECK counts after lock | 1024 |
 | 0xA, 0xB | ERRCNT, BITCNT | saturating counts of CHECK | 0 |
 | 0xC | LEFTCNT | `left` events since CLEAR | 0 |
-| 0xD, 0xE | ALIGN, WORD | [3:0] slip; the last aligned word | 0 |
-| 0xF | BURST | [6:0] WORDS, 16-bit data words a burst; [11:8] FIRST, the first group after the receive clock restarts that goes to the FIFO, one before the first data group; [15] ON, burst mode | 0x0001 |
-| 0x10 | GATE | [5:0] DELAY, `clk` cycles from `read_command` to the gate's opening; [15:8] LENGTH, `clk` cycles open, `rx_rst` low in all but the first and the last; at least 3 | 0x1008 |
+| 0xD | GATE_TRAIN | read only: [5:0] FIRST, the last training's first passing position (UI); [13:8] LAST, its last; [14] TRAINED, it set GATE; [15] NONE, no position passed | 0 |
+| 0xE | WORD | read only: the last word read | 0 |
+| 0xF | BURST | [3:0] WORDS, 16-bit words a read burst (0 is 16); [13:8] DELAY, `clk` cycles that a read waits before it goes to the TX_CLK side (the coarse delay); [14] LONG, the DRAM's 1.5-cycle postamble | 0x0801 |
+| 0x10 | GATE | [5:0] the gate's position P (UI), the port's or the last training's | 0 |
 | 0x11 | MODE | [1:0] MODE requested, 0 off, 1 read, 2 write (3 is taken as 0); [2] HUNDRED, the 100 ohm setting; read only: [5:4] mode in effect, [6] 100 ohm in effect, [7] change pending | 0x0011 |
 | 0x12 | TIMEOUT_PULL_DOWN | `clk` cycles in PULL_DOWN | 2048 |
 | 0x13 | DRIVE | read only: [6:0] held word F; [13:8] live count of the pull-down loop; [14] pull-down loop settled | 0x2041 |
 | 0x14 | WRITE | [7:0] WORDS, 16-bit words a write burst (0 is refused); [9:8] SOURCE, 0 PRBS7, 1 the training word, 2 and 3 the controller's words on `wdata` | 0x0001 |
 | 0x15 | WRITE_STROBE | [3:0] PREAMBLE, [11:8] POSTAMBLE: TX_CLK periods of `ts` high before and after a write burst's data (4 DQS cycles a period); write only with BUSY low | 0x0101 |
-| 0x16 | WRITE_STATUS | read only: [0] BUSY, a write burst from its command until the `clk` side sees its end; [1] READY, write mode with the TX_CLK side out of reset; [2] REFUSED, a write command refused since CLEAR; [3] UNDERFLOW, a word missing in a burst since CLEAR; [4] `tck_en`; [15:8] write bursts ended, modulo 256 | 0x0000 |
+| 0x16 | WRITE_STATUS | read only: [0] BUSY, a write burst from its command until the `clk` side sees its end; [1] READY, write mode with the TX_CLK side out of reset; [2] REFUSED, a write command refused since CLEAR; [3] UNDERFLOW, a word missing in a burst since CLEAR; [4] `tck_en`; [15:8] write bursts ended, modulo 256 | 0x0010 |
 
 The address `reg_addr` has five bits; 0x17 to 0x1F read 0. Writes land on the rising `clk` edge with `reg_we`;
 `reg_rdata` follows `reg_addr` one clock later, and the port works from the third `clk` edge after `rst_n` rises.
 FAIL causes: 1 CAL time-out (the reference is out of the array's reach), 2 HOLD time-out (no idle window), 3 LOAD
-time-out (no receive clock, or in burst mode no read burst), 4 ALIGN time-out (no training word), 5 CHECK time-out
-(no PRBS7 lock), 6 CHECK bit errors, 7 FIFO slip, 8 PULL_DOWN time-out (the pull-down node out of the NMOS
-replica's reach, or a replica of the pair open).
+time-out (no transmit clock: the read side never counted TX_CLK), 4 ALIGN time-out (the training not over in
+TIMEOUT_ALIGN), 5 CHECK time-out (no PRBS7 lock), 6 CHECK bit errors, 7 read error (a word overwritten in the FIFO
+into `clk`, or a read that reached TX_CLK late or over one still being read), 8 PULL_DOWN time-out (the pull-down
+node out of the NMOS replica's reach, or a replica of the pair open), 9 no gate position passed the training, 10 a
+check read at the trained GATE did not read the training word.
 
 **Modes and the 100 ohm setting.** MODE requests the pins' mode: read (`odt_en`: the PMOS legs terminate at
-`odt_code`, the NMOS legs off, `ctle_en` high), write (`drive_en`: the legs follow the data through the serializer,
-the read gate held low, the CTLE off) or off (every leg off, the CTLE off). A request takes effect only on an edge
-that finds the read gate low, in DONE or FAIL, driven by the sequencer: one asked for while a burst's gate is open
-waits and takes effect on the first edge after the gate closes, and MODE reads it as pending. In write and off the
-gate doesn't open for a read command. A load or a RESTART puts the pins in read mode for the bring-up (a requested
-write then takes effect again in DONE), and in free-running mode the gate never closes after bring-up, so a change
-needs burst mode. HUNDRED gives the 100 ohm termination by shifting the pull-up word right by one in read mode
-(Section III-B of the paper): `odt_code` is E >> 1 in read mode with HUNDRED, else E. Every pin control is a
-register, so none glitches on the edge that changes it. The return from write to read is a read burst after a gap,
-which the burst handling below serves.
+`odt_code`, the NMOS legs off; `ctle_en` high, which also biases the DQS receiver; `tck_en` high, so that TX_CLK
+runs for the gate stream), write (`drive_en` and `tck_en`: the legs follow the data through the serializer, the
+CTLE off) or off (every leg off, the CTLE off, `tck_en` low and TX_CLK stopped). A request takes effect only on a
+`clk` edge in DONE or FAIL with no read in flight (from its command until the TX_CLK side has written its last word)
+and no write burst busy; MODE reads it as pending until then. In write and off mode a read command sends no read
+and the read side holds `rx_rst` high. A load or a RESTART puts the pins in read mode for the bring-up (a requested
+write then takes effect again in DONE). After off, TX_CLK starts again at another phase against `clk`, which moves
+every gate against the round trip, so a RECAL or a RESTART must train the gate again before reads. HUNDRED gives the
+100 ohm termination by shifting the pull-up word right by one in read mode (Section III-B of the paper): `odt_code`
+is E >> 1 in read mode with HUNDRED, else E. Every pin control is a register, so none glitches on the edge that
+changes it.
 
 | Port | Dir | Meaning |
 |---|---|---|
@@ -314,108 +324,123 @@ which the burst handling below serves.
 | `code[6:0]` | out | held E: the strobe delay's code cells |
 | `drive_code[6:0]` | out | held F: the pins' NMOS legs |
 | `odt_code[6:0]` | out | the pins' PMOS word: E, or E >> 1 at the 100 ohm setting in read mode |
-| `odt_en`, `drive_en`, `ctle_en` | out | read mode; write mode; CTLE on (read mode only) |
-| `tck_en` | out | write mode: the transmit clock receiver and the dividers run (the serializer's EN) |
+| `odt_en`, `drive_en`, `ctle_en` | out | read mode; write mode; CTLE on and DQS receiver biased (read mode only) |
+| `tck_en` | out | read and write mode: the transmit clock receiver and the dividers run (the serializer's EN) |
 | `tx_clk` | in | TX_CLK, 1.5 GHz from the serializer's dividers, at exactly 2:1 with `clk`, any phase; runs while `tck_en` is high |
-| `td[7:0]`, `ts`, `ser_rst` | out | to the serializer, registers on the rising `tx_clk`: the word of a TX_CLK period (`td[0]` first out), the DQS toggle enable, the serializer's reset |
+| `td[7:0]`, `ts`, `ser_rst` | out | to the serializer, registers on the rising `tx_clk`: in write mode the word of a TX_CLK period (`td[0]` first out), the DQS toggle enable, the serializer's reset; in read mode `td` is the gate stream inverted, `ts` and `ser_rst` low |
+| `read_command` | in | one `clk` pulse a read burst, taken in DONE and read mode |
+| `dram_read` | out | one `clk` pulse a read sent to the DRAM: the controller's, and the sequencer's training and check reads |
+| `e[7:0]`, `o[7:0]` | in | the demux's latches E0..E7, O0..O7, static; read on the rising `tx_clk` on the read-out's schedule |
+| `rx_rst` | out | the demux's reset, a register on the rising `tx_clk`: low from the period before a read's gate stream to the period after its last sample |
+| `word[15:0]`, `word_valid`, `pattern` | out | each burst's 16-bit words in `clk`, bit 0 first; the pattern that reads carry: low, the gate's training word; high from CHECK on, PRBS7 |
 | `write_command` | in | one `clk` pulse a write burst |
 | `wdata[15:0]`, `wvalid`, `wready` | in, in, out | the controller's words for SOURCE 2: one moves on each `clk` edge with `wvalid` and `wready` high |
 
-**Read bursts.** With BURST ON the read gate follows the controller's read commands: a one-clock pulse on
-`read_command` opens it DELAY clocks later for LENGTH clocks. `rx_rst` falls one clock after the gate opens and
-rises one clock before it closes, so the demux's dividers sit in a static reset between bursts and RX_CLK stands
-still. The clock before the fall covers the DQS receiver's turn-on: on a parked DQS its bias comes up from rest and
-CLK_O makes a full pulse, falling about 34 ps after the gate opens and rising about 100 ps after it (the
-`lane_burst` bench at tt, transistors), which the demux would count as a release edge if `rx_rst` were already
-low. The clock after the rise covers the gate's closing, where both slicer clocks go to their rest level, high, and
-CLK_E makes a rising edge that must find the demux in reset. LENGTH therefore spans one clock of turn-on, the
-preamble, the data, the postamble and one clock of parked DQS, and is at least 3. The demux leaves reset on the
-third CLK_O edge after `rx_rst` falls, so RX_CLK restarts at the same point of every burst's preamble and the slip
-that ALIGN found on the first burst holds for all later ones. On the receive side, counters held at zero while
-`rx_rst` is high count the groups from that restart, 0 at the first RX_CLK edge; groups FIRST to FIRST + 2·WORDS +
-1 go into the FIFO as WORDS + 1 words, the first one tagged, one word more than the burst so that any slip of 0 to
-15 fits. The aligner forms no word across a tag, so the checker sees the bursts' data as one stream. The FIFO's
-read side reads each burst's WORDS + 1 words one a clock from a distance of two, and stops while the gate is low;
-the write side stops with RX_CLK, so both pointers hold over a gap of any length, and a word read from an empty
-FIFO still sets the slip flag. The receive side is reset only by LOAD. Write BURST and GATE only while the gate is
-low, and ON only before the first LOAD or followed by RESTART.
+**Read bursts.** Every read is a burst of BURST's WORDS 16-bit words (one in training), and the logic sends each one
+to the DRAM itself as a `dram_read` pulse: the controller's `read_command`, or a training or check read of the
+sequencer. In `clk` (`rtl/gate.sv`) a read waits DELAY clocks in a shift register, the coarse delay, and then goes
+to the TX_CLK side as a toggle with its data held beside it: its stamp (the 4-bit `clk` count at that edge), its
+gate position P (GATE, or the sweep's own count in training), its length and postamble, and the read-out's counts,
+worked out in `clk` from P, LATENCY and the length so that the TX_CLK side only copies them and counts down. The
+TX_CLK side (`rtl/read.sv`) takes the `clk` count in Gray code once as it leaves reset and counts TX_CLK edges from
+twice it. A read fires on the edge before the one whose count is twice its stamp plus 4 clocks, so every read
+reaches TX_CLK a fixed number of periods after its command, whatever the phase of the two clocks. That edge drops
+`rx_rst`; the next, n0, launches stream positions 0 to 7 on `td` (`td[k]` of a word is position 8j + k, `td[0]`
+first out, as write data), n0 + 1 positions 8 to 15, and so on. The gate is open over positions [P, P + L + 3), or
+[P, P + L + 5) with LONG, for a burst of L bits. `td` carries it inverted, low while the gate is open, since
+`read_gate` opens on the serializer's output low and the serializer's reset parks that output high. Through the gate
+timing block, the gate for position p changes at t(n0) + (LATENCY + p) UI + d, with LATENCY = 7 (the logic's
+parameter; datasheet, Read bursts), so `rx_rst` falls 8 + LATENCY + P UI before the gate opens, with the slicer
+clocks at rest. `rx_rst` rises on the edge after the burst's last sample.
 
-The receiver needs this of the DRAM's read timing, from the demux's counts (the `demux` bench, and the `lane_burst`
-bench at tt). DQS must rest at its parked levels (DQS_T low, DQS_C high) when the gate opens and until `rx_rst` has
-fallen a clock later (2 UI after it in the `lane_burst` run), since the demux counts its edges only from that fall.
-The preamble is then **3 toggling DQS cycles**: the demux leaves reset on the third CLK_O edge (a falling edge of
-DQS_T), its first RX_CLK edge comes after the fifth and registers a word of zeros (group 0), and group 1 begins
-with the bit of the CLK_E edge after the third CLK_O edge, the first bit after those 3 cycles. A shorter preamble
-puts data bits into group 0 and loses them; each cycle more moves the data two bits on, which the slip takes. Set
-FIRST one group before the first data group: 0 for the 3-cycle preamble, so that ALIGN finds a slip of 8 plus the
-data's bit offset. The window then ends on group 2·WORDS + 1, one group (4 DQS cycles) after the data, which the
-FIFO needs to complete its last word although the aligner uses none of its bits at a slip of 8. The demux
-registers a group 2.5 DQS cycles after the CLK_O edge of its last bit (two more CLK_O edges and the CLK_E edge after
-them, about 448 ps at tt), so the postamble is **6.5 toggling DQS cycles** after the data, and DQS parks with the
-falling edge that follows, 7 whole cycles. FIRST at the first data group (a slip of 0) would need two groups, 10.5
-cycles. A shorter postamble loses the burst's last word, and the lane ends in FAIL with cause 7. DQS must be
-parked again before `rx_rst` rises. Between two bursts `rx_rst` is high for at least three clocks (one before the
-gate closes, one or more with the gate low, one after it opens), so read commands lie at least LENGTH + 1 clocks
-apart and DQS rests for three clocks plus its margins either side, 3.31 clocks at the least in the bench.
+The read-out samples `e` and `o` on every rising TX_CLK. The sample of edge m sits at stream position 8(m − n0) −
+LATENCY, and bit b_i (slicer i mod 2, slot ((i div 2) + 1) mod 8) is taken from the first sample at a position of
+at least P + 6 + i; each sample gives the next eight bits (the first fewer), and a 24-bit buffer puts them into
+16-bit words in bit order. The flops on `e` and `o` are a scheduled capture, not a synchroniser (a false path in the
+constraint file): in the `demux` bench a bit is final at most 114.1 ps after its edge and its latch is chosen again
+at least 1291 ps after it. The words cross into `clk` through a 4-word FIFO with a Gray write pointer (18 bits: the
+word, a first-word flag and the mark); the `clk` side reads one a clock whenever it sees one, and a distance of five
+or more is a read error, as is a read that reaches TX_CLK late or over one still being read (cause 7, STATUS[15]).
+The controller's reads must lie at least 7 + WORDS clocks apart, as CHECK's do. Each burst's first word carries the
+preamble's mark: slot 0 of both slicers read 1 in the first sample, where the preamble's toggle left its decisions
+of DQ high until b14 and b15 overwrite them. A gate that saw no edge leaves the last burst's latches, whose slot 0
+can't read both the preamble's 1s and a training word that ends in two 0s.
 
-The `logic` bench's burst cases (RTL in Icarus, the DRAM, the DQS receiver and the demux as a behavioural model;
-figures from the `logic` bench in the CI run above, which passed all 74 cases)
-drive 40-word bursts, the first with the training word and the rest with PRBS7 running on across them. The model's
-slicer clocks follow DQS (CLK_E on the rising edges of DQS_T, CLK_O on the falling ones), CLK_O makes the turn-on
-pulse 100 ps after each opening of the gate, and the demux counts CLK_O edges from the fall of `rx_rst` as above;
-the bits before and after the data are random. The case `test_demux_model` checks the model against those counts
-and the 448 ps. The preamble starts between 2 UI and 500 ps after `rx_rst` falls, and the postamble is the least
-that the window needs unless a case names more:
+**Gate training.** ALIGN sweeps the gate over 48 positions, P = 0 to 47 UI in one-UI steps (three `clk` periods of
+round trip): a BL16 read of the gate's training word 0x3B45 at each, 8 clocks apart. 0x3B45 is the training word
+0xED14 rotated by two bits, so that its last two bits are 0 and a gate that closes early, leaving the preamble's 1s
+in slot 0, fails. A position passes when its word is 0x3B45 with the preamble's mark; GATE_TRAIN keeps the first and
+last passing positions, and GATE = floor((FIRST + LAST) / 2). Two check reads at GATE follow, the first with no read
+before it, and each must read the word: a gate that sits on the next read's burst passes the sweep and fails there
+(cause 10). No passing position is cause 9. In the `logic` bench the training set GATE 560.0 ns after the load at
+all five corners, within the 1 µs of row `gate_train_time` (whose figure the `model` bench takes from the RTL's
+training on the lane's gate run at each corner). DELAY must bring the round trip into the sweep; the training
+wrapper that the lane and the model bench use (`munodt.logic.gate_training`, `tb/gate_train_tb.sv`) chooses it
+for round trips of about 10.3 to 95 ns and trains in 549 to 628 ns. A RECAL or a RESTART trains again; a GATE
+written by the port serves until then. Steps of one UI do not always leave half a UI of margin in the static cycle
+(datasheet, Gate margin).
 
-| Case | Preamble, data skew | FIRST | Gaps (clk) | Slip | Result |
-|---|---|---|---|---|---|
-| `test_read_bursts`, slip 8 | 3 cycles, 0 | 0 | 3.81, 4.81, 22.81 | 8 | preamble 2 UI after `rx_rst` falls as in `lane_burst`, 7-cycle postamble; DONE, 0 errors in 2048 bits, no slip |
-| `test_read_bursts`, 5 more | 3 or 4 cycles, 0 to 7 UI | 0 or 1 | 3.31 to 4.06, 4.31 to 5.06, 22.31 to 23.06 | 0, 5, 7, 10, 15 | DONE, 0 errors in 2048 bits, no slip |
-| `test_read_bursts_from_restart`, FIRST 0 and 1 | 3 cycles, 3 UI; 7 cycles, 1 UI | 0, 1 | 3.31 to 3.81, 4.31 to 4.81, 22.31 to 22.81 | 11, 9 | DONE, 0 errors in 2048 bits, no slip |
-| `test_bursts_close_with_words_in_flight`, 0 or 1 postamble group | 3 cycles, 6 UI | 1 | 3.31 and 8.31, or 3.81 and 8.81 | 6 | 2 or 1 words unread at each closing; DONE, 0 errors in 3072 bits |
-| `test_bursts_recal` | 3 cycles, 4 UI | 1 | 3.31, 4.31, 22.31; 144.31 across the RECAL (both loops) | 4 | training again after LOAD; DONE, 0 errors |
-| `test_read_write_read_bursts` | 3 cycles, 0 | 0 | 3.81, 4.81, 22.81 | 8 | two read bursts in DONE, 300 clocks of write mode, four read bursts of PRBS7 with no training word: every word in order, the last burst's 2 words in the FIFO for the next, no slip |
-| `test_mode_change_waits_for_gate` | 3 cycles, 0 | 0 | | 8 | write asked for with the gate open takes effect 1 clock after it closes; 100 ohm `odt_code` 43 for E 87; off; read again, clean burst |
-| `test_burst_postamble_too_short`, 1 or 4 cycles short | 3 cycles, 0 | 0 | | | FAIL, cause 7 |
-| `test_bursts_stop`, none, no training word, none after it | | | | | FAIL, cause 3, 4, 5 |
+The read cases of the `logic` bench, from a signoff sim run after the gate stream's inversion (logic bench (cocotb,
+model around the RTL): 64 cases, no failure, no output unknown after reset). The bench closes the model around the
+RTL in Icarus: the replica and comparator, a bench DRAM at the DRAM's timing with a round trip of 20.6 ns from the
+`dram_read` edge to S unless a case says otherwise, the gate stream's serializer path (LATENCY 7 UI, d = 21 ps), the
+DQS receiver with its gate, and the demux's latch rings. (new) marks a case that came with the read bursts; the
+others were rewritten for them.
 
-On a copy of the logic that dropped `rx_rst` together with the gate (not a kept fault), a `signoff sim` run of the
-`logic` bench failed 16 of the 54 cases: the model counted the turn-on pulse, every slip came out 2 higher (8 read 10; 15 became 17 and ended
-in bit errors), a postamble one cycle short then passed, and the gate checks saw `rx_rst` low as the gate opened.
+| Case | Run | Checked |
+|---|---|---|
+| `test_process`, five corners | bring-up on each corner's replica curves, comparator offset and noise | DONE; GATE = floor((FIRST + LAST) / 2), set 560.0 ns after the load; CHECK's 1024 bits with no error |
+| `test_round_trip_spread` (new), 9 steps | round trip 20.6 ns plus 0 to 1,208 ps in steps of 151 ps, TX_CLK phases 47 ps apart | GATE at the middle; every gate at GATE opens in the static cycle and closes in the postamble's static phase; 1024 bits, no error; margin 0.25, 0.00, 0.76, 0.51, 0.26, 0.01, 0.76, 0.52, 0.27 UI |
+| `test_gate_stream` (new) | one controller read of 32 bits at GATE | `td` low over 35 contiguous positions, `ser_rst` and `ts` low; `rx_rst` low from 8 + LATENCY + P UI and d before the opening to the period after the last sample |
+| `test_controller_reads` (new) | two reads of 8 words, 15 clocks apart, after DONE | 256 bits in order, the second at the first's GATE with no training between |
+| `test_long_postamble` (new) | the DRAM's 1.5-cycle postamble with LONG; two reads of 4 words | the gate open L + 5 UI, closing in the postamble's last static phase; training, CHECK and every bit read |
+| `test_no_burst` (new) | no DRAM | every position fails; FAIL, cause 9 |
+| `test_gate_on_another_read` (new) | DELAY 16, one training spacing too long | four positions pass on the next reads' bursts; the first check read finds none; FAIL, cause 10 |
+| `test_gate_registers` (new) | | BURST 0x0801, GATE 0 and GATE_TRAIN 0 after reset; BURST and GATE written and read back |
+| `test_demux_model` (new) | the bench's read path alone: L = 32, the gate opened at S + 1 UI | L/2 + 1 evaluate edges on each slicer clock, none on the released pins or at the gate's edges; b_i in its slot; slot 0 holds the preamble's 1s until b14 and b15; a gate opened 1.5 UI late, on DQS_T high, makes an extra CLK_E edge |
+| `test_code_load_retrains` | RECAL in DONE onto the ss_cold curve | the load holds the read side in reset, the gate trains again, CHECK reads with no error |
+| `test_read_write_read` | two reads; 300 clocks of write mode with a read command; four reads | no read to the DRAM and `rx_rst` high in write mode; every word in order at the gate trained at bring-up |
+| `test_mode_change_waits_for_read` | write asked for with a read in flight; then 100 ohm, off, read and RECAL | write mode 1 clock after the read ends, the read whole; `odt_code` E >> 1; after off a RECAL trains the gate again before a clean read |
+| `test_state_timeout`, four states | no idle window; no TX_CLK; TIMEOUT_ALIGN 300, under the sweep's 384 clocks; no PRBS7 | FAIL with causes 2, 3, 4 and 5 after each time-out |
 
-**Write bursts.** In write mode (MODE 2 in effect: `drive_en` and `tck_en` high) the serializer's dividers run,
-and TX_CLK comes back from them at exactly half the `clk` period, at a phase that nobody controls. Its side of the
-logic (`rtl/write.sv`, `rtl/tx_fifo.sv`) has its own reset synchroniser, held while `tck_en` is low, so it leaves
-reset two TX_CLK edges after the clock starts; READY follows two `clk` edges later. A write command (a `clk` pulse
-on `write_command`, or CTRL's WRITE bit) is taken in write mode with no mode change pending, READY high, no burst
-busy and WORDS not 0; any other is refused and sets REFUSED. The `clk` side then writes WORDS words of the chosen
-source into an 8-word FIFO with Gray pointers each way, one a clock while it has room, the last one tagged: PRBS7
-(x^7 + x^6 + 1, the read side's checker's polynomial and bit order, from the all-ones seed of the model's `prbs7`,
-running on across bursts), the training word 0xED14, or the controller's words on `wdata`, which move on a clock
-with `wvalid` and `wready` both high. The TX_CLK side waits with the serializer in reset (`ser_rst` high, `ts`
-low, `td` parked at 0xFF, DQ high) until it sees a word, then releases the serializer for one lead-in period
-(`ts` low, `td` parked: DQS stays parked, and DQ's post-cursor slice leaves the reset's full high for the repeated
-high level one period before the preamble, so that the first data bit starts from the level that a run of ones
-reaches), then PREAMBLE periods of `ts` high with `td` parked, each word as two periods (low half first, `td[0]` the
-first bit out), POSTAMBLE periods of `ts` high, and the serializer in reset again. The data follow the lead-in and
-the preamble (the lead-in alone with PREAMBLE 0), so they leave a fixed time after the release, and a burst's first
-bit a fixed number of TX_CLK periods after its command (6.15 periods for a 1-period preamble at the bench's phase:
-one `clk` to the FIFO, two TX_CLK registers for its pointer, one to launch, the lead-in, the preamble). The controller's words must
-come at full rate once a burst starts; a word that is late is an underflow: its periods send the park value, the
-words keep their order and come later, and UNDERFLOW is set. BUSY lasts until the `clk` side sees the burst's end
-(a toggle through two registers), and a command is taken again from the next clock. A mode change waits for BUSY to
-fall and takes effect on the next edge, as one waits for the read gate; a load waits for it too, so a RECAL in
-write mode ends the burst whole first, but a RESTART cuts it (the pins go to read mode at once, `tck_en` falls and
-the TX_CLK side is reset with `ser_rst` high). Every output to the serializer is a register on TX_CLK. The write
-mode's outputs from the logic's side were tested only around a behavioural TX_CLK (below); the serializer's
-transistors are not in this bench.
+The fault `readout_slot_without_preamble` (Using it, below) reads b_i from slot (i div 2) mod 8: every word comes
+out rotated by two bits, no position passes, and a run of the `logic` bench on that copy failed 38 of the 64 cases.
 
-The `logic` bench's write cases (figures from a `signoff sim` run of the `logic` bench, which passed all 74 cases
-and found no output unknown after reset; RTL in Icarus; TX_CLK starts 2 ns after `tck_en` rises, a round figure of the
-bench, not a transistor result; every burst's periods are taken at the rising TX_CLK and serialised in the case,
-low half first and `td[0]` first, and checked for `ser_rst` low from the lead-in period to the postamble's last,
-`ts` low in the lead-in and high from the preamble's first period on, parked outside the data, and no TX_CLK stop inside a burst). Each case reaches DONE on read
-bursts first and then asks for write mode:
+**Write bursts.** In read and write mode (`tck_en` high) the serializer's dividers run, and TX_CLK comes back from
+them at exactly half the `clk` period, at a phase that nobody controls. Its side of the logic (`rtl/write.sv`,
+`rtl/tx_fifo.sv`) has its own reset synchroniser, held while `tck_en` is low, so it leaves reset two TX_CLK edges
+after the clock starts; in read mode it hands the serializer to the gate stream and empties its FIFO, and in write
+mode READY follows two `clk` edges after it leaves reset. A write command (a `clk` pulse on `write_command`, or
+CTRL's WRITE bit) is taken in write mode with no mode change pending, READY high, no burst busy and WORDS not 0; any
+other is refused and sets REFUSED. The `clk` side then writes WORDS words of the chosen source into an 8-word FIFO
+with Gray pointers each way, one a clock while it has room, the last one tagged: PRBS7 (x^7 + x^6 + 1, the read
+side's checker's polynomial and bit order, from the all-ones seed of the model's `prbs7`, running on across bursts),
+the training word 0xED14, or the controller's words on `wdata`, which move on a clock with `wvalid` and `wready`
+both high. The TX_CLK side waits with the serializer in reset (`ser_rst` high, `ts` low, `td` parked at 0xFF, DQ
+high) until it sees a word, then releases the serializer for one lead-in period (`ts` low, `td` parked: DQS stays
+parked, and DQ's post-cursor slice leaves the reset's full high for the repeated high level one period before the
+preamble, so that the first data bit starts from the level that a run of ones reaches), then PREAMBLE periods of
+`ts` high with `td` parked, each word as two periods (low half first, `td[0]` the first bit out), POSTAMBLE periods
+of `ts` high, and the serializer in reset again. The data follow the lead-in and the preamble (the lead-in alone
+with PREAMBLE 0), so they leave a fixed time after the release, and a burst's first bit a fixed number of TX_CLK
+periods after its command (6.15 periods for a 1-period preamble at the bench's phase: one `clk` to the FIFO, two
+TX_CLK registers for its pointer, one to launch, the lead-in, the preamble). The controller's words must come at
+full rate once a burst starts; a word that is late is an underflow: its periods send the park value, the words keep
+their order and come later, and UNDERFLOW is set. BUSY lasts until the `clk` side sees the burst's end (a toggle
+through two registers), and a command is taken again from the next clock. A mode change waits for BUSY to fall and
+takes effect on the next edge, as one waits for a read; a load waits for it too, so a RECAL in write mode ends the
+burst whole first, but a RESTART cuts it (the pins go to read mode at once, and within two TX_CLK periods the gate
+stream takes the serializer: `ser_rst` and `ts` low, `td` 0xFF, the gate shut). Every output to the serializer is a
+register on TX_CLK. The write mode's outputs from the logic's side were tested only around a behavioural TX_CLK
+(below); the serializer's transistors are not in this bench.
+
+The `logic` bench's write cases (figures from the `logic` bench in the CI run of `0ef5e92`, before the read side was
+rebuilt, which passed all 74 cases; the same cases passed again in the 64-case run above; RTL in Icarus; TX_CLK
+starts 2 ns after `tck_en` rises, a round figure of the bench, not a transistor result; every burst's periods are
+taken at the rising TX_CLK and serialised in the case, low half first and `td[0]` first, and checked for `ser_rst`
+low from the lead-in period to the postamble's last, `ts` low in the lead-in and high from the preamble's first
+period on, parked outside the data, and no TX_CLK stop inside a burst). Each case reaches DONE on read bursts first
+and then asks for write mode:
 
 | Case | Bursts | Result |
 |---|---|---|
@@ -424,10 +449,10 @@ bursts first and then asks for write mode:
 | `test_write_bursts_gap`, 0 or 37 clocks more | two of 16 words, preamble 3, postamble 2, the second command as soon as BUSY falls, or 37 clocks later | `ser_rst` high over the whole gap (22 or 96 periods), the PRBS7 running on, the first data bit 8.15 periods after each command |
 | `test_write_port_words`, preamble 1 or 15 | 100 random words from `wdata`, offered from the command | all in order, none lost; with preamble 1 one taken every clock, with 15 the FIFO fills and `wready` holds the port once (100 words in 104 clocks) |
 | `test_write_port_underflow` | 30 words from `wdata`, `wvalid` low for 4 clocks before word 10 | 6 parked periods inside the burst, the 30 words in order, UNDERFLOW set, CLEAR clears it |
-| `test_write_refused` | commands in read mode, with WORDS 0, during a burst | REFUSED each time, no burst started (in read mode no TX_CLK at all), the burst in progress whole |
+| `test_write_refused` | commands in read mode, with WORDS 0, during a burst | REFUSED each time, no burst started (in read mode `ser_rst` and `ts` stay low for the gate stream), the burst in progress whole |
 | `test_mode_change_waits_for_write_burst` | 60 words; read mode asked 10 clocks in | the pins, `tck_en` and TX_CLK stay in write mode to the burst's end; read mode 1 clock after BUSY falls (3.93 clocks after the postamble's last period); a read burst then reads clean |
 | `test_write_tx_clock_restart` | 12 words; mode off and write again; 12 words | TX_CLK stops, the outputs stay parked and READY low; a command before TX_CLK runs again is refused; TX_CLK back at another phase (430 ps against 100 ps), the PRBS7 running on, the first data bit 6.64 periods after the command |
-| `test_write_cut_and_load_waits` | 120 words with a RECAL; 60 words with a RESTART | the load 1 clock after the burst's end, the burst whole; the RESTART cuts the next burst after 12 words with `ser_rst` high at once |
+| `test_write_cut_and_load_waits` | 120 words with a RECAL; 60 words with a RESTART | the load 1 clock after the burst's end, the burst whole; the RESTART cuts the next burst after 12 words; a clock after the pins change, the gate stream holds the serializer (`ser_rst` and `ts` low, `td` 0xFF) |
 | `test_write_registers` | | WRITE, WRITE_STROBE and WRITE_STATUS after reset and written back; CTRL WRITE outside write mode sets REFUSED |
 | `test_write_reader` | made-up periods, no simulation | the bench's reader gives 0xED14 from bit 0 for a one-word burst, and flags `ts` low in a burst, a missing lead-in, `ts` high or `td` not parked in the lead-in, a TX_CLK stop, and a preamble or postamble that is not parked |
 
@@ -443,38 +468,37 @@ may deviate, calibration takes up to about 6 % (a fin of quantisation, the compa
 replica's matching), which leaves about 4 %, or 40 C of drift. Set RECAL_INTERVAL so that the die moves less than
 40 C between recalibrations: even the longest interval, 65535 x 1024 clocks (89 ms), covers any drift slower than
 about 450 C/s. A recalibration runs both loops again, each from its held count, holds the new words inside the idle
-window with the same gated load, then realigns and checks, so the controller must send the training word and PRBS7
-again.
+window with the same gated load, then trains the gate again and checks, so the DRAM must answer the training reads
+and CHECK's PRBS7 reads again.
 
 ![Training trace, logic on the tt replica model](doc/plots/training_trace.png)
 
 The training trace is from the `logic` bench's case `test_process` on the tt replica curves of the model (RTL in
-Icarus), in the CI run above; the bench plots it with `munodt.training_trace`.
+Icarus), in the CI run of `0ef5e92`; the bench plots it with `munodt.training_trace`.
 
 ### Through the flow
 
 `flow/run` takes `rtl/` through the kit's stock OpenROAD flow (asap7 platform under `$FLOW_HOME`): synthesis on the
 slow library, then placement, clock trees, repair, routing and the final timing at the slow and fast corners with a
-5 % derate, from `flow/config.mk` and the constraint file `flow/constraint.sdc` (ps and fF: `clk` 750 MHz, RX_CLK
-and TX_CLK 1.5 GHz, each FIFO's Gray pointers and words held to one period of the fast clock across the crossing,
-and `td`, `ts` and `ser_rst` settled within half a TX_CLK period of the rising `tx_clk` at the ports). It prints the
-worst setup and hold slack over both corners, read from the flow's report of each corner's worst paths, and the
-detailed router's last count of violations; a missing report or a line it can't read fails it. In the CI run of
-`0ef5e92` (the `flow` bench): setup slack 58.2 ps (slow corner), hold slack 8.0 ps (fast corner), 0 route violations,
-on a block 51.2 um square, 868 um^2 of cells at 39 % with 959 registers, its cells kept a site apart for pin access.
-The run took 21.4 minutes and 49.5 CPU-minutes on four threads, its detailed route 13.5 minutes and 40.2
-CPU-minutes (1,437 violations after the first pass, then 108, 58 and none); it started 12.4 minutes into the locked
-benches, since the specification's rows order the runs. The flow's report of the serializer's inputs
-(`tx_outputs.rpt`, written after its final report) puts their changes, from the rising `tx_clk` at its port through
-the clock tree, the registers and the output buffers, between 182.1 and 255.1 ps at the slow corner and between 88.5
-and 119.6 ps at the fast one (5 % derate included); before the burst's lead-in period they were 181.3 to 243.3 and
-87.4 to 113.9 ps, and the serializer and write-lane benches still drive the words at 243 ps at the slow corners
-(pending, `tx_source_delay`). Before the write side, in the CI run of `012aabb` (the `flow` bench): setup slack 64.5 ps (slow corner), hold slack 8.0 ps (fast corner), 0 route violations, on a
-block 43.0 um square, 663 um^2 of cells at 44 % with 714 registers. The worst setup path is on the receive side at
-1.5 GHz, the FIFO's write, since burst mode added the read window and the receive side's group counters (195.4 ps
-before them, on a block 36.6 um square; 102.9 ps on 39.9 um before the pull-down loop and the modes, whose `clk`
-paths keep 241.7 ps in a `signoff sim` run of the flow on its own). The flow's own `make lvs` fails as installed, so the layout is not compared with the
-netlist.
+5 % derate, from `flow/config.mk` and the constraint file `flow/constraint.sdc` (ps and fF). Its two clocks are
+`clk` at 750 MHz and TX_CLK at 1.5 GHz; each crossing between them (the two FIFOs' Gray pointers and the words they
+guard, the read commands' toggle and the data held beside it, the `clk` count in Gray code, the flags) is held to
+one TX_CLK period of data path, with its hold check cut; `td`, `ts`, `ser_rst` and `rx_rst` must settle within half
+a TX_CLK period of the rising `tx_clk` at the ports; and `e` and `o`, the demux's latches, are a false path, since
+the read-out takes them on a schedule. It prints the worst setup and hold slack over both corners, read from the
+flow's report of each corner's worst paths, and the detailed router's last count of violations; a missing report or
+a line it can't read fails it. The figures of the rebuilt read side are from a flow run of `e0bdefc` (the `flow`
+bench), before the gate stream's inversion; the clean-clone CI run's figures go in the results table. Setup slack
+21.1 ps (slow corner), hold slack 9.1 ps (fast corner), 0 route violations, on a block 55.9 um square, 1048 um^2 of
+cells at 39 % with 1184 registers (6541 cells); 16.6 minutes and 47.0 CPU-minutes. The transmit outputs change 228
+to 292 ps after the rising `tx_clk` at the slow corner (182.1 to 255.1 ps in the CI run of `0ef5e92`, before the
+read side moved into TX_CLK and deepened its clock tree), where the serializer, gate timing and lane benches drive
+them at 243 ps (pending, `tx_source_delay`). At global route the read side's sums first left -48 and -72.6 ps in
+TX_CLK, and the read-out window's compare -3.3 ps: the sums are now worked out in `clk` and carried with the read,
+and the window is a register set on the edge before it. In the CI run of `0ef5e92`, before the rebuild: setup slack
+58.2 ps, hold slack 8.0 ps, 0 route violations, a block 51.2 um square, 868 um^2 of cells at 39 % with 959
+registers, in 21.4 minutes and 49.5 CPU-minutes on four threads. The flow's own `make lvs` fails as installed, so
+the layout is not compared with the netlist.
 
 The flow runs a stage at a time and stops at the first stage whose setup slack nothing after it can recover. After
 synthesis (the flow's timing report of the mapped netlist), floorplan, placement, clock tree and global route,
@@ -486,12 +510,13 @@ clock edges) can't be met; before the clock tree the window is the period less u
 run with `setup_slack_stage` naming it and its worst setup slack as `setup_slack_ps`, and the script exits 0, so
 the row fails on its figure (the hold and route rows get none); a report it can't read still fails the script.
 With the periods in ns (the planted slip) the flow stopped after synthesis at -4018.8 ps, a run of 38 s in the
-fault stage of the CI run above (before burst mode, -2711.3 ps in 29 s and 30 CPU-seconds on two threads). In the
-same CI run the product passed every stage (its tightest bound 292.3 ps, after synthesis and floorplan) and routed
-to the end with the figures above. `NUM_CORES` sets the flow's threads; without it, as in CI, it takes four, or one a
+fault stage of the CI run of `0ef5e92` (-2711.3 ps in 29 s and 30 CPU-seconds on two threads in an earlier one). In
+the same CI run the product passed every stage (its tightest bound 292.3 ps, after synthesis and floorplan) and
+routed to the end. `NUM_CORES` sets the flow's threads; without it, as in CI, it takes four, or one a
 core where the machine has fewer.
 
-The layout plot below is drawn from the routed layout of the `flow` bench in the CI run of `0ef5e92`.
+The layout plot below is drawn from the routed layout of the `flow` bench in the CI run of `0ef5e92`, before the
+read side was rebuilt.
 
 ![Routed munodt_logic, M2 to M5](doc/plots/layout.png)
 
@@ -516,7 +541,7 @@ each of which must fail a row that passes without it:
 | the CTLE's tail degeneration resistor typed 200k for 200 | circuit (schematic) | `h_open_1e12` (model bench) |
 | the calibration comparator's input pair at a tenth of its fins | circuit (schematic) | `cal_cmp_offset_3sigma_typical` (the offset bench's comparator half alone at tt, at the limit of `cal_offset_3sigma`; one run) |
 | the settle rule forgets count 63 | logic | `logic_failures` (cocotb bench) |
-| the FIFO's read side runs on in burst mode while the read gate is low | logic | `logic_failures` (cocotb bench) |
+| the read-out takes bit b_i from slot (i div 2) mod 8, forgetting the preamble's slot | logic | `logic_failures` (cocotb bench) |
 | the pull-down's shared data switch typed with a fixed fin count, not scaled with the slices: the replica calibrates, the pin is weak | circuit (schematic) | `ron_pd_dq` (odt bench) |
 | the pull-down loop left in the pull-up loop's direction | logic | `logic_failures` (cocotb bench) |
 | the constraint file's clock periods in ns on a kit whose SDC is in ps | layout (flow) | `flow_setup_slack` |

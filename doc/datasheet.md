@@ -1,24 +1,28 @@
 # munodt datasheet
 
 munodt is the read-data receiver slice for one DQ pin and its forwarded DQS pair of a memory controller's DRAM
-interface, designed at transistor level on the ASAP7 predictive FinFET kit at 0.7 V. It receives 12 Gb/s NRZ on a
-single-ended DQ with a 6 GHz differential DQS whose two edges clock a half-rate receiver, terminates all three pins
-with a calibrated PMOS-array termination, equalises with a CTLE, decides with two StrongARM slicers, delays the
-strobe by a code-compensated delay, demultiplexes to eight bits at 1.5 GHz, and calibrates, trains and checks
-itself with its own logic. It reads a free-running DQS or read bursts with DQS parked between them. Each pin's
-termination array is also the pull-up of a series-terminated write driver, whose NMOS pull-down array the logic
-calibrates against it; the pins have read, write and off modes and a 100 ohm termination setting. The write path
-writes 12 Gb/s PRBS7 through those drivers: a transmit clock receiver on the controller's 6 GHz clock, an 8:1
-serializer with a post-cursor slice on DQ, and a DQS write strobe delayed by code cells on the held word, fed by the
-logic's write bursts. It is a pre-layout design: every figure below is from the schematic netlists with estimated
-wire loads, or from the model, and says which.
+interface, designed at transistor level on the ASAP7 predictive FinFET kit at 0.7 V. It receives read bursts of 12
+Gb/s NRZ on a single-ended DQ with a 6 GHz differential DQS whose two edges clock a half-rate receiver, at a DRAM's
+own burst timing (pins released between bursts, one static and one toggling preamble cycle, a half-cycle or
+1.5-cycle postamble). It terminates all three pins with a calibrated PMOS-array termination, equalises with a CTLE,
+decides with two StrongARM slicers, delays the strobe by a code-compensated delay whose DQS receiver is biased for
+the whole of read mode and gated at its output alone, holds each slicer's decisions in a ring of eight static
+latches, and calibrates, trains and checks itself with its own logic, which reads the sixteen latches in TX_CLK and
+times the read gate in one-UI steps through a serializer and a `read_gate` cell. Each pin's termination array is
+also the pull-up of a series-terminated write driver, whose NMOS pull-down array the logic calibrates against it;
+the pins have read, write and off modes and a 100 ohm termination setting. The write path writes 12 Gb/s PRBS7
+through those drivers: a transmit clock receiver on the controller's 6 GHz clock, an 8:1 serializer with a
+post-cursor slice on DQ, and a DQS write strobe delayed by code cells on the held word, fed by the logic's write
+bursts. It is a pre-layout design: every figure below is from the schematic netlists with estimated wire loads, or
+from the model, and says which.
 
 ```
  DQ pad ---+-- driver (u=4): odt_array to VDD on U (E, or E >> 1), nmos_array to VSS on F, off in read mode
-           +-- ctle (against VREF) --+--> slicer_e (CLK_E) --+
-                                     +--> slicer_o (CLK_O) --+--> demux 1:8 --> D[7:0], RX_CLK --> logic
- DQS_T/DQS_C pads -- driver (u=4) each
-           +-- dqs_amp (read gate) --> code cell on the held code --> CLK_E, CLK_O
+           +-- ctle (against VREF) --+--> slicer_e (CLK_E) --+--> demux: 8 static latches a slicer on a Johnson
+                                     +--> slicer_o (CLK_O) --+    counter of its clock --> E0..E7, O0..O7 --> logic
+ DQS_T/DQS_C pads -- driver (u=4) each                           RST <-- rx_rst (logic, TX_CLK)
+           +-- dqs_amp (ON = CTLE_EN, EN = GATE) --> code cell on the held code --> CLK_E, CLK_O
+ logic td[7:0] (gate stream, inverted) @ TX_CLK --> gate_timing: tck_amp, ser 8:1, read_gate (MODE) --> GATE
  RCAL pin -- replica odt_array (u=1) -- 200 ohm off chip
  pd_node  -- replica odt_array (u=1, at the pull-up's word) over replica nmos_array (u=1, on the count)
  cal_cmp (RCAL or pd_node, by matched switches, against VDD/2) --> logic
@@ -40,33 +44,33 @@ wire loads, or from the model, and says which.
 | F0..F6 | in | the pins' pull-down word F (`drive_code`), held |
 | R1..R6 | in | the replica's undithered count during calibration |
 | ODT_EN | in | the drivers' pull-up input: high in read mode (the PMOS legs terminate at U), the data in write mode, low off; the pull-down inputs are low in the read path |
-| REP_EN, CTLE_EN | in | the replica and the calibration comparator (on through both loops, off after hold); the CTLE |
+| REP_EN, CTLE_EN | in | the replica and the calibration comparator (on through both loops, off after hold); the CTLE and the DQS receiver's bias (its ON), high through read mode |
 | PD_EN | in | the pull-down replica pair on (the pull-down loop and HOLD) |
 | CMP_SEL | in | the comparator on RCAL (low) or on the pull-down replica node (high) |
 | PR0..PR6, PC1..PC6 | in | the second PMOS replica's word (the pull-up loop's settled word, its half-LSB leg driven); the NMOS replica's count (its half-LSB leg tied off) |
-| GATE | in | read gate: low rests both slicer clocks high and the DQS receiver's outputs low |
-| RST | in | holds the demux (its flops, latches and dividers, by a static path) and RX_CLK low; high during a code load and, in burst mode, between read bursts; the demux releases on the third CLK_O edge after it falls |
-| D0..D7, RX_CLK | out | eight bits in time order b0..b7, valid at the rising edge of RX_CLK (1.5 GHz) |
+| GATE | in | read gate, from the gate timing block's GATE_T (the DQS receiver's EN): high passes the strobe; low rests CLK_E low and CLK_O high, the state of a static DQS (DQS_T low, DQS_C high), acting on the receiver's output stage alone |
+| RST | in | the demux's reset (the logic's `rx_rst`): high holds both Johnson counters in state 0 statically; after it falls, the decision of the k-th rising CLK_E edge (k from 0) lands in E_(k mod 8) and that of the k-th rising CLK_O edge in O_(k mod 8) |
+| E0..E7, O0..O7 | out | the sixteen static latches, E the even slicer's (CLK_E), O the odd one's (CLK_O); with the DRAM's timing the preamble's toggle writes E0 and O0, and bit b_i lands in side i mod 2, slot ((i div 2) + 1) mod 8; held with the clocks at rest |
 
 ### Logic (`munodt_logic`, SystemVerilog)
 
 | Port | Direction | Function |
 |---|---|---|
 | clk, rst_n | in | 750 MHz controller clock; active-low asynchronous reset, released synchronously |
-| rx_clk, d[7:0] | in | from the receiver |
+| e[7:0], o[7:0] | in | the demux's latches, read on the rising tx_clk on the read-out's schedule (a scheduled capture, not a synchroniser) |
 | cmp_out / cmp_clk | in / out | the calibration comparator's decision and its clock, one decision per four `clk` |
 | cal_en, rep_count[5:0] | out | replica and comparator on; the replica's count |
 | cmp_sel, pd_en, pd_ref[6:0], pd_count[5:0] | out | the comparator's node; the pull-down pair on; the second PMOS replica's word; the NMOS replica's count |
-| code[6:0], read_gate, rx_rst | out | held code E, read gate and receive-clock reset to the receiver |
+| code[6:0], rx_rst | out | held code E; the demux's reset, a register on the rising tx_clk, low from the period before a read's gate stream to the period after its last sample |
 | drive_code[6:0], odt_code[6:0] | out | held pull-down word F; the pins' pull-up word (E, or E >> 1 at the 100 ohm setting in read mode) |
-| odt_en, drive_en, ctle_en | out | read mode (legs terminate); write mode (legs follow the data); CTLE on (read mode only) |
-| read_command | in | burst mode: one `clk` pulse a read command; the read gate opens GATE DELAY clocks later |
-| word[15:0], word_valid, pattern | out | aligned 16-bit words at `clk`; the checker's pattern flag |
+| odt_en, drive_en, ctle_en | out | read mode (legs terminate); write mode (legs follow the data); CTLE on and DQS receiver biased (read mode only) |
+| read_command, dram_read | in / out | one `clk` pulse a read burst, taken in DONE and read mode; one `clk` pulse a read sent to the DRAM (the controller's, and the sequencer's training and check reads) |
+| word[15:0], word_valid, pattern | out | each burst's 16-bit words at `clk`, bit 0 first; the pattern that reads carry (low the gate's training word, high from CHECK on PRBS7) |
 | settled, left, done, fail | out | status of calibration and training |
 | reg_addr[4:0], reg_wdata, reg_we, reg_rdata | in / out | 16-bit register port (the register map is in the README) |
-| tck_en | out | write mode: the transmit clock receiver and dividers on (the serializer's EN) |
+| tck_en | out | read and write mode: the transmit clock receiver and dividers on (the serializers' EN) |
 | tx_clk | in | TX_CLK, 1.5 GHz from the serializer, exactly 2:1 with `clk`, any phase; runs while tck_en is high |
-| td[7:0], ts, ser_rst | out | to the serializer, registers on the rising tx_clk: a period's eight bits (td[0] first), the DQS toggle enable, the serializer's reset (high between write bursts) |
+| td[7:0], ts, ser_rst | out | to the serializer, registers on the rising tx_clk. Write mode: a period's eight bits (td[0] first), the DQS toggle enable, the serializer's reset (high between write bursts). Read mode: td the gate stream inverted (low in a UI in which the gate is open), ts and ser_rst low |
 | write_command, wdata[15:0], wvalid / wready | in / out | one `clk` pulse a write burst; the controller's words, one a `clk` edge with wvalid and wready high |
 
 ## Operating conditions
@@ -523,165 +527,207 @@ centre.
 
 ### Modes and registers
 
-The MODE register sets the pins' mode; a change takes effect only on a `clk` edge that finds the read gate low and
-no write burst busy, in DONE or FAIL, and a load or a RESTART puts the pins in read mode for the bring-up (a load
-waits for a write burst's end, a RESTART cuts it).
+The MODE register sets the pins' mode; a change takes effect only on a `clk` edge in DONE or FAIL with no read in
+flight and no write burst busy, and a load or a RESTART puts the pins in read mode for the bring-up (a load waits
+for a write burst's end, a RESTART cuts it). TX_CLK runs in read mode too, for the gate stream; after off it starts
+again at another phase, and a RECAL or RESTART must train the gate again before reads.
 
-| Mode | Pull-up (PMOS legs) | Pull-down (NMOS legs) | Read gate | CTLE | Logic outputs |
+| Mode | Pull-up (PMOS legs) | Pull-down (NMOS legs) | Read gate | CTLE, DQS receiver bias | Logic outputs |
 |---|---|---|---|---|---|
-| read | on at `odt_code` (E, or E >> 1 with HUNDRED) | off | follows the reads | on | `odt_en` high |
-| write | follows the data, at E | follows the inverse of the data, at F | low | off | `drive_en`, `tck_en` high |
-| off | off | off | low | off | all low |
+| read | on at `odt_code` (E, or E >> 1 with HUNDRED) | off | the gate stream on `td`, inverted, through the serializer and `read_gate` | on | `odt_en`, `ctle_en`, `tck_en` high; `ser_rst`, `ts` low |
+| write | follows the data, at E | follows the inverse of the data, at F | shut (`read_gate`'s MODE low) | off | `drive_en`, `tck_en` high |
+| off | off | off | shut | off | all low, TX_CLK stopped |
 
 | Address | Register | Bits | Reset |
 |---|---|---|---|
 | 0x0 | CTRL | [4] WRITE, write 1: a write burst, as `write_command`; [3] CLEAR also clears REFUSED and UNDERFLOW | 0x0001 |
-| 0x1 | STATUS | [2:0] state (7 is PULL_DOWN); [6:3] cause, 8 the PULL_DOWN time-out; other bits as before | 0x2000 |
+| 0x1 | STATUS | [2:0] state (3 ALIGN is the gate's training, 7 PULL_DOWN); [6:3] cause, 9 no gate position passed, 10 the check at the trained GATE failed, 7 a read error, 3 no transmit clock; [12] a read in flight; [15] read error; other bits as the README gives them | 0x2000 |
+| 0xD | GATE_TRAIN | read only: [5:0] FIRST and [13:8] LAST passing positions (UI); [14] TRAINED; [15] NONE | 0 |
+| 0xF | BURST | [3:0] WORDS a read burst (0 is 16); [13:8] DELAY, the coarse delay in `clk` cycles; [14] LONG, the 1.5-cycle postamble | 0x0801 |
+| 0x10 | GATE | [5:0] the gate's position P in UI; the training overwrites it | 0 |
 | 0x11 | MODE | [1:0] mode requested, 0 off, 1 read, 2 write; [2] HUNDRED; read only: [5:4] mode in effect, [6] 100 ohm in effect, [7] change pending | 0x0011 |
 | 0x12 | TIMEOUT_PULL_DOWN | `clk` cycles in PULL_DOWN | 2048 |
 | 0x13 | DRIVE | read only: [6:0] held F; [13:8] the pull-down loop's count; [14] that loop settled | 0x2041 |
 | 0x14 | WRITE | [7:0] WORDS a burst (0 refused); [9:8] SOURCE: 0 PRBS7, 1 training word, 2 and 3 `wdata` | 0x0001 |
 | 0x15 | WRITE_STROBE | [3:0] PREAMBLE, [11:8] POSTAMBLE, TX_CLK periods of `ts` high around the data | 0x0101 |
-| 0x16 | WRITE_STATUS | read only: [0] BUSY; [1] READY; [2] REFUSED; [3] UNDERFLOW; [4] `tck_en`; [15:8] bursts ended | 0x0000 |
+| 0x16 | WRITE_STATUS | read only: [0] BUSY; [1] READY; [2] REFUSED; [3] UNDERFLOW; [4] `tck_en`; [15:8] bursts ended | 0x0010 |
 
 The README's register table gives every register. In write mode the logic sends write bursts to the serializer
 on TX_CLK: `ser_rst` falls with a lead-in period of `ts` low and `td` parked, PREAMBLE periods of `ts` high
 follow, each 16-bit word follows as two TX_CLK periods (low half first, `td[0]` first), then POSTAMBLE periods of
 `ts` high and `ser_rst` high again; the first data bit leaves a fixed number of TX_CLK periods after its command
 (6.15 at the `logic` bench's phase with a 1-period preamble). The sources are PRBS7 (the checker's polynomial and bit order), the training word 0xED14 and the
-controller's words on `wdata` at full rate through an 8-word FIFO. These figures are from the `logic` bench around a
-behavioural TX_CLK (RTL in Icarus), not from the serializer's transistors.
+controller's words on `wdata` at full rate through an 8-word FIFO. These figures are from the `logic` bench in the
+CI run of `0ef5e92`, around a behavioural TX_CLK (RTL in Icarus), not from the serializer's transistors. In read
+mode the same outputs carry the read gate's stream (Read bursts).
 
 ### Strobe
 
 The strobe path is the DQS receiver (a scaled copy of the CTLE's input stage, a skewed converter with 20-fin
-keepers, and a NOR output stage that the read gate rests low), then one code cell a clock, with a 3 fF load on its
-output that the code's drive holds. In the `strobe` bench (`signoff sim` runs of the kept design, schematic) at tt, pad to clock is
-20.72 ps, of which the receiver is 12.28 ps and the code cell 8.45 ps; at ss_cold 25.05 ps (17.11 and 7.95) and at
-ff_cold 17.45 ps (8.44 and 9.00). The code cell's share stays within 1.1 ps over those corners while the receiver's
-moves 8.7 ps: the fixed stages carry the spread. When the read gate opens after a code load (bias at rest), the
-slicer clocks come within 1 ps of their steady timing after 3 DQS edges (213 ps) at tt and ss_cold and 2 at
-ff_cold. The sequencer's nine-clock wait after a load comes before the gate opens, so it does not cover this settling;
-what covers it, by reading the sequencer and the FIFO (not simulated), is that ALIGN opens the gate and then
-searches for the training word, and the FIFO reads only two words after it starts, so at worst the first bits after
-the gate opens are wrong and ALIGN slides past them.
+keepers, and a gated output stage), then one code cell a clock, with a 3 fF load on its output that the code's drive
+holds. ON, tied to CTLE_EN, biases the receiver for the whole of read mode through a 2-fin inverter on its bias
+switch; EN, the read gate, acts on the output stage alone. CKT is a NOR of the disable signal and the converter's
+output, so it rests low, held by a 16-fin device; CKC is a NAND of the enable signal and the other output, so it
+rests high, through a 16-fin PMOS beside its 27-fin pull-up, over a 40-fin NMOS and a 64-fin enable device. A 4-fin
+inverter makes the disable signal (12 to 16 ps after EN at tt) and an 8-fin one the enable (24 to 27 ps). After the
+code cells CLK_E rests low and CLK_O rests high, as a static DQS (DQS_T low, DQS_C high) leaves them, so the gate
+opens in the static preamble and closes after the last edge with no edge on either slicer clock. The sizes came from
+two failures: with 4-fin hold devices the converter, still toggling behind a shut gate, moved CKT and CKC by 33 mV
+through the output devices' gate-drain capacitance (the clocks 16.5 mV), 11 mV with 16 fins; and a 24-fin CKC
+pull-up over a 48/64-fin stack gave CKC a 13.06 ps rise against an 11.72 ps fall (1.34 ps of duty error), where 27
+fins over 40/64 give 12.33 against 12.13 ps.
 
-Supply noise moves the sampling point. In the `strobe_supply` bench at tt (the CI run of the results above, row
-`sampling_supply`; schematic), only the IP's VDD moves: the terminations, the strobe path, the CTLE and the slicers, not VDDQ or the
-bench's drivers. A 35 mV step down delays both slicer clocks from 20.72 to 22.56 ps (-0.0525 ps/mV); a step up
-advances them to 19.23 ps (-0.0427 ps/mV), so the path is not symmetric: a droop moves it 23 % more. A 20 mV sine at
-500 MHz, the top of the few hundred MHz where a package's supply resonates, modulates the clocks by 1.88 ps peak to
-peak (-0.0469 ps/mV in phase, 2.8 degrees of lag): the path follows the supply there as it follows a step. The CTLE's
-delay moves -0.0010 ps/mV under the same step, so the sampling point moves -0.0515 ps/mV against the data eye (later
-as VDD falls). The CTLE's rising and falling crossings move +0.0062 and -0.0081 ps/mV, which widens or narrows the
-eye by about 0.5 ps for 35 mV but hardly moves its centre. So 10 mV rms of VDD noise below 500 MHz gives about 0.52
-ps rms of sampling-point jitter, which the model's 1 ps rms of random jitter does not include (1.13 ps rms together).
-Not in these figures: the slicer's aperture, the DQ termination's pull to VDD (the CTLE's deck drives its pad from a
-fixed source), noise above 500 MHz and every corner but tt.
+Figures from signoff sim runs of the strobe bench at tt and ss_cold and of the strobe_timing bench (the strobe bench
+less its supply part) at ff_cold, schematic, with the gated output stage; the earlier receiver's in brackets:
+
+| Figure | tt | ss_cold | ff_cold |
+|---|---|---|---|
+| Pad to CLK_E, CLK_O (ps) | 20.80, 20.79 (20.72) | 25.09, 25.13 (25.05) | 17.55, 17.51 (17.45) |
+| Receiver (ps) | 12.08 (12.28) | 16.86 (17.11) | 8.28 (8.44) |
+| Code cell (ps) | 8.71 (8.45) | | |
+| Duty error (ps) | -0.010 | | |
+| DQS edges until the clocks keep within 1 ps after the gate opens on a running DQS | 2 (3) | | |
+| Clocks' rest with the gate shut and DQS toggling; glitch as the gate opens and closes (mV) | 11.2; 1.47 | | |
+| Sampling point per mV of a VDD step (ps/mV) | -0.0516 (-0.0515) | | |
+
+In signoff sim runs of the strobe_gate bench (schematic), whose rows hold the clocks within 10 % of VDD of their rest
+levels, the gate's opening and closing twice on a static DQS after a release moved them by 0.21, 0.22 and 0.35 % of
+VDD at tt, ss_hot and ff_hot, and with the gate shut, while DQS toggled, rested and was released, by 1.60, 1.19 and
+1.86 %. The crossed-corner duty error of the receiver with code-cell loads (slicer_dqs_amp bench) is 1.391, 0.747,
+0.439, 0.925 and 1.449 ps at ss_cold_fast_rc, ss_hot_fast_rc, ff_hot_low_vdd, ff_cold_slow_rc and ff_hot_slow_rc,
+against 2 ps (1.61 ps at worst before). After a release and the static cycle, block-level runs with no channel
+put the first preamble edge on CLK_E early by 2.9 ps at tt, 4.1 ps at ss_cold and 1.6 ps at ff_cold, bit b0's edge
+by 0.27, 0.81 and 0.06 ps, and b1's within 0.34 ps: the burst's first bit is clocked within 1 ps of its steady
+timing. The strobe bench's supply part stops at ff_cold on its range check (the code cells' Miller kick takes the
+clocks 0.18 to 0.20 V below VSS there), before and after this change (pending, `strobe_kick`).
+
+Supply noise moves the sampling point. In the `strobe_supply` bench at tt (the CI run of `012aabb`, row
+`sampling_supply`, with the earlier receiver; schematic), only the IP's VDD moves: the terminations, the strobe
+path, the CTLE and the slicers, not VDDQ or the bench's drivers. A 35 mV step down delays both slicer clocks from
+20.72 to 22.56 ps (-0.0525 ps/mV); a step up advances them to 19.23 ps (-0.0427 ps/mV), so the path is not
+symmetric: a droop moves it 23 % more. A 20 mV sine at 500 MHz, the top of the few hundred MHz where a package's
+supply resonates, modulates the clocks by 1.88 ps peak to peak (-0.0469 ps/mV in phase, 2.8 degrees of lag): the
+path follows the supply there as it follows a step. The CTLE's delay moves -0.0010 ps/mV under the same step, so the
+sampling point moves -0.0515 ps/mV against the data eye (later as VDD falls). The CTLE's rising and falling
+crossings move +0.0062 and -0.0081 ps/mV, which widens or narrows the eye by about 0.5 ps for 35 mV but hardly moves
+its centre. So 10 mV rms of VDD noise below 500 MHz gives about 0.52 ps rms of sampling-point jitter, which the
+model's 1 ps rms of random jitter does not include (1.13 ps rms together). Not in these figures: the slicer's
+aperture, the DQ termination's pull to VDD (the CTLE's deck drives its pad from a fixed source), noise above 500 MHz
+and every corner but tt.
 
 ### Demux
 
-The demux is 220 transistors of dynamic transmission-gate flops and latches. A two-bit Johnson counter on CLK_O,
-and its copy half a period later through two latches on CLK_E, give eight capture edges a word, each about 30 ps
-after the opposite slicer clock, mid-way in the slicer's decision. The first six bits are retimed on the seventh's
-capture edge, so the word changes within one bit time, and RX_CLK rises four bit times later. RST high holds every
-flop, latch and the counter at 0 by a static device on the node that its resting clock leaves floating, so D and
-RX_CLK stay low however long the strobe is parked; the synchroniser and counter hold with CLK_O resting high or
-low. After RST falls, the first three CLK_O edges (the preamble toggles that the strobe has not yet settled) only
-clock the synchroniser: the counter first counts on the fourth, the first word's b0 is the even bit taken on the
-CLK_E edge after the third, and RX_CLK first rises after the fifth, over a word of zeros, and next over that word.
-The last bit of a burst (b7, on a CLK_O edge) is registered by RX_CLK after two more CLK_O edges and the CLK_E edge
-after them, 2.5 strobe periods.
+The demux is 294 BSIM-CMG devices with its two leaf cells (`count_flop`, `store_latch`), within a budget of 300, and
+static throughout. Each slicer has a side of its own: a clock buffer, a static 4-flop Johnson counter that steps on
+the falling edge of that slicer's clock (side E on CLK_E, side O on CLK_O), a NOR that forces the first flop's input
+low in reset, eight NOR2 decodes, two write pull-downs that the eight latches share, gated by the slicer's Q and QB,
+and eight latches written through a select-and-data NMOS stack into a cross-coupled pair with weak keepers. Latch k
+is transparent to its slicer while its counter is in state k, so no clock is in the write path; each Johnson state
+is the AND of two adjacent literals and one flop changes a step, so the decode does not glitch. RST high holds both
+counters in state 0 statically, with the clocks resting either way. After RST falls the decision of the k-th rising
+CLK_E edge (k from 0) lands in E_(k mod 8) and that of the k-th rising CLK_O edge in O_(k mod 8). Side O's decode is
+one state later than side E's (O_7 is open in reset): CLK_O parks high, so its first edge after the park is a fall
+that steps its counter (with side E's decode, O's first decision landed in slot 1). With the DRAM's timing and the
+gate opening in the static cycle, the preamble's toggle writes E_0 and O_0 (DQ high) and bit b_i lands in side i mod
+2, slot ((i div 2) + 1) mod 8. A latch holds its bit until its counter comes round, 8 periods later; the last odd
+decision's latch stays transparent to the parked, static QO.
 
-The `demux` bench runs PRBS7 through it with the slicers' output stages and the word logic's loads, after holding
-RST high with the clocks running four periods and then resting low for 2 ns, releasing RST while they rest, and
-starting them again. Figures from `signoff sim` runs of the `demux` bench on commit `4026948` (schematic), the
-locked corners with `signoff/munodt.toml` and the crossed ones with `signoff/munodt-crossed.toml`; the CI run that
-the results above name gave the same figures at the locked corners (bench CPU aside), where the rows
-`demux_release_edges` and `demux_errors` hold the release count and the bits:
+The `demux` bench runs three bursts at the DRAM's timing with RST high and the clocks parked (CLK_E low, CLK_O
+high) between them: BL16 with the half-cycle postamble, BL64 with the 1.5-cycle one, BL64 with the half-cycle one.
+Each bit is read from its latch at its pad edge + 6 UI, as the logic reads it (rows `demux_errors`,
+`demux_first_slot`). A second run starts from the first one's end (`.ic` on every node, 1 ns steps; the 1 µs park
+would not run in the bursts' own transient), parks the clocks for 1 µs and reads all sixteen outputs against what
+the model says they hold (row `demux_hold`): not all of the last 16 bits, since the last CLK_E fall steps the even
+counter and reopens the latch of b_(L-16) 15 UI after its edge, which the logic has read by then. Figures from
+signoff sim runs of the `demux` bench at each corner, schematic:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| PRBS7 bits, errors | 256, 0 | 256, 0 | 256, 0 | 256, 0 | 256, 0 |
-| Setup margin at RX_CLK (ps, need 250) | 72.1 | 69.0 | 68.5 | 74.3 | 73.9 |
-| Hold margin at RX_CLK (ps, need 100) | 161.4 | 165.1 | 165.7 | 158.5 | 158.8 |
-| Release, first RX_CLK, first word (CLK_O edges after RST falls) | 3, 5, 3 | 3, 5, 3 | 3, 5, 3 | 3, 5, 3 | 3, 5, 3 |
-| Depth: CLK_O edges from b7's to its RX_CLK edge | 2 | 2 | 2 | 2 | 2 |
-| D and RX_CLK while held in reset (mV) | 0.04 | 0.03 | 0.04 | 0.06 | 0.08 |
-| Capture setup, hold (ps) | 74.7, 85.6 | 81.4, 78.1 | 82.6, 75.6 | 70.1, 91.7 | 71.1, 90.1 |
-| Retime setup, hold (ps) | 161.1, 91.1 | 158.7, 93.9 | 158.4, 93.8 | 162.7, 89.3 | 162.6, 89.0 |
-| Power (uW) | 23.7 | 20.2 | 21.2 | 27.9 | 29.7 |
-| Bench CPU (s) | 127 | 126 | 125 | 122 | 90 |
+| Data bits read, errors | 144, 0 | 144, 0 | 144, 0 | 144, 0 | 144, 0 |
+| Outputs wrong after 1 µs parked | 0 | 0 | 0 | 0 | 0 |
+| Slot that the first evaluate edge after RST writes | 0 | 0 | 0 | 0 | 0 |
+| Latch write setup, hold (ps) | 98.7, 63.2 | 109.8, 49.1 | 111.6, 46.2 | 89.7, 73.8 | 91.2, 72.1 |
 
-| Figure | ss_cold_fast_rc | ss_hot_fast_rc | ff_hot_low_vdd | ff_cold_slow_rc | ff_hot_slow_rc |
-|---|---|---|---|---|---|
-| PRBS7 bits, errors | 256, 0 | 256, 0 | 256, 0 | 256, 0 | 256, 0 |
-| Setup margin at RX_CLK (ps, need 250) | 70.1 | 69.6 | 73.0 | 73.8 | 73.3 |
-| Hold margin at RX_CLK (ps, need 100) | 163.9 | 164.4 | 160.1 | 159.1 | 159.5 |
-| Release, first RX_CLK, first word (CLK_O edges after RST falls) | 3, 5, 3 | 3, 5, 3 | 3, 5, 3 | 3, 5, 3 | 3, 5, 3 |
-| Depth: CLK_O edges from b7's to its RX_CLK edge | 2 | 2 | 2 | 2 | 2 |
-| D and RX_CLK while held in reset (mV) | 0.03 | 0.05 | 0.07 | 0.05 | 0.07 |
-| Capture setup, hold (ps) | 80.7, 78.7 | 82.0, 76.3 | 73.0, 87.3 | 70.5, 91.5 | 71.5, 89.8 |
-| Retime setup, hold (ps) | 159.8, 92.9 | 159.6, 92.8 | 162.0, 90.0 | 162.1, 89.8 | 162.0, 89.7 |
-| Power (uW) | 19.0 | 20.0 | 23.3 | 29.4 | 31.2 |
-| Bench CPU (s) | 93 | 84 | 106 | 80 | 104 |
-
-In a hand run of the same deck with the clocks resting high through the rest instead (at ss_cold and ff_hot, not a
-bench case), D, RX_CLK and the release node stayed within 1.3 mV of 0, the first word was the same bits and the
-256 compared bits had no error.
-
-The capture figures are the slicer outputs' spans, after the demux's input buffers, about the capture edges; the
-retime figures those of b0..b5 about their retime edge. CPU seconds are the bench's own count, the simulation
-included, and follow the machine's load: an earlier run of the same circuit at tt took 81 s, for 25.6 ns simulated.
-The bench of the 644-transistor demux that this one replaced took 347 CPU-s at tt by the shell's `time`, for 24.4
-ns and its divider deck, and read 111 uW against 24 uW here.
-
+Over the five corners a bit is final at most 114.1 ps after its edge and its latch is chosen again at least 1291 ps
+after it (a stable window of 1200 to 1217 ps), so a read 6 UI (500 ps) after the edge is safe. The demux draws 29 to
+46 uW in a burst and 0.002 to 0.3 uW parked; the bench took 104 to 143 CPU-s a corner. At the crossed corner
+ss_cold_fast_rc it also read every bit without error.
 
 ### Read bursts
 
-A DRAM drives DQS only during a read burst and parks it between bursts (DQS_T low, DQS_C high). The receiver
-needs each burst to come as follows, and the `lane_burst` bench's DRAM and logic send it so:
+A DRAM drives DQ and DQS only during a read burst; before and after, its drivers are off and the IP's termination
+pulls all three pins to VDD. The bench DRAM sends a burst of L bits (L even) as below, in UI from S, the start of
+its static driven cycle, from 40 ohm with 20 ps edges at every corner:
 
-| Phase | DQS | DQ | GATE, RST |
+| UI from S | DQS_T / DQS_C | DQ |
+|---|---|---|
+| before S | released: the driver off, the IP's ODT pulls both to VDD | released (VDD) |
+| [S, S+2) | static: T low, C high | driven high |
+| [S+2, S+3) T high, [S+3, S+4) T low | one toggling cycle | driven high |
+| [S+4+i, S+5+i) | edge at S+4+i: T rises for even i, falls for odd i | b_i |
+| [S+4+L, S+5+L) | half-cycle postamble: T low, C high | driven high |
+| from S+5+L | released: both to VDD | VDD |
+| 1.5-cycle postamble instead | T high [S+4+L, S+5+L), low [S+5+L, S+7+L), released at S+7+L | driven high |
+
+The read gate must open in the static cycle and close in the static phase after the last edge, [S+L+3, S+L+5)
+([S+L+5, S+L+7) with the 1.5-cycle postamble). The logic's gate is open for L + 3 UI (L + 5 with BURST's LONG), so
+a gate that opens in the static cycle closes in that phase. Each slicer clock then makes L/2 + 1 evaluate edges, the
+preamble's toggle first, and none at the gate's edges or on the released pins (Strobe), and the demux puts b_i in
+side i mod 2, slot ((i div 2) + 1) mod 8 (Demux).
+
+**Gate timing.** The gate timing block (224 BSIM-CMG devices) is a transmit clock receiver (`tck_amp`, 26) and an 8:1
+serializer (`ser`, 186) of the write path's cells, TS tied low and the unused DQS and OUT_POST_B outputs loaded as in
+the write path, and a `read_gate` cell (12) that drives the DQS receiver's EN: GATE_T = MODE and not OUT, through an
+input inverter, a NAND and three inverters. MODE (read mode) low holds GATE_T low, and so does the serializer's
+reset, which parks OUT high; so the logic's stream on TD0..TD7 is the gate inverted. GATE_T for stream bit k of the
+word launched at TX_CLK rise n changes at t_n + (LATENCY + k) UI + d. OUT changes 6.48 to 6.70 UI after its TX_CLK
+rise; the first `read_gate`, a NAND and one inverter, put GATE_T 0.3 UI early (d = -0.37 UI at ss_cold), and the
+small LVT stages that follow the NAND now bring it near 7 UI, tracking the dividers. The `gate_timing` bench moves
+ten 4-UI gates one position at a time over every bit of a word and a word boundary, then runs one 131-UI gate.
+Figures from signoff sim runs of the `gate_timing` bench at each corner (schematic) with the first, non-inverted
+`read_gate` (GATE_T = MODE and OUT), and from one at tt with the present, inverted one:
+
+| Figure | Limit | Non-inverted, five corners | Inverted, tt |
 |---|---|---|---|
-| Gate opens | parked | high | GATE rises, RST high |
-| Receiver turn-on | parked, one logic clock (1.333 ns) | high | RST falls one logic clock after GATE |
-| Preamble | 3 cycles toggling, from 2 UI after RST falls | high | |
-| Data | toggling, edge-aligned | PRBS7, continued from the burst before | |
-| Postamble | 7 cycles toggling | high | |
-| End | parked | high | RST rises, and GATE falls one logic clock later |
+| LATENCY (UI) | 7 at every corner | 7 | 7 |
+| d (ps) | within 25 | -3.8 to -0.4 | -9.6 to -7.7 |
+| Step of the opening or closing per position (ps) | 75.3 to 91.3 | 81.9 to 84.6 | 82.3 to 84.3 |
+| Open time less the stream's width (ps) | at most 8 | at most 1.0 | 0.24 |
+| GATE_T rise, fall (ps) | at most 10 | 3.0 to 4.9 | 3.6 |
+| Power (uW); bench CPU (s) | | 63 to 128; 92 to 122 | ; 100 |
 
-The preamble is three cycles because the demux releases on the third CLK_O rising edge after RST falls, so the
-first data bit is b0 of the word that the second RX_CLK edge registers. RST must fall after the gate has opened and
-the DQS receiver has turned on: while its bias comes up from rest, CLK_O drops for 65 ps and rises again 99 ps after
-the gate's 50 % (tt), an edge that the demux would count. The postamble is seven cycles because the logic's burst
-window takes one 8-bit group past the data (with BURST's FIRST one group before the data, so that any slip fits),
-and the demux registers a group 2.5 cycles after the CLK_O edge of its last bit (448 ps at tt): 6.5 cycles toggle,
-and the seventh parks DQS_T low. A DRAM gives a postamble of 0.5 to 1.5 cycles, so this receiver needs a DRAM or a
-controller setting that keeps DQS toggling longer; it is an open item. RST rises before the gate falls, so that
-the CLK_E edge that the closing gate makes finds the demux in reset.
+**Training and read-out.** At bring-up the logic sweeps the gate's position P over 48 UI with BL16 reads of the
+training word 0x3B45 and keeps GATE = floor((FIRST + LAST) / 2) of the passing range, which it checks with two more
+reads (README, The logic: Gate training); in the `logic` bench it set GATE 560.0 ns after the load at all five
+corners (row `gate_train_time`, at most 1 µs). `rx_rst` (RST) falls 8 + LATENCY + P UI before the gate opens, with
+the strobe static, and rises after the burst's last read. The logic samples the sixteen latches on every rising
+TX_CLK, the sample of edge m at stream position 8(m − n0) − LATENCY (n0 the edge that launches position 0), and
+takes b_i from the first sample at a position of at least P + 6 + i; in the `demux` bench a bit is final within
+114.1 ps (1.4 UI) of its edge and its latch is chosen again at least 1291 ps (15.5 UI) after it.
 
-The bench runs two bursts through channel, pads and the whole read path on transistors, 2 ns apart with the gate
-low: 48 data bits to find the word boundary, then 128 compared at that same boundary with no search. Figures from
-the `lane_burst` bench in the CI run that the results above name (schematic, tt):
+**The lane in bursts.** The lane bench runs two bursts of 128 PRBS7 bits at this timing, the pins released between
+them, with the gate that the logic's training (the RTL in Icarus) finds on the model at the corner, from LATENCY, d
+and the DQS receiver's delay of a short gate run of its own, through the gate timing block's transistors. In signoff
+sim runs of the lane bench (schematic), at tt: 256 bits, no error, GATE 24 (positions 23 to 26 pass), 0.506 UI of
+gate margin, one toggling preamble cycle, no postamble edge, as many evaluate edges on CLK_O as on CLK_E, the first
+data bit clocked 0.48 ps off a mid-burst bit, the model's eye height 4.8 % from the lane's, 774 CPU-s; at ss_hot: no
+error, 0.55 ps, 0.47 UI, 669 CPU-s. The `lane_wire2x` bench at ss_hot: no error, 0.836 UI of width, the sampling
+point 6.1 ps from the eye centre, 603 CPU-s.
 
-| Figure | tt |
-|---|---|
-| Second burst: bits compared at the held boundary, errors | 128, 0 |
-| First burst: bits, errors | 48, 0 |
-| Word boundary: first data word (RX_CLK edges after RST falls), bit offset in D[7:0] | 2, 0 |
-| Eye height, width at the slicer input over the second burst's data (mV, UI) | 110.0, 0.906 |
-| Gate's 50 % to CLK_E falling on a parked DQS (ps) | 34.6 |
-| DQS edges until the slicer clocks keep within 1 ps, first and second burst | 14, 35 |
-| Largest clock error at a data bit, first and second burst (ps) | 2.4, 3.4 |
-| D and RX_CLK between the bursts (mV) | 0.01 |
-| Bench CPU (s) | 189 |
+**1.5-cycle postamble.** With LONG the gate stays open L + 5 UI and closes in the postamble's last static phase. A
+hand run of the lane at tt with the DRAM's 1.5-cycle postamble (bench `lane_postamble15`, schematic, no row) read
+every bit with no error, the first bit clocked 0.47 ps off; the `demux` bench's second burst and the `logic` case
+`test_long_postamble` carry the same postamble.
 
-The clocks settle slower here than when the gate opens on a running DQS (3 edges in the strobe bench): after the
-park, the first preamble edges come about 21 ps early on CLK_E and 12 ps late on CLK_O, and converge alternately.
-The first data bits are sampled up to 3.4 ps off, within an eye as wide as the lane's (108.3 mV, 0.897 UI in the
-`lane` run at tt). The bench runs at tt only: a second lane-class run at every corner has no room in CI, and the
-demux's rows (`demux_release_edges`, `demux_errors`) hold its release count at every corner.
+**Gate margin.** Each pass or fail boundary of the training is a DQS edge a whole number of UI from S, so a sweep in
+one-UI steps shows which UI the gate falls in and never where inside it. The middle of the passing range (four
+positions), rounded down, opens the gate somewhere in (S, S+1], and closes it as far after the last DQS edge. Over
+nine round trips spread across a `clk` period in the `logic` bench (model around the RTL) the opening lay 0.00 to
+0.76 UI from the nearer end of its static phase (0.25, 0.00, 0.76, 0.51, 0.26, 0.01, 0.76, 0.52 and 0.27 UI). No
+burst failed, since the gated receiver rests in the state that the static cycle and the last edge both leave, so
+an opening at S or a closing at the last edge makes no edge of its own; but half a UI of margin is not guaranteed.
+Steps of half a UI (a copy of GATE_T delayed half a UI, chosen by a register bit and trained in a second pass) are
+not built (Open items).
 
 ### Logic through the flow
 
@@ -689,47 +735,37 @@ demux's rows (`demux_release_edges`, `demux_errors`) hold its release count at e
 bench, and `make flow`, which also draws the plot below). Synthesis maps to the slow library; placement, clock
 trees, repair and the final timing use both corners, the kit's slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 25 C)
 libraries, with a 5 % derate on late and early paths and 20 ps of clock uncertainty. The constraint file, in ps and
-fF, sets `clk` at 750 MHz and RX_CLK at 1.5 GHz; the data from the demux is held to its window at the rising RX_CLK
-(valid from 250 ps before to 100 ps after); the FIFO's Gray pointer, the words it guards and the realign reset are
-held to one receive-clock period of data path across the two clocks, whose phase nobody controls, and their hold
-check is cut. TX_CLK (1.5 GHz) meets `clk` the same way through the write side's FIFO, and `td`, `ts` and `ser_rst`
-must settle within half a TX_CLK period of the rising `tx_clk` at the ports. With the write side and the write
-burst's lead-in period, the clean-clone CI run of `0ef5e92` gave the figures below (the routed layout, with the
-flow's parasitics from its extraction rules); the earlier figures, before the write side, are from the CI run that
-the results above name:
+fF, has two clocks, `clk` at 750 MHz and TX_CLK at 1.5 GHz, whose phase nobody controls: every crossing between them
+(the two FIFOs' Gray pointers and the words they guard, the read commands' toggle and the data held beside it, the
+`clk` count in Gray code, the flags) is held to one TX_CLK period of data path, and its hold check is cut. `td`,
+`ts`, `ser_rst` and `rx_rst` must settle within half a TX_CLK period of the rising `tx_clk` at the ports. The demux's
+latches `e` and `o` are a false path: the read-out takes each bit on a schedule, not through a synchroniser. The
+figures of the rebuilt read side are from a flow run of `e0bdefc` (the `flow` bench; the routed layout, with the
+flow's parasitics from its extraction rules), before the gate stream's inversion; the clean-clone CI run's figures
+follow in the results:
 
-| Figure | slow | fast | Limit |
+| Figure | Flow run of `e0bdefc` | CI run of `0ef5e92`, before the read side | Limit |
 |---|---|---|---|
-| Setup slack (ps), with the write side | 58.2 | 173.8 | at least 0, worst of both |
-| Hold slack (ps), with the write side | 13.8 | 8.0 | at least 0, worst of both |
-| Detailed-route violations, with the write side | 0 | | 0 |
-| `td`, `ts`, `ser_rst` change after the rising `tx_clk` (ps), earliest to latest | 182.1 to 255.1 | 88.5 to 119.6 | within 333.3 |
+| Setup slack, worst of both corners (ps) | 21.1 (slow) | 58.2 (slow) | at least 0 |
+| Hold slack, worst of both corners (ps) | 9.1 (fast) | 8.0 (fast) | at least 0 |
+| Detailed-route violations | 0 | 0 | 0 |
+| Transmit outputs change after the rising `tx_clk`, slow corner (ps) | 228 to 292 | 182.1 to 255.1 | within 333.3 |
+| Block; cells; registers | 55.9 um square, 1048 um^2 at 39 %, 6541 cells; 1184 | 51.2 um square, 868 um^2 at 39 %; 959 | |
+| Flow time; CPU | 16.6 minutes; 47.0 CPU-minutes | 21.4 minutes; 49.5 CPU-minutes | |
 
-With the write side the block is 51.2 um square, 868 um^2 of cells at 39 % with 959 registers, its cells kept a
-site apart for pin access (a `signoff sim` run before the lead-in period, on a block 48.0 um square at 45 %, gave
-70.0 ps of setup slack); the worst setup path is the one to `ser_rst`, to the serializer. The flow took 21.4 minutes
-and 49.5 CPU-minutes on four threads in that run. Before the write side:
-
-| Figure | slow | fast | Limit |
-|---|---|---|---|
-| Setup slack (ps) | 64.5 | 177.5 | at least 0, worst of both |
-| Hold slack (ps) | 21.0 | 8.0 | at least 0, worst of both |
-| Detailed-route violations | 0 | | 0 |
-
-The block is 43.0 um square, 663 um^2 of cells at 44 % utilisation with 714 registers (the flow's final report).
-The worst setup path is on the receive side at 1.5 GHz, the FIFO's write, where burst mode added the group
-counters; the pull-down loop, its hold register and the modes added 93 registers in `clk`, whose paths keep 241.7 ps
-(a `signoff sim` run of the flow on its own). Before burst mode the setup slack was 195.4 ps on a block 36.6 um
-square, before the pull-down loop 102.9 ps on 39.9 um. The flow took 8.1 minutes in that CI run, 3.1 of them in the
-detailed router (16 CPU-minutes there). A flow whose setup slack no later stage can recover stops at that stage (README, Through the
-flow): the planted slip of clock periods in ns stopped after synthesis in 38 s. The flow's own `make lvs` fails as installed, so the layout is not
-compared with the netlist here. The PRBS checker first missed the slow corner by 330 ps; its error count now runs
-two clocks behind its comparison (failure notes, Logic through the flow).
+The read side put the transmit outputs behind a deeper TX_CLK tree; the benches still drive the serializer's words
+243 ps after TX_CLK at the slow corners (Open items). At global route the read side's sums in TX_CLK first left -48
+and -72.6 ps, and the read-out window's compare -3.3 ps: the sums are now worked out in `clk` and carried with each
+read, and the window is a register set on the edge before. A flow whose setup slack no later stage can recover stops
+at that stage (README, Through the flow): the planted slip of clock periods in ns stopped after synthesis in 38 s in
+the CI run of `0ef5e92`. The flow's own `make lvs` fails as installed, so the layout is not compared with the
+netlist here.
 
 ![Routed munodt_logic, metals M2 to M5](plots/layout.png)
 
 The plot shows the routed block's M2 (blue), M3 (red), M4 (green) and M5 (orange), drawn by `flow/plot_layout.py`
-with the kit's klayout module, from the routed layout of the `flow` bench in the clean-clone CI run of `0ef5e92`.
+with the kit's klayout module, from the routed layout of the `flow` bench in the clean-clone CI run of `0ef5e92`,
+before the read side was rebuilt.
 
 ## Design note: what changed from 1992, and why
 
@@ -796,16 +832,16 @@ run:
   start 12.4 minutes in; on two cores that total would need some 122 minutes, past CI's 120 (failure notes, CI time);
 - the read path and the write path are not joined on one set of pin drivers: the read lane's pins hold their drivers
   in read mode and the write lane's bench drives its own; the mode multiplexer at each driver's inputs is not built;
-- the read bursts at a DRAM's own timing (released pins, a trained gate, a demux that delivers a burst's last group),
-  the pin's turnaround and the byte's deskew are not built; their rows stand in the pending list as not built yet;
+- the pin's turnaround and the byte's deskew are not built; their rows stand in the pending list as not built yet;
 - the lane's CPU ratio against the lane of `50e190d` (design review V5) is at the limit of 0.5 (0.45 to 0.57 over
   nine runs, none since the drivers joined the lane);
-- the receiver needs a 7-cycle DQS postamble after a read burst, where a DRAM gives 0.5 to 1.5 cycles;
-- the DQS receiver's share of the strobe delay is 12.3 ps at tt against the plan's 10 ps, the cost of the keepers
+- the read gate's trained position has less than half a UI of margin in the static cycle at some round trips
+  (Read bursts, Gate margin); half-UI steps are not built;
+- the DQS receiver's share of the strobe delay is 12.1 ps at tt against the plan's 10 ps, the cost of the keepers
   that hold the crossed-corner duty row;
-- the serializer and write-lane benches drive the logic's words 243 ps after TX_CLK at the slow corners, where the
-  routed logic with the burst's lead-in period changes them up to 255.1 ps after it (still inside the serializer's
-  window, which opens some 320 ps after TX_CLK);
+- the serializer, gate timing and lane benches drive the logic's words 243 ps after TX_CLK at the slow corners,
+  where the routed logic with the read side in TX_CLK changes them 228 to 292 ps after it (flow run of `e0bdefc`;
+  still inside the serializer's window, which opens some 320 ps after TX_CLK);
 - the stretch rows of the sampling offset (4 ps, met only at tt and ff_hot), the write eye's height (100 mV at ss,
   80.1 and 82.1 mV at the eye centre) and the write DQS offset (4 ps, -4.6 and -6.5 ps at ss) are not met; they gate
   nothing.
