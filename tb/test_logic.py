@@ -1439,8 +1439,7 @@ async def test_gate_on_another_read(dut):
 
 @cocotb.test()
 async def test_gate_registers(dut):
-    """BURST, GATE and GATE_TRAIN after reset; BURST and GATE written and read back; a GATE written by the port is
-    the one that reads use, and the next training overwrites it."""
+    """BURST, GATE and GATE_TRAIN after reset; BURST and GATE written and read back, their unused bits dropped."""
     bench = Bench(dut, tt_curve(), dram=False, tx=False)
     await bench.start()
     await bench.write("CTRL", 0)
@@ -1756,8 +1755,8 @@ async def test_write_port_underflow(dut):
 
 @cocotb.test()
 async def test_write_refused(dut):
-    """Write commands refused and flagged: in read mode (no TX_CLK, ser_rst high), with WORDS 0, and during a
-    burst; none starts a burst, and CLEAR clears the flag."""
+    """Write commands refused and flagged: in read mode (TX_CLK running, the serializer carrying the gate stream),
+    with WORDS 0, and during a burst; none starts a burst, and CLEAR clears the flag."""
     bench = Bench(dut, tt_curve(), seed=127)
     await bench.start()
     assert await bench.finished(4000) == DONE
@@ -1858,7 +1857,7 @@ async def test_write_tx_clock_restart(dut):
 @cocotb.test()
 async def test_write_cut_and_load_waits(dut):
     """RECAL during a write burst: the load waits for the burst's end, which leaves whole. RESTART during the next
-    burst cuts it: the pins go to read mode at once, and the transmit side is reset with ser_rst high."""
+    burst cuts it: the pins go to read mode at once, and the transmit side goes over to the gate stream."""
     bench = await write_mode(dut, seed=139)
     await bench.write("WRITE", 120)
     await bench.write_command()

@@ -47,7 +47,7 @@ SPACING = 21
 STATIC = 2                        # UI of the static cycle
 PREAMBLE = 4                      # UI from S to b_0
 POSTAMBLE = {"half": 1, "one_and_half": 3}      # UI driven after the last bit
-GATE_AFTER = {"half": 3, "one_and_half": 5}     # td high over [P, P + L + this)
+GATE_AFTER = {"half": 3, "one_and_half": 5}     # the gate open over [P, P + L + this): td low there
 READ_AFTER = 6                    # b_i read at stream position >= P + 6 + i
 RESET_LEAD = 1                    # TX_CLK periods from rx_rst's fall to the word that opens the gate
 SLOTS = 8                         # latches a slicer
