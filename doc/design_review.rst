@@ -6,7 +6,7 @@ second reading of the plan later added three cases (S1 to S3), a review of the f
 to V9, and a review of the specification as built, with the plan beyond it, added B1 to B6 and W1 to W5 (the ones
 that the receive path's, the write driver's and the write lane's changes answer are below; W4 and B2 belong to the
 byte and later margin work). A review of the write path as built, with the plan for read bursts, the pin and the
-byte, added D1 to D10; D5 and D7 to D10 are answered below, D1 to D4 and D6 belong to read bursts and the byte.
+byte, added D1 to D10; all but D3, which belongs to the byte, are answered below.
 Each finding below names the test or run that would show it again. Status says where that test stands
 today.
 
@@ -200,12 +200,36 @@ today.
      - Budgets in instances: at most 40 added to each read pad (the driver adds 16: the NMOS array's code switch a leg and one shared data switch, and one pre-driver of four devices for each array, shared by the four slices); the write lane at most 650 (it is 583: ``tck_amp`` 26, ``ser`` 185, ``write_strobe`` 126, three write gates 42, four drivers 204) and three lane-class benches in CI; the offset bench in parts, so that the comparator's fault reruns its half alone, and the crossed configuration beside the unit tests
      - ``.ci/run``'s stage times; the driver's instance count, which a unit test reads from the netlists against the file's header
      - not met: the clean-clone run of ``d225c05`` took 2496 s and 268.6 CPU-minutes (the write lane 467 to 564 CPU-s a corner, the flow 1387 s from its start 613 s into the locked benches, the faults 399 s); the same read lane took 1.6 times the CPU of the run of ``012aabb`` (1581 s, 116.6 CPU-minutes) on that run's machine (391 CPU-s for the read lane at tt alone on an idle machine, against 246); open as ``ci_time``
+   * - D1
+     - With both receiver outputs resting low when the gate is low, opening and closing the gate in the DRAM's static preamble and postamble (DQS_C high) raised and dropped CLK_O, so a BL16 burst gave CLK_E 9 evaluate edges and CLK_O 10, and the two halves of the demux paired each even bit with the wrong odd bit
+     - high
+     - The DQS receiver stays biased through read mode (ON) and EN gates its output stage alone, CKT's stage NOR-type (rests low) and CKC's NAND-type (rests high), so the gated clocks rest as a static DQS leaves them (CLK_E low, CLK_O high) and the gate's edges in a static phase make none of their own; the demux's counters are static and held in reset between bursts
+     - the read lane's evaluate edges at each slicer clock in each burst (row ``burst_clock_edges``) and its second burst compared at the first's boundary; ``strobe_gate`` bench (rows ``gate_glitch`` and ``gate_rest``, the gate toggled while DQS is static, the rest levels with the pins released); the crossed duty row
+     - met in the CI run of ``132b70e``: 65 evaluate edges on each slicer clock in every burst at every corner, none in the gaps, the second burst at the first's boundary with no bit shift; ``strobe_gate``: the largest glitch on either slicer clock as the gate opens and closes on a static DQS 0.18 to 0.35 % of VDD, the gated clocks' rest within 1.2 to 2.0 % of their rails, at every corner; crossed duty error at most 1.45 (0.44 to 1.45 over the five crossings, CI's crossed configuration) ps
+   * - D2
+     - The word was registered by RX_CLK, the strobe divided by four, 2.5 strobe periods after its last bit, so a burst's last group waited for strobe edges that a DRAM's half-cycle postamble never gives, and over the gap the dynamic flops could not hold it
+     - high
+     - A static demux of 294 devices: per slicer eight latches chosen one-hot by a static Johnson counter on that slicer's own clock, each bit final on its own edge; the logic samples all sixteen on TX_CLK and takes each bit on its schedule from the trained gate, the last ones after the gate closes with no strobe edge; every node that holds data across a gap is static
+     - the read lane's every data bit of two bursts with a half-cycle postamble, the last group included (rows ``read_postamble``, ``prbs_errors``); ``demux`` bench (row ``demux_hold``, a burst's last bits read after 1 us with the clocks parked; a 1.5-cycle postamble burst); the logic's ``test_long_postamble``; a hand run of the lane at tt with a 1.5-cycle postamble
+     - met in the CI run of ``132b70e``: 256 bits and no error at every corner with no DQS crossing after the last bit's, ``demux_hold`` 0 errors at every corner (144 bits of three bursts with no error, a bit final 75 to 114 ps after its edge and its latch chosen again 1,291 to 1,314 ps after it, 294 devices); the demux bench's 1.5-cycle burst and ``test_long_postamble`` with no error; the lane's hand run at tt with the 1.5-cycle postamble is recorded in the datasheet (Read bursts)
+   * - D4
+     - The gate had to open inside the DRAM's 167 ps static preamble cycle and close inside its 83 ps postamble, but GATE stepped in 1,333 ps ``clk`` periods, the arrival moved with an unmeasured round trip, and the bench placed the gate knowing its own DRAM
+     - high
+     - The gate timing block: the write path's transmit clock receiver and serializer carry the logic's gate stream (inverted) in read mode into a ``read_gate`` cell on the receiver's EN, one-UI steps from TX_CLK; the logic trains the position over 48 one-UI steps with BL16 reads of 0x3B45 at bring-up and keeps the middle of the passing range in GATE (UI); no passing position ends in FAIL cause 9; the lane's gate comes from that training (the RTL in Icarus) on the model at the corner through the gate timing block's transistors
+     - ``gate_timing`` bench at every corner (rows ``gate_latency``, ``gate_residual``, ``gate_step_min``, ``gate_step_max``, ``gate_monotonic``, ``gate_width``); the logic bench's round trip spread over a whole ``clk`` period (nine round trips) and its no-burst case; row ``gate_train_time`` (model bench, every corner); the read lane at every corner
+     - met in the CI run of ``132b70e``: ``gate_timing`` LATENCY 7 UI at every corner, residual -12.0 to -6.2 ps, steps 82.0 to 84.6 ps, monotonic; the gate trained to 24 UI (positions 23 to 26 pass) in 560 ns at every corner, opening 0.47 to 0.53 UI after the static cycle's start at the IP's pads; open: with one-UI steps the training can't tell where inside a UI the gate falls, so over the logic bench's nine round trips the opening lay 0.00 to 0.76 UI from its static phase's nearer end (model); half-UI steps are not built (``gate_margin``)
    * - D5
      - CI's total stood at 268.6 CPU-minutes, past 200, before the turnaround and the byte; held to two cores a run took 7703 s and failed, since the flow had not finished inside its bench's 40 minutes while the other benches shared its cores
      - high
      - A budget table of instances times bit times at the measured rates in the failure notes (CI time), closed before a run is added; the flow's cells a site apart (pin access 0.8 CPU-minutes a run, was 4.4) on four threads at most, 90 minutes for its bench; the unit tests beside the locked configuration; the comparator's fault on a row of its own at tt (one run, was five one after another); the turnaround within 1,200 instances and 10 CPU-minutes (its issue)
      - ``.ci/run``'s stage table on a clean clone
      - not met: the clean-clone run of ``0ef5e92`` took 2232 s and 243.4 CPU-minutes on 8 cores (the locked configuration 2185 s: its benches 1992 s, the flow starting 12.4 minutes in and taking 21.4, the nine faults 191 s side by side, was 399); the flow 49.5 CPU-minutes on four threads (71 in the run of ``4cc0b0c``); the budget table is in the failure notes (CI time). Not run on two cores: at 243 CPU-minutes a two-core run would need some 122 minutes of CPU-bound work, past CI's 120. Open as ``ci_time``
+   * - D6
+     - The burst bench drove DQS parked where a DRAM releases it; the receiver, biased off with the gate, needed 35 strobe edges to settle within 1 ps, sampled a burst's first bits up to 3.4 ps off, and at ff_cold the first preamble edge after a park came some 16 ps early
+     - high
+     - The bench DRAM switches its 40 ohm drivers off between bursts (the IP's ODT pulls the pins to VDD) and sends a static driven cycle and one toggling cycle before the data; the receiver stays biased through read mode and only its output is gated, opening and closing in driven static phases
+     - the read lane at every corner in bursts with the pins released (rows ``read_bursts``, ``read_preamble``, ``burst_first_bit_clock``: the slicer clock at a burst's first data bit against one in mid-burst, each against its own DRAM edge)
+     - met in the CI run of ``132b70e``: the first bit's clock 0.48, 0.79, 0.55, 0.62 and 0.95 ps off at tt, ss_cold, ss_hot, ff_cold and ff_hot; against the crossing at the IP's pads, printed beside it, 1.6 to 3.2 ps, since the channel moves the first crossing after the static cycle and the clocks do not follow it; the ``lane_burst`` bench is gone
    * - D7
      - The write lane started DQS with its first data word and left that word's runt crossings out of the eye; with them the height at the DQS crossing is 54.4 mV at ss_cold, and a DRAM would take that word as data
      - high

@@ -88,10 +88,10 @@ from the model, and says which.
 
 ## Results
 
-Every figure in this section is from one run: `.ci/run` (`make test`) on a clean clone of commit `012aabb` with an
-empty HOME, on 8 cores (1581 s, 116.6 CPU-minutes), unless a line names another run; the clean-clone runs of
-`d225c05` and `0ef5e92` gave every one of them again, CPU times aside, and the height at the sampling instant is from
-the run of `0ef5e92`. "Schematic" means the xschem netlists with
+Every figure in this section is from one run: `.ci/run` (`make test`) on a clean clone of commit `132b70e` with an
+empty HOME, on 8 cores (2573 s, 283.3 CPU-minutes), unless a line names another run; the rows of the ODT, the
+driver, the offsets and the calibration read the same as in the earlier clean-clone runs of `012aabb`, `d225c05`
+and `0ef5e92`, since the read bursts changed none of their blocks. "Schematic" means the xschem netlists with
 0.15 fF of wire load on every net, simulated in ngspice with the kit's BSIM-CMG models; "model" means the Python
 model whose parameters come from block simulations at the same corner. The held codes are the ones that the logic
 (RTL in Icarus) held on each corner's transistor replica sweep, with the calibration comparator's offset and noise
@@ -99,24 +99,32 @@ from its own block simulation.
 
 | Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| PRBS7 bits compared, errors | schematic | at least 254, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 |
-| Eye height at the slicer input, at the eye centre (mV) | schematic | at least 60 at ss | 108.3 | 129.0 | 123.5 | 182.4 | 150.1 |
-| Eye height at the sampling instant, worse slicer (mV), run of `0ef5e92` | schematic | at least 60 at ss | 108.8 | 88.4 | 83.8 | 125.9 | 105.7 |
-| Same, slicer E; slicer O (mV), run of `0ef5e92` | schematic | | 108.8; 109.1 | 88.4; 89.4 | 83.8; 84.4 | 125.9; 126.6 | 105.7; 105.8 |
-| Eye height over the same bits and instants (mV) | model | | 107.7 | 128.5 | 121.6 | 182.2 | 149.7 |
-| Model against transistors, eye height (%) | model against schematic | at most 20 | 0.6 | 0.3 | 1.5 | 0.1 | 0.3 |
-| Kickback dip at the sampling instant (mV) | schematic | | 25.0 | 22.2 | 18.6 | 25.7 | 28.6 |
-| Eye width at the slicer input (UI) | schematic | at least 0.40 at ss | 0.897 | 0.817 | 0.825 | 0.926 | 0.897 |
-| D[7:0] setup and hold at the rising RX_CLK (ps) | schematic | | 321, 262 | 318, 265 | 317, 265 | 324, 259 | 323, 259 |
-| Slicer clocks, lowest and highest (V) | schematic | | -0.13, 0.79 | -0.10, 0.73 | -0.08, 0.72 | -0.17, 0.85 | -0.14, 0.83 |
-| Sampling point from the eye centre (ps) | schematic | at most 8 (stretch 4) | 0.4 | 6.5 | 5.8 | 4.8 | 3.8 |
-| Same, signed (+: the eye centre after the sampling instant) | schematic | | +0.4 | -6.5 | -5.8 | +4.8 | +3.8 |
-| Pad to slicer clock, strobe path (ps) | schematic | | 22.9 | 29.4 | 31.0 | 18.3 | 21.2 |
-| Pad to slicer input, data path (ps) | schematic | | -17.5 | -15.0 | -13.9 | -21.2 | -18.4 |
-| Slicer aperture t_ap (ps) | schematic | | 3.4 | 4.4 | 4.1 | 3.1 | 2.8 |
+| PRBS7 bits compared in two read bursts, errors | schematic | at least 254, 0 | 256, 0 | 256, 0 | 256, 0 | 256, 0 | 256, 0 |
+| Bursts; DQS toggling preamble cycles; DQS crossings after the last bit's | schematic | at least 2; at most 1; at most 1 | 2; 1; 0 | 2; 1; 0 | 2; 1; 0 | 2; 1; 0 | 2; 1; 0 |
+| Evaluate edges a burst at CLK_E, CLK_O; in the gaps | schematic | equal; 0 | 65, 65; 0 | 65, 65; 0 | 65, 65; 0 | 65, 65; 0 | 65, 65; 0 |
+| First data bit's clock against a mid-burst bit's, each against its DRAM edge (ps) | schematic | at most 1 | 0.48 | 0.79 | 0.55 | 0.62 | 0.95 |
+| Same, against the DQS crossing at the IP's pads (ps) | schematic |  | 2.49 | 3.20 | 2.99 | 2.18 | 1.64 |
+| GATE (passing positions); training time (ns) | logic on the model | ; at most 1000 | 24 (23 to 26); 560 | 24 (23 to 26); 560 | 24 (23 to 26); 560 | 24 (23 to 26); 560 | 24 (23 to 26); 560 |
+| Gate opening after the static cycle's start, at the IP's pads (UI) | schematic |  | 0.51 | 0.48 | 0.47 | 0.53 | 0.52 |
+| Gate timing: LATENCY (UI); residual d (ps); step (ps) | schematic | 7; within 25; 75.3 to 91.3 | 7; -9.6 to -7.7; 82.3 to 84.3 | 7; -11.6 to -9.6; 82.1 to 84.4 | 7; -12.0 to -9.3; 82.0 to 84.6 | 7; -8.0 to -6.2; 82.3 to 84.4 | 7; -8.4 to -6.2; 82.3 to 84.4 |
+| Demux: bits, errors; a burst's last bits after 1 us parked, errors | schematic | 0; 0 | 144, 0; 16, 0 | 144, 0; 16, 0 | 144, 0; 16, 0 | 144, 0; 16, 0 | 144, 0; 16, 0 |
+| Eye height at the slicer input, at the eye centre (mV) | schematic | at least 60 at ss | 109.7 | 130.8 | 124.4 | 156.0 | 151.4 |
+| Eye height at the sampling instant, worse slicer (mV) | schematic | at least 60 at ss | 109.0 | 89.6 | 84.5 | 112.7 | 106.8 |
+| Same, slicer E; slicer O (mV) | schematic |  | 109.0; 111.8 | 89.6; 90.9 | 84.5; 86.1 | 126.3; 112.7 | 106.8; 109.8 |
+| Eye height over the same bits and instants (mV) | model |  | 114.9 | 129.8 | 122.5 | 153.6 | 150.0 |
+| Model against transistors, eye height (%) | model against schematic | at most 20 | 4.8 | 0.8 | 1.5 | 1.5 | 0.9 |
+| Kickback dip at the sampling instant (mV) | schematic |  | 25.2 | 21.9 | 18.7 | 21.9 | 24.5 |
+| Eye width at the slicer input (UI) | schematic | at least 0.40 at ss | 0.903 | 0.827 | 0.836 | 0.911 | 0.881 |
+| Read-out: latch final to the logic's TX_CLK sample, and sample to the latch's reopening (ps) | schematic |  | 162, 225 | 145, 313 | 142, 318 | 174, 139 | 170, 141 |
+| Slicer clocks, lowest and highest (V) | schematic |  | -0.13, 0.80 | -0.10, 0.74 | -0.08, 0.72 | -0.17, 0.86 | -0.14, 0.84 |
+| Sampling point from the eye centre (ps) | schematic | at most 8 (stretch 4) | 0.7 | 6.3 | 5.5 | 5.0 | 4.8 |
+| Same, signed (+: the eye centre after the sampling instant) | schematic |  | +0.7 | -6.3 | -5.5 | +5.0 | +4.8 |
+| Pad to slicer clock, strobe path (ps) | schematic |  | 22.8 | 29.2 | 30.8 | 18.2 | 21.2 |
+| Pad to slicer input, data path (ps) | schematic |  | -17.6 | -15.0 | -14.3 | -20.0 | -17.9 |
+| Slicer aperture t_ap (ps) | schematic |  | 3.4 | 4.4 | 4.1 | 3.1 | 2.8 |
 | Horizontal opening at 1e-12, estimate (UI) | model | at least 0.14 at ss (stretch 0.24) | 0.671 | 0.593 | 0.596 | 0.691 | 0.675 |
 | PRBS7 long run, bits and errors | model | | 10^6, 0 | 10^6, 0 | 10^6, 0 | 10^6, 0 | 10^6, 0 |
-| CTLE output noise assumed (mV rms) | schematic (.noise) | | 1.68 | 1.65 | 1.85 | 1.59 | 1.77 |
+| CTLE output noise assumed (mV rms) | schematic (.noise) |  | 1.68 | 1.65 | 1.85 | 1.59 | 1.77 |
 | Calibration, reset to both held words (ns) | logic on the model | at most 1000 | 104.6 | 173.9 | 216.6 | 99.2 | 99.2 |
 | Held words E, F (replica fins) | logic on the schematic replicas | | 87, 61 | 105, 75 | 113, 83 | 71, 47 | 75, 51 |
 | ODT on DQ, DQS_T, DQS_C (ohm) | schematic | 45 to 55 | 50.4 | 49.8 | 50.6 | 49.7 | 49.9 |
@@ -130,17 +138,17 @@ from its own block simulation.
 | CTLE and slicer offset, abs(mean) + 3 sigma (mV) | schematic, 40 seeds | at most 20 | 14.9 | 13.9 | 14.5 | 15.8 | 13.7 |
 | Calibration comparator offset, abs(mean) + 3 sigma (mV) | schematic, 40 seeds | at most 8 | 3.79 | 3.88 | 4.37 | 4.06 | 4.37 |
 | Sampling point against the eye per mV of VDD (ps/mV) | schematic | within 0.10 either way | -0.052 | | | | |
-| Energy (pJ/bit) | schematic | at most 1.2 at tt | 0.801 | 0.707 | 0.711 | 0.920 | 0.934 |
-| Lane's CPU time, whole bench (s) | | | 246 | 246 | 235 | 221 | 221 |
+| Energy (pJ/bit) | schematic | at most 1.2 at tt | 0.799 | 0.704 | 0.708 | 0.918 | 0.935 |
+| Lane's CPU time, whole bench (s) |  |  | 622 | 639 | 630 | 649 | 598 |
 
 The eye height at the sampling instant is read at each slicer's own sampling instant (its CLK 50 % rising crossing
 plus the aperture), twice the smallest signed trace there, for the worse slicer, its own kickback dip included; the
-eye height of the row before it is read at the eye centre, 3.8 to 6.5 ps from the instant at the corners other than
-tt. At the slow corners the slicers sample 5.8 to 6.5 ps before the eye centre, on their own kickback dip, so the
-eye there is 88.4 and 83.8 mV against 129.0 and 123.5 at the centre; at tt, where the instant and the centre
-coincide, the two heights agree within 0.5 mV.
+eye height of the row before it is read at the eye centre, 4.8 to 6.3 ps from the instant at the corners other than
+tt. At the slow corners the slicers sample 5.5 to 6.3 ps before the eye centre, on their own kickback dip, so the
+eye there is 89.6 and 84.5 mV against 130.8 and 124.4 at the centre; at tt, where the instant and the centre
+coincide, the two heights agree within 0.7 mV.
 
-The lane's 264 bits on transistors show only that the eye is open at each corner; a short run proves no low error
+The lane's 256 bits on transistors show only that the eye is open at each corner; a short run proves no low error
 rate. The horizontal opening at 1e-12 is a model estimate: 1 ps rms of random jitter on data and on strobe, Gaussian,
 the CTLE's output noise from `.noise`, over the bit-by-bit eye of the compared bits, with no slicer offset. The long
 run makes 10^6 decisions on those bits with seeded jitter and noise. The signed sampling offset is + where the eye
@@ -152,24 +160,26 @@ the pad, hence the negative figure.
 
 The lane at tt saves the channel current of every device and resistor with a terminal on VDD, block by block; over a
 run the capacitors' currents average out, so each block's sum is the current that it draws from VDD (`energy_*`
-figures of the `lane` bench). The blocks' sum lies within 1.2 % of the supply's own current.
+figures of the `lane` bench, CI run of `132b70e`). The blocks' sum lies within 1.1 % of the supply's own current at tt.
 
 | Block | pJ/bit | mW at 12 Gb/s |
 |---|---|---|
-| ODT, DQ | 0.223 | 2.68 |
-| ODT, DQS_T | 0.227 | 2.73 |
-| ODT, DQS_C | 0.227 | 2.73 |
+| ODT, DQ | 0.221 | 2.65 |
+| ODT, DQS_T | 0.224 | 2.69 |
+| ODT, DQS_C | 0.223 | 2.68 |
 | CTLE | 0.054 | 0.64 |
-| Strobe path (DQS receiver and code cells) | 0.067 | 0.81 |
+| Strobe path (DQS receiver and code cells) | 0.067 | 0.80 |
 | Slicers (both) | 0.009 | 0.11 |
-| Demux | 0.002 | 0.02 |
-| Sum of the blocks | 0.809 | 9.71 |
-| The supply's own current | 0.801 | 9.61 |
+| Demux | 0.003 | 0.03 |
+| Gate timing (transmit clock receiver, serializer, read gate) | 0.006 | 0.08 |
+| Sum of the blocks | 0.807 | 9.69 |
+| The supply's own current | 0.799 | 9.59 |
 
 The terminations take most of the energy: each pin array is a 50 ohm pull-up to VDD that the 40 ohm driver pulls
 down for every low bit, and one of the DQS pair is always low. The replica and the calibration comparator are off
-after hold and are left out of the lane (their leakage was 0.00003 pJ/bit). The demux, 0.011 pJ/bit with its former
-644 devices, is 0.002 pJ/bit with 220.
+after hold and are left out of the lane (their leakage was 0.00003 pJ/bit). The static demux (294 devices) draws
+0.003 pJ/bit; its dynamic forerunner of 220 devices drew 0.002, and the one of 644 before it 0.011. The energy is
+counted over the bursts' compared bits; between bursts the released pins sit at VDD and the terminations draw nothing.
 
 ### Offset
 

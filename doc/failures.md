@@ -657,49 +657,54 @@ took 939 s, its route 43 CPU-minutes. Not yet cut: the flow's route, and the wri
 at tt for 269 bits at a 2.2 ps largest step).
 
 **The budget, and where it stands.** What costs is BSIM-CMG instances times time points, so every transistor run
-below is counted in instances and UI simulated, at the rate that the clean-clone CI run of `0ef5e92` measured (8
+below is counted in instances and UI simulated, at the rate that the clean-clone CI run of `132b70e` measured (8
 cores, empty HOME; CPU-seconds of each bench as it printed them, the flow's from its step logs, the rest from
 `.ci/run`'s stage table). The CI aims at 30 minutes on 8 cores and 200 CPU-minutes in all; a run is added only
 after its row in this table.
 
 | Run | BSIM-CMG instances | UI simulated | Runs | CPU-s a run | CPU-minutes | CPU-ms per instance-UI |
 |---|---|---|---|---|---|---|
-| read lane (`lane`), whole bench | 545 | 310 | 5 | 420 to 453 | 35.8 | 2.54 |
-| `lane_wire2x` | 545 | 310 | 5 | 362 to 409 | 31.6 | 2.25 |
-| write lane (`write_lane`) | 584 | 319 | 5 | 464 to 570 | 42.2 | 2.72 |
-| `lane_burst` | 545 | 318 | 1 | 342 | 5.7 | 1.97 |
-| demux | 220 | 319 | 5 | 140 to 160 | 12.7 | 2.17 |
-| serializer (`ser`) | 212 | 128 | 5 | 73 to 78 | 6.3 | 2.77 |
-| offset, 40 seeds a half |  |  | 5 | 163 to 178 | 14.2 |  |
-| `offset_cal_cmp` |  |  | 5 | 70 to 76 | 6.1 |  |
-| model |  |  | 5 | 69 to 91 | 6.4 |  |
-| `strobe_supply` |  |  | 1 | 196 | 3.3 |  |
-| `write_strobe` |  |  | 5 | 22 to 28 | 2.1 |  |
-| flow (5,500 cells, four threads) | | | 1 | 2969 | 49.5 | |
-| `odt`, `channel`, `logic` and the nine faults (the rest of the locked run) | | | | | 15.3 | |
-| crossed configuration | | | | | 10.1 | |
-| unit tests, netlists, Python environment | | | | | 2.3 | |
-| total | | | | | 243.4 | |
+| read lane (`lane`), whole bench, in bursts | 847 | 360 | 5 | 598 to 649 | 52.3 | 2.06 |
+| `lane_wire2x`, in bursts | 847 | 360 | 5 | 561 to 691 | 51.6 | 2.03 |
+| write lane (`write_lane`) | 584 | 319 | 5 | 457 to 514 | 40.7 | 2.62 |
+| demux (static ring, bursts and the 1 us park) | 294 | | 5 | 104 to 115 | 9.2 | |
+| gate timing (`gate_timing`) | 224 | | 5 | 90 to 98 | 7.9 | |
+| serializer (`ser`) | 212 | 128 | 5 | 58 to 61 | 5.0 | 2.20 |
+| offset, 40 seeds a half | | | 5 | 133 to 143 | 11.6 | |
+| `offset_cal_cmp` | | | 5 | 56 to 62 | 4.9 | |
+| model (with the gate run and the gate's training) | | | 5 | 120 to 156 | 12.1 | |
+| `strobe_supply` | | | 1 | 166 | 2.8 | |
+| `write_strobe` | | | 5 | 17 to 20 | 1.5 | |
+| flow (6,500 cells, four threads) | | | 1 | 2911 | 48.5 | |
+| `strobe_gate`, `odt`, `channel`, `logic` and the nine faults (the rest of the locked run) | | | | | 24.7 | |
+| crossed configuration | | | | | 8.8 | |
+| unit tests, netlists, Python environment | | | | | 1.7 | |
+| total | | | | | 283.3 | |
 
-The lane-class benches take 115 CPU-minutes at 2.0 to 2.7 CPU-ms per instance-UI, the flow 49.5. The run took
-2232 s: the locked configuration 2185 s (its benches 1992 s, then the nine faults 191 s side by side), with the
-crossed configuration (208 s) and the unit tests (156 s) beside it. The flow started 12.4 minutes in, after the
-read lanes, `lane_wire2x` and the model bench that the specification's rows order first, and ended the benches 21.4
-minutes later. The CPU total is over the 200 aimed at, and at 243 CPU-minutes a two-core machine would need some
-122 minutes of CPU-bound work, past CI's 120; no two-core run was made. The same read lane took 246 CPU-s at tt in
-the run of `012aabb` and 426 here: the machine's speed alone moves the total by up to 1.7 times.
+The lane-class benches take 144.6 CPU-minutes, the flow 48.5. The read lanes grew from 545 to 847 instances (the
+gate timing block's 224, the static demux's 294 in place of 220, the gated receiver's four more) over 360 UI (two
+bursts of 128 bits, the release between them and the bring-up before them) in place of 310: 67 CPU-minutes before
+(35.8 and 31.6), 104 now, at the same 2.0 to 2.1 CPU-ms per instance-UI. The run took 2573 s: the locked
+configuration 2534 s (its benches 2277 s, the faults 256 s side by side), with the crossed configuration (202 s) and
+the unit tests (134 s) beside it. The CPU total is 283.3 CPU-minutes against the 200 aimed at; on two cores it would
+need some 142 minutes of CPU-bound work, past CI's 120, and no two-core run was made. `lane_burst` (5.7 CPU-minutes)
+went, its rows taken over by the lane's own bursts; the gate timing bench (7.9), the `strobe_gate` bench (about 5.5
+by the receiver's designer's runs: no CPU figure is printed) and the model bench's gate run (about 50 CPU-s a corner)
+came. What would cut next: `lane_wire2x`'s gate timing block (224 of its 847 instances; its rows are the eye width
+and the sampling point, which the gate does not touch, so a gate from the bench there would save about 13
+CPU-minutes, but the lane and `lane_wire2x` then no longer share a deck), the offset bench's comparator half run
+twice (4.9), the demux bench's breakpoints.
 
-Cuts made for this run, against the run of `4cc0b0c` (2475 s, 259.7 CPU-minutes): the flow's cells a site apart at
-35 % utilisation (pin access 0.8 CPU-minutes a run, was 4.4; routing's first pass still leaves 1,437 violations, not
-from congestion, since M2 and M3 are a quarter used, and its first two passes are some 27 CPU-minutes on four
-threads), the flow on four threads at most (more threads cost more CPU for the same route: four cost 20 to 30 % more
-than one on pin access), the comparator's fault on a row of its own at tt (one run in place of five one after
-another; the fault stage 191 s, was 399), and the unit tests beside the locked configuration. Tried and left: routing
-only up to M5 (4 % faster on the first pass), and pushing the global routes off M2 and M3 (slower). Not cut: the
-lanes' bits, corners and seeds, which no row may lose. What would cut next: the `lane_burst` bench (5.7
-CPU-minutes), which the read lane's own bursts replace; the offset bench's comparator half, run twice (6.1
-CPU-minutes); the demux bench's breakpoints (its PWL and pulse sources restart the step at every corner, 1.3 ps a
-point on average where the largest step is 2 ps).
+Before the read bursts, the clean-clone run of `0ef5e92` took 2232 s and 243.4 CPU-minutes (the read lanes 67.4,
+the write lane 42.2, `lane_burst` 5.7, the demux 12.7, the flow 49.5 on four threads). Cuts made for that run,
+against the run of `4cc0b0c` (2475 s, 259.7 CPU-minutes): the flow's cells a site apart at 35 % utilisation (pin
+access 0.8 CPU-minutes a run, was 4.4; routing's first pass still leaves 1,437 violations, not from congestion, since
+M2 and M3 are a quarter used, and its first two passes are some 27 CPU-minutes on four threads), the flow on four
+threads at most (more threads cost more CPU for the same route: four cost 20 to 30 % more than one on pin access),
+the comparator's fault on a row of its own at tt (one run in place of five one after another; the fault stage 191
+s, was 399), and the unit tests beside the locked configuration. Tried and left: routing only up to M5 (4 % faster
+on the first pass), and pushing the global routes off M2 and M3 (slower). Not cut: the lanes' bits, corners and
+seeds, which no row may lose.
 
 ## Write driver
 
