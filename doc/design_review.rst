@@ -151,7 +151,7 @@ today.
      - high
      - Burst mode: the read gate follows read commands, the FIFO's read side stops and both pointers hold while it is low, the demux sits in a static reset and releases on its third CLK_O edge after RST falls, RST falls one clock after the gate opens (past the DQS receiver's turn-on pulse), and only the bursts' data groups enter the FIFO, tagged, so the slip that ALIGN found on the first burst holds
      - cocotb burst cases (gaps of 3.3 to 23 clocks, slips 0 to 15, no training word after the first burst, words in flight at the closing, a short postamble); the ``demux`` bench's release count at every corner (rows ``demux_release_edges``, ``demux_errors``); the transistor run ``lane_burst`` at tt (rows ``burst_errors``, ``burst_bits``); the fault ``burst_read_runs_on``
-     - in the CI run of ``012aabb``: the logic bench 60 cases, 0 failures; ``lane_burst`` 128 bits after the gap at the held boundary, 0 errors (and 48 of 48 in the first burst); release on the third CLK_O edge at every corner; the fault caught (17 failures). The receiver needs a 7-cycle DQS postamble, open as ``burst_postamble``
+     - in the CI run of ``012aabb``: the logic bench 60 cases, 0 failures; ``lane_burst`` 128 bits after the gap at the held boundary, 0 errors (and 48 of 48 in the first burst); release on the third CLK_O edge at every corner; the fault caught (17 failures). The receiver needs a 7-cycle DQS postamble, open as ``burst_postamble`` Superseded by the read bursts at a DRAM's timing (D1, D2, D4, D6): burst mode, the release count, ``lane_burst`` and the fault ``burst_read_runs_on`` went with the dynamic demux; the FIFO now takes the read-out in TX_CLK, the demux is reset between bursts with its latches held, and every read is a burst (read lane at every corner, logic bench, ``demux_hold``); ``burst_postamble`` is closed in the CI run of ``132b70e``
    * - B3
      - The slicer clocks overshoot the rails, -0.13 V and 0.79 V at tt, as the code cell's input devices couple the DQS receiver's fast edge onto its output
      - low
