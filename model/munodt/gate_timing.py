@@ -106,19 +106,8 @@ def clock_path_run(corner):
 
 
 def gate_sources(vdd, edges, words, mode, resets, delay, edge=ser.SOURCE_EDGE):
-    """The stimulus of benches/gate_timing.sp: vtd0..vtd7, vmode and vrst, word k (8 bits, td[0] first), mode[k] and
-    resets[k] launched delay after TX_CLK rising edge k (edges, s), with ramps of edge."""
-    words = np.asarray(words)
-    edges = np.asarray(edges, float)
-    if words.ndim != 2 or words.shape[1] != 8 or not set(np.unique(words)) <= {0, 1}:
-        raise BenchError("the words must be rows of 8 bits of 0 and 1")
-    if not len(words) == len(mode) == len(resets) or len(words) > edges.size:
-        raise BenchError(f"{len(words)} words, {len(mode)} mode and {len(resets)} reset values for {edges.size} edges")
-    instants = edges[:len(words)] + delay
-    lines = [f"vtd{bit} td{bit}_source 0 pwl({ser.pwl(instants, vdd * words[:, bit], edge)})" for bit in range(8)]
-    lines.append(f"vmode mode_source 0 pwl({ser.pwl(instants, vdd * np.asarray(mode), edge)})")
-    lines.append(f"vrst rst_source 0 pwl({ser.pwl(instants, vdd * np.asarray(resets), edge)})")
-    return lines
+    """The stimulus of benches/gate_timing.sp: vtd0..vtd7, vmode and vrst (ser.logic_sources)."""
+    return ser.logic_sources(vdd, edges, words, [("mode", mode), ("rst", resets)], delay, edge)
 
 
 # ---------------------------------------------------------------- measures

@@ -125,13 +125,7 @@ def trained_gate(rises, latency, delay, strobe, folder):
 def logic_sources(vdd, rises, words, resets, rx_resets, launch, edge=ser.SOURCE_EDGE):
     """The logic's outputs of benches/lane_bench.spice: vtd0..vtd7 (the gate stream, inverted), vser_rst and vrx_rst,
     each row launched launch after its TX_CLK rise (rises, s), with ramps of edge."""
-    words = np.asarray(words)
-    if not len(words) == len(resets) == len(rx_resets) or len(words) > len(rises):
-        raise BenchError(f"{len(words)} words, {len(resets)} and {len(rx_resets)} resets for {len(rises)} rises")
-    instants = np.asarray(rises, float)[:len(words)] + launch
-    lines = [f"vtd{bit} td{bit}_source 0 pwl({ser.pwl(instants, vdd * words[:, bit], edge)})" for bit in range(8)]
-    lines.append(f"vser_rst ser_rst_source 0 pwl({ser.pwl(instants, vdd * np.asarray(resets), edge)})")
-    lines.append(f"vrx_rst rx_rst_source 0 pwl({ser.pwl(instants, vdd * np.asarray(rx_resets), edge)})")
+    lines = ser.logic_sources(vdd, rises, words, [("ser_rst", resets), ("rx_rst", rx_resets)], launch, edge)
     return "\n".join(lines) + "\n"
 
 

@@ -160,21 +160,27 @@ def launch_delay(process):
     return SOURCE_DELAY[process]
 
 
-def td_sources(vdd, edges, words, strobe, resets, delay, edge=SOURCE_EDGE):
-    """The stimulus of benches/ser.sp: vtd0..vtd7, vts and vrst, word k (a row of 8 bits, TD0 first), strobe[k] and
-    resets[k] launched delay after TX_CLK rising edge k (edges, s), with ramps of edge; before the first edge each
-    source sits at its first value."""
+def logic_sources(vdd, edges, words, others, delay, edge=SOURCE_EDGE):
+    """The logic's outputs as PWL sources: vtd0..vtd7 from words (rows of 8 bits, TD0 first) and one source for each
+    (name, values) of others (vNAME on NAME_source), row k launched delay after TX_CLK rising edge k (edges, s), with
+    ramps of edge; before the first edge each source sits at its first value. The serializer, gate timing and lane
+    benches all drive their logic nets with it."""
     words = np.asarray(words)
     edges = np.asarray(edges, float)
     if words.ndim != 2 or words.shape[1] != 8 or not set(np.unique(words)) <= {0, 1}:
         raise BenchError("the words must be rows of 8 bits of 0 and 1")
-    if not len(words) == len(strobe) == len(resets) or len(words) > edges.size:
-        raise BenchError(f"{len(words)} words, {len(strobe)} strobe and {len(resets)} reset values for {edges.size} edges")
+    if any(len(values) != len(words) for _, values in others) or len(words) > edges.size:
+        counts = " and ".join(f"{len(values)} {name}" for name, values in others)
+        raise BenchError(f"{len(words)} words, {counts} values for {edges.size} edges")
     instants = edges[:len(words)] + delay
     lines = [f"vtd{bit} td{bit}_source 0 pwl({pwl(instants, vdd * words[:, bit], edge)})" for bit in range(8)]
-    lines.append(f"vts ts_source 0 pwl({pwl(instants, vdd * np.asarray(strobe), edge)})")
-    lines.append(f"vrst rst_source 0 pwl({pwl(instants, vdd * np.asarray(resets), edge)})")
+    lines += [f"v{name} {name}_source 0 pwl({pwl(instants, vdd * np.asarray(values), edge)})" for name, values in others]
     return lines
+
+
+def td_sources(vdd, edges, words, strobe, resets, delay, edge=SOURCE_EDGE):
+    """The stimulus of benches/ser.sp: vtd0..vtd7, vts and vrst (logic_sources)."""
+    return logic_sources(vdd, edges, words, [("ts", strobe), ("rst", resets)], delay, edge)
 
 
 def instances(netlist, cells):
