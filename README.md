@@ -495,7 +495,9 @@ a TX_CLK period of the rising `tx_clk` at the ports; and `e` and `o`, the demux'
 the read-out takes them on a schedule. It prints the worst setup and hold slack over both corners, read from the
 flow's report of each corner's worst paths, and the detailed router's last count of violations; a missing report or
 a line it can't read fails it. The figures of the rebuilt read side are from a flow run of `e0bdefc` (the `flow`
-bench), before the gate stream's inversion; the clean-clone CI run's figures go in the results table. Setup slack
+bench), before the gate stream's inversion. In the clean-clone CI run of `132b70e`, after it: setup slack 17.3 ps
+(slow corner), hold slack 8.4 ps (fast corner), 0 route violations, 1053 um^2 of cells at 39 %, the transmit outputs
+234 to 296 ps after the rising `tx_clk` at the slow corner, 48.5 CPU-minutes. In the run of `e0bdefc`: setup slack
 21.1 ps (slow corner), hold slack 9.1 ps (fast corner), 0 route violations, on a block 55.9 um square, 1048 um^2 of
 cells at 39 % with 1184 registers (6541 cells); 16.6 minutes and 47.0 CPU-minutes. The transmit outputs change 228
 to 292 ps after the rising `tx_clk` at the slow corner (182.1 to 255.1 ps in the CI run of `0ef5e92`, before the

@@ -751,17 +751,17 @@ fF, has two clocks, `clk` at 750 MHz and TX_CLK at 1.5 GHz, whose phase nobody c
 `ts`, `ser_rst` and `rx_rst` must settle within half a TX_CLK period of the rising `tx_clk` at the ports. The demux's
 latches `e` and `o` are a false path: the read-out takes each bit on a schedule, not through a synchroniser. The
 figures of the rebuilt read side are from a flow run of `e0bdefc` (the `flow` bench; the routed layout, with the
-flow's parasitics from its extraction rules), before the gate stream's inversion; the clean-clone CI run's figures
-follow in the results:
+flow's parasitics from its extraction rules), before the gate stream's inversion, and from the clean-clone CI run of
+`132b70e`, after it (its global route left the `ts` output 1.6 ps short, which the repair after it recovered):
 
-| Figure | Flow run of `e0bdefc` | CI run of `0ef5e92`, before the read side | Limit |
-|---|---|---|---|
-| Setup slack, worst of both corners (ps) | 21.1 (slow) | 58.2 (slow) | at least 0 |
-| Hold slack, worst of both corners (ps) | 9.1 (fast) | 8.0 (fast) | at least 0 |
-| Detailed-route violations | 0 | 0 | 0 |
-| Transmit outputs change after the rising `tx_clk`, slow corner (ps) | 228 to 292 | 182.1 to 255.1 | within 333.3 |
-| Block; cells; registers | 55.9 um square, 1048 um^2 at 39 %, 6541 cells; 1184 | 51.2 um square, 868 um^2 at 39 %; 959 | |
-| Flow time; CPU | 16.6 minutes; 47.0 CPU-minutes | 21.4 minutes; 49.5 CPU-minutes | |
+| Figure | CI run of `132b70e` | Flow run of `e0bdefc` | CI run of `0ef5e92`, before the read side | Limit |
+|---|---|---|---|---|
+| Setup slack, worst of both corners (ps) | 17.3 (slow) | 21.1 (slow) | 58.2 (slow) | at least 0 |
+| Hold slack, worst of both corners (ps) | 8.4 (fast) | 9.1 (fast) | 8.0 (fast) | at least 0 |
+| Detailed-route violations | 0 | 0 | 0 | 0 |
+| Transmit outputs change after the rising `tx_clk`, slow corner (ps) | 234 to 296 | 228 to 292 | 182.1 to 255.1 | within 333.3 |
+| Block; cells; registers | 1053 um^2 at 39 %; 6565 cells after synthesis | 55.9 um square, 1048 um^2 at 39 %, 6541 cells; 1184 | 51.2 um square, 868 um^2 at 39 %; 959 | |
+| Flow CPU | 48.5 CPU-minutes | 47.0 CPU-minutes | 49.5 CPU-minutes | |
 
 The read side put the transmit outputs behind a deeper TX_CLK tree; the benches still drive the serializer's words
 243 ps after TX_CLK at the slow corners (Open items). At global route the read side's sums in TX_CLK first left -48
