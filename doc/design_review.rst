@@ -211,7 +211,7 @@ today.
      - high
      - A static demux of 294 devices: per slicer eight latches chosen one-hot by a static Johnson counter on that slicer's own clock, each bit final on its own edge; the logic samples all sixteen on TX_CLK and takes each bit on its schedule from the trained gate, the last ones after the gate closes with no strobe edge; every node that holds data across a gap is static
      - the read lane's every data bit of two bursts with a half-cycle postamble, the last group included (rows ``read_postamble``, ``prbs_errors``); ``demux`` bench (row ``demux_hold``, a burst's last bits read after 1 us with the clocks parked; a 1.5-cycle postamble burst); the logic's ``test_long_postamble``; a hand run of the lane at tt with a 1.5-cycle postamble
-     - met in the CI run of ``132b70e``: 256 bits and no error at every corner with no DQS crossing after the last bit's, ``demux_hold`` 0 errors at every corner (144 bits of three bursts with no error, a bit final 75 to 114 ps after its edge and its latch chosen again 1,291 to 1,314 ps after it, 294 devices); the demux bench's 1.5-cycle burst and ``test_long_postamble`` with no error; the lane's hand run at tt with the 1.5-cycle postamble is recorded in the datasheet (Read bursts)
+     - met in the CI run of ``132b70e``: 256 bits and no error at every corner with no DQS crossing after the last bit's, ``demux_hold`` 0 errors at every corner (144 bits of three bursts with no error, a bit final 75 to 114 ps after its edge and its latch chosen again 1,291 to 1,314 ps after it, 294 devices); the demux bench's 1.5-cycle burst and ``test_long_postamble`` with no error; the lane's hand run at tt with the 1.5-cycle postamble read 256 bits with no error, two crossings after the last bit's, 66 evaluate edges a burst on each clock (datasheet, Read bursts)
    * - D4
      - The gate had to open inside the DRAM's 167 ps static preamble cycle and close inside its 83 ps postamble, but GATE stepped in 1,333 ps ``clk`` periods, the arrival moved with an unmeasured round trip, and the bench placed the gate knowing its own DRAM
      - high

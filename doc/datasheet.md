@@ -725,8 +725,11 @@ error, 0.55 ps, 0.47 UI, 669 CPU-s. The `lane_wire2x` bench at ss_hot: no error,
 point 6.1 ps from the eye centre, 603 CPU-s.
 
 **1.5-cycle postamble.** With LONG the gate stays open L + 5 UI and closes in the postamble's last static phase. A
-hand run of the lane at tt with the DRAM's 1.5-cycle postamble (bench `lane_postamble15`, schematic, no row) read
-every bit with no error, the first bit clocked 0.47 ps off; the `demux` bench's second burst and the `logic` case
+hand run of the lane at tt with the DRAM's 1.5-cycle postamble (`signoff sim` of the bench `lane_postamble15`, no
+row, on main after the CI run of `132b70e`, whose circuits and benches it shares; schematic) read all 256 bits of
+its two bursts with no error at the trained GATE of 24 UI: two DQS crossings after the last bit's in each burst, 66
+evaluate edges a burst on each slicer clock (the postamble's toggle adds one to each), none in the gaps, the first
+bit clocked 0.48 ps off a mid-burst bit, 643 CPU-s. The `demux` bench's second burst and the `logic` case
 `test_long_postamble` carry the same postamble.
 
 **Gate margin.** Each pass or fail boundary of the training is a DQS edge a whole number of UI from S, so a sweep in
