@@ -840,21 +840,23 @@ to 50.9 ohm at the five crossed corners; over the comparator's -3 to +3 sigma of
 
 What is not met or not built stands in `signoff/pending`, which CI prints, each with its reason. At this datasheet's
 run:
-- CI took 2232 s and 243.4 CPU-minutes in the clean-clone run of `0ef5e92`, against the 30 minutes and 200
-  CPU-minutes aimed at: the lane-class benches take 115 CPU-minutes and the flow 49.5, which the specification's rows
-  start 12.4 minutes in; on two cores that total would need some 122 minutes, past CI's 120 (failure notes, CI time);
+- CI took 2573 s and 283.3 CPU-minutes in the clean-clone run of `132b70e`, against the 30 minutes and 200
+  CPU-minutes aimed at: the lane-class benches take 144.6 CPU-minutes (the read lanes in bursts 104) and the flow
+  48.5; on two cores that total would need some 142 minutes, past CI's 120 (failure notes, CI time);
 - the read path and the write path are not joined on one set of pin drivers: the read lane's pins hold their drivers
   in read mode and the write lane's bench drives its own; the mode multiplexer at each driver's inputs is not built;
 - the pin's turnaround and the byte's deskew are not built; their rows stand in the pending list as not built yet;
 - the lane's CPU ratio against the lane of `50e190d` (design review V5) is at the limit of 0.5 (0.45 to 0.57 over
-  nine runs, none since the drivers joined the lane);
+  nine runs, none since the drivers joined the lane), and `make lane-cost` does not run on the lane in bursts;
 - the read gate's trained position has less than half a UI of margin in the static cycle at some round trips
   (Read bursts, Gate margin); half-UI steps are not built;
 - the DQS receiver's share of the strobe delay is 12.1 ps at tt against the plan's 10 ps, the cost of the keepers
   that hold the crossed-corner duty row;
 - the serializer, gate timing and lane benches drive the logic's words 243 ps after TX_CLK at the slow corners,
-  where the routed logic with the read side in TX_CLK changes them 228 to 292 ps after it (flow run of `e0bdefc`;
+  where the routed logic with the read side in TX_CLK changes them 234 to 296 ps after it (CI run of `132b70e`;
   still inside the serializer's window, which opens some 320 ps after TX_CLK);
-- the stretch rows of the sampling offset (4 ps, met only at tt and ff_hot), the write eye's height (100 mV at ss,
+- the strobe bench's supply part stops at ff_cold on its range check (the code cells' Miller kick takes the slicer
+  clocks 0.18 to 0.20 V below VSS there); no row runs it off tt (Strobe);
+- the stretch rows of the sampling offset (4 ps, met only at tt in the CI run of `132b70e`), the write eye's height (100 mV at ss,
   80.1 and 82.1 mV at the eye centre) and the write DQS offset (4 ps, -4.6 and -6.5 ps at ss) are not met; they gate
   nothing.
