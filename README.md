@@ -135,7 +135,7 @@ The sampling point moves -0.052 ps per mV of a step on the IP's VDD (row above, 
 strobe path's delay -0.0525 ps/mV, the CTLE's -0.001; 10 mV rms of supply noise below 500 MHz then gives about 0.5 ps
 rms of sampling-point jitter, beside the model's 1 ps rms (datasheet, Strobe).
 
-![Eye at the slicer input, tt](doc/plots/eye_tt.png)
+![Eye at the slicer input over both bursts' data bits, tt (lane bench, CI run of `132b70e`, schematic)](doc/plots/eye_tt.png)
 
 ![Bathtub at ss_cold, model](doc/plots/bathtub_ss.png)
 
