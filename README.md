@@ -44,7 +44,8 @@ word over an NMOS replica on a node of their own, compared by the same comparato
 
 Figures come from the schematic netlists with 0.15 fF of wire load on every net, simulated in ngspice, or from the
 model where a row says so. Every figure below is from one run: `.ci/run` (`make test`) on a clean clone of commit
-`132b70e` with an empty HOME, on 8 cores (2573 s and 283.3 CPU-minutes); the rows of the ODT, the driver, the
+`132b70e` with an empty HOME, on 8 cores (2573 s and 283.3 CPU-minutes; a second one of `7e8f4e5`, after the benches'
+three copies of the logic's source builder became one, gave the same figures in 2562 s and 282.7 CPU-minutes); the rows of the ODT, the driver, the
 offsets and the calibration read the same as in the run of `0ef5e92`, since the read bursts changed none of their
 blocks. The held words are the
 ones that the logic held in Icarus on each corner's transistor replica sweeps, with the calibration comparator's
