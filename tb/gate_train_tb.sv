@@ -170,21 +170,7 @@ module gate_train_tb;
       launch_at = $realtime + CLOCK / 2.0;
 
   // ------------------------------------------------------------ run
-  task automatic write_register(input logic [4:0] address, input logic [15:0] value);
-    @(negedge clk);
-    reg_addr  = address;
-    reg_wdata = value;
-    reg_we    = 1'b1;
-    @(negedge clk);
-    reg_we    = 1'b0;
-  endtask
-
-  task automatic read_register(input logic [4:0] address, output logic [15:0] value);
-    @(negedge clk);
-    reg_addr = address;
-    @(negedge clk);
-    value = reg_rdata;
-  endtask
+  `include "register_port.svh"
 
   int          clocks = 0;
   realtime     loaded_at = 0, set_at = 0;

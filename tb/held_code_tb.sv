@@ -77,21 +77,7 @@ module held_code_tb;
                 dut.down_settled, dut.down_left, dut.down_loop.word);
   end
 
-  task automatic write_register(input logic [4:0] address, input logic [15:0] value);
-    @(negedge clk);
-    reg_addr  = address;
-    reg_wdata = value;
-    reg_we    = 1'b1;
-    @(negedge clk);
-    reg_we    = 1'b0;
-  endtask
-
-  task automatic read_register(input logic [4:0] address, output logic [15:0] value);
-    @(negedge clk);
-    reg_addr = address;
-    @(negedge clk);
-    value = reg_rdata;
-  endtask
+  `include "register_port.svh"
 
   string       up_file, down_file, trace_file;
   int          timeout_cal, timeout_pull_down;

@@ -188,7 +188,7 @@ def run_held_codes(pu_node, pd_node, vdd, folder, offset, noise, timeout_cal, ti
         arguments.append("+pull_down=pull_down_above.txt")
     trace = folder / "held_code_trace.txt"
     trace.unlink(missing_ok=True)
-    run(["iverilog", "-g2012", "-o", "held_code.vvp", *sources(), TB / "held_code_tb.sv"], folder,
+    run(["iverilog", "-g2012", f"-I{TB}", "-o", "held_code.vvp", *sources(), TB / "held_code_tb.sv"], folder,
         "held_code_compile")
     output = run(["vvp", "-n", "held_code.vvp", *arguments, f"+trace={trace.name}", f"+timeout_cal={timeout_cal}",
                   f"+timeout_pull_down={timeout_pull_down}"], folder, "held_code")
@@ -294,7 +294,7 @@ def gate_training(round_trip_ps, latency_ui, residual_ps, strobe_ps, folder, del
     need_tools(("iverilog", "vvp"))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    run(["iverilog", "-g2012", f"-Pgate_train_tb.LATENCY={int(latency_ui)}", "-o", "gate_train.vvp", *sources(),
+    run(["iverilog", "-g2012", f"-I{TB}", f"-Pgate_train_tb.LATENCY={int(latency_ui)}", "-o", "gate_train.vvp", *sources(),
          TB / "gate_train_tb.sv"], folder, "gate_train_compile")
     output = run(["vvp", "-n", "gate_train.vvp", f"+round_trip_ps={round_trip_ps}", f"+residual_ps={residual_ps}",
                   f"+strobe_ps={strobe_ps}", f"+tx_phase_ps={tx_phase_ps}", f"+delay={delay}"], folder, "gate_train")
