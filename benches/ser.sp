@@ -67,11 +67,11 @@ xser td0 td1 td2 td3 td4 td5 td6 td7 ts ck ckb en rst out out_post_b dqs tx_clk 
 
 * OUT's load: the DQ write gate and the main driver's two pre-drivers (sizes of spice/driver.spice, u = 3); the
 * arrays behind the pre-drivers are not on OUT's path and are left out
-xgate out en up dn vdd 0 tx_gate wl=0.15f
+xgate out en 0 up dn vdd 0 tx_gate wl=0.15f
 xpre_up up up_data vdd 0 predriver first_pmos=6 first_nmos=6 last_pmos=24 last_nmos=24 wl=0.15f
 xpre_down dn down_data vdd 0 predriver first_pmos=6 first_nmos=18 last_pmos=12 last_nmos=96 wl=0.15f
 * OUT_POST_B's load: the post write gate and the post driver's pre-drivers (u = 1)
-xgate_post out_post_b en up_post dn_post vdd 0 tx_gate wl=0.15f
+xgate_post out_post_b en 0 up_post dn_post vdd 0 tx_gate wl=0.15f
 xpre_up_post up_post up_post_data vdd 0 predriver first_pmos=2 first_nmos=2 last_pmos=8 last_nmos=8 wl=0.15f
 xpre_down_post dn_post down_post_data vdd 0 predriver first_pmos=2 first_nmos=6 last_pmos=4 last_nmos=32 wl=0.15f
 * DQS's load: the DQS delay's first code cell, as its input capacitance

@@ -64,9 +64,9 @@ Vf6 f6_source 0 {f6*vdd}
 Rf6 f6_source f6 1k
 
 * write gates and the pin's two drivers as the write lane has them (main u = 3, post-cursor u = 1), pads, line, DRAM
-Xgate data enable up dn vdd 0 tx_gate
+Xgate data enable 0 up dn vdd 0 tx_gate
 Xdriver pad_ip vdd 0 up dn c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 driver u=3
-Xgate_post post_data enable up_post dn_post vdd 0 tx_gate
+Xgate_post post_data enable 0 up_post dn_post vdd 0 tx_gate
 Xdriver_post pad_ip vdd 0 up_post dn_post c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 driver u=1
 Xpad_ip pad_ip pad
 Xline pad_ip dram stripline

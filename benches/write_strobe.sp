@@ -52,7 +52,7 @@ ndqs_stage_p dqs_data source vdd vdd pmos_slvt nfin={serializer_fins} l=20n
 ndqs_stage_n dqs_data source 0 0 nmos_slvt nfin={serializer_fins} l=20n
 
 * DQ
-xdq_gate dq_data en dq_up dq_dn vdd 0 tx_gate
+xdq_gate dq_data en 0 dq_up dq_dn vdd 0 tx_gate
 xdq dq vdd 0 dq_up dq_dn c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 driver u=4
 xdq_pad dq pad
 rdq_load dq vdd {load_ohm}
@@ -60,7 +60,7 @@ rdq_load dq vdd {load_ohm}
 * DQS
 xstrobe dqs_data dqs_delayed c0 c1 c2 c3 c4 c5 c6 vdd 0 write_strobe
 * the DQS gate's sizes: both edges of each output alike, since DQS_C's pads take them crossed (tx_gate)
-xdqs_gate dqs_delayed en dqs_up dqs_dn vdd 0 tx_gate up_rise=4 up_fall=5 down_rise=6 down_fall=6
+xdqs_gate dqs_delayed en 0 dqs_up dqs_dn vdd 0 tx_gate up_rise=4 up_fall=5 down_rise=6 down_fall=6
 xdqs_t dqs_t vdd 0 dqs_dn dqs_up c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 driver u=4
 xdqs_t_pad dqs_t pad
 rdqs_t_load dqs_t vdd {load_ohm}
