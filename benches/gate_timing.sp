@@ -4,7 +4,7 @@
 *
 * Run by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit): a top file that includes,
 * in this order, a corner header (models, .param vdd res_scale cap_scale), the cells' netlist (tck_amp, ser,
-* read_gate), spice/gate_timing.spice, this deck, then a stimulus file that gives vtd0..vtd7, vmode and vrst into
+* read_gate, tx_gate), spice/gate_timing.spice, this deck, then a stimulus file that gives vtd0..vtd7, vmode and vrst into
 * td0_source .. td7_source, mode_source and rst_source (PWL, 0 or VDD, 20 ps edges, each change the logic's
 * clock-to-output after a TX_CLK rise), and a .param line with t_stop. The gate_timing bench writes both beside
 * its run; its first, short run of the clock path holds RST high, MODE and the words low. The TCK source, EN and the
@@ -61,7 +61,15 @@ ctd7 td7 0 5f
 cmode mode 0 5f
 crst rst 0 5f
 
-xgt tck_t tck_c en rst mode td0 td1 td2 td3 td4 td5 td6 td7 gate_t tx_clk vdd_gt 0 gate_timing wl=0.15f
+xgt tck_t tck_c en rst 0 mode td0 td1 td2 td3 td4 td5 td6 td7 out out_post_b dqs gate_t tx_clk vdd_gt 0 gate_timing
++ wl=0.15f
+
+* the serializer's loads in the pin slice (spice/munodt.spice): DQ's two mode gates in read mode (TERM = MODE, EN
+* low; their UP and DN static), on a supply of their own, and the write strobe's input on DQS (15.8 fF by charge
+* at tt)
+xload_dq out 0 mode load_up load_dn vdd 0 tx_gate wl=0.15f
+xload_post out_post_b 0 mode load_up_post load_dn_post vdd 0 tx_gate wl=0.15f
+cdqs dqs 0 {15.8f*cap_scale}
 
 * GATE_T's load: the DQS receiver's EN, lumped
 cen gate_t 0 {en_load*cap_scale}
@@ -71,5 +79,5 @@ ctx_clk tx_clk 0 2f
 .control
 * as benches/ser.sp: largest step 1.8 ps
 tran 0.5p $&t_stop 0 1.8p uic
-wrdata gate_timing.txt v(tx_clk) v(rst) v(mode) v(td0) v(xgt.out) v(gate_t) i(vgt)
+wrdata gate_timing.txt v(tx_clk) v(rst) v(mode) v(td0) v(out) v(gate_t) i(vgt)
 .endc

@@ -58,8 +58,8 @@ Rc6 c6_source c6 1k
 * the pad; a calibrated F (near 50 to 85) shows less. The lane bench's pad capacitance figure is at this F.
 Vf f_source 0 pwl(0 0 100p {vdd})
 Rf f_source f 1k
-* read mode: ODT, CTLE and the DQS receiver on (CTLE_EN, which rx_path ties to the receiver's ON), and the gate
-* timing's MODE
+* read mode: the mode gates' TERM, CTLE and the DQS receiver on (CTLE_EN, which rx_path ties to the receiver's ON),
+* and the read gate's MODE
 Venable enable_source 0 pwl(0 0 100p {vdd})
 Renable enable_source enable 1k
 
@@ -101,6 +101,15 @@ Rrx_rst rx_rst_source rx_rst 1k
 Crx_rst rx_rst 0 5f
 Ctx_clk tx_clk 0 2f                                   ; the logic's clock tree input
 
-* the gate timing block: the serializer carries the logic's gate stream in read mode (MODE = read mode)
-Xgate tck_t tck_c tck_en ser_rst enable td0 td1 td2 td3 td4 td5 td6 td7 gate tx_clk vdd_gate 0 gate_timing
+* the pin slice's transmit path in read mode (tx_path_read): its clock receiver and serializer, which carries the
+* logic's gate stream (TS low, MODE = read mode), and the read gate; the write strobe, static in read mode, is its
+* input's load there, and its output, the DQS mode gates' D, is held at its rest level (high) through 1 kohm
+Xgate tck_t tck_c tck_en ser_rst enable td0 td1 td2 td3 td4 td5 td6 td7 ser_out ser_post_b gate tx_clk vdd_gate 0
++ tx_path_read wl={wl_lane}
+Vdqs_rest dqs_rest_source 0 pwl(0 0 100p {vdd})
+Rdqs_rest dqs_rest_source dqs_rest 1k
+
+* the pins' drivers behind their mode gates in read mode (TERM high, EN low): every slice's pull-up terminates at
+* the held code (the 50 ohm setting); D of DQ's gates from the serializer, as in the pin slice
+Xpins dq dqs_t dqs_c ser_out ser_post_b dqs_rest 0 enable vdd 0 c0 c1 c2 c3 c4 c5 c6 f f f f f f f pin_drivers
 + wl={wl_lane}

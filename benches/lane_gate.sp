@@ -17,9 +17,7 @@
 .param t_stop=4n
 .csparam t_stop={t_stop}
 
-* the receiver's ODT on the DQS pads and the DQS receiver (as in rx_path), GATE_T on its EN
-Xodt_t dqs_t vdd 0 enable 0 c0 c1 c2 c3 c4 c5 c6 f f f f f f f driver u=4 wl={wl_lane}
-Xodt_c dqs_c vdd 0 enable 0 c0 c1 c2 c3 c4 c5 c6 f f f f f f f driver u=4 wl={wl_lane}
+* the DQS receiver (as in rx_path), GATE_T on its EN; the pins' drivers terminate the pads (lane_bench.spice)
 Xstrobe dqs_t dqs_c gate enable c0 c1 c2 c3 c4 c5 c6 clk_e clk_o vdd 0 strobe wl={wl_path_lane}
 
 * a source corner that lands a few ulps after a time point is dropped, not stepped onto (benches/ser.sp)

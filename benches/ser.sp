@@ -68,6 +68,8 @@ xser td0 td1 td2 td3 td4 td5 td6 td7 ts ck ckb en rst out out_post_b dqs tx_clk 
 * OUT's load: the DQ write gate and the main driver's two pre-drivers (sizes of spice/driver.spice, u = 3); the
 * arrays behind the pre-drivers are not on OUT's path and are left out
 xgate out en 0 up dn vdd 0 tx_gate wl=0.15f
+* and the read gate on OUT, shut (MODE low), as in the pin slice (spice/gate_timing.spice)
+xread_gate out 0 gate_t vdd 0 read_gate wl=0.15f
 xpre_up up up_data vdd 0 predriver first_pmos=6 first_nmos=6 last_pmos=24 last_nmos=24 wl=0.15f
 xpre_down dn down_data vdd 0 predriver first_pmos=6 first_nmos=18 last_pmos=12 last_nmos=96 wl=0.15f
 * OUT_POST_B's load: the post write gate and the post driver's pre-drivers (u = 1)

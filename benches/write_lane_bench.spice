@@ -1,6 +1,6 @@
 * munodt write lane bench parts: supplies, the controller's transmit clock pair, the logic's controls and the held
-* words through 1 kohm, the three pins' write drivers, their pads, the channel and the bench DRAM. The transmit
-* path (benches/write_lane.sp) sits between the logic's nets and the drivers' UP and DN. The stimulus file gives the
+* words through 1 kohm, the IP's pads, the channel and the bench DRAM. The pin slice's transmit path, drivers and
+* mode gates, and the receiver's inputs (benches/write_lane.sp) sit between the logic's nets and the IP's pads. The stimulus file gives the
 * logic's sources td0_source .. td7_source, ts_source and rst_source (PWL between 0 and vdd). The transmit clock
 * and EN are the serializer bench's (benches/ser.sp), whose clock run times the words.
 
@@ -52,6 +52,10 @@ Venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable + 20p} {vdd})
 Renable enable_source enable 1k
 Cenable enable 0 5f
 Ctx_clk tx_clk 0 2f                                   ; the logic's clock tree input
+* the receiver's reference, as the read lane's (its CTLE is off in write mode)
+Vvref vref_source 0 pwl(0 0 100p 0.50)
+Rvref vref_source vref 100
+Cvref vref 0 2p
 
 * held words: E (the termination's, the pull-up's and the strobe delay's) and F (the pull-down's)
 Vc0 c0_source 0 pwl(0 0 100p {e0*vdd})
@@ -83,13 +87,6 @@ Rf4 f4_source f4 1k
 Rf5 f5_source f5 1k
 Rf6 f6_source f6 1k
 
-* the pins' write drivers at E and F, on the IP's pads. DQ's four slices are split: three on the bit (main) and one
-* on the bit before it, inverted (post-cursor), which takes a quarter of the swing off every bit that repeats its
-* predecessor; the pin stays at 50 ohm, since each slice is calibrated by the same words.
-Xdriver_dq dq_ip vdd 0 up_dq dn_dq c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 driver u=3 wl={wl_lane}
-Xdriver_post dq_ip vdd 0 up_post dn_post c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 driver u=1 wl={wl_lane}
-Xdriver_t dqs_t_ip vdd 0 up_t dn_t c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 driver u=4 wl={wl_lane}
-Xdriver_c dqs_c_ip vdd 0 up_c dn_c c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 driver u=4 wl={wl_lane}
 Xpad_dq_ip dq_ip pad
 Xpad_t_ip dqs_t_ip pad
 Xpad_c_ip dqs_c_ip pad

@@ -1,13 +1,13 @@
 * munodt write strobe bench: the write DQS's half-UI delay as the pads see it. A 6 GHz square wave (1010 at 12
 * Gb/s) from an ideal source drives two serializer output stages alike, one for DQ and one for DQS. DQ: its stage,
-* the write gate (tx_gate, EN high) and one driver. DQS: its stage, write_strobe, the write gate, whose UP and DN
-* drive the DQS_T driver (UP, DN) and the DQS_C driver (DN, UP). Each driver (u = 4) has its pull-up at E and its
+* the write gate (tx_gate, EN high, TERM low) and one driver. DQS: its stage, write_strobe, the DQS split (dqs_split)
+* and each DQS pin's write gate and driver, DQS_T's on the inverse. Each driver (u = 4) has its pull-up at E and its
 * pull-down at F and works into its own bench pad (200 fF) and 50 ohm to VDD, the DRAM's termination. The
 * supplies, the codes and EN ramp from 0 V in 100 ps under uic, so no operating point is needed.
 *
 * Run by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit): a top file that includes,
 * in this order, a corner header (models, .param vdd res_scale cap_scale), the cells' netlist (code_cell,
-* tx_gate, odt_array, nmos_array, predriver), spice/driver.spice, spice/write_strobe.spice and this deck, then
+* tx_gate, dqs_split, odt_array, nmos_array, predriver), spice/driver.spice, spice/write_strobe.spice and this deck, then
 * gives .param e0=.. e6=.. f0=.. f6=.. (the bits of E and F, bit 0 first). No stimulus file. The write_strobe
 * bench writes such a top file beside its run (write_strobe.sp).
 * Writes write_strobe.txt: time, then the DQ, DQS_T and DQS_C pads, the two serializer stages' outputs, the
@@ -59,9 +59,11 @@ rdq_load dq vdd {load_ohm}
 
 * DQS
 xstrobe dqs_data dqs_delayed c0 c1 c2 c3 c4 c5 c6 vdd 0 write_strobe
-* the DQS gate's sizes: both edges of each output alike, since DQS_C's pads take them crossed (tx_gate)
-xdqs_gate dqs_delayed en 0 dqs_up dqs_dn vdd 0 tx_gate up_rise=4 up_fall=5 down_rise=6 down_fall=6
-xdqs_t dqs_t vdd 0 dqs_dn dqs_up c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 driver u=4
+* the DQS split and each DQS pin's own mode gate, as in the pin slice (spice/pin_drivers.spice): DQS_T's D inverted
+xsplit dqs_delayed dqs_t_data dqs_c_data vdd 0 dqs_split
+xdqs_t_gate dqs_t_data en 0 dqs_t_up dqs_t_dn vdd 0 tx_gate up_rise=4 up_fall=5 down_rise=6 down_fall=6
+xdqs_c_gate dqs_c_data en 0 dqs_up dqs_dn vdd 0 tx_gate up_rise=4 up_fall=5 down_rise=6 down_fall=6
+xdqs_t dqs_t vdd 0 dqs_t_up dqs_t_dn c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 driver u=4
 xdqs_t_pad dqs_t pad
 rdqs_t_load dqs_t vdd {load_ohm}
 xdqs_c dqs_c vdd 0 dqs_up dqs_dn c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 driver u=4

@@ -1,20 +1,19 @@
-* munodt_rx: one DQ pin and its DQS pair, from the pads to the demux's sixteen static latches
-* U0..U6: the pins' pull-up word (the logic's odt_code: E, or E >> 1 at the 100 ohm setting); F0..F6: the pins'
-* pull-down word (drive_code). C0..C6 stay the held word E, on which the strobe's code cells run.
+* munodt_rx: the receive side of one DQ pin and its DQS pair, from the pads to the demux's sixteen static latches,
+* with both calibration loops' analog parts. The pins' drivers, which terminate them in read mode, are the pin
+* slice's (pin_drivers, in spice/munodt.spice). C0..C6: the held word E, on which the strobe's code cells run.
 * PD_EN: the pull-down replica pair on; CMP_SEL: the comparator on RCAL (low) or on the pull-down replica node
 * (high); PR0..PR6: the pull-up loop's settled word on the second PMOS replica (the logic's pd_ref); PC1..PC6: the
 * NMOS replica's count (pd_count), on its legs 1..6.
 .subckt munodt_rx DQ DQS_T DQS_C VREF RCAL VDD VSS
-+ C0 C1 C2 C3 C4 C5 C6 U0 U1 U2 U3 U4 U5 U6 F0 F1 F2 F3 F4 F5 F6 R1 R2 R3 R4 R5 R6
-+ ODT_EN REP_EN CTLE_EN GATE RST CMP_CLK
++ C0 C1 C2 C3 C4 C5 C6 R1 R2 R3 R4 R5 R6
++ REP_EN CTLE_EN GATE RST CMP_CLK
 + PD_EN CMP_SEL PR0 PR1 PR2 PR3 PR4 PR5 PR6 PC1 PC2 PC3 PC4 PC5 PC6
 + E0 E1 E2 E3 E4 E5 E6 E7 O0 O1 O2 O3 O4 O5 O6 O7 CMP_OUT wl=0.15f wl_path={wl}
 * wl: the wire load on every net of every block. wl_path: the wire load on the CTLE, the two slicers and
 * the strobe path alone, the nets that set the sampling instant and the eye; the lane_wire2x bench doubles it.
 
-* the read path: pin terminations, data path, strobe path and demux on the held code
-Xpath DQ DQS_T DQS_C VREF VDD VSS C0 C1 C2 C3 C4 C5 C6 U0 U1 U2 U3 U4 U5 U6 F0 F1 F2 F3 F4 F5 F6 ODT_EN CTLE_EN
-+ GATE RST
+* the read path: data path, strobe path and demux on the held code
+Xpath DQ DQS_T DQS_C VREF VDD VSS C0 C1 C2 C3 C4 C5 C6 CTLE_EN GATE RST
 + E0 E1 E2 E3 E4 E5 E6 E7 O0 O1 O2 O3 O4 O5 O6 O7 rx_path wl={wl} wl_path={wl_path}
 
 * replica against RCAL, on the undithered count
@@ -32,18 +31,11 @@ Xpd_pulldown pd_node VSS PD_EN VSS PC1 PC2 PC3 PC4 PC5 PC6 nmos_array u=1 wl={wl
 Xcal_cmp RCAL pd_node CMP_SEL CMP_CLK REP_EN CMP_OUT VDD VSS cal_cmp wl={wl}
 .ends
 
-* rx_path: all that runs after hold. The lane bench takes it alone, since the replica and the comparator
-* are off by then. C0..C6: the held word E of the strobe's code cells; U0..U6 and F0..F6: the pull-up and
-* pull-down words of the pads' write drivers.
-.subckt rx_path DQ DQS_T DQS_C VREF VDD VSS C0 C1 C2 C3 C4 C5 C6 U0 U1 U2 U3 U4 U5 U6 F0 F1 F2 F3 F4 F5 F6
-+ ODT_EN CTLE_EN GATE RST
+* rx_path: the receive side that runs after hold. The lane bench takes it, with the pin's drivers and the
+* transmit clock's gate timing, less the replica and the comparator, which are off by then. C0..C6: the held word E
+* of the strobe's code cells. Instances: CTLE 9, slicers 54, strobe path 113, demux 294 (470).
+.subckt rx_path DQ DQS_T DQS_C VREF VDD VSS C0 C1 C2 C3 C4 C5 C6 CTLE_EN GATE RST
 + E0 E1 E2 E3 E4 E5 E6 E7 O0 O1 O2 O3 O4 O5 O6 O7 wl=0.15f wl_path={wl}
-
-* the write drivers, terminating on the pull-up word in read mode: pull-up data (UP) on ODT_EN, pull-down data
-* (DN) low. The instances keep the termination's names, which the energy split reports them by.
-Xodt_dq DQ VDD VSS ODT_EN VSS U0 U1 U2 U3 U4 U5 U6 F0 F1 F2 F3 F4 F5 F6 driver u=4 wl={wl}
-Xodt_t DQS_T VDD VSS ODT_EN VSS U0 U1 U2 U3 U4 U5 U6 F0 F1 F2 F3 F4 F5 F6 driver u=4 wl={wl}
-Xodt_c DQS_C VDD VSS ODT_EN VSS U0 U1 U2 U3 U4 U5 U6 F0 F1 F2 F3 F4 F5 F6 driver u=4 wl={wl}
 
 * data path
 Xctle DQ VREF outp outn CTLE_EN VDD VSS ctle wl={wl_path}

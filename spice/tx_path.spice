@@ -1,31 +1,30 @@
-* tx_path: the write lane's transmit path of one DQ pin and its DQS pair, up to the pads' drivers. The transmit
-* clock receiver, the 8:1 serializer (OUT and DQS), the DQS delay at the held code C, and the write gates of DQ
-* and DQS. DQS_C's driver takes UP_C = DN_T and DN_C = UP_T, so those ports are the same nets as DN_T and UP_T.
-* The drivers (spice/driver.spice) are the bench's, on UP_DQ/DN_DQ, UP_POST/DN_POST, UP_T/DN_T and UP_C/DN_C.
-* The DQ pin is two slices of one calibrated driver on its pad: the main one (u = 3) on UP_DQ/DN_DQ drives the bit,
-* the post one (u = 1) on UP_POST/DN_POST the inverse of the bit one UI earlier (the serializer's OUT_POST_B), so a
-* repeated bit leaves the pad at half the swing about its middle and a changed one at the whole swing, 50 ohm both.
-* In reset both pull up.
+* tx_path: the transmit path of one DQ pin and its DQS pair, up to the mode gates: the transmit clock receiver, the
+* 8:1 serializer (OUT, OUT_POST_B and DQS) and the read gate on OUT (gate_timing), and the DQS delay at the held code
+* C (write_strobe). The pin's mode gates and drivers (pin_drivers) take OUT as DQ's main slice's D, OUT_POST_B as its
+* post slice's (the inverse of the bit one UI earlier, so a repeated bit leaves the pad at half the swing about its
+* middle and a changed one at the whole swing, 50 ohm both) and DQS_D as the DQS pins'. In reset OUT parks high and
+* OUT_POST_B low, and DQS low. Read mode: the serializer carries the read gate's stream (gate_timing), TS low.
 *
 * Timing: TD0..TD7, TS and RST change 87 to 243 ps after TX_CLK rises (the logic's flops on TX_CLK, routed, at
 * the flow's fast and slow libraries) and are taken from clk4's fall to its next rise, about 320 to 655 ps after
 * TX_CLK's rise; TX_CLK is clk4 through two inverters. The word launched with RST low starts at OUT, TD0 first, on
 * the CKB rise 7 UI after the CK rise that made its TX_CLK edge, plus the 6 GHz stage's clock-to-output: 6.6 to
 * 6.7 UI after the TX_CLK edge (ser bench). Over a word whose TS is high, the serializer's DQS is high in the UIs
-* of TD0, TD2, TD4 and TD6 (DQS = CKB). write_strobe delays it half a UI and inverts it (three code cells), and the
-* DQS gate drives DQS_C's pre-drivers as it is and DQS_T's crossed, so DQS_T's pad follows the serializer's DQS:
-* it parks low and DQS_C high.
-.subckt tx_path TCK_T TCK_C EN RST TS TD0 TD1 TD2 TD3 TD4 TD5 TD6 TD7 C0 C1 C2 C3 C4 C5 C6
-+ UP_DQ DN_DQ UP_POST DN_POST UP_T DN_T UP_C DN_C TX_CLK VDD VSS wl=0.15f
-xamp TCK_T TCK_C EN ck ckb VDD VSS tck_amp wl={wl}
-xser TD0 TD1 TD2 TD3 TD4 TD5 TD6 TD7 TS ck ckb EN RST out out_post_b dqs TX_CLK VDD VSS ser wl={wl}
-Xstrobe dqs dqs_delayed C0 C1 C2 C3 C4 C5 C6 VDD VSS write_strobe wl={wl}
-xgate_dq out EN UP_DQ DN_DQ VDD VSS tx_gate wl={wl}
-xgate_post out_post_b EN UP_POST DN_POST VDD VSS tx_gate wl={wl}
-* the DQS gate: both edges of each output alike, since DQS_C takes them crossed (tx_gate)
-xgate_dqs dqs_delayed EN UP_C DN_C VDD VSS tx_gate up_rise=4 up_fall=5 down_rise=6 down_fall=6 wl={wl}
-* DQS_T's pre-drivers on the same gate outputs, crossed, since the delay inverts; a 1 ohm wire each, since two
-* ports can't be one net
-rwire_up_t UP_T DN_C 1
-rwire_dn_t DN_T UP_C 1
+* of TD0, TD2, TD4 and TD6 (DQS = CKB). write_strobe delays it half a UI and inverts it (three code cells); the
+* DQS split inverts it once more for DQS_T, so DQS_T's pad follows the serializer's DQS: it parks low and DQS_C high.
+.subckt tx_path TCK_T TCK_C EN RST TS MODE TD0 TD1 TD2 TD3 TD4 TD5 TD6 TD7 C0 C1 C2 C3 C4 C5 C6
++ OUT OUT_POST_B DQS_D GATE_T TX_CLK VDD VSS wl=0.15f
+xclock TCK_T TCK_C EN RST TS MODE TD0 TD1 TD2 TD3 TD4 TD5 TD6 TD7 OUT OUT_POST_B dqs GATE_T TX_CLK VDD VSS
++ gate_timing wl={wl}
+Xstrobe dqs DQS_D C0 C1 C2 C3 C4 C5 C6 VDD VSS write_strobe wl={wl}
+.ends
+
+* tx_path_read: the transmit path as it runs in read mode, for the read lane: gate_timing with TS low, and the write
+* strobe, static there, as its input's load on DQS (15.8 fF by charge at tt, as a u = 1 code cell's input); the
+* DQS mode gates' D, the write strobe's output, is then the bench's, held at its rest level (high).
+.subckt tx_path_read TCK_T TCK_C EN RST MODE TD0 TD1 TD2 TD3 TD4 TD5 TD6 TD7 OUT OUT_POST_B GATE_T TX_CLK VDD VSS
++ wl=0.15f
+xclock TCK_T TCK_C EN RST VSS MODE TD0 TD1 TD2 TD3 TD4 TD5 TD6 TD7 OUT OUT_POST_B dqs GATE_T TX_CLK VDD VSS
++ gate_timing wl={wl}
+cstrobe_input dqs VSS {15.8f*cap_scale}
 .ends

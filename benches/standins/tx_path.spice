@@ -1,11 +1,12 @@
-* Stand-in for tx_path, for developing the write lane only: an ideal serializer with the transistor level's ports.
+* Stand-in for tx_path, for developing the write lane only: an ideal serializer and strobe delay with the transistor
+* level's ports, ahead of the pin's mode gates (pin_drivers).
 * TX_CLK is a 1.5 GHz square wave, rising at t_clock + k * 8 UI while EN is high. Each TD bit is taken through an
 * ideal line of its slot's delay, so that slot b of a word shows what TD_b held 300 ps to 1 UI + 300 ps after the
 * TX_CLK edge that launched it, two TX_CLK periods later; RST parks DQ high and DQS low in the same slots, and DQS
 * toggles in the slots of words with TS high, half a UI late. The slot's line is chosen by time, and an RC gives
-* UP and DN 12 ps edges (20-80 %). TCK and the held word are not used.
-.subckt tx_path TCK_T TCK_C EN RST TS TD0 TD1 TD2 TD3 TD4 TD5 TD6 TD7 C0 C1 C2 C3 C4 C5 C6 UP_DQ DN_DQ
-+ UP_POST DN_POST UP_T DN_T UP_C DN_C TX_CLK VDD VSS wl=0.15f
+* OUT, OUT_POST_B and DQS_D 12 ps edges (20-80 %). TCK, MODE and the held word are not used; GATE_T stays low.
+.subckt tx_path TCK_T TCK_C EN RST TS MODE TD0 TD1 TD2 TD3 TD4 TD5 TD6 TD7 C0 C1 C2 C3 C4 C5 C6
++ OUT OUT_POST_B DQS_D GATE_T TX_CLK VDD VSS wl=0.15f
 .param unit=83.3333p period={8*unit} t_clock=0.8n t_dqs={t_clock + 0.5*unit} sample=300p latency={2*period}
 
 * TX_CLK
@@ -79,21 +80,17 @@ Cdq dq_edge VSS 8.66f
 Rdqs dqs dqs_edge 1k
 Cdqs dqs_edge VSS 8.66f
 
-* write gates: both low with EN low; DQS_C's driver takes DQS_T's UP and DN the other way round
-Bup_dq UP_DQ VSS V = v(VDD) * v(dq_edge) * (v(EN) > 0.5 * v(VDD))
-Bdn_dq DN_DQ VSS V = v(VDD) * (1 - v(dq_edge)) * (v(EN) > 0.5 * v(VDD))
-Bup_t UP_T VSS V = v(VDD) * v(dqs_edge) * (v(EN) > 0.5 * v(VDD))
-Bdn_t DN_T VSS V = v(VDD) * (1 - v(dqs_edge)) * (v(EN) > 0.5 * v(VDD))
-* post slice: the DQ stream one UI later, inverted, through an ideal line matched at both ends (half the level at
-* its far end), with the same 12 ps edges
+* outputs: OUT the stream, DQS_D the strobe inverted (the write strobe's three code cells invert), OUT_POST_B the
+* stream one UI later, inverted, through an ideal line matched at both ends (half the level at its far end), with the
+* same 12 ps edges
+Bout OUT VSS V = v(VDD) * v(dq_edge)
+Bdqs_d DQS_D VSS V = v(VDD) * (1 - v(dqs_edge))
 Rpost dq post_a 50
 Tpost post_a VSS post_b VSS Z0=50 TD={unit}
 Rpost_b post_b VSS 50
 Bpost post VSS V = 1 - 2 * v(post_b)
 Rpost_edge post post_edge 1k
 Cpost post_edge VSS 8.66f
-Bup_post UP_POST VSS V = v(VDD) * v(post_edge) * (v(EN) > 0.5 * v(VDD))
-Bdn_post DN_POST VSS V = v(VDD) * (1 - v(post_edge)) * (v(EN) > 0.5 * v(VDD))
-Bup_c UP_C VSS V = v(DN_T)
-Bdn_c DN_C VSS V = v(UP_T)
+Bout_post OUT_POST_B VSS V = v(VDD) * v(post_edge)
+Rgate GATE_T VSS 1k
 .ends

@@ -20,6 +20,7 @@ BENCHES = {
     "write_strobe": "munodt.write_strobe",
     "ser": "munodt.ser",
     "gate_timing": "munodt.gate_timing",
+    "turnaround": "munodt.turnaround",
     "write_lane": "munodt.write_lane",
 }
 

@@ -12,9 +12,11 @@ import re
 from . import spice
 from .corner import BenchError
 
-# the receiver level's instances, grouped as the datasheet reports them
+# the receiver level's and the pins' instances, grouped as the datasheet reports them
 BLOCKS = {
-    "xodt_dq": "ODT, DQ", "xodt_t": "ODT, DQS_T", "xodt_c": "ODT, DQS_C",
+    "xodt_dq": "ODT, DQ", "xodt_post": "ODT, DQ", "xodt_t": "ODT, DQS_T", "xodt_c": "ODT, DQS_C",
+    "xgate_dq": "mode gates", "xgate_post": "mode gates", "xgate_t": "mode gates", "xgate_c": "mode gates",
+    "xsplit": "mode gates",
     "xctle": "CTLE", "xslicer_e": "slicers", "xslicer_o": "slicers",
     "xstrobe": "strobe path", "xdemux": "demux",
     "xreplica": "replica and comparator", "xcal_cmp": "replica and comparator",

@@ -28,6 +28,7 @@ PROBES = ["xrx.outp", "xrx.outn", "xrx.clk_e", "xrx.clk_o", "tx_clk", "gate", "r
 CURRENTS = ["ivdd", "ivdd_gate"]
 BLOCKS = ["odt_array", "ctle", "slicer", "strobe", "demux"]
 TOP = "rx_path"                   # the receiver less its replica and comparator, off after hold (benches/lane.sp)
+PINS = ("pin_drivers", "xpins")   # the pins' drivers and mode gates, and their instance (benches/lane_bench.spice)
 RESAMPLE = 0.25e-12               # s, the grid that the waveforms are judged on
 WIRE = 0.15e-15                   # wire load on every net of every block
 WIRE_2X = 0.30e-15                # lane_wire2x: on the CTLE, the slicers and the strobe path
@@ -159,7 +160,8 @@ def simulate(corner, standins, settings=CHOSEN, wl_path=WIRE, with_model=True, p
     # the energy by block, in the lane with its own loads: each block's devices on VDD (see energy.py)
     split = None
     if not standins and with_model:
-        branches = energy.supply_branches(ip_text(corner), top=TOP)
+        text = ip_text(corner)
+        branches = energy.supply_branches(text, top=TOP) + energy.supply_branches(text, top=PINS[0], path=PINS[1])
         split, control = energy.control_lines(branches, "blocks.txt")
         body[-1:-1] = control                      # before .endc, after the run
         at = body.index(".control")

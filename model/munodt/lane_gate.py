@@ -11,6 +11,7 @@ from .eye import finite
 from .read_bursts import UNIT
 
 GATE_LEVEL = "spice/gate_timing.spice"
+TX_LEVEL = "spice/tx_path.spice"           # tx_path_read, the transmit path in read mode
 # the first read command's TX_CLK rise: the serializer's first word after its reset, which keeps GATE_T shut
 COMMAND = ser.RESET_WORDS
 # DRAM edge to the DQS crossing at the IP's pads: the bench channel's 160 ps line and the pads; the lane prints the
@@ -27,7 +28,7 @@ SAME_CLOCK = ser.SAME_CLOCK_SPREAD
 
 def levels_above():
     """The levels above the cells that the lane includes, the gate timing's among them."""
-    return [*spice.LEVELS, *([GATE_LEVEL] if GATE_LEVEL not in spice.LEVELS else [])]
+    return [*spice.LEVELS, *[level for level in (GATE_LEVEL, TX_LEVEL) if level not in spice.LEVELS]]
 
 
 def gate_run(corner, folder, code, wl_path, levels=None):

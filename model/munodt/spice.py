@@ -18,7 +18,8 @@ FATAL = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted d
 FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I | re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", re.M)
 
-LEVELS = ["spice/slicer.spice", "spice/strobe.spice", "spice/demux.spice", "spice/driver.spice", "spice/munodt_rx.spice"]
+LEVELS = ["spice/slicer.spice", "spice/strobe.spice", "spice/demux.spice", "spice/driver.spice", "spice/pin_drivers.spice",
+          "spice/munodt_rx.spice"]
 
 
 def word_params(prefix, word, legs=7):

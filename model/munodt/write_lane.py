@@ -47,7 +47,8 @@ LATENCY = {"transistors": ser.LATENCY_UI * UNIT + 0.1e-9, "stand-in": 2 * PERIOD
 
 COLUMNS = ["dq", "dqs_t", "dqs_c", "dq_ip", "dqs_t_ip", "dqs_c_ip", "up_dq", "dn_dq", "up_t", "dn_t", "tx_clk",
            "ivdd", "ivddq"]
-LEVELS = ["spice/driver.spice", "spice/write_strobe.spice", "spice/tx_path.spice"]
+LEVELS = ["spice/driver.spice", "spice/pin_drivers.spice", "spice/write_strobe.spice", "spice/gate_timing.spice",
+          "spice/tx_path.spice"]
 STANDINS = {"tx_path": "benches/standins/tx_path.spice"}
 CLOCK_RUN = PERIOD * (RESET_WORDS + 2) + T_ENABLE + 0.3e-9   # the stand-in's
 
@@ -69,7 +70,7 @@ def measure(standins="none"):
 def levels(standins):
     """The levels above the cells that the deck includes; the transmit path's stand-in holds its strobe delay."""
     if "tx_path" in standins:
-        return ["spice/driver.spice", STANDINS["tx_path"]]
+        return ["spice/driver.spice", "spice/pin_drivers.spice", STANDINS["tx_path"]]
     return list(LEVELS)
 
 
@@ -319,7 +320,7 @@ def simulate(corner, standins):
     seconds["lane"] = cpu_seconds() - begin
     figures, instants, bits, one = judge(table, corner, sent)
     figures.update({"lane_code": code, "drive_code": pull_down, "words_sent": words,
-                    "write_lane_instances": instances(ip_text(corner, standins), ["tx_path"] + ["driver"] * 4)})
+                    "write_lane_instances": instances(ip_text(corner, standins), ["tx_path", "pin_drivers", "ctle", "dqs_amp"])})
 
     begin = cpu_seconds()
     figures.update(model_agreement(table, corner, steps, instants, bits, one))

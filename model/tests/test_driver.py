@@ -175,25 +175,36 @@ def test_the_lane_ties_every_pull_down_bit_high():
     from munodt import lane
 
     assert lane.PULL_DOWN == 127
-    for deck in ("lane.sp",):
-        line = next(line for line in (ROOT / "benches" / deck).read_text().replace("\n+", " ").splitlines()
-                    if line.startswith("Xrx"))
-        nodes = line.split()[1:]
-        assert nodes[6:13] == nodes[13:20] == [f"c{bit}" for bit in range(7)], deck
-        assert nodes[20:27] == ["f"] * 7, deck
+    line = next(line for line in (ROOT / "benches/lane_bench.spice").read_text().replace("\n+", " ").splitlines()
+                if line.startswith("Xpins"))
+    nodes = line.split()[1:]
+    assert nodes[10:17] == [f"c{bit}" for bit in range(7)]
+    assert nodes[17:24] == ["f"] * 7
     assert re.search(r"^Vf f_source 0 pwl\(0 0 100p \{vdd\}\)$", (ROOT / "benches/lane_bench.spice").read_text(), re.M)
 
 
-def test_every_instance_of_rx_path_gives_it_all_its_ports():
-    text = (ROOT / "spice/munodt_rx.spice").read_text()
-    ports = [word for word in spice.subcircuits(text)["rx_path"][0].split()[2:] if "=" not in word]
-    assert ports[13:20] == [f"U{bit}" for bit in range(7)]
-    assert ports[20:27] == [f"F{bit}" for bit in range(7)]
-    lines = [line for line in spice.subcircuits(text)["munodt_rx"] if line.startswith("Xpath")]
-    for deck in ("lane.sp",):
-        lines += [line for line in (ROOT / "benches" / deck).read_text().replace("\n+", " ").splitlines()
-                  if line.startswith("Xrx")]
-    assert len(lines) == 2
-    for line in lines:
-        assert spice.instance_cell(line) == "rx_path"
-        assert len([word for word in line.split()[1:] if "=" not in word]) - 1 == len(ports), line
+def test_every_instance_gives_its_subcircuit_all_its_ports():
+    """Every X line of the IP's levels and of the lane decks names as many nodes as its subcircuit has ports."""
+    texts = [(ROOT / "build/netlists" / name).read_text() for name in sorted(p.name for p in
+             (ROOT / "build/netlists").glob("*.spice"))] if (ROOT / "build/netlists").is_dir() else []
+    levels = sorted((ROOT / "spice").glob("*.spice"))
+    decks = [ROOT / "benches" / name for name in ("lane.sp", "lane_bench.spice", "lane_gate.sp", "write_lane.sp",
+                                                  "gate_timing.sp", "ser.sp", "write_strobe.sp")]
+    cells = {}
+    for text in texts + [path.read_text() for path in levels]:
+        for name, lines in spice.subcircuits(text).items():
+            cells[name] = len([word for word in lines[0].split()[2:] if "=" not in word])
+    assert {"rx_path", "munodt_rx", "tx_path", "tx_path_read", "gate_timing", "pin_drivers", "munodt"} <= set(cells)
+    checked = 0
+    for path in levels + decks:
+        for name, lines in [("deck", path.read_text().replace("\n+", " ").splitlines())] + list(
+                spice.subcircuits(path.read_text()).items()):
+            for line in lines:
+                if line[:1] not in ("X", "x"):
+                    continue
+                cell = spice.instance_cell(line)
+                if cell in cells:
+                    nodes = [word for word in line.split()[1:] if "=" not in word][:-1]
+                    assert len(nodes) == cells[cell], f"{path.name}: {line}"
+                    checked += 1
+    assert checked > 40

@@ -74,7 +74,9 @@ def captured_deck(monkeypatch, tmp_path, call):
         gate, first, last, time_ns, opens_ps = 13, 11, 14, 560.0, 50.0
 
     monkeypatch.setattr(lane, "trained_gate", lambda *arguments: (Training, 16.4 * lane.UNIT))
-    monkeypatch.setattr(energy, "supply_branches", lambda text, top: [("@n.xrx.xctle.nbias_switch[ids]", -1.0, "CTLE")])
+    monkeypatch.setattr(energy, "supply_branches", lambda text, top, path="xrx": [
+        ("@n.xrx.xctle.nbias_switch[ids]", -1.0, "CTLE") if top == "rx_path" else
+        ("@n.xpins.xodt_dq.xup.npull[ids]", -1.0, "ODT, DQ")])
     if call == "wire2x":
         monkeypatch.setattr(model, "blocks", no_model)
     else:
@@ -105,7 +107,7 @@ def test_the_bench_passes_wl_path_to_the_read_path():
     text = (ROOT / "benches/lane.sp").read_text()
     found = instances((ROOT / "benches/lane_bench.spice").read_text() + text)
     assert set(found) == {"Xpad_dq_tx", "Xline_dq", "Xpad_dq_rx", "Xpad_t_tx", "Xline_t", "Xpad_t_rx", "Xpad_c_tx",
-                          "Xline_c", "Xpad_c_rx", "Xgate", "Xrx"}
+                          "Xline_c", "Xpad_c_rx", "Xgate", "Xpins", "Xrx"}
     assert "rx_path wl={wl_lane} wl_path={wl_path_lane}" in text
 
 
@@ -120,8 +122,22 @@ def test_the_top_passes_its_loads_to_the_read_path_and_holds_the_replica_and_com
 def test_the_read_path_holds_every_block_that_is_on_after_hold():
     text = (ROOT / "spice/munodt_rx.spice").read_text()
     path = text.split(".subckt rx_path", 1)[1].split(".ends", 1)[0]
-    assert set(instances(path)) == {"Xodt_dq", "Xodt_t", "Xodt_c", "Xctle", "Xslicer_e", "Xslicer_o", "Xstrobe",
-                                    "Xdemux"}
+    assert set(instances(path)) == {"Xctle", "Xslicer_e", "Xslicer_o", "Xstrobe", "Xdemux"}
+
+
+def test_the_lane_takes_the_pin_slices_drivers_and_transmit_path_in_read_mode():
+    """The lane's pins are the pin slice's (pin_drivers: every slice behind its mode gate, TERM on read mode, EN
+    low) and its gate is the transmit path's in read mode (tx_path_read)."""
+    found = instances((ROOT / "benches/lane_bench.spice").read_text())
+    line = next(line for line in (ROOT / "benches/lane_bench.spice").read_text().replace("\n+", " ").splitlines()
+                if line.startswith("Xpins"))
+    nodes = line.split()[1:]
+    assert nodes[-2] == "pin_drivers" and nodes[:10] == ["dq", "dqs_t", "dqs_c", "ser_out", "ser_post_b", "dqs_rest",
+                                                          "0", "enable", "vdd", "0"]
+    assert found["Xpins"] == {"wl": "wl_lane"}
+    gate = next(line for line in (ROOT / "benches/lane_bench.spice").read_text().replace("\n+", " ").splitlines()
+                if line.startswith("Xgate"))
+    assert spice.instance_cell(gate) == "tx_path_read"
 
 
 def test_wire2x_is_a_bench():
@@ -363,5 +379,6 @@ def test_corner_environment_reads_the_corner_table():
 def test_the_lane_splits_its_energy_and_wire2x_does_not(monkeypatch, tmp_path):
     plain = captured_deck(monkeypatch, tmp_path, "lane")["deck"]
     doubled = captured_deck(monkeypatch, tmp_path, "wire2x")["deck"]
-    assert ".save @n.xrx.xctle.nbias_switch[ids]" in plain and "wrdata blocks.txt blk_ctle" in plain
+    assert ".save @n.xpins.xodt_dq.xup.npull[ids] @n.xrx.xctle.nbias_switch[ids]" in plain
+    assert "wrdata blocks.txt blk_ctle blk_odt_dq" in plain
     assert "blocks.txt" not in doubled
