@@ -12,6 +12,8 @@ T {no stage to D's path, only a static series PMOS to data_b's rise, sized so th
 T {Into the DRAM's 50 ohm to VDDQ the pad rises when the pull-down lets go (DN falls) and falls when it turns on, over} -300 -860 0 0 0.2 0.2 {}
 T {its pre-driver's slow ramp: a DQ pad fell 1 to 10 ps after it rose. The pin's defaults delay the D-rise edge, DN's fall} -300 -830 0 0 0.2 0.2 {}
 T {(down_fall) and, no earlier, UP's rise (up_rise). The DQS gates take both edges alike (the pin's mean delay).} -300 -800 0 0 0.2 0.2 {}
+T {TERM also enters DN's NOR itself, so DN falls one stage after TERM rises and UP rises two after: no order of TERM's} -300 -770 0 0 0.2 0.2 {}
+T {and EN's edges turns both arrays on for a moment either (with DN gated by term_b alone, 4.3 ps at tt, tx_gate bench).} -300 -740 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -700 0 0 {name=p1 lab=D}
 C {devices/ipin.sym} -400 -660 0 0 {name=p2 lab=EN}
 C {devices/ipin.sym} -400 -620 0 0 {name=p3 lab=TERM}
@@ -60,7 +62,7 @@ C {devices/lab_pin.sym} 820 -270 0 0 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 820 -210 0 0 {name=l26 lab=enable_dn_b}
 C {devices/lab_pin.sym} 780 -240 0 0 {name=l27 lab=EN}
 C {devices/lab_pin.sym} 820 -240 0 0 {name=l28 lab=VDD}
-T {NAND(EN, not TERM): DN's enable, static} 860 -260 0 0 0.12 0.12 {}
+T {NAND(EN, not TERM): DN's enable; through term_b, DN rises three stages after TERM falls, after UP falls} 860 -260 0 0 0.12 0.12 {}
 C {asap7/pfet.sym} 1200 -240 0 0 {name=Nenable_dn_b model=pmos_lvt nfin=2}
 C {devices/lab_pin.sym} 1220 -270 0 0 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 1220 -210 0 0 {name=l30 lab=enable_dn_b}
@@ -140,7 +142,7 @@ C {devices/lab_pin.sym} 1180 360 0 0 {name=l79 lab=enable_up_b}
 C {devices/lab_pin.sym} 1220 360 0 0 {name=l80 lab=VSS}
 T {8: holds UP low in off mode; static} 1260 340 0 0 0.12 0.12 {}
 C {asap7/pfet.sym} 0 560 0 0 {name=Ndown_enable model=pmos_slvt nfin=16}
-C {devices/lab_pin.sym} 20 530 0 0 {name=l81 lab=VDD}
+C {devices/lab_pin.sym} 20 530 0 0 {name=l81 lab=down_term_stack}
 C {devices/lab_pin.sym} 20 590 0 0 {name=l82 lab=down_stack}
 C {devices/lab_pin.sym} -20 560 0 0 {name=l83 lab=enable_dn_b}
 C {devices/lab_pin.sym} 20 560 0 0 {name=l84 lab=VDD}
@@ -163,6 +165,18 @@ C {devices/lab_pin.sym} 1220 590 0 0 {name=l94 lab=VSS}
 C {devices/lab_pin.sym} 1180 560 0 0 {name=l95 lab=enable_dn_b}
 C {devices/lab_pin.sym} 1220 560 0 0 {name=l96 lab=VSS}
 T {8: holds DN low in read and off mode; static} 1260 540 0 0 0.12 0.12 {}
+C {asap7/pfet.sym} 0 700 0 0 {name=Ndown_term model=pmos_slvt nfin=32}
+C {devices/lab_pin.sym} 20 670 0 0 {name=l121 lab=VDD}
+C {devices/lab_pin.sym} 20 730 0 0 {name=l122 lab=down_term_stack}
+C {devices/lab_pin.sym} -20 700 0 0 {name=l123 lab=TERM}
+C {devices/lab_pin.sym} 20 700 0 0 {name=l124 lab=VDD}
+T {TERM in DN's NOR itself, on the rail side; 32: static, wide so that DN's rise costs little} 60 680 0 0 0.12 0.12 {}
+C {asap7/nfet.sym} 400 700 0 0 {name=Ndown_term_down model=nmos_slvt nfin=8}
+C {devices/lab_pin.sym} 420 670 0 0 {name=l125 lab=DN}
+C {devices/lab_pin.sym} 420 730 0 0 {name=l126 lab=VSS}
+C {devices/lab_pin.sym} 380 700 0 0 {name=l127 lab=TERM}
+C {devices/lab_pin.sym} 420 700 0 0 {name=l128 lab=VSS}
+T {8, as the enable's: DN falls one stage after TERM rises, before UP (two stages) can rise} 460 680 0 0 0.12 0.12 {}
 T {Wire loads} -300 800 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 900 0 0 {name=Cw_term_b value='wl*cap_scale' m=1}
 C {devices/lab_pin.sym} 0 870 0 0 {name=l97 lab=term_b}
@@ -200,3 +214,6 @@ C {devices/lab_pin.sym} 1500 930 0 0 {name=l118 lab=VSS}
 C {devices/capa.sym} 1650 900 0 0 {name=Cw_dn value='wl*cap_scale' m=1}
 C {devices/lab_pin.sym} 1650 870 0 0 {name=l119 lab=DN}
 C {devices/lab_pin.sym} 1650 930 0 0 {name=l120 lab=VSS}
+C {devices/capa.sym} 1800 900 0 0 {name=Cw_down_term_stack value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 1800 870 0 0 {name=l129 lab=down_term_stack}
+C {devices/lab_pin.sym} 1800 930 0 0 {name=l130 lab=VSS}
