@@ -20,6 +20,7 @@ BENCHES = {
     "write_strobe": "munodt.write_strobe",
     "ser": "munodt.ser",
     "gate_timing": "munodt.gate_timing",
+    "tx_gate": "munodt.tx_gate",
     "write_lane": "munodt.write_lane",
 }
 
