@@ -320,6 +320,55 @@ after. The write lane with these sizes is in Write lane below.
 
 ![DQ pad at ss_cold before and after, hand runs, schematic](plots/tx_gate_skew_ss_cold.png)
 
+### Mode gate
+
+`tx_gate` with TERM (26 BSIM-CMG instances) sets each driver slice's UP and DN from the pin's mode; the pin has four,
+DQ main and post (DQ sizes) and DQS_T and DQS_C (DQS sizes, D from `dqs_split`: T inverted, C as is):
+
+| Mode | TERM | EN | UP | DN |
+|---|---|---|---|---|
+| read | 1 | 0 | 1 (the PMOS legs terminate) | 0 |
+| write | 0 | 1 | D | not D |
+| off | 0 | 0 | 0 | 0 |
+| both high | 1 | 1 | 1 | 0 (as read) |
+
+D's path keeps its two stages: TERM enters the first, a NOR of D and TERM in place of the inverter. TERM also gates
+DN twice: through its enable, NAND(EN, not TERM), so that DN rises three stages after TERM falls, after UP has fallen
+(two); and in DN's NOR itself, so that DN falls one stage after TERM rises, before UP rises (two). In whichever order
+the logic changes TERM and EN, the slice's two arrays are never driven on together.
+
+The tx_gate bench (schematic; signoff sim at each corner, commit fd110b9) loads each gate with its slice's two
+pre-drivers (u = 3, 1, 4, 4) and times the DQ main and both DQS gates against the gate before TERM (commit 4cc0b0c)
+on the same loads and sources, D a 20 ps ramp (0 to 100 %) and the DQS pair's D through `dqs_split`. Mode table, from
+operating points: all 64 entries (four gates, eight TERM, EN, D states, UP and DN) lie within 1 mV of their rails at
+every corner. Mode changes, TERM and EN swapping both ways, together and each 20 ps ahead, with D low and high: UP
+and DN of a gate are never above VDD/2 together (0 ps at every corner), and the lower of the two never exceeds 5.7
+to 7.5 % of VDD over the corners. D's input load, by charge over D's rise: 2.66 fF at tt against 2.53 before TERM
+(1.05 times at every corner). CPU time 22.0 to 28.6 s a corner.
+
+Write mode, delay from the gate's D to its output (50 % to 50 %, ps), and in brackets what TERM added to it against
+the gate before TERM:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| DQ main, D rise to UP rise | 11.38 (+0.39) | 13.03 (+0.41) | 14.27 (+0.47) | 9.73 (+0.36) | 10.76 (+0.42) |
+| DQ main, D fall to UP fall | 5.42 (+0.14) | 6.48 (+0.17) | 6.56 (+0.18) | 4.60 (+0.16) | 4.59 (+0.14) |
+| DQ main, D rise to DN fall | 10.04 (+0.24) | 11.08 (+0.28) | 11.90 (+0.28) | 8.96 (+0.20) | 9.74 (+0.17) |
+| DQ main, D fall to DN rise | 5.89 (+0.63) | 6.98 (+0.65) | 7.04 (+0.75) | 5.06 (+0.59) | 5.04 (+0.67) |
+| DQS_T, D rise to UP rise | 7.83 (+0.38) | 9.05 (+0.41) | 10.09 (+0.49) | 6.63 (+0.29) | 7.35 (+0.35) |
+| DQS_T, D fall to UP fall | 5.79 (+0.27) | 6.78 (+0.35) | 7.33 (+0.39) | 4.95 (+0.24) | 5.30 (+0.26) |
+| DQS_T, D rise to DN fall | 6.26 (+0.17) | 7.17 (+0.20) | 7.73 (+0.22) | 5.47 (+0.14) | 5.86 (+0.15) |
+| DQS_T, D fall to DN rise | 7.22 (+0.58) | 8.28 (+0.63) | 9.13 (+0.74) | 6.16 (+0.46) | 6.77 (+0.55) |
+| DQS_C, D rise to UP rise | 9.15 (+0.40) | 10.46 (+0.40) | 11.40 (+0.48) | 7.85 (+0.35) | 8.63 (+0.40) |
+| DQS_C, D fall to UP fall | 6.81 (+0.18) | 7.95 (+0.22) | 8.21 (+0.24) | 5.88 (+0.18) | 6.04 (+0.18) |
+| DQS_C, D rise to DN fall | 7.34 (+0.15) | 8.44 (+0.18) | 8.74 (+0.18) | 6.43 (+0.12) | 6.71 (+0.11) |
+| DQS_C, D fall to DN rise | 8.95 (+0.62) | 9.91 (+0.67) | 10.54 (+0.76) | 8.02 (+0.58) | 8.50 (+0.64) |
+| Largest added (row tx_gate_added_delay, at most 2.0) | 0.63 | 0.67 | 0.76 | 0.59 | 0.67 |
+
+The UP edges' share comes from the NOR of D and TERM (its series PMOS and a larger data_b); DN's rise pays for the
+series TERM PMOS in DN's NOR (32 fins, on the rail side), 0.63 ps at tt, where the gate of commit 4d27092, without
+TERM in DN's NOR, added -0.02 ps (tx_gate bench at tt, schematic).
+
 ### Write strobe
 
 The write DQS leaves its serializer as a 6 GHz square wave with DQ's edges, and must cross at the DRAM pad where the
