@@ -21,6 +21,7 @@ BENCHES = {
     "ser": "munodt.ser",
     "gate_timing": "munodt.gate_timing",
     "turnaround": "munodt.turnaround",
+    "tx_gate": "munodt.tx_gate",
     "write_lane": "munodt.write_lane",
 }
 
