@@ -8,7 +8,7 @@
 * parks low and DQS_C's high in write mode with the strobe at rest.
 *
 * U0..U6: the pull-up word (the logic's odt_code: E, or E >> 1 at the 100 ohm setting in read mode); F0..F6: the
-* pull-down word (drive_code). Instances: four gates of 24, the split of 4, four drivers of 51 (304).
+* pull-down word (drive_code). Instances: four gates of 26, the split of 4, four drivers of 51 (312).
 .subckt pin_drivers DQ DQS_T DQS_C D_DQ D_POST D_DQS WR_EN TERM VDD VSS
 + U0 U1 U2 U3 U4 U5 U6 F0 F1 F2 F3 F4 F5 F6 wl=0.15f
 

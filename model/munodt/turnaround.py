@@ -210,7 +210,8 @@ def settle_time(time, wave, start, target, tolerance):
 def odt_figures(table, timeline, vdd):
     """The IP's pads as the ODT comes on: each pad's level just before the change (V) and its time to within
     SETTLED * VDD of VDD after it (s), before the read burst reaches the pads."""
-    end = timeline.burst.start + lane_gate.FLIGHT
+    # to the read's static cycle at the pads, less a UI: S plus the flight
+    end = timeline.burst.start + lane_gate.FLIGHT - UNIT
     part = window(table, timeline.mode_time - 0.2e-9, end)
     figures = {}
     for pad in IP_PADS:
@@ -302,3 +303,4 @@ def plot(table, timeline, corner, path):
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
+    write_lane.small_png(path)

@@ -3,54 +3,75 @@
 munodt is the read-data receiver slice for one DQ pin and its forwarded DQS pair of a memory controller's DRAM
 interface, designed at transistor level on the ASAP7 predictive FinFET kit at 0.7 V. It receives read bursts of 12
 Gb/s NRZ on a single-ended DQ with a 6 GHz differential DQS whose two edges clock a half-rate receiver, at a DRAM's
-own burst timing (pins released between bursts, one static and one toggling preamble cycle, a half-cycle or
-1.5-cycle postamble). It terminates all three pins with a calibrated PMOS-array termination, equalises with a CTLE,
-decides with two StrongARM slicers, delays the strobe by a code-compensated delay whose DQS receiver is biased for
-the whole of read mode and gated at its output alone, holds each slicer's decisions in a ring of eight static
-latches, and calibrates, trains and checks itself with its own logic, which reads the sixteen latches in TX_CLK and
-times the read gate in one-UI steps through a serializer and a `read_gate` cell. Each pin's termination array is
-also the pull-up of a series-terminated write driver, whose NMOS pull-down array the logic calibrates against it;
-the pins have read, write and off modes and a 100 ohm termination setting. The write path writes 12 Gb/s PRBS7
-through those drivers: a transmit clock receiver on the controller's 6 GHz clock, an 8:1 serializer with a
-post-cursor slice on DQ, and a DQS write strobe delayed by code cells on the held word, fed by the logic's write
-bursts. It is a pre-layout design: every figure below is from the schematic netlists with estimated wire loads, or
-from the model, and says which.
+own burst timing (pins released between bursts, one static and one toggling preamble cycle, a half-cycle or 1.5-cycle
+postamble). It terminates all three pins with a calibrated PMOS-array termination, equalises with a CTLE, decides with
+two StrongARM slicers, delays the strobe by a code-compensated delay whose DQS receiver is biased for the whole of
+read mode and gated at its output alone, holds each slicer's decisions in a ring of eight static latches, and
+calibrates, trains and checks itself with its own logic, which reads the sixteen latches in TX_CLK and times the read
+gate in one-UI steps through a serializer and a `read_gate` cell. Each pin's termination array is also the pull-up of
+a series-terminated write driver, whose NMOS pull-down array the logic calibrates against it; the pins have read,
+write and off modes and a 100 ohm termination setting. The write path writes 12 Gb/s PRBS7 through those drivers: a
+transmit clock receiver on the controller's 6 GHz clock, an 8:1 serializer with a post-cursor slice on DQ, and a DQS
+write strobe delayed by code cells on the held word, fed by the logic's write bursts. One pin netlist
+(`spice/munodt.spice`) serves both directions: each driver slice's mode gate terminates it in read mode and passes the
+serializer's bits in write mode, and the one serializer carries the write data or, in read mode, the read gate's
+stream; a turnaround bench runs a write burst, the mode change and a read burst on it. It is a pre-layout design:
+every figure below is from the schematic netlists with estimated wire loads, or from the model, and says which.
 
 ```
- DQ pad ---+-- driver (u=4): odt_array to VDD on U (E, or E >> 1), nmos_array to VSS on F, off in read mode
-           +-- ctle (against VREF) --+--> slicer_e (CLK_E) --+--> demux: 8 static latches a slicer on a Johnson
-                                     +--> slicer_o (CLK_O) --+    counter of its clock --> E0..E7, O0..O7 --> logic
- DQS_T/DQS_C pads -- driver (u=4) each                           RST <-- rx_rst (logic, TX_CLK)
-           +-- dqs_amp (ON = CTLE_EN, EN = GATE) --> code cell on the held code --> CLK_E, CLK_O
- logic td[7:0] (gate stream, inverted) @ TX_CLK --> gate_timing: tck_amp, ser 8:1, read_gate (MODE) --> GATE
+ pin_drivers (one set, both directions); each slice's UP, DN from its mode gate tx_gate(D, EN = WR_EN, TERM = ODT_EN):
+   read: UP high, DN low (the PMOS legs terminate at U); write: UP = D, DN = not D; off: both low
+ DQ pad ---+-- driver u=3 (D = OUT) + driver u=1 (D = OUT_POST_B): odt_array to VDD on U, nmos_array to VSS on F
+           +-- ctle (against VREF) --+--> slicer_e (CLK_E) --+--> demux: a ring of 8 static latches a slicer,
+                                     +--> slicer_o (CLK_O) --+    each on a Johnson counter of its own clock
+                                                                  --> E0..E7, O0..O7 --> logic, read in TX_CLK
+ DQS_T/DQS_C pads -- driver u=4 each (D = DQS_D through dqs_split: T inverted, C as is)   RST <-- rx_rst
+           +-- dqs_amp (ON = CTLE_EN: biased in read mode; EN = GATE: output stage only)
+                 --> code cells on the held code --> CLK_E (rests low), CLK_O (rests high)
+ tx_path: TD[7:0], TS, SER_RST @ TX_CLK --> ser 8:1 (TCK_T/TCK_C --> tck_amp) --> OUT, OUT_POST_B
+            write mode: the data; read mode: the read gate's stream, inverted --> read_gate (MODE = ODT_EN) --> GATE
+            DQS --> write_strobe (3 code cells on E) --> DQS_D
  RCAL pin -- replica odt_array (u=1) -- 200 ohm off chip
- pd_node  -- replica odt_array (u=1, at the pull-up's word) over replica nmos_array (u=1, on the count)
- cal_cmp (RCAL or pd_node, by matched switches, against VDD/2) --> logic
+ pull-down node -- replica odt_array (u=1, the pull-up's word) over replica nmos_array (u=1, the count)
+ cal_cmp (RCAL or the pull-down node, against VDD/2) --> logic
 ```
 
 ## Pins
 
-### Receiver (`munodt_rx`, transistor level)
+### Pin slice (`munodt`, transistor level)
+
+`spice/munodt.spice` is the pin slice's top, one DQ pin and its DQS pair in both directions (1,251 BSIM-CMG
+instances): the receive side with both calibration loops' analog parts (`munodt_rx`: `rx_path`, the replicas and
+the comparator), the transmit path with the read gate (`tx_path`: `tck_amp`, `ser`, `read_gate`, `write_strobe`) and
+the pins' shared drivers behind their mode gates (`pin_drivers`: DQ main u = 3 and post u = 1, DQS_T and DQS_C u = 4
+each, four `tx_gate`s and a `dqs_split`). One serializer serves both directions: the data in write mode, the read
+gate's stream in read mode.
 
 | Pin | Direction | Function |
 |---|---|---|
-| DQ | in | data pad, terminated to VDD by a 50 ohm array |
-| DQS_T, DQS_C | in | forwarded strobe pair, each terminated to VDD by a 50 ohm array |
+| DQ | in/out | data pad: terminated to VDD by its slices' pull-ups (50 ohm) in read mode, driven from 50 ohm in write mode |
+| DQS_T, DQS_C | in/out | strobe pair, each terminated to VDD (50 ohm) in read mode, driven in write mode (DQS_T parks low, DQS_C high) |
+| TCK_T, TCK_C | in | the controller's 6 GHz transmit clock pair (read and write mode) |
 | VREF | in | data reference, 0.50 V, from the controller |
 | RCAL | in/out | the replica's pad: an external 200 ohm resistor to ground |
 | VDD, VSS | supply | 0.7 V +-5 % |
-| C0..C6 | in | held code E (0 to 127 replica fins) to the strobe's code cells; C0 is the half-LSB leg |
+| C0..C6 | in | held code E (0 to 127 replica fins) to the code cells (receive strobe and write strobe); C0 is the half-LSB leg |
 | U0..U6 | in | the pins' pull-up word (`odt_code`: E, or E >> 1 at the 100 ohm setting in read mode) |
 | F0..F6 | in | the pins' pull-down word F (`drive_code`), held |
-| R1..R6 | in | the replica's undithered count during calibration |
-| ODT_EN | in | the drivers' pull-up input: high in read mode (the PMOS legs terminate at U), the data in write mode, low off; the pull-down inputs are low in the read path |
-| REP_EN, CTLE_EN | in | the replica and the calibration comparator (on through both loops, off after hold); the CTLE and the DQS receiver's bias (its ON), high through read mode |
-| PD_EN | in | the pull-down replica pair on (the pull-down loop and HOLD) |
-| CMP_SEL | in | the comparator on RCAL (low) or on the pull-down replica node (high) |
-| PR0..PR6, PC1..PC6 | in | the second PMOS replica's word (the pull-up loop's settled word, its half-LSB leg driven); the NMOS replica's count (its half-LSB leg tied off) |
-| GATE | in | read gate, from the gate timing block's GATE_T (the DQS receiver's EN): high passes the strobe; low rests CLK_E low and CLK_O high, the state of a static DQS (DQS_T low, DQS_C high), acting on the receiver's output stage alone |
-| RST | in | the demux's reset (the logic's `rx_rst`): high holds both Johnson counters in state 0 statically; after it falls, the decision of the k-th rising CLK_E edge (k from 0) lands in E_(k mod 8) and that of the k-th rising CLK_O edge in O_(k mod 8) |
-| E0..E7, O0..O7 | out | the sixteen static latches, E the even slicer's (CLK_E), O the odd one's (CLK_O); with the DRAM's timing the preamble's toggle writes E0 and O0, and bit b_i lands in side i mod 2, slot ((i div 2) + 1) mod 8; held with the clocks at rest |
+| R1..R6, REP_EN | in | the replica's undithered count during calibration; the replica and the comparator on |
+| PR0..PR6, PC1..PC6, PD_EN, CMP_SEL, CMP_CLK | in | the pull-down loop: the second PMOS replica's word, the NMOS replica's count, the pair on, the comparator's node (RCAL low, the pull-down node high), its clock |
+| ODT_EN | in | read mode (`odt_en`): every slice's mode gate in termination (TERM: UP high, DN low, whatever EN), and the read gate's MODE |
+| WR_EN | in | write mode (`drive_en`): the mode gates pass the serializer's outputs (UP = D, DN = not D); with ODT_EN also high the slices still terminate |
+| CTLE_EN | in | the CTLE and the DQS receiver's bias (its ON), high through read mode |
+| TCK_EN | in | the transmit clock receiver and dividers on, read and write mode (`tck_en`) |
+| SER_RST, TS, TD0..TD7 | in | the serializer's reset, DQS toggle and word, registers on TX_CLK: the data in write mode, the read gate's stream (inverted, TS and SER_RST low) in read mode |
+| RX_RST | in | the demux's reset (`rx_rst`): high holds both Johnson counters in state 0 statically; after it falls, the decision of the k-th rising CLK_E edge lands in E_(k mod 8) and that of the k-th rising CLK_O edge in O_(k mod 8) |
+| E0..E7, O0..O7 | out | the sixteen static latches, E the even slicer's, O the odd one's; bit b_i of a burst lands in side i mod 2, slot ((i div 2) + 1) mod 8; held with the clocks at rest |
+| TX_CLK | out | 1.5 GHz from the serializer's dividers, to the logic's transmit side |
+| CMP_OUT | out | the calibration comparator's decision |
+
+Inside, GATE (the DQS receiver's EN) is the read gate's GATE_T: high passes the strobe; low rests CLK_E low and
+CLK_O high, the state of a static DQS, acting on the receiver's output stage alone.
 
 ### Logic (`munodt_logic`, SystemVerilog)
 

@@ -958,3 +958,24 @@ the NORs tracked no better. What is left is -3.6 to +4.0 ps, balanced about zero
 **The DQS pads can't both match through one gate.** Each edge of the DQS gate is one pad's rise and the other pad's
 fall, so its sizes set the sum of the two pads' skews; the differential crossings are kept centred, and each DQS
 pad's own fall lags its rise 1.4 to 4.6 ps more than before.
+
+## Mode gate and pin slice
+
+**Both arrays on for 4.3 ps on a mode change.** The first mode gate (commit 4d27092) gated DN by TERM only through
+DN's enable, NAND(EN, not TERM), three stages from TERM, while TERM reached UP in two (the NOR of D and TERM, then
+UP's NOR). With TERM rising 20 ps before EN fell in write mode at D low, a gate's UP and DN were both above VDD/2 for
+up to 4.3 ps at tt (tx_gate bench, schematic). Fix: TERM also enters DN's NOR itself, an 8-fin NMOS to VSS and a
+32-fin series PMOS on the rail side, so DN falls one stage after TERM rises; the overlap is 0 at every corner (row
+`tx_gate_mode_overlap`), the lower of UP and DN peaking at 7.5 % of VDD, for 0.46 to 0.76 ps more on DN's rise.
+
+**A crossed DQS gate can't terminate.** The write path drove DQS_T's pre-drivers from DQS_C's gate crossed (UP_T =
+DN_C). In read mode that gate's DN is low and UP high, so crossed it would pull DQS_T down while DQS_C terminates.
+Fix: each DQS pin has its own mode gate, DQS_T's on the inverse of the write strobe from `dqs_split` (an inverter
+beside an always-on pass gate of matched delay). It adds that stage to DQS's path: the write lane's DQS crossing at
+the DRAM came 1.0 ps earlier against the DQ eye centre at tt (-1.45 ps, was -0.47) and 0.8 ps earlier at ss_hot
+(-7.28, was -6.48; the row's limit is 8) in `signoff sim` runs of the write lane on the pin slice's parts.
+
+**The turnaround's settling window ended on the read's preamble.** The first turnaround run timed each IP pad's
+settling after the ODT came on up to S plus the flight, the instant the DRAM's static cycle reaches the pads, so
+DQS_T was already falling there and the bench stopped ("the pad has not settled"), though the pads had settled about
+1 ns after the change. Fix: the window ends a UI before the preamble reaches the pads.
