@@ -1,36 +1,36 @@
 # munodt
 
 munodt is the read-data receiver slice for one DQ pin and its forwarded DQS pair of a memory controller's DRAM
-interface, at transistor level on the ASAP7 predictive FinFET kit at 0.7 V. It receives read bursts of 12 Gb/s NRZ
-on a single-ended DQ, with a 6 GHz differential DQS whose two edges clock a half-rate receiver, at a DRAM's own
-timing: the pins released between bursts, a preamble of one static and one toggling cycle, a half-cycle postamble.
-The DQS receiver is biased for the whole of read mode and the read gate acts on its output alone, which rests in the
-strobe's static state. Each slicer writes a ring of eight static latches chosen by a counter on its own clock, and
-the logic reads the sixteen latches in TX_CLK on a fixed schedule. The logic times the gate in one-UI steps, as a
-gate stream through a serializer and a `read_gate` cell, and trains its position at bring-up. Each pin's termination
-array is also the pull-up of a series-terminated write driver, whose NMOS pull-down array the logic calibrates
-against it, and the write path drives those pins: a transmit clock receiver on the controller's 6 GHz clock, an 8:1
-serializer with a post-cursor output for DQ, and a DQS write strobe delayed by code cells on the held word, fed by
-the logic's write bursts.
+interface, at transistor level on the ASAP7 predictive FinFET kit at 0.7 V. It receives read bursts of 12 Gb/s NRZ on
+a single-ended DQ, with a 6 GHz differential DQS whose two edges clock a half-rate receiver, at a DRAM's own timing:
+the pins released between bursts, a preamble of one static and one toggling cycle, a half-cycle postamble. The DQS
+receiver is biased for the whole of read mode and the read gate acts on its output alone, which rests in the strobe's
+static state. Each slicer writes a ring of eight static latches chosen by a counter on its own clock, and the logic
+reads the sixteen latches in TX_CLK on a fixed schedule. The logic times the gate in one-UI steps, as a gate stream
+through a serializer and a `read_gate` cell, and trains its position at bring-up. Each pin's termination array is also
+the pull-up of a series-terminated write driver, whose NMOS pull-down array the logic calibrates against it, and the
+write path drives those pins: a transmit clock receiver on the controller's 6 GHz clock, an 8:1 serializer with a
+post-cursor output for DQ, and a DQS write strobe delayed by code cells on the held word, fed by the logic's write
+bursts. One pin netlist (`spice/munodt.spice`) serves both directions: each driver slice's mode gate terminates it in
+read mode and passes the serializer's bits in write mode, and the one serializer carries the write data or, in read
+mode, the read gate's stream; a turnaround bench runs a write burst, the mode change and a read burst on it.
 
 ```
- DQ pad ---+-- driver (u=4): odt_array to VDD (E, or E >> 1), nmos_array to VSS (F), pull-down off in read mode
+ pin_drivers (one set, both directions); each slice's UP, DN from its mode gate tx_gate(D, EN = WR_EN, TERM = ODT_EN):
+   read: UP high, DN low (the PMOS legs terminate at U); write: UP = D, DN = not D; off: both low
+ DQ pad ---+-- driver u=3 (D = OUT) + driver u=1 (D = OUT_POST_B): odt_array to VDD on U, nmos_array to VSS on F
            +-- ctle (against VREF) --+--> slicer_e (CLK_E) --+--> demux: a ring of 8 static latches a slicer,
                                      +--> slicer_o (CLK_O) --+    each on a Johnson counter of its own clock
                                                                   --> E0..E7, O0..O7 --> logic, read in TX_CLK
- DQS_T/DQS_C pads -- driver (u=4) each                            RST <-- rx_rst (logic, TX_CLK)
+ DQS_T/DQS_C pads -- driver u=4 each (D = DQS_D through dqs_split: T inverted, C as is)   RST <-- rx_rst
            +-- dqs_amp (ON = CTLE_EN: biased in read mode; EN = GATE: output stage only)
                  --> code cells on the held code --> CLK_E (rests low), CLK_O (rests high)
- read gate: td[7:0] = gate stream, inverted @ TX_CLK --> gate_timing: ser 8:1 (own tck_amp) --> OUT
-                 --> read_gate (GATE_T = MODE and not OUT) --> GATE
+ tx_path: TD[7:0], TS, SER_RST @ TX_CLK --> ser 8:1 (TCK_T/TCK_C --> tck_amp) --> OUT, OUT_POST_B
+            write mode: the data; read mode: the read gate's stream, inverted --> read_gate (MODE = ODT_EN) --> GATE
+            DQS --> write_strobe (3 code cells on E) --> DQS_D
  RCAL pin -- replica odt_array (u=1) -- 200 ohm off chip
  pull-down node -- replica odt_array (u=1, the pull-up's word) over replica nmos_array (u=1, the count)
  cal_cmp (RCAL or the pull-down node, against VDD/2) --> logic
-
- write: TD[7:0], TS, RST @ TX_CLK --> ser 8:1 (TCK_T/TCK_C --> tck_amp) --> OUT --> tx_gate --> DQ driver u=3
-                                                                    OUT_POST_B --> tx_gate --> DQ driver u=1
-                                                                    DQS --> write_strobe (3 code cells on E)
-                                                                            --> tx_gate --> DQS_T, DQS_C drivers
 ```
 
 The terminations are binary-weighted PMOS arrays with a series resistor in every leg, after the digitally
@@ -110,11 +110,13 @@ mV and more at the eye centre, and 84.5 mV at the sampling instant at ss_hot). S
 their own kickback dips the eye most: hence 108 mV at tt against 126 mV before. The long run makes 10^6 decisions on those bits with seeded jitter and noise. A short
 transistor run proves no low error rate: the lane's few hundred bits show only that the eye is open.
 
-The lane simulates the read path alone (`rx_path`: the pads' write drivers in read mode, CTLE, slicers, strobe
-path and demux) and the gate timing block that drives its GATE, since the replica and the calibration comparator are
-off after hold; its held code still comes from the logic on the corner's replica sweep. The drivers hold their
-pull-down off at F = 127, every code switch on, the most capacitance that the off pull-down shows a pad (22 to 37 fF,
-row above). The slicer clocks overshoot the rails by up to 0.17 V at ff_cold (design review B3): the code cell's
+The lane simulates the pin slice in read mode less its replica and calibration comparator, which are off after
+hold: the receive side (`rx_path`: CTLE, slicers, strobe path and demux), the pins' drivers behind their mode gates
+(`pin_drivers`, TERM high: every slice terminates), and the transmit path as it runs in read mode (`tx_path_read`:
+the transmit clock receiver and the serializer carrying the read gate's stream, and `read_gate`; the write strobe,
+static in read mode, is its input load, its output held at its rest level by the bench). Its held code still comes
+from the logic on the corner's replica sweep. The drivers hold their pull-down off at F = 127, every code switch on,
+the most capacitance that the off pull-down shows a pad (22 to 37 fF, row above). The slicer clocks overshoot the rails by up to 0.17 V at ff_cold (design review B3): the code cell's
 input devices couple the DQS receiver's fast edge onto its output.
 
 The lane runs in read bursts at the DRAM's timing (datasheet, Read bursts): two bursts of 128 PRBS7 bits with the

@@ -812,6 +812,60 @@ an opening at S or a closing at the last edge makes no edge of its own; but half
 Steps of half a UI (a copy of GATE_T delayed half a UI, chosen by a register bit and trained in a second pass) are
 not built (Open items).
 
+### Pin slice: modes and turnaround
+
+Each pin has one set of drivers for both directions (Pin slice), each slice behind its mode gate (Mode gate): in
+read mode every slice's pull-up terminates at U; in write mode the slices follow the serializer; off, every slice is
+off. The pins' mode comes from the logic's registers `odt_en` (TERM, and the read gate's MODE), `drive_en` (EN) and
+`ctle_en`, changed on one `clk` edge; the serializer is the same in both modes, with the data in write mode and the
+read gate's stream in read mode.
+
+| Mode | ODT_EN (TERM) | WR_EN (EN) | CTLE_EN | Serializer | DQ | DQS_T, DQS_C | Read gate |
+|---|---|---|---|---|---|---|---|
+| read | 1 | 0 | 1 | gate stream (TS, SER_RST low) | terminated (50 ohm to VDD) | terminated | trained position |
+| write | 0 | 1 | 0 | data, or in reset between bursts (OUT parked high) | driven, parks high | driven, park low and high | shut |
+| off | 0 | 0 | 0 | stopped | off | off | shut |
+
+Write to read, as the turnaround bench runs it (the logic's own waits are under Modes and registers): the write
+burst's postamble, the serializer in reset (OUT high, so DQ stays driven high and DQS_T low), the pins' mode
+changes with the serializer still in reset, the gate stream starts with the gate shut, and the read burst comes at
+the trained gate with its words at the read-out's fixed slots. While the serializer is in reset the read gate is
+shut whatever MODE is, and with the mode gates in termination its bits never reach a pad, so the change itself
+moves nothing but the pads' termination.
+
+**The turnaround bench** (`turnaround`, tt only; 1,132 BSIM-CMG instances: `rx_path`, `tx_path` and `pin_drivers`,
+the pin slice less its replicas and comparator, which are off after hold). Bring-up first, as the lanes do it: E and
+F from both calibration loops' RTL on the corner's replica sweeps, and GATE from the logic's training on the model
+with the gate run's transistors. Then one run: write mode from the transmit clock's start, a write burst of 64
+PRBS7 bits to the bench DRAM (its 50 ohm termination to VDDQ on, its driver off), each bit decided by the DRAM at
+its own DQS crossing; the DRAM's termination off once the burst has passed its pad; the mode change 24 UI after the
+write's last period was launched (17 UI after it left the serializer); the gate stream two TX_CLK periods later;
+then a read burst of the same 64 bits from the DRAM (40 ohm driver, its termination off, the IP's ODT on), each bit
+read from its latch at its read-out TX_CLK rise, compared at the slots that the trained gate fixes with no search.
+
+Figures of `signoff sim` of the turnaround bench at tt (schematic, commit 7a8bb69's circuits):
+
+| Figure | Limit | tt |
+|---|---|---|
+| Write burst: bits compared at the DRAM, errors | at least 64, 0 | 64, 0 |
+| Read burst: bits compared at the read-out, errors; best-fitting shift (bits) | at least 64, 0 | 64, 0; 0 |
+| DQS receiver clock edges from write mode's start to the read gate's opening | 0 | 0 |
+| Pads before the change: DQ, DQS_T, DQS_C (V) | | 0.698, 0.006, 0.697 |
+| Time from the change to within 5 % of VDD: DQ, DQS_T, DQS_C (ps) | | 0, 896, 0 |
+| Change to the read preamble at the pads (UI) | | 36.4 |
+| Read-out: latch final to its TX_CLK sample, and sample to its next change (ps) | | 181, 519 |
+| GATE (UI); held E, F | | 24; 87, 61 |
+| BSIM-CMG instances | at most 1,200 | 1,132 |
+| CPU: bring-up, run, whole bench (s) | 600 (design review D5) | 89, 596, 687 |
+
+DQ and DQS_C are already at VDD before the change (driven high in write mode's rest), so only DQS_T moves: from the
+IP's driven low (the DRAM's termination off by then) to VDD through its slices' pull-ups, within 5 % of VDD 896 ps
+after the change, some 2 ns before the read's preamble reaches the pads. The DQS receiver, biased from the change
+on, makes no clock edge there, since its gate is shut. The run took 11.5 CPU-minutes on a machine shared with a
+flow and two other transients, past the 10 aimed at (design review D5).
+
+![Turnaround at tt: pads at the IP and at the DRAM across the write burst, the mode change and the read burst, schematic](plots/turnaround_tt.png)
+
 ### Logic through the flow
 
 `munodt_logic` goes through the kit's stock OpenROAD flow (asap7 platform) by one script, `flow/run` (the `flow`
