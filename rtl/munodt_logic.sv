@@ -3,9 +3,11 @@
 // bursts and the register port. clk (750 MHz) runs all but the transmit side, which runs on tx_clk (1.5 GHz, from
 // the serializer's dividers, in read and write mode): the write bursts, and in read mode the read gate's stream on
 // td, the demux's reset and the read-out of its latches (e, o). Each clock domain has its own reset synchroniser.
-// Every read is a burst: the controller's read command (read_command, one clk pulse, in DONE and read mode) or the
-// sequencer's own, sent to the DRAM as dram_read; in write mode a write command (write_command, one clk pulse)
-// sends a write burst.
+// Every read is a burst: the controller's read command (read_command, one clk pulse, in DONE and read mode with the
+// gate stream running) or the sequencer's own, sent to the DRAM as dram_read; in write mode a write command
+// (write_command, one clk pulse) sends a write burst. A controller's read that is not sent is flagged (MODE's READ
+// REFUSED). The turnaround between read and write mode waits for the serializer's reset and the read gate low
+// (rtl/mode.sv); the TX_CLK count and GATE carry over it, so a read after it needs no new training.
 module munodt_logic #(
   // differs from each of its rotations in at least 8 bits; bit 0 is sent first
   parameter logic [15:0] TRAINING = 16'hED14,
@@ -98,7 +100,8 @@ module munodt_logic #(
   logic [2:0] state;
   logic [3:0] cause;
   logic       down_run_on;
-  logic       reading_next, mode_change, bring_up, hundred, mode_pending;
+  logic       mode_change, bring_up, hundred, mode_pending;
+  logic       stream, streaming, reads_open, read_refused;
   logic [1:0] mode_active;
   logic       write_busy, write_ready, write_refused, write_underflow;
   logic [7:0] write_bursts;
@@ -119,15 +122,24 @@ module munodt_logic #(
   logic [17:0] fifo_write_data, fifo_word;
   logic [7:0]  gate_td;
   logic [1:0]  ready_sync, error_sync;
-  wire         read_mode = mode_active == 2'd1;
   wire         read_error = fifo_error || error_sync[1];
 
-  // a read to the DRAM: the controller's in DONE and read mode, or the sequencer's
+  // a read to the DRAM: the controller's in DONE with reads open (read mode, the gate stream running), or the
+  // sequencer's; a read on its way holds a mode change off as one in flight does
+  wire read_taken = read_command && state == 3'd5 && reads_open;
+  wire read_next  = read_taken || train_read || check_read;
+
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n)
-      dram_read <= 1'b0;
-    else
-      dram_read <= (read_command && state == 3'd5 && read_mode) || train_read || check_read;
+    if (!reset_n) begin
+      dram_read    <= 1'b0;
+      read_refused <= 1'b0;
+    end else begin
+      dram_read <= read_next;
+      if (flags_clear)
+        read_refused <= 1'b0;
+      else if (read_command && !read_taken)
+        read_refused <= 1'b1;
+    end
 
   gate #(.LATENCY(LATENCY)) read_commands (
     .clk          (clk),
@@ -157,7 +169,7 @@ module munodt_logic #(
   read read_side (
     .tx_clk     (tx_clk),
     .rst_n      (read_reset_n),
-    .read_mode  (read_mode),
+    .read_mode  (stream),
     .launch     (launch),
     .stamp      (stamp),
     .position   (position),
@@ -298,7 +310,8 @@ module munodt_logic #(
     .change           (mode_change),
     .bring_up         (bring_up),
     .code_next        ((hold_load && idle) ? up_word : code),
-    .reading_next     (reading_next),
+    .ser_rst          (ser_rst),
+    .streaming        (streaming),
     .odt_en           (odt_en),
     .drive_en         (drive_en),
     .tck_en           (tck_en),
@@ -306,7 +319,9 @@ module munodt_logic #(
     .hundred          (hundred),
     .odt_code         (odt_code),
     .active           (mode_active),
-    .pending          (mode_pending)
+    .pending          (mode_pending),
+    .stream           (stream),
+    .reads_open       (reads_open)
   );
 
   seq sequencer (
@@ -340,8 +355,8 @@ module munodt_logic #(
     .writing        (write_busy),
     .mode_change    (mode_change),
     .bring_up       (bring_up),
-    .read_ready     (ready_sync[1]),
-    .reading        (reading),
+    .read_ready     (ready_sync[1] && reads_open),
+    .reading        (reading || dram_read || read_next),
     .read_error     (read_error),
     .gate_none      (gate_none),
     .gate_aligned   (gate_aligned),
@@ -395,8 +410,9 @@ module munodt_logic #(
     .bursts     (write_bursts),
     .tx_clk     (tx_clk),
     .tx_rst_n   (tx_reset_n),
-    .read_mode  (read_mode),
+    .stream     (stream),
     .gate_td    (gate_td),
+    .streaming  (streaming),
     .ser_rst    (ser_rst),
     .ts         (ts),
     .td         (td)
@@ -441,6 +457,9 @@ module munodt_logic #(
     .mode_active    (mode_active),
     .hundred        (hundred),
     .mode_pending   (mode_pending),
+    // read mode with the gate stream not running: starting, or parked for a change out of read mode
+    .stream_wait    (odt_en && !reads_open),
+    .read_refused   (read_refused),
     .done           (done),
     .fail           (fail),
     .aligned        (gate_aligned),

@@ -19,7 +19,7 @@ module read #(
 ) (
   input  logic        tx_clk,
   input  logic        rst_n,            // the read side's reset: TX_CLK stopped, or LOAD
-  input  logic        read_mode,        // clk level: read mode in effect
+  input  logic        read_mode,        // clk level: the gate stream on (read mode, not being left)
   // from the clk side
   input  logic        launch,
   input  logic [3:0]  stamp,

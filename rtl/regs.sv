@@ -40,6 +40,8 @@ module regs (
   input  logic [1:0]  mode_active,
   input  logic        hundred,
   input  logic        mode_pending,
+  input  logic        stream_wait,
+  input  logic        read_refused,
   input  logic        done,
   input  logic        fail,
   input  logic        aligned,
@@ -172,7 +174,8 @@ module regs (
         WORD:           reg_rdata <= word;
         BURST:          reg_rdata <= {1'b0, burst_long, burst_delay, 4'd0, burst_words};
         GATE:           reg_rdata <= {10'd0, gate_position};
-        MODE:           reg_rdata <= {8'd0, mode_pending, hundred, mode_active, 1'b0, hundred_requested, mode_requested};
+        MODE:           reg_rdata <= {6'd0, read_refused, stream_wait, mode_pending, hundred, mode_active, 1'b0,
+                                      hundred_requested, mode_requested};
         TIMEOUT_PULL_DOWN: reg_rdata <= timeout_pull_down;
         DRIVE:          reg_rdata <= {1'b0, down_settled, down_count, 1'b0, drive_code};
         WRITE:          reg_rdata <= {6'd0, write_source, write_words};

@@ -3,17 +3,17 @@
 // second PMOS replica as pd_ref, and PULL_DOWN runs the pull-down loop on its own node against it. The hold
 // registers take E (pd_ref) and F together, inside the idle window, on the same edge that puts the read side in
 // reset, and LOAD releases it LOAD_WAIT clocks later, so that the arrays and the strobe settle while everything they
-// clock is held; LOAD then waits for the read side's TX_CLK count. ALIGN trains the read gate (train.sv) over read
-// bursts of the gate's training word and checks the word at the trained GATE; CHECK counts PRBS7 bursts, one read
-// every 7 + WORDS clocks. From DONE a RECAL command or the recalibration interval re-enters CAL, both loops starting
-// from their held counts, and the load trains the gate again.
+// clock is held; LOAD then waits for the read side's TX_CLK count and the gate stream (read_ready). ALIGN trains
+// the read gate (train.sv) over read bursts of the gate's training word and checks the word at the trained GATE;
+// CHECK counts PRBS7 bursts, one read every 7 + WORDS clocks. From DONE a RECAL command or the recalibration
+// interval re-enters CAL, both loops starting from their held counts, and the load trains the gate again.
 // HOLD waits for the idle window with the one comparator on the pull-down node: the pull-down loop keeps tracking
 // against the stopped pull-up word, so the F that loads always matches the E that loads with it. The pull-up
 // loop is stopped with its count and word kept; a drift of the pull-up during a long wait is left to the next
 // recalibration.
 // The sequencer lets a requested mode change take effect (mode_change) only in DONE or FAIL with no read in flight
-// and no write burst busy, and puts the pins in read mode for the bring-up on a load or a RESTART; a load waits for
-// a write burst's end, a RESTART cuts it.
+// or on its way to the DRAM and no write burst busy (rtl/mode.sv then waits for the serializer), and puts the pins
+// in read mode for the bring-up on a load or a RESTART; a load waits for a write burst's end, a RESTART cuts it.
 module seq (
   input  logic        clk,
   input  logic        rst_n,
@@ -49,8 +49,8 @@ module seq (
   output logic        mode_change,
   output logic        bring_up,
   // reads
-  input  logic        read_ready,      // the read side counts TX_CLK
-  input  logic        reading,         // a read in flight
+  input  logic        read_ready,      // the read side counts TX_CLK and the gate stream runs
+  input  logic        reading,         // a read in flight, or sent or being sent to the DRAM
   input  logic        read_error,
   input  logic        gate_none,
   input  logic        gate_aligned,

@@ -9,10 +9,12 @@
 // lead-in and the preamble (the lead-in alone with PREAMBLE 0), so they leave a fixed time after the release, and a
 // burst's first bit a fixed time after its command. A word that the port delivers late is an underflow: its period
 // sends the park value and the words keep their order, later. The burst is busy until the clk side sees its end, and
-// PREAMBLE and POSTAMBLE may change only while no burst is busy. In read mode the same registers carry the read
-// side's gate stream: ser_rst low, ts low, td the gate inverted (the read gate opens on the serializer's output
-// low, so that the serializer's reset, which parks it high, keeps the gate shut). Every output in TX_CLK is a
-// register.
+// PREAMBLE and POSTAMBLE may change only while no burst is busy. In read mode, while the pins' mode asks for it
+// (stream), the same registers carry the read side's gate stream: ser_rst low, ts low, td the gate inverted (the
+// read gate opens on the serializer's output low, so that the serializer's reset, which parks it high, keeps the
+// gate shut); when stream falls the serializer goes back to reset, parked, on the fourth TX_CLK edge at the
+// latest, and streaming tells the clk side which of the two it launched last (rtl/mode.sv). Every output in
+// TX_CLK is a register.
 module write #(
   parameter logic [15:0] TRAINING = 16'h0000
 ) (
@@ -36,8 +38,9 @@ module write #(
   output logic [7:0]  bursts,
   input  logic        tx_clk,
   input  logic        tx_rst_n,
-  input  logic        read_mode,    // clk level: read mode in effect
+  input  logic        stream,       // clk level: the gate stream takes the serializer
   input  logic [7:0]  gate_td,
+  output logic        streaming,    // the last edge launched a gate-stream period
   output logic        ser_rst,
   output logic        ts,
   output logic [7:0]  td
@@ -144,7 +147,7 @@ module write #(
 
   logic       available, last;
   logic [1:0] reading_sync;
-  logic       reading;        // read mode as seen in TX_CLK: the gate stream takes the serializer
+  logic       reading;        // stream as seen in TX_CLK
   logic [7:0] half;
   logic [2:0] phase;
   logic [3:0] count;           // preamble or postamble periods still to send
@@ -173,10 +176,13 @@ module write #(
 
 
   always_ff @(posedge tx_clk or negedge tx_rst_n)
-    if (!tx_rst_n)
+    if (!tx_rst_n) begin
       reading_sync <= 2'b00;
-    else
-      reading_sync <= {reading_sync[0], read_mode};
+      streaming    <= 1'b0;
+    end else begin
+      reading_sync <= {reading_sync[0], stream};
+      streaming    <= reading_sync[1];
+    end
 
   assign reading = reading_sync[1];
 

@@ -155,6 +155,17 @@ class SentBurst:
         return [(value >> index) & 1 for value in self.data for index in range(8)]
 
 
+@dataclasses.dataclass(frozen=True)
+class PinEdge:
+    """A clk edge on which odt_en or drive_en changed, and what the serializer and the read gate were doing."""
+    time: int      # fs
+    odt_en: int
+    drive_en: int
+    ser_rst: int
+    gate: int      # GATE_T of the bench's serializer path
+    restart: int   # the edge of a RESTART's bring-up
+
+
 def clocks(femtoseconds):
     return femtoseconds / CLOCK_FS
 
@@ -234,6 +245,7 @@ class Bench:
         self.commands = []
         self.taken = []
         self.busy_falls = []
+        self.pin_edges = []
 
     # ------------------------------------------------------------ start-up
 
@@ -265,6 +277,7 @@ class Bench:
         dut.rst_n.value = 1
         self.release = now()
         cocotb.start_soon(self.monitor())
+        cocotb.start_soon(self.pin_monitor())
         # the register port is out of reset from the second clock edge on
         for _ in range(3):
             await FallingEdge(dut.clk)
@@ -307,7 +320,8 @@ class Bench:
     async def mode(self):
         value = await self.read("MODE")
         return {"requested": value & 3, "hundred_requested": (value >> 2) & 1, "active": (value >> 4) & 3,
-                "hundred": (value >> 6) & 1, "pending": (value >> 7) & 1}
+                "hundred": (value >> 6) & 1, "pending": (value >> 7) & 1, "stream_wait": (value >> 8) & 1,
+                "read_refused": (value >> 9) & 1}
 
     # ------------------------------------------------------------ models around the logic
 
@@ -388,7 +402,12 @@ class Bench:
         while True:
             await RisingEdge(dut.clk)
             await ReadOnly()
-            if not int(dut.dram_read.value) or not self.dram_on:
+            if not int(dut.dram_read.value):
+                continue
+            # every read goes out with the gate stream running in read mode
+            if not (int(dut.writer.streaming.value) and int(dut.odt_en.value)):
+                self.violations.append(f"a read sent at clock {self.clock():.1f} without the gate stream running")
+            if not self.dram_on:
                 continue
             training_read = int(dut.sequencer.state.value) == ALIGN
             words = 1 if training_read else (int(dut.registers.burst_words.value) or 16)
@@ -618,6 +637,27 @@ class Bench:
                 if row != row_before:
                     self.trace.append(((edge - self.release) * 1e-6, *row))
                     row_before = row
+
+    async def pin_monitor(self):
+        """Every clk edge that changes odt_en or drive_en must find the serializer in reset and GATE_T low, but the
+        one of a RESTART's bring-up, which cuts a write burst."""
+        dut = self.dut
+        await ReadOnly()
+        before = (int(dut.odt_en.value), int(dut.drive_en.value))
+        restart = 0
+        while True:
+            await RisingEdge(dut.clk)
+            await ReadOnly()
+            pins = (int(dut.odt_en.value), int(dut.drive_en.value))
+            if pins != before:
+                edge = PinEdge(now(), *pins, int(dut.ser_rst.value), self.gate, restart)
+                self.pin_edges.append(edge)
+                if not restart and (not edge.ser_rst or edge.gate):
+                    self.violations.append(f"odt_en, drive_en {before} to {pins} at clock {self.clock():.1f} with "
+                                           f"ser_rst {edge.ser_rst}, GATE_T {edge.gate}")
+            before = pins
+            # the value that the next edge samples
+            restart = int(dut.sequencer.restart_command.value)
 
     # ------------------------------------------------------------ write bursts
 
@@ -1561,8 +1601,8 @@ async def test_read_write_read(dut):
 
 @cocotb.test()
 async def test_mode_change_waits_for_read(dut):
-    """A write request with a read in flight waits, and takes effect on the first edge after the read side has
-    finished the burst; then the 100 ohm setting (read at E >> 1, write at E), off, and read at E: TX_CLK stops in
+    """A write request with a read in flight waits for the read side to finish the burst: the edge after that stops
+    the gate stream, and the change takes effect 5 clocks later, with the serializer parked; then the 100 ohm setting (read at E >> 1, write at E), off, and read at E: TX_CLK stops in
     off and restarts at a phase that nobody controls, so a RECAL trains the gate again before a clean read."""
     bench = await bring_up(dut, seed=89)
     word = bench.loads[0].word
@@ -1584,7 +1624,8 @@ async def test_mode_change_waits_for_read(dut):
     cocotb.start_soon(busy_end())
     await bench.wait_for(lambda: bench.pins() == (0, 1, 0, word), 80, "write mode")
     waited = clocks(bench.mode_changes[-1][0] - ended[0])
-    assert waited == 1, f"write mode {waited} clocks after the read finished"
+    # 1 clock to stop the stream, then PARK_CLOCKS (4) and one for the serializer's reset through two registers
+    assert waited == 6, f"write mode {waited} clocks after the read finished"
     done_words = [value for state, value in bench.words if state == DONE]
     assert done_words[-8:] == bench.sent[-8:], "the read was cut"
 
@@ -1603,8 +1644,8 @@ async def test_mode_change_waits_for_read(dut):
     done_words = [value for state, value in bench.words if state == DONE]
     assert done_words[-8:] == bench.sent[returned:]
     bench.check_clean()
-    log_figure("mode change with a read in flight", f"waited for the read, effect 1 clock after it finished; "
-               f"100 ohm setting odt_code {word >> 1} for E {word}")
+    log_figure("mode change with a read in flight", f"waited for the read, effect {waited:.0f} clocks after it "
+               f"finished; 100 ohm setting odt_code {word >> 1} for E {word}")
 
 
 # ================================================================ write bursts
@@ -1954,3 +1995,203 @@ async def test_write_reader(dut):
     bench.slots[4] = Slot(bench.slots[4].time + TX_FS, *dataclasses.astuple(bench.slots[4])[1:])
     bench.written((1, 1))
     assert any("stopped" in violation for violation in bench.violations), bench.violations
+
+
+# ================================================================ the turnaround between write and read mode
+
+def last_bit_out(bench, before):
+    """When the last write period launched before `before` has left the serializer's output: its bit 7 ends
+    LATENCY + 8 UI and d after its TX_CLK edge, on the bench's serializer path."""
+    last = max(slot.time for slot in bench.slots if not slot.reset and slot.time < before)
+    return last + (bench.latency + 8) * UI_FS + bench.residual
+
+
+async def reads_open(bench, limit=20):
+    """Until read commands are taken (read mode, the gate stream running as the clk side sees it)."""
+    dut = bench.dut
+    await clock_until(dut, lambda: int(dut.pins.reads_open.value), limit, "reads open")
+
+
+async def read_at_once(bench, words):
+    """The controller's read on the first edge that takes it after a change to read mode; returns the edge that
+    took it and its words."""
+    dut = bench.dut
+    await reads_open(bench)
+    returned = len(bench.sent)
+    dut.read_command.value = 1
+    await RisingEdge(dut.clk)
+    taken = now()
+    await FallingEdge(dut.clk)
+    dut.read_command.value = 0
+    # the read in the coarse delay's shift register from the next edge on
+    await FallingEdge(dut.clk)
+    await after_reads(bench)
+    assert len(bench.sent) == returned + words, "the read went to no DRAM"
+    return taken, bench.sent[returned:]
+
+
+def done_words(bench):
+    return [value for state, value in bench.words if state == DONE]
+
+
+def turnaround_checks(bench):
+    """Each change from write to read: odt_en rose at least 16 UI after the write's last bit left the serializer;
+    returns the smallest distance (UI)."""
+    found = []
+    for before, edge in zip(bench.pin_edges, bench.pin_edges[1:]):
+        if before.drive_en and edge.odt_en:
+            found.append((edge.time - last_bit_out(bench, edge.time)) / UI_FS)
+    assert found and min(found) >= 16, f"odt_en {found} UI after the write's last bit"
+    return min(found)
+
+
+@cocotb.test()
+async def test_turnaround_write_read_write_read(dut):
+    """After bring-up, write mode: a write burst of 5 PRBS7 words, read mode and a read of 4 words on the first edge
+    that takes it, write mode and 5 words more, read mode and 4 words: the written bits are the PRBS7 on from its
+    start, as the bench takes them from td, the read words those the DRAM sent, each burst's gate in its static
+    phases at the GATE of bring-up's training, with no training since; every mode change on an edge with ser_rst
+    high and GATE_T low, odt_en at least 16 UI after the write's last bit left the serializer."""
+    bench = await write_mode(dut, seed=191)
+    word = bench.loads[0].word
+    gate = await bench.read("GATE")
+    await bench.write("BURST", 0x0804)
+    read_words, taken, opened = [], [], []
+    for turn in range(2):
+        await write_burst(bench, 5)
+        asked = now()
+        await change_mode(bench, READ, (1, 0, 1, word))
+        opened.append(clocks(bench.pin_edges[-1].time - asked))
+        command, words = await read_at_once(bench, 4)
+        taken.append(clocks(command - bench.pin_edges[-1].time))
+        read_words.append(words)
+        assert done_words(bench)[-4:] == words, f"read {turn}: {[hex(value) for value in done_words(bench)[-4:]]}"
+        if turn == 0:
+            asked = now()
+            await change_mode(bench, WRITE, (0, 1, 0, word))
+            parked = clocks(bench.pin_edges[-1].time - asked)
+            await bench.wait_ready()
+    sent = bench.written((1, 1))
+    assert len(sent) == 2 and sent[0].bits() + sent[1].bits() == prbs_bits(0, 160), "the written bits"
+    assert all(len(words) == 4 for words in read_words)
+    assert await bench.read("GATE") == gate and len(bench.gate_sets) == 1, "trained again"
+    bursts = bench.bursts[-2:]
+    smallest = bench.check_burst_timing(bursts)
+    assert smallest > 0 and all(bench.check_ring(burst) for burst in bursts[-1:])
+    assert (await bench.status())["fifo_error"] == 0
+    changes = [(edge.odt_en, edge.drive_en) for edge in bench.pin_edges]
+    assert changes == [(0, 1), (1, 0), (0, 1), (1, 0)], changes
+    distance = turnaround_checks(bench)
+    bench.check_clean()
+    log_figure("write, read, write, read", f"160 written bits in order, 128 read bits in order at GATE {gate} UI "
+               f"(margin {smallest:.2f} UI); read mode {opened[0]:.0f} clocks after MODE, the first read taken "
+               f"{taken[0]:.0f} and {taken[1]:.0f} clocks after odt_en rose; write mode {parked:.0f} clocks after "
+               f"MODE; odt_en at least {distance:.1f} UI after the write's last bit left the serializer")
+
+
+@cocotb.test()
+async def test_turnaround_waits_for_write_burst(dut):
+    """Read mode asked for 10 clocks into a 30-word write burst: MODE reads it pending and the pins stay in write
+    mode to the burst's end, which leaves whole; odt_en then rises with ser_rst high and GATE_T low, at least 16 UI
+    after the burst's last bit left the serializer, and a read on the first edge that takes it reads its words."""
+    bench = await write_mode(dut, seed=193)
+    word = bench.loads[0].word
+    await bench.write("BURST", 0x0804)
+    await bench.write("WRITE", 30)
+    await bench.write_command()
+    for _ in range(10):
+        await FallingEdge(dut.clk)
+    await bench.write("MODE", READ)
+    mode = await bench.mode()
+    assert mode["pending"] and mode["active"] == WRITE and int(dut.writer.busy.value), mode
+    await bench.wait_for(lambda: bench.pins() == (1, 0, 1, word), 200, "read mode")
+    rise = bench.pin_edges[-1].time
+    sent = bench.written((1, 1))
+    assert len(sent) == 1 and sent[0].bits() == prbs_bits(0, 480), "the burst was cut"
+    assert rise > bench.busy_falls[-1], "read mode before BUSY fell"
+    distance = turnaround_checks(bench)
+    parked = min(slot.time for slot in bench.slots if slot.reset and slot.time > sent[0].first)
+    _, words = await read_at_once(bench, 4)
+    assert done_words(bench)[-4:] == words
+    assert bench.check_burst_timing(bench.bursts[-1:]) > 0
+    bench.check_clean()
+    log_figure("mode change during a write burst", f"odt_en {(rise - parked) / UI_FS:.1f} UI after ser_rst rose, "
+               f"{distance:.1f} UI after the last bit left the serializer; 480 bits whole, 64 read after")
+
+
+@cocotb.test()
+async def test_turnaround_waits_for_read_burst(dut):
+    """Write mode asked for 3 clocks after a controller read of 8 words: MODE reads it pending and the pins stay in
+    read mode until the read side has finished the burst; the gate stream then stops (ser_rst high, td parked) and
+    drive_en rises only after the clk side has seen that through its two registers, with GATE_T low; the read's
+    words arrive whole and in order, and a write burst after it carries the PRBS7 from its start."""
+    bench = await bring_up(dut, seed=197)
+    word = bench.loads[0].word
+    await after_reads(bench)
+    await bench.write("BURST", 0x0808)
+    returned = len(bench.sent)
+    await controller_read(bench)
+    for _ in range(3):
+        await FallingEdge(dut.clk)
+    await bench.write("MODE", WRITE)
+    mode = await bench.mode()
+    assert mode["pending"] and mode["active"] == READ and int(dut.read_commands.busy.value), mode
+    ended = []
+
+    async def busy_end():
+        await FallingEdge(dut.read_commands.busy)
+        ended.append(now())
+
+    cocotb.start_soon(busy_end())
+    await bench.wait_for(lambda: bench.pins() == (0, 1, 0, word), 80, "write mode")
+    rise = bench.pin_edges[-1].time
+    assert done_words(bench)[-8:] == bench.sent[returned:], "the read was cut or out of order"
+    parked = min(slot.time for slot in bench.slots if slot.reset and slot.time > ended[0])
+    assert rise - parked >= 2 * CLOCK_FS, f"drive_en {(rise - parked) / CLOCK_FS:.2f} clocks after ser_rst rose"
+    assert all(slot.data == PARK and not slot.strobe for slot in bench.slots if parked <= slot.time <= rise)
+    await bench.wait_ready()
+    await write_burst(bench, 5)
+    sent = bench.written((1, 1))
+    assert len(sent) == 1 and sent[0].bits() == prbs_bits(0, 80)
+    bench.check_clean()
+    log_figure("mode change during a read burst", f"write mode {clocks(rise - ended[0]):.0f} clocks after the read "
+               f"finished, {(rise - parked) / CLOCK_FS:.2f} clocks after ser_rst rose; 128 bits read whole, 80 "
+               "written after")
+
+
+@cocotb.test()
+async def test_read_refused_before_stream(dut):
+    """A controller read on the first edge after the change to read mode, before the gate stream runs, is refused:
+    no read goes to the DRAM and MODE's READ REFUSED is set, STREAM WAIT high meanwhile; a read once reads are open
+    reads its words at GATE; a read in write mode is refused too, and CLEAR clears the flag."""
+    bench = await write_mode(dut, seed=199)
+    word = bench.loads[0].word
+    await bench.write("BURST", 0x0804)
+    assert (await bench.mode())["read_refused"] == 0
+    bursts = len(bench.bursts)
+    await controller_read(bench)
+    assert (await bench.mode())["read_refused"] == 1, "a read in write mode not flagged"
+    await bench.write("CTRL", IDLE | CLEAR)
+    assert (await bench.mode())["read_refused"] == 0
+    await bench.write("MODE", READ)
+    await bench.wait_for(lambda: bench.pins() == (1, 0, 1, word), 20, "read mode")
+    assert int(dut.odt_en.value) and not int(dut.pins.reads_open.value)
+    # on the first edge after the change
+    dut.read_command.value = 1
+    await RisingEdge(dut.clk)
+    taken = now()
+    await FallingEdge(dut.clk)
+    dut.read_command.value = 0
+    assert clocks(taken - bench.pin_edges[-1].time) == 1
+    mode = await bench.mode()
+    assert mode["read_refused"] == 1 and mode["stream_wait"] == 1 and not mode["pending"], mode
+    await reads_open(bench)
+    assert (await bench.mode())["stream_wait"] == 0
+    assert len(bench.bursts) == bursts, "a refused read went to the DRAM"
+    _, words = await read_at_once(bench, 4)
+    assert done_words(bench)[-4:] == words
+    await bench.write("CTRL", IDLE | CLEAR)
+    assert (await bench.mode())["read_refused"] == 0
+    bench.check_clean()
+    log_figure("read before the gate stream", "refused and flagged one clock after odt_en rose; taken once reads "
+               "opened")
