@@ -2195,3 +2195,27 @@ async def test_read_refused_before_stream(dut):
     bench.check_clean()
     log_figure("read before the gate stream", "refused and flagged one clock after odt_en rose; taken once reads "
                "opened")
+
+
+@cocotb.test()
+async def test_mode_write_on_a_read_edge(dut):
+    """MODE write lands on the same clk edge as a controller read: the read goes to the DRAM, and the change waits for
+    it as for any read in flight, though the coarse delay's shift register holds it only from the next edge; the
+    read's words arrive whole, and write mode follows."""
+    bench = await bring_up(dut, seed=211)
+    word = bench.loads[0].word
+    await after_reads(bench)
+    await bench.write("BURST", 0x0804)
+    returned = len(bench.sent)
+    await FallingEdge(dut.clk)
+    dut.reg_addr.value = REGISTERS["MODE"]
+    dut.reg_wdata.value = WRITE
+    dut.reg_we.value = 1
+    dut.read_command.value = 1
+    await FallingEdge(dut.clk)
+    dut.reg_we.value = 0
+    dut.read_command.value = 0
+    await bench.wait_for(lambda: bench.pins() == (0, 1, 0, word), 200, "write mode")
+    assert len(bench.sent) == returned + 4, "the read went to no DRAM"
+    assert done_words(bench)[-4:] == bench.sent[returned:], "the read was cut by the mode change"
+    bench.check_clean()

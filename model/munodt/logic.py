@@ -1,6 +1,7 @@
 """Logic bench: Yosys reads the RTL, the cocotb bench and the reset test run in Icarus; the held words of the RTL on
 replica curves (held_codes: E on the pull-up replica's curve and F on the pull-down node's); and the RTL's read gate
-training on a model of the read path (gate_training)."""
+training on a model of the read path (gate_training); and the logic through one turnaround from write to read mode,
+as the stimulus of the pin slice's transistor bench (turnaround_trace)."""
 
 import dataclasses
 import re
@@ -11,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import prbs
 from .calibration import CLOCK_NS, FINS
 from .corner import ROOT, BenchError, run_folder
 
@@ -299,6 +301,213 @@ def gate_training(round_trip_ps, latency_ui, residual_ps, strobe_ps, folder, del
     output = run(["vvp", "-n", "gate_train.vvp", f"+round_trip_ps={round_trip_ps}", f"+residual_ps={residual_ps}",
                   f"+strobe_ps={strobe_ps}", f"+tx_phase_ps={tx_phase_ps}", f"+delay={delay}"], folder, "gate_train")
     return parse_gate_training(output, delay)
+
+
+# ------------------------------------------------------------------ the turnaround's trace
+
+LAUNCHED = ("td", "ts", "ser_rst", "rx_rst")                          # registers on the rising tx_clk
+CLK_OUTPUTS = ("tck_en", "odt_en", "drive_en", "ctle_en", "dram_read")  # registers on the rising clk
+LEAD_PERIODS = 1        # a write burst's lead-in: ser_rst low, ts low, td parked
+PARK = 0xFF
+TIME = r"(-?[0-9]+\.[0-9]+)"
+TURNAROUND_LINES = {
+    "clk": re.compile(rf"^clk {TIME}$"),
+    "tx": re.compile(rf"^tx {TIME}$"),
+    "out": re.compile(rf"^out {TIME} ([0-9a-f]{{2}})" + r" ([01])" * 8 + "$"),
+    "gate": re.compile(r"^gate (\d+)$"),
+    "first": re.compile(r"^first (\d+)$"),
+    "last": re.compile(r"^last (\d+)$"),
+    "delay": re.compile(r"^delay (\d+)$"),
+    "write_burst": re.compile(r"^write_burst (\d+) (\d+) (\d+)$"),
+    "read_command": re.compile(rf"^read_command {TIME}$"),
+    "dram_word": re.compile(r"^dram_word ([0-9a-f]{4})$"),
+    "read_word": re.compile(r"^read_word ([0-9a-f]{4})$"),
+    "end": re.compile(rf"^end {TIME}$"),
+    "finish": re.compile(r"^\S+: \$finish called at \d+ \(\w+\)$"),
+}
+ONCE = ("gate", "first", "last", "delay", "write_burst", "read_command", "end")
+
+
+@dataclasses.dataclass(frozen=True)
+class Launch:
+    """What one rising tx_clk edge launched to the serializer and the demux."""
+    time_ps: float
+    td: int
+    ts: int
+    ser_rst: int
+    rx_rst: int
+
+
+@dataclasses.dataclass(frozen=True)
+class TurnaroundTrace:
+    tx_rises: np.ndarray        # ps, every rising tx_clk edge
+    clk_rises: np.ndarray       # ps, every rising clk edge
+    launched: list              # Launch of each tx_clk rise, by its index
+    changes: dict               # name: [(ps, level)] of each clk output, from reset release's level
+    write_bits: list            # the write burst's bits in send order: td[0] of each data period first
+    write_periods: list         # tx_clk rise indices of the write burst's data periods
+    read_command_ps: float      # the clk edge that took the read (dram_read rises on it)
+    gate: int
+    first: int
+    last: int
+    delay: int
+    dram_words: list            # the read's words as the bench DRAM sent them
+    read_words: list            # and as the logic read them
+    end_ps: float
+    last_write_ps: float        # the tx_clk edge that launched the write's last data period
+    parked_ps: float            # the edge after the write on which ser_rst rose
+    odt_on_ps: float            # odt_en's rise after the write
+    stream_ps: float            # the gate stream's start: the first edge after odt_on that launched ser_rst low
+
+    @property
+    def odt_after_parked_ui(self):
+        """UI from the edge that parked the serializer after the write to odt_en's rise."""
+        return (self.odt_on_ps - self.parked_ps) / UI_PS
+
+
+def turnaround_lines(output):
+    """{kind: [fields of each line]}; a line of no known kind, or a time that is not finite, raises."""
+    found = {kind: [] for kind in TURNAROUND_LINES}
+    for line in output.splitlines():
+        if re.fullmatch(r"fail (\d+)", line):
+            cause = int(line.split()[1])
+            raise BenchError(f"the turnaround trace failed: {CAUSES.get(cause, f'cause {cause}')}")
+        if re.fullmatch(r"stuck (\d+)", line):
+            raise BenchError(f"the turnaround trace did not end in {line.split()[1]} clocks")
+        for kind, pattern in TURNAROUND_LINES.items():
+            if matched := pattern.match(line):
+                found[kind].append(matched.groups())
+                break
+        else:
+            raise BenchError(f"unparsed turnaround trace line {line!r}")
+    for kind in ONCE:
+        if len(found[kind]) != 1:
+            raise BenchError(f"the turnaround trace has {len(found[kind])} '{kind}' lines, not one")
+    for kind in ("clk", "tx", "out", "dram_word", "read_word"):
+        if not found[kind]:
+            raise BenchError(f"the turnaround trace has no '{kind}' line")
+    return found
+
+
+def rising_times(rows, name):
+    times = np.array([float(row[0]) for row in rows])
+    if not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+        raise BenchError(f"the {name} rises are not finite and increasing")
+    return times
+
+
+def write_run(launched, changes, words, preamble, postamble):
+    """The write burst: the one run of tx_clk rises that launched ser_rst low with drive_en high; its lead-in,
+    preamble, data and postamble checked. Returns the indices of its data periods and the index after the run."""
+    drive = changes["drive_en"]
+
+    def driving(time):
+        levels = [level for at, level in drive if at <= time]
+        return bool(levels and levels[-1])
+
+    runs, index = [], 0
+    while index < len(launched):
+        if launched[index].ser_rst or not driving(launched[index].time_ps):
+            index += 1
+            continue
+        end = index
+        while end < len(launched) and not launched[end].ser_rst:
+            end += 1
+        runs.append((index, end))
+        index = end
+    if len(runs) != 1:
+        raise BenchError(f"the turnaround trace has {len(runs)} write bursts, not one")
+    start, end = runs[0]
+    if end == len(launched):
+        raise BenchError("the write burst does not end in the trace")
+    periods = launched[start:end]
+    data = 2 * words
+    if len(periods) != LEAD_PERIODS + preamble + data + postamble:
+        raise BenchError(f"the write burst has {len(periods)} periods, not {LEAD_PERIODS} + {preamble} + {data} + "
+                         f"{postamble}")
+    lead, rest = periods[:LEAD_PERIODS], periods[LEAD_PERIODS:]
+    if any(period.ts or period.td != PARK for period in lead) or not all(period.ts for period in rest):
+        raise BenchError("the write burst's lead-in or strobe is not as sent")
+    if any(period.td != PARK for period in rest[:preamble] + rest[len(rest) - postamble:]):
+        raise BenchError("the write burst's preamble or postamble is not parked")
+    first = start + LEAD_PERIODS + preamble
+    return list(range(first, first + data)), end
+
+
+def parse_turnaround(output):
+    """The turnaround testbench's printout as a TurnaroundTrace. Raises on a FAIL or a stuck run, an unparsed line,
+    a missing or repeated line, a time that is not finite or out of order, a read word that differs from the DRAM's,
+    or a write burst, turnaround or read that is not in the trace as the testbench makes it."""
+    found = turnaround_lines(output)
+    clk_rises = rising_times(found["clk"], "clk")
+    tx_rises = rising_times(found["tx"], "tx_clk")
+    rows = []
+    for row in found["out"]:
+        time = float(row[0])
+        rows.append((time, int(row[1], 16), *(int(bit) for bit in row[2:])))
+    times = np.array([row[0] for row in rows])
+    if not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+        raise BenchError("the output lines are not finite and in order")
+    # from the first tx_clk rise to reset release the transmit registers hold their reset values, the first line's
+    launched, at = [], 0
+    for time in tx_rises:
+        while at + 1 < len(rows) and rows[at + 1][0] <= time:
+            at += 1
+        row = rows[at]
+        launched.append(Launch(float(time), *row[1:1 + len(LAUNCHED)]))
+    changes = {}
+    for index, name in enumerate(CLK_OUTPUTS, start=1 + len(LAUNCHED)):
+        levels = [(rows[0][0], rows[0][index])]
+        for row in rows[1:]:
+            if row[index] != levels[-1][1]:
+                levels.append((row[0], row[index]))
+        changes[name] = levels
+
+    words, preamble, postamble = (int(value) for value in found["write_burst"][0])
+    periods, after = write_run(launched, changes, words, preamble, postamble)
+    bits = [(launched[index].td >> bit) & 1 for index in periods for bit in range(8)]
+    parked = launched[after].time_ps
+    odt = [time for time, level in changes["odt_en"][1:] if level and time > parked]
+    if not odt:
+        raise BenchError("odt_en does not rise after the write burst")
+    stream = [launch.time_ps for launch in launched if launch.time_ps > odt[0] and not launch.ser_rst]
+    if not stream:
+        raise BenchError("the gate stream does not start after odt_en rises")
+    read_command = float(found["read_command"][0][0])
+    if (read_command, 1) not in changes["dram_read"] or read_command <= stream[0]:
+        raise BenchError(f"no dram_read rises at the read command's edge {read_command} ps after the stream's start")
+    dram_words = [int(row[0], 16) for row in found["dram_word"]]
+    read_words = [int(row[0], 16) for row in found["read_word"]]
+    if read_words != dram_words:
+        raise BenchError(f"the read words {[hex(word) for word in read_words]} are not the DRAM's "
+                         f"{[hex(word) for word in dram_words]}")
+    return TurnaroundTrace(tx_rises, clk_rises, launched, changes, bits, periods, read_command,
+                           *(int(found[name][0][0]) for name in ("gate", "first", "last", "delay")),
+                           dram_words, read_words, float(found["end"][0][0]), launched[periods[-1]].time_ps, parked,
+                           odt[0], stream[0])
+
+
+def turnaround_trace(folder, round_trip_ps, latency_ui, residual_ps, strobe_ps, delay=None, tx_phase_ps=100.0):
+    """The RTL in Icarus through one turnaround (tb/turnaround_tb.sv) on the read-path model of gate_training, with
+    the same arguments: bring-up, a write burst of 5 PRBS7 words, read mode, a read of 4 words at the trained GATE.
+    Returns its parsed trace; the write burst's bits must be the model's PRBS7 from its seed."""
+    values = (round_trip_ps, residual_ps, strobe_ps, tx_phase_ps)
+    if not all(np.isfinite(value) for value in values) or round_trip_ps <= 0 or residual_ps < 0 or strobe_ps < 0:
+        raise BenchError(f"round trip, residual and strobe delay must be finite and not negative: {values}")
+    if int(latency_ui) != latency_ui or not 0 <= latency_ui <= 15:
+        raise BenchError(f"LATENCY {latency_ui} is not a whole number of UI in 0..15")
+    delay = coarse_delay(round_trip_ps, latency_ui, residual_ps, strobe_ps) if delay is None else int(delay)
+    need_tools(("iverilog", "vvp"))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    run(["iverilog", "-g2012", f"-I{TB}", f"-Pturnaround_tb.LATENCY={int(latency_ui)}", "-o", "turnaround.vvp",
+         *sources(), TB / "turnaround_tb.sv"], folder, "turnaround_compile")
+    output = run(["vvp", "-n", "turnaround.vvp", f"+round_trip_ps={round_trip_ps}", f"+residual_ps={residual_ps}",
+                  f"+strobe_ps={strobe_ps}", f"+tx_phase_ps={tx_phase_ps}", f"+delay={delay}"], folder, "turnaround")
+    trace = parse_turnaround(output)
+    if trace.write_bits != [int(bit) for bit in prbs.prbs7(len(trace.write_bits))]:
+        raise BenchError("the write burst's bits are not the model's PRBS7 from its seed")
+    return trace
 
 
 def read_sweep(path):
