@@ -48,10 +48,11 @@ set_load 2.0 [all_outputs]
 # The crossings, clk and TX_CLK both ways. clk's paths into TX_CLK: the write side's FIFO (its 4-bit Gray write
 # pointer, taken by two TX_CLK registers, and the eight words that it guards), the read commands' toggle (two TX_CLK
 # registers) and the stamp, position, words and postamble held beside it, the clk count in Gray code (two
-# registers, taken once), read mode (two registers), tck_en and the load into the reset synchronisers, and
-# WRITE_STROBE's static fields. TX_CLK's paths into clk: the read side's FIFO (its 3-bit Gray write pointer, taken by
-# two clk registers, and the four words that it guards), the write side's Gray read pointer, the bursts' ends
-# (toggles), the ready and error flags, each through two clk registers. Each is held to one TX_CLK period of data
+# registers, taken once), the gate stream's request (two registers), tck_en and the load into the reset
+# synchronisers, and WRITE_STROBE's static fields. TX_CLK's paths into clk: the read side's FIFO (its 3-bit Gray write
+# pointer, taken by two clk registers, and the four words that it guards), the write side's Gray read pointer, the
+# bursts' ends (toggles), the ready and error flags, ser_rst and the gate stream's flag for the turnaround, each
+# through two clk registers. Each is held to one TX_CLK period of data
 # path, so that no Gray bit arrives a clock after another and no held word later than its toggle; a hold check
 # across a phase that nobody controls means nothing, and is cut.
 set_max_delay -ignore_clock_latency -from [get_clocks TX_CLK] -to [get_clocks clk]    $tx_clk_period

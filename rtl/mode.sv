@@ -17,9 +17,9 @@
 //   after that edge (its OUT lags its TX_CLK edge by about 6.7 UI, plus the period's 8), so the ODT comes on some
 //   41 UI after it;
 // - into read mode, stream rises with odt_en; the transmit side starts the gate stream (ser_rst low, td 0xFF, the
-//   gate shut) on its third or fourth TX_CLK edge, and reads_open is high from the fourth clk edge after the
-//   change on, while TX_CLK runs. The controller's reads before it are refused (not sent, flagged); the
-//   sequencer's LOAD waits for it.
+//   gate shut) on its third or fourth TX_CLK edge, and reads_open rises on the third or fourth clk edge after the
+//   change while TX_CLK runs, so a read is taken from the fifth edge on at the latest. The controller's reads
+//   before it are refused (not sent, flagged); the sequencer's LOAD waits for it.
 // A RESTART cuts a write burst and puts the pins in read mode at once, the serializer in the middle of the burst.
 module mode (
   input  logic       clk,

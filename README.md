@@ -279,7 +279,7 @@ returns the pull-up loop's first settled word and the time to it.
 
 | Address | Register | Bits | Reset |
 |---|---|---|---|
-| 0x0 | CTRL | [0] IDLE, idle window open; [1] RECAL, write 1, acts in DONE, both loops from their held counts; [2] RESTART, write 1, both loops from count 32; [3] CLEAR, write 1, clears the left flag and LEFTCNT, and REFUSED and UNDERFLOW in WRITE_STATUS; [4] WRITE, write 1, starts a write burst as `write_command` does; only [0] reads back | 0x0001 |
+| 0x0 | CTRL | [0] IDLE, idle window open; [1] RECAL, write 1, acts in DONE, both loops from their held counts; [2] RESTART, write 1, both loops from count 32; [3] CLEAR, write 1, clears the left flag and LEFTCNT, REFUSED and UNDERFLOW in WRITE_STATUS, and READ REFUSED in MODE; [4] WRITE, write 1, starts a write burst as `write_command` does; only [0] reads back | 0x0001 |
 | 0x1 | STATUS | [2:0] state (0 CAL, 1 HOLD, 2 LOAD, 3 ALIGN, the gate's training, 4 CHECK, 5 DONE, 6 FAIL, 7 PULL_DOWN); [6:3] cause; [7] left seen; [8] done; [9] fail; [10] the check reads at the trained gate passed (high for the clock that ends ALIGN); [11] checker locked; [12] a read in flight; [13] calibration on; [14] hold loaded; [15] read error | 0x2000 |
 | 0x2 | CODE | [6:0] held word E; [13:8] live count of the pull-up loop; [14] pull-up loop settled | 0x2041 |
 | 0x3 to 0x7 | TIMEOUT_CAL, _HOLD, _LOAD, _ALIGN, _CHECK | `clk` cycles | 2048, 0xFFFF, 256, 1024, 4096 |
@@ -291,7 +291,7 @@ returns the pull-up loop's first settled word and the time to it.
 | 0xE | WORD | read only: the last word read | 0 |
 | 0xF | BURST | [3:0] WORDS, 16-bit words a read burst (0 is 16); [13:8] DELAY, `clk` cycles that a read waits before it goes to the TX_CLK side (the coarse delay); [14] LONG, the DRAM's 1.5-cycle postamble | 0x0801 |
 | 0x10 | GATE | [5:0] the gate's position P (UI), the port's or the last training's | 0 |
-| 0x11 | MODE | [1:0] MODE requested, 0 off, 1 read, 2 write (3 is taken as 0); [2] HUNDRED, the 100 ohm setting; read only: [5:4] mode in effect, [6] 100 ohm in effect, [7] change pending | 0x0011 |
+| 0x11 | MODE | [1:0] MODE requested, 0 off, 1 read, 2 write (3 is taken as 0); [2] HUNDRED, the 100 ohm setting; read only: [5:4] mode in effect, [6] 100 ohm in effect, [7] change pending; [8] STREAM WAIT, read mode with the gate stream not running (starting after a change or a reset, or stopping for a change out of read mode): read commands are refused; [9] READ REFUSED, a read command not sent since CLEAR | 0x0111, 0x0011 once the gate stream runs |
 | 0x12 | TIMEOUT_PULL_DOWN | `clk` cycles in PULL_DOWN | 2048 |
 | 0x13 | DRIVE | read only: [6:0] held word F; [13:8] live count of the pull-down loop; [14] pull-down loop settled | 0x2041 |
 | 0x14 | WRITE | [7:0] WORDS, 16-bit words a write burst (0 is refused); [9:8] SOURCE, 0 PRBS7, 1 the training word, 2 and 3 the controller's words on `wdata` | 0x0001 |
@@ -310,10 +310,15 @@ check read at the trained GATE did not read the training word.
 **Modes and the 100 ohm setting.** MODE requests the pins' mode: read (`odt_en`: the PMOS legs terminate at
 `odt_code`, the NMOS legs off; `ctle_en` high, which also biases the DQS receiver; `tck_en` high, so that TX_CLK
 runs for the gate stream), write (`drive_en` and `tck_en`: the legs follow the data through the serializer, the
-CTLE off) or off (every leg off, the CTLE off, `tck_en` low and TX_CLK stopped). A request takes effect only on a
-`clk` edge in DONE or FAIL with no read in flight (from its command until the TX_CLK side has written its last word)
-and no write burst busy; MODE reads it as pending until then. In write and off mode a read command sends no read
-and the read side holds `rx_rst` high. A load or a RESTART puts the pins in read mode for the bring-up (a requested
+CTLE off) or off (every leg off, the CTLE off, `tck_en` low and TX_CLK stopped). A request is let through only on a
+`clk` edge in DONE or FAIL with no read in flight (from the edge that takes its command until the TX_CLK side has
+written its last word) and no write burst busy, and then takes effect with the serializer in reset and the read gate
+low; MODE reads it as pending until then. Out of read mode, the gate stream stops first and the pins change 5 clocks
+later, once the clk side has seen the serializer's reset; into read mode, from write, the pins change once BUSY has
+fallen and the serializer's reset is seen, at least 48 UI after it, and read commands are taken from the fourth or
+fifth clk edge after the change, once the gate stream is seen running (datasheet, Modes and registers: the turnaround). A
+read command that is not sent (in write and off mode, before the stream runs, outside DONE) sets READ REFUSED; in
+write and off mode the read side holds `rx_rst` high. A load or a RESTART puts the pins in read mode for the bring-up (a requested
 write then takes effect again in DONE). After off, TX_CLK starts again at another phase against `clk`, which moves
 every gate against the round trip, so a RECAL or a RESTART must train the gate again before reads. HUNDRED gives the
 100 ohm termination by shifting the pull-up word right by one in read mode (Section III-B of the paper): `odt_code`
@@ -336,7 +341,7 @@ changes it.
 | `tck_en` | out | read and write mode: the transmit clock receiver and the dividers run (the serializer's EN) |
 | `tx_clk` | in | TX_CLK, 1.5 GHz from the serializer's dividers, at exactly 2:1 with `clk`, any phase; runs while `tck_en` is high |
 | `td[7:0]`, `ts`, `ser_rst` | out | to the serializer, registers on the rising `tx_clk`: in write mode the word of a TX_CLK period (`td[0]` first out), the DQS toggle enable, the serializer's reset; in read mode `td` is the gate stream inverted, `ts` and `ser_rst` low |
-| `read_command` | in | one `clk` pulse a read burst, taken in DONE and read mode |
+| `read_command` | in | one `clk` pulse a read burst, taken in DONE and read mode once the gate stream runs; any other is refused and sets READ REFUSED |
 | `dram_read` | out | one `clk` pulse a read sent to the DRAM: the controller's, and the sequencer's training and check reads |
 | `e[7:0]`, `o[7:0]` | in | the demux's latches E0..E7, O0..O7, static; read on the rising `tx_clk` on the read-out's schedule |
 | `rx_rst` | out | the demux's reset, a register on the rising `tx_clk`: low from the period before a read's gate stream to the period after its last sample |
@@ -408,7 +413,7 @@ others were rewritten for them.
 | `test_demux_model` (new) | the bench's read path alone: L = 32, the gate opened at S + 1 UI | L/2 + 1 evaluate edges on each slicer clock, none on the released pins or at the gate's edges; b_i in its slot; slot 0 holds the preamble's 1s until b14 and b15; a gate opened 1.5 UI late, on DQS_T high, makes an extra CLK_E edge |
 | `test_code_load_retrains` | RECAL in DONE onto the ss_cold curve | the load holds the read side in reset, the gate trains again, CHECK reads with no error |
 | `test_read_write_read` | two reads; 300 clocks of write mode with a read command; four reads | no read to the DRAM and `rx_rst` high in write mode; every word in order at the gate trained at bring-up |
-| `test_mode_change_waits_for_read` | write asked for with a read in flight; then 100 ohm, off, read and RECAL | write mode 1 clock after the read ends, the read whole; `odt_code` E >> 1; after off a RECAL trains the gate again before a clean read |
+| `test_mode_change_waits_for_read` | write asked for with a read in flight; then 100 ohm, off, read and RECAL | write mode 1 clock after the read ended in that run, 6 clocks since the turnaround (below); the read whole; `odt_code` E >> 1; after off a RECAL trains the gate again before a clean read |
 | `test_state_timeout`, four states | no idle window; no TX_CLK; TIMEOUT_ALIGN 300, under the sweep's 384 clocks; no PRBS7 | FAIL with causes 2, 3, 4 and 5 after each time-out |
 
 The fault `readout_slot_without_preamble` (Using it, below) reads b_i from slot (i div 2) mod 8: every word comes
@@ -469,6 +474,31 @@ sent first, 10 cases; the preamble one period long, 10; the generator restarting
 waiting for BUSY, `test_mode_change_waits_for_write_burst`; a load not waiting for it,
 `test_write_cut_and_load_waits`; a command taken before READY, `test_write_tx_clock_restart`; an underflow not
 flagged, `test_write_port_underflow`; a FIFO that never reads full, `test_write_port_words` with preamble 15.
+
+**The turnaround.** The one serializer per pin carries write data in write mode and the read gate's stream in read
+mode, so a change between them hands it over with the serializer parked (`ser_rst` high, `ts` low, `td` 0xFF) and the
+read gate low, while TX_CLK runs on and the trained GATE and word boundary hold (`rtl/mode.sv`; datasheet, Modes and
+registers, for the waits in `clk` and TX_CLK cycles). Out of read mode `stream` falls first, the transmit side parks
+the serializer within two `clk` periods, and the pins change 5 clocks after `stream` fell, once `ser_rst` reads high
+through two `clk` registers. From write mode the pins change once BUSY has fallen and `ser_rst` reads high, at least
+three `clk` periods (48 UI) after the serializer was parked; the transmit side then starts the gate stream, shut, and
+read commands are taken from the fourth or fifth `clk` edge after the change, once the clk side sees the stream
+running:
+before that a controller read is refused and flagged (MODE's STREAM WAIT and READ REFUSED), as a write command
+before READY is, and the sequencer's LOAD waits. A read taken on the edge that would let a change through, or sent
+on the edge before, holds the change as one in flight does. A RESTART still cuts a write burst and puts the pins in
+read mode at once. The `logic` bench's turnaround cases (direct run of `tb/run_logic.py` on this change, model
+around the RTL: 69 cases, no failure; the bench now also counts as a violation, which fails every case that checks
+for them, an edge that changes `odt_en` or `drive_en` with `ser_rst` low or the bench's GATE_T high, but a
+RESTART's, and a read sent to the DRAM without the gate stream running):
+
+| Case | Run | Checked |
+|---|---|---|
+| `test_turnaround_write_read_write_read` | after bring-up: 5 PRBS7 words written, 4 read, 5 written, 4 read, each read on the first edge that takes it | 160 written bits in order as the bench takes them from `td`, 128 read bits in order at bring-up's GATE with no training since, gate margin 0.25 UI; the first read 4 clocks after `odt_en` rose; write mode 8 clocks after MODE; `odt_en` at least 73.5 UI after the write's last bit left the serializer |
+| `test_turnaround_waits_for_write_burst` | read mode asked 10 clocks into a 30-word burst | pending, the pins in write mode to the burst's end, 480 bits whole; `odt_en` 48.8 UI after `ser_rst` rose, 41.5 UI after the postamble's last bit left the serializer; 64 bits read after |
+| `test_turnaround_waits_for_read_burst` | write mode asked 3 clocks after a read of 8 words | pending, the pins in read mode until the read side finished; write mode 6 clocks after that, 3.55 clocks after `ser_rst` rose, `td` parked between; 128 bits read whole, 80 written after |
+| `test_read_refused_before_stream` | a read one clock after `odt_en` rose; a read in write mode | both refused, not sent, READ REFUSED set, STREAM WAIT high meanwhile; CLEAR clears it; a read once the reads opened reads its words |
+| `test_mode_write_on_a_read_edge` | MODE written on the edge that takes a controller read | the read goes out and comes back whole; write mode after it |
 
 **Recalibration.** After hold the replica is off, and the termination drifts with temperature: the held code at
 the slow corner moves from 105 cold to 115 hot, about 0.1 % of the termination per degree. Of the 10 % that the ODT
@@ -575,7 +605,7 @@ UI simulated and measured CPU time, is in the failure notes (CI time).
 | `benches/` | every bench's plain ngspice deck (each says how to run it by hand), the bench channel and the behavioural stand-ins |
 | `flow/` | the logic's flow: configuration, constraint file, run script, the per-corner report and the layout plot's generator |
 | `rtl/` | the logic, SystemVerilog |
-| `tb/` | the logic's cocotb bench, its reset test and the Icarus harness that holds a code on a replica sweep |
+| `tb/` | the logic's cocotb bench, its reset test and the Icarus harnesses that hold a code on a replica sweep, train the read gate and trace one turnaround |
 | `model/munodt/` | the bench script (`python -m munodt.bench NAME`) and the models |
 | `model/tests/` | unit tests |
 | `signoff/` | the sign-off configurations (locked corners, crossed corners), the locked limits and the pending list |

@@ -64,7 +64,7 @@ from the model, and says which.
 | code[6:0], rx_rst | out | held code E; the demux's reset, a register on the rising tx_clk, low from the period before a read's gate stream to the period after its last sample |
 | drive_code[6:0], odt_code[6:0] | out | held pull-down word F; the pins' pull-up word (E, or E >> 1 at the 100 ohm setting in read mode) |
 | odt_en, drive_en, ctle_en | out | read mode (legs terminate); write mode (legs follow the data); CTLE on and DQS receiver biased (read mode only) |
-| read_command, dram_read | in / out | one `clk` pulse a read burst, taken in DONE and read mode; one `clk` pulse a read sent to the DRAM (the controller's, and the sequencer's training and check reads) |
+| read_command, dram_read | in / out | one `clk` pulse a read burst, taken in DONE and read mode once the gate stream runs (any other refused and flagged in MODE); one `clk` pulse a read sent to the DRAM (the controller's, and the sequencer's training and check reads) |
 | word[15:0], word_valid, pattern | out | each burst's 16-bit words at `clk`, bit 0 first; the pattern that reads carry (low the gate's training word, high from CHECK on PRBS7) |
 | settled, left, done, fail | out | status of calibration and training |
 | reg_addr[4:0], reg_wdata, reg_we, reg_rdata | in / out | 16-bit register port (the register map is in the README) |
@@ -537,10 +537,12 @@ centre.
 
 ### Modes and registers
 
-The MODE register sets the pins' mode; a change takes effect only on a `clk` edge in DONE or FAIL with no read in
-flight and no write burst busy, and a load or a RESTART puts the pins in read mode for the bring-up (a load waits
-for a write burst's end, a RESTART cuts it). TX_CLK runs in read mode too, for the gate stream; after off it starts
-again at another phase, and a RECAL or RESTART must train the gate again before reads.
+The MODE register sets the pins' mode; a change is let through only on a `clk` edge in DONE or FAIL with no read in
+flight or on its way to the DRAM and no write burst busy, and then takes effect with the serializer in reset and the
+read gate low (the turnaround, below). A load or a RESTART puts the pins in read mode for the bring-up (a load waits
+for a write burst's end, a RESTART cuts it, the serializer in the middle of the burst). TX_CLK runs in read mode
+too, for the gate stream; after off it starts again at another phase, and a RECAL or RESTART must train the gate
+again before reads.
 
 | Mode | Pull-up (PMOS legs) | Pull-down (NMOS legs) | Read gate | CTLE, DQS receiver bias | Logic outputs |
 |---|---|---|---|---|---|
@@ -550,12 +552,12 @@ again at another phase, and a RECAL or RESTART must train the gate again before 
 
 | Address | Register | Bits | Reset |
 |---|---|---|---|
-| 0x0 | CTRL | [4] WRITE, write 1: a write burst, as `write_command`; [3] CLEAR also clears REFUSED and UNDERFLOW | 0x0001 |
+| 0x0 | CTRL | [4] WRITE, write 1: a write burst, as `write_command`; [3] CLEAR also clears REFUSED, UNDERFLOW and READ REFUSED | 0x0001 |
 | 0x1 | STATUS | [2:0] state (3 ALIGN is the gate's training, 7 PULL_DOWN); [6:3] cause, 9 no gate position passed, 10 the check at the trained GATE failed, 7 a read error, 3 no transmit clock; [12] a read in flight; [15] read error; other bits as the README gives them | 0x2000 |
 | 0xD | GATE_TRAIN | read only: [5:0] FIRST and [13:8] LAST passing positions (UI); [14] TRAINED; [15] NONE | 0 |
 | 0xF | BURST | [3:0] WORDS a read burst (0 is 16); [13:8] DELAY, the coarse delay in `clk` cycles; [14] LONG, the 1.5-cycle postamble | 0x0801 |
 | 0x10 | GATE | [5:0] the gate's position P in UI; the training overwrites it | 0 |
-| 0x11 | MODE | [1:0] mode requested, 0 off, 1 read, 2 write; [2] HUNDRED; read only: [5:4] mode in effect, [6] 100 ohm in effect, [7] change pending | 0x0011 |
+| 0x11 | MODE | [1:0] mode requested, 0 off, 1 read, 2 write; [2] HUNDRED; read only: [5:4] mode in effect, [6] 100 ohm in effect, [7] change pending; [8] STREAM WAIT, read mode with the gate stream not running (starting, or stopping for a change), read commands refused; [9] READ REFUSED, a read command not sent since CLEAR | 0x0111, 0x0011 once the gate stream runs |
 | 0x12 | TIMEOUT_PULL_DOWN | `clk` cycles in PULL_DOWN | 2048 |
 | 0x13 | DRIVE | read only: [6:0] held F; [13:8] the pull-down loop's count; [14] that loop settled | 0x2041 |
 | 0x14 | WRITE | [7:0] WORDS a burst (0 refused); [9:8] SOURCE: 0 PRBS7, 1 training word, 2 and 3 `wdata` | 0x0001 |
@@ -570,6 +572,61 @@ follow, each 16-bit word follows as two TX_CLK periods (low half first, `td[0]` 
 controller's words on `wdata` at full rate through an 8-word FIFO. These figures are from the `logic` bench in the
 CI run of `0ef5e92`, around a behavioural TX_CLK (RTL in Icarus), not from the serializer's transistors. In read
 mode the same outputs carry the read gate's stream (Read bursts).
+
+**The turnaround.** One serializer per pin carries the write data in write mode and the read gate's stream in read
+mode, so a change between them hands it over with the serializer parked (`ser_rst` high, `ts` low, `td` 0xFF: DQ's
+slices high, the read gate shut, since the gate opens on the serializer's output low). TX_CLK runs on through the
+change, and with it the read side's count of `clk`, so the trained GATE and the word boundary of bring-up hold after
+it with no new training. A read counts as in flight from the edge that takes its command, through the coarse delay's
+shift register (63 clocks whatever DELAY is), until the read side has written its last word; a write burst from its
+command until BUSY falls. The waits, with `clk` at 750 MHz and TX_CLK at exactly twice it (`rtl/mode.sv`):
+
+| Step | Read to write (or off) | Write (or off) to read |
+|---|---|---|
+| asked | MODE written; MODE[7] pending | MODE written; MODE[7] pending |
+| let through | DONE or FAIL, no read in flight or on its way | DONE or FAIL, BUSY low, `ser_rst` high through two `clk` registers |
+| first edge X | `stream` falls; no read is sent from here | `odt_en`, `ctle_en` and `stream` rise, `drive_en` falls |
+| transmit side | parks the serializer on the 3rd or 4th TX_CLK edge after X (at most 2 `clk` periods) | starts the gate stream, shut (`ser_rst` low, `td` 0xFF), on the 3rd or 4th TX_CLK edge after X (from off, once TX_CLK runs again and its side leaves reset) |
+| pins | `odt_en`, `ctle_en` fall, `drive_en` rises on X + 5: 4 clocks (PARK_CLOCKS) for the park, then `ser_rst` high through two `clk` registers | reads open on X + 3 or X + 4, the stream seen through two `clk` registers; a read is taken from the edge after |
+
+From write mode the ODT comes on at least three `clk` periods (48 UI) after the TX_CLK edge that parked the
+serializer, more than the two TX_CLK periods (16 UI) asked: the burst's end, a toggle on that same edge, passes two
+`clk` registers before BUSY falls, and the change comes on the edge after. The serializer's OUT lags its TX_CLK
+edge by about 6.7 UI, so the postamble's last bit leaves it about 7 UI after the parking edge, and the ODT comes on
+some 41 UI later, plus the driver's delay. A controller read before the reads open (MODE[8] STREAM WAIT high) is
+refused: not sent, and MODE[9] READ REFUSED is set until CTRL's CLEAR, as a write command before READY is refused and
+flagged. A read held back instead would reach the DRAM late and closer to the next one than the 7 + WORDS clocks that
+the read side needs. So a controller waits, after MODE, for pending and STREAM WAIT low, or issues its first read on
+the fifth `clk` edge after `odt_en` rises or later. The sequencer's LOAD waits for the stream likewise, so that
+ALIGN's reads find it running. Figures from the `logic` bench (cocotb, model around the RTL, direct run of
+`tb/run_logic.py` on this change, 69 cases, no failure):
+
+| Case | Figure |
+|---|---|
+| `test_mode_change_waits_for_read` | read to write 6 clocks after the read finished (1 to stop the stream, 5 to park) |
+| `test_turnaround_waits_for_read_burst` | write mode 6 clocks after the read finished, 3.55 clocks after `ser_rst` rose |
+| `test_turnaround_waits_for_write_burst` | `odt_en` 48.8 UI after `ser_rst` rose, 41.5 UI after the postamble's last bit left the serializer (the bench's path: 7 UI + d after its TX_CLK edge) |
+| `test_turnaround_write_read_write_read` | the first read taken 4 clocks after `odt_en` rose, in both turnarounds |
+| `test_read_refused_before_stream` | a read one clock after `odt_en` rose refused and flagged; the next, once the reads opened, reads its words |
+
+**The turnaround's trace.** `tb/turnaround_tb.sv` (Icarus, on the read-path model of `gate_train_tb`) runs the logic
+through bring-up, write mode, one write burst of 5 PRBS7 words (preamble and postamble one period each), read mode
+asked for during the burst, and one controller read of 4 words at the trained GATE on the first edge that takes it,
+and prints every change of the logic's pin outputs and every `clk` and TX_CLK rise, in ps, as the stimulus of the
+pin slice's turnaround bench; `munodt.logic.turnaround_trace` runs and parses it. One run (RTL in Icarus, model, not
+transistors; round trip 21,600 ps, LATENCY 7, d 21 ps, DQS receiver 20 ps, TX_CLK's first rise at 100 ps, DELAY 8,
+0.3 CPU-s):
+
+| Event | Time (ps) | From the one before |
+|---|---|---|
+| TX_CLK edge of the write's last data period | 1,107,098.9 | |
+| `ser_rst` rises, after the postamble's period | 1,108,432.2 | 16 UI |
+| `odt_en` rises | 1,112,665.6 | 50.8 UI |
+| the gate stream starts (`ser_rst` low, gate shut) | 1,114,432.2 | 21.2 UI |
+| the read command's edge (`dram_read` rises) | 1,117,998.9 | 42.8 UI; 4 clocks after `odt_en` |
+| GATE (passing positions) | 23 (22 to 25) | |
+
+The four words came back as the bench DRAM sent them.
 
 ### Strobe
 
@@ -766,6 +823,11 @@ flow's parasitics from its extraction rules), before the gate stream's inversion
 | Block; cells; registers | 1053 um^2 at 39 %; 6565 cells after synthesis | 55.9 um square, 1048 um^2 at 39 %, 6541 cells; 1184 | 51.2 um square, 868 um^2 at 39 %; 959 | |
 | Flow CPU | 48.5 CPU-minutes | 47.0 CPU-minutes | 49.5 CPU-minutes | |
 
+With the turnaround (`rtl/mode.sv`: the park's counter, the synchronisers of `ser_rst` and of the stream's flag, and
+the read commands held off a change), one `make flow` run on a machine shared with other jobs (24 minutes, 58.8
+CPU-minutes) closed with 14.0 ps of setup slack (slow corner), 6.2 ps of hold slack (fast corner) and no
+detailed-route violation.
+
 The read side put the transmit outputs behind a deeper TX_CLK tree; the benches still drive the serializer's words
 243 ps after TX_CLK at the slow corners (Open items). At global route the read side's sums in TX_CLK first left -48
 and -72.6 ps, and the read-out window's compare -3.3 ps: the sums are now worked out in `clk` and carried with each
@@ -845,7 +907,8 @@ run:
   48.5; on two cores that total would need some 142 minutes, past CI's 120 (failure notes, CI time);
 - the read path and the write path are not joined on one set of pin drivers: the read lane's pins hold their drivers
   in read mode and the write lane's bench drives its own; the mode multiplexer at each driver's inputs is not built;
-- the pin's turnaround and the byte's deskew are not built; their rows stand in the pending list as not built yet;
+- the pin's turnaround on transistors and the byte's deskew are not built; their rows stand in the pending list as
+  not built yet (the logic's side of the turnaround is built and run in the `logic` bench: Modes and registers);
 - the lane's CPU ratio against the lane of `50e190d` (design review V5) is at the limit of 0.5 (0.45 to 0.57 over
   nine runs, none since the drivers joined the lane), and `make lane-cost` does not run on the lane in bursts;
 - the read gate's trained position has less than half a UI of margin in the static cycle at some round trips
