@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 1280 500 0 0 {name=l68 lab=VSS}
 T {Cross-coupled pair: ckt_b and ckc_b cross near mid-rail} 0 700 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 0 800 0 0 {name=Nkeep_tp model=pmos_lvt nfin=20}
 T {20 fins: pulls a common trip error of the two inverters out of the duty cycle. The input common mode rises 18 mV with R x0.85 at ss: with 4 fins the duty error was 5.1 ps there, 2.1 ps with 20; each fin costs delay} 60 790 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 20 770 0 0 {name=l69 lab=VDD}
+C {devices/lab_pin.sym} 20 770 0 0 {name=l69 lab=keep_supply}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l70 lab=ckt_b}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l71 lab=ckc_b}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l72 lab=VDD}
@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 440 830 0 0 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 440 800 0 0 {name=l76 lab=VSS}
 C {asap7/pfet.sym} 840 800 0 0 {name=Nkeep_cp model=pmos_lvt nfin=20}
 T {20 fins: the C-side keeper, matches the T side} 900 790 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 860 770 0 0 {name=l77 lab=VDD}
+C {devices/lab_pin.sym} 860 770 0 0 {name=l77 lab=keep_supply}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l78 lab=ckc_b}
 C {devices/lab_pin.sym} 860 830 0 0 {name=l79 lab=ckt_b}
 C {devices/lab_pin.sym} 860 800 0 0 {name=l80 lab=VDD}
@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 1240 1100 0 0 {name=l98 lab=disable}
 C {devices/lab_pin.sym} 1280 1130 0 0 {name=l99 lab=VSS}
 C {devices/lab_pin.sym} 1280 1100 0 0 {name=l100 lab=VSS}
 C {asap7/pfet.sym} 1860 200 0 0 {name=Non_p model=pmos_lvt nfin=2}
-T {2 fins: ON inverted, into 6 fins of static gate} 1920 190 0 0 0.15 0.15 {}
+T {2 fins: ON inverted, into 70 fins of static gate (the tail switch and the keepers' header)} 1920 190 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1880 170 0 0 {name=l149 lab=VDD}
 C {devices/lab_pin.sym} 1840 200 0 0 {name=l150 lab=ON}
 C {devices/lab_pin.sym} 1880 230 0 0 {name=l151 lab=bias_off}
@@ -280,3 +280,12 @@ C {devices/lab_pin.sym} 600 1570 0 0 {name=l190 lab=VSS}
 C {devices/capa.sym} 700 1540 0 0 {name=Cw18 value='wl*cap_scale' m=1}
 C {devices/lab_pin.sym} 700 1510 0 0 {name=l191 lab=bias_off}
 C {devices/lab_pin.sym} 700 1570 0 0 {name=l192 lab=VSS}
+C {asap7/pfet.sym} 3360 800 0 0 {name=Nkeep_head model=pmos_slvt nfin=256}
+T {256 fins SLVT: the keepers' header, off with ON low. Off, the tails are off and both drains sit at VDD, so both converters pull both outputs low while each keeper's PMOS pulls its own up: 0.78 mA (op at ss_hot), in write and off mode. On, 256 fins beside the keepers' 20 each: at 64 the keepers were weak enough that the crossed duty error reached 2.34 ps at ss_cold_fast_rc} 3420 790 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 3380 770 0 0 {name=l900 lab=VDD}
+C {devices/lab_pin.sym} 3340 800 0 0 {name=l901 lab=bias_off}
+C {devices/lab_pin.sym} 3380 830 0 0 {name=l902 lab=keep_supply}
+C {devices/lab_pin.sym} 3380 800 0 0 {name=l903 lab=VDD}
+C {devices/capa.sym} 3360 1400 0 0 {name=Cw_keep value='wl*cap_scale' m=1}
+C {devices/lab_pin.sym} 3360 1370 0 0 {name=l904 lab=keep_supply}
+C {devices/lab_pin.sym} 3360 1430 0 0 {name=l905 lab=VSS}

@@ -15,8 +15,8 @@
 * (drive_code), R1..R6 the replica's count, PR0..PR6 and PC1..PC6 the pull-down loop's words, REP_EN, PD_EN,
 * CMP_SEL, CMP_CLK its controls; TD0..TD7, TS, SER_RST the serializer's word, strobe toggle and reset (TX_CLK
 * timing); RX_RST the demux's reset. Outputs: E0..E7 and O0..O7 the demux's static latches, TX_CLK, CMP_OUT.
-* Instances: munodt_rx 589 (rx_path 470, replicas and comparator 119), tx_path 350, pin_drivers 312 (1,251); the
-* turnaround bench takes the three parts less the replicas and the comparator (1,132).
+* Instances: munodt_rx 590 (rx_path 471, replicas and comparator 119), tx_path 350, pin_drivers 312 (1,252); the
+* turnaround bench takes the three parts less the replicas and the comparator (1,133).
 .subckt munodt DQ DQS_T DQS_C TCK_T TCK_C VREF RCAL VDD VSS
 + C0 C1 C2 C3 C4 C5 C6 U0 U1 U2 U3 U4 U5 U6 F0 F1 F2 F3 F4 F5 F6 R1 R2 R3 R4 R5 R6
 + PR0 PR1 PR2 PR3 PR4 PR5 PR6 PC1 PC2 PC3 PC4 PC5 PC6 REP_EN PD_EN CMP_SEL CMP_CLK

@@ -33,7 +33,7 @@ Xcal_cmp RCAL pd_node CMP_SEL CMP_CLK REP_EN CMP_OUT VDD VSS cal_cmp wl={wl}
 
 * rx_path: the receive side that runs after hold. The lane bench takes it, with the pin's drivers and the
 * transmit clock's gate timing, less the replica and the comparator, which are off by then. C0..C6: the held word E
-* of the strobe's code cells. Instances: CTLE 9, slicers 54, strobe path 113, demux 294 (470).
+* of the strobe's code cells. Instances: CTLE 9, slicers 54, strobe path 114, demux 294 (471).
 .subckt rx_path DQ DQS_T DQS_C VREF VDD VSS C0 C1 C2 C3 C4 C5 C6 CTLE_EN GATE RST
 + E0 E1 E2 E3 E4 E5 E6 E7 O0 O1 O2 O3 O4 O5 O6 O7 wl=0.15f wl_path={wl}
 

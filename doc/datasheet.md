@@ -40,7 +40,7 @@ every figure below is from the schematic netlists with estimated wire loads, or 
 
 ### Pin slice (`munodt`, transistor level)
 
-`spice/munodt.spice` is the pin slice's top, one DQ pin and its DQS pair in both directions (1,251 BSIM-CMG
+`spice/munodt.spice` is the pin slice's top, one DQ pin and its DQS pair in both directions (1,252 BSIM-CMG
 instances): the receive side with both calibration loops' analog parts (`munodt_rx`: `rx_path`, the replicas and
 the comparator), the transmit path with the read gate (`tx_path`: `tck_amp`, `ser`, `read_gate`, `write_strobe`) and
 the pins' shared drivers behind their mode gates (`pin_drivers`: DQ main u = 3 and post u = 1, DQS_T and DQS_C u = 4
@@ -886,7 +886,11 @@ read gate's stream in read mode.
 Write to read, as the turnaround bench runs it (the logic's own waits are under Modes and registers): the write
 burst's postamble, the serializer in reset (OUT high, so DQ stays driven high and DQS_T low), the pins' mode
 changes with the serializer still in reset, the gate stream starts with the gate shut, and the read burst comes at
-the trained gate with its words at the read-out's fixed slots. While the serializer is in reset the read gate is
+the trained gate with its words at the read-out's fixed slots. The bench changes the mode 26 UI after SER_RST rose
+(19 UI after the postamble's last bit left the serializer), sooner than the logic, whose own wait is 48.8 to 50.8 UI
+(`logic` bench and its trace), and so nearer the write's tail on the pads; it starts the gate stream two TX_CLK
+periods after the change (the logic: 21.2 UI) and leaves out the DRAM's read latency: the read burst comes at the
+first gate position after the stream starts, the pins and the gate static in between. While the serializer is in reset the read gate is
 shut whatever MODE is, and with the mode gates in termination its bits never reach a pad, so the change itself
 moves nothing but the pads' termination.
 
@@ -1029,10 +1033,9 @@ run:
 - CI took 2573 s and 283.3 CPU-minutes in the clean-clone run of `132b70e`, against the 30 minutes and 200
   CPU-minutes aimed at: the lane-class benches take 144.6 CPU-minutes (the read lanes in bursts 104) and the flow
   48.5; on two cores that total would need some 142 minutes, past CI's 120 (failure notes, CI time);
-- the read path and the write path are not joined on one set of pin drivers: the read lane's pins hold their drivers
-  in read mode and the write lane's bench drives its own; the mode multiplexer at each driver's inputs is not built;
-- the pin's turnaround on transistors and the byte's deskew are not built; their rows stand in the pending list as
-  not built yet (the logic's side of the turnaround is built and run in the `logic` bench: Modes and registers);
+- the byte's deskew is not built; its rows stand in the pending list as not built yet;
+- the turnaround bench took 11.5 CPU-minutes at tt in its `signoff sim` run on a shared machine, past the 10 aimed at
+  (design review D5);
 - the lane's CPU ratio against the lane of `50e190d` (design review V5) is at the limit of 0.5 (0.45 to 0.57 over
   nine runs, none since the drivers joined the lane), and `make lane-cost` does not run on the lane in bursts;
 - the read gate's trained position has less than half a UI of margin in the static cycle at some round trips

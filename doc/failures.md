@@ -979,3 +979,11 @@ the DRAM came 1.0 ps earlier against the DQ eye centre at tt (-1.45 ps, was -0.4
 settling after the ODT came on up to S plus the flight, the instant the DRAM's static cycle reaches the pads, so
 DQS_T was already falling there and the bench stopped ("the pad has not settled"), though the pads had settled about
 1 ns after the change. Fix: the window ends a UI before the preamble reaches the pads.
+
+**The DQS receiver drew 0.78 mA while off.** With ON low (write and off mode) the receiver's tails are off and
+both input drains sit at VDD through their loads, so both converters pull both outputs low while each keeper's
+20-fin PMOS holds its own up: 0.78 mA from VDD at ss_hot with the pads parked (operating point of the cell on the
+write lane's pads, schematic), some 0.05 pJ/bit of the write lane's energy. No earlier bench had the receiver off:
+the read lane holds ON high throughout, and the write lane had no receiver on its pads until the pin slice put one
+there. Fix: a 64-fin header on the keepers' PMOS, off with ON low; off, the cell draws 3.8 uA at ss_hot (on, with the
+pads at VDD, 1.00 mA as before).
