@@ -985,5 +985,7 @@ both input drains sit at VDD through their loads, so both converters pull both o
 20-fin PMOS holds its own up: 0.78 mA from VDD at ss_hot with the pads parked (operating point of the cell on the
 write lane's pads, schematic), some 0.05 pJ/bit of the write lane's energy. No earlier bench had the receiver off:
 the read lane holds ON high throughout, and the write lane had no receiver on its pads until the pin slice put one
-there. Fix: a 64-fin header on the keepers' PMOS, off with ON low; off, the cell draws 3.8 uA at ss_hot (on, with the
-pads at VDD, 1.00 mA as before).
+there. Fix: a header on the keepers' PMOS, off with ON low; off, the cell draws 3.8 uA at ss_hot (on, with the
+pads at VDD, 1.00 mA as before). At 64 fins (SLVT) the header weakened the keepers enough that the crossed duty error
+rose from 1.39 to 2.34 ps at ss_cold_fast_rc (row `crossed_dqs_amp_duty`, at most 2; the receiver 1 ps faster), at 256
+fins it is 1.64 ps there and 1.41 at ff_hot_slow_rc (`signoff sim` of `slicer_dqs_amp`, schematic).
