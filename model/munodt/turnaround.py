@@ -10,10 +10,11 @@ Then one run, in TX_CLK rises n (the serializer's clock run times them):
     4 .. 11               eight words, 64 PRBS7 bits, to the bench DRAM (its 50 ohm termination on, driver off)
     12                    the postamble; the serializer in reset again from 13
     16                    the mode change (clk timing): WR_EN falls, ODT_EN (TERM, the read gate's MODE) and
-                          CTLE_EN rise, 3 TX_CLK periods (24 UI) after the write's last period was launched, so 17 UI
-                          after it left the serializer (6.7 UI after its rise): the postamble has left the pad
-    18 on                 the gate stream (SER_RST low, gate shut), two TX_CLK rises after the change, as the logic's
-                          synchroniser takes it
+                          CTLE_EN rise, 3 TX_CLK periods (24 UI) after SER_RST rose and plus the logic's launch
+                          delay: at tt 26 UI after it, 19 UI after the postamble's last bit left the serializer (6.7
+                          UI after its rise), sooner than the logic's own 48.8 to 50.8 UI
+    18 on                 the gate stream (SER_RST low, gate shut), two TX_CLK rises after the change (the logic:
+                          21.2 UI)
     then                  one read burst of 64 bits at the trained GATE, its read-out at the slots that the gate fixes,
                           with no search (the DRAM returns the words written: 40 ohm driver on, termination off)
 
@@ -41,10 +42,11 @@ BITS = 64                          # each burst
 WORDS = BITS // 8
 RESET_WORDS = ser.RESET_WORDS      # TX_CLK rises with SER_RST high after the dividers start
 LEAD, PREAMBLE, POSTAMBLE, PARK = write_lane.LEAD, write_lane.PREAMBLE, write_lane.POSTAMBLE, write_lane.PARK
-# TX_CLK periods from the serializer's reset after the write to the mode change: the logic's wait for the write's
-# postamble to leave the pad (rtl/write.sv); the last period leaves the serializer 6.7 UI after its own rise
+# TX_CLK periods from the serializer's reset after the write to the mode change: the shortest that keeps the ODT off
+# until 16 UI after the postamble's last bit left the serializer (6.7 UI after its rise), shorter than the logic's
+# wait (rtl/mode.sv), so the ODT comes on nearer the write's tail than the logic lets it
 PARKED = 3
-SYNC = 2                           # TX_CLK rises from the mode change to the gate stream's first word
+SYNC = 2                           # TX_CLK rises from the mode change to the gate stream's first word (logic: 2.65)
 EDGE = ser.SOURCE_EDGE
 SETTLED = 0.05                     # of VDD: a pad within this of VDD counts as terminated
 PROBES = ["dq", "dqs_t", "dqs_c", "dq_ip", "dqs_t_ip", "dqs_c_ip", "xrx.clk_e", "xrx.clk_o", "tx_clk", "gate",

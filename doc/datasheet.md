@@ -899,8 +899,8 @@ the pin slice less its replicas and comparator, which are off after hold). Bring
 F from both calibration loops' RTL on the corner's replica sweeps, and GATE from the logic's training on the model
 with the gate run's transistors. Then one run: write mode from the transmit clock's start, a write burst of 64
 PRBS7 bits to the bench DRAM (its 50 ohm termination to VDDQ on, its driver off), each bit decided by the DRAM at
-its own DQS crossing; the DRAM's termination off once the burst has passed its pad; the mode change 24 UI after the
-write's last period was launched (17 UI after it left the serializer); the gate stream two TX_CLK periods later;
+its own DQS crossing; the DRAM's termination off once the burst has passed its pad; the mode change 26 UI after SER_RST
+rose (19 UI after the postamble's last bit left the serializer); the gate stream two TX_CLK periods later;
 then a read burst of the same 64 bits from the DRAM (40 ohm driver, its termination off, the IP's ODT on), each bit
 read from its latch at its read-out TX_CLK rise, compared at the slots that the trained gate fixes with no search.
 
