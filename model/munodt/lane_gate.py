@@ -79,7 +79,9 @@ def receiver_delay(table, vdd, edges=8, settle=2):
     """From a gate run: the mean delay from each DQS edge at the pads (DQS_T - DQS_C through zero) to the DQS
     receiver's output that it raises, CKT for a rising edge and CKC for a falling one, where the gate acts, over the
     edges after the first settle (s). The first toggle after the static cycle is a runt at the pads (50 to 120 mV),
-    whose zero crossing the receiver's output leads by up to 10 ps (lane gate run, tt)."""
+    whose zero crossing the receiver's output leads by up to 10 ps (lane gate run, tt); at ff_cold the third edge's
+    output led its pad crossing by 0.2 ps (CI run of fb01435). So each pad edge takes the output rise within half a
+    UI of it, either side: an output's rises are two UI apart."""
     check_columns(table, GATE_COLUMNS, "the gate run's table")
     pads = read_bursts.strobe_crossings(table["time"], table["dqs_t"] - table["dqs_c"])
     if pads.size != edges:
@@ -91,9 +93,9 @@ def receiver_delay(table, vdd, edges=8, settle=2):
         if number < settle:
             continue
         rises = outputs[+1 if number % 2 == 0 else -1]
-        after = rises[(rises > pad) & (rises < pad + UNIT)]
+        after = rises[np.abs(rises - pad) < UNIT / 2]
         if after.size != 1:
-            raise BenchError(f"the DQS receiver answered a pad edge {after.size} times within a UI")
+            raise BenchError(f"the DQS receiver answered a pad edge {after.size} times within half a UI of it")
         delays.append(after[0] - pad)
     return float(np.mean(delays))
 

@@ -168,6 +168,17 @@ def test_receiver_delay_pairs_each_pad_edge_with_its_output():
              "xstrobe.clock_true": pulse_train(time, true, 40e-12),
              "xstrobe.clock_complement": pulse_train(time, complement, 40e-12)}
     assert lane.receiver_delay(table, 0.7) == pytest.approx(16e-12, abs=0.05e-12)
+    # an output that leads its pad's crossing (ISI after the static cycle moves the crossing) counts, signed: the
+    # third edge's CKT 0.5 ps before its pad in place of 14 ps after it lowers the mean by 14.5 / 6 ps
+    early = true.copy()
+    early[1] = edges[2] - 0.5e-12
+    leading = dict(table, **{"xstrobe.clock_true": pulse_train(time, early, 40e-12)})
+    assert lane.receiver_delay(leading, 0.7) == pytest.approx(16e-12 - 14.5e-12 / 6, abs=0.05e-12)
+    # an output a whole UI late belongs to no pad edge
+    late = true.copy()
+    late[2] = edges[4] + UNIT - 1e-12
+    with pytest.raises(BenchError, match="answered a pad edge 0 times"):
+        lane.receiver_delay(dict(table, **{"xstrobe.clock_true": pulse_train(time, late, 40e-12)}), 0.7)
     broken = dict(table, **{"xstrobe.clock_complement": pulse_train(time, complement[:-1], 40e-12)})
     with pytest.raises(BenchError, match="answered a pad edge 0 times"):
         lane.receiver_delay(broken, 0.7)

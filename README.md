@@ -575,7 +575,7 @@ specification's limits. Only a run whose last line is SIGNOFF PASS is signed off
 | `make flow` | the logic through the kit's OpenROAD flow into `build/flow`: its slacks and route violations, and the layout plot `doc/plots/layout.png` |
 | `make test` | netlists from the schematics, then the unit tests and `signoff run` on every configuration in `signoff/` side by side (the unit tests and the crossed corners beside the locked ones, their output printed last), each part with its wall and CPU time |
 
-`make test` also plants nine slips in copies of the project (the sign-off's fault runs, patches in `tests/faults/`),
+`make test` also plants ten slips in copies of the project (the sign-off's fault runs, patches in `tests/faults/`),
 each of which must fail a row that passes without it:
 
 | Slip | Where | Caught by |
@@ -589,6 +589,7 @@ each of which must fail a row that passes without it:
 | the constraint file's clock periods in ns on a kit whose SDC is in ps | layout (flow) | `flow_setup_slack` |
 | the transmit FIFO sends each word's high half first | logic | `logic_failures` (cocotb bench) |
 | every code cell of the DQS write strobe takes the held word's bits in reverse order | circuit (SPICE level) | `write_strobe_delay` (write_strobe bench) |
+| the mode gate's DN gated by EN alone, not by TERM: TERM and EN both high turn a slice's two arrays on together | circuit (schematic) | `tx_gate_mode_table` (tx_gate bench) |
 
 The tools are xschem, ngspice with the kit's BSIM-CMG model, Icarus Verilog, Yosys (with `read_slang`), the stock
 OpenROAD flow with its asap7 platform (`$FLOW_HOME`), KLayout (and its Python module, `$PYTHON_EXE`), Python 3
