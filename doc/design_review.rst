@@ -199,7 +199,7 @@ today.
      - medium
      - Budgets in instances: at most 40 added to each read pad (the driver adds 16: the NMOS array's code switch a leg and one shared data switch, and one pre-driver of four devices for each array, shared by the four slices); the write lane at most 650 (it is 583: ``tck_amp`` 26, ``ser`` 185, ``write_strobe`` 126, three write gates 42, four drivers 204) and three lane-class benches in CI; the offset bench in parts, so that the comparator's fault reruns its half alone, and the crossed configuration beside the unit tests
      - ``.ci/run``'s stage times; the driver's instance count, which a unit test reads from the netlists against the file's header
-     - not met: the clean-clone run of ``d225c05`` took 2496 s and 268.6 CPU-minutes (the write lane 467 to 564 CPU-s a corner, the flow 1387 s from its start 613 s into the locked benches, the faults 399 s); the same read lane took 1.6 times the CPU of the run of ``012aabb`` (1581 s, 116.6 CPU-minutes) on that run's machine (391 CPU-s for the read lane at tt alone on an idle machine, against 246); open as ``ci_time``
+     - not met: the clean-clone run of ``d225c05`` took 2496 s and 268.6 CPU-minutes (the write lane 467 to 564 CPU-s a corner, the flow 1387 s from its start 613 s into the locked benches, the faults 399 s); the same read lane took 1.6 times the CPU of the run of ``012aabb`` (1581 s, 116.6 CPU-minutes) on that run's machine (391 CPU-s for the read lane at tt alone on an idle machine, against 246); open as ``ci_time``; with the pin slice (CI run of ``485d46c``) the instance budgets are missed too: the write lane is 701 (the receiver's inputs off on its pads 39, the read gate 12, four mode gates of 26 and the DQS split, was three write gates of 14), and each read pad adds more than 40 over its bare array: DQS_T and DQS_C 44 each (the driver's 16, its mode gate, half the split), DQ 119 (two slices' arrays and pre-drivers, two mode gates); open as ``instance_budgets``
    * - D1
      - With both receiver outputs resting low when the gate is low, opening and closing the gate in the DRAM's static preamble and postamble (DQS_C high) raised and dropped CLK_O, so a BL16 burst gave CLK_E 9 evaluate edges and CLK_O 10, and the two halves of the demux paired each even bit with the wrong odd bit
      - high
@@ -222,8 +222,8 @@ today.
      - CI's total stood at 268.6 CPU-minutes, past 200, before the turnaround and the byte; held to two cores a run took 7703 s and failed, since the flow had not finished inside its bench's 40 minutes while the other benches shared its cores
      - high
      - A budget table of instances times bit times at the measured rates in the failure notes (CI time), closed before a run is added; the flow's cells a site apart (pin access 0.8 CPU-minutes a run, was 4.4) on four threads at most, 90 minutes for its bench; the unit tests beside the locked configuration; the comparator's fault on a row of its own at tt (one run, was five one after another); the turnaround within 1,200 instances and 10 CPU-minutes (its issue)
-     - ``.ci/run``'s stage table on a clean clone
-     - not met: the clean-clone run of ``0ef5e92`` took 2232 s and 243.4 CPU-minutes on 8 cores (the locked configuration 2185 s: its benches 1992 s, the flow starting 12.4 minutes in and taking 21.4, the nine faults 191 s side by side, was 399); the flow 49.5 CPU-minutes on four threads (71 in the run of ``4cc0b0c``); the budget table is in the failure notes (CI time). Not run on two cores: at 243 CPU-minutes a two-core run would need some 122 minutes of CPU-bound work, past CI's 120. Open as ``ci_time``
+     - ``.ci/run``'s stage table on a clean clone; the ``turnaround`` bench's instance count (row ``turnaround_instances``, at most 1,200) and its printed CPU time
+     - not met: the clean-clone run of ``485d46c`` took 3450 s and 409.7 CPU-minutes on 8 cores (the read lanes 155.6 CPU-minutes at 1,007 instances, the write lane 57.3 at 701, the flow 60.3, the faults 342 s side by side), on a machine that ran the unchanged demux bench in 1.5 times its CPU of the run of ``132b70e`` (2573 s, 283.3 CPU-minutes); the turnaround at tt: 1,133 instances (met) and 11.5 CPU-minutes (missed; about 8 at the earlier run's rates), its rows met (64 bits each way, 0 errors, no DQS receiver edge between the bursts); the budget table is in the failure notes (CI time). Not run on two cores: some 205 minutes of CPU-bound work there, past CI's 120. Open as ``ci_time``
    * - D6
      - The burst bench drove DQS parked where a DRAM releases it; the receiver, biased off with the gate, needed 35 strobe edges to settle within 1 ps, sampled a burst's first bits up to 3.4 ps off, and at ff_cold the first preamble edge after a park came some 16 ps early
      - high

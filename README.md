@@ -44,41 +44,39 @@ word over an NMOS replica on a node of their own, compared by the same comparato
 
 Figures come from the schematic netlists with 0.15 fF of wire load on every net, simulated in ngspice, or from the
 model where a row says so. Every figure below is from one run: `.ci/run` (`make test`) on a clean clone of commit
-`132b70e` with an empty HOME, on 8 cores (2573 s and 283.3 CPU-minutes; a second one of `7e8f4e5`, after the benches'
-three copies of the logic's source builder became one, gave the same figures in 2562 s and 282.7 CPU-minutes); the rows of the ODT, the driver, the
-offsets and the calibration read the same as in the run of `0ef5e92`, since the read bursts changed none of their
-blocks. The held words are the
-ones that the logic held in Icarus on each corner's transistor replica sweeps, with the calibration comparator's
-offset and noise from its own block. The datasheet has the pins, the operating conditions, the energy by block, the
-offset distribution, the wire-load report and the design note on what changed from 1992. What is not met or not
-built yet is in `signoff/pending`.
+`485d46c` with an empty HOME, on 8 cores (3450 s and 409.7 CPU-minutes); the rows of the ODT, the driver, the offsets
+and the calibration read the same as in the run of `0ef5e92`, since no change since touched their blocks. The held
+words are the ones that the logic held in Icarus on each corner's transistor replica sweeps, with the calibration
+comparator's offset and noise from its own block. The datasheet has the pins, the operating conditions, the energy
+by block, the offset distribution, the wire-load report and the design note on what changed from 1992. What is not
+met or not built yet is in `signoff/pending`.
 
 | Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | PRBS7 bits compared in two read bursts, errors | schematic | at least 254, 0 | 256, 0 | 256, 0 | 256, 0 | 256, 0 | 256, 0 |
 | Bursts; DQS toggling preamble cycles; DQS crossings after the last bit's | schematic | at least 2; at most 1; at most 1 | 2; 1; 0 | 2; 1; 0 | 2; 1; 0 | 2; 1; 0 | 2; 1; 0 |
 | Evaluate edges a burst at CLK_E, CLK_O; in the gaps | schematic | equal; 0 | 65, 65; 0 | 65, 65; 0 | 65, 65; 0 | 65, 65; 0 | 65, 65; 0 |
-| First data bit's clock against a mid-burst bit's, each against its DRAM edge (ps) | schematic | at most 1 | 0.48 | 0.79 | 0.55 | 0.62 | 0.95 |
-| Same, against the DQS crossing at the IP's pads (ps) | schematic |  | 2.49 | 3.20 | 2.99 | 2.18 | 1.64 |
+| First data bit's clock against a mid-burst bit's, each against its DRAM edge (ps) | schematic | at most 1 | 0.48 | 0.79 | 0.56 | 0.61 | 0.96 |
+| Same, against the DQS crossing at the IP's pads (ps) | schematic |  | 2.49 | 3.20 | 3.00 | 2.15 | 1.65 |
 | GATE (passing positions); training time (ns) | logic on the model | ; at most 1000 | 24 (23 to 26); 560 | 24 (23 to 26); 560 | 24 (23 to 26); 560 | 24 (23 to 26); 560 | 24 (23 to 26); 560 |
-| Gate opening after the static cycle's start, at the IP's pads (UI) | schematic |  | 0.51 | 0.48 | 0.47 | 0.53 | 0.52 |
-| Gate timing: LATENCY (UI); residual d (ps); step (ps) | schematic | 7; within 25; 75.3 to 91.3 | 7; -9.6 to -7.7; 82.3 to 84.3 | 7; -11.6 to -9.6; 82.1 to 84.4 | 7; -12.0 to -9.3; 82.0 to 84.6 | 7; -8.0 to -6.2; 82.3 to 84.4 | 7; -8.4 to -6.2; 82.3 to 84.4 |
+| Gate opening after the static cycle's start, at the IP's pads (UI) | schematic |  | 0.59 | 0.58 | 0.57 | 0.60 | 0.59 |
+| Gate timing: LATENCY (UI); residual d (ps); step (ps) | schematic | 7; within 25; 75.3 to 91.3 | 7; -4.3 to -1.2; 82.2 to 84.4 | 7; -5.0 to -1.5; 82.2 to 84.4 | 7; -4.4 to -1.4; 82.0 to 84.7 | 7; -3.8 to -0.7; 82.3 to 84.4 | 7; -3.7 to -0.7; 82.3 to 84.5 |
 | Demux: bits, errors; a burst's last bits after 1 us parked, errors | schematic | 0; 0 | 144, 0; 16, 0 | 144, 0; 16, 0 | 144, 0; 16, 0 | 144, 0; 16, 0 | 144, 0; 16, 0 |
-| Eye height at the slicer input, at the eye centre (mV) | schematic | at least 60 at ss | 109.7 | 130.8 | 124.4 | 156.0 | 151.4 |
-| Eye height at the sampling instant, worse slicer (mV) | schematic | at least 60 at ss | 109.0 | 89.6 | 84.5 | 112.7 | 106.8 |
-| Same, slicer E; slicer O (mV) | schematic |  | 109.0; 111.8 | 89.6; 90.9 | 84.5; 86.1 | 126.3; 112.7 | 106.8; 109.8 |
-| Eye height over the same bits and instants (mV) | model |  | 114.9 | 129.8 | 122.5 | 153.6 | 150.0 |
-| Model against transistors, eye height (%) | model against schematic | at most 20 | 4.8 | 0.8 | 1.5 | 1.5 | 0.9 |
-| Kickback dip at the sampling instant (mV) | schematic |  | 25.2 | 21.9 | 18.7 | 21.9 | 24.5 |
-| Eye width at the slicer input (UI) | schematic | at least 0.40 at ss | 0.903 | 0.827 | 0.836 | 0.911 | 0.881 |
-| Read-out: latch final to the logic's TX_CLK sample, and sample to the latch's reopening (ps) | schematic |  | 162, 225 | 145, 313 | 142, 318 | 174, 139 | 170, 141 |
+| Eye height at the slicer input, at the eye centre (mV) | schematic | at least 60 at ss | 113.2 | 131.6 | 125.0 | 153.5 | 152.8 |
+| Eye height at the sampling instant, worse slicer (mV) | schematic | at least 60 at ss | 110.5 | 91.1 | 85.9 | 113.2 | 108.4 |
+| Same, slicer E; slicer O (mV) | schematic |  | 110.5; 113.5 | 91.1; 91.3 | 85.9; 87.3 | 125.9; 113.2 | 108.4; 111.5 |
+| Eye height over the same bits and instants (mV) | model |  | 117.3 | 130.3 | 122.8 | 152.3 | 150.0 |
+| Model against transistors, eye height (%) | model against schematic | at most 20 | 3.6 | 1.0 | 1.8 | 0.8 | 1.9 |
+| Kickback dip at the sampling instant (mV) | schematic |  | 24.5 | 21.1 | 18.3 | 21.5 | 23.6 |
+| Eye width at the slicer input (UI) | schematic | at least 0.40 at ss | 0.903 | 0.826 | 0.835 | 0.911 | 0.880 |
+| Read-out: latch final to the logic's TX_CLK sample, and sample to the latch's reopening (ps) | schematic |  | 162, 225 | 145, 313 | 142, 318 | 175, 139 | 170, 141 |
 | Slicer clocks, lowest and highest (V) | schematic |  | -0.13, 0.80 | -0.10, 0.74 | -0.08, 0.72 | -0.17, 0.86 | -0.14, 0.84 |
-| Sampling point from the eye centre (ps) | schematic | at most 8 (stretch 4) | 0.7 | 6.3 | 5.5 | 5.0 | 4.8 |
-| Same, signed (+: the eye centre after the sampling instant) | schematic |  | +0.7 | -6.3 | -5.5 | +5.0 | +4.8 |
-| Pad to slicer clock, strobe path (ps) | schematic |  | 22.8 | 29.2 | 30.8 | 18.2 | 21.2 |
-| Pad to slicer input, data path (ps) | schematic |  | -17.6 | -15.0 | -14.3 | -20.0 | -17.9 |
+| Sampling point from the eye centre (ps) | schematic | at most 8 (stretch 4) | 0.9 | 6.0 | 5.3 | 5.3 | 5.0 |
+| Same, signed (+: the eye centre after the sampling instant) | schematic |  | +0.9 | -6.0 | -5.3 | +5.3 | +5.0 |
+| Pad to slicer clock, strobe path (ps) | schematic |  | 22.6 | 28.9 | 30.7 | 17.9 | 21.0 |
+| Pad to slicer input, data path (ps) | schematic |  | -17.6 | -15.0 | -14.4 | -19.9 | -17.9 |
 | Slicer aperture t_ap (ps) | schematic |  | 3.4 | 4.4 | 4.1 | 3.1 | 2.8 |
-| Horizontal opening at 1e-12, estimate (UI) | model | at least 0.14 at ss (stretch 0.24) | 0.671 | 0.593 | 0.596 | 0.691 | 0.675 |
+| Horizontal opening at 1e-12, estimate (UI) | model | at least 0.14 at ss (stretch 0.24) | 0.671 | 0.593 | 0.595 | 0.691 | 0.675 |
 | PRBS7 long run, bits and errors | model | | 10^6, 0 | 10^6, 0 | 10^6, 0 | 10^6, 0 | 10^6, 0 |
 | CTLE output noise assumed (mV rms) | schematic (.noise) |  | 1.68 | 1.65 | 1.85 | 1.59 | 1.77 |
 | Calibration, reset to both held words (ns) | logic on the model | at most 1000 | 104.6 | 173.9 | 216.6 | 99.2 | 99.2 |
@@ -94,8 +92,8 @@ built yet is in `signoff/pending`.
 | CTLE and slicer offset, abs(mean) + 3 sigma (mV) | schematic, 40 seeds | at most 20 | 14.9 | 13.9 | 14.5 | 15.8 | 13.7 |
 | Calibration comparator offset, abs(mean) + 3 sigma (mV) | schematic, 40 seeds | at most 8 | 3.79 | 3.88 | 4.37 | 4.06 | 4.37 |
 | Sampling point against the eye per mV of VDD (ps/mV) | schematic | within 0.10 either way | -0.052 | | | | |
-| Energy (pJ/bit) | schematic | at most 1.2 at tt | 0.799 | 0.704 | 0.708 | 0.918 | 0.935 |
-| Lane's CPU time, whole bench (s) |  |  | 622 | 639 | 630 | 649 | 598 |
+| Energy (pJ/bit) | schematic | at most 1.2 at tt | 0.799 | 0.704 | 0.708 | 0.918 | 0.934 |
+| Lane's CPU time, whole bench (s) |  |  | 968 | 1004 | 967 | 918 | 966 |
 
 The eye height at the sampling instant is read at each slicer's own sampling instant (its CLK 50 % rising crossing
 plus the aperture), twice the smallest signed trace there, for the worse slicer, its own kickback dip included; the
@@ -123,57 +121,58 @@ The lane runs in read bursts at the DRAM's timing (datasheet, Read bursts): two 
 pins released between them, the read gate at the position that the logic's training (the RTL in Icarus) finds on
 the model at the corner, through the gate timing block's transistors, and every bit read from its latch at the
 logic's read-out instant; the first burst finds where its data sits, the second is compared there with no shift
-(rows above, CI run of `132b70e`). The first data bit's clock is measured against its own DRAM edge, as against a
-mid-burst bit's: the channel moves the first DQS crossing at the pads after the static cycle by 1.6 to 3.2 ps, and
-the slicer clocks do not follow that move (the row beside it). A hand run of the lane at tt with the DRAM's
+(rows above, CI run of `485d46c`). The first data bit's clock is measured against its own DRAM edge, as against a
+mid-burst bit's: the channel moves the first DQS crossing at the pads after the static cycle, and the slicer clocks
+do not follow that move (1.6 to 3.2 ps against the pads' crossing, the row beside it). A hand run of the lane at tt with the DRAM's
 1.5-cycle postamble is in the datasheet (Read bursts).
 
 The channel is the bench's own 50 ohm stripline ladder: 9.01 dB of insertion loss at 6 GHz, and its transient pulse
 agrees with the inverse FFT of its S21 within 0.29 % of the peak (`channel` bench).
 
-The logic's bench (`logic`, cocotb, model around the RTL) ran 64 cases with no failure, and the reset test found
-no unknown output bit (a signoff sim run after the gate stream's inversion).
+The logic's bench (`logic`, cocotb, model around the RTL) ran 69 cases with no failure, and the reset test found
+no unknown output bit (CI run of `485d46c`).
 
 The sampling point moves -0.052 ps per mV of a step on the IP's VDD (row above, `strobe_supply` bench at tt): the
-strobe path's delay -0.0525 ps/mV, the CTLE's -0.001; 10 mV rms of supply noise below 500 MHz then gives about 0.5 ps
+strobe path's delay -0.0525 ps/mV, the CTLE's -0.001 (CI run of `485d46c`, with the receiver's keepers' header); 10 mV rms of supply noise below 500 MHz then gives about 0.5 ps
 rms of sampling-point jitter, beside the model's 1 ps rms (datasheet, Strobe).
 
-![Eye at the slicer input over both bursts' data bits, tt (lane bench, CI run of `132b70e`, schematic)](doc/plots/eye_tt.png)
+![Eye at the slicer input over both bursts' data bits, tt (lane bench, CI run of `485d46c`, schematic)](doc/plots/eye_tt.png)
 
 ![Bathtub at ss_cold, model](doc/plots/bathtub_ss.png)
 
-The eye plot is the `lane` bench's plot of its tt waveforms in the CI run of `0ef5e92`, drawn again from those
-waveforms by the same function after its titles were put on two lines; the bathtub was written by the `model` bench at
-ss_cold (the worse slow corner for the opening) in the same run.
+The eye plot is the `lane` bench's plot of its tt waveforms in the CI run of `485d46c`; the bathtub was written by
+the `model` bench at ss_cold (the worse slow corner for the opening) in the CI run of `0ef5e92`, whose model the
+changes since leave as it was (its opening at 1e-12 reads 0.593 UI at ss_cold in both runs).
 
 ### Write path
 
 A write burst as the logic sends it at WRITE_STROBE's defaults goes through the serializer, the write gates and
 drivers, the IP's pads, the same stripline and the bench DRAM's pads (200 fF and 50 ohm to VDDQ) (`write_lane`
-bench, 584 BSIM-CMG devices). The logic releases the serializer one TX_CLK period before the preamble (TS low, TD
+bench, 701 BSIM-CMG devices: the pin slice's `tx_path` and `pin_drivers`, and the CTLE and the DQS receiver off on
+their pads). The logic releases the serializer one TX_CLK period before the preamble (TS low, TD
 parked high), so DQ's post slice brings the line from the reset's full high to its repeated-high level; then come
 one period of preamble (TS high, DQS toggling, TD parked), 33 words of PRBS7 (264 bits) and one period of
 postamble. The bench DRAM counts the preamble's eight DQS crossings at its pads, takes the first data bit at the
 next crossing and every later one at the one after, decides against 0.75 VDDQ and compares with the bits sent, in
 order, with no offset search. The eye over every data bit is read at its centre and at the DQS crossing, where the
 DRAM samples. DQ's driver is split into a main slice of three and a post-cursor slice of one; the DQS delay is three
-code cells on the held word. Figures from the CI run of `0ef5e92` named above:
+code cells on the held word. Figures from the CI run of `485d46c` named above:
 
 | Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | Data bits compared at the DRAM's fixed positions, errors | schematic | at least 254, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 |
-| Eye height at the DRAM pad about 0.75 VDDQ, at the eye centre (mV) | schematic | at least 70 at ss (stretch 100) | 94.2 | 80.1 | 82.1 | 99.1 | 99.0 |
-| Same, at the DQS crossing (mV) | schematic | at least 70 at ss | 94.3 | 73.2 | 71.5 | 98.7 | 98.8 |
-| Eye width at the DRAM pad (UI) | schematic | at least 0.35 at ss (stretch 0.45) | 0.789 | 0.664 | 0.695 | 0.830 | 0.841 |
-| DQS crossing less the DQ eye centre at the DRAM pad (ps) | schematic | within 8 (stretch 4) | -0.5 | -4.6 | -6.5 | +2.3 | +1.9 |
-| Energy from the IP's VDD; from VDDQ (pJ/bit) | schematic | at most 1.0 at tt (stretch 0.5) | 0.144; 0.546 | 0.115; 0.453 | 0.119; 0.441 | 0.178; 0.629 | 0.185; 0.624 |
-| Eye height over the same bits and crossings (mV) | model |  | 84.5 | 72.3 | 72.4 | 89.3 | 87.6 |
-| Model against transistors, eye height (%) | model against schematic | at most 20 | 4.8 | 0.8 | 1.5 | 1.5 | 0.9 |
-| Long run, errors in 10^6; opening at 1e-12 (UI) | model |  | 0; 0.361 | 0; 0.206 | 0; 0.234 | 0; 0.418 | 0; 0.424 |
+| Eye height at the DRAM pad about 0.75 VDDQ, at the eye centre (mV) | schematic | at least 70 at ss (stretch 100) | 93.6 | 79.4 | 81.7 | 98.6 | 98.8 |
+| Same, at the DQS crossing (mV) | schematic | at least 70 at ss | 93.9 | 72.8 | 71.2 | 98.3 | 98.5 |
+| Eye width at the DRAM pad (UI) | schematic | at least 0.35 at ss (stretch 0.45) | 0.806 | 0.680 | 0.700 | 0.836 | 0.851 |
+| DQS crossing less the DQ eye centre at the DRAM pad (ps) | schematic | within 8 (stretch 4) | -1.1 | -5.3 | -7.3 | +2.1 | +1.6 |
+| Energy from the IP's VDD; from VDDQ (pJ/bit) | schematic | at most 1.0 at tt (stretch 0.5) | 0.149; 0.544 | 0.119; 0.453 | 0.123; 0.442 | 0.185; 0.625 | 0.193; 0.620 |
+| Eye height over the same bits and crossings (mV) | model |  | 84.5 | 72.4 | 72.5 | 89.3 | 87.6 |
+| Model against transistors, eye height (%) | model against schematic | at most 20 | 9.7 | 8.9 | 11.3 | 9.4 | 11.4 |
+| Long run, errors in 10^6; opening at 1e-12 (UI) | model |  | 0; 0.377 | 0; 0.224 | 0; 0.245 | 0; 0.425 | 0; 0.433 |
 | Held words E, F | logic on the schematic replicas |  | 87, 61 | 105, 75 | 113, 83 | 71, 47 | 75, 51 |
-| Serializer: PRBS7 bits, errors; shortest UI at OUT; UIs of wrong DQS phase | schematic | 96, 0; at least 0.90; 0 | 96, 0; 0.981; 0 | 96, 0; 0.980; 0 | 96, 0; 0.971; 0 | 96, 0; 0.982; 0 | 96, 0; 0.985; 0 |
-| DQS delay between the pads (ps) | schematic | 49.5 to 57.5 | 52.6 | 52.3 | 52.7 | 53.2 | 54.7 |
-| Write lane's CPU time: whole bench; its transient (s) |  |  | 492; 462 | 476; 448 | 464; 433 | 570; 538 | 528; 490 |
+| Serializer: PRBS7 bits, errors; shortest UI at OUT; UIs of wrong DQS phase | schematic | 96, 0; at least 0.90; 0 | 96, 0; 0.984; 0 | 96, 0; 0.979; 0 | 96, 0; 0.968; 0 | 96, 0; 0.983; 0 | 96, 0; 0.987; 0 |
+| DQS delay between the pads (ps) | schematic | 49.5 to 57.5 | 52.5 | 51.8 | 52.2 | 53.5 | 54.8 |
+| Write lane's CPU time: whole bench; its transient (s) |  |  | 707; 665 | 640; 602 | 633; 589 | 740; 700 | 718; 671 |
 
 At the slow corners the height at the DQS crossing is set by data bit 0, the first zero after the lead-in's and the
 preamble's 16 UI of ones, a longer run than PRBS7 holds; the zeros sit closer to 0.75 VDDQ than the ones, since the
@@ -183,6 +182,31 @@ zeros. The model's long run assumes 1 ps rms of random jitter on data and on str
 sampler; no DRAM receiver is modelled. The eye plot below is from the same run at tt.
 
 ![Eye at the DRAM pad, tt](doc/plots/write_eye_tt.png)
+
+### Pin slice and turnaround
+
+`spice/munodt.spice` is the pin slice's top (1,252 BSIM-CMG instances): `munodt_rx` (the receive side with the
+replicas and the comparator), `tx_path` (transmit clock receiver, serializer, read gate, write strobe) and
+`pin_drivers` (DQ main u = 3 and post u = 1, DQS_T and DQS_C u = 4, each slice behind its mode gate `tx_gate`, whose
+TERM input terminates it in read mode, and a `dqs_split` for DQS_T's inverse). The read lane and the write lane
+take their drivers and gates from it: the read lane runs `rx_path`, `pin_drivers` in read mode and the transmit path
+in read mode (`tx_path_read`, 1,007 instances in all); the write lane runs `tx_path`, `pin_drivers` in write mode and
+the receiver's inputs on their pads, off (693). The `turnaround` bench runs the pin slice less its replicas and
+comparator (1,133 instances) at tt: bring-up's words, a write burst of 64 PRBS7 bits to the bench DRAM, the mode
+change, a read burst of the same 64 bits from it at the trained gate. Figures from the CI run named above:
+
+| Figure | Source | Limit | tt |
+|---|---|---|---|
+| Write burst: bits at the DRAM's DQS crossings, errors | schematic | at least 64, 0 | 64, 0 |
+| Read burst: bits at the read-out's slots with no search, errors | schematic | at least 64, 0 | 64, 0 |
+| DQS receiver clock edges from write mode's start to the read gate's opening | schematic | 0 | 0 |
+| DQS_T at the IP before the change; to within 5 % of VDD after it (V; ps) | schematic | | 0.006; 896 |
+| BSIM-CMG instances; CPU, whole bench (s) | | at most 1,200; 600 | 1,133; 689 (bring-up 116, run 571) |
+| Mode gate: mode-table entries off their rail; D's delay added by TERM, worst edge (ps); both arrays on in a mode change (ps) | schematic | 0; at most 2.0; 0 | 0; 0.63 (0.59 to 0.76 over the corners); 0 |
+
+The mode gate's figures at every corner are in the datasheet (Mode gate), with the turnaround's plot of the pads
+(Pin slice: modes and turnaround). The logic's side, its waits and the trace of its pin outputs across a write,
+the change and a read, is under The logic.
 
 ### Crossed corners
 
@@ -528,7 +552,9 @@ a TX_CLK period of the rising `tx_clk` at the ports; and `e` and `o`, the demux'
 the read-out takes them on a schedule. It prints the worst setup and hold slack over both corners, read from the
 flow's report of each corner's worst paths, and the detailed router's last count of violations; a missing report or
 a line it can't read fails it. The figures of the rebuilt read side are from a flow run of `e0bdefc` (the `flow`
-bench), before the gate stream's inversion. In the clean-clone CI run of `132b70e`, after it: setup slack 17.3 ps
+bench), before the gate stream's inversion. In the clean-clone CI run of `485d46c`, with the turnaround's waits:
+setup slack 14.0 ps (slow corner), hold slack 6.2 ps (fast corner), 0 route violations, 60.3 CPU-minutes. In the
+clean-clone CI run of `132b70e`: setup slack 17.3 ps
 (slow corner), hold slack 8.4 ps (fast corner), 0 route violations, 1053 um^2 of cells at 39 %, the transmit outputs
 234 to 296 ps after the rising `tx_clk` at the slow corner, 48.5 CPU-minutes. In the run of `e0bdefc`: setup slack
 21.1 ps (slow corner), hold slack 9.1 ps (fast corner), 0 route violations, on a block 55.9 um square, 1048 um^2 of
@@ -595,7 +621,7 @@ The tools are xschem, ngspice with the kit's BSIM-CMG model, Icarus Verilog, Yos
 OpenROAD flow with its asap7 platform (`$FLOW_HOME`), KLayout (and its Python module, `$PYTHON_EXE`), Python 3
 with numpy, scipy, matplotlib, pytest and cocotb, and the sign-off command. `.ci/run` installs the Python packages
 into `build/venv`, calls `make test`, and ends with a table of each stage's wall time and CPU time (its children's
-user and system time) and the totals. The clean-clone run of `0ef5e92` took 2232 s and 243.4 CPU-minutes on 8 cores,
+user and system time) and the totals. The clean-clone run of `485d46c` took 3450 s and 409.7 CPU-minutes on 8 cores,
 over the 30 minutes and 200 CPU-minutes aimed at (pending, `ci_time`); its budget, a table of every run's instances,
 UI simulated and measured CPU time, is in the failure notes (CI time).
 

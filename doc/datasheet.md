@@ -181,20 +181,21 @@ the pad, hence the negative figure.
 
 The lane at tt saves the channel current of every device and resistor with a terminal on VDD, block by block; over a
 run the capacitors' currents average out, so each block's sum is the current that it draws from VDD (`energy_*`
-figures of the `lane` bench, CI run of `132b70e`). The blocks' sum lies within 1.1 % of the supply's own current at tt.
+figures of the `lane` bench, CI run of `485d46c`). The blocks' sum lies within 1.0 % of the supply's own current at tt.
 
 | Block | pJ/bit | mW at 12 Gb/s |
 |---|---|---|
-| ODT, DQ | 0.221 | 2.65 |
+| ODT, DQ (main and post slices) | 0.221 | 2.65 |
 | ODT, DQS_T | 0.224 | 2.69 |
 | ODT, DQS_C | 0.223 | 2.68 |
+| Mode gates (four, and the DQS split) | 0.00001 | 0.0002 |
 | CTLE | 0.054 | 0.64 |
-| Strobe path (DQS receiver and code cells) | 0.067 | 0.80 |
+| Strobe path (DQS receiver and code cells) | 0.066 | 0.80 |
 | Slicers (both) | 0.009 | 0.11 |
 | Demux | 0.003 | 0.03 |
 | Gate timing (transmit clock receiver, serializer, read gate) | 0.006 | 0.08 |
-| Sum of the blocks | 0.807 | 9.69 |
-| The supply's own current | 0.799 | 9.59 |
+| Sum of the blocks | 0.807 | 9.68 |
+| The supply's own current | 0.799 | 9.58 |
 
 The terminations take most of the energy: each pin array is a 50 ohm pull-up to VDD that the 40 ohm driver pulls
 down for every low bit, and one of the DQS pair is always low. The replica and the calibration comparator are off
@@ -524,8 +525,9 @@ so every bit that repeats its predecessor loses a quarter of the swing while the
 being calibrated by the same words. Without it, and with the write gate's first sizes, the transistor lane closed
 its eye at the slow corners (failure notes, Write lane). The DQS delay is three code cells on the held word and 20
 fF: half a UI plus the 11 to 15 ps by which the DQ eye's centre at the DRAM pad lags the middle of its pad
-crossings (Write strobe). The lane is 584 BSIM-CMG instances: `tck_amp` 26, `ser` 186, `write_strobe` 126, three
-write gates 42, four drivers 204.
+crossings (Write strobe). The lane is 701 BSIM-CMG instances, the pin slice's parts in write mode: `tx_path` 350
+(`tck_amp` 26, `ser` 186, `read_gate` 12, `write_strobe` 126), `pin_drivers` 312 (four mode gates of 26, the DQS split
+4, four drivers of 51), and the CTLE (9) and the DQS receiver (30), off on their pads.
 
 The `write_lane` bench (benches/write_lane_bench.spice, benches/write_lane.sp, model/munodt/write_lane.py) runs it
 on transistors at every corner. The held words E and F are the logic's on the corner's replicas (as the `odt` bench
@@ -562,23 +564,23 @@ the line's normalised step response. Its eye is taken at the lane's own DQS cros
 assume 1 ps rms of Gaussian jitter on data and on strobe, as the read side's, and 5 mV rms of noise at the DRAM's
 sampler (assumed: no DRAM receiver is modelled); the long run makes 10^6 decisions.
 
-**Results** (clean-clone CI run of `0ef5e92`, `.ci/run`; schematic unless said):
+**Results** (clean-clone CI run of `485d46c`, `.ci/run`; schematic unless said):
 
 | Figure | Source | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | Data bits compared at the DRAM's fixed positions, errors | schematic | at least 254, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 | 264, 0 |
-| Eye height at the DRAM pad about 0.75 VDDQ, at the eye centre (mV) | schematic | at least 70 at ss (stretch 100) | 94.2 | 80.1 | 82.1 | 99.1 | 99.0 |
-| Same, at the DQS crossing (mV) | schematic | at least 70 at ss | 94.3 | 73.2 | 71.5 | 98.7 | 98.8 |
-| Eye width at the DRAM pad (UI) | schematic | at least 0.35 at ss (stretch 0.45) | 0.789 | 0.664 | 0.695 | 0.830 | 0.841 |
-| DQS crossing less the DQ eye centre at the DRAM pad (ps) | schematic | within 8 (stretch 4) | -0.5 | -4.6 | -6.5 | +2.3 | +1.9 |
-| Energy from the IP's VDD; from VDDQ (pJ/bit) | schematic | at most 1.0 at tt (stretch 0.5) | 0.144; 0.546 | 0.115; 0.453 | 0.119; 0.441 | 0.178; 0.629 | 0.185; 0.624 |
-| Eye height over the same bits and crossings (mV) | model |  | 84.5 | 72.3 | 72.4 | 89.3 | 87.6 |
-| Model against transistors, eye height (%) | model against schematic | at most 20 | 10.4 | 9.8 | 11.8 | 9.9 | 11.5 |
-| Long run, errors in 10^6; opening at 1e-12 (UI) | model |  | 0; 0.361 | 0; 0.206 | 0; 0.234 | 0; 0.418 | 0; 0.424 |
+| Eye height at the DRAM pad about 0.75 VDDQ, at the eye centre (mV) | schematic | at least 70 at ss (stretch 100) | 93.6 | 79.4 | 81.7 | 98.6 | 98.8 |
+| Same, at the DQS crossing (mV) | schematic | at least 70 at ss | 93.9 | 72.8 | 71.2 | 98.3 | 98.5 |
+| Eye width at the DRAM pad (UI) | schematic | at least 0.35 at ss (stretch 0.45) | 0.806 | 0.680 | 0.700 | 0.836 | 0.851 |
+| DQS crossing less the DQ eye centre at the DRAM pad (ps) | schematic | within 8 (stretch 4) | -1.1 | -5.3 | -7.3 | +2.1 | +1.6 |
+| Energy from the IP's VDD; from VDDQ (pJ/bit) | schematic | at most 1.0 at tt (stretch 0.5) | 0.149; 0.544 | 0.119; 0.453 | 0.123; 0.442 | 0.185; 0.625 | 0.193; 0.620 |
+| Eye height over the same bits and crossings (mV) | model |  | 84.5 | 72.4 | 72.5 | 89.3 | 87.6 |
+| Model against transistors, eye height (%) | model against schematic | at most 20 | 9.7 | 8.9 | 11.3 | 9.4 | 11.4 |
+| Long run, errors in 10^6; opening at 1e-12 (UI) | model |  | 0; 0.377 | 0; 0.224 | 0; 0.245 | 0; 0.425 | 0; 0.433 |
 | Held words E, F | logic on the schematic replicas |  | 87, 61 | 105, 75 | 113, 83 | 71, 47 | 75, 51 |
-| Serializer: PRBS7 bits, errors; shortest UI at OUT; UIs of wrong DQS phase | schematic | 96, 0; at least 0.90; 0 | 96, 0; 0.981; 0 | 96, 0; 0.980; 0 | 96, 0; 0.971; 0 | 96, 0; 0.982; 0 | 96, 0; 0.985; 0 |
-| DQS delay between the pads (ps) | schematic | 49.5 to 57.5 | 52.6 | 52.3 | 52.7 | 53.2 | 54.7 |
-| Write lane's CPU time: whole bench; its transient (s) |  |  | 492; 462 | 476; 448 | 464; 433 | 570; 538 | 528; 490 |
+| Serializer: PRBS7 bits, errors; shortest UI at OUT; UIs of wrong DQS phase | schematic | 96, 0; at least 0.90; 0 | 96, 0; 0.984; 0 | 96, 0; 0.979; 0 | 96, 0; 0.968; 0 | 96, 0; 0.983; 0 | 96, 0; 0.987; 0 |
+| DQS delay between the pads (ps) | schematic | 49.5 to 57.5 | 52.5 | 51.8 | 52.2 | 53.5 | 54.8 |
+| Write lane's CPU time: whole bench; its transient (s) |  |  | 707; 665 | 640; 602 | 633; 589 | 740; 700 | 718; 671 |
 
 Every data bit of the burst is compared where the DRAM takes it. At the slow corners the height at the DQS crossing
 is set by data bit 0, the first zero after the lead-in's and the preamble's 16 UI of ones: in `signoff sim` runs of
@@ -597,8 +599,8 @@ UI bit 0 came late: 71.5 and 69.5 mV at the DQS crossing at ss_cold and ss_hot, 
 answers. The model's eye height, within 6.5 % of the lane's while the first word was left out, is now 10 to 12 %
 below it, its lowest traces the burst's first zeros.
 
-Not run: supply noise, device mismatch, the crossed corners, the return from write to read on the same pins (Open
-items), and a byte's eight bits on one strobe.
+Not run: supply noise, device mismatch, the crossed corners, and a byte's eight bits on one strobe. The return from
+write to read on the same pins runs in the turnaround bench at tt (Pin slice: modes and turnaround).
 
 ![Eye at the DRAM pad, tt](plots/write_eye_tt.png)
 
@@ -812,17 +814,22 @@ a gate that opens in the static cycle closes in that phase. Each slicer clock th
 preamble's toggle first, and none at the gate's edges or on the released pins (Strobe), and the demux puts b_i in
 side i mod 2, slot ((i div 2) + 1) mod 8 (Demux).
 
-**Gate timing.** The gate timing block (224 BSIM-CMG devices) is a transmit clock receiver (`tck_amp`, 26) and an 8:1
-serializer (`ser`, 186) of the write path's cells, TS tied low and the unused DQS and OUT_POST_B outputs loaded as in
-the write path, and a `read_gate` cell (12) that drives the DQS receiver's EN: GATE_T = MODE and not OUT, through an
-input inverter, a NAND and three inverters. MODE (read mode) low holds GATE_T low, and so does the serializer's
-reset, which parks OUT high; so the logic's stream on TD0..TD7 is the gate inverted. GATE_T for stream bit k of the
-word launched at TX_CLK rise n changes at t_n + (LATENCY + k) UI + d. OUT changes 6.48 to 6.70 UI after its TX_CLK
-rise; the first `read_gate`, a NAND and one inverter, put GATE_T 0.3 UI early (d = -0.37 UI at ss_cold), and the
-small LVT stages that follow the NAND now bring it near 7 UI, tracking the dividers. The `gate_timing` bench moves
-ten 4-UI gates one position at a time over every bit of a word and a word boundary, then runs one 131-UI gate.
-Figures from signoff sim runs of the `gate_timing` bench at each corner (schematic) with the first, non-inverted
-`read_gate` (GATE_T = MODE and OUT), and from one at tt with the present, inverted one:
+**Gate timing.** The gate timing block (`gate_timing`, 224 BSIM-CMG devices) is the pin's transmit clock receiver
+(`tck_amp`, 26) and 8:1 serializer (`ser`, 186), the write path's own, and a `read_gate` cell (12) on the
+serializer's OUT that drives the DQS receiver's EN: GATE_T = MODE and not OUT, through an input inverter, a NAND and
+three inverters. One serializer serves both directions (Pin slice): in read mode it carries the gate stream with TS
+low, and its OUT and OUT_POST_B also feed DQ's two mode gates, which hold their slices in termination whatever they
+carry. MODE (read mode) low holds GATE_T low, and so does the serializer's reset, which parks OUT high; so the
+logic's stream on TD0..TD7 is the gate inverted. GATE_T for stream bit k of the word launched at TX_CLK rise n
+changes at t_n + (LATENCY + k) UI + d. OUT changes 6.48 to 6.70 UI after its TX_CLK rise; the first `read_gate`, a
+NAND and one inverter, put GATE_T 0.3 UI early (d = -0.37 UI at ss_cold), and the small LVT stages that follow the
+NAND now bring it near 7 UI, tracking the dividers. The `gate_timing` bench loads OUT and OUT_POST_B with DQ's two
+mode gates in read mode and DQS with the write strobe's input, as the pin slice does, moves ten 4-UI gates one
+position at a time over every bit of a word and a word boundary, then runs one 131-UI gate. Figures from signoff
+sim runs of the `gate_timing` bench at each corner (schematic) with the first, non-inverted `read_gate` (GATE_T =
+MODE and OUT), and from one at tt with the present, inverted one, before OUT carried the mode gates; the pin
+slice's figures at every corner are in the README's results (CI run), d now -5.0 to -0.7 ps, the mode gates' load
+moving GATE_T some 5 ps later:
 
 | Figure | Limit | Non-inverted, five corners | Inverted, tt |
 |---|---|---|---|
@@ -894,7 +901,7 @@ first gate position after the stream starts, the pins and the gate static in bet
 shut whatever MODE is, and with the mode gates in termination its bits never reach a pad, so the change itself
 moves nothing but the pads' termination.
 
-**The turnaround bench** (`turnaround`, tt only; 1,132 BSIM-CMG instances: `rx_path`, `tx_path` and `pin_drivers`,
+**The turnaround bench** (`turnaround`, tt only; 1,133 BSIM-CMG instances: `rx_path`, `tx_path` and `pin_drivers`,
 the pin slice less its replicas and comparator, which are off after hold). Bring-up first, as the lanes do it: E and
 F from both calibration loops' RTL on the corner's replica sweeps, and GATE from the logic's training on the model
 with the gate run's transistors. Then one run: write mode from the transmit clock's start, a write burst of 64
@@ -904,7 +911,7 @@ rose (19 UI after the postamble's last bit left the serializer); the gate stream
 then a read burst of the same 64 bits from the DRAM (40 ohm driver, its termination off, the IP's ODT on), each bit
 read from its latch at its read-out TX_CLK rise, compared at the slots that the trained gate fixes with no search.
 
-Figures of `signoff sim` of the turnaround bench at tt (schematic, commit 7a8bb69's circuits):
+Figures of the turnaround bench at tt in the clean-clone CI run of `485d46c` (schematic):
 
 | Figure | Limit | tt |
 |---|---|---|
@@ -916,14 +923,15 @@ Figures of `signoff sim` of the turnaround bench at tt (schematic, commit 7a8bb6
 | Change to the read preamble at the pads (UI) | | 36.4 |
 | Read-out: latch final to its TX_CLK sample, and sample to its next change (ps) | | 181, 519 |
 | GATE (UI); held E, F | | 24; 87, 61 |
-| BSIM-CMG instances | at most 1,200 | 1,132 |
-| CPU: bring-up, run, whole bench (s) | 600 (design review D5) | 89, 596, 687 |
+| BSIM-CMG instances | at most 1,200 | 1,133 |
+| CPU: bring-up, run, whole bench (s) | 600 (design review D5) | 116, 571, 689 |
 
 DQ and DQS_C are already at VDD before the change (driven high in write mode's rest), so only DQS_T moves: from the
 IP's driven low (the DRAM's termination off by then) to VDD through its slices' pull-ups, within 5 % of VDD 896 ps
 after the change, some 2 ns before the read's preamble reaches the pads. The DQS receiver, biased from the change
-on, makes no clock edge there, since its gate is shut. The run took 11.5 CPU-minutes on a machine shared with a
-flow and two other transients, past the 10 aimed at (design review D5).
+on, makes no clock edge there, since its gate is shut. The bench took 11.5 CPU-minutes in that CI run, past the 10
+aimed at (design review D5); the run's machine was slow that day: the demux bench, whose circuit and deck no change
+touched, took 1.5 times its CPU of the CI run of `132b70e` (164 to 171 CPU-s a corner against 104 to 115).
 
 ![Turnaround at tt: pads at the IP and at the DRAM across the write burst, the mode change and the read burst, schematic](plots/turnaround_tt.png)
 
@@ -1030,12 +1038,13 @@ to 50.9 ohm at the five crossed corners; over the comparator's -3 to +3 sigma of
 
 What is not met or not built stands in `signoff/pending`, which CI prints, each with its reason. At this datasheet's
 run:
-- CI took 2573 s and 283.3 CPU-minutes in the clean-clone run of `132b70e`, against the 30 minutes and 200
-  CPU-minutes aimed at: the lane-class benches take 144.6 CPU-minutes (the read lanes in bursts 104) and the flow
-  48.5; on two cores that total would need some 142 minutes, past CI's 120 (failure notes, CI time);
+- CI took 3450 s and 409.7 CPU-minutes in the clean-clone run of `485d46c`, against the 30 minutes and 200
+  CPU-minutes aimed at: the lane-class benches take 224.4 CPU-minutes (the read lanes 155.6) and the flow 60.3, on
+  a machine that ran the unchanged demux bench in 1.5 times the CPU of the run of `132b70e`; on two cores that total
+  would need some 205 minutes, past CI's 120 (failure notes, CI time);
 - the byte's deskew is not built; its rows stand in the pending list as not built yet;
-- the turnaround bench took 11.5 CPU-minutes at tt in its `signoff sim` run on a shared machine, past the 10 aimed at
-  (design review D5);
+- the turnaround bench took 11.5 CPU-minutes at tt in the CI run of `485d46c`, past the 10 aimed at (design review
+  D5);
 - the lane's CPU ratio against the lane of `50e190d` (design review V5) is at the limit of 0.5 (0.45 to 0.57 over
   nine runs, none since the drivers joined the lane), and `make lane-cost` does not run on the lane in bursts;
 - the read gate's trained position has less than half a UI of margin in the static cycle at some round trips

@@ -695,6 +695,43 @@ and the sampling point, which the gate does not touch, so a gate from the bench 
 CPU-minutes, but the lane and `lane_wire2x` then no longer share a deck), the offset bench's comparator half run
 twice (4.9), the demux bench's breakpoints.
 
+**With the pin slice, CI took 3450 s and 409.7 CPU-minutes.** The clean-clone run of `485d46c` (one pin netlist,
+the mode gates, the turnaround) was green, on a slower machine than the run of `132b70e`: the demux bench, whose
+circuit and deck no change touched, took 164 to 171 CPU-s a corner against 104 to 115, a factor of 1.5, and the
+serializer bench 81 to 89 against 58 to 61 with 6 % more instances. The budget at that run's rates:
+
+| Run | BSIM-CMG instances | UI simulated | Runs | CPU-s a run | CPU-minutes | CPU-ms per instance-UI |
+|---|---|---|---|---|---|---|
+| read lane (`lane`), whole bench, on the pin slice's parts | 1,007 | 360 | 5 | 918 to 1004 | 80.4 | 2.66 |
+| `lane_wire2x` | 1,007 | 360 | 5 | 874 to 931 | 75.2 | 2.49 |
+| write lane (`write_lane`), on the pin slice's parts | 701 | 319 | 5 | 633 to 740 | 57.3 | 3.08 |
+| turnaround (`turnaround`), tt only; its transient 571 CPU-s | 1,133 | 248 | 1 | 689 | 11.5 | 2.03 |
+| demux | 294 | | 5 | 164 to 171 | 13.9 | |
+| gate timing (`gate_timing`), with DQ's two mode gates on OUT | 276 | | 5 | 163 to 178 | 14.2 | |
+| serializer (`ser`), with the read gate on OUT | 224 | 128 | 5 | 81 to 89 | 7.1 | 2.96 |
+| mode gate (`tx_gate`) | | | 5 | 25 to 43 | 2.7 | |
+| offset, 40 seeds a half | | | 5 | 158 to 171 | 13.7 | |
+| `offset_cal_cmp` | | | 5 | 73 to 79 | 6.3 | |
+| model (with the gate run and the gate's training) | | | 5 | 171 to 184 | 14.9 | |
+| `strobe_supply` | | | 1 | 204 | 3.4 | |
+| `write_strobe` | | | 5 | 27 to 32 | 2.4 | |
+| flow (four threads) | | | 1 | 3618 | 60.3 | |
+| `strobe_gate`, `odt`, `channel`, `logic` and the ten faults (the rest of the locked run) | | | | | 35.0 | |
+| crossed configuration | | | | | 9.6 | |
+| unit tests, netlists, Python environment | | | | | 1.9 | |
+| total | | | | | 409.7 | |
+
+The read lanes grew from 847 to 1,007 instances (the pins' four mode gates and the DQS split, the DQ pin's second
+slice of pre-drivers, the gate timing's own), the write lane from 584 to 701 (the CTLE and the DQS receiver off on
+their pads, the read gate, the fourth gate and the split). The turnaround is 1,133 instances over 248 UI at the
+lanes' rate, 11.5 CPU-minutes with its bring-up (116 CPU-s: both calibration loops and the gate run), past the 10 of
+design review D5; at the rates of the run of `132b70e` (a third less CPU for the same work) it would take about 8.
+The turnaround's write and read bursts are at their 64-bit floor, and its mode change comes at the earliest instant
+that the turnaround's rule allows (16 UI after the postamble left the serializer), not at the logic's own later one,
+which keeps the run some 25 UI shorter; the DRAM's read latency is left out. What would cut next
+is as below: `lane_wire2x`'s gate timing block, the offset bench's comparator half run twice, the demux bench's
+breakpoints.
+
 Before the read bursts, the clean-clone run of `0ef5e92` took 2232 s and 243.4 CPU-minutes (the read lanes 67.4,
 the write lane 42.2, `lane_burst` 5.7, the demux 12.7, the flow 49.5 on four threads). Cuts made for that run,
 against the run of `4cc0b0c` (2475 s, 259.7 CPU-minutes): the flow's cells a site apart at 35 % utilisation (pin
