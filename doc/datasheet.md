@@ -305,8 +305,8 @@ driver alone 16.0 and 17.0 ps.
 
 ### Write gate
 
-`tx_gate` (cells/tx_gate.sch, 14 BSIM-CMG instances) turns one data bit and EN into the driver's UP = D and EN and
-DN = not D and EN: an inverter (true side) or an always-on pass gate (complement side), then a NOR with EN's
+`tx_gate` (cells/tx_gate.sch; 14 BSIM-CMG instances before TERM, 26 with it: Mode gate, below) turns one data bit
+and EN into the driver's UP = D and EN and DN = not D and EN: an inverter (true side) or an always-on pass gate (complement side), then a NOR with EN's
 complement. Into the DRAM's 50 ohm to VDDQ the pad rises as soon as the pull-down lets go (DN falls; the termination
 and the pull-up then lift it together) and falls only as the pull-down turns on over its pre-driver's slow ramp (Write
 driver and its calibration), so with the NORs alike the DQ pad fell 1.3 to 10.2 ps later than it rose. The pin's

@@ -1012,6 +1012,14 @@ beside an always-on pass gate of matched delay). It adds that stage to DQS's pat
 the DRAM came 1.0 ps earlier against the DQ eye centre at tt (-1.45 ps, was -0.47) and 0.8 ps earlier at ss_hot
 (-7.28, was -6.48; the row's limit is 8) in `signoff sim` runs of the write lane on the pin slice's parts.
 
+**Two serializers would not fit the turnaround's budget.** The plan's read lane held the write serializer in reset
+and timed its gate through a serializer of its own (the gate timing block's); the pin slice with both, less its
+replicas and comparator, would be some 1,345 instances against the 1,200 of design review D5. One serializer serves
+both directions instead: the data in write mode, the gate stream in read mode, where DQ's two mode gates hold their
+slices in termination whatever it carries. The read lane therefore runs the serializer on the gate stream (as it
+did) and holds only the write strobe, static in read mode, at its rest level through the bench's 1 kohm; the mode
+gates' load on OUT moved GATE_T some 5 ps later (gate timing d -5.0 to -0.7 ps, was -12.0 to -6.2).
+
 **The turnaround's settling window ended on the read's preamble.** The first turnaround run timed each IP pad's
 settling after the ODT came on up to S plus the flight, the instant the DRAM's static cycle reaches the pads, so
 DQS_T was already falling there and the bench stopped ("the pad has not settled"), though the pads had settled about
