@@ -147,70 +147,7 @@ module turnaround_tb;
   // ------------------------------------------------------------ serializer path: GATE_T
   logic gate_t = 1'b0;
 
-  // the word that this edge launches, read just after it
-  always @(posedge tx_clk) begin
-    #0.001;
-    for (int index = 0; index < 8; index++)
-      gate_t <= #((LATENCY + index) * UI + residual - 0.001) !(ser_rst || td[index]) && odt_en;
-  end
-
-  // ------------------------------------------------------------ DQS receiver and demux
-  logic dqs_out = 1'b0, driven_out = 1'b0, dq_out = 1'b1, ckt = 1'b0;
-  logic q_even = 1'b0, q_odd = 1'b0;
-  int   even = 0, odd = 0;
-
-  always @(dqs)    dqs_out    <= #(strobe) dqs;
-  always @(driven) driven_out <= #(strobe) driven;
-  always @(dq)     dq_out     <= #(strobe) dq;
-
-  always @(gate_t or dqs_out or driven_out)
-    if (!gate_t)
-      ckt = 1'b0;
-    else if (driven_out)
-      ckt = dqs_out;
-
-  task automatic latch(input logic odd_side, input int slot, input logic value, input real wait_time);
-    #(wait_time);
-    if (odd_side)
-      o[slot] = value;
-    else
-      e[slot] = value;
-  endtask
-
-  // CLK_E rising: counter B steps (CLK_O falls) and opens O_(B-1); the even slicer decides half a UI on
-  task automatic even_edge();
-    int slot;
-    if (!rx_rst) begin
-      odd = odd + 1;
-      fork latch(1'b1, (odd + 7) % 8, q_odd, 0.3 * UI); join_none
-    end
-    slot = even % 8;
-    #(0.5 * UI);
-    q_even = dq_out;
-    fork latch(1'b0, slot, q_even, 0.2 * UI); join_none
-  endtask
-
-  // CLK_E falling: the odd slicer decides (CLK_O rises), and counter A steps and opens E_A
-  task automatic odd_edge();
-    int slot;
-    slot = (odd + 7) % 8;
-    if (!rx_rst) begin
-      even = even + 1;
-      fork latch(1'b0, even % 8, q_even, 0.3 * UI); join_none
-    end
-    #(0.5 * UI);
-    q_odd = dq_out;
-    fork latch(1'b1, slot, q_odd, 0.2 * UI); join_none
-  endtask
-
-  always @(posedge ckt) fork even_edge(); join_none
-  always @(negedge ckt) fork odd_edge(); join_none
-  always @(posedge rx_rst) begin
-    even = 0;
-    odd  = 0;
-    fork latch(1'b0, 0, q_even, 0.3 * UI); join_none
-    fork latch(1'b1, 7, q_odd, 0.3 * UI); join_none
-  end
+  `include "read_path_model.svh"
 
   // ------------------------------------------------------------ run
   `include "register_port.svh"
