@@ -287,6 +287,14 @@ def gate_training(round_trip_ps, latency_ui, residual_ps, strobe_ps, folder, del
     the pads to its output, where the gate acts (strobe_ps); BURST DELAY (coarse_delay's when None) and the first
     TX_CLK rise after time 0. Returns the trained GATE, the passing range, the training's time and where the
     check read's stream and gate fell."""
+    output, delay = read_path_run("gate_train", folder, round_trip_ps, latency_ui, residual_ps, strobe_ps, delay,
+                                  tx_phase_ps)
+    return parse_gate_training(output, delay)
+
+
+def read_path_run(bench, folder, round_trip_ps, latency_ui, residual_ps, strobe_ps, delay, tx_phase_ps):
+    """One Icarus run of tb/BENCH_tb.sv, a bench of the logic on the read path's model (tb/read_path_model.svh), with
+    its plusargs: the arguments checked, BURST DELAY coarse_delay's when None. Returns (its output, the delay)."""
     values = (round_trip_ps, residual_ps, strobe_ps, tx_phase_ps)
     if not all(np.isfinite(value) for value in values) or round_trip_ps <= 0 or residual_ps < 0 or strobe_ps < 0:
         raise BenchError(f"round trip, residual and strobe delay must be finite and not negative: {values}")
@@ -296,11 +304,11 @@ def gate_training(round_trip_ps, latency_ui, residual_ps, strobe_ps, folder, del
     need_tools(("iverilog", "vvp"))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    run(["iverilog", "-g2012", f"-I{TB}", f"-Pgate_train_tb.LATENCY={int(latency_ui)}", "-o", "gate_train.vvp", *sources(),
-         TB / "gate_train_tb.sv"], folder, "gate_train_compile")
-    output = run(["vvp", "-n", "gate_train.vvp", f"+round_trip_ps={round_trip_ps}", f"+residual_ps={residual_ps}",
-                  f"+strobe_ps={strobe_ps}", f"+tx_phase_ps={tx_phase_ps}", f"+delay={delay}"], folder, "gate_train")
-    return parse_gate_training(output, delay)
+    run(["iverilog", "-g2012", f"-I{TB}", f"-P{bench}_tb.LATENCY={int(latency_ui)}", "-o", f"{bench}.vvp", *sources(),
+         TB / f"{bench}_tb.sv"], folder, f"{bench}_compile")
+    output = run(["vvp", "-n", f"{bench}.vvp", f"+round_trip_ps={round_trip_ps}", f"+residual_ps={residual_ps}",
+                  f"+strobe_ps={strobe_ps}", f"+tx_phase_ps={tx_phase_ps}", f"+delay={delay}"], folder, bench)
+    return output, delay
 
 
 # ------------------------------------------------------------------ the turnaround's trace
@@ -491,19 +499,8 @@ def turnaround_trace(folder, round_trip_ps, latency_ui, residual_ps, strobe_ps, 
     """The RTL in Icarus through one turnaround (tb/turnaround_tb.sv) on the read-path model of gate_training, with
     the same arguments: bring-up, a write burst of 5 PRBS7 words, read mode, a read of 4 words at the trained GATE.
     Returns its parsed trace; the write burst's bits must be the model's PRBS7 from its seed."""
-    values = (round_trip_ps, residual_ps, strobe_ps, tx_phase_ps)
-    if not all(np.isfinite(value) for value in values) or round_trip_ps <= 0 or residual_ps < 0 or strobe_ps < 0:
-        raise BenchError(f"round trip, residual and strobe delay must be finite and not negative: {values}")
-    if int(latency_ui) != latency_ui or not 0 <= latency_ui <= 15:
-        raise BenchError(f"LATENCY {latency_ui} is not a whole number of UI in 0..15")
-    delay = coarse_delay(round_trip_ps, latency_ui, residual_ps, strobe_ps) if delay is None else int(delay)
-    need_tools(("iverilog", "vvp"))
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    run(["iverilog", "-g2012", f"-I{TB}", f"-Pturnaround_tb.LATENCY={int(latency_ui)}", "-o", "turnaround.vvp",
-         *sources(), TB / "turnaround_tb.sv"], folder, "turnaround_compile")
-    output = run(["vvp", "-n", "turnaround.vvp", f"+round_trip_ps={round_trip_ps}", f"+residual_ps={residual_ps}",
-                  f"+strobe_ps={strobe_ps}", f"+tx_phase_ps={tx_phase_ps}", f"+delay={delay}"], folder, "turnaround")
+    output, _ = read_path_run("turnaround", folder, round_trip_ps, latency_ui, residual_ps, strobe_ps, delay,
+                              tx_phase_ps)
     trace = parse_turnaround(output)
     if trace.write_bits != [int(bit) for bit in prbs.prbs7(len(trace.write_bits))]:
         raise BenchError("the write burst's bits are not the model's PRBS7 from its seed")
