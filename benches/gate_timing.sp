@@ -4,8 +4,8 @@
 *
 * Run by hand (ngspice -b, one thread, the BSIM-CMG OSDI model loaded in .spiceinit): a top file that includes,
 * in this order, a corner header (models, .param vdd res_scale cap_scale), the cells' netlist (tck_amp, ser,
-* read_gate, tx_gate), spice/gate_timing.spice, this deck, then a stimulus file that gives vtd0..vtd7, vmode and vrst into
-* td0_source .. td7_source, mode_source and rst_source (PWL, 0 or VDD, 20 ps edges, each change the logic's
+* read_gate, tx_gate), spice/gate_timing.spice, this deck, then a stimulus file that gives vtd0..vtd7, vmode and
+* vrst into td0_source .. td7_source, mode_source and rst_source (PWL, 0 or VDD, 20 ps edges, each change the logic's
 * clock-to-output after a TX_CLK rise), and a .param line with t_stop. The gate_timing bench writes both beside
 * its run; its first, short run of the clock path holds RST high, MODE and the words low. The TCK source, EN and the
 * logic's outputs are those of the ser bench (benches/ser.sp).

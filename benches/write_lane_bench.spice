@@ -1,8 +1,8 @@
 * munodt write lane bench parts: supplies, the controller's transmit clock pair, the logic's controls and the held
-* words through 1 kohm, the IP's pads, the channel and the bench DRAM. The pin slice's transmit path, drivers and
-* mode gates, and the receiver's inputs (benches/write_lane.sp) sit between the logic's nets and the IP's pads. The stimulus file gives the
-* logic's sources td0_source .. td7_source, ts_source and rst_source (PWL between 0 and vdd). The transmit clock
-* and EN are the serializer bench's (benches/ser.sp), whose clock run times the words.
+* words through 1 kohm, the IP's pads, the channel and the bench DRAM. The pin slice's transmit path, drivers and mode
+* gates, and the receiver's inputs (benches/write_lane.sp) sit between the logic's nets and the IP's pads. The
+* stimulus file gives the logic's sources td0_source .. td7_source, ts_source and rst_source (PWL between 0 and vdd).
+* The transmit clock and EN are the serializer bench's (benches/ser.sp), whose clock run times the words.
 
 .include channel.spice                                ; stripline and pad
 

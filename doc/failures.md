@@ -1025,6 +1025,30 @@ settling after the ODT came on up to S plus the flight, the instant the DRAM's s
 DQS_T was already falling there and the bench stopped ("the pad has not settled"), though the pads had settled about
 1 ns after the change. Fix: the window ends a UI before the preamble reaches the pads.
 
+**The gate run stopped at ff_cold on a DQS edge that the receiver's output led.** The lane's gate run pairs each
+DQS edge at the pads with the receiver output's rise after it, within a UI. With the keepers' header the receiver
+was about 1 ps faster, and at ff_cold the third edge's output rose 0.2 ps before its pad's zero crossing (the
+crossing moves with the static cycle's ISI), so that edge had no partner and the lane and model benches stopped
+there: the clean-clone CI run of `fb01435` was red at ff_cold. Fix: each pad edge takes the output rise within
+half a UI either side (an output's rises are two UI apart), with unit tests of a leading output and of one a UI
+late; the receiver's mean delay at ff_cold reads 6.23 ps from that run's waveforms (6.82 in the run of `132b70e`).
+
+**A mode change could cut a read sent on the edge before it.** The sequencer let a change through as soon as the
+coarse delay's shift register and the read side were empty; a read taken on the edge before (`dram_read` high) was
+in neither yet, so a MODE write on the same edge as a controller read switched the pins to write mode under it. On a
+copy with the old rule, `test_mode_write_on_a_read_edge` got back 3 of the read's 4 words, and not its own (`logic`
+bench, model around the RTL). Fix: a read taken on this edge or sent on the edge before counts as in flight.
+
+**MODE's reset value moved with a new status bit.** The turnaround's first version added a read-only "gate stream
+running" bit to MODE, which reads 1 once TX_CLK runs, so MODE read 0x0111 where 0x0011 is documented and
+`test_register_reset_values` failed. Fix: the bit became STREAM WAIT, high only while read mode waits for the
+stream (at a change, or after reset), so MODE reads 0x0011 once the stream runs.
+
+**A bench helper asked for the turnaround with a read still in flight.** The new case's first run timed out waiting
+for write mode: `after_reads` returned on the edge that took the read, before the read had entered the coarse
+delay's shift register, so the case asked for the change with the read in flight for 63 more clocks. Fix: the
+helper waits one more clock before checking for the read's end.
+
 **The DQS receiver drew 0.78 mA while off.** With ON low (write and off mode) the receiver's tails are off and
 both input drains sit at VDD through their loads, so both converters pull both outputs low while each keeper's
 20-fin PMOS holds its own up: 0.78 mA from VDD at ss_hot with the pads parked (operating point of the cell on the
