@@ -828,8 +828,8 @@ mode gates in read mode and DQS with the write strobe's input, as the pin slice 
 position at a time over every bit of a word and a word boundary, then runs one 131-UI gate. Figures from signoff
 sim runs of the `gate_timing` bench at each corner (schematic) with the first, non-inverted `read_gate` (GATE_T =
 MODE and OUT), and from one at tt with the present, inverted one, before OUT carried the mode gates; the pin
-slice's figures at every corner are in the README's results (CI run), d now -5.0 to -0.7 ps, the mode gates' load
-moving GATE_T some 5 ps later:
+slice's figures at every corner are in the README's results (clean-clone CI run of `485d46c`, schematic), d now
+-5.0 to -0.7 ps, the mode gates' load moving GATE_T some 5 ps later:
 
 | Figure | Limit | Non-inverted, five corners | Inverted, tt |
 |---|---|---|---|
