@@ -181,7 +181,7 @@ today.
      - medium
      - A strobe bench case at tt with a 35 mV step and a 500 MHz sine on the IP's VDD, the CTLE's delay under the same step, and the sampling-point jitter for a stated supply noise in the datasheet
      - the ``strobe_supply`` bench at tt (row ``sampling_supply``, within 0.10 ps/mV either way)
-     - met in the CI run of ``012aabb``: the sampling point moves -0.052 ps/mV against the eye (the strobe path -0.0525, the CTLE -0.001; a step up -0.043); a 20 mV sine at 500 MHz moves the clocks 1.88 ps peak to peak, following as a step does; 10 mV rms of supply noise gives about 0.52 ps rms of jitter (datasheet, Strobe)
+     - met in the CI run of ``012aabb``: the strobe path and the CTLE move the sampling point -0.052 ps/mV against the eye (the strobe path -0.0525, the CTLE -0.001; a step up -0.043), their share alone: the slicer's aperture and the DQ termination's pull to VDD, not in the bench, move it further the same way; a 20 mV sine at 500 MHz moves the clocks 1.88 ps peak to peak, following as a step does; 10 mV rms of supply noise gives more than 0.52 ps rms of jitter (datasheet, Strobe)
    * - W1
      - The pull-down loop could balance only with no pull-down: built on the RCAL node, the divider has the 200 ohm bench resistor to ground in parallel, so the count runs to 0 and CAL times out at every corner; the replica's half-LSB leg was tied off, so it could not sit at an odd held word
      - high

@@ -637,8 +637,9 @@ def ctle_supply(corner, folder):
 
 def supply_figures(corner, folder, code):
     """Design review B5: the strobe path's and the data path's delay per mV of the IP's VDD, from the settled
-    delays before and after a step of SUPPLY_STEP down, and the sampling point's movement against the data eye,
-    the difference. The up step and the sine are printed beside them."""
+    delays before and after a step of SUPPLY_STEP down, and their difference: the strobe path's and the CTLE's
+    share of the sampling point's movement against the data eye (the slicer's aperture and the DQ termination's
+    pull to VDD are not in it). The up step and the sine are printed beside them."""
     step, _ = run(corner, folder, "strobe_supply_step", code)
     spice.check_range(step, corner.vdd, "strobe_supply_step")
     figures = staircase_figures(step, corner.vdd)

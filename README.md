@@ -91,14 +91,14 @@ met or not built yet is in `signoff/pending`.
 | Calibration comparator noise (mV rms) | schematic (.noise) | | 0.33 | 0.31 | 0.42 | 0.30 | 0.41 |
 | CTLE and slicer offset, abs(mean) + 3 sigma (mV) | schematic, 40 seeds | at most 20 | 14.9 | 13.9 | 14.5 | 15.8 | 13.7 |
 | Calibration comparator offset, abs(mean) + 3 sigma (mV) | schematic, 40 seeds | at most 8 | 3.79 | 3.88 | 4.37 | 4.06 | 4.37 |
-| Sampling point against the eye per mV of VDD (ps/mV) | schematic | within 0.10 either way | -0.052 | | | | |
+| Strobe path and CTLE delay per mV of a VDD step (ps/mV) | schematic | within 0.10 either way | -0.052 | | | | |
 | Energy (pJ/bit) | schematic | at most 1.2 at tt | 0.799 | 0.704 | 0.708 | 0.918 | 0.934 |
 | Lane's CPU time, whole bench (s) |  |  | 968 | 1004 | 967 | 918 | 966 |
 
 The eye height at the sampling instant is read at each slicer's own sampling instant (its CLK 50 % rising crossing
 plus the aperture), twice the smallest signed trace there, for the worse slicer, its own kickback dip included; the
 eye height of the row before it is read at the eye centre, 4.8 to 6.3 ps from the instant at the corners other than
-tt. At the slow corners the slicers sample early, on their own kickback dip: 89.6 mV at ss_cold against 130.8 at the
+tt. At the slow corners the slicers sample late, on their own kickback dip: 89.6 mV at ss_cold against 130.8 at the
 centre.
 
 The horizontal opening is an estimate: it assumes 1 ps rms of random jitter on data and on strobe, Gaussian, and the
@@ -132,9 +132,12 @@ agrees with the inverse FFT of its S21 within 0.29 % of the peak (`channel` benc
 The logic's bench (`logic`, cocotb, model around the RTL) ran 69 cases with no failure, and the reset test found
 no unknown output bit (CI run of `485d46c`).
 
-The sampling point moves -0.052 ps per mV of a step on the IP's VDD (row above, `strobe_supply` bench at tt): the
-strobe path's delay -0.0525 ps/mV, the CTLE's -0.001 (CI run of `485d46c`, with the receiver's keepers' header); 10 mV rms of supply noise below 500 MHz then gives about 0.5 ps
-rms of sampling-point jitter, beside the model's 1 ps rms (datasheet, Strobe).
+The strobe path and the CTLE move the sampling point -0.052 ps per mV of a step on the IP's VDD (row above,
+`strobe_supply` bench at tt): the strobe path's delay -0.0525 ps/mV, the CTLE's -0.001 (CI run of `485d46c`, with the
+receiver's keepers' header). That is their share alone: the slicer's aperture and the DQ termination's pull to VDD,
+which the bench leaves out, move the sampling point further the same way (later as VDD falls). So 10 mV rms of supply
+noise below 500 MHz gives more than 0.5 ps rms of sampling-point jitter, beside the model's 1 ps rms (datasheet,
+Strobe).
 
 ![Eye at the slicer input over both bursts' data bits, tt (lane bench, CI run of `485d46c`, schematic)](doc/plots/eye_tt.png)
 

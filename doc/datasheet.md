@@ -158,14 +158,14 @@ from its own block simulation.
 | Calibration comparator noise (mV rms) | schematic (.noise) | | 0.33 | 0.31 | 0.42 | 0.30 | 0.41 |
 | CTLE and slicer offset, abs(mean) + 3 sigma (mV) | schematic, 40 seeds | at most 20 | 14.9 | 13.9 | 14.5 | 15.8 | 13.7 |
 | Calibration comparator offset, abs(mean) + 3 sigma (mV) | schematic, 40 seeds | at most 8 | 3.79 | 3.88 | 4.37 | 4.06 | 4.37 |
-| Sampling point against the eye per mV of VDD (ps/mV) | schematic | within 0.10 either way | -0.052 | | | | |
+| Strobe path and CTLE delay per mV of a VDD step (ps/mV) | schematic | within 0.10 either way | -0.052 | | | | |
 | Energy (pJ/bit) | schematic | at most 1.2 at tt | 0.799 | 0.704 | 0.708 | 0.918 | 0.935 |
 | Lane's CPU time, whole bench (s) |  |  | 622 | 639 | 630 | 649 | 598 |
 
 The eye height at the sampling instant is read at each slicer's own sampling instant (its CLK 50 % rising crossing
 plus the aperture), twice the smallest signed trace there, for the worse slicer, its own kickback dip included; the
 eye height of the row before it is read at the eye centre, 4.8 to 6.3 ps from the instant at the corners other than
-tt. At the slow corners the slicers sample 5.5 to 6.3 ps before the eye centre, on their own kickback dip, so the
+tt. At the slow corners the slicers sample 5.5 to 6.3 ps after the eye centre, on their own kickback dip, so the
 eye there is 89.6 and 84.5 mV against 130.8 and 124.4 at the centre; at tt, where the instant and the centre
 coincide, the two heights agree within 0.7 mV.
 
@@ -727,7 +727,7 @@ less its supply part) at ff_cold, schematic, with the gated output stage; the ea
 | Duty error (ps) | -0.010 | | |
 | DQS edges until the clocks keep within 1 ps after the gate opens on a running DQS | 2 (3) | | |
 | Clocks' rest with the gate shut and DQS toggling; glitch as the gate opens and closes (mV) | 11.2; 1.47 | | |
-| Sampling point per mV of a VDD step (ps/mV) | -0.0516 (-0.0515) | | |
+| Strobe path and CTLE delay per mV of a VDD step (ps/mV) | -0.0516 (-0.0515) | | |
 
 In signoff sim runs of the strobe_gate bench (schematic), whose rows hold the clocks within 10 % of VDD of their rest
 levels, the gate's opening and closing twice on a static DQS after a release moved them by 0.21, 0.22 and 0.35 % of
@@ -740,19 +740,20 @@ by 0.27, 0.81 and 0.06 ps, and b1's within 0.34 ps: the burst's first bit is clo
 timing. The strobe bench's supply part stops at ff_cold on its range check (the code cells' Miller kick takes the
 clocks 0.18 to 0.20 V below VSS there), before and after this change (pending, `strobe_kick`).
 
-Supply noise moves the sampling point. In the `strobe_supply` bench at tt (the CI run of `012aabb`, row
-`sampling_supply`, with the earlier receiver; schematic), only the IP's VDD moves: the terminations, the strobe
-path, the CTLE and the slicers, not VDDQ or the bench's drivers. A 35 mV step down delays both slicer clocks from
+Supply noise moves the sampling point; the `strobe_supply` bench gives the strobe path's and the CTLE's share. In
+it at tt (the CI run of `012aabb`, row `sampling_supply`, with the earlier receiver; schematic), only the IP's VDD
+moves: the terminations, the strobe path, the CTLE and the slicers, not VDDQ or the bench's drivers. A 35 mV step down delays both slicer clocks from
 20.72 to 22.56 ps (-0.0525 ps/mV); a step up advances them to 19.23 ps (-0.0427 ps/mV), so the path is not
 symmetric: a droop moves it 23 % more. A 20 mV sine at 500 MHz, the top of the few hundred MHz where a package's
 supply resonates, modulates the clocks by 1.88 ps peak to peak (-0.0469 ps/mV in phase, 2.8 degrees of lag): the
 path follows the supply there as it follows a step. The CTLE's delay moves -0.0010 ps/mV under the same step, so the
-sampling point moves -0.0515 ps/mV against the data eye (later as VDD falls). The CTLE's rising and falling
-crossings move +0.0062 and -0.0081 ps/mV, which widens or narrows the eye by about 0.5 ps for 35 mV but hardly moves
-its centre. So 10 mV rms of VDD noise below 500 MHz gives about 0.52 ps rms of sampling-point jitter, which the
-model's 1 ps rms of random jitter does not include (1.13 ps rms together). Not in these figures: the slicer's
-aperture, the DQ termination's pull to VDD (the CTLE's deck drives its pad from a fixed source), noise above 500 MHz
-and every corner but tt.
+strobe path and the CTLE move the sampling point -0.0515 ps/mV against the data eye (later as VDD falls). The CTLE's
+rising and falling crossings move +0.0062 and -0.0081 ps/mV, which widens or narrows the eye by about 0.5 ps for 35
+mV but hardly moves its centre. Not in these figures: the slicer's aperture and the DQ termination's pull to VDD (the CTLE's deck drives
+its pad from a fixed source), which move the sampling point further the same way (later as VDD falls), noise above
+500 MHz and every corner but tt. So 10 mV rms of VDD noise below 500 MHz gives more than 0.52 ps rms of
+sampling-point jitter, which the model's 1 ps rms of random jitter does not include (more than 1.13 ps rms
+together).
 
 ### Demux
 
