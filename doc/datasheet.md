@@ -740,20 +740,20 @@ by 0.27, 0.81 and 0.06 ps, and b1's within 0.34 ps: the burst's first bit is clo
 timing. The strobe bench's supply part stops at ff_cold on its range check (the code cells' Miller kick takes the
 clocks 0.18 to 0.20 V below VSS there), before and after this change (pending, `strobe_kick`).
 
-Supply noise moves the sampling point; the `strobe_supply` bench gives the strobe path's and the CTLE's share. In
-it at tt (the CI run of `012aabb`, row `sampling_supply`, with the earlier receiver; schematic), only the IP's VDD
-moves: the terminations, the strobe path, the CTLE and the slicers, not VDDQ or the bench's drivers. A 35 mV step down delays both slicer clocks from
-20.72 to 22.56 ps (-0.0525 ps/mV); a step up advances them to 19.23 ps (-0.0427 ps/mV), so the path is not
-symmetric: a droop moves it 23 % more. A 20 mV sine at 500 MHz, the top of the few hundred MHz where a package's
-supply resonates, modulates the clocks by 1.88 ps peak to peak (-0.0469 ps/mV in phase, 2.8 degrees of lag): the
-path follows the supply there as it follows a step. The CTLE's delay moves -0.0010 ps/mV under the same step, so the
-strobe path and the CTLE move the sampling point -0.0515 ps/mV against the data eye (later as VDD falls). The CTLE's
-rising and falling crossings move +0.0062 and -0.0081 ps/mV, which widens or narrows the eye by about 0.5 ps for 35
-mV but hardly moves its centre. Not in these figures: the slicer's aperture and the DQ termination's pull to VDD (the CTLE's deck drives
-its pad from a fixed source), which move the sampling point further the same way (later as VDD falls), noise above
-500 MHz and every corner but tt. So 10 mV rms of VDD noise below 500 MHz gives more than 0.52 ps rms of
-sampling-point jitter, which the model's 1 ps rms of random jitter does not include (more than 1.13 ps rms
-together).
+Supply noise moves the sampling point; the `strobe_supply` bench gives the strobe path's and the CTLE's share. In it
+at tt (the CI run of `012aabb`, row `sampling_supply`, with the earlier receiver; schematic), only the IP's VDD
+moves: the terminations, the strobe path, the CTLE and the slicers, not VDDQ or the bench's drivers. A 35 mV step
+down delays both slicer clocks from 20.72 to 22.56 ps (-0.0525 ps/mV); a step up advances them to 19.23 ps (-0.0427
+ps/mV), so the path is not symmetric: a droop moves it 23 % more. A 20 mV sine at 500 MHz, the top of the few
+hundred MHz where a package's supply resonates, modulates the clocks by 1.88 ps peak to peak (-0.0469 ps/mV in
+phase, 2.8 degrees of lag): the path follows the supply there as it follows a step. The CTLE's delay moves -0.0010
+ps/mV under the same step, so the strobe path and the CTLE move the sampling point -0.0515 ps/mV against the data
+eye (later as VDD falls). The CTLE's rising and falling crossings move +0.0062 and -0.0081 ps/mV, which widens or
+narrows the eye by about 0.5 ps for 35 mV but hardly moves its centre. Not in these figures: the slicer's aperture
+and the DQ termination's pull to VDD (the CTLE's deck drives its pad from a fixed source), which move the sampling
+point further the same way (later as VDD falls), noise above 500 MHz and every corner but tt. So 10 mV rms of VDD
+noise below 500 MHz gives more than 0.52 ps rms of sampling-point jitter, which the model's 1 ps rms of random
+jitter does not include (more than 1.13 ps rms together).
 
 ### Demux
 
